@@ -1,0 +1,46 @@
+# Plurell: build, benches and checks.
+#   make setup                 install every apt and pip package the project uses
+#   make test                  what CI runs: pytest, then `signoff run` on every configuration in signoff/
+#   make loop                  the closed transistor loop at typical, printing its figures
+#   make bench BENCH=dco CORNER=tt   any bench at any corner (signoff sim)
+#   make sweeps                the longer sweeps outside CI (recorded in doc/sweeps.rst)
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH ?= dco
+CORNER ?= tt
+APT_PACKAGES := make rsync
+
+.PHONY: setup test pytest signoff loop bench lock clean loop-swaps
+
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $(APT_PACKAGES)
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+loop:
+	signoff sim signoff/plurell.toml loop --corner tt
+
+bench:
+	signoff sim signoff/plurell.toml $(BENCH) --corner $(CORNER)
+
+# Copy of the locked limits (the project never edits them).
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build
+
+# The closure on behavioural stand-ins, then one group at a time on transistors (results: doc/loop_swaps.rst).
+loop-swaps:
+	for b in loop_standin_all loop_standin_dco_divider loop_standin_dco loop; do \
+	  echo "== $$b"; signoff sim signoff/plurell.toml $$b --corner tt; done

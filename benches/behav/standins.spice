@@ -1,0 +1,55 @@
+* Behavioural stand-ins of Plurell's analog groups, for bench-only decks (never part of the IP).
+* They share the ports of the group levels in analog/pll_analog.spice, so that a deck can put one in place
+* of dco_core, divider or detector while the others stay transistors (loop bench, behavioural closure).
+
+* dco_behav: f = fl * (p0 + 512*band + fine), the DCO equation of the architecture (section 3), with fl the
+* fine step in Hz and p0 the base in fine LSB, both fitted to the DCO bench at the corner.
+* A quadrature oscillator (two 1 pF integrators, amplitude held at 1 by a weak restoring term) carries the
+* phase, so that no growing phase variable loses precision in a long run.
+.subckt dco_behav
++ vdd vss en bt0 bt1 bt2 bt3 bt4 bt5 bt6 bt7 bt8
++ bt9 bt10 bt11 bt12 bt13 bt14 bt15 bt16 bt17 bt18 bt19 bt20
++ bt21 bt22 bt23 bt24 bt25 bt26 bt27 bt28 bt29 bt30 ft0 ft1
++ ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13
++ ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25
++ ft26 ft27 ft28 ft29 ft30 fb0 fb1 fb2 fb3 fb4 fclk ck_dv
++ params: p0=14000 fl=50e3
+Bp pv vss V = {p0} + 512*(u(v(bt0)-0.9)+u(v(bt1)-0.9)+u(v(bt2)-0.9)+u(v(bt3)-0.9)+u(v(bt4)-0.9)+u(v(bt5)-0.9)+u(v(bt6)-0.9)+u(v(bt7)-0.9)+u(v(bt8)-0.9)+u(v(bt9)-0.9)+u(v(bt10)-0.9)+u(v(bt11)-0.9)+u(v(bt12)-0.9)+u(v(bt13)-0.9)+u(v(bt14)-0.9)+u(v(bt15)-0.9)+u(v(bt16)-0.9)+u(v(bt17)-0.9)+u(v(bt18)-0.9)+u(v(bt19)-0.9)+u(v(bt20)-0.9)+u(v(bt21)-0.9)+u(v(bt22)-0.9)+u(v(bt23)-0.9)+u(v(bt24)-0.9)+u(v(bt25)-0.9)+u(v(bt26)-0.9)+u(v(bt27)-0.9)+u(v(bt28)-0.9)+u(v(bt29)-0.9)+u(v(bt30)-0.9))
++ + 32*(u(v(ft0)-0.9)+u(v(ft1)-0.9)+u(v(ft2)-0.9)+u(v(ft3)-0.9)+u(v(ft4)-0.9)+u(v(ft5)-0.9)+u(v(ft6)-0.9)+u(v(ft7)-0.9)+u(v(ft8)-0.9)+u(v(ft9)-0.9)+u(v(ft10)-0.9)+u(v(ft11)-0.9)+u(v(ft12)-0.9)+u(v(ft13)-0.9)+u(v(ft14)-0.9)+u(v(ft15)-0.9)+u(v(ft16)-0.9)+u(v(ft17)-0.9)+u(v(ft18)-0.9)+u(v(ft19)-0.9)+u(v(ft20)-0.9)+u(v(ft21)-0.9)+u(v(ft22)-0.9)+u(v(ft23)-0.9)+u(v(ft24)-0.9)+u(v(ft25)-0.9)+u(v(ft26)-0.9)+u(v(ft27)-0.9)+u(v(ft28)-0.9)+u(v(ft29)-0.9)+u(v(ft30)-0.9))
++ + 1*u(v(fb0)-0.9)+2*u(v(fb1)-0.9)+4*u(v(fb2)-0.9)+8*u(v(fb3)-0.9)+16*u(v(fb4)-0.9)
+Bw w vss V = 6.283185307*{fl}*v(pv)*u(v(en)-0.9)
+Bx vss x I = 1e-12*(-v(w)*v(y) + 2e8*(1 - v(x)*v(x) - v(y)*v(y))*v(x))
+By vss y I = 1e-12*( v(w)*v(x) + 2e8*(1 - v(x)*v(x) - v(y)*v(y))*v(y))
+Cx x vss 1p
+Cy y vss 1p
+Ikick vss x PULSE(0 1m 0 10p 10p 200p 1)
+Bfc fclk vss V = v(vdd)/2*(1+tanh(8*v(x)))
+Bdv ck_dv vss V = v(vdd)/2*(1+tanh(8*v(x)))
+.ends dco_behav
+
+* detector_behav: the reference squared at VDD/2 with 50 ps edges, and an ideal flip-flop that samples div
+* on the reference's rising edge (pd = 1 when div rose first), 80 ps clock-to-q.
+.subckt detector_behav vdd vss ref_in ref div pd
+Aref [ref_in] [ref_d] abr_behav
+Adiv [div] [div_d] abr_behav
+Aff div_d ref_d NULL NULL pd_d pdb_d dff_behav
+Aout [ref_d pd_d] [ref pd] dbr_behav
+.model abr_behav adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
+.model dff_behav d_dff(clk_delay=80p set_delay=80p reset_delay=80p ic=0 rise_delay=1p fall_delay=1p)
+.model dbr_behav dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=50p t_fall=50p)
+.ends detector_behav
+
+* divider_behav: XSPICE frequency divider by n (n/2 cycles high). While div_rst_n is low its clock is gated off
+* and its count holds; after the release the first rising edge of div comes on the `latency`-th rising edge of
+* ck_dv (i_count = n + 1 - latency), as the transistor divider's restart latency, fitted from the divider bench.
+* m0 and m1 are not read: the stand-in divides by the n it is given.
+.subckt divider_behav vdd vss ck_dv div_rst_n m0 m1 div params: n=16 latency=16
+Ain [ck_dv div_rst_n] [ck_d rst_d] abr_div
+Agate [ck_d rst_d] ckg_d and_div
+Adiv ckg_d div_d fdiv_div
+Aout [div_d] [div] dbr_div
+.model abr_div adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
+.model and_div d_and(rise_delay=1p fall_delay=1p)
+.model fdiv_div d_fdiv(div_factor={n} high_cycles={n/2} i_count={n+1-latency} rise_delay=60p fall_delay=60p)
+.model dbr_div dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=50p t_fall=50p)
+.ends divider_behav

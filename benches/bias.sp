@@ -1,0 +1,108 @@
+* Plurell bias bench: start-up from a 0 -> VDD ramp, I_BIAS and V_CM at the corner and over -40..105 C, supply sensitivity
+* I_BIAS is the current of a copy of the bias's output diode (128 DAC units) with its drain held at 0.8 V, the DAC's
+* vn level; its ratio to V_CM sets the DCO frequency (f = I/(4*N*lambda*C*V_CM)).
+* vcmp is loaded by a stand-in for the DAC: its 965 units as 8 lvt devices of 120 fingers each, the same finger, into a 16-TU diode.
+* Figures: ibias_ua, vcm_v (corner); isv_supply_sens = |(d(I/V)/(I/V))/(dVDD/VDD)| over 1.71..1.89 V;
+* startup_ok (1 if I_BIAS reaches 90 % of its final value after the ramp), startup_us (time to 90 %, from t=0);
+* ibias_m40_ua, ibias_p105_ua, vcm_m40_v, vcm_p105_v; i_over_v_drift_pct = (max/min - 1)*100 of I/V_CM over
+* -40, -15, 10, 35, 60, 85, 105 C at the corner's process and supply; ioff_na = supply current with en low (at 105 C,
+* DAC stand-in included).
+.option method=trap
+Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+Ven ens 0 dc {vdd} pwl(0 0 1u {vdd})
+Ren ens en 2k
+Cen en 0 5f
+XB vdd 0 en vcmp vpc bias
+Cvpc vpc 0 10f
+XLD0 vld vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLD1 vld vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLD2 vld vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLD3 vld vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLD4 vld vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLD5 vld vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLD6 vld vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLD7 vld vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLN vld vld 0 0 sky130_fd_pr__nfet_01v8 W=64 L=1 nf=16 ad=10.44 as=10.44 pd=77.22 ps=77.22
+XPR vpr vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=921.6 L=10 nf=128 ad=135.4 as=135.4 pd=971.1 ps=971.1
+Vpr vpr 0 dc 0.8 pwl(0 0 1u 0.8)
+.control
+set num_threads=1
+op
+let tmp = v(vdd)
+set vnom = "$&tmp"
+let tmp = i(vpr)
+set ib0 = "$&tmp"
+let tmp = v(vdd) - v(vcmp)
+set vc0 = "$&tmp"
+alter vdd dc = 1.71
+alter ven dc = 1.71
+op
+let tmp = i(vpr)/(v(vdd)-v(vcmp))
+set rlo = "$&tmp"
+alter vdd dc = 1.89
+alter ven dc = 1.89
+op
+let tmp = i(vpr)/(v(vdd)-v(vcmp))
+set rhi = "$&tmp"
+alter vdd dc = $vnom
+alter ven dc = $vnom
+tran 5n 20u
+let ip = i(vpr)
+let np = length(ip)
+let ifin = ip[np-1]
+let startup_ok = 0
+if ifin > 0.9 * $ib0
+  let startup_ok = 1
+end
+let thr = 0.9*ifin
+let k = 0
+let tfound = -1
+while k < np
+  if ip[k] > thr
+    let tfound = time[k]
+    break
+  end
+  let k = k + 1
+end
+let ibias_ua = $ib0 * 1e6
+let vcm_v = $vc0
+let isv_supply_sens = abs(( $rhi - $rlo ) / ( $ib0 / $vc0 ) / (0.18/1.8))
+let startup_us = tfound*1e6
+print ibias_ua
+print vcm_v
+print isv_supply_sens
+print startup_ok
+print startup_us
+set rmax = 0
+set rmin = 1
+foreach t -40 -15 10 35 60 85 105
+  option temp = $t
+  op
+  let rr = i(vpr)/(v(vdd)-v(vcmp))
+  if rr > $rmax
+    set rmax = "$&rr"
+  end
+  if rr < $rmin
+    set rmin = "$&rr"
+  end
+  if $t = -40
+    let ibias_m40_ua = i(vpr)*1e6
+    let vcm_m40_v = v(vdd)-v(vcmp)
+    print ibias_m40_ua
+    print vcm_m40_v
+  end
+  if $t = 105
+    let ibias_p105_ua = i(vpr)*1e6
+    let vcm_p105_v = v(vdd)-v(vcmp)
+    print ibias_p105_ua
+    print vcm_p105_v
+  end
+end
+let i_over_v_drift_pct = ( $rmax / $rmin - 1)*100
+print i_over_v_drift_pct
+alter ven dc = 0
+op
+let ioff_na = -i(vdd)*1e9
+print ioff_na
+.endc
+.end

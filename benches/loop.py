@@ -1,0 +1,447 @@
+"""Loop bench: the closed Plurell loop, in the specification's two-run form.
+
+The whole closed loop on transistors costs about 14 ms of CPU a time point here (measured: the DAC, ring, d2s
+and dividers of analog/pll_analog.spice), so 14 us of loop at 20 ps steps would take about 2.8 CPU-hours a
+corner, over the 30 minutes after which the specification puts two runs in its place. Command bench of signoff
+(bench `loop`), run once a corner; every step is a simulation of its own:
+
+1. Fit (transistors): the DCO group dco_core of analog/pll_analog.spice at this corner gives the band and fine
+   code for 1.0 GHz, the fine step fl and the base P0 of f = fl * (P0 + 512 * band + fine).
+2. Run A, the settling run: the DCO and the dividers are behavioural stand-ins fitted at this corner
+   (benches/behav/: f = fl * p, and the divider's count and restart latency); the detector (refbuf and saff)
+   is transistors; the logic is the RTL in d_cosim (Icarus), warm-started at the fitted code, with each output
+   driving its line through a bridge with 100 ps edges and 2 kohm. Reset, BIAS_WAIT, acquisition, gear shift,
+   a 200 ps reference phase step (every reference edge after T_STEP comes 200 ps later) and a hold.
+3. Run B, ten reference cycles on transistors alone (the whole of pll_analog and the logic), started in lock
+   (the logic preset at the lock point in PHASE_ACQ, the analog at its operating point there, the code first
+   trimmed so that the DCO runs at 1.0 GHz), with the reference placed RUN_B_OFFSET before the divided clock.
+
+Prints:
+  locked                 1 only if run A locked before the step and held lock to its end with no loss flagged,
+                         and run B counted right and corrected with the right sign
+  lock_us                run A: reset release to the logic's lock flag
+  recovery_ns            run A: time after the step until |phase error| < 50 ps and stays there
+  static_phase_error_ps  run A: mean skew, divided clock minus reference at the detector's inputs, over the hold
+  max_equal_decisions    run A: longest run of equal pd decisions after the step (loss is flagged at 512)
+  count_ok               run B: every divided period holds exactly N periods of the DCO clock
+  correction_ok          run B: the fine code moves against the phase error and the phase error shrinks
+  power_mw               run B: mean supply power of the analog blocks in lock at 1.0 GHz (pad source excluded)
+  cpu_s_per_us_a, cpu_s_per_us_b   CPU seconds per simulated microsecond of each run
+  warm_band, warm_fine, fit_lsb_khz, fit_p0, runb_code   the fit and the trimmed code
+
+With --standins GROUP[,GROUP] (dco, divider, detector) only a closed loop like run A is made, with the named
+groups as stand-ins: the bench-only closure that came before the transistor loop (make loop-swaps).
+"""
+from __future__ import annotations
+
+import argparse
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE))
+
+from plurell import measure as ms  # noqa: E402
+from plurell import ngspice as ng  # noqa: E402
+from plurell import raw  # noqa: E402
+import dco as dcobench  # noqa: E402
+
+F_REF = 62.5e6
+T_REF = 1.0 / F_REF
+N_DIV = 16
+F_TARGET = F_REF * N_DIV
+T_RESET = 20e-9          # rst_n released
+T_STEP = 9.5e-6          # run A: 200 ps reference phase step (lock at 8.2 us at tt: BIAS_WAIT 5.1 us, slew 2 us)
+STEP = 200e-12
+T_END = 15.0e-6          # run A: end (recovery about 3.8 us, then a hold of 1.5 us)
+T_MAX = 20e-12           # maximum time step: T/50 at 1.0 GHz
+REF_EDGE = 0.5e-9        # 0-100% edge of the reference source
+HOLD_AFTER_RECOVERY = 0.2e-6
+RECOVERY_BOUND = 50e-12
+FIT_SETTLE = 40e-9       # fit runs: the replica loop settles after the kick before the edges are timed
+DIV_LATENCY = 8          # div2 rising edges from div_rst_n's release to the first divided edge (divider bench)
+RUN_B_T0 = 40e-9         # run B: the divider's first edge after this time takes the first reference edge
+RUN_B_OFFSET = 370e-12   # run B: the reference source's edge (its mid-point) this much before the divided
+                         # edge; the pad and refbuf delay it by about 270 ps at tt, so the divided clock
+                         # starts about 100 ps late at the detector
+RUN_B_CYCLES = 10
+RUN_B_MAX_TRIMS = 3
+
+
+# ---- 1. Fit of the DCO at this corner -----------------------------------------------------------------
+
+def measure_dco(c: ng.Corner, pts, name: str, settle: float) -> dict[tuple[int, int], float]:
+    """Frequencies (Hz) of the transistor DCO (dco bench's deck) at (band, code) points at the corner's supply."""
+    full = [(c.vdd, b, k) for b, k in pts]
+    if settle > 0:
+        probe, _, _ = measure_dco_probe(c, full, name)
+        deck = dcobench.deck_head(c, f"loop bench: DCO fit at {c.name}") + \
+            dcobench.control(full, [probe[q] for q in full], settle)
+    else:
+        deck = dcobench.deck_head(c, f"loop bench: DCO fit at {c.name}") + dcobench.control(full)
+    log, _ = ng.run(deck, name, c.run_dir)
+    freq, _ = dcobench.parse(log, full)
+    return {(b, k): freq[(v, b, k)] for v, b, k in full}
+
+
+def measure_dco_probe(c, full, name):
+    log, cpu = ng.run(dcobench.deck_head(c, f"loop bench: DCO probe at {c.name}") + dcobench.control(full),
+                      name + "_probe", c.run_dir)
+    f, st = dcobench.parse(log, full)
+    return f, st, cpu
+
+
+def fit_dco(c: ng.Corner) -> dict:
+    """Band and code for 1.0 GHz, fine step fl (Hz) and base P0 (LSB), from transistor runs."""
+    coarse_b = [0, 8, 16, 24, 31]
+    fc = measure_dco(c, [(b, 512) for b in coarse_b], "fit_coarse", 0.0)
+    fs = [fc[(b, 512)] for b in coarse_b]
+    if not fs[0] <= F_TARGET <= fs[-1]:
+        raise ng.SimulationError(f"DCO fit: 1.0 GHz outside the ladder ({fs[0] / 1e6:.1f} to {fs[-1] / 1e6:.1f} MHz)")
+    bx = int(round(float(np.interp(F_TARGET, fs, coarse_b))))
+    cand = [b for b in (bx - 1, bx, bx + 1) if 0 <= b <= 31]
+    ends = measure_dco(c, [(b, e) for b in cand for e in (0, 1023)], "fit_ends", FIT_SETTLE)
+    best = None
+    for b in cand:
+        f0, f1 = ends[(b, 0)], ends[(b, 1023)]
+        code = (F_TARGET - f0) / (f1 - f0) * 1023
+        if 0 <= code <= 1023 and (best is None or abs(code - 512) < abs(best[1] - 512)):
+            best = (b, code, f0, f1)
+    if best is None:
+        raise ng.SimulationError(f"DCO fit: 1.0 GHz lies in none of bands {cand}")
+    b, code, f0, f1 = best
+    fl = (f1 - f0) / 1023
+    return {"band": b, "fine": int(round(code)), "fl_hz": fl, "p0": F_TARGET / fl - 512 * b - code}
+
+
+# ---- 2. The logic --------------------------------------------------------------------------------------
+
+def compile_logic(c: ng.Corner, fit: dict, name: str, start_in_lock: bool = False, fine: int | None = None) -> Path:
+    """Compile the cosim wrapper and the RTL with this run's warm.svh into RUN_DIR/NAME/plurell.vvp."""
+    iverilog = shutil.which("iverilog")
+    if iverilog is None:
+        raise ng.SimulationError("iverilog is not on PATH")
+    d = c.run_dir / name
+    d.mkdir(parents=True, exist_ok=True)
+    p0 = int(round(fit["p0"]))
+    if not 0 < p0 < 65536:
+        raise ng.SimulationError(f"fitted P0 {p0} does not fit the 16-bit register")
+    code = fit["fine"] if fine is None else fine
+    (d / "warm.svh").write_text(
+        "// Written by benches/loop.py for one run: warm start of the closed loop.\n"
+        f"`define WARM_BAND {fit['band']}\n"
+        f"`define WARM_FINE {code * 64}\n"
+        f"`define WARM_P0 {p0}\n" + ("`define START_IN_LOCK\n" if start_in_lock else ""))
+    srcs = [str(HERE / "cosim" / "plurell_cosim.sv")] + sorted(str(q) for q in (HERE.parent / "rtl").glob("*.sv"))
+    out = d / "plurell.vvp"
+    proc = subprocess.run([iverilog, "-g2012", "-I", str(d), "-o", str(out)] + srcs, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise ng.SimulationError("iverilog failed: " + (proc.stderr or proc.stdout)[-2000:])
+    return out
+
+
+# ---- 3. Decks ------------------------------------------------------------------------------------------
+
+# d_cosim ports of benches/cosim/plurell_cosim.sv: its input vector, then its output nodes in order.
+COSIM_IN = ["clk_ref", "rst_n", "div_clk", "pd"]
+COSIM_OUT = (ng.BAND_LINES + ng.FINE_TH_LINES + ng.FINE_BIN_LINES +
+             ["m0", "m1", "en", "en_dco", "div_rst_n", "locked", "lost"])
+COSIM_IN_NODE = {"clk_ref": "ref", "rst_n": "rst_n", "div_clk": "div", "pd": "pd"}
+
+
+def reference_pwl(vdd: float, t_first: float, t_end: float, step_at: float | None) -> str:
+    """PWL of the reference source: 62.5 MHz, 50% duty, 0.5 ns edges starting at t_first (the rising edge's
+    start); with step_at, every edge after it comes STEP later."""
+    pts = [(0.0, 0.0)]
+    k = 0
+    while True:
+        r = t_first + k * T_REF
+        if r > t_end:
+            break
+        if step_at is not None and r >= step_at:
+            r += STEP
+        f = r + T_REF / 2
+        pts += [(r, 0.0), (r + REF_EDGE, vdd), (f, vdd), (f + REF_EDGE, 0.0)]
+        k += 1
+    return "Vref refsrc 0 PWL(" + " ".join(f"{t:.6e} {v:g}" for t, v in pts) + ")"
+
+
+def common_lines(c: ng.Corner, title: str) -> list[str]:
+    return [f"* {title}",
+            f".include {c.header}",
+            f".include {c.netlist}",
+            f".include {ng.ROOT}/analog/pll_analog.spice",
+            ".options method=trap",
+            "Vsup vdd 0 {vdd}",
+            "* reference through the pad (50 ohm source, 1 pF)",
+            "Rpad refsrc ref_in 50", "Cpad ref_in 0 1p",
+            "* the forwarded clock's load on the link",
+            "Cload fclk 0 150f"]
+
+
+def logic_lines(c: ng.Corner, vvp: Path) -> list[str]:
+    ins = " ".join(f"{n}_d" for n in COSIM_IN)
+    outs = " ".join(f"{n}_d" for n in COSIM_OUT)
+    lines = ["* the logic (RTL in Icarus), bridged with real edges: 100 ps, 2 kohm",
+             f".model abr adc_bridge(in_low={c.vdd / 2:.3f} in_high={c.vdd / 2:.3f} rise_delay=1p fall_delay=1p)",
+             f".model dbr dac_bridge(out_low=0 out_high={c.vdd} out_undef={c.vdd / 2:.3f} t_rise=100p t_fall=100p)",
+             f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=50p"]
+    for n in COSIM_IN:
+        lines.append(f"Ain_{n} [{COSIM_IN_NODE[n]}] [{n}_d] abr")
+    lines.append(f"Alogic [{ins}] [{outs}] logic")
+    for n in COSIM_OUT:
+        lines += [f"Aout_{n} [{n}_d] [{n}_s] dbr", f"Rdrv_{n} {n}_s {n} 2k"]
+    lines += [f"Cw_{n} {n} 0 2f" for n in ("en_dco", "locked", "lost")]
+    return lines
+
+
+def analog_lines(fit: dict, standins: set[str]) -> list[str]:
+    ctl = ng.CODE_LINES
+    if not standins:
+        ports = " ".join(["vdd", "0", "ref_in", "en", "m0", "m1", "div_rst_n"] + ctl + ["fclk", "ref", "div", "pd"])
+        return [f"xp {ports} pll_analog"]
+    lines = [f".include {HERE}/behav/standins.spice",
+             "* the groups of pll_analog written out, some as behavioural stand-ins"]
+    dco_ports = " ".join(["vdd", "0", "en"] + ctl + ["fclk", "ck_dv"])
+    if "dco" in standins:
+        lines.append(f"xdco {dco_ports} dco_behav p0={fit['p0']:.2f} fl={fit['fl_hz']:.8g}")
+    else:
+        lines.append(f"xdco {dco_ports} dco_core")
+    if "divider" in standins:
+        lines.append(f"xdiv vdd 0 ck_dv div_rst_n m0 m1 div divider_behav n={N_DIV} latency={2 * DIV_LATENCY}")
+    else:
+        lines.append("xdiv vdd 0 ck_dv div_rst_n m0 m1 div divider")
+    lines.append("xdet vdd 0 ref_in ref div pd " + ("detector_behav" if "detector" in standins else "detector"))
+    lines += ["Cw_ck_dv ck_dv 0 2.75f", "Cw_div div 0 6.5f", "Cw_ref ref 0 9.5f", "Cw_pd pd 0 5f",
+              "Cw_fclk fclk 0 3.5f", "Cw_ref_in ref_in 0 3.5f"]
+    return lines
+
+
+def run_a_deck(c: ng.Corner, vvp: Path, fit: dict, standins: set[str]) -> str:
+    lines = common_lines(c, f"Plurell closed loop at {c.name}: settling run (stand-ins: {','.join(sorted(standins))})")
+    lines += [reference_pwl(c.vdd, 4e-9, T_END, T_STEP),
+              "* reset from the host",
+              f"Vrst rst_n 0 PWL(0 0 {T_RESET:.3e} 0 {T_RESET + 1e-10:.3e} {c.vdd})"]
+    lines += analog_lines(fit, standins) + logic_lines(c, vvp)
+    lines += [".control", "set num_threads=1",
+              "save v(ref) v(div) v(pd) v(locked) v(lost)",
+              f"tran 5p {T_END:.4e} 0 {T_MAX:.3e}",
+              "write run_a.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def preset_deck(c: ng.Corner, band: int, fine: int) -> str:
+    """The analog level at its operating point with the lines held at a code by DC sources (no logic):
+    the voltages that run B presets, so that it starts in lock with the bias already settled."""
+    lines = common_lines(c, f"Plurell at {c.name}: operating point at band {band}, code {fine}")
+    lines += ["Vref refsrc 0 0", f"Vrst rst_n 0 {c.vdd}"]
+    lv = ng.code_levels(band, fine)
+    levels = dict(lv, en=1, en_dco=1, m0=1, m1=0, div_rst_n=1, locked=0, lost=0)
+    for n in COSIM_OUT:
+        lines += [f"V{n} {n}_s 0 {c.vdd if levels[n] else 0}", f"Rdrv_{n} {n}_s {n} 2k"]
+    lines += analog_lines({}, set())
+    lines += [".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def preset_ics(log: str, vdd: float) -> list[str]:
+    """.ic lines for every node of the DCO group from an operating-point log; ring stage 1 gets the kick."""
+    ics = []
+    for ln in log.splitlines():
+        parts = ln.split("=")
+        if len(parts) != 2:
+            continue
+        name = parts[0].strip()
+        if not (name.startswith("xp.xdco.") or name.startswith("v(xp.xdco.")):
+            continue
+        node = name[2:-1] if name.startswith("v(") else name
+        if node in ("xp.xdco.p1", "xp.xdco.n1"):
+            continue
+        try:
+            ics.append(f".ic v({node})={float(parts[1]):.6g}")
+        except ValueError:
+            continue
+    if len(ics) < 20:
+        raise ng.SimulationError(f"run B: only {len(ics)} node voltages of the DCO group in the preset run")
+    return ics + [f".ic v(xp.xdco.p1)={vdd} v(xp.xdco.n1)={vdd - 0.6:.3f}"]
+
+
+def run_b_deck(c: ng.Corner, vvp: Path, t_first: float | None, t_end: float, ics: list[str]) -> str:
+    """Whole transistor deck started in lock; t_first None: the reference is held low (trim runs)."""
+    lines = common_lines(c, f"Plurell closed loop at {c.name}: ten cycles on transistors, started in lock")
+    lines.append(reference_pwl(c.vdd, t_first, t_end, None) if t_first is not None else "Vref refsrc 0 0")
+    lines += ["* reset from the host: released from the start (the logic is preset in lock)",
+              f"Vrst rst_n 0 {c.vdd}"]
+    lines += analog_lines({}, set()) + logic_lines(c, vvp)
+    lines += ["* the DCO group preset at its operating point at this code (the preset run), stage 1 kicked"] + ics
+    vec = "v(ref) v(div) v(pd) v(xp.ck_dv) i(vsup) " + " ".join(f"v({n})" for n in ng.FINE_TH_LINES + ng.FINE_BIN_LINES)
+    lines += [".control", "set num_threads=1", f"save {vec}",
+              f"tran 5p {t_end:.4e} 0 {T_MAX:.3e}",
+              "write run_b.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---- 4. Figures ---------------------------------------------------------------------------------------
+
+def run_a_figures(c: ng.Corner, rawfile: Path) -> dict[str, float]:
+    plot = raw.read_plot(rawfile, "Transient")
+    t = raw.vector(plot, "time")
+    th = c.vdd / 2
+    t_ref = ms.crossings(t, raw.vector(plot, "v(ref)"), th, "rising")
+    t_div = ms.crossings(t, raw.vector(plot, "v(div)"), th, "rising")
+    te, err = ms.phase_error(t_ref, t_div, min_edges=16)
+    lockv, lostv = raw.vector(plot, "v(locked)"), raw.vector(plot, "v(lost)")
+    up = ms.crossings(t, lockv, th, "rising")
+    down = ms.crossings(t, lockv, th, "falling")
+    lost = ms.crossings(t, lostv, th, "rising")
+    fig: dict[str, float] = {}
+    reached = up.size > 0 and up[0] < T_STEP
+    held = reached and not np.any(down > up[0]) and lockv[-1] > th
+    fig["locked_a"] = 1.0 if (held and lost.size == 0 and lostv[-1] < th) else 0.0
+    if up.size:
+        fig["lock_us"] = (up[0] - T_RESET) * 1e6
+    rec = ms.recovery_time(te, err, T_STEP, RECOVERY_BOUND)
+    fig["recovery_ns"] = rec * 1e9
+    fig["static_phase_error_ps"] = ms.static_phase_error(te, err, T_STEP + rec + HOLD_AFTER_RECOVERY, T_END) * 1e12
+    # pd decisions after the step: the detector's output at each reference falling edge (where the logic takes it)
+    t_fall = ms.crossings(t, raw.vector(plot, "v(ref)"), th, "falling")
+    tf = t_fall[t_fall > T_STEP]
+    pdv = np.interp(tf, t, raw.vector(plot, "v(pd)")) > th
+    fig["max_equal_decisions"] = float(ms.longest_run(pdv))
+    return fig
+
+
+def fine_codes(plot, t_at: np.ndarray, vdd: float) -> np.ndarray:
+    """The fine code on the DAC's lines at the given times, decoded from the thermometer and binary lines."""
+    t = raw.vector(plot, "time")
+    th = np.zeros(t_at.size)
+    for n in ng.FINE_TH_LINES:
+        th += np.interp(t_at, t, raw.vector(plot, f"v({n})")) > vdd / 2
+    b = np.zeros(t_at.size)
+    for i, n in enumerate(ng.FINE_BIN_LINES):
+        b += (np.interp(t_at, t, raw.vector(plot, f"v({n})")) > vdd / 2) * (1 << i)
+    return 32 * th + b
+
+
+def dco_freq(plot, t0: float, t1: float, vdd: float) -> float:
+    t = raw.vector(plot, "time")
+    e = ms.crossings(t, raw.vector(plot, "v(xp.ck_dv)"), vdd / 2, "rising")
+    e = e[(e >= t0) & (e <= t1)]
+    if e.size < 5:
+        raise ms.MeasureError(f"DCO clock: {e.size} edges between {t0} and {t1}")
+    return (e.size - 1) / (e[-1] - e[0])
+
+
+def run_b_figures(c: ng.Corner, plot, t_first: float) -> dict[str, float]:
+    t = raw.vector(plot, "time")
+    th = c.vdd / 2
+    t_ref = ms.crossings(t, raw.vector(plot, "v(ref)"), th, "rising")
+    t_div = ms.crossings(t, raw.vector(plot, "v(div)"), th, "rising")
+    t_ck = ms.crossings(t, raw.vector(plot, "v(xp.ck_dv)"), th, "rising")
+    d = t_div[t_div > t_first - T_REF / 2]
+    if d.size < RUN_B_CYCLES:
+        raise ms.MeasureError(f"run B: {d.size} divided edges, need {RUN_B_CYCLES}")
+    counts = [int(np.count_nonzero((t_ck > d[k]) & (t_ck <= d[k + 1]))) for k in range(d.size - 1)]
+    fig = {"count_ok": 1.0 if all(n == N_DIV for n in counts) else 0.0}
+    te, err = ms.phase_error(t_ref, d, min_edges=RUN_B_CYCLES - 1)
+    codes = fine_codes(plot, te + 0.75 * T_REF, c.vdd)      # the code in force after each decision
+    # a correction of the right sign: with the divided clock late (error > 0, pd = 0) the code must rise,
+    # with it early it must fall, and the phase error must shrink towards zero
+    slope = float(np.polyfit(np.arange(err.size), err, 1)[0])
+    sign = 1.0 if err[0] > 0 else -1.0
+    fig["runb_err_start_ps"] = float(err[0] * 1e12)
+    fig["runb_err_end_ps"] = float(err[-1] * 1e12)
+    fig["runb_code_change"] = float(codes[-1] - codes[0])
+    fig["correction_ok"] = 1.0 if (sign * (codes[-1] - codes[0]) > 0 and sign * slope < 0
+                                   and abs(err[-1]) < abs(err[0])) else 0.0
+    w = (t >= te[0]) & (t <= te[-1])
+    isup = -raw.vector(plot, "i(vsup)")
+    fig["power_mw"] = float(np.trapezoid(isup[w], t[w]) / (t[w][-1] - t[w][0]) * c.vdd * 1e3)
+    return fig
+
+
+# ---- 5. The runs ---------------------------------------------------------------------------------------
+
+def run_a(c: ng.Corner, fit: dict, standins: set[str]) -> tuple[dict, float]:
+    vvp = compile_logic(c, fit, "run_a")
+    _, cpu = ng.run(run_a_deck(c, vvp, fit, standins), "run_a", vvp.parent, timeout_s=3 * 3600)
+    fig = run_a_figures(c, vvp.parent / "run_a.raw")
+    fig["cpu_s_per_us_a"] = cpu / (T_END * 1e6)
+    return fig, cpu
+
+
+def run_b(c: ng.Corner, fit: dict) -> dict:
+    """Trim the code on the whole transistor deck with the reference held low, then run ten cycles."""
+    code = fit["fine"]
+    for k in range(RUN_B_MAX_TRIMS):
+        vvp = compile_logic(c, fit, f"run_b_trim{k}", start_in_lock=True, fine=code)
+        log, _ = ng.run(preset_deck(c, fit["band"], code), "preset", vvp.parent)
+        ics = preset_ics(log, c.vdd)
+        t_end = RUN_B_T0 + 2.5 * T_REF
+        ng.run(run_b_deck(c, vvp, None, t_end, ics), "run_b", vvp.parent)
+        plot = raw.read_plot(vvp.parent / "run_b.raw", "Transient")
+        f = dco_freq(plot, RUN_B_T0 - 10e-9, t_end, c.vdd)
+        step = int(round((F_TARGET - f) / fit["fl_hz"]))
+        if abs(step) <= 2:
+            break
+        code += step
+        if not 0 <= code <= 1023:
+            raise ng.SimulationError(f"run B: the trimmed code {code} left the band")
+    else:
+        raise ng.SimulationError(f"run B: the code did not settle within {RUN_B_MAX_TRIMS} trims")
+    # the divided clock of the last trim run: the first edge after RUN_B_T0 takes the first reference edge
+    t = raw.vector(plot, "time")
+    t_div = ms.crossings(t, raw.vector(plot, "v(div)"), c.vdd / 2, "rising")
+    t_div = t_div[t_div > RUN_B_T0]
+    if t_div.size == 0:
+        raise ms.MeasureError("run B: no divided edge after the trim run's start")
+    # the reference's rising edge crosses VDD/2 mid-way through its PWL ramp (the pad filters it a little)
+    t_first = t_div[0] - RUN_B_OFFSET - REF_EDGE / 2
+    t_end = t_first + (RUN_B_CYCLES + 0.8) * T_REF
+    vvp = compile_logic(c, fit, "run_b", start_in_lock=True, fine=code)
+    _, cpu = ng.run(run_b_deck(c, vvp, t_first, t_end, ics), "run_b", vvp.parent)
+    plot = raw.read_plot(vvp.parent / "run_b.raw", "Transient")
+    fig = run_b_figures(c, plot, t_first)
+    fig["runb_code"] = code
+    fig["dco_mhz_b"] = f / 1e6
+    fig["cpu_s_per_us_b"] = cpu / (t_end * 1e6)
+    return fig
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--standins", default="", help="only a closure with these stand-ins: dco,divider,detector")
+    args = ap.parse_args(argv)
+    standins = {x for x in args.standins.split(",") if x}
+    bad = standins - {"dco", "divider", "detector"}
+    if bad:
+        raise ng.SimulationError(f"unknown stand-in group(s): {sorted(bad)}")
+    c = ng.Corner.from_env()
+    fit = fit_dco(c)
+    fig = {"warm_band": fit["band"], "warm_fine": fit["fine"], "fit_lsb_khz": fit["fl_hz"] / 1e3, "fit_p0": fit["p0"]}
+    if standins:
+        fa, _ = run_a(c, fit, standins)
+        fa["locked"] = fa.pop("locked_a")
+        fig.update(fa)
+    else:
+        fa, _ = run_a(c, fit, {"dco", "divider"})
+        fb = run_b(c, fit)
+        fig.update(fa)
+        fig.update(fb)
+        fig["locked"] = 1.0 if (fa["locked_a"] == 1 and fb["count_ok"] == 1 and fb["correction_ok"] == 1) else 0.0
+    for k, v in fig.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ng.SimulationError, ms.MeasureError, raw.RawError) as exc:
+        print(f"loop bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

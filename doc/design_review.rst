@@ -1,0 +1,118 @@
+Design review of the plan
+=========================
+
+The plan (Plurell architecture, revision 2) was reviewed before design work by reviewers who had no part
+in it and got only the requirements and the plan; they worked concrete cases by hand and by small
+iterations of the plan's loop equations, and simulated no circuit. A second reading of the plan and the
+specification added cases S1 to S5, also without simulation. Each row names the test or run in this
+repository that covers it; where that part is not built yet, the row says so and the case stands in
+``signoff/pending``.
+
+Severity: *blocks ROW* (a locked row would fail), *costs margin*, *cosmetic*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run that covers it
+   * - R1
+     - An integer kp of 1 LSB moves the phase 1.0 to 1.4 ps a cycle, so the tracking gear's jitter
+       transfer cannot fall to 1.5 MHz.
+     - blocks bandwidth_tracking
+     - The filter keeps 6 fractional bits; a first-order sigma-delta (error feedback) at 62.5 MHz drives
+       the fine LSB; gains scale with the lock position p.
+     - ``tests/test_model.py`` (bit-exact filter, bandwidth scaling) and ``python3 -m plurell.model``:
+       tracking 1.24 to 1.36 MHz for p 8000 to 32000 (model). The ``model`` bench row
+       ``bandwidth_tracking`` is not built yet (pending).
+   * - R2
+     - The plan's loss rule (24 equal decisions) fires on the specification's own 200 ps step.
+     - blocks lock_typical
+     - Loss is a slip of the cycle counter or 512 equal decisions in a row.
+     - RTL test ``tests/rtl`` (230 equal decisions after lock: no loss; 512: loss); model: 200 ps step
+       makes at most 167 equal decisions; transistor ``loop`` bench holds ``locked`` through the step
+       (see the README's table).
+   * - R3
+     - Frequency acquisition hands the bang-bang loop an error it cannot pull in; lock declared on a
+       slipping loop.
+     - blocks lock_time
+     - Restart-and-sign search, slew then acquisition gear, a lock rule of 64 slip-free cycles with pd
+       density 25 to 75% in each quarter.
+     - Lock rule: RTL test (gear shift on a balanced sequence). The search is not built yet (pending:
+       ``band-search``, ``fine-search``); ``lock_time`` pending.
+   * - R4
+     - Band search can pick a band that misses the target; no escape; no FAIL for a reference outside
+       every band.
+     - blocks lock_time, logic_bench
+     - A fine code that rails below LOCKED hops one band toward the rail; a rail in band 0 or 31 sets
+       FAIL; each decision waits out the replica.
+     - Not built yet (pending: ``band-search``, ``logic-bench``).
+   * - R5
+     - The first hop's 16 LSB residual breaks the temperature ramp; band cells fed vn through another
+       mirror than the fine LSB.
+     - blocks temp_ramp_phase_error
+     - Band cells are groups of the fine MSB unit (same L, gate node vcmp, drain node and one output
+       diode), sized for sigma 0.3% or less; HOP_OFFSET learnt by a calibration hop.
+     - ``dac`` bench: band step in LSB (schematic); calibration hop and ramp not built yet (pending).
+   * - R6
+     - Band overlap on its limit with PB = 2F/3.
+     - blocks band_overlap
+     - PB = F/2 (overlap 0.50 nominal).
+     - ``dco`` bench ``overlap_min`` at typical (see the README's table); other corners run in CI.
+   * - R7
+     - xhigh_po alone in the beta multiplier makes I rise about 3.5 times over temperature.
+     - blocks range_low, range_high, temp_ramp_unlocked
+     - The bias resistor flattens the TC of I/V_CM (kit n-diffusion resistor, positive TC).
+     - ``bias`` bench: I_BIAS and V_CM at -40 and 105 C, drift of I/V_CM.
+   * - R8
+     - The CPU budget of one CI run does not add up.
+     - costs margin (CI time)
+     - DCO transients start from the operating point with a kick; the loop's CPU time is measured.
+     - ``loop`` bench prints ``cpu_s_per_us``; CI log gives each bench's time.
+   * - R9
+     - The duty-cycle budget has no margin.
+     - costs margin
+     - d2s 0.8%, fcbuf 0.4%, mismatch 1.0% (3 sigma), ring 0.2%.
+     - ``buffer`` bench, 20 mismatch samples (``duty_cycle`` row).
+   * - R10
+     - Hop guarantee arithmetic: a landing at F/6 needs drift 0.71 F, not 0.7 F.
+     - cosmetic
+     - With PB = F/2 a hop from any landing needs drift 5F/8; the plan asks 0.75 F.
+     - Model ramp, not built yet (pending ``temp_ramp_hops``).
+   * - S1
+     - Band search takes a one-count tie of the 16-cycle counter as a sign and ends one band away; fine
+       search then stops 2.6% off and the loop slips.
+     - blocks lock_time
+     - Band search ends with restart-and-sign tests (N = 4) at codes 256 and 768 of the chosen band,
+       stepping a band until the target lies between them; fine search starts from +-F/2.
+     - Not built yet: the rule is in the sequencer's description (``rtl/plurell_ctrl.sv``); pending
+       ``band-search``.
+   * - S2
+     - At a fast corner with the lowest frequency at 0.85 GHz, 875 MHz sits at code 125 of band 0, out
+       of the fine search's reach and below the hop threshold.
+     - blocks range_low at N = 14
+     - The ladder's lowest frequency is at most 800 MHz at every corner and both temperature ends (a
+       row of the project's own, ``range_low_margin``); drift hops stop at bands 0 and 31.
+     - ``dco`` bench ``fmin_mhz`` against the project's row ``range_low_margin``; the hop limit is not
+       built yet (pending ``drift-tracking``).
+   * - S3
+     - After a slip the sequencer retries the same band for ever (warm start far from the target).
+     - blocks lock_time
+     - A slip after FINE_SEARCH before LOCKED goes to BAND_SEARCH; a second slipping pass sets FAIL.
+     - Not built yet: rule in the sequencer's description; pending ``band-search``.
+   * - S4
+     - The detector's output races the logic's clock tree on the same reference edge.
+     - blocks lock_corners
+     - pd is captured in one flop on the reference's falling edge and used at the next rising edge
+       (latency stays 1.5 cycles).
+     - ``rtl/plurell_ctrl.sv`` and the RTL tests; the flow's input constraint from the detector's
+       measured delay is not built yet (pending ``flow``).
+   * - S5
+     - The calibration hop runs before phase is acquired, so it slips or learns a wrong HOP_OFFSET.
+     - blocks temp_ramp_phase_error
+     - CAL_HOP runs after PHASE_ACQ has balanced pd and settled the integral, before LOCKED;
+       HOP_OFFSET learns only from a hop that settled without a slip.
+     - Not built yet: rule in the sequencer's description; pending ``cal-hop``.

@@ -1,0 +1,188 @@
+Design failures
+===============
+
+Each failure met while building Plurell: what was seen, why, what fixed it, and the run that shows it.
+Runs named "scratch" were one-off decks outside the repository's benches; the bench named beside a fix
+shows the fixed state and can be repeated with ``signoff sim signoff/plurell.toml BENCH --corner C``.
+All figures are schematic unless a line says otherwise.
+
+Bias
+----
+
+F1. Beta multiplier drifts too much over temperature
+   *Symptom*: the first cut, a beta multiplier whose resistor was the kit's most positive-TC one
+   (n-diffusion, TC1 about +1.4e-3/C), gave a 65.8% peak-to-peak drift of I_BIAS/V_CM over -40 to 105 C
+   (bias bench at tt on that cut). *Cause*: I of a beta multiplier goes as 1/(mu R^2): mobility alone
+   doubles it from 105 C to -40 C, R^2 of the best kit resistor recovers only 1.44 of it, and V_CM
+   (= V_SG) falls 1.2 mV/C while I rises. *Fix*: a V_SG/R self-biased loop: the V_SG of eight DAC units
+   stands across the n-diffusion resistor, so I/V_CM = 1/(48 R) and drifts only with R's TC: 20.9% at
+   tt, 18.6% at ss, 20.8% at ff (bias bench, ``i_over_v_drift_pct``). The loop still sets I_BIAS and V_CM
+   together from one node, vcmp, which biases the DAC's units, the band cells and the replica's target.
+
+F2. Start-up stalls on the DAC's gate line
+   *Symptom*: ``startup_ok = 0``, V_CM 0.49 V at 20 us (bias bench, first cut). *Cause*: the 0.4 nF of DAC
+   unit gates on vcmp was slewed only by the start-up kick. *Fix*: a separate 127 uA output diode drives
+   vcmp outside the core loop (bias bench: ``startup_ok = 1``).
+
+F3. Core loop unstable with the gate line inside it
+   *Symptom*: phase past -180 degrees (scratch AC run, loop broken). *Cause*: the gate line's pole inside
+   the loop. *Fix*: the load out of the loop and 3.3 pF of MIM at node b: 69 to 79 degrees at all corners
+   and temperatures (scratch AC runs).
+
+F4. Drift out of the window at ss
+   *Symptom*: 12.0% at ss (bias bench, first core sizing). *Cause*: at 1.71 V and -40 C node b fell to
+   about 0.2 V and XMN4 left saturation. *Fix*: four times the fingers in XMN3 to XMN5: 18.6%.
+
+F5. Bias and DAC settle in 3.7 to 4.6 us, not in the plan's 1 us
+   *Symptom*: I_sum reaches 0.1% of its final value 3.68 us (tt), 4.57 us (ss), 3.04 us (ff) after en
+   rises (dac bench, ``settle_us``); the plan's BIAS_WAIT was 64 reference cycles (1.02 us). *Cause*: the
+   diode that drives vcmp has C/gm = 0.4 nF / 1 mS = 0.4 us, behind about 2 us of slewing at 127 uA.
+   A fast-charge follower reached 0.84 us at tt but oscillated at ff (scratch runs), and was not kept.
+   *Fix*: BIAS_WAIT is 320 cycles (5.12 us) in the logic; the project row ``dac_startup`` (at most
+   5.0 us) keeps the bias inside it. Open: a faster bias would give back 4 us of lock time.
+
+DAC
+---
+
+F6. Binary LSB sub-mirror 10% strong
+   *Symptom*: DNL 2.49 LSB, ``monotonic = 0`` (dac bench, tt). *Cause*: unequal V_DS across the nfet
+   mirror and drain-induced barrier lowering in the weak-inversion diode. *Fix*: a W=1.2 L=20 nfet mirror
+   (dac bench: ``monotonic = 1``, DNL 0.84).
+
+F7. NMOS steering switches starved at high vn
+   *Symptom*: band step 345 LSB at band 30 and 219 LSB at -40 C (dac bench, regular nfet switches);
+   467 LSB at ss and -40 C with nfet_lvt. *Cause*: with vn near 0.9 V the switch's gate drive is too
+   small. *Fix*: pfet_lvt switches driven by the complements: 512.4 / 514.7 / 510.1 LSB at tt / ss / ff
+   (dac bench, ``band_step_lsb``).
+
+F8. Kit model bins
+   *Symptom*: "Vsat not positive" for a pfet W=4 nf=2 L=4, no model above W = 1010 um, and a W=3.6 finger
+   30% strong (DNL 1.41). *Cause*: the kit bins the lvt pfet by total W while the device uses W/nf.
+   *Fix*: every unit-type PMOS has 7.2 um fingers in the widest bin, at most 140 fingers a device.
+
+F9. Slow binary sub-mirror
+   *Symptom*: with a binary bit set, I_sum settled 1 us later than without (4.65 against 3.67 us at tt,
+   dac bench on the earlier cut). *Cause*: one unit pulled 14 pF of weak-inversion gates down at
+   0.1 V/us. *Fix*: a four-unit reference, one finger a LSB at L=4: ``settle_us`` equals
+   ``settle_c512_us`` at tt, ss and ff.
+
+F10. Current probes ring under trap
+   *Symptom*: -i() of a probe drifted by 30 LSB over microseconds while vn held to 1 uV, and jumped at the
+   last time point (dac bench, earlier cut). *Fix*: the settling figures are read from v(vn).
+
+Ring, replica, op-amp, d2s
+-------------------------
+
+F11. ``mult=`` on a kit device is ignored
+   *Symptom*: an nfet W=4 L=1 with ``mult=16`` drew the same 49.2 uA as with ``mult=1`` (scratch deck).
+   *Fix*: nf and W only, never mult.
+
+F12. Regular pfet loads off at V_SG = V_CM
+   *Symptom*: no current in the symmetric loads. *Cause*: |Vt| of 0.86 to 1.0 V at L >= 0.3 against
+   V_CM of 0.65 to 0.8 V. *Fix*: pfet_01v8_lvt loads (and lvt DAC units, for the same reason).
+
+F13. Loads too strong, then too weak
+   *Symptom*: with W=12 L=0.35 loads vr went to the rail and the ring did not start; with W=16 L=0.5 and
+   a narrow pair, f at 0.45 mA exceeded f at 0.7 mA at ss. *Fix*: input pairs W=8 for gm/I, diode load
+   sized to carry about 0.6 of the band-0 tail at V_CM (ring bench at tt, ss, ff).
+
+F14. d2s failures at ss
+   *Symptom*: an lvt-PMOS pseudo-differential first stage failed at 1.2 GHz; an NMOS pair with resistor
+   loads gave 48.8% duty at ss and failed at 1.75 GHz; a weak cross-coupled pair gave 51.7%. *Fix*:
+   AC-coupled self-biased inverters with lvt PMOS, an L=0.15 cross-coupled pair: 49.87 to 50.03% at 1 GHz
+   (ring bench, ``duty1_pct``).
+
+F15. The replica loop's one-stage OTA left 3 to 4 mV between rep and vcmp
+   *Symptom*: rep - vcmp 2.6 to 4.4 mV, and a DCO started from its operating point changed its period by
+   5% over 40 ns (period at band 0 code 0, tt: 1197 to 1267 ps; scratch DCO transient) as the ring's
+   coupling shifted vr. *Cause*: 44 dB of loop gain. *Fix*: a two-stage op-amp (Miller compensation with
+   a series resistor): 0.10 mV at tt, 74 to 76 degrees (opamp bench, ``rep_err_mv``, ``pm_min_deg``).
+   Still open: the period after a kick settles to 0.05% only in 15 to 20 ns (scratch run at tt), so the
+   DCO bench's six-period read carries up to about 0.3% of start-up error.
+
+F16. Op-amp static error and margin while it was redesigned
+   *Symptom*: 1.1 mV with the output sink at 4 times the reference; 8 degrees with a 0.42 pF Miller cap.
+   *Cause*: the output PMOS at about 0.9 V V_SD pulled stage 1 off balance; the output pole of the
+   control gates below twice the crossover. *Fix*: sink at 3 times, 0.85 pF and about 16 kohm (opamp
+   bench).
+
+F17. Duty-cycle mismatch of the forwarded clock (open)
+   *Symptom*: ``duty_cycle`` misses at tt: 3 sigma 44.74 to 53.50% (buffer bench, 20 samples), sigma
+   1.46%. *Cause*: threshold mismatch of the minimum-length NMOS in the d2s (0.6 to 0.7% sigma of duty
+   alone, scratch) and in the ring itself (0.5 to 0.6%, scratch, ten seeded DCO runs). Three d2s
+   redesigns (a preamp before the coupling, a second self-biased stage, longer and larger devices) did
+   not hold at ss: the last reached 0.29 to 0.37% at tt but 0.75% at ss and stopped toggling at 1.75 GHz.
+   Open; listed in ``signoff/pending``.
+
+Dividers and forwarded-clock buffer
+-----------------------------------
+
+F18. fcbuf duty drifted over corners
+   *Symptom*: -1.7 to -0.3% added by the buffer (scratch). *Cause*: the regular pfet's trip point moves
+   about 80 mV over temperature at ss. *Fix*: lvt PMOS at L=0.35 in every stage, last-stage ratio 1.19:
+   +0.11 / -0.21 / -0.04% on the real DCO (buffer bench, nominal).
+
+F19. divn's Johnson counter was not self-correcting
+   *Symptom*: for 8, a second 8-cycle with two edges a period; for 9, a 3-cycle. *Fix*: a "not s2" term
+   in the feedback for 8 and 9; every state reaches the right cycle within 10 edges (all 32 states
+   enumerated; divider bench ``div_ok``).
+
+F20. The divider's restart latency was not centred
+   *Symptom*: the first divided edge came 5 div2 edges (8.7 to 10.6 ns) after the release of div_rst_n,
+   about 6 ns before the next reference edge: a 6 ns phase error at the start of acquisition. No reset
+   state of the five-flop Johnson counter can delay the first edge (a shift register that starts at 00000
+   cannot stay low for M - 1 edges and then join its cycle). *Fix*: a pipe of three flops on rst_n feeding
+   the counter's restart gate: the first edge comes on the M-th clock edge (M = 7, 8, 9), 14.0 to 16.2 ns
+   after the release at 875 MHz, 1.0 GHz and 1.125 GHz (divider bench ``rst_latency_cycles`` = 8,
+   ``rst_latency14_cycles`` = 7, ``rst_latency18_cycles`` = 9 at tt, ss, ff; scratch sweep of the release
+   over one clock period). Cost: 11 uW at tt.
+
+F20b. Divider bench stopped with "Timestep too small"
+   *Symptom*: at 1 GHz the run stopped at 129.5 ns. *Cause*: a maximum step of exactly T/50 met the clock
+   source's breakpoints within a rounding error. *Fix*: maximum step T/51 (divider bench).
+
+Logic and loop
+--------------
+
+F21. Icarus shim drops bits past 31 of a d_cosim port
+   *Symptom*: the d_cosim smoke deck reached 141 ns in 15 CPU-minutes and no band line moved (gdb: ngspice
+   spinning in ivlng's step function). *Cause*: ngspice 45's Icarus shim keeps one 32-bit word a port.
+   *Fix*: the wrapper's outputs in ports of 32 bits or fewer (``tests/test_cosim.py``).
+
+F22. Two Icarus cosimulations in one ngspice run
+   *Symptom*: "This VVP simulation has already run and can not be reused", then a crash (loop bench, run
+   A with a Verilog divider stand-in). *Cause*: the shim holds one libvvp. *Fix*: the divider stand-in is
+   XSPICE (d_fdiv behind a d_and gate), with i_count set for the restart latency.
+
+F23. Tracking gains of the first RTL
+   *Symptom*: (KI*p) >> 16 was zero for p < 8192 with KI_TRK = 8, and KP_TRK = 131 made recovery from the
+   200 ps step jump between 3.5 and 5.1 us (second overshoot 42 to 60 ps on the 50 ps bound). *Fix*:
+   KP_TRK 180, KI_TRK 11, KI_ACQ 48 (``python3 -m plurell.model``: tracking 1.24 to 1.36 MHz,
+   acquisition 5.14 to 5.22 MHz, model).
+
+F24. Warm start rang for 10 us
+   *Symptom*: in the loop bench's run A at tt the phase error went -806, +1267, -553, +257 ps with a
+   4.4 us period and no lock by 14 us. *Cause*: a warm start leaves up to about a nanosecond of phase
+   error; slewing it out at the acquisition gear's 2.9 ps a cycle winds the integral up. *Fix*: a slew
+   gear (8 x kp, 4 x ki of the acquisition gear) for the first 128 cycles of PHASE_ACQ (register SLEW);
+   model: lock within 320 cycles for +-2 ns and +-25 LSB at p 19000 to 32000. With ki = 0 in the slew
+   gear the loop drifted 500 ps after the gear change (run A, a 9 LSB frequency error of the stand-in),
+   so the slew gear keeps an integral. Run A then locked at 8.2 us (loop bench).
+
+F25. The whole transistor loop is too slow to simulate
+   *Symptom*: 14 ms of CPU a time point for pll_analog (scratch timing: 1199 time points of a 14 ns DCO
+   run in 17.7 s; the DAC's 345 devices take most of the device load time). 14 us of loop at 20 ps steps
+   is about 2.8 CPU-hours. *Fix*: the specification's two-run form (loop bench): run A settles the loop
+   with the DCO and dividers as stand-ins fitted at the corner, run B runs ten reference cycles on
+   transistors alone, started in lock.
+
+Benches
+-------
+
+F26. ngspice measure lines read as figures
+   *Symptom*: lines such as "ta = ..." from ``meas`` in ``.control`` were judged as figures. *Fix*: the
+   decks send ``meas`` output to /dev/null and print figures with ``echo`` only.
+
+F27. Temperature overridden in a deck
+   *Symptom*: ``option temp`` lost after ``reset``. *Fix*: set it after ``reset`` and check "TEMP = -40"
+   in the log (divider bench).

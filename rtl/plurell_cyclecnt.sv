@@ -1,0 +1,75 @@
+// plurell_cyclecnt: cycle counter for slip detection.
+// A Gray counter of div_clk (the only logic outside the reference domain) crosses into the
+// reference domain through one 2-flop synchroniser clocked on clk_ref's FALLING edge: in lock
+// div_clk rises near clk_ref's rising edge, so the sample is half a period from any Gray
+// transition. In the reference domain a cycle count of clk_ref runs beside it and
+//   diff = gray2bin(synchronised count) - reference count   (mod 2^W)
+// is constant while every reference cycle sees exactly one divided cycle. A change of diff
+// between two consecutive falling edges is a slip (a divided cycle gained or lost).
+// `slip` is registered: it is valid from one falling edge to the next, so each rising-edge
+// user sees each comparison exactly once.
+// The div_clk domain resets on rst_n directly: the divider is held in reset (div_rst_n low,
+// no div_clk edges) whenever rst_n is released, so the release is quiet in that domain.
+`default_nettype none
+
+module plurell_cyclecnt #(
+  parameter int W = 4                    // count width: a slip of 1 .. 2^(W-1) cycles is seen
+) (
+  input  wire logic div_clk,             // divided clock (from divn)
+  input  wire logic rst_n,               // asynchronous reset of the div_clk domain
+  input  wire logic clk_ref,             // reference; falling edge
+  input  wire logic rst_ref_n,           // reference-domain reset (synchronised release)
+  output      logic slip                 // count difference changed at the last falling edge
+);
+  // ---- div_clk domain: binary count and its registered Gray code ----
+  logic [W-1:0] cnt_div, cnt_div_inc, gray_div;
+  assign cnt_div_inc = cnt_div + 1'b1;
+
+  always_ff @(posedge div_clk or negedge rst_n)
+    if (!rst_n) begin
+      cnt_div  <= '0;
+      gray_div <= '0;
+    end else begin
+      cnt_div  <= cnt_div_inc;
+      gray_div <= cnt_div_inc ^ (cnt_div_inc >> 1);   // one bit changes per count
+    end
+
+  // ---- the synchroniser: two flops, nothing between them ----
+  (* async_reg = "true" *) logic [W-1:0] sync1;
+  (* async_reg = "true" *) logic [W-1:0] sync2;
+
+  always_ff @(negedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      sync1 <= '0;
+      sync2 <= '0;
+    end else begin
+      sync1 <= gray_div;
+      sync2 <= sync1;
+    end
+
+  // ---- reference domain ----
+  logic [W-1:0] bin_sync, cnt_ref, diff, diff_prev;
+
+  function automatic logic [W-1:0] gray2bin(input logic [W-1:0] g);
+    logic [W-1:0] b;
+    b[W-1] = g[W-1];
+    for (int i = W - 2; i >= 0; i--) b[i] = b[i+1] ^ g[i];
+    return b;
+  endfunction
+  assign bin_sync = gray2bin(sync2);
+
+  always_ff @(negedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      cnt_ref   <= '0;
+      diff      <= '0;
+      diff_prev <= '0;
+      slip      <= 1'b0;
+    end else begin
+      cnt_ref   <= cnt_ref + 1'b1;
+      diff      <= bin_sync - cnt_ref;
+      diff_prev <= diff;
+      slip      <= (diff != diff_prev);
+    end
+endmodule
+
+`default_nettype wire

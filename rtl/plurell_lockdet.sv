@@ -1,0 +1,89 @@
+// plurell_lockdet: lock detection (enough to shift gear) and loss detection.
+// Both work at clk_ref's rising edge on the decision pd captured on the previous falling edge.
+//
+// Lock, while `acq` (PHASE_ACQ): a window of 64 consecutive cycles, in four quarters of 16,
+//   - no slip in any of its cycles,
+//   - pd = 1 in 4 .. 12 of the 16 decisions of each quarter (density within 25-75%),
+//   - the integral's span over the window, max(I) - min(I) of the 64 values of I held at the
+//     window's edges (before each update), below 2*kp (kp of the current gear, last cycle).
+// A slip or a failed quarter restarts the window at once; a full window that fails the span
+// test restarts it too. `lock` is high in the cycle whose edge completes a passing window.
+//
+// Loss, while `trk` (LOCKED): a slip, or LOSS_RUN (512) equal pd decisions in a row; `loss`
+// is high in the cycle of the slip or of the 512th equal decision. A 200 ps reference phase
+// step in the tracking gear makes up to about 230 equal decisions and must never raise it.
+`default_nettype none
+
+module plurell_lockdet #(
+  parameter int LOSS_RUN = 512           // equal decisions in a row that mean loss
+) (
+  input  wire logic        clk,          // clk_ref; rising edge
+  input  wire logic        rst_n,        // asynchronous, active low
+  input  wire logic        acq,          // lock window runs (PHASE_ACQ)
+  input  wire logic        trk,          // loss watch runs (LOCKED)
+  input  wire logic        pd,           // captured decision
+  input  wire logic        slip,         // from plurell_cyclecnt
+  input  wire logic [15:0] integ,        // I before this cycle's update
+  input  wire logic [16:0] kp,           // kp of the current gear, Q.6
+  output      logic        lock,
+  output      logic        loss
+);
+  // ---- lock window ----
+  logic [5:0]  cyc;                      // cycle within the window, 0 .. 63
+  logic [4:0]  qcnt;                     // pd = 1 so far in this quarter
+  logic [15:0] imin, imax;
+  logic [4:0]  qn;
+  logic        q_end, q_ok;
+  logic [15:0] imin_n, imax_n, span;
+
+  assign qn     = qcnt + {4'b0, pd};
+  assign q_end  = (cyc[3:0] == 4'd15);
+  assign q_ok   = (qn >= 5'd4) && (qn <= 5'd12);
+  assign imin_n = (integ < imin) ? integ : imin;
+  assign imax_n = (integ > imax) ? integ : imax;
+  assign span   = imax_n - imin_n;                        // imax_n >= imin_n always
+  assign lock   = acq && !slip && q_end && q_ok && (cyc[5:4] == 2'd3)
+                  && ({2'b0, span} < {kp, 1'b0});            // span < 2*kp
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      cyc  <= '0;
+      qcnt <= '0;
+      imin <= 16'hFFFF;
+      imax <= 16'h0000;
+    end else if (!acq || slip || (q_end && !q_ok) || cyc == 6'd63) begin
+      cyc  <= '0;                                          // restart: next cycle is cycle 0
+      qcnt <= '0;
+      imin <= 16'hFFFF;
+      imax <= 16'h0000;
+    end else begin
+      cyc  <= cyc + 1'b1;
+      qcnt <= q_end ? 5'd0 : qn;
+      imin <= imin_n;
+      imax <= imax_n;
+    end
+
+  // ---- loss: run of equal decisions ----
+  logic       pd_prev;
+  logic [9:0] run_len;                   // length of the current run, 0 = none yet
+  logic [9:0] run_n;
+
+  assign run_n = (run_len != 10'd0 && pd == pd_prev)
+                 ? ((run_len == 10'd1023) ? run_len : run_len + 1'b1)
+                 : 10'd1;
+  assign loss  = trk && (slip || (run_n >= 10'(LOSS_RUN)));
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      pd_prev <= 1'b0;
+      run_len <= '0;
+    end else if (!trk) begin
+      pd_prev <= 1'b0;
+      run_len <= '0;
+    end else begin
+      pd_prev <= pd;
+      run_len <= run_n;
+    end
+endmodule
+
+`default_nettype wire

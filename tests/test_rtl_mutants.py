@@ -1,0 +1,59 @@
+"""The logic's benches catch slips a designer could make. Each case copies rtl/ to a
+temporary folder, plants one deliberate test bug (a text replacement, marked as such in the
+first line of the changed file) and requires the named bench to fail."""
+import pathlib
+import re
+import shutil
+
+import pytest
+
+from test_rtl import RTL, bench_result, run_bench
+
+# (file, original text, planted text, bench that must fail, what the slip is)
+MUTANTS = [
+    ("plurell_filter.sv", "$signed({3'b0, i_next}) - $signed({2'b0, kp})",
+     "$signed({3'b0, integ}) - $signed({2'b0, kp})", "tb_filter",
+     "proportional step on the old integral"),
+    ("plurell_filter.sv", "assign i_sum  = pd ?", "assign i_sum  = !pd ?", "tb_filter",
+     "integral sign swapped"),
+    ("plurell_filter.sv", "{7'b0, integ[15:6]}", "{7'b0, integ[15:7], 1'b0}", "tb_filter",
+     "lock position p with a wrong bit of I"),
+    ("plurell_sd.sv", "assign y = s[16] ? 10'd1023 : s[15:6];", "assign y = s[15:6];", "tb_filter",
+     "fine code not clamped at 1023"),
+    ("plurell_sd.sv", "else        r <= s[5:0];", "else        r <= code[5:0];", "tb_filter",
+     "residue without feedback"),
+    ("plurell_therm.sv", "assign th[i] = (bin > W'(i));", "assign th[i] = (bin >= W'(i));",
+     "tb_decode", "thermometer off by one"),
+    ("plurell_lockdet.sv", "(run_n >= 10'(LOSS_RUN))", "(run_n >= 10'(LOSS_RUN - 1))", "tb_lock",
+     "loss after 511 equal decisions"),
+    ("plurell_lockdet.sv", "(qn <= 5'd12)", "(qn <= 5'd13)", "tb_lock",
+     "quarter density bound 13/16"),
+    ("plurell_lockdet.sv", "({2'b0, span} < {kp, 1'b0})", "1'b1", "tb_lock",
+     "no integral span test"),
+    ("plurell_cyclecnt.sv", "slip      <= (diff != diff_prev);", "slip      <= 1'b0;", "tb_lock",
+     "slip never seen"),
+    ("plurell_ctrl.sv", "S_BIAS_WAIT:   if (wait_cnt == BIAS_WAIT_LAST) begin",
+     "S_BIAS_WAIT:   if (wait_cnt == BIAS_WAIT_LAST - 1) begin", "tb_lock", "BIAS_WAIT of 63 cycles"),
+    ("plurell_ctrl.sv", "      locked    <= 1'b0;\n", "", "tb_reset", "locked flop without reset"),
+    ("plurell_regs.sv", "A_GAIN_TRK_I: ki_trk      <= pwdata;", "A_GAIN_TRK_I: kp_trk      <= pwdata;",
+     "tb_regs", "GAIN_TRK_I writes the wrong register"),
+]
+
+
+@pytest.mark.parametrize("fname,orig,planted,bench,what", MUTANTS, ids=[m[4] for m in MUTANTS])
+def test_bench_catches(fname, orig, planted, bench, what, tmp_path):
+    rtl_dir = tmp_path / "rtl"
+    rtl_dir.mkdir()
+    for p in RTL:
+        shutil.copy(p, rtl_dir)
+    target = rtl_dir / fname
+    text = target.read_text()
+    assert text.count(orig) == 1, f"the text to replace is not found once in {fname}"
+    target.write_text(f"// deliberate test bug: {what}\n" + text.replace(orig, planted))
+    out = run_bench(bench, tmp_path, rtl=sorted(str(p) for p in rtl_dir.glob("*.sv")))
+    if bench == "tb_reset":
+        m = re.search(r"^unknown_outputs = (\d+)$", out, re.M)
+        assert m and int(m.group(1)) > 0, f"tb_reset missed: {what}"
+    else:
+        res = bench_result(bench, out)
+        assert res is not None and res[1] > 0, f"{bench} missed: {what}"
