@@ -23,6 +23,8 @@ Prints:
   recovery_ns            run A: time after the step until |phase error| < 50 ps and stays there
   static_phase_error_ps  run A: mean skew, divided clock minus reference at the detector's inputs, over the hold
   max_equal_decisions    run A: longest run of equal pd decisions after the step (loss is flagged at 512)
+  recovery_error_pct     |model - run A| / run A on recovery_ns; the model (plurell/model.py) takes the fitted
+                         fine step and P0 and the detector offset that run A holds (model_recovery_ns)
   count_ok               run B: every divided period holds exactly N periods of the DCO clock
   correction_ok          run B: the fine code moves against the phase error and the phase error shrinks
   power_mw               run B: mean supply power of the analog blocks in lock at 1.0 GHz (pad source excluded)
@@ -47,6 +49,7 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
 from plurell import measure as ms  # noqa: E402
+from plurell import model  # noqa: E402
 from plurell import ngspice as ng  # noqa: E402
 from plurell import raw  # noqa: E402
 import dco as dcobench  # noqa: E402
@@ -349,16 +352,22 @@ def run_b_figures(c: ng.Corner, plot, t_first: float) -> dict[str, float]:
     counts = [int(np.count_nonzero((t_ck > d[k]) & (t_ck <= d[k + 1]))) for k in range(d.size - 1)]
     fig = {"count_ok": 1.0 if all(n == N_DIV for n in counts) else 0.0}
     te, err = ms.phase_error(t_ref, d, min_edges=RUN_B_CYCLES - 1)
-    codes = fine_codes(plot, te + 0.75 * T_REF, c.vdd)      # the code in force after each decision
-    # a correction of the right sign: with the divided clock late (error > 0, pd = 0) the code must rise,
-    # with it early it must fall, and the phase error must shrink towards zero
-    slope = float(np.polyfit(np.arange(err.size), err, 1)[0])
-    sign = 1.0 if err[0] > 0 else -1.0
+    # The decision at reference edge k is captured half a cycle later, used at edge k + 1 and launched as a
+    # code at the falling edge after it: the code read 0.75 T after edge k + 1 is the answer to decision k.
+    codes = fine_codes(plot, te + 0.75 * T_REF, c.vdd)
+    e = np.where(err > 0, 1.0, -1.0)          # the logic's e: +1 when the divided clock is late (pd = 0)
+    ans = codes[1:] - codes[:-1]              # change of the code in answer to each decision
+    # a correction of the right sign: each answer moves the code the way its decision says (the integral's
+    # ki may be smaller than one LSB, so an answer of zero is allowed), the answers to late and early
+    # decisions differ in the right order, and the phase error ends smaller than it began
+    agree = np.all(ans[:-1] * e[:-2] >= 0) if e.size > 2 else False
+    late, early = ans[:-1][e[:-2] > 0], ans[:-1][e[:-2] < 0]
+    order = (late.mean() > early.mean()) if (late.size and early.size) else \
+        (np.sum(ans[:-1]) * e[0] > 0)
     fig["runb_err_start_ps"] = float(err[0] * 1e12)
     fig["runb_err_end_ps"] = float(err[-1] * 1e12)
     fig["runb_code_change"] = float(codes[-1] - codes[0])
-    fig["correction_ok"] = 1.0 if (sign * (codes[-1] - codes[0]) > 0 and sign * slope < 0
-                                   and abs(err[-1]) < abs(err[0])) else 0.0
+    fig["correction_ok"] = 1.0 if (agree and order and abs(err[-1]) < abs(err[0])) else 0.0
     w = (t >= te[0]) & (t <= te[-1])
     isup = -raw.vector(plot, "i(vsup)")
     fig["power_mw"] = float(np.trapezoid(isup[w], t[w]) / (t[w][-1] - t[w][0]) * c.vdd * 1e3)
@@ -433,6 +442,12 @@ def main(argv=None) -> int:
         fb = run_b(c, fit)
         fig.update(fa)
         fig.update(fb)
+        # the model, fitted at this corner (fine step and P0 from the fit, the detector's offset as run A
+        # holds it), on the same 200 ps step in the tracking gear
+        mp = model.Params(lsb_hz=fit["fl_hz"], P0=fit["p0"], offset_ps=fa["static_phase_error_ps"])
+        m_rec = model.phase_step(mp, STEP * 1e12, "trk", RECOVERY_BOUND * 1e12).recovery_ns
+        fig["model_recovery_ns"] = m_rec
+        fig["recovery_error_pct"] = abs(m_rec - fa["recovery_ns"]) / fa["recovery_ns"] * 100
         fig["locked"] = 1.0 if (fa["locked_a"] == 1 and fb["count_ok"] == 1 and fb["correction_ok"] == 1) else 0.0
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")

@@ -56,7 +56,9 @@ Severity: *blocks ROW* (a locked row would fail), *costs margin*, *cosmetic*.
      - blocks temp_ramp_phase_error
      - Band cells are groups of the fine MSB unit (same L, gate node vcmp, drain node and one output
        diode), sized for sigma 0.3% or less; HOP_OFFSET learnt by a calibration hop.
-     - ``dac`` bench: band step in LSB (schematic); calibration hop and ramp not built yet (pending).
+     - ``dac`` bench: band step 512.4 / 514.7 / 510.1 LSB at tt / ss / ff, and at -40 and 105 C
+       (schematic, nominal); the mismatch run of the band step is not made yet; calibration hop and ramp
+       not built yet (pending).
    * - R6
      - Band overlap on its limit with PB = 2F/3.
      - blocks band_overlap
@@ -65,13 +67,18 @@ Severity: *blocks ROW* (a locked row would fail), *costs margin*, *cosmetic*.
    * - R7
      - xhigh_po alone in the beta multiplier makes I rise about 3.5 times over temperature.
      - blocks range_low, range_high, temp_ramp_unlocked
-     - The bias resistor flattens the TC of I/V_CM (kit n-diffusion resistor, positive TC).
-     - ``bias`` bench: I_BIAS and V_CM at -40 and 105 C, drift of I/V_CM.
+     - A beta multiplier with the kit's most positive-TC resistor still drifted 66% (doc/failures.rst
+       F1); the bias is a V_SG/R loop, so I/V_CM = 1/(48 R) drifts with the n-diffusion resistor alone.
+     - ``bias`` bench: I_BIAS and V_CM at -40 and 105 C; project row ``bias_drift`` (12 to 40%): 20.9%
+       at tt, 18.6% at ss, 20.8% at ff (schematic).
    * - R8
      - The CPU budget of one CI run does not add up.
      - costs margin (CI time)
      - DCO transients start from the operating point with a kick; the loop's CPU time is measured.
-     - ``loop`` bench prints ``cpu_s_per_us``; CI log gives each bench's time.
+     - Measured: the whole transistor deck costs 14 ms of CPU a time point (about 1,100 CPU-s a simulated
+       microsecond), so a 14 us closed loop would take about 2.8 CPU-hours a corner: the ``loop`` bench
+       uses the specification's two-run form and prints ``cpu_s_per_us_a`` and ``cpu_s_per_us_b``. The
+       DCO bench takes about 25 CPU-minutes a run (256 transients, each about 5.5 s), over the plan's 6.
    * - R9
      - The duty-cycle budget has no margin.
      - costs margin

@@ -176,6 +176,42 @@ F25. The whole transistor loop is too slow to simulate
    with the DCO and dividers as stand-ins fitted at the corner, run B runs ten reference cycles on
    transistors alone, started in lock.
 
+Detector and reference buffer
+-----------------------------
+
+F28. Detector compared d against VDD/2
+   *Symptom*: offset +92 ps at tt (scratch bisection). *Cause*: a late d driven to VDD outpowers the 0.9 V
+   reference side while the latch regenerates slowly. *Fix*: d against its own complement from one small
+   inverter: +2.3 ps (detector bench, nominal, tt).
+
+F29. A delayed complement chain
+   *Symptom*: +20 ps with two inverters, -82 ps with three (scratch). *Cause*: the inputs stopped overlapping
+   and the delay overshot the latch's lag. *Fix*: one small inverter and a faster latch (tail 12 um, pair
+   3 um): mean +-3 sigma -3.3 to 7.7 ps at tt, -4.5 to 7.9 at ss, -2.7 to 8.8 at ff (detector bench, 20
+   samples).
+
+F30. Noise sweep hung at -40 C
+   *Symptom*: one ff sample ran over 8 minutes in the noise part. *Cause*: the dividers' dynamic nodes float
+   in a DC sweep at -40 C. *Fix*: ``option rshunt=1e10`` for the noise part only (detector bench).
+
+F31. Loop's static phase error far from the detector's offset
+   *Symptom*: run A of the loop bench at tt held a mean skew of -26.2 ps (and -21.2 ps in an earlier run)
+   at the detector's inputs, while the detector bench puts its 50/50 point at +2.3 ps. *Cause under
+   study*: the divider stand-in drove saff.d from an ideal bridge with 50 ps edges, and the detector's
+   offset moves with d's edge rate (about 4 ps for a twice sharper edge, detector helper's scratch run).
+   *Fix*: the stand-in's output goes through divn's two output inverters (benches/behav/standins.spice):
+   run A at tt then held -11.1 ps (scratch run of the loop bench's run A with the same fit; the CI run's
+   figure is in the README).
+
+Kit note
+--------
+
+F32. xhigh_po shows almost no temperature coefficient in ngspice here
+   *Symptom*: its current moved 0.04% from -40 to 105 C (scratch deck). *Cause*: the body resistance is an
+   expression in the terminal voltages and the model's tc1 appears unused. The bias does not rely on it
+   (it uses the n-diffusion resistor, F1), but the premise of design-review finding R7 (TC1 about
+   -2.5e-3/C) does not hold in this model; noted, not pursued.
+
 Benches
 -------
 

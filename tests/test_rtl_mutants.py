@@ -33,7 +33,7 @@ MUTANTS = [
     ("plurell_cyclecnt.sv", "slip      <= (diff != diff_prev);", "slip      <= 1'b0;", "tb_lock",
      "slip never seen"),
     ("plurell_ctrl.sv", "S_BIAS_WAIT:   if (wait_cnt == BIAS_WAIT_LAST) begin",
-     "S_BIAS_WAIT:   if (wait_cnt == BIAS_WAIT_LAST - 1) begin", "tb_lock", "BIAS_WAIT of 63 cycles"),
+     "S_BIAS_WAIT:   if (wait_cnt == BIAS_WAIT_LAST - 1) begin", "tb_lock", "BIAS_WAIT one cycle short"),
     ("plurell_ctrl.sv", "      locked    <= 1'b0;\n", "", "tb_reset", "locked flop without reset"),
     ("plurell_regs.sv", "A_GAIN_TRK_I: ki_trk      <= pwdata;", "A_GAIN_TRK_I: kp_trk      <= pwdata;",
      "tb_regs", "GAIN_TRK_I writes the wrong register"),

@@ -39,7 +39,7 @@ Aout [ref_d pd_d] [ref pd] dbr_behav
 .model dbr_behav dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=50p t_fall=50p)
 .ends detector_behav
 
-* divider_behav: XSPICE frequency divider by n (n/2 cycles high). While div_rst_n is low its clock is gated off
+* divider_behav: XSPICE frequency divider by n (n/2 cycles high), with divn's output stage in transistors. While div_rst_n is low its clock is gated off
 * and its count holds; after the release the first rising edge of div comes on the `latency`-th rising edge of
 * ck_dv (i_count = n + 1 - latency), as the transistor divider's restart latency, fitted from the divider bench.
 * m0 and m1 are not read: the stand-in divides by the n it is given.
@@ -47,7 +47,13 @@ Aout [ref_d pd_d] [ref pd] dbr_behav
 Ain [ck_dv div_rst_n] [ck_d rst_d] abr_div
 Agate [ck_d rst_d] ckg_d and_div
 Adiv ckg_d div_d fdiv_div
-Aout [div_d] [div] dbr_div
+Aout [div_d] [divpre] dbr_div
+* the transistor divider's output stage (divn's two output inverters), so that the detector sees a real edge
+XMni1 divb divpre vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMpi1 divb divpre vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMno2 div divb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMpo2 div divb vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Cw_divb divb vss 1f
 .model abr_div adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 .model and_div d_and(rise_delay=1p fall_delay=1p)
 .model fdiv_div d_fdiv(div_factor={n} high_cycles={n/2} i_count={n+1-latency} rise_delay=60p fall_delay=60p)

@@ -53,7 +53,7 @@ module tb_cosim_wrap;
     check(u_w.u_ctrl.kp_acq == 16'd760 && u_w.u_ctrl.ki_trk == 16'd11, "reset gains kept");
     check(u_w.u_ctrl.m == 2'b01, "n_sel kept at N 16");
 `endif
-    repeat (150) begin @(posedge din[3]); #2 din[0] = ~din[0]; end
+    repeat (300) begin @(posedge din[3]); #2 din[0] = ~din[0]; end   // slew gear (128) then lock (64)
     check(u_w.u_ctrl.locked === 1'b1 && dout2[0] === 1'b0, "locked, no loss");
     repeat (530) begin @(posedge din[3]); #2 din[0] = 1'b1; end
     repeat (4) @(posedge din[3]);
