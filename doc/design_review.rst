@@ -33,8 +33,9 @@ Severity: *blocks ROW* (a locked row would fail), *costs margin*, *cosmetic*.
      - blocks lock_typical
      - Loss is a slip of the cycle counter or 512 equal decisions in a row.
      - RTL test ``tests/rtl`` (230 equal decisions after lock: no loss; 512: loss); model: 200 ps step
-       makes at most 167 equal decisions; transistor ``loop`` bench holds ``locked`` through the step
-       (see the README's table).
+       makes at most 167 equal decisions; the ``loop`` bench's run A holds ``locked`` through the step at
+       tt, ss and ff with at most 143 equal decisions (CI run; schematic detector and logic, stand-in DCO
+       and dividers).
    * - R3
      - Frequency acquisition hands the bang-bang loop an error it cannot pull in; lock declared on a
        slipping loop.
@@ -63,14 +64,16 @@ Severity: *blocks ROW* (a locked row would fail), *costs margin*, *cosmetic*.
      - Band overlap on its limit with PB = 2F/3.
      - blocks band_overlap
      - PB = F/2 (overlap 0.50 nominal).
-     - ``dco`` bench ``overlap_min`` at typical (see the README's table); other corners run in CI.
+     - ``dco`` bench ``overlap_min``: 0.482 worst over tt, ss, ff at -40 and 105 C, 0.490 at tt, 25 C
+       (CI run, schematic; nominal, no mismatch).
    * - R7
      - xhigh_po alone in the beta multiplier makes I rise about 3.5 times over temperature.
      - blocks range_low, range_high, temp_ramp_unlocked
      - A beta multiplier with the kit's most positive-TC resistor still drifted 66% (doc/failures.rst
        F1); the bias is a V_SG/R loop, so I/V_CM = 1/(48 R) drifts with the n-diffusion resistor alone.
      - ``bias`` bench: I_BIAS and V_CM at -40 and 105 C; project row ``bias_drift`` (12 to 40%): 20.9%
-       at tt, 18.6% at ss, 20.8% at ff (schematic).
+       at tt, 18.6% at ss, 20.8% at ff (schematic). The DCO still moves far more over temperature: band 31
+       runs at 1491 MHz at tt, 25 C and 1147 MHz at 105 C (CI run), so the temperature ends set the ladder.
    * - R8
      - The CPU budget of one CI run does not add up.
      - costs margin (CI time)
@@ -83,7 +86,8 @@ Severity: *blocks ROW* (a locked row would fail), *costs margin*, *cosmetic*.
      - The duty-cycle budget has no margin.
      - costs margin
      - d2s 0.8%, fcbuf 0.4%, mismatch 1.0% (3 sigma), ring 0.2%.
-     - ``buffer`` bench, 20 mismatch samples (``duty_cycle`` row).
+     - ``buffer`` bench, 20 mismatch samples (``duty_cycle`` row): tt 47.17 to 52.51%, ss 45.44 to 53.15%
+       (CI run): the budget does not hold yet (doc/failures.rst F17, pending).
    * - R10
      - Hop guarantee arithmetic: a landing at F/6 needs drift 0.71 F, not 0.7 F.
      - cosmetic
@@ -103,8 +107,9 @@ Severity: *blocks ROW* (a locked row would fail), *costs margin*, *cosmetic*.
      - blocks range_low at N = 14
      - The ladder's lowest frequency is at most 800 MHz at every corner and both temperature ends (a
        row of the project's own, ``range_low_margin``); drift hops stop at bands 0 and 31.
-     - ``dco`` bench ``fmin_mhz`` against the project's row ``range_low_margin``; the hop limit is not
-       built yet (pending ``drift-tracking``).
+     - ``dco`` bench ``fmin_mhz`` against the project's row ``range_low_margin``: 851 MHz at ff, -40 C in
+       the CI run, so the case still stands (pending); the hop limit is not built yet (pending
+       ``drift-tracking``).
    * - S3
      - After a slip the sequencer retries the same band for ever (warm start far from the target).
      - blocks lock_time

@@ -203,6 +203,18 @@ F31. Loop's static phase error far from the detector's offset
    run A at tt then held -11.1 ps (scratch run of the loop bench's run A with the same fit; the CI run's
    figure is in the README).
 
+F33. Buffer bench stops at ff (open)
+   *Symptom*: in the CI run, 5 of the 20 ff samples of the buffer bench stop with "argument out of range
+   for divide" in the deck's secant search for 1.0 GHz. *Cause*: two steps of the search gave the same
+   frequency, so the secant's denominator was zero. *Fix*: not made yet (a guard that falls back to a
+   bisection step); the duty_cycle row is pending anyway (F17).
+
+F34. Supply sensitivity over 0.4 at -40 C (open)
+   *Symptom*: 0.49 at ss, tt and ff at -40 C, 0.36 at tt, 25 C, 0.26 or less at 105 C (DCO bench, CI run).
+   *Cause, as far as measured*: the ring's oscillation swing is 50 to 60% of V_CM and does not follow it
+   exactly, most at -40 C, and the kick-started read of each point carries up to 2.4% of settling error.
+   One attempt (the two-stage op-amp of F15) so far.
+
 Kit note
 --------
 

@@ -34,6 +34,15 @@
 //   6 LOCKED       filter in the tracking gear (the integral is kept across the shift);
 //                  loss -> PHASE_ACQ and STATUS.lost (next issue: loss -> FINE_SEARCH)
 //   7 HOP          not built yet (unreachable; leads to NO_SEARCH)
+//   Rules for the states not built yet (second review of the plan, cases 1, 2, 3, 5):
+//     - BAND_SEARCH ends with restart-and-sign tests (N = 4) at codes 256 and 768 of the chosen band,
+//       stepping one band until the target lies between them; a one-count tie of the cycle counter is
+//       never taken as a sign. FINE_SEARCH then starts from +-F/2.
+//     - A slip after FINE_SEARCH before LOCKED is reached goes back to BAND_SEARCH; if the pass after that
+//       also slips, FAIL is set (sticky). The same holds after LOST.
+//     - CAL_HOP runs after PHASE_ACQ has balanced pd and settled the integral, before LOCKED; HOP_OFFSET
+//       is updated only from a hop that settled without a slip.
+//     - Drift tracking never hops below band 0 or above band 31: a rail there sets FAIL.
 //   8 NO_SEARCH    holding state for a cold start while the searches are not built:
 //                  codes at the presets, divider held, STATUS.no_search = 1. Left only by
 //                  a restart, an n_sel change or CTRL.enable = 0.
