@@ -1,8 +1,8 @@
 """Loop bench: the closed Plurell loop, in the specification's two-run form.
 
-The whole closed loop on transistors costs about 14 ms of CPU a time point here (measured: the DAC, ring, d2s
-and dividers of analog/pll_analog.spice), so 14 us of loop at 20 ps steps would take about 2.8 CPU-hours a
-corner, over the 30 minutes after which the specification puts two runs in its place. Command bench of signoff
+The whole closed loop on transistors costs 770 to 1,100 CPU-seconds a simulated microsecond here (run B in
+the CI run; most of it the DAC's 345 devices), so 15 us of loop would take 3 to 4.5 CPU-hours a corner, over
+the 30 minutes after which the specification puts two runs in its place. Command bench of signoff
 (bench `loop`), run once a corner; every step is a simulation of its own:
 
 1. Fit (transistors): the DCO group dco_core of analog/pll_analog.spice at this corner gives the band and fine
