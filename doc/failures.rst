@@ -215,6 +215,31 @@ F34. Supply sensitivity over 0.4 at -40 C (open)
    exactly, most at -40 C, and the kick-started read of each point carries up to 2.4% of settling error.
    One attempt (the two-stage op-amp of F15) so far.
 
+F35. DCO bench read its frequencies through the d2s
+   *Symptom*: settle_pct_max 1.9 to 2.4% (DCO bench at tt, first version), and periods at the d2s output
+   still moving 25% over the first five periods (scratch run at band 0 code 0). *Cause*: after the kick the
+   d2s's AC coupling and the replica loop both settle for tens of ns. *Fix*: the bench times the zero
+   crossings of ring stage 1 (p1 - n1) instead of the d2s output (DCO bench, CI run: 0.7 to 2.4%); the
+   replica loop's part stays (F15).
+
+F36. DCO bench could not run
+   *Symptom*: "unknown subckt" for div2 at tt, then "measure out of interval" at tt, 105 C (signoff sim of
+   the DCO bench). *Cause*: div2 (the divider output's load) was missing from the bench's cell list, and the
+   first pass's 14 ns run held fewer than eight periods below 640 MHz. *Fix*: cells fcbuf and div2 listed;
+   the first pass runs 22 ns (CI run: every DCO run measured).
+
+F37. Loop bench's run B never oscillated
+   *Symptom*: no DCO edge in 80 ns (run B at tt, first version). *Cause*: the operating point is solved
+   before the logic's preset reaches the bridges, so the bias started off and needs 4 us. *Fix*: a preset
+   run gives every node of the DCO group at the code, and run B starts from those voltages (.ic), with
+   stage 1 kicked (loop bench, CI run: count_ok = 1 at tt, ss, ff).
+
+F38. Run B's correction check read the slew gear wrongly
+   *Symptom*: correction_ok = 0 while the phase error went from +106 to -91 ps (loop bench at tt). *Cause*:
+   the check compared the first and last codes, which the slew gear's large kp swaps when pd changes sign.
+   *Fix*: each decision is paired with the code that answers it 1.5 cycles later (loop bench, CI run:
+   correction_ok = 1 at every corner).
+
 Kit note
 --------
 

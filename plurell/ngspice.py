@@ -11,7 +11,6 @@ import os
 import re
 import shutil
 import subprocess
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -143,6 +142,3 @@ def code_levels(band: int, fine: int) -> dict[str, int]:
         lv[n] = (lsb >> i) & 1
     return lv
 
-
-def wall_clock() -> float:
-    return time.monotonic()
