@@ -551,3 +551,674 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     raise SystemExit(main())
+
+
+# =============================================================================================
+# Cold start: the DCO curves, the plant and the sequencer's twin
+# =============================================================================================
+#
+# The twin below is the logic of rtl/plurell_ctrl.sv cycle for cycle. Its inputs are the RTL's
+# at cycle level and nothing else:
+#   rise(n_rise, write)   clk_ref rising edge k: n_rise is the divided-edge count (mod 16) that
+#                         the rising-edge synchroniser samples at t_k; write an APB access phase
+#                         (address, data) completing at this edge, or None
+#   fall(pd, n_fall)      the falling edge after it: pd the detector's decision at t_k, n_fall
+#                         the divided-edge count (mod 16) at t_k + T/2
+# Outputs are read from the twin between the calls: div_rst_n, locked, en_bias, en_dco, m
+# after rise(); band, fine (the DAC codes, acting from t_k + T/2) after fall().
+
+COUNT_MOD = 16                     # Gray counter of div_clk, 4 bits
+BIAS_WAIT_CYCLES = 320
+SETTLE_CYCLES = 12                 # replica and DAC settle after a code change, divider held
+WATCH_START = 3                    # first compared sample after the divider's release
+SIGN_CYCLES = 64                   # sign probe gives up after this many compared samples
+RATE_MIN = 32                      # rate probe times at least this many cycles
+PROBE_LIMIT = 255                  # rate probe gives up here (timer width)
+BRACKET = 1535                     # band bl code 0 to band bl+1 code 1023, in LSB
+DIVIDE_CYCLES = 17
+HOP_LOW = 128 * 64                 # drift window of the integral, Q10.6: [F/8, 7F/8]
+HOP_HIGH = 896 * 64
+HOP_OFFSET_RESET = 512 * 64
+CAL_SKIP_LOW = 480 * 64            # no calibration hop from here: its far code would be
+CAL_SKIP_HIGH = 544 * 64           # within 32 LSB of a rail
+FINE_RESET = 512 * 64
+BAND_RESET = 16
+
+# STATUS.state
+S_RESET, S_BIAS_WAIT, S_BAND_SEARCH, S_FINE_SEARCH, S_CAL_HOP, S_PHASE_ACQ, S_LOCKED, S_HOP, \
+    S_FAIL = range(9)
+STATE_NAMES = ("RESET", "BIAS_WAIT", "BAND_SEARCH", "FINE_SEARCH", "CAL_HOP", "PHASE_ACQ",
+               "LOCKED", "HOP", "FAIL")
+
+# APB register indices
+R_CTRL, R_STATUS, R_BAND, R_FINE, R_KP_ACQ, R_KI_ACQ, R_KP_TRK, R_KI_TRK, R_P0, R_HOP_OFFSET, \
+    R_LOCK_TIME, R_SLEW, R_PMEAS = range(13)
+
+
+# ---- DCO curves ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class PowerLawDco:
+    """f = A * (P0 + 512*band + code)**gamma (Hz); gamma below 1 is a compressive curve."""
+
+    P0: float
+    A: float
+    gamma: float = 1.0
+
+    def f_hz(self, band: int, code: float) -> float:
+        return self.A * (self.P0 + BAND_STEP * band + code) ** self.gamma
+
+    def p_eff(self, band: int, code: float) -> float:
+        """Lock position as the loop sees it: f / (df/dcode)."""
+        return (self.P0 + BAND_STEP * band + code) / self.gamma
+
+    @classmethod
+    def through(cls, P0: float, gamma: float, f_hz: float, band: int = 16, code: float = 512):
+        """The curve with this P0 and gamma that runs at f_hz at (band, code)."""
+        return cls(P0, f_hz / (P0 + BAND_STEP * band + code) ** gamma, gamma)
+
+
+class BlendDco:
+    """A DCO moving between two curves: f = (1 - x)*cold + x*hot, x set by the caller (0..1)."""
+
+    def __init__(self, cold, hot, x: float = 0.0):
+        self.cold, self.hot, self.x = cold, hot, x
+
+    def f_hz(self, band: int, code: float) -> float:
+        x = self.x
+        return (1.0 - x) * self.cold.f_hz(band, code) + x * self.hot.f_hz(band, code)
+
+
+# ---- the plant: DCO, divider, detector -------------------------------------------------------
+
+class Plant:
+    """DCO, divider with its restart window, and the detector, one reference cycle at a time.
+
+    dco            any object with f_hz(band, code)
+    N              divide ratio (14, 16, 18)
+    window_ns      (lo, hi): the first divided edge after a release of div_rst_n at t_r lands at
+                   t_r + T + d0, d0 drawn uniformly from this window for every release
+    offset_ps      detector offset: pd is 1 half the time at a skew t_div - t_ref of offset_ps
+    noise_ps       detector input-referred noise, rms
+    duty           high fraction of the divided clock
+    ref_phase_ps   reference phase phi_k (ps, positive = late): None, array or function of k
+    seed           one RNG for the window and the noise
+
+    Each cycle: samples(k) gives (n_rise, pd); then the logic's rising edge acts (div_rst_n);
+    half(k, div_rst_n) moves to t_k + T/2 and returns n_fall; then the logic's falling edge
+    sets the codes; finish(k, band, fine) moves to t_{k+1}. Codes act from t_k + T/2, so a
+    decision at t_k reaches the DCO 1.5 cycles later, as in the logic. Counts are those of
+    divided rising edges, mod 16, as the Gray counter holds them.
+    """
+
+    def __init__(self, dco, N: int = 16, f_ref: float = 62.5e6, window_ns=(-2.2, 0.0),
+                 offset_ps: float = 0.0, noise_ps: float = 0.0, duty: float = 0.5,
+                 ref_phase_ps=None, seed: int = 1):
+        self.dco, self.N, self.T = dco, N, 1.0 / f_ref
+        self.window = (1e-9 * window_ns[0], 1e-9 * window_ns[1])
+        self.offset, self.noise, self.duty = 1e-12 * offset_ps, 1e-12 * noise_ps, duty
+        self.rng = np.random.default_rng(seed)
+        self.ref_phase = ref_phase_ps
+        self.running = False       # divider released
+        self.theta = 0.0           # divided phase in cycles; edge j at theta = j
+        self.edges = 0             # divided rising edges so far
+        self.f = 0.0               # divided frequency now
+        self.codes = (0, 0, N)
+        self.blend = isinstance(dco, BlendDco)
+        self.t = 0.0
+        self.error = math.nan      # phase error t_div - t_ref at the last reference edge (s)
+
+    def t_ref(self, k: int) -> float:
+        if self.ref_phase is None:
+            return k * self.T
+        phi = self.ref_phase(k) if callable(self.ref_phase) else self.ref_phase[k]
+        return k * self.T + 1e-12 * float(phi)
+
+    def _advance(self, t_new: float) -> None:
+        if self.running and t_new > self.t:
+            th = self.theta + (t_new - self.t) * self.f
+            self.edges += math.floor(th) - math.floor(self.theta)
+            self.theta = th
+        self.t = t_new
+
+    def _set_codes(self, band: int, fine: int) -> None:
+        if (band, fine, self.N) != self.codes or self.f == 0.0 or self.blend:
+            self.codes = (band, fine, self.N)
+            self.f = self.dco.f_hz(band, fine) / self.N
+
+    def samples(self, k: int) -> tuple[int, int]:
+        """(n_rise, pd) at reference edge k."""
+        t = self.t_ref(k)
+        self._advance(t)
+        ts = t + self.offset + (self.noise * self.rng.standard_normal() if self.noise else 0.0)
+        if self.running:
+            th = self.theta + (ts - t) * self.f
+            pd = 1 if (th >= 0.0 and th - math.floor(th) < self.duty) else 0
+            self.error = -(self.theta - round(self.theta)) / self.f if self.theta >= 0 else math.nan
+        else:
+            pd = 0
+            self.error = math.nan
+        return self.edges % COUNT_MOD, pd
+
+    def half(self, k: int, div_rst_n: int) -> int:
+        """Apply div_rst_n from edge k, move to t_k + T/2, return n_fall."""
+        t = self.t_ref(k)
+        if div_rst_n and not self.running:
+            self.running = True
+            d0 = self.rng.uniform(*self.window)
+            self.theta = -(self.T + d0) * self.f     # first edge at t_k + T + d0
+        elif not div_rst_n and self.running:
+            self.running = False
+        self._advance(t + 0.5 * self.T)
+        return self.edges % COUNT_MOD
+
+    def finish(self, k: int, band: int, fine: int) -> None:
+        """Codes launched at t_k + T/2; move to t_{k+1}."""
+        f_old = self.f
+        self._set_codes(band, fine)
+        if self.running and self.theta < 0 and f_old > 0:
+            self.theta *= self.f / f_old              # the divider's start counts DCO cycles
+        self._advance(self.t_ref(k + 1) - 1e-18)
+
+
+
+# ---- the twin of rtl/plurell_ctrl.sv ---------------------------------------------------------
+
+def _signed4(x: int) -> int:
+    x &= 15
+    return x - 16 if x >= 8 else x
+
+
+class Twin:
+    """The logic, bit for bit, one reference cycle in two calls (see the notes above).
+
+    Attributes named as the RTL's flops can be read at any time; read(addr) is the APB read
+    of the current state. Reset values are those of the RTL after rst_n's release.
+    """
+
+    def __init__(self):
+        # registers
+        self.enable, self.n_sel, self.warm = 1, 1, 0
+        self.restart = self.nsel_change = self.lost_clear = 0
+        self.band_preset, self.fine_preset = BAND_RESET, FINE_RESET
+        self.kp_acq, self.ki_acq, self.kp_trk, self.ki_trk = KP_ACQ, KI_ACQ, KP_TRK, KI_TRK
+        self.p0, self.hop_offset, self.slew_cycles = P0_RESET, HOP_OFFSET_RESET, SLEW_CYCLES
+        # sequencer
+        self.state, self.wait_cnt, self.band = S_RESET, 0, BAND_RESET
+        self.en_bias = self.en_dco = self.div_rst_n = self.locked = 0
+        self.lost = self.fail = self.retry = 0
+        self.lt_run, self.lock_time, self.hops, self.pmeas = 0, 0, 0, 0
+        # searches
+        self.sar, self.sbit, self.scode = 0, 0, 0
+        self.ph, self.tmr, self.first, self.fast = 0, 0, 0, 0
+        self.nev, self.kev, self.prev_s, self.fph = 0, 0, 0, 0
+        self.na, self.ka, self.nb, self.kb = 0, 0, 0, 0
+        # hops
+        self.href, self.hup, self.cal2 = 0, 0, 0
+        # filter and gears
+        self.integ, self.code = 0, 0
+        self.kp_gain, self.ki_gain = KP_ACQ, KI_ACQ
+        self.slew_cnt, self.slew = 0, 0
+        # lock detector
+        self.cyc, self.qcnt, self.imin, self.imax = 0, 0, 0xFFFF, 0
+        self.pd_prev, self.run_len = 0, 0
+        # synchronisers and cycle counter
+        self.sr1 = self.sr2 = self.sf1 = self.sf2 = 0
+        self.cnt_ref = self.diff = self.diff_prev = self.slip = 0
+        self.pd_q = 0
+        # sigma-delta and code flops
+        self.r = 0
+        self.band_out, self.fine_out = 0, 0
+
+    # ---- APB read ----
+    def status(self) -> int:
+        return ((self.hops & 0xFF) << 8) | (self.fail << 6) | (self.lost << 5) \
+            | (self.locked_now() << 4) | self.state
+
+    def locked_now(self) -> int:
+        return 1 if self.state in (S_LOCKED, S_HOP) else 0
+
+    def read(self, addr: int) -> int:
+        return {R_CTRL: (self.warm << 3) | (self.n_sel << 1) | self.enable,
+                R_STATUS: self.status(), R_BAND: self.band, R_FINE: self.integ,
+                R_KP_ACQ: self.kp_acq, R_KI_ACQ: self.ki_acq, R_KP_TRK: self.kp_trk,
+                R_KI_TRK: self.ki_trk, R_P0: self.p0, R_HOP_OFFSET: self.hop_offset,
+                R_LOCK_TIME: self.lock_time, R_SLEW: self.slew_cycles,
+                R_PMEAS: self.pmeas}.get(addr & 15, 0)
+
+    # ---- rising edge ----
+    def rise(self, n_rise: int, write=None) -> None:
+        st = self.state
+        integ = self.integ
+        band = self.band
+
+        # comb: filter gains and lock position
+        p = self.p0 + BAND_STEP * band + (integ >> FRAC_BITS)
+        kp = (self.kp_gain * p) >> 16
+        ki = (self.ki_gain * p) >> 16
+
+        # comb: lock detector
+        pd = self.pd_q
+        acq = 1 if ((st == S_PHASE_ACQ and not self.slew) or st == S_CAL_HOP
+                    or st == S_HOP) else 0
+        trk = 1 if st == S_LOCKED else 0
+        qn = self.qcnt + pd
+        q_end = (self.cyc & 15) == 15
+        q_ok = 4 <= qn <= 12
+        imin_n = integ if integ < self.imin else self.imin
+        imax_n = integ if integ > self.imax else self.imax
+        lock = acq and not self.slip and q_end and q_ok and (self.cyc >> 4) == 3 \
+            and (imax_n - imin_n) < 2 * kp
+        run_n = (self.run_len + 1 if self.run_len != 1023 else 1023) \
+            if (self.run_len != 0 and pd == self.pd_prev) else 1
+        loss = trk and (self.slip or run_n >= EQUAL_LOSS)
+
+        # comb: probe
+        s = (self.sr2 + self.sf2) & 15
+        d = _signed4(s - self.prev_s - 2)
+        watching = self.ph == 1 and self.tmr >= WATCH_START
+        ev = watching and d != 0
+        railed = integ == 0 or integ == I_MAX
+        rail_end = (integ == 0 and band == 0) or (integ == I_MAX and band == 31)
+        slip_armed = self.slip and not self.slew and self.slew_cnt >= 8
+
+        # next state
+        state_n = st
+        band_n = band
+        sar_n, sbit_n, scode_n = self.sar, self.sbit, self.scode
+        ph_n, tmr_n = self.ph, (self.tmr + 1 if self.tmr != 255 else 255)
+        first_n, fast_n, nev_n, kev_n = self.first, self.fast, self.nev, self.kev
+        prev_s_n = s if (self.ph == 1 and self.tmr >= WATCH_START - 1) else self.prev_s
+        fph_n = self.fph
+        na_n, ka_n, nb_n, kb_n = self.na, self.ka, self.nb, self.kb
+        href_n, hup_n, cal2_n = self.href, self.hup, self.cal2
+        retry_n, fail_set, hop_inc = self.retry, 0, 0
+        p0_load, p0_val, hop_load, hop_val = 0, 0, 0, 0
+        pmeas_n = self.pmeas
+        hop_now, hop_preset = 0, 0
+        fault = 0
+
+        def probe_start(b, c):
+            nonlocal band_n, scode_n, ph_n, tmr_n, first_n, nev_n, kev_n
+            band_n, scode_n, ph_n, tmr_n, first_n, nev_n, kev_n = b, c, 0, 0, 0, 0, 0
+
+        def hop(up, ref):
+            nonlocal band_n, hop_now, hop_preset, href_n, hup_n, tmr_n
+            off = hop_offset_cur
+            band_n = band + 1 if up else band - 1
+            v = ref - off if up else ref + off
+            hop_preset = 0 if v < 0 else (I_MAX if v > I_MAX else v)
+            hop_now, href_n, hup_n, tmr_n = 1, ref, 1 if up else 0, 0
+
+        hop_offset_cur = self.hop_offset
+        if not self.enable:
+            state_n = S_RESET
+        elif self.restart or self.nsel_change:
+            state_n = S_BIAS_WAIT
+        elif st == S_RESET:
+            state_n = S_BIAS_WAIT
+        elif st == S_BIAS_WAIT:
+            if self.wait_cnt == BIAS_WAIT_CYCLES - 1:
+                if self.warm:
+                    state_n = S_PHASE_ACQ
+                else:
+                    state_n = S_BAND_SEARCH
+                    sar_n, sbit_n, retry_n = 0, 4, 0
+                    probe_start(16, 512)
+        elif st == S_BAND_SEARCH:
+            if self.ph == 0:
+                if self.tmr == SETTLE_CYCLES - 1:
+                    ph_n, tmr_n = 1, 0
+            elif ev or self.tmr == WATCH_START + SIGN_CYCLES - 1:
+                sar_v = self.sar | ((1 << self.sbit) if (ev and d < 0) else 0)
+                sar_n = sar_v
+                if self.sbit == 0:
+                    state_n, fph_n = S_FINE_SEARCH, 0
+                    sar_n = 30 if sar_v == 31 else sar_v
+                    probe_start(sar_n, 0)
+                else:
+                    sbit_n = self.sbit - 1
+                    probe_start(sar_v | (1 << sbit_n), 512)
+        elif st == S_FINE_SEARCH:
+            if self.fph <= 1:
+                if self.ph == 0:
+                    if self.tmr == SETTLE_CYCLES - 1:
+                        ph_n, tmr_n = 1, 0
+                else:
+                    done, nk, kk = 0, 0, 0
+                    if ev and not self.first:
+                        first_n, fast_n, nev_n, kev_n = 1, 1 if d > 0 else 0, 0, 0
+                    elif self.first and watching:
+                        kk = self.kev + 1 if self.kev != 255 else 255
+                        nk = self.nev + abs(d)
+                        nk = 63 if nk > 63 else nk
+                        kev_n, nev_n = kk, nk
+                        done = ev and kk >= RATE_MIN and (nk & 1) == 0
+                    if done:
+                        if self.fph == 0:
+                            if self.fast:
+                                if self.sar == 0:
+                                    fail_set = 1
+                                else:
+                                    fault = 1
+                            else:
+                                na_n, ka_n, fph_n = nk, kk, 1
+                                probe_start(self.sar + 1, 1023)
+                        else:
+                            if not self.fast:
+                                if self.sar == 30:
+                                    fail_set = 1
+                                else:
+                                    fault = 1
+                            else:
+                                nb_n, kb_n, fph_n, tmr_n = nk, kk, 2, 0
+                    elif self.tmr == PROBE_LIMIT:
+                        fault = 1
+            elif self.fph == 2:
+                if self.tmr == DIVIDE_CYCLES - 1:
+                    x = self.na * self.kb
+                    den = x + self.nb * self.ka
+                    q1 = (BRACKET * x) // den
+                    n2 = 2 * BRACKET * self.ka * self.kb
+                    q2 = n2 // den if n2 < (den << 16) else 0xFFFF
+                    off = (q1 + 256) >> 9
+                    b_raw = self.sar - 1 + off
+                    b_new = 0 if b_raw < 0 else (31 if b_raw > 31 else b_raw)
+                    c_raw = BAND_STEP * self.sar + q1 - BAND_STEP * b_new
+                    c_new = 0 if c_raw < 0 else (FINE_MAX if c_raw > FINE_MAX else c_raw)
+                    p0v = q2 - BAND_STEP * b_new - c_new
+                    p0_load, p0_val = 1, (0 if p0v < 0 else p0v)
+                    pmeas_n = q2
+                    fph_n = 3
+                    probe_start(b_new, c_new)
+            else:
+                if self.tmr == SETTLE_CYCLES - 1:
+                    state_n = S_PHASE_ACQ
+        elif st == S_PHASE_ACQ:
+            if self.warm:
+                if lock:
+                    state_n = S_LOCKED
+            elif rail_end:
+                fail_set = 1
+            elif slip_armed or railed:
+                fault = 1
+            elif lock:
+                if CAL_SKIP_LOW <= integ < CAL_SKIP_HIGH:
+                    state_n = S_LOCKED
+                else:
+                    state_n, cal2_n = S_CAL_HOP, 0
+                    hop(band == 0 or (band != 31 and integ >= FINE_RESET), integ)
+        elif st == S_CAL_HOP:
+            if self.slip or self.tmr == 255:
+                fault = 1
+            elif lock:
+                meas = self.href - integ if self.hup else integ - self.href
+                meas = 0 if meas < 0 else meas
+                new = meas if not self.cal2 else (self.hop_offset + meas) >> 1
+                hop_load, hop_val = 1, new
+                if not self.cal2:
+                    hop_offset_cur = new
+                    cal2_n = 1
+                    hop(not self.hup, integ)
+                else:
+                    state_n = S_LOCKED
+        elif st == S_LOCKED:
+            if rail_end:
+                fail_set = 1
+            elif loss:
+                if self.warm:
+                    state_n = S_PHASE_ACQ
+                else:
+                    fault = 1
+            elif integ < HOP_LOW and band != 0:
+                state_n = S_HOP
+                hop(False, integ)
+            elif integ > HOP_HIGH and band != 31:
+                state_n = S_HOP
+                hop(True, integ)
+        elif st == S_HOP:
+            if rail_end:
+                fail_set = 1
+            elif self.slip or self.tmr == 255:
+                if self.warm:
+                    state_n = S_PHASE_ACQ
+                else:
+                    fault = 1
+            elif lock:
+                meas = self.href - integ if self.hup else integ - self.href
+                meas = 0 if meas < 0 else meas
+                hop_load, hop_val = 1, (self.hop_offset + meas) >> 1
+                hop_inc = 1
+                state_n = S_LOCKED
+
+        if fault:
+            if self.retry:
+                fail_set = 1
+            else:
+                retry_n = 1
+                state_n = S_BAND_SEARCH
+                sar_n, sbit_n = 0, 4
+                probe_start(16, 512)
+        if fail_set and self.enable and not (self.restart or self.nsel_change):
+            state_n = S_FAIL
+        if state_n == S_FAIL:
+            band_n, scode_n = 0, 0
+        if st in (S_RESET, S_BIAS_WAIT) and state_n != S_BAND_SEARCH:
+            band_n = self.band_preset
+        if state_n == S_LOCKED and st != S_LOCKED:
+            retry_n = 0
+
+        start_seq = state_n == S_BIAS_WAIT and (st != S_BIAS_WAIT or self.restart
+                                                or self.nsel_change)
+        wait_n = 0 if (state_n != S_BIAS_WAIT or start_seq) else self.wait_cnt + 1
+        running = (S_PHASE_ACQ, S_LOCKED, S_CAL_HOP, S_HOP)
+        div_n = 1 if (state_n in running or (state_n in (S_BAND_SEARCH, S_FINE_SEARCH)
+                                             and ph_n == 1 and fph_n <= 1)) else 0
+
+        # gears
+        slew_cnt_n = 0 if (state_n != S_PHASE_ACQ or st != S_PHASE_ACQ) else \
+            (self.slew_cnt if self.slew_cnt == 255 else self.slew_cnt + 1)
+        slew_n = 1 if (state_n == S_PHASE_ACQ and slew_cnt_n < self.slew_cycles) else 0
+        kp_slew = 0xFFFF if self.kp_acq > 8191 else self.kp_acq << 3
+        ki_slew = 0xFFFF if self.ki_acq > 16383 else self.ki_acq << 2
+        if state_n == S_LOCKED:
+            kpg, kig = self.kp_trk, self.ki_trk
+        elif slew_n:
+            kpg, kig = kp_slew, ki_slew
+        else:
+            kpg, kig = self.kp_acq, self.ki_acq
+
+        # filter
+        if st in (S_RESET, S_BIAS_WAIT):
+            integ_n = code_n = self.fine_preset
+        elif st in (S_BAND_SEARCH, S_FINE_SEARCH, S_FAIL):
+            integ_n = code_n = self.scode << FRAC_BITS
+        elif hop_now:
+            integ_n = code_n = hop_preset
+        elif st in running:
+            e = -1 if pd else 1
+            i_sum = integ + e * ki
+            integ_n = 0 if i_sum < 0 else (I_MAX if i_sum > I_MAX else i_sum)
+            c_sum = integ_n + e * kp
+            code_n = 0 if c_sum < 0 else (I_MAX if c_sum > I_MAX else c_sum)
+        else:
+            integ_n, code_n = integ, self.code
+
+        # lock detector flops
+        if (not acq) or self.slip or (q_end and not q_ok) or self.cyc == 63:
+            self.cyc, self.qcnt, self.imin, self.imax = 0, 0, 0xFFFF, 0
+        else:
+            self.cyc += 1
+            self.qcnt = 0 if q_end else qn
+            self.imin, self.imax = imin_n, imax_n
+        if not trk:
+            self.pd_prev, self.run_len = 0, 0
+        else:
+            self.pd_prev, self.run_len = pd, run_n
+
+        # sequencer flops
+        if start_seq or self.lost_clear:
+            lost_n = 0
+        elif (st == S_LOCKED and loss) or (st == S_HOP and (self.slip or self.tmr == 255)):
+            lost_n = 1
+        else:
+            lost_n = self.lost
+        if start_seq:
+            self.lt_run, self.lock_time, self.fail, self.hops, retry_n = 1, 0, 0, 0, 0
+        else:
+            if self.lt_run:
+                if self.lock_time != 0xFFFF:
+                    self.lock_time += 1
+                if state_n == S_LOCKED:
+                    self.lt_run = 0
+            if state_n == S_FAIL:
+                self.fail = 1
+            if hop_inc and self.hops != 255:
+                self.hops += 1
+        self.lost = lost_n
+        self.en_dco = 1 if (state_n != S_RESET and (self.en_dco or state_n != S_BIAS_WAIT
+                                                     or wait_n >= 32)) else 0
+        self.en_bias = 1 if state_n != S_RESET else 0
+        self.div_rst_n = div_n
+        self.locked = 1 if state_n in (S_LOCKED, S_HOP) else 0
+        self.state, self.wait_cnt, self.band = state_n, wait_n, band_n
+        self.sar, self.sbit, self.scode = sar_n, sbit_n, scode_n
+        self.ph, self.tmr, self.first, self.fast = ph_n, tmr_n, first_n, fast_n
+        self.nev, self.kev, self.prev_s, self.fph = nev_n, kev_n, prev_s_n, fph_n
+        self.na, self.ka, self.nb, self.kb = na_n, ka_n, nb_n, kb_n
+        self.href, self.hup, self.cal2, self.retry = href_n, hup_n, cal2_n, retry_n
+        self.pmeas = pmeas_n
+        self.integ, self.code = integ_n, code_n
+        self.slew_cnt, self.slew, self.kp_gain, self.ki_gain = slew_cnt_n, slew_n, kpg, kig
+        self.sr2, self.sr1 = self.sr1, n_rise & 15
+
+        # registers (after the logic that used their old values)
+        self._apb(write, p0_load, p0_val, hop_load, hop_val)
+
+    def _apb(self, write, p0_load, p0_val, hop_load, hop_val) -> None:
+        wr = write is not None
+        a, dat = (write[0] & 15, write[1] & 0xFFFF) if wr else (-1, 0)
+        nsel_wr = self.n_sel if ((dat >> 1) & 3) == 3 else (dat >> 1) & 3
+        self.restart = 1 if (wr and a == R_CTRL and (dat >> 4) & 1) else 0
+        self.nsel_change = 1 if (wr and a == R_CTRL and nsel_wr != self.n_sel) else 0
+        self.lost_clear = 1 if (wr and a == R_STATUS and (dat >> 5) & 1) else 0
+        if a == R_CTRL:
+            self.enable, self.n_sel, self.warm = dat & 1, nsel_wr, (dat >> 3) & 1
+        elif a == R_BAND:
+            self.band_preset = dat & 31
+        elif a == R_FINE:
+            self.fine_preset = dat
+        elif a == R_KP_ACQ:
+            self.kp_acq = dat
+        elif a == R_KI_ACQ:
+            self.ki_acq = dat
+        elif a == R_KP_TRK:
+            self.kp_trk = dat
+        elif a == R_KI_TRK:
+            self.ki_trk = dat
+        elif a == R_SLEW:
+            self.slew_cycles = dat & 0xFF
+        if p0_load:
+            self.p0 = p0_val & 0xFFFF
+        elif a == R_P0:
+            self.p0 = dat
+        if hop_load:
+            self.hop_offset = hop_val & 0xFFFF
+        elif a == R_HOP_OFFSET:
+            self.hop_offset = dat
+
+    # ---- falling edge ----
+    def fall(self, pd: int, n_fall: int) -> None:
+        self.pd_q = 1 if pd else 0
+        self.slip = 1 if self.diff != self.diff_prev else 0
+        self.diff_prev = self.diff
+        self.diff = (self.sf2 - self.cnt_ref) & 15
+        self.cnt_ref = (self.cnt_ref + 1) & 15
+        self.sf2, self.sf1 = self.sf1, n_fall & 15
+        acc = self.code + self.r
+        self.r = acc & 63
+        self.fine_out = FINE_MAX if acc >> 16 else acc >> FRAC_BITS
+        self.band_out = self.band
+
+    def step(self, pd: int, n_rise: int, n_fall: int, write=None) -> None:
+        """Both edges of one cycle, for fixed input vectors."""
+        self.rise(n_rise, write)
+        self.fall(pd, n_fall)
+
+    @property
+    def m(self) -> int:
+        return self.n_sel
+
+
+# ---- the logic around the plant, from reset ---------------------------------------------------
+
+N_OF_M = {0: 14, 1: 16, 2: 18}
+
+
+@dataclass
+class RunResult:
+    lock_cycle: int | None         # first cycle that ends in LOCKED (None: never)
+    lock_time_us: float | None     # from the release of rst_n: lock_cycle + 1 cycles
+    state: np.ndarray              # STATUS.state after each cycle
+    band: np.ndarray               # band code after each cycle
+    fine: np.ndarray               # fine code after each cycle
+    phase_error_ps: np.ndarray     # t_div - t_ref at each reference edge (nan: divider held)
+    hops: int                      # STATUS hop count at the end
+    fail: bool
+    twin: Twin
+    plant: Plant
+
+    @property
+    def unlocked_after_lock(self) -> int:
+        """Cycles out of LOCKED and HOP after the first lock."""
+        if self.lock_cycle is None:
+            return len(self.state)
+        s = self.state[self.lock_cycle:]
+        return int(np.count_nonzero((s != S_LOCKED) & (s != S_HOP)))
+
+
+def run_from_reset(dco, N: int = 16, n_cycles: int = 2000, *, window_ns=(-2.2, 0.0),
+                   offset_ps: float = 0.0, noise_ps: float = 0.5, duty: float = 0.5,
+                   seed: int = 1, ref_phase_ps=None, writes=None, ramp=None,
+                   stop_at_lock: bool = False, record: bool = True) -> RunResult:
+    """The twin closed around the plant from the release of rst_n, no register written.
+
+    N              divide ratio; other than 16 it is written into CTRL.n_sel at cycle 0
+    writes         {cycle: (address, data)} APB writes completing at that cycle's rising edge
+    ramp           (k0, k1): dco is a BlendDco whose x goes from 0 at cycle k0 to 1 at k1
+    stop_at_lock   stop at the first cycle that ends in LOCKED
+    """
+    tw = Twin()
+    pl = Plant(dco, N, window_ns=window_ns, offset_ps=offset_ps, noise_ps=noise_ps,
+               duty=duty, ref_phase_ps=ref_phase_ps, seed=seed)
+    wr = dict(writes or {})
+    if N != 16:
+        wr.setdefault(0, (R_CTRL, 1 | ({14: 0, 16: 1, 18: 2}[N] << 1)))
+    n = n_cycles
+    st = np.zeros(n, np.int8) if record else None
+    bd = np.zeros(n, np.int8) if record else None
+    fn = np.zeros(n, np.int16) if record else None
+    pe = np.full(n, np.nan, np.float32)
+    lock_cycle = None
+    k0, k1 = ramp if ramp is not None else (None, None)
+    for k in range(n):
+        if ramp is not None:
+            dco.x = min(1.0, max(0.0, (k - k0) / (k1 - k0)))
+        pl.N = N_OF_M.get(tw.n_sel, 16)
+        n_rise, pd = pl.samples(k)
+        tw.rise(n_rise, wr.get(k))
+        n_fall = pl.half(k, tw.div_rst_n)
+        tw.fall(pd, n_fall)
+        pl.finish(k, tw.band_out, tw.fine_out)
+        pe[k] = 1e12 * pl.error
+        if record:
+            st[k], bd[k], fn[k] = tw.state, tw.band_out, tw.fine_out
+        if lock_cycle is None and tw.state == S_LOCKED:
+            lock_cycle = k
+            if stop_at_lock:
+                n = k + 1
+                break
+    if record:
+        st, bd, fn = st[:n], bd[:n], fn[:n]
+    return RunResult(lock_cycle, None if lock_cycle is None else (lock_cycle + 1) * pl.T * 1e6,
+                     st, bd, fn, pe[:n], tw.hops, bool(tw.fail), tw, pl)
