@@ -686,6 +686,11 @@ class Plant:
             self.codes = (band, fine, self.N)
             self.f = self.dco.f_hz(band, fine) / self.N
 
+    def set_dco(self, dco) -> None:
+        """Another DCO from now on, at the codes it holds."""
+        self.dco, self.blend = dco, isinstance(dco, BlendDco)
+        self.f = dco.f_hz(self.codes[0], self.codes[1]) / self.N
+
     def samples(self, k: int) -> tuple[int, int]:
         """(n_rise, pd) at reference edge k."""
         t = self.t_ref(k)
@@ -769,6 +774,9 @@ class Twin:
         # sigma-delta and code flops
         self.r = 0
         self.band_out, self.fine_out = 0, 0
+        # The falling-edge flops leave reset half a cycle before the first rising edge that
+        # acts, with the divider held and the detector low.
+        self.fall(0, 0)
 
     # ---- APB read ----
     def status(self) -> int:
@@ -807,7 +815,9 @@ class Twin:
         q_ok = 4 <= qn <= 12
         imin_n = integ if integ < self.imin else self.imin
         imax_n = integ if integ > self.imax else self.imax
-        lock = acq and not self.slip and q_end and q_ok and (self.cyc >> 4) == 3 \
+        short = st == S_CAL_HOP or st == S_HOP
+        last = 31 if short else 63
+        lock = acq and not self.slip and q_end and q_ok and self.cyc == last \
             and (imax_n - imin_n) < 2 * kp
         run_n = (self.run_len + 1 if self.run_len != 1023 else 1023) \
             if (self.run_len != 0 and pd == self.pd_prev) else 1
@@ -997,7 +1007,7 @@ class Twin:
             else:
                 retry_n = 1
                 state_n = S_BAND_SEARCH
-                sar_n, sbit_n = 0, 4
+                sar_n, sbit_n, fph_n = 0, 4, 0
                 probe_start(16, 512)
         if fail_set and self.enable and not (self.restart or self.nsel_change):
             state_n = S_FAIL
@@ -1012,8 +1022,8 @@ class Twin:
                                                 or self.nsel_change)
         wait_n = 0 if (state_n != S_BIAS_WAIT or start_seq) else self.wait_cnt + 1
         running = (S_PHASE_ACQ, S_LOCKED, S_CAL_HOP, S_HOP)
-        div_n = 1 if (state_n in running or (state_n in (S_BAND_SEARCH, S_FINE_SEARCH)
-                                             and ph_n == 1 and fph_n <= 1)) else 0
+        div_n = 1 if (state_n in running or (state_n == S_BAND_SEARCH and ph_n == 1)
+                      or (state_n == S_FINE_SEARCH and ph_n == 1 and fph_n <= 1)) else 0
 
         # gears
         slew_cnt_n = 0 if (state_n != S_PHASE_ACQ or st != S_PHASE_ACQ) else \
@@ -1045,7 +1055,7 @@ class Twin:
             integ_n, code_n = integ, self.code
 
         # lock detector flops
-        if (not acq) or self.slip or (q_end and not q_ok) or self.cyc == 63:
+        if (not acq) or self.slip or (q_end and not q_ok) or self.cyc >= last:
             self.cyc, self.qcnt, self.imin, self.imax = 0, 0, 0xFFFF, 0
         else:
             self.cyc += 1

@@ -1,84 +1,33 @@
-// plurell_ctrl: the logic of Plurell, the bang-bang digital PLL (62.5 MHz reference in,
-// 1.0 GHz out at N = 16). Sequencer, gear filter with sigma-delta, thermometer decoders,
-// lock and loss detection, cycle counter and APB registers. Synthesisable SystemVerilog.
+// =============================================================================
+// plurell_ctrl.sv                     sequencer, filter and registers of Plurell
+// =============================================================================
 //
-// Clocks and timing
-//   Everything runs in the reference domain (clk_ref, 62.5 MHz) except the Gray counter of
-//   div_clk inside plurell_cyclecnt, which crosses through one 2-flop synchroniser.
-//   rst_n is asynchronous, active low; its release is synchronised to clk_ref (2 flops).
-//   pd (from the sense-amplifier flip-flop, valid after clk_ref's rise) is captured on
-//   clk_ref's FALLING edge, the filter updates on the next RISING edge, and the code flops
-//   (band_th, fine_th, fine_bin) launch on the FALLING edge after it: decision to DAC code
-//   takes 1.5 reference cycles. div_rst_n, locked, en_bias, en_dco leave rising-edge flops.
+//  state  name         div_rst_n  codes                 gear           leaves for
+//  0      RESET        0          BAND, FINE presets    -              BIAS_WAIT
+//  1      BIAS_WAIT    0          BAND, FINE presets    -              BAND_SEARCH, PHASE_ACQ (warm)
+//  2      BAND_SEARCH  probes     trial band, code 512  -              FINE_SEARCH
+//  3      FINE_SEARCH  probes     bracket ends, landing -              PHASE_ACQ, FAIL
+//  4      CAL_HOP      1          filter                acquisition    LOCKED
+//  5      PHASE_ACQ    1          filter                slew, acq.     CAL_HOP, LOCKED
+//  6      LOCKED       1          filter                tracking       HOP, FAIL
+//  7      HOP          1          filter                acquisition    LOCKED
+//  8      FAIL         0          band 0, code 0        -              restart only
 //
-// Code outputs (to the DAC; lines high = cell on)
-//   band_th[30:0]  band b = number of lines high, thermometer from band_th[0] up
-//   fine_th[30:0]  fine code bits 9:5 as a thermometer from fine_th[0] up (32 LSB each)
-//   fine_bin[4:0]  fine code bits 4:0 (fine_bin[0] = 1 LSB); fine code c = 32*#fine_th + fine_bin
-//   m[1:0]         divn ratio: 00 -> 7 (N = 14), 01 -> 8 (N = 16), 10 -> 9 (N = 18)
+//  addr  register    access  fields
+//  0x0   CTRL        RW      [0] enable (1)  [2:1] n_sel (01; 11 ignored)  [3] warm (0)  [4] restart
+//  0x1   STATUS      RO      [3:0] state  [4] locked  [5] lost (W1C)  [6] fail  [15:8] hops
+//  0x2   BAND        RW      [4:0] preset (16); reads the current band
+//  0x3   FINE        RW      integral preset, Q10.6 (32768); reads the integral
+//  0x4   GAIN_ACQ_P  RW      760
+//  0x5   GAIN_ACQ_I  RW      48
+//  0x6   GAIN_TRK_P  RW      180
+//  0x7   GAIN_TRK_I  RW      11
+//  0x8   P0          RW      lock-position offset, LSB (14000); the fine search writes it
+//  0x9   HOP_OFFSET  RW      Q10.6 (32768); every settled hop refines it
+//  0xA   LOCK_TIME   RO      cycles from BIAS_WAIT to the first LOCKED
+//  0xB   SLEW        RW      [7:0] slew gear cycles (128)
+//  0xC   PMEAS       RO      lock position measured by the fine search, LSB
 //
-// Sequencer (STATUS.state)
-//   0 RESET        disabled (CTRL.enable = 0) or just out of reset; bias off, divider held
-//   1 BIAS_WAIT    320 cycles (5.1 us: the bias and DAC settle to 0.1% in up to 4.6 us, bias
-//                  bench), en_bias high; en_dco rises after 32 (replica loop settles);
-//                  codes at the presets (BAND, FINE). Then PHASE_ACQ if CTRL.warm, else
-//                  BAND_SEARCH. div_rst_n is released at the rising edge entering PHASE_ACQ.
-//   2 BAND_SEARCH  not built yet: goes to NO_SEARCH at once (next issue: restart-and-sign
-//                  band search, then FINE_SEARCH, CAL_HOP)
-//   3 FINE_SEARCH  not built yet (unreachable; leads to NO_SEARCH)
-//   4 CAL_HOP      not built yet (unreachable; leads to NO_SEARCH)
-//   5 PHASE_ACQ    the slew gear for SLEW cycles (kp = 8 x and ki = 4 x the acquisition gains: the
-//                  phase error left by a warm start or a restart, up to 2 ns, and a frequency error
-//                  up to about 25 LSB are taken out; model: lock within 320 cycles at p 19000 to
-//                  32000), then the acquisition gear until the lock detector fires -> LOCKED
-//   6 LOCKED       filter in the tracking gear (the integral is kept across the shift);
-//                  loss -> PHASE_ACQ and STATUS.lost (next issue: loss -> FINE_SEARCH)
-//   7 HOP          not built yet (unreachable; leads to NO_SEARCH)
-//   Rules for the states not built yet (second review of the plan, cases 1, 2, 3, 5):
-//     - BAND_SEARCH ends with restart-and-sign tests (N = 4) at codes 256 and 768 of the chosen band,
-//       stepping one band until the target lies between them; a one-count tie of the cycle counter is
-//       never taken as a sign. FINE_SEARCH then starts from +-F/2.
-//     - A slip after FINE_SEARCH before LOCKED is reached goes back to BAND_SEARCH; if the pass after that
-//       also slips, FAIL is set (sticky). The same holds after LOST.
-//     - CAL_HOP runs after PHASE_ACQ has balanced pd and settled the integral, before LOCKED; HOP_OFFSET
-//       is updated only from a hop that settled without a slip.
-//     - Drift tracking never hops below band 0 or above band 31: a rail there sets FAIL.
-//   8 NO_SEARCH    holding state for a cold start while the searches are not built:
-//                  codes at the presets, divider held, STATUS.no_search = 1. Left only by
-//                  a restart, an n_sel change or CTRL.enable = 0.
-//   A CTRL write with restart = 1, or one that changes n_sel, restarts at BIAS_WAIT (the bias
-//   stays on); CTRL.enable = 0 goes to RESET.
-//
-// Registers (APB, 16 bit, paddr = register index, pready = 1, reference domain)
-//   0x0 CTRL        RW  [0] enable (reset 1)  [2:1] n_sel (reset 01 = N 16; a write of 11
-//                       is ignored)  [3] warm start (reset 0)  [4] restart (write 1: pulse,
-//                       reads 0)
-//   0x1 STATUS      RO  [3:0] state  [4] locked  [5] lost (sticky; write 1 to clear, cleared
-//                       by a restart)  [6] fail (sticky; not set yet)  [7] no_search (the
-//                       searches are not built: cold start holds)  [15:8] hop count (0 yet)
-//   0x2 BAND        RW  [4:0] write: band preset (reset 16); read: current band
-//   0x3 FINE        RW  write: integral preset, Q10.6 (fine code = FINE >> 6; reset
-//                       32768 = code 512); read: current integral I, Q10.6
-//   0x4 GAIN_ACQ_P  RW  KP of the acquisition gear
-//   0x5 GAIN_ACQ_I  RW  KI of the acquisition gear
-//   0x6 GAIN_TRK_P  RW  KP of the tracking gear
-//   0x7 GAIN_TRK_I  RW  KI of the tracking gear
-//   0x8 P0          RW  lock-position offset P0, fine LSB (reset 14000)
-//   0x9 HOP_OFFSET  RW  fine-code offset of a band hop, Q10.6 (reset 32768 = PB = 512 LSB;
-//                       stored, used by HOP in the next issue)
-//   0xA LOCK_TIME   RO  reference cycles from the start of BIAS_WAIT to the first entry into
-//                       LOCKED (saturates at 65535; frozen after lock; restarts with BIAS_WAIT)
-//   0xB SLEW        RW  [7:0] cycles of the slew gear at the start of PHASE_ACQ (reset 128; 0: none)
-//   others          read 0, writes ignored
-//   BAND and FINE presets take effect while the codes follow them (RESET, BIAS_WAIT,
-//   BAND_SEARCH, NO_SEARCH); a write while the loop runs changes only the preset. A gain
-//   write reaches the filter one cycle after the register (the gear's gains are registered).
-//   Warm start: write BAND, FINE (and gains) then CTRL with warm = 1 before BIAS_WAIT ends
-//   (320 cycles after the release of rst_n), or at any time followed by a restart.
-//
-// Filter, sigma-delta, lock and loss: see plurell_filter.sv, plurell_sd.sv, plurell_lockdet.sv.
-// Gains: KP = 1 is about 3.8 fs of phase correction a cycle at any lock position
-// (kp_ps = kp_q6/64 * T_ref/p, T_ref = 16 ns), so KP ~ 262 * kp_ps.
 `default_nettype none
 
 module plurell_ctrl (
@@ -102,18 +51,31 @@ module plurell_ctrl (
   output      logic        div_rst_n,
   output      logic        locked
 );
-  // ---- design constants: reset values that the loop tuning sets ----
-  localparam logic [15:0] KP_ACQ_RST     = 16'd760;   // kp ~ 2.9 ps a cycle: acquisition, ~5 MHz
-  localparam logic [15:0] KI_ACQ_RST     = 16'd48;    // ki ~ kp/16: acquisition 5.1-5.2 MHz, peaking <= 3 dB (model)
-  localparam logic [15:0] KP_TRK_RST     = 16'd180;   // kp ~ 0.67 ps a cycle: tracking 1.24-1.36 MHz, step overshoot <= 40 ps (model)
-  localparam logic [15:0] KI_TRK_RST     = 16'd11;    // (KI*p)>>16 >= 1 Q.6 from p = 5958: >= 3 x the ramp's need at p >= 8000
-  localparam logic [15:0] P0_RST         = 16'd14000; // DCO offset current in fine LSB (architecture 3)
-  localparam logic [4:0]  BAND_RST       = 5'd16;     // mid band
-  localparam logic [15:0] FINE_RST       = 16'd32768; // fine code 512, Q10.6
-  localparam logic [15:0] HOP_OFFSET_RST = 16'd32768; // PB = 512 LSB, Q10.6
-  localparam logic [7:0]  SLEW_RST       = 8'd128;    // slew gear: 2 ns / (8 x 2.9 ps) = 86 cycles, with margin
-  localparam logic [8:0]  BIAS_WAIT_LAST = 9'd319;    // BIAS_WAIT lasts 320 cycles (bias settling, see above)
-  localparam int          LOSS_RUN       = 512;       // equal decisions in a row that mean loss
+
+  // ---------------------------------------------------------------------------
+  // constants
+  // ---------------------------------------------------------------------------
+  localparam logic [15:0] KP_ACQ_RST     = 16'd760;    // acquisition 5.1-5.2 MHz (model)
+  localparam logic [15:0] KI_ACQ_RST     = 16'd48;
+  localparam logic [15:0] KP_TRK_RST     = 16'd180;    // tracking 1.24-1.36 MHz (model)
+  localparam logic [15:0] KI_TRK_RST     = 16'd11;     // >= 3 x the ramp's need from p = 8000
+  localparam logic [15:0] P0_RST         = 16'd14000;
+  localparam logic [4:0]  BAND_RST       = 5'd16;
+  localparam logic [15:0] FINE_RST       = 16'd32768;
+  localparam logic [15:0] HOP_OFFSET_RST = 16'd32768;
+  localparam logic [7:0]  SLEW_RST       = 8'd128;
+  localparam logic [8:0]  BIAS_WAIT_LAST = 9'd319;     // 5.12 us: bias and DAC settle in 4.6 us
+  localparam logic [7:0]  SETTLE_LAST    = 8'd11;      // 12 cycles: replica settles in 0.2 us
+  localparam logic [7:0]  WATCH_START    = 8'd3;       // first sample after the divider's first edge
+  localparam logic [7:0]  SIGN_LAST      = 8'd66;      // sign probe: 64 compared samples
+  localparam logic [7:0]  RATE_MIN       = 8'd32;
+  localparam logic [7:0]  DIVIDE_LAST    = 8'd16;
+  localparam logic [15:0] HOP_LOW        = 16'd8192;   // F/8, Q10.6
+  localparam logic [15:0] HOP_HIGH       = 16'd57344;  // 7F/8
+  localparam logic [15:0] CAL_SKIP_LOW   = 16'd30720;  // 480 LSB: the far code of a hop from
+  localparam logic [15:0] CAL_SKIP_HIGH  = 16'd34816;  // here sits within 32 LSB of a rail
+  localparam logic [15:0] I_MAX          = 16'hFFFF;
+  localparam int          LOSS_RUN       = 512;
 
   typedef enum logic [3:0] {
     S_RESET       = 4'd0,
@@ -124,10 +86,15 @@ module plurell_ctrl (
     S_PHASE_ACQ   = 4'd5,
     S_LOCKED      = 4'd6,
     S_HOP         = 4'd7,
-    S_NO_SEARCH   = 4'd8
+    S_FAIL        = 4'd8
   } state_t;
 
-  // ---- reset release synchronised to clk_ref ----
+  // fine search steps
+  localparam logic [1:0] F_LOW = 2'd0, F_HIGH = 2'd1, F_DIVIDE = 2'd2, F_LAND = 2'd3;
+
+  // ---------------------------------------------------------------------------
+  // reset release and pd capture
+  // ---------------------------------------------------------------------------
   logic [1:0] rst_sync;
   logic       rst_ref_n;
   always_ff @(posedge clk_ref or negedge rst_n)
@@ -135,21 +102,24 @@ module plurell_ctrl (
     else        rst_sync <= {rst_sync[0], 1'b1};
   assign rst_ref_n = rst_sync[1];
 
-  // ---- pd capture: one flop on the falling edge ----
   logic pd_q;
   always_ff @(negedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) pd_q <= 1'b0;
     else            pd_q <= pd;
 
-  // ---- registers ----
+  // ---------------------------------------------------------------------------
+  // registers
+  // ---------------------------------------------------------------------------
   logic        enable, warm, restart, nsel_change, lost_clear;
   logic [1:0]  n_sel;
   logic [4:0]  band_preset;
   logic [15:0] fine_preset, kp_acq, ki_acq, kp_trk, ki_trk, p0, hop_offset;
   logic [7:0]  slew_cycles;
-  logic [15:0] status, lock_time;
+  logic [15:0] status, lock_time, pmeas;
   logic [4:0]  band_cur;
   logic [15:0] integ, code;
+  logic        p0_load, hop_load;
+  logic [15:0] p0_value, hop_value;
 
   plurell_regs #(
     .KP_ACQ_RST(KP_ACQ_RST), .KI_ACQ_RST(KI_ACQ_RST),
@@ -159,7 +129,8 @@ module plurell_ctrl (
   ) u_regs (
     .clk(clk_ref), .rst_n(rst_ref_n),
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
-    .status, .band_live(band_cur), .fine_live(integ), .lock_time,
+    .status, .band_live(band_cur), .fine_live(integ), .lock_time, .pmeas,
+    .p0_load, .p0_value, .hop_load, .hop_value,
     .enable, .n_sel, .warm, .restart, .nsel_change, .lost_clear,
     .band_preset, .fine_preset, .kp_acq, .ki_acq, .kp_trk, .ki_trk, .p0, .hop_offset,
     .slew_cycles
@@ -167,50 +138,419 @@ module plurell_ctrl (
   assign pready = 1'b1;
   assign m      = n_sel;
 
-  // HOP_OFFSET is stored and read back; the HOP state of the next issue uses it.
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [15:0] hop_offset_unused;
-  assign hop_offset_unused = hop_offset;
-  /* verilator lint_on UNUSEDSIGNAL */
+  // ---------------------------------------------------------------------------
+  // cycle counter, lock and loss
+  // ---------------------------------------------------------------------------
+  state_t      state, state_n;
+  logic        slip, lock, loss, slew, acq, short_win;
+  logic [3:0]  cnt_fall, cnt_rise;
+  logic [16:0] kp;
 
-  // ---- sequencer ----
-  state_t     state, state_n;
-  logic [8:0] wait_cnt, wait_cnt_n;
-  logic       lock, loss, slip;
-  logic       start_seq;                  // this edge enters BIAS_WAIT afresh
-  logic       codes_load, loop_run;
+  plurell_cyclecnt #(.W(4)) u_cyclecnt (
+    .div_clk, .rst_n, .clk_ref, .rst_ref_n, .slip, .cnt_fall, .cnt_rise
+  );
+
+  assign acq       = (state == S_PHASE_ACQ && !slew) || state == S_CAL_HOP || state == S_HOP;
+  assign short_win = (state == S_CAL_HOP) || (state == S_HOP);
+
+  plurell_lockdet #(.LOSS_RUN(LOSS_RUN)) u_lockdet (
+    .clk(clk_ref), .rst_n(rst_ref_n),
+    .acq, .short_win, .trk(state == S_LOCKED),
+    .pd(pd_q), .slip, .integ, .kp, .lock, .loss
+  );
+
+  // ---------------------------------------------------------------------------
+  // probe: phase events of the restarted divider
+  // ---------------------------------------------------------------------------
+  // s counts half periods of phase: the divided edges seen at a rising and at the falling
+  // edge of one reference cycle. d is its change less the two expected edges; it is never
+  // of both signs for one frequency, so the first d != 0 is the sign of the frequency error
+  // wherever the restart put the first edge.
+  logic        ph, first, fast, hup, cal2, retry;
+  logic [7:0]  tmr, kev;
+  logic [5:0]  nev, na, nb;
+  logic [7:0]  ka, kb;
+  logic [3:0]  prev_s, s_sum, d;
+  logic [4:0]  sar;
+  logic [2:0]  sbit;
+  logic [9:0]  scode;
+  logic [1:0]  fph;
+  logic [15:0] href;
+  logic        watching, ev;
+  logic [3:0]  d_abs;
+
+  assign s_sum    = cnt_rise + cnt_fall;
+  assign d        = s_sum - prev_s - 4'd2;
+  assign d_abs    = d[3] ? -d : d;
+  assign watching = ph && (tmr >= WATCH_START);
+  assign ev       = watching && (d != 4'd0);
+
+  // ---------------------------------------------------------------------------
+  // fine search arithmetic: pos = 1535 * x / (x + y), p = 3070 * ka * kb / (x + y)
+  // ---------------------------------------------------------------------------
+  // Two restoring dividers, one quotient bit a cycle (tmr 1 .. 16); each quotient shifts in
+  // as its numerator shifts out. pos stays below 1536 * (x + y), so its division never
+  // overflows; p saturates.
+  logic [13:0] x_num, y_num;
+  logic [14:0] den, den_r;
+  logic [24:0] n1;
+  logic [27:0] n2;
+  logic [15:0] r1, r2, s1, s2;
+  logic [16:0] t1, t2;
+  logic        ovf, take1, take2;
+  logic [15:0] q1_fin, q2_fin;
+
+  logic [15:0] kab;
+  assign x_num  = na * kb;
+  assign y_num  = nb * ka;
+  assign kab    = ka * kb;
+  assign den    = {1'b0, x_num} + {1'b0, y_num};
+  assign n1     = ({11'b0, x_num} << 10) + ({11'b0, x_num} << 9) - {11'b0, x_num};
+  assign n2     = ({12'b0, kab} << 11) + ({12'b0, kab} << 10) - ({12'b0, kab} << 1);
+  assign t1     = {r1, s1[15]};
+  assign t2     = {r2, s2[15]};
+  assign take1  = t1 >= {2'b0, den_r};
+  assign take2  = t2 >= {2'b0, den_r};
+  assign q1_fin = {s1[14:0], take1};
+  assign q2_fin = ovf ? 16'hFFFF : {s2[14:0], take2};
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      r1    <= '0;
+      r2    <= '0;
+      s1    <= '0;
+      s2    <= '0;
+      den_r <= '0;
+      ovf   <= 1'b0;
+    end else if (state == S_FINE_SEARCH && fph == F_DIVIDE) begin
+      if (tmr == 8'd0) begin
+        r1    <= {7'b0, n1[24:16]};
+        s1    <= n1[15:0];
+        r2    <= {4'b0, n2[27:16]};
+        s2    <= n2[15:0];
+        den_r <= den;
+        ovf   <= {4'b0, n2[27:16]} >= {1'b0, den};
+      end else begin
+        r1 <= take1 ? 16'(t1 - {2'b0, den_r}) : t1[15:0];
+        r2 <= take2 ? 16'(t2 - {2'b0, den_r}) : t2[15:0];
+        s1 <= q1_fin;
+        s2 <= {s2[14:0], take2};
+      end
+    end
+
+  // landing: the band whose code is nearest mid-range, clamped to the ladder
+  logic [1:0]         land_off;
+  logic signed [7:0]  land_braw;
+  logic [4:0]         land_band;
+  logic signed [17:0] land_craw;
+  logic [9:0]         land_code;
+  logic signed [18:0] p0_raw;
+
+  assign land_off  = 2'((q1_fin + 16'd256) >> 9);
+  assign land_braw = $signed({3'b0, sar}) - 8'sd1 + $signed({6'b0, land_off});
+  assign land_band = (land_braw < 0) ? 5'd0 : (land_braw > 8'sd31) ? 5'd31 : land_braw[4:0];
+  assign land_craw = $signed({4'b0, sar, 9'b0}) + $signed({2'b0, q1_fin})
+                   - $signed({4'b0, land_band, 9'b0});
+  assign land_code = (land_craw < 0) ? 10'd0 : (land_craw > 18'sd1023) ? 10'd1023 : land_craw[9:0];
+  assign p0_raw    = $signed({3'b0, q2_fin}) - $signed({5'b0, land_band, 9'b0})
+                   - $signed({9'b0, land_code});
+
+  // ---------------------------------------------------------------------------
+  // sequencer
+  // ---------------------------------------------------------------------------
+  logic [8:0]  wait_cnt, wait_n;
+  logic [4:0]  band_n, sar_n;
+  logic [2:0]  sbit_n;
+  logic [9:0]  scode_n;
+  logic        ph_n, first_n, fast_n, hup_n, cal2_n, retry_n;
+  logic [7:0]  tmr_n, kev_n, ka_n, kb_n, kk;
+  logic [5:0]  nev_n, na_n, nb_n, nk;
+  logic [3:0]  prev_s_n;
+  logic [1:0]  fph_n;
+  logic [15:0] href_n, hop_off_cur, hop_preset, meas, pmeas_n;
+  logic        hop_now, fault, fail_set, hop_inc, start_seq, done;
+  logic        railed, rail_end, slip_armed;
+  logic [7:0]  slew_cnt;
+  logic [4:0]  sar_v;
+  logic [16:0] hop_sum;
+  logic signed [17:0] hop_dif;
+
+  assign railed     = (integ == 16'd0) || (integ == I_MAX);
+  assign rail_end   = (integ == 16'd0 && band_cur == 5'd0) || (integ == I_MAX && band_cur == 5'd31);
+  assign slip_armed = slip && !slew && (slew_cnt >= 8'd8);
+  assign sar_v      = sar | ((ev && d[3]) ? (5'd1 << sbit) : 5'd0);
+  assign kk         = (kev == 8'hFF) ? kev : kev + 8'd1;
+  assign nk         = (7'(nev) + 7'(d_abs) > 7'd63) ? 6'd63 : nev + 6'(d_abs);
+  assign done       = ev && (kk >= RATE_MIN) && !nk[0];
+  assign meas       = hup ? ((href >= integ) ? href - integ : 16'd0)
+                          : ((integ >= href) ? integ - href : 16'd0);
+
+  // hop arithmetic: the integral moves by HOP_OFFSET against the band step
+  logic        hop_up;
+  logic [15:0] hop_ref;
+  assign hop_sum = {1'b0, hop_ref} + {1'b0, hop_off_cur};
+  assign hop_dif = $signed({2'b0, hop_ref}) - $signed({2'b0, hop_off_cur});
 
   always_comb begin
-    state_n = state;
-    if (!enable)                        state_n = S_RESET;
-    else if (restart || nsel_change)    state_n = S_BIAS_WAIT;
+    state_n     = state;
+    band_n      = band_cur;
+    sar_n       = sar;
+    sbit_n      = sbit;
+    scode_n     = scode;
+    ph_n        = ph;
+    tmr_n       = (tmr == 8'hFF) ? tmr : tmr + 8'd1;
+    first_n     = first;
+    fast_n      = fast;
+    nev_n       = nev;
+    kev_n       = kev;
+    prev_s_n    = (ph && tmr >= WATCH_START - 8'd1) ? s_sum : prev_s;
+    fph_n       = fph;
+    na_n        = na;
+    ka_n        = ka;
+    nb_n        = nb;
+    kb_n        = kb;
+    href_n      = href;
+    hup_n       = hup;
+    cal2_n      = cal2;
+    retry_n     = retry;
+    fail_set    = 1'b0;
+    hop_inc     = 1'b0;
+    p0_load     = 1'b0;
+    p0_value    = 16'd0;
+    hop_load    = 1'b0;
+    hop_value   = 16'd0;
+    pmeas_n     = pmeas;
+    hop_now     = 1'b0;
+    hop_up      = 1'b0;
+    hop_ref     = integ;
+    hop_off_cur = hop_offset;
+    fault       = 1'b0;
+
+    if (!enable)                     state_n = S_RESET;
+    else if (restart || nsel_change) state_n = S_BIAS_WAIT;
     else begin
       case (state)
-        S_RESET:       state_n = S_BIAS_WAIT;
-        S_BIAS_WAIT:   if (wait_cnt == BIAS_WAIT_LAST) begin
-                         if (warm) state_n = S_PHASE_ACQ;
-                         else      state_n = S_BAND_SEARCH;
-                       end
-        S_BAND_SEARCH: state_n = S_NO_SEARCH;   // next issue: band search -> FINE_SEARCH
-        S_FINE_SEARCH: state_n = S_NO_SEARCH;   // next issue: fine search -> CAL_HOP
-        S_CAL_HOP:     state_n = S_NO_SEARCH;   // next issue: hop pair -> PHASE_ACQ
-        S_PHASE_ACQ:   if (lock) state_n = S_LOCKED;
-        S_LOCKED:      if (loss) state_n = S_PHASE_ACQ;   // next issue: -> FINE_SEARCH
-        S_HOP:         state_n = S_NO_SEARCH;   // next issue: hop one band -> LOCKED
-        S_NO_SEARCH:   state_n = S_NO_SEARCH;
-        default:       state_n = S_RESET;
+        S_RESET: state_n = S_BIAS_WAIT;
+
+        S_BIAS_WAIT:
+          if (wait_cnt == BIAS_WAIT_LAST) begin
+            if (warm) state_n = S_PHASE_ACQ;
+            else begin
+              state_n = S_BAND_SEARCH;
+              sar_n   = 5'd0;
+              sbit_n  = 3'd4;
+              retry_n = 1'b0;
+              band_n  = 5'd16;
+              scode_n = 10'd512;
+              ph_n    = 1'b0;
+              tmr_n   = 8'd0;
+            end
+          end
+
+        // binary search on the band at code 512; no event in 64 samples counts as fast
+        S_BAND_SEARCH:
+          if (!ph) begin
+            if (tmr == SETTLE_LAST) begin
+              ph_n  = 1'b1;
+              tmr_n = 8'd0;
+            end
+          end else if (ev || tmr == SIGN_LAST) begin
+            sar_n   = sar_v;
+            ph_n    = 1'b0;
+            tmr_n   = 8'd0;
+            first_n = 1'b0;
+            nev_n   = 6'd0;
+            kev_n   = 8'd0;
+            if (sbit == 3'd0) begin
+              state_n = S_FINE_SEARCH;
+              fph_n   = F_LOW;
+              sar_n   = (sar_v == 5'd31) ? 5'd30 : sar_v;
+              band_n  = (sar_v == 5'd31) ? 5'd30 : sar_v;
+              scode_n = 10'd0;
+            end else begin
+              sbit_n  = sbit - 3'd1;
+              band_n  = sar_v | (5'd1 << (sbit - 3'd1));
+              scode_n = 10'd512;
+            end
+          end
+
+        // event rates at both ends of the bracket, then the landing
+        S_FINE_SEARCH:
+          case (fph)
+            F_LOW, F_HIGH:
+              if (!ph) begin
+                if (tmr == SETTLE_LAST) begin
+                  ph_n  = 1'b1;
+                  tmr_n = 8'd0;
+                end
+              end else begin
+                if (ev && !first) begin
+                  first_n = 1'b1;
+                  fast_n  = !d[3];
+                  nev_n   = 6'd0;
+                  kev_n   = 8'd0;
+                end else if (first && watching) begin
+                  kev_n = kk;
+                  nev_n = nk;
+                end
+                if (first && done) begin
+                  if (fph == F_LOW) begin
+                    if (fast) begin
+                      if (sar == 5'd0) fail_set = 1'b1;
+                      else             fault    = 1'b1;
+                    end else begin
+                      na_n    = nk;
+                      ka_n    = kk;
+                      fph_n   = F_HIGH;
+                      band_n  = sar + 5'd1;
+                      scode_n = 10'd1023;
+                      ph_n    = 1'b0;
+                      tmr_n   = 8'd0;
+                      first_n = 1'b0;
+                      nev_n   = 6'd0;
+                      kev_n   = 8'd0;
+                    end
+                  end else begin
+                    if (!fast) begin
+                      if (sar == 5'd30) fail_set = 1'b1;
+                      else              fault    = 1'b1;
+                    end else begin
+                      nb_n  = nk;
+                      kb_n  = kk;
+                      fph_n = F_DIVIDE;
+                      tmr_n = 8'd0;
+                    end
+                  end
+                end else if (tmr == 8'hFF) fault = 1'b1;
+              end
+            F_DIVIDE:
+              if (tmr == DIVIDE_LAST) begin
+                p0_load  = 1'b1;
+                p0_value = (p0_raw < 0) ? 16'd0 : p0_raw[15:0];
+                pmeas_n  = q2_fin;
+                fph_n    = F_LAND;
+                band_n   = land_band;
+                scode_n  = land_code;
+                ph_n     = 1'b0;
+                tmr_n    = 8'd0;
+                first_n  = 1'b0;
+                nev_n    = 6'd0;
+                kev_n    = 8'd0;
+              end
+            default:
+              if (tmr == SETTLE_LAST) state_n = S_PHASE_ACQ;
+          endcase
+
+        S_PHASE_ACQ:
+          if (warm) begin
+            if (lock) state_n = S_LOCKED;
+          end else if (rail_end)             fail_set = 1'b1;
+          else if (slip_armed || railed)     fault    = 1'b1;
+          else if (lock) begin
+            if (integ >= CAL_SKIP_LOW && integ < CAL_SKIP_HIGH) state_n = S_LOCKED;
+            else begin
+              state_n = S_CAL_HOP;
+              cal2_n  = 1'b0;
+              hop_now = 1'b1;
+              hop_up  = (band_cur == 5'd0) || (band_cur != 5'd31 && integ >= FINE_RST);
+            end
+          end
+
+        // out one band, learn, back with what was learnt
+        S_CAL_HOP:
+          if (slip || tmr == 8'hFF) fault = 1'b1;
+          else if (lock) begin
+            hop_load  = 1'b1;
+            hop_value = cal2 ? 16'(({1'b0, hop_offset} + {1'b0, meas}) >> 1) : meas;
+            if (!cal2) begin
+              hop_off_cur = meas;
+              cal2_n      = 1'b1;
+              hop_now     = 1'b1;
+              hop_up      = !hup;
+            end else state_n = S_LOCKED;
+          end
+
+        S_LOCKED:
+          if (rail_end) fail_set = 1'b1;
+          else if (loss) begin
+            if (warm) state_n = S_PHASE_ACQ;
+            else      fault   = 1'b1;
+          end else if (integ < HOP_LOW && band_cur != 5'd0) begin
+            state_n = S_HOP;
+            hop_now = 1'b1;
+            hop_up  = 1'b0;
+          end else if (integ > HOP_HIGH && band_cur != 5'd31) begin
+            state_n = S_HOP;
+            hop_now = 1'b1;
+            hop_up  = 1'b1;
+          end
+
+        S_HOP:
+          if (rail_end) fail_set = 1'b1;
+          else if (slip || tmr == 8'hFF) begin
+            if (warm) state_n = S_PHASE_ACQ;
+            else      fault   = 1'b1;
+          end else if (lock) begin
+            hop_load  = 1'b1;
+            hop_value = 16'(({1'b0, hop_offset} + {1'b0, meas}) >> 1);
+            hop_inc   = 1'b1;
+            state_n   = S_LOCKED;
+          end
+
+        default: ;
       endcase
     end
+
+    if (hop_now) begin
+      band_n = hop_up ? band_cur + 5'd1 : band_cur - 5'd1;
+      href_n = integ;
+      hup_n  = hop_up;
+      tmr_n  = 8'd0;
+    end
+
+    // a failed pass searches again once; a second one fails
+    if (fault) begin
+      if (retry) fail_set = 1'b1;
+      else begin
+        retry_n = 1'b1;
+        state_n = S_BAND_SEARCH;
+        fph_n   = F_LOW;
+        sar_n   = 5'd0;
+        sbit_n  = 3'd4;
+        band_n  = 5'd16;
+        scode_n = 10'd512;
+        ph_n    = 1'b0;
+        tmr_n   = 8'd0;
+        first_n = 1'b0;
+        nev_n   = 6'd0;
+        kev_n   = 8'd0;
+      end
+    end
+    if (fail_set && enable && !(restart || nsel_change)) state_n = S_FAIL;
+    if (state_n == S_FAIL) begin
+      band_n  = 5'd0;
+      scode_n = 10'd0;
+    end
+    if ((state == S_RESET || state == S_BIAS_WAIT) && state_n != S_BAND_SEARCH)
+      band_n = band_preset;
+    if (state_n == S_LOCKED && state != S_LOCKED) retry_n = 1'b0;
   end
 
+  assign hop_preset = hop_up ? ((hop_dif < 0) ? 16'd0 : hop_dif[15:0])
+                             : (hop_sum[16] ? I_MAX : hop_sum[15:0]);
   assign start_seq  = (state_n == S_BIAS_WAIT) && (state != S_BIAS_WAIT || restart || nsel_change);
-  assign wait_cnt_n = (state_n != S_BIAS_WAIT || start_seq) ? 9'd0 : wait_cnt + 1'b1;
-  assign codes_load = (state == S_RESET) || (state == S_BIAS_WAIT)
-                   || (state == S_BAND_SEARCH) || (state == S_NO_SEARCH);
-  assign loop_run   = (state == S_PHASE_ACQ) || (state == S_LOCKED)
-                   || (state == S_CAL_HOP) || (state == S_HOP);
+  assign wait_n     = (state_n != S_BIAS_WAIT || start_seq) ? 9'd0 : wait_cnt + 9'd1;
 
-  logic lost, lt_run;
+  logic lost, fail, lt_run, locked_n, div_n, running_n, running;
+  logic [7:0] hops;
+
+  assign running_n = (state_n == S_PHASE_ACQ) || (state_n == S_LOCKED)
+                  || (state_n == S_CAL_HOP) || (state_n == S_HOP);
+  assign running   = (state == S_PHASE_ACQ) || (state == S_LOCKED)
+                  || (state == S_CAL_HOP) || (state == S_HOP);
+  assign div_n     = running_n || (state_n == S_BAND_SEARCH && ph_n)
+                  || (state_n == S_FINE_SEARCH && ph_n && !fph_n[1]);
+  assign locked_n  = (state_n == S_LOCKED) || (state_n == S_HOP);
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -222,44 +562,92 @@ module plurell_ctrl (
       div_rst_n <= 1'b0;
       locked    <= 1'b0;
       lost      <= 1'b0;
+      fail      <= 1'b0;
       lt_run    <= 1'b0;
       lock_time <= 16'd0;
+      hops      <= 8'd0;
+      pmeas     <= 16'd0;
+      sar       <= 5'd0;
+      sbit      <= 3'd0;
+      scode     <= 10'd0;
+      ph        <= 1'b0;
+      tmr       <= 8'd0;
+      first     <= 1'b0;
+      fast      <= 1'b0;
+      nev       <= 6'd0;
+      kev       <= 8'd0;
+      prev_s    <= 4'd0;
+      fph       <= 2'd0;
+      na        <= 6'd0;
+      ka        <= 8'd0;
+      nb        <= 6'd0;
+      kb        <= 8'd0;
+      href      <= 16'd0;
+      hup       <= 1'b0;
+      cal2      <= 1'b0;
+      retry     <= 1'b0;
     end else begin
       state     <= state_n;
-      wait_cnt  <= wait_cnt_n;
-      if (codes_load) band_cur <= band_preset;
+      wait_cnt  <= wait_n;
+      band_cur  <= band_n;
       en_bias   <= (state_n != S_RESET);
-      en_dco    <= (state_n != S_RESET) && (en_dco || state_n != S_BIAS_WAIT || wait_cnt_n >= 9'd32);
-      div_rst_n <= (state_n == S_PHASE_ACQ) || (state_n == S_LOCKED)
-                || (state_n == S_CAL_HOP) || (state_n == S_HOP);
-      locked    <= (state_n == S_LOCKED);
-      if (start_seq || lost_clear)  lost <= 1'b0;
-      else if (state == S_LOCKED && loss) lost <= 1'b1;
+      en_dco    <= (state_n != S_RESET) && (en_dco || state_n != S_BIAS_WAIT || wait_n >= 9'd32);
+      div_rst_n <= div_n;
+      locked    <= locked_n;
+      pmeas     <= pmeas_n;
+      sar       <= sar_n;
+      sbit      <= sbit_n;
+      scode     <= scode_n;
+      ph        <= ph_n;
+      tmr       <= tmr_n;
+      first     <= first_n;
+      fast      <= fast_n;
+      nev       <= nev_n;
+      kev       <= kev_n;
+      prev_s    <= prev_s_n;
+      fph       <= fph_n;
+      na        <= na_n;
+      ka        <= ka_n;
+      nb        <= nb_n;
+      kb        <= kb_n;
+      href      <= href_n;
+      hup       <= hup_n;
+      cal2      <= cal2_n;
+      if (start_seq || lost_clear) lost <= 1'b0;
+      else if ((state == S_LOCKED && loss) || (state == S_HOP && (slip || tmr == 8'hFF)))
+        lost <= 1'b1;
       if (start_seq) begin
         lt_run    <= 1'b1;
         lock_time <= 16'd0;
-      end else if (lt_run) begin
-        if (lock_time != 16'hFFFF) lock_time <= lock_time + 1'b1;
-        if (state_n == S_LOCKED)   lt_run    <= 1'b0;
+        fail      <= 1'b0;
+        hops      <= 8'd0;
+        retry     <= 1'b0;
+      end else begin
+        retry <= retry_n;
+        if (lt_run) begin
+          if (lock_time != 16'hFFFF) lock_time <= lock_time + 16'd1;
+          if (state_n == S_LOCKED)   lt_run    <= 1'b0;
+        end
+        if (state_n == S_FAIL)              fail <= 1'b1;
+        if (hop_inc && hops != 8'hFF)       hops <= hops + 8'd1;
       end
     end
 
-  //                  hop count  no_search                    fail  lost  locked               state
-  assign status = {8'd0, (state == S_NO_SEARCH), 1'b0, lost, (state == S_LOCKED), state};
+  //                hops  -     fail  lost  locked                               state
+  assign status = {hops, 1'b0, fail, lost, (state == S_LOCKED || state == S_HOP), state};
 
-  // ---- filter ----
-  // The current gear's gains are registered from the next state, so the gear changes at the
-  // same edge as a combinational select on `state` would change it, with no state decode in
-  // front of the multipliers; a gain write while its gear runs acts one cycle later.
-  // Slew gear: the first SLEW cycles of PHASE_ACQ run with 8 times the acquisition KP and 4 times its
-  // KI (each saturated to 16 bits).
+  // ---------------------------------------------------------------------------
+  // gears and filter
+  // ---------------------------------------------------------------------------
+  // The gear's gains are registered from the next state, so the gear changes at the edge a
+  // select on `state` would change it, with no state decode in front of the multipliers.
   logic [15:0] kp_gain, ki_gain, kp_slew, ki_slew;
-  logic [7:0]  slew_cnt, slew_cnt_n;
-  logic        slew, slew_n;
+  logic [7:0]  slew_cnt_n;
+  logic        slew_n;
   assign kp_slew    = (kp_acq > 16'd8191) ? 16'hFFFF : {kp_acq[12:0], 3'b000};
   assign ki_slew    = (ki_acq > 16'd16383) ? 16'hFFFF : {ki_acq[13:0], 2'b00};
   assign slew_cnt_n = (state_n != S_PHASE_ACQ || state != S_PHASE_ACQ) ? 8'd0
-                    : (slew_cnt == 8'hFF) ? slew_cnt : slew_cnt + 1'b1;
+                    : (slew_cnt == 8'hFF) ? slew_cnt : slew_cnt + 8'd1;
   assign slew_n     = (state_n == S_PHASE_ACQ) && (slew_cnt_n < slew_cycles);
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -274,26 +662,27 @@ module plurell_ctrl (
       ki_gain  <= (state_n == S_LOCKED) ? ki_trk : slew_n ? ki_slew : ki_acq;
     end
 
-  logic [16:0] kp;
+  logic        f_load;
+  logic [15:0] f_preset;
+  always_comb begin
+    f_load   = 1'b1;
+    f_preset = {scode, 6'b0};
+    if (state == S_RESET || state == S_BIAS_WAIT) f_preset = fine_preset;
+    else if (state == S_BAND_SEARCH || state == S_FINE_SEARCH || state == S_FAIL) ;
+    else if (hop_now) f_preset = hop_preset;
+    else              f_load   = 1'b0;
+  end
+
   plurell_filter u_filter (
     .clk(clk_ref), .rst_n(rst_ref_n),
-    .load(codes_load), .run(loop_run), .preset(fine_preset), .pd(pd_q),
+    .load(f_load), .run(running), .preset(f_preset), .pd(pd_q),
     .p0, .band(band_cur), .kp_gain, .ki_gain,
     .integ, .code, .kp
   );
 
-  // ---- cycle counter, lock and loss ----
-  plurell_cyclecnt #(.W(4)) u_cyclecnt (
-    .div_clk, .rst_n, .clk_ref, .rst_ref_n, .slip
-  );
-
-  plurell_lockdet #(.LOSS_RUN(LOSS_RUN)) u_lockdet (
-    .clk(clk_ref), .rst_n(rst_ref_n),
-    .acq(state == S_PHASE_ACQ && !slew), .trk(state == S_LOCKED),
-    .pd(pd_q), .slip, .integ, .kp, .lock, .loss
-  );
-
-  // ---- sigma-delta, decoders and the code flops (falling edge) ----
+  // ---------------------------------------------------------------------------
+  // sigma-delta, decoders and the code flops (falling edge)
+  // ---------------------------------------------------------------------------
   logic [9:0]  fine_code;
   logic [30:0] band_dec, fine_dec;
 

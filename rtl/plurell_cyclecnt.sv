@@ -19,7 +19,9 @@ module plurell_cyclecnt #(
   input  wire logic rst_n,               // asynchronous reset of the div_clk domain
   input  wire logic clk_ref,             // reference; falling edge
   input  wire logic rst_ref_n,           // reference-domain reset (synchronised release)
-  output      logic slip                 // count difference changed at the last falling edge
+  output      logic slip,                // count difference changed at the last falling edge
+  output      logic [W-1:0] cnt_fall,    // count sampled on clk_ref's falling edge, synchronised
+  output      logic [W-1:0] cnt_rise     // count sampled on clk_ref's rising edge, synchronised
 );
   // ---- div_clk domain: binary count and its registered Gray code ----
   logic [W-1:0] cnt_div, cnt_div_inc, gray_div;
@@ -47,6 +49,19 @@ module plurell_cyclecnt #(
       sync2 <= sync1;
     end
 
+  // ---- the rising-edge synchroniser: two flops ----
+  (* async_reg = "true" *) logic [W-1:0] rsync1;
+  (* async_reg = "true" *) logic [W-1:0] rsync2;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      rsync1 <= '0;
+      rsync2 <= '0;
+    end else begin
+      rsync1 <= gray_div;
+      rsync2 <= rsync1;
+    end
+
   // ---- reference domain ----
   logic [W-1:0] bin_sync, cnt_ref, diff, diff_prev;
 
@@ -57,6 +72,8 @@ module plurell_cyclecnt #(
     return b;
   endfunction
   assign bin_sync = gray2bin(sync2);
+  assign cnt_fall = bin_sync;
+  assign cnt_rise = gray2bin(rsync2);
 
   always_ff @(negedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin

@@ -1,7 +1,7 @@
 // plurell_lockdet: lock detection (enough to shift gear) and loss detection.
 // Both work at clk_ref's rising edge on the decision pd captured on the previous falling edge.
 //
-// Lock, while `acq` (PHASE_ACQ): a window of 64 consecutive cycles, in four quarters of 16,
+// Lock, while `acq`: a window of 64 consecutive cycles (32 with short_win), in quarters of 16,
 //   - no slip in any of its cycles,
 //   - pd = 1 in 4 .. 12 of the 16 decisions of each quarter (density within 25-75%),
 //   - the integral's span over the window, max(I) - min(I) of the 64 values of I held at the
@@ -19,7 +19,8 @@ module plurell_lockdet #(
 ) (
   input  wire logic        clk,          // clk_ref; rising edge
   input  wire logic        rst_n,        // asynchronous, active low
-  input  wire logic        acq,          // lock window runs (PHASE_ACQ)
+  input  wire logic        acq,          // lock window runs (PHASE_ACQ, CAL_HOP, HOP)
+  input  wire logic        short_win,    // window of two quarters (after a hop)
   input  wire logic        trk,          // loss watch runs (LOCKED)
   input  wire logic        pd,           // captured decision
   input  wire logic        slip,         // from plurell_cyclecnt
@@ -35,14 +36,16 @@ module plurell_lockdet #(
   logic [4:0]  qn;
   logic        q_end, q_ok;
   logic [15:0] imin_n, imax_n, span;
+  logic [5:0]  last;
 
+  assign last   = short_win ? 6'd31 : 6'd63;
   assign qn     = qcnt + {4'b0, pd};
   assign q_end  = (cyc[3:0] == 4'd15);
   assign q_ok   = (qn >= 5'd4) && (qn <= 5'd12);
   assign imin_n = (integ < imin) ? integ : imin;
   assign imax_n = (integ > imax) ? integ : imax;
   assign span   = imax_n - imin_n;                        // imax_n >= imin_n always
-  assign lock   = acq && !slip && q_end && q_ok && (cyc[5:4] == 2'd3)
+  assign lock   = acq && !slip && q_end && q_ok && (cyc == last)
                   && ({2'b0, span} < {kp, 1'b0});            // span < 2*kp
 
   always_ff @(posedge clk or negedge rst_n)
@@ -51,7 +54,7 @@ module plurell_lockdet #(
       qcnt <= '0;
       imin <= 16'hFFFF;
       imax <= 16'h0000;
-    end else if (!acq || slip || (q_end && !q_ok) || cyc == 6'd63) begin
+    end else if (!acq || slip || (q_end && !q_ok) || cyc >= last) begin
       cyc  <= '0;                                          // restart: next cycle is cycle 0
       qcnt <= '0;
       imin <= 16'hFFFF;

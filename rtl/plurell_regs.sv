@@ -31,6 +31,11 @@ module plurell_regs #(
   input  wire logic [4:0]  band_live,    // current band
   input  wire logic [15:0] fine_live,    // current integral, Q10.6
   input  wire logic [15:0] lock_time,    // LOCK_TIME counter
+  input  wire logic [15:0] pmeas,        // measured lock position
+  input  wire logic        p0_load,      // the sequencer writes P0 (wins over APB)
+  input  wire logic [15:0] p0_value,
+  input  wire logic        hop_load,     // the sequencer writes HOP_OFFSET (wins over APB)
+  input  wire logic [15:0] hop_value,
   // fields
   output      logic        enable,
   output      logic [1:0]  n_sel,
@@ -60,6 +65,7 @@ module plurell_regs #(
   localparam logic [3:0] A_HOP_OFFSET = 4'h9;
   localparam logic [3:0] A_LOCK_TIME  = 4'hA;
   localparam logic [3:0] A_SLEW       = 4'hB;
+  localparam logic [3:0] A_PMEAS      = 4'hC;
 
   logic wr;
   assign wr = psel && penable && pwrite;
@@ -102,12 +108,14 @@ module plurell_regs #(
           A_GAIN_ACQ_I: ki_acq      <= pwdata;
           A_GAIN_TRK_P: kp_trk      <= pwdata;
           A_GAIN_TRK_I: ki_trk      <= pwdata;
-          A_P0:         p0          <= pwdata;
-          A_HOP_OFFSET: hop_offset  <= pwdata;
           A_SLEW:       slew_cycles <= pwdata[7:0];
-          default: ;                               // STATUS, LOCK_TIME: read only
+          default: ;                               // STATUS, LOCK_TIME, PMEAS: read only
         endcase
       end
+      if (p0_load)                         p0 <= p0_value;
+      else if (wr && paddr == A_P0)        p0 <= pwdata;
+      if (hop_load)                        hop_offset <= hop_value;
+      else if (wr && paddr == A_HOP_OFFSET) hop_offset <= pwdata;
     end
 
   logic [15:0] rd;
@@ -125,6 +133,7 @@ module plurell_regs #(
       A_HOP_OFFSET: rd = hop_offset;
       A_LOCK_TIME:  rd = lock_time;
       A_SLEW:       rd = {8'b0, slew_cycles};
+      A_PMEAS:      rd = pmeas;
       default:      rd = 16'h0000;
     endcase
   end

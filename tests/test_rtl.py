@@ -13,8 +13,8 @@ TBDIR = ROOT / "tests" / "rtl"
 BENCHES = ["tb_filter", "tb_decode", "tb_regs", "tb_lock"]
 
 
-def run_bench(name, workdir, rtl=RTL):
-    """Compile tests/rtl/NAME.sv with the given RTL files, run it, return its output."""
+def run_bench(name, workdir, rtl=RTL, cwd=None):
+    """Compile tests/rtl/NAME.sv with the given RTL files, run it (in cwd), return its output."""
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is required and was not found"
     vvp = pathlib.Path(workdir) / f"{name}.vvp"
@@ -22,7 +22,8 @@ def run_bench(name, workdir, rtl=RTL):
         ["iverilog", "-g2012", "-o", str(vvp), "-I", str(TBDIR), str(TBDIR / f"{name}.sv"), *rtl],
         capture_output=True, text=True)
     assert comp.returncode == 0, comp.stderr
-    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=600)
+    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=600,
+                         cwd=cwd)
     assert run.returncode == 0, run.stderr
     return run.stdout
 

@@ -27,10 +27,10 @@ always #(T/2) clk_ref = ~clk_ref;
 localparam logic [3:0] R_CTRL = 4'h0, R_STATUS = 4'h1, R_BAND = 4'h2, R_FINE = 4'h3,
                        R_KP_ACQ = 4'h4, R_KI_ACQ = 4'h5, R_KP_TRK = 4'h6, R_KI_TRK = 4'h7,
                        R_P0 = 4'h8, R_HOP_OFFSET = 4'h9, R_LOCK_TIME = 4'hA,
-                       R_SLEW = 4'hB;
+                       R_SLEW = 4'hB, R_PMEAS = 4'hC;
 // STATUS.state values
-localparam int ST_RESET = 0, ST_BIAS_WAIT = 1, ST_BAND_SEARCH = 2, ST_PHASE_ACQ = 5,
-               ST_LOCKED = 6, ST_NO_SEARCH = 8;
+localparam int ST_RESET = 0, ST_BIAS_WAIT = 1, ST_BAND_SEARCH = 2, ST_FINE_SEARCH = 3,
+               ST_CAL_HOP = 4, ST_PHASE_ACQ = 5, ST_LOCKED = 6, ST_HOP = 7, ST_FAIL = 8;
 
 // ---- checks ----
 int n_checks = 0, n_errors = 0;
@@ -145,8 +145,7 @@ always @(posedge clk_ref) begin
   if (u_dut.rst_ref_n === 1'b1) begin
     if (st_mid == ST_PHASE_ACQ || st_mid == ST_LOCKED)
       model_filter_step(pd_cap, st_mid == ST_LOCKED);
-    else if (st_mid == ST_RESET || st_mid == ST_BIAS_WAIT || st_mid == ST_BAND_SEARCH
-             || st_mid == ST_NO_SEARCH) begin
+    else if (st_mid == ST_RESET || st_mid == ST_BIAS_WAIT) begin
       m_I = mr_fine;
       m_code = mr_fine;
     end

@@ -1,6 +1,6 @@
 // tb_decode: the thermometer decoders and the code flops.
 //   - plurell_therm alone for all 32 values (each line against bin > i);
-//   - through plurell_ctrl, held in NO_SEARCH (cold start, codes follow the presets): every
+//   - through plurell_ctrl, held in RESET (enable 0, codes follow the presets): every
 //     band 0..31 on band_th and every fine code 0..1023 on fine_th / fine_bin, each pin
 //     pattern checked to be a thermometer and to decode back to the value written.
 `timescale 1ns/1ps
@@ -22,11 +22,13 @@ module tb_decode;
         check(tth[i] === (v > i), $sformatf("therm %0d line %0d", v, i));
     end
 
-    // ---- through the top: cold start holds in NO_SEARCH with the codes at the presets ----
+    // ---- through the top: enable 0 holds the codes at the presets ----
     #3 rst_n = 0;
     #37 rst_n = 1;
-    repeat (330) @(posedge clk_ref);
-    check(u_dut.state == 4'd8, "cold start holds in NO_SEARCH");
+    repeat (4) @(posedge clk_ref);
+    apb_write(R_CTRL, 16'h0002);
+    repeat (2) @(posedge clk_ref);
+    check(u_dut.state == 4'(ST_RESET), "enable 0 holds in RESET");
     for (int b = 0; b < 32; b++) begin
       apb_write(R_BAND, 16'(b));
       repeat (2) @(posedge clk_ref);

@@ -1,6 +1,6 @@
 // tb_regs: the APB registers of plurell_ctrl: reset values, write and read-back of every
 // read-write register, read-only registers, the n_sel field and m, restart, enable, the
-// cold-start holding state, unmapped addresses, prdata with psel low, pready.
+// cold start, unmapped addresses, prdata with psel low, pready.
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -37,11 +37,14 @@ module tb_regs;
     apb_read(R_STATUS, d);
     check(d[3:0] == 4'(ST_BIAS_WAIT) && d[15:4] == 12'h000, $sformatf("STATUS in BIAS_WAIT: %h", d));
 
-    // ---- cold start: holding state, flagged ----
+    // ---- cold start: the band search runs, then enable = 0 holds the codes at the presets ----
     repeat (330) @(posedge clk_ref);
     apb_read(R_STATUS, d);
-    check(d[3:0] == 4'(ST_NO_SEARCH) && d[7] == 1'b1, $sformatf("STATUS: NO_SEARCH, no_search: %h", d));
-    check(locked === 1'b0 && div_rst_n === 1'b0 && en_dco === 1'b1, "NO_SEARCH: not locked, divider held, en_dco high");
+    check(d[3:0] == 4'(ST_BAND_SEARCH) && d[15:4] == 12'h000, $sformatf("STATUS: BAND_SEARCH: %h", d));
+    check(locked === 1'b0 && en_dco === 1'b1, "BAND_SEARCH: not locked, en_dco high");
+    expect_reg(R_PMEAS, 16'd0, "PMEAS reset 0");
+    apb_write(R_CTRL, 16'h0002);
+    repeat (2) @(posedge clk_ref);
 
     // ---- every read-write register with two patterns ----
     for (int k = 0; k < 2; k++) begin
@@ -55,7 +58,7 @@ module tb_regs;
       apb_write(R_HOP_OFFSET, ~pat + 16'd7); expect_reg(R_HOP_OFFSET, ~pat + 16'd7, "HOP_OFFSET");
       apb_write(R_SLEW, pat);         expect_reg(R_SLEW, {8'b0, pat[7:0]}, "SLEW (8 bits)");
       apb_write(R_FINE, pat);         repeat (2) @(posedge clk_ref);
-      expect_reg(R_FINE, pat, "FINE (live integral follows the preset in NO_SEARCH)");
+      expect_reg(R_FINE, pat, "FINE (live integral follows the preset in RESET)");
       apb_write(R_BAND, pat);         repeat (2) @(posedge clk_ref);
       expect_reg(R_BAND, {11'b0, pat[4:0]}, "BAND (5 bits)");
     end
@@ -70,10 +73,12 @@ module tb_regs;
     end
     apb_write(R_STATUS, 16'h000F);
     apb_read(R_STATUS, d);
-    check(d[3:0] == 4'(ST_NO_SEARCH), "STATUS.state is read only");
+    check(d[3:0] == 4'(ST_RESET), "STATUS.state is read only");
+    apb_write(R_PMEAS, 16'h1234);
+    expect_reg(R_PMEAS, 16'd0, "PMEAS is read only");
 
     // ---- unmapped addresses ----
-    for (int a = 12; a < 16; a++) begin
+    for (int a = 13; a < 16; a++) begin
       apb_write(4'(a), 16'hFFFF);
       expect_reg(4'(a), 16'h0000, $sformatf("unmapped %0d reads 0", a));
     end

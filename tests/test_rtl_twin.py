@@ -1,0 +1,95 @@
+# =============================================================================
+# test_rtl_twin.py                 the RTL against the twin, fixed vectors
+# =============================================================================
+"""plurell_ctrl and model.Twin agree cycle by cycle on vectors that the twin made around the
+plant: a cold start at N = 16, an n_sel change to 18, a warm start that drifts into a hop,
+and a reference above every band."""
+import pathlib
+import re
+
+from plurell import model as M
+from test_rtl import RTL, TBDIR, bench_result, run_bench
+
+
+def make_vectors(events, n_cycles, dco, N=16, seed=5):
+    """Lines of twin.vec. events: {cycle: ('write', addr, data) | ('dco', curve)}."""
+    tw = M.Twin()
+    pl = M.Plant(dco, N, window_ns=(-2.2, 0.0), noise_ps=0.5, seed=seed)
+    lines, log = [], []
+    for k in range(n_cycles):
+        ev = events.get(k)
+        wr = None
+        if ev and ev[0] == "write":
+            wr = ev[1:]
+        elif ev and ev[0] == "dco":
+            pl.set_dco(ev[1])
+        pl.N = M.N_OF_M[tw.n_sel]
+        e0 = pl.edges
+        _, pd = pl.samples(k)
+        tw.rise(pl.edges % 16, wr)
+        pl.half(k, tw.div_rst_n)
+        e1 = pl.edges
+        tw.fall(pd, e1 % 16)
+        pl.finish(k, tw.band_out, tw.fine_out)
+        lines.append((e0, e1, pd, wr, tw))
+        log.append(tw.state)
+        # one line: pulses after the rise, pulses after the fall (filled below)
+        lines[-1] = [None, e1 - e0, pd, 1 if wr else 0, wr[0] if wr else 0, wr[1] if wr else 0,
+                     tw.state, tw.band, tw.integ, tw.fine_out, tw.band_out, tw.div_rst_n,
+                     tw.locked, tw.status(), tw.p0, tw.hop_offset, tw.pmeas, tw.lock_time]
+        lines[-1][0] = e0                      # count at the rise, for the previous fall
+    out = []
+    for k, row in enumerate(lines):
+        count_rise = row[0]
+        prev_fall_gap = count_rise - (lines[k - 1][0] + lines[k - 1][1]) if k else count_rise
+        out.append(prev_fall_gap)
+    text = []
+    for k, row in enumerate(lines):
+        after_fall = out[k + 1] if k + 1 < len(lines) else 0
+        text.append(" ".join(str(int(v)) for v in [row[1], after_fall] + row[2:]))
+    return "\n".join(text) + "\n", log
+
+
+def scenario():
+    # N = 16 lands at code 470 of band 15 (a calibration hop down), N = 18 at code 400 of
+    # band 22, which is code 912 of band 21, above the drift window
+    dco = M.PowerLawDco(14000, 1.125e9 / (14000 + 11664) ** 0.8, 0.8)
+    high = M.PowerLawDco.through(14000, 0.8, 0.7e9)            # 1.0 GHz above band 31
+    events = {
+        1300: ("write", M.R_CTRL, 1 | (2 << 1)),                   # N = 18: a new search
+        2700: ("write", M.R_BAND, 21),
+        2703: ("write", M.R_FINE, 905 * 64),
+        2706: ("write", M.R_CTRL, 1 | (2 << 1) | 8 | 16),           # warm start, restart
+        3500: ("write", M.R_CTRL, 1 | (1 << 1) | 16),               # cold, N = 16, restart
+        3501: ("dco", high),
+    }
+    return events, 4900, dco
+
+
+def test_twin_vectors_by_hand():
+    # a run with no pulses and no writes: the twin leaves reset into BIAS_WAIT, releases
+    # nothing, and shows the presets
+    text, log = make_vectors({}, 5, M.PowerLawDco.through(14000, 0.8, 1.0e9))
+    rows = [list(map(int, line.split())) for line in text.splitlines()]
+    assert [r[6] for r in rows] == [M.S_BIAS_WAIT] * 5
+    assert all(r[0] == 0 and r[1] == 0 for r in rows)
+    assert rows[-1][7] == 16 and rows[-1][8] == 32768
+
+
+def test_scenario_covers_the_states():
+    events, n, dco = scenario()
+    _, log = make_vectors(events, n, dco)
+    seen = set(log)
+    assert {M.S_BAND_SEARCH, M.S_FINE_SEARCH, M.S_CAL_HOP, M.S_PHASE_ACQ, M.S_LOCKED,
+            M.S_HOP, M.S_FAIL} <= seen, seen
+
+
+def test_rtl_agrees_with_the_twin(tmp_path):
+    events, n, dco = scenario()
+    text, _ = make_vectors(events, n, dco)
+    (tmp_path / "twin.vec").write_text(text)
+    out = run_bench("tb_twin", tmp_path, cwd=tmp_path)
+    res = bench_result("tb_twin", out)
+    assert res is not None, out[-3000:]
+    assert res[0] > 0 and res[1] == 0, out[-3000:]
+    assert re.search(r"^RESULT PASS$", out, re.M)
