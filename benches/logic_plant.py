@@ -1,0 +1,112 @@
+# ==============================================================================
+# logic_plant.py                 DCO fits, code lines and divided-clock edges
+# ==============================================================================
+"""Helpers of the logic bench between the model's plant and the RTL's pins."""
+
+from __future__ import annotations
+
+import math
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FITS = ROOT / "tests" / "cases" / "dco_fits.toml"
+
+BAND_STEP = 512
+M_TO_N = {0: 14, 1: 16, 2: 18}
+
+
+# ---- DCO fits ----------------------------------------------------------------
+
+def load_fits(path: Path = FITS) -> dict:
+    """Fits of tests/cases/dco_fits.toml by name; a missing or incomplete entry raises."""
+    with open(path, "rb") as fh:
+        table = tomllib.load(fh)
+    fits = {}
+    for name, row in table.items():
+        if not isinstance(row, dict):
+            raise ValueError(f"{path.name}: {name} is not a table")
+        for key in ("corner", "temp", "P0", "A", "gamma", "source"):
+            if key not in row:
+                raise ValueError(f"{path.name}: {name} has no {key}")
+        if not (row["A"] > 0 and 0 < row["gamma"] <= 1.5 and row["P0"] > -BAND_STEP):
+            raise ValueError(f"{path.name}: {name} is not a rising curve")
+        fits[name] = row
+    if not fits:
+        raise ValueError(f"{path.name}: no fit")
+    return fits
+
+
+def curve(row: dict, factor: float = 1.0):
+    """The model's PowerLawDco of a fit, its frequency scaled by `factor`."""
+    from plurell.model import PowerLawDco
+    return PowerLawDco(float(row["P0"]), float(row["A"]) * factor, float(row["gamma"]))
+
+
+def position(dco, f_hz: float, lo: float = 0.0, hi: float = 31.0 * BAND_STEP + 1023) -> float:
+    """512*band + code at which a rising curve runs at f_hz (bisection, codes as reals, from
+    band 0 code 0 to band 31 code 1023)."""
+    def f_at(x):
+        b = min(31, math.floor(x / BAND_STEP))
+        return dco.f_hz(b, x - BAND_STEP * b)
+    if not f_at(lo) <= f_hz <= f_at(hi):
+        raise ValueError(f"{f_hz / 1e6:.1f} MHz is off the curve")
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if f_at(mid) < f_hz else (lo, mid)
+    return 0.5 * (lo + hi)
+
+
+def lsb_rel(dco, band: int, code: float) -> float:
+    """Relative frequency step of one fine LSB at (band, code)."""
+    return math.log(dco.f_hz(band, code + 1) / dco.f_hz(band, code))
+
+
+# ---- code lines --------------------------------------------------------------
+
+def thermometer(lines: int, width: int = 31) -> int:
+    """Count of a thermometer word filled from bit 0; a gap raises."""
+    if lines < 0 or lines >> width:
+        raise ValueError(f"thermometer word {lines:#x} wider than {width} lines")
+    n = bin(lines).count("1")
+    if lines != (1 << n) - 1:
+        raise ValueError(f"thermometer word {lines:#x} has a gap")
+    return n
+
+
+def decode(band_th: int, fine_th: int, fine_bin: int, m: int) -> tuple[int, int, int]:
+    """(band, fine code, N) from the DAC lines and the divider's ratio pins."""
+    if m not in M_TO_N:
+        raise ValueError(f"m = {m} is no divide ratio")
+    if not 0 <= fine_bin < 32:
+        raise ValueError(f"fine_bin = {fine_bin} out of 5 bits")
+    return thermometer(band_th), 32 * thermometer(fine_th) + fine_bin, M_TO_N[m]
+
+
+# ---- divided clock -----------------------------------------------------------
+
+def transitions(theta0: float, theta1: float, t0: float, f: float,
+                duty: float = 0.5) -> list[tuple[float, int]]:
+    """Divided-clock transitions (time, level) while the phase runs from theta0 at t0 to
+    theta1 at frequency f: rising at every whole cycle j >= 0, falling at j + duty."""
+    if f <= 0.0 or theta1 <= theta0:
+        return []
+    out = []
+    j = max(0, math.floor(theta0))
+    while j <= theta1:
+        for th, level in ((j, 1), (j + duty, 0)):
+            if theta0 < th <= theta1:
+                out.append((t0 + (th - theta0) / f, level))
+        j += 1
+    return out
+
+
+def edge_ps(t_s: float, clock_edges_ps: tuple[int, ...]) -> int:
+    """A divided-clock edge time in whole ps, kept off the reference's own edges: an edge
+    at or before a reference edge stays before it, a later one after it."""
+    t_ps = t_s * 1e12
+    n = round(t_ps)
+    for c in clock_edges_ps:
+        if n == c:
+            return c - 1 if t_ps <= c + 1e-6 else c + 1
+    return n

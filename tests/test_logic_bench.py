@@ -1,0 +1,146 @@
+# ==============================================================================
+# test_logic_bench.py            helpers of the logic bench
+# ==============================================================================
+import importlib.util
+import math
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic_plant as lp  # noqa: E402
+
+
+def load_runner():
+    spec = importlib.util.spec_from_file_location("logic_runner", ROOT / "benches" / "logic.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+# ---- fits --------------------------------------------------------------------
+
+def test_committed_fits_load():
+    fits = lp.load_fits()
+    for corner in ("tt", "ss", "ff"):
+        for temp in ("m40", "105"):
+            assert f"{corner}_{temp}" in fits
+    for row in fits.values():
+        dco = lp.curve(row)
+        assert dco.f_hz(0, 0) < dco.f_hz(0, 1023) < dco.f_hz(31, 1023)
+
+
+@pytest.mark.parametrize("text, what", [
+    ('[a]\ncorner = "tt"\ntemp = 25\nP0 = 100.0\nA = 1e7\ngamma = 0.5\n', "has no source"),
+    ('[a]\ncorner = "tt"\ntemp = 25\nP0 = 100.0\nA = -1e7\ngamma = 0.5\nsource = "x"\n',
+     "not a rising curve"),
+    ("", "no fit"),
+    ("a = 1\n", "not a table"),
+])
+def test_bad_fits_raise(tmp_path, text, what):
+    path = tmp_path / "fits.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=what):
+        lp.load_fits(path)
+
+
+def test_garbled_fits_raise(tmp_path):
+    path = tmp_path / "fits.toml"
+    path.write_text("[a\ncorner = ")
+    with pytest.raises(Exception):
+        lp.load_fits(path)
+    with pytest.raises(FileNotFoundError):
+        lp.load_fits(tmp_path / "none.toml")
+
+
+def test_position_and_lsb_of_a_known_curve():
+    from plurell.model import PowerLawDco
+    line = PowerLawDco(0.0, 1.0, 1.0)
+    assert lp.position(line, 1000.5) == pytest.approx(1000.5, abs=1e-6)
+    root = PowerLawDco(100.0, 2.0, 0.5)
+    assert lp.position(root, 2.0 * math.sqrt(100.0 + 2600.0)) == pytest.approx(2600.0, abs=1e-6)
+    assert lp.lsb_rel(line, 1, 488) == pytest.approx(math.log(1001 / 1000))
+    with pytest.raises(ValueError, match="off the curve"):
+        lp.position(line, 1e9)
+    with pytest.raises(ValueError, match="off the curve"):
+        lp.position(line, -1.0)
+
+
+# ---- code lines --------------------------------------------------------------
+
+def test_thermometer():
+    assert lp.thermometer(0) == 0
+    assert lp.thermometer(0b111) == 3
+    assert lp.thermometer((1 << 31) - 1) == 31
+    with pytest.raises(ValueError, match="gap"):
+        lp.thermometer(0b101)
+    with pytest.raises(ValueError, match="wider"):
+        lp.thermometer(1 << 31)
+
+
+def test_decode():
+    assert lp.decode(0xFFFF, 0xFF, 5, 1) == (16, 261, 16)
+    assert lp.decode(0, 0, 0, 0) == (0, 0, 14)
+    assert lp.decode((1 << 31) - 1, (1 << 31) - 1, 31, 2) == (31, 1023, 18)
+    with pytest.raises(ValueError, match="no divide ratio"):
+        lp.decode(0, 0, 0, 3)
+    with pytest.raises(ValueError, match="gap"):
+        lp.decode(0b110, 0, 0, 1)
+
+
+# ---- divided clock -----------------------------------------------------------
+
+def test_transitions_at_a_known_frequency():
+    f = 62.5e6                                   # 16 ns a divided cycle
+    got = lp.transitions(-0.5, 2.0, 0.0, f)
+    want = [(8e-9, 1), (16e-9, 0), (24e-9, 1), (32e-9, 0), (40e-9, 1)]
+    assert [lvl for _, lvl in got] == [lvl for _, lvl in want]
+    assert [t for t, _ in got] == pytest.approx([t for t, _ in want], abs=1e-15)
+
+
+def test_transitions_duty_and_interval_ends():
+    got = lp.transitions(0.0, 1.0, 1e-6, 1e8, duty=0.25)
+    assert [lvl for _, lvl in got] == [0, 1]     # no rise at theta0 itself, one at theta1
+    assert [t for t, _ in got] == pytest.approx([1e-6 + 2.5e-9, 1e-6 + 10e-9])
+    assert lp.transitions(0.2, 0.2, 0.0, 1e8) == []
+    assert lp.transitions(0.0, 3.0, 0.0, 0.0) == []
+
+
+def test_edge_kept_off_reference_edges():
+    assert lp.edge_ps(16000.4e-12, (16000,)) == 16001
+    assert lp.edge_ps(15999.6e-12, (16000,)) == 15999
+    assert lp.edge_ps(16000.0e-12, (16000,)) == 15999
+    assert lp.edge_ps(16000.6e-12, (16000,)) == 16001
+    assert lp.edge_ps(12345.4e-12, (16000,)) == 12345
+
+
+# ---- results of a run --------------------------------------------------------
+
+def test_results_of_a_run(tmp_path):
+    runner = load_runner()
+    xml = tmp_path / "results.xml"
+    xml.write_text('<testsuites><testsuite name="all">'
+                   '<testcase name="b"/>'
+                   '<testcase name="a"><failure message="x"/></testcase>'
+                   '<testcase name="c"><error message="y"/></testcase>'
+                   '<testcase name="d"/>'
+                   '</testsuite></testsuites>')
+    assert runner.results(xml) == [("b", True), ("a", False), ("c", False), ("d", True)]
+
+
+def test_results_missing_empty_or_garbled(tmp_path):
+    runner = load_runner()
+    with pytest.raises(RuntimeError, match="no results file"):
+        runner.results(tmp_path / "none.xml")
+    empty = tmp_path / "empty.xml"
+    empty.write_text("<testsuites><testsuite/></testsuites>")
+    with pytest.raises(RuntimeError, match="no case"):
+        runner.results(empty)
+    bad = tmp_path / "bad.xml"
+    bad.write_text("<testsuites><testsuite>")
+    with pytest.raises(ET.ParseError):
+        runner.results(bad)
