@@ -571,14 +571,18 @@ COUNT_MOD = 16                     # Gray counter of div_clk, 4 bits
 BIAS_WAIT_CYCLES = 320
 SETTLE_CYCLES = 12                 # replica and DAC settle after a code change, divider held
 WATCH_START = 3                    # first compared sample after the divider's release
-SIGN_CYCLES = 64                   # sign probe gives up after this many compared samples
+SIGN_CYCLES = 96                   # sign probe gives up after this many compared samples
 RATE_MIN = 32                      # rate probe times at least this many cycles
-PROBE_LIMIT = 255                  # rate probe gives up here (timer width)
+PROBE_LIMIT = 511                  # rate probe, calibration hop and hop give up here
 BRACKET = 1535                     # band bl code 0 to band bl+1 code 1023, in LSB
 DIVIDE_CYCLES = 17
 HOP_LOW = 128 * 64                 # drift window of the integral, Q10.6: [F/8, 7F/8]
 HOP_HIGH = 896 * 64
 HOP_OFFSET_RESET = 512 * 64
+# A reference outside every band reaches FAIL within this many cycles of the release of rst_n:
+# BIAS_WAIT, then two passes of five sign probes and two rate probes at their time-outs.
+FAIL_BOUND_CYCLES = 2 + BIAS_WAIT_CYCLES + 2 * (
+    5 * (SETTLE_CYCLES + WATCH_START + SIGN_CYCLES) + 2 * (SETTLE_CYCLES + PROBE_LIMIT + 1)) + 4
 CAL_SKIP_LOW = 480 * 64            # no calibration hop from here: its far code would be
 CAL_SKIP_HIGH = 544 * 64           # within 32 LSB of a rail
 FINE_RESET = 512 * 64
@@ -836,7 +840,7 @@ class Twin:
         state_n = st
         band_n = band
         sar_n, sbit_n, scode_n = self.sar, self.sbit, self.scode
-        ph_n, tmr_n = self.ph, (self.tmr + 1 if self.tmr != 255 else 255)
+        ph_n, tmr_n = self.ph, (self.tmr + 1 if self.tmr != PROBE_LIMIT else PROBE_LIMIT)
         first_n, fast_n, nev_n, kev_n = self.first, self.fast, self.nev, self.kev
         prev_s_n = s if (self.ph == 1 and self.tmr >= WATCH_START - 1) else self.prev_s
         fph_n = self.fph
@@ -959,7 +963,7 @@ class Twin:
                     state_n, cal2_n = S_CAL_HOP, 0
                     hop(band == 0 or (band != 31 and integ >= FINE_RESET), integ)
         elif st == S_CAL_HOP:
-            if self.slip or self.tmr == 255:
+            if self.slip or self.tmr == PROBE_LIMIT:
                 fault = 1
             elif lock:
                 meas = self.href - integ if self.hup else integ - self.href
@@ -989,7 +993,7 @@ class Twin:
         elif st == S_HOP:
             if rail_end:
                 fail_set = 1
-            elif self.slip or self.tmr == 255:
+            elif self.slip or self.tmr == PROBE_LIMIT:
                 if self.warm:
                     state_n = S_PHASE_ACQ
                 else:
@@ -1069,7 +1073,7 @@ class Twin:
         # sequencer flops
         if start_seq or self.lost_clear:
             lost_n = 0
-        elif (st == S_LOCKED and loss) or (st == S_HOP and (self.slip or self.tmr == 255)):
+        elif (st == S_LOCKED and loss) or (st == S_HOP and (self.slip or self.tmr == PROBE_LIMIT)):
             lost_n = 1
         else:
             lost_n = self.lost

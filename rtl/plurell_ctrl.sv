@@ -65,11 +65,12 @@ module plurell_ctrl (
   localparam logic [15:0] HOP_OFFSET_RST = 16'd32768;
   localparam logic [7:0]  SLEW_RST       = 8'd128;
   localparam logic [8:0]  BIAS_WAIT_LAST = 9'd319;     // 5.12 us: bias and DAC settle in 4.6 us
-  localparam logic [7:0]  SETTLE_LAST    = 8'd11;      // 12 cycles: replica settles in 0.2 us
-  localparam logic [7:0]  WATCH_START    = 8'd3;       // first sample after the divider's first edge
-  localparam logic [7:0]  SIGN_LAST      = 8'd66;      // sign probe: 64 compared samples
+  localparam logic [8:0]  SETTLE_LAST    = 9'd11;      // 12 cycles: replica settles in 0.2 us
+  localparam logic [8:0]  WATCH_START    = 9'd3;       // first sample after the divider's first edge
+  localparam logic [8:0]  SIGN_LAST      = 9'd98;      // sign probe: 96 compared samples
   localparam logic [7:0]  RATE_MIN       = 8'd32;
-  localparam logic [7:0]  DIVIDE_LAST    = 8'd16;
+  localparam logic [8:0]  DIVIDE_LAST    = 9'd16;
+  localparam logic [8:0]  PROBE_LIMIT    = 9'd511;
   localparam logic [15:0] HOP_LOW        = 16'd8192;   // F/8, Q10.6
   localparam logic [15:0] HOP_HIGH       = 16'd57344;  // 7F/8
   localparam logic [15:0] CAL_SKIP_LOW   = 16'd30720;  // 480 LSB: the far code of a hop from
@@ -167,7 +168,8 @@ module plurell_ctrl (
   // of both signs for one frequency, so the first d != 0 is the sign of the frequency error
   // wherever the restart put the first edge.
   logic        ph, first, fast, hup, cal2, retry;
-  logic [7:0]  tmr, kev;
+  logic [8:0]  tmr;
+  logic [7:0]  kev;
   logic [5:0]  nev, na, nb;
   logic [7:0]  ka, kb;
   logic [3:0]  prev_s, s_sum, d;
@@ -223,7 +225,7 @@ module plurell_ctrl (
       den_r <= '0;
       ovf   <= 1'b0;
     end else if (state == S_FINE_SEARCH && fph == F_DIVIDE) begin
-      if (tmr == 8'd0) begin
+      if (tmr == 9'd0) begin
         r1    <= {7'b0, n1[24:16]};
         s1    <= n1[15:0];
         r2    <= {4'b0, n2[27:16]};
@@ -263,7 +265,8 @@ module plurell_ctrl (
   logic [2:0]  sbit_n;
   logic [9:0]  scode_n;
   logic        ph_n, first_n, fast_n, hup_n, cal2_n, retry_n;
-  logic [7:0]  tmr_n, kev_n, ka_n, kb_n, kk;
+  logic [8:0]  tmr_n;
+  logic [7:0]  kev_n, ka_n, kb_n, kk;
   logic [5:0]  nev_n, na_n, nb_n, nk;
   logic [3:0]  prev_s_n;
   logic [1:0]  fph_n;
@@ -298,12 +301,12 @@ module plurell_ctrl (
     sbit_n      = sbit;
     scode_n     = scode;
     ph_n        = ph;
-    tmr_n       = (tmr == 8'hFF) ? tmr : tmr + 8'd1;
+    tmr_n       = (tmr == PROBE_LIMIT) ? tmr : tmr + 9'd1;
     first_n     = first;
     fast_n      = fast;
     nev_n       = nev;
     kev_n       = kev;
-    prev_s_n    = (ph && tmr >= WATCH_START - 8'd1) ? s_sum : prev_s;
+    prev_s_n    = (ph && tmr >= WATCH_START - 9'd1) ? s_sum : prev_s;
     fph_n       = fph;
     na_n        = na;
     ka_n        = ka;
@@ -343,7 +346,7 @@ module plurell_ctrl (
               band_n  = 5'd16;
               scode_n = 10'd512;
               ph_n    = 1'b0;
-              tmr_n   = 8'd0;
+              tmr_n   = 9'd0;
             end
           end
 
@@ -352,12 +355,12 @@ module plurell_ctrl (
           if (!ph) begin
             if (tmr == SETTLE_LAST) begin
               ph_n  = 1'b1;
-              tmr_n = 8'd0;
+              tmr_n = 9'd0;
             end
           end else if (ev || tmr == SIGN_LAST) begin
             sar_n   = sar_v;
             ph_n    = 1'b0;
-            tmr_n   = 8'd0;
+            tmr_n   = 9'd0;
             first_n = 1'b0;
             nev_n   = 6'd0;
             kev_n   = 8'd0;
@@ -381,7 +384,7 @@ module plurell_ctrl (
               if (!ph) begin
                 if (tmr == SETTLE_LAST) begin
                   ph_n  = 1'b1;
-                  tmr_n = 8'd0;
+                  tmr_n = 9'd0;
                 end
               end else begin
                 if (ev && !first) begin
@@ -405,7 +408,7 @@ module plurell_ctrl (
                       band_n  = sar + 5'd1;
                       scode_n = 10'd1023;
                       ph_n    = 1'b0;
-                      tmr_n   = 8'd0;
+                      tmr_n   = 9'd0;
                       first_n = 1'b0;
                       nev_n   = 6'd0;
                       kev_n   = 8'd0;
@@ -418,10 +421,10 @@ module plurell_ctrl (
                       nb_n  = nk;
                       kb_n  = kk;
                       fph_n = F_DIVIDE;
-                      tmr_n = 8'd0;
+                      tmr_n = 9'd0;
                     end
                   end
-                end else if (tmr == 8'hFF) fault = 1'b1;
+                end else if (tmr == PROBE_LIMIT) fault = 1'b1;
               end
             F_DIVIDE:
               if (tmr == DIVIDE_LAST) begin
@@ -432,7 +435,7 @@ module plurell_ctrl (
                 band_n   = land_band;
                 scode_n  = land_code;
                 ph_n     = 1'b0;
-                tmr_n    = 8'd0;
+                tmr_n    = 9'd0;
                 first_n  = 1'b0;
                 nev_n    = 6'd0;
                 kev_n    = 8'd0;
@@ -458,7 +461,7 @@ module plurell_ctrl (
 
         // out one band, learn, back with what was learnt
         S_CAL_HOP:
-          if (slip || tmr == 8'hFF) fault = 1'b1;
+          if (slip || tmr == PROBE_LIMIT) fault = 1'b1;
           else if (lock) begin
             hop_load  = 1'b1;
             hop_value = cal2 ? 16'(({1'b0, hop_offset} + {1'b0, meas}) >> 1) : meas;
@@ -487,7 +490,7 @@ module plurell_ctrl (
 
         S_HOP:
           if (rail_end) fail_set = 1'b1;
-          else if (slip || tmr == 8'hFF) begin
+          else if (slip || tmr == PROBE_LIMIT) begin
             if (warm) state_n = S_PHASE_ACQ;
             else      fault   = 1'b1;
           end else if (lock) begin
@@ -505,7 +508,7 @@ module plurell_ctrl (
       band_n = hop_up ? band_cur + 5'd1 : band_cur - 5'd1;
       href_n = integ;
       hup_n  = hop_up;
-      tmr_n  = 8'd0;
+      tmr_n  = 9'd0;
     end
 
     // a failed pass searches again once; a second one fails
@@ -520,7 +523,7 @@ module plurell_ctrl (
         band_n  = 5'd16;
         scode_n = 10'd512;
         ph_n    = 1'b0;
-        tmr_n   = 8'd0;
+        tmr_n   = 9'd0;
         first_n = 1'b0;
         nev_n   = 6'd0;
         kev_n   = 8'd0;
@@ -571,7 +574,7 @@ module plurell_ctrl (
       sbit      <= 3'd0;
       scode     <= 10'd0;
       ph        <= 1'b0;
-      tmr       <= 8'd0;
+      tmr       <= 9'd0;
       first     <= 1'b0;
       fast      <= 1'b0;
       nev       <= 6'd0;
@@ -614,7 +617,7 @@ module plurell_ctrl (
       hup       <= hup_n;
       cal2      <= cal2_n;
       if (start_seq || lost_clear) lost <= 1'b0;
-      else if ((state == S_LOCKED && loss) || (state == S_HOP && (slip || tmr == 8'hFF)))
+      else if ((state == S_LOCKED && loss) || (state == S_HOP && (slip || tmr == PROBE_LIMIT)))
         lost <= 1'b1;
       if (start_seq) begin
         lt_run    <= 1'b1;

@@ -1,0 +1,145 @@
+# =============================================================================
+# test_sequencer.py                 the twin around the plant, from reset
+# =============================================================================
+"""Model tests of the cold start: frequency detection over the restart window, landing and
+measured gain, the hand-off to the slew gear, FAIL outside every band, drift hops and their
+limit, and an n_sel change."""
+import math
+
+import numpy as np
+import pytest
+
+from plurell import model as M
+
+T = 16e-9
+
+
+def linear_dco(p_at_target, target_pos, N=16):
+    """A straight tuning line whose lock position at target_pos is p_at_target."""
+    P0 = p_at_target - target_pos
+    return M.PowerLawDco(P0, N * 62.5e6 / (P0 + target_pos), 1.0)
+
+
+def first_decision(dco, d0_ns, N=16):
+    """The first band-search probe (band 16, code 512): True when it reads 'slow'."""
+    tw = M.Twin()
+    pl = M.Plant(dco, N, window_ns=(d0_ns, d0_ns), noise_ps=0.0, seed=1)
+    for k in range(600):
+        n_rise, pd = pl.samples(k)
+        tw.rise(n_rise)
+        n_fall = pl.half(k, tw.div_rst_n)
+        tw.fall(pd, n_fall)
+        pl.finish(k, tw.band_out, tw.fine_out)
+        if tw.state == M.S_BAND_SEARCH and tw.sbit == 3:
+            return bool(tw.sar & 16)
+    raise AssertionError("the first probe never ended")
+
+
+WINDOW = np.round(np.arange(-2.2, 1.1001, 0.1), 3)
+
+
+@pytest.mark.parametrize("p", [8000, 24000, 40000])
+@pytest.mark.parametrize("delta", [256, -256, 600, -3000])
+def test_sign_right_beyond_a_quarter_band_over_the_window(p, delta):
+    # target delta LSB from the tested point (band 16, code 512 = position 8704)
+    dco = linear_dco(p, 8704 + delta)
+    for d0 in WINDOW:
+        assert first_decision(dco, d0) == (delta > 0), (p, delta, d0)
+
+
+def test_sign_probe_known_answers_both_ways():
+    assert first_decision(linear_dco(20000, 8704 + 1000), 0.0) is True
+    assert first_decision(linear_dco(20000, 8704 - 1000), 0.0) is False
+
+
+CURVES = [(14000, 0.8, 1.0e9), (6000, 0.7, 0.93e9), (20000, 0.9, 1.07e9), (3000, 0.75, 1.0e9)]
+
+
+@pytest.mark.parametrize("P0,gamma,f16", CURVES)
+def test_cold_start_lands_measures_and_locks(P0, gamma, f16):
+    dco = M.PowerLawDco.through(P0, gamma, f16)
+    windows = [(-2.2, 0.0), (-1.1, 1.1), (-0.5, 0.5), (-2.0, 0.2)]
+    for N in (14, 16, 18):
+        pos = (N * 62.5e6 / dco.A) ** (1 / gamma) - P0
+        for seed in range(16):
+            r = M.run_from_reset(dco, N, 1400, seed=seed, window_ns=windows[seed % 4],
+                                 noise_ps=0.5, offset_ps=[0, 10, -10, 5][seed % 4],
+                                 stop_at_lock=True)
+            assert r.lock_cycle is not None and not r.fail, (N, seed)
+            assert r.lock_time_us <= 20.0, (N, seed, r.lock_time_us)
+            k = int(np.flatnonzero(r.state == M.S_PHASE_ACQ)[0])
+            land = 512 * int(r.band[k]) + int(r.fine[k])
+            assert abs(land - pos) <= 32, (N, seed, land, pos)
+            assert r.twin.pmeas / dco.p_eff(0, pos) == pytest.approx(1.0, abs=0.04)
+
+
+@pytest.mark.parametrize("p", [15000, 26000])
+def test_hand_off_locks_within_the_slew_window(p):
+    # the search's worst landing is 17 LSB (model, 720 cold starts); 24 here
+    prm = M.params_for(p, noise_ps=0.5)
+    b, c = prm.lock_point()
+    for d in (-24, 24):
+        for e0 in np.arange(-2200.0, 1101.0, 275.0):
+            r = M.simulate(prm, 600, gear="auto", I0=int((c + d) * 64), e0_ps=float(e0))
+            assert r.locked_at is not None and r.locked_at <= prm.slew_cycles + 128, (d, e0)
+            assert not r.slip.any() and not r.lost_at
+
+
+@pytest.mark.parametrize("where", ["above", "below"])
+def test_reference_outside_every_band_fails_within_the_bound(where):
+    P0, gamma = 14000, 0.8
+    top = M.PowerLawDco(P0, 1.0, gamma).f_hz(31, 1023)
+    bottom = M.PowerLawDco(P0, 1.0, gamma).f_hz(0, 0)
+    A = 1e9 / (top * 1.01) if where == "above" else 1e9 / (bottom * 0.99)
+    dco = M.PowerLawDco(P0, A, gamma)
+    r = M.run_from_reset(dco, 16, M.FAIL_BOUND_CYCLES + 50, seed=3)
+    k_fail = int(np.flatnonzero(r.state == M.S_FAIL)[0])
+    assert r.fail and k_fail < M.FAIL_BOUND_CYCLES
+    assert np.all(r.state[k_fail:] == M.S_FAIL)
+    assert r.twin.status() >> 6 & 1
+    assert int(r.band[-1]) == 0 and int(r.fine[-1]) == 0 and r.twin.div_rst_n == 0
+
+
+def test_drift_hops_learn_and_keep_lock():
+    # 6% in 80000 cycles: 1.75 times the rate of the -40 to 105 C ramp
+    cold = M.PowerLawDco.through(14000, 0.8, 1.03e9)
+    hot = M.PowerLawDco.through(14000, 0.8, 0.97e9)
+    dco = M.BlendDco(cold, hot)
+    r = M.run_from_reset(dco, 16, 82000, ramp=(2000, 82000), seed=4)
+    assert r.lock_cycle is not None and not r.fail
+    assert r.hops >= 3 and r.unlocked_after_lock == 0
+    assert np.nanmax(np.abs(r.phase_error_ps[r.lock_cycle:])) < 100.0
+    bands = r.band[r.lock_cycle:]
+    assert np.all(np.abs(np.diff(bands.astype(int))) <= 1)        # one band a hop
+    assert abs(r.twin.hop_offset / 64 - 512) < 4
+
+
+def test_hop_limit_at_band_31_sets_fail():
+    # the target runs above band 31 code 1023: hops stop at 31, the code rails, FAIL
+    cold = M.PowerLawDco.through(14000, 0.8, 1.0e9, band=28, code=512)
+    hot = M.PowerLawDco.through(14000, 0.8, 1.0e9, band=33, code=512)
+    dco = M.BlendDco(cold, hot)
+    r = M.run_from_reset(dco, 16, 60000, ramp=(2000, 50000), seed=5)
+    assert r.lock_cycle is not None and r.fail
+    assert int(r.band[r.lock_cycle:].max()) == 31
+    k_fail = int(np.flatnonzero(r.state == M.S_FAIL)[0])
+    assert r.state[k_fail - 1] in (M.S_LOCKED, M.S_HOP)
+
+
+def test_nsel_change_searches_again():
+    dco = M.PowerLawDco.through(14000, 0.8, 1.0e9)
+    r = M.run_from_reset(dco, 16, 3000, seed=6, writes={1500: (M.R_CTRL, 1 | (2 << 1))})
+    assert r.lock_cycle is not None and r.lock_cycle < 1500
+    assert r.state[1501] == M.S_BIAS_WAIT
+    assert r.twin.state == M.S_LOCKED and r.twin.m == 2
+    pos = (18 * 62.5e6 / dco.A) ** (1 / 0.8) - 14000
+    assert abs(512 * r.twin.band + (r.twin.integ >> 6) - pos) < 8
+
+
+def test_twin_reset_values_and_reads():
+    tw = M.Twin()
+    assert tw.read(M.R_CTRL) == 0x3 and tw.read(M.R_BAND) == 16 and tw.read(M.R_FINE) == 0
+    assert tw.read(M.R_P0) == 14000 and tw.read(M.R_HOP_OFFSET) == 32768
+    assert tw.read(M.R_SLEW) == 128 and tw.read(M.R_PMEAS) == 0 and tw.read(15) == 0
+    tw.step(0, 0, 0)
+    assert tw.state == M.S_BIAS_WAIT and tw.en_bias == 1 and tw.div_rst_n == 0
