@@ -9,7 +9,7 @@ BUILD   ?= $(ROOT)/build/rtl
 RTL     := $(addprefix $(ROOT)/rtl/,plurell_ctrl.sv plurell_regs.sv plurell_filter.sv plurell_sd.sv \
              plurell_therm.sv plurell_lockdet.sv plurell_cyclecnt.sv)
 TBDIR   := $(ROOT)/tests/rtl
-BENCHES := tb_filter tb_decode tb_regs tb_lock
+BENCHES := tb_filter tb_decode tb_regs tb_lock tb_search
 
 .PHONY: all lint synth sim reset
 all: lint synth sim reset

@@ -8,6 +8,7 @@ import shutil
 import pytest
 
 from test_rtl import RTL, bench_result, run_bench
+from test_rtl_twin import make_vectors, scenario
 
 # (file, original text, planted text, bench that must fail, what the slip is)
 MUTANTS = [
@@ -37,6 +38,19 @@ MUTANTS = [
     ("plurell_ctrl.sv", "      locked    <= 1'b0;\n", "", "tb_reset", "locked flop without reset"),
     ("plurell_regs.sv", "A_GAIN_TRK_I: ki_trk      <= pwdata;", "A_GAIN_TRK_I: kp_trk      <= pwdata;",
      "tb_regs", "GAIN_TRK_I writes the wrong register"),
+    ("plurell_ctrl.sv", "state_n = S_HOP;\n            hop_now = 1'b1;\n            hop_up  = 1'b1;",
+     "state_n = S_HOP;\n            hop_now = 1'b1;\n            hop_up  = 1'b0;", "tb_search",
+     "drift hop toward the wrong rail"),
+    ("plurell_ctrl.sv", "integ > HOP_HIGH && band_cur != 5'd31", "integ > HOP_HIGH", "tb_search",
+     "hop above band 31"),
+    ("plurell_ctrl.sv", "((ev && d[3]) ? (5'd1 << sbit)", "((ev && !d[3]) ? (5'd1 << sbit)", "tb_search",
+     "band search reads the sign the wrong way"),
+    ("plurell_ctrl.sv", "$signed({4'b0, sar, 9'b0}) + $signed({2'b0, q1_fin})", "$signed({2'b0, q1_fin})",
+     "tb_search", "landing drops the bracket's band"),
+    ("plurell_ctrl.sv", "      if (sar == 5'd30) fail_set = 1'b1;", "      if (sar == 5'd31) fail_set = 1'b1;",
+     "tb_twin", "no FAIL above band 31 on the first pass"),
+    ("plurell_ctrl.sv", "p0_load  = 1'b1;", "p0_load  = 1'b0;", "tb_twin",
+     "the measured gain never reaches P0"),
 ]
 
 
@@ -50,7 +64,11 @@ def test_bench_catches(fname, orig, planted, bench, what, tmp_path):
     text = target.read_text()
     assert text.count(orig) == 1, f"the text to replace is not found once in {fname}"
     target.write_text(f"// deliberate test bug: {what}\n" + text.replace(orig, planted))
-    out = run_bench(bench, tmp_path, rtl=sorted(str(p) for p in rtl_dir.glob("*.sv")))
+    if bench == "tb_twin":
+        events, n, dco = scenario()
+        (tmp_path / "twin.vec").write_text(make_vectors(events, n, dco)[0])
+    out = run_bench(bench, tmp_path, rtl=sorted(str(p) for p in rtl_dir.glob("*.sv")),
+                    cwd=tmp_path)
     if bench == "tb_reset":
         m = re.search(r"^unknown_outputs = (\d+)$", out, re.M)
         assert m and int(m.group(1)) > 0, f"tb_reset missed: {what}"
