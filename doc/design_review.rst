@@ -42,15 +42,19 @@ Severity: *blocks ROW* (a locked row would fail), *costs margin*, *cosmetic*.
      - blocks lock_time
      - Restart-and-sign search, slew then acquisition gear, a lock rule of 64 slip-free cycles with pd
        density 25 to 75% in each quarter.
-     - Lock rule: RTL test (gear shift on a balanced sequence). The search is not built yet (pending:
-       ``band-search``, ``fine-search``); ``lock_time`` pending.
+     - Lock rule: RTL test (gear shift on a balanced sequence). Search: ``tests/test_sequencer.py``
+       (cold starts on four curves at N = 14, 16, 18 and 16 start phases each land within 32 LSB and lock
+       in 20 us or less, model) and ``tb_search`` (RTL on a straight-line plant); ``lock_time`` waits for
+       the ``model`` bench.
    * - R4
      - Band search can pick a band that misses the target; no escape; no FAIL for a reference outside
        every band.
      - blocks lock_time, logic_bench
      - A fine code that rails below LOCKED hops one band toward the rail; a rail in band 0 or 31 sets
        FAIL; each decision waits out the replica.
-     - Not built yet (pending: ``band-search``, ``logic-bench``).
+     - Built as the sequencer's FAIL rules: a reference outside every band, a second failed pass, or a
+       rail in band 0 or 31 sets FAIL (``tb_search``, ``test_reference_outside_every_band_fails_within_the_bound``);
+       the cocotb bench is not built yet (pending ``logic-bench``).
    * - R5
      - The first hop's 16 LSB residual breaks the temperature ramp; band cells fed vn through another
        mirror than the fine LSB.
@@ -97,10 +101,11 @@ Severity: *blocks ROW* (a locked row would fail), *costs margin*, *cosmetic*.
      - Band search takes a one-count tie of the 16-cycle counter as a sign and ends one band away; fine
        search then stops 2.6% off and the loop slips.
      - blocks lock_time
-     - Band search ends with restart-and-sign tests (N = 4) at codes 256 and 768 of the chosen band,
-       stepping a band until the target lies between them; fine search starts from +-F/2.
-     - Not built yet: the rule is in the sequencer's description (``rtl/plurell_ctrl.sv``); pending
-       ``band-search``.
+     - Built differently: each band decision is the direction of the first phase event after a restart
+       (the cycle counter sampled on both reference edges), which no start phase can reverse; the fine
+       search then times the phase events at both ends of a 1535 LSB bracket and interpolates.
+     - ``tests/test_sequencer.py`` (sign right at 256 LSB for p 8000 to 40000 over start phases -2.2 to
+       +1.1 ns; landing within 32 LSB, model); ``tb_search`` (RTL).
    * - S2
      - At a fast corner with the lowest frequency at 0.85 GHz, 875 MHz sits at code 125 of band 0, out
        of the fine search's reach and below the hop threshold.
@@ -108,13 +113,14 @@ Severity: *blocks ROW* (a locked row would fail), *costs margin*, *cosmetic*.
      - The ladder's lowest frequency is at most 800 MHz at every corner and both temperature ends (a
        row of the project's own, ``range_low_margin``); drift hops stop at bands 0 and 31.
      - ``dco`` bench ``fmin_mhz`` against the project's row ``range_low_margin``: 851 MHz at ff, -40 C in
-       the CI run, so the case still stands (pending); the hop limit is not built yet (pending
-       ``drift-tracking``).
+       the CI run, so the case still stands (pending). Hop limit: ``tb_search`` and
+       ``test_hop_limit_at_band_31_sets_fail``.
    * - S3
      - After a slip the sequencer retries the same band for ever (warm start far from the target).
      - blocks lock_time
      - A slip after FINE_SEARCH before LOCKED goes to BAND_SEARCH; a second slipping pass sets FAIL.
-     - Not built yet: rule in the sequencer's description; pending ``band-search``.
+     - ``tb_twin`` (RTL against the twin) and ``tests/test_sequencer.py``; the cocotb case is not built
+       yet.
    * - S4
      - The detector's output races the logic's clock tree on the same reference edge.
      - blocks lock_corners
@@ -127,4 +133,5 @@ Severity: *blocks ROW* (a locked row would fail), *costs margin*, *cosmetic*.
      - blocks temp_ramp_phase_error
      - CAL_HOP runs after PHASE_ACQ has balanced pd and settled the integral, before LOCKED;
        HOP_OFFSET learns only from a hop that settled without a slip.
-     - Not built yet: rule in the sequencer's description; pending ``cal-hop``.
+     - Built, except that no calibration hop is made from within 32 LSB of code 512, where either
+       neighbour's code is at a rail (doc/failures.rst F81); ``tb_twin`` and the model tests.

@@ -259,3 +259,67 @@ F26. ngspice measure lines read as figures
 F27. Temperature overridden in a deck
    *Symptom*: ``option temp`` lost after ``reset``. *Fix*: set it after ``reset`` and check "TEMP = -40"
    in the log (divider bench).
+
+Logic bench
+-----------
+
+F90. Cold start fails when the target lies in band 0 below mid-code
+   *Symptom*: at N = 14 with the ff, -40 C fit the loop locks in band 0 at code 269, then the
+   calibration hop goes up to band 1 with the integral clamped at 0, the fine code rails, the pass is
+   retried and ends in FAIL at cycle 1207 (logic bench, case cold_start/fit=ff_m40/n=14). *Cause*: the
+   calibration hop always goes up from band 0 (and down from band 31), but a target below code 512 in
+   band 0 (or above 512 in band 31) has no code in the neighbouring band, and only codes 480 to 543
+   skip the hop. The same holds for band 31 above code 543. *Fix*: not made yet (the sequencer must
+   skip the calibration hop, or hop the other way, when the far code would leave 0 to 1023).
+
+F91. An unlearnt hop moves the phase 566 ps
+   *Symptom*: a drift hop with HOP_OFFSET written 16 LSB wrong completes in lock and halves the error
+   (HOP_OFFSET 517.6 LSB after it), but the phase error reaches 566 ps against the ramp's 100 ps (logic
+   bench, case hop_offset_wrong, tt). *Cause*: a 16 LSB frequency error is 13 ps a cycle, and the
+   acquisition gear's integral takes about 80 cycles to remove it. With the calibration hop's learnt
+   value the ramp case holds 12 ps over two hops. *Fix*: not made yet (a hop could start in the slew
+   gear, or HOP_OFFSET must be learnt before any hop, as the calibration hop does after a cold start).
+
+Logic: sequencer
+----------------
+
+These were met while building the band and fine search, the calibration hop and the drift hops. The
+runs named are of the Python twin around the plant (``plurell/model.py``), model, unless a line says RTL.
+
+F80. A second search pass never released the divider
+   *Symptom*: after a fault in the calibration hop, the second band search read every probe as fast and
+   the sequencer went to FAIL (twin, cold start at N = 16 on the curve P0 14000, gamma 0.8). *Cause*: the
+   release of div_rst_n during the searches was gated by the fine-search step, which still held the
+   landing step of the first pass. *Fix*: the band search releases the divider on its own probe phase, and
+   a retry clears the step (twin and RTL; ``tests/test_sequencer.py``, ``tb_search``).
+
+F81. The calibration hop railed from code 512
+   *Symptom*: a lock at code 512 of band 16 hopped to code 0 of band 17, which the rail rule took as a
+   fault; both passes failed (twin, N = 16, three curves). *Cause*: bands overlap by half, so code 512 is
+   code 0 or 1024 of the neighbours and no hop from there stays inside the fine range. *Fix*: no
+   calibration hop when the integral lies within 32 LSB of code 512; the first drift hop learns
+   HOP_OFFSET instead, and the calibration and drift hops give up after 511 cycles without a settled
+   window (``tests/test_sequencer.py``: 720 cold starts lock, none fails).
+
+F82. The plant kept the divided frequency of N = 16 after an n_sel write
+   *Symptom*: at N = 18 the first sign probe timed out at band 16 and the search landed a pass late
+   (twin). *Cause*: the plant recomputed its divided frequency only when the codes changed. *Fix*: it keys
+   the frequency on band, code and N (``test_nsel_change_searches_again``).
+
+F83. The search arithmetic doubled the logic
+   *Symptom*: Yosys generic cells rose from 5431 to 10435 (``synth -top plurell_ctrl``). *Cause*: two
+   dividers shifted a 40-bit divisor by the quotient bit's index. *Fix*: restoring dividers that shift the
+   remainder, one quotient bit a cycle: 9226 cells, of which the three small products of the rates are
+   about 900.
+
+F84. A shorter slew gear made lock slower, not faster
+   *Symptom*: with SLEW at 64 and 32 cycles, 52 and 121 of 720 cold starts did not lock within 1400 cycles
+   (twin sweep over five curves, N = 14, 16, 18, 16 seeds). *Cause*: the restart into PHASE_ACQ leaves up
+   to 2.2 ns of phase, which the acquisition gear takes out at about 2.9 ps a cycle. *Fix*: none, SLEW
+   stays at 128 cycles.
+
+F85. A sign probe of 64 samples misses a quarter band at a large lock position
+   *Symptom*: found by arithmetic, not by a failing run: the first phase event comes at most 1/(2 eps)
+   samples after the release, so 64 samples resolve 256 LSB only for p up to 32768, and the widest
+   curves reach p = 36000. *Fix*: 96 samples (p up to 49152); ``test_sign_right_beyond_a_quarter_band_over_the_window``
+   checks p = 8000, 24000 and 40000 over start phases from -2.2 to +1.1 ns.

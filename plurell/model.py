@@ -1236,3 +1236,63 @@ def run_from_reset(dco, N: int = 16, n_cycles: int = 2000, *, window_ns=(-2.2, 0
         st, bd, fn = st[:n], bd[:n], fn[:n]
     return RunResult(lock_cycle, None if lock_cycle is None else (lock_cycle + 1) * pl.T * 1e6,
                      st, bd, fn, pe[:n], tw.hops, bool(tw.fail), tw, pl)
+
+
+# ---- figures from reset: lock time, ramp, bandwidths with the logic's own gain ----------------
+
+def lock_time_worst_us(dco, Ns=(14, 16, 18), seeds=range(16), window_ns=(-2.2, 0.0),
+                       offset_ps: float = 0.0, noise_ps: float = 0.5):
+    """Worst lock time (us) from the release of rst_n over divide ratios and seeds (start
+    phases drawn in window_ns); a run that fails or never locks raises ValueError."""
+    worst, rows = 0.0, []
+    for N in Ns:
+        for seed in seeds:
+            r = run_from_reset(dco, N, 2 * FAIL_BOUND_CYCLES, window_ns=window_ns,
+                               offset_ps=offset_ps, noise_ps=noise_ps, seed=seed,
+                               stop_at_lock=True, record=False)
+            if r.lock_time_us is None or r.fail:
+                raise ValueError(f"no lock at N = {N}, seed {seed}")
+            rows.append((N, seed, r.lock_time_us))
+            worst = max(worst, r.lock_time_us)
+    return worst, rows
+
+
+@dataclass
+class RampResult:
+    unlocked_cycles: int           # cycles of the ramp out of LOCKED and HOP
+    hops: int                      # STATUS hop count at the end
+    phase_error_ps: float          # largest |t_div - t_ref| during the ramp
+    fail: bool
+    hop_offset_lsb: float          # HOP_OFFSET at the end
+    run: RunResult
+
+
+def temperature_ramp(cold, hot, N: int = 16, ramp_cycles: int = 937_500, settle: int = 3000,
+                     **kw) -> RampResult:
+    """Lock from reset on the cold curve, then move to the hot one over ramp_cycles (15 ms is
+    937,500 cycles). A run with no lock before the ramp counts every ramp cycle unlocked."""
+    dco = BlendDco(cold, hot)
+    r = run_from_reset(dco, N, settle + ramp_cycles, ramp=(settle, settle + ramp_cycles), **kw)
+    s = r.state[settle:]
+    unlocked = int(np.count_nonzero((s != S_LOCKED) & (s != S_HOP)))
+    pe = r.phase_error_ps[settle:]
+    worst = float(np.nanmax(np.abs(pe))) if np.any(np.isfinite(pe)) else math.inf
+    return RampResult(unlocked, r.hops, worst, r.fail, r.twin.hop_offset / 64, r)
+
+
+def bandwidths_from_reset(dco, N: int = 16, offset_ps: float = 0.0, noise_ps: float = 0.5,
+                          seed: int = 1) -> tuple[float, float]:
+    """(bw_acq_mhz, bw_track_mhz) of the jitter transfer (10 ps peak) at the lock point the
+    logic finds from reset, with the gain normalisation it measured (P0 register) against the
+    curve's true local slope."""
+    r = run_from_reset(dco, N, 2 * FAIL_BOUND_CYCLES, offset_ps=offset_ps, noise_ps=noise_ps,
+                       seed=seed, stop_at_lock=True, record=False)
+    if r.lock_cycle is None or r.fail:
+        raise ValueError("no lock from reset")
+    tw = r.twin
+    pos = BAND_STEP * tw.band + tw.integ / 64.0
+    f = N * 62.5e6
+    p_true = f / (dco.f_hz(0, pos + 0.5) - dco.f_hz(0, pos - 0.5))
+    prm = Params(N=N, lsb_hz=f / p_true, P0=p_true - pos, P0_reg=tw.p0, offset_ps=offset_ps,
+                 noise_ps=noise_ps, seed=seed)
+    return jitter_transfer_bw_mhz(prm, "acq"), jitter_transfer_bw_mhz(prm, "trk")
