@@ -32,7 +32,7 @@ WINDOW_PS   = (-2000, 200)   # first divided edge against the next reference edg
 # ---- register map and states -------------------------------------------------
 CTRL, STATUS, BAND, FINE = 0x0, 0x1, 0x2, 0x3
 GAIN_ACQ_P, GAIN_ACQ_I, GAIN_TRK_P, GAIN_TRK_I = 0x4, 0x5, 0x6, 0x7
-P0, HOP_OFFSET, LOCK_TIME, SLEW = 0x8, 0x9, 0xA, 0xB
+P0, HOP_OFFSET, LOCK_TIME, SLEW, PMEAS = 0x8, 0x9, 0xA, 0xB, 0xC
 
 RESET_VALUES = {
     CTRL:       0x0003,
@@ -45,21 +45,27 @@ RESET_VALUES = {
     P0:         14000,
     HOP_OFFSET: 32768,
     SLEW:       128,
+    PMEAS:      0,
+    0xD:        0,
+    0xE:        0,
+    0xF:        0,
 }
-READ_ONLY = (STATUS, LOCK_TIME)
+READ_ONLY = (STATUS, LOCK_TIME, PMEAS)
 
 S_RESET, S_BIAS_WAIT, S_BAND_SEARCH, S_FINE_SEARCH = 0, 1, 2, 3
-S_CAL_HOP, S_PHASE_ACQ, S_LOCKED, S_HOP = 4, 5, 6, 7
+S_CAL_HOP, S_PHASE_ACQ, S_LOCKED, S_HOP, S_FAIL = 4, 5, 6, 7, 8
 
 STATUS_LOCKED, STATUS_LOST, STATUS_FAIL = 1 << 4, 1 << 5, 1 << 6
 
 # ---- bounds of the cases -----------------------------------------------------
 LOCK_BOUND_CYCLES  = 1250    # lock_time row: 20 us from reset
-FAIL_BOUND_CYCLES  = 2000    # out-of-range reference reaches FAIL
 HOLD_CYCLES        = 400     # lock held after it is reached
 STEP_BOUND_PS      = 50      # recovery bound of the 200 ps step
 
 FITS = lp.load_fits()
+
+# The sequencer states its own bound, from the release of rst_n.
+from plurell.model import FAIL_BOUND_CYCLES  # noqa: E402
 
 
 class Loop:
@@ -229,6 +235,7 @@ class Loop:
                  ("locked", int(dut.locked.value), tw.locked),
                  ("STATUS", int(dut.status.value), tw.status()),
                  ("div_rst_n", int(dut.div_rst_n.value), tw.div_rst_n),
+                 ("en_bias", int(dut.en_bias.value), tw.en_bias),
                  ("en_dco", int(dut.en_dco.value), tw.en_dco),
                  ("m", int(dut.m.value), tw.m))
         for name, rtl, twin in pairs:
@@ -378,6 +385,15 @@ async def register_reset_values(dut):
     case = Case(dut, "register_reset_values")
     loop = Loop(dut, tt_curve())
     await loop.reset()
+    await loop.run(4)
+    case.check(loop.state() == S_BIAS_WAIT, f"state {loop.state()} after reset, not BIAS_WAIT")
+    pins = {"en_bias": 1, "div_rst_n": 0, "locked": 0, "m": 1,
+            "band_th": (1 << 16) - 1, "fine_th": (1 << 16) - 1, "fine_bin": 0}
+    for pin, want in pins.items():
+        got = int(getattr(dut, pin).value)
+        case.check(got == want, f"{pin} is {got:#x} after reset, not {want:#x}")
+    status = await loop.read(STATUS)
+    case.check(status == S_BIAS_WAIT, f"STATUS reads {status:#06x} in BIAS_WAIT")
     for addr, want in RESET_VALUES.items():
         got = await loop.read(addr)
         case.check(got == want, f"register {addr:#x} reads {got:#06x} after reset, not {want:#06x}")
@@ -534,7 +550,9 @@ async def out_of_range(dut, name: str, fit: str, ratio: float) -> None:
     case.check(bool(status & STATUS_FAIL), "STATUS.fail not readable")
     case.check(not any(loop.log["locked"][k0:]), "locked asserted on a reference outside every band")
     parked = {(b, c) for b, c in zip(loop.log["band"][-150:], loop.log["fine"][-150:])}
-    case.check(len(parked) == 1, f"code lines move after FAIL ({len(parked)} codes)")
+    case.check(parked == {(0, 0)}, f"code lines at {sorted(parked)[:3]} after FAIL, not band 0 code 0")
+    case.check(loop.state() == S_FAIL and not any(loop.log["div_rst_n"][-150:]),
+               f"state {loop.state()} after FAIL, or the divider released")
     dut._log.info("%s: FAIL after %s cycles, parked at %s", name, took, sorted(parked)[:2])
     case.done(loop)
 
