@@ -1,3 +1,6 @@
+# =============================================================================================
+# model.py                       sampled loop model, plant and logic twin
+# =============================================================================================
 """Sampled model of the Plurell bang-bang loop, one reference cycle a step.
 
 The loop, in the order the signals go round it (k counts reference rising edges t_k):
@@ -648,6 +651,9 @@ class Plant:
     ref_phase_ps   reference phase phi_k (ps, positive = late): None, array or function of k
     seed           one RNG for the window and the noise
 
+    A bench that drives div_clk sets edge_times = [] and takes the divided rising edges (s)
+    from it; the high time is duty / (divided frequency).
+
     Each cycle: samples(k) gives (n_rise, pd); then the logic's rising edge acts (div_rst_n);
     half(k, div_rst_n) moves to t_k + T/2 and returns n_fall; then the logic's falling edge
     sets the codes; finish(k, band, fine) moves to t_{k+1}. Codes act from t_k + T/2, so a
@@ -671,6 +677,7 @@ class Plant:
         self.blend = isinstance(dco, BlendDco)
         self.t = 0.0
         self.error = math.nan      # phase error t_div - t_ref at the last reference edge (s)
+        self.edge_times = None     # a list here collects every divided rising edge (s)
 
     def t_ref(self, k: int) -> float:
         if self.ref_phase is None:
@@ -681,7 +688,11 @@ class Plant:
     def _advance(self, t_new: float) -> None:
         if self.running and t_new > self.t:
             th = self.theta + (t_new - self.t) * self.f
-            self.edges += math.floor(th) - math.floor(self.theta)
+            n = math.floor(th) - math.floor(self.theta)
+            if n and self.edge_times is not None:
+                for j in range(math.floor(self.theta) + 1, math.floor(th) + 1):
+                    self.edge_times.append(self.t + (j - self.theta) / self.f)
+            self.edges += n
             self.theta = th
         self.t = t_new
 

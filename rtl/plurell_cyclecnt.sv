@@ -1,15 +1,9 @@
-// plurell_cyclecnt: cycle counter for slip detection.
-// A Gray counter of div_clk (the only logic outside the reference domain) crosses into the
-// reference domain through one 2-flop synchroniser clocked on clk_ref's FALLING edge: in lock
-// div_clk rises near clk_ref's rising edge, so the sample is half a period from any Gray
-// transition. In the reference domain a cycle count of clk_ref runs beside it and
-//   diff = gray2bin(synchronised count) - reference count   (mod 2^W)
-// is constant while every reference cycle sees exactly one divided cycle. A change of diff
-// between two consecutive falling edges is a slip (a divided cycle gained or lost).
-// `slip` is registered: it is valid from one falling edge to the next, so each rising-edge
-// user sees each comparison exactly once.
-// The div_clk domain resets on rst_n directly: the divider is held in reset (div_rst_n low,
-// no div_clk edges) whenever rst_n is released, so the release is quiet in that domain.
+// =============================================================================
+// plurell_cyclecnt.sv            cycle counter of div_clk, synchronised
+// =============================================================================
+// The falling-edge sample is half a period from the divided edges in lock, so it carries the
+// slip check; the rising-edge sample is used only while the searches run the divider free.
+// The div_clk domain resets on rst_n alone: the divider is held whenever rst_n is released.
 `default_nettype none
 
 module plurell_cyclecnt #(

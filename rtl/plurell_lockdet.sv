@@ -1,17 +1,6 @@
-// plurell_lockdet: lock detection (enough to shift gear) and loss detection.
-// Both work at clk_ref's rising edge on the decision pd captured on the previous falling edge.
-//
-// Lock, while `acq`: a window of 64 consecutive cycles (32 with short_win), in quarters of 16,
-//   - no slip in any of its cycles,
-//   - pd = 1 in 4 .. 12 of the 16 decisions of each quarter (density within 25-75%),
-//   - the integral's span over the window, max(I) - min(I) of the 64 values of I held at the
-//     window's edges (before each update), below 2*kp (kp of the current gear, last cycle).
-// A slip or a failed quarter restarts the window at once; a full window that fails the span
-// test restarts it too. `lock` is high in the cycle whose edge completes a passing window.
-//
-// Loss, while `trk` (LOCKED): a slip, or LOSS_RUN (512) equal pd decisions in a row; `loss`
-// is high in the cycle of the slip or of the 512th equal decision. A 200 ps reference phase
-// step in the tracking gear makes up to about 230 equal decisions and must never raise it.
+// =============================================================================
+// plurell_lockdet.sv             lock and loss of lock detection
+// =============================================================================
 `default_nettype none
 
 module plurell_lockdet #(
@@ -30,6 +19,7 @@ module plurell_lockdet #(
   output      logic        loss
 );
   // ---- lock window ----
+  // no slip, pd = 1 in 4 to 12 of each quarter, integral span below 2 kp
   logic [5:0]  cyc;                      // cycle within the window, 0 .. 63
   logic [4:0]  qcnt;                     // pd = 1 so far in this quarter
   logic [15:0] imin, imax;
@@ -66,7 +56,8 @@ module plurell_lockdet #(
       imax <= imax_n;
     end
 
-  // ---- loss: run of equal decisions ----
+  // ---- loss: a slip, or LOSS_RUN equal decisions ----
+  // A 200 ps reference step in the tracking gear makes up to about 230 equal decisions.
   logic       pd_prev;
   logic [9:0] run_len;                   // length of the current run, 0 = none yet
   logic [9:0] run_n;

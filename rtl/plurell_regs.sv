@@ -1,8 +1,6 @@
-// plurell_regs: APB register block of plurell_ctrl (16-bit registers, reference domain).
-// paddr is a register index (one 16-bit register per address). The address map, the fields
-// and their reset values are documented in plurell_ctrl.sv, which sets the reset values.
-// A write is taken in the APB access phase (psel & penable & pwrite); pready is always 1.
-// prdata is the selected register while psel is high, else 0.
+// =============================================================================
+// plurell_regs.sv                APB registers of plurell_ctrl
+// =============================================================================
 `default_nettype none
 
 module plurell_regs #(
@@ -67,6 +65,7 @@ module plurell_regs #(
   localparam logic [3:0] A_SLEW       = 4'hB;
   localparam logic [3:0] A_PMEAS      = 4'hC;
 
+  // write in the access phase; pready is tied high in plurell_ctrl
   logic wr;
   assign wr = psel && penable && pwrite;
 
