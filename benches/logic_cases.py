@@ -20,6 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import logic_plant as lp  # noqa: E402
+from plurell.model import FAIL_BOUND_CYCLES  # noqa: E402
 
 # ---- reference and plant -----------------------------------------------------
 T_REF_PS    = 16000          # 62.5 MHz
@@ -27,7 +28,7 @@ PD_DELAY_PS = 150            # saff output after the reference edge
 READ_PS     = 10             # flop outputs read after their edge
 OFFSET_PS   = 2.3            # detector bench, nominal, tt (schematic)
 NOISE_PS    = 1.0            # upper detector noise of the model's gain table
-WINDOW_PS   = (-2000, 200)   # first divided edge against the next reference edge (divider bench, F20)
+WINDOW_PS   = (-2000, 200)   # divider bench: first edge 14.0 to 16.2 ns after the release
 
 # ---- register map and states -------------------------------------------------
 CTRL, STATUS, BAND, FINE = 0x0, 0x1, 0x2, 0x3
@@ -59,13 +60,12 @@ STATUS_LOCKED, STATUS_LOST, STATUS_FAIL = 1 << 4, 1 << 5, 1 << 6
 
 # ---- bounds of the cases -----------------------------------------------------
 LOCK_BOUND_CYCLES  = 1250    # lock_time row: 20 us from reset
+FAIL_BOUND         = FAIL_BOUND_CYCLES   # the sequencer's own bound, from the release of rst_n
 HOLD_CYCLES        = 400     # lock held after it is reached
-STEP_BOUND_PS      = 50      # recovery bound of the 200 ps step
+STEP_BOUND_PS      = 50      # phase error that ends a recovery
+RECOVERY_BOUND_NS  = 10000
 
 FITS = lp.load_fits()
-
-# The sequencer states its own bound, from the release of rst_n.
-from plurell.model import FAIL_BOUND_CYCLES  # noqa: E402
 
 
 class Loop:
@@ -439,44 +439,86 @@ async def warm_start(dut):
 
 
 @cocotb.test()
-async def phase_step_200ps(dut):
-    case = Case(dut, "phase_step_200ps")
-    loop = Loop(dut, tt_curve())
-    await warm_lock(loop, case)
+@cocotb.parametrize(step_ps=(200, 400))
+async def phase_step(dut, step_ps):
+    """Reference phase step in the tracking gear after a cold start: no loss of lock."""
+    case = Case(dut, f"phase_step {step_ps} ps")
+    loop = Loop(dut, tt_curve(), seed=3)
+    await cold_lock(loop, case, 16)
     await loop.run(600)
-    loop.step_reference(200)
-    k0 = len(loop.log["pd"])
+    loop.step_reference(step_ps)
+    k0 = loop.k
     await loop.run(1200)
-    case.check(all(loop.log["locked"][k0:]), "lock lost after a 200 ps step")
+    case.check(all(loop.log["locked"][k0:]), f"lock lost after a {step_ps} ps step")
     status = await loop.read(STATUS)
-    case.check(not status & STATUS_LOST, "STATUS.lost set by a 200 ps step")
+    case.check(not status & STATUS_LOST, f"STATUS.lost set by a {step_ps} ps step")
     e = loop.log["e_ps"][k0:]
     late = [i for i, x in enumerate(e) if x is None or abs(x) >= STEP_BOUND_PS]
     rec = (late[-1] + 1) * T_REF_PS / 1000 if late else 0.0
-    dut._log.info("200 ps step: recovery %.0f ns, largest error %.0f ps", rec,
+    case.check(rec < RECOVERY_BOUND_NS, f"recovery {rec:.0f} ns")
+    dut._log.info("%d ps step: recovery %.0f ns, largest error %.0f ps", step_ps, rec,
                   max(abs(x) for x in e if x is not None))
-    case.check(rec < 10000, f"recovery {rec:.0f} ns")
+    case.done(loop)
+
+
+@cocotb.test()
+async def frequency_step(dut):
+    """DCO 0.5% fast in one step while locked: LOST, then lock again from a new search."""
+    from plurell.model import BlendDco
+
+    case = Case(dut, "frequency_step")
+    dco = BlendDco(tt_curve(), lp.curve(FITS["tt_25"], 1.005))
+    loop = Loop(dut, dco, seed=5)
+    await cold_lock(loop, case, 16)
+    await loop.run(300)
+    dco.x = 1.0
+    lost = await loop.run(1000, until=lambda lo: not lo.locked())
+    case.check(lost is not None, "no loss of lock after a 0.5% frequency step")
+    back = await loop.run(2 * LOCK_BOUND_CYCLES, until=lambda lo: lo.locked())
+    case.check(back is not None, "no lock again after a 0.5% frequency step")
+    status = await loop.read(STATUS)
+    case.check(bool(status & STATUS_LOST), "STATUS.lost not set by the frequency step")
+    if back is not None:
+        await loop.run(HOLD_CYCLES)
+        check_held(loop, case)
+    dut._log.info("0.5%% frequency step: lost after %s cycles, locked again after %s", lost, back)
     case.done(loop)
 
 
 @cocotb.test()
 async def phase_jump_half_period(dut):
+    """Reference jumps half a period while locked: loss, then re-acquisition."""
     case = Case(dut, "phase_jump_half_period")
-    loop = Loop(dut, tt_curve())
-    await warm_lock(loop, case)
+    loop = Loop(dut, tt_curve(), seed=9)
+    await cold_lock(loop, case, 16)
     await loop.run(300)
     loop.step_reference(T_REF_PS // 2)
-    k0 = len(loop.log["pd"])
     lost = await loop.run(1200, until=lambda lo: not lo.locked())
     case.check(lost is not None, "no loss of lock after a half-period jump")
-    back = await loop.run(3 * LOCK_BOUND_CYCLES, until=lambda lo: lo.locked())
+    back = await loop.run(2 * LOCK_BOUND_CYCLES, until=lambda lo: lo.locked())
     case.check(back is not None, "no re-acquisition after a half-period jump")
     status = await loop.read(STATUS)
     case.check(bool(status & STATUS_LOST), "STATUS.lost not set by the jump")
-    await loop.run(HOLD_CYCLES)
-    case.check(all(loop.log["locked"][-HOLD_CYCLES:]), "lock not held after re-acquisition")
+    if back is not None:
+        await loop.run(HOLD_CYCLES)
+        check_held(loop, case)
     dut._log.info("half-period jump: lost after %s cycles, locked again after %s", lost, back)
-    _ = k0
+    case.done(loop)
+
+
+@cocotb.test()
+@cocotb.parametrize(seed=(1, 2, 3))
+async def cold_start_band_edge(dut, seed):
+    """1.0 GHz halfway between two band centres (band 8 code 768), three restart draws."""
+    case = Case(dut, f"cold_start_band_edge seed {seed}")
+    base = tt_curve()
+    loop = Loop(dut, lp.curve(FITS["tt_25"], 16 * 62.5e6 / base.f_hz(8, 768)), seed=seed)
+    took = await cold_lock(loop, case, 16)
+    if took is not None:
+        await loop.run(HOLD_CYCLES)
+        check_held(loop, case)
+    dut._log.info("band edge, seed %d: lock after %s cycles in band %d, code %d", seed, took,
+                  loop.band, loop.fine)
     case.done(loop)
 
 
@@ -543,8 +585,8 @@ async def out_of_range(dut, name: str, fit: str, ratio: float) -> None:
     loop = Loop(dut, dco, f_ref=edge * ratio / 16)
     await loop.reset()
     k0 = loop.k
-    took = await loop.run(FAIL_BOUND_CYCLES, until=fail_latched)
-    case.check(took is not None, f"no FAIL within {FAIL_BOUND_CYCLES} cycles")
+    took = await loop.run(FAIL_BOUND, until=fail_latched)
+    case.check(took is not None, f"no FAIL within {FAIL_BOUND} cycles")
     await loop.run(200)
     status = await loop.read(STATUS)
     case.check(bool(status & STATUS_FAIL), "STATUS.fail not readable")
@@ -798,7 +840,7 @@ async def twin_fail_and_hop(dut):
     dco = lp.curve(FITS["tt_25"])
     loop = Loop(dut, dco, f_ref=dco.f_hz(0, 0) * 0.99 / 16, seed=29, twin=True)
     await loop.reset()
-    await loop.run(FAIL_BOUND_CYCLES, until=fail_latched)
+    await loop.run(FAIL_BOUND, until=fail_latched)
     case.check(fail_latched(loop), "no FAIL below every band")
 
     start = lp.curve(FITS["tt_25"], 16 * 62.5e6 / dco.f_hz(30, 870))
