@@ -56,7 +56,7 @@ def main(argv=None) -> int:
     runner.build(sources=rtl, hdl_toplevel=TOP, build_args=["-g2012"], build_dir=build,
                  timescale=("1ns", "1ps"), always=True, log_file=build / "build.log")
     runner.test(hdl_toplevel=TOP, test_module="logic_cases", test_dir=ROOT / "benches",
-                build_dir=build, results_xml=str(xml_path), test_filter=args.filter,
+                build_dir=build, results_xml=str(xml_path), test_filter=args.filter, seed=1,
                 log_file=build / "sim.log",
                 extra_env={"PYTHONHASHSEED": "0", "LOGIC_TRACES": str(build)})
     c1 = os.times()
@@ -77,6 +77,6 @@ def main(argv=None) -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except Exception as exc:  # noqa: BLE001 - any failure to run is the bench's failure
+    except Exception as exc:  # noqa: BLE001 (a bench that cannot run fails)
         print(f"logic bench could not run: {exc}", file=sys.stderr)
         sys.exit(1)

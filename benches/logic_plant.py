@@ -110,3 +110,63 @@ def edge_ps(t_s: float, clock_edges_ps: tuple[int, ...]) -> int:
         if n == c:
             return c - 1 if t_ps <= c + 1e-6 else c + 1
     return n
+
+
+# ---- fitting a DCO bench run -------------------------------------------------
+
+def fit_power_law(band, code, f_hz) -> tuple[float, float, float, float]:
+    """(P0, A, gamma, worst error in %) of f = A*(P0 + 512*band + code)**gamma through the
+    points; fewer than four distinct points, a falling curve or a bad value raises."""
+    import numpy as np
+    from scipy.optimize import least_squares
+
+    x = BAND_STEP * np.asarray(band, float) + np.asarray(code, float)
+    f = np.asarray(f_hz, float)
+    if x.shape != f.shape or np.unique(x).size < 4 or not np.all(np.isfinite(f)) \
+            or np.any(f <= 0):
+        raise ValueError("a fit needs four or more distinct, finite, positive points")
+    order = np.argsort(x)
+    if np.any(np.diff(f[order]) < 0) and np.polyfit(x, f, 1)[0] <= 0:
+        raise ValueError("the frequency does not rise with the code")
+
+    def residual(v):
+        P0, lnA, gamma = v
+        return lnA + gamma * np.log(np.maximum(P0 + x, 1e-9)) - np.log(f)
+
+    span = x.max() - x.min()
+    best = None
+    for P0 in (0.1 * span, 0.3 * span, span, 3 * span):
+        r = least_squares(residual, (P0, np.log(f.mean()) - 0.5 * np.log(P0 + x.mean()), 0.5),
+                          bounds=([-x.min() + 1e-6, -50, 0.05], [50 * span, 50, 1.5]))
+        if best is None or r.cost < best.cost:
+            best = r
+    P0, lnA, gamma = best.x
+    worst = float(np.max(np.abs(np.expm1(residual(best.x))))) * 100
+    return float(P0), float(np.exp(lnA)), float(gamma), worst
+
+
+def read_points(path: Path, vdd: float) -> tuple[list, list, list]:
+    """(band, code, f_hz) at one supply from a DCO bench run's dco_points.csv."""
+    import csv
+    band, code, f = [], [], []
+    with open(path, newline="") as fh:
+        rows = list(csv.DictReader(fh))
+    if not rows or set(rows[0]) != {"vdd", "band", "code", "f_hz"}:
+        raise ValueError(f"{path}: not a table of vdd, band, code, f_hz")
+    for row in rows:
+        if abs(float(row["vdd"]) - vdd) < 1e-6:
+            band.append(int(row["band"]))
+            code.append(int(row["code"]))
+            f.append(float(row["f_hz"]))
+    if not f:
+        raise ValueError(f"{path}: no point at {vdd} V")
+    return band, code, f
+
+
+if __name__ == "__main__":
+    import sys
+
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 benches/logic_plant.py dco_points.csv VDD")
+    p0, a, g, err = fit_power_law(*read_points(Path(sys.argv[1]), float(sys.argv[2])))
+    print(f"P0     = {p0:.1f}\nA      = {a:.6g}\ngamma  = {g:.5f}\n# worst error {err:.2f}%")

@@ -144,3 +144,37 @@ def test_results_missing_empty_or_garbled(tmp_path):
     bad.write_text("<testsuites><testsuite>")
     with pytest.raises(ET.ParseError):
         runner.results(bad)
+
+
+# ---- fitting a DCO bench run -------------------------------------------------
+
+def test_fit_recovers_a_known_curve():
+    band = [b for b in range(32) for _ in (0, 1)]
+    code = [c for _ in range(32) for c in (0, 1023)]
+    f = [2.3e7 * (3800.0 + 512 * b + c) ** 0.42 for b, c in zip(band, code)]
+    P0, A, gamma, worst = lp.fit_power_law(band, code, f)
+    assert P0 == pytest.approx(3800.0, rel=1e-3)
+    assert gamma == pytest.approx(0.42, rel=1e-3)
+    assert A == pytest.approx(2.3e7, rel=1e-2)
+    assert worst < 1e-3
+
+
+def test_fit_rejects_bad_points():
+    with pytest.raises(ValueError, match="four or more"):
+        lp.fit_power_law([0, 1, 2], [0, 0, 0], [1e9, 1.1e9, 1.2e9])
+    with pytest.raises(ValueError, match="four or more"):
+        lp.fit_power_law([0, 1, 2, 3], [0, 0, 0, 0], [1e9, float("nan"), 1.2e9, 1.3e9])
+    with pytest.raises(ValueError, match="does not rise"):
+        lp.fit_power_law([0, 1, 2, 3], [0, 0, 0, 0], [1.3e9, 1.2e9, 1.1e9, 1.0e9])
+
+
+def test_read_points(tmp_path):
+    good = tmp_path / "dco_points.csv"
+    good.write_text("vdd,band,code,f_hz\n1.71,0,0,7.0e8\n1.8,0,0,7.3e8\n1.8,31,1023,1.49e9\n")
+    assert lp.read_points(good, 1.8) == ([0, 31], [0, 1023], [7.3e8, 1.49e9])
+    with pytest.raises(ValueError, match="no point"):
+        lp.read_points(good, 1.89)
+    bad = tmp_path / "bad.csv"
+    bad.write_text("band,f\n0,1\n")
+    with pytest.raises(ValueError, match="not a table"):
+        lp.read_points(bad, 1.8)
