@@ -329,6 +329,7 @@ def simulate(params: Params, n_cycles: int, *, gear="trk", band: int | None = No
     out = {k: np.zeros(n_cycles, dtype=np.int64) for k in ("pd", "I", "code", "y", "kp", "ki",
                                                            "gear", "slip")}
     det = LockDetector()
+    slew_ones = 0
     locked_at, lost_at = None, []
     run, last_pd = 0, -1
     diff_prev = None
@@ -375,8 +376,12 @@ def simulate(params: Params, n_cycles: int, *, gear="trk", band: int | None = No
         else:
             run, last_pd, lost = 0, -1, False
         if auto:
-            if g == 2 and k + 1 >= P.slew_cycles:
-                g = 0
+            if g == 2:
+                slew_ones += pd
+                if k % 16 == 15:
+                    if k + 1 >= P.slew_cycles and (4 <= slew_ones <= 12 or k + 1 >= 255):
+                        g = 0
+                    slew_ones = 0
             elif g == 0 and det.update(pd, I_before, kp, slip):
                 g = 1
                 if locked_at is None:
@@ -578,7 +583,10 @@ SIGN_CYCLES = 96                   # sign probe gives up after this many compare
 RATE_MIN = 32                      # rate probe times at least this many cycles
 PROBE_LIMIT = 511                  # rate probe, calibration hop and hop give up here
 BRACKET = 1535                     # band bl code 0 to band bl+1 code 1023, in LSB
-DIVIDE_CYCLES = 17
+P_REFINE = 24000                   # below this lock position the curve's bend needs a second
+                                   # chord, from p/64 LSB under the first landing; the gain
+                                   # stays the first chord's, which straddles the lock point
+DIVIDE_CYCLES = 28                 # 11 shift-and-add steps, 16 quotient bits
 HOP_LOW = 128 * 64                 # drift window of the integral, Q10.6: [F/8, 7F/8]
 HOP_HIGH = 896 * 64
 HOP_OFFSET_RESET = 512 * 64
@@ -586,8 +594,8 @@ HOP_OFFSET_RESET = 512 * 64
 # BIAS_WAIT, then two passes of five sign probes and two rate probes at their time-outs.
 FAIL_BOUND_CYCLES = 2 + BIAS_WAIT_CYCLES + 2 * (
     5 * (SETTLE_CYCLES + WATCH_START + SIGN_CYCLES) + 2 * (SETTLE_CYCLES + PROBE_LIMIT + 1)) + 4
-CAL_SKIP_LOW = 480 * 64            # no calibration hop from here: its far code would be
-CAL_SKIP_HIGH = 544 * 64           # within 32 LSB of a rail
+CAL_SKIP_LOW = 480 * 64            # calibration hop down from below, up from above: the far
+CAL_SKIP_HIGH = 544 * 64           # code stays 32 LSB or more inside the fine range
 FINE_RESET = 512 * 64
 BAND_RESET = 16
 
@@ -773,12 +781,13 @@ class Twin:
         self.ph, self.tmr, self.first, self.fast = 0, 0, 0, 0
         self.nev, self.kev, self.prev_s, self.fph = 0, 0, 0, 0
         self.na, self.ka, self.nb, self.kb = 0, 0, 0, 0
+        self.base, self.span, self.refined = 0, 0, 0
         # hops
         self.href, self.hup, self.cal2 = 0, 0, 0
         # filter and gears
         self.integ, self.code = 0, 0
         self.kp_gain, self.ki_gain = KP_ACQ, KI_ACQ
-        self.slew_cnt, self.slew = 0, 0
+        self.slew_cnt, self.slew, self.sq = 0, 0, 0
         # lock detector
         self.cyc, self.qcnt, self.imin, self.imax = 0, 0, 0xFFFF, 0
         self.pd_prev, self.run_len = 0, 0
@@ -855,6 +864,7 @@ class Twin:
         first_n, fast_n, nev_n, kev_n = self.first, self.fast, self.nev, self.kev
         prev_s_n = s if (self.ph == 1 and self.tmr >= WATCH_START - 1) else self.prev_s
         fph_n = self.fph
+        base_n, span_n, refined_n = self.base, self.span, self.refined
         na_n, ka_n, nb_n, kb_n = self.na, self.ka, self.nb, self.kb
         href_n, hup_n, cal2_n = self.href, self.hup, self.cal2
         retry_n, fail_set, hop_inc = self.retry, 0, 0
@@ -900,6 +910,7 @@ class Twin:
                 if self.sbit == 0:
                     state_n, fph_n = S_FINE_SEARCH, 0
                     sar_n = 30 if sar_v == 31 else sar_v
+                    base_n, span_n, refined_n = BAND_STEP * sar_n, BRACKET, 0
                     probe_start(sar_n, 0)
                 else:
                     sbit_n = self.sbit - 1
@@ -922,10 +933,12 @@ class Twin:
                     if done:
                         if self.fph == 0:
                             if self.fast:
-                                if self.sar == 0:
+                                if self.sar == 0 and not self.refined:
                                     fail_set = 1
                                 else:
                                     fault = 1
+                            elif self.refined:
+                                na_n, ka_n, fph_n, tmr_n = nk, kk, 2, 0
                             else:
                                 na_n, ka_n, fph_n = nk, kk, 1
                                 probe_start(self.sar + 1, 1023)
@@ -943,19 +956,29 @@ class Twin:
                 if self.tmr == DIVIDE_CYCLES - 1:
                     x = self.na * self.kb
                     den = x + self.nb * self.ka
-                    q1 = (BRACKET * x) // den
-                    n2 = 2 * BRACKET * self.ka * self.kb
+                    q1 = (self.span * x) // den
+                    n2 = 2 * self.span * self.ka * self.kb
                     q2 = n2 // den if n2 < (den << 16) else 0xFFFF
-                    off = (q1 + 256) >> 9
-                    b_raw = self.sar - 1 + off
-                    b_new = 0 if b_raw < 0 else (31 if b_raw > 31 else b_raw)
-                    c_raw = BAND_STEP * self.sar + q1 - BAND_STEP * b_new
-                    c_new = 0 if c_raw < 0 else (FINE_MAX if c_raw > FINE_MAX else c_raw)
-                    p0v = q2 - BAND_STEP * b_new - c_new
-                    p0_load, p0_val = 1, (0 if p0v < 0 else p0v)
-                    pmeas_n = q2
-                    fph_n = 3
-                    probe_start(b_new, c_new)
+                    pos = self.base + q1
+                    p_chord = q2 if not self.refined else self.pmeas
+                    if not self.refined:
+                        pmeas_n = q2
+                    if not self.refined and q2 < P_REFINE:
+                        c_pos = pos - (q2 >> 6)
+                        c_pos = 0 if c_pos < 0 else c_pos
+                        base_n, refined_n, fph_n = c_pos, 1, 0
+                        span_n = BAND_STEP * self.sar + BRACKET - c_pos
+                        b_c = c_pos >> 9 if c_pos >> 9 < 31 else 31
+                        probe_start(b_c, c_pos - BAND_STEP * b_c)
+                    else:
+                        b_raw = ((pos + 256) >> 9) - 1
+                        b_new = 0 if b_raw < 0 else (31 if b_raw > 31 else b_raw)
+                        c_raw = pos - BAND_STEP * b_new
+                        c_new = 0 if c_raw < 0 else (FINE_MAX if c_raw > FINE_MAX else c_raw)
+                        p0v = p_chord - BAND_STEP * b_new - c_new
+                        p0_load, p0_val = 1, (0 if p0v < 0 else p0v)
+                        fph_n = 3
+                        probe_start(b_new, c_new)
             else:
                 if self.tmr == SETTLE_CYCLES - 1:
                     state_n = S_PHASE_ACQ
@@ -968,11 +991,14 @@ class Twin:
             elif slip_armed or railed:
                 fault = 1
             elif lock:
-                if CAL_SKIP_LOW <= integ < CAL_SKIP_HIGH:
-                    state_n = S_LOCKED
-                else:
+                if band != 31 and integ >= CAL_SKIP_HIGH:
                     state_n, cal2_n = S_CAL_HOP, 0
-                    hop(band == 0 or (band != 31 and integ >= FINE_RESET), integ)
+                    hop(True, integ)
+                elif band != 0 and integ < CAL_SKIP_LOW:
+                    state_n, cal2_n = S_CAL_HOP, 0
+                    hop(False, integ)
+                else:
+                    state_n = S_LOCKED
         elif st == S_CAL_HOP:
             if self.slip or self.tmr == PROBE_LIMIT:
                 fault = 1
@@ -1043,7 +1069,13 @@ class Twin:
         # gears
         slew_cnt_n = 0 if (state_n != S_PHASE_ACQ or st != S_PHASE_ACQ) else \
             (self.slew_cnt if self.slew_cnt == 255 else self.slew_cnt + 1)
-        slew_n = 1 if (state_n == S_PHASE_ACQ and slew_cnt_n < self.slew_cycles) else 0
+        sq_sum = self.sq + pd
+        blk_end = (self.slew_cnt & 15) == 15
+        balanced = blk_end and 4 <= sq_sum <= 12
+        slew_n = 1 if (state_n == S_PHASE_ACQ and (
+            slew_cnt_n < self.slew_cycles
+            or (self.slew and not balanced and slew_cnt_n != 255))) else 0
+        sq_n = 0 if (state_n != S_PHASE_ACQ or st != S_PHASE_ACQ or blk_end) else sq_sum
         kp_slew = 0xFFFF if self.kp_acq > 8191 else self.kp_acq << 3
         ki_slew = 0xFFFF if self.ki_acq > 16383 else self.ki_acq << 2
         if state_n == S_LOCKED:
@@ -1111,10 +1143,12 @@ class Twin:
         self.ph, self.tmr, self.first, self.fast = ph_n, tmr_n, first_n, fast_n
         self.nev, self.kev, self.prev_s, self.fph = nev_n, kev_n, prev_s_n, fph_n
         self.na, self.ka, self.nb, self.kb = na_n, ka_n, nb_n, kb_n
+        self.base, self.span, self.refined = base_n, span_n, refined_n
         self.href, self.hup, self.cal2, self.retry = href_n, hup_n, cal2_n, retry_n
         self.pmeas = pmeas_n
         self.integ, self.code = integ_n, code_n
         self.slew_cnt, self.slew, self.kp_gain, self.ki_gain = slew_cnt_n, slew_n, kpg, kig
+        self.sq = sq_n
         self.sr2, self.sr1 = self.sr1, n_rise & 15
 
         # registers (after the logic that used their old values)

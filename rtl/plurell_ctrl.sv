@@ -69,12 +69,15 @@ module plurell_ctrl (
   localparam logic [8:0]  WATCH_START    = 9'd3;       // first sample after the divider's first edge
   localparam logic [8:0]  SIGN_LAST      = 9'd98;      // sign probe: 96 compared samples
   localparam logic [7:0]  RATE_MIN       = 8'd32;
-  localparam logic [8:0]  DIVIDE_LAST    = 9'd16;
+  localparam logic [10:0] BRACKET        = 11'd1535;   // band bl code 0 .. band bl+1 code 1023
+  localparam logic [3:0]  DIVIDE_MUL     = 4'd11;      // span has 11 bits
+  localparam logic [8:0]  DIVIDE_LAST    = 9'd27;
+  localparam logic [15:0] P_REFINE       = 16'd24000;  // second chord below this lock position
   localparam logic [8:0]  PROBE_LIMIT    = 9'd511;
   localparam logic [15:0] HOP_LOW        = 16'd8192;   // F/8, Q10.6
   localparam logic [15:0] HOP_HIGH       = 16'd57344;  // 7F/8
-  localparam logic [15:0] CAL_SKIP_LOW   = 16'd30720;  // 480 LSB: the far code of a hop from
-  localparam logic [15:0] CAL_SKIP_HIGH  = 16'd34816;  // here sits within 32 LSB of a rail
+  localparam logic [15:0] CAL_SKIP_LOW   = 16'd30720;  // 480 LSB: calibration hops go down from
+  localparam logic [15:0] CAL_SKIP_HIGH  = 16'd34816;  // below, up from above, 32 LSB off a rail
   localparam logic [15:0] I_MAX          = 16'hFFFF;
   localparam int          LOSS_RUN       = 512;
 
@@ -188,33 +191,44 @@ module plurell_ctrl (
   assign ev       = watching && (d != 4'd0);
 
   // ---------------------------------------------------------------------------
-  // fine search arithmetic: pos = 1535 * x / (x + y), p = 3070 * ka * kb / (x + y)
+  // fine search arithmetic: pos = base + span * x / (x + y), p = 2 * span * ka * kb / (x + y)
   // ---------------------------------------------------------------------------
-  // Two restoring dividers, one quotient bit a cycle (tmr 1 .. 16); each quotient shifts in
-  // as its numerator shifts out. pos stays below 1536 * (x + y), so its division never
-  // overflows; p saturates.
+  // x = na * kb and y = nb * ka weigh the event rates of the two ends. tmr 1 .. 11 form the
+  // numerators span * x and 2 * span * ka * kb by shift and add, MSB of span first, in the
+  // registers the dividers then use; tmr 12 .. 27 divide, one quotient bit a cycle, each
+  // quotient shifting in as its numerator shifts out. pos stays below span * (x + y), so its
+  // division never overflows; p saturates.
   logic [13:0] x_num, y_num;
   logic [14:0] den, den_r;
-  logic [24:0] n1;
-  logic [27:0] n2;
+  logic [15:0] kab;
   logic [15:0] r1, r2, s1, s2;
   logic [16:0] t1, t2;
-  logic        ovf, take1, take2;
+  logic [24:0] acc1;
+  logic [27:0] acc2;
+  logic        ovf, take1, take2, mul_bit;
   logic [15:0] q1_fin, q2_fin;
+  logic [13:0] base;
+  logic [10:0] span;
+  logic        refined;
 
-  logic [15:0] kab;
-  assign x_num  = na * kb;
-  assign y_num  = nb * ka;
-  assign kab    = ka * kb;
-  assign den    = {1'b0, x_num} + {1'b0, y_num};
-  assign n1     = ({11'b0, x_num} << 10) + ({11'b0, x_num} << 9) - {11'b0, x_num};
-  assign n2     = ({12'b0, kab} << 11) + ({12'b0, kab} << 10) - ({12'b0, kab} << 1);
-  assign t1     = {r1, s1[15]};
-  assign t2     = {r2, s2[15]};
-  assign take1  = t1 >= {2'b0, den_r};
-  assign take2  = t2 >= {2'b0, den_r};
-  assign q1_fin = {s1[14:0], take1};
-  assign q2_fin = ovf ? 16'hFFFF : {s2[14:0], take2};
+  assign x_num   = na * kb;
+  assign y_num   = nb * ka;
+  assign kab     = ka * kb;
+  assign den     = {1'b0, x_num} + {1'b0, y_num};
+  assign mul_bit = span[4'(DIVIDE_MUL - tmr[3:0])];
+  assign acc1    = {r1[8:0], s1[15:0]} << 1;
+  assign acc2    = {r2[11:0], s2[15:0]} << 1;
+  assign t1      = {r1, s1[15]};
+  assign t2      = {r2, s2[15]};
+  assign take1   = t1 >= {2'b0, den_r};
+  assign take2   = t2 >= {2'b0, den_r};
+  assign q1_fin  = {s1[14:0], take1};
+  assign q2_fin  = ovf ? 16'hFFFF : {s2[14:0], take2};
+
+  logic [24:0] prod1;
+  logic [27:0] prod2;
+  assign prod1 = acc1 + (mul_bit ? {11'b0, x_num} : 25'd0);
+  assign prod2 = acc2 + (mul_bit ? {11'b0, kab, 1'b0} : 28'd0);
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -226,12 +240,17 @@ module plurell_ctrl (
       ovf   <= 1'b0;
     end else if (state == S_FINE_SEARCH && fph == F_DIVIDE) begin
       if (tmr == 9'd0) begin
-        r1    <= {7'b0, n1[24:16]};
-        s1    <= n1[15:0];
-        r2    <= {4'b0, n2[27:16]};
-        s2    <= n2[15:0];
+        r1    <= '0;
+        r2    <= '0;
+        s1    <= '0;
+        s2    <= '0;
         den_r <= den;
-        ovf   <= {4'b0, n2[27:16]} >= {1'b0, den};
+      end else if (tmr <= 9'(DIVIDE_MUL)) begin
+        r1  <= {7'b0, prod1[24:16]};
+        s1  <= prod1[15:0];
+        r2  <= {4'b0, prod2[27:16]};
+        s2  <= prod2[15:0];
+        ovf <= {4'b0, prod2[27:16]} >= {1'b0, den_r};
       end else begin
         r1 <= take1 ? 16'(t1 - {2'b0, den_r}) : t1[15:0];
         r2 <= take2 ? 16'(t2 - {2'b0, den_r}) : t2[15:0];
@@ -241,20 +260,27 @@ module plurell_ctrl (
     end
 
   // landing: the band whose code is nearest mid-range, clamped to the ladder
-  logic [1:0]         land_off;
+  logic [14:0]        pos_fin;
+  logic signed [15:0] c_raw;
+  logic [13:0]        c_pos;
+  logic [4:0]         c_band;
   logic signed [7:0]  land_braw;
   logic [4:0]         land_band;
-  logic signed [17:0] land_craw;
+  logic signed [16:0] land_craw;
   logic [9:0]         land_code;
+  logic [15:0]        p_chord;
   logic signed [18:0] p0_raw;
 
-  assign land_off  = 2'((q1_fin + 16'd256) >> 9);
-  assign land_braw = $signed({3'b0, sar}) - 8'sd1 + $signed({6'b0, land_off});
+  assign pos_fin   = {1'b0, base} + q1_fin[14:0];
+  assign c_raw     = $signed({1'b0, pos_fin}) - $signed({6'b0, q2_fin[15:6]});
+  assign c_pos     = (c_raw < 0) ? 14'd0 : c_raw[13:0];
+  assign c_band    = (c_pos[13:9] > 5'd30) ? 5'd31 : c_pos[13:9];
+  assign land_braw = $signed({2'b0, 6'((pos_fin + 15'd256) >> 9)}) - 8'sd1;
   assign land_band = (land_braw < 0) ? 5'd0 : (land_braw > 8'sd31) ? 5'd31 : land_braw[4:0];
-  assign land_craw = $signed({4'b0, sar, 9'b0}) + $signed({2'b0, q1_fin})
-                   - $signed({4'b0, land_band, 9'b0});
-  assign land_code = (land_craw < 0) ? 10'd0 : (land_craw > 18'sd1023) ? 10'd1023 : land_craw[9:0];
-  assign p0_raw    = $signed({3'b0, q2_fin}) - $signed({5'b0, land_band, 9'b0})
+  assign land_craw = $signed({2'b0, pos_fin}) - $signed({3'b0, land_band, 9'b0});
+  assign land_code = (land_craw < 0) ? 10'd0 : (land_craw > 17'sd1023) ? 10'd1023 : land_craw[9:0];
+  assign p_chord   = refined ? pmeas : q2_fin;
+  assign p0_raw    = $signed({3'b0, p_chord}) - $signed({5'b0, land_band, 9'b0})
                    - $signed({9'b0, land_code});
 
   // ---------------------------------------------------------------------------
@@ -271,6 +297,9 @@ module plurell_ctrl (
   logic [3:0]  prev_s_n;
   logic [1:0]  fph_n;
   logic [15:0] href_n, hop_off_cur, hop_preset, meas, pmeas_n;
+  logic [13:0] base_n;
+  logic [10:0] span_n;
+  logic        refined_n;
   logic        hop_now, fault, fail_set, hop_inc, start_seq, done;
   logic        railed, rail_end, slip_armed;
   logic [7:0]  slew_cnt;
@@ -308,6 +337,9 @@ module plurell_ctrl (
     kev_n       = kev;
     prev_s_n    = (ph && tmr >= WATCH_START - 9'd1) ? s_sum : prev_s;
     fph_n       = fph;
+    base_n      = base;
+    span_n      = span;
+    refined_n   = refined;
     na_n        = na;
     ka_n        = ka;
     nb_n        = nb;
@@ -365,11 +397,14 @@ module plurell_ctrl (
             nev_n   = 6'd0;
             kev_n   = 8'd0;
             if (sbit == 3'd0) begin
-              state_n = S_FINE_SEARCH;
-              fph_n   = F_LOW;
-              sar_n   = (sar_v == 5'd31) ? 5'd30 : sar_v;
-              band_n  = (sar_v == 5'd31) ? 5'd30 : sar_v;
-              scode_n = 10'd0;
+              state_n   = S_FINE_SEARCH;
+              fph_n     = F_LOW;
+              sar_n     = (sar_v == 5'd31) ? 5'd30 : sar_v;
+              band_n    = (sar_v == 5'd31) ? 5'd30 : sar_v;
+              scode_n   = 10'd0;
+              base_n    = {((sar_v == 5'd31) ? 5'd30 : sar_v), 9'b0};
+              span_n    = BRACKET;
+              refined_n = 1'b0;
             end else begin
               sbit_n  = sbit - 3'd1;
               band_n  = sar_v | (5'd1 << (sbit - 3'd1));
@@ -399,8 +434,13 @@ module plurell_ctrl (
                 if (first && done) begin
                   if (fph == F_LOW) begin
                     if (fast) begin
-                      if (sar == 5'd0) fail_set = 1'b1;
-                      else             fault    = 1'b1;
+                      if (sar == 5'd0 && !refined) fail_set = 1'b1;
+                      else                         fault    = 1'b1;
+                    end else if (refined) begin
+                      na_n  = nk;
+                      ka_n  = kk;
+                      fph_n = F_DIVIDE;
+                      tmr_n = 9'd0;
                     end else begin
                       na_n    = nk;
                       ka_n    = kk;
@@ -428,17 +468,27 @@ module plurell_ctrl (
               end
             F_DIVIDE:
               if (tmr == DIVIDE_LAST) begin
-                p0_load  = 1'b1;
-                p0_value = (p0_raw < 0) ? 16'd0 : p0_raw[15:0];
-                pmeas_n  = q2_fin;
-                fph_n    = F_LAND;
-                band_n   = land_band;
-                scode_n  = land_code;
-                ph_n     = 1'b0;
-                tmr_n    = 9'd0;
-                first_n  = 1'b0;
-                nev_n    = 6'd0;
-                kev_n    = 8'd0;
+                if (!refined) pmeas_n = q2_fin;
+                ph_n    = 1'b0;
+                tmr_n   = 9'd0;
+                first_n = 1'b0;
+                nev_n   = 6'd0;
+                kev_n   = 8'd0;
+                // a second chord from p/64 LSB below, where the curve bends at low p
+                if (!refined && q2_fin < P_REFINE) begin
+                  base_n    = c_pos;
+                  span_n    = 11'({sar, 9'b0} + 14'(BRACKET) - c_pos);
+                  refined_n = 1'b1;
+                  fph_n     = F_LOW;
+                  band_n    = c_band;
+                  scode_n   = 10'(c_pos - {c_band, 9'b0});
+                end else begin
+                  p0_load  = 1'b1;
+                  p0_value = (p0_raw < 0) ? 16'd0 : p0_raw[15:0];
+                  fph_n    = F_LAND;
+                  band_n   = land_band;
+                  scode_n  = land_code;
+                end
               end
             default:
               if (tmr == SETTLE_LAST) state_n = S_PHASE_ACQ;
@@ -450,13 +500,12 @@ module plurell_ctrl (
           end else if (rail_end)             fail_set = 1'b1;
           else if (slip_armed || railed)     fault    = 1'b1;
           else if (lock) begin
-            if (integ >= CAL_SKIP_LOW && integ < CAL_SKIP_HIGH) state_n = S_LOCKED;
-            else begin
+            if ((band_cur != 5'd31 && integ >= CAL_SKIP_HIGH) || (band_cur != 5'd0 && integ < CAL_SKIP_LOW)) begin
               state_n = S_CAL_HOP;
               cal2_n  = 1'b0;
               hop_now = 1'b1;
-              hop_up  = (band_cur == 5'd0) || (band_cur != 5'd31 && integ >= FINE_RST);
-            end
+              hop_up  = integ >= CAL_SKIP_HIGH;
+            end else state_n = S_LOCKED;
           end
 
         // out one band, learn, back with what was learnt
@@ -581,6 +630,9 @@ module plurell_ctrl (
       kev       <= 8'd0;
       prev_s    <= 4'd0;
       fph       <= 2'd0;
+      base      <= 14'd0;
+      span      <= 11'd0;
+      refined   <= 1'b0;
       na        <= 6'd0;
       ka        <= 8'd0;
       nb        <= 6'd0;
@@ -609,6 +661,9 @@ module plurell_ctrl (
       kev       <= kev_n;
       prev_s    <= prev_s_n;
       fph       <= fph_n;
+      base      <= base_n;
+      span      <= span_n;
+      refined   <= refined_n;
       na        <= na_n;
       ka        <= ka_n;
       nb        <= nb_n;
@@ -651,16 +706,27 @@ module plurell_ctrl (
   assign ki_slew    = (ki_acq > 16'd16383) ? 16'hFFFF : {ki_acq[13:0], 2'b00};
   assign slew_cnt_n = (state_n != S_PHASE_ACQ || state != S_PHASE_ACQ) ? 8'd0
                     : (slew_cnt == 8'hFF) ? slew_cnt : slew_cnt + 8'd1;
-  assign slew_n     = (state_n == S_PHASE_ACQ) && (slew_cnt_n < slew_cycles);
+  // the slew gear runs SLEW cycles, then on to the end of a 16-cycle block whose pd density
+  // is 25 to 75%, so a phase swept through zero by a large frequency error is not handed over
+  logic [4:0] sq, sq_sum, sq_n;
+  logic       blk_end, balanced;
+  assign sq_sum     = sq + {4'b0, pd_q};
+  assign blk_end    = (slew_cnt[3:0] == 4'd15);
+  assign balanced   = blk_end && (sq_sum >= 5'd4) && (sq_sum <= 5'd12);
+  assign slew_n     = (state_n == S_PHASE_ACQ)
+                   && (slew_cnt_n < slew_cycles || (slew && !balanced && slew_cnt_n != 8'hFF));
+  assign sq_n       = (state_n != S_PHASE_ACQ || state != S_PHASE_ACQ || blk_end) ? 5'd0 : sq_sum;
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
       kp_gain  <= KP_ACQ_RST;
       ki_gain  <= KI_ACQ_RST;
       slew_cnt <= 8'd0;
       slew     <= 1'b0;
+      sq       <= 5'd0;
     end else begin
       slew_cnt <= slew_cnt_n;
       slew     <= slew_n;
+      sq       <= sq_n;
       kp_gain  <= (state_n == S_LOCKED) ? kp_trk : slew_n ? kp_slew : kp_acq;
       ki_gain  <= (state_n == S_LOCKED) ? ki_trk : slew_n ? ki_slew : ki_acq;
     end

@@ -8,7 +8,7 @@ import shutil
 import pytest
 
 from test_rtl import RTL, bench_result, run_bench
-from test_rtl_twin import make_vectors, scenario
+from test_rtl_twin import make_vectors, scenario, scenario_low_p
 
 # (file, original text, planted text, bench that must fail, what the slip is)
 MUTANTS = [
@@ -45,8 +45,13 @@ MUTANTS = [
      "hop above band 31"),
     ("plurell_ctrl.sv", "((ev && d[3]) ? (5'd1 << sbit)", "((ev && !d[3]) ? (5'd1 << sbit)", "tb_search",
      "band search reads the sign the wrong way"),
-    ("plurell_ctrl.sv", "$signed({4'b0, sar, 9'b0}) + $signed({2'b0, q1_fin})", "$signed({2'b0, q1_fin})",
-     "tb_search", "landing drops the bracket's band"),
+    ("plurell_ctrl.sv", "assign pos_fin   = {1'b0, base} + q1_fin[14:0];",
+     "assign pos_fin   = q1_fin[14:0];", "tb_search", "landing drops the bracket's base"),
+    ("plurell_ctrl.sv", "assign c_raw     = $signed({1'b0, pos_fin}) - $signed",
+     "assign c_raw     = $signed({1'b0, pos_fin}) + $signed", "tb_twin",
+     "second chord taken above the first landing"),
+    ("plurell_ctrl.sv", "(slew && !balanced && slew_cnt_n != 8'hFF)", "1'b0", "tb_twin",
+     "slew gear ends without a balanced block"),
     ("plurell_ctrl.sv", "      if (sar == 5'd30) fail_set = 1'b1;", "      if (sar == 5'd31) fail_set = 1'b1;",
      "tb_twin", "no FAIL above band 31 on the first pass"),
     ("plurell_ctrl.sv", "p0_load  = 1'b1;", "p0_load  = 1'b0;", "tb_twin",
@@ -64,11 +69,17 @@ def test_bench_catches(fname, orig, planted, bench, what, tmp_path):
     text = target.read_text()
     assert text.count(orig) == 1, f"the text to replace is not found once in {fname}"
     target.write_text(f"// deliberate test bug: {what}\n" + text.replace(orig, planted))
+    rtl = sorted(str(p) for p in rtl_dir.glob("*.sv"))
     if bench == "tb_twin":
-        events, n, dco = scenario()
-        (tmp_path / "twin.vec").write_text(make_vectors(events, n, dco)[0])
-    out = run_bench(bench, tmp_path, rtl=sorted(str(p) for p in rtl_dir.glob("*.sv")),
-                    cwd=tmp_path)
+        errors = 0
+        for which in (scenario, scenario_low_p):
+            events, n, dco = which()
+            (tmp_path / "twin.vec").write_text(make_vectors(events, n, dco)[0])
+            res = bench_result(bench, run_bench(bench, tmp_path, rtl=rtl, cwd=tmp_path))
+            errors += 1 if res is None else res[1]
+        assert errors > 0, f"tb_twin missed: {what}"
+        return
+    out = run_bench(bench, tmp_path, rtl=rtl, cwd=tmp_path)
     if bench == "tb_reset":
         m = re.search(r"^unknown_outputs = (\d+)$", out, re.M)
         assert m and int(m.group(1)) > 0, f"tb_reset missed: {what}"

@@ -7,6 +7,8 @@ and a reference above every band."""
 import pathlib
 import re
 
+import pytest
+
 from plurell import model as M
 from test_rtl import RTL, TBDIR, bench_result, run_bench
 
@@ -66,6 +68,20 @@ def scenario():
     return events, 4900, dco
 
 
+def scenario_low_p():
+    """A strongly bent curve (the shape of the DCO bench's fit at tt, -40 C): the fine search
+    takes its second chord at N = 14 and 16, and a warm start 60 LSB off runs the slew gear
+    past SLEW."""
+    dco = M.PowerLawDco(3777.0, 2.57323e7, 0.41874)
+    events = {
+        1400: ("write", M.R_CTRL, 1 | (0 << 1)),                   # N = 14, lock at 767
+        2800: ("write", M.R_BAND, 1),
+        2803: ("write", M.R_FINE, (255 + 60) * 64),                # warm start 60 LSB fast
+        2806: ("write", M.R_CTRL, 1 | (0 << 1) | 8 | 16),
+    }
+    return events, 3800, dco
+
+
 def test_twin_vectors_by_hand():
     # a run with no pulses and no writes: the twin leaves reset into BIAS_WAIT, releases
     # nothing, and shows the presets
@@ -84,8 +100,29 @@ def test_scenario_covers_the_states():
             M.S_HOP, M.S_FAIL} <= seen, seen
 
 
-def test_rtl_agrees_with_the_twin(tmp_path):
-    events, n, dco = scenario()
+def test_low_p_scenario_takes_the_second_chord_and_a_long_slew():
+    events, n, dco = scenario_low_p()
+    tw = M.Twin()
+    pl = M.Plant(dco, 16, seed=5)
+    refined, longest_slew = 0, 0
+    for k in range(n):
+        ev = events.get(k)
+        pl.N = M.N_OF_M[tw.n_sel]
+        n_rise, pd = pl.samples(k)
+        tw.rise(n_rise, ev[1:] if ev else None)
+        n_fall = pl.half(k, tw.div_rst_n)
+        tw.fall(pd, n_fall)
+        pl.finish(k, tw.band_out, tw.fine_out)
+        refined += tw.refined and tw.state == M.S_FINE_SEARCH and tw.fph == 2
+        if tw.slew:
+            longest_slew = max(longest_slew, tw.slew_cnt + 1)
+    assert refined > 0 and tw.state in (M.S_PHASE_ACQ, M.S_LOCKED)
+    assert longest_slew > tw.slew_cycles
+
+
+@pytest.mark.parametrize("which", [scenario, scenario_low_p])
+def test_rtl_agrees_with_the_twin(which, tmp_path):
+    events, n, dco = which()
     text, _ = make_vectors(events, n, dco)
     (tmp_path / "twin.vec").write_text(text)
     out = run_bench("tb_twin", tmp_path, cwd=tmp_path)
