@@ -133,5 +133,6 @@ Severity: *blocks ROW* (a locked row would fail), *costs margin*, *cosmetic*.
      - blocks temp_ramp_phase_error
      - CAL_HOP runs after PHASE_ACQ has balanced pd and settled the integral, before LOCKED;
        HOP_OFFSET learns only from a hop that settled without a slip.
-     - Built, except that no calibration hop is made from within 32 LSB of code 512, where either
-       neighbour's code is at a rail (doc/failures.rst F81); ``tb_twin`` and the model tests.
+     - Built, except that no calibration hop is made where the neighbour's code would lie within
+       32 LSB of a rail (near code 512, and at the ends of the ladder; doc/failures.rst F81); ``tb_twin``
+       and the model tests.

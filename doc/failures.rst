@@ -295,11 +295,12 @@ F80. A second search pass never released the divider
 
 F81. The calibration hop railed from code 512
    *Symptom*: a lock at code 512 of band 16 hopped to code 0 of band 17, which the rail rule took as a
-   fault; both passes failed (twin, N = 16, three curves). *Cause*: bands overlap by half, so code 512 is
-   code 0 or 1024 of the neighbours and no hop from there stays inside the fine range. *Fix*: no
-   calibration hop when the integral lies within 32 LSB of code 512; the first drift hop learns
-   HOP_OFFSET instead, and the calibration and drift hops give up after 511 cycles without a settled
-   window (``tests/test_sequencer.py``: 720 cold starts lock, none fails).
+   fault; both passes failed (twin, N = 16, three curves). The same happened at band 0 code 270 (fit
+   ff, -40 C, N = 14), where the hop had to go up. *Cause*: bands overlap by half, so code 512 is code 0
+   or 1024 of the neighbours, and a low code of band 0 has no neighbour below. *Fix*: the calibration
+   hop goes down from below code 480 and up from above code 544, and only where that band exists;
+   elsewhere the first drift hop learns HOP_OFFSET. Calibration and drift hops give up after 511 cycles
+   without a settled window (``tests/test_sequencer.py``: 720 cold starts and the seven fits lock).
 
 F82. The plant kept the divided frequency of N = 16 after an n_sel write
    *Symptom*: at N = 18 the first sign probe timed out at band 16 and the search landed a pass late
@@ -323,3 +324,21 @@ F85. A sign probe of 64 samples misses a quarter band at a large lock position
    samples after the release, so 64 samples resolve 256 LSB only for p up to 32768, and the widest
    curves reach p = 36000. *Fix*: 96 samples (p up to 49152); ``test_sign_right_beyond_a_quarter_band_over_the_window``
    checks p = 8000, 24000 and 40000 over start phases from -2.2 to +1.1 ns.
+
+F86. The chord across the bracket lands 40 LSB off where the curve bends
+   *Symptom*: on the fit at tt, -40 C (P0 3777, gamma 0.42) at N = 14 the landing was 37 to 45 LSB
+   above the lock point, and PHASE_ACQ took up to 1300 cycles; three of 48 cold starts missed 20 us
+   (twin, ``tests/cases/dco_fits.toml``). *Cause*: the rates at both ends of the 1535 LSB bracket are
+   interpolated on a straight line, and a compressive curve at a low lock position bends by about
+   (1 - gamma) / (2 (P0 + pos)) times the product of the distances to the ends. *Fix*: below p = 24000 a
+   third rate probe is taken p/64 LSB under the first landing and the chord is drawn from there to the
+   upper end; the gain stays the first chord's, which straddles the lock point. Landing within 0.12% of
+   the lock frequency at every fit, gain within -3.5 to +6.6% (twin, 24 starts a fit).
+
+F87. The slew gear handed over a phase swept through zero
+   *Symptom*: at the end of the slew gear the phase error crossed zero with the integral still 23 LSB
+   past the lock code, and the acquisition gear rang for about 900 cycles (twin, the case of F86).
+   *Cause*: a large frequency error makes the slew gear's integral overshoot while the phase returns,
+   and the hand-off at a fixed cycle can fall on the crossing. *Fix*: the slew gear runs SLEW cycles and
+   then on to the end of a 16-cycle block whose pd density lies within 25 to 75% (at most 255 cycles);
+   the warm-start model follows the same rule.

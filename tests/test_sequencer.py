@@ -143,3 +143,15 @@ def test_twin_reset_values_and_reads():
     assert tw.read(M.R_SLEW) == 128 and tw.read(M.R_PMEAS) == 0 and tw.read(15) == 0
     tw.step(0, 0, 0)
     assert tw.state == M.S_BIAS_WAIT and tw.en_bias == 1 and tw.div_rst_n == 0
+
+
+def test_lock_time_on_the_dco_fits():
+    import pathlib
+    import tomllib
+    path = pathlib.Path(__file__).parent / "cases" / "dco_fits.toml"
+    fits = tomllib.loads(path.read_text())
+    assert len(fits) >= 7
+    for name, f in fits.items():
+        dco = M.PowerLawDco(f["P0"], f["A"], f["gamma"])
+        worst, rows = M.lock_time_worst_us(dco, seeds=range(16))
+        assert worst <= 20.0, (name, worst)
