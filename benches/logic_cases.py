@@ -405,8 +405,10 @@ async def register_writes(dut):
     case = Case(dut, "register_writes")
     loop = Loop(dut, tt_curve())
     await loop.reset()
+    # presets read back while BIAS_WAIT holds the codes at them
     for addr, value in ((GAIN_ACQ_P, 0x1234), (GAIN_ACQ_I, 0x00A5), (GAIN_TRK_P, 0xBEEF),
-                        (GAIN_TRK_I, 0x0042), (HOP_OFFSET, 0x7E01), (SLEW, 0x005A)):
+                        (GAIN_TRK_I, 0x0042), (P0, 0x2468), (HOP_OFFSET, 0x7E01), (SLEW, 0x005A),
+                        (BAND, 0x0007), (FINE, 0x4321)):
         await loop.write(addr, value)
         got = await loop.read(addr)
         case.check(got == value, f"register {addr:#x} reads {got:#06x} after writing {value:#06x}")
@@ -417,7 +419,7 @@ async def register_writes(dut):
         case.check((after ^ before) & 0xFF00 == 0, f"read-only {addr:#x} took a write")
     await loop.write(CTRL, 0x0007)
     got = await loop.read(CTRL)
-    case.check(got & 0x6 == 0x6 or got & 0x6 == 0x2, f"CTRL reads {got:#06x} after n_sel = 11")
+    case.check(got & 0x6 == 0x2, f"CTRL reads {got:#06x} after a write of n_sel = 11")
     case.check(got & 0x10 == 0, "CTRL.restart does not read 0")
     case.done(loop)
 
