@@ -652,7 +652,8 @@ class Plant:
     dco            any object with f_hz(band, code)
     N              divide ratio (14, 16, 18)
     window_ns      (lo, hi): the first divided edge after a release of div_rst_n at t_r lands at
-                   t_r + T + d0, d0 drawn uniformly from this window for every release
+                   t_r + N/f_DCO + d0 (t_r + T + d0 at lock), d0 drawn uniformly from this window
+                   for every release
     offset_ps      detector offset: pd is 1 half the time at a skew t_div - t_ref of offset_ps
     noise_ps       detector input-referred noise, rms
     duty           high fraction of the divided clock
@@ -734,7 +735,7 @@ class Plant:
         if div_rst_n and not self.running:
             self.running = True
             d0 = self.rng.uniform(*self.window)
-            self.theta = -(self.T + d0) * self.f     # first edge at t_k + T + d0
+            self.theta = -1.0 - d0 * self.f          # first edge N DCO periods and d0 later
         elif not div_rst_n and self.running:
             self.running = False
         self._advance(t + 0.5 * self.T)
