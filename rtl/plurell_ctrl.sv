@@ -7,11 +7,15 @@
 //  1      BIAS_WAIT    0          BAND, FINE presets    -              BAND_SEARCH, PHASE_ACQ (warm)
 //  2      BAND_SEARCH  probes     trial band, code 512  -              FINE_SEARCH
 //  3      FINE_SEARCH  probes     bracket ends, landing -              PHASE_ACQ, FAIL
-//  4      CAL_HOP      1          filter                acquisition    LOCKED
+//  4      CAL_HOP      1          filter                acquisition    LOCKED (out and back)
 //  5      PHASE_ACQ    1          filter                slew, acq.     CAL_HOP, LOCKED
 //  6      LOCKED       1          filter                tracking       HOP, FAIL
 //  7      HOP          1          filter                acquisition    LOCKED
 //  8      FAIL         0          band 0, code 0        -              restart only
+//
+//  A slip below LOCKED, a loss, or a probe or hop that times out starts the search again once
+//  (after a warm start a loss goes back to PHASE_ACQ); a second failed pass, a reference outside
+//  the ladder or a rail in band 0 or 31 sets FAIL.
 //
 //  addr  register    access  fields
 //  0x0   CTRL        RW      [0] enable (1)  [2:1] n_sel (01; 11 ignored)  [3] warm (0)  [4] restart
