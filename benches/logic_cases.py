@@ -570,6 +570,20 @@ async def cold_start(dut, fit, n):
     case.done(loop)
 
 
+@cocotb.test()
+@cocotb.parametrize(window=((-2200, 0), (-1100, 1100)))
+async def cold_start_window(dut, window):
+    """Cold start with the divider's first edge anywhere in a 2.2 ns window, both ends."""
+    case = Case(dut, f"cold_start_window {window[0]} to {window[1]} ps")
+    loop = Loop(dut, tt_curve(), seed=41, window_ps=window)
+    took = await cold_lock(loop, case, 16)
+    if took is not None:
+        await loop.run(HOLD_CYCLES)
+        check_held(loop, case)
+    dut._log.info("restart window %s ps: lock after %s cycles", window, took)
+    case.done(loop)
+
+
 # ==============================================================================
 # Reference outside every band
 # ==============================================================================
