@@ -342,3 +342,14 @@ F87. The slew gear handed over a phase swept through zero
    and the hand-off at a fixed cycle can fall on the crossing. *Fix*: the slew gear runs SLEW cycles and
    then on to the end of a 16-cycle block whose pd density lies within 25 to 75% (at most 255 cycles);
    the warm-start model follows the same rule.
+
+F88. The first hop with an unlearnt band step ran the phase 190 to 230 ps off
+   *Symptom*: with the band step 2% off 512 LSB and the lock at code 512 (no calibration hop fits
+   there), the ramp's first hop made 189 ps (step 522) and 228 ps (step 502) of phase error against
+   the specification's 100 ps (twin, curve P0 3777, gamma 0.42, 400,000-cycle ramp). *Cause*: the
+   hop's 10 LSB residual is taken out by the acquisition gear's ki of about 0.14 LSB a cycle at
+   p = 12,000, so the phase runs for some 70 cycles. *Fix*: a lock where no calibration hop fitted
+   makes its calibration hop from LOCKED once the code leaves that window, and the first 16 cycles of
+   every hop run with twice kp and four times ki of the acquisition gear: 45 and 48 ps, and 15 ps with
+   an exact band step (same runs; ``test_first_hop_unlearnt_with_a_two_percent_band_step``). Sixteen
+   cycles of the full slew gear instead gave 63, 67 and 55 ps.

@@ -594,6 +594,8 @@ HOP_OFFSET_RESET = 512 * 64
 # BIAS_WAIT, then two passes of five sign probes and two rate probes at their time-outs.
 FAIL_BOUND_CYCLES = 2 + BIAS_WAIT_CYCLES + 2 * (
     5 * (SETTLE_CYCLES + WATCH_START + SIGN_CYCLES) + 2 * (SETTLE_CYCLES + PROBE_LIMIT + 1)) + 4
+HOP_SLEW_CYCLES = 16               # a hop's first cycles: 2 x kp, 4 x ki of the acquisition
+HOP_KP_SHIFT = 1                   # gear, so an unlearnt band step is taken out quickly
 CAL_SKIP_LOW = 480 * 64            # calibration hop down from below, up from above: the far
 CAL_SKIP_HIGH = 544 * 64           # code stays 32 LSB or more inside the fine range
 FINE_RESET = 512 * 64
@@ -602,6 +604,7 @@ BAND_RESET = 16
 # STATUS.state
 S_RESET, S_BIAS_WAIT, S_BAND_SEARCH, S_FINE_SEARCH, S_CAL_HOP, S_PHASE_ACQ, S_LOCKED, S_HOP, \
     S_FAIL = range(9)
+LOCKED_STATES = (S_CAL_HOP, S_LOCKED, S_HOP)       # `locked` and STATUS.locked high
 STATE_NAMES = ("RESET", "BIAS_WAIT", "BAND_SEARCH", "FINE_SEARCH", "CAL_HOP", "PHASE_ACQ",
                "LOCKED", "HOP", "FAIL")
 
@@ -614,23 +617,26 @@ R_CTRL, R_STATUS, R_BAND, R_FINE, R_KP_ACQ, R_KI_ACQ, R_KP_TRK, R_KI_TRK, R_P0, 
 
 @dataclass(frozen=True)
 class PowerLawDco:
-    """f = A * (P0 + 512*band + code)**gamma (Hz); gamma below 1 is a compressive curve."""
+    """f = A * (P0 + band_step*band + code)**gamma (Hz); gamma below 1 is a compressive curve.
+    band_step is the band cell in fine LSB (512 by design; the DAC bench measures it)."""
 
     P0: float
     A: float
     gamma: float = 1.0
+    band_step: float = BAND_STEP
 
     def f_hz(self, band: int, code: float) -> float:
-        return self.A * (self.P0 + BAND_STEP * band + code) ** self.gamma
+        return self.A * (self.P0 + self.band_step * band + code) ** self.gamma
 
     def p_eff(self, band: int, code: float) -> float:
         """Lock position as the loop sees it: f / (df/dcode)."""
-        return (self.P0 + BAND_STEP * band + code) / self.gamma
+        return (self.P0 + self.band_step * band + code) / self.gamma
 
     @classmethod
-    def through(cls, P0: float, gamma: float, f_hz: float, band: int = 16, code: float = 512):
+    def through(cls, P0: float, gamma: float, f_hz: float, band: int = 16, code: float = 512,
+                band_step: float = BAND_STEP):
         """The curve with this P0 and gamma that runs at f_hz at (band, code)."""
-        return cls(P0, f_hz / (P0 + BAND_STEP * band + code) ** gamma, gamma)
+        return cls(P0, f_hz / (P0 + band_step * band + code) ** gamma, gamma, band_step)
 
 
 class BlendDco:
@@ -784,7 +790,7 @@ class Twin:
         self.na, self.ka, self.nb, self.kb = 0, 0, 0, 0
         self.base, self.span, self.refined = 0, 0, 0
         # hops
-        self.href, self.hup, self.cal2 = 0, 0, 0
+        self.href, self.hup, self.cal2, self.cal_done = 0, 0, 0, 0
         # filter and gears
         self.integ, self.code = 0, 0
         self.kp_gain, self.ki_gain = KP_ACQ, KI_ACQ
@@ -809,7 +815,7 @@ class Twin:
             | (self.locked_now() << 4) | self.state
 
     def locked_now(self) -> int:
-        return 1 if self.state in (S_LOCKED, S_HOP) else 0
+        return 1 if self.state in LOCKED_STATES else 0
 
     def read(self, addr: int) -> int:
         return {R_CTRL: (self.warm << 3) | (self.n_sel << 1) | self.enable,
@@ -856,6 +862,8 @@ class Twin:
         railed = integ == 0 or integ == I_MAX
         rail_end = (integ == 0 and band == 0) or (integ == I_MAX and band == 31)
         slip_armed = self.slip and not self.slew and self.slew_cnt >= 8
+        cal_up = band != 31 and integ >= CAL_SKIP_HIGH
+        cal_down = band != 0 and integ < CAL_SKIP_LOW
 
         # next state
         state_n = st
@@ -868,6 +876,7 @@ class Twin:
         base_n, span_n, refined_n = self.base, self.span, self.refined
         na_n, ka_n, nb_n, kb_n = self.na, self.ka, self.nb, self.kb
         href_n, hup_n, cal2_n = self.href, self.hup, self.cal2
+        cal_done_n = self.cal_done
         retry_n, fail_set, hop_inc = self.retry, 0, 0
         p0_load, p0_val, hop_load, hop_val = 0, 0, 0, 0
         pmeas_n = self.pmeas
@@ -992,12 +1001,9 @@ class Twin:
             elif slip_armed or railed:
                 fault = 1
             elif lock:
-                if band != 31 and integ >= CAL_SKIP_HIGH:
+                if cal_up or cal_down:
                     state_n, cal2_n = S_CAL_HOP, 0
-                    hop(True, integ)
-                elif band != 0 and integ < CAL_SKIP_LOW:
-                    state_n, cal2_n = S_CAL_HOP, 0
-                    hop(False, integ)
+                    hop(cal_up, integ)
                 else:
                     state_n = S_LOCKED
         elif st == S_CAL_HOP:
@@ -1013,7 +1019,7 @@ class Twin:
                     cal2_n = 1
                     hop(not self.hup, integ)
                 else:
-                    state_n = S_LOCKED
+                    state_n, cal_done_n = S_LOCKED, 1
         elif st == S_LOCKED:
             if rail_end:
                 fail_set = 1
@@ -1022,6 +1028,10 @@ class Twin:
                     state_n = S_PHASE_ACQ
                 else:
                     fault = 1
+            elif not self.warm and not self.cal_done and (cal_up or cal_down):
+                # a lock where no calibration hop fitted calibrates once the code has moved
+                state_n, cal2_n = S_CAL_HOP, 0
+                hop(cal_up, integ)
             elif integ < HOP_LOW and band != 0:
                 state_n = S_HOP
                 hop(False, integ)
@@ -1059,6 +1069,8 @@ class Twin:
             band_n = self.band_preset
         if state_n == S_LOCKED and st != S_LOCKED:
             retry_n = 0
+        if state_n == S_BAND_SEARCH:
+            cal_done_n = 0
 
         start_seq = state_n == S_BIAS_WAIT and (st != S_BIAS_WAIT or self.restart
                                                 or self.nsel_change)
@@ -1079,10 +1091,13 @@ class Twin:
         sq_n = 0 if (state_n != S_PHASE_ACQ or st != S_PHASE_ACQ or blk_end) else sq_sum
         kp_slew = 0xFFFF if self.kp_acq > 8191 else self.kp_acq << 3
         ki_slew = 0xFFFF if self.ki_acq > 16383 else self.ki_acq << 2
+        hop_slew = state_n in (S_CAL_HOP, S_HOP) and tmr_n < HOP_SLEW_CYCLES
         if state_n == S_LOCKED:
             kpg, kig = self.kp_trk, self.ki_trk
         elif slew_n:
             kpg, kig = kp_slew, ki_slew
+        elif hop_slew:
+            kpg, kig = min(self.kp_acq << HOP_KP_SHIFT, 0xFFFF), ki_slew
         else:
             kpg, kig = self.kp_acq, self.ki_acq
 
@@ -1117,7 +1132,8 @@ class Twin:
         # sequencer flops
         if start_seq or self.lost_clear:
             lost_n = 0
-        elif (st == S_LOCKED and loss) or (st == S_HOP and (self.slip or self.tmr == PROBE_LIMIT)):
+        elif (st == S_LOCKED and loss) or ((st == S_HOP or st == S_CAL_HOP)
+                                           and (self.slip or self.tmr == PROBE_LIMIT)):
             lost_n = 1
         else:
             lost_n = self.lost
@@ -1138,7 +1154,7 @@ class Twin:
                                                      or wait_n >= 32)) else 0
         self.en_bias = 1 if state_n != S_RESET else 0
         self.div_rst_n = div_n
-        self.locked = 1 if state_n in (S_LOCKED, S_HOP) else 0
+        self.locked = 1 if state_n in LOCKED_STATES else 0
         self.state, self.wait_cnt, self.band = state_n, wait_n, band_n
         self.sar, self.sbit, self.scode = sar_n, sbit_n, scode_n
         self.ph, self.tmr, self.first, self.fast = ph_n, tmr_n, first_n, fast_n
@@ -1146,6 +1162,7 @@ class Twin:
         self.na, self.ka, self.nb, self.kb = na_n, ka_n, nb_n, kb_n
         self.base, self.span, self.refined = base_n, span_n, refined_n
         self.href, self.hup, self.cal2, self.retry = href_n, hup_n, cal2_n, retry_n
+        self.cal_done = cal_done_n
         self.pmeas = pmeas_n
         self.integ, self.code = integ_n, code_n
         self.slew_cnt, self.slew, self.kp_gain, self.ki_gain = slew_cnt_n, slew_n, kpg, kig
@@ -1230,11 +1247,10 @@ class RunResult:
 
     @property
     def unlocked_after_lock(self) -> int:
-        """Cycles out of LOCKED and HOP after the first lock."""
+        """Cycles with `locked` low after the first lock."""
         if self.lock_cycle is None:
             return len(self.state)
-        s = self.state[self.lock_cycle:]
-        return int(np.count_nonzero((s != S_LOCKED) & (s != S_HOP)))
+        return int(np.count_nonzero(~np.isin(self.state[self.lock_cycle:], LOCKED_STATES)))
 
 
 def run_from_reset(dco, N: int = 16, n_cycles: int = 2000, *, window_ns=(-2.2, 0.0),
@@ -1305,7 +1321,7 @@ def lock_time_worst_us(dco, Ns=(14, 16, 18), seeds=range(16), window_ns=(-2.2, 0
 
 @dataclass
 class RampResult:
-    unlocked_cycles: int           # cycles of the ramp out of LOCKED and HOP
+    unlocked_cycles: int           # cycles of the ramp with `locked` low
     hops: int                      # STATUS hop count at the end
     phase_error_ps: float          # largest |t_div - t_ref| during the ramp
     fail: bool
@@ -1320,7 +1336,7 @@ def temperature_ramp(cold, hot, N: int = 16, ramp_cycles: int = 937_500, settle:
     dco = BlendDco(cold, hot)
     r = run_from_reset(dco, N, settle + ramp_cycles, ramp=(settle, settle + ramp_cycles), **kw)
     s = r.state[settle:]
-    unlocked = int(np.count_nonzero((s != S_LOCKED) & (s != S_HOP)))
+    unlocked = int(np.count_nonzero(~np.isin(s, LOCKED_STATES)))
     pe = r.phase_error_ps[settle:]
     worst = float(np.nanmax(np.abs(pe))) if np.any(np.isfinite(pe)) else math.inf
     return RampResult(unlocked, r.hops, worst, r.fail, r.twin.hop_offset / 64, r)

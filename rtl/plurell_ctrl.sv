@@ -9,7 +9,7 @@
 //  3      FINE_SEARCH  probes     bracket ends, landing -              PHASE_ACQ, FAIL
 //  4      CAL_HOP      1          filter                acquisition    LOCKED (out and back)
 //  5      PHASE_ACQ    1          filter                slew, acq.     CAL_HOP, LOCKED
-//  6      LOCKED       1          filter                tracking       HOP, FAIL
+//  6      LOCKED       1          filter                tracking       HOP, CAL_HOP, FAIL
 //  7      HOP          1          filter                acquisition    LOCKED
 //  8      FAIL         0          band 0, code 0        -              restart only
 //
@@ -19,7 +19,7 @@
 //
 //  addr  register    access  fields
 //  0x0   CTRL        RW      [0] enable (1)  [2:1] n_sel (01; 11 ignored)  [3] warm (0)  [4] restart
-//  0x1   STATUS      RO      [3:0] state  [4] locked  [5] lost (W1C)  [6] fail  [15:8] hops
+//  0x1   STATUS      RO      [3:0] state  [4] locked (4, 6, 7)  [5] lost (W1C)  [6] fail  [15:8] hops
 //  0x2   BAND        RW      [4:0] preset (16); reads the current band
 //  0x3   FINE        RW      integral preset, Q10.6 (32768); reads the integral
 //  0x4   GAIN_ACQ_P  RW      760
@@ -305,7 +305,7 @@ module plurell_ctrl (
   logic [10:0] span_n;
   logic        refined_n;
   logic        hop_now, fault, fail_set, hop_inc, start_seq, done;
-  logic        railed, rail_end, slip_armed;
+  logic        railed, rail_end, slip_armed, cal_up, cal_down, cal_done, cal_done_n;
   logic [7:0]  slew_cnt;
   logic [4:0]  sar_v;
   logic [16:0] hop_sum;
@@ -314,6 +314,8 @@ module plurell_ctrl (
   assign railed     = (integ == 16'd0) || (integ == I_MAX);
   assign rail_end   = (integ == 16'd0 && band_cur == 5'd0) || (integ == I_MAX && band_cur == 5'd31);
   assign slip_armed = slip && !slew && (slew_cnt >= 8'd8);
+  assign cal_up     = (band_cur != 5'd31) && (integ >= CAL_SKIP_HIGH);
+  assign cal_down   = (band_cur != 5'd0) && (integ < CAL_SKIP_LOW);
   assign sar_v      = sar | ((ev && d[3]) ? (5'd1 << sbit) : 5'd0);
   assign kk         = (kev == 8'hFF) ? kev : kev + 8'd1;
   assign nk         = (7'(nev) + 7'(d_abs) > 7'd63) ? 6'd63 : nev + 6'(d_abs);
@@ -351,6 +353,7 @@ module plurell_ctrl (
     href_n      = href;
     hup_n       = hup;
     cal2_n      = cal2;
+    cal_done_n  = cal_done;
     retry_n     = retry;
     fail_set    = 1'b0;
     hop_inc     = 1'b0;
@@ -504,11 +507,11 @@ module plurell_ctrl (
           end else if (rail_end)             fail_set = 1'b1;
           else if (slip_armed || railed)     fault    = 1'b1;
           else if (lock) begin
-            if ((band_cur != 5'd31 && integ >= CAL_SKIP_HIGH) || (band_cur != 5'd0 && integ < CAL_SKIP_LOW)) begin
+            if (cal_up || cal_down) begin
               state_n = S_CAL_HOP;
               cal2_n  = 1'b0;
               hop_now = 1'b1;
-              hop_up  = integ >= CAL_SKIP_HIGH;
+              hop_up  = cal_up;
             end else state_n = S_LOCKED;
           end
 
@@ -523,14 +526,23 @@ module plurell_ctrl (
               cal2_n      = 1'b1;
               hop_now     = 1'b1;
               hop_up      = !hup;
-            end else state_n = S_LOCKED;
+            end else begin
+              state_n    = S_LOCKED;
+              cal_done_n = 1'b1;
+            end
           end
 
+        // a lock where no calibration hop fitted calibrates once the code has moved
         S_LOCKED:
           if (rail_end) fail_set = 1'b1;
           else if (loss) begin
             if (warm) state_n = S_PHASE_ACQ;
             else      fault   = 1'b1;
+          end else if (!warm && !cal_done && (cal_up || cal_down)) begin
+            state_n = S_CAL_HOP;
+            cal2_n  = 1'b0;
+            hop_now = 1'b1;
+            hop_up  = cal_up;
           end else if (integ < HOP_LOW && band_cur != 5'd0) begin
             state_n = S_HOP;
             hop_now = 1'b1;
@@ -590,6 +602,7 @@ module plurell_ctrl (
     if ((state == S_RESET || state == S_BIAS_WAIT) && state_n != S_BAND_SEARCH)
       band_n = band_preset;
     if (state_n == S_LOCKED && state != S_LOCKED) retry_n = 1'b0;
+    if (state_n == S_BAND_SEARCH) cal_done_n = 1'b0;
   end
 
   assign hop_preset = hop_up ? ((hop_dif < 0) ? 16'd0 : hop_dif[15:0])
@@ -606,7 +619,7 @@ module plurell_ctrl (
                   || (state == S_CAL_HOP) || (state == S_HOP);
   assign div_n     = running_n || (state_n == S_BAND_SEARCH && ph_n)
                   || (state_n == S_FINE_SEARCH && ph_n && !fph_n[1]);
-  assign locked_n  = (state_n == S_LOCKED) || (state_n == S_HOP);
+  assign locked_n  = (state_n == S_CAL_HOP) || (state_n == S_LOCKED) || (state_n == S_HOP);
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -644,6 +657,7 @@ module plurell_ctrl (
       href      <= 16'd0;
       hup       <= 1'b0;
       cal2      <= 1'b0;
+      cal_done  <= 1'b0;
       retry     <= 1'b0;
     end else begin
       state     <= state_n;
@@ -675,8 +689,10 @@ module plurell_ctrl (
       href      <= href_n;
       hup       <= hup_n;
       cal2      <= cal2_n;
+      cal_done  <= cal_done_n;
       if (start_seq || lost_clear) lost <= 1'b0;
-      else if ((state == S_LOCKED && loss) || (state == S_HOP && (slip || tmr == PROBE_LIMIT)))
+      else if ((state == S_LOCKED && loss)
+               || ((state == S_HOP || state == S_CAL_HOP) && (slip || tmr == PROBE_LIMIT)))
         lost <= 1'b1;
       if (start_seq) begin
         lt_run    <= 1'b1;
@@ -696,7 +712,8 @@ module plurell_ctrl (
     end
 
   //                hops  -     fail  lost  locked                               state
-  assign status = {hops, 1'b0, fail, lost, (state == S_LOCKED || state == S_HOP), state};
+  assign status = {hops, 1'b0, fail, lost,
+                   (state == S_CAL_HOP || state == S_LOCKED || state == S_HOP), state};
 
   // ---------------------------------------------------------------------------
   // gears and filter
@@ -706,6 +723,12 @@ module plurell_ctrl (
   logic [15:0] kp_gain, ki_gain, kp_slew, ki_slew;
   logic [7:0]  slew_cnt_n;
   logic        slew_n;
+  // the first 16 cycles after a hop: twice kp and four times ki of the acquisition gear, so
+  // a band step that HOP_OFFSET does not match yet is taken out before the phase runs off
+  logic [15:0] kp_hop;
+  logic        hop_boost;
+  assign kp_hop     = (kp_acq > 16'd32767) ? 16'hFFFF : {kp_acq[14:0], 1'b0};
+  assign hop_boost  = (state_n == S_CAL_HOP || state_n == S_HOP) && (tmr_n < 9'd16);
   assign kp_slew    = (kp_acq > 16'd8191) ? 16'hFFFF : {kp_acq[12:0], 3'b000};
   assign ki_slew    = (ki_acq > 16'd16383) ? 16'hFFFF : {ki_acq[13:0], 2'b00};
   assign slew_cnt_n = (state_n != S_PHASE_ACQ || state != S_PHASE_ACQ) ? 8'd0
@@ -731,8 +754,8 @@ module plurell_ctrl (
       slew_cnt <= slew_cnt_n;
       slew     <= slew_n;
       sq       <= sq_n;
-      kp_gain  <= (state_n == S_LOCKED) ? kp_trk : slew_n ? kp_slew : kp_acq;
-      ki_gain  <= (state_n == S_LOCKED) ? ki_trk : slew_n ? ki_slew : ki_acq;
+      kp_gain  <= (state_n == S_LOCKED) ? kp_trk : slew_n ? kp_slew : hop_boost ? kp_hop : kp_acq;
+      ki_gain  <= (state_n == S_LOCKED) ? ki_trk : (slew_n || hop_boost) ? ki_slew : ki_acq;
     end
 
   logic        f_load;

@@ -8,7 +8,7 @@ import shutil
 import pytest
 
 from test_rtl import RTL, bench_result, run_bench
-from test_rtl_twin import make_vectors, scenario, scenario_low_p
+from test_rtl_twin import make_vectors, scenario, scenario_late_cal, scenario_low_p
 
 # (file, original text, planted text, bench that must fail, what the slip is)
 MUTANTS = [
@@ -52,6 +52,10 @@ MUTANTS = [
      "second chord taken above the first landing"),
     ("plurell_ctrl.sv", "(slew && !balanced && slew_cnt_n != 8'hFF)", "1'b0", "tb_twin",
      "slew gear ends without a balanced block"),
+    ("plurell_ctrl.sv", "(tmr_n < 9'd16);", "(tmr_n < 9'd15);", "tb_twin",
+     "hop boost one cycle short"),
+    ("plurell_ctrl.sv", "end else if (!warm && !cal_done && (cal_up || cal_down)) begin",
+     "end else if (1'b0) begin", "tb_twin", "no calibration after a lock where none fitted"),
     ("plurell_ctrl.sv", "      if (sar == 5'd30) fail_set = 1'b1;", "      if (sar == 5'd31) fail_set = 1'b1;",
      "tb_twin", "no FAIL above band 31 on the first pass"),
     ("plurell_ctrl.sv", "p0_load  = 1'b1;", "p0_load  = 1'b0;", "tb_twin",
@@ -72,7 +76,7 @@ def test_bench_catches(fname, orig, planted, bench, what, tmp_path):
     rtl = sorted(str(p) for p in rtl_dir.glob("*.sv"))
     if bench == "tb_twin":
         errors = 0
-        for which in (scenario, scenario_low_p):
+        for which in (scenario, scenario_low_p, scenario_late_cal):
             events, n, dco = which()
             (tmp_path / "twin.vec").write_text(make_vectors(events, n, dco)[0])
             res = bench_result(bench, run_bench(bench, tmp_path, rtl=rtl, cwd=tmp_path))

@@ -82,6 +82,16 @@ def scenario_low_p():
     return events, 3800, dco
 
 
+def scenario_late_cal():
+    """A lock at code 512, where no calibration hop fits, then a slow drift that takes the code
+    out of that window: the calibration hop comes from LOCKED."""
+    base = M.PowerLawDco.through(3777, 0.42, 1.0e9, band=4, code=512)
+    events = {}
+    for i, k in enumerate(range(1300, 3000, 20)):
+        events[k] = ("dco", M.PowerLawDco(base.P0, base.A * (1 + 4e-5 * (i + 1)), base.gamma))
+    return events, 3000, base
+
+
 def test_twin_vectors_by_hand():
     # a run with no pulses and no writes: the twin leaves reset into BIAS_WAIT, releases
     # nothing, and shows the presets
@@ -120,7 +130,15 @@ def test_low_p_scenario_takes_the_second_chord_and_a_long_slew():
     assert longest_slew > tw.slew_cycles
 
 
-@pytest.mark.parametrize("which", [scenario, scenario_low_p])
+def test_late_cal_scenario_calibrates_from_locked():
+    events, n, dco = scenario_late_cal()
+    _, log = make_vectors(events, n, dco)
+    log = list(log)
+    k_lock = log.index(M.S_LOCKED)
+    assert M.S_CAL_HOP not in log[:k_lock] and M.S_CAL_HOP in log[k_lock:]
+
+
+@pytest.mark.parametrize("which", [scenario, scenario_low_p, scenario_late_cal])
 def test_rtl_agrees_with_the_twin(which, tmp_path):
     events, n, dco = which()
     text, _ = make_vectors(events, n, dco)

@@ -155,3 +155,19 @@ def test_lock_time_on_the_dco_fits():
         dco = M.PowerLawDco(f["P0"], f["A"], f["gamma"])
         worst, rows = M.lock_time_worst_us(dco, seeds=range(16))
         assert worst <= 20.0, (name, worst)
+
+
+@pytest.mark.parametrize("band_step", [522.0, 502.0])
+def test_first_hop_unlearnt_with_a_two_percent_band_step(band_step):
+    # the lock lands at code 512, where no calibration hop fits, so the first hop after lock
+    # calibrates with HOP_OFFSET still at 512 LSB, 2% off the band step
+    cold = M.PowerLawDco.through(3777, 0.42, 1.0e9, band=4, code=512, band_step=band_step)
+    hot = M.PowerLawDco(3777, cold.A * 0.96, 0.42, band_step)
+    r = M.temperature_ramp(cold, hot, 16, ramp_cycles=120_000, seed=3)
+    states = r.run.state
+    k_lock = r.run.lock_cycle
+    assert not (states[:k_lock] == M.S_CAL_HOP).any()
+    assert (states[k_lock:] == M.S_CAL_HOP).any() and r.hops >= 1
+    assert r.unlocked_cycles == 0 and not r.fail
+    assert r.phase_error_ps < 60.0
+    assert abs(r.hop_offset_lsb - band_step) < 2.0
