@@ -350,6 +350,8 @@ F88. The first hop with an unlearnt band step ran the phase 190 to 230 ps off
    hop's 10 LSB residual is taken out by the acquisition gear's ki of about 0.14 LSB a cycle at
    p = 12,000, so the phase runs for some 70 cycles. *Fix*: a lock where no calibration hop fitted
    makes its calibration hop from LOCKED once the code leaves that window, and the first 16 cycles of
-   every hop run with twice kp and four times ki of the acquisition gear: 45 and 48 ps, and 15 ps with
-   an exact band step (same runs; ``test_first_hop_unlearnt_with_a_two_percent_band_step``). Sixteen
-   cycles of the full slew gear instead gave 63, 67 and 55 ps.
+   every hop from LOCKED run with twice kp and four times ki of the acquisition gear, the lock window
+   starting after them: 45 and 48 ps, and 15 ps with an exact band step (same runs;
+   ``test_first_hop_unlearnt_with_a_two_percent_band_step``). Sixteen cycles of the full slew gear
+   instead gave 63, 67 and 55 ps. The boost is left out of the calibration hop that follows
+   PHASE_ACQ, where it made the 32-cycle window fail and cost up to 64 cycles of lock time.

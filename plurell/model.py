@@ -594,8 +594,9 @@ HOP_OFFSET_RESET = 512 * 64
 # BIAS_WAIT, then two passes of five sign probes and two rate probes at their time-outs.
 FAIL_BOUND_CYCLES = 2 + BIAS_WAIT_CYCLES + 2 * (
     5 * (SETTLE_CYCLES + WATCH_START + SIGN_CYCLES) + 2 * (SETTLE_CYCLES + PROBE_LIMIT + 1)) + 4
-HOP_SLEW_CYCLES = 16               # a hop's first cycles: 2 x kp, 4 x ki of the acquisition
-HOP_KP_SHIFT = 1                   # gear, so an unlearnt band step is taken out quickly
+HOP_SLEW_CYCLES = 16               # first cycles of a hop from LOCKED: 2 x kp, 4 x ki of the
+HOP_KP_SHIFT = 1                   # acquisition gear, so an unlearnt band step is taken out
+                                   # quickly; the lock window starts after them
 CAL_SKIP_LOW = 480 * 64            # calibration hop down from below, up from above: the far
 CAL_SKIP_HIGH = 544 * 64           # code stays 32 LSB or more inside the fine range
 FINE_RESET = 512 * 64
@@ -794,7 +795,7 @@ class Twin:
         # filter and gears
         self.integ, self.code = 0, 0
         self.kp_gain, self.ki_gain = KP_ACQ, KI_ACQ
-        self.slew_cnt, self.slew, self.sq = 0, 0, 0
+        self.slew_cnt, self.slew, self.sq, self.boost = 0, 0, 0, 0
         # lock detector
         self.cyc, self.qcnt, self.imin, self.imax = 0, 0, 0xFFFF, 0
         self.pd_prev, self.run_len = 0, 0
@@ -838,8 +839,9 @@ class Twin:
 
         # comb: lock detector
         pd = self.pd_q
-        acq = 1 if ((st == S_PHASE_ACQ and not self.slew) or st == S_CAL_HOP
-                    or st == S_HOP) else 0
+        acq = 1 if ((st == S_PHASE_ACQ and not self.slew) or (
+            (st == S_CAL_HOP or st == S_HOP)
+            and not (self.boost and self.tmr < HOP_SLEW_CYCLES))) else 0
         trk = 1 if st == S_LOCKED else 0
         qn = self.qcnt + pd
         q_end = (self.cyc & 15) == 15
@@ -1091,7 +1093,13 @@ class Twin:
         sq_n = 0 if (state_n != S_PHASE_ACQ or st != S_PHASE_ACQ or blk_end) else sq_sum
         kp_slew = 0xFFFF if self.kp_acq > 8191 else self.kp_acq << 3
         ki_slew = 0xFFFF if self.ki_acq > 16383 else self.ki_acq << 2
-        hop_slew = state_n in (S_CAL_HOP, S_HOP) and tmr_n < HOP_SLEW_CYCLES
+        if st == S_LOCKED and state_n in (S_CAL_HOP, S_HOP):
+            boost_n = 1
+        elif st == S_PHASE_ACQ:
+            boost_n = 0
+        else:
+            boost_n = self.boost
+        hop_slew = state_n in (S_CAL_HOP, S_HOP) and boost_n and tmr_n < HOP_SLEW_CYCLES
         if state_n == S_LOCKED:
             kpg, kig = self.kp_trk, self.ki_trk
         elif slew_n:
@@ -1166,7 +1174,7 @@ class Twin:
         self.pmeas = pmeas_n
         self.integ, self.code = integ_n, code_n
         self.slew_cnt, self.slew, self.kp_gain, self.ki_gain = slew_cnt_n, slew_n, kpg, kig
-        self.sq = sq_n
+        self.sq, self.boost = sq_n, boost_n
         self.sr2, self.sr1 = self.sr1, n_rise & 15
 
         # registers (after the logic that used their old values)

@@ -150,7 +150,8 @@ module plurell_ctrl (
   // cycle counter, lock and loss
   // ---------------------------------------------------------------------------
   state_t      state, state_n;
-  logic        slip, lock, loss, slew, acq, short_win;
+  logic        slip, lock, loss, slew, acq, short_win, boost;
+  logic [8:0]  tmr;                        // probe, divide and hop timer
   logic [3:0]  cnt_fall, cnt_rise;
   logic [16:0] kp;
 
@@ -158,7 +159,8 @@ module plurell_ctrl (
     .div_clk, .rst_n, .clk_ref, .rst_ref_n, .slip, .cnt_fall, .cnt_rise
   );
 
-  assign acq       = (state == S_PHASE_ACQ && !slew) || state == S_CAL_HOP || state == S_HOP;
+  assign acq       = (state == S_PHASE_ACQ && !slew)
+                  || ((state == S_CAL_HOP || state == S_HOP) && !(boost && tmr < 9'd16));
   assign short_win = (state == S_CAL_HOP) || (state == S_HOP);
 
   plurell_lockdet #(.LOSS_RUN(LOSS_RUN)) u_lockdet (
@@ -175,7 +177,6 @@ module plurell_ctrl (
   // of both signs for one frequency, so the first d != 0 is the sign of the frequency error
   // wherever the restart put the first edge.
   logic        ph, first, fast, hup, cal2, retry;
-  logic [8:0]  tmr;
   logic [7:0]  kev;
   logic [5:0]  nev, na, nb;
   logic [7:0]  ka, kb;
@@ -723,12 +724,15 @@ module plurell_ctrl (
   logic [15:0] kp_gain, ki_gain, kp_slew, ki_slew;
   logic [7:0]  slew_cnt_n;
   logic        slew_n;
-  // the first 16 cycles after a hop: twice kp and four times ki of the acquisition gear, so
-  // a band step that HOP_OFFSET does not match yet is taken out before the phase runs off
+  // the first 16 cycles of a hop from LOCKED: twice kp and four times ki of the acquisition
+  // gear, so a band step that HOP_OFFSET does not match yet is taken out before the phase runs
+  // off; the lock window starts after them
   logic [15:0] kp_hop;
-  logic        hop_boost;
+  logic        hop_boost, boost_n;
   assign kp_hop     = (kp_acq > 16'd32767) ? 16'hFFFF : {kp_acq[14:0], 1'b0};
-  assign hop_boost  = (state_n == S_CAL_HOP || state_n == S_HOP) && (tmr_n < 9'd16);
+  assign boost_n    = (state == S_LOCKED && (state_n == S_CAL_HOP || state_n == S_HOP)) ? 1'b1
+                    : (state == S_PHASE_ACQ) ? 1'b0 : boost;
+  assign hop_boost  = (state_n == S_CAL_HOP || state_n == S_HOP) && boost_n && (tmr_n < 9'd16);
   assign kp_slew    = (kp_acq > 16'd8191) ? 16'hFFFF : {kp_acq[12:0], 3'b000};
   assign ki_slew    = (ki_acq > 16'd16383) ? 16'hFFFF : {ki_acq[13:0], 2'b00};
   assign slew_cnt_n = (state_n != S_PHASE_ACQ || state != S_PHASE_ACQ) ? 8'd0
@@ -750,10 +754,12 @@ module plurell_ctrl (
       slew_cnt <= 8'd0;
       slew     <= 1'b0;
       sq       <= 5'd0;
+      boost    <= 1'b0;
     end else begin
       slew_cnt <= slew_cnt_n;
       slew     <= slew_n;
       sq       <= sq_n;
+      boost    <= boost_n;
       kp_gain  <= (state_n == S_LOCKED) ? kp_trk : slew_n ? kp_slew : hop_boost ? kp_hop : kp_acq;
       ki_gain  <= (state_n == S_LOCKED) ? ki_trk : (slew_n || hop_boost) ? ki_slew : ki_acq;
     end
