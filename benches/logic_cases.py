@@ -533,13 +533,14 @@ N_SEL = {14: 0, 16: 1, 18: 2}
 
 
 async def cold_lock(loop: Loop, case: Case, n: int) -> int | None:
-    """Reset, n_sel written when N is not 16, run to LOCKED; cycles from the reset release."""
+    """Reset, n_sel written when N is not 16, run to the state LOCKED; cycles from the reset
+    release (the lock_time row counts the same way)."""
     await loop.reset()
     k0 = loop.k
     if n != 16:
         await loop.write(CTRL, 0x1 | (N_SEL[n] << 1))
     left = LOCK_BOUND_CYCLES - (loop.k - k0)
-    took = await loop.run(left, until=lambda lo: lo.locked())
+    took = await loop.run(left, until=lambda lo: lo.state() == S_LOCKED)
     case.check(took is not None, f"no lock within {LOCK_BOUND_CYCLES} cycles of reset at N = {n}")
     return None if took is None else loop.k - k0
 
@@ -564,7 +565,8 @@ async def cold_start(dut, fit, n):
         await loop.run(HOLD_CYCLES)
         check_held(loop, case)
         lock_time = await loop.read(LOCK_TIME)
-        case.check(0 < lock_time <= took, f"LOCK_TIME reads {lock_time}, lock took {took} cycles")
+        case.check(took - 8 <= lock_time <= took,
+                   f"LOCK_TIME reads {lock_time}, LOCKED came {took} cycles after reset")
         dut._log.info("cold start %s N %d: lock after %d cycles (%.2f us), band %d, code %d",
                       fit, n, took, took * T_REF_PS * 1e-6, loop.band, loop.fine)
     case.done(loop)

@@ -269,16 +269,19 @@ F90. Cold start fails when the target lies in band 0 below mid-code
    retried and ends in FAIL at cycle 1207 (logic bench, case cold_start/fit=ff_m40/n=14). *Cause*: the
    calibration hop always goes up from band 0 (and down from band 31), but a target below code 512 in
    band 0 (or above 512 in band 31) has no code in the neighbouring band, and only codes 480 to 543
-   skip the hop. The same holds for band 31 above code 543. *Fix*: not made yet (the sequencer must
-   skip the calibration hop, or hop the other way, when the far code would leave 0 to 1023).
+   skip the hop. The same holds for band 31 above code 543. *Fix*: in the sequencer, a lock where no
+   calibration hop fits goes to LOCKED and makes its calibration hop later, once the code leaves that
+   window (F88): the case locks in band 0 at code 269 after 891 cycles (logic bench, model plant, fit
+   still scaled from tt, 25 C).
 
-F91. An unlearnt hop moves the phase 566 ps
+F91. An unlearnt hop moves the phase 566 ps (open)
    *Symptom*: a drift hop with HOP_OFFSET written 16 LSB wrong completes in lock and halves the error
    (HOP_OFFSET 517.6 LSB after it), but the phase error reaches 566 ps against the ramp's 100 ps (logic
-   bench, case hop_offset_wrong, tt). *Cause*: a 16 LSB frequency error is 13 ps a cycle, and the
-   acquisition gear's integral takes about 80 cycles to remove it. With the calibration hop's learnt
-   value the ramp case holds 12 ps over two hops. *Fix*: not made yet (a hop could start in the slew
-   gear, or HOP_OFFSET must be learnt before any hop, as the calibration hop does after a cold start).
+   bench, model plant, case hop_offset_wrong). *Cause*: a 16 LSB frequency error is 13 ps a cycle, and
+   the acquisition gear's integral takes about 80 cycles to remove it. With the calibration hop's
+   learnt value the ramp case holds 12 ps over two hops. *Fix*: partial. The first 16 cycles of every
+   hop now run with twice kp and four times ki of the acquisition gear (F88): 141 ps, HOP_OFFSET 519.0
+   LSB after the hop (same case), still over 100 ps.
 
 Logic: sequencer
 ----------------
