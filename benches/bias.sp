@@ -13,17 +13,25 @@ Ven ens 0 dc {vdd} pwl(0 0 1u {vdd})
 Ren ens en 2k
 Cen en 0 5f
 XB vdd 0 en vcmp vpc bias
-Cvpc vpc 0 10f
-XLD0 vld vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
-XLD1 vld vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
-XLD2 vld vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
-XLD3 vld vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
-XLD4 vld vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
-XLD5 vld vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
-XLD6 vld vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
-XLD7 vld vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLD0 vlc0 vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLC0 vld vpc vlc0 vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=1 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLD1 vlc1 vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLC1 vld vpc vlc1 vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=1 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLD2 vlc2 vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLC2 vld vpc vlc2 vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=1 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLD3 vlc3 vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLC3 vld vpc vlc3 vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=1 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLD4 vlc4 vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLC4 vld vpc vlc4 vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=1 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLD5 vlc5 vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLC5 vld vpc vlc5 vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=1 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLD6 vlc6 vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLC6 vld vpc vlc6 vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=1 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLD7 vlc7 vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=10 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
+XLC7 vld vpc vlc7 vdd sky130_fd_pr__pfet_01v8_lvt W=864 L=1 nf=120 ad=127.4 as=127.4 pd=904.8 ps=904.8
 XLN vld vld 0 0 sky130_fd_pr__nfet_01v8 W=64 L=1 nf=16 ad=10.44 as=10.44 pd=77.22 ps=77.22
-XPR vpr vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=921.6 L=10 nf=128 ad=135.4 as=135.4 pd=971.1 ps=971.1
+XPR ypr vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=921.6 L=10 nf=128 ad=135.4 as=135.4 pd=971.1 ps=971.1
+XPC vpr vpc ypr vdd sky130_fd_pr__pfet_01v8_lvt W=921.6 L=1 nf=128 ad=135.4 as=135.4 pd=971.1 ps=971.1
 Vpr vpr 0 dc 0.8 pwl(0 0 1u 0.8)
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 * Plurell DAC bench: bias + dac, static transfer (ends, LSB, band steps, DNL, monotonicity) and band step over temperature
 * The control lines are DC sources through 2 kohm (static points). vn is loaded by a stand-in for the ring's tails:
-* 3*K + K/2 = 14 tail units (K = 4) with gate vn and drain at 1.2 V. I_sum is read on a 16-TU copy of the summing
-* diode whose drain follows vn (a measurement probe: it draws no current from vn, only adds its gate load).
+* 3*K + K/2 = 21 tail units (K = 6) with gate vn and drain at 1.2 V. I_sum is read on a 16-TU copy of the summing
+* stack whose drain follows vn (a measurement probe: it draws no current from vn, only adds its gate load).
 * Figures: isum_min_ua (band 0, code 0), isum_max_ua (band 31, code 1023), lsb_na = (I(b0,c1023)-I(b0,c0))/1023;
 * band_step_b0_lsb, band_step_b15_lsb, band_step_b30_lsb = (I(b+1,0)-I(b,0)) / LSB at band b, band_step_lsb their mean;
 * dnl_max_lsb = max |step/LSB - 1| over the 31 MSB transitions (c = 32k-1 -> 32k) and the 31 binary steps (c = 0..31)
@@ -165,13 +165,15 @@ Vfb3 sfb3 0 0
 Rfb3 sfb3 fb3 2k
 Vfb4 sfb4 0 0
 Rfb4 sfb4 fb4 2k
-* ring tails stand-in: 14 TU (nfet_01v8 W=4 L=1 each) at gate vn, drain at 1.2 V
-XTL tl vn 0 0 sky130_fd_pr__nfet_01v8 W=56 L=1 nf=14 ad=9.28 as=9.28 pd=68.64 ps=68.64
-Vtl tl 0 1.2
+* ring tails stand-in: 21 self-cascode TU at gate vn, drain at 1.2 V
+XTL   utl  vn  0    0  sky130_fd_pr__nfet_01v8      W=84   L=1    nf=21  ad=12.76  as=12.76  pd=94.38   ps=94.38
+XTLC  tl   vn  utl  0  sky130_fd_pr__nfet_01v8_lvt  W=168  L=0.5  nf=21  ad=25.52  as=25.52  pd=182.38  ps=182.38
+Vtl   tl   0   1.2
 Cvn vn 0 50f
 * I_sum probe: 16-TU copy of the summing diode, drain held at v(vn)
-XPR pr vn 0 0 sky130_fd_pr__nfet_01v8 W=64 L=1 nf=16 ad=10.44 as=10.44 pd=77.22 ps=77.22
-Epr pr 0 vn 0 1
+XPR   upr  vn  0    0  sky130_fd_pr__nfet_01v8      W=64   L=1    nf=16  ad=10.44  as=10.44  pd=77.22   ps=77.22
+XPRC  pr   vn  upr  0  sky130_fd_pr__nfet_01v8_lvt  W=128  L=0.5  nf=16  ad=20.88  as=20.88  pd=149.22  ps=149.22
+Epr   pr   0   vn   0  1
 .control
 set num_threads=1
 op

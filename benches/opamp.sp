@@ -2,7 +2,7 @@ Plurell op-amp bench: the replica loop (bias + dac + opamp + replica), phase mar
 * The op-amp drives vr so that rep = vcmp (inp = rep, inn = vcmp). vr also carries the gates of the ring's six
 * control PMOS, here as six pfet_01v8_lvt W=11.2 L=0.7 with source, drain and body at vdd (the ring's own device,
 * in inversion: a little more gate capacitance than in the ring, so the margin read here is the lower one).
-* vn is the DAC's, its lines DC sources through 2 kohm; the ring's 12 tail units on vn are stand-in devices.
+* vn is the DAC's, its lines DC sources through 2 kohm; the ring's 18 tail units on vn are stand-in devices.
 * Loop gain: the loop is broken at the op-amp's input gate (a 1 MH inductor from rep to the gate carries the DC,
 * a 1 F capacitor injects the AC), T = -v(rep)/v(gate); pm = 180 + phase(T) at |T| = 1.
 * Settling: band 0 -> 1 (about 3.5 % more current at the lowest I_BIAS) and band 30 -> 31 (at the highest), the bt
@@ -171,19 +171,9 @@ XG2 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.2 L=0.7 nf=2 ad=3.248 as=3.2
 XG3 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.2 L=0.7 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
 XG4 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.2 L=0.7 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
 XG5 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.2 L=0.7 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
-* the ring's 3 x 4 tail units on vn, drains at the ring's tail level
-XTU0 vtl vn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTU1 vtl vn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTU2 vtl vn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTU3 vtl vn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTU4 vtl vn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTU5 vtl vn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTU6 vtl vn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTU7 vtl vn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTU8 vtl vn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTU9 vtl vn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTU10 vtl vn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTU11 vtl vn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the ring's 3 x 6 tail units on vn, drains at the ring's tail level
+XTU   utu  vn  0    0  sky130_fd_pr__nfet_01v8      W=72   L=1    nf=18  ad=11.6  as=11.6  pd=85.8   ps=85.8
+XTUC  vtl  vn  utu  0  sky130_fd_pr__nfet_01v8_lvt  W=144  L=0.5  nf=18  ad=23.2  as=23.2  pd=165.8  ps=165.8
 Vtl vtl 0 1.1
 Cw_vr vr 0 10f
 .control

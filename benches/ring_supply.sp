@@ -1,0 +1,85 @@
+Plurell ring supply bench
+* ==============================================================================
+* ring_supply.sp                    ring-alone supply sensitivity, settled reads
+* ==============================================================================
+.option method=trap
+
+* The bias and the DAC are replaced by their outputs: vcmp sits V_CM below VDD and a fixed current
+* feeds a copy of the DAC's summing stack. Any frequency change with VDD is then the ring's, its
+* replica's and its op-amp's own.
+
+* ---- supply and inputs ------------------------------------------------------------
+Vdd    vdd   0     {vdd}
+Vamr   vdd   vddr  0
+Vcm    vdd   vcmp  0.84                  $ V_CM at -40 C
+Isum   vdd   vn    280u                  $ band 0 and band 31 at tt: 280 and 507 uA
+XSC    vn    vn    us    0  sky130_fd_pr__nfet_01v8_lvt  W=128  L=0.5  nf=16  ad=20.88  as=20.88  pd=149.22  ps=149.22
+XSB    us    vn    0     0  sky130_fd_pr__nfet_01v8      W=64   L=1    nf=16  ad=10.44  as=10.44  pd=77.22   ps=77.22
+Cw_vn  vn    0     12.5f
+Cw_us  us    0     1.5f
+
+* ---- replica loop and ring ----------------------------------------------------------
+XOP    vdd   0     rep   vcmp  vr  opamp
+XREP   vddr  0     vr    vn    rep replica
+XRING  vddr  0     vr    vn    p1  n1  p2  n2  p3  n3  ring
+Cw_vr  vr    0     9.5f
+Cw_rep rep   0     3.5f
+
+* ---- d2s on every stage, each loaded like the fcbuf or div2 input ---------------------
+XS1    vdd   0     p1    n1    o1  d2s
+XS2    vdd   0     p2    n2    o2  d2s
+XS3    vdd   0     p3    n3    o3  d2s
+XL1n   vdd   o1    0     0     sky130_fd_pr__nfet_01v8  W=1  L=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XL1p   0     o1    vdd   vdd   sky130_fd_pr__pfet_01v8  W=2  L=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XL2n   vdd   o2    0     0     sky130_fd_pr__nfet_01v8  W=1  L=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XL2p   0     o2    vdd   vdd   sky130_fd_pr__pfet_01v8  W=2  L=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XL3n   vdd   o3    0     0     sky130_fd_pr__nfet_01v8  W=1  L=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XL3p   0     o3    vdd   vdd   sky130_fd_pr__pfet_01v8  W=2  L=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+Cw_o1  o1    0     2f
+Cw_o2  o2    0     2f
+Cw_o3  o3    0     2f
+
+* ---- kick ------------------------------------------------------------------------------
+Ik     p1    0     pulse(0 50u 0.1n 20p 20p 100p 1)
+
+.control
+set num_threads=1
+
+* Periods are timed from 44 ns, after the replica loop has settled (it takes 24 to 45 ns).
+compose isums values 280u 507u
+compose vdds  values 1.71 1.89
+let fk = vector(4)*0
+let k = 0
+let p = 0
+while p < 2
+  let ii = isums[p]
+  alter isum dc = ii
+  let q = 0
+  while q < 2
+    let vv = vdds[q]
+    alter vdd dc = vv
+    tran 15p 64n 0 15p
+    let vd = v(p1) - v(n1)
+    meas tran ta when vd=0 rise=1 td=44n > /dev/null
+    meas tran tb when vd=0 rise=11 td=44n > /dev/null
+    let fk[k] = 10/(tb - ta)
+    let k = k + 1
+    let q = q + 1
+  end
+  let p = p + 1
+end
+
+let f_lo_171_mhz = fk[0]/1e6
+let f_lo_189_mhz = fk[1]/1e6
+let f_hi_171_mhz = fk[2]/1e6
+let f_hi_189_mhz = fk[3]/1e6
+let sens_lo = abs(fk[1] - fk[0]) / (0.5*(fk[1] + fk[0])) / 0.1
+let sens_hi = abs(fk[3] - fk[2]) / (0.5*(fk[3] + fk[2])) / 0.1
+let sens_max = sens_lo
+if sens_hi > sens_max
+  let sens_max = sens_hi
+end
+print f_lo_171_mhz f_lo_189_mhz f_hi_171_mhz f_hi_189_mhz
+print sens_lo sens_hi sens_max
+.endc
+.end
