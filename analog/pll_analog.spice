@@ -16,7 +16,7 @@
 + ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13
 + ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25
 + ft26 ft27 ft28 ft29 ft30 fb0 fb1 fb2 fb3 fb4 fclk ck_dv
-* bias: one beta multiplier; vcmp = VDD - V_CM biases the DAC's units, the band cells and the replica's target
+* bias: the V_SG/R loop; vcmp = VDD - V_CM biases the DAC's units, the band cells and the replica's target, vpc the DAC's cascodes
 xbias vdd vss en vcmp vpc bias
 xdac
 + vdd vss vcmp vpc bt0 bt1 bt2 bt3 bt4 bt5 bt6 bt7

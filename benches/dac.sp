@@ -1,6 +1,6 @@
 * Plurell DAC bench: bias + dac, static transfer (ends, LSB, band steps, DNL, monotonicity) and band step over temperature
 * The control lines are DC sources through 2 kohm (static points). vn is loaded by a stand-in for the ring's tails:
-* 3*K + K/2 = 21 tail units (K = 6) with gate vn and drain at 1.2 V. I_sum is read on a 16-TU copy of the summing
+* 3*K + K/2 = 21 tail units (K = 6) with gate vn and drain at 1.2 V. I_sum is read on a 15-TU copy of the summing
 * stack whose drain follows vn (a measurement probe: it draws no current from vn, only adds its gate load).
 * Figures: isum_min_ua (band 0, code 0), isum_max_ua (band 31, code 1023), lsb_na = (I(b0,c1023)-I(b0,c0))/1023;
 * band_step_b0_lsb, band_step_b15_lsb, band_step_b30_lsb = (I(b+1,0)-I(b,0)) / LSB at band b, band_step_lsb their mean;
@@ -170,9 +170,9 @@ XTL   utl  vn  0    0  sky130_fd_pr__nfet_01v8      W=84   L=1    nf=21  ad=12.7
 XTLC  tl   vn  utl  0  sky130_fd_pr__nfet_01v8_lvt  W=168  L=0.5  nf=21  ad=25.52  as=25.52  pd=182.38  ps=182.38
 Vtl   tl   0   1.2
 Cvn vn 0 50f
-* I_sum probe: 16-TU copy of the summing diode, drain held at v(vn)
-XPR   upr  vn  0    0  sky130_fd_pr__nfet_01v8      W=64   L=1    nf=16  ad=10.44  as=10.44  pd=77.22   ps=77.22
-XPRC  pr   vn  upr  0  sky130_fd_pr__nfet_01v8_lvt  W=128  L=0.5  nf=16  ad=20.88  as=20.88  pd=149.22  ps=149.22
+* I_sum probe: 15-TU copy of the summing stack, drain held at v(vn)
+XPR   upr  vn  0    0  sky130_fd_pr__nfet_01v8      W=60   L=1    nf=15  ad=9.28   as=9.28   pd=68.64   ps=68.64
+XPRC  pr   vn  upr  0  sky130_fd_pr__nfet_01v8_lvt  W=120  L=0.5  nf=15  ad=18.56  as=18.56  pd=132.64  ps=132.64
 Epr   pr   0   vn   0  1
 .control
 set num_threads=1

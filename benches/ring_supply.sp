@@ -13,8 +13,8 @@ Vdd    vdd   0     {vdd}
 Vamr   vdd   vddr  0
 Vcm    vdd   vcmp  0.84                  $ V_CM at -40 C
 Isum   vdd   vn    280u                  $ band 0 and band 31 at tt: 280 and 507 uA
-XSC    vn    vn    us    0  sky130_fd_pr__nfet_01v8_lvt  W=128  L=0.5  nf=16  ad=20.88  as=20.88  pd=149.22  ps=149.22
-XSB    us    vn    0     0  sky130_fd_pr__nfet_01v8      W=64   L=1    nf=16  ad=10.44  as=10.44  pd=77.22   ps=77.22
+XSC    vn    vn    us    0  sky130_fd_pr__nfet_01v8_lvt  W=120  L=0.5  nf=15  ad=18.56  as=18.56  pd=132.64  ps=132.64
+XSB    us    vn    0     0  sky130_fd_pr__nfet_01v8      W=60   L=1    nf=15  ad=9.28   as=9.28   pd=68.64   ps=68.64
 Cw_vn  vn    0     12.5f
 Cw_us  us    0     1.5f
 
