@@ -1,12 +1,12 @@
-* Plurell bias bench: start-up from a 0 -> VDD ramp, I_BIAS and V_CM at the corner and over -40..105 C, supply sensitivity
-* I_BIAS is the current of a copy of the bias's output diode (128 DAC units) with its drain held at 0.8 V, the DAC's
-* vn level; its ratio to V_CM sets the DCO frequency (f = I/(4*N*lambda*C*V_CM)).
-* vcmp is loaded by a stand-in for the DAC: its 965 units as 8 lvt devices of 120 fingers each, the same finger, into a 16-TU diode.
-* Figures: ibias_ua, vcm_v (corner); isv_supply_sens = |(d(I/V)/(I/V))/(dVDD/VDD)| over 1.71..1.89 V;
-* startup_ok (1 if I_BIAS reaches 90 % of its final value after the ramp), startup_us (time to 90 %, from t=0);
-* ibias_m40_ua, ibias_p105_ua, vcm_m40_v, vcm_p105_v; i_over_v_drift_pct = (max/min - 1)*100 of I/V_CM over
-* -40, -15, 10, 35, 60, 85, 105 C at the corner's process and supply; ioff_na = supply current with en low (at 105 C,
-* DAC stand-in included).
+Plurell bias bench
+* ==============================================================================
+* bias.sp                                 start-up, drift and supply of the bias
+* ==============================================================================
+
+* I_BIAS is read on a copy of the output diode (128 units) behind its own cascode on vpc, drain at 0.8 V,
+* the DAC's vn level. vcmp and vpc carry a stand-in for the DAC: 8 cascoded groups of 120 units.
+* isv_supply_sens is |(d(I/V_CM)/(I/V_CM))/(dVDD/VDD)| over 1.71 to 1.89 V, and ioff_na is read at 105 C.
+
 .option method=trap
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 Ven ens 0 dc {vdd} pwl(0 0 1u {vdd})

@@ -1,21 +1,14 @@
-* Plurell DAC bench: bias + dac, static transfer (ends, LSB, band steps, DNL, monotonicity) and band step over temperature
-* The control lines are DC sources through 2 kohm (static points). vn is loaded by a stand-in for the ring's tails:
-* 3*K + K/2 = 21 tail units (K = 6) with gate vn and drain at 1.2 V. I_sum is read on a 15-TU copy of the summing
-* stack whose drain follows vn (a measurement probe: it draws no current from vn, only adds its gate load).
-* Figures: isum_min_ua (band 0, code 0), isum_max_ua (band 31, code 1023), lsb_na = (I(b0,c1023)-I(b0,c0))/1023;
-* band_step_b0_lsb, band_step_b15_lsb, band_step_b30_lsb = (I(b+1,0)-I(b,0)) / LSB at band b, band_step_lsb their mean;
-* dnl_max_lsb = max |step/LSB - 1| over the 31 MSB transitions (c = 32k-1 -> 32k) and the 31 binary steps (c = 0..31)
-* at band 0; monotonic = 1 if every one of those steps is positive; band_step_m40_lsb, band_step_p105_lsb (band 15->16);
-* vn_min_v, vn_max_v (vn at band 0 code 0 and band 31 code 1023); isum_settle_1pct_us, isum_settle_01pct_us: time from
-* en rising (100 ps edge through 2 kohm, VDD already up) until I_sum stays within 1 % / 0.1 % of its final value
-* (band 15, code 512, 12 us transient); settle_us: the same to 0.1 % at band 16, code 543 (every fine_bin bit high),
-* settle_c512_us at band 16, code 512 (fine_bin 0): settle_us <= settle_c512_us says the binary LSBs add nothing to
-* the start-up; idd_dac_ua: the DAC's supply current (band 16, code 512; it is constant by steering);
-* band_settle_ns: band 15 -> 16 at code 512 (bt15 rising, bias settled) until I_sum stays within 1 LSB of its final
-* value (both runs with the bias and every line settled; max step 0.2 ns: at 1 ns trap left a false 2-LSB tail at ff).
-* Transient I_sum is read from v(vn), the summing diode's gate: a branch current (-i() of a source) rings under trap
-* by more than the 0.1 % or 1 LSB asked. A current tolerance dI becomes dI*dvn/dI, with dvn/dI the slope of the static
-* points band 15 -> 16 at code 0 (512.5 LSB, 3.5 mV at tt); final value = mean of v(vn) over the last 100 ns of the run.
+Plurell DAC bench
+* ==============================================================================
+* dac.sp                                 transfer, steps and settling of the DAC
+* ==============================================================================
+
+* vn carries a stand-in for the ring's 21 tail units (drain at 1.2 V). I_sum is read on a 15-TU copy of
+* the summing stack whose drain follows vn, so the probe draws nothing from vn.
+* Transient I_sum is read from v(vn): a branch current rings under trap by more than the 0.1 % or 1 LSB
+* asked. A current tolerance becomes a voltage one through the slope of the static points band 15 to 16
+* at code 0. The band step runs at 0.2 ns maximum step, since at 1 ns trap left a false 2-LSB tail at ff.
+
 .option method=trap
 Vdd vdd 0 {vdd}
 Ven ens 0 dc {vdd} pwl(0 0 100n 0 100.1n {vdd})

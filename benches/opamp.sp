@@ -1,16 +1,14 @@
-Plurell op-amp bench: the replica loop (bias + dac + opamp + replica), phase margin and settling
-* The op-amp drives vr so that rep = vcmp (inp = rep, inn = vcmp). vr also carries the gates of the ring's six
-* control PMOS, here as six pfet_01v8_lvt W=11.2 L=0.7 with source, drain and body at vdd (the ring's own device,
-* in inversion: a little more gate capacitance than in the ring, so the margin read here is the lower one).
-* vn is the DAC's, its lines DC sources through 2 kohm; the ring's 18 tail units on vn are stand-in devices.
-* Loop gain: the loop is broken at the op-amp's input gate (a 1 MH inductor from rep to the gate carries the DC,
-* a 1 F capacitor injects the AC), T = -v(rep)/v(gate); pm = 180 + phase(T) at |T| = 1.
-* Settling: band 0 -> 1 (about 3.5 % more current at the lowest I_BIAS) and band 30 -> 31 (at the highest), the bt
-* line with a 100 ps edge through 2 kohm; settle time = from the edge until vr stays within 2 % of its step.
-* Figures: pm_lo_deg (band 0, code 0), pm_hi_deg (band 31, code 1023), pm_min_deg, fu_lo_mhz, fu_hi_mhz (crossover),
-* tgain_lo_db (loop gain at 1 kHz, band 0), settle_lo_ns, settle_hi_ns, settle_ns (the larger), err_mv (rep - vcmp at
-* band 16 code 512), rep_err_mv (the largest |rep - vcmp| of band 0 code 0, band 16 code 512 and band 31 code 1023,
-* operating points), iop_ua (op-amp supply current).
+Plurell op-amp bench
+* ==============================================================================
+* opamp.sp                         phase margin and settling of the replica loop
+* ==============================================================================
+
+* vr carries six pfet_01v8_lvt W=11.2 L=0.7 with source, drain and body at vdd for the ring's control
+* gates. In inversion they hold a little more capacitance than in the ring, so the margin read is the
+* lower one. The loop is broken at the op-amp's input gate (1 MH carries the DC, 1 F injects the AC).
+* Settling is band 0 to 1 and band 30 to 31, the bt line with a 100 ps edge through 2 kohm, until vr
+* stays within 2 % of its step.
+
 .option method=trap
 Vdd vdd 0 {vdd}
 Vop vdd vdda 0

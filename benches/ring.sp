@@ -1,15 +1,12 @@
-Plurell ring bench: bias + dac + opamp + replica + ring + three d2s, frequency and duty at three codes
-* The DAC's control lines are DC sources through 2 kohm. Each transient starts from the operating point with a
-* kick (a 100 ps, 50 uA current pulse into p1 at 0.1 ns) and runs 30 ns, trap, maximum step 12 ps (T/50 at
-* 1.6 GHz). Frequency and duty are read at the d2s outputs from 12 ns on, over 10 periods.
-* Each d2s output is loaded by an inverter-sized gate load (the fcbuf / div2 input) and 2 fF of wire.
-* Figures (schematic, the corner's models and temperature):
-*   f_b0c0_mhz, f_b16c512_mhz, f_b31c1023_mhz   ring frequency at band 0 code 0, band 16 code 512, band 31 code 1023
-*   duty1_pct, duty2_pct, duty3_pct              duty of the three d2s outputs at band 16 code 512 (high time / period)
-*   duty_lo_pct, duty_hi_pct                     duty of d2s 1 at band 0 code 0 and at band 31 code 1023
-*   ring_ua                                      ring + replica supply current at band 16 code 512
-*   d2s_ua                                       supply current of the three d2s at band 16 code 512
-*   vcm_v, vr_b0c0_v, vr_b31c1023_v              V_CM = VDD - vcmp, and the op-amp's vr at the two ends (operating point)
+Plurell ring bench
+* ==============================================================================
+* ring.sp                                frequency, duty and current of the ring
+* ==============================================================================
+
+* Each transient starts from the operating point with a kick (50 uA for 100 ps into p1) and runs
+* 40 ns, so that ten periods fit after 12 ns down to 560 MHz. Frequency and duty are read at the
+* d2s outputs. Each d2s output carries an inverter-sized load (the fcbuf or div2 input) and 2 fF.
+
 .option method=trap
 Vdd vdd 0 {vdd}
 Vamr vdd vddr 0
@@ -226,7 +223,7 @@ while p < 3
   op
   let const.vrk[p] = v(vr)
   let const.vcmk[p] = v(vdd) - v(vcmp)
-  tran 12p 30n 0 12p
+  tran 12p 40n 0 12p
   let hv = v(vdd)[0]/2
   let fr = -1
   let ra = 0
@@ -252,8 +249,8 @@ while p < 3
     let const.dk2[p] = 100*((fa2 + fb2)/2 - (qa2 + qb2)/2)/((qb2 - qa2)/10)
     let const.dk3[p] = 100*((fa3 + fb3)/2 - (qa3 + qb3)/2)/((qb3 - qa3)/10)
   end
-  meas tran irr avg i(vamr) from=12n to=30n > /dev/null
-  meas tran idd avg i(vamd) from=12n to=30n > /dev/null
+  meas tran irr avg i(vamr) from=12n to=40n > /dev/null
+  meas tran idd avg i(vamd) from=12n to=40n > /dev/null
   let const.irk[p] = irr*1e6
   let const.idk[p] = idd*1e6
   setplot const

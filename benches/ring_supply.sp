@@ -4,15 +4,19 @@ Plurell ring supply bench
 * ==============================================================================
 .option method=trap
 
-* The bias and the DAC are replaced by their outputs: vcmp sits V_CM below VDD and a fixed current
-* feeds a copy of the DAC's summing stack. Any frequency change with VDD is then the ring's, its
-* replica's and its op-amp's own.
+* The DAC is replaced by a fixed current into a copy of its summing stack, and the bias sets vcmp.
+* Any frequency change with VDD is then the ring's, its replica's and its op-amp's own, plus the
+* bias's V_CM term (under 0.1 % of V_CM over the supply range). A fixed V_CM cannot serve every
+* corner: 0.84 V at ff, -40 C asks more drop than the loads give at band 0, and vr rails.
 
 * ---- supply and inputs ------------------------------------------------------------
 Vdd    vdd   0     {vdd}
 Vamr   vdd   vddr  0
-Vcm    vdd   vcmp  0.84                  $ V_CM at -40 C
-Isum   vdd   vn    280u                  $ band 0 and band 31 at tt: 280 and 507 uA
+Ven    ens   0     {vdd}
+Ren    ens   en    2k                    $ a kit buffer's output resistance
+XB     vdd   0     en    vcmp  vpc  bias
+Cvpc   vpc   0     18.5f                 $ wire to the DAC's cascode gates
+Isum   vdd   vn    220u                  $ I_sum of band 0 code 0 and band 31 code 1023 at tt, 25 C
 XSC    vn    vn    us    0  sky130_fd_pr__nfet_01v8_lvt  W=120  L=0.5  nf=15  ad=18.56  as=18.56  pd=132.64  ps=132.64
 XSB    us    vn    0     0  sky130_fd_pr__nfet_01v8      W=60   L=1    nf=15  ad=9.28   as=9.28   pd=68.64   ps=68.64
 Cw_vn  vn    0     12.5f
@@ -46,7 +50,7 @@ Ik     p1    0     pulse(0 50u 0.1n 20p 20p 100p 1)
 set num_threads=1
 
 * Periods are timed from 44 ns, after the replica loop has settled (it takes 24 to 45 ns).
-compose isums values 280u 507u
+compose isums values 220u 715u
 compose vdds  values 1.71 1.89
 let fk = vector(4)*0
 let k = 0
@@ -58,6 +62,7 @@ while p < 2
   while q < 2
     let vv = vdds[q]
     alter vdd dc = vv
+    alter ven dc = vv
     tran 15p 64n 0 15p
     let vd = v(p1) - v(n1)
     meas tran ta when vd=0 rise=1 td=44n > /dev/null

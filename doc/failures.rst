@@ -259,3 +259,64 @@ F26. ngspice measure lines read as figures
 F27. Temperature overridden in a deck
    *Symptom*: ``option temp`` lost after ``reset``. *Fix*: set it after ``reset`` and check "TEMP = -40"
    in the log (divider bench).
+
+DCO core: supply and ladder
+---------------------------
+
+Figures in this section are schematic. "Scratch" runs are one-off decks under build/ (a DC sweep of a
+device pair, the bias with a DAC stand-in, or the DCO group settled, its periods timed from 44 ns after
+the kick), run with signoff's own ``.spiceinit``.
+
+F40. Ring tails follow VDD through channel-length modulation
+   *Symptom*: one W=4 L=1 tail unit gains 1.33 % of current while its drain moves 0.55 to 0.70 V with
+   the gate held (scratch DC sweep at tt, -40 C, 45 uA), the main term of the ring's 0.165 in the
+   review. *Cause*: the tail node follows VDD while vn is ground-referenced. *Fix*: every tail unit,
+   the replica's and the DAC's summing and dummy stacks are self-cascodes (nfet W=4 L=1 below,
+   nfet_01v8_lvt above, both gates on vn). The lvt device's lower threshold holds the bottom drain near
+   0.2 V: 0.12 to 0.20 % over the same step at tt, ss, ff, -40 C, 30 to 75 uA (scratch DC sweeps).
+
+F41. The ring still followed VDD after the tail fix
+   *Symptom*: ring_supply bench at tt, -40 C (regular nfet input pairs, cascode W=16 a unit): 0.100 at
+   574 MHz and 0.148 at 1.50 GHz, while the tail current moved only 0.26 % and 0.18 % (operating point).
+   *Cause, as far as measured*: the tail node had too little room for the stack at the top current,
+   and the pairs' drain junctions and the d2s inputs add a supply-dependent load. *Tried*: input pairs
+   with body at the tail node (0.028 and 0.099, scratch; needs an isolated p-well, not kept); no d2s
+   (0.113 and 0.088, scratch, not a fix). *Fix*: nfet_01v8_lvt input pairs, which lift the tail node
+   about 0.1 V, and a cascode of W=8 a unit (less junction on the tail node): 0.018 at 700 MHz and
+   0.102 at 1.51 GHz (ring_supply bench, tt, -40 C). The top of the range stays near 0.1 (open).
+
+F42. The bias's own supply term, and a triode sink at ss, -40 C
+   *Symptom*: I/V_CM at the DAC moved 0.97 % from 1.71 to 1.89 V at tt, -40 C and 2.9 % at ss, -40 C
+   (scratch, bias with a DAC stand-in, probe at vn's level). *Cause*: XMN5 (drain at vcmp, which
+   follows VDD) gained 0.84 % against XMN3's 0.18 %; XMN4's drain b sat at 0.09 V at 1.71 V, ss,
+   -40 C, where XMN4 is in triode and its current moved 18 %. *Tried*: self-cascodes on XMN3 and XMN5
+   (b fell to 0.077 V, XMN3's reverted); an lvt level shift between b and XMP2's gate (b rose to
+   1.58 V at 105 C, XMP1 in triode, 2.9 % at tt, 105 C; 2.5 % at ff, 105 C with W=8). *Fix*: XMN5 a
+   self-cascode, and a native nfet (nfet_03v3_nvt W=1 L=0.8) as the level shift: b between 0.27 and
+   1.29 V at 1.71 V over the corners, 0.24 to 0.38 % at every corner and both temperature ends
+   (scratch); bias bench ``isv_supply_sens`` 0.026 / 0.029 / 0.024 at tt / ss / ff (was 0.082 at tt).
+
+F43. DAC units' output conductance
+   *Symptom*: a unit gains 0.24 % as VDD rises 0.18 V with vn held (scratch DC sweep at tt, -40 C).
+   *Fix*: every unit group has a cascode (lvt W=7.2 L=1 a finger) on vpc, which the bias makes as
+   vcmp less V_CM/3 (XR2 = XR1/8 in the diode's path): 0.013 % (scratch).
+
+F44. Scratch DCO deck stopped at ff, -40 C
+   *Symptom*: "Pclm = -0.164 is not positive" on an nfet of the forwarded-clock buffer (scratch DCO
+   deck). *Cause*: the scratch folder lacked signoff's ``set ngbehavior=hsa``. *Fix*: a ``.spiceinit``
+   with it in every scratch folder. The benches were never affected.
+
+F45. Ladder on a thin margin
+   *Symptom*: with P0 = 256 U and the ring's 6 TU a stage against a 16-TU summing stack, band 0 code 0
+   at ff, -40 C, 1.89 V read 796.0 MHz and band 31 code 1023 at ss, 105 C, 1.71 V read 1314.3 MHz
+   (scratch, settled), against 800 and 1300. *Fix*: a 15-TU summing stack (6.7 % more ring current a
+   unit) and P0 = 236 U: 778.1 and 1344.3 MHz (scratch, settled).
+
+F46. The ring supply deck set its own temperature
+   *Symptom*: signoff refused the first ring_supply deck ("the deck ran at -40 C, not 25 C").
+   *Fix*: the deck runs at the corner's temperature and its row asks for -40 C with ``at``.
+
+F47. Ring bench lost its band-0 point at ss after the ladder moved down
+   *Symptom*: "the measure fb1, fb2, qb3, fb3 found nothing" (ring bench at ss). *Cause*: band 0 code 0
+   now runs below 600 MHz at ss, 105 C, and eleven edges after 12 ns no longer fit in the 30 ns
+   transient. *Fix*: the transient runs 40 ns (ring bench at ss).
