@@ -259,3 +259,26 @@ F26. ngspice measure lines read as figures
 F27. Temperature overridden in a deck
    *Symptom*: ``option temp`` lost after ``reset``. *Fix*: set it after ``reset`` and check "TEMP = -40"
    in the log (divider bench).
+
+Jitter bench
+------------
+
+F110. Impulse sensitivity buried in the replica loop's settling
+   *Symptom*: the first kick run fitted its crossings with a residual of 362 fs rms, the steps of
+   neighbouring kicks scattered by 2 ps, and the trrandom cross-check read 0.59 of the ISF's
+   prediction (jitter bench at tt, first run). *Cause*: the kick run started from the snapshot of the
+   fine-step read at another code, so the code changed at t = 0 and the replica loop moved the period
+   by 2.5 ps, not smoothly, while the kicks were applied. *Fix*: a third settled read (run C, 45 ns) at
+   the final code, and the kicks and the trrandom run start from its snapshot with no code change.
+
+F111. .noise of dco_core stopped on its own operating point
+   *Symptom*: "Too many iterations without convergence", then "ac input not found", although a plain
+   ``op`` of the same deck converged with gmin stepping (jitter bench at tt, first run). *Cause*: the
+   noise analysis solves its operating point again without the stepping that ``op`` needed, and its
+   input source (the supply) had no AC value. *Fix*: ``op`` in a run of its own, every node of it as a
+   ``.nodeset`` of the noise run, and a separate 0 V source with ``ac 1`` as the noise input.
+
+F112. trrandom run too slow
+   *Symptom*: 481 CPU-s for 40 periods; the time step fell to 0.8 ps (jitter bench at tt, first run).
+   *Cause*: a trrandom sample every 5 ps is a breakpoint, and the step is cut after each one. *Fix*:
+   20 ps samples (still flat to past the fifth harmonic) and 30 periods.
