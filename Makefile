@@ -12,7 +12,7 @@ BENCH ?= dco
 CORNER ?= tt
 APT_PACKAGES := make rsync
 
-.PHONY: setup test pytest signoff loop bench lock clean loop-swaps
+.PHONY: setup test pytest signoff loop bench lock clean loop-swaps phase-noise-plot
 
 setup:
 	apt-get update -qq
@@ -44,3 +44,8 @@ clean:
 loop-swaps:
 	for b in loop_standin_all loop_standin_dco_divider loop_standin_dco loop; do \
 	  echo "== $$b"; signoff sim signoff/plurell.toml $$b --corner tt; done
+
+# Phase-noise plot from a jitter bench run folder (RUN=build/signoff/plurell.sim.jitter/spec/jitter/tt).
+RUN ?= build/signoff/plurell.sim.jitter/spec/jitter/tt
+phase-noise-plot:
+	$(PYTHON) doc/phase_noise.py $(RUN)/phase_noise.csv doc/phase_noise_tt.png "jitter bench, signoff sim at tt"

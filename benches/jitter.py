@@ -20,7 +20,7 @@ from plurell import phasenoise as pn  # noqa: E402
 from plurell import raw  # noqa: E402
 from plurell.measure import MeasureError, crossings  # noqa: E402
 
-# ---- operating point ----------------------------------------------------------
+# ---- operating point ---------------------------------------------------------
 F_REF          = 62.5e6
 N_DIV          = 16
 F_TARGET       = F_REF * N_DIV
@@ -33,7 +33,7 @@ SETTLE         = 45e-9            # bias and replica loops after the start kick
 RESETTLE       = 20e-9            # after a code change, for the fine step only
 READ_PERIODS   = 6
 
-# ---- kicks ---------------------------------------------------------------------
+# ---- kicks -------------------------------------------------------------------
 KICKS_OUTPUT   = 14               # on p1 (n1 by the half-period symmetry)
 KICKS_INNER    = 8                # on each inner node of stage 1 (the tail)
 Q_OUTPUT       = 0.2e-15          # about 0.5 % of the output swing's charge
@@ -45,7 +45,7 @@ GUARD          = 1.0              # periods left out after each kick
 BIAS_POINTS    = 16
 GRID           = 64
 
-# ---- device noise and loop model ------------------------------------------------
+# ---- device noise and loop model ---------------------------------------------
 NOISE_F        = (1e3, 1e10)
 OFFSETS        = np.geomspace(1e3, 3.125e7, 60)
 F_WHITE        = 1e9              # white level of a device read here
@@ -55,7 +55,7 @@ MODEL_SETTLE   = 2000
 MODEL_CYCLES   = 16384
 SEED           = 7
 
-# ---- trrandom cross-check --------------------------------------------------------
+# ---- trrandom cross-check ----------------------------------------------------
 XCHECK_PERIODS = 30
 XCHECK_LEAD    = 2e-9
 TRR_STEP       = 20e-12           # flat to well past the fifth harmonic
@@ -67,9 +67,7 @@ OUTPUTS = ["p1", "n1", "p2", "n2", "p3", "n3"]
 SUPPLIES = {"vdd", "vss"}
 
 
-# ==============================================================================
-# decks
-# ==============================================================================
+# ---- decks -------------------------------------------------------------------
 
 def dco_head(c: ng.Corner, title: str, band: int, code: int) -> list[str]:
     lines = [f"Plurell jitter bench: {title}",
@@ -120,9 +118,7 @@ def vec(plot, node: str) -> np.ndarray:
     raise raw.RawError(f"no vector for node {node}")
 
 
-# ==============================================================================
-# 1. the code that gives 1.0 GHz
-# ==============================================================================
+# ---- 1. the code that gives 1.0 GHz ------------------------------------------
 
 def read_frequency(plot, t_from: float) -> tuple[float, float]:
     """Frequency over the rises of p1 - n1 after t_from, and the change (%) between the
@@ -196,9 +192,7 @@ def find_code(c: ng.Corner) -> dict:
             "f": f_c, "settle_pct": max(change_a, change_b, change_c)}
 
 
-# ==============================================================================
-# 2. the ring: stage 1 and its nodes
-# ==============================================================================
+# ---- 2. the ring: stage 1 and its nodes --------------------------------------
 
 class Ring:
     """Stage 1 of the ring as the netlist has it, with the dco_core nets of its ports."""
@@ -240,9 +234,7 @@ class Ring:
         return out
 
 
-# ==============================================================================
-# 3. kicks: the impulse sensitivity of p1 and the inner nodes
-# ==============================================================================
+# ---- 3. kicks: the impulse sensitivity of p1 and the inner nodes -------------
 
 def kick_plan(ring: Ring, t0: float, period: float):
     """(time, node, charge) of each kick: phases spread evenly over the cycle for each node."""
@@ -329,9 +321,7 @@ def bias_points(plot, ring: Ring, period: float, t_end: float, vdd: float) -> di
     return {"phases": phases, "volts": volts}
 
 
-# ==============================================================================
-# 4. device noise at the cycle's bias points
-# ==============================================================================
+# ---- 4. device noise at the cycle's bias points ------------------------------
 
 def device_noise(c: ng.Corner, ring: Ring, bias: dict) -> dict:
     """gm (A/V), white and flicker drain-current PSD (A^2/Hz) of every stage-1 device at every
@@ -424,9 +414,7 @@ def ring_spectra(ring: Ring, h: dict, dev: dict) -> dict:
     return {"parts": parts, "gains": gains}
 
 
-# ==============================================================================
-# 5. DAC, bias, replica and op-amp through the bias ports
-# ==============================================================================
+# ---- 5. DAC, bias, replica and op-amp through the bias ports -----------------
 
 def port_noise(c: ng.Corner, ring: Ring, fit: dict, gains: dict) -> dict:
     """S_y (1/Hz) on OFFSETS from every dco_core device through the bias ports of the ring, at
@@ -466,9 +454,7 @@ def port_noise(c: ng.Corner, ring: Ring, fit: dict, gains: dict) -> dict:
     return {g: pn.loglog_interp(OFFSETS, f, s) for g, s in out.items()} | {"cpu": cpu}
 
 
-# ==============================================================================
-# 6. detector and reference buffer
-# ==============================================================================
+# ---- 6. detector and reference buffer ----------------------------------------
 
 def detector_lines(c: ng.Corner, ref_delay: float) -> list[str]:
     return [f".include {c.header}", f".include {c.netlist}",
@@ -573,9 +559,7 @@ def detector_noise(c: ng.Corner) -> dict:
             "t_int": t_int, "cpu": cpu + n_cpu}
 
 
-# ==============================================================================
-# 7. trrandom cross-check of the free-running period jitter
-# ==============================================================================
+# ---- 7. trrandom cross-check of the free-running period jitter ---------------
 
 def node_white(ring: Ring, dev: dict, node: str) -> float:
     """Cycle-mean white current PSD (A^2/Hz) of the stage-1 devices whose drain or source is
@@ -614,9 +598,7 @@ def xcheck_run(c: ng.Corner, ring: Ring, fit: dict, period: float, s_node: float
     return float(np.std(periods - trend, ddof=2)), sigma, cpu
 
 
-# ==============================================================================
-# 8. the loop model in its tracking gear
-# ==============================================================================
+# ---- 8. the loop model in its tracking gear ----------------------------------
 
 def loop_jitter(fit: dict, s_y: dict, det_s: float, ref_s: float):
     """Band rms of the output phase (ps) for all sources, for none, and for each alone."""
@@ -650,12 +632,11 @@ def loop_jitter(fit: dict, s_y: dict, det_s: float, ref_s: float):
     rms["sigma_delta_open"] = pn.band_rms(sd_phase, F_REF, BAND_LO, BAND_HI)
     series = {"all": res_all.output_phase_ps[MODEL_SETTLE:MODEL_SETTLE + MODEL_CYCLES],
               "none": res_none.output_phase_ps[MODEL_SETTLE:MODEL_SETTLE + MODEL_CYCLES]}
+    rms["loss_events"] = len(res_all.lost_at)
     return rms, series, p_lock
 
 
-# ==============================================================================
-# main
-# ==============================================================================
+# ---- main --------------------------------------------------------------------
 
 def main() -> int:
     c = ng.Corner.from_env()
@@ -704,6 +685,9 @@ def main() -> int:
     total_y = sum(s_y.values())
     fig["dco_free_rms_ps"] = 1e12 * pn.band_rms_from_psd(
         OFFSETS, pn.excess_time_psd(OFFSETS, total_y), BAND_LO, BAND_HI)
+    fig["dco_free_rms_above_1p5mhz_ps"] = 1e12 * pn.band_rms_from_psd(
+        OFFSETS, pn.excess_time_psd(OFFSETS, total_y), 1.5e6, BAND_HI)
+    fig["loss_events"] = rms["loss_events"]
     fig["dco_pn_1mhz_dbc"] = float(np.interp(np.log(1e6), np.log(OFFSETS),
                                              pn.dbc_per_hz(OFFSETS, total_y, f0)))
     fig["detector_noise_ps"] = 1e12 * det["detector_s"]

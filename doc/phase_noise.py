@@ -16,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-# ---- curves ---------------------------------------------------------------
+# ---- curves ------------------------------------------------------------------
 OPEN = [("open_ring_thermal_dbc", "ring thermal", "C0"),
         ("open_ring_flicker_dbc", "ring flicker", "C1"),
         ("open_dac_bias_dbc",     "DAC and bias (vn)", "C2"),

@@ -108,7 +108,7 @@ def shifted(values_on_grid, shift: float) -> np.ndarray:
     return periodic_interp(grid, g, grid - shift)
 
 
-# ---- device noise to frequency noise ---------------------------------------------
+# ---- device noise to frequency noise -----------------------------------------
 
 def white_fm(h_eff, white_psd) -> float:
     """S_y (1/Hz) of a cyclostationary white current source: mean of (h * sqrt(S))^2."""
@@ -157,7 +157,7 @@ def period_jitter(s_y_white: float, period: float) -> float:
     return math.sqrt(s_y_white * period / 2)
 
 
-# ---- spectra and band jitter ------------------------------------------------------
+# ---- spectra and band jitter -------------------------------------------------
 
 def loglog_interp(f_new, f, s) -> np.ndarray:
     """Interpolate a positive spectrum linearly in log f and log S; flat beyond its ends."""

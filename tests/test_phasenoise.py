@@ -28,7 +28,7 @@ def kicked_waveform(kicks, h, t_stop=80e-9, dt=2e-12):
     return t, v
 
 
-# ---- kicks ----------------------------------------------------------------------
+# ---- kicks -------------------------------------------------------------------
 
 def test_isf_of_a_known_waveform():
     kicks = np.array([5e-9 + 2.5e-9 * i + ((i * 0.37) % 1) * T for i in range(24)])
@@ -74,7 +74,7 @@ def test_kick_phases_and_periodic_interpolation():
     np.testing.assert_allclose(pn.shifted(vals, 0.5), -vals, atol=1e-12)
 
 
-# ---- noise to frequency ------------------------------------------------------------
+# ---- noise to frequency ------------------------------------------------------
 
 def test_white_and_flicker_upconversion():
     h = np.array([1.0, -1.0, 1.0, -1.0]) * 2e3
@@ -94,7 +94,7 @@ def test_period_jitter_and_phase_noise_of_white_fm():
     assert l1m == pytest.approx(10 * math.log10(0.5e-9), abs=1e-9)
 
 
-# ---- spectra and band jitter -----------------------------------------------------
+# ---- spectra and band jitter -------------------------------------------------
 
 def test_integral_of_a_known_spectrum():
     f = np.geomspace(1e3, 1e8, 51)
@@ -142,7 +142,7 @@ def test_loop_shares_in_both_orders_and_missing_input():
         pn.loop_shares(dict(rms, a=float("nan")), ["a"])
 
 
-# ---- netlist -----------------------------------------------------------------------
+# ---- netlist -----------------------------------------------------------------
 
 def test_netlist_subckt_ports_and_devices(tmp_path):
     p = tmp_path / "x.spice"
