@@ -688,6 +688,7 @@ def main() -> int:
     fig["dco_free_rms_above_1p5mhz_ps"] = 1e12 * pn.band_rms_from_psd(
         OFFSETS, pn.excess_time_psd(OFFSETS, total_y), 1.5e6, BAND_HI)
     fig["loss_events"] = rms["loss_events"]
+    fig["dco_ref_cycle_jitter_ps"] = 1e12 * pn.accumulated_jitter(OFFSETS, total_y, 1.0 / F_REF)
     fig["dco_pn_1mhz_dbc"] = float(np.interp(np.log(1e6), np.log(OFFSETS),
                                              pn.dbc_per_hz(OFFSETS, total_y, f0)))
     fig["detector_noise_ps"] = 1e12 * det["detector_s"]

@@ -157,6 +157,18 @@ def period_jitter(s_y_white: float, period: float) -> float:
     return math.sqrt(s_y_white * period / 2)
 
 
+def accumulated_jitter(freqs, s_y, tau: float) -> float:
+    """rms of x(t + tau) - x(t) (s) over the given offsets: the integral of
+    S_y(f) 4 sin^2(pi f tau) / (2 pi f)^2, log-log interpolated."""
+    f = np.asarray(freqs, float)
+    if tau <= 0 or f.size < 2 or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasureError("accumulated_jitter: tau and the frequencies must be positive")
+    grid = np.geomspace(f[0], f[-1], 4000)
+    level = loglog_interp(grid, f, s_y) * 4 * np.sin(math.pi * grid * tau) ** 2 \
+        / (2 * math.pi * grid) ** 2
+    return float(math.sqrt(np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(grid))))
+
+
 # ---- spectra and band jitter -------------------------------------------------
 
 def loglog_interp(f_new, f, s) -> np.ndarray:
@@ -237,4 +249,5 @@ def loop_shares(rms: dict, sources) -> dict:
 
 __all__ = ["differential_crossings", "kick_steps", "kick_phases", "periodic_interp", "shifted",
            "white_fm", "flicker_fm", "port_gain", "excess_time_psd", "dbc_per_hz", "period_jitter",
-           "loglog_interp", "band_rms_from_psd", "band_rms", "synthesize", "loop_shares"]
+           "loglog_interp", "band_rms_from_psd", "band_rms", "synthesize", "loop_shares",
+           "accumulated_jitter"]

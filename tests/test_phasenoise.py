@@ -159,3 +159,12 @@ def test_netlist_subckt_ports_and_devices(tmp_path):
     p.write_text(".subckt ring a b\nXA a b c d sky130_fd_pr__nfet_01v8 W=1\n")
     with pytest.raises(nl.NetlistError):
         nl.subckt(p, "ring")
+
+
+def test_accumulated_jitter_of_white_fm():
+    f = np.geomspace(1e3, 1e12, 200)
+    tau = 16e-9
+    got = pn.accumulated_jitter(f, np.full(f.size, 1e-14), tau)
+    assert got == pytest.approx(math.sqrt(1e-14 * tau / 2), rel=0.02)
+    with pytest.raises(MeasureError):
+        pn.accumulated_jitter(f, np.full(f.size, 1e-14), 0.0)
