@@ -60,11 +60,12 @@ XCHECK_PERIODS = 30
 XCHECK_LEAD    = 2e-9
 TRR_STEP       = 20e-12           # flat to well past the fifth harmonic
 
-MOS_PARTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd",
-             "rg", "rs"}
-OTHER_PARTS = {"1overf", "thermal", "id", "rs"}
-OUTPUTS = ["p1", "n1", "p2", "n2", "p3", "n3"]
-SUPPLIES = {"vdd", "vss"}
+# ---- names -------------------------------------------------------------------
+MOS_PARTS      = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb",
+                  "rd", "rg", "rs"}
+OTHER_PARTS    = {"1overf", "thermal", "id", "rs"}
+OUTPUTS        = ["p1", "n1", "p2", "n2", "p3", "n3"]
+SUPPLIES       = {"vdd", "vss"}
 
 
 # ---- decks -------------------------------------------------------------------
@@ -77,8 +78,8 @@ def dco_head(c: ng.Corner, title: str, band: int, code: int) -> list[str]:
              ".options method=trap",
              "Vsup vdd 0 {vdd}",
              "Ven en_s 0 {vdd}", "Ren en_s en 2k",
-             "Cload fclk 0 150f",
-             "xdiv2 vdd 0 ck_dv q2 div2",
+             "Cload fclk 0 150f",                        # the link
+             "xdiv2 vdd 0 ck_dv q2 div2",                # divider's first stage
              "Cw_ck_dv ck_dv 0 2.75f", "Cw_q2 q2 0 2.75f"]
     for n, x in ng.code_levels(band, code).items():
         lines += [f"V{n} {n}_s 0 {c.vdd if x else 0}", f"R{n} {n}_s {n} 2k"]
@@ -665,9 +666,9 @@ def main() -> int:
     s_node = node_white(ring, dev, "p1")
     h_p1 = isf["h"]["p1"]
     xc_isf = pn.period_jitter(6 * pn.white_fm(h_p1, np.full(GRID, s_node)), period)
-    xc_tran, sigma_trr, _ = xcheck_run(c, ring, fit, period, s_node)
+    xc_tran, _, _ = xcheck_run(c, ring, fit, period, s_node)
 
-    # ---- figures ----
+    # figures
     fig["rms_ps"] = rms["all"]
     for g in list(s_y) + ["detector", "refbuf", "sigma_delta", "bang_bang"]:
         fig[f"share_{g}_pct"] = share[g]
@@ -713,29 +714,36 @@ def main() -> int:
         (t_end.children_system - t_start.children_system) + \
         (t_end.user - t_start.user) + (t_end.system - t_start.system)
 
-    write_spectra(c.run_dir / "phase_noise.csv", f0, s_y, parts, series)
+    write_spectra(c.run_dir, f0, s_y, parts, series)
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
     return 0
 
 
-def write_spectra(path: Path, f0: float, s_y: dict, parts: dict, series: dict) -> None:
-    """Open-loop L(f) of the DCO by source and closed-loop L(f) of the model runs (for
-    doc/phase_noise.py); every column an estimate."""
+def write_spectra(run_dir: Path, f0: float, s_y: dict, parts: dict, series: dict) -> None:
+    """Free DCO's L(f) by source on OFFSETS (phase_noise.csv) and the loop model's output L(f)
+    on its Welch bins (loop_spectra.csv), for doc/phase_noise.py; every column an estimate."""
     from scipy.signal import welch
     cols = {"offset_hz": OFFSETS}
     for g, s in list(s_y.items()) + [(f"ring_{k}", v) for k, v in parts.items()]:
         cols[f"open_{g}_dbc"] = pn.dbc_per_hz(OFFSETS, np.maximum(s, 1e-300), f0)
+    write_csv(run_dir / "phase_noise.csv", cols)
+
+    loop = {}
     for name, x in series.items():
         f, p = welch(x * 1e-12, fs=F_REF, window="hann", nperseg=4096, detrend="linear")
-        keep = f > 0
-        s_phi = (2 * math.pi * f0) ** 2 * p[keep]
-        cols[f"loop_{name}_dbc"] = np.interp(np.log(OFFSETS), np.log(f[keep]),
-                                             10 * np.log10(s_phi / 2))
+        loop["offset_hz"] = f[1:]
+        s_phi = (2 * math.pi * f0) ** 2 * np.maximum(p[1:], 1e-300)
+        loop[f"loop_{name}_dbc"] = 10 * np.log10(s_phi / 2)
+    write_csv(run_dir / "loop_spectra.csv", loop)
+
+
+def write_csv(path: Path, cols: dict) -> None:
     names = list(cols)
+    rows = len(cols[names[0]])
     with open(path, "w") as fh:
         fh.write(",".join(names) + "\n")
-        for i in range(OFFSETS.size):
+        for i in range(rows):
             fh.write(",".join(f"{cols[n][i]:.6e}" for n in names) + "\n")
 
 

@@ -282,3 +282,13 @@ F112. trrandom run too slow
    *Symptom*: 481 CPU-s for 40 periods; the time step fell to 0.8 ps (jitter bench at tt, first run).
    *Cause*: a trrandom sample every 5 ps is a breakpoint, and the step is cut after each one. *Fix*:
    20 ps samples (still flat to past the fifth harmonic) and 30 periods.
+
+F113. Jitter estimate far over the limit: the DCO's frequency noise overloads the tracking gear
+   *Symptom*: ``rms_ps = 231`` against 12, with 1522 losses of lock flagged in 16384 cycles of the
+   tracking gear; the free DCO reads -75.8 dBc/Hz at 1 MHz and 13.8 ps of timing error over one
+   reference cycle, against about 0.7 ps a cycle that the gear can correct (jitter bench at tt,
+   commit 1c5ccee, estimate). *Cause*: flicker of the replica loop's devices (the replica's two tail
+   units, then the op-amp's input pair) moves vr, and the ring follows vr at 3717 ppm/mV; the ring's
+   own thermal noise alone would still leave 22.6 ps above 1.5 MHz with an ideal loop. *Fix*: not made
+   here (the DCO is being redesigned in parallel); the bench names the devices to enlarge or quieten
+   (doc/jitter.rst, section 4).
