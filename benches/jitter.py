@@ -7,6 +7,7 @@ from __future__ import annotations
 import math
 import os
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -54,6 +55,11 @@ BAND_HI        = 31.25e6
 MODEL_SETTLE   = 2000
 MODEL_CYCLES   = 16384
 SEED           = 7
+
+# ---- direct gains of the bias ports -------------------------------------------
+I_REPLICA      = 0.3e-6           # into the replica's output: vr moves about 1.3 mV
+I_VN           = 2e-6             # into vn: about 0.5 mV
+GAIN_SPAN      = (2e-4, 5e-2)     # |df/f| that a gain read must fall within
 
 # ---- trrandom cross-check ----------------------------------------------------
 XCHECK_PERIODS = 30
@@ -159,38 +165,41 @@ def probe(c: ng.Corner) -> tuple[int, int, float]:
 
 
 def settled_run(c: ng.Corner, name: str, band: int, code: int, ics: list[str], settle: float,
-                f_est: float) -> tuple[float, float, dict]:
-    """A transient read after `settle`; returns frequency, settling change (%) and snapshot."""
+                f_est: float, extra: list[str] = ()) -> tuple[float, float, dict, object]:
+    """A transient read after `settle`; returns frequency, settling change (%), snapshot and
+    the plot of the read."""
     tmax = 1.0 / (STEPS_FREQ * 1.1 * f_est)
     tstop = settle + (READ_PERIODS + 0.5) / (0.95 * f_est)
     lines = dco_head(c, f"settled read at band {band}, code {code}", band, code) + ics
+    lines += list(extra)
     lines += [".control", "set num_threads=1",
               f"tran {tmax:.4e} {tstop:.4e} {settle - 0.5e-9:.4e} {tmax:.4e}",
               f"write {name}.raw", ".endc", ".end"]
     ng.run("\n".join(lines) + "\n", name, c.run_dir)
     plot = raw.read_plot(c.run_dir / f"{name}.raw", "Transient")
     f, change = read_frequency(plot, settle)
-    return f, change, read_snapshot(plot)
+    return f, change, read_snapshot(plot), plot
 
 
 def find_code(c: ng.Corner) -> dict:
     band, code, slope = probe(c)
-    f_a, change_a, snap_a = settled_run(c, "run_a", band, code, start_kick(c), SETTLE, F_TARGET)
+    f_a, change_a, snap_a, _ = settled_run(c, "run_a", band, code, start_kick(c), SETTLE,
+                                           F_TARGET)
     code_b = int(np.clip(round(code + (F_TARGET - f_a) / slope), 0, FINE_MAX))
     if abs(code_b - code) < 64:
         code_b = int(np.clip(code + (64 if F_TARGET > f_a else -64), 0, FINE_MAX))
-    f_b, change_b, snap_b = settled_run(c, "run_b", band, code_b, snapshot_ics(snap_a), RESETTLE,
-                                        F_TARGET)
+    f_b, change_b, snap_b, _ = settled_run(c, "run_b", band, code_b, snapshot_ics(snap_a),
+                                           RESETTLE, F_TARGET)
     fine_step = (f_b - f_a) / (code_b - code)
     if fine_step <= 0:
         raise ng.SimulationError("the fine code does not raise the frequency")
     final = int(round(code_b + (F_TARGET - f_b) / fine_step))
     if not 0 <= final <= FINE_MAX:
         raise ng.SimulationError(f"1.0 GHz needs fine code {final} in band {band}")
-    f_c, change_c, snap_c = settled_run(c, "run_c", band, final, snapshot_ics(snap_b), SETTLE,
-                                        F_TARGET)
+    f_c, change_c, snap_c, plot_c = settled_run(c, "run_c", band, final, snapshot_ics(snap_b),
+                                                SETTLE, F_TARGET)
     return {"band": band, "code": final, "fine_step_hz": fine_step, "snapshot": snap_c,
-            "f": f_c, "settle_pct": max(change_a, change_b, change_c)}
+            "f": f_c, "settle_pct": max(change_a, change_b, change_c), "plot": plot_c}
 
 
 # ---- 2. the ring: stage 1 and its nodes --------------------------------------
@@ -413,6 +422,51 @@ def ring_spectra(ring: Ring, h: dict, dev: dict) -> dict:
         if gate in gains:
             gains[gate] += 3 * pn.port_gain(h_eff, on_grid(dev["gm"][d.name]))
     return {"parts": parts, "gains": gains}
+
+
+def direct_gains(c: ng.Corner, ring: Ring, fit: dict) -> dict:
+    """y per volt of vr with vn held, and of vn with vr held (1/V), from settled reads with a
+    DC current into the replica's output (the op-amp then moves vr alone) and into vn (the
+    replica loop answers on vr, which the first gain takes out)."""
+    core = nl.subckt(ng.ROOT / "analog" / "pll_analog.spice", "dco_core")
+    replica = nl.subckt(c.netlist, "replica")
+    inst = next((i for i in core.instances if i.model == "replica"), None)
+    if inst is None or "rep" not in replica.ports:
+        raise ng.SimulationError("dco_core holds no replica with an output rep")
+    rep = inst.nodes[replica.ports.index("rep")]
+    vr, vn = ring.probe_name("vr"), ring.probe_name("vn")
+    base = (fit["f"], *(float(np.mean(vec(fit["plot"], n))) for n in (vr, vn)))
+    runs = {"gain_vr": [f"Igain 0 xp.{rep} dc {I_REPLICA:g}"], "gain_vn": [f"Igain 0 {vn} dc {I_VN:g}"]}
+    out: dict = {}
+
+    def read(name):
+        try:
+            f, _, _, plot = settled_run(c, name, fit["band"], fit["code"],
+                                        snapshot_ics(fit["snapshot"]), SETTLE, fit["f"], runs[name])
+            out[name] = (f, *(float(np.mean(vec(plot, n))) for n in (vr, vn)))
+        except Exception as exc:
+            out[name] = exc
+
+    threads = [threading.Thread(target=read, args=(n,)) for n in runs]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    for name, v in out.items():
+        if isinstance(v, Exception):
+            raise v
+        rel = abs(v[0] / base[0] - 1)
+        if not GAIN_SPAN[0] < rel < GAIN_SPAN[1]:
+            raise ng.SimulationError(f"{name}: df/f = {rel:.2e} lies outside {GAIN_SPAN}")
+
+    def y(f):
+        return -(f - base[0]) / base[0]
+
+    f_r, vr_r, _ = out["gain_vr"]
+    g_vr = y(f_r) / (vr_r - base[1])
+    f_n, vr_n, vn_n = out["gain_vn"]
+    g_vn = (y(f_n) - g_vr * (vr_n - base[1])) / (vn_n - base[2])
+    return {"vr": g_vr, "vn": g_vn}
 
 
 # ---- 5. DAC, bias, replica and op-amp through the bias ports -----------------
@@ -654,7 +708,11 @@ def main() -> int:
     bias = bias_points(plot, ring, period, plan[0][0] - KICK_HALF, c.vdd)
     dev = device_noise(c, ring, bias)
     spectra = ring_spectra(ring, isf["h"], dev)
-    ports = port_noise(c, ring, fit, spectra["gains"])
+    gains = direct_gains(c, ring, fit)
+    missing = [p for p in ring.bias_ports if p not in gains]
+    if missing:
+        raise ng.SimulationError(f"no direct gain for bias port {missing[0]}")
+    ports = port_noise(c, ring, fit, gains)
 
     parts = spectra["parts"]
     s_y = {"ring_thermal": sum(parts[f"{k}_thermal"] for k in ("pair", "load", "tail")),
@@ -704,8 +762,9 @@ def main() -> int:
     fig["isf_kicks"] = len(plan)
     fig["isf_fit_residual_fs"] = 1e15 * isf["resid"]
     fig["isf_p1_rms_s_per_fc"] = 1e-15 * float(np.sqrt(np.mean(h_p1 ** 2)))
-    for p, g in spectra["gains"].items():
+    for p, g in gains.items():
         fig[f"gain_{p}_ppm_per_mv"] = 1e3 * g
+        fig[f"gain_{p}_isf_ppm_per_mv"] = 1e3 * spectra["gains"][p]
     fig["xcheck_isf_fs"] = 1e15 * xc_isf
     fig["xcheck_tran_fs"] = 1e15 * xc_tran
     fig["xcheck_ratio"] = xc_tran / xc_isf
