@@ -284,11 +284,19 @@ F112. trrandom run too slow
    20 ps samples (still flat to past the fifth harmonic) and 30 periods.
 
 F113. Jitter estimate far over the limit: the DCO's frequency noise overloads the tracking gear
-   *Symptom*: ``rms_ps = 231`` against 12, with 1522 losses of lock flagged in 16384 cycles of the
-   tracking gear; the free DCO reads -75.8 dBc/Hz at 1 MHz and 13.8 ps of timing error over one
+   *Symptom*: ``rms_ps = 286`` against 12, with 2108 losses of lock flagged in 16384 cycles of the
+   tracking gear; the free DCO reads -73.6 dBc/Hz at 1 MHz and 17.5 ps of timing error over one
    reference cycle, against about 0.7 ps a cycle that the gear can correct (jitter bench at tt,
-   commit 1c5ccee, estimate). *Cause*: flicker of the replica loop's devices (the replica's two tail
-   units, then the op-amp's input pair) moves vr, and the ring follows vr at 3717 ppm/mV; the ring's
-   own thermal noise alone would still leave 22.6 ps above 1.5 MHz with an ideal loop. *Fix*: not made
-   here (the DCO is being redesigned in parallel); the bench names the devices to enlarge or quieten
-   (doc/jitter.rst, section 4).
+   commit d661d38, estimate; 231 ps on commit 1c5ccee with the ISF's lower port gains). *Cause*:
+   flicker of the replica loop's devices (the replica's two tail units, then the op-amp's input pair)
+   moves vr, and the ring follows vr at 4948 ppm/mV; the ring's own thermal noise, 4 to 6 dB lower above
+   1.5 MHz, would still leave much of the 28.7 ps that an ideal 1.5 MHz loop leaves. *Fix*: not made
+   here (the DCO is being redesigned in parallel); doc/jitter.rst, section 4, names the devices.
+
+F114. Bias-port gains from the ISF read low
+   *Symptom*: 3717 and 2161 ppm/mV for vr and vn from the ISF against 4948 and 3966 ppm/mV from
+   settled runs with a DC current into the replica's output and into vn (jitter bench at tt, commit
+   d661d38; scratch runs of the same kind on commit 1c5ccee gave 4937 and 3892). *Cause*: the vn gain
+   rests on the mean of the tail node's ISF, a small difference of large values from eight kicks, and
+   the vr gain on the phase alignment of the ISF and the loads' gm over the cycle. *Fix*: the bench
+   reads both gains directly and uses them for the port noise; the ISF gains are printed beside them.

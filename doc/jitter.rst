@@ -4,7 +4,7 @@ Jitter estimate
 Every figure on this page is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the integrated jitter is built from simulated sensitivities and device noise
 and then run through the loop model. The figures come from one run of the jitter bench at typical
-(``signoff sim signoff/plurell.toml jitter --corner tt`` on commit 1c5ccee): schematic devices with
+(``signoff sim signoff/plurell.toml jitter --corner tt`` on commit d661d38): schematic devices with
 estimated wire loads for the DCO, the detector and the reference buffer, and ``plurell/model.py`` for
 the loop.
 
@@ -30,10 +30,15 @@ current flows from drain to source is
 * white: S_y = mean(h_eff^2 S_white), with h_eff = h_source - h_drain over the cycle,
 * flicker: S_y(f) = (mean(h_eff sqrt(S_flicker(f))))^2,
 
-counted once for each of the three stages. The ring's gain from each bias port (vn, vr) is
-3 sum(mean(h_eff gm)) over the devices whose gate is that port. A ``.noise`` run of the whole dco_core at
-its operating point, with the output y = G_vn v(vn) + G_vr v(vr), then gives the DAC and bias noise and
-the op-amp and replica noise, each device in its own group.
+counted once for each of the three stages.
+
+The ring's gains from its bias ports are read directly, by two more settled runs from the same state:
+a DC current of 0.3 uA into the replica's output makes the op-amp move vr by about 1.3 mV with vn
+unchanged, and 2 uA into vn moves vn by about 0.5 mV while the replica loop answers on vr, which the
+first gain takes out. The ISF gives the same gains as 3 sum(mean(h_eff gm)) over the devices whose gate
+is the port, and both are printed. A ``.noise`` run of the whole dco_core at its operating point, with
+the output y = G_vn v(vn) + G_vr v(vr) from the direct gains, then gives the DAC and bias noise and the
+op-amp and replica noise, each device in its own group.
 
 The detector's noise is the sense-amplifier flip-flop's input-referred ``.noise``, integrated up to the
 inverse of twice its integration window and divided by the divider output's slope, as the detector bench
@@ -61,25 +66,25 @@ Table 1 gives the bench's figures.
      - value
      - note
    * - integrated jitter, 100 kHz to 31.25 MHz (``rms_ps``)
-     - 231 ps
+     - 286 ps
      - limit 12 ps, stretch 8 ps: missed
    * - loss of lock flagged in the tracking gear (``loss_events``)
-     - 1522
+     - 2108
      - in 16384 cycles
    * - same loop with no device noise (``rms_noiseless_ps``)
      - 0.89 ps
      - bang-bang dither and sigma-delta only (deterministic, not random jitter)
    * - free DCO, 100 kHz to 31.25 MHz (``dco_free_rms_ps``)
-     - 198 ps
+     - 257 ps
      - no loop
    * - free DCO above 1.5 MHz (``dco_free_rms_above_1p5mhz_ps``)
-     - 22.6 ps
+     - 28.7 ps
      - what an ideal loop of 1.5 MHz would leave
    * - free DCO over one reference cycle (``dco_ref_cycle_jitter_ps``)
-     - 13.8 ps
+     - 17.5 ps
      - rms of x(t + 16 ns) - x(t)
    * - free DCO phase noise at 1 MHz (``dco_pn_1mhz_dbc``)
-     - -75.8 dBc/Hz
+     - -73.6 dBc/Hz
      -
    * - operating point (``band``, ``code``, ``f_mhz``)
      - 7, 448, 999 MHz
@@ -87,14 +92,17 @@ Table 1 gives the bench's figures.
    * - ISF fit residual (``isf_fit_residual_fs``)
      - 52.9 fs
      - numerical floor of the crossing times
-   * - gain of vr and vn (``gain_vr_ppm_per_mv``, ``gain_vn_ppm_per_mv``)
+   * - gain of vr and vn, read directly (``gain_vr_ppm_per_mv``, ``gain_vn_ppm_per_mv``)
+     - 4948, 3966 ppm/mV
+     - the other port held; used for the port noise
+   * - gain of vr and vn from the ISF (``gain_vr_isf_ppm_per_mv``, ``gain_vn_isf_ppm_per_mv``)
      - 3717, 2161 ppm/mV
-     - ring alone, the other port held
+     - printed for comparison
    * - detector and reference buffer timing noise
      - 0.22, 0.23 ps rms
      - per decision, per edge
    * - CPU time of the run (``cpu_s``)
-     - 545 s
+     - 686 s
      -
 
 Table 2 gives the share of each source in the integrated jitter.
@@ -106,24 +114,24 @@ Table 2 gives the share of each source in the integrated jitter.
    * - source
      - share (%)
    * - op-amp and replica, through vr (``share_opamp_replica_pct``)
-     - 81.6
+     - 80.1
    * - DAC and bias, through vn (``share_dac_bias_pct``)
-     - 9.59
+     - 14.1
    * - ring thermal: pairs, loads, tails
-     - 8.59: 4.70, 1.80, 2.09
+     - 5.71: 3.12, 1.20, 1.39
    * - ring flicker: pairs, loads, tails
-     - 0.21: 0.13, 0.011, 0.07
+     - 0.14: 0.087, 0.0076, 0.047
    * - detector (``share_detector_pct``)
-     - 4.8e-05
+     - 3.2e-05
    * - reference buffer (``share_refbuf_pct``)
-     - 2.6e-05
+     - 1.7e-05
    * - sigma-delta quantisation (``share_sigma_delta_pct``)
-     - 2.6e-05
+     - 1.7e-05
    * - bang-bang dither (``share_bang_bang_pct``)
-     - 0.0013
+     - 0.00084
 
 The parts do not add exactly to the whole, because a bang-bang detector's gain depends on the total
-noise: their root sum is 247 ps against 231 ps.
+noise: their root sum is 303 ps against 286 ps.
 
 ``doc/phase_noise_tt.png`` shows the free DCO's phase noise by source and the loop's output, from the
 same run (``make phase-noise-plot``).
@@ -133,28 +141,32 @@ same run (``make phase-noise-plot``).
 
 The free-running ring's period jitter is predicted from the ISF of p1 with stationary white current noise
 at the six outputs, each at the cycle mean of the white noise of the devices on that node
-(1619 fs). A transient from the same settled state with seeded trrandom sources of that size
-(20 ps samples, 30 periods at T/200) gives 1849 fs, a ratio of 1.14. With 30
-periods the transient's own figure is uncertain by about 13% (one sigma).
+(1619 fs). A transient from the same settled state with seeded trrandom sources of that size (20 ps
+samples, 30 periods at T/200) gives 1849 fs, a ratio of 1.14. With 30 periods the transient's own
+figure is uncertain by about 13% (one sigma).
+
+The bias-port gains are a second check. The ISF reads them 1.33 (vr) and 1.83 (vn) times lower than
+the direct runs. The vn gain rests on the mean of the tail node's ISF, a small difference of large
+values from eight kicks, so the port noise uses the direct gains; the ring's own device noise still
+uses the ISF, which the trrandom check supports within its statistics.
 
 4. Reading of the result
 ------------------------
 
 The estimate misses the specification's 12 ps by a wide margin, and the loop model says why. Most of the
 DCO's frequency noise is flicker from the replica loop, which sets vr, and the ring's loads follow vr
-with a gain of 3717 ppm/mV. The device contributions of the same run's port noise
-(``portnoise.raw`` in its run folder, read by hand) put the replica's two tail units first, with 72% of
-the DCO's frequency noise at 100 kHz (97% of it flicker), then the op-amp's input pair (16%) and the
-DAC's summing diode (5%). The ring's own
-tail noise matters far less, because a symmetric load holds the delay at a fixed vr whatever the tail
-current. Over one reference cycle the free DCO's timing error is 13.8 ps rms, while the
-tracking gear moves the phase by about 0.7 ps a cycle (kp LSB_t), so the gear cannot follow and the model
-flags loss of lock.
+with a gain of 4948 ppm/mV. The device contributions of the same run's port noise
+(``portnoise.raw`` in its run folder, read by hand) put the replica's two tail units first, with 73% of
+the DCO's frequency noise at 100 kHz (97% of it flicker), then the op-amp's input pair (17%) and the
+DAC's summing diode (4%). The ring's own tail noise matters far less, because a symmetric load holds
+the delay at a fixed vr whatever the tail current. Over one reference cycle the free DCO's timing error
+is 17.5 ps rms, while the tracking gear moves the phase by about 0.7 ps a cycle (kp LSB_t), so the gear
+cannot follow and the model flags loss of lock.
 
 The estimate points at the replica loop first: replica tail and op-amp input devices of much larger
 area (flicker falls with W L), or a quieter way to set vr. Even an ideal loop of 1.5 MHz would leave
-22.6 ps from this DCO, and above 1.5 MHz the ring's thermal noise is about as
-large as the replica loop's, so both have to fall before 12 ps is in reach.
+28.7 ps from this DCO, and above 1.5 MHz the ring's thermal noise lies only 4 to 6 dB below the
+replica loop's, so both have to fall before 12 ps is in reach.
 
 5. Not included
 ---------------
