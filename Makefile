@@ -48,4 +48,4 @@ loop-swaps:
 # Phase-noise plot from a jitter bench run folder (RUN=build/signoff/plurell.sim.jitter/spec/jitter/tt).
 RUN ?= build/signoff/plurell.sim.jitter/spec/jitter/tt
 phase-noise-plot:
-	$(PYTHON) doc/phase_noise.py $(RUN) doc/phase_noise_tt.png "jitter bench, signoff sim at tt"
+	$(PYTHON) doc/phase_noise.py $(RUN) doc/phase_noise_tt.png "jitter bench, signoff sim at tt, commit $$(git rev-parse --short HEAD)"

@@ -37,7 +37,7 @@ READ_PERIODS   = 6
 # ---- kicks -------------------------------------------------------------------
 KICKS_OUTPUT   = 14               # on p1 (n1 by the half-period symmetry)
 KICKS_INNER    = 8                # on each inner node of stage 1 (the tail)
-Q_OUTPUT       = 0.2e-15          # about 0.5 % of the output swing's charge
+Q_OUTPUT       = 0.2e-15          # about 1 % of the output node's swing charge
 Q_INNER        = 0.5e-15          # the tail moves little, so it gets more
 KICK_HALF      = 5e-12            # triangle of 10 ps at the base
 KICK_SPACING   = 2.5              # periods between kicks, on average
@@ -56,7 +56,7 @@ MODEL_SETTLE   = 2000
 MODEL_CYCLES   = 16384
 SEED           = 7
 
-# ---- direct gains of the bias ports -------------------------------------------
+# ---- direct gains of the bias ports ------------------------------------------
 I_REPLICA      = 0.3e-6           # into the replica's output: vr moves about 1.3 mV
 I_VN           = 2e-6             # into vn: about 0.5 mV
 GAIN_SPAN      = (2e-4, 5e-2)     # |df/f| that a gain read must fall within
