@@ -418,3 +418,43 @@ F47. Ring bench lost its band-0 point at ss after the ladder moved down
    *Symptom*: "the measure fb1, fb2, qb3, fb3 found nothing" (ring bench at ss). *Cause*: band 0 code 0
    now runs below 600 MHz at ss, 105 C, and eleven edges after 12 ns no longer fit in the 30 ns
    transient. *Fix*: the transient runs 40 ns (ring bench at ss).
+Jitter bench
+------------
+
+F110. Impulse sensitivity buried in the replica loop's settling
+   *Symptom*: the first kick run fitted its crossings with a residual of 362 fs rms, the steps of
+   neighbouring kicks scattered by 2 ps, and the trrandom cross-check read 0.59 of the ISF's
+   prediction (jitter bench at tt, first run). *Cause*: the kick run started from the snapshot of the
+   fine-step read at another code, so the code changed at t = 0 and the replica loop moved the period
+   by 2.5 ps, not smoothly, while the kicks were applied. *Fix*: a third settled read (run C, 45 ns) at
+   the final code, and the kicks and the trrandom run start from its snapshot with no code change.
+
+F111. .noise of dco_core stopped on its own operating point
+   *Symptom*: "Too many iterations without convergence", then "ac input not found", although a plain
+   ``op`` of the same deck converged with gmin stepping (jitter bench at tt, first run). *Cause*: the
+   noise analysis solves its operating point again without the stepping that ``op`` needed, and its
+   input source (the supply) had no AC value. *Fix*: ``op`` in a run of its own, every node of it as a
+   ``.nodeset`` of the noise run, and a separate 0 V source with ``ac 1`` as the noise input.
+
+F112. trrandom run too slow
+   *Symptom*: 481 CPU-s for 40 periods; the time step fell to 0.8 ps (jitter bench at tt, first run).
+   *Cause*: a trrandom sample every 5 ps is a breakpoint, and the step is cut after each one. *Fix*:
+   20 ps samples (still flat to past the fifth harmonic) and 30 periods.
+
+F113. Jitter estimate far over the limit: the DCO's frequency noise overloads the tracking gear
+   *Symptom*: ``rms_ps = 286`` against 12, with 2108 losses of lock flagged in 16384 cycles of the
+   tracking gear; the free DCO reads -73.6 dBc/Hz at 1 MHz and 17.5 ps of timing error over one
+   reference cycle, against about 0.7 ps a cycle that the gear can correct (jitter bench at tt,
+   commit d661d38, estimate; 231 ps on commit 1c5ccee with the ISF's lower port gains). *Cause*:
+   flicker of the replica loop's devices (the replica's two tail units, then the op-amp's input pair)
+   moves vr, and the ring follows vr at 4948 ppm/mV; the ring's own thermal noise, 4 to 6 dB lower above
+   1.5 MHz, would still leave much of the 28.7 ps that an ideal 1.5 MHz loop leaves. *Fix*: not made
+   here (the DCO is being redesigned in parallel); doc/jitter.rst, section 4, names the devices.
+
+F114. Bias-port gains from the ISF read low
+   *Symptom*: 3717 and 2161 ppm/mV for vr and vn from the ISF against 4948 and 3966 ppm/mV from
+   settled runs with a DC current into the replica's output and into vn (jitter bench at tt, commit
+   d661d38; scratch runs of the same kind on commit 1c5ccee gave 4937 and 3892). *Cause*: the vn gain
+   rests on the mean of the tail node's ISF, a small difference of large values from eight kicks, and
+   the vr gain on the phase alignment of the ISF and the loads' gm over the cycle. *Fix*: the bench
+   reads both gains directly and uses them for the port noise; the ISF gains are printed beside them.
