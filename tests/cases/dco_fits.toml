@@ -14,16 +14,17 @@ gamma  = 0.41874
 source = "eight points read from the tuning plot of the DCO bench at tt, 25 C, 1.8 V (CI run on commit a9b039c, schematic)"
 
 # ---- corners at both temperature ends ------------------------------------------
-# Until each corner's own run is fitted, these are tt_25 scaled to the end figures of the
-# same CI run: fmin 811 MHz at tt, -40 C, 851.3 MHz at ff, -40 C, fmax 1143.1 MHz at ss,
-# 105 C, and a spread at a fixed code of 1.166 over process and 1.304 over temperature.
+# A fit named "scaled" is tt_25 scaled to the end figures of the CI run on commit a9b039c
+# (fmin 811 MHz at tt, -40 C, a spread at a fixed code of 1.166 over process and 1.304 over
+# temperature) until that corner's own run is fitted. The others are fitted to a run with
+# `python3 benches/logic_plant.py POINTS.csv VDD`.
 [tt_m40]
 corner = "tt"
 temp   = -40
 P0     = 3777.0
 A      = 2.57323e7
 gamma  = 0.41874
-source = "tt_25 scaled by 1.1105 (CI run on commit a9b039c, schematic)"
+source = "scaled: tt_25 times 1.1105 (CI run on commit a9b039c, schematic)"
 
 [tt_105]
 corner = "tt"
@@ -31,7 +32,7 @@ temp   = 105
 P0     = 3777.0
 A      = 1.97331e7
 gamma  = 0.41874
-source = "tt_25 scaled by 0.8516 (CI run on commit a9b039c, schematic)"
+source = "scaled: tt_25 times 0.8516 (CI run on commit a9b039c, schematic)"
 
 [ss_m40]
 corner = "ss"
@@ -39,23 +40,23 @@ temp   = -40
 P0     = 3777.0
 A      = 2.31625e7
 gamma  = 0.41874
-source = "tt_25 scaled by 0.9996 (CI run on commit a9b039c, schematic)"
+source = "scaled: tt_25 times 0.9996 (CI run on commit a9b039c, schematic)"
 
 [ss_105]
 corner = "ss"
 temp   = 105
-P0     = 3777.0
-A      = 1.77635e7
-gamma  = 0.41874
-source = "tt_25 scaled by 0.7666 (CI run on commit a9b039c, schematic)"
+P0     = 5252.1
+A      = 1.30560e7
+gamma  = 0.44695
+source = "scratch run of the DCO bench's deck and measurement (benches/dco.py), 1.71 V, bands 0, 2 to 30 and 31 at codes 0 and 1023, circuits of commit a9b039c, schematic: fmin 601.5 MHz, fmax 1143.1 MHz, worst fit error 0.14%"
 
 [ff_m40]
 corner = "ff"
 temp   = -40
-P0     = 3777.0
-A      = 2.70114e7
-gamma  = 0.41874
-source = "tt_25 scaled by 1.1657 (CI run on commit a9b039c, schematic)"
+P0     = 3496.5
+A      = 1.90149e7
+gamma  = 0.46425
+source = "scratch run of the DCO bench's deck and measurement (benches/dco.py), 1.89 V, all 32 bands at codes 0 and 1023, circuits of commit a9b039c, schematic: fmin 851.3 MHz, fmax 1897.9 MHz, worst fit error 1.34% (band 0, code 0)"
 
 [ff_105]
 corner = "ff"
@@ -63,4 +64,4 @@ temp   = 105
 P0     = 3777.0
 A      = 2.07133e7
 gamma  = 0.41874
-source = "tt_25 scaled by 0.8939 (CI run on commit a9b039c, schematic)"
+source = "scaled: tt_25 times 0.8939 (CI run on commit a9b039c, schematic)"
