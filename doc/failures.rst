@@ -353,8 +353,11 @@ F88. The first hop with an unlearnt band step ran the phase 190 to 230 ps off
    hop's 10 LSB residual is taken out by the acquisition gear's ki of about 0.14 LSB a cycle at
    p = 12,000, so the phase runs for some 70 cycles. *Fix*: a lock where no calibration hop fitted
    makes its calibration hop from LOCKED once the code leaves that window, and the first 16 cycles of
-   every hop from LOCKED run with twice kp and four times ki of the acquisition gear, the lock window
-   starting after them: 45 and 48 ps, and 15 ps with an exact band step (same runs;
-   ``test_first_hop_unlearnt_with_a_two_percent_band_step``). Sixteen cycles of the full slew gear
-   instead gave 63, 67 and 55 ps. The boost is left out of the calibration hop that follows
-   PHASE_ACQ, where it made the 32-cycle window fail and cost up to 64 cycles of lock time.
+   every hop from LOCKED run with four times kp and eight times ki of the acquisition gear, the lock
+   window starting after them: 32 and 33 ps, 27 and 61 ps with the step 3% off (528, 496), and 29 ps
+   with an exact band step (same runs; ``test_first_hop_unlearnt_with_a_two_percent_band_step``). A
+   boost of twice kp and four times ki gave 45, 48 and 15 ps but 137 ps with HOP_OFFSET written
+   16 LSB wrong before a ramp at four times the rate (the logic bench's case ``hop_offset_wrong``, which
+   missed at 141 ps; twin 54 ps with the stronger boost). The boost is left out of the calibration hop
+   that follows PHASE_ACQ, where it made the 32-cycle window fail and cost up to 64 cycles of lock
+   time.

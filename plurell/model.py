@@ -594,9 +594,9 @@ HOP_OFFSET_RESET = 512 * 64
 # BIAS_WAIT, then two passes of five sign probes and two rate probes at their time-outs.
 FAIL_BOUND_CYCLES = 2 + BIAS_WAIT_CYCLES + 2 * (
     5 * (SETTLE_CYCLES + WATCH_START + SIGN_CYCLES) + 2 * (SETTLE_CYCLES + PROBE_LIMIT + 1)) + 4
-HOP_SLEW_CYCLES = 16               # first cycles of a hop from LOCKED: 2 x kp, 4 x ki of the
-HOP_KP_SHIFT = 1                   # acquisition gear, so an unlearnt band step is taken out
-                                   # quickly; the lock window starts after them
+HOP_SLEW_CYCLES = 16               # first cycles of a hop from LOCKED: 4 x kp, 8 x ki of the
+HOP_KP_SHIFT = 2                   # acquisition gear, so an unlearnt band step is taken out
+HOP_KI_SHIFT = 3                   # quickly; the lock window starts after them
 CAL_SKIP_LOW = 480 * 64            # calibration hop down from below, up from above: the far
 CAL_SKIP_HIGH = 544 * 64           # code stays 32 LSB or more inside the fine range
 FINE_RESET = 512 * 64
@@ -1105,7 +1105,7 @@ class Twin:
         elif slew_n:
             kpg, kig = kp_slew, ki_slew
         elif hop_slew:
-            kpg, kig = min(self.kp_acq << HOP_KP_SHIFT, 0xFFFF), ki_slew
+            kpg, kig = min(self.kp_acq << HOP_KP_SHIFT, 0xFFFF), min(self.ki_acq << HOP_KI_SHIFT, 0xFFFF)
         else:
             kpg, kig = self.kp_acq, self.ki_acq
 

@@ -724,12 +724,13 @@ module plurell_ctrl (
   logic [15:0] kp_gain, ki_gain, kp_slew, ki_slew;
   logic [7:0]  slew_cnt_n;
   logic        slew_n;
-  // the first 16 cycles of a hop from LOCKED: twice kp and four times ki of the acquisition
-  // gear, so a band step that HOP_OFFSET does not match yet is taken out before the phase runs
-  // off; the lock window starts after them
-  logic [15:0] kp_hop;
+  // the first 16 cycles of a hop from LOCKED: four times kp and eight times ki of the
+  // acquisition gear, so a band step that HOP_OFFSET does not match yet is taken out before the
+  // phase runs off; the lock window starts after them
+  logic [15:0] kp_hop, ki_hop;
   logic        hop_boost, boost_n;
-  assign kp_hop     = (kp_acq > 16'd32767) ? 16'hFFFF : {kp_acq[14:0], 1'b0};
+  assign kp_hop     = (kp_acq > 16'd16383) ? 16'hFFFF : {kp_acq[13:0], 2'b00};
+  assign ki_hop     = (ki_acq > 16'd8191) ? 16'hFFFF : {ki_acq[12:0], 3'b000};
   assign boost_n    = (state == S_LOCKED && (state_n == S_CAL_HOP || state_n == S_HOP)) ? 1'b1
                     : (state == S_PHASE_ACQ) ? 1'b0 : boost;
   assign hop_boost  = (state_n == S_CAL_HOP || state_n == S_HOP) && boost_n && (tmr_n < 9'd16);
@@ -761,7 +762,7 @@ module plurell_ctrl (
       sq       <= sq_n;
       boost    <= boost_n;
       kp_gain  <= (state_n == S_LOCKED) ? kp_trk : slew_n ? kp_slew : hop_boost ? kp_hop : kp_acq;
-      ki_gain  <= (state_n == S_LOCKED) ? ki_trk : (slew_n || hop_boost) ? ki_slew : ki_acq;
+      ki_gain  <= (state_n == S_LOCKED) ? ki_trk : slew_n ? ki_slew : hop_boost ? ki_hop : ki_acq;
     end
 
   logic        f_load;
