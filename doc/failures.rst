@@ -458,3 +458,11 @@ F114. Bias-port gains from the ISF read low
    rests on the mean of the tail node's ISF, a small difference of large values from eight kicks, and
    the vr gain on the phase alignment of the ISF and the loads' gm over the cycle. *Fix*: the bench
    reads both gains directly and uses them for the port noise; the ISF gains are printed beside them.
+   every hop from LOCKED run with four times kp and eight times ki of the acquisition gear, the lock
+   window starting after them: 32 and 33 ps, 27 and 61 ps with the step 3% off (528, 496), and 29 ps
+   with an exact band step (same runs; ``test_first_hop_unlearnt_with_a_two_percent_band_step``). A
+   boost of twice kp and four times ki gave 45, 48 and 15 ps but 137 ps with HOP_OFFSET written
+   16 LSB wrong before a ramp at four times the rate (the logic bench's case ``hop_offset_wrong``, which
+   missed at 141 ps; twin 54 ps with the stronger boost). The boost is left out of the calibration hop
+   that follows PHASE_ACQ, where it made the 32-cycle window fail and cost up to 64 cycles of lock
+   time.
