@@ -21,10 +21,10 @@ source = "eight points read from the tuning plot of the DCO bench at tt, 25 C, 1
 [tt_m40]
 corner = "tt"
 temp   = -40
-P0     = 3777.0
-A      = 2.57323e7
-gamma  = 0.41874
-source = "scaled: tt_25 times 1.1105 (CI run on commit a9b039c, schematic)"
+P0     = 2891.4
+A      = 2.45974e7
+gamma  = 0.43762
+source = "scratch run of the DCO bench's deck and measurement (benches/dco.py), 1.8 V, bands 0, 2 to 30 and 31 at codes 0 and 1023, circuits of commit a9b039c, schematic: fmin 810.9 MHz, fmax 1862.7 MHz, worst fit error 0.78%"
 
 [tt_105]
 corner = "tt"
