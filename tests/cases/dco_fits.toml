@@ -29,10 +29,10 @@ source = "scratch run of the DCO bench's deck and measurement (benches/dco.py), 
 [tt_105]
 corner = "tt"
 temp   = 105
-P0     = 3777.0
-A      = 1.97331e7
-gamma  = 0.41874
-source = "scaled: tt_25 times 0.8516 (CI run on commit a9b039c, schematic)"
+P0     = 6459.6
+A      = 1.01730e7
+gamma  = 0.46969
+source = "scratch run of the DCO bench's deck and measurement (benches/dco.py), 1.8 V, bands 0, 2 to 30 and 31 at codes 0 and 1023, circuits of commit a9b039c, schematic: fmin 626.9 MHz, fmax 1147.1 MHz, worst fit error 0.08%"
 
 [ss_m40]
 corner = "ss"
