@@ -37,10 +37,10 @@ source = "scratch run of the DCO bench's deck and measurement (benches/dco.py), 
 [ss_m40]
 corner = "ss"
 temp   = -40
-P0     = 3777.0
-A      = 2.31625e7
-gamma  = 0.41874
-source = "scaled: tt_25 times 0.9996 (CI run on commit a9b039c, schematic)"
+P0     = 2987.3
+A      = 2.47059e7
+gamma  = 0.43401
+source = "scratch run of the DCO bench's deck and measurement (benches/dco.py), 1.71 V, bands 0, 2 to 30 and 31 at codes 0 and 1023, circuits of commit a9b039c, schematic: fmin 799.5 MHz, fmax 1810.1 MHz, worst fit error 0.39%"
 
 [ss_105]
 corner = "ss"
