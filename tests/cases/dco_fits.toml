@@ -14,10 +14,8 @@ gamma  = 0.41874
 source = "eight points read from the tuning plot of the DCO bench at tt, 25 C, 1.8 V (CI run on commit a9b039c, schematic)"
 
 # ---- corners at both temperature ends ------------------------------------------
-# A fit named "scaled" is tt_25 scaled to the end figures of the CI run on commit a9b039c
-# (fmin 811 MHz at tt, -40 C, a spread at a fixed code of 1.166 over process and 1.304 over
-# temperature) until that corner's own run is fitted. The others are fitted to a run with
-# `python3 benches/logic_plant.py POINTS.csv VDD`.
+# Each is fitted to one run at the corner's supply with
+# `python3 benches/logic_plant.py POINTS.csv VDD`, which prints the three lines to retype.
 [tt_m40]
 corner = "tt"
 temp   = -40
@@ -61,7 +59,7 @@ source = "scratch run of the DCO bench's deck and measurement (benches/dco.py), 
 [ff_105]
 corner = "ff"
 temp   = 105
-P0     = 3777.0
-A      = 2.07133e7
-gamma  = 0.41874
-source = "scaled: tt_25 times 0.8939 (CI run on commit a9b039c, schematic)"
+P0     = 8377.0
+A      = 7.28328e6
+gamma  = 0.49927
+source = "scratch run of the DCO bench's deck and measurement (benches/dco.py), 1.89 V, bands 0, 2 to 30 and 31 at codes 0 and 1023, circuits of commit a9b039c, schematic: fmin 660.8 MHz, fmax 1151.6 MHz, worst fit error 0.21%"
