@@ -264,24 +264,26 @@ Logic bench
 -----------
 
 F90. Cold start fails when the target lies in band 0 below mid-code
-   *Symptom*: at N = 14 with the ff, -40 C fit the loop locks in band 0 at code 269, then the
-   calibration hop goes up to band 1 with the integral clamped at 0, the fine code rails, the pass is
-   retried and ends in FAIL at cycle 1207 (logic bench, case cold_start/fit=ff_m40/n=14). *Cause*: the
+   *Symptom*: at N = 14 with the ff, -40 C fit (then tt, 25 C scaled) the loop locks in band 0 at
+   code 269, then the calibration hop goes up to band 1 with the integral clamped at 0, the fine code
+   rails, the pass is retried and ends in FAIL at cycle 1207 (logic bench, model plant, case
+   cold_start/fit=ff_m40/n=14). *Cause*: the
    calibration hop always goes up from band 0 (and down from band 31), but a target below code 512 in
    band 0 (or above 512 in band 31) has no code in the neighbouring band, and only codes 480 to 543
    skip the hop. The same holds for band 31 above code 543. *Fix*: in the sequencer, a lock where no
    calibration hop fits goes to LOCKED and makes its calibration hop later, once the code leaves that
-   window (F88): the case locks in band 0 at code 269 after 891 cycles (logic bench, model plant, fit
-   still scaled from tt, 25 C).
+   window (F88). With the fitted ff, -40 C curve the case reaches LOCKED in band 0 at code 322 after
+   881 cycles (logic bench on commit 9d48194, model plant).
 
-F91. An unlearnt hop moves the phase 566 ps (open)
+F91. An unlearnt hop moves the phase 566 ps
    *Symptom*: a drift hop with HOP_OFFSET written 16 LSB wrong completes in lock and halves the error
    (HOP_OFFSET 517.6 LSB after it), but the phase error reaches 566 ps against the ramp's 100 ps (logic
    bench, model plant, case hop_offset_wrong). *Cause*: a 16 LSB frequency error is 13 ps a cycle, and
    the acquisition gear's integral takes about 80 cycles to remove it. With the calibration hop's
-   learnt value the ramp case holds 12 ps over two hops. *Fix*: partial. The first 16 cycles of every
-   hop now run with twice kp and four times ki of the acquisition gear (F88): 141 ps, HOP_OFFSET 519.0
-   LSB after the hop (same case), still over 100 ps.
+   learnt value the ramp case holds 12 ps over two hops. *Fix*: in the sequencer, the first 16 cycles
+   of a hop from LOCKED run with four times kp and eight times ki of the acquisition gear (F88). Twice
+   kp and four times ki gave 141 ps. The case now holds 38 ps, with HOP_OFFSET 519.5 LSB after the hop,
+   and the ramp case 34 ps over two hops (logic bench on commit 9d48194, model plant).
 
 Logic: sequencer
 ----------------
