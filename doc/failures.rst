@@ -267,13 +267,12 @@ F90. Cold start fails when the target lies in band 0 below mid-code
    *Symptom*: at N = 14 with the ff, -40 C fit (then tt, 25 C scaled) the loop locks in band 0 at
    code 269, then the calibration hop goes up to band 1 with the integral clamped at 0, the fine code
    rails, the pass is retried and ends in FAIL at cycle 1207 (logic bench, model plant, case
-   cold_start/fit=ff_m40/n=14). *Cause*: the
-   calibration hop always goes up from band 0 (and down from band 31), but a target below code 512 in
-   band 0 (or above 512 in band 31) has no code in the neighbouring band, and only codes 480 to 543
-   skip the hop. The same holds for band 31 above code 543. *Fix*: in the sequencer, a lock where no
-   calibration hop fits goes to LOCKED and makes its calibration hop later, once the code leaves that
-   window (F88). With the fitted ff, -40 C curve the case reaches LOCKED in band 0 at code 322 after
-   881 cycles (logic bench on commit 9d48194, model plant).
+   cold_start/fit=ff_m40/n=14). *Cause*: the calibration hop always goes up from band 0 (and down
+   from band 31), but a target below code 512 in band 0 has no code in band 1, and only codes 480 to
+   543 skip the hop. The same holds for band 31 above code 543. *Fix*: in the sequencer, a lock where
+   no calibration hop fits goes to LOCKED and makes its calibration hop later, once the code leaves
+   that window (F88). With the fitted ff, -40 C curve the case reaches LOCKED in band 0 at code 322
+   after 881 cycles (logic bench on commit 9d48194, model plant).
 
 F91. An unlearnt hop moves the phase 566 ps
    *Symptom*: a drift hop with HOP_OFFSET written 16 LSB wrong completes in lock and halves the error
