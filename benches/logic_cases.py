@@ -53,10 +53,8 @@ RESET_VALUES = {
 }
 READ_ONLY = (STATUS, LOCK_TIME, PMEAS)
 
-S_RESET, S_BIAS_WAIT, S_BAND_SEARCH, S_FINE_SEARCH = 0, 1, 2, 3
-S_CAL_HOP, S_PHASE_ACQ, S_LOCKED, S_HOP, S_FAIL = 4, 5, 6, 7, 8
-
-STATUS_LOCKED, STATUS_LOST, STATUS_FAIL = 1 << 4, 1 << 5, 1 << 6
+S_BIAS_WAIT, S_BAND_SEARCH, S_LOCKED, S_FAIL = 1, 2, 6, 8
+STATUS_LOST, STATUS_FAIL = 1 << 5, 1 << 6
 
 # ---- bounds of the cases -----------------------------------------------------
 LOCK_BOUND_CYCLES  = 1250    # lock_time row: 20 us from reset
@@ -355,9 +353,9 @@ def warm_preset(dco, n: int, f_ref: float = 62.5e6) -> tuple[int, int]:
     return band, int(round(code * 64))
 
 
-async def warm_lock(loop: Loop, case: Case, n_sel: int = 1, fine_error: int = 0,
+async def warm_lock(loop: Loop, case: Case, n_sel: int = 1,
                     band: int | None = None) -> int | None:
-    """Reset, warm start at the lock point (plus fine_error LSB), run to LOCKED."""
+    """Reset, warm start at the lock point, run to LOCKED."""
     await loop.reset()
     n = lp.M_TO_N[n_sel]
     if band is None:
@@ -365,7 +363,7 @@ async def warm_lock(loop: Loop, case: Case, n_sel: int = 1, fine_error: int = 0,
     else:
         integ = int(round(64 * (lp.position(loop.dco, n * 62.5e6) - lp.BAND_STEP * band)))
     await loop.write(BAND, band)
-    await loop.write(FINE, integ + 64 * fine_error)
+    await loop.write(FINE, integ)
     await loop.write(CTRL, 0x1 | (n_sel << 1) | 0x8)
     took = await loop.run(LOCK_BOUND_CYCLES, until=lambda lo: lo.locked())
     case.check(took is not None, f"no lock within {LOCK_BOUND_CYCLES} cycles of a warm start")
@@ -776,21 +774,19 @@ async def restart_and_n_change(dut):
     await loop.run(4)
     case.check(not loop.locked(), "locked still high after a restart")
     case.check(loop.state() in (S_BIAS_WAIT, S_BAND_SEARCH), f"state {loop.state()} after a restart")
-    k0 = loop.k
-    again = await loop.run(LOCK_BOUND_CYCLES, until=lambda lo: lo.locked())
+    again = await loop.run(LOCK_BOUND_CYCLES, until=lambda lo: lo.state() == S_LOCKED)
     case.check(again is not None, "no lock after a restart")
     await loop.write(CTRL, 0x1 | (0 << 1))
     await loop.run(4)
     case.check(not loop.locked(), "locked still high after an n_sel change")
     case.check(loop.state() in (S_BIAS_WAIT, S_BAND_SEARCH), f"state {loop.state()} after n_sel = 14")
-    n14 = await loop.run(LOCK_BOUND_CYCLES, until=lambda lo: lo.locked())
+    n14 = await loop.run(LOCK_BOUND_CYCLES, until=lambda lo: lo.state() == S_LOCKED)
     case.check(n14 is not None, "no lock at N = 14 after the n_sel change")
     if n14 is not None:
         await loop.run(HOLD_CYCLES)
         check_held(loop, case)
         case.check(loop.N == 14, f"divider at {loop.N} after n_sel = 14")
     dut._log.info("restart: first lock %s, again %s, at N 14 %s cycles", took, again, n14)
-    _ = k0
     case.done(loop)
 
 
