@@ -3,7 +3,7 @@
 * ==============================================================================
 .subckt ring vdd vss vr vn p1 n1 p2 n2 p3 n3
 
-* Each stage tail is 6 tail units (TU) of the DAC's summing stack, so a stage carries 6/16 of I_sum.
+* Each stage tail is 6 tail units (TU) against the 15 of the DAC's summing stack: a stage carries 6/15 of I_sum.
 * A TU is a self-cascode: nfet W=4 L=1 below, nfet_01v8_lvt W=8 L=0.5 above, both gates on vn. The
 * lvt device's lower threshold holds the bottom device's drain near 0.2 V, so the tail current moves
 * about 0.2 % instead of 1.3 % while the tail node follows VDD.

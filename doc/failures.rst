@@ -320,3 +320,12 @@ F47. Ring bench lost its band-0 point at ss after the ladder moved down
    *Symptom*: "the measure fb1, fb2, qb3, fb3 found nothing" (ring bench at ss). *Cause*: band 0 code 0
    now runs below 600 MHz at ss, 105 C, and eleven edges after 12 ns no longer fit in the 30 ns
    transient. *Fix*: the transient runs 40 ns (ring bench at ss).
+
+F48. Ring supply bench on a fixed V_CM
+   *Symptom*: 0.207 at ff, -40 C at the band-0 current (ring supply bench, first version), against
+   0.007 at tt. *Cause*: vcmp sat a fixed 0.84 V below VDD, more than the loads drop at that current at
+   ff (V_CM there is 0.76 V), so the op-amp railed vr and the swing was no longer set. *Fix*: the bias
+   itself sets vcmp, and the fixed currents are the tt values of band 0 code 0 and band 31 code 1023
+   (220 and 715 uA, dac bench at tt): 0.021 / 0.084 at tt, 0.070 / 0.087 at ss, 0.006 / 0.070 at ff,
+   all at -40 C (ring supply bench). The review's 0.08 holds at band 0 and at ff, not at the top
+   current at tt and ss.
