@@ -47,6 +47,8 @@ def figures(tn: tu.Tuning) -> dict[str, float]:
     fig["lsb_khz"] = (f[(b1, tu.CODES - 1)] - f[(b1, 0)]) / (tu.CODES - 1) / 1e3
     fig["settle_pct_max"] = tn.settle_pct_max
     fig["interp_pct_max"] = tn.interp_pct_max
+    fig["vn_gap_uv"] = tn.vn_gap_uv
+    fig["fmin_early_mhz"] = tn.early_hz / 1e6
     return fig
 
 

@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from plurell import ngspice as ng
 from plurell import raw
@@ -25,17 +26,18 @@ MARGIN        = 1.15      # an estimated frequency may be this much high or low
 PROBE_S       = 8e-9      # probe of the first point, before any frequency is known
 PROBE_TMAX    = 12e-12    # T/50 at 1.67 GHz
 RATIO_MAX     = 3.0       # highest over lowest frequency of the ladder is below this
+VN_GAP        = 200e-6    # vn of the sweep against the whole group's (V)
 
 # ---- points -----------------------------------------------------------------------
 BANDS         = len(ng.BAND_LINES) + 1
 CODES         = 1024
 GRID_CODES    = (0, 512, 1023)
-GRID_BANDS    = (0, 8, 16, 24, 31)      # vn swept at the reference supply
+GRID_BANDS    = tuple(range(BANDS))     # vn swept at the reference supply
 SHIFT_BANDS   = (0, 31)                 # vn swept at any further supply
-ANCHORS_REF   = ((0, 0), (31, 1023), (9, 0), (22, 512))
+ANCHORS_REF   = ((0, 0), (31, 1023), (1, 512), (3, 512), (10, 0), (20, 512))
 ANCHORS_OTHER = ((0, 0), (16, 0), (31, 1023))
-CHECKS_REF    = ((4, 768), (26, 256))   # read directly, never used by the interpolation
-CHECKS_OTHER  = ((13, 768),)            # at the first further supply
+CHECKS_REF    = ((6, 768), (26, 256))   # read directly, never used by the interpolation
+CHECKS_OTHER  = ((24, 768),)            # at the first further supply
 RING_NODES    = ("p1", "n1", "p2", "n2", "p3", "n3")
 KICK_DEPTH    = {"p1": 0.0, "n1": 0.8, "p2": 0.4, "n2": 0.4, "p3": 0.4, "n3": 0.4}
 
@@ -98,7 +100,8 @@ def deck_head(corner: ng.Corner, header: Path, title: str,
              f".include {header}",
              f".include {corner.netlist}",
              f".include {ng.ROOT}/analog/pll_analog.spice",
-             ".options method=trap",
+             "* the first Newton attempt of an operating point never converges here (see sweep_deck)",
+             ".options method=trap noopiter",
              "",
              "* ---- supply and enable " + "-" * 55,
              "Vsup     vdd    0      {vdd}",
@@ -128,21 +131,42 @@ def deck_head(corner: ng.Corner, header: Path, title: str,
 
 def sweep_deck(corner: ng.Corner, header: Path, runs: list[tuple[float, int, str]],
                pts: list[tuple[int, int]]) -> str:
-    """DC sweeps of the points `pts` (band, code): each run (vdd, count, table) sweeps the first
-    `count` points at supply vdd and writes vn, vcmp and the simulated temperature to `table`."""
-    head = deck_head(corner, header, "Plurell DCO tuning sweep",
-                     [ng.code_levels(b, c) for b, c in pts])
-    # Newton never converges here from the last point (the replica loop), so every point goes
-    # through gmin stepping; noopiter skips the failing first attempt.
-    head = head.replace(".options method=trap", ".options method=trap noopiter")
+    """DC sweeps of the bias and DAC over the points `pts` (band, code): each run (vdd, count,
+    table) sweeps the first `count` points at supply vdd and writes vn, vcmp and the simulated
+    temperature to `table`.
+
+    The rest of dco_core is left out because Newton never converges in it from the last point (the
+    replica loop), so every point of a whole-group sweep went through gmin stepping at 3 to 13 CPU-s.
+    Its gates draw no current from vn, and every timed point checks vn against this sweep."""
+    ports = " ".join(["vdd", "0", "vcmp", "vpc"] + ng.CODE_LINES + ["vn"])
+    lines = ["Plurell DCO tuning sweep",
+             f".include {header}",
+             f".include {corner.netlist}",
+             "",
+             "* ---- supply and enable " + "-" * 55,
+             "Vsup     vdd    0      {vdd}",
+             "Ven      en_s   0      {vdd}",
+             "Ren      en_s   en     2k",
+             "",
+             "* ---- thermometer " + "-" * 60,
+             "Btemp    tsense 0      V = temper",
+             "",
+             "* ---- DAC lines " + "-" * 62]
+    lines += line_sources([ng.code_levels(b, c) for b, c in pts])
+    lines += ["Vidx     idx    0      0",
+              "",
+              "* ---- bias and DAC, wired as in dco_core " + "-" * 38,
+              "xbias    vdd    0      en     vcmp   vpc    bias",
+              f"xdac {ports} dac",
+              ""]
     out = [".control", "set num_threads=1", "set wr_singlescale"]
     for vdd, count, table in runs:
         out += [f"alter vsup dc={vdd}", f"alter ven dc={vdd}",
                 f"dc vidx 0 {count - 1} 1",
-                f"wrdata {table} v(xp.vn) v(xp.vcmp) v(tsense)",
+                f"wrdata {table} v(vn) v(vcmp) v(tsense)",
                 "destroy all"]
     out += [".endc", ".end"]
-    return head + "\n".join(out) + "\n"
+    return "\n".join(lines) + "\n" + "\n".join(out) + "\n"
 
 
 def read_sweep(path: Path, pts: list[tuple[int, int]], temp: float) -> tuple[dict, float]:
@@ -208,6 +232,11 @@ def timed_control(jobs: list[Job]) -> str:
             out.append(f"meas tran {names[-1]} trig vd val=0 td={td:.5e} rise=1 "
                        f"targ vd val=0 td={td:.5e} rise={PERIODS + 1}")
         out.append(f"echo TIMED {i} {j.vdd} {j.band} {j.code} " + " ".join(f"$&{n}" for n in names))
+        out += [f"meas tran vz{i} find v(xp.vn) at=0", f"echo VN {i} $&vz{i}"]
+        if j.f_est is None:
+            # the read of the first DCO bench, rises 5 to 9 after the kick, kept for comparison
+            out += [f"meas tran e{i} trig vd val=0 rise=5 targ vd val=0 rise=9",
+                    f"echo EARLY {i} $&e{i}"]
         if j.snapshot:
             out.append(f"meas tran z{i} when vd=0 rise=last")
             out += [f"meas tran s{i}_{n} find v(xp.{n}) at=$&z{i}" for n in RING_NODES]
@@ -249,6 +278,22 @@ def parse_timed(log: str, jobs: list[Job]) -> list[tuple[float, float | None]]:
     return [got[i] for i in range(len(jobs))]
 
 
+def parse_vn(log: str, jobs: list[Job]) -> list[float]:
+    """vn (V) at the operating point of every job."""
+    got: dict[int, float] = {}
+    for fields in ng.result_lines(log, "VN"):
+        try:
+            i, value = int(fields[0]), float(fields[1])
+        except (ValueError, IndexError) as exc:
+            raise TuningError(f"garbled result line: VN {' '.join(fields)}") from exc
+        if len(fields) != 2 or not 0 <= i < len(jobs) or i in got:
+            raise TuningError(f"garbled result line: VN {' '.join(fields)}")
+        got[i] = value
+    if len(got) != len(jobs):
+        raise TuningError(f"{len(jobs) - len(got)} of {len(jobs)} timed points gave no vn")
+    return [got[i] for i in range(len(jobs))]
+
+
 def parse_snapshot(log: str, index: int) -> dict[str, float]:
     """The ring's node voltages that job `index` echoed."""
     for fields in ng.result_lines(log, "SNAP"):
@@ -278,23 +323,20 @@ def exact_polynomial(x, y):
 
 
 def vn_table(vn: dict[tuple[int, int], float]):
-    """vn at any (band, code) of one supply from the swept grid: the polynomial through the swept
-    bands at each swept code, then linear in the code between swept codes."""
+    """vn at any (band, code) of one supply from the swept grid: at a swept band the polynomial
+    through its swept codes, and between swept bands the polynomial through them."""
     bands = sorted({b for b, _ in vn})
     codes = sorted({c for _, c in vn})
     if any((b, c) not in vn for b in bands for c in codes):
         raise TuningError("the swept grid is not complete")
-    along = {c: exact_polynomial(bands, [vn[(b, c)] for b in bands]) for c in codes}
+    along = {b: exact_polynomial(codes, [vn[(b, c)] for c in codes]) for b in bands}
 
     def at(band: int, code: int) -> float:
         if not (bands[0] <= band <= bands[-1] and codes[0] <= code <= codes[-1]):
             raise TuningError(f"band {band}, code {code} outside the swept grid")
-        k = int(np.searchsorted(codes, code))
-        if codes[k] == code:
-            return float(along[code](band))
-        c0, c1 = codes[k - 1], codes[k]
-        w = (code - c0) / (c1 - c0)
-        return float((1 - w) * along[c0](band) + w * along[c1](band))
+        if band in along:
+            return float(along[band](code))
+        return float(exact_polynomial(bands, [along[b](code) for b in bands])(band))
 
     return at
 
@@ -333,6 +375,8 @@ class Tuning:
     points: list[Point]
     cpu_s: float
     vn_at: dict = field(repr=False, default_factory=dict)
+    vn_gap_uv: float | None = None                # worst vn of the sweep against the group's
+    early_hz: float | None = None                 # band 0, code 0 read 5 to 9 rises after the kick
     curve: dict = field(repr=False, default_factory=dict)
 
     @property
@@ -360,13 +404,18 @@ class Tuning:
         return float(self.curve[v](self.vn_at[v](band, code)))
 
     def fit(self) -> None:
-        """f against vn at every supply: the polynomial through the reference supply's anchors,
+        """f against vn at every supply: a cubic spline through the reference supply's anchors,
         and at a further supply that curve times the polynomial through its own anchors' ratios
         to it (its anchors are fewer)."""
         def anchors(v):
-            return [p for p in self.points if p.vdd == v and p.role == "anchor"]
+            return sorted((p for p in self.points if p.vdd == v and p.role == "anchor"),
+                          key=lambda p: p.vn)
 
-        ref = exact_polynomial([p.vn for p in anchors(self.vdd)], [p.f_hz for p in anchors(self.vdd)])
+        at_ref = anchors(self.vdd)
+        x, y = [p.vn for p in at_ref], [p.f_hz for p in at_ref]
+        if len(x) < 4 or np.any(np.diff(x) <= 0):
+            raise TuningError("need four anchors at distinct vn at the reference supply")
+        ref = CubicSpline(x, y)
         self.curve = {self.vdd: ref}
         for v in self.supplies:
             if v != self.vdd:
@@ -435,8 +484,12 @@ def measure_tuning(corner: ng.Corner, name: str, temp: float | None = None,
     deck = deck_head(corner, header, f"Plurell DCO tuning, kick at {ref} V") + ic_card()
     log, t = ng.run(deck + timed_control(jobs), f"{name}_kick", corner.run_dir)
     cpu += t
+    gaps = check_vn(log, jobs, vn_at)
     (ta, tb), = parse_timed(log, jobs)
     points = [Point(ref, 0, 0, vn_at[ref](0, 0), 1 / ta, "anchor", "kick", abs(ta - tb) / tb * 100)]
+    early = [float(f[1]) for f in ng.result_lines(log, "EARLY") if len(f) == 2 and f[0] == "0"]
+    if len(early) != 1 or early[0] <= 0:
+        raise TuningError("no early read of band 0, code 0 after the kick")
     low = (points[0].vn, {n: (ref - x) / vcm[ref] for n, x in parse_snapshot(log, 0).items()})
 
     jobs = [Job(ref, *top, levels(ref, low[1]), RATIO_MAX * points[0].f_hz, START_READ_S,
@@ -444,6 +497,7 @@ def measure_tuning(corner: ng.Corner, name: str, temp: float | None = None,
     deck = deck_head(corner, header, f"Plurell DCO tuning, top at {ref} V") + ic_card()
     log, t = ng.run(deck + timed_control(jobs), f"{name}_top", corner.run_dir)
     cpu += t
+    gaps += check_vn(log, jobs, vn_at)
     (ta, _), = parse_timed(log, jobs)
     points.append(Point(ref, *top, vn_at[ref](*top), 1 / ta, "anchor", "settled"))
     high = (points[1].vn, {n: (ref - x) / vcm[ref] for n, x in parse_snapshot(log, 0).items()})
@@ -465,10 +519,23 @@ def measure_tuning(corner: ng.Corner, name: str, temp: float | None = None,
     deck = deck_head(corner, header, "Plurell DCO tuning, settled starts") + ic_card()
     log, t = ng.run(deck + timed_control(jobs), f"{name}_points", corner.run_dir)
     cpu += t
+    gaps += check_vn(log, jobs, vn_at)
     for (v, b, c, role), (ta, tb) in zip(todo, parse_timed(log, jobs)):
         points.append(Point(v, b, c, vn_at[v](b, c), 1 / ta, role, "settled",
                             None if tb is None else abs(ta - tb) / tb * 100))
 
-    tuning = Tuning(corner.name, temp, ref, tuple(every), points, cpu, vn_at)
+    tuning = Tuning(corner.name, temp, ref, tuple(every), points, cpu, vn_at, vn_gap_uv=max(gaps) * 1e6,
+                    early_hz=PERIODS / early[0])
     tuning.fit()
     return tuning
+
+
+def check_vn(log: str, jobs: list[Job], vn_at: dict) -> list[float]:
+    """|vn of the whole group at each job's operating point - vn from the sweep| (V); fails
+    beyond VN_GAP, which only a bias or DAC wired unlike dco_core would give."""
+    gaps = [abs(x - vn_at[j.vdd](j.band, j.code)) for j, x in zip(jobs, parse_vn(log, jobs))]
+    for j, g in zip(jobs, gaps):
+        if g > VN_GAP:
+            raise TuningError(f"vn of dco_core and of the bias and DAC sweep differ by {g * 1e3:.2f} mV "
+                              f"at {j.vdd} V, band {j.band}, code {j.code}")
+    return gaps

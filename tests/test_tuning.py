@@ -53,7 +53,7 @@ def synthetic_tuning(checks=((1.8, 4, 768),), settles=(0.02,), supplies=(1.8, 1.
     for v, b, c in checks:
         x = vn_law(b, c, v)
         points.append(tu.Point(v, b, c, x, f_law(x, v), "check", "settled"))
-    tn = tu.Tuning("tt", 25.0, 1.8, supplies, points, 1.0, vn_at)
+    tn = tu.Tuning("tt", 25.0, 1.8, supplies, points, 1.0, vn_at, vn_gap_uv=3.0, early_hz=690e6)
     tn.fit()
     return tn
 
@@ -227,3 +227,15 @@ def test_depth_between_two_snapshots():
     d0 = {n: 0.2 for n in tu.RING_NODES}
     d1 = {n: 0.6 for n in tu.RING_NODES}
     assert tu.depth_between((0.7, d0), (0.9, d1), 0.75)["p2"] == pytest.approx(0.3)
+
+
+def test_parse_vn_and_the_gap_to_the_sweep():
+    log = "VN 0 0.7641\nVN 1 0.9212\n"
+    assert tu.parse_vn(log, JOBS) == pytest.approx([0.7641, 0.9212])
+    vn_at = {1.8: lambda b, c: 0.7640 if b == 0 else 0.9212}
+    assert max(tu.check_vn(log, JOBS, vn_at)) == pytest.approx(1e-4)
+    with pytest.raises(tu.TuningError):
+        tu.check_vn("VN 0 0.7660\nVN 1 0.9212\n", JOBS, vn_at)
+    for bad in ("VN 0 0.7641\n", "VN 0 0.7641\nVN 1 x\n", "VN 0 0.7641\nVN 0 0.7641\n"):
+        with pytest.raises(tu.TuningError):
+            tu.parse_vn(bad, JOBS)
