@@ -329,3 +329,11 @@ F48. Ring supply bench on a fixed V_CM
    (220 and 715 uA, dac bench at tt): 0.021 / 0.084 at tt, 0.070 / 0.087 at ss, 0.006 / 0.070 at ff,
    all at -40 C (ring supply bench). The review's 0.08 holds at band 0 and at ff, not at the top
    current at tt and ss.
+
+F49. Fine step near 1 GHz above the guide at -40 C
+   *Symptom*: lsb_khz 161.8 at tt, -40 C, where 1.0 GHz falls in band 2 (DCO bench of this branch's
+   working tree, tt, -40 C); 75.7 kHz at tt, 25 C near 1.1 GHz (scratch, band 8). The guide was 40 to
+   120 kHz. *Cause*: the wider ladder (P0 down from 424 to 236 U, and a stage tail of 6/15 of I_sum
+   instead of 4/16) puts 1 GHz near the bottom of the ladder when the ring is cold and fast, where the position p is
+   about 9000 LSB. *Fix*: none yet. It stays inside the plan's 100 to 200 kHz at 1 GHz, and the logic
+   scales its gains by its own measured position.
