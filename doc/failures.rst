@@ -331,9 +331,9 @@ F48. Ring supply bench on a fixed V_CM
    current at tt and ss.
 
 F49. Fine step near 1 GHz above the guide at -40 C
-   *Symptom*: lsb_khz 161.8 at tt, -40 C, where 1.0 GHz falls in band 2 (DCO bench of this branch's
-   working tree, tt, -40 C); 75.7 kHz at tt, 25 C near 1.1 GHz (scratch, band 8). The guide was 40 to
-   120 kHz. *Cause*: the wider ladder (P0 down from 424 to 236 U, and a stage tail of 6/15 of I_sum
-   instead of 4/16) puts 1 GHz near the bottom of the ladder when the ring is cold and fast, where the position p is
-   about 9000 LSB. *Fix*: none yet. It stays inside the plan's 100 to 200 kHz at 1 GHz, and the logic
+   *Symptom*: lsb_khz 161.8 at tt, -40 C, where 1.0 GHz falls in band 2 (DCO bench, tt, -40 C), and
+   75.7 kHz at tt, 25 C near 1.1 GHz (scratch, band 8). The guide was 40 to 120 kHz. *Cause*: the wider
+   ladder (P0 down from 424 to 236 U, and a stage tail of 6/15 of I_sum instead of 4/16) puts 1 GHz
+   near the bottom of the ladder when the ring is cold and fast, where the position p is about
+   9000 LSB. *Fix*: none yet. The step stays inside the plan's 100 to 200 kHz at 1 GHz, and the logic
    scales its gains by its own measured position.
