@@ -209,12 +209,15 @@ F33. Buffer bench stops at ff (open)
    frequency, so the secant's denominator was zero. *Fix*: not made yet (a guard that falls back to a
    bisection step); the duty_cycle row is pending anyway (F17).
 
-F34. Supply sensitivity over 0.4 at -40 C (open)
-   *Symptom*: 0.49 at ss, tt and ff at -40 C, 0.36 at tt, 25 C, 0.26 or less at 105 C (DCO bench, CI run).
-   *Cause, as far as measured*: the ring's oscillation swing is 50 to 60% of V_CM and does not follow it
-   exactly, most at -40 C, and the kick-started read of each point carries up to 2.4% of settling error.
-   One attempt (the two-stage op-amp of F15) so far.
-
+F34. Supply sensitivity over 0.4 at -40 C
+   *Symptom*: 0.49 at ss, tt and ff at -40 C, 0.36 at tt, 25 C, 0.26 or less at 105 C (DCO bench, CI run
+   of the first loop). *Cause*: part of the figure was the bench's own. It read every point 5 to 11 ns
+   after a kick, before the replica loop had settled, and the error differed between the supply ends
+   (at tt, -40 C, band 0: 0.389 read against 0.310 settled, design review R11). The rest is the
+   circuit's: the ring tails' channel-length modulation and the bias units' output conductance (R15).
+   *Fix*: the bench reads settled (F50), and the circuits were changed at the cause (F40 to F43).
+   Settled, on the circuits of this branch: 0.094 at tt, 25 C, 0.099 at ss, 105 C and 0.102 at ff,
+   -40 C (DCO bench, signoff sim, one run each). The other temperature ends were not run here.
 F35. DCO bench read its frequencies through the d2s
    *Symptom*: settle_pct_max 1.9 to 2.4% (DCO bench at tt, first version), and periods at the d2s output
    still moving 25% over the first five periods (scratch run at band 0 code 0). *Cause*: after the kick the
@@ -337,3 +340,60 @@ F49. Fine step near 1 GHz above the guide at -40 C
    near the bottom of the ladder when the ring is cold and fast, where the position p is about
    9000 LSB. *Fix*: none yet. The step stays inside the plan's 100 to 200 kHz at 1 GHz, and the logic
    scales its gains by its own measured position.
+
+DCO bench: settled reads
+------------------------
+
+Figures in this section are schematic. "Hand" runs call plurell/tuning.py on the header and cells that
+signoff writes for the DCO bench, one process at a time, outside signoff.
+
+F50. The DCO bench read every point before the replica loop had settled
+   *Symptom*: each of 256 points was read 5 to 11 ns after a kick, and the replica loop settles in 24 to
+   45 ns; band 0 code 0 at ff, -40 C read 851.5 MHz against 872.4 MHz settled (design review R11). A
+   run cost 15 to 20 CPU-min, so settled reads of every point would have tripled it. *Cause*: the kick
+   injects a few mV into vr, which the loop's crossover near 20 MHz takes that long to remove. *Fix*:
+   plurell/tuning.py measures the tuning curve settled. vn at every band and at codes 0, 512 and 1023
+   comes from DC sweeps (F51). Band 0 code 0 is read 40 ns after a kick and again at 80 ns, and its
+   ring outputs at the last rising crossing are kept. Every other timed point starts from those
+   levels scaled to its V_CM (a settled start), and is read from 14 ns; the first point of each supply is
+   read again at 40 ns. f against vn runs through the anchors (F52, F53) and is checked against points
+   it was not fitted to. On the circuits of this branch, band 0 code 0 at ff, -40 C, 1.89 V reads
+   774.97 MHz the old way (rises 5 to 9 after the kick) and 777.94 MHz settled, 0.38% apart; at ss,
+   105 C, 1.71 V, 545.33 against 546.83 MHz (DCO bench, signoff sim, fmin_early_mhz and fmin_mhz).
+
+F51. A DC sweep of the whole DCO group spent 3 to 13 CPU-s a point
+   *Symptom*: 15 points of dco_core took 3.3 min at tt, -40 C, and every point went through dynamic
+   gmin stepping, even a point that repeated the last one (hand runs at tt). *Cause, as far as
+   measured*: Newton does not converge from the last solution once the replica and op-amp are in the
+   deck. The bias and DAC alone converge directly. *Fix*: vn is swept on the bias and DAC alone, wired
+   as in dco_core, whose other blocks load vn with gates only. Every timed point compares the whole
+   group's vn at its operating point with the sweep and fails beyond 200 uV (0.786997 V both ways at
+   band 0 code 0, ff, -40 C). The timed decks set noopiter, which skips the failing first attempt of each
+   operating point (22% fewer iterations, hand run).
+
+F52. Interpolating log f against vn missed by 0.85%
+   *Symptom*: checks at band 4 code 768 and band 26 code 256 read -0.85% and -0.34% off the curve
+   through four anchors (hand run at tt, 25 C). *Cause*: f against vn is far closer to a cubic in f
+   than in log f. *Fix*: the curve is fitted to f itself: +0.048% and -0.035% (same run).
+
+F53. The ladder's bottom end has a bend that four or five anchors missed
+   *Symptom*: at ff, -40 C (778 to 2289 MHz) a check at band 4 code 768 read 0.52% off the cubic,
+   and with anchors at bands 0, 3, 10, 20 and 31 band 1 code 512 read 0.83% off (DCO bench, signoff
+   sim at ff, -40 C). *Cause*: the slope of f against the DAC position rises from band 0 to band 3 and
+   falls above it, so a low-order curve through sparse anchors bends the wrong way near band 0. A
+   kicked read (930.27 MHz at 80 ns) and a settled start (930.27 MHz at 80 ns, 930.51 at 14 ns) of band 1
+   code 512 agree, so the bend is the circuit's, not the bench's (hand run). Swept vn through five
+   bands also erred by up to 75 uV at band 3 at ss, 105 C, which moved a check by 0.16% (hand run).
+   *Fix*: vn is swept at every band, and the curve is a cubic spline through anchors at bands 0, 1, 3,
+   10, 20 and 31: 0.172% at tt, 25 C, 0.058% at ss, 105 C, but 0.266% at ff, -40 C, where the further
+   supply's check (band 24 code 768 at 1.71 V) inherits a sag of the spline between bands 20 and 31
+   (DCO bench, signoff sim). A seventh anchor at band 26 code 256 takes that check to 0.125% on the same
+   reads (by hand).
+
+F54. The settled bench costs more CPU than the plan's 6 minutes here
+   *Symptom*: cpu_s 341 at ss, 105 C, 601 at ff, -40 C and 679 at tt, 25 C (DCO bench, signoff sim, each
+   beside up to ten other ngspice runs on 8 cores). *Cause, as far as measured*: the machine's load.
+   The first bench spent 4.3 CPU-s a point in its CI run, and one such point (15 ns from a kick at tt)
+   took 20 CPU-s in a hand run on this machine during this work, so the figures above are about four
+   times what CI would show (an estimate, not measured in CI). Each timed point's operating point
+   also goes through gmin stepping (F51). *Fix*: none yet (open until a CI run gives the figure).
