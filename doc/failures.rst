@@ -216,8 +216,9 @@ F34. Supply sensitivity over 0.4 at -40 C
    (at tt, -40 C, band 0: 0.389 read against 0.310 settled, design review R11). The rest is the
    circuit's: the ring tails' channel-length modulation and the bias units' output conductance (R15).
    *Fix*: the bench reads settled (F50), and the circuits were changed at the cause (F40 to F43).
-   Settled, on the circuits of this branch: 0.094 at tt, 25 C, 0.099 at ss, 105 C and 0.102 at ff,
-   -40 C (DCO bench, signoff sim, one run each). The other temperature ends were not run here.
+   Settled, on the circuits of this branch: 0.094 at tt, 25 C, 0.099 at ss, 105 C, 0.122 at ss, -40 C
+   and 0.098 at ff, -40 C (DCO bench, signoff sim, one run each; the first three before the seventh
+   anchor of F53). tt at -40 and 105 C and ff at 105 C were not run here.
 F35. DCO bench read its frequencies through the d2s
    *Symptom*: settle_pct_max 1.9 to 2.4% (DCO bench at tt, first version), and periods at the d2s output
    still moving 25% over the first five periods (scratch run at band 0 code 0). *Cause*: after the kick the
@@ -387,12 +388,13 @@ F53. The ladder's bottom end has a bend that four or five anchors missed
    *Fix*: vn is swept at every band, and the curve is a cubic spline through anchors at bands 0, 1, 3,
    10, 20 and 31: 0.172% at tt, 25 C, 0.058% at ss, 105 C, but 0.266% at ff, -40 C, where the further
    supply's check (band 24 code 768 at 1.71 V) inherits a sag of the spline between bands 20 and 31
-   (DCO bench, signoff sim). A seventh anchor at band 26 code 256 takes that check to 0.125% on the same
-   reads (by hand).
+   (DCO bench, signoff sim). With a seventh anchor at band 26 code 256: 0.127% at ff, -40 C (DCO bench,
+   signoff sim).
 
 F54. The settled bench costs more CPU than the plan's 6 minutes here
-   *Symptom*: cpu_s 341 at ss, 105 C, 601 at ff, -40 C and 679 at tt, 25 C (DCO bench, signoff sim, each
-   beside up to ten other ngspice runs on 8 cores). *Cause, as far as measured*: the machine's load.
+   *Symptom*: cpu_s 341 at ss, 105 C, 610 at ff, -40 C, 679 at tt, 25 C and 689 at ss, -40 C (DCO
+   bench, signoff sim, each beside up to ten other ngspice runs on 8 cores). *Cause, as far as
+   measured*: the machine's load.
    The first bench spent 4.3 CPU-s a point in its CI run, and one such point (15 ns from a kick at tt)
    took 20 CPU-s in a hand run on this machine during this work, so the figures above are about four
    times what CI would show (an estimate, not measured in CI). Each timed point's operating point
