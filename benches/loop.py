@@ -1,3 +1,6 @@
+# =============================================================================
+# loop.py                        model and closed-loop benches of Plurell
+# =============================================================================
 """Loop bench: the closed Plurell loop, in the specification's two-run form.
 
 The whole closed loop on transistors costs 770 to 1,100 CPU-seconds a simulated microsecond here (run B in
@@ -33,6 +36,10 @@ Prints:
 
 With --standins GROUP[,GROUP] (dco, divider, detector) only a closed loop like run A is made, with the named
 groups as stand-ins: the bench-only closure that came before the transistor loop (make loop-swaps).
+
+With --model the script is the model bench (bench `model`): it measures the DCO's tuning curve at -40 and
+105 C, the detector's offset and noise and the divider's restart window at this corner, and runs the logic's
+twin around them from reset (lock time, the temperature ramp, both gears' bandwidths).
 """
 from __future__ import annotations
 
@@ -40,6 +47,7 @@ import argparse
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -48,6 +56,8 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
+from plurell import blocks  # noqa: E402
+from plurell import loopfit  # noqa: E402
 from plurell import measure as ms  # noqa: E402
 from plurell import model  # noqa: E402
 from plurell import ngspice as ng  # noqa: E402
@@ -422,10 +432,148 @@ def run_b(c: ng.Corner, fit: dict) -> dict:
     return fig
 
 
+# ---- 6. Model bench -----------------------------------------------------------------------------------
+
+TEMPS = (-40.0, 105.0)
+START_SEEDS = 16
+LOCK_CYCLES_MAX = 4000   # 64 us: a run that has not locked by then counts as this long
+RAMP_START = 2500        # 40 us: every start has locked by then or the lock row fails first
+RAMP_CYCLES = 937_500    # -40 to 105 C in 15 ms
+
+
+def measure_blocks(c: ng.Corner) -> tuple[dict, float]:
+    """The blocks the model takes, measured at this corner: the tuning curve at both temperature ends,
+    the detector, and the divider's restart window at every ratio."""
+    try:
+        from plurell import tuning
+    except ImportError as exc:
+        raise ng.SimulationError(f"the DCO's tuning measurement is missing: {exc}") from exc
+    cpu = 0.0
+    curves = {}
+    for t in TEMPS:
+        curves[t] = tuning.measure_tuning(c, f"tuning_{t:+.0f}", temp=t)
+        cpu += getattr(curves[t], "cpu_s", 0.0)
+    det, dt = blocks.measure_detector(c)
+    windows, wt = blocks.measure_windows(c)
+    return {"curves": curves, "detector": det, "windows": windows}, cpu + dt + wt
+
+
+def plant_args(meas: dict, ratio: int) -> dict:
+    w = meas["windows"][ratio]
+    det = meas["detector"]
+    return {"window_ns": (w.earliest_ps * 1e-3, w.latest_ps * 1e-3),
+            "offset_ps": det.offset_ps, "noise_ps": det.noise_ps}
+
+
+def lock_figures(meas: dict) -> tuple[dict[str, float], dict]:
+    """Reset to lock over both temperature ends, every ratio and START_SEEDS seeds (each seed draws
+    its own restart phases and detector noise). Also returns the logic's P0 register after each
+    first run, for the bandwidths."""
+    times, misses, p0_logic = [], 0, {}
+    for t, cv in meas["curves"].items():
+        for n in blocks.RATIOS:
+            for seed in range(START_SEEDS):
+                r = model.run_from_reset(cv, n, LOCK_CYCLES_MAX, seed=seed, stop_at_lock=True,
+                                         record=False, **plant_args(meas, n))
+                if r.lock_time_us is None or r.fail:
+                    misses += 1
+                    times.append(LOCK_CYCLES_MAX * T_REF * 1e6)
+                else:
+                    times.append(r.lock_time_us)
+                    p0_logic.setdefault((t, n), r.twin.p0)
+    fig = {"lock_time_us": max(times), "lock_time_median_us": float(np.median(times)),
+           "lock_misses": misses}
+    return fig, p0_logic
+
+
+def ramp_figures(meas: dict) -> dict[str, float]:
+    """Lock at -40 C, then the DCO moves to its 105 C curve over 15 ms, at every ratio."""
+    k0, k1 = RAMP_START, RAMP_START + RAMP_CYCLES
+    unlocked, hops, error = [], [], []
+    for n in blocks.RATIOS:
+        dco = model.BlendDco(meas["curves"][TEMPS[0]], meas["curves"][TEMPS[1]])
+        r = model.run_from_reset(dco, n, k1 + 1, ramp=(k0, k1), seed=1, **plant_args(meas, n))
+        if r.lock_cycle is None or r.lock_cycle >= k0:
+            raise ng.SimulationError(f"ramp at N = {n}: no lock before the ramp starts")
+        s = r.state[k0:k1]
+        unlocked.append(int(np.count_nonzero((s != model.S_LOCKED) & (s != model.S_HOP))))
+        hops.append(r.hops)
+        e = r.phase_error_ps[k0:k1]
+        if np.any(np.isnan(e)):
+            raise ng.SimulationError(f"ramp at N = {n}: the divider was held during the ramp")
+        error.append(float(np.max(np.abs(e))))
+    return {"ramp_unlocked_cycles": max(unlocked), "ramp_hops": min(hops),
+            "ramp_phase_error_ps": max(error)}
+
+
+def loop_params(curve, ratio: int, det, p0_register: int) -> model.Params:
+    """Warm-start parameters at the lock point of a measured curve, linearised there, with the
+    gains scaled by the P0 that the logic measured itself."""
+    band, code = loopfit.lock_point(curve, ratio)
+    lsb, p0 = loopfit.linearise(curve, band, code)
+    return model.Params(N=ratio, lsb_hz=lsb, P0=p0, P0_reg=p0_register,
+                        offset_ps=det.offset_ps, noise_ps=det.noise_ps)
+
+
+def bandwidth_figures(meas: dict, p0_logic: dict) -> dict[str, float]:
+    """-3 dB of the jitter transfer in both gears at every ratio and both temperature ends."""
+    acq, trk, gain_err = [], [], []
+    for t, cv in meas["curves"].items():
+        for n in blocks.RATIOS:
+            if (t, n) not in p0_logic:
+                raise ng.SimulationError(f"no locked run at N = {n}, {t:+.0f} C to take the logic's P0 from")
+            prm = loop_params(cv, n, meas["detector"], p0_logic[(t, n)])
+            band, code = prm.lock_point()
+            gain_err.append(100 * ((prm.p0_register - prm.P0) / prm.p_lock))
+            acq.append(model.jitter_transfer_bw_mhz(prm, "acq", f_lo=1e6))
+            trk.append(model.jitter_transfer_bw_mhz(prm, "trk", f_lo=0.3e6))
+    return {"bw_acq_mhz": loopfit.worst_outside(acq, 4.0, 6.0),
+            "bw_acq_min_mhz": min(acq), "bw_acq_max_mhz": max(acq),
+            "bw_track_mhz": max(trk), "bw_track_min_mhz": min(trk),
+            "gain_error_pct": float(max(gain_err, key=abs))}
+
+
+def ladder_figures(meas: dict) -> dict[str, float]:
+    curves = [meas["curves"][t] for t in TEMPS]
+    steps = np.concatenate([loopfit.band_steps_lsb(cv) for cv in curves])
+    band16, _ = loopfit.lock_point(curves[0], 16)
+    return {"band_step_min_lsb": float(np.min(steps)), "band_step_max_lsb": float(np.max(steps)),
+            "hop_residual_lsb": loopfit.hop_residual_lsb(curves, band16)}
+
+
+def block_figures(meas: dict) -> dict[str, float]:
+    det = meas["detector"]
+    fig = {"det_offset_ps": det.offset_ps, "det_noise_ps": det.noise_ps}
+    for n, w in meas["windows"].items():
+        fig[f"window{n}_early_ps"] = w.earliest_ps
+        fig[f"window{n}_late_ps"] = w.latest_ps
+    return fig
+
+
+def model_bench(c: ng.Corner) -> dict[str, float]:
+    t0 = time.process_time()
+    meas, cpu_spice = measure_blocks(c)
+    fig = block_figures(meas)
+    fig.update(ladder_figures(meas))
+    lock, p0_logic = lock_figures(meas)
+    fig.update(lock)
+    fig.update(bandwidth_figures(meas, p0_logic))
+    fig.update(ramp_figures(meas))
+    fig["cpu_spice_s"] = cpu_spice
+    fig["cpu_model_s"] = time.process_time() - t0
+    return fig
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--standins", default="", help="only a closure with these stand-ins: dco,divider,detector")
+    ap.add_argument("--model", action="store_true", help="the model bench: blocks measured, then the model")
     args = ap.parse_args(argv)
+    if args.model:
+        fig = model_bench(ng.Corner.from_env())
+        for k, v in fig.items():
+            print(f"{k} = {v:.6g}")
+        return 0
     standins = {x for x in args.standins.split(",") if x}
     bad = standins - {"dco", "divider", "detector"}
     if bad:
@@ -457,6 +605,6 @@ def main(argv=None) -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ng.SimulationError, ms.MeasureError, raw.RawError) as exc:
+    except (ng.SimulationError, ms.MeasureError, raw.RawError, ValueError) as exc:
         print(f"loop bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

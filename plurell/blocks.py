@@ -1,0 +1,326 @@
+# =============================================================================
+# blocks.py                      detector and divider figures for the loop model
+# =============================================================================
+"""Detector offset and noise, divider restart window and band steps, measured for the model."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import ngspice as ng
+
+F_REF = 62.5e6
+T_REF = 1.0 / F_REF
+RATIOS = (14, 16, 18)
+MODE_LINES = {14: (0, 0), 16: (1, 0), 18: (0, 1)}      # (m0, m1) of divn
+
+# the logic's flop from clk_ref's rise to div_rst_n at its pin: sky130_fd_sc_hd__dfrtp_1 clock to Q
+# (about 0.35 ns at tt) and the route; the divider's window is read against the reference edge behind it
+RELEASE_DELAY = 0.35e-9
+
+
+# ---- deck heads --------------------------------------------------------------
+
+def _head(c: ng.Corner, title: str) -> list[str]:
+    return [f"* {title}",
+            f".include {c.header}",
+            f".include {c.netlist}",
+            f".include {ng.ROOT}/analog/pll_analog.spice",
+            ".options method=trap",
+            "Vdd vdd 0 {vdd}"]
+
+
+def _inverter(name: str, out: str, inp: str, wn: float, wp: float) -> list[str]:
+    """A kit inverter with its junction areas (one finger, L = 0.15)."""
+    def dev(kind, w, rail):
+        a, p = 0.29 * w, 2 * w + 0.58
+        return (f"XM{kind}{name} {out} {inp} {rail} {rail} sky130_fd_pr__{kind}fet_01v8 w={w:g} l=0.15 "
+                f"ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}")
+    return [dev("n", wn, "0"), dev("p", wp, "vdd")]
+
+
+# ---- detector: aperture offset and timing noise ------------------------------
+
+@dataclass(frozen=True)
+class Detector:
+    offset_ps: float               # skew t_div - t_ref at the saff pins where pd is 1 half the time
+    noise_ps: float                # input-referred timing noise, rms (estimate from .noise)
+    slope_v_per_ps: float          # d's slope at its crossing, used to refer the noise to time
+
+
+def detector_deck(c: ng.Corner, steps: int = 10, span_ps: float = 40.0) -> str:
+    """refbuf and saff (the detector level), d from divn's output stage, offset by bisection,
+    then .noise on a second saff held in its integrating state."""
+    lines = _head(c, f"model bench: detector offset and noise at {c.name}")
+    lines += ["* ---- reference through the pad ----",
+              "Vref src 0 pwl(0 0 1n 0 1.8n {vdd})",
+              "Rs src ref_in 50",
+              "Cpad ref_in 0 1p",
+              "Cw_ref_in ref_in 0 3.5f",
+              "Cw_ref ref 0 9.5f",
+              "* ---- divided clock: divn's two output inverters ----",
+              ".param dly=0",
+              "Vdiv dsrc 0 pwl(0 0 {1.3n+dly} 0 {1.35n+dly} {vdd})"]
+    lines += _inverter("o1", "dqb", "dsrc", 0.42, 0.84)
+    lines += _inverter("o2", "div", "dqb", 0.84, 1.68)
+    lines += ["Cw_dqb dqb 0 1f",
+              "Cw_div div 0 6.5f",
+              "* ---- the detector, its pd into the logic ----",
+              "xdet vdd 0 ref_in ref div pd detector",
+              "Cw_pd pd 0 5f"]
+    lines += _inverter("lk", "lk", "div", 0.42, 0.64)
+    lines += _inverter("lr", "lr", "ref", 0.42, 0.64)
+    lines += _inverter("lp", "lp", "pd", 0.42, 0.64)
+    lines += ["Cw_lk lk 0 1f", "Cw_lr lr 0 1f", "Cw_lp lp 0 1f",
+              "* ---- a second saff for .noise: clk and d from DC sources ----",
+              "Vnc nclk 0 0",
+              "Vnd nd 0 dc 0.9 ac 1",
+              "xn vdd 0 nclk nd nq nqb saff",
+              "Cw_nq nq 0 5f",
+              "Cw_nqb nqb 0 1.25f"]
+    half = span_ps * 1e-12
+    ctl = f"""
+.control
+set num_threads=1
+* ---- alignment of d's crossing onto ref's ----
+tran 5p 3n
+let vh = v(vdd)[0]/2
+meas tran a_ref when v(ref)=$&vh rise=1 > /dev/null
+meas tran a_div when v(div)=$&vh rise=1 > /dev/null
+let da = a_ref - a_div
+set da_s = "$&da"
+destroy all
+setplot const
+let base = $da_s
+let lo = base - {half:.4e}
+let hi = base + {half:.4e}
+let k = 0
+let n1 = 0
+let n0 = 0
+let sk1 = 0
+let sk0 = 0
+* ---- bisection: pd = 1 while d comes early ----
+while k < {steps}
+  setplot const
+  let mid = (lo + hi)/2
+  alterparam dly = $&mid
+  reset
+  tran 2p 3n
+  let vh = v(vdd)[0]/2
+  meas tran b_ref when v(ref)=$&vh rise=1 > /dev/null
+  meas tran b_div when v(div)=$&vh rise=1 > /dev/null
+  let tq = b_ref + 0.8n
+  meas tran b_q find v(pd) at=$&tq > /dev/null
+  let s = b_div - b_ref
+  set s_s = "$&s"
+  set q_s = "$&b_q"
+  set vh_s = "$&vh"
+  destroy all
+  setplot const
+  let s = $s_s
+  let qv = $q_s
+  if qv > $vh_s
+    let lo = mid
+    let sk1 = s
+    let n1 = n1 + 1
+  else
+    let hi = mid
+    let sk0 = s
+    let n0 = n0 + 1
+  end
+  let k = k + 1
+end
+* ---- a clear decision: integration time and d's slope ----
+let dd = lo - 20p
+alterparam dly = $&dd
+reset
+tran 2p 3n
+let vh = v(vdd)[0]/2
+let vo = v(vdd)[0] - 0.4
+let v3 = v(vdd)[0]*0.3
+let v7 = v(vdd)[0]*0.7
+meas tran c_ref when v(ref)=$&vh rise=1 > /dev/null
+meas tran c_tr trig v(div) val=$&v3 rise=1 targ v(div) val=$&v7 rise=1 > /dev/null
+meas tran c_o1 when v(xdet.xsaff.o1)=$&vo fall=1 from=c_ref > /dev/null
+let c_sl = 0.4*v(vdd)[0]/c_tr
+let tint = c_o1 - c_ref
+let fnb = 1/(2*tint)
+set sl_s = "$&c_sl"
+set fnb_s = "$&fnb"
+destroy all
+setplot const
+* ---- noise, an estimate: the second saff held where it integrates (see the note in the bench) ----
+let gpos = 1
+let vcf = 0.7
+while gpos > 0
+  op
+  let vdv = v(vdd)
+  let vc = vcf*vdv/1.8
+  alter Vnc dc = $&vc
+  let dlo = 0.38*vdv
+  let dhi = 0.62*vdv
+  dc Vnd $&dlo $&dhi 1m
+  let g = deriv(v(xn.o1)-v(xn.o2))
+  meas dc n_gp max g > /dev/null
+  meas dc n_bal when v(xn.o1)=v(xn.o2) > /dev/null
+  set gp_s = "$&n_gp"
+  set bal_s = "$&n_bal"
+  destroy all
+  setplot const
+  let gpos = $gp_s
+  let vcf = vcf - 0.05
+  if vcf < 0.5
+    break
+  end
+end
+alter Vnd dc = $bal_s
+noise v(xn.o1,xn.o2) Vnd dec 20 1e5 $fnb_s
+setplot noise2
+let nps = inoise_total/$sl_s*1e12
+set nps_s = "$&nps"
+setplot const
+if n1 > 0
+  if n0 > 0
+    let off = (sk1 + sk0)/2*1e12
+    echo "DET offset $&off"
+  end
+end
+echo "DET slope $sl_s"
+if gpos < 0
+  echo "DET noise $nps_s"
+end
+.endc
+.end
+"""
+    return "\n".join(lines) + "\n" + ctl.lstrip("\n")
+
+
+def parse_detector(log: str) -> Detector:
+    """Offset, noise and slope from the DET lines; a missing or garbled line fails."""
+    vals: dict[str, float] = {}
+    for fields in ng.result_lines(log, "DET"):
+        if len(fields) != 2:
+            raise ng.SimulationError(f"garbled detector line: DET {' '.join(fields)}")
+        try:
+            vals[fields[0]] = float(fields[1])
+        except ValueError as exc:
+            raise ng.SimulationError(f"garbled detector line: DET {' '.join(fields)}") from exc
+    missing = [k for k in ("offset", "noise", "slope") if k not in vals]
+    if missing:
+        raise ng.SimulationError("detector run gave no " + ", ".join(missing)
+                                 + " (bracket not held, or the noise bias not found)")
+    if not all(np.isfinite(v) for v in vals.values()) or vals["noise"] <= 0 or vals["slope"] <= 0:
+        raise ng.SimulationError(f"detector run gave unusable figures {vals}")
+    return Detector(vals["offset"], vals["noise"], vals["slope"] * 1e-12)
+
+
+def measure_detector(c: ng.Corner, name: str = "detector") -> tuple[Detector, float]:
+    log, cpu = ng.run(detector_deck(c), name, c.run_dir)
+    return parse_detector(log), cpu
+
+
+# ---- divider: where the first divided edge lands after a restart -------------
+
+@dataclass(frozen=True)
+class RestartWindow:
+    ratio: int
+    landing_ps: np.ndarray         # first divided edge minus the ideal reference edge, one a release phase
+    step_ps: float                 # spacing of the release phases
+
+    # the sweep samples the window a step apart, so each end is widened by half a step
+    @property
+    def earliest_ps(self) -> float:
+        return float(np.min(self.landing_ps)) - self.step_ps / 2
+
+    @property
+    def latest_ps(self) -> float:
+        return float(np.max(self.landing_ps)) + self.step_ps / 2
+
+    @property
+    def width_ps(self) -> float:
+        return self.latest_ps - self.earliest_ps
+
+
+def divider_deck(c: ng.Corner, phases: int = 12) -> str:
+    """div2 and divn (the divider level) on a DCO-like clock at N * 62.5 MHz for N = 14, 16, 18; the
+    release of div_rst_n swept over one div2 period (two clock periods) in `phases` steps."""
+    lines = _head(c, f"model bench: divider restart window at {c.name}")
+    lines += [".param fin=1e9 mm0=1 mm1=0 trel=12.3n",
+              "* ---- clock: source through 50 ohm and two kit inverters (a d2s output's edges) ----",
+              "Vclk src 0 pulse(0 {vdd} 0 50p 50p {0.5/fin-50p} {1/fin})",
+              "Rclk src a 50"]
+    lines += _inverter("a", "b", "a", 1, 2)
+    lines += _inverter("b", "ck_dv", "b", 2, 4)
+    lines += ["Cw_b b 0 1f",
+              "Cw_ck_dv ck_dv 0 2.75f",
+              "* ---- restart from the logic: 100 ps edge through 2 kohm ----",
+              "Vrst rsts 0 pwl(0 0 {trel} 0 {trel+100p} {vdd})",
+              "Rrst rsts rst_n 2k",
+              "Cw_rst rst_n 0 5f",
+              "Vm0 m0s 0 {mm0*vdd}", "Rm0 m0s m0 2k",
+              "Vm1 m1s 0 {mm1*vdd}", "Rm1 m1s m1 2k",
+              "xdiv vdd 0 ck_dv rst_n m0 m1 div divider",
+              "Cw_div div 0 6.5f",
+              "* ---- detector input and the logic's div_clk input ----"]
+    lines += _inverter("l", "dl", "div", 1, 2)
+    lines += ["XMNg 0 div 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+              "Cw_dl dl 0 1f"]
+    ctl = [".control", "set num_threads=1"]
+    for n in RATIOS:
+        f = n * F_REF
+        tp = 1.0 / f
+        t0 = 12.3 * tp
+        m0, m1 = MODE_LINES[n]
+        tstop = t0 + 0.1e-9 + T_REF + 4 * tp
+        ctl += ["setplot const",
+                f"alterparam fin = {f:.6e}",
+                f"alterparam mm0 = {m0}",
+                f"alterparam mm1 = {m1}",
+                "let k = 0",
+                f"while k < {phases}",
+                "  setplot const",
+                f"  let tr = {t0:.5e} + k*{2 * tp / phases:.5e}",
+                "  alterparam trel = $&tr",
+                "  reset",
+                f"  tran {tp / 51:.4e} {tstop:.5e} 0 {tp / 51:.4e}",
+                "  let vh = v(vdd)[0]/2",
+                "  meas tran w_rel when v(rst_n)=$&vh rise=1 > /dev/null",
+                "  meas tran w_div when v(div)=$&vh rise=1 from=w_rel > /dev/null",
+                "  let lat = w_div - w_rel",
+                f"  echo \"WIN {n} $&k $&lat\"",
+                "  destroy all",
+                "  setplot const",
+                "  let k = k + 1",
+                "end"]
+    ctl += [".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n"
+
+
+def parse_windows(log: str, phases: int) -> dict[int, RestartWindow]:
+    """Landing of the first divided edge against the ideal reference edge, T_REF after the edge
+    that launched the release (RELEASE_DELAY before it), for every ratio."""
+    lat: dict[int, dict[int, float]] = {n: {} for n in RATIOS}
+    for fields in ng.result_lines(log, "WIN"):
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            n, k, x = int(fields[0]), int(float(fields[1])), float(fields[2])
+            lat[n][k] = x
+        except (ValueError, KeyError) as exc:
+            raise ng.SimulationError(f"garbled window line: WIN {' '.join(fields)}") from exc
+    out = {}
+    for n in RATIOS:
+        if sorted(lat[n]) != list(range(phases)):
+            raise ng.SimulationError(f"divider window at N = {n}: {len(lat[n])} of {phases} phases measured")
+        x = np.array([lat[n][k] for k in range(phases)])
+        if not np.all(np.isfinite(x)) or np.any(x <= 0):
+            raise ng.SimulationError(f"divider window at N = {n}: no divided edge after a release")
+        out[n] = RestartWindow(n, (x + RELEASE_DELAY - T_REF) * 1e12, 2e12 / (n * F_REF) / phases)
+    return out
+
+
+def measure_windows(c: ng.Corner, phases: int = 12) -> tuple[dict[int, RestartWindow], float]:
+    log, cpu = ng.run(divider_deck(c, phases), "window", c.run_dir)
+    return parse_windows(log, phases), cpu

@@ -1,0 +1,90 @@
+# =============================================================================
+# test_blocks.py                  detector and divider figures from their logs
+# =============================================================================
+import numpy as np
+import pytest
+
+from plurell import blocks as B
+from plurell.ngspice import SimulationError
+
+
+DET_LOG = """Doing analysis at TEMP = 25.000000
+DET offset 6.287
+DET slope 1.09482E+10
+DET noise 0.189266
+"""
+
+
+def test_detector_figures_from_its_log():
+    d = B.parse_detector(DET_LOG)
+    assert d.offset_ps == pytest.approx(6.287)
+    assert d.noise_ps == pytest.approx(0.189266)
+    assert d.slope_v_per_ps == pytest.approx(1.09482e-2)
+
+
+@pytest.mark.parametrize("drop", ["offset", "noise", "slope"])
+def test_detector_line_missing_fails(drop):
+    log = "\n".join(ln for ln in DET_LOG.splitlines() if f"DET {drop}" not in ln)
+    with pytest.raises(SimulationError):
+        B.parse_detector(log)
+
+
+@pytest.mark.parametrize("bad", ["DET offset", "DET offset six", "DET noise -0.2"])
+def test_detector_line_garbled_fails(bad):
+    log = DET_LOG.replace("DET offset 6.287", bad) if bad.startswith("DET offset") else \
+        DET_LOG.replace("DET noise 0.189266", bad)
+    with pytest.raises(SimulationError):
+        B.parse_detector(log)
+
+
+def window_log(lat_s: dict[int, list[float]]) -> str:
+    return "\n".join(f"WIN {n} {k} {x:.6e}" for n, xs in lat_s.items() for k, x in enumerate(xs))
+
+
+def test_window_against_the_reference_edge():
+    # latency 16.0 ns after the release; the launching reference edge is RELEASE_DELAY earlier and
+    # the ideal one T_REF = 16 ns after it, so the landing is +0.35 ns; the ends widen by half a step
+    lats = {n: [16.0e-9 - 0.1e-9 * k for k in range(4)] for n in B.RATIOS}
+    w = B.parse_windows(window_log(lats), 4)
+    w16 = w[16]
+    assert w16.landing_ps[0] == pytest.approx(350.0, abs=1e-3)
+    assert w16.landing_ps[3] == pytest.approx(50.0, abs=1e-3)
+    step = 2e12 / 1e9 / 4                      # two 1 GHz periods over four phases: 500 ps
+    assert w16.step_ps == pytest.approx(step)
+    assert w16.earliest_ps == pytest.approx(50.0 - step / 2)
+    assert w16.latest_ps == pytest.approx(350.0 + step / 2)
+    assert w16.width_ps == pytest.approx(300.0 + step)
+    assert w[14].step_ps == pytest.approx(2e12 / 875e6 / 4)
+
+
+def test_window_with_a_phase_missing_fails():
+    lats = {n: [16e-9] * 4 for n in B.RATIOS}
+    lines = window_log(lats).splitlines()
+    with pytest.raises(SimulationError):
+        B.parse_windows("\n".join(lines[:-1]), 4)
+
+
+@pytest.mark.parametrize("bad", ["WIN 16 2", "WIN 16 2 x", "WIN 15 2 1e-8"])
+def test_window_garbled_line_fails(bad):
+    lats = {n: [16e-9] * 4 for n in B.RATIOS}
+    with pytest.raises(SimulationError):
+        B.parse_windows(window_log(lats) + "\n" + bad, 4)
+
+
+def test_window_without_an_edge_fails():
+    lats = {n: [16e-9] * 4 for n in B.RATIOS}
+    lats[18][1] = -1.0
+    with pytest.raises(SimulationError):
+        B.parse_windows(window_log(lats), 4)
+
+
+def test_decks_name_their_blocks_and_steps():
+    class C:
+        name, header, netlist = "tt", "h.spice", "n.spice"
+    det = B.detector_deck(C)
+    assert "xdet vdd 0 ref_in ref div pd detector" in det
+    assert "noise v(xn.o1,xn.o2)" in det and "set num_threads=1" in det
+    win = B.divider_deck(C, phases=5)
+    assert "xdiv vdd 0 ck_dv rst_n m0 m1 div divider" in win
+    assert win.count("while k < 5") == 3
+    assert np.all([f"WIN {n}" in win for n in B.RATIOS])
