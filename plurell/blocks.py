@@ -243,7 +243,7 @@ class RestartWindow:
         return self.latest_ps - self.earliest_ps
 
 
-def divider_deck(c: ng.Corner, phases: int = 12) -> str:
+def divider_deck(c: ng.Corner, phases: int = 8) -> str:
     """div2 and divn (the divider level) on a DCO-like clock at N * 62.5 MHz for N = 14, 16, 18; the
     release of div_rst_n swept over one div2 period (two clock periods) in `phases` steps."""
     lines = _head(c, f"model bench: divider restart window at {c.name}")
@@ -271,9 +271,9 @@ def divider_deck(c: ng.Corner, phases: int = 12) -> str:
     for n in RATIOS:
         f = n * F_REF
         tp = 1.0 / f
-        t0 = 12.3 * tp
+        t0 = 4.3 * tp
         m0, m1 = MODE_LINES[n]
-        tstop = t0 + 0.1e-9 + T_REF + 4 * tp
+        tstop = t0 + T_REF + 5 * tp
         ctl += ["setplot const",
                 f"alterparam fin = {f:.6e}",
                 f"alterparam mm0 = {m0}",
@@ -321,6 +321,6 @@ def parse_windows(log: str, phases: int) -> dict[int, RestartWindow]:
     return out
 
 
-def measure_windows(c: ng.Corner, phases: int = 12) -> tuple[dict[int, RestartWindow], float]:
+def measure_windows(c: ng.Corner, phases: int = 8) -> tuple[dict[int, RestartWindow], float]:
     log, cpu = ng.run(divider_deck(c, phases), "window", c.run_dir)
     return parse_windows(log, phases), cpu
