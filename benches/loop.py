@@ -467,8 +467,8 @@ def plant_args(meas: dict, ratio: int) -> dict:
 
 def lock_figures(meas: dict) -> tuple[dict[str, float], dict]:
     """Reset to lock over both temperature ends, every ratio and START_SEEDS seeds (each seed draws
-    its own restart phases and detector noise). Also returns the logic's P0 register after each
-    first run, for the bandwidths."""
+    its own restart phases and detector noise). Also returns the logic's P0 register, band and
+    integral at the first lock of each case, for the bandwidths."""
     times, misses, p0_logic = [], 0, {}
     for t, cv in meas["curves"].items():
         for n in blocks.RATIOS:
@@ -480,7 +480,7 @@ def lock_figures(meas: dict) -> tuple[dict[str, float], dict]:
                     times.append(LOCK_CYCLES_MAX * T_REF * 1e6)
                 else:
                     times.append(r.lock_time_us)
-                    p0_logic.setdefault((t, n), r.twin.p0)
+                    p0_logic.setdefault((t, n), (r.twin.p0, r.twin.band, r.twin.integ / 64))
     fig = {"lock_time_us": max(times), "lock_time_median_us": float(np.median(times)),
            "lock_misses": misses}
     return fig, p0_logic
@@ -506,10 +506,10 @@ def ramp_figures(meas: dict) -> dict[str, float]:
             "ramp_phase_error_ps": max(error)}
 
 
-def loop_params(curve, ratio: int, det, p0_register: int) -> model.Params:
-    """Warm-start parameters at the lock point of a measured curve, linearised there, with the
-    gains scaled by the P0 that the logic measured itself."""
-    band, code = loopfit.lock_point(curve, ratio)
+def loop_params(curve, ratio: int, det, logic: tuple[int, int, float]) -> model.Params:
+    """Warm-start parameters at the point where the logic locked, the measured curve linearised
+    there, with the gains scaled by the P0 that the logic measured itself."""
+    p0_register, band, code = logic
     lsb, p0 = loopfit.linearise(curve, band, code)
     return model.Params(N=ratio, lsb_hz=lsb, P0=p0, P0_reg=p0_register,
                         offset_ps=det.offset_ps, noise_ps=det.noise_ps)
@@ -523,7 +523,6 @@ def bandwidth_figures(meas: dict, p0_logic: dict) -> dict[str, float]:
             if (t, n) not in p0_logic:
                 raise ng.SimulationError(f"no locked run at N = {n}, {t:+.0f} C to take the logic's P0 from")
             prm = loop_params(cv, n, meas["detector"], p0_logic[(t, n)])
-            band, code = prm.lock_point()
             gain_err.append(100 * ((prm.p0_register - prm.P0) / prm.p_lock))
             acq.append(model.jitter_transfer_bw_mhz(prm, "acq", f_lo=1e6))
             trk.append(model.jitter_transfer_bw_mhz(prm, "trk", f_lo=0.3e6))
