@@ -16,9 +16,12 @@ T_REF = 1.0 / F_REF
 RATIOS = (14, 16, 18)
 MODE_LINES = {14: (0, 0), 16: (1, 0), 18: (0, 1)}      # (m0, m1) of divn
 
-# the logic's flop from clk_ref's rise to div_rst_n at its pin: sky130_fd_sc_hd__dfrtp_1 clock to Q
-# (about 0.35 ns at tt) and the route; the divider's window is read against the reference edge behind it
-RELEASE_DELAY = 0.35e-9
+# clk_ref's rise to div_rst_n at the divider: the logic's flop, sky130_fd_sc_hd__dfrtp_4 clock to Q
+# into 5 fF with a 50 ps clock edge, from the kit's Liberty (tt 1v80 25C, ss 1v60 100C, ff 1v95 n40C)
+RELEASE_DELAY = {"tt": 0.39e-9, "ss": 0.79e-9, "ff": 0.25e-9}
+
+# div_rst_n low this long before a release, so that the counter is cleared
+HOLD_LOW = 24e-9
 
 
 # ---- deck heads --------------------------------------------------------------
@@ -271,7 +274,7 @@ def divider_deck(c: ng.Corner, phases: int = 8) -> str:
     for n in RATIOS:
         f = n * F_REF
         tp = 1.0 / f
-        t0 = 4.3 * tp
+        t0 = HOLD_LOW + 0.3 * tp
         m0, m1 = MODE_LINES[n]
         tstop = t0 + T_REF + 5 * tp
         ctl += ["setplot const",
@@ -298,9 +301,9 @@ def divider_deck(c: ng.Corner, phases: int = 8) -> str:
     return "\n".join(lines + ctl) + "\n"
 
 
-def parse_windows(log: str, phases: int) -> dict[int, RestartWindow]:
+def parse_windows(log: str, phases: int, release_delay: float) -> dict[int, RestartWindow]:
     """Landing of the first divided edge against the ideal reference edge, T_REF after the edge
-    that launched the release (RELEASE_DELAY before it), for every ratio."""
+    that launched the release (release_delay before it), for every ratio."""
     lat: dict[int, dict[int, float]] = {n: {} for n in RATIOS}
     for fields in ng.result_lines(log, "WIN"):
         try:
@@ -317,10 +320,12 @@ def parse_windows(log: str, phases: int) -> dict[int, RestartWindow]:
         x = np.array([lat[n][k] for k in range(phases)])
         if not np.all(np.isfinite(x)) or np.any(x <= 0):
             raise ng.SimulationError(f"divider window at N = {n}: no divided edge after a release")
-        out[n] = RestartWindow(n, (x + RELEASE_DELAY - T_REF) * 1e12, 2e12 / (n * F_REF) / phases)
+        out[n] = RestartWindow(n, (x + release_delay - T_REF) * 1e12, 2e12 / (n * F_REF) / phases)
     return out
 
 
 def measure_windows(c: ng.Corner, phases: int = 8) -> tuple[dict[int, RestartWindow], float]:
+    if c.process not in RELEASE_DELAY:
+        raise ng.SimulationError(f"no release delay of the logic for process '{c.process}'")
     log, cpu = ng.run(divider_deck(c, phases), "window", c.run_dir)
-    return parse_windows(log, phases), cpu
+    return parse_windows(log, phases, RELEASE_DELAY[c.process]), cpu

@@ -42,10 +42,10 @@ def window_log(lat_s: dict[int, list[float]]) -> str:
 
 
 def test_window_against_the_reference_edge():
-    # latency 16.0 ns after the release; the launching reference edge is RELEASE_DELAY earlier and
-    # the ideal one T_REF = 16 ns after it, so the landing is +0.35 ns; the ends widen by half a step
+    # latency 16.0 ns after the release; the launching reference edge is 0.35 ns earlier and the
+    # ideal one T_REF = 16 ns after it, so the landing is +0.35 ns; the ends widen by half a step
     lats = {n: [16.0e-9 - 0.1e-9 * k for k in range(4)] for n in B.RATIOS}
-    w = B.parse_windows(window_log(lats), 4)
+    w = B.parse_windows(window_log(lats), 4, 0.35e-9)
     w16 = w[16]
     assert w16.landing_ps[0] == pytest.approx(350.0, abs=1e-3)
     assert w16.landing_ps[3] == pytest.approx(50.0, abs=1e-3)
@@ -61,21 +61,21 @@ def test_window_with_a_phase_missing_fails():
     lats = {n: [16e-9] * 4 for n in B.RATIOS}
     lines = window_log(lats).splitlines()
     with pytest.raises(SimulationError):
-        B.parse_windows("\n".join(lines[:-1]), 4)
+        B.parse_windows("\n".join(lines[:-1]), 4, 0.35e-9)
 
 
 @pytest.mark.parametrize("bad", ["WIN 16 2", "WIN 16 2 x", "WIN 15 2 1e-8"])
 def test_window_garbled_line_fails(bad):
     lats = {n: [16e-9] * 4 for n in B.RATIOS}
     with pytest.raises(SimulationError):
-        B.parse_windows(window_log(lats) + "\n" + bad, 4)
+        B.parse_windows(window_log(lats) + "\n" + bad, 4, 0.35e-9)
 
 
 def test_window_without_an_edge_fails():
     lats = {n: [16e-9] * 4 for n in B.RATIOS}
     lats[18][1] = -1.0
     with pytest.raises(SimulationError):
-        B.parse_windows(window_log(lats), 4)
+        B.parse_windows(window_log(lats), 4, 0.35e-9)
 
 
 def test_decks_name_their_blocks_and_steps():
@@ -88,3 +88,10 @@ def test_decks_name_their_blocks_and_steps():
     assert "xdiv vdd 0 ck_dv rst_n m0 m1 div divider" in win
     assert win.count("while k < 5") == 3
     assert np.all([f"WIN {n}" in win for n in B.RATIOS])
+
+
+def test_window_needs_a_known_process(tmp_path):
+    from plurell.ngspice import Corner
+    c = Corner("x", "nokit", 1.8, 25, "1", tmp_path, tmp_path / "h", tmp_path / "n")
+    with pytest.raises(SimulationError):
+        B.measure_windows(c)
