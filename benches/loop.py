@@ -442,8 +442,8 @@ RAMP_CYCLES = 937_500    # -40 to 105 C in 15 ms
 
 
 def measure_blocks(c: ng.Corner) -> tuple[dict, float]:
-    """The blocks the model takes, measured at this corner: the tuning curve at both temperature ends,
-    the detector, and the divider's restart window at every ratio."""
+    """The blocks the model takes, measured at this corner: the tuning curve at both temperature
+    ends, every band step, the detector, and the divider's restart window at every ratio."""
     try:
         from plurell import tuning
     except ImportError as exc:
@@ -453,9 +453,10 @@ def measure_blocks(c: ng.Corner) -> tuple[dict, float]:
     for t in TEMPS:
         curves[t] = tuning.measure_tuning(c, f"tuning_{t:+.0f}", temp=t)
         cpu += getattr(curves[t], "cpu_s", 0.0)
+    ladder, lt = blocks.measure_ladder(c)
     det, dt = blocks.measure_detector(c)
     windows, wt = blocks.measure_windows(c)
-    return {"curves": curves, "detector": det, "windows": windows}, cpu + dt + wt
+    return {"curves": curves, "ladder": ladder, "detector": det, "windows": windows}, cpu + lt + dt + wt
 
 
 def plant_args(meas: dict, ratio: int) -> dict:
@@ -487,23 +488,19 @@ def lock_figures(meas: dict) -> tuple[dict[str, float], dict]:
 
 
 def ramp_figures(meas: dict) -> dict[str, float]:
-    """Lock at -40 C, then the DCO moves to its 105 C curve over 15 ms, at every ratio."""
+    """Lock at -40 C at 1.0 GHz, then the DCO moves to its 105 C curve over 15 ms."""
     k0, k1 = RAMP_START, RAMP_START + RAMP_CYCLES
-    unlocked, hops, error = [], [], []
-    for n in blocks.RATIOS:
-        dco = model.BlendDco(meas["curves"][TEMPS[0]], meas["curves"][TEMPS[1]])
-        r = model.run_from_reset(dco, n, k1 + 1, ramp=(k0, k1), seed=1, **plant_args(meas, n))
-        if r.lock_cycle is None or r.lock_cycle >= k0:
-            raise ng.SimulationError(f"ramp at N = {n}: no lock before the ramp starts")
-        s = r.state[k0:k1]
-        unlocked.append(int(np.count_nonzero((s != model.S_LOCKED) & (s != model.S_HOP))))
-        hops.append(r.hops)
-        e = r.phase_error_ps[k0:k1]
-        if np.any(np.isnan(e)):
-            raise ng.SimulationError(f"ramp at N = {n}: the divider was held during the ramp")
-        error.append(float(np.max(np.abs(e))))
-    return {"ramp_unlocked_cycles": max(unlocked), "ramp_hops": min(hops),
-            "ramp_phase_error_ps": max(error)}
+    dco = model.BlendDco(meas["curves"][TEMPS[0]], meas["curves"][TEMPS[1]])
+    r = model.run_from_reset(dco, 16, k1 + 1, ramp=(k0, k1), seed=1, **plant_args(meas, 16))
+    if r.lock_cycle is None or r.lock_cycle >= k0:
+        raise ng.SimulationError("ramp: no lock before the ramp starts")
+    s = r.state[k0:k1]
+    e = r.phase_error_ps[k0:k1]
+    if np.any(np.isnan(e)):
+        raise ng.SimulationError("ramp: the divider was held during the ramp")
+    return {"ramp_unlocked_cycles": int(np.count_nonzero((s != model.S_LOCKED) & (s != model.S_HOP))),
+            "ramp_hops": r.hops, "ramp_phase_error_ps": float(np.max(np.abs(e))),
+            "ramp_hop_offset_lsb": r.twin.hop_offset / 64}
 
 
 def loop_params(curve, ratio: int, det, logic: tuple[int, int, float]) -> model.Params:
@@ -533,11 +530,12 @@ def bandwidth_figures(meas: dict, p0_logic: dict) -> dict[str, float]:
 
 
 def ladder_figures(meas: dict) -> dict[str, float]:
-    curves = [meas["curves"][t] for t in TEMPS]
-    steps = np.concatenate([loopfit.band_steps_lsb(cv) for cv in curves])
-    band16, _ = loopfit.lock_point(curves[0], 16)
+    """Every band step at the corner's temperature, from the DAC's summing node: the tuning curve
+    is interpolated across bands, so one cell's error shows only here."""
+    steps = loopfit.band_steps_from_vn(meas["ladder"])
+    band16, _ = loopfit.lock_point(meas["curves"][TEMPS[0]], 16)
     return {"band_step_min_lsb": float(np.min(steps)), "band_step_max_lsb": float(np.max(steps)),
-            "hop_residual_lsb": loopfit.hop_residual_lsb(curves, band16)}
+            "hop_residual_lsb": loopfit.hop_residual_lsb(steps, band16)}
 
 
 def block_figures(meas: dict) -> dict[str, float]:

@@ -329,3 +329,64 @@ def measure_windows(c: ng.Corner, phases: int = 8) -> tuple[dict[int, RestartWin
         raise ng.SimulationError(f"no release delay of the logic for process '{c.process}'")
     log, cpu = ng.run(divider_deck(c, phases), "window", c.run_dir)
     return parse_windows(log, phases, RELEASE_DELAY[c.process]), cpu
+
+
+# ---- band ladder: vn at every band's codes 0 and 512 --------------------------
+
+LADDER_CODES = (0, 512)
+
+
+def ladder_points() -> list[tuple[int, int]]:
+    return [(b, k) for b in range(32) for k in (LADDER_CODES if b % 2 == 0 else LADDER_CODES[::-1])]
+
+
+def ladder_deck(c: ng.Corner) -> str:
+    """dco_core with every DAC line on a source through 2 kohm, and one operating point at every
+    band's codes 0 and 512, printing the summing node vn."""
+    lines = [f"* model bench: band ladder at {c.name}",
+             f".include {c.header}",
+             f".include {c.netlist}",
+             f".include {ng.ROOT}/analog/pll_analog.spice",
+             "Vsup vdd 0 {vdd}",
+             "Ven en_s 0 {vdd}", "Ren en_s en 2k",
+             "Cload fclk 0 150f",
+             "xdiv2 vdd 0 ck_dv q2 div2",
+             "Cw_ck_dv ck_dv 0 2.75f", "Cw_q2 q2 0 2.75f"]
+    for n in ng.CODE_LINES:
+        lines += [f"V{n} {n}_s 0 0", f"R{n} {n}_s {n} 2k"]
+    ports = " ".join(["vdd", "0", "en"] + ng.CODE_LINES + ["fclk", "ck_dv"])
+    lines.append(f"xp {ports} dco_core")
+    ctl = [".control", "set num_threads=1"]
+    state: dict[str, int] = {}
+    for k, (b, code) in enumerate(ladder_points()):
+        for n, x in ng.code_levels(b, code).items():
+            if state.get(n) != x:
+                ctl.append(f"alter v{n} dc={c.vdd if x else 0}")
+                state[n] = x
+        ctl += ["op", f"echo \"LAD {k} $&v(xp.vn)\"", "destroy all"]
+    ctl += [".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n"
+
+
+def parse_ladder(log: str) -> dict[tuple[int, int], float]:
+    """vn (V) at every ladder point; a missing, repeated or garbled line fails."""
+    pts = ladder_points()
+    vn: dict[tuple[int, int], float] = {}
+    for fields in ng.result_lines(log, "LAD"):
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            point, v = pts[int(float(fields[0]))], float(fields[1])
+        except (ValueError, IndexError) as exc:
+            raise ng.SimulationError(f"garbled ladder line: LAD {' '.join(fields)}") from exc
+        if point in vn or not np.isfinite(v):
+            raise ng.SimulationError(f"ladder line repeated or not finite: LAD {' '.join(fields)}")
+        vn[point] = v
+    if len(vn) != len(pts):
+        raise ng.SimulationError(f"band ladder: {len(vn)} of {len(pts)} points")
+    return vn
+
+
+def measure_ladder(c: ng.Corner) -> tuple[dict[tuple[int, int], float], float]:
+    log, cpu = ng.run(ladder_deck(c), "ladder", c.run_dir)
+    return parse_ladder(log), cpu

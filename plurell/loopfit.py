@@ -53,30 +53,6 @@ def linearise(curve, band: int, code: float, span: int = 16) -> tuple[float, flo
     return lsb, f / lsb - BAND_STEP * band - code
 
 
-def band_steps_lsb(curve) -> np.ndarray:
-    """Band step of each adjacent pair in fine LSB: the code c of band b at which f(b, c) equals
-    f(b + 1, 0). A pair whose step lies outside band b's fine range fails."""
-    codes = np.arange(FINE_MAX + 1)
-    steps = []
-    for b in range(BANDS - 1):
-        f = _band_codes(curve, b)
-        target = float(curve.f_hz(b + 1, 0))
-        if not f[0] <= target <= f[-1]:
-            raise ValueError(f"band {b + 1} starts outside band {b}'s fine range")
-        steps.append(float(np.interp(target, f, codes)))
-    return np.array(steps)
-
-
-def hop_residual_lsb(curves, band_lock: int) -> float:
-    """Largest |step(b) - step(band_lock)| over every band pair and every curve: the error of a
-    hop that uses the step learnt at the lock band of the first curve."""
-    ref = band_steps_lsb(curves[0])[min(band_lock, BANDS - 2)]
-    worst = 0.0
-    for cv in curves:
-        worst = max(worst, float(np.max(np.abs(band_steps_lsb(cv) - ref))))
-    return worst
-
-
 def worst_outside(values, lo: float, hi: float) -> float:
     """The value deepest outside [lo, hi], or nearest an edge when all lie inside; relative to
     the window's half width, so both edges weigh alike."""
@@ -87,3 +63,24 @@ def worst_outside(values, lo: float, hi: float) -> float:
         raise ValueError("empty window")
     centre, half = (lo + hi) / 2, (hi - lo) / 2
     return float(x[np.argmax(np.abs(x - centre) / half)])
+
+
+def band_steps_from_vn(vn: dict) -> np.ndarray:
+    """Band steps in fine LSB from the DAC's summing node alone, at codes 0 and 512 of every band.
+    The ring's frequency rises with vn, so the step is the code of band b at which vn reaches
+    vn(b + 1, 0), taken on the line through codes 0 and 512 (the step lies near 512, where the
+    line is exact). A band whose vn does not rise with the code fails."""
+    steps = []
+    for b in range(BANDS - 1):
+        v0, v1 = vn[(b, 0)], vn[(b, BAND_STEP)]
+        if not v1 > v0:
+            raise ValueError(f"band {b}: vn does not rise with the code")
+        steps.append(BAND_STEP * (vn[(b + 1, 0)] - v0) / (v1 - v0))
+    return np.array(steps)
+
+
+def hop_residual_lsb(steps, band_lock: int) -> float:
+    """Largest |step(b) - step(band_lock)| over every band pair: the residual of a hop that uses
+    the step learnt at the lock band."""
+    s = np.asarray(steps, dtype=float)
+    return float(np.max(np.abs(s - s[min(band_lock, BANDS - 2)])))

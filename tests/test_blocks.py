@@ -95,3 +95,41 @@ def test_window_needs_a_known_process(tmp_path):
     c = Corner("x", "nokit", 1.8, 25, "1", tmp_path, tmp_path / "h", tmp_path / "n")
     with pytest.raises(SimulationError):
         B.measure_windows(c)
+
+
+def ladder_log(skip=None, extra=""):
+    rows = []
+    for k, (b, c) in enumerate(B.ladder_points()):
+        if k != skip:
+            rows.append(f"LAD {k} {0.5 + 0.001 * (512 * b + c) / 512:.6f}")
+    return "\n".join(rows) + "\n" + extra
+
+
+def test_ladder_points_and_values():
+    pts = B.ladder_points()
+    assert len(pts) == 64 and len(set(pts)) == 64
+    vn = B.parse_ladder(ladder_log())
+    assert vn[(0, 0)] == pytest.approx(0.5)
+    assert vn[(3, 512)] == pytest.approx(0.5 + 0.001 * (1536 + 512) / 512, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["missing", "repeated", "garbled"])
+def test_ladder_bad_lines_fail(case):
+    if case == "missing":
+        log = ladder_log(skip=40)
+    elif case == "repeated":
+        log = ladder_log(extra="LAD 5 0.6")
+    else:
+        log = ladder_log(extra="LAD 5 x")
+    with pytest.raises(SimulationError):
+        B.parse_ladder(log)
+
+
+def test_ladder_deck_sets_each_line_once_a_change():
+    class C:
+        name, header, netlist, vdd = "tt", "h.spice", "n.spice", 1.8
+    deck = B.ladder_deck(C)
+    assert deck.count("\nop\n") == 64
+    # band 0 code 0 to band 0 code 512: the 16 lowest thermometer lines rise, nothing else
+    first = deck.split("\nop\n")[1]
+    assert first.count("alter vft") == 16 and "alter vbt" not in first

@@ -8,16 +8,13 @@ from plurell import loopfit as L
 
 
 class Line:
-    """f = lsb * (P0 + 512*band + code), with band `short` one MSB unit (32 LSB) short."""
+    """f = lsb * (P0 + 512*band + code)**power."""
 
-    def __init__(self, P0=14000.0, lsb=60e3, short=None, power=1.0):
-        self.P0, self.lsb, self.short, self.power = P0, lsb, short, power
+    def __init__(self, P0=14000.0, lsb=60e3, power=1.0):
+        self.P0, self.lsb, self.power = P0, lsb, power
 
     def f_hz(self, band, code):
-        p = self.P0 + 512 * band + code
-        if self.short is not None and band > self.short:
-            p -= 32
-        return self.lsb * p ** self.power
+        return self.lsb * (self.P0 + 512 * band + code) ** self.power
 
 
 def test_lock_point_of_a_line():
@@ -48,31 +45,50 @@ def test_linearise_of_a_compressive_curve_reads_the_local_slope():
     assert p0 + 5120 + 500 == pytest.approx(p / 0.88, rel=1e-3)
 
 
-def test_band_steps_of_a_clean_ladder():
-    steps = L.band_steps_lsb(Line())
+def ladder_vn(short=None):
+    """vn of a DAC into a square-law diode, vn = sqrt(p / 1e5) (a slight bend with the code), at
+    codes 0 and 512 of every band; band `short` one MSB unit (32 LSB) short."""
+    vn = {}
+    for b in range(32):
+        for k in (0, 512):
+            p = 14000 + 512 * b + k - (32 if short is not None and b > short else 0)
+            vn[(b, k)] = (p / 1e5) ** 0.5
+    return vn
+
+
+def test_band_steps_from_vn_of_a_clean_ladder():
+    steps = L.band_steps_from_vn(ladder_vn())
     assert steps.shape == (31,)
-    assert np.allclose(steps, 512.0)
+    assert np.allclose(steps, 512.0, atol=0.2)
 
 
-def test_band_steps_find_a_short_band_cell():
-    steps = L.band_steps_lsb(Line(short=9))
-    assert steps[9] == pytest.approx(480.0)
-    assert np.allclose(np.delete(steps, 9), 512.0)
+def test_band_steps_from_vn_find_a_short_band_cell():
+    steps = L.band_steps_from_vn(ladder_vn(short=9))
+    assert steps[9] == pytest.approx(480.0, abs=0.5)
+    assert np.allclose(np.delete(steps, 9), 512.0, atol=0.2)
 
 
-def test_band_steps_of_a_curve_that_falls_fail():
-    class Falling(Line):
-        def f_hz(self, band, code):
-            return 1e9 - code
+def test_band_steps_from_vn_that_falls_fail():
+    vn = ladder_vn()
+    vn[(5, 512)] = vn[(5, 0)] - 0.01
     with pytest.raises(ValueError):
-        L.band_steps_lsb(Falling())
+        L.band_steps_from_vn(vn)
 
 
-def test_hop_residual_both_curves_and_both_orders():
-    clean, short = Line(), Line(short=20)
-    assert L.hop_residual_lsb([clean, clean], 4) == pytest.approx(0.0)
-    assert L.hop_residual_lsb([clean, short], 4) == pytest.approx(32.0)
-    assert L.hop_residual_lsb([short, clean], 4) == pytest.approx(32.0)
+def test_band_steps_from_vn_missing_point_fails():
+    vn = ladder_vn()
+    del vn[(7, 512)]
+    with pytest.raises(KeyError):
+        L.band_steps_from_vn(vn)
+
+
+def test_hop_residual_on_either_side_of_the_lock_band():
+    clean = L.band_steps_from_vn(ladder_vn())
+    assert L.hop_residual_lsb(clean, 4) == pytest.approx(0.0, abs=0.1)
+    assert L.hop_residual_lsb(L.band_steps_from_vn(ladder_vn(short=20)), 4) == pytest.approx(32.0, abs=0.5)
+    assert L.hop_residual_lsb(L.band_steps_from_vn(ladder_vn(short=2)), 4) == pytest.approx(32.0, abs=0.5)
+    # the step is learnt at the lock band: a short cell there makes every other step the odd one
+    assert L.hop_residual_lsb(L.band_steps_from_vn(ladder_vn(short=20)), 20) == pytest.approx(32.0, abs=0.5)
 
 
 def test_worst_outside_in_both_orders():
