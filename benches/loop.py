@@ -437,7 +437,7 @@ def run_b(c: ng.Corner, fit: dict) -> dict:
 TEMPS = (-40.0, 105.0)
 START_SEEDS = 16
 LOCK_CYCLES_MAX = 4000   # 64 us: a run that has not locked by then counts as this long
-RAMP_START = 2500        # 40 us: every start has locked by then or the lock row fails first
+RAMP_START = 2500        # 40 us, twice the lock-time limit
 RAMP_CYCLES = 937_500    # -40 to 105 C in 15 ms
 
 
@@ -452,7 +452,7 @@ def measure_blocks(c: ng.Corner) -> tuple[dict, float]:
     curves = {}
     for t in TEMPS:
         curves[t] = tuning.measure_tuning(c, f"tuning_{t:+.0f}", temp=t)
-        cpu += getattr(curves[t], "cpu_s", 0.0)
+        cpu += curves[t].cpu_s
     ladder, lt = blocks.measure_ladder(c)
     det, dt = blocks.measure_detector(c)
     windows, wt = blocks.measure_windows(c)

@@ -259,3 +259,27 @@ F26. ngspice measure lines read as figures
 F27. Temperature overridden in a deck
    *Symptom*: ``option temp`` lost after ``reset``. *Fix*: set it after ``reset`` and check "TEMP = -40"
    in the log (divider bench).
+
+Model bench
+-----------
+
+F100. The tuning curve hides a single band cell
+   *Symptom*: a band cell one MSB unit short (the planted fault band_cell_short) would leave every band
+   step read from the tuning curve within a few LSB of 512. *Cause*: the curve sweeps vn at five bands
+   and interpolates across the others with a polynomial, which spreads one cell's error over eight
+   steps. *Fix*: the model bench reads vn at codes 0 and 512 of every band (one operating point each)
+   and takes each band step from vn alone: 511.8 to 512.0 LSB clean, 480.1 LSB at band 9 with the
+   fault, hop residual 0.14 against 31.9 LSB (scratch runs of the ladder deck at tt, schematic).
+
+F101. Band ladder as one DC sweep was slow
+   *Symptom*: 190 CPU-s for 96 points at tt, -40 C (scratch run of a DC sweep whose DAC lines were
+   tables of the swept index). *Cause*: not pinned down; the same points solved one operating point
+   at a time cost about 1.1 CPU-s each. *Fix*: one `op` a point after `alter` of the lines that change,
+   and codes 0 and 512 only, where the step is read: 75 CPU-s at tt.
+
+F102. Detector offset of the model bench against the detector bench (open)
+   *Symptom*: +6.3 ps at tt from the model bench's deck against +2.3 ps from the detector bench, and
+   noise 0.19 ps against 0.22 ps (both schematic, nominal). *Cause*: the model bench drives d from a
+   50 ps ramp through divn's two output inverters, the detector bench from the whole divider, and the
+   offset moves with d's edge (F31). *Fix*: not made; lock time and both bandwidths moved by less than
+   0.3% between offsets of 2.3 and 6.3 ps (scratch model runs on a power-law stand-in curve).
