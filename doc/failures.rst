@@ -283,3 +283,161 @@ F102. Detector offset of the model bench against the detector bench (open)
    50 ps ramp through divn's two output inverters, the detector bench from the whole divider, and the
    offset moves with d's edge (F31). *Fix*: not made; lock time and both bandwidths moved by less than
    0.3% between offsets of 2.3 and 6.3 ps (scratch model runs on a power-law stand-in curve).
+Logic bench
+-----------
+
+F90. Cold start fails when the target lies in band 0 below mid-code
+   *Symptom*: at N = 14 with the ff, -40 C fit the loop locks in band 0 at code 269, then the
+   calibration hop goes up to band 1 with the integral clamped at 0, the fine code rails, the pass is
+   retried and ends in FAIL at cycle 1207 (logic bench, case cold_start/fit=ff_m40/n=14). *Cause*: the
+   calibration hop always goes up from band 0 (and down from band 31), but a target below code 512 in
+   band 0 (or above 512 in band 31) has no code in the neighbouring band, and only codes 480 to 543
+   skip the hop. The same holds for band 31 above code 543. *Fix*: in the sequencer, a lock where no
+   calibration hop fits goes to LOCKED and makes its calibration hop later, once the code leaves that
+   window (F88): the case locks in band 0 at code 269 after 891 cycles (logic bench, model plant, fit
+   still scaled from tt, 25 C).
+
+F91. An unlearnt hop moves the phase 566 ps (open)
+   *Symptom*: a drift hop with HOP_OFFSET written 16 LSB wrong completes in lock and halves the error
+   (HOP_OFFSET 517.6 LSB after it), but the phase error reaches 566 ps against the ramp's 100 ps (logic
+   bench, model plant, case hop_offset_wrong). *Cause*: a 16 LSB frequency error is 13 ps a cycle, and
+   the acquisition gear's integral takes about 80 cycles to remove it. With the calibration hop's
+   learnt value the ramp case holds 12 ps over two hops. *Fix*: partial. The first 16 cycles of every
+   hop now run with twice kp and four times ki of the acquisition gear (F88): 141 ps, HOP_OFFSET 519.0
+   LSB after the hop (same case), still over 100 ps.
+
+Logic: sequencer
+----------------
+
+These were met while building the band and fine search, the calibration hop and the drift hops. The
+runs named are of the Python twin around the plant (``plurell/model.py``), model, unless a line says RTL.
+
+F80. A second search pass never released the divider
+   *Symptom*: after a fault in the calibration hop, the second band search read every probe as fast and
+   the sequencer went to FAIL (twin, cold start at N = 16 on the curve P0 14000, gamma 0.8). *Cause*: the
+   release of div_rst_n during the searches was gated by the fine-search step, which still held the
+   landing step of the first pass. *Fix*: the band search releases the divider on its own probe phase, and
+   a retry clears the step (twin and RTL; ``tests/test_sequencer.py``, ``tb_search``).
+
+F81. The calibration hop railed from code 512
+   *Symptom*: a lock at code 512 of band 16 hopped to code 0 of band 17, which the rail rule took as a
+   fault; both passes failed (twin, N = 16, three curves). The same happened at band 0 code 270 (fit
+   ff, -40 C, N = 14), where the hop had to go up. *Cause*: bands overlap by half, so code 512 is code 0
+   or 1024 of the neighbours, and a low code of band 0 has no neighbour below. *Fix*: the calibration
+   hop goes down from below code 480 and up from above code 544, and only where that band exists;
+   elsewhere the first drift hop learns HOP_OFFSET. Calibration and drift hops give up after 511 cycles
+   without a settled window (``tests/test_sequencer.py``: 720 cold starts and the seven fits lock).
+
+F82. The plant kept the divided frequency of N = 16 after an n_sel write
+   *Symptom*: at N = 18 the first sign probe timed out at band 16 and the search landed a pass late
+   (twin). *Cause*: the plant recomputed its divided frequency only when the codes changed. *Fix*: it keys
+   the frequency on band, code and N (``test_nsel_change_searches_again``).
+
+F83. The search arithmetic doubled the logic
+   *Symptom*: Yosys generic cells rose from 5431 to 10435 (``synth -top plurell_ctrl``). *Cause*: two
+   dividers shifted a 40-bit divisor by the quotient bit's index. *Fix*: restoring dividers that shift the
+   remainder, one quotient bit a cycle: 9226 cells, of which the three small products of the rates are
+   about 900.
+
+F84. A shorter slew gear made lock slower, not faster
+   *Symptom*: with SLEW at 64 and 32 cycles, 52 and 121 of 720 cold starts did not lock within 1400 cycles
+   (twin sweep over five curves, N = 14, 16, 18, 16 seeds). *Cause*: the restart into PHASE_ACQ leaves up
+   to 2.2 ns of phase, which the acquisition gear takes out at about 2.9 ps a cycle. *Fix*: none, SLEW
+   stays at 128 cycles.
+
+F85. A sign probe of 64 samples misses a quarter band at a large lock position
+   *Symptom*: found by arithmetic, not by a failing run: the first phase event comes at most 1/(2 eps)
+   samples after the release, so 64 samples resolve 256 LSB only for p up to 32768, and the widest
+   curves reach p = 36000. *Fix*: 96 samples (p up to 49152); ``test_sign_right_beyond_a_quarter_band_over_the_window``
+   checks p = 8000, 24000 and 40000 over start phases from -2.2 to +1.1 ns.
+
+F86. The chord across the bracket lands 40 LSB off where the curve bends
+   *Symptom*: on the fit at tt, -40 C (P0 3777, gamma 0.42) at N = 14 the landing was 37 to 45 LSB
+   above the lock point, and PHASE_ACQ took up to 1300 cycles; three of 48 cold starts missed 20 us
+   (twin, ``tests/cases/dco_fits.toml``). *Cause*: the rates at both ends of the 1535 LSB bracket are
+   interpolated on a straight line, and a compressive curve at a low lock position bends by about
+   (1 - gamma) / (2 (P0 + pos)) times the product of the distances to the ends. *Fix*: below p = 24000 a
+   third rate probe is taken p/64 LSB under the first landing and the chord is drawn from there to the
+   upper end; the gain stays the first chord's, which straddles the lock point. Landing within 0.12% of
+   the lock frequency at every fit, gain within -3.5 to +6.6% (twin, 24 starts a fit).
+
+F87. The slew gear handed over a phase swept through zero
+   *Symptom*: at the end of the slew gear the phase error crossed zero with the integral still 23 LSB
+   past the lock code, and the acquisition gear rang for about 900 cycles (twin, the case of F86).
+   *Cause*: a large frequency error makes the slew gear's integral overshoot while the phase returns,
+   and the hand-off at a fixed cycle can fall on the crossing. *Fix*: the slew gear runs SLEW cycles and
+   then on to the end of a 16-cycle block whose pd density lies within 25 to 75% (at most 255 cycles);
+   the warm-start model follows the same rule.
+
+F88. The first hop with an unlearnt band step ran the phase 190 to 230 ps off
+   *Symptom*: with the band step 2% off 512 LSB and the lock at code 512 (no calibration hop fits
+   there), the ramp's first hop made 189 ps (step 522) and 228 ps (step 502) of phase error against
+   the specification's 100 ps (twin, curve P0 3777, gamma 0.42, 400,000-cycle ramp). *Cause*: the
+   hop's 10 LSB residual is taken out by the acquisition gear's ki of about 0.14 LSB a cycle at
+   p = 12,000, so the phase runs for some 70 cycles. *Fix*: a lock where no calibration hop fitted
+   makes its calibration hop from LOCKED once the code leaves that window, and the first 16 cycles of
+   every hop from LOCKED run with twice kp and four times ki of the acquisition gear, the lock window
+   starting after them: 45 and 48 ps, and 15 ps with an exact band step (same runs;
+   ``test_first_hop_unlearnt_with_a_two_percent_band_step``). Sixteen cycles of the full slew gear
+   instead gave 63, 67 and 55 ps. The boost is left out of the calibration hop that follows
+   PHASE_ACQ, where it made the 32-cycle window fail and cost up to 64 cycles of lock time.
+DCO core: supply and ladder
+---------------------------
+
+Figures in this section are schematic. "Scratch" runs are one-off decks under build/ (a DC sweep of a
+device pair, the bias with a DAC stand-in, or the DCO group settled, its periods timed from 44 ns after
+the kick), run with signoff's own ``.spiceinit``.
+
+F40. Ring tails follow VDD through channel-length modulation
+   *Symptom*: one W=4 L=1 tail unit gains 1.33 % of current while its drain moves 0.55 to 0.70 V with
+   the gate held (scratch DC sweep at tt, -40 C, 45 uA), the main term of the ring's 0.165 in the
+   review. *Cause*: the tail node follows VDD while vn is ground-referenced. *Fix*: every tail unit,
+   the replica's and the DAC's summing and dummy stacks are self-cascodes (nfet W=4 L=1 below,
+   nfet_01v8_lvt above, both gates on vn). The lvt device's lower threshold holds the bottom drain near
+   0.2 V: 0.12 to 0.20 % over the same step at tt, ss, ff, -40 C, 30 to 75 uA (scratch DC sweeps).
+
+F41. The ring still followed VDD after the tail fix
+   *Symptom*: ring_supply bench at tt, -40 C (regular nfet input pairs, cascode W=16 a unit): 0.100 at
+   574 MHz and 0.148 at 1.50 GHz, while the tail current moved only 0.26 % and 0.18 % (operating point).
+   *Cause, as far as measured*: the tail node had too little room for the stack at the top current,
+   and the pairs' drain junctions and the d2s inputs add a supply-dependent load. *Tried*: input pairs
+   with body at the tail node (0.028 and 0.099, scratch; needs an isolated p-well, not kept); no d2s
+   (0.113 and 0.088, scratch, not a fix). *Fix*: nfet_01v8_lvt input pairs, which lift the tail node
+   about 0.1 V, and a cascode of W=8 a unit (less junction on the tail node): 0.018 at 700 MHz and
+   0.102 at 1.51 GHz (ring_supply bench, tt, -40 C). The top of the range stays near 0.1 (open).
+
+F42. The bias's own supply term, and a triode sink at ss, -40 C
+   *Symptom*: I/V_CM at the DAC moved 0.97 % from 1.71 to 1.89 V at tt, -40 C and 2.9 % at ss, -40 C
+   (scratch, bias with a DAC stand-in, probe at vn's level). *Cause*: XMN5 (drain at vcmp, which
+   follows VDD) gained 0.84 % against XMN3's 0.18 %; XMN4's drain b sat at 0.09 V at 1.71 V, ss,
+   -40 C, where XMN4 is in triode and its current moved 18 %. *Tried*: self-cascodes on XMN3 and XMN5
+   (b fell to 0.077 V, XMN3's reverted); an lvt level shift between b and XMP2's gate (b rose to
+   1.58 V at 105 C, XMP1 in triode, 2.9 % at tt, 105 C; 2.5 % at ff, 105 C with W=8). *Fix*: XMN5 a
+   self-cascode, and a native nfet (nfet_03v3_nvt W=1 L=0.8) as the level shift: b between 0.27 and
+   1.29 V at 1.71 V over the corners, 0.24 to 0.38 % at every corner and both temperature ends
+   (scratch); bias bench ``isv_supply_sens`` 0.026 / 0.029 / 0.024 at tt / ss / ff (was 0.082 at tt).
+
+F43. DAC units' output conductance
+   *Symptom*: a unit gains 0.24 % as VDD rises 0.18 V with vn held (scratch DC sweep at tt, -40 C).
+   *Fix*: every unit group has a cascode (lvt W=7.2 L=1 a finger) on vpc, which the bias makes as
+   vcmp less V_CM/3 (XR2 = XR1/8 in the diode's path): 0.013 % (scratch).
+
+F44. Scratch DCO deck stopped at ff, -40 C
+   *Symptom*: "Pclm = -0.164 is not positive" on an nfet of the forwarded-clock buffer (scratch DCO
+   deck). *Cause*: the scratch folder lacked signoff's ``set ngbehavior=hsa``. *Fix*: a ``.spiceinit``
+   with it in every scratch folder. The benches were never affected.
+
+F45. Ladder on a thin margin
+   *Symptom*: with P0 = 256 U and the ring's 6 TU a stage against a 16-TU summing stack, band 0 code 0
+   at ff, -40 C, 1.89 V read 796.0 MHz and band 31 code 1023 at ss, 105 C, 1.71 V read 1314.3 MHz
+   (scratch, settled), against 800 and 1300. *Fix*: a 15-TU summing stack (6.7 % more ring current a
+   unit) and P0 = 236 U: 778.1 and 1344.3 MHz (scratch, settled).
+
+F46. The ring supply deck set its own temperature
+   *Symptom*: signoff refused the first ring_supply deck ("the deck ran at -40 C, not 25 C").
+   *Fix*: the deck runs at the corner's temperature and its row asks for -40 C with ``at``.
+
+F47. Ring bench lost its band-0 point at ss after the ladder moved down
+   *Symptom*: "the measure fb1, fb2, qb3, fb3 found nothing" (ring bench at ss). *Cause*: band 0 code 0
+   now runs below 600 MHz at ss, 105 C, and eleven edges after 12 ns no longer fit in the 30 ns
+   transient. *Fix*: the transient runs 40 ns (ring bench at ss).

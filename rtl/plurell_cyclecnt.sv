@@ -1,15 +1,9 @@
-// plurell_cyclecnt: cycle counter for slip detection.
-// A Gray counter of div_clk (the only logic outside the reference domain) crosses into the
-// reference domain through one 2-flop synchroniser clocked on clk_ref's FALLING edge: in lock
-// div_clk rises near clk_ref's rising edge, so the sample is half a period from any Gray
-// transition. In the reference domain a cycle count of clk_ref runs beside it and
-//   diff = gray2bin(synchronised count) - reference count   (mod 2^W)
-// is constant while every reference cycle sees exactly one divided cycle. A change of diff
-// between two consecutive falling edges is a slip (a divided cycle gained or lost).
-// `slip` is registered: it is valid from one falling edge to the next, so each rising-edge
-// user sees each comparison exactly once.
-// The div_clk domain resets on rst_n directly: the divider is held in reset (div_rst_n low,
-// no div_clk edges) whenever rst_n is released, so the release is quiet in that domain.
+// =============================================================================
+// plurell_cyclecnt.sv            cycle counter of div_clk, synchronised
+// =============================================================================
+// The falling-edge sample is half a period from the divided edges in lock, so it carries the
+// slip check; the rising-edge sample is used only while the searches run the divider free.
+// The div_clk domain resets on rst_n alone: the divider is held whenever rst_n is released.
 `default_nettype none
 
 module plurell_cyclecnt #(
@@ -19,7 +13,9 @@ module plurell_cyclecnt #(
   input  wire logic rst_n,               // asynchronous reset of the div_clk domain
   input  wire logic clk_ref,             // reference; falling edge
   input  wire logic rst_ref_n,           // reference-domain reset (synchronised release)
-  output      logic slip                 // count difference changed at the last falling edge
+  output      logic slip,                // count difference changed at the last falling edge
+  output      logic [W-1:0] cnt_fall,    // count sampled on clk_ref's falling edge, synchronised
+  output      logic [W-1:0] cnt_rise     // count sampled on clk_ref's rising edge, synchronised
 );
   // ---- div_clk domain: binary count and its registered Gray code ----
   logic [W-1:0] cnt_div, cnt_div_inc, gray_div;
@@ -47,6 +43,19 @@ module plurell_cyclecnt #(
       sync2 <= sync1;
     end
 
+  // ---- the rising-edge synchroniser: two flops ----
+  (* async_reg = "true" *) logic [W-1:0] rsync1;
+  (* async_reg = "true" *) logic [W-1:0] rsync2;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      rsync1 <= '0;
+      rsync2 <= '0;
+    end else begin
+      rsync1 <= gray_div;
+      rsync2 <= rsync1;
+    end
+
   // ---- reference domain ----
   logic [W-1:0] bin_sync, cnt_ref, diff, diff_prev;
 
@@ -57,6 +66,8 @@ module plurell_cyclecnt #(
     return b;
   endfunction
   assign bin_sync = gray2bin(sync2);
+  assign cnt_fall = bin_sync;
+  assign cnt_rise = gray2bin(rsync2);
 
   always_ff @(negedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin

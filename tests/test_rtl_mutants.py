@@ -8,6 +8,7 @@ import shutil
 import pytest
 
 from test_rtl import RTL, bench_result, run_bench
+from test_rtl_twin import make_vectors, scenario, scenario_late_cal, scenario_low_p
 
 # (file, original text, planted text, bench that must fail, what the slip is)
 MUTANTS = [
@@ -32,11 +33,33 @@ MUTANTS = [
      "no integral span test"),
     ("plurell_cyclecnt.sv", "slip      <= (diff != diff_prev);", "slip      <= 1'b0;", "tb_lock",
      "slip never seen"),
-    ("plurell_ctrl.sv", "S_BIAS_WAIT:   if (wait_cnt == BIAS_WAIT_LAST) begin",
-     "S_BIAS_WAIT:   if (wait_cnt == BIAS_WAIT_LAST - 1) begin", "tb_lock", "BIAS_WAIT one cycle short"),
+    ("plurell_ctrl.sv", "if (wait_cnt == BIAS_WAIT_LAST) begin",
+     "if (wait_cnt == BIAS_WAIT_LAST - 9'd1) begin", "tb_lock", "BIAS_WAIT one cycle short"),
     ("plurell_ctrl.sv", "      locked    <= 1'b0;\n", "", "tb_reset", "locked flop without reset"),
     ("plurell_regs.sv", "A_GAIN_TRK_I: ki_trk      <= pwdata;", "A_GAIN_TRK_I: kp_trk      <= pwdata;",
      "tb_regs", "GAIN_TRK_I writes the wrong register"),
+    ("plurell_ctrl.sv", "state_n = S_HOP;\n            hop_now = 1'b1;\n            hop_up  = 1'b1;",
+     "state_n = S_HOP;\n            hop_now = 1'b1;\n            hop_up  = 1'b0;", "tb_search",
+     "drift hop toward the wrong rail"),
+    ("plurell_ctrl.sv", "integ > HOP_HIGH && band_cur != 5'd31", "integ > HOP_HIGH", "tb_search",
+     "hop above band 31"),
+    ("plurell_ctrl.sv", "((ev && d[3]) ? (5'd1 << sbit)", "((ev && !d[3]) ? (5'd1 << sbit)", "tb_search",
+     "band search reads the sign the wrong way"),
+    ("plurell_ctrl.sv", "assign pos_fin   = {1'b0, base} + q1_fin[14:0];",
+     "assign pos_fin   = q1_fin[14:0];", "tb_search", "landing drops the bracket's base"),
+    ("plurell_ctrl.sv", "assign c_raw     = $signed({1'b0, pos_fin}) - $signed",
+     "assign c_raw     = $signed({1'b0, pos_fin}) + $signed", "tb_twin",
+     "second chord taken above the first landing"),
+    ("plurell_ctrl.sv", "(slew && !balanced && slew_cnt_n != 8'hFF)", "1'b0", "tb_twin",
+     "slew gear ends without a balanced block"),
+    ("plurell_ctrl.sv", "(tmr_n < 9'd16);", "(tmr_n < 9'd15);", "tb_twin",
+     "hop boost one cycle short"),
+    ("plurell_ctrl.sv", "end else if (!warm && !cal_done && (cal_up || cal_down)) begin",
+     "end else if (1'b0) begin", "tb_twin", "no calibration after a lock where none fitted"),
+    ("plurell_ctrl.sv", "      if (sar == 5'd30) fail_set = 1'b1;", "      if (sar == 5'd31) fail_set = 1'b1;",
+     "tb_twin", "no FAIL above band 31 on the first pass"),
+    ("plurell_ctrl.sv", "p0_load  = 1'b1;", "p0_load  = 1'b0;", "tb_twin",
+     "the measured gain never reaches P0"),
 ]
 
 
@@ -50,7 +73,17 @@ def test_bench_catches(fname, orig, planted, bench, what, tmp_path):
     text = target.read_text()
     assert text.count(orig) == 1, f"the text to replace is not found once in {fname}"
     target.write_text(f"// deliberate test bug: {what}\n" + text.replace(orig, planted))
-    out = run_bench(bench, tmp_path, rtl=sorted(str(p) for p in rtl_dir.glob("*.sv")))
+    rtl = sorted(str(p) for p in rtl_dir.glob("*.sv"))
+    if bench == "tb_twin":
+        errors = 0
+        for which in (scenario, scenario_low_p, scenario_late_cal):
+            events, n, dco = which()
+            (tmp_path / "twin.vec").write_text(make_vectors(events, n, dco)[0])
+            res = bench_result(bench, run_bench(bench, tmp_path, rtl=rtl, cwd=tmp_path))
+            errors += 1 if res is None else res[1]
+        assert errors > 0, f"tb_twin missed: {what}"
+        return
+    out = run_bench(bench, tmp_path, rtl=rtl, cwd=tmp_path)
     if bench == "tb_reset":
         m = re.search(r"^unknown_outputs = (\d+)$", out, re.M)
         assert m and int(m.group(1)) > 0, f"tb_reset missed: {what}"
