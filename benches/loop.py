@@ -8,8 +8,9 @@ the CI run; most of it the DAC's 345 devices), so 15 us of loop would take 3 to 
 the 30 minutes after which the specification puts two runs in its place. Command bench of signoff
 (bench `loop`), run once a corner; every step is a simulation of its own:
 
-1. Fit (transistors): the DCO group dco_core of analog/pll_analog.spice at this corner gives the band and fine
-   code for 1.0 GHz, the fine step fl and the base P0 of f = fl * (P0 + 512 * band + fine).
+1. Fit (transistors): the settled tuning curve of the DCO group dco_core (plurell/tuning.py) at this corner
+   gives the band and fine code for 1.0 GHz, and the tangent there: fine step fl and base P0 of
+   f = fl * (P0 + 512 * band + fine).
 2. Run A, the settling run: the DCO and the dividers are behavioural stand-ins fitted at this corner
    (benches/behav/: f = fl * p, and the divider's count and restart latency); the detector (refbuf and saff)
    is transistors; the logic is the RTL in d_cosim (Icarus), warm-started at the fitted code, with each output
@@ -62,7 +63,6 @@ from plurell import measure as ms  # noqa: E402
 from plurell import model  # noqa: E402
 from plurell import ngspice as ng  # noqa: E402
 from plurell import raw  # noqa: E402
-import dco as dcobench  # noqa: E402
 
 F_REF = 62.5e6
 T_REF = 1.0 / F_REF
@@ -76,7 +76,6 @@ T_MAX = 20e-12           # maximum time step: T/50 at 1.0 GHz
 REF_EDGE = 0.5e-9        # 0-100% edge of the reference source
 HOLD_AFTER_RECOVERY = 0.2e-6
 RECOVERY_BOUND = 50e-12
-FIT_SETTLE = 40e-9       # fit runs: the replica loop settles after the kick before the edges are timed
 DIV_LATENCY = 8          # div2 rising edges from div_rst_n's release to the first divided edge (divider bench)
 RUN_B_T0 = 40e-9         # run B: the divider's first edge after this time takes the first reference edge
 RUN_B_OFFSET = 370e-12   # run B: the reference source's edge (its mid-point) this much before the divided
@@ -88,48 +87,17 @@ RUN_B_MAX_TRIMS = 3
 
 # ---- 1. Fit of the DCO at this corner -----------------------------------------------------------------
 
-def measure_dco(c: ng.Corner, pts, name: str, settle: float) -> dict[tuple[int, int], float]:
-    """Frequencies (Hz) of the transistor DCO (dco bench's deck) at (band, code) points at the corner's supply."""
-    full = [(c.vdd, b, k) for b, k in pts]
-    if settle > 0:
-        probe, _, _ = measure_dco_probe(c, full, name)
-        deck = dcobench.deck_head(c, f"loop bench: DCO fit at {c.name}") + \
-            dcobench.control(full, [probe[q] for q in full], settle)
-    else:
-        deck = dcobench.deck_head(c, f"loop bench: DCO fit at {c.name}") + dcobench.control(full)
-    log, _ = ng.run(deck, name, c.run_dir)
-    freq, _ = dcobench.parse(log, full)
-    return {(b, k): freq[(v, b, k)] for v, b, k in full}
-
-
-def measure_dco_probe(c, full, name):
-    log, cpu = ng.run(dcobench.deck_head(c, f"loop bench: DCO probe at {c.name}") + dcobench.control(full),
-                      name + "_probe", c.run_dir)
-    f, st = dcobench.parse(log, full)
-    return f, st, cpu
-
-
 def fit_dco(c: ng.Corner) -> dict:
-    """Band and code for 1.0 GHz, fine step fl (Hz) and base P0 (LSB), from transistor runs."""
-    coarse_b = [0, 8, 16, 24, 31]
-    fc = measure_dco(c, [(b, 512) for b in coarse_b], "fit_coarse", 0.0)
-    fs = [fc[(b, 512)] for b in coarse_b]
-    if not fs[0] <= F_TARGET <= fs[-1]:
-        raise ng.SimulationError(f"DCO fit: 1.0 GHz outside the ladder ({fs[0] / 1e6:.1f} to {fs[-1] / 1e6:.1f} MHz)")
-    bx = int(round(float(np.interp(F_TARGET, fs, coarse_b))))
-    cand = [b for b in (bx - 1, bx, bx + 1) if 0 <= b <= 31]
-    ends = measure_dco(c, [(b, e) for b in cand for e in (0, 1023)], "fit_ends", FIT_SETTLE)
-    best = None
-    for b in cand:
-        f0, f1 = ends[(b, 0)], ends[(b, 1023)]
-        code = (F_TARGET - f0) / (f1 - f0) * 1023
-        if 0 <= code <= 1023 and (best is None or abs(code - 512) < abs(best[1] - 512)):
-            best = (b, code, f0, f1)
-    if best is None:
-        raise ng.SimulationError(f"DCO fit: 1.0 GHz lies in none of bands {cand}")
-    b, code, f0, f1 = best
-    fl = (f1 - f0) / 1023
-    return {"band": b, "fine": int(round(code)), "fl_hz": fl, "p0": F_TARGET / fl - 512 * b - code}
+    """Band and code for 1.0 GHz on the DCO's settled tuning curve at this corner, with the fine
+    step fl (Hz) and base P0 (LSB) of the tangent there: f = fl * (P0 + 512 * band + code)."""
+    try:
+        from plurell import tuning
+    except ImportError as exc:
+        raise ng.SimulationError(f"the DCO's tuning measurement is missing: {exc}") from exc
+    curve = tuning.measure_tuning(c, "fit")
+    band, code = loopfit.lock_point(curve, N_DIV)
+    fl, p0 = loopfit.linearise(curve, band, code)
+    return {"band": band, "fine": int(round(code)), "fl_hz": fl, "p0": p0}
 
 
 # ---- 2. The logic --------------------------------------------------------------------------------------
@@ -498,7 +466,7 @@ def ramp_figures(meas: dict) -> dict[str, float]:
     e = r.phase_error_ps[k0:k1]
     if np.any(np.isnan(e)):
         raise ng.SimulationError("ramp: the divider was held during the ramp")
-    return {"ramp_unlocked_cycles": int(np.count_nonzero((s != model.S_LOCKED) & (s != model.S_HOP))),
+    return {"ramp_unlocked_cycles": int(np.count_nonzero(~np.isin(s, model.LOCKED_STATES))),
             "ramp_hops": r.hops, "ramp_phase_error_ps": float(np.max(np.abs(e))),
             "ramp_hop_offset_lsb": r.twin.hop_offset / 64}
 
