@@ -441,3 +441,11 @@ F47. Ring bench lost its band-0 point at ss after the ladder moved down
    *Symptom*: "the measure fb1, fb2, qb3, fb3 found nothing" (ring bench at ss). *Cause*: band 0 code 0
    now runs below 600 MHz at ss, 105 C, and eleven edges after 12 ns no longer fit in the 30 ns
    transient. *Fix*: the transient runs 40 ns (ring bench at ss).
+
+F103. Model bench timed out (open)
+   *Symptom*: at tt and ss the bench had not finished after its 30 minutes (signoff sim, one core a
+   corner, with the machine's load near 12 on 8 cores). *Cause*: the two settled tuning curves cost
+   366 and 480 CPU-s at tt (scratch runs of the tuning measurement at 105 and -40 C, first DCO
+   core), against 75 for the band ladder and under 130 for the detector and the divider window; the
+   model runs take about 30 CPU-s. *Fix*: minutes = 60 for the bench; the tuning curves' cost is not
+   cut yet.
