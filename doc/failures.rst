@@ -446,6 +446,6 @@ F103. Model bench timed out (open)
    *Symptom*: at tt and ss the bench had not finished after its 30 minutes (signoff sim, one core a
    corner, with the machine's load near 12 on 8 cores). *Cause*: the two settled tuning curves cost
    366 and 480 CPU-s at tt (scratch runs of the tuning measurement at 105 and -40 C, first DCO
-   core), against 75 for the band ladder and under 130 for the detector and the divider window; the
-   model runs take about 30 CPU-s. *Fix*: minutes = 60 for the bench; the tuning curves' cost is not
-   cut yet.
+   core), against 75 for the band ladder (scratch ladder run at tt) and about 30 for the model runs
+   (scratch model run at tt). *Fix*: minutes = 60 for the bench; the tuning curves' cost is not cut
+   yet.
