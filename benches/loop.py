@@ -456,7 +456,8 @@ def lock_figures(meas: dict) -> tuple[dict[str, float], dict]:
 
 
 def ramp_figures(meas: dict) -> dict[str, float]:
-    """Lock at -40 C at 1.0 GHz, then the DCO moves to its 105 C curve over 15 ms."""
+    """Lock at -40 C at 1.0 GHz, then the DCO moves to its 105 C curve over 15 ms. Cycles out of
+    the locked states count as unlocked; the phase error is taken where the divider runs."""
     k0, k1 = RAMP_START, RAMP_START + RAMP_CYCLES
     dco = model.BlendDco(meas["curves"][TEMPS[0]], meas["curves"][TEMPS[1]])
     r = model.run_from_reset(dco, 16, k1 + 1, ramp=(k0, k1), seed=1, **plant_args(meas, 16))
@@ -464,11 +465,13 @@ def ramp_figures(meas: dict) -> dict[str, float]:
         raise ng.SimulationError("ramp: no lock before the ramp starts")
     s = r.state[k0:k1]
     e = r.phase_error_ps[k0:k1]
-    if np.any(np.isnan(e)):
-        raise ng.SimulationError("ramp: the divider was held during the ramp")
-    return {"ramp_unlocked_cycles": int(np.count_nonzero(~np.isin(s, model.LOCKED_STATES))),
-            "ramp_hops": r.hops, "ramp_phase_error_ps": float(np.max(np.abs(e))),
-            "ramp_hop_offset_lsb": r.twin.hop_offset / 64}
+    unlocked = ~np.isin(s, model.LOCKED_STATES)
+    first = int(np.argmax(unlocked)) if np.any(unlocked) else -1
+    return {"ramp_unlocked_cycles": int(np.count_nonzero(unlocked)),
+            "ramp_first_unlocked_cycle": first,
+            "ramp_held_cycles": int(np.count_nonzero(np.isnan(e))),
+            "ramp_hops": r.hops, "ramp_phase_error_ps": float(np.nanmax(np.abs(e))),
+            "ramp_fail": int(r.fail), "ramp_hop_offset_lsb": r.twin.hop_offset / 64}
 
 
 def loop_params(curve, ratio: int, det, logic: tuple[int, int, float]) -> model.Params:

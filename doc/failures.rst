@@ -449,3 +449,18 @@ F103. Model bench timed out (open)
    core), against 75 for the band ladder (scratch ladder run at tt) and about 30 for the model runs
    (scratch model run at tt). *Fix*: minutes = 60 for the bench; the tuning curves' cost is not cut
    yet.
+
+F104. Lock time over 20 us at tt (open)
+   *Symptom*: worst lock time 20.18 us over N = 14, 16, 18, both temperature ends and 16 seeds each,
+   median 16.27 us (model bench's own simulations at tt, its Python replayed on their logs after the
+   bench stopped at the ramp, F105); 17.84 us worst at ss (model bench, ss). *Cause*: not analysed
+   yet; BIAS_WAIT alone takes 5.12 us of it. *Fix*: none yet.
+
+F105. The temperature ramp loses lock near 105 C at tt (open)
+   *Symptom*: at N = 16 the loop left LOCKED 913,234 cycles into the 15 ms ramp (band 13, code 519,
+   phase error 15 ps) and searched again: 704 cycles unlocked, 168 with the divider held, 12 hops
+   (same replay as F104). At ss the ramp held: 0 cycles unlocked, 11 hops, 18.0 ps (model bench, ss).
+   *Cause*: not confirmed; the phase error stayed on one side of the detector's offset, so the likely
+   trigger is the loss rule of 512 equal decisions while the integral follows the drift. The bench
+   first stopped on the missing phase error instead of printing it. *Fix*: the bench prints the
+   unlocked and held cycles and the phase error where the divider runs; the loop's fix is not made.
