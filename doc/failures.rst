@@ -460,7 +460,9 @@ F105. The temperature ramp loses lock near 105 C at tt (open)
    *Symptom*: at N = 16 the loop left LOCKED 913,234 cycles into the 15 ms ramp (band 13, code 519,
    phase error 15 ps) and searched again: 704 cycles unlocked, 168 with the divider held, 12 hops
    (same replay as F104). At ss the ramp held: 0 cycles unlocked, 11 hops, 18.0 ps (model bench, ss).
-   *Cause*: not confirmed; the phase error stayed on one side of the detector's offset, so the likely
-   trigger is the loss rule of 512 equal decisions while the integral follows the drift. The bench
-   first stopped on the missing phase error instead of printing it. *Fix*: the bench prints the
-   unlocked and held cycles and the phase error where the divider runs; the loop's fix is not made.
+   *Cause*: the loss rule of 512 equal decisions. pd stayed 0 for 512 cycles (run length 511 the cycle
+   before, phase error 15 to 18 ps against a detector offset of 6.3 ps and 0.19 ps of noise) while the
+   tracking integral (KI_TRK 11) followed the drift (scratch re-run of the twin on the same curves,
+   stepped to the loss). The bench first stopped on the missing phase error instead of printing it.
+   *Fix*: the bench prints the unlocked and held cycles and the phase error where the divider runs;
+   the loop's fix (tracking integral against the measured drift, or the loss rule) is not made.
