@@ -269,7 +269,9 @@ F100. The tuning curve hides a single band cell
    and interpolates across the others with a polynomial, which spreads one cell's error over eight
    steps. *Fix*: the model bench reads vn at codes 0 and 512 of every band (one operating point each)
    and takes each band step from vn alone: 511.8 to 512.0 LSB clean, 480.1 LSB at band 9 with the
-   fault, hop residual 0.14 against 31.9 LSB (scratch runs of the ladder deck at tt, schematic).
+   fault, hop residual 0.14 against 31.9 LSB (scratch runs of the ladder deck at tt, schematic, first
+   DCO core). On the cascoded DAC: 480.4 LSB and a residual of 31.6 LSB with the fault (scratch ladder
+   run at tt), 0.08 LSB clean at tt and 0.10 LSB at ss (model bench).
 
 F101. Band ladder as one DC sweep was slow
    *Symptom*: 190 CPU-s for 96 points at tt, -40 C (scratch run of a DC sweep whose DAC lines were
