@@ -468,3 +468,9 @@ F105. The temperature ramp loses lock near 105 C at tt (open)
    stepped to the loss). The bench first stopped on the missing phase error instead of printing it.
    *Fix*: the bench prints the unlocked and held cycles and the phase error where the divider runs;
    the loop's fix (tracking integral against the measured drift, or the loss rule) is not made.
+
+F106. Starts that never lock at ff (open)
+   *Symptom*: 15 of the 96 starts (N = 14, 16, 18, both temperature ends, 16 seeds each) had not
+   locked, or had set FAIL, within 64 us; the others locked with a median of 16.4 us (model bench,
+   ff). *Cause*: not analysed yet; the restart window at ff is -1.93 to +0.36 ns at N = 14 (first
+   divider, retimed release not merged yet). *Fix*: none yet.
