@@ -1,3 +1,6 @@
+# =============================================================================
+# loop.py                        model and closed-loop benches of Plurell
+# =============================================================================
 """Loop bench: the closed Plurell loop, in the specification's two-run form.
 
 The whole closed loop on transistors costs 770 to 1,100 CPU-seconds a simulated microsecond here (run B in
@@ -5,8 +8,9 @@ the CI run; most of it the DAC's 345 devices), so 15 us of loop would take 3 to 
 the 30 minutes after which the specification puts two runs in its place. Command bench of signoff
 (bench `loop`), run once a corner; every step is a simulation of its own:
 
-1. Fit (transistors): the DCO group dco_core of analog/pll_analog.spice at this corner gives the band and fine
-   code for 1.0 GHz, the fine step fl and the base P0 of f = fl * (P0 + 512 * band + fine).
+1. Fit (transistors): the settled tuning curve of the DCO group dco_core (plurell/tuning.py) at this corner
+   gives the band and fine code for 1.0 GHz, and the tangent there: fine step fl and base P0 of
+   f = fl * (P0 + 512 * band + fine).
 2. Run A, the settling run: the DCO and the dividers are behavioural stand-ins fitted at this corner
    (benches/behav/: f = fl * p, and the divider's count and restart latency); the detector (refbuf and saff)
    is transistors; the logic is the RTL in d_cosim (Icarus), warm-started at the fitted code, with each output
@@ -33,6 +37,10 @@ Prints:
 
 With --standins GROUP[,GROUP] (dco, divider, detector) only a closed loop like run A is made, with the named
 groups as stand-ins: the bench-only closure that came before the transistor loop (make loop-swaps).
+
+With --model the script is the model bench (bench `model`): it measures the DCO's tuning curve at -40 and
+105 C, the detector's offset and noise and the divider's restart window at this corner, and runs the logic's
+twin around them from reset (lock time, the temperature ramp, both gears' bandwidths).
 """
 from __future__ import annotations
 
@@ -40,6 +48,7 @@ import argparse
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -48,11 +57,12 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
+from plurell import blocks  # noqa: E402
+from plurell import loopfit  # noqa: E402
 from plurell import measure as ms  # noqa: E402
 from plurell import model  # noqa: E402
 from plurell import ngspice as ng  # noqa: E402
 from plurell import raw  # noqa: E402
-import dco as dcobench  # noqa: E402
 
 F_REF = 62.5e6
 T_REF = 1.0 / F_REF
@@ -66,7 +76,6 @@ T_MAX = 20e-12           # maximum time step: T/50 at 1.0 GHz
 REF_EDGE = 0.5e-9        # 0-100% edge of the reference source
 HOLD_AFTER_RECOVERY = 0.2e-6
 RECOVERY_BOUND = 50e-12
-FIT_SETTLE = 40e-9       # fit runs: the replica loop settles after the kick before the edges are timed
 DIV_LATENCY = 8          # div2 rising edges from div_rst_n's release to the first divided edge (divider bench)
 RUN_B_T0 = 40e-9         # run B: the divider's first edge after this time takes the first reference edge
 RUN_B_OFFSET = 370e-12   # run B: the reference source's edge (its mid-point) this much before the divided
@@ -78,48 +87,17 @@ RUN_B_MAX_TRIMS = 3
 
 # ---- 1. Fit of the DCO at this corner -----------------------------------------------------------------
 
-def measure_dco(c: ng.Corner, pts, name: str, settle: float) -> dict[tuple[int, int], float]:
-    """Frequencies (Hz) of the transistor DCO (dco bench's deck) at (band, code) points at the corner's supply."""
-    full = [(c.vdd, b, k) for b, k in pts]
-    if settle > 0:
-        probe, _, _ = measure_dco_probe(c, full, name)
-        deck = dcobench.deck_head(c, f"loop bench: DCO fit at {c.name}") + \
-            dcobench.control(full, [probe[q] for q in full], settle)
-    else:
-        deck = dcobench.deck_head(c, f"loop bench: DCO fit at {c.name}") + dcobench.control(full)
-    log, _ = ng.run(deck, name, c.run_dir)
-    freq, _ = dcobench.parse(log, full)
-    return {(b, k): freq[(v, b, k)] for v, b, k in full}
-
-
-def measure_dco_probe(c, full, name):
-    log, cpu = ng.run(dcobench.deck_head(c, f"loop bench: DCO probe at {c.name}") + dcobench.control(full),
-                      name + "_probe", c.run_dir)
-    f, st = dcobench.parse(log, full)
-    return f, st, cpu
-
-
 def fit_dco(c: ng.Corner) -> dict:
-    """Band and code for 1.0 GHz, fine step fl (Hz) and base P0 (LSB), from transistor runs."""
-    coarse_b = [0, 8, 16, 24, 31]
-    fc = measure_dco(c, [(b, 512) for b in coarse_b], "fit_coarse", 0.0)
-    fs = [fc[(b, 512)] for b in coarse_b]
-    if not fs[0] <= F_TARGET <= fs[-1]:
-        raise ng.SimulationError(f"DCO fit: 1.0 GHz outside the ladder ({fs[0] / 1e6:.1f} to {fs[-1] / 1e6:.1f} MHz)")
-    bx = int(round(float(np.interp(F_TARGET, fs, coarse_b))))
-    cand = [b for b in (bx - 1, bx, bx + 1) if 0 <= b <= 31]
-    ends = measure_dco(c, [(b, e) for b in cand for e in (0, 1023)], "fit_ends", FIT_SETTLE)
-    best = None
-    for b in cand:
-        f0, f1 = ends[(b, 0)], ends[(b, 1023)]
-        code = (F_TARGET - f0) / (f1 - f0) * 1023
-        if 0 <= code <= 1023 and (best is None or abs(code - 512) < abs(best[1] - 512)):
-            best = (b, code, f0, f1)
-    if best is None:
-        raise ng.SimulationError(f"DCO fit: 1.0 GHz lies in none of bands {cand}")
-    b, code, f0, f1 = best
-    fl = (f1 - f0) / 1023
-    return {"band": b, "fine": int(round(code)), "fl_hz": fl, "p0": F_TARGET / fl - 512 * b - code}
+    """Band and code for 1.0 GHz on the DCO's settled tuning curve at this corner, with the fine
+    step fl (Hz) and base P0 (LSB) of the tangent there: f = fl * (P0 + 512 * band + code)."""
+    try:
+        from plurell import tuning
+    except ImportError as exc:
+        raise ng.SimulationError(f"the DCO's tuning measurement is missing: {exc}") from exc
+    curve = tuning.measure_tuning(c, "fit")
+    band, code = loopfit.lock_point(curve, N_DIV)
+    fl, p0 = loopfit.linearise(curve, band, code)
+    return {"band": band, "fine": int(round(code)), "fl_hz": fl, "p0": p0}
 
 
 # ---- 2. The logic --------------------------------------------------------------------------------------
@@ -422,10 +400,148 @@ def run_b(c: ng.Corner, fit: dict) -> dict:
     return fig
 
 
+# ---- 6. Model bench -----------------------------------------------------------------------------------
+
+TEMPS = (-40.0, 105.0)
+START_SEEDS = 16
+LOCK_CYCLES_MAX = 4000   # 64 us: a run that has not locked by then counts as this long
+RAMP_START = 2500        # 40 us, twice the lock-time limit
+RAMP_CYCLES = 937_500    # -40 to 105 C in 15 ms
+
+
+def measure_blocks(c: ng.Corner) -> tuple[dict, float]:
+    """The blocks the model takes, measured at this corner: the tuning curve at both temperature
+    ends, every band step, the detector, and the divider's restart window at every ratio."""
+    try:
+        from plurell import tuning
+    except ImportError as exc:
+        raise ng.SimulationError(f"the DCO's tuning measurement is missing: {exc}") from exc
+    cpu = 0.0
+    curves = {}
+    for t in TEMPS:
+        curves[t] = tuning.measure_tuning(c, f"tuning_{t:+.0f}", temp=t)
+        cpu += curves[t].cpu_s
+    ladder, lt = blocks.measure_ladder(c)
+    det, dt = blocks.measure_detector(c)
+    windows, wt = blocks.measure_windows(c)
+    return {"curves": curves, "ladder": ladder, "detector": det, "windows": windows}, cpu + lt + dt + wt
+
+
+def plant_args(meas: dict, ratio: int) -> dict:
+    w = meas["windows"][ratio]
+    det = meas["detector"]
+    return {"window_ns": (w.earliest_ps * 1e-3, w.latest_ps * 1e-3),
+            "offset_ps": det.offset_ps, "noise_ps": det.noise_ps}
+
+
+def lock_figures(meas: dict) -> tuple[dict[str, float], dict]:
+    """Reset to lock over both temperature ends, every ratio and START_SEEDS seeds (each seed draws
+    its own restart phases and detector noise). Also returns the logic's P0 register, band and
+    integral at the first lock of each case, for the bandwidths."""
+    times, misses, p0_logic = [], 0, {}
+    for t, cv in meas["curves"].items():
+        for n in blocks.RATIOS:
+            for seed in range(START_SEEDS):
+                r = model.run_from_reset(cv, n, LOCK_CYCLES_MAX, seed=seed, stop_at_lock=True,
+                                         record=False, **plant_args(meas, n))
+                if r.lock_time_us is None or r.fail:
+                    misses += 1
+                    times.append(LOCK_CYCLES_MAX * T_REF * 1e6)
+                else:
+                    times.append(r.lock_time_us)
+                    p0_logic.setdefault((t, n), (r.twin.p0, r.twin.band, r.twin.integ / 64))
+    fig = {"lock_time_us": max(times), "lock_time_median_us": float(np.median(times)),
+           "lock_misses": misses}
+    return fig, p0_logic
+
+
+def ramp_figures(meas: dict) -> dict[str, float]:
+    """Lock at -40 C at 1.0 GHz, then the DCO moves to its 105 C curve over 15 ms. Cycles out of
+    the locked states count as unlocked; the phase error is taken where the divider runs."""
+    k0, k1 = RAMP_START, RAMP_START + RAMP_CYCLES
+    dco = model.BlendDco(meas["curves"][TEMPS[0]], meas["curves"][TEMPS[1]])
+    r = model.run_from_reset(dco, 16, k1 + 1, ramp=(k0, k1), seed=1, **plant_args(meas, 16))
+    if r.lock_cycle is None or r.lock_cycle >= k0:
+        raise ng.SimulationError("ramp: no lock before the ramp starts")
+    s = r.state[k0:k1]
+    e = r.phase_error_ps[k0:k1]
+    unlocked = ~np.isin(s, model.LOCKED_STATES)
+    first = int(np.argmax(unlocked)) if np.any(unlocked) else -1
+    return {"ramp_unlocked_cycles": int(np.count_nonzero(unlocked)),
+            "ramp_first_unlocked_cycle": first,
+            "ramp_held_cycles": int(np.count_nonzero(np.isnan(e))),
+            "ramp_hops": r.hops, "ramp_phase_error_ps": float(np.nanmax(np.abs(e))),
+            "ramp_fail": int(r.fail), "ramp_hop_offset_lsb": r.twin.hop_offset / 64}
+
+
+def loop_params(curve, ratio: int, det, logic: tuple[int, int, float]) -> model.Params:
+    """Warm-start parameters at the point where the logic locked, the measured curve linearised
+    there, with the gains scaled by the P0 that the logic measured itself."""
+    p0_register, band, code = logic
+    lsb, p0 = loopfit.linearise(curve, band, code)
+    return model.Params(N=ratio, lsb_hz=lsb, P0=p0, P0_reg=p0_register,
+                        offset_ps=det.offset_ps, noise_ps=det.noise_ps)
+
+
+def bandwidth_figures(meas: dict, p0_logic: dict) -> dict[str, float]:
+    """-3 dB of the jitter transfer in both gears at every ratio and both temperature ends."""
+    acq, trk, gain_err = [], [], []
+    for t, cv in meas["curves"].items():
+        for n in blocks.RATIOS:
+            if (t, n) not in p0_logic:
+                raise ng.SimulationError(f"no locked run at N = {n}, {t:+.0f} C to take the logic's P0 from")
+            prm = loop_params(cv, n, meas["detector"], p0_logic[(t, n)])
+            gain_err.append(100 * ((prm.p0_register - prm.P0) / prm.p_lock))
+            acq.append(model.jitter_transfer_bw_mhz(prm, "acq", f_lo=1e6))
+            trk.append(model.jitter_transfer_bw_mhz(prm, "trk", f_lo=0.3e6))
+    return {"bw_acq_mhz": loopfit.worst_outside(acq, 4.0, 6.0),
+            "bw_acq_min_mhz": min(acq), "bw_acq_max_mhz": max(acq),
+            "bw_track_mhz": max(trk), "bw_track_min_mhz": min(trk),
+            "gain_error_pct": float(max(gain_err, key=abs))}
+
+
+def ladder_figures(meas: dict) -> dict[str, float]:
+    """Every band step at the corner's temperature, from the DAC's summing node: the tuning curve
+    is interpolated across bands, so one cell's error shows only here."""
+    steps = loopfit.band_steps_from_vn(meas["ladder"])
+    band16, _ = loopfit.lock_point(meas["curves"][TEMPS[0]], 16)
+    return {"band_step_min_lsb": float(np.min(steps)), "band_step_max_lsb": float(np.max(steps)),
+            "hop_residual_lsb": loopfit.hop_residual_lsb(steps, band16)}
+
+
+def block_figures(meas: dict) -> dict[str, float]:
+    det = meas["detector"]
+    fig = {"det_offset_ps": det.offset_ps, "det_noise_ps": det.noise_ps}
+    for n, w in meas["windows"].items():
+        fig[f"window{n}_early_ps"] = w.earliest_ps
+        fig[f"window{n}_late_ps"] = w.latest_ps
+    return fig
+
+
+def model_bench(c: ng.Corner) -> dict[str, float]:
+    t0 = time.process_time()
+    meas, cpu_spice = measure_blocks(c)
+    fig = block_figures(meas)
+    fig.update(ladder_figures(meas))
+    lock, p0_logic = lock_figures(meas)
+    fig.update(lock)
+    fig.update(bandwidth_figures(meas, p0_logic))
+    fig.update(ramp_figures(meas))
+    fig["cpu_spice_s"] = cpu_spice
+    fig["cpu_model_s"] = time.process_time() - t0
+    return fig
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--standins", default="", help="only a closure with these stand-ins: dco,divider,detector")
+    ap.add_argument("--model", action="store_true", help="the model bench: blocks measured, then the model")
     args = ap.parse_args(argv)
+    if args.model:
+        fig = model_bench(ng.Corner.from_env())
+        for k, v in fig.items():
+            print(f"{k} = {v:.6g}")
+        return 0
     standins = {x for x in args.standins.split(",") if x}
     bad = standins - {"dco", "divider", "detector"}
     if bad:
@@ -457,6 +573,6 @@ def main(argv=None) -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ng.SimulationError, ms.MeasureError, raw.RawError) as exc:
+    except (ng.SimulationError, ms.MeasureError, raw.RawError, ValueError) as exc:
         print(f"loop bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

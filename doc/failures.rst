@@ -264,6 +264,31 @@ F27. Temperature overridden in a deck
    *Symptom*: ``option temp`` lost after ``reset``. *Fix*: set it after ``reset`` and check "TEMP = -40"
    in the log (divider bench).
 
+Model bench
+-----------
+
+F100. The tuning curve hides a single band cell
+   *Symptom*: a band cell one MSB unit short (the planted fault band_cell_short) would leave every band
+   step read from the tuning curve within a few LSB of 512. *Cause*: the curve sweeps vn at five bands
+   and interpolates across the others with a polynomial, which spreads one cell's error over eight
+   steps. *Fix*: the model bench reads vn at codes 0 and 512 of every band (one operating point each)
+   and takes each band step from vn alone: 511.8 to 512.0 LSB clean, 480.1 LSB at band 9 with the
+   fault, hop residual 0.14 against 31.9 LSB (scratch runs of the ladder deck at tt, schematic, first
+   DCO core). On the cascoded DAC: 480.4 LSB and a residual of 31.6 LSB with the fault (scratch ladder
+   run at tt), 0.08 LSB clean at tt and 0.10 LSB at ss (model bench).
+
+F101. Band ladder as one DC sweep was slow
+   *Symptom*: 190 CPU-s for 96 points at tt, -40 C (scratch run of a DC sweep whose DAC lines were
+   tables of the swept index). *Cause*: not pinned down; the same points solved one operating point
+   at a time cost about 1.1 CPU-s each. *Fix*: one `op` a point after `alter` of the lines that change,
+   and codes 0 and 512 only, where the step is read: 75 CPU-s at tt.
+
+F102. Detector offset of the model bench against the detector bench (open)
+   *Symptom*: +6.3 ps at tt from the model bench's deck against +2.3 ps from the detector bench, and
+   noise 0.19 ps against 0.22 ps (both schematic, nominal). *Cause*: the model bench drives d from a
+   50 ps ramp through divn's two output inverters, the detector bench from the whole divider, and the
+   offset moves with d's edge (F31). *Fix*: not made; lock time and both bandwidths moved by less than
+   0.3% between offsets of 2.3 and 6.3 ps (scratch model runs on a power-law stand-in curve).
 Logic bench
 -----------
 
@@ -546,3 +571,34 @@ F54. The settled bench costs more CPU than the plan's 6 minutes here
    took 20 CPU-s in a hand run on this machine during this work, so the figures above are about four
    times what CI would show (an estimate, not measured in CI). Each timed point's operating point
    also goes through gmin stepping (F51). *Fix*: none yet (open until a CI run gives the figure).
+
+F103. Model bench timed out (open)
+   *Symptom*: at tt and ss the bench had not finished after its 30 minutes (signoff sim, one core a
+   corner, with the machine's load near 12 on 8 cores). *Cause*: the two settled tuning curves cost
+   366 and 480 CPU-s at tt (scratch runs of the tuning measurement at 105 and -40 C, first DCO
+   core), against 75 for the band ladder (scratch ladder run at tt) and about 30 for the model runs
+   (scratch model run at tt). *Fix*: minutes = 60 for the bench; the tuning curves' cost is not cut
+   yet.
+
+F104. Lock time over 20 us at tt (open)
+   *Symptom*: worst lock time 20.18 us over N = 14, 16, 18, both temperature ends and 16 seeds each,
+   median 16.27 us (model bench's own simulations at tt, its Python replayed on their logs after the
+   bench stopped at the ramp, F105); 17.84 us worst at ss (model bench, ss). *Cause*: not analysed
+   yet; BIAS_WAIT alone takes 5.12 us of it. *Fix*: none yet.
+
+F105. The temperature ramp loses lock near 105 C at tt (open)
+   *Symptom*: at N = 16 the loop left LOCKED 913,234 cycles into the 15 ms ramp (band 13, code 519,
+   phase error 15 ps) and searched again: 704 cycles unlocked, 168 with the divider held, 12 hops
+   (same replay as F104). At ss the ramp held: 0 cycles unlocked, 11 hops, 18.0 ps (model bench, ss).
+   *Cause*: the loss rule of 512 equal decisions. pd stayed 0 for 512 cycles (run length 511 the cycle
+   before, phase error 15 to 18 ps against a detector offset of 6.3 ps and 0.19 ps of noise) while the
+   tracking integral (KI_TRK 11) followed the drift (scratch re-run of the twin on the same curves,
+   stepped to the loss). The bench first stopped on the missing phase error instead of printing it.
+   *Fix*: the bench prints the unlocked and held cycles and the phase error where the divider runs;
+   the loop's fix (tracking integral against the measured drift, or the loss rule) is not made.
+
+F106. Starts that never lock at ff (open)
+   *Symptom*: 15 of the 96 starts (N = 14, 16, 18, both temperature ends, 16 seeds each) had not
+   locked, or had set FAIL, within 64 us; the others locked with a median of 16.4 us (model bench,
+   ff). *Cause*: not analysed yet; the restart window at ff is -1.93 to +0.36 ns at N = 14 (first
+   divider, retimed release not merged yet). *Fix*: none yet.
