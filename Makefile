@@ -4,6 +4,7 @@
 #   make loop                  the closed transistor loop at typical, printing its figures
 #   make bench BENCH=dco CORNER=tt   any bench at any corner (signoff sim)
 #   make sweeps                the longer sweeps outside CI (recorded in doc/sweeps.rst)
+#   make crossings             each block's shortest bench at the corners' crossings (doc/crossings.rst)
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -12,7 +13,7 @@ BENCH ?= dco
 CORNER ?= tt
 APT_PACKAGES := make rsync
 
-.PHONY: setup test pytest signoff loop bench lock clean loop-swaps
+.PHONY: setup test pytest signoff loop bench lock clean loop-swaps crossings
 
 setup:
 	apt-get update -qq
@@ -44,3 +45,19 @@ clean:
 loop-swaps:
 	for b in loop_standin_all loop_standin_dco_divider loop_standin_dco loop; do \
 	  echo "== $$b"; signoff sim signoff/plurell.toml $$b --corner tt; done
+
+# ---- crossings -----------------------------------------------------------------
+# Each block's shortest bench at the four crossings of crossings/plurell-crossings.toml, one run
+# at a time; every table lands in build/crossings/. CROSS_BENCHES picks blocks.
+CROSS_CONFIG   := crossings/plurell-crossings.toml
+CROSS_CORNERS  ?= ss_cold ff_hot_low ss_rc_low ff_rc_high
+CROSS_BENCHES  ?= bias dac opamp ring buffer divider refbuf detector
+
+crossings:
+	@mkdir -p build/crossings
+	@set -e; for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
+	  echo "== $$b at $$c"; \
+	  signoff sim $(CROSS_CONFIG) $$b --corner $$c | tee build/crossings/$$b-$$c.log; \
+	  cp build/signoff/plurell-crossings.sim.$$b/spec/table.md build/crossings/$$b-$$c.md; \
+	  grep -i "not met\|missed\|fail" build/crossings/$$b-$$c.md || true; \
+	done; done

@@ -54,11 +54,13 @@ Cw_ck_fc ck_fc vss 2.75f $ d2s to fcbuf: about 15 um on met1/met2
 Cw_ck_dm ck_dm vss 2.00f $ dummy d2s output: about 10 um on met1/met2
 .ends dco_core
 
-* divider: TSPC divide-by-2 and the TSPC counter of 7, 8 or 9 (a level).
+* divider: TSPC divide-by-2 and the TSPC counter of 7, 8 or 9, which retimes the release and its
+* output on the DCO clock (a level).
 .subckt divider vdd vss ck_dv div_rst_n m0 m1 div
 xdiv2 vdd vss ck_dv q2 div2
-xdivn vdd vss q2 div_rst_n m0 m1 div divn
+xdivn vdd vss ck_dv q2 div_rst_n m0 m1 div divn
 Cw_q2 q2 vss 2.75f $ div2 to divn: about 15 um on met1/met2
+Cw_ck_dn ck_dv vss 1.55f $ DCO clock on to divn's buffer: about 7 um on met1/met2
 .ends divider
 
 * detector: reference buffer and sense-amplifier flip-flop (a level).

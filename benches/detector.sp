@@ -31,14 +31,15 @@ Vck cks 0 pulse({vdd} 0 {dly} 50p 50p 450p 1n)
 XCn ck cks 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XCp ck cks vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 Cw_ck ck 0 2.75f
-xd2 vdd 0 ck q2 div2
-Cw_q2 q2 0 2.75f
 Vrst rsts 0 pwl(0 0 {15n+dly} 0 {15.1n+dly} {vdd})
 Rrst rsts rst_n 2k
 Cw_rst rst_n 0 5f
 Vm0 m0 0 {vdd}
 Vm1 m1 0 0
-xdn vdd 0 q2 rst_n m0 m1 div divn
+xd2 vdd 0 ck q2 div2
+xdn vdd 0 ck q2 rst_n m0 m1 div divn
+Cw_q2 q2 0 2.75f
+Cw_ckn ck 0 1.55f
 Cw_div div 0 6.5f
 XKn lk div 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XKp lk div vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86

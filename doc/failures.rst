@@ -259,3 +259,34 @@ F26. ngspice measure lines read as figures
 F27. Temperature overridden in a deck
    *Symptom*: ``option temp`` lost after ``reset``. *Fix*: set it after ``reset`` and check "TEMP = -40"
    in the log (divider bench).
+
+Divider restart window and crossings
+------------------------------------
+
+F70. The restart window spanned two DCO periods
+   *Symptom*: nine releases over one div2 period landed over 1.78 DCO periods (the true window is two
+   periods) at N = 14, 16 and 18, centred -409 ps from the ideal reference edge at N = 16 and as early as
+   -1298 ps (divider bench at tt, run on the previous div2 and divn with the window sweep added;
+   schematic). Restart-and-sign could not resolve a band step from such a start. *Cause*: div2 ran
+   free and divn's reset pipe sampled div_rst_n on div2 edges, so the count started on either of two DCO
+   edges. *Fix*: the release is sampled by two flops on the DCO clock, the DCO edge after the sampling
+   edge clears div2 to q = 0, the counter's pipe takes the retimed release, and the counter's last stage
+   is retimed by the DCO clock one edge ahead of the div2 edge that would have clocked it out: the first
+   divided edge comes on the N-th DCO edge after the release, and the window is one DCO period
+   (divider bench at tt: span 0.889 of a period, the nine-phase sweep's value for one period; centre
+   +75, -23 and +150 ps at N = 16, 14 and 18). Cost: 75 uW at tt (129 to 203 uW).
+
+F71. Window sweep lost its vectors
+   *Symptom*: "vector tfirst is not available" from the second release on (divider bench, first version
+   of the sweep). *Cause*: a vector first made after a run lives in that run's plot and is out of sight
+   once the next run makes its own. *Fix*: every run's plot is destroyed once read, so that each new
+   vector lands in the constants plot (divider bench).
+
+F72. The first retiming changed div2's ports
+   *Symptom*: "the deck of bench divider does not instantiate div2" (signoff sim, divider bench at ss),
+   after the retiming of F70 had been built into div2 as a block with restart and count ports and the
+   four-port div2 kept only as the DCO bench's load. *Cause*: every listed cell must be instantiated by
+   its bench, and the DCO bench instantiates div2 with its four ports. *Fix*: div2 is the plain toggle
+   flop again, and the retiming lives in divn, which takes the DCO clock as a port: divn samples the
+   release on a DCO rising edge, moves it to the falling edge after, keeps div2's phase on that edge,
+   and picks one of two DCO-clocked retimings of its last stage by that phase.
