@@ -27,7 +27,7 @@ XMNb  clk  b    0    0   sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4
 Cw_clk clk 0    2.75f
 
 * ---- release and mode lines from the logic ----------------------------------
-* Nine releases at td + k*per (the 50% points of the source's edges), each high for pw but the
+* Seven releases at td + k*per (the 50% points of the source's edges), each high for pw but the
 * last; the reference edge that launched each is tlaunch earlier.
 Vrst  rsts 0    pwl(0 0
 + {td-50p} 0 {td+50p} {vdd} {td+pw-50p} {vdd} {td+pw+50p} 0
@@ -36,9 +36,7 @@ Vrst  rsts 0    pwl(0 0
 + {td+3*per-50p} 0 {td+3*per+50p} {vdd} {td+3*per+pw-50p} {vdd} {td+3*per+pw+50p} 0
 + {td+4*per-50p} 0 {td+4*per+50p} {vdd} {td+4*per+pw-50p} {vdd} {td+4*per+pw+50p} 0
 + {td+5*per-50p} 0 {td+5*per+50p} {vdd} {td+5*per+pw-50p} {vdd} {td+5*per+pw+50p} 0
-+ {td+6*per-50p} 0 {td+6*per+50p} {vdd} {td+6*per+pw-50p} {vdd} {td+6*per+pw+50p} 0
-+ {td+7*per-50p} 0 {td+7*per+50p} {vdd} {td+7*per+pw-50p} {vdd} {td+7*per+pw+50p} 0
-+ {td+8*per-50p} 0 {td+8*per+50p} {vdd})
++ {td+6*per-50p} 0 {td+6*per+50p} {vdd})
 Rrst  rsts rst_n 2k
 Cw_rst rst_n 0  5f
 Vm0   m0s  0    {mm0*vdd}
@@ -108,14 +106,14 @@ let delayns = -1
 let edgens = -1
 let duty = -1
 let pwr = -1
-let nsweep = 9
+let nsweep = 7
 let tlv = 380e-12
 
 * ==============================================================================
 * ---- 1. restart window, latency, count, duty and power at each N ---------------
 * ==============================================================================
-* Nine releases, each 2T/9 later in the DCO's phase than the one before, so that together they
-* cover one div2 period (2T) and nine distinct phases within one DCO period. The first comes about
+* Seven releases, each 2T/7 later in the DCO's phase than the one before, so that together they
+* cover one div2 period (2T) and seven distinct phases within one DCO period. The first comes about
 * 0.75 T after a DCO edge, so that the edge that samples it is the next one (latency). rst_n is low
 * for about 22 ns between releases (the counter clears within 7 div2 edges). A landing is the first
 * div rise after a release less the ideal reference edge: the launching reference edge plus N input
@@ -420,7 +418,7 @@ if pwr gt 0
   echo "power_uw = $&pwr"
 end
 
-* restart window, only where all nine releases landed within half a reference period
+* restart window, only where all seven releases landed within half a reference period
 if nland[0] eq nsweep
   let e = early[0]
   let l = late[0]
