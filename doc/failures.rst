@@ -269,12 +269,12 @@ F70. The restart window spanned two DCO periods
    -1298 ps (divider bench at tt, run on the previous div2 and divn with the window sweep added;
    schematic). Restart-and-sign could not resolve a band step from such a start. *Cause*: div2 ran
    free and divn's reset pipe sampled div_rst_n on div2 edges, so the count started on either of two DCO
-   edges. *Fix*: the release is sampled by two flops on the DCO clock, the DCO edge after the sampling
-   edge clears div2 to q = 0, the counter's pipe takes the retimed release, and the counter's last stage
-   is retimed by the DCO clock one edge ahead of the div2 edge that would have clocked it out: the first
-   divided edge comes on the N-th DCO edge after the release, and the window is one DCO period
-   (divider bench at tt: span 0.889 of a period, the nine-phase sweep's value for one period; centre
-   +75, -23 and +150 ps at N = 16, 14 and 18). Cost: 75 uW at tt (129 to 203 uW).
+   edges. *Fix*: the release is sampled on the DCO clock and the counter's output is retimed on it, with
+   div2's phase at the release choosing the retiming, so that the first divided edge comes on the N-th
+   DCO edge after the release (the form in divn is in F72 and F73). Divider bench, schematic: span 0.889
+   of a DCO period at tt (nine releases, the value for a one-period window) and 0.857 at ff (seven
+   releases, likewise), centre +131, +32, +207 ps at tt and +71, -22, +144 ps at ff for N = 16, 14, 18.
+   Cost: 255 uW at tt against 129 uW.
 
 F71. Window sweep lost its vectors
    *Symptom*: "vector tfirst is not available" from the second release on (divider bench, first version
@@ -284,9 +284,20 @@ F71. Window sweep lost its vectors
 
 F72. The first retiming changed div2's ports
    *Symptom*: "the deck of bench divider does not instantiate div2" (signoff sim, divider bench at ss),
-   after the retiming of F70 had been built into div2 as a block with restart and count ports and the
-   four-port div2 kept only as the DCO bench's load. *Cause*: every listed cell must be instantiated by
+   after the first form of the fix had been built into div2: the DCO edge after the sampling edge
+   cleared div2 to q = 0, so div2 started from a known phase (span 0.889 at tt, ss and ff in scratch
+   runs), in a block with restart and count ports, the four-port div2 kept only as the DCO bench's load. *Cause*: every listed cell must be instantiated by
    its bench, and the DCO bench instantiates div2 with its four ports. *Fix*: div2 is the plain toggle
    flop again, and the retiming lives in divn, which takes the DCO clock as a port: divn samples the
    release on a DCO rising edge, moves it to the falling edge after, keeps div2's phase on that edge,
    and picks one of two DCO-clocked retimings of its last stage by that phase.
+
+F73. Phase capture too slow at ss
+   *Symptom*: at ss the window was 1.78 DCO periods at N = 16 and 18 and one period at N = 14, and the
+   latency at N = 18 read 17 edges (divider bench at ss, scratch run of the first form of F72).
+   *Cause*: div2's q went through the hold gate (two gate delays) into the flop that takes div2's phase
+   on the DCO's falling edge; at ss, q's clock-to-output and that path took more than half a DCO
+   period at 1.0 GHz and above, so the flop read div2's old level and chose the wrong retiming.
+   *Fix*: q goes straight into one falling-edge flop, and a second flop behind the hold gate keeps the
+   value of the falling edge before the release, whose q is the opposite (divider bench at ss, scratch:
+   span 0.889 at N = 14, 16 and 18, latency 14, 16, 18 edges).
