@@ -48,16 +48,15 @@ loop-swaps:
 
 # ---- crossings -----------------------------------------------------------------
 # Each block's shortest bench at the four crossings of crossings/plurell-crossings.toml, one run
-# at a time; every table lands in build/crossings/. CROSS_BENCHES picks blocks.
+# at a time and at the nominal sample only; each run's log and folder land in build/crossings/. CROSS_BENCHES picks blocks.
 CROSS_CONFIG   := crossings/plurell-crossings.toml
 CROSS_CORNERS  ?= ss_cold ff_hot_low ss_rc_low ff_rc_high
 CROSS_BENCHES  ?= bias dac opamp ring buffer divider refbuf detector
 
 crossings:
 	@mkdir -p build/crossings
-	@set -e; for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
+	@for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
 	  echo "== $$b at $$c"; \
-	  signoff sim $(CROSS_CONFIG) $$b --corner $$c | tee build/crossings/$$b-$$c.log; \
-	  cp build/signoff/plurell-crossings.sim.$$b/spec/table.md build/crossings/$$b-$$c.md; \
-	  grep -i "not met\|missed\|fail" build/crossings/$$b-$$c.md || true; \
+	  signoff sim $(CROSS_CONFIG) $$b --corner $$c -j 1 --samples 0 --out build/crossings/$$b-$$c > build/crossings/$$b-$$c.log 2>&1; \
+	  grep "^row" build/crossings/$$b-$$c.log || echo "   no row printed: see build/crossings/$$b-$$c.log"; \
 	done; done

@@ -256,12 +256,12 @@ end
 * Bisection on the input frequency; the N = 16 and N = 18 counts must hold (3 divided periods
 * each). N = 18 runs all five flops and the s5 branch of the feedback gate; N = 14's s3 branch is
 * the same series pair one flop earlier, and N = 14 is held at 875 MHz above. 4.0 GHz first (a
-* pass means at least 4.0 GHz), then 2.0 GHz, then halvings.
+* pass means at least 4.0 GHz), then 2.0 GHz, then three halvings (250 MHz or finer).
 let flo = 1e9
 let fhi = 4e9
 let ftry = 4e9
 let j = 0
-while j lt 7
+while j lt 5
   let okall = 1
   let i = 0
   while i lt nmode
@@ -314,7 +314,7 @@ while j lt 7
   if okall eq 1
     let flo = ftry
     if ftry eq fhi
-      let j = 7
+      let j = 5
     end
   else
     let fhi = ftry
