@@ -1,4 +1,7 @@
 detector: aperture offset, decision time and timing noise of saff, driven by refbuf and div2 -> divn
+* ==============================================================================
+* detector.sp                 aperture offset, decision and noise of saff
+* ==============================================================================
 * Prints offset_ps, decision_ps, noise_ps (schematic, one mismatch sample per run).
 * ref: a 62.5 MHz source with 0.8 ns edges through the pad (50 ohm, 1 pF) into refbuf, which drives
 *      saff.clk, the logic's clock input (a small kit inverter) and the route.
