@@ -55,7 +55,87 @@ bench and crossing, one run at a time, and copies each run's row table to ``buil
 2. Results
 ----------
 
-RESULTS
+The divider, the detector (refbuf and saff) and the reference buffer hold no kit resistor or
+capacitor: their only passives are the estimated wire loads, which no corner moves. At the two passives
+crossings they are therefore the locked ss and ff corners over again (same devices, supply and
+temperature), and those crossings were run for the reference buffer alone, as a check. Its bench takes
+the worst of the corner's temperature, -40 C and 105 C, so ss_cold and ss_rc_low gave the same figures.
+
+Table 2 gives the reference buffer at every crossing (``make crossings CROSS_BENCHES=refbuf``, commit
+0a7831e, schematic, nominal sample). Every row is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - crossing
+     - rise (ps)
+     - fall (ps)
+     - delay (ps)
+     - power (uW)
+     - saff power (uW)
+   * - ss_cold
+     - 75.2
+     - 50.6
+     - 319
+     - 14.7
+     - 6.19
+   * - ff_hot_low
+     - 62.0
+     - 42.0
+     - 234
+     - 16.4
+     - 5.97
+   * - ss_rc_low
+     - 75.2
+     - 50.6
+     - 319
+     - 14.7
+     - 6.19
+   * - ff_rc_high
+     - 56.4
+     - 39.0
+     - 201
+     - 21.5
+     - 7.42
+
+The limits are 100 ps for each edge and 300 uW of power (the project's rows ``refbuf_rise``,
+``refbuf_fall`` and ``refbuf_power``).
+
+Table 3 gives the detector bench (refbuf, the divider and saff) at the two crossings that differ from
+the locked corners for it (``make crossings CROSS_BENCHES=detector CROSS_CORNERS="ss_cold ff_hot_low"``,
+commit 0a7831e, schematic, nominal sample, so the offset is that of the sample without mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - crossing
+     - offset (ps)
+     - decision (ps)
+     - noise (ps rms, estimate)
+     - CPU time
+   * - ss_cold
+     - -2.7
+     - 262
+     - not printed
+     - not recorded
+   * - ff_hot_low
+     - +2.7
+     - 159
+     - 0.15
+     - 12.4 min
+
+The decision row (at most 1000 ps) is met at both. At ss_cold the noise estimate is not printed, so
+the row ``detector_noise`` fails there: the operating point of the noise part stopped with "Dynamic gmin
+stepping failed" and no clock level gave the monotonic transfer that the estimate needs. The case is
+kept open in section 4.
+
+
+The divider bench has not been run at ss_cold or ff_hot_low yet (it takes 10 to 13 CPU minutes a run;
+``make crossings CROSS_BENCHES=divider CROSS_CORNERS="ss_cold ff_hot_low"``). Its passives crossings are
+the locked ss and ff corners. At both crossings of Table 3 the divider ran inside the detector bench:
+it restarted and counted by 16 at 1.0 GHz, which is all that bench asks of it.
 
 3. Blocks not run yet
 ---------------------
@@ -63,3 +143,22 @@ RESULTS
 The bias, the DAC, the op-amp with the replica, the ring with its d2s, and the forwarded-clock buffer
 are being redesigned, so their benches (``bias``, ``dac``, ``opamp``, ``ring``, ``buffer``) have not
 been run at the crossings yet. ``make crossings CROSS_BENCHES="bias dac opamp ring buffer"`` runs them.
+
+4. Open cases
+-------------
+
+Table 4 lists what the crossings left open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - block
+     - crossing
+     - case
+   * - detector
+     - ss_cold
+     - ``detector_noise`` not measured: the noise part's operating point does not converge
+   * - divider
+     - ss_cold, ff_hot_low
+     - bench not run yet
