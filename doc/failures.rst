@@ -272,8 +272,9 @@ F70. The restart window spanned two DCO periods
    edges. *Fix*: the release is sampled on the DCO clock and the counter's output is retimed on it, with
    div2's phase at the release choosing the retiming, so that the first divided edge comes on the N-th
    DCO edge after the release (the form in divn is in F72 and F73). Divider bench, schematic: span 0.889
-   of a DCO period at tt (nine releases, the value for a one-period window) and 0.857 at ff (seven
-   releases, likewise), centre +131, +32, +207 ps at tt and +71, -22, +144 ps at ff for N = 16, 14, 18.
+   of a DCO period at tt (nine releases, scratch run, the value for a one-period window) and 0.857 at
+   ss and ff (seven releases, signoff sim, likewise); centre +131, +32, +207 ps at tt, +153, +214,
+   +241 ps at ss and +71, -22, +144 ps at ff for N = 16, 14, 18.
    Cost: 255 uW at tt against 129 uW.
 
 F71. Window sweep lost its vectors
