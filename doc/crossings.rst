@@ -127,9 +127,11 @@ commit 0a7831e, schematic, nominal sample, so the offset is that of the sample w
      - 12.4 min
 
 The decision row (at most 1000 ps) is met at both. At ss_cold the noise estimate is not printed, so
-the row ``detector_noise`` fails there: the operating point of the noise part stopped with "Dynamic gmin
-stepping failed" and no clock level gave the monotonic transfer that the estimate needs. The case is
-kept open in section 4.
+the row ``detector_noise`` fails there: no clock level down to 0.5 of VDD gave the monotonic transfer
+from d to the latch outputs that the estimate needs (the log also shows "Dynamic gmin stepping
+failed"). The bench on the previous div2 and divn (scratch run at ss_cold, 3.0 CPU minutes) printed no
+noise either, with offset -2.4 ps and decision 261 ps, so the new divider is not the cause. The case
+is kept open in section 4.
 
 
 The divider bench has not been run at ss_cold or ff_hot_low yet (it takes 10 to 13 CPU minutes a run;
@@ -158,7 +160,7 @@ Table 4 lists what the crossings left open.
      - case
    * - detector
      - ss_cold
-     - ``detector_noise`` not measured: the noise part's operating point does not converge
+     - ``detector_noise`` not measured: the noise part finds no bias point with a monotonic transfer, with the previous divider too
    * - divider
      - ss_cold, ff_hot_low
      - bench not run yet
