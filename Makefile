@@ -4,6 +4,7 @@
 #   make loop                  the closed transistor loop at typical, printing its figures
 #   make bench BENCH=dco CORNER=tt   any bench at any corner (signoff sim)
 #   make sweeps                the longer sweeps outside CI (recorded in doc/sweeps.rst)
+#   make crossings             each block's shortest bench at the corners' crossings (doc/crossings.rst)
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -12,7 +13,7 @@ BENCH ?= dco
 CORNER ?= tt
 APT_PACKAGES := make rsync
 
-.PHONY: setup test pytest signoff loop bench lock clean loop-swaps phase-noise-plot
+.PHONY: setup test pytest signoff loop bench lock clean loop-swaps phase-noise-plot crossings
 
 setup:
 	apt-get update -qq
@@ -49,3 +50,18 @@ loop-swaps:
 RUN ?= build/signoff/plurell.sim.jitter/spec/jitter/tt
 phase-noise-plot:
 	$(PYTHON) doc/phase_noise.py $(RUN) doc/phase_noise_tt.png "jitter bench, signoff sim at tt, commit $$(git rev-parse --short HEAD)"
+
+# ---- crossings -----------------------------------------------------------------
+# Each block's shortest bench at the four crossings of crossings/plurell-crossings.toml, one run
+# at a time and at the nominal sample only; each run's log and folder land in build/crossings/. CROSS_BENCHES picks blocks.
+CROSS_CONFIG   := crossings/plurell-crossings.toml
+CROSS_CORNERS  ?= ss_cold ff_hot_low ss_rc_low ff_rc_high
+CROSS_BENCHES  ?= bias dac opamp ring buffer divider refbuf detector
+
+crossings:
+	@mkdir -p build/crossings
+	@for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
+	  echo "== $$b at $$c"; \
+	  signoff sim $(CROSS_CONFIG) $$b --corner $$c -j 1 --samples 0 --out build/crossings/$$b-$$c > build/crossings/$$b-$$c.log 2>&1; \
+	  grep "^row" build/crossings/$$b-$$c.log || echo "   no row printed: see build/crossings/$$b-$$c.log"; \
+	done; done

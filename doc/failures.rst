@@ -602,3 +602,45 @@ F106. Starts that never lock at ff (open)
    locked, or had set FAIL, within 64 us; the others locked with a median of 16.4 us (model bench,
    ff). *Cause*: not analysed yet; the restart window at ff is -1.93 to +0.36 ns at N = 14 (first
    divider, retimed release not merged yet). *Fix*: none yet.
+Divider restart window and crossings
+------------------------------------
+
+F70. The restart window spanned two DCO periods
+   *Symptom*: nine releases over one div2 period landed over 1.78 DCO periods (the true window is two
+   periods) at N = 14, 16 and 18, centred -409 ps from the ideal reference edge at N = 16 and as early as
+   -1298 ps (divider bench at tt, run on the previous div2 and divn with the window sweep added;
+   schematic). Restart-and-sign could not resolve a band step from such a start. *Cause*: div2 ran
+   free and divn's reset pipe sampled div_rst_n on div2 edges, so the count started on either of two DCO
+   edges. *Fix*: the release is sampled on the DCO clock and the counter's output is retimed on it, with
+   div2's phase at the release choosing the retiming, so that the first divided edge comes on the N-th
+   DCO edge after the release (the form in divn is in F72 and F73). Divider bench, schematic: span 0.889
+   of a DCO period at tt (nine releases, scratch run, the value for a one-period window) and 0.857 at
+   ss and ff (seven releases, signoff sim, likewise); centre +131, +32, +207 ps at tt, +153, +214,
+   +241 ps at ss and +71, -22, +144 ps at ff for N = 16, 14, 18.
+   Cost: 255 uW at tt against 129 uW.
+
+F71. Window sweep lost its vectors
+   *Symptom*: "vector tfirst is not available" from the second release on (divider bench, first version
+   of the sweep). *Cause*: a vector first made after a run lives in that run's plot and is out of sight
+   once the next run makes its own. *Fix*: every run's plot is destroyed once read, so that each new
+   vector lands in the constants plot (divider bench).
+
+F72. The first retiming changed div2's ports
+   *Symptom*: "the deck of bench divider does not instantiate div2" (signoff sim, divider bench at ss),
+   after the first form of the fix had been built into div2: the DCO edge after the sampling edge
+   cleared div2 to q = 0, so div2 started from a known phase (span 0.889 at tt, ss and ff in scratch
+   runs), in a block with restart and count ports, the four-port div2 kept only as the DCO bench's load. *Cause*: every listed cell must be instantiated by
+   its bench, and the DCO bench instantiates div2 with its four ports. *Fix*: div2 is the plain toggle
+   flop again, and the retiming lives in divn, which takes the DCO clock as a port: divn samples the
+   release on a DCO rising edge, moves it to the falling edge after, keeps div2's phase on that edge,
+   and picks one of two DCO-clocked retimings of its last stage by that phase.
+
+F73. Phase capture too slow at ss
+   *Symptom*: at ss the window was 1.78 DCO periods at N = 16 and 18 and one period at N = 14, and the
+   latency at N = 18 read 17 edges (divider bench at ss, scratch run of the first form of F72).
+   *Cause*: div2's q went through the hold gate (two gate delays) into the flop that takes div2's phase
+   on the DCO's falling edge; at ss, q's clock-to-output and that path took more than half a DCO
+   period at 1.0 GHz and above, so the flop read div2's old level and chose the wrong retiming.
+   *Fix*: q goes straight into one falling-edge flop, and a second flop behind the hold gate keeps the
+   value of the falling edge before the release, whose q is the opposite (divider bench at ss, scratch:
+   span 0.889 at N = 14, 16 and 18, latency 14, 16, 18 edges).
