@@ -1,31 +1,16 @@
-Plurell buffer bench: DCO set to 1.0 GHz inside the run, d2s + fcbuf into 150 fF, duty at the load
-* bias + dac + opamp + replica + ring + three d2s (the real DCO) + fcbuf + 150 fF. The DAC's control lines are
-* DC sources through 2 kohm, set by `alter` in .control. Each transient starts from the operating point of its
-* code with a kick (50 uA for 100 ps into p1 at 0.1 ns).
-* Search for 1.0 GHz on the position p = 512*b + c (band b = bt lines high, fine code c), three steps:
-*   1. p = 4608 (band 8, code 512): f0;
-*   2. p from the DCO equation f ~ P0 + p (P0 = 13570 LSB, analog/dac.spice): p = (P0 + 4608)*1 GHz/f0 - P0;
-*   3. the secant through the two measured points, where duty is read; if f is more than 1 % from
-*      1.0 GHz, a fourth step on the secant through the last two points, read the same way (the duty
-*      moves by under 0.05 % for 1 % of frequency).
-* Each position is taken as band b = floor((p - 256)/512) with c = p - 512*b (c in 256..767: the middle of
-* the band, as the logic's landing). Search steps run 10 ns (maximum step 15 ps) and read f over 4 periods
-* from 3 ns on (down to 0.57 GHz); the last step runs 17 ns (maximum step 12 ps, T/80) and reads f and duty over 10 periods
-* from 4 ns on (the d2s coupling has settled: later windows move the duty by under 0.02 %).
-* CPU time: about 30 s a run at tt (the DCO's 700 devices take about 12 ms a time point).
-* Figures (schematic, estimated wire loads, the corner's models, supply and temperature):
-*   f_mhz        frequency at the 150 fF load in the last step (1000 within 1 %, or the fourth step's)
-*   duty_pct     mean duty (high time / period, at VDD/2) at the 150 fF load over 10 periods
-*   d2s_duty_pct the same at the d2s output (fcbuf's input)
-*   fcbuf_uw     fcbuf supply power in the last step (the 150 fF load's CV^2f included)
-* Loads: the forwarded-clock d2s drives fcbuf; the divider's and the dummy d2s drive an inverter like div2's
-* clock input (as analog/pll_analog.spice's dummy), with 2 fF of wire each.
+Plurell buffer bench: DCO at 1.0 GHz, d2s + fcbuf + dcc into 150 fF, duty at the load
+* ==============================================================================
+* buffer.sp                  forwarded-clock duty at 1.0 GHz, corrector settled
+* ==============================================================================
 .option method=trap
-Vdd vdd 0 {vdd}
-* ammeter: fcbuf's own supply
-Vafc vdd vddf 0
-Ven ens 0 {vdd}
-Ren ens en 2k
+
+* ---- supply, enable -----------------------------------------------------------
+Vdd   vdd  0    {vdd}
+Vafc  vdd  vddf 0                                      $ ammeter: fcbuf alone
+Ven   ens  0    {vdd}
+Ren   ens  en   2k
+
+* ---- bias and DAC -------------------------------------------------------------
 XB vdd 0 en vcmp vpc bias
 XD vdd 0 vcmp vpc
 + bt0 bt1 bt2 bt3 bt4 bt5 bt6 bt7 bt8 bt9 bt10 bt11
@@ -35,7 +20,8 @@ XD vdd 0 vcmp vpc
 + ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28
 + ft29 ft30 fb0 fb1 fb2 fb3 fb4
 + vn dac
-* the logic's control lines: 0 / VDD through 2 kohm
+
+* ---- code lines, 0 / VDD through 2 kohm (set by alter) -----------------------
 Vbt0 sbt0 0 0
 Rbt0 sbt0 bt0 2k
 Vbt1 sbt1 0 0
@@ -171,9 +157,9 @@ Rfb3 sfb3 fb3 2k
 Vfb4 sfb4 0 0
 Rfb4 sfb4 fb4 2k
 
-* replica loop: the op-amp drives vr so that rep = vcmp
-XOP vdd 0 rep vcmp vr opamp
-XREP vdd 0 vr vn rep replica
+* ---- replica loop and ring ----------------------------------------------------
+XOP   vdd 0 rep vcmp vr opamp
+XREP  vdd 0 vr vn rep replica
 XRING vdd 0 vr vn p1 n1 p2 n2 p3 n3 ring
 Cw_p1 p1 0 1f
 Cw_n1 n1 0 1f
@@ -181,23 +167,33 @@ Cw_p2 p2 0 1f
 Cw_n2 n2 0 1f
 Cw_p3 p3 0 1f
 Cw_n3 n3 0 1f
-* three d2s, one on each stage
-XSFC vdd 0 p1 n1 ckfc d2s
-XSDV vdd 0 p2 n2 ckdv d2s
-XSDM vdd 0 p3 n3 ckdm d2s
-* forwarded-clock path: d2s -> fcbuf -> 150 fF
+
+* ---- three d2s, one a stage ----------------------------------------------------
+XSFC  vdd 0 p1 n1 ckfc gfp gfn d2s
+XSDV  vdd 0 p2 n2 ckdv gdp gdn d2s
+XSDM  vdd 0 p3 n3 ckdm gmp gmn d2s
+
+* ---- forwarded clock: fcbuf, corrector, 150 fF ------------------------------
 Cw_ckfc ckfc 0 2f
-XFC vddf 0 ckfc fclk fcbuf
+XFC   vddf 0 ckfc fclk fcbuf
 Cload fclk 0 150f
-* divider and dummy paths: an inverter like div2's clock input, and 2 fF of wire
+XDCC  vdd 0 fclk gfp gfn dcc
+Cw_gfp  gfp 0 1.25f                                    $ trim devices beside the d2s: ~5 um
+Cw_gfn  gfn 0 1.25f
+
+* ---- divider and dummy loads: div2's clock inverter ---------------------------
 Cw_ckdv ckdv 0 2f
-XLdvn ldv ckdv 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLdvn ldv ckdv 0   0   sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XLdvp ldv ckdv vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Cw_ckdm ckdm 0 2f
-XLdmn ldm ckdm 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLdmn ldm ckdm 0   0   sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XLdmp ldm ckdm vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* kick: released at the start of each transient
+
+* ---- kick, corrector start --------------------------------------------------
 Ik p1 0 pulse(0 50u 0.1n 20p 20p 100p 1)
+* The corrector's integrator and sense nodes start at mid-supply in every run. From the operating point
+* (no clock yet) they would start at a rail and take about 0.4 us to come back.
+.ic v(xdcc.vc)={vdd/2} v(xdcc.s1)={vdd/2} v(xdcc.s2)={vdd/2}
 
 .control
 set num_threads=1
@@ -205,19 +201,29 @@ op
 let tmp = v(vdd)
 set vh = "$&tmp"
 setplot const
-* state across analyses lives in the constants plot
-let pk = vector(4)*0
-let fk = vector(4)*0 - 1
-let nstep = 4
+
+* ---- search state (constants plot) ------------------------------------------
+let nshort = 6
+let pk = vector(8)*0
+let fk = vector(8)*0
 let k = 0
+let nk = 0
 let pnext = 4608
+let found = 0
 let ok = 1
+let p0eq = 13570
 let fmhz = -1
 let duty = -1
 let dutyin = -1
 let pfc = -1
-while k lt nstep
-  * position -> band and fine code
+let dsettle = -1
+let vcdrift = -1
+
+* ---- 1. frequency search: 10 ns runs ------------------------------------------
+* Each run reads 4 periods from 3 ns. The first step comes from the DCO equation f ~ P0 + p, the others
+* from the secant. A flat or falling secant (two equal frequencies, F33) falls back to the equation, and
+* a position that cannot move any more ends the search.
+while k lt nshort
   let pp = floor(pnext + 0.5)
   if pp lt 0
     let pp = 0
@@ -236,119 +242,177 @@ while k lt nstep
   if cc gt 1023
     let cc = 1023
   end
-  let const.pk[k] = 512*cb + cc
-  let ct = floor(cc/32)
-  let cn = cc - 32*ct
-  let j = 0
-  while j lt 31
-    if j lt cb
-      alter vbt$&j dc = $vh
-    else
-      alter vbt$&j dc = 0
+  let pq = 512*cb + cc
+  if k gt 0
+    if pq eq pk[k-1]
+      let const.k = nshort
     end
-    if j lt ct
-      alter vft$&j dc = $vh
-    else
-      alter vft$&j dc = 0
-    end
-    let j = j + 1
   end
-  let j = 0
-  while j lt 5
-    let bit = floor(cn/(2^j)) - 2*floor(cn/(2^(j+1)))
-    if bit gt 0.5
-      alter vfb$&j dc = $vh
-    else
-      alter vfb$&j dc = 0
+  if const.k lt nshort
+    let const.pk[k] = pq
+    let ct = floor(cc/32)
+    let cn = cc - 32*ct
+    let j = 0
+    while j lt 31
+      if j lt cb
+        alter vbt$&j dc = $vh
+      else
+        alter vbt$&j dc = 0
+      end
+      if j lt ct
+        alter vft$&j dc = $vh
+      else
+        alter vft$&j dc = 0
+      end
+      let j = j + 1
     end
-    let j = j + 1
-  end
-  if k lt 2
+    let j = 0
+    while j lt 5
+      let bit = floor(cn/(2^j)) - 2*floor(cn/(2^(j+1)))
+      if bit gt 0.5
+        alter vfb$&j dc = $vh
+      else
+        alter vfb$&j dc = 0
+      end
+      let j = j + 1
+    end
     tran 15p 10n 0 15p
-    let tset = 3e-9
-    let np = 5
-  else
-    tran 12p 17n 0 12p
-    let tset = 4e-9
-    let np = 11
+    let hv = $vh/2
+    let ra = -1
+    let rb = -1
+    meas tran ra when v(fclk)=hv rise=1 td=3n > /dev/null
+    meas tran rb when v(fclk)=hv rise=5 td=3n > /dev/null
+    let fr = -1
+    if ra gt 0
+      if rb gt ra
+        let fr = 4/(rb - ra)
+      end
+    end
+    if fr le 0
+      echo "error: no clock at the load at position $&pq"
+      let const.ok = 0
+      let const.k = nshort
+    else
+      let const.fk[k] = fr
+      let const.nk = k + 1
+      if abs(fr/1e9 - 1) lt 0.01
+        let const.found = 1
+        let const.k = nshort
+      else
+        let const.pnext = (p0eq + pk[k])*1e9/fr - p0eq
+        if k gt 0
+          let slope = (fr - fk[k-1])/(pk[k] - pk[k-1])
+          if slope gt 1e3
+            let const.pnext = pk[k] + (1e9 - fr)/slope
+          end
+        end
+        let const.k = k + 1
+      end
+    end
+    setplot const
   end
+end
+setplot const
+if found lt 1
+  let ok = 0
+  echo "error: search ended $&nk steps without a position within 1 % of 1.0 GHz"
+end
+
+* ---- 2. read run: 90 ns from the found position -------------------------------
+* The corrector settles in about 60 ns at tt (the replica loop in 40 ns), so duty is read over
+* 70 to 90 ns, and the two halves of that window must agree.
+if ok gt 0
+  tran 15p 90n 0 15p
   let hv = $vh/2
   let ra = -1
   let rb = -1
-  meas tran ra when v(fclk)=hv rise=1 td=$&tset > /dev/null
-  meas tran rb when v(fclk)=hv rise=$&np td=$&tset > /dev/null
-  let fr = -1
-  if ra gt 0
-    if rb gt ra
-      let fr = (np - 1)/(rb - ra)
+  meas tran ra when v(fclk)=hv rise=1 td=70n > /dev/null
+  meas tran rb when v(fclk)=hv rise=19 td=70n > /dev/null
+  let sh1 = 0
+  let sh2 = 0
+  let si = 0
+  let m = 1
+  while m lt 19
+    let r1 = -1
+    let f1 = -1
+    let r2 = -1
+    let f2 = -1
+    meas tran r1 when v(fclk)=hv rise=$&m td=70n > /dev/null
+    meas tran f1 when v(fclk)=hv fall=1 td=r1 > /dev/null
+    meas tran r2 when v(ckfc)=hv rise=$&m td=70n > /dev/null
+    meas tran f2 when v(ckfc)=hv fall=1 td=r2 > /dev/null
+    if f1 le r1
+      let const.ok = 0
     end
+    if f2 le r2
+      let const.ok = 0
+    end
+    if m lt 10
+      let sh1 = sh1 + (f1 - r1)
+    else
+      let sh2 = sh2 + (f1 - r1)
+    end
+    let si = si + (f2 - r2)
+    let m = m + 1
   end
-  if fr lt 0
+  let w = 0
+  while w lt 7
+    let t0 = 10n*w + 20n
+    meas tran qa when v(fclk)=hv rise=1 td=$&t0 > /dev/null
+    meas tran qb when v(fclk)=hv rise=6 td=$&t0 > /dev/null
+    meas tran qc when v(fclk)=hv fall=1 td=qa > /dev/null
+    meas tran qd when v(fclk)=hv fall=6 td=qa > /dev/null
+    let dq = 100*((qc + qd)/2 - (qa + qb)/2)/((qb - qa)/5)
+    echo "diag $&t0 $&dq"
+    let w = w + 1
+  end
+  let rm = -1
+  meas tran rm when v(fclk)=hv rise=10 td=70n > /dev/null
+  let rc = -1
+  let rd = -1
+  meas tran rc when v(ckfc)=hv rise=1 td=70n > /dev/null
+  meas tran rd when v(ckfc)=hv rise=19 td=70n > /dev/null
+  meas tran ifc avg i(Vafc) from=$&ra to=$&rb > /dev/null
+  meas tran vca find v(xdcc.vc) at=$&ra > /dev/null
+  meas tran vcb find v(xdcc.vc) at=$&rb > /dev/null
+  if rb le rm
     let const.ok = 0
-    let const.k = nstep
-  else
-    let const.fk[k] = fr
+  end
+  if rm le ra
+    let const.ok = 0
+  end
+  if rd le rc
+    let const.ok = 0
   end
   if const.ok gt 0
-    if k ge 2
-      * read step: frequency, duty at the load and at the d2s output, fcbuf power
-      let const.fmhz = fr/1e6
-      let sh = 0
-      let si = 0
-      let m = 1
-      while m lt np
-        let r1 = -1
-        let f1 = -1
-        let r2 = -1
-        let f2 = -1
-        meas tran r1 when v(fclk)=hv rise=$&m td=$&tset > /dev/null
-        meas tran f1 when v(fclk)=hv fall=1 td=r1 > /dev/null
-        meas tran r2 when v(ckfc)=hv rise=$&m td=$&tset > /dev/null
-        meas tran f2 when v(ckfc)=hv fall=1 td=r2 > /dev/null
-        if f1 gt r1
-          let sh = sh + (f1 - r1)
-        else
-          let const.ok = 0
-        end
-        if f2 gt r2
-          let si = si + (f2 - r2)
-        else
-          let const.ok = 0
-        end
-        let m = m + 1
-      end
-      let const.duty = 100*sh/(np - 1)/((rb - ra)/(np - 1))
-      let rc = -1
-      let rd = -1
-      meas tran rc when v(ckfc)=hv rise=1 td=$&tset > /dev/null
-      meas tran rd when v(ckfc)=hv rise=$&np td=$&tset > /dev/null
-      if rd gt rc
-        let const.dutyin = 100*si/(rd - rc)
-      end
-      meas tran ifc avg i(Vafc) from=$&ra to=$&rb > /dev/null
-      let const.pfc = ifc*$vh*1e6
-      if abs(fr/1e9 - 1) lt 0.01
-        let const.k = nstep
-      else
-        let const.pnext = pk[k] + (1e9 - fk[k])*(pk[k] - pk[k-1])/(fk[k] - fk[k-1])
-      end
-    else
-      * next position: from the DCO equation after the first point, then the secant
-      if k eq 0
-        let const.pnext = (13570 + pk[0])*1e9/fk[0] - 13570
-      else
-        let const.pnext = pk[k] + (1e9 - fk[k])*(pk[k] - pk[k-1])/(fk[k] - fk[k-1])
-      end
-    end
+    let d1 = 100*sh1/(rm - ra)
+    let d2 = 100*sh2/(rb - rm)
+    let const.fmhz = 18/(rb - ra)/1e6
+    let const.duty = 100*(sh1 + sh2)/(rb - ra)
+    let const.dsettle = abs(d2 - d1)
+    let const.dutyin = 100*si/(rd - rc)
+    let const.pfc = ifc*$vh*1e6
+    let const.vcdrift = 1e3*abs(vcb - vca)
+  else
+    echo "error: the read run has a missing or reversed edge"
   end
   setplot const
-  let k = k + 1
+  if abs(fmhz/1e3 - 1) gt 0.015
+    let ok = 0
+    echo "error: the read run is at $&fmhz MHz, over 1.5 % from 1.0 GHz"
+  end
 end
+
+* ---- figures ----------------------------------------------------------------------
 if ok gt 0
   echo "f_mhz = $&fmhz"
   echo "duty_pct = $&duty"
+  echo "duty_settle_pct = $&dsettle"
   echo "d2s_duty_pct = $&dutyin"
+  echo "dcc_drift_mv = $&vcdrift"
   echo "fcbuf_uw = $&pfc"
+else
+  echo "error: no figure from this run"
 end
 .endc
 .end

@@ -163,9 +163,9 @@ Rfb4 sfb4 fb4 2k
 XOP vdd 0 rep vcmp vr opamp
 XREP vddr 0 vr vn rep replica
 XRING vddr 0 vr vn p1 n1 p2 n2 p3 n3 ring
-XS1 vddd 0 p1 n1 o1 d2s
-XS2 vddd 0 p2 n2 o2 d2s
-XS3 vddd 0 p3 n3 o3 d2s
+XS1 vddd 0 p1 n1 o1 gp1 gn1 d2s
+XS2 vddd 0 p2 n2 o2 gp2 gn2 d2s
+XS3 vddd 0 p3 n3 o3 gp3 gn3 d2s
 XL1n vdd o1 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL1p 0 o1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_o1 o1 0 2f

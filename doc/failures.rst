@@ -259,3 +259,33 @@ F26. ngspice measure lines read as figures
 F27. Temperature overridden in a deck
    *Symptom*: ``option temp`` lost after ``reset``. *Fix*: set it after ``reset`` and check "TEMP = -40"
    in the log (divider bench).
+
+Duty-cycle corrector
+--------------------
+
+F60. The corrector settled on the average of its own load's edges
+   *Symptom*: with the sense resistor on fclk itself, the loop settled at 51.15 % while the average of
+   fclk was 50.09 % of VDD (scratch deck, d2s + fcbuf + corrector driven by a skewed 1.0 GHz trapezoid,
+   tt). *Cause*: the 150 fF edges are not symmetric about their VDD/2 crossings, so the waveform's average
+   and the crossing duty differ by about 1 %. *Fix*: a slicer inverter on fclk, whose light-load edges are
+   sharp, feeds the sense instead (same scratch deck: 49.82 %).
+
+F61. The slicer's drop into the sense resistor moved the average
+   *Symptom*: 48.3 % settled (same scratch deck, slicer of 1 um NMOS into a 30 kohm sense resistor).
+   *Cause*: the slicer's PMOS and NMOS on-resistances differ, and against 30 kohm they shift the high and
+   low levels unequally, by about 30 mV in the average. *Fix*: slicer three times wider and a 100 kohm
+   first sense resistor (49.82 %).
+
+F62. Corrector loop rang for 200 ns
+   *Symptom*: duty swinging 44 to 55 % with an 80 to 120 ns period, settling only after about 200 ns
+   (scratch deck, integrator 0.5 to 2.6 pF). *Cause*: the first sense resistor (250 kohm) also charged the
+   input pair's gate (W=8, L=2, about 130 fF) through the second, which put a sense pole near 6 MHz, below
+   the loop's crossover, and the PMOS mirror of L=4 added one near 9 MHz. *Fix*: a 100 kohm and 50 kohm
+   ladder into a W=4, L=1 pair, a mirror of L=0.5 and a 1.6 pF integrator: settled within 0.1 % about 60 ns
+   after the clock starts, without ringing (scratch deck, tt; dcc bench ``settle_ns``).
+
+F63. Buffer bench's search divided by zero (F33 fixed)
+   *Symptom*: see F33. *Cause*: two search steps landed on the same position (a clamped or rounded step),
+   so the secant had a zero denominator. *Fix*: the search stops when a step cannot move the position, a
+   flat or falling secant falls back to the DCO equation, and a sample whose search or read fails prints
+   an error and no figure, so its row fails instead of passing on the other samples (buffer bench).
