@@ -1,3 +1,6 @@
+* ==============================================================================
+* pll_analog.spice             analog levels of Plurell with wire loads
+* ==============================================================================
 * pll_analog: the analog half of Plurell, joining the leaf blocks with estimated wire loads.
 * This file holds levels, never listed cells: the benches .include it and signoff supplies the leaves.
 * Block diagram and ports: Plurell architecture, sections 1 and 2. Wire loads follow its section 2
@@ -8,7 +11,7 @@
 * Three group levels (dco_core, divider, detector) let a bench-only deck put a behavioural stand-in in
 * place of one group while the others stay transistors.
 
-* dco_core: bias, DAC, replica loop, ring, three d2s and the forwarded-clock buffer (a level).
+* dco_core: bias, DAC, replica loop, ring, three d2s, the forwarded-clock buffer and its corrector (a level).
 .subckt dco_core
 + vdd vss en bt0 bt1 bt2 bt3 bt4 bt5 bt6 bt7 bt8
 + bt9 bt10 bt11 bt12 bt13 bt14 bt15 bt16 bt17 bt18 bt19 bt20

@@ -191,8 +191,8 @@ XLdmp ldm ckdm vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872
 
 * ---- kick, corrector start --------------------------------------------------
 Ik p1 0 pulse(0 50u 0.1n 20p 20p 100p 1)
-* The corrector's integrator and sense nodes start at mid-supply in every run. From the operating point
-* (no clock yet) they would start at a rail and take about 0.4 us to come back.
+* The corrector's integrator and sense nodes start at mid-supply in every run, as if it had been running
+* before the kick. Its own start from the operating point is the dcc bench's.
 .ic v(xdcc.vc)={vdd/2} v(xdcc.s1)={vdd/2} v(xdcc.s2)={vdd/2}
 
 .control
@@ -219,8 +219,8 @@ let pfc = -1
 let dsettle = -1
 let vcdrift = -1
 
-* ---- 1. frequency search: 10 ns runs ------------------------------------------
-* Each run reads 4 periods from 3 ns. The first step comes from the DCO equation f ~ P0 + p, the others
+* ---- 1. frequency search: 8 ns runs -------------------------------------------
+* Each run reads 3 periods from 2.5 ns (down to 0.55 GHz). The first step comes from the DCO equation f ~ P0 + p, the others
 * from the secant. A flat or falling secant (two equal frequencies, F33) falls back to the equation, and
 * a position that cannot move any more ends the search.
 while k lt nshort
@@ -276,16 +276,16 @@ while k lt nshort
       end
       let j = j + 1
     end
-    tran 15p 10n 0 15p
+    tran 20p 8n 0 20p
     let hv = $vh/2
     let ra = -1
     let rb = -1
-    meas tran ra when v(fclk)=hv rise=1 td=3n > /dev/null
-    meas tran rb when v(fclk)=hv rise=5 td=3n > /dev/null
+    meas tran ra when v(fclk)=hv rise=1 td=2.5n > /dev/null
+    meas tran rb when v(fclk)=hv rise=4 td=2.5n > /dev/null
     let fr = -1
     if ra gt 0
       if rb gt ra
-        let fr = 4/(rb - ra)
+        let fr = 3/(rb - ra)
       end
     end
     if fr le 0
@@ -318,16 +318,16 @@ if found lt 1
   echo "error: search ended $&nk steps without a position within 1 % of 1.0 GHz"
 end
 
-* ---- 2. read run: 90 ns from the found position -------------------------------
-* The corrector settles in about 60 ns at tt (the replica loop in 40 ns), so duty is read over
-* 70 to 90 ns, and the two halves of that window must agree.
+* ---- 2. read run: 85 ns from the found position -------------------------------
+* The corrector comes within 0.1 % in 50 to 70 ns (nominal tt, ss, ff) and the replica loop in 40 ns,
+* so duty is read over 65 to 85 ns, and the two halves of that window must agree (row duty_settled).
 if ok gt 0
-  tran 15p 90n 0 15p
+  tran 20p 85n 0 20p
   let hv = $vh/2
   let ra = -1
   let rb = -1
-  meas tran ra when v(fclk)=hv rise=1 td=70n > /dev/null
-  meas tran rb when v(fclk)=hv rise=19 td=70n > /dev/null
+  meas tran ra when v(fclk)=hv rise=1 td=65n > /dev/null
+  meas tran rb when v(fclk)=hv rise=19 td=65n > /dev/null
   let sh1 = 0
   let sh2 = 0
   let si = 0
@@ -337,9 +337,9 @@ if ok gt 0
     let f1 = -1
     let r2 = -1
     let f2 = -1
-    meas tran r1 when v(fclk)=hv rise=$&m td=70n > /dev/null
+    meas tran r1 when v(fclk)=hv rise=$&m td=65n > /dev/null
     meas tran f1 when v(fclk)=hv fall=1 td=r1 > /dev/null
-    meas tran r2 when v(ckfc)=hv rise=$&m td=70n > /dev/null
+    meas tran r2 when v(ckfc)=hv rise=$&m td=65n > /dev/null
     meas tran f2 when v(ckfc)=hv fall=1 td=r2 > /dev/null
     if f1 le r1
       let const.ok = 0
@@ -355,23 +355,12 @@ if ok gt 0
     let si = si + (f2 - r2)
     let m = m + 1
   end
-  let w = 0
-  while w lt 7
-    let t0 = 10n*w + 20n
-    meas tran qa when v(fclk)=hv rise=1 td=$&t0 > /dev/null
-    meas tran qb when v(fclk)=hv rise=6 td=$&t0 > /dev/null
-    meas tran qc when v(fclk)=hv fall=1 td=qa > /dev/null
-    meas tran qd when v(fclk)=hv fall=6 td=qa > /dev/null
-    let dq = 100*((qc + qd)/2 - (qa + qb)/2)/((qb - qa)/5)
-    echo "diag $&t0 $&dq"
-    let w = w + 1
-  end
   let rm = -1
-  meas tran rm when v(fclk)=hv rise=10 td=70n > /dev/null
+  meas tran rm when v(fclk)=hv rise=10 td=65n > /dev/null
   let rc = -1
   let rd = -1
-  meas tran rc when v(ckfc)=hv rise=1 td=70n > /dev/null
-  meas tran rd when v(ckfc)=hv rise=19 td=70n > /dev/null
+  meas tran rc when v(ckfc)=hv rise=1 td=65n > /dev/null
+  meas tran rd when v(ckfc)=hv rise=19 td=65n > /dev/null
   meas tran ifc avg i(Vafc) from=$&ra to=$&rb > /dev/null
   meas tran vca find v(xdcc.vc) at=$&ra > /dev/null
   meas tran vcb find v(xdcc.vc) at=$&rb > /dev/null

@@ -1,4 +1,4 @@
-Plurell corrector bench: start-up of the duty-cycle loop from a railed integrator
+Plurell corrector bench: start-up of the duty-cycle loop from the operating point
 * ==============================================================================
 * dcc.sp                    duty-cycle corrector start-up, ring stand-in drive
 * ==============================================================================

@@ -1,4 +1,7 @@
 Plurell ring bench: bias + dac + opamp + replica + ring + three d2s, frequency and duty at three codes
+* ==============================================================================
+* ring.sp                    ring frequency and d2s duty at three codes
+* ==============================================================================
 * The DAC's control lines are DC sources through 2 kohm. Each transient starts from the operating point with a
 * kick (a 100 ps, 50 uA current pulse into p1 at 0.1 ns) and runs 30 ns, trap, maximum step 12 ps (T/50 at
 * 1.6 GHz). Frequency and duty are read at the d2s outputs from 12 ns on, over 10 periods.

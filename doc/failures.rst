@@ -106,7 +106,7 @@ F16. Op-amp static error and margin while it was redesigned
    control gates below twice the crossover. *Fix*: sink at 3 times, 0.85 pF and about 16 kohm (opamp
    bench).
 
-F17. Duty-cycle mismatch of the forwarded clock (open)
+F17. Duty-cycle mismatch of the forwarded clock (fixed by the corrector, F64)
    *Symptom*: ``duty_cycle`` misses at tt: 3 sigma 44.74 to 53.50% (buffer bench, 20 samples), sigma
    1.46%. *Cause*: threshold mismatch of the minimum-length NMOS in the d2s (0.6 to 0.7% sigma of duty
    alone, scratch) and in the ring itself (0.5 to 0.6%, scratch, ten seeded DCO runs). Three d2s
@@ -203,7 +203,7 @@ F31. Loop's static phase error far from the detector's offset
    run A at tt then held -11.1 ps (scratch run of the loop bench's run A with the same fit; the CI run's
    figure is in the README).
 
-F33. Buffer bench stops at ff (open)
+F33. Buffer bench stops at ff (fixed, F63)
    *Symptom*: in the CI run, 5 of the 20 ff samples of the buffer bench stop with "argument out of range
    for divide" in the deck's secant search for 1.0 GHz. *Cause*: two steps of the search gave the same
    frequency, so the secant's denominator was zero. *Fix*: not made yet (a guard that falls back to a
