@@ -18,8 +18,8 @@ XSp   y fclk vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.2 L=0.35 ad=1.218 as=1.218 
 XRs1  y   s1 vss  sky130_fd_pr__res_xhigh_po_0p35 l=13.7                    $ ~100 kohm: large against the slicer's on-resistance
 XCs1  s1 vss      sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1                   $ ~9 fF
 XRs2  s1  s2 vss  sky130_fd_pr__res_xhigh_po_0p35 l=6.8                     $ ~50 kohm into the pair's gate: second pole
-XRm1  vdd vm vss  sky130_fd_pr__res_xhigh_po_0p35 l=14                      $ ~100 kohm each, same body bias as the sense
-XRm2  vm vss vss  sky130_fd_pr__res_xhigh_po_0p35 l=14
+XRm1  vdd vm vss  sky130_fd_pr__res_xhigh_po_2p85 l=95                      $ ~67 kohm, 270 um2: 0.28 % sigma, vm within ~2 mV
+XRm2  vm vss vss  sky130_fd_pr__res_xhigh_po_2p85 l=95
 XCm   vm vss      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1                   $ ~50 fF: supply steps reach vm as they reach s2
 
 * ---- integrator -------------------------------------------------------------------

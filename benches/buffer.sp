@@ -195,12 +195,12 @@ Ik p1 0 pulse(0 50u 0.1n 20p 20p 100p 1)
 * before the kick. Its own start from the operating point is the dcc bench's.
 .ic v(xdcc.vc)={vdd/2} v(xdcc.s1)={vdd/2} v(xdcc.s2)={vdd/2}
 
+.csparam vhp = {vdd}
+
 .control
 set num_threads=1
-op
-let tmp = v(vdd)
+let tmp = vhp
 set vh = "$&tmp"
-setplot const
 
 * ---- search state (constants plot) ------------------------------------------
 let nshort = 6
@@ -220,9 +220,9 @@ let dsettle = -1
 let vcdrift = -1
 
 * ---- 1. frequency search: 8 ns runs -------------------------------------------
-* Each run reads 3 periods from 2.5 ns (down to 0.55 GHz). The first step comes from the DCO equation f ~ P0 + p, the others
-* from the secant. A flat or falling secant (two equal frequencies, F33) falls back to the equation, and
-* a position that cannot move any more ends the search.
+* Each run reads 3 periods from 2.5 ns (down to 0.55 GHz). The first step comes from the DCO equation
+* f ~ P0 + p, the others from the secant. A flat or falling secant (two equal frequencies, F33) falls
+* back to the equation, and a position that cannot move any more ends the search.
 while k lt nshort
   let pp = floor(pnext + 0.5)
   if pp lt 0

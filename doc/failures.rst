@@ -106,7 +106,7 @@ F16. Op-amp static error and margin while it was redesigned
    control gates below twice the crossover. *Fix*: sink at 3 times, 0.85 pF and about 16 kohm (opamp
    bench).
 
-F17. Duty-cycle mismatch of the forwarded clock (fixed by the corrector, F64)
+F17. Duty-cycle mismatch of the forwarded clock (corrector added, F60 to F66)
    *Symptom*: ``duty_cycle`` misses at tt: 3 sigma 44.74 to 53.50% (buffer bench, 20 samples), sigma
    1.46%. *Cause*: threshold mismatch of the minimum-length NMOS in the d2s (0.6 to 0.7% sigma of duty
    alone, scratch) and in the ring itself (0.5 to 0.6%, scratch, ten seeded DCO runs). Three d2s
@@ -289,3 +289,21 @@ F63. Buffer bench's search divided by zero (F33 fixed)
    so the secant had a zero denominator. *Fix*: the search stops when a step cannot move the position, a
    flat or falling secant falls back to the DCO equation, and a sample whose search or read fails prints
    an error and no figure, so its row fails instead of passing on the other samples (buffer bench).
+
+F64. Corrector's residual spread came from its own mid-supply divider
+   *Symptom*: at ss, 12 of 20 samples (buffer bench, first corrector): duty mean 50.28 %, sigma 0.69 %
+   (mean +-3 sigma 48.21 to 52.36 %), against 1.29 % without the corrector, while the d2s output itself
+   spread by 0.89 %. The loop was settled in every sample (``duty_settle_pct`` at most 0.048 %).
+   *Cause*: the mid-supply divider was two xhigh_po_0p35 of l=14 um. The kit gives the body resistance a
+   mismatch of 4.64 % / sqrt(W L), 2.1 % a resistor here, so vm moved by about 13 mV sigma, 0.74 % of
+   duty, the largest error in the loop (the input pair is about 3.5 mV). *Fix*: two xhigh_po_2p85 of
+   l=95 um (0.28 % each, about 1.8 mV at vm, 0.1 % of duty).
+
+F65. One mismatch sample found no operating point
+   *Symptom*: ss sample 8 of the buffer bench (first corrector) logged "True gmin stepping failed" and
+   "source stepping failed" in the deck's first ``op`` and ran 29 minutes without a result. *Cause*: at
+   DC the corrector closes a loop of very high gain around the d2s's latch, and that ``op``, kept only to
+   read VDD, had no initial condition on the integrator. Each transient's own operating point holds vc,
+   s1 and s2 by ``.ic`` and converged in every sample. *Fix*: the deck takes VDD from ``.csparam`` and
+   runs no plain ``op``. The DCO and loop benches solve dco_core's operating point without ``.ic``; they
+   were not rerun with the corrector in place.
