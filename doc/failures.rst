@@ -297,7 +297,10 @@ F64. Corrector's residual spread came from its own mid-supply divider
    *Cause*: the mid-supply divider was two xhigh_po_0p35 of l=14 um. The kit gives the body resistance a
    mismatch of 4.64 % / sqrt(W L), 2.1 % a resistor here, so vm moved by about 13 mV sigma, 0.74 % of
    duty, the largest error in the loop (the input pair is about 3.5 mV). *Fix*: two xhigh_po_2p85 of
-   l=95 um (0.28 % each, about 1.8 mV at vm, 0.1 % of duty).
+   l=95 um (0.28 % each, about 1.8 mV at vm, 0.1 % of duty). Buffer bench at ss, 20 samples: mean
+   50.16 %, sigma 0.42 %, mean +-3 sigma 48.90 to 51.43 %, every sample settled within 0.033 %. What is
+   left is estimated to come mostly from the integrator's PMOS mirror (W=2, L=0.5, about 3.7 mV at the
+   input) and the input pair (about 2.4 mV); a larger mirror costs loop phase and was not tried.
 
 F65. One mismatch sample found no operating point
    *Symptom*: ss sample 8 of the buffer bench (first corrector) logged "True gmin stepping failed" and
