@@ -221,8 +221,8 @@ let vcdrift = -1
 
 * ---- 1. frequency search: 8 ns runs -------------------------------------------
 * Each run reads 3 periods from 2.5 ns (down to 0.55 GHz). The first step comes from the DCO equation
-* f ~ P0 + p, the others from the secant. A flat or falling secant (two equal frequencies, F33) falls
-* back to the equation, and a position that cannot move any more ends the search.
+* f ~ P0 + p, the others from the secant. A flat or falling secant (two equal frequencies, F33), or one
+* that would not move the position, falls back to the equation, and a clamped position ends the search.
 while k lt nshort
   let pp = floor(pnext + 0.5)
   if pp lt 0
@@ -303,7 +303,10 @@ while k lt nshort
         if k gt 0
           let slope = (fr - fk[k-1])/(pk[k] - pk[k-1])
           if slope gt 1e3
-            let const.pnext = pk[k] + (1e9 - fr)/slope
+            let pns = pk[k] + (1e9 - fr)/slope
+            if abs(pns - pk[k]) ge 1
+              let const.pnext = pns
+            end
           end
         end
         let const.k = k + 1

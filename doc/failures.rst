@@ -310,3 +310,11 @@ F65. One mismatch sample found no operating point
    s1 and s2 by ``.ic`` and converged in every sample. *Fix*: the deck takes VDD from ``.csparam`` and
    runs no plain ``op``. The DCO and loop benches solve dco_core's operating point without ``.ic``; they
    were not rerun with the corrector in place.
+
+F66. Buffer bench's search stalled at ff
+   *Symptom*: ff sample 2 of the 20-sample run printed "search ended 2 steps without a position within
+   1 % of 1.0 GHz" and no figure (it failed loudly, as it should). *Cause*: the secant through the first
+   two steps asked for a step of under one position, so the next position equalled the last one and the
+   search ended. The first step's read (3 periods from 2.5 ns) is early enough to skew that secant.
+   *Fix*: a secant step of under one position falls back to the DCO equation, and only a clamped
+   position ends the search. Made after that run, and not rerun yet.
