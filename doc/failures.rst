@@ -311,10 +311,13 @@ F65. One mismatch sample found no operating point
    runs no plain ``op``. The DCO and loop benches solve dco_core's operating point without ``.ic``; they
    were not rerun with the corrector in place.
 
-F66. Buffer bench's search stalled at ff
-   *Symptom*: ff sample 2 of the 20-sample run printed "search ended 2 steps without a position within
-   1 % of 1.0 GHz" and no figure (it failed loudly, as it should). *Cause*: the secant through the first
-   two steps asked for a step of under one position, so the next position equalled the last one and the
-   search ended. The first step's read (3 periods from 2.5 ns) is early enough to skew that secant.
-   *Fix*: a secant step of under one position falls back to the DCO equation, and only a clamped
-   position ends the search. Made after that run, and not rerun yet.
+F66. 1.0 GHz below the lowest code for four ff samples
+   *Symptom*: ff samples 2, 13, 14 and 16 of the 20-sample buffer run printed "search ended 2 steps
+   without a position within 1 % of 1.0 GHz" and no figure, so duty_cycle and duty_settled could not be
+   judged at ff (they failed loudly, as they should). *Cause*: the DCO equation's step from 4608 clamped
+   to band 0 code 0, which ran at 1050 MHz (short read), and the secant asked for a position below 0.
+   A settled read at band 0 code 0 of sample 2 gave 1051.9 MHz (scratch copy of that run, read over
+   65 to 85 ns), so at ff, -40 C, 1.89 V with that mismatch the ring cannot reach 1.0 GHz. These are
+   likely the samples that divided by zero in F33. *Fix*: none in the bench (a sample that cannot reach
+   1.0 GHz must fail); it belongs to the DCO's range. A secant step of under one position now falls back
+   to the DCO equation, which does not change these samples.
