@@ -106,7 +106,7 @@ F16. Op-amp static error and margin while it was redesigned
    control gates below twice the crossover. *Fix*: sink at 3 times, 0.85 pF and about 16 kohm (opamp
    bench).
 
-F17. Duty-cycle mismatch of the forwarded clock (open)
+F17. Duty-cycle mismatch of the forwarded clock (corrector added, F60 to F66)
    *Symptom*: ``duty_cycle`` misses at tt: 3 sigma 44.74 to 53.50% (buffer bench, 20 samples), sigma
    1.46%. *Cause*: threshold mismatch of the minimum-length NMOS in the d2s (0.6 to 0.7% sigma of duty
    alone, scratch) and in the ring itself (0.5 to 0.6%, scratch, ten seeded DCO runs). Three d2s
@@ -203,7 +203,7 @@ F31. Loop's static phase error far from the detector's offset
    run A at tt then held -11.1 ps (scratch run of the loop bench's run A with the same fit; the CI run's
    figure is in the README).
 
-F33. Buffer bench stops at ff (open)
+F33. Buffer bench stops at ff (fixed, F63)
    *Symptom*: in the CI run, 5 of the 20 ff samples of the buffer bench stop with "argument out of range
    for divide" in the deck's secant search for 1.0 GHz. *Cause*: two steps of the search gave the same
    frequency, so the secant's denominator was zero. *Fix*: not made yet (a guard that falls back to a
@@ -644,3 +644,64 @@ F73. Phase capture too slow at ss
    *Fix*: q goes straight into one falling-edge flop, and a second flop behind the hold gate keeps the
    value of the falling edge before the release, whose q is the opposite (divider bench at ss, scratch:
    span 0.889 at N = 14, 16 and 18, latency 14, 16, 18 edges).
+Duty-cycle corrector
+--------------------
+
+F60. The corrector settled on the average of its own load's edges
+   *Symptom*: with the sense resistor on fclk itself, the loop settled at 51.15 % while the average of
+   fclk was 50.09 % of VDD (scratch deck, d2s + fcbuf + corrector driven by a skewed 1.0 GHz trapezoid,
+   tt). *Cause*: the 150 fF edges are not symmetric about their VDD/2 crossings, so the waveform's average
+   and the crossing duty differ by about 1 %. *Fix*: a slicer inverter on fclk, whose light-load edges are
+   sharp, feeds the sense instead (same scratch deck: 49.82 %).
+
+F61. The slicer's drop into the sense resistor moved the average
+   *Symptom*: 48.3 % settled (same scratch deck, slicer of 1 um NMOS into a 30 kohm sense resistor).
+   *Cause*: the slicer's PMOS and NMOS on-resistances differ, and against 30 kohm they shift the high and
+   low levels unequally, by about 30 mV in the average. *Fix*: slicer three times wider and a 100 kohm
+   first sense resistor (49.82 %).
+
+F62. Corrector loop rang for 200 ns
+   *Symptom*: duty swinging 44 to 55 % with an 80 to 120 ns period, settling only after about 200 ns
+   (scratch deck, integrator 0.5 to 2.6 pF). *Cause*: the first sense resistor (250 kohm) also charged the
+   input pair's gate (W=8, L=2, about 130 fF) through the second, which put a sense pole near 6 MHz, below
+   the loop's crossover, and the PMOS mirror of L=4 added one near 9 MHz. *Fix*: a 100 kohm and 50 kohm
+   ladder into a W=4, L=1 pair, a mirror of L=0.5 and a 1.6 pF integrator: settled within 0.1 % about 60 ns
+   after the clock starts, without ringing (scratch deck, tt; dcc bench ``settle_ns``).
+
+F63. Buffer bench's search divided by zero (F33 fixed)
+   *Symptom*: see F33. *Cause*: two search steps landed on the same position (a clamped or rounded step),
+   so the secant had a zero denominator. *Fix*: the search stops when a step cannot move the position, a
+   flat or falling secant falls back to the DCO equation, and a sample whose search or read fails prints
+   an error and no figure, so its row fails instead of passing on the other samples (buffer bench).
+
+F64. Corrector's residual spread came from its own mid-supply divider
+   *Symptom*: at ss, 12 of 20 samples (buffer bench, first corrector): duty mean 50.28 %, sigma 0.69 %
+   (mean +-3 sigma 48.21 to 52.36 %), against 1.29 % without the corrector, while the d2s output itself
+   spread by 0.89 %. The loop was settled in every sample (``duty_settle_pct`` at most 0.048 %).
+   *Cause*: the mid-supply divider was two xhigh_po_0p35 of l=14 um. The kit gives the body resistance a
+   mismatch of 4.64 % / sqrt(W L), 2.1 % a resistor here, so vm moved by about 13 mV sigma, 0.74 % of
+   duty, the largest error in the loop (the input pair is about 3.5 mV). *Fix*: two xhigh_po_2p85 of
+   l=95 um (0.28 % each, about 1.8 mV at vm, 0.1 % of duty). Buffer bench at ss, 20 samples: mean
+   50.16 %, sigma 0.42 %, mean +-3 sigma 48.90 to 51.43 %, every sample settled within 0.033 %. What is
+   left is estimated to come mostly from the integrator's PMOS mirror (W=2, L=0.5, about 3.7 mV at the
+   input) and the input pair (about 2.4 mV); a larger mirror costs loop phase and was not tried.
+
+F65. One mismatch sample found no operating point
+   *Symptom*: ss sample 8 of the buffer bench (first corrector) logged "True gmin stepping failed" and
+   "source stepping failed" in the deck's first ``op`` and ran 29 minutes without a result. *Cause*: at
+   DC the corrector closes a loop of very high gain around the d2s's latch, and that ``op``, kept only to
+   read VDD, had no initial condition on the integrator. Each transient's own operating point holds vc,
+   s1 and s2 by ``.ic`` and converged in every sample. *Fix*: the deck takes VDD from ``.csparam`` and
+   runs no plain ``op``. The DCO and loop benches solve dco_core's operating point without ``.ic``; they
+   were not rerun with the corrector in place.
+
+F66. 1.0 GHz below the lowest code for four ff samples
+   *Symptom*: ff samples 2, 13, 14 and 16 of the 20-sample buffer run printed "search ended 2 steps
+   without a position within 1 % of 1.0 GHz" and no figure, so duty_cycle and duty_settled could not be
+   judged at ff (they failed loudly, as they should). *Cause*: the DCO equation's step from 4608 clamped
+   to band 0 code 0, which ran at 1050 MHz (short read), and the secant asked for a position below 0.
+   A settled read at band 0 code 0 of sample 2 gave 1051.9 MHz (scratch copy of that run, read over
+   65 to 85 ns), so at ff, -40 C, 1.89 V with that mismatch the ring cannot reach 1.0 GHz. These are
+   likely the samples that divided by zero in F33. *Fix*: none in the bench (a sample that cannot reach
+   1.0 GHz must fail); it belongs to the DCO's range. A secant step of under one position now falls back
+   to the DCO equation, which does not change these samples.
