@@ -136,3 +136,84 @@ Severity: *blocks ROW* (a locked row would fail), *costs margin*, *cosmetic*.
      - Built, except that no calibration hop is made where the neighbour's code would lie within
        32 LSB of a rail (near code 512, and at the ends of the ladder; doc/failures.rst F81); ``tb_twin``
        and the model tests.
+
+Review of the first loop as built
+---------------------------------
+
+The first closed loop, as it landed, was reviewed by a reader who had no part in it, with small decks of
+its own on copies of the blocks and the project's model. Rows R11 to R17 are its findings. The figures
+in the last column are schematic unless they say model; each names its bench, and the CI run of the
+commit that carries this table gives the figures of record in ``build/signoff/plurell/spec/table.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run that covers it
+   * - R11
+     - The DCO bench timed its periods 5 to 11 ns after the kick, before the replica loop had settled
+       (24 to 45 ns): up to 2.4% low, and a supply sensitivity read at two different settling errors.
+     - makes range, overlap and supply-sensitivity figures untrue
+     - Every figure-setting point is read settled. The bench takes vn from DC sweeps of the bias and DAC,
+       times seven anchor points from a settled start and interpolates f against vn between them, and
+       checks three points it was not fitted to.
+     - ``dco`` bench rows ``dco_settling`` (at most 0.1%) and ``dco_interpolation`` (at most 0.2%).
+       Band 0 code 0 at ff, -40 C reads 774.97 MHz the old way and 777.94 MHz settled (DCO bench,
+       ``fmin_early_mhz`` against ``fmin_mhz``).
+   * - R12
+     - The band ladder had no room for the layout's slowdown or the ring's own temperature drift: band 31
+       reached only 1143 MHz at ss, 105 C.
+     - blocks range_high once the ring is drawn
+     - Base current cut from 424 to 236 units and 6.7% more ring current a unit (a 15-unit summing
+       stack against 6 tail units a stage); band field, band step (512 LSB) and fine DAC unchanged.
+     - ``dco`` bench rows ``range_low_margin`` (at most 800 MHz) and ``range_high_margin`` (at least
+       1300 MHz at ss): 777.9 MHz at ff, -40 C and 1346.1 MHz at ss, 105 C (DCO bench runs of the new
+       core).
+   * - R13
+     - The slew gear could not pull in the old search's +-64 LSB hand-off within the lock budget.
+     - blocks lock_time
+     - The fine search lands from two timed rate probes on a chord of the tuning curve, within 17 LSB
+       of the lock point in 720 model cold starts.
+     - ``tests/test_sequencer.py::test_hand_off_locks_within_the_slew_window`` (+-24 LSB at p = 15000
+       and 26000 over start phases -2.2 to +1.1 ns, model); ``model`` bench ``lock_time``.
+   * - R14
+     - Restart-and-sign could not resolve a band step, because divn restarted anywhere in a 2 ns window
+       (one div2 period) that was not centred.
+     - blocks lock_time and the band-search case of the logic bench
+     - divn samples the release on the DCO clock and picks the output copy that matches div2's phase,
+       so the first divided edge lands within one DCO period; the sign probe reads the first half-period
+       event of the cycle counter, whose phase no restart window blurs.
+     - ``divider`` bench window rows ``divider_window_*`` (span 0.857 DCO periods of the sweep, centre
+       -22 to +241 ps at tt, ss and ff); ``tests/test_sequencer.py``
+       (``test_sign_right_beyond_a_quarter_band_over_the_window``); logic bench cold starts with the
+       window at both ends of its range.
+   * - R15
+     - The supply sensitivity came from the ring tails' channel-length modulation and the bias units'
+       output conductance, not from the swing.
+     - blocks supply_sensitivity
+     - Self-cascoded ring and replica tails and summing stack, a cascode on every DAC unit group biased
+       by vpc from the bias, and a level shift that keeps the bias's mirror saturated at 1.71 V.
+     - ``ring_supply`` bench row ``ring_supply_sens`` (at most 0.15 at -40 C; 0.087 worst of tt, ss and
+       ff); ``dco`` bench ``supply_sens`` 0.094 to 0.122 in the runs of the new core.
+   * - R16
+     - The loop's gain normalisation came from the bench's fit (P0 written into the logic), and the tuning
+       curve is compressive.
+     - threatens the bandwidth rows; makes "calibrates itself" untrue
+     - The fine search measures the lock position p from two timed rate probes and writes P0 itself
+       (register PMEAS reads p); the model bench runs the twin on each corner's measured tuning curves at
+       both temperature ends.
+     - ``model`` bench: both bandwidths at N = 14, 16 and 18 from reset with the logic's own gain;
+       ``tests/test_sequencer.py::test_cold_start_lands_measures_and_locks`` (p within 4%, model). The
+       ``loop`` bench's run A still writes P0 (its cosimulation has no cold-start mode yet): pending.
+   * - R17
+     - The bias is a V_SG/R self-biased loop, not the beta multiplier that the specification names.
+     - changes the architecture; no row is blocked
+     - Kept: a beta multiplier with the kit's most positive-TC resistor drifted 65.8% in I/V_CM over -40
+       to 105 C (failure note F1); the V_SG/R loop holds I/V_CM = 1/(48 R) and drifts 20.6 to 21.0%.
+       One node, vcmp, still biases the DAC's units, the band cells and the replica's target.
+     - ``bias`` bench rows ``bias_drift`` (12 to 40%) and ``bias_supply`` (0.026 / 0.029 / 0.024 at tt /
+       ss / ff).
