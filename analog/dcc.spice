@@ -50,4 +50,8 @@ Cw_x1 x1 vss 1.1f
 Cw_vc vc vss 1.4f
 Cw_t2 t2 vss 0.8f
 Cw_pb pb vss 1.1f
+* ---- start --------------------------------------------------------------------
+* The loop closes only through the oscillating clock, so its DC point is not unique and a transient's
+* operating point diverged from the ring's kick (F67). The integrator starts near mid-supply instead.
+.ic v(vc)=0.9 v(s1)=0.9 v(s2)=0.9 v(y)=0.9
 .ends dcc
