@@ -183,18 +183,27 @@ def settled_run(c: ng.Corner, name: str, band: int, code: int, ics: list[str], s
 
 def find_code(c: ng.Corner) -> dict:
     band, code, slope = probe(c)
-    f_a, change_a, snap_a, _ = settled_run(c, "run_a", band, code, start_kick(c), SETTLE,
-                                           F_TARGET)
-    code_b = int(np.clip(round(code + (F_TARGET - f_a) / slope), 0, FINE_MAX))
-    if abs(code_b - code) < 64:
-        code_b = int(np.clip(code + (64 if F_TARGET > f_a else -64), 0, FINE_MAX))
-    f_b, change_b, snap_b, _ = settled_run(c, "run_b", band, code_b, snapshot_ics(snap_a),
-                                           RESETTLE, F_TARGET)
-    fine_step = (f_b - f_a) / (code_b - code)
-    if fine_step <= 0:
-        raise ng.SimulationError("the fine code does not raise the frequency")
-    final = int(round(code_b + (F_TARGET - f_b) / fine_step))
-    if not 0 <= final <= FINE_MAX:
+
+    # the probe's straight line can pick a band whose fine range ends short of 1.0 GHz
+    for _ in range(2):
+        f_a, change_a, snap_a, _ = settled_run(c, "run_a", band, code, start_kick(c), SETTLE,
+                                               F_TARGET)
+        code_b = int(np.clip(round(code + (F_TARGET - f_a) / slope), 0, FINE_MAX))
+        if abs(code_b - code) < 64:
+            code_b = int(np.clip(code + (64 if F_TARGET > f_a else -64), 0, FINE_MAX))
+        f_b, change_b, snap_b, _ = settled_run(c, "run_b", band, code_b, snapshot_ics(snap_a),
+                                               RESETTLE, F_TARGET)
+        fine_step = (f_b - f_a) / (code_b - code)
+        if fine_step <= 0:
+            raise ng.SimulationError("the fine code does not raise the frequency")
+        final = int(round(code_b + (F_TARGET - f_b) / fine_step))
+        if 0 <= final <= FINE_MAX:
+            break
+        step = 1 if final > FINE_MAX else -1
+        if not 0 <= band + step < N_BANDS:
+            raise ng.SimulationError(f"1.0 GHz needs fine code {final} in band {band}")
+        band, code = band + step, int(np.clip(final - step * BAND_STEP, 0, FINE_MAX))
+    else:
         raise ng.SimulationError(f"1.0 GHz needs fine code {final} in band {band}")
     f_c, change_c, snap_c, plot_c = settled_run(c, "run_c", band, final, snapshot_ics(snap_b),
                                                 SETTLE, F_TARGET)

@@ -466,3 +466,22 @@ F114. Bias-port gains from the ISF read low
    missed at 141 ps; twin 54 ps with the stronger boost). The boost is left out of the calibration hop
    that follows PHASE_ACQ, where it made the 32-cycle window fail and cost up to 64 cycles of lock
    time.
+
+DCO noise
+---------
+
+Jitter figures here come from the jitter bench at typical (schematic DCO, loop model, estimate) unless a
+note says scratch. Scratch noise runs are a ``.noise`` of dco_core at the bench's operating point, with
+the output G_vr v(vr) + G_vn v(vn) from the bench's direct gains, and give S_y, the fractional frequency
+noise through the bias ports. On the starting commit (bfc9bd4) the bench gave 206 ps (band 5, code 602,
+1029 CPU-s), with 75.9% from the op-amp and replica and 20.1% from the DAC and bias.
+
+F120. Larger op-amp input pair lost the replica loop's phase margin
+   *Symptom*: with the input pair at W=16 L=4 (from W=4 L=1) the opamp bench gave pm_min 38.3 deg at
+   tt against 60, and with W=8 L=2 57.0 deg at ff (opamp bench, schematic; replica four times larger
+   in both). *Cause*: the pair's gate capacitance sits on its tail node, and that pole-zero pair
+   falls near the loop's 30 to 55 MHz crossover at the highest I_BIAS. *Fix*: W=8 L=2 and a Miller
+   capacitor of 23 x 23 um (1.1 pF, from 0.85 pF): pm_min 74.8, 75.0 and 68.0 deg, settle 42, 58 and
+   31 ns at tt, ss and ff (opamp bench). In a scratch noise run (band 7, code 448) the pair's share of S_y at
+   100 kHz fell 3.2 times from W=4 L=1 to W=8 L=2 and only 2.1 times more at W=16 L=4, so the larger
+   pair was not pursued.
