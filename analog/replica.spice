@@ -18,7 +18,7 @@ XIN  rep  vdd  t    vss  sky130_fd_pr__nfet_01v8_lvt  W=16    L=0.3  nf=4   ad=3
 
 * ---- tail, 12 TU --------------------------------------------------------------------
 XTC  t    vn   u    vss  sky130_fd_pr__nfet_01v8_lvt  W=96    L=0.5  nf=12  ad=16.24  as=16.24  pd=116.06  ps=116.06
-XTB  u    vn   vss  vss  sky130_fd_pr__nfet_01v8      W=48    L=1    nf=12  ad=8.12   as=8.12   pd=60.06   ps=60.06
+XTB  u    vn   vss  vss  sky130_fd_pr__nfet_01v8      W=96    L=2    nf=12  ad=16.24  as=16.24  pd=116.06  ps=116.06
 
 * ---- wire loads -------------------------------------------------------------------
 Cw_rep  rep  vss  2.8f  $ 15 um to the op-amp input

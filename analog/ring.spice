@@ -4,9 +4,11 @@
 .subckt ring vdd vss vr vn p1 n1 p2 n2 p3 n3
 
 * Each stage tail is 6 tail units (TU) of the DAC's summing stack, so a stage carries 6/16 of I_sum.
-* A TU is a self-cascode: nfet W=4 L=1 below, nfet_01v8_lvt W=8 L=0.5 above, both gates on vn. The
+* A TU is a self-cascode: nfet W=8 L=2 below, nfet_01v8_lvt W=8 L=0.5 above, both gates on vn. The
 * lvt device's lower threshold holds the bottom device's drain near 0.2 V, so the tail current moves
-* about 0.2 % instead of 1.3 % while the tail node follows VDD.
+* about 0.2 % instead of 1.3 % while the tail node follows VDD. The bottom device is L=2 because the
+* flicker of the replica's and the summing stack's TUs reaches the frequency one to one; the ring's
+* own tails use the same TU so that all three stay matched.
 
 * ---- stage 1: (n3, p3) -> (p1, n1) ---------------------------------------------
 * symmetric loads
@@ -19,7 +21,7 @@ XIN1n  n1  n3  t1   vss  sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.3  nf=2  ad=2.
 XIN1p  p1  p3  t1   vss  sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.3  nf=2  ad=2.32    as=2.32    pd=17.16   ps=17.16
 * tail, 6 TU
 XTC1   t1  vn  u1   vss  sky130_fd_pr__nfet_01v8_lvt  W=48    L=0.5  nf=6  ad=9.28    as=9.28    pd=66.32   ps=66.32   $ cascode half of the TU: 4x the bottom's W/L
-XTB1   u1  vn  vss  vss  sky130_fd_pr__nfet_01v8      W=24    L=1    nf=6  ad=4.64    as=4.64    pd=34.32   ps=34.32
+XTB1   u1  vn  vss  vss  sky130_fd_pr__nfet_01v8      W=48    L=2    nf=6  ad=9.28    as=9.28    pd=66.32   ps=66.32
 
 * ---- stage 2: (p1, n1) -> (p2, n2) ---------------------------------------------
 XLD2n  n2  n2  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=11.2  L=0.7  nf=2  ad=3.248   as=3.248   pd=23.56   ps=23.56
@@ -29,7 +31,7 @@ XLC2p  p2  vr  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=11.2  L=0.7  nf=2  ad=3.
 XIN2n  n2  p1  t2   vss  sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.3  nf=2  ad=2.32    as=2.32    pd=17.16   ps=17.16
 XIN2p  p2  n1  t2   vss  sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.3  nf=2  ad=2.32    as=2.32    pd=17.16   ps=17.16
 XTC2   t2  vn  u2   vss  sky130_fd_pr__nfet_01v8_lvt  W=48    L=0.5  nf=6  ad=9.28    as=9.28    pd=66.32   ps=66.32
-XTB2   u2  vn  vss  vss  sky130_fd_pr__nfet_01v8      W=24    L=1    nf=6  ad=4.64    as=4.64    pd=34.32   ps=34.32
+XTB2   u2  vn  vss  vss  sky130_fd_pr__nfet_01v8      W=48    L=2    nf=6  ad=9.28    as=9.28    pd=66.32   ps=66.32
 
 * ---- stage 3: (p2, n2) -> (p3, n3) ---------------------------------------------
 XLD3n  n3  n3  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=11.2  L=0.7  nf=2  ad=3.248   as=3.248   pd=23.56   ps=23.56
@@ -39,7 +41,7 @@ XLC3p  p3  vr  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=11.2  L=0.7  nf=2  ad=3.
 XIN3n  n3  p2  t3   vss  sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.3  nf=2  ad=2.32    as=2.32    pd=17.16   ps=17.16
 XIN3p  p3  n2  t3   vss  sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.3  nf=2  ad=2.32    as=2.32    pd=17.16   ps=17.16
 XTC3   t3  vn  u3   vss  sky130_fd_pr__nfet_01v8_lvt  W=48    L=0.5  nf=6  ad=9.28    as=9.28    pd=66.32   ps=66.32
-XTB3   u3  vn  vss  vss  sky130_fd_pr__nfet_01v8      W=24    L=1    nf=6  ad=4.64    as=4.64    pd=34.32   ps=34.32
+XTB3   u3  vn  vss  vss  sky130_fd_pr__nfet_01v8      W=48    L=2    nf=6  ad=9.28    as=9.28    pd=66.32   ps=66.32
 
 * ---- wire loads -----------------------------------------------------------------
 Cw_p1  p1  vss  4f    $ 25 um, the 4 fF floor of a stage output
