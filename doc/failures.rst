@@ -485,3 +485,30 @@ F120. Larger op-amp input pair lost the replica loop's phase margin
    31 ns at tt, ss and ff (opamp bench). In a scratch noise run (band 7, code 448) the pair's share of S_y at
    100 kHz fell 3.2 times from W=4 L=1 to W=8 L=2 and only 2.1 times more at W=16 L=4, so the larger
    pair was not pursued.
+
+F121. Attempt 1: replica four times larger, op-amp pair W=8 L=2
+   *Symptom*: ``rms_ps = 206`` at tt on the starting commit. In a scratch noise run the replica's
+   bottom tail device gave 55% of S_y at 100 kHz and the op-amp's input pair 27%. *Cause*: the
+   replica's relative current noise moves the ring's frequency one to one: the op-amp changes vr until
+   the replica drops V_CM again, and the ring, whose current did not change, takes the new load. *Change*:
+   the replica is two ring sides in parallel (12 TU, from 3), which costs 0.3 mW, and the op-amp's pair
+   is W=8 L=2 with the larger Miller capacitor of F120. *Result*: 170 ps (from 206), free DCO
+   -78.5 dBc/Hz at 1 MHz (from -75.2), 12.8 ps over one reference cycle (from 15.7), period jitter
+   1.45 ps by the ISF (from 1.50), 528 losses of lock flagged (from 4193); shares 50.6% op-amp and
+   replica, 36.9% DAC and bias, 12.4% ring thermal (jitter bench at tt, commit 5b97faa, 1083 CPU-s).
+   The rows re-checked are in doc/jitter.rst, section 6.
+   The first run of this attempt stopped at "1.0 GHz needs fine code 1140 in band 4": the probe's
+   straight line picked a band whose fine range ends short of 1.0 GHz, and the bench now moves to the
+   next band and reads again.
+
+F122. Attempt 2: tail unit's bottom device at W=8 L=2
+   *Symptom*: 170 ps after F121. In a scratch noise run the replica's bottom tail device still gave 40%
+   of S_y at 100 kHz, the op-amp's pair 26% and the DAC's summing stack 14%. *Cause*: every TU's bottom
+   device is W=4 L=1, and the summing stack's noise on vn also moves the frequency one to one. A longer
+   bottom device in the replica alone drew 0.72 of a ring side's current at band 0 and 0.62 at band 31
+   (scratch DC, tt, L=3), so the replica cannot leave the ring's TU. *Change*: the bottom device of
+   every TU (ring tails, replica, the DAC's summing and dummy stacks) is W=8 L=2, four times the area at
+   the same W/L. *Result*: 155 ps (from 170), -79.3 dBc/Hz at 1 MHz (from -78.5), 12.6 ps over one
+   reference cycle; shares 82.2% op-amp and replica, 10.9% DAC and bias, 6.9% ring thermal (jitter
+   bench at tt, commit 2811d53, 1033 CPU-s). The scratch noise run put S_y at 100 kHz 2.3 dB lower.
+

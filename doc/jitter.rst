@@ -134,7 +134,7 @@ The parts do not add exactly to the whole, because a bang-bang detector's gain d
 noise: their root sum is 303 ps against 286 ps.
 
 ``doc/phase_noise_tt.png`` shows the free DCO's phase noise by source and the loop's output, from the
-same run (``make phase-noise-plot``).
+run on commit 2811d53 of section 6 (``make phase-noise-plot``).
 
 3. Cross-check
 --------------
@@ -174,3 +174,46 @@ replica loop's, so both have to fall before 12 ps is in reach.
 The estimate leaves out the noise that the d2s and the forwarded-clock buffer add after the ring, supply
 and substrate noise, the reference source's own phase noise, mismatch, and every corner but typical.
 signoff runs the bench at typical alone, since both of its rows name that corner.
+
+6. Quieter DCO
+--------------
+
+The replica's relative current noise moves the ring's frequency one to one, because the op-amp changes
+vr until the replica drops V_CM again and the ring, whose current did not change, takes the new load.
+The summing stack's noise on vn does the same through the ring's and the replica's tails together. Both
+are flicker of the tail unit's bottom device, and the op-amp's input pair adds its own noise to vr.
+Three changes were made in turn, each measured with the jitter bench at typical (schematic DCO, loop
+model, estimate). Table 3 gives the figures, with the starting commit first.
+
+.. list-table:: Table 3. Jitter estimate at typical after each change
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - commit and change
+     - ``rms_ps``
+     - ``dco_pn_1mhz_dbc``
+     - period jitter, ISF (fs)
+     - ``dco_ref_cycle_jitter_ps``
+     - ``loss_events``
+     - shares: vr, vn, ring (%)
+   * - bfc9bd4, start
+     - 206
+     - -75.2
+     - 1498
+     - 15.7
+     - 4193
+     - 75.9, 20.1, 4.1
+   * - 5b97faa, replica 12 TU, op-amp pair W=8 L=2
+     - 170
+     - -78.5
+     - 1451
+     - 12.8
+     - 528
+     - 50.6, 36.9, 12.4
+   * - 2811d53, tail unit's bottom device W=8 L=2
+     - 155
+     - -79.3
+     - 1455
+     - 12.6
+     - 733
+     - 82.2, 10.9, 6.9
