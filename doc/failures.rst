@@ -512,3 +512,13 @@ F122. Attempt 2: tail unit's bottom device at W=8 L=2
    reference cycle; shares 82.2% op-amp and replica, 10.9% DAC and bias, 6.9% ring thermal (jitter
    bench at tt, commit 2811d53, 1033 CPU-s). The scratch noise run put S_y at 100 kHz 2.3 dB lower.
 
+F123. Attempt 3: op-amp pair on twice the current lost the phase margin
+   *Symptom*: 155 ps after F122, with the op-amp's input pair at 43% of S_y at 100 kHz in a scratch
+   noise run. *Change*: the pair W=16 L=2 on a 20 uA tail (from W=8 L=2 on 10 uA), the mirror W=4, and
+   the Miller capacitor 32 x 33 um (2.2 pF) to hold the crossover. The scratch noise run put S_y 1.4 dB
+   lower at 100 kHz and 1.7 dB lower at 1 MHz. *Result*: the opamp bench at ff gave pm_min 39.8 deg
+   against 60, a crossover of 105 MHz at the highest I_BIAS (from 53) and rep_err 0.43 mV (commit
+   f7270cb). *Cause*: the pair's gm rose more than twice in deeper weak inversion, so the larger
+   capacitor did not hold the crossover, and the mirror's systematic offset grew. *Fix*: the op-amp is
+   back as in F120. A quieter op-amp needs its compensation designed again with the pair.
+
