@@ -521,4 +521,7 @@ F123. Attempt 3: op-amp pair on twice the current lost the phase margin
    f7270cb). *Cause*: the pair's gm rose more than twice in deeper weak inversion, so the larger
    capacitor did not hold the crossover, and the mirror's systematic offset grew. *Fix*: the op-amp is
    back as in F120. A quieter op-amp needs its compensation designed again with the pair.
+   The jitter bench on commit f7270cb gave 181 ps, worse than 155, although the free DCO was quieter
+   (-80.6 dBc/Hz at 1 MHz, 10.2 ps over one reference cycle, no loss of lock flagged); the loop
+   model's output does not fall with the DCO's noise in this range, and that was not examined further.
 

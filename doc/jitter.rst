@@ -217,3 +217,39 @@ model, estimate). Table 3 gives the figures, with the starting commit first.
      - 12.6
      - 733
      - 82.2, 10.9, 6.9
+   * - f7270cb, op-amp pair on 20 uA (not kept, F123)
+     - 181
+     - -80.6
+     - 1412
+     - 10.2
+     - 0
+     - 70.4, 13.9, 15.7
+
+The third change failed the replica loop's phase margin at ff and was taken back. Its free DCO was the
+quietest of the three, yet the loop read higher, so the loop model's response to a DCO this noisy
+needs a look of its own. The first two changes were checked on the rows below; every other corner and
+row was not run again.
+
+.. list-table:: Table 4. Rows re-checked after the first two changes (schematic)
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - bench and corner
+     - commit
+     - result
+   * - opamp at tt, ss, ff
+     - 5b97faa
+     - pm_min 74.8, 75.0, 68.0 deg; settle 42, 58, 31 ns; rep_err under 0.1 mV
+   * - opamp at ff
+     - 2811d53
+     - pm_min 68.1 deg, settle 32 ns, rep_err 0.081 mV
+   * - dco at ff, -40 C
+     - 5b97faa, 2811d53
+     - fmin 781.8, 777.3 MHz; supply_sens 0.096, 0.105; interpolation 0.42, 0.41% (missed, 0.52% on bfc9bd4)
+   * - dco at ss, 105 C
+     - 5b97faa
+     - fmax 1343.7 MHz, supply_sens 0.120, settling 0.086%, interpolation 0.085%
+   * - dac at tt
+     - 2811d53
+     - band step 511.2 LSB, startup 3.75 us, band settle 8.3 ns
+
