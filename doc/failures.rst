@@ -705,3 +705,68 @@ F66. 1.0 GHz below the lowest code for four ff samples
    likely the samples that divided by zero in F33. *Fix*: none in the bench (a sample that cannot reach
    1.0 GHz must fail); it belongs to the DCO's range. A secant step of under one position now falls back
    to the DCO equation, which does not change these samples.
+DCO noise
+---------
+
+Jitter figures here come from the jitter bench at typical (schematic DCO, loop model, estimate) unless a
+note says scratch. Scratch noise runs are a ``.noise`` of dco_core at the bench's operating point, with
+the output G_vr v(vr) + G_vn v(vn) from the bench's direct gains, and give S_y, the fractional frequency
+noise through the bias ports. On the starting commit (bfc9bd4) the bench gave 206 ps (band 5, code 602,
+1029 CPU-s), with 75.9% from the op-amp and replica and 20.1% from the DAC and bias.
+
+F120. Larger op-amp input pair lost the replica loop's phase margin
+   *Symptom*: with the input pair at W=16 L=4 (from W=4 L=1) the opamp bench gave pm_min 38.3 deg at
+   tt against 60, and with W=8 L=2 57.0 deg at ff (opamp bench, schematic; replica four times larger
+   in both). *Cause*: the pair's gate capacitance sits on its tail node, and that pole-zero pair
+   falls near the loop's 30 to 55 MHz crossover at the highest I_BIAS. *Fix*: W=8 L=2 and a Miller
+   capacitor of 23 x 23 um (1.1 pF, from 0.85 pF): pm_min 74.8, 75.0 and 68.0 deg, settle 42, 58 and
+   31 ns at tt, ss and ff (opamp bench). In a scratch noise run (band 7, code 448) the pair's share of S_y at
+   100 kHz fell 3.2 times from W=4 L=1 to W=8 L=2 and only 2.1 times more at W=16 L=4, so the larger
+   pair was not pursued.
+
+F121. Attempt 1: replica four times larger, op-amp pair W=8 L=2
+   *Symptom*: ``rms_ps = 206`` at tt on the starting commit. In a scratch noise run the replica's
+   bottom tail device gave 55% of S_y at 100 kHz and the op-amp's input pair 27%. *Cause*: the
+   replica's relative current noise moves the ring's frequency one to one: the op-amp changes vr until
+   the replica drops V_CM again, and the ring, whose current did not change, takes the new load. *Change*:
+   the replica is two ring sides in parallel (12 TU, from 3), which costs 0.3 mW, and the op-amp's pair
+   is W=8 L=2 with the larger Miller capacitor of F120. *Result*: 170 ps (from 206), free DCO
+   -78.5 dBc/Hz at 1 MHz (from -75.2), 12.8 ps over one reference cycle (from 15.7), period jitter
+   1.45 ps by the ISF (from 1.50), 528 losses of lock flagged (from 4193); shares 50.6% op-amp and
+   replica, 36.9% DAC and bias, 12.4% ring thermal (jitter bench at tt, commit 5b97faa, 1083 CPU-s).
+   The rows re-checked are in doc/jitter.rst, section 6.
+   The first run of this attempt stopped at "1.0 GHz needs fine code 1140 in band 4": the probe's
+   straight line picked a band whose fine range ends short of 1.0 GHz, and the bench now moves to the
+   next band and reads again.
+
+F122. Attempt 2: tail unit's bottom device at W=8 L=2
+   *Symptom*: 170 ps after F121. In a scratch noise run the replica's bottom tail device still gave 40%
+   of S_y at 100 kHz, the op-amp's pair 26% and the DAC's summing stack 14%. *Cause*: every TU's bottom
+   device is W=4 L=1, and the summing stack's noise on vn also moves the frequency one to one. A longer
+   bottom device in the replica alone drew 0.72 of a ring side's current at band 0 and 0.62 at band 31
+   (scratch DC, tt, L=3), so the replica cannot leave the ring's TU. *Change*: the bottom device of
+   every TU (ring tails, replica, the DAC's summing and dummy stacks) is W=8 L=2, four times the area at
+   the same W/L. *Result*: 155 ps (from 170), -79.3 dBc/Hz at 1 MHz (from -78.5), 12.6 ps over one
+   reference cycle; shares 82.2% op-amp and replica, 10.9% DAC and bias, 6.9% ring thermal (jitter
+   bench at tt, commit 2811d53, 1033 CPU-s). The scratch noise run put S_y at 100 kHz 2.3 dB lower.
+
+F123. Attempt 3: op-amp pair on twice the current lost the phase margin
+   *Symptom*: 155 ps after F122, with the op-amp's input pair at 43% of S_y at 100 kHz in a scratch
+   noise run. *Change*: the pair W=16 L=2 on a 20 uA tail (from W=8 L=2 on 10 uA), the mirror W=4, and
+   the Miller capacitor 32 x 33 um (2.2 pF) to hold the crossover. The scratch noise run put S_y 1.4 dB
+   lower at 100 kHz and 1.7 dB lower at 1 MHz. *Result*: the opamp bench at ff gave pm_min 39.8 deg
+   against 60, a crossover of 105 MHz at the highest I_BIAS (from 53) and rep_err 0.43 mV (commit
+   f7270cb). *Cause*: the pair's gm rose more than twice in deeper weak inversion, so the larger
+   capacitor did not hold the crossover, and the mirror's systematic offset grew. *Fix*: the op-amp is
+   back as in F120. A quieter op-amp needs its compensation designed again with the pair.
+   The jitter bench on commit f7270cb gave 181 ps, worse than 155, although the free DCO was quieter
+   (-80.6 dBc/Hz at 1 MHz, 10.2 ps over one reference cycle, no loss of lock flagged); the loop
+   model's output does not fall with the DCO's noise in this range, and that was not examined further.
+
+F124. Attempts 1 and 2 are not in this landing's circuits
+   The circuit changes of F121 and F122 (commits 5b97faa and 2811d53) stay on record but are not in the
+   netlists that CI simulates: they were checked at tt and at the binding DCO corners only, not through
+   every bench at every corner, and they leave the jitter row 13 times over its limit. The jitter bench's
+   fix of F121 (the next band when the fine range ends short) is kept. Both rows, jitter and
+   jitter_stretch, stay pending with the best figure, 155 ps (F122).
+

@@ -134,7 +134,7 @@ The parts do not add exactly to the whole, because a bang-bang detector's gain d
 noise: their root sum is 303 ps against 286 ps.
 
 ``doc/phase_noise_tt.png`` shows the free DCO's phase noise by source and the loop's output, from the
-same run (``make phase-noise-plot``).
+run on commit 2811d53 of section 6 (``make phase-noise-plot``).
 
 3. Cross-check
 --------------
@@ -174,3 +174,87 @@ replica loop's, so both have to fall before 12 ps is in reach.
 The estimate leaves out the noise that the d2s and the forwarded-clock buffer add after the ring, supply
 and substrate noise, the reference source's own phase noise, mismatch, and every corner but typical.
 signoff runs the bench at typical alone, since both of its rows name that corner.
+
+6. Quieter DCO
+--------------
+
+The replica's relative current noise moves the ring's frequency one to one, because the op-amp changes
+vr until the replica drops V_CM again and the ring, whose current did not change, takes the new load.
+The summing stack's noise on vn does the same through the ring's and the replica's tails together. Both
+are flicker of the tail unit's bottom device, and the op-amp's input pair adds its own noise to vr.
+Three changes were made in turn, each measured with the jitter bench at typical (schematic DCO, loop
+model, estimate). Table 3 gives the figures, with the starting commit first.
+
+.. list-table:: Table 3. Jitter estimate at typical after each change
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - commit and change
+     - ``rms_ps``
+     - ``dco_pn_1mhz_dbc``
+     - period jitter, ISF (fs)
+     - ``dco_ref_cycle_jitter_ps``
+     - ``loss_events``
+     - shares: vr, vn, ring (%)
+   * - bfc9bd4, start
+     - 206
+     - -75.2
+     - 1498
+     - 15.7
+     - 4193
+     - 75.9, 20.1, 4.1
+   * - 5b97faa, replica 12 TU, op-amp pair W=8 L=2
+     - 170
+     - -78.5
+     - 1451
+     - 12.8
+     - 528
+     - 50.6, 36.9, 12.4
+   * - 2811d53, tail unit's bottom device W=8 L=2
+     - 155
+     - -79.3
+     - 1455
+     - 12.6
+     - 733
+     - 82.2, 10.9, 6.9
+   * - f7270cb, op-amp pair on 20 uA (not kept, F123)
+     - 181
+     - -80.6
+     - 1412
+     - 10.2
+     - 0
+     - 70.4, 13.9, 15.7
+
+The third change failed the replica loop's phase margin at ff and was taken back. Its free DCO was the
+quietest of the three, yet the loop read higher, so the loop model's response to a DCO this noisy
+needs a look of its own. The first two changes were checked on the rows below; every other corner and
+row was not run again.
+
+.. list-table:: Table 4. Rows re-checked after the first two changes (schematic)
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - bench and corner
+     - commit
+     - result
+   * - opamp at tt, ss, ff
+     - 5b97faa
+     - pm_min 74.8, 75.0, 68.0 deg; settle 42, 58, 31 ns; rep_err under 0.1 mV
+   * - opamp at ff
+     - 2811d53
+     - pm_min 68.1 deg, settle 32 ns, rep_err 0.081 mV
+   * - dco at ff, -40 C
+     - 5b97faa, 2811d53
+     - fmin 781.8, 777.3 MHz; supply_sens 0.096, 0.105; interpolation 0.42, 0.41% (missed, 0.52% on bfc9bd4)
+   * - dco at ss, 105 C
+     - 5b97faa
+     - fmax 1343.7 MHz, supply_sens 0.120, settling 0.086%, interpolation 0.085%
+   * - dac at tt
+     - 2811d53
+     - band step 511.2 LSB, startup 3.75 us, band settle 8.3 ns
+
+
+The first two changes are not in the netlists of this landing. They were checked only on the rows of
+Table 4, and even the better of them leaves the estimate at 155 ps, so the DCO that CI simulates is the
+one before them. Quieter sources alone, at 2 to 5 dB a step, will not reach 12 ps; the op-amp needs its
+compensation designed again with a larger pair, or the ring a smaller sensitivity to vr.
