@@ -704,7 +704,20 @@ F66. 1.0 GHz below the lowest code for four ff samples
    65 to 85 ns), so at ff, -40 C, 1.89 V with that mismatch the ring cannot reach 1.0 GHz. These are
    likely the samples that divided by zero in F33. *Fix*: none in the bench (a sample that cannot reach
    1.0 GHz must fail); it belongs to the DCO's range. A secant step of under one position now falls back
-   to the DCO equation, which does not change these samples.
+   to the DCO equation, which does not change these samples. The branch was cut before the wider
+   ladder of F45; with it, band 0 code 0 at ff, -40 C reads 777.9 MHz (DCO bench), and the samples can
+   reach 1.0 GHz again.
+
+F67. The DCO group's operating point diverged once the corrector was joined into it
+   *Symptom*: the loop bench stopped in its first timed tuning deck at tt with "4.91281e+176, 2 out of
+   range for ^" and "Dynamic gmin stepping failed" (loop bench, signoff sim at tt, after the corrector
+   was placed in dco_core). *Cause*: the corrector's loop closes only through the oscillating clock, so
+   with the ring's nodes held by .ic its integrator has no unique DC point, and Newton ran off. The
+   buffer bench never showed it because it starts the integrator by .ic. *Fix*: an .ic inside the
+   corrector puts its integrator near mid-supply for every transient; the same deck then ran through
+   (scratch copy of the tuning deck). Plain operating points of dco_core (the model bench's ladder)
+   converge without it, by true gmin stepping, as before.
+
 DCO noise
 ---------
 
