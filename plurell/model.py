@@ -42,6 +42,7 @@ I_MAX = 1023 * 64 + 63             # saturation of the integral and the code (16
 FINE_MAX = 1023                    # fine DAC code
 BAND_STEP = 512                    # band step PB in fine LSB
 EQUAL_LOSS = 512                   # equal pd decisions in a row that mean loss of lock
+LONG_RUN = 256                     # equal decisions in LOCKED that double ki (slew-limited tracking)
 LOCK_WINDOW = 64                   # lock window, four quarters of 16 cycles
 P0_RESET = 14000                   # reset value of the P0 register
 
@@ -594,7 +595,7 @@ HOP_OFFSET_RESET = 512 * 64
 # BIAS_WAIT, then two passes of five sign probes and two rate probes at their time-outs.
 FAIL_BOUND_CYCLES = 2 + BIAS_WAIT_CYCLES + 2 * (
     5 * (SETTLE_CYCLES + WATCH_START + SIGN_CYCLES) + 2 * (SETTLE_CYCLES + PROBE_LIMIT + 1)) + 4
-HOP_SLEW_CYCLES = 16               # first cycles of a hop from LOCKED: 4 x kp, 8 x ki of the
+HOP_SLEW_CYCLES = 16               # first cycles of a hop or calibration hop: 4 x kp, 8 x ki of the
 HOP_KP_SHIFT = 2                   # acquisition gear, so an unlearnt band step is taken out
 HOP_KI_SHIFT = 3                   # quickly; the lock window starts after them
 CAL_SKIP_LOW = 480 * 64            # calibration hop down from below, up from above: the far
@@ -1093,15 +1094,17 @@ class Twin:
         sq_n = 0 if (state_n != S_PHASE_ACQ or st != S_PHASE_ACQ or blk_end) else sq_sum
         kp_slew = 0xFFFF if self.kp_acq > 8191 else self.kp_acq << 3
         ki_slew = 0xFFFF if self.ki_acq > 16383 else self.ki_acq << 2
-        if st == S_LOCKED and state_n in (S_CAL_HOP, S_HOP):
+        if st in (S_LOCKED, S_PHASE_ACQ) and state_n in (S_CAL_HOP, S_HOP):
             boost_n = 1
         elif st == S_PHASE_ACQ:
             boost_n = 0
         else:
             boost_n = self.boost
         hop_slew = state_n in (S_CAL_HOP, S_HOP) and boost_n and tmr_n < HOP_SLEW_CYCLES
+        long_run = trk and run_n >= LONG_RUN
         if state_n == S_LOCKED:
-            kpg, kig = self.kp_trk, self.ki_trk
+            kpg = self.kp_trk
+            kig = (0xFFFF if self.ki_trk > 32767 else self.ki_trk << 1) if long_run else self.ki_trk
         elif slew_n:
             kpg, kig = kp_slew, ki_slew
         elif hop_slew:

@@ -150,7 +150,7 @@ module plurell_ctrl (
   // cycle counter, lock and loss
   // ---------------------------------------------------------------------------
   state_t      state, state_n;
-  logic        slip, lock, loss, slew, acq, short_win, boost;
+  logic        slip, lock, loss, slew, acq, short_win, boost, long_run;
   logic [8:0]  tmr;                        // probe, divide and hop timer
   logic [3:0]  cnt_fall, cnt_rise;
   logic [16:0] kp;
@@ -166,7 +166,7 @@ module plurell_ctrl (
   plurell_lockdet #(.LOSS_RUN(LOSS_RUN)) u_lockdet (
     .clk(clk_ref), .rst_n(rst_ref_n),
     .acq, .short_win, .trk(state == S_LOCKED),
-    .pd(pd_q), .slip, .integ, .kp, .lock, .loss
+    .pd(pd_q), .slip, .integ, .kp, .lock, .loss, .long_run
   );
 
   // ---------------------------------------------------------------------------
@@ -724,16 +724,18 @@ module plurell_ctrl (
   logic [15:0] kp_gain, ki_gain, kp_slew, ki_slew;
   logic [7:0]  slew_cnt_n;
   logic        slew_n;
-  // the first 16 cycles of a hop from LOCKED: four times kp and eight times ki of the
+  // the first 16 cycles of a hop from LOCKED or PHASE_ACQ: four times kp and eight times ki of the
   // acquisition gear, so a band step that HOP_OFFSET does not match yet is taken out before the
   // phase runs off; the lock window starts after them
-  logic [15:0] kp_hop, ki_hop;
+  logic [15:0] kp_hop, ki_hop, ki_long;
   logic        hop_boost, boost_n;
   assign kp_hop     = (kp_acq > 16'd16383) ? 16'hFFFF : {kp_acq[13:0], 2'b00};
   assign ki_hop     = (ki_acq > 16'd8191) ? 16'hFFFF : {ki_acq[12:0], 3'b000};
-  assign boost_n    = (state == S_LOCKED && (state_n == S_CAL_HOP || state_n == S_HOP)) ? 1'b1
+  assign boost_n    = ((state == S_LOCKED || state == S_PHASE_ACQ)
+                       && (state_n == S_CAL_HOP || state_n == S_HOP)) ? 1'b1
                     : (state == S_PHASE_ACQ) ? 1'b0 : boost;
   assign hop_boost  = (state_n == S_CAL_HOP || state_n == S_HOP) && boost_n && (tmr_n < 9'd16);
+  assign ki_long    = (ki_trk > 16'd32767) ? 16'hFFFF : {ki_trk[14:0], 1'b0};
   assign kp_slew    = (kp_acq > 16'd8191) ? 16'hFFFF : {kp_acq[12:0], 3'b000};
   assign ki_slew    = (ki_acq > 16'd16383) ? 16'hFFFF : {ki_acq[13:0], 2'b00};
   assign slew_cnt_n = (state_n != S_PHASE_ACQ || state != S_PHASE_ACQ) ? 8'd0
@@ -762,7 +764,7 @@ module plurell_ctrl (
       sq       <= sq_n;
       boost    <= boost_n;
       kp_gain  <= (state_n == S_LOCKED) ? kp_trk : slew_n ? kp_slew : hop_boost ? kp_hop : kp_acq;
-      ki_gain  <= (state_n == S_LOCKED) ? ki_trk : slew_n ? ki_slew : hop_boost ? ki_hop : ki_acq;
+      ki_gain  <= (state_n == S_LOCKED) ? (long_run ? ki_long : ki_trk) : slew_n ? ki_slew : hop_boost ? ki_hop : ki_acq;
     end
 
   logic        f_load;

@@ -4,7 +4,8 @@
 `default_nettype none
 
 module plurell_lockdet #(
-  parameter int LOSS_RUN = 512           // equal decisions in a row that mean loss
+  parameter int LOSS_RUN = 512,          // equal decisions in a row that mean loss
+  parameter int LONG_RUN = 256           // equal decisions in a row that double ki
 ) (
   input  wire logic        clk,          // clk_ref; rising edge
   input  wire logic        rst_n,        // asynchronous, active low
@@ -16,7 +17,8 @@ module plurell_lockdet #(
   input  wire logic [15:0] integ,        // I before this cycle's update
   input  wire logic [16:0] kp,           // kp of the current gear, Q.6
   output      logic        lock,
-  output      logic        loss
+  output      logic        loss,
+  output      logic        long_run      // tracking is slew-limited
 );
   // ---- lock window ----
   // no slip, pd = 1 in 4 to 12 of each quarter, integral span below 2 kp
@@ -66,6 +68,11 @@ module plurell_lockdet #(
                  ? ((run_len == 10'd1023) ? run_len : run_len + 1'b1)
                  : 10'd1;
   assign loss  = trk && (slip || (run_n >= 10'(LOSS_RUN)));
+
+  // A tracking integral slower than the DCO's drift gives one long run while the phase walks
+  // off. ki is doubled from LONG_RUN on, above the 200 ps step's runs, so the integral catches
+  // up before LOSS_RUN.
+  assign long_run = trk && (run_n >= 10'(LONG_RUN));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -109,6 +109,8 @@ endfunction
 int mr_p0 = 14000, mr_band = 16, mr_fine = 32768;
 int mr_kp_acq = 760, mr_ki_acq = 48, mr_kp_trk = 180, mr_ki_trk = 11;
 int m_I = 0, m_code = 0, m_r = 0, m_y = 0, m_kp = 0;
+int m_run = 0;               // run of equal decisions in LOCKED
+bit m_pd_prev = 1'b0, m_long = 1'b0;
 bit model_on = 1'b0;         // compare DUT and model
 int st_mid = 0;              // DUT state sampled mid-cycle (before the next rising edge)
 bit pd_cap = 1'b0;           // pd as the DUT captures it on the falling edge
@@ -123,13 +125,24 @@ task automatic model_filter_step(input bit pdv, input bit trk);
   int e, p, kp, ki, kpg, kig;
   e   = pdv ? -1 : 1;
   kpg = trk ? mr_kp_trk : mr_kp_acq;
-  kig = trk ? mr_ki_trk : mr_ki_acq;
+  kig = trk ? (m_long ? 2 * mr_ki_trk : mr_ki_trk) : mr_ki_acq;
   p   = mr_p0 + 512 * mr_band + m_I / 64;
   kp  = int'((longint'(kpg) * longint'(p)) / 65536);
   ki  = int'((longint'(kig) * longint'(p)) / 65536);
   m_kp   = kp;
   m_I    = sat_q10_6(m_I + e * ki);
   m_code = sat_q10_6(m_I + e * kp);
+
+  // ki doubles in LOCKED from the 256th equal decision on
+  if (trk) begin
+    m_run     = (m_run != 0 && pdv == m_pd_prev) ? ((m_run == 1023) ? 1023 : m_run + 1) : 1;
+    m_pd_prev = pdv;
+    m_long    = (m_run >= 256);
+  end else begin
+    m_run     = 0;
+    m_pd_prev = 1'b0;
+    m_long    = 1'b0;
+  end
 endtask
 
 task automatic model_sd_step();
