@@ -644,3 +644,50 @@ F73. Phase capture too slow at ss
    *Fix*: q goes straight into one falling-edge flop, and a second flop behind the hold gate keeps the
    value of the falling edge before the release, whose q is the opposite (divider bench at ss, scratch:
    span 0.889 at N = 14, 16 and 18, latency 14, 16, 18 edges).
+
+Loop fixes on the measured curves
+---------------------------------
+
+The runs below replay the model bench's own ngspice logs (tuning curves at -40 and 105 C, detector
+and restart window, schematic) into the twin, on the previous divider's window unless a figure
+says otherwise. No ngspice run was made for them.
+
+F130. Calibration hop from PHASE_ACQ never relocks at ff
+   *Symptom*: the 15 starts of F106 are all N = 14 at -40 C. Each locks in band 0 at code 559,
+   takes the calibration hop up to band 1 at code 46, reaches 1116 ps of phase error there and is
+   still ringing when the hop's 511-cycle limit ends it. The retry does the same and sets FAIL
+   (twin replay, ff). *Cause*: at 875 MHz the ff -40 C curve bends, so the band step there is
+   505 LSB and the hop lands 6.5 LSB (1.1 MHz) low. The hop boost (four times kp, eight times ki
+   for 16 cycles) was armed only for hops from LOCKED, so a calibration hop straight from
+   PHASE_ACQ, whose step is the unlearnt reset value, ran on ki of 3/64 LSB a cycle. *Fix*: the
+   boost is armed on entry to CAL_HOP or HOP from PHASE_ACQ as well (rtl/plurell_ctrl.sv and the
+   twin). Twin replay, old window: ff 0 misses, worst 18.16 us, median 16.38 us (was 15 misses,
+   64 us); tt worst 18.48 us, median 16.86 us (was 20.18 us, 16.27 us); ss worst 18.35 us.
+   With the retimed divider's window (-0.68 to +0.87 ns at every ratio): tt 19.06 us, ff 18.22 us.
+
+F131. Tracking integral slew-limited near 105 C at tt
+   *Symptom*: the ramp of F105 left LOCKED 913,162 cycles in, at band 13 code 519, with the phase
+   error walking from 8 to 23 ps over the last 600 cycles of one run of pd = 0 (twin replay, tt).
+   *Cause*: at a locked 1.0 GHz the DCO's own position f/(df/dcode) grows from 6380 LSB at -40 C
+   to 23,287 LSB at 105 C, but the logic's position p = P0 + 512 band + code, with P0 measured
+   once at lock, reaches only 11,900 at band 13. The tracking ki, (11 p) >> 16, stays at 1
+   (1/64 LSB a cycle) while the drift at the ramp's end needs 0.0166 LSB a cycle. *Fix*: in
+   LOCKED, ki_trk is doubled for each cycle after the 256th equal decision of a run
+   (rtl/plurell_lockdet.sv gives long_run, rtl/plurell_ctrl.sv and the twin select the gain). At
+   N = 16 and 18 a 200 ps step makes fewer than 160 equal decisions, so the doubling does not
+   act on the loop bench's step at N = 16. At N = 14, -40 C, where ki_trk is 0 (F132), runs
+   reach 437 (390 before). No step of 36 left LOCKED (twin replay, tt, ss and ff, both
+   temperature ends, N = 14, 16, 18, seeds 1 and 2). The fitted loop model behind the bandwidth
+   rows has no run rule and is unchanged; the loop bench was not rerun. Twin replay of the 15 ms ramp at N = 16:
+   tt 0 cycles unlocked, 12 hops, 36.6 ps (36.0 ps on the new window); ff 0, 12 hops, 26.7 ps;
+   ss 0, 11 hops, 31.3 ps (was 18.0 ps). A phase ramp of 10 ps a cycle at N = 16, which the
+   loop cannot follow, now leaves LOCKED after 884 cycles, where before it walked 1.1 ns without
+   a loss.
+
+F132. No tracking integral at low lock positions (open)
+   *Symptom*: at N = 14, -40 C (tt) a reference phase ramp of 1 ps a cycle (62 ppm) loses lock,
+   at 513 cycles before F131 and at 1191 cycles after it (twin replay, tt). *Cause*: the logic's
+   p at that lock is below 5958, so (11 p) >> 16 = 0 and the tracking gear has no integral;
+   F131's doubling gives it 1 only during long runs. *Fix*: none yet. A ki floor of one in the
+   tracking gear, or a position re-measured at each hop, is the candidate; either changes the
+   200 ps step recovery at low p and needs the loop bench rerun.
