@@ -171,3 +171,33 @@ def test_first_hop_unlearnt_with_a_two_percent_band_step(band_step):
     assert r.unlocked_cycles == 0 and not r.fail
     assert r.phase_error_ps < 60.0
     assert abs(r.hop_offset_lsb - band_step) < 2.0
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3, 4])
+def test_calibration_hop_from_phase_acq_with_an_unlearnt_step(seed):
+    # the lock lands in band 0 at code 570 and a low position, so the calibration hop leaves
+    # PHASE_ACQ with HOP_OFFSET at 512 LSB against a band step of 505
+    dco = M.PowerLawDco.through(4700, 1.0, 1.0e9, band=0, code=570, band_step=505.0)
+    r = M.run_from_reset(dco, 16, 4000, seed=seed)
+    k_cal = int(np.flatnonzero(r.state == M.S_CAL_HOP)[0])
+    assert r.state[k_cal - 1] == M.S_PHASE_ACQ
+    assert r.lock_cycle is not None and not r.fail
+    assert r.lock_time_us < 20.0
+
+
+def test_long_run_in_locked_doubles_ki_then_loses_lock():
+    tw = M.Twin()
+    for k in range(-8, 0):                       # fill the counter synchronisers first
+        tw.fall(0, k & 15)
+    tw.state, tw.cal_done, tw.integ, tw.code = M.S_LOCKED, 1, 512 * 64, 512 * 64
+    tw.kp_gain, tw.ki_gain = tw.kp_trk, tw.ki_trk
+    gains = []
+    for k in range(600):
+        tw.rise(k & 15)
+        gains.append((tw.run_len, tw.ki_gain, tw.state))
+        if tw.state != M.S_LOCKED:
+            break
+        tw.fall(0, k & 15)
+    runs = {run: gain for run, gain, st in gains if st == M.S_LOCKED}
+    assert runs[255] == M.KI_TRK and runs[256] == 2 * M.KI_TRK and runs[511] == 2 * M.KI_TRK
+    assert gains[-1][2] != M.S_LOCKED and len(gains) == 512
