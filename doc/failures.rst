@@ -684,10 +684,15 @@ F131. Tracking integral slew-limited near 105 C at tt
    loop cannot follow, now leaves LOCKED after 884 cycles, where before it walked 1.1 ns without
    a loss.
 
-F132. No tracking integral at low lock positions (open)
+F132. No tracking integral at low lock positions
    *Symptom*: at N = 14, -40 C (tt) a reference phase ramp of 1 ps a cycle (62 ppm) loses lock,
-   at 513 cycles before F131 and at 1191 cycles after it (twin replay, tt). *Cause*: the logic's
-   p at that lock is below 5958, so (11 p) >> 16 = 0 and the tracking gear has no integral;
-   F131's doubling gives it 1 only during long runs. *Fix*: none yet. A ki floor of one in the
-   tracking gear, or a position re-measured at each hop, is the candidate; either changes the
-   200 ps step recovery at low p and needs the loop bench rerun.
+   at 513 cycles before F131 and at 1191 cycles after it. The 15 ms ramp at N = 14 is unlocked
+   for 83,351 cycles (48,975 after F131), the phase walking 2.2 ns in band 0 before each loss
+   (twin replay, tt, retimed divider's window). *Cause*: the logic's p at that lock is below
+   5958, so (11 p) >> 16 = 0 and the tracking gear has no integral at all. *Fix*: ki is held at
+   one (1/64 LSB a cycle) whenever its gain register is not zero (rtl/plurell_filter.sv, the twin
+   and the loop model's scaled gains). Twin replay, tt: the N = 14 ramp is unlocked 0 cycles,
+   8 hops, 30.7 ps; N = 16 0 cycles, 12 hops, 36.6 ps; N = 18 0 cycles, 16 hops, 29.0 ps
+   (before this fix, with F131). A 200 ps step now makes at most 156 equal decisions over the 36
+   steps of F131. Tracking bandwidth at most 1.36 MHz at tt (1.33 MHz before) and 1.37 MHz at ff,
+   acquisition 5.05 to 5.21 MHz at tt, from the loop model at the logic's own lock points.

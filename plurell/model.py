@@ -156,9 +156,10 @@ def _sat(x: int) -> int:
 
 
 def scaled_gains(KP: int, KI: int, P0_reg: int, band: int, I: int) -> tuple[int, int]:
-    """kp, ki in Q.6 LSB: (K * p) >> 16, p = P0 + 512*band + (I >> 6)."""
+    """kp, ki in Q.6 LSB: (K * p) >> 16, p = P0 + 512*band + (I >> 6); ki is at least 1 for KI > 0."""
     p = P0_reg + BAND_STEP * band + (I >> FRAC_BITS)
-    return (KP * p) >> 16, (KI * p) >> 16
+    ki = (KI * p) >> 16
+    return (KP * p) >> 16, (1 if ki == 0 and KI != 0 else ki)
 
 
 def filter_step(s: FilterState, pd: int, KP: int, KI: int, P0_reg: int, band: int) -> FilterState:
@@ -837,6 +838,7 @@ class Twin:
         p = self.p0 + BAND_STEP * band + (integ >> FRAC_BITS)
         kp = (self.kp_gain * p) >> 16
         ki = (self.ki_gain * p) >> 16
+        ki = 1 if ki == 0 and self.ki_gain != 0 else ki
 
         # comb: lock detector
         pd = self.pd_q

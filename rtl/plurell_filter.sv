@@ -3,7 +3,7 @@
 // on the previous falling edge:
 //   e    = -1 if pd = 1 (divided clock early: DCO fast, lower the code), +1 if pd = 0
 //   p    = P0 + 512*band + (I >> 6)            lock position in fine LSB (17 bits)
-//   kp   = (KP * p) >> 16,  ki = (KI * p) >> 16 gains in Q.6 LSB, scaled by p so that one
+//   kp   = (KP * p) >> 16,  ki = max((KI * p) >> 16, 1) for KI > 0: gains in Q.6 LSB, scaled by p so that one
 //                                               KP step is the same phase (~3.8 fs) at any p
 //   I   <= sat(I + e*ki)                        integral, Q10.6, saturated to [0, 65535]
 //   code <= sat(I' + e*kp)                      I' = the integral just computed (this cycle's)
@@ -43,7 +43,9 @@ module plurell_filter (
   assign kp_prod = {17'b0, kp_gain} * {16'b0, p};
   assign ki_prod = {17'b0, ki_gain} * {16'b0, p};
   assign kp = kp_prod[32:16];
-  assign ki = ki_prod[32:16];
+  // ki is held at one LSB/64 at least, because a low lock position otherwise truncates the
+  // tracking integral to zero and the loop cannot follow any drift
+  assign ki = (ki_prod[32:16] == 17'd0 && ki_gain != 16'd0) ? 17'd1 : ki_prod[32:16];
 
   // Integral, then the proportional step on top of the new integral. pd selects the sign
   // late (it comes from a falling-edge flop: half a cycle), after the products settled.

@@ -129,6 +129,7 @@ task automatic model_filter_step(input bit pdv, input bit trk);
   p   = mr_p0 + 512 * mr_band + m_I / 64;
   kp  = int'((longint'(kpg) * longint'(p)) / 65536);
   ki  = int'((longint'(kig) * longint'(p)) / 65536);
+  if (ki == 0 && kig != 0) ki = 1;
   m_kp   = kp;
   m_I    = sat_q10_6(m_I + e * ki);
   m_code = sat_q10_6(m_I + e * kp);
