@@ -26,6 +26,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "== signoff/pending"; cat signoff/pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 loop:

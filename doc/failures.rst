@@ -716,7 +716,13 @@ F67. The DCO group's operating point diverged once the corrector was joined into
    buffer bench never showed it because it starts the integrator by .ic. *Fix*: an .ic inside the
    corrector puts its integrator near mid-supply for every transient; the same deck then ran through
    (scratch copy of the tuning deck). Plain operating points of dco_core (the model bench's ladder)
-   converge without it, by true gmin stepping, as before.
+   converge without it, by true gmin stepping. The loop bench's preset, a plain operating point of the
+   whole pll_analog level, did not: dynamic and true gmin stepping and source stepping all failed, with
+   or without a .nodeset on the integrator (run B's preset at tt in a CI run of commit 14b9bc8, more than
+   20 CPU-minutes, and a scratch copy of it). *Fix, for now*: the corrector is not joined into dco_core
+   in this landing; the buffer bench holds it beside its own d2s and fcbuf, so duty_cycle is measured
+   on that chain and not on the analog level. A DC point that the corrector defines by itself (a weak
+   leak across its integrator, sized for the duty error it leaves) is the next step.
 
 DCO noise
 ---------

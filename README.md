@@ -14,19 +14,28 @@ model and the measurements are Python.
 
 ```
 REF_IN ─► refbuf ─ref─┬────────────────────────────► saff.clk        saff.q ─pd─┐
-62.5 MHz (pad, 50 Ω)  ├─► logic.clk_ref (APB, sequencer, filter, decoders)  ◄──┘
+62.5 MHz (pad, 50 Ω)  ├─► logic.clk_ref (APB, sequencer, searches, filter, decoders)  ◄──┘
                       │  (pd captured on ref's falling edge; codes leave on ref's falling edge)  ▲ div_clk
                                  band_th[30:0]         │
                          fine_th[30:0] fine_bin[4:0]   │
-bias ─vcmp──────────────────────► dac ─vn─► ring (3 differential stages) ─┬─► d2s ─► fcbuf ─► FCLK (150 fF)
-  └─vcmp─► opamp ─vr─► ring loads, replica ◄─vn                           ├─► d2s ─► div2 ─► divn(7/8/9) ─div─┬─► saff.d
-                       replica ─rep─► opamp (rep = vcmp: load drop = V_CM) └─► d2s (dummy: equal load)      └─► logic.div_clk
+bias ─vcmp,vpc──────────────────► dac ─vn─► ring (3 differential stages) ─┬─► d2s ─► fcbuf ─┬─► FCLK (150 fF)
+  └─vcmp─► opamp ─vr─► ring loads, replica ◄─vn                           │    ▲ dcc ◄──────┘ (duty corrector)
+                       replica ─rep─► opamp (rep = vcmp: load drop = V_CM) ├─► d2s ─┬─► div2 ─► divn(7/8/9) ─div─┬─► saff.d
+                                                                           │        └─► divn (restart and output retimed on the DCO clock)
+                                                                           └─► d2s (dummy: equal load)            └─► logic.div_clk
 ```
 
-One block a file in `analog/` (bias, dac, opamp, replica, ring, d2s, fcbuf, div2, divn, saff, refbuf);
+One block a file in `analog/` (bias, dac, opamp, replica, ring, d2s, fcbuf, dcc, div2, divn, saff, refbuf);
 `analog/pll_analog.spice` joins them with estimated wire loads (levels dco_core, divider, detector, and
 pll_analog). The logic is `rtl/plurell_ctrl.sv` and its modules. Benches are in `benches/`, the loop model
 and measurement code in `plurell/`, tests in `tests/`.
+
+From reset and with no register write, the logic waits out the bias (BIAS_WAIT, 5.12 us), finds its band
+and fine code by sign and rate probes of the restarted divider, measures its own lock position p (the
+fine LSB's relative step, register PMEAS), makes a calibration hop that teaches HOP_OFFSET, and locks
+through the slew, acquisition and tracking gears. Locked, it hops one band with HOP_OFFSET before the fine
+code rails and sets FAIL (sticky, with the DAC lines parked at band 0 code 0) for a reference that no band
+reaches.
 
 ## Tools
 
@@ -35,7 +44,8 @@ and measurement code in `plurell/`, tests in `tests/`.
   verdict; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
   project's list of what is not met yet, `signoff/pending`, which CI prints.
 - ngspice 45 (with XSPICE and d_cosim for the logic in the loop), Icarus Verilog 13, Verilator, Yosys
-  (read_slang), Python 3.11 with numpy, scipy, matplotlib and pytest, and the SKY130 kit under `$PDK_ROOT`.
+  (read_slang), Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb, and the SKY130 kit under
+  `$PDK_ROOT`.
 
 ## Use
 
@@ -45,53 +55,54 @@ make loop                      # the closed loop at typical (signoff sim ... loo
 make test                      # what CI runs: pytest, then signoff run on every configuration in signoff/
 make bench BENCH=dco CORNER=ss # any bench at any corner
 make loop-swaps                # the behavioural closure and the swaps to transistors, group by group
+make crossings                 # each block's bench at the crossings of the corners (doc/crossings.rst)
+make phase-noise-plot          # doc/phase_noise_tt.png from a jitter bench run folder
 ```
 
 CI (`.ci/run`) installs what it uses and runs `make test`.
 
 ## Results
 
-All figures below come from one CI run (`bash .ci/run` in a clean clone, commit a9b039c, 36.8 minutes on
-8 cores), unless a line names another run. "Schematic" means transistor-level SPICE with estimated wire loads
-(no block is drawn yet); "model" means `plurell/model.py`. The loop bench uses the specification's two-run form
-(the whole transistor loop costs about 770 to 1,100 CPU-seconds a simulated microsecond here, so 15 us of loop
-would take hours a corner): run A settles the loop with the DCO and dividers as stand-ins fitted at the corner
-and the detector and logic real; run B runs ten reference cycles on transistors alone, started in lock.
+The DCO figures below come from the DCO bench of a CI run (`bash .ci/run` in a clean clone, commit 14b9bc8,
+whose DCO core is this landing's; that run was stopped after 56 minutes, when the loop bench's preset stalled
+on the duty-cycle corrector, see failure note F67, so the corrector is not joined into dco_core here). The
+other figures name the bench run that made them. "Schematic" means transistor-level SPICE with estimated wire
+loads (no block is drawn yet); "model" means the Python twin of the logic (`plurell/model.py`) around the
+measured blocks. A whole CI run of this commit has not been made.
 
 | row | limit | figure | corner | source, run | status |
 |---|---|---|---|---|---|
-| output range, lowest | <= 875 MHz | 851.3 MHz (tt 730.3 at 25 C) | ff, -40 C | schematic, DCO bench | met |
-| output range, highest | >= 1125 MHz | 1143.1 MHz (tt 1491.1 at 25 C) | ss, 105 C | schematic, DCO bench | met |
-| band overlap | >= 0.333 | 0.482 (tt 0.490) | ss, -40 C | schematic, DCO bench | met |
-| supply sensitivity | <= 0.4 | 0.491 (tt 0.357 at 25 C) | ss, -40 C | schematic, DCO bench | missed (pending) |
-| supply sensitivity, stretch | <= 0.15 | 0.357 | tt | schematic, DCO bench | missed (stretch) |
-| static phase error, loop | +-25 ps | -11.7 ps (tt -7.9, ff +4.0) | ss | schematic detector and logic, stand-in DCO and dividers: loop bench run A | met |
-| static phase error, detector mismatch | +-25 ps | -3.4 to +8.8 ps (mean +-3 sigma, 20 samples) | all | schematic, detector bench | met |
-| duty cycle of the forwarded clock | 50 +- 3% | tt 47.17 to 52.51%, ss 45.44 to 53.15% | ss | schematic, buffer bench, 20 samples | missed (pending); 5 ff runs stop on a bench fault |
-| power | <= 14 mW | 5.20 mW (ss 4.32, ff 6.33) | tt | schematic, loop bench run B | met |
-| lock on transistors, typical | 1 | 1 | tt | loop bench runs A and B | met |
-| lock on transistors, every corner | 1 | 1 | tt, ss, ff | loop bench runs A and B | met |
-| model agreement, 200 ps step recovery | <= 20% | 5.5% (ss 2.5%, ff 1.4%) | tt | model against loop bench run A | met |
+| output range, lowest | <= 875 MHz | 769.1 MHz (tt 657.4 at 25 C) | ff, -40 C | schematic, DCO bench, CI run | met |
+| output range, highest | >= 1125 MHz | 1326.1 MHz (tt 1765.5 at 25 C) | ff, 105 C | schematic, DCO bench, CI run | met |
+| lowest frequency with margin (project) | <= 800 MHz | 769.1 MHz | ff, -40 C | schematic, DCO bench, CI run | met |
+| highest frequency with margin (project) | >= 1300 MHz | 1335.5 MHz | ss, 105 C | schematic, DCO bench, CI run | met |
+| band overlap | >= 0.333 | 0.474 (tt 0.483) | ss, -40 C | schematic, DCO bench, CI run | met |
+| supply sensitivity | <= 0.4 | 0.123 (tt 0.093 at 25 C) | ss, -40 C | schematic, DCO bench, CI run | met |
+| supply sensitivity, stretch | <= 0.15 | 0.093 | tt | schematic, DCO bench, CI run | met |
+| DCO settling error (project) | <= 0.1% | 0.117% | ss, -40 C | schematic, DCO bench, CI run | missed (pending) |
+| DCO interpolation error (project) | <= 0.2% | 0.129% | ss, -40 C | schematic, DCO bench, CI run | met |
+| ring supply sensitivity, -40 C (project) | <= 0.15 | 0.087 | ss | schematic, ring_supply bench | met |
+| static phase error, detector mismatch | +-25 ps | offset 3.25 ps at tt, nominal | tt | schematic, detector bench (signoff sim, divider branch) | 20 samples in CI |
+| duty cycle of the forwarded clock | 50 +- 3% | ss 48.90 to 51.43% (sigma 0.42%) | ss | schematic, buffer bench with the corrector, 20 samples (signoff sim, corrector branch, first loop's DCO core) | tt and ff in CI |
+| lock time | <= 20 us | 19.06 us (ff 18.22, ss 18.35) | tt | model: twin on the measured curves of model-bench runs, replayed (logic fix branch) | model bench in CI |
+| temperature ramp | 0 unlocked, >= 1 hop, <= 100 ps | 0 cycles, 12 hops, 36.6 ps | tt | model, as above | model bench in CI |
+| bandwidths | 4 to 6 MHz, <= 1.5 MHz | 5.05 to 5.21 MHz, 1.356 MHz | tt | model, as above | model bench in CI |
+| jitter | <= 12 ps | 206 ps | tt | estimate: schematic .noise and ISF through the model, jitter bench (noise branch, commit bfc9bd4) | missed (pending) |
+| logic bench | 0 failures, >= 8 cases | 0 of 40 | - | RTL in Icarus around the model's plant, logic bench | met |
 | reset test | 0 unknown outputs | 0 | - | RTL, Icarus | met |
-| lock time, temperature ramp | - | not measured | - | model bench not built | pending |
-| bandwidths | 4 to 6 MHz, <= 1.5 MHz | 5.14 to 5.22 MHz, 1.24 to 1.36 MHz over p 8000 to 32000 | - | model, `python3 -m plurell.model` (not a signoff bench yet) | pending |
-| jitter | <= 12 ps | not measured | - | jitter bench not built | pending |
-| logic bench, flow, logic power | - | not measured | - | not built | pending |
+| flow, logic power | - | not measured | - | flow not built | pending |
 
-The closed loop at typical (loop bench, CI run): run A locks 8.22 us after reset (5.12 us of it BIAS_WAIT,
-then 128 cycles of slew gear and the lock rule), recovers from the 200 ps step in 3.44 us (model: 3.25 us),
-at most 141 equal decisions after the step, static phase error -7.9 ps; run B counts 16 DCO periods in every
-divided period and corrects with the right sign (phase error +106 ps to -86 ps in ten cycles at the trimmed
-code 475 of band 7), 5.20 mW. CPU: run A 24.8 CPU-s a simulated microsecond, run B 770.
+The loop rows (lock on transistors, static phase error of the loop, power, model agreement) were met in the
+first loop's CI run; the loop bench of this landing has run its fit and run A at tt (signoff sim) and was not
+completed at every corner before this landing.
 
-The DCO at typical (DCO bench, CI run, 25 C): 730.3 to 1491.1 MHz, overlap 0.490, supply sensitivity 0.357,
-fine step 52.1 kHz near 1.0 GHz (band 8), worst settling of the kick-started read 1.3%, 1156 CPU-seconds.
+The divider restarts within one DCO period of the reference edge: the earliest and latest first edges of
+the window sweep are -264 and +593 ps at N = 16 at tt (0.857 DCO periods of the sweep), and every divider
+row is met at tt, ss and ff (divider bench, signoff sim). The bias holds I_BIAS/V_CM within 20.6 to 21.0%
+over temperature and a supply sensitivity of 0.024 to 0.029 (bias bench at tt, ss and ff).
 
-Plots: `doc/tuning_tt.png` (DCO tuning at tt, both supply ends, CI run) and `doc/lock_tt.png` (run A at tt,
-CI run), made by `doc/plots.py` from the run folders.
-
-The project's own rows (bias, DAC, replica loop, d2s, dividers, reference buffer, detector) are all met at
-every corner in the same run; `build/signoff/plurell/spec/table.md` lists them after a run.
+Plots: `doc/tuning_tt.png` and `doc/lock_tt.png` are of the first loop's CI run and have not been made again
+for this DCO core; `doc/phase_noise_tt.png` is of the jitter bench at tt on the first loop's DCO core (estimate, commit d661d38).
 
 ## Status
 
