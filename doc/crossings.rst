@@ -134,10 +134,39 @@ noise either, with offset -2.4 ps and decision 261 ps, so the new divider is not
 is kept open in section 4.
 
 
-The divider bench has not been run at ss_cold or ff_hot_low yet (it takes 10 to 13 CPU minutes a run;
-``make crossings CROSS_BENCHES=divider CROSS_CORNERS="ss_cold ff_hot_low"``). Its passives crossings are
-the locked ss and ff corners. At both crossings of Table 3 the divider ran inside the detector bench:
-it restarted and counted by 16 at 1.0 GHz, which is all that bench asks of it.
+Table 4 gives the divider bench at ss_cold (``make crossings CROSS_BENCHES=divider
+CROSS_CORNERS=ss_cold``, commit 94ea696, schematic, 9.9 CPU minutes). Every divider row is met: counts
+at N = 14, 16 and 18, toggle limit 3000 MHz (at least 1750), 2.0 GHz at both temperature ends,
+latency 14, 16 and 18 DCO edges, power 219 uW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - N
+     - earliest (ps)
+     - latest (ps)
+     - span (DCO periods)
+     - centre (ps)
+   * - 14
+     - -312
+     - +667
+     - 0.857
+     - +178
+   * - 16
+     - -295
+     - +563
+     - 0.857
+     - +134
+   * - 18
+     - -158
+     - +604
+     - 0.857
+     - +223
+
+The divider has not been run at ff_hot_low yet (``make crossings CROSS_BENCHES=divider
+CROSS_CORNERS=ff_hot_low``). Its passives crossings are the locked ss and ff corners. At ff_hot_low
+it ran inside the detector bench (Table 3), where it restarted and counted by 16 at 1.0 GHz.
 
 3. Blocks not run yet
 ---------------------
@@ -149,7 +178,7 @@ been run at the crossings yet. ``make crossings CROSS_BENCHES="bias dac opamp ri
 4. Open cases
 -------------
 
-Table 4 lists what the crossings left open.
+Table 5 lists what the crossings left open.
 
 .. list-table::
    :header-rows: 1
@@ -162,5 +191,5 @@ Table 4 lists what the crossings left open.
      - ss_cold
      - ``detector_noise`` not measured: the noise part finds no bias point with a monotonic transfer, with the previous divider too
    * - divider
-     - ss_cold, ff_hot_low
+     - ff_hot_low
      - bench not run yet
