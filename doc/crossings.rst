@@ -62,7 +62,7 @@ temperature), and those crossings were run for the reference buffer alone, as a 
 the worst of the corner's temperature, -40 C and 105 C, so ss_cold and ss_rc_low gave the same figures.
 
 Table 2 gives the reference buffer at every crossing (``make crossings CROSS_BENCHES=refbuf``, commit
-0a7831e, schematic, nominal sample). Every row is met.
+bc1bf57, schematic, nominal sample). Every row is met.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ The limits are 100 ps for each edge and 300 uW of power (the project's rows ``re
 
 Table 3 gives the detector bench (refbuf, the divider and saff) at the two crossings that differ from
 the locked corners for it (``make crossings CROSS_BENCHES=detector CROSS_CORNERS="ss_cold ff_hot_low"``,
-commit 0a7831e, schematic, nominal sample, so the offset is that of the sample without mismatch).
+commit bc1bf57, schematic, nominal sample, so the offset is that of the sample without mismatch).
 
 .. list-table::
    :header-rows: 1
