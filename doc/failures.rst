@@ -722,7 +722,9 @@ F67. The DCO group's operating point diverged once the corrector was joined into
    20 CPU-minutes, and a scratch copy of it). *Fix, for now*: the corrector is not joined into dco_core
    in this landing; the buffer bench holds it beside its own d2s and fcbuf, so duty_cycle is measured
    on that chain and not on the analog level. A DC point that the corrector defines by itself (a weak
-   leak across its integrator, sized for the duty error it leaves) is the next step.
+   leak across its integrator, sized for the duty error it leaves) is the next step. The corrector also
+   slowed the DCO bench's settling: 0.117% at ss, -40 C with it (CI run of commit 14b9bc8), 0.060%
+   without it (DCO bench, signoff sim at ss, -40 C on commit d25a7fb).
 
 DCO noise
 ---------
