@@ -94,7 +94,7 @@ def fit_dco(c: ng.Corner) -> dict:
         from plurell import tuning
     except ImportError as exc:
         raise ng.SimulationError(f"the DCO's tuning measurement is missing: {exc}") from exc
-    curve = tuning.measure_tuning(c, "fit")
+    curve = tuning.measure_tuning(c, "fit", checks=False)
     band, code = loopfit.lock_point(curve, N_DIV)
     fl, p0 = loopfit.linearise(curve, band, code)
     return {"band": band, "fine": int(round(code)), "fl_hz": fl, "p0": p0}
@@ -419,7 +419,7 @@ def measure_blocks(c: ng.Corner) -> tuple[dict, float]:
     cpu = 0.0
     curves = {}
     for t in TEMPS:
-        curves[t] = tuning.measure_tuning(c, f"tuning_{t:+.0f}", temp=t)
+        curves[t] = tuning.measure_tuning(c, f"tuning_{t:+.0f}", temp=t, checks=False)
         cpu += curves[t].cpu_s
     ladder, lt = blocks.measure_ladder(c)
     det, dt = blocks.measure_detector(c)

@@ -843,3 +843,18 @@ F132. No tracking integral at low lock positions
    (before this fix, with F131). A 200 ps step now makes at most 156 equal decisions over the 36
    steps of F131. Tracking bandwidth at most 1.36 MHz at tt (1.33 MHz before) and 1.37 MHz at ff,
    acquisition 5.05 to 5.21 MHz at tt, from the loop model at the logic's own lock points.
+
+F133. CI over two hours
+   *Symptom*: the CI run of commit abfe878 did not end within its 7200 s limit. In the CI run of
+   commit 14b9bc8 (stopped at 56 minutes) the detector bench had done 36 of its 60 mismatch runs,
+   each 240 to 570 s of wall time on the loaded machine. *Cause*: every detector run restarted the
+   whole divider from div_rst_n at 1 GHz: 11 transients of 35 ns, 218 CPU-s a run (signoff sim,
+   tt, nominal sample), so the 60 runs alone took 3.6 CPU-hours. The buffer bench (108 CPU-s a
+   run, 63 runs) and four tuning measurements a corner in the DCO, model and loop benches made up
+   most of the rest. *Fix*: the detector bench drives saff.d from a copy of divn's last two
+   stages (the AOI22 that selects the retimed edge and the output inverter, at divn's sizes), which
+   set d's edge; the counter only sets when the edge comes, and the skew is read at the saff pins.
+   Ten 3 ns runs bisect the flip. One run takes 13 to 42 CPU-s (signoff sim, nominal sample,
+   tt 17.7, ss 15.5, ff 41.9). The offset reads 6.06 ps at tt against 3.25 ps from the whole
+   divider, because the DCO clock's edges that retime div are no longer beside d's edge; both lie
+   far inside the 25 ps of the row. The model bench now runs the same deck for its detector.

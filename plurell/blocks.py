@@ -5,6 +5,7 @@
 
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -53,170 +54,34 @@ class Detector:
     slope_v_per_ps: float          # d's slope at its crossing, used to refer the noise to time
 
 
-def detector_deck(c: ng.Corner, steps: int = 10, span_ps: float = 40.0) -> str:
-    """refbuf and saff (the detector level), d from divn's output stage, offset by bisection,
-    then .noise on a second saff held in its integrating state."""
-    lines = _head(c, f"model bench: detector offset and noise at {c.name}")
-    lines += ["* ---- reference through the pad ----",
-              "Vref src 0 pwl(0 0 1n 0 1.8n {vdd})",
-              "Rs src ref_in 50",
-              "Cpad ref_in 0 1p",
-              "Cw_ref_in ref_in 0 3.5f",
-              "Cw_ref ref 0 9.5f",
-              "* ---- divided clock: divn's two output inverters ----",
-              ".param dly=0",
-              "Vdiv dsrc 0 pwl(0 0 {1.3n+dly} 0 {1.35n+dly} {vdd})"]
-    lines += _inverter("o1", "dqb", "dsrc", 0.42, 0.84)
-    lines += _inverter("o2", "div", "dqb", 0.84, 1.68)
-    lines += ["Cw_dqb dqb 0 1f",
-              "Cw_div div 0 6.5f",
-              "* ---- the detector, its pd into the logic ----",
-              "xdet vdd 0 ref_in ref div pd detector",
-              "Cw_pd pd 0 5f"]
-    lines += _inverter("lk", "lk", "div", 0.42, 0.64)
-    lines += _inverter("lr", "lr", "ref", 0.42, 0.64)
-    lines += _inverter("lp", "lp", "pd", 0.42, 0.64)
-    lines += ["Cw_lk lk 0 1f", "Cw_lr lr 0 1f", "Cw_lp lp 0 1f",
-              "* ---- a second saff for .noise: clk and d from DC sources ----",
-              "Vnc nclk 0 0",
-              "Vnd nd 0 dc 0.9 ac 1",
-              "xn vdd 0 nclk nd nq nqb saff",
-              "Cw_nq nq 0 5f",
-              "Cw_nqb nqb 0 1.25f"]
-    half = span_ps * 1e-12
-    ctl = f"""
-.control
-set num_threads=1
-* ---- alignment of d's crossing onto ref's ----
-tran 5p 3n
-let vh = v(vdd)[0]/2
-meas tran a_ref when v(ref)=$&vh rise=1 > /dev/null
-meas tran a_div when v(div)=$&vh rise=1 > /dev/null
-let da = a_ref - a_div
-set da_s = "$&da"
-destroy all
-setplot const
-let base = $da_s
-let lo = base - {half:.4e}
-let hi = base + {half:.4e}
-let k = 0
-let n1 = 0
-let n0 = 0
-let sk1 = 0
-let sk0 = 0
-* ---- bisection: pd = 1 while d comes early ----
-while k < {steps}
-  setplot const
-  let mid = (lo + hi)/2
-  alterparam dly = $&mid
-  reset
-  tran 2p 3n
-  let vh = v(vdd)[0]/2
-  meas tran b_ref when v(ref)=$&vh rise=1 > /dev/null
-  meas tran b_div when v(div)=$&vh rise=1 > /dev/null
-  let tq = b_ref + 0.8n
-  meas tran b_q find v(pd) at=$&tq > /dev/null
-  let s = b_div - b_ref
-  set s_s = "$&s"
-  set q_s = "$&b_q"
-  set vh_s = "$&vh"
-  destroy all
-  setplot const
-  let s = $s_s
-  let qv = $q_s
-  if qv > $vh_s
-    let lo = mid
-    let sk1 = s
-    let n1 = n1 + 1
-  else
-    let hi = mid
-    let sk0 = s
-    let n0 = n0 + 1
-  end
-  let k = k + 1
-end
-* ---- a clear decision: integration time and d's slope ----
-let dd = lo - 20p
-alterparam dly = $&dd
-reset
-tran 2p 3n
-let vh = v(vdd)[0]/2
-let vo = v(vdd)[0] - 0.4
-let v3 = v(vdd)[0]*0.3
-let v7 = v(vdd)[0]*0.7
-meas tran c_ref when v(ref)=$&vh rise=1 > /dev/null
-meas tran c_tr trig v(div) val=$&v3 rise=1 targ v(div) val=$&v7 rise=1 > /dev/null
-meas tran c_o1 when v(xdet.xsaff.o1)=$&vo fall=1 from=c_ref > /dev/null
-let c_sl = 0.4*v(vdd)[0]/c_tr
-let tint = c_o1 - c_ref
-let fnb = 1/(2*tint)
-set sl_s = "$&c_sl"
-set fnb_s = "$&fnb"
-destroy all
-setplot const
-* ---- noise, an estimate: the second saff held where it integrates (see the note in the bench) ----
-let gpos = 1
-let vcf = 0.7
-while gpos > 0
-  op
-  let vdv = v(vdd)
-  let vc = vcf*vdv/1.8
-  alter Vnc dc = $&vc
-  let dlo = 0.38*vdv
-  let dhi = 0.62*vdv
-  dc Vnd $&dlo $&dhi 1m
-  let g = deriv(v(xn.o1)-v(xn.o2))
-  meas dc n_gp max g > /dev/null
-  meas dc n_bal when v(xn.o1)=v(xn.o2) > /dev/null
-  set gp_s = "$&n_gp"
-  set bal_s = "$&n_bal"
-  destroy all
-  setplot const
-  let gpos = $gp_s
-  let vcf = vcf - 0.05
-  if vcf < 0.5
-    break
-  end
-end
-alter Vnd dc = $bal_s
-noise v(xn.o1,xn.o2) Vnd dec 20 1e5 $fnb_s
-setplot noise2
-let nps = inoise_total/$sl_s*1e12
-set nps_s = "$&nps"
-setplot const
-if n1 > 0
-  if n0 > 0
-    let off = (sk1 + sk0)/2*1e12
-    echo "DET offset $&off"
-  end
-end
-echo "DET slope $sl_s"
-if gpos < 0
-  echo "DET noise $nps_s"
-end
-.endc
-.end
-"""
-    return "\n".join(lines) + "\n" + ctl.lstrip("\n")
+DETECTOR_BENCH = ng.ROOT / "benches" / "detector.sp"
+
+
+def detector_deck(c: ng.Corner) -> str:
+    """The detector bench's own deck at this corner: its title, the corner's models and cells, then
+    the bench."""
+    title, body = DETECTOR_BENCH.read_text().split("\n", 1)
+    return "\n".join([title, f".include {c.header}", f".include {c.netlist}", body])
 
 
 def parse_detector(log: str) -> Detector:
-    """Offset, noise and slope from the DET lines; a missing or garbled line fails."""
+    """Offset, noise and d's slope from the bench's figure lines; a missing or garbled one fails."""
     vals: dict[str, float] = {}
-    for fields in ng.result_lines(log, "DET"):
-        if len(fields) != 2:
-            raise ng.SimulationError(f"garbled detector line: DET {' '.join(fields)}")
-        try:
-            vals[fields[0]] = float(fields[1])
-        except ValueError as exc:
-            raise ng.SimulationError(f"garbled detector line: DET {' '.join(fields)}") from exc
-    missing = [k for k in ("offset", "noise", "slope") if k not in vals]
+    for line in log.splitlines():
+        m = re.match(r"^(offset_ps|noise_ps|d_slope_mv_per_ps) = (\S+)\s*$", line)
+        if m:
+            try:
+                vals[m.group(1)] = float(m.group(2))
+            except ValueError as exc:
+                raise ng.SimulationError(f"garbled detector line: {line}") from exc
+    missing = [k for k in ("offset_ps", "noise_ps", "d_slope_mv_per_ps") if k not in vals]
     if missing:
         raise ng.SimulationError("detector run gave no " + ", ".join(missing)
                                  + " (bracket not held, or the noise bias not found)")
-    if not all(np.isfinite(v) for v in vals.values()) or vals["noise"] <= 0 or vals["slope"] <= 0:
+    if (not all(np.isfinite(v) for v in vals.values()) or vals["noise_ps"] <= 0
+            or vals["d_slope_mv_per_ps"] <= 0):
         raise ng.SimulationError(f"detector run gave unusable figures {vals}")
-    return Detector(vals["offset"], vals["noise"], vals["slope"] * 1e-12)
+    return Detector(vals["offset_ps"], vals["noise_ps"], vals["d_slope_mv_per_ps"] * 1e-3)
 
 
 def measure_detector(c: ng.Corner, name: str = "detector") -> tuple[Detector, float]:

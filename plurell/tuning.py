@@ -445,11 +445,13 @@ def depth_between(low: tuple[float, dict], high: tuple[float, dict], vn: float) 
 # ==============================================================================
 
 def measure_tuning(corner: ng.Corner, name: str, temp: float | None = None,
-                   vdd: float | None = None, supplies: tuple[float, ...] = ()) -> Tuning:
+                   vdd: float | None = None, supplies: tuple[float, ...] = (),
+                   checks: bool = True) -> Tuning:
     """Measure f(band, code) of the DCO, settled, at `corner`.
 
     temp overrides the corner's temperature, vdd its supply (the supply of f_hz() without one);
-    supplies are further supplies to measure (the DCO bench adds the ends of the range). Raises
+    supplies are further supplies to measure (the DCO bench adds the ends of the range). checks=False
+    leaves out the direct reads that only judge the interpolation (a third of the timed runs). Raises
     TuningError (a SimulationError) when a simulation fails or its output cannot be read."""
     temp = corner.temp if temp is None else float(temp)
     ref = round(corner.vdd if vdd is None else float(vdd), 4)
@@ -505,10 +507,10 @@ def measure_tuning(corner: ng.Corner, name: str, temp: float | None = None,
     # ---- every other point from a settled start -------------------------------------------
     slope = (points[1].f_hz - points[0].f_hz) / (points[1].vn - points[0].vn)
     todo = [(ref, b, c, "anchor") for b, c in ANCHORS_REF if (b, c) not in ((0, 0), top)]
-    todo += [(ref, b, c, "check") for b, c in CHECKS_REF]
+    todo += [(ref, b, c, "check") for b, c in (CHECKS_REF if checks else ())]
     for k, v in enumerate(others):
         todo += [(v, b, c, "anchor") for b, c in ANCHORS_OTHER]
-        todo += [(v, b, c, "check") for b, c in (CHECKS_OTHER if k == 0 else ())]
+        todo += [(v, b, c, "check") for b, c in (CHECKS_OTHER if checks and k == 0 else ())]
     jobs = []
     for i, (v, b, c, _) in enumerate(todo):
         x = vn_at[v](b, c)

@@ -9,32 +9,45 @@ from plurell.ngspice import SimulationError
 
 
 DET_LOG = """Doing analysis at TEMP = 25.000000
-DET offset 6.287
-DET slope 1.09482E+10
-DET noise 0.189266
+offset_ps = 6.064
+decision_ps = 185.818
+d_slope_mv_per_ps = 10.1416
+noise_ps = 0.206806
 """
 
 
 def test_detector_figures_from_its_log():
     d = B.parse_detector(DET_LOG)
-    assert d.offset_ps == pytest.approx(6.287)
-    assert d.noise_ps == pytest.approx(0.189266)
-    assert d.slope_v_per_ps == pytest.approx(1.09482e-2)
+    assert d.offset_ps == pytest.approx(6.064)
+    assert d.noise_ps == pytest.approx(0.206806)
+    assert d.slope_v_per_ps == pytest.approx(10.1416e-3)
 
 
-@pytest.mark.parametrize("drop", ["offset", "noise", "slope"])
+@pytest.mark.parametrize("drop", ["offset_ps", "noise_ps", "d_slope_mv_per_ps"])
 def test_detector_line_missing_fails(drop):
-    log = "\n".join(ln for ln in DET_LOG.splitlines() if f"DET {drop}" not in ln)
+    log = "\n".join(ln for ln in DET_LOG.splitlines() if not ln.startswith(drop))
     with pytest.raises(SimulationError):
         B.parse_detector(log)
 
 
-@pytest.mark.parametrize("bad", ["DET offset", "DET offset six", "DET noise -0.2"])
+@pytest.mark.parametrize("bad", ["offset_ps = ", "offset_ps = six", "noise_ps = -0.2"])
 def test_detector_line_garbled_fails(bad):
-    log = DET_LOG.replace("DET offset 6.287", bad) if bad.startswith("DET offset") else \
-        DET_LOG.replace("DET noise 0.189266", bad)
+    name = bad.split()[0]
+    log = "\n".join(bad if ln.startswith(name) else ln for ln in DET_LOG.splitlines())
     with pytest.raises(SimulationError):
         B.parse_detector(log)
+
+
+def test_detector_deck_is_the_bench(tmp_path):
+    from plurell.ngspice import Corner
+    c = Corner(name="tt", process="tt", vdd=1.8, temp=25.0, seed="1", run_dir=tmp_path,
+               header=tmp_path / "h.spice", netlist=tmp_path / "n.spice")
+    deck = B.detector_deck(c)
+    bench = B.DETECTOR_BENCH.read_text().splitlines()
+    lines = deck.splitlines()
+    assert lines[0] == bench[0]
+    assert lines[1:3] == [f".include {c.header}", f".include {c.netlist}"]
+    assert lines[3:] == bench[1:]
 
 
 def window_log(lat_s: dict[int, list[float]]) -> str:
@@ -82,7 +95,7 @@ def test_decks_name_their_blocks_and_steps():
     class C:
         name, header, netlist = "tt", "h.spice", "n.spice"
     det = B.detector_deck(C)
-    assert "xdet vdd 0 ref_in ref div pd detector" in det
+    assert "xs vdd 0 ref div pd pdb saff" in det and "xrb vdd 0 ref_in ref refbuf" in det
     assert "noise v(xn.o1,xn.o2)" in det and "set num_threads=1" in det
     win = B.divider_deck(C, phases=5)
     assert "xdiv vdd 0 ck_dv rst_n m0 m1 div divider" in win
