@@ -843,3 +843,29 @@ F132. No tracking integral at low lock positions
    (before this fix, with F131). A 200 ps step now makes at most 156 equal decisions over the 36
    steps of F131. Tracking bandwidth at most 1.36 MHz at tt (1.33 MHz before) and 1.37 MHz at ff,
    acquisition 5.05 to 5.21 MHz at tt, from the loop model at the logic's own lock points.
+
+
+Buffer bench cost
+-----------------
+
+F133. One buffer run costs more than a CI can spend on it
+   *Symptom*: the last CI did not finish in 2 hours. The buffer bench runs 63 times a CI (20
+   mismatch samples at tt, ss and ff and the nominal runs), and one nominal run took 159.8 CPU-s at
+   tt, 143.5 at ss and 199.4 at ff (``signoff sim ... buffer -j 1 --samples 0``, commit abfe878, on
+   a machine running about six other ngspice jobs). *Cause*: the bench held the whole DAC, 413 of
+   its roughly 560 transistors, and ngspice evaluated its static cells at every step of the three
+   to five search runs and the 85 ns read run. The search moved band and code, so each step set 67
+   code lines. *Fix*: the bench drives the DAC's summing stack (the same two devices) from a searched
+   current, with the capacitance that the DAC's cells hang on vn, fitted to a .ac of vn's
+   admittance with and without the DAC (scratch, tt, bands 0 to 31). The DAC stays in its own
+   bench and in every group deck.
+
+F134. duty_settled reads the time step, not the corrector
+   *Symptom*: with the DAC stood in for, the bench at ff read duty_settle_pct = 0.125 % (limit
+   0.1 %) at 1001.3 MHz, where the old deck had read 0.0046 % at 998.6 MHz. *Cause*: the read run's
+   20 ps step against a 0.999 ns period beats every 16 cycles, and each cycle's duty at the load
+   swings by +-0.1 % with that beat (scratch, ff, cycle by cycle from 39 to 78 ns). Each half of the
+   read window holds 9 cycles, so the two halves agree or not by the phase of the beat, and the
+   old pass at ff was that phase. With a 10 ps step the same run moves by less than 0.01 % over
+   60 to 78 ns. *Fix*: the read run takes a 10 ps step (100 a cycle); the search runs, which read
+   frequency only, keep 20 ps.
