@@ -18,7 +18,7 @@ Ren   ens  en   2k
 * behind 1.6 kohm (its cascode and switch drains through the switch, 100 ps). The bench sets the
 * branch for the band count that the current would take at tt.
 XB vdd 0 en vcmp vpc bias
-Isum   vdd  vn   dc 315u
+Isum   vdd  vn   dc 310u
 XMNSUM us   vn   0    0  sky130_fd_pr__nfet_01v8      W=60   L=1    nf=15  ad=9.28   as=9.28   pd=68.64   ps=68.64
 XMNSUC vn   vn   us   0  sky130_fd_pr__nfet_01v8_lvt  W=120  L=0.5  nf=15  ad=18.56  as=18.56  pd=132.64  ps=132.64
 Cdac   vn   0    590f
@@ -76,10 +76,10 @@ let ik = vector(8)*0
 let fk = vector(8)*0
 let k = 0
 let nk = 0
-let inext = 315e-6
+let inext = 310e-6
 let found = 0
 let ok = 1
-let ioff = 50e-6
+let ioff = 20e-6
 let fmhz = -1
 let duty = -1
 let dutyin = -1
@@ -87,11 +87,13 @@ let pfc = -1
 let dsettle = -1
 let vcdrift = -1
 
-* ---- 1. frequency search on Isum: 8 ns runs ----------------------------------
-* Each run reads 2 periods from 4 ns (down to 0.5 GHz). Edges before 4 ns still carry the kick and
-* read about 1 % slow at tt. The first step takes f ~ I_sum + 50 uA, the others the secant, and the
-* search stops within 0.5 %, so the read run lands within 1.5 %. The band count for the Rcel-Ccel
-* branch is (I_sum - 221 uA)/15 uA, with the band current of tt.
+* ---- 1. frequency search on Isum: 10 ns runs ---------------------------------
+* Each run reads 2 periods from 6 ns (down to 0.8 GHz). Before that the replica loop is still pulling
+* vr, and edges from 4 ns read 0.9 % slow at ss. Two periods from 2 ns come first, so that no measure
+* runs past the end: a slower clock is read there, for the next step only. The first step takes
+* f ~ I_sum + 20 uA, the others the secant, and the search stops within 0.5 %, or when a clamped
+* current would repeat. The band count for the Rcel-Ccel branch is (I_sum - 221 uA)/15 uA, the band
+* current at tt.
 while k lt nshort
   let ii = inext
   if ii lt 150e-6
@@ -100,54 +102,73 @@ while k lt nshort
   if ii gt 900e-6
     let ii = 900e-6
   end
-  let const.ik[k] = ii
-  let nb = (ii - 221e-6)/15e-6
-  if nb lt 0.02
-    let nb = 0.02
-  end
-  if nb gt 31
-    let nb = 31
-  end
-  let rc = 1.6e3/nb
-  let cc = 62e-15*nb
-  alter isum dc = $&ii
-  alter rcel = $&rc
-  alter ccel = $&cc
-  tran 20p 8n 0 20p
-  let hv = $vh/2
-  let ra = -1
-  let rb = -1
-  meas tran ra when v(fclk)=hv rise=1 td=4n > /dev/null
-  meas tran rb when v(fclk)=hv rise=3 td=4n > /dev/null
-  let fr = -1
-  if ra gt 0
-    if rb gt ra
-      let fr = 2/(rb - ra)
+  if k gt 0
+    if abs(ii - ik[k-1]) lt 1e-9
+      let const.k = nshort
     end
   end
-  echo "search step $&k: I_sum $&ii A, $&fr Hz"
-  if fr le 0
-    echo "error: no clock at the load at I_sum = $&ii A"
-    let const.ok = 0
-    let const.k = nshort
-  else
-    let const.fk[k] = fr
-    let const.nk = k + 1
-    if abs(fr/1e9 - 1) lt 0.005
-      let const.found = 1
+  if const.k lt nshort
+    let const.ik[k] = ii
+    let nb = (ii - 221e-6)/15e-6
+    if nb lt 0.02
+      let nb = 0.02
+    end
+    if nb gt 31
+      let nb = 31
+    end
+    let rc = 1.6e3/nb
+    let cc = 62e-15*nb
+    alter isum dc = $&ii
+    alter rcel = $&rc
+    alter ccel = $&cc
+    tran 20p 10n 0 20p
+    let hv = $vh/2
+    let ra = -1
+    let rb = -1
+    let late = 0
+    meas tran ra when v(fclk)=hv rise=1 td=2n > /dev/null
+    meas tran rb when v(fclk)=hv rise=3 td=2n > /dev/null
+    if rb gt ra
+      if 6e-9 + 1.6*(rb - ra) lt 10e-9
+        let late = 1
+        meas tran ra when v(fclk)=hv rise=1 td=6n > /dev/null
+        meas tran rb when v(fclk)=hv rise=3 td=6n > /dev/null
+      end
+    end
+    let fr = -1
+    if ra gt 0
+      if rb gt ra
+        let fr = 2/(rb - ra)
+      end
+    end
+    echo "search step $&k: I_sum $&ii A, $&fr Hz"
+    if fr le 0
+      echo "error: no clock at the load at I_sum = $&ii A"
+      let const.ok = 0
       let const.k = nshort
     else
-      let const.inext = (ioff + ik[k])*1e9/fr - ioff
-      if k gt 0
-        let slope = (fr - fk[k-1])/(ik[k] - ik[k-1])
-        if slope gt 1e9
-          let const.inext = ik[k] + (1e9 - fr)/slope
-        end
+      let const.fk[k] = fr
+      let const.nk = k + 1
+      let ferr = abs(fr/1e9 - 1)
+      if late lt 1
+        let ferr = 1
       end
-      let const.k = k + 1
+      if ferr lt 0.005
+        let const.found = 1
+        let const.k = nshort
+      else
+        let const.inext = (ioff + ik[k])*1e9/fr - ioff
+        if k gt 0
+          let slope = (fr - fk[k-1])/(ik[k] - ik[k-1])
+          if slope gt 1e9
+            let const.inext = ik[k] + (1e9 - fr)/slope
+          end
+        end
+        let const.k = k + 1
+      end
     end
+    setplot const
   end
-  setplot const
 end
 setplot const
 if found lt 1
