@@ -858,7 +858,11 @@ F133. One buffer run costs more than a CI can spend on it
    code lines. *Fix*: the bench drives the DAC's summing stack (the same two devices) from a searched
    current, with the capacitance that the DAC's cells hang on vn, fitted to a .ac of vn's
    admittance with and without the DAC (scratch, tt, bands 0 to 31). The DAC stays in its own
-   bench and in every group deck.
+   bench and in every group deck. Nominal runs after the fix (``signoff sim ... -j 1 --samples 0``,
+   commit 35a26ae, same machine load): 40.8 CPU-s at tt, 44.1 at ss and about 40 at ff, of which the
+   85 ns read run is about 32 s; the search costs 1.9 s a step and the models load in under a second.
+   At ss the duty still moves by 0.01 % a nanosecond at 60 ns (scratch, 10 ps, nominal and two
+   samples), so the 85 ns read was kept.
 
 F134. duty_settled reads the time step, not the corrector
    *Symptom*: with the DAC stood in for, the bench at ff read duty_settle_pct = 0.125 % (limit
