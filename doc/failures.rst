@@ -859,7 +859,7 @@ F133. One buffer run costs more than a CI can spend on it
    current, with the capacitance that the DAC's cells hang on vn, fitted to a .ac of vn's
    admittance with and without the DAC (scratch, tt, bands 0 to 31). The DAC stays in its own
    bench and in every group deck. Nominal runs after the fix (``signoff sim ... -j 1 --samples 0``,
-   commit 35a26ae, same machine load): 40.8 CPU-s at tt, 44.1 at ss and about 40 at ff, of which the
+   commit 35a26ae, same machine load): 40.8 CPU-s at tt, 44.1 at ss and 52.6 at ff, of which the
    85 ns read run is about 32 s; the search costs 1.9 s a step and the models load in under a second.
    At ss the duty still moves by 0.01 % a nanosecond at 60 ns (scratch, 10 ps, nominal and two
    samples), so the 85 ns read was kept.
