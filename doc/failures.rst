@@ -862,7 +862,7 @@ F133. CI over two hours
 Buffer bench cost
 -----------------
 
-F133. One buffer run costs more than a CI can spend on it
+F134. One buffer run costs more than a CI can spend on it
    *Symptom*: the last CI did not finish in 2 hours. The buffer bench runs 63 times a CI (20
    mismatch samples at tt, ss and ff and the nominal runs), and one nominal run took 159.8 CPU-s at
    tt, 143.5 at ss and 199.4 at ff (``signoff sim ... buffer -j 1 --samples 0``, commit abfe878, on
@@ -878,7 +878,7 @@ F133. One buffer run costs more than a CI can spend on it
    At ss the duty still moves by 0.01 % a nanosecond at 60 ns (scratch, 10 ps, nominal and two
    samples), so the 85 ns read was kept.
 
-F134. duty_settled reads the time step, not the corrector
+F135. duty_settled reads the time step, not the corrector
    *Symptom*: with the DAC stood in for, the bench at ff read duty_settle_pct = 0.125 % (limit
    0.1 %) at 1001.3 MHz, where the old deck had read 0.0046 % at 998.6 MHz. *Cause*: the read run's
    20 ps step against a 0.999 ns period beats every 16 cycles, and each cycle's duty at the load
@@ -887,3 +887,13 @@ F134. duty_settled reads the time step, not the corrector
    old pass at ff was that phase. With a 10 ps step the same run moves by less than 0.01 % over
    60 to 78 ns. *Fix*: the read run takes a 10 ps step (100 a cycle); the search runs, which read
    frequency only, keep 20 ps.
+
+F136. Run B overshoots at ff, and run A recovers faster than the model
+   *Symptom*: the loop bench at ff (signoff sim on commit 22b1a3f, schematic) reads locked = 0:
+   run A locks at 8.22 us and holds, but in run B the phase error goes from +159.5 ps to -144.3 ps
+   in ten cycles (code -9), so correction_ok = 0. Run A's recovery from the 200 ps step takes
+   3497 ns against the model's 4528 ns (29.5 %, limit 20 %). At tt and ss every loop row is met
+   (recovery error 0.55 % and 7.98 %). *Cause*: not found yet. Both runs say the transistor loop's
+   gain at ff is higher than the fit's: the lock point is band 2, code 449, where the fitted fine
+   step is 154.7 kHz, and the model takes its gain from that fit. *Fix*: none yet. The rows
+   lock_corners and model_agreement stay in the pending list at ff.
