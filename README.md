@@ -82,8 +82,8 @@ measured blocks. A whole CI run of this commit has not been made.
 | DCO settling error (project) | <= 0.1% | 0.060% (0.117% with the corrector joined, CI run) | ss, -40 C | schematic, DCO bench, signoff sim on commit d25a7fb | met |
 | DCO interpolation error (project) | <= 0.2% | 0.129% | ss, -40 C | schematic, DCO bench, CI run | met |
 | ring supply sensitivity, -40 C (project) | <= 0.15 | 0.087 | ss | schematic, ring_supply bench | met |
-| static phase error, detector mismatch | +-25 ps | offset 3.25 ps at tt, nominal | tt | schematic, detector bench (signoff sim, divider branch) | 20 samples in CI |
-| duty cycle of the forwarded clock | 50 +- 3% | ss 48.90 to 51.43% (sigma 0.42%) | ss | schematic, buffer bench with the corrector, 20 samples (signoff sim, corrector branch, first loop's DCO core) | tt and ff in CI |
+| static phase error, detector mismatch | +-25 ps | offset 6.06 ps at tt (ss 5.54, ff 5.55), nominal | tt | schematic, detector bench on divn's output stage (signoff sim, commit 22b1a3f) | 20 samples in CI |
+| duty cycle of the forwarded clock | 50 +- 3% | ss 49.59 to 50.54% (3 samples); nominal tt 49.83, ss 50.08, ff 49.76% | ss | schematic, buffer bench with the corrector and a current-fed stand-in of the DAC (signoff sim, commit 8c7338c) | 20 samples in CI |
 | lock time | <= 20 us | 19.06 us (ff 18.22, ss 18.35) | tt | model: twin on the measured curves of model-bench runs, replayed (logic fix branch) | model bench in CI |
 | temperature ramp | 0 unlocked, >= 1 hop, <= 100 ps | 0 cycles, 12 hops, 36.6 ps | tt | model, as above | model bench in CI |
 | bandwidths | 4 to 6 MHz, <= 1.5 MHz | 5.05 to 5.21 MHz, 1.356 MHz | tt | model, as above | model bench in CI |
@@ -92,9 +92,15 @@ measured blocks. A whole CI run of this commit has not been made.
 | reset test | 0 unknown outputs | 0 | - | RTL, Icarus | met |
 | flow, logic power | - | not measured | - | flow not built | pending |
 
-The loop rows (lock on transistors, static phase error of the loop, power, model agreement) were met in the
-first loop's CI run; the loop bench of this landing has run its fit and run A at tt (signoff sim) and was not
-completed at every corner before this landing.
+The loop bench (signoff sim on commit 22b1a3f, schematic) locks and meets every loop row at tt and ss:
+static phase error 4.44 and -10.16 ps, power 4.87 and 4.10 mW, model agreement 0.55 and 7.98 %. At ff run B
+overshoots and the model agreement reads 29.5 % (failure note F136, pending). The model bench (signoff sim,
+schematic) reads lock times of 19.07 us at tt (before the detector bench change), 18.56 us at ss and ff.
+
+One CI run costs about 50 minutes on 8 cores by the bench costs measured for this commit (loop 26 to 45
+CPU-minutes a corner, model 18 to 20, DCO 10 a run, detector 13 to 42 CPU-s and buffer 39 to 53 CPU-s a
+sample; failure notes F133 and F134), against an aim of 30. A whole CI run of this commit was started but
+had not ended when this was written.
 
 The divider restarts within one DCO period of the reference edge: the earliest and latest first edges of
 the window sweep are -264 and +593 ps at N = 16 at tt (0.857 DCO periods of the sweep), and every divider
