@@ -30,9 +30,9 @@ Cw_vr  vr    0     9.5f
 Cw_rep rep   0     3.5f
 
 * ---- d2s on every stage, each loaded like the fcbuf or div2 input ---------------------
-XS1    vdd   0     p1    n1    o1  d2s
-XS2    vdd   0     p2    n2    o2  d2s
-XS3    vdd   0     p3    n3    o3  d2s
+XS1    vdd   0     p1    n1    o1  g1p g1n d2s
+XS2    vdd   0     p2    n2    o2  g2p g2n d2s
+XS3    vdd   0     p3    n3    o3  g3p g3n d2s
 XL1n   vdd   o1    0     0     sky130_fd_pr__nfet_01v8  W=1  L=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XL1p   0     o1    vdd   vdd   sky130_fd_pr__pfet_01v8  W=2  L=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XL2n   vdd   o2    0     0     sky130_fd_pr__nfet_01v8  W=1  L=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
