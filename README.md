@@ -97,10 +97,10 @@ static phase error 4.44 and -10.16 ps, power 4.87 and 4.10 mW, model agreement 0
 overshoots and the model agreement reads 29.5 % (failure note F136, pending). The model bench (signoff sim,
 schematic) reads lock times of 19.07 us at tt (before the detector bench change), 18.56 us at ss and ff.
 
-One CI run costs about 50 minutes on 8 cores by the bench costs measured for this commit (loop 26 to 45
-CPU-minutes a corner, model 18 to 20, DCO 10 a run, detector 13 to 42 CPU-s and buffer 39 to 53 CPU-s a
-sample; failure notes F133 and F134), against an aim of 30. A whole CI run of this commit was started but
-had not ended when this was written.
+A whole CI run in a clean clone (commit 3047776) took 64 minutes for the spec check and 10 for the faults,
+against an aim of 30 (loop 26 to 45 CPU-minutes a corner, model 18 to 20, DCO 10 a run; failure notes F133
+and F134). Every row that failed in it is in `signoff/pending`, except ring_supply_sens, whose bench still
+wired d2s without its trim nodes; that was fixed after the run and met 0.084 at tt, -40 C (signoff sim).
 
 The divider restarts within one DCO period of the reference edge: the earliest and latest first edges of
 the window sweep are -264 and +593 ps at N = 16 at tt (0.857 DCO periods of the sweep), and every divider
