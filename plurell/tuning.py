@@ -39,6 +39,15 @@ ANCHORS_OTHER = ((0, 0), (16, 0), (31, 1023))
 CHECKS_REF    = ((6, 768), (15, 768))   # read directly, never used by the interpolation
 CHECKS_OTHER  = ((24, 768),)            # at the first further supply
 RING_NODES    = ("p1", "n1", "p2", "n2", "p3", "n3")
+
+# ---- the DAC as vn sees it, in the timed anchor runs ---------------------------------
+# Only the check points hold the whole DAC. Every anchor run feeds the DAC's summing stack with the
+# current that the DC sweep reads at its code, and vn's load with the DAC's cells as fitted for the
+# buffer bench: 590 fF, plus 62 fF behind 1.6 kohm for every band cell on.
+FEED_C        = 590e-15
+CELL_C        = 62e-15
+CELL_R        = 1.6e3
+SUM_DEVICES   = ("XMNSUM", "XMNSUC")
 KICK_DEPTH    = {"p1": 0.0, "n1": 0.8, "p2": 0.4, "n2": 0.4, "p3": 0.4, "n3": 0.4}
 
 
@@ -68,6 +77,43 @@ def corner_header(corner: ng.Corner, temp: float | None, path: Path) -> Path:
     return path
 
 
+def summing_stack() -> str:
+    """The DAC's summing stack as a subcircuit of its own (ports vn, vss), its devices taken from
+    analog/dac.spice so that the copy can never drift from the DAC."""
+    text = (ng.ROOT / "analog" / "dac.spice").read_text()
+    lines = [ln.split(";")[0].rstrip() for ln in text.splitlines()
+             if ln.split() and ln.split()[0] in SUM_DEVICES]
+    if len(lines) != len(SUM_DEVICES):
+        raise TuningError(f"analog/dac.spice: expected the devices {SUM_DEVICES}, found {len(lines)}")
+    return "\n".join([".subckt dac_sum vn vss"] + lines + [".ends dac_sum"]) + "\n"
+
+
+def fed_core(path: Path) -> Path:
+    """dco_core with its DAC replaced by the summing stack on the current {isum} and the DAC's
+    cells as vn sees them, written to `path` with the summing stack's subcircuit."""
+    text = (ng.ROOT / "analog" / "pll_analog.spice").read_text()
+    m = re.search(r"(?ms)^\.subckt dco_core\b.*?^\.ends dco_core\b", text)
+    if m is None:
+        raise TuningError("analog/pll_analog.spice: no subcircuit dco_core")
+    body, count = re.subn(r"(?m)^xdac\b.*\n(?:\+.*\n)*",
+                          "Isum vdd vn dc {isum}\nxsum vn vss dac_sum\n"
+                          "Cdac vn vss {cdac}\nRcel vn cel {rcel}\nCcel cel vss {ccel}\n", m.group(0))
+    if count != 1:
+        raise TuningError(f"dco_core: expected one DAC instance xdac, found {count}")
+    body = body.replace(".subckt dco_core", ".subckt dco_core_fed", 1).replace(
+        ".ends dco_core", ".ends dco_core_fed", 1)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("* dco_core with its DAC stood in for by a current (written by plurell/tuning.py)\n"
+                    + summing_stack() + "\n" + body + "\n")
+    return path
+
+
+def feed_params(band: int, isum: float) -> dict[str, float]:
+    cells = max(band, 0)
+    return {"isum": isum, "cdac": FEED_C, "rcel": CELL_R / max(cells, 1),
+            "ccel": CELL_C * cells + 1e-18}
+
+
 def line_sources(levels_by_point: list[dict[str, int]] | None) -> list[str]:
     """Every DAC line on a source through a kit buffer's 2 kohm.
 
@@ -93,35 +139,38 @@ def line_sources(levels_by_point: list[dict[str, int]] | None) -> list[str]:
 
 
 def deck_head(corner: ng.Corner, header: Path, title: str,
-              levels_by_point: list[dict[str, int]] | None = None) -> str:
-    """dco_core with its divider output loaded by div2 and the link's 150 fF on fclk."""
+              levels_by_point: list[dict[str, int]] | None = None, fed: Path | None = None) -> str:
+    """dco_core with its divider output loaded by div2 and the link's 150 fF on fclk; with `fed`,
+    dco_core_fed from that file, the DAC stood in for by a current."""
     ports = " ".join(["vdd", "0", "en"] + ng.CODE_LINES + ["fclk", "ck_dv"])
     lines = [title,
              f".include {header}",
              f".include {corner.netlist}",
-             f".include {ng.ROOT}/analog/pll_analog.spice",
-             "* the first Newton attempt of an operating point never converges here (see sweep_deck)",
-             ".options method=trap noopiter",
-             "",
-             "* ---- supply and enable " + "-" * 55,
-             "Vsup     vdd    0      {vdd}",
-             "Ven      en_s   0      {vdd}",
-             "Ren      en_s   en     2k",
-             "",
-             "* ---- loads " + "-" * 67,
-             "Cload    fclk   0      150f",
-             "xdiv2    vdd    0      ck_dv  q2  div2",
-             "Cw_ck_dv ck_dv  0      2.75f",
-             "Cw_q2    q2     0      2.75f",
-             "",
-             "* ---- thermometer " + "-" * 60,
-             "Btemp    tsense 0      V = temper",
-             "",
-             "* ---- DAC lines " + "-" * 62]
+             f".include {ng.ROOT}/analog/pll_analog.spice"]
+    if fed is not None:
+        lines += [f".include {fed}", ".param " + " ".join(f"{k}={v:g}" for k, v in feed_params(0, 0.0).items())]
+    lines += ["* the first Newton attempt of an operating point never converges here (see sweep_deck)",
+              ".options method=trap noopiter",
+              "",
+              "* ---- supply and enable " + "-" * 55,
+              "Vsup     vdd    0      {vdd}",
+              "Ven      en_s   0      {vdd}",
+              "Ren      en_s   en     2k",
+              "",
+              "* ---- loads " + "-" * 67,
+              "Cload    fclk   0      150f",
+              "xdiv2    vdd    0      ck_dv  q2  div2",
+              "Cw_ck_dv ck_dv  0      2.75f",
+              "Cw_q2    q2     0      2.75f",
+              "",
+              "* ---- thermometer " + "-" * 60,
+              "Btemp    tsense 0      V = temper",
+              "",
+              "* ---- DAC lines " + "-" * 62]
     lines += line_sources(levels_by_point)
     if levels_by_point is not None:
         lines.append("Vidx     idx    0      0")
-    lines += ["", "* ---- DCO " + "-" * 68, f"xp {ports} dco_core", ""]
+    lines += ["", "* ---- DCO " + "-" * 68, f"xp {ports} {'dco_core' if fed is None else 'dco_core_fed'}", ""]
     return "\n".join(lines) + "\n"
 
 
@@ -129,19 +178,21 @@ def deck_head(corner: ng.Corner, header: Path, title: str,
 # DC sweep: vn at every point
 # ==============================================================================
 
-def sweep_deck(corner: ng.Corner, header: Path, runs: list[tuple[float, int, str]],
-               pts: list[tuple[int, int]]) -> str:
-    """DC sweeps of the bias and DAC over the points `pts` (band, code): each run (vdd, count,
-    table) sweeps the first `count` points at supply vdd and writes vn, vcmp and the simulated
-    temperature to `table`.
+def sweep_deck(corner: ng.Corner, header: Path, runs: list[tuple[float, int, int, str]],
+               pts: list[tuple[int, int]], fed: Path) -> str:
+    """DC sweeps of the bias and DAC over the points `pts` (band, code): each run (vdd, first,
+    count, table) sweeps points first .. first + count - 1 at supply vdd and writes vn, vcmp, the
+    simulated temperature and the DAC's summing current to `table`.
 
     The rest of dco_core is left out because Newton never converges in it from the last point (the
     replica loop), so every point of a whole-group sweep went through gmin stepping at 3 to 13 CPU-s.
-    Its gates draw no current from vn, and every timed point checks vn against this sweep."""
+    Its gates draw no current from vn, and every timed point checks vn against this sweep. The
+    summing current is read from a copy of the summing stack held at vn by a voltage source."""
     ports = " ".join(["vdd", "0", "vcmp", "vpc"] + ng.CODE_LINES + ["vn"])
     lines = ["Plurell DCO tuning sweep",
              f".include {header}",
              f".include {corner.netlist}",
+             f".include {fed}",
              "",
              "* ---- supply and enable " + "-" * 55,
              "Vsup     vdd    0      {vdd}",
@@ -158,28 +209,37 @@ def sweep_deck(corner: ng.Corner, header: Path, runs: list[tuple[float, int, str
               "* ---- bias and DAC, wired as in dco_core " + "-" * 38,
               "xbias    vdd    0      en     vcmp   vpc    bias",
               f"xdac {ports} dac",
+              "",
+              "* ---- summing current " + "-" * 56,
+              "Ecopy    vcopy  0      vn     0      1",
+              "xcopy    vcopy  0      dac_sum",
               ""]
     out = [".control", "set num_threads=1", "set wr_singlescale"]
-    for vdd, count, table in runs:
+    for vdd, first, count, table in runs:
         out += [f"alter vsup dc={vdd}", f"alter ven dc={vdd}",
-                f"dc vidx 0 {count - 1} 1",
-                f"wrdata {table} v(vn) v(vcmp) v(tsense)",
+                f"dc vidx {first} {first + count - 1} 1",
+                f"wrdata {table} v(vn) v(vcmp) v(tsense) i(ecopy)",
                 "destroy all"]
     out += [".endc", ".end"]
     return "\n".join(lines) + "\n" + "\n".join(out) + "\n"
 
 
-def read_sweep(path: Path, pts: list[tuple[int, int]], temp: float) -> tuple[dict, float]:
-    """vn (V) at every point of a sweep table, and vcmp; fails on a short table, on vcmp moving
-    with the code, or on a simulated temperature other than `temp`."""
-    tab = raw.read_wrdata(path, ["vn", "vcmp", "temp"])
-    if len(tab.scale) != len(pts) or not np.allclose(tab.scale, np.arange(len(pts))):
+def read_sweep(path: Path, pts: list[tuple[int, int]], first: int,
+               temp: float) -> tuple[dict, dict, float]:
+    """vn (V) and the summing current (A) at every point of a sweep table that starts at index
+    `first`, and vcmp; fails on a short table, on vcmp moving with the code, or on a simulated
+    temperature other than `temp`."""
+    tab = raw.read_wrdata(path, ["vn", "vcmp", "temp", "icopy"])
+    if len(tab.scale) != len(pts) or not np.allclose(tab.scale, first + np.arange(len(pts))):
         raise TuningError(f"{path}: {len(tab.scale)} sweep points, expected {len(pts)}")
     if np.any(np.abs(tab["temp"] - temp) > 1e-6):
         raise TuningError(f"{path}: simulated at {tab['temp'][0]:g} C, not {temp:g} C")
     if np.ptp(tab["vcmp"]) > 1e-3:
         raise TuningError(f"{path}: vcmp moves {np.ptp(tab['vcmp']) * 1e3:.2f} mV with the code")
-    return {p: float(v) for p, v in zip(pts, tab["vn"])}, float(np.mean(tab["vcmp"]))
+    if np.any(tab["icopy"] >= 0):
+        raise TuningError(f"{path}: the copy of the summing stack carries no current")
+    return ({p: float(v) for p, v in zip(pts, tab["vn"])},
+            {p: float(-i) for p, i in zip(pts, tab["icopy"])}, float(np.mean(tab["vcmp"])))
 
 
 # ==============================================================================
@@ -196,6 +256,7 @@ class Job:
     read_s: float
     late_s: float | None = None  # second read (settling check)
     snapshot: bool = False       # echo the ring's node voltages at the last rising crossing
+    isum: float | None = None    # summing current of the fed core (A); None: the whole DAC
 
 
 def ic_card() -> str:
@@ -211,6 +272,8 @@ def timed_control(jobs: list[Job]) -> str:
     for i, j in enumerate(jobs):
         # reset re-reads the deck, so every source is set again after it
         out += [f"alterparam ic_{n}={j.start[n]:.5f}" for n in RING_NODES]
+        if j.isum is not None:
+            out += [f"alterparam {k}={v:.6e}" for k, v in feed_params(j.band, j.isum).items()]
         out += ["reset", f"alter vsup dc={j.vdd}", f"alter ven dc={j.vdd}"]
         out += [f"alter v{n} dc={j.vdd if x else 0}" for n, x in ng.code_levels(j.band, j.code).items()]
         if j.f_est is None:
@@ -460,16 +523,31 @@ def measure_tuning(corner: ng.Corner, name: str, temp: float | None = None,
     header = corner_header(corner, temp, corner.run_dir / f"{name}_header.spice")
     cpu = 0.0
 
-    # ---- vn over the grid ----------------------------------------------------------------
+    fed = fed_core(corner.run_dir / f"{name}_fed.spice")
+    top = (BANDS - 1, CODES - 1)
+    todo = [(ref, b, c, "anchor") for b, c in ANCHORS_REF if (b, c) not in ((0, 0), top)]
+    for v in others:
+        todo += [(v, b, c, "anchor") for b, c in ANCHORS_OTHER]
+    fed_ref = [(0, 0), top] + [(b, c) for v, b, c, _ in todo if v == ref]
+    fed_other = list(ANCHORS_OTHER)
+
+    # ---- vn over the grid, and the summing current at every fed point ---------------------
     shift_pts = [(b, c) for b in SHIFT_BANDS for c in GRID_CODES]
     grid = shift_pts + [(b, c) for b in GRID_BANDS for c in GRID_CODES if b not in SHIFT_BANDS]
-    runs = [(v, len(grid) if v == ref else len(shift_pts), f"{name}_sweep{k}.txt")
-            for k, v in enumerate(every)]
-    log, t = ng.run(sweep_deck(corner, header, runs, grid), f"{name}_sweep", corner.run_dir)
+    pts = grid + fed_ref + fed_other
+    runs = []
+    for k, v in enumerate(every):
+        runs.append((v, 0, len(grid) if v == ref else len(shift_pts), f"{name}_sweep{k}.txt"))
+        runs.append((v, len(grid), len(fed_ref), f"{name}_feed{k}.txt") if v == ref else
+                    (v, len(grid) + len(fed_ref), len(fed_other), f"{name}_feed{k}.txt"))
+    log, t = ng.run(sweep_deck(corner, header, runs, pts, fed), f"{name}_sweep", corner.run_dir)
     cpu += t
-    vn_at, vcm = {}, {}
-    for v, count, table in runs:
-        vn, vcmp = read_sweep(corner.run_dir / table, grid[:count], temp)
+    vn_at, vcm, isum = {}, {}, {}
+    for v, first, count, table in runs:
+        vn, cur, vcmp = read_sweep(corner.run_dir / table, pts[first:first + count], first, temp)
+        if first >= len(grid):
+            isum.update({(v, b, c): i for (b, c), i in cur.items()})
+            continue
         vcm[v] = v - vcmp
         if v == ref:
             vn_at[v] = vn_table(vn)
@@ -481,9 +559,9 @@ def measure_tuning(corner: ng.Corner, name: str, temp: float | None = None,
         return {n: v - depth[n] * vcm[v] for n in RING_NODES}
 
     # ---- both ends at the reference supply: a kick, then a settled start ----------------
-    top = (BANDS - 1, CODES - 1)
-    jobs = [Job(ref, 0, 0, levels(ref, KICK_DEPTH), None, KICK_READ_S, KICK_LATE_S, snapshot=True)]
-    deck = deck_head(corner, header, f"Plurell DCO tuning, kick at {ref} V") + ic_card()
+    jobs = [Job(ref, 0, 0, levels(ref, KICK_DEPTH), None, KICK_READ_S, KICK_LATE_S, snapshot=True,
+                isum=isum[(ref, 0, 0)])]
+    deck = deck_head(corner, header, f"Plurell DCO tuning, kick at {ref} V", fed=fed) + ic_card()
     log, t = ng.run(deck + timed_control(jobs), f"{name}_kick", corner.run_dir)
     cpu += t
     gaps = check_vn(log, jobs, vn_at)
@@ -495,8 +573,8 @@ def measure_tuning(corner: ng.Corner, name: str, temp: float | None = None,
     low = (points[0].vn, {n: (ref - x) / vcm[ref] for n, x in parse_snapshot(log, 0).items()})
 
     jobs = [Job(ref, *top, levels(ref, low[1]), RATIO_MAX * points[0].f_hz, START_READ_S,
-                snapshot=True)]
-    deck = deck_head(corner, header, f"Plurell DCO tuning, top at {ref} V") + ic_card()
+                snapshot=True, isum=isum[(ref, *top)])]
+    deck = deck_head(corner, header, f"Plurell DCO tuning, top at {ref} V", fed=fed) + ic_card()
     log, t = ng.run(deck + timed_control(jobs), f"{name}_top", corner.run_dir)
     cpu += t
     gaps += check_vn(log, jobs, vn_at)
@@ -504,27 +582,33 @@ def measure_tuning(corner: ng.Corner, name: str, temp: float | None = None,
     points.append(Point(ref, *top, vn_at[ref](*top), 1 / ta, "anchor", "settled"))
     high = (points[1].vn, {n: (ref - x) / vcm[ref] for n, x in parse_snapshot(log, 0).items()})
 
-    # ---- every other point from a settled start -------------------------------------------
+    # ---- every other anchor from a settled start, then the checks on the whole DAC ---------
     slope = (points[1].f_hz - points[0].f_hz) / (points[1].vn - points[0].vn)
-    todo = [(ref, b, c, "anchor") for b, c in ANCHORS_REF if (b, c) not in ((0, 0), top)]
-    todo += [(ref, b, c, "check") for b, c in (CHECKS_REF if checks else ())]
-    for k, v in enumerate(others):
-        todo += [(v, b, c, "anchor") for b, c in ANCHORS_OTHER]
-        todo += [(v, b, c, "check") for b, c in (CHECKS_OTHER if checks and k == 0 else ())]
-    jobs = []
-    for i, (v, b, c, _) in enumerate(todo):
+    checks_todo = [(ref, b, c, "check") for b, c in (CHECKS_REF if checks else ())]
+    if checks and others:
+        checks_todo += [(others[0], b, c, "check") for b, c in CHECKS_OTHER]
+
+    def job(i: int, todo_list: list, whole: bool) -> Job:
+        v, b, c, _ = todo_list[i]
         x = vn_at[v](b, c)
-        first_at_supply = i == 0 or todo[i - 1][0] != v
-        jobs.append(Job(v, b, c, levels(v, depth_between(low, high, x)),
-                        points[0].f_hz + slope * (x - points[0].vn), START_READ_S,
-                        START_LATE_S if first_at_supply else None))
-    deck = deck_head(corner, header, "Plurell DCO tuning, settled starts") + ic_card()
-    log, t = ng.run(deck + timed_control(jobs), f"{name}_points", corner.run_dir)
-    cpu += t
-    gaps += check_vn(log, jobs, vn_at)
-    for (v, b, c, role), (ta, tb) in zip(todo, parse_timed(log, jobs)):
-        points.append(Point(v, b, c, vn_at[v](b, c), 1 / ta, role, "settled",
-                            None if tb is None else abs(ta - tb) / tb * 100))
+        first_at_supply = not whole and (i == 0 or todo_list[i - 1][0] != v)
+        return Job(v, b, c, levels(v, depth_between(low, high, x)),
+                   points[0].f_hz + slope * (x - points[0].vn), START_READ_S,
+                   START_LATE_S if first_at_supply else None,
+                   isum=None if whole else isum[(v, b, c)])
+
+    for todo_list, whole, tag in ((todo, False, "points"), (checks_todo, True, "checks")):
+        if not todo_list:
+            continue
+        jobs = [job(i, todo_list, whole) for i in range(len(todo_list))]
+        title = "Plurell DCO tuning, " + ("checks on the whole DAC" if whole else "settled starts")
+        deck = deck_head(corner, header, title, fed=None if whole else fed) + ic_card()
+        log, t = ng.run(deck + timed_control(jobs), f"{name}_{tag}", corner.run_dir)
+        cpu += t
+        gaps += check_vn(log, jobs, vn_at)
+        for (v, b, c, role), (ta, tb) in zip(todo_list, parse_timed(log, jobs)):
+            points.append(Point(v, b, c, vn_at[v](b, c), 1 / ta, role, "settled",
+                                None if tb is None else abs(ta - tb) / tb * 100))
 
     tuning = Tuning(corner.name, temp, ref, tuple(every), points, cpu, vn_at, vn_gap_uv=max(gaps) * 1e6,
                     early_hz=PERIODS / early[0])

@@ -208,19 +208,28 @@ def write_sweep(path, rows):
 def test_read_sweep_known_table_and_its_checks(tmp_path):
     pts = [(0, 0), (0, 512), (31, 1023)]
     table = tmp_path / "s.txt"
-    write_sweep(table, [(0, 0.76, 1.08, -40.0), (1, 0.77, 1.08, -40.0), (2, 0.93, 1.08, -40.0)])
-    vn, vcmp = tu.read_sweep(table, pts, -40.0)
+    write_sweep(table, [(4, 0.76, 1.08, -40.0, -2.8e-4), (5, 0.77, 1.08, -40.0, -3.0e-4),
+                        (6, 0.93, 1.08, -40.0, -9.0e-4)])
+    vn, isum, vcmp = tu.read_sweep(table, pts, 4, -40.0)
     assert vn[(31, 1023)] == pytest.approx(0.93) and vcmp == pytest.approx(1.08)
+    assert isum[(0, 512)] == pytest.approx(3.0e-4)
     with pytest.raises(tu.TuningError):
-        tu.read_sweep(table, pts, 25.0)
+        tu.read_sweep(table, pts, 4, 25.0)
     with pytest.raises(tu.TuningError):
-        tu.read_sweep(table, pts + [(31, 0)], -40.0)
-    write_sweep(table, [(0, 0.76, 1.08, -40.0), (1, 0.77, 1.09, -40.0), (2, 0.93, 1.08, -40.0)])
+        tu.read_sweep(table, pts, 0, -40.0)
     with pytest.raises(tu.TuningError):
-        tu.read_sweep(table, pts, -40.0)
+        tu.read_sweep(table, pts + [(31, 0)], 4, -40.0)
+    write_sweep(table, [(4, 0.76, 1.08, -40.0, -2.8e-4), (5, 0.77, 1.09, -40.0, -3.0e-4),
+                        (6, 0.93, 1.08, -40.0, -9.0e-4)])
+    with pytest.raises(tu.TuningError):
+        tu.read_sweep(table, pts, 4, -40.0)
+    write_sweep(table, [(4, 0.76, 1.08, -40.0, -2.8e-4), (5, 0.77, 1.08, -40.0, 0.0),
+                        (6, 0.93, 1.08, -40.0, -9.0e-4)])
+    with pytest.raises(tu.TuningError):
+        tu.read_sweep(table, pts, 4, -40.0)
     table.write_text("0 0.76 1.08\n1 0.77\n")
     with pytest.raises(ValueError):
-        tu.read_sweep(table, pts[:2], -40.0)
+        tu.read_sweep(table, pts[:2], 0, -40.0)
 
 
 def test_depth_between_two_snapshots():
