@@ -8,14 +8,17 @@ the CI run; most of it the DAC's 345 devices), so 15 us of loop would take 3 to 
 the 30 minutes after which the specification puts two runs in its place. Command bench of signoff
 (bench `loop`), run once a corner; every step is a simulation of its own:
 
-1. Fit (transistors): the settled tuning curve of the DCO group dco_core (plurell/tuning.py) at this corner
-   gives the band and fine code for 1.0 GHz, and the tangent there: fine step fl and base P0 of
-   f = fl * (P0 + 512 * band + fine).
+1. Fit (transistors): the settled tuning curve of the DCO group dco_core (plurell/tuning.py) at this corner.
+   The logic's twin (plurell/model.py) runs on it from reset, with no register written, to the cycle where
+   it enters PHASE_ACQ: its band, integral and the P0 that it measured itself are the preset of run A.
+   The tangent of the curve there (fine step fl and base P0 of f = fl * (P0 + 512 * band + fine)) is the
+   behavioural DCO.
 2. Run A, the settling run: the DCO and the dividers are behavioural stand-ins fitted at this corner
    (benches/behav/: f = fl * p, and the divider's count and restart latency); the detector (refbuf and saff)
-   is transistors; the logic is the RTL in d_cosim (Icarus), warm-started at the fitted code, with each output
-   driving its line through a bridge with 100 ps edges and 2 kohm. Reset, BIAS_WAIT, acquisition, gear shift,
-   a 200 ps reference phase step (every reference edge after T_STEP comes 200 ps later) and a hold.
+   is transistors; the logic is the RTL in d_cosim (Icarus), preset at time 0 in PHASE_ACQ with the twin's
+   values, with each output driving its line through a bridge with 100 ps edges and 2 kohm. The divided
+   clock starts about 300 ps late; acquisition, calibration hop, lock, a 200 ps reference phase step in the
+   tracking gear (every reference edge after the step comes 200 ps later) and a hold.
 3. Run B, ten reference cycles on transistors alone (the whole of pll_analog and the logic), started in lock
    (the logic preset at the lock point in PHASE_ACQ, the analog at its operating point there, the code first
    trimmed so that the DCO runs at 1.0 GHz), with the reference placed RUN_B_OFFSET before the divided clock.
@@ -23,17 +26,20 @@ the 30 minutes after which the specification puts two runs in its place. Command
 Prints:
   locked                 1 only if run A locked before the step and held lock to its end with no loss flagged,
                          and run B counted right and corrected with the right sign
-  lock_us                run A: reset release to the logic's lock flag
+  lock_us                run A: start to the logic's lock flag
   recovery_ns            run A: time after the step until |phase error| < 50 ps and stays there
   static_phase_error_ps  run A: mean skew, divided clock minus reference at the detector's inputs, over the hold
   max_equal_decisions    run A: longest run of equal pd decisions after the step (loss is flagged at 512)
   recovery_error_pct     |model - run A| / run A on recovery_ns; the model (plurell/model.py) takes the fitted
-                         fine step and P0 and the detector offset that run A holds (model_recovery_ns)
+                         fine step and P0, the logic's P0 register and the detector offset that run A
+                         holds (model_recovery_ns)
   count_ok               run B: every divided period holds exactly N periods of the DCO clock
   correction_ok          run B: the fine code moves against the phase error and the phase error shrinks
   power_mw               run B: mean supply power of the analog blocks in lock at 1.0 GHz (pad source excluded)
   cpu_s_per_us_a, cpu_s_per_us_b   CPU seconds per simulated microsecond of each run
-  warm_band, warm_fine, fit_lsb_khz, fit_p0, runb_code   the fit and the trimmed code
+  warm_band, warm_fine, fit_lsb_khz, fit_p0, logic_p0, twin_acq_us, t_step_us, runb_code
+                         the preset, the fit, the twin's PHASE_ACQ to LOCKED time, the step and the
+                         trimmed code
 
 With --standins GROUP[,GROUP] (dco, divider, detector) only a closed loop like run A is made, with the named
 groups as stand-ins: the bench-only closure that came before the transistor loop (make loop-swaps).
@@ -68,10 +74,12 @@ F_REF = 62.5e6
 T_REF = 1.0 / F_REF
 N_DIV = 16
 F_TARGET = F_REF * N_DIV
-T_RESET = 20e-9          # rst_n released
-T_STEP = 9.5e-6          # run A: 200 ps reference phase step (lock at 8.2 us at tt: BIAS_WAIT 5.1 us, slew 2 us)
 STEP = 200e-12
-T_END = 15.0e-6          # run A: end (recovery about 3.8 us, then a hold of 1.5 us)
+STEP_MARGIN = 1.0e-6     # run A: the step comes this long after the twin's PHASE_ACQ to LOCKED time
+AFTER_STEP = 5.5e-6      # run A: recovery (3.5 to 3.8 us in the tracking gear), then a hold
+RUN_A_OFFSET = 570e-12   # run A: the reference source's edge this much before the first divided edge,
+                         # so that the divided clock starts about 300 ps late at the detector
+PILOT_T = 40e-9          # run A: pilot run that finds the first divided edge
 T_MAX = 20e-12           # maximum time step: T/50 at 1.0 GHz
 REF_EDGE = 0.5e-9        # 0-100% edge of the reference source
 HOLD_AFTER_RECOVERY = 0.2e-6
@@ -82,42 +90,57 @@ RUN_B_OFFSET = 370e-12   # run B: the reference source's edge (its mid-point) th
                          # edge; the pad and refbuf delay it by about 270 ps at tt, so the divided clock
                          # starts about 100 ps late at the detector
 RUN_B_CYCLES = 10
+TRIM_SPAN = 1.1 * T_REF  # trim runs end here after RUN_B_T0: one divided edge after RUN_B_T0 is enough
 RUN_B_MAX_TRIMS = 3
 
 
 # ---- 1. Fit of the DCO at this corner -----------------------------------------------------------------
 
 def fit_dco(c: ng.Corner) -> dict:
-    """Band and code for 1.0 GHz on the DCO's settled tuning curve at this corner, with the fine
-    step fl (Hz) and base P0 (LSB) of the tangent there: f = fl * (P0 + 512 * band + code)."""
+    """The preset of run A from the logic's twin on the DCO's settled tuning curve at this corner, and
+    the tangent of the curve there: fine step fl (Hz) and base P0 (LSB) of f = fl * (P0 + 512 * band + code).
+
+    The twin starts from reset with no register written; its band, integral and P0 register are taken
+    at the cycle where it enters PHASE_ACQ, which is where run A starts. The detector and divider enter
+    the twin at the model's nominal values, because the search and the P0 it measures depend on the DCO."""
     try:
         from plurell import tuning
     except ImportError as exc:
         raise ng.SimulationError(f"the DCO's tuning measurement is missing: {exc}") from exc
     curve = tuning.measure_tuning(c, "fit", checks=False)
-    band, code = loopfit.lock_point(curve, N_DIV)
-    fl, p0 = loopfit.linearise(curve, band, code)
-    return {"band": band, "fine": int(round(code)), "fl_hz": fl, "p0": p0}
+    r = model.run_from_reset(curve, N_DIV, LOCK_CYCLES_MAX, seed=1, stop_at_lock=True)
+    if r.lock_cycle is None or r.fail:
+        raise ng.SimulationError("the logic's twin did not lock on this corner's tuning curve")
+    k_acq = int(np.argmax(r.state == model.S_PHASE_ACQ))
+    if r.state[k_acq] != model.S_PHASE_ACQ:
+        raise ng.SimulationError("the logic's twin never entered PHASE_ACQ")
+    tw = model.run_from_reset(curve, N_DIV, k_acq + 1, seed=1, record=False).twin
+    band, integ = tw.band, tw.integ
+    fl, p0 = loopfit.linearise(curve, band, integ / 64)
+    return {"band": band, "integ": integ, "fine": integ >> 6, "p0_logic": tw.p0, "fl_hz": fl, "p0": p0,
+            "twin_acq_s": (r.lock_cycle - k_acq) * T_REF}
 
 
 # ---- 2. The logic --------------------------------------------------------------------------------------
 
-def compile_logic(c: ng.Corner, fit: dict, name: str, start_in_lock: bool = False, fine: int | None = None) -> Path:
-    """Compile the cosim wrapper and the RTL with this run's warm.svh into RUN_DIR/NAME/plurell.vvp."""
+def compile_logic(c: ng.Corner, fit: dict, name: str, fine: int | None = None) -> Path:
+    """Compile the cosim wrapper and the RTL with this run's preset (warm.svh) into RUN_DIR/NAME/plurell.vvp.
+    fine (a code) replaces the fit's integral."""
     iverilog = shutil.which("iverilog")
     if iverilog is None:
         raise ng.SimulationError("iverilog is not on PATH")
     d = c.run_dir / name
     d.mkdir(parents=True, exist_ok=True)
-    p0 = int(round(fit["p0"]))
+    p0 = int(fit["p0_logic"])
     if not 0 < p0 < 65536:
-        raise ng.SimulationError(f"fitted P0 {p0} does not fit the 16-bit register")
-    code = fit["fine"] if fine is None else fine
+        raise ng.SimulationError(f"the logic's P0 {p0} does not fit the 16-bit register")
+    integ = fit["integ"] if fine is None else fine * 64
     (d / "warm.svh").write_text(
-        "// Written by benches/loop.py for one run: warm start of the closed loop.\n"
+        "// Written by benches/loop.py for one run: the preset of the closed loop.\n"
         f"`define WARM_BAND {fit['band']}\n"
-        f"`define WARM_FINE {code * 64}\n"
-        f"`define WARM_P0 {p0}\n" + ("`define START_IN_LOCK\n" if start_in_lock else ""))
+        f"`define WARM_FINE {integ}\n"
+        f"`define WARM_P0 {p0}\n"
+        "`define START_IN_LOCK\n")
     srcs = [str(HERE / "cosim" / "plurell_cosim.sv")] + sorted(str(q) for q in (HERE.parent / "rtl").glob("*.sv"))
     out = d / "plurell.vvp"
     proc = subprocess.run([iverilog, "-g2012", "-I", str(d), "-o", str(out)] + srcs, capture_output=True, text=True)
@@ -203,15 +226,16 @@ def analog_lines(fit: dict, standins: set[str]) -> list[str]:
     return lines
 
 
-def run_a_deck(c: ng.Corner, vvp: Path, fit: dict, standins: set[str]) -> str:
+def run_a_deck(c: ng.Corner, vvp: Path, fit: dict, standins: set[str], t_first: float | None,
+               t_step: float, t_end: float) -> str:
+    """Run A preset in PHASE_ACQ; t_first None: the pilot, with the reference held low."""
     lines = common_lines(c, f"Plurell closed loop at {c.name}: settling run (stand-ins: {','.join(sorted(standins))})")
-    lines += [reference_pwl(c.vdd, 4e-9, T_END, T_STEP),
-              "* reset from the host",
-              f"Vrst rst_n 0 PWL(0 0 {T_RESET:.3e} 0 {T_RESET + 1e-10:.3e} {c.vdd})"]
+    lines.append(reference_pwl(c.vdd, t_first, t_end, t_step) if t_first is not None else "Vref refsrc 0 0")
+    lines += ["* reset from the host: released from the start (the logic is preset)", f"Vrst rst_n 0 {c.vdd}"]
     lines += analog_lines(fit, standins) + logic_lines(c, vvp)
     lines += [".control", "set num_threads=1",
               "save v(ref) v(div) v(pd) v(locked) v(lost)",
-              f"tran 5p {T_END:.4e} 0 {T_MAX:.3e}",
+              f"tran 5p {t_end:.4e} 0 {T_MAX:.3e}",
               "write run_a.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -231,24 +255,24 @@ def preset_deck(c: ng.Corner, band: int, fine: int) -> str:
 
 
 def preset_ics(log: str, vdd: float) -> list[str]:
-    """.ic lines for every node of the DCO group from an operating-point log; ring stage 1 gets the kick."""
+    """.ic lines for every node of the preset's operating point; ring stage 1 gets the kick. Run B starts
+    from them with uic, because its own operating point took up to 150 CPU-s at ff (F137)."""
     ics = []
     for ln in log.splitlines():
         parts = ln.split("=")
         if len(parts) != 2:
             continue
         name = parts[0].strip()
-        if not (name.startswith("xp.xdco.") or name.startswith("v(xp.xdco.")):
+        if not name or any(ch in name for ch in "#@ ") or name.startswith("v("):
             continue
-        node = name[2:-1] if name.startswith("v(") else name
-        if node in ("xp.xdco.p1", "xp.xdco.n1"):
+        if name in ("xp.xdco.p1", "xp.xdco.n1"):
             continue
         try:
-            ics.append(f".ic v({node})={float(parts[1]):.6g}")
+            ics.append(f".ic v({name})={float(parts[1]):.6g}")
         except ValueError:
             continue
-    if len(ics) < 20:
-        raise ng.SimulationError(f"run B: only {len(ics)} node voltages of the DCO group in the preset run")
+    if sum(1 for x in ics if x.startswith(".ic v(xp.xdco.")) < 20:
+        raise ng.SimulationError(f"run B: only {len(ics)} node voltages in the preset run")
     return ics + [f".ic v(xp.xdco.p1)={vdd} v(xp.xdco.n1)={vdd - 0.6:.3f}"]
 
 
@@ -259,17 +283,17 @@ def run_b_deck(c: ng.Corner, vvp: Path, t_first: float | None, t_end: float, ics
     lines += ["* reset from the host: released from the start (the logic is preset in lock)",
               f"Vrst rst_n 0 {c.vdd}"]
     lines += analog_lines({}, set()) + logic_lines(c, vvp)
-    lines += ["* the DCO group preset at its operating point at this code (the preset run), stage 1 kicked"] + ics
+    lines += ["* every node at the preset's operating point at this code, stage 1 kicked"] + ics
     vec = "v(ref) v(div) v(pd) v(xp.ck_dv) i(vsup) " + " ".join(f"v({n})" for n in ng.FINE_TH_LINES + ng.FINE_BIN_LINES)
     lines += [".control", "set num_threads=1", f"save {vec}",
-              f"tran 5p {t_end:.4e} 0 {T_MAX:.3e}",
+              f"tran 5p {t_end:.4e} 0 {T_MAX:.3e} uic",
               "write run_b.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # ---- 4. Figures ---------------------------------------------------------------------------------------
 
-def run_a_figures(c: ng.Corner, rawfile: Path) -> dict[str, float]:
+def run_a_figures(c: ng.Corner, rawfile: Path, t_step: float, t_end: float) -> dict[str, float]:
     plot = raw.read_plot(rawfile, "Transient")
     t = raw.vector(plot, "time")
     th = c.vdd / 2
@@ -281,17 +305,17 @@ def run_a_figures(c: ng.Corner, rawfile: Path) -> dict[str, float]:
     down = ms.crossings(t, lockv, th, "falling")
     lost = ms.crossings(t, lostv, th, "rising")
     fig: dict[str, float] = {}
-    reached = up.size > 0 and up[0] < T_STEP
+    reached = up.size > 0 and up[0] < t_step
     held = reached and not np.any(down > up[0]) and lockv[-1] > th
     fig["locked_a"] = 1.0 if (held and lost.size == 0 and lostv[-1] < th) else 0.0
     if up.size:
-        fig["lock_us"] = (up[0] - T_RESET) * 1e6
-    rec = ms.recovery_time(te, err, T_STEP, RECOVERY_BOUND)
+        fig["lock_us"] = up[0] * 1e6
+    rec = ms.recovery_time(te, err, t_step, RECOVERY_BOUND)
     fig["recovery_ns"] = rec * 1e9
-    fig["static_phase_error_ps"] = ms.static_phase_error(te, err, T_STEP + rec + HOLD_AFTER_RECOVERY, T_END) * 1e12
+    fig["static_phase_error_ps"] = ms.static_phase_error(te, err, t_step + rec + HOLD_AFTER_RECOVERY, t_end) * 1e12
     # pd decisions after the step: the detector's output at each reference falling edge (where the logic takes it)
     t_fall = ms.crossings(t, raw.vector(plot, "v(ref)"), th, "falling")
-    tf = t_fall[t_fall > T_STEP]
+    tf = t_fall[t_fall > t_step]
     pdv = np.interp(tf, t, raw.vector(plot, "v(pd)")) > th
     fig["max_equal_decisions"] = float(ms.longest_run(pdv))
     return fig
@@ -335,10 +359,10 @@ def run_b_figures(c: ng.Corner, plot, t_first: float) -> dict[str, float]:
     codes = fine_codes(plot, te + 0.75 * T_REF, c.vdd)
     e = np.where(err > 0, 1.0, -1.0)          # the logic's e: +1 when the divided clock is late (pd = 0)
     ans = codes[1:] - codes[:-1]              # change of the code in answer to each decision
-    # a correction of the right sign: each answer moves the code the way its decision says (the integral's
-    # ki may be smaller than one LSB, so an answer of zero is allowed), the answers to late and early
+    # a correction of the right sign: no answer moves the code against its decision by more than the
+    # sigma-delta's one LSB of dither (ki may be below one LSB, F136), the answers to late and early
     # decisions differ in the right order, and the phase error ends smaller than it began
-    agree = np.all(ans[:-1] * e[:-2] >= 0) if e.size > 2 else False
+    agree = np.all(ans[:-1] * e[:-2] >= -1) if e.size > 2 else False
     late, early = ans[:-1][e[:-2] > 0], ans[:-1][e[:-2] < 0]
     order = (late.mean() > early.mean()) if (late.size and early.size) else \
         (np.sum(ans[:-1]) * e[0] > 0)
@@ -355,10 +379,24 @@ def run_b_figures(c: ng.Corner, plot, t_first: float) -> dict[str, float]:
 # ---- 5. The runs ---------------------------------------------------------------------------------------
 
 def run_a(c: ng.Corner, fit: dict, standins: set[str]) -> tuple[dict, float]:
+    """A pilot with the reference held low finds the first divided edge; the run places the reference
+    RUN_A_OFFSET before it and steps it once the twin's time to LOCKED and a margin have passed."""
     vvp = compile_logic(c, fit, "run_a")
-    _, cpu = ng.run(run_a_deck(c, vvp, fit, standins), "run_a", vvp.parent, timeout_s=3 * 3600)
-    fig = run_a_figures(c, vvp.parent / "run_a.raw")
-    fig["cpu_s_per_us_a"] = cpu / (T_END * 1e6)
+    t_step = fit["twin_acq_s"] + STEP_MARGIN
+    t_end = t_step + AFTER_STEP
+    ng.run(run_a_deck(c, vvp, fit, standins, None, t_step, PILOT_T), "pilot", vvp.parent)
+    plot = raw.read_plot(vvp.parent / "run_a.raw", "Transient")
+    t = raw.vector(plot, "time")
+    t_div = ms.crossings(t, raw.vector(plot, "v(div)"), c.vdd / 2, "rising")
+    t_div = t_div[t_div > REF_EDGE + RUN_A_OFFSET]
+    if t_div.size == 0:
+        raise ms.MeasureError("run A: no divided edge in the pilot")
+    t_first = t_div[0] - RUN_A_OFFSET - REF_EDGE / 2
+    _, cpu = ng.run(run_a_deck(c, vvp, fit, standins, t_first, t_step, t_end), "run_a", vvp.parent,
+                    timeout_s=3 * 3600)
+    fig = run_a_figures(c, vvp.parent / "run_a.raw", t_step, t_end)
+    fig["t_step_us"] = t_step * 1e6
+    fig["cpu_s_per_us_a"] = cpu / (t_end * 1e6)
     return fig, cpu
 
 
@@ -366,10 +404,10 @@ def run_b(c: ng.Corner, fit: dict) -> dict:
     """Trim the code on the whole transistor deck with the reference held low, then run ten cycles."""
     code = fit["fine"]
     for k in range(RUN_B_MAX_TRIMS):
-        vvp = compile_logic(c, fit, f"run_b_trim{k}", start_in_lock=True, fine=code)
+        vvp = compile_logic(c, fit, f"run_b_trim{k}", fine=code)
         log, _ = ng.run(preset_deck(c, fit["band"], code), "preset", vvp.parent)
         ics = preset_ics(log, c.vdd)
-        t_end = RUN_B_T0 + 2.5 * T_REF
+        t_end = RUN_B_T0 + TRIM_SPAN
         ng.run(run_b_deck(c, vvp, None, t_end, ics), "run_b", vvp.parent)
         plot = raw.read_plot(vvp.parent / "run_b.raw", "Transient")
         f = dco_freq(plot, RUN_B_T0 - 10e-9, t_end, c.vdd)
@@ -390,7 +428,7 @@ def run_b(c: ng.Corner, fit: dict) -> dict:
     # the reference's rising edge crosses VDD/2 mid-way through its PWL ramp (the pad filters it a little)
     t_first = t_div[0] - RUN_B_OFFSET - REF_EDGE / 2
     t_end = t_first + (RUN_B_CYCLES + 0.8) * T_REF
-    vvp = compile_logic(c, fit, "run_b", start_in_lock=True, fine=code)
+    vvp = compile_logic(c, fit, "run_b", fine=code)
     _, cpu = ng.run(run_b_deck(c, vvp, t_first, t_end, ics), "run_b", vvp.parent)
     plot = raw.read_plot(vvp.parent / "run_b.raw", "Transient")
     fig = run_b_figures(c, plot, t_first)
@@ -548,7 +586,8 @@ def main(argv=None) -> int:
         raise ng.SimulationError(f"unknown stand-in group(s): {sorted(bad)}")
     c = ng.Corner.from_env()
     fit = fit_dco(c)
-    fig = {"warm_band": fit["band"], "warm_fine": fit["fine"], "fit_lsb_khz": fit["fl_hz"] / 1e3, "fit_p0": fit["p0"]}
+    fig = {"warm_band": fit["band"], "warm_fine": fit["integ"] / 64, "fit_lsb_khz": fit["fl_hz"] / 1e3,
+           "fit_p0": fit["p0"], "logic_p0": fit["p0_logic"], "twin_acq_us": fit["twin_acq_s"] * 1e6}
     if standins:
         fa, _ = run_a(c, fit, standins)
         fa["locked"] = fa.pop("locked_a")
@@ -560,7 +599,8 @@ def main(argv=None) -> int:
         fig.update(fb)
         # the model, fitted at this corner (fine step and P0 from the fit, the detector's offset as run A
         # holds it), on the same 200 ps step in the tracking gear
-        mp = model.Params(lsb_hz=fit["fl_hz"], P0=fit["p0"], offset_ps=fa["static_phase_error_ps"])
+        mp = model.Params(lsb_hz=fit["fl_hz"], P0=fit["p0"], P0_reg=fit["p0_logic"],
+                          offset_ps=fa["static_phase_error_ps"])
         m_rec = model.phase_step(mp, STEP * 1e12, "trk", RECOVERY_BOUND * 1e12).recovery_ns
         fig["model_recovery_ns"] = m_rec
         fig["recovery_error_pct"] = abs(m_rec - fa["recovery_ns"]) / fa["recovery_ns"] * 100

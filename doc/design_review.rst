@@ -208,7 +208,9 @@ commit that carries this table gives the figures of record in ``build/signoff/pl
        both temperature ends.
      - ``model`` bench: both bandwidths at N = 14, 16 and 18 from reset with the logic's own gain;
        ``tests/test_sequencer.py::test_cold_start_lands_measures_and_locks`` (p within 4%, model). The
-       ``loop`` bench's run A still writes P0 (its cosimulation has no cold-start mode yet): pending.
+       ``loop`` bench presets run A and run B with the state at which the twin, started from reset on the
+       corner's measured curve, enters PHASE_ACQ: band, integral and the P0 the logic measured. No bench
+       writes a fitted P0.
    * - R17
      - The bias is a V_SG/R self-biased loop, not the beta multiplier that the specification names.
      - changes the architecture; no row is blocked

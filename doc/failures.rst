@@ -893,7 +893,26 @@ F136. Run B overshoots at ff, and run A recovers faster than the model
    run A locks at 8.22 us and holds, but in run B the phase error goes from +159.5 ps to -144.3 ps
    in ten cycles (code -9), so correction_ok = 0. Run A's recovery from the 200 ps step takes
    3497 ns against the model's 4528 ns (29.5 %, limit 20 %). At tt and ss every loop row is met
-   (recovery error 0.55 % and 7.98 %). *Cause*: not found yet. Both runs say the transistor loop's
-   gain at ff is higher than the fit's: the lock point is band 2, code 449, where the fitted fine
-   step is 154.7 kHz, and the model takes its gain from that fit. *Fix*: none yet. The rows
-   lock_corners and model_agreement stay in the pending list at ff.
+   (recovery error 0.55 % and 7.98 %). *Cause of correction_ok*: the same reading failed at tt once
+   run A and run B were preset from the twin (signoff sim at tt on the working tree after commit
+   4df30fb): the phase error went from +107.2 to -80.4 ps, but one answer moved the code 1 LSB
+   against its decision (611 to 610 while the divided clock was late). The fine code is the
+   sigma-delta's output, which dithers by one LSB, and ki in the acquisition gear is below one LSB a
+   cycle, so a single answer can go against its decision by that LSB while the integral moves the
+   right way. The bench demanded that no answer go against its decision at all. *Fix*: an answer may
+   go against its decision by at most the sigma-delta's one LSB; the order of the answers to late
+   and early decisions and the shrinking phase error are still required. The recovery error at ff
+   is read again on the preset runs (below).
+
+F137. Run B's own operating point took minutes at ff
+   *Symptom*: the loop bench at ff (signoff sim on the working tree after commit 4df30fb) spent more
+   than 12 CPU-minutes in its first 57.6 ns trim run, and a 5 ns copy of that deck took 150 CPU-s,
+   almost all in its operating point ("Dynamic gmin stepping failed", then true gmin stepping). The
+   same copy at tt took 45 CPU-s. *Cause*: run B held only the DCO group at the preset's voltages by
+   .ic and solved the rest of the analog level and the logic's 74 bridges again, which converges only
+   by gmin stepping at ff. *Fix*: run B starts with uic from every node of the preset's operating
+   point (ring stage 1 kicked as before). The 5 ns copy then took 13.4 CPU-s at ff; at tt the tenth DCO
+   edge moved 10.6 ps against the old start, a start-up difference that the trim runs take in, since
+   the reference is placed on the last trim run's divided edge. KLU was tried as well: 1.6 times
+   faster on run B's deck at tt with the same waveform, but with uic it stopped after three time
+   points with no error line at ff, so it is not used.

@@ -3,9 +3,10 @@
 * of dco_core, divider or detector while the others stay transistors (loop bench, behavioural closure).
 
 * dco_behav: f = fl * (p0 + 512*band + fine), the DCO equation of the architecture (section 3), with fl the
-* fine step in Hz and p0 the base in fine LSB, both fitted to the DCO bench at the corner.
-* A quadrature oscillator (two 1 pF integrators, amplitude held at 1 by a weak restoring term) carries the
-* phase, so that no growing phase variable loses precision in a long run.
+* fine step in Hz and p0 the base in fine LSB, both fitted at the corner.
+* The clock is an XSPICE d_osc, which integrates the phase exactly and places each edge at its time.
+* Its control is p / 1e4 (about 1.6 V), and a floor of 0.001 LSB keeps the frequency above zero while
+* en is low. The decks keep their T/50 maximum step: at T/5 the detector's static phase error moved 6 ps.
 .subckt dco_behav
 + vdd vss en bt0 bt1 bt2 bt3 bt4 bt5 bt6 bt7 bt8
 + bt9 bt10 bt11 bt12 bt13 bt14 bt15 bt16 bt17 bt18 bt19 bt20
@@ -14,17 +15,16 @@
 + ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25
 + ft26 ft27 ft28 ft29 ft30 fb0 fb1 fb2 fb3 fb4 fclk ck_dv
 + params: p0=14000 fl=50e3
-Bp pv vss V = {p0} + 512*(u(v(bt0)-0.9)+u(v(bt1)-0.9)+u(v(bt2)-0.9)+u(v(bt3)-0.9)+u(v(bt4)-0.9)+u(v(bt5)-0.9)+u(v(bt6)-0.9)+u(v(bt7)-0.9)+u(v(bt8)-0.9)+u(v(bt9)-0.9)+u(v(bt10)-0.9)+u(v(bt11)-0.9)+u(v(bt12)-0.9)+u(v(bt13)-0.9)+u(v(bt14)-0.9)+u(v(bt15)-0.9)+u(v(bt16)-0.9)+u(v(bt17)-0.9)+u(v(bt18)-0.9)+u(v(bt19)-0.9)+u(v(bt20)-0.9)+u(v(bt21)-0.9)+u(v(bt22)-0.9)+u(v(bt23)-0.9)+u(v(bt24)-0.9)+u(v(bt25)-0.9)+u(v(bt26)-0.9)+u(v(bt27)-0.9)+u(v(bt28)-0.9)+u(v(bt29)-0.9)+u(v(bt30)-0.9))
+Bp p vss V = {p0} + 512*(u(v(bt0)-0.9)+u(v(bt1)-0.9)+u(v(bt2)-0.9)+u(v(bt3)-0.9)+u(v(bt4)-0.9)+u(v(bt5)-0.9)+u(v(bt6)-0.9)+u(v(bt7)-0.9)+u(v(bt8)-0.9)+u(v(bt9)-0.9)+u(v(bt10)-0.9)+u(v(bt11)-0.9)+u(v(bt12)-0.9)+u(v(bt13)-0.9)+u(v(bt14)-0.9)+u(v(bt15)-0.9)+u(v(bt16)-0.9)+u(v(bt17)-0.9)+u(v(bt18)-0.9)+u(v(bt19)-0.9)+u(v(bt20)-0.9)+u(v(bt21)-0.9)+u(v(bt22)-0.9)+u(v(bt23)-0.9)+u(v(bt24)-0.9)+u(v(bt25)-0.9)+u(v(bt26)-0.9)+u(v(bt27)-0.9)+u(v(bt28)-0.9)+u(v(bt29)-0.9)+u(v(bt30)-0.9))
 + + 32*(u(v(ft0)-0.9)+u(v(ft1)-0.9)+u(v(ft2)-0.9)+u(v(ft3)-0.9)+u(v(ft4)-0.9)+u(v(ft5)-0.9)+u(v(ft6)-0.9)+u(v(ft7)-0.9)+u(v(ft8)-0.9)+u(v(ft9)-0.9)+u(v(ft10)-0.9)+u(v(ft11)-0.9)+u(v(ft12)-0.9)+u(v(ft13)-0.9)+u(v(ft14)-0.9)+u(v(ft15)-0.9)+u(v(ft16)-0.9)+u(v(ft17)-0.9)+u(v(ft18)-0.9)+u(v(ft19)-0.9)+u(v(ft20)-0.9)+u(v(ft21)-0.9)+u(v(ft22)-0.9)+u(v(ft23)-0.9)+u(v(ft24)-0.9)+u(v(ft25)-0.9)+u(v(ft26)-0.9)+u(v(ft27)-0.9)+u(v(ft28)-0.9)+u(v(ft29)-0.9)+u(v(ft30)-0.9))
 + + 1*u(v(fb0)-0.9)+2*u(v(fb1)-0.9)+4*u(v(fb2)-0.9)+8*u(v(fb3)-0.9)+16*u(v(fb4)-0.9)
-Bw w vss V = 6.283185307*{fl}*v(pv)*u(v(en)-0.9)
-Bx vss x I = 1e-12*(-v(w)*v(y) + 2e8*(1 - v(x)*v(x) - v(y)*v(y))*v(x))
-By vss y I = 1e-12*( v(w)*v(x) + 2e8*(1 - v(x)*v(x) - v(y)*v(y))*v(y))
-Cx x vss 1p
-Cy y vss 1p
-Ikick vss x PULSE(0 1m 0 10p 10p 200p 1)
-Bfc fclk vss V = v(vdd)/2*(1+tanh(8*v(x)))
-Bdv ck_dv vss V = v(vdd)/2*(1+tanh(8*v(x)))
+Bc cntl vss V = (v(p)*u(v(en)-0.9) + 0.001) * 1e-4
+Aosc cntl ck_d osc_behav
+Aout [ck_d] [ck_dv] dbr_osc
+Efc fclk vss ck_dv vss 1
+.model osc_behav d_osc(cntl_array=[0 10] freq_array=[0 {1e5*fl}] duty_cycle=0.5 init_phase=0
++ rise_delay=1e-12 fall_delay=1e-12)
+.model dbr_osc dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=50p t_fall=50p)
 .ends dco_behav
 
 * detector_behav: the reference squared at VDD/2 with 50 ps edges, and an ideal flip-flop that samples div

@@ -115,7 +115,7 @@ module plurell_cosim (
       if (psel && penable && !pwrite) lost <= prdata[5];
     end
 
-  // ---- START_IN_LOCK: the ten-cycle transistor run starts in lock (preset codes and state) ----
+  // ---- START_IN_LOCK: both runs of the loop bench start preset (codes and state) ----
   // The bench's preset, not the IP's behaviour: at time 0 every flop is reset (a zero-width reset
   // inside the wrapper), then the sequencer, the filter's integral and code, the band and the code flops
   // are forced to the lock point of warm.svh and released at once, as if the loop had been running in
