@@ -727,11 +727,10 @@ async def hop_limit(dut, name: str, band: int, code: int, rate: float) -> None:
     from plurell.model import BlendDco
 
     case = Case(dut, name)
-    base = lp.curve(FITS["tt_25"])
-    start = lp.curve(FITS["tt_25"], 16 * 62.5e6 / base.f_hz(band, code))
+    scale = 16 * 62.5e6 / lp.curve(FITS["tt_25"]).f_hz(band, code)
+    start = lp.curve(FITS["tt_25"], scale)
     cycles = 20000
-    end = lp.curve(FITS["tt_25"], start.A / base.A
-                   * math.exp(-rate * cycles * lp.lsb_rel(start, band, code)))
+    end = lp.curve(FITS["tt_25"], scale * math.exp(-rate * cycles * lp.lsb_rel(start, band, code)))
     dco = BlendDco(start, end)
     loop = Loop(dut, dco, seed=13)
     await warm_lock(loop, case, band=band)
@@ -857,8 +856,9 @@ async def twin_fail_and_hop(dut):
     await loop.run(FAIL_BOUND, until=fail_latched)
     case.check(fail_latched(loop), "no FAIL below every band")
 
-    start = lp.curve(FITS["tt_25"], 16 * 62.5e6 / dco.f_hz(30, 870))
-    end = lp.curve(FITS["tt_25"], start.A / dco.A * math.exp(-0.04 * 8000 * lp.lsb_rel(start, 30, 870)))
+    scale = 16 * 62.5e6 / dco.f_hz(30, 870)
+    start = lp.curve(FITS["tt_25"], scale)
+    end = lp.curve(FITS["tt_25"], scale * math.exp(-0.04 * 8000 * lp.lsb_rel(start, 30, 870)))
     ramp_dco = BlendDco(start, end)
     loop = Loop(dut, ramp_dco, seed=31, twin=True)
     await warm_lock(loop, case, band=30)

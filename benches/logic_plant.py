@@ -20,17 +20,22 @@ M_TO_N = {0: 14, 1: 16, 2: 18}
 
 def load_fits(path: Path = FITS) -> dict:
     """Fits of tests/cases/dco_fits.toml by name; a missing or incomplete entry raises."""
+    from plurell.model import LADDER_NODES
+
     with open(path, "rb") as fh:
         table = tomllib.load(fh)
     fits = {}
     for name, row in table.items():
         if not isinstance(row, dict):
             raise ValueError(f"{path.name}: {name} is not a table")
-        for key in ("corner", "temp", "P0", "A", "gamma", "source"):
+        for key in ("corner", "temp", "band_step", "f_mhz", "source"):
             if key not in row:
                 raise ValueError(f"{path.name}: {name} has no {key}")
-        if not (row["A"] > 0 and 0 < row["gamma"] <= 1.5 and row["P0"] > -BAND_STEP):
-            raise ValueError(f"{path.name}: {name} is not a rising curve")
+        f = row["f_mhz"]
+        if not (isinstance(f, list) and len(f) == len(LADDER_NODES)
+                and all(a < b for a, b in zip(f, f[1:])) and f[0] > 0
+                and 0.9 * BAND_STEP < row["band_step"] < 1.1 * BAND_STEP):
+            raise ValueError(f"{path.name}: {name} is not a rising ladder")
         fits[name] = row
     if not fits:
         raise ValueError(f"{path.name}: no fit")
@@ -38,9 +43,9 @@ def load_fits(path: Path = FITS) -> dict:
 
 
 def curve(row: dict, factor: float = 1.0):
-    """The model's PowerLawDco of a fit, its frequency scaled by `factor`."""
-    from plurell.model import PowerLawDco
-    return PowerLawDco(float(row["P0"]), float(row["A"]) * factor, float(row["gamma"]))
+    """The model's LadderDco of a fit, its frequency scaled by `factor`."""
+    from plurell.model import LadderDco
+    return LadderDco(row["f_mhz"], float(row["band_step"]), factor)
 
 
 def position(dco, f_hz: float, lo: float = 0.0, hi: float = 31.0 * BAND_STEP + 1023) -> float:
@@ -112,37 +117,37 @@ def edge_ps(t_s: float, clock_edges_ps: tuple[int, ...]) -> int:
     return n
 
 
-# ---- fitting a DCO bench run -------------------------------------------------
+# ---- ladder of a DCO bench run -----------------------------------------------
 
-def fit_power_law(band, code, f_hz) -> tuple[float, float, float, float]:
-    """(P0, A, gamma, worst error in %) of f = A*(P0 + 512*band + code)**gamma through the
-    points; fewer than four distinct points, a falling curve or a bad value raises."""
+def fit_ladder(band, code, f_hz) -> tuple[float, list, float, tuple[int, int]]:
+    """(band step, f in MHz at the ladder's nodes, worst error in %, its band and code) of a
+    run: the band step that brings the points off the nodes closest to the spline through
+    the nodes. A missing node or a falling ladder raises."""
     import numpy as np
-    from scipy.optimize import least_squares
+    from scipy.optimize import minimize_scalar
+    from plurell.model import LADDER_NODES, LadderDco
 
-    x = BAND_STEP * np.asarray(band, float) + np.asarray(code, float)
-    f = np.asarray(f_hz, float)
-    if x.shape != f.shape or np.unique(x).size < 4 or not np.all(np.isfinite(f)) \
-            or np.any(f <= 0):
-        raise ValueError("a fit needs four or more distinct, finite, positive points")
-    order = np.argsort(x)
-    if np.any(np.diff(f[order]) < 0) and np.polyfit(x, f, 1)[0] <= 0:
-        raise ValueError("the frequency does not rise with the code")
+    at = {(int(b), int(c)): float(f) for b, c, f in zip(band, code, f_hz)}
+    missing = [node for node in LADDER_NODES if node not in at]
+    if missing:
+        raise ValueError(f"no point at band {missing[0][0]}, code {missing[0][1]}")
+    nodes = [at[node] / 1e6 for node in LADDER_NODES]
+    if any(b <= a for a, b in zip(nodes, nodes[1:])):
+        raise ValueError("the frequency does not rise along the ladder")
+    others = [(b, c, f) for (b, c), f in at.items() if (b, c) not in LADDER_NODES]
+    if not others:
+        raise ValueError("no point off the nodes to fit the band step")
 
-    def residual(v):
-        P0, lnA, gamma = v
-        return lnA + gamma * np.log(np.maximum(P0 + x, 1e-9)) - np.log(f)
+    def errors(step):
+        dco = LadderDco(nodes, step)
+        return np.array([dco.f_hz(b, c) / f - 1 for b, c, f in others])
 
-    span = x.max() - x.min()
-    best = None
-    for P0 in (0.1 * span, 0.3 * span, span, 3 * span):
-        r = least_squares(residual, (P0, np.log(f.mean()) - 0.5 * np.log(P0 + x.mean()), 0.5),
-                          bounds=([-x.min() + 1e-6, -50, 0.05], [50 * span, 50, 1.5]))
-        if best is None or r.cost < best.cost:
-            best = r
-    P0, lnA, gamma = best.x
-    worst = float(np.max(np.abs(np.expm1(residual(best.x))))) * 100
-    return float(P0), float(np.exp(lnA)), float(gamma), worst
+    step = minimize_scalar(lambda s: float(np.sum(errors(s) ** 2)),
+                           bounds=(0.9 * BAND_STEP, 1.1 * BAND_STEP), method="bounded",
+                           options={"xatol": 1e-3}).x
+    err = errors(step)
+    worst = int(np.argmax(np.abs(err)))
+    return float(step), nodes, float(abs(err[worst])) * 100, others[worst][:2]
 
 
 def read_points(path: Path, vdd: float) -> tuple[list, list, list]:
@@ -166,7 +171,10 @@ def read_points(path: Path, vdd: float) -> tuple[list, list, list]:
 if __name__ == "__main__":
     import sys
 
+    sys.path.insert(0, str(ROOT))
     if len(sys.argv) != 3:
         sys.exit("usage: python3 benches/logic_plant.py dco_points.csv VDD")
-    p0, a, g, err = fit_power_law(*read_points(Path(sys.argv[1]), float(sys.argv[2])))
-    print(f"P0     = {p0:.1f}\nA      = {a:.6g}\ngamma  = {g:.5f}\n# worst error {err:.2f}%")
+    step, nodes, err, (b, c) = fit_ladder(*read_points(Path(sys.argv[1]), float(sys.argv[2])))
+    rows = [", ".join(f"{f:.3f}" for f in nodes[i:i + 8]) for i in range(0, len(nodes), 8)]
+    print(f"band_step = {step:.2f}\nf_mhz     = [\n    " + ",\n    ".join(rows) + ",\n]")
+    print(f"# worst error {err:.3f}% at band {b}, code {c}")

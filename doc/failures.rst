@@ -897,3 +897,24 @@ F136. Run B overshoots at ff, and run A recovers faster than the model
    gain at ff is higher than the fit's: the lock point is band 2, code 449, where the fitted fine
    step is 154.7 kHz, and the model takes its gain from that fit. *Fix*: none yet. The rows
    lock_corners and model_agreement stay in the pending list at ff.
+
+Logic bench on the wider ladder
+-------------------------------
+
+The DCO fits below come from DCO bench runs of the current core (``signoff sim signoff/plurell.toml
+dco --corner C -j 2`` on commit 4df30fb, schematic, tt, ss and ff, each at its own temperature and at
+-40 and 105 C), read at the corner's supply.
+
+F150. Power-law fits miss the ladder's low end, and N = 14 fails at -40 C
+   *Symptom*: the power law of the logic bench's fits (commit 59e7afc) misses the runs by up to 3.15%
+   at tt, -40 C, 3.69% at ff, -40 C, 1.65% at ss, -40 C and 1.64% at tt, 25 C, always at band 0,
+   code 0; at 105 C it stays within 0.69%. The logic bench on these fits (``signoff sim
+   signoff/plurell.toml logic --corner tt``, commit 59e7afc) reads 5 failures of 40 cases, among them
+   cold_start at N = 14 on tt_m40, ss_m40 and ff_m40, and the twin on the same fits does not lock at
+   N = 14 (test_lock_time_on_the_dco_fits). *Cause*: the wider ladder compresses faster toward band 0
+   than a power law can follow. The fit reads band 0, code 0 about 3% low at -40 C and its fine step
+   there 21% high. 875 MHz then lies in band 1, where the search's chord from band 0, code 0 to band 1,
+   code 1023 is so far below the fitted curve that the refining probe lands on the target frequency
+   itself. That probe sees no drift, runs out at its limit twice and latches FAIL. On the measured
+   ladder the twin locks at every table and ratio within 18.59 us (scratch twin runs on the same run
+   folders). *Fix*: the plant reads the measured ladder instead of a power law.

@@ -642,6 +642,28 @@ class PowerLawDco:
         return cls(P0, f_hz / (P0 + band_step * band + code) ** gamma, gamma, band_step)
 
 
+# band 0 code 0, the middle of every band, band 31 code 1023
+LADDER_NODES = ((0, 0),) + tuple((b, 512) for b in range(32)) + ((31, 1023),)
+
+
+class LadderDco:
+    """A measured ladder: ln f a cubic spline of band_step*band + code through the frequencies
+    f_mhz at LADDER_NODES, in their order, times `scale`."""
+
+    def __init__(self, f_mhz, band_step: float = BAND_STEP, scale: float = 1.0):
+        from scipy.interpolate import CubicSpline
+
+        f = np.asarray(f_mhz, float)
+        if f.shape != (len(LADDER_NODES),) or not np.all(np.diff(f) > 0):
+            raise ValueError(f"a ladder is {len(LADDER_NODES)} rising frequencies")
+        x = [band_step * b + c for b, c in LADDER_NODES]
+        self.band_step, self.scale = float(band_step), float(scale)
+        self.spline = CubicSpline(x, np.log(1e6 * f))
+
+    def f_hz(self, band: int, code: float) -> float:
+        return self.scale * math.exp(float(self.spline(self.band_step * band + code)))
+
+
 class BlendDco:
     """A DCO moving between two curves: f = (1 - x)*cold + x*hot, x set by the caller (0..1)."""
 

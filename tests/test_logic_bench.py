@@ -34,10 +34,16 @@ def test_committed_fits_load():
         assert dco.f_hz(0, 0) < dco.f_hz(0, 1023) < dco.f_hz(31, 1023)
 
 
+LADDER = "[" + ", ".join(str(700.0 + 10 * k) for k in range(34)) + "]"
+
+
 @pytest.mark.parametrize("text, what", [
-    ('[a]\ncorner = "tt"\ntemp = 25\nP0 = 100.0\nA = 1e7\ngamma = 0.5\n', "has no source"),
-    ('[a]\ncorner = "tt"\ntemp = 25\nP0 = 100.0\nA = -1e7\ngamma = 0.5\nsource = "x"\n',
-     "not a rising curve"),
+    (f'[a]\ncorner = "tt"\ntemp = 25\nband_step = 512.0\nf_mhz = {LADDER}\n', "has no source"),
+    (f'[a]\ncorner = "tt"\ntemp = 25\nband_step = 512.0\nsource = "x"\n', "has no f_mhz"),
+    ('[a]\ncorner = "tt"\ntemp = 25\nband_step = 512.0\nf_mhz = [700.0, 800.0]\nsource = "x"\n',
+     "not a rising ladder"),
+    (f'[a]\ncorner = "tt"\ntemp = 25\nband_step = 600.0\nf_mhz = {LADDER}\nsource = "x"\n',
+     "not a rising ladder"),
     ("", "no fit"),
     ("a = 1\n", "not a table"),
 ])
@@ -148,24 +154,37 @@ def test_results_missing_empty_or_garbled(tmp_path):
 
 # ---- fitting a DCO bench run -------------------------------------------------
 
-def test_fit_recovers_a_known_curve():
-    band = [b for b in range(32) for _ in (0, 1)]
-    code = [c for _ in range(32) for c in (0, 1023)]
-    f = [2.3e7 * (3800.0 + 512 * b + c) ** 0.42 for b, c in zip(band, code)]
-    P0, A, gamma, worst = lp.fit_power_law(band, code, f)
-    assert P0 == pytest.approx(3800.0, rel=1e-3)
-    assert gamma == pytest.approx(0.42, rel=1e-3)
-    assert A == pytest.approx(2.3e7, rel=1e-2)
+def power_law_points(step=512.0):
+    band = [b for b in range(32) for _ in (0, 512, 1023)]
+    code = [c for _ in range(32) for c in (0, 512, 1023)]
+    f = [2.3e7 * (3800.0 + step * b + c) ** 0.42 for b, c in zip(band, code)]
+    return band, code, f
+
+
+@pytest.mark.parametrize("step", [512.0, 509.0, 515.5])
+def test_ladder_fit_recovers_a_known_curve(step):
+    band, code, f = power_law_points(step)
+    got, nodes, worst, _ = lp.fit_ladder(band, code, f)
+    assert got == pytest.approx(step, abs=0.05)
     assert worst < 1e-3
+    dco = lp.curve({"f_mhz": nodes, "band_step": got}, 1.01)
+    for b, c in ((0, 0), (7, 300), (19, 1000), (31, 1023)):
+        assert dco.f_hz(b, c) == pytest.approx(1.01 * 2.3e7 * (3800.0 + step * b + c) ** 0.42,
+                                               rel=1e-5)
 
 
-def test_fit_rejects_bad_points():
-    with pytest.raises(ValueError, match="four or more"):
-        lp.fit_power_law([0, 1, 2], [0, 0, 0], [1e9, 1.1e9, 1.2e9])
-    with pytest.raises(ValueError, match="four or more"):
-        lp.fit_power_law([0, 1, 2, 3], [0, 0, 0, 0], [1e9, float("nan"), 1.2e9, 1.3e9])
+def test_ladder_fit_rejects_bad_points():
+    band, code, f = power_law_points()
+    with pytest.raises(ValueError, match="no point at band 31, code 1023"):
+        lp.fit_ladder(band[:-1], code[:-1], f[:-1])
+    falling = list(f)
+    falling[4] = falling[1]
     with pytest.raises(ValueError, match="does not rise"):
-        lp.fit_power_law([0, 1, 2, 3], [0, 0, 0, 0], [1.3e9, 1.2e9, 1.1e9, 1.0e9])
+        lp.fit_ladder(band, code, falling)
+    nodes_only = [(b, c, x) for b, c, x in zip(band, code, f) if c == 512 or (b, c) in
+                  ((0, 0), (31, 1023))]
+    with pytest.raises(ValueError, match="off the nodes"):
+        lp.fit_ladder(*zip(*nodes_only))
 
 
 def test_read_points(tmp_path):

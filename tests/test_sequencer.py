@@ -152,7 +152,7 @@ def test_lock_time_on_the_dco_fits():
     fits = tomllib.loads(path.read_text())
     assert len(fits) >= 7
     for name, f in fits.items():
-        dco = M.PowerLawDco(f["P0"], f["A"], f["gamma"])
+        dco = M.LadderDco(f["f_mhz"], f["band_step"])
         worst, rows = M.lock_time_worst_us(dco, seeds=range(16))
         assert worst <= 20.0, (name, worst)
 
