@@ -629,26 +629,34 @@ async def reference_above_every_band(dut):
 # Temperature ramp, hop limits
 # ==============================================================================
 
-RAMP_CYCLES = 937500 // 4     # -40 to 105 C at four times the rate of the 15 ms ramp
+RAMP_CYCLES   = 937500 // 4   # -40 to 105 C at four times the rate of the 15 ms ramp
+HOP_THRESHOLD = 896           # fine code above which the logic hops a band up
 
 
 def hops(loop: Loop) -> int:
     return loop.log["status"][-1] >> 8 & 0xFF if loop.log["status"] else 0
 
 
-def landing(cold, hot, code: float, n: int = 16) -> tuple[float, int]:
-    """Point x of the ramp from `cold` to `hot`, and the band, where the lock code is `code`."""
+def blend_at(cold, hot, target: float, n: int = 16) -> float:
+    """Point x of the ramp from `cold` to `hot` where the lock position is `target`."""
     from plurell.model import BlendDco
 
     def pos(x):
         return lp.position(BlendDco(cold, hot, x), n * 62.5e6)
-    band = int((pos(0.0) - code) // lp.BAND_STEP) + 1
-    target = lp.BAND_STEP * band + code
-    x0 = 0.0
+    x = 0.0
     for _ in range(30):
-        slope = (pos(x0 + 0.002) - pos(x0)) / 0.002
-        x0 += (target - pos(x0)) / slope
-    return x0, band
+        slope = (pos(x + 0.002) - pos(x)) / 0.002
+        x += (target - pos(x)) / slope
+    return x
+
+
+def landing(cold, hot, code: float, n: int = 16) -> tuple[float, int]:
+    """Point x of the ramp from `cold` to `hot`, and the band, where the lock code is `code`."""
+    from plurell.model import BlendDco
+
+    start = lp.position(BlendDco(cold, hot, 0.0), n * 62.5e6)
+    band = int((start - code) // lp.BAND_STEP) + 1
+    return blend_at(cold, hot, lp.BAND_STEP * band + code, n), band
 
 
 def start_ramp(loop: Loop, dco, x0: float) -> int:
@@ -664,19 +672,22 @@ def start_ramp(loop: Loop, dco, x0: float) -> int:
 @cocotb.test()
 async def temperature_ramp(dut):
     """Cold start at tt, -40 C side of the ramp, landing 156 LSB below the hop threshold,
-    then 42 000 cycles of the ramp: two hops or more with the learnt HOP_OFFSET."""
+    then the ramp until the lock point lies 128 LSB past the second threshold (42 000 cycles
+    or more): two hops or more with the learnt HOP_OFFSET."""
     from plurell.model import BlendDco
 
     case = Case(dut, "temperature_ramp")
     cold, hot = lp.curve(FITS["tt_m40"]), lp.curve(FITS["tt_105"])
     x0, band = landing(cold, hot, 740.0)
+    x1 = blend_at(cold, hot, lp.BAND_STEP * (band + 1) + HOP_THRESHOLD + 128)
+    cycles = max(42000, math.ceil((x1 - x0) * RAMP_CYCLES))
     dco = BlendDco(cold, hot, x0)
     loop = Loop(dut, dco, seed=11)
     took = await cold_lock(loop, case, 16)
     learnt = await loop.read(HOP_OFFSET)
     case.check(abs(learnt / 64 - 512) <= 5, f"HOP_OFFSET {learnt / 64:.1f} LSB after the calibration hop")
     k0 = start_ramp(loop, dco, x0)
-    await loop.run(42000)
+    await loop.run(cycles)
     case.check(all(loop.log["locked"][k0:]), "lock lost during the ramp")
     status = await loop.read(STATUS)
     case.check(not status & STATUS_LOST, "STATUS.lost set during the ramp")
@@ -687,8 +698,9 @@ async def temperature_ramp(dut):
     case.check(n_hops >= 2, f"{n_hops} band hops during the ramp, not 2 or more")
     offset = await loop.read(HOP_OFFSET)
     case.check(abs(offset / 64 - 512) <= 5, f"HOP_OFFSET {offset / 64:.1f} LSB after the ramp")
-    dut._log.info("ramp: lock after %s cycles in band %d, HOP_OFFSET %.1f then %.1f LSB, %d hops, "
-                  "worst phase error %.0f ps", took, band, learnt / 64, offset / 64, n_hops, worst)
+    dut._log.info("ramp: lock after %s cycles in band %d, HOP_OFFSET %.1f then %.1f LSB, %d hops "
+                  "in %d cycles, worst phase error %.0f ps", took, band, learnt / 64, offset / 64,
+                  n_hops, cycles, worst)
     case.done(loop)
 
 

@@ -918,3 +918,29 @@ F150. Power-law fits miss the ladder's low end, and N = 14 fails at -40 C
    itself. That probe sees no drift, runs out at its limit twice and latches FAIL. On the measured
    ladder the twin locks at every table and ratio within 18.59 us (scratch twin runs on the same run
    folders). *Fix*: the plant reads the measured ladder instead of a power law.
+
+F151. The ramp case makes one hop where it needs two
+   *Symptom*: on the measured ladder (commit 3f3075a, ``signoff sim signoff/plurell.toml logic
+   --corner tt``) temperature_ramp locks in band 2, learns HOP_OFFSET 512.4 LSB and holds lock within
+   28 ps, but makes 1 band hop in its 42 000 ramp cycles, not 2 or more. *Cause*: the case's length was
+   set on the first loop's ladder. Near -40 C the wider ladder's fine step is about 1.8 times larger in
+   relative terms (149 ppm at the landing against 82 ppm on the first loop's fits), so the same
+   temperature change moves the lock point fewer codes. In 42 000 cycles it moves 473 LSB from the
+   landing (801 on the first loop's fits), where two hops need 668 (156 to the threshold and one
+   band). *Fix*: the case ramps until the plant's lock point lies 128 LSB past the second hop
+   threshold, and never for fewer than 42 000 cycles.
+
+F152. A hop with HOP_OFFSET 16 LSB wrong exceeds 100 ps at -40 C
+   *Symptom*: hop_offset_wrong reads a phase error of 120 ps in the hop (bound 100) on the measured
+   ladder (commit 3f3075a, ``signoff sim signoff/plurell.toml logic --corner tt``). HOP_OFFSET is
+   refined from 528 to 519.7 LSB as it should be. *Cause*: the logic's hop gear. The case locks by a
+   warm start in band 2 near -40 C, where the fine step is 145 ppm, so 16 LSB are a 0.23% frequency
+   error after the hop (0.13% on the first loop's fits). The hop's 16 boosted cycles (4 x kp, 8 x ki
+   of the acquisition gear) do not take that out within 100 ps. The lock position there is about
+   6900, below the 8000 to 32000 over which the gain registers were checked. A warm start also keeps
+   P0 at its reset value of 14000, which sets the gains 2.3 times too high, and that excess is what
+   holds the error near 120 ps. Scratch twin runs of the same hop give 50, 60, 82 and 118 ps for
+   offsets 0, 8, 12 and 16 LSB wrong with P0 at reset, and 28 ps with 0 LSB but 891 ps with 16 LSB
+   when P0 is written to the plant's own value. On the first loop's fits the same hop reads 33 ps.
+   *Fix*: none yet. It needs a hop gear for lock positions below 8000 in the logic, the twin and the
+   loop model. The case stays in as a miss.
