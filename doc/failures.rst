@@ -901,8 +901,14 @@ F136. Run B overshoots at ff, and run A recovers faster than the model
    cycle, so a single answer can go against its decision by that LSB while the integral moves the
    right way. The bench demanded that no answer go against its decision at all. *Fix*: an answer may
    go against its decision by at most the sigma-delta's one LSB; the order of the answers to late
-   and early decisions and the shrinking phase error are still required. The recovery error at ff
-   is read again on the preset runs (below).
+   and early decisions and the shrinking phase error are still required. *Recovery*: with run A
+   preset from the twin's PHASE_ACQ state (band, integral and the P0 the logic measured) and the model
+   given that P0 register, the loop bench at ff reads locked = 1, run B +159.4 to -97.0 ps with
+   correction_ok = 1, and a recovery of 3450 ns against the model's 3206 ns (7.07 %); at tt 3928
+   against 3667 ns (6.67 %) (signoff sim at tt and ff on commit 1c086a5, schematic). Which of the
+   three changes of run A removed the 29.5 % was not isolated: the preset start in place of reset and
+   BIAS_WAIT, the event-driven DCO stand-in in place of the quadrature oscillator, and the P0 register
+   measured by the twin in place of the fitted one.
 
 F137. Run B's own operating point took minutes at ff
    *Symptom*: the loop bench at ff (signoff sim on the working tree after commit 4df30fb) spent more
