@@ -968,4 +968,8 @@ F152. A hop with HOP_OFFSET 16 LSB wrong exceeds 100 ps at -40 C
    offsets 0, 8, 12 and 16 LSB wrong with P0 at reset, and 28 ps with 0 LSB but 891 ps with 16 LSB
    when P0 is written to the plant's own value. On the first loop's fits the same hop reads 33 ps.
    *Fix*: none yet. It needs a hop gear for lock positions below 8000 in the logic, the twin and the
-   loop model. The case stays in as a miss.
+   loop model. A drift-hop gear with both boost shifts one more below p = 8192 was tried in the RTL
+   and the twin (bit-exact in tests/test_rtl_twin.py, lock times on every fit unchanged): the case
+   still read 120 ps (logic bench, signoff sim at tt on commit 6e1d4e7 with the change), because the
+   warm start leaves the logic's P0 at 14 000, so the logic's own p is about 15 500 and the gear never
+   engages. The change was not kept. The case stays in as a miss.
