@@ -57,7 +57,7 @@ phase-noise-plot:
 # at a time and at the nominal sample only; each run's log and folder land in build/crossings/. CROSS_BENCHES picks blocks.
 CROSS_CONFIG   := crossings/plurell-crossings.toml
 CROSS_CORNERS  ?= ss_cold ff_hot_low ss_rc_low ff_rc_high
-CROSS_BENCHES  ?= bias dac opamp ring buffer divider refbuf detector
+CROSS_BENCHES  ?= bias dac opamp ring ring_supply buffer dcc divider refbuf detector
 
 crossings:
 	@mkdir -p build/crossings
