@@ -55,14 +55,17 @@ phase-noise-plot:
 # ---- crossings -----------------------------------------------------------------
 # Each block's shortest bench at the four crossings of crossings/plurell-crossings.toml, one run
 # at a time and at the nominal sample only; each run's log and folder land in build/crossings/. CROSS_BENCHES picks blocks.
+# Each log ends with the run's CPU seconds (ngspice's and the tool's).
 CROSS_CONFIG   := crossings/plurell-crossings.toml
 CROSS_CORNERS  ?= ss_cold ff_hot_low ss_rc_low ff_rc_high
 CROSS_BENCHES  ?= bias dac opamp ring ring_supply buffer dcc divider refbuf detector
 
+crossings: export TIMEFORMAT = cpu_s %3U user %3S system
 crossings:
 	@mkdir -p build/crossings
 	@for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
 	  echo "== $$b at $$c"; \
-	  signoff sim $(CROSS_CONFIG) $$b --corner $$c -j 1 --samples 0 --out build/crossings/$$b-$$c > build/crossings/$$b-$$c.log 2>&1; \
+	  { time signoff sim $(CROSS_CONFIG) $$b --corner $$c -j 1 --samples 0 --out build/crossings/$$b-$$c > build/crossings/$$b-$$c.log 2>&1; } 2>> build/crossings/$$b-$$c.log; \
 	  grep "^row" build/crossings/$$b-$$c.log || echo "   no row printed: see build/crossings/$$b-$$c.log"; \
+	  tail -n 1 build/crossings/$$b-$$c.log; \
 	done; done
