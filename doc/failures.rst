@@ -897,3 +897,55 @@ F136. Run B overshoots at ff, and run A recovers faster than the model
    gain at ff is higher than the fit's: the lock point is band 2, code 449, where the fitted fine
    step is 154.7 kHz, and the model takes its gain from that fit. *Fix*: none yet. The rows
    lock_corners and model_agreement stay in the pending list at ff.
+
+Crossings of the corners
+------------------------
+
+F140. detector_noise not measured at ss_cold
+   *Symptom*: the detector bench prints no noise_ps at ss_cold, so the row detector_noise is not
+   measured there (``make crossings CROSS_BENCHES=detector CROSS_CORNERS="ss_cold ff_hot_low"``,
+   commit 334c11e: offset -0.59 ps, decision 263.7 ps). The bench on the whole divider did the same.
+   *Cause*: the noise part looks for a clock level of the second saff at which the DC transfer from
+   d to o1 - o2 falls everywhere, stepping down from 0.70 x VDD/1.8 to 0.50. Slow and cold, the
+   tail conducts too little for that: at 0.70 the slope at the balance is -61 with a rise of 0.003
+   beside it, 0.69 and 0.68 still rise in places, and from 0.67 down the tail is off and the transfer
+   is flat (numerical slopes of 1e-10 either way). At 0.72 the transfer falls everywhere, with a
+   slope of -225 at the balance against -227, -254 and -188 at 0.70 at tt, ss and ff (scratch dc
+   sweeps of the bench's netlist, levels 0.50 to 0.95). *Fix*: none yet.
+
+F141. Ring supply sensitivity at ss, low resistors, -40 C
+   *Symptom*: ring_supply_sens reads 0.754 (limit 0.15) at ss_rc_low, which the row runs at -40 C:
+   band 0's 220 uA gives 603.1 MHz at 1.71 V and 650.3 MHz at 1.89 V (``make crossings``, ring_supply
+   bench, commit 334c11e). At ss_cold, with the same devices and temperature and high resistors, it
+   reads 0.087. *Cause*: not found. V_CM is 0.929 V there, the highest of any case run (0.906 V at
+   ss_cold), because the bias's I/V_CM goes as 1/R. In a scratch transient of the bench's netlist at
+   1.71 V the ring draws the same 306 uA at both crossings, but at ss_rc_low a stage output swings
+   only from 0.82 to 1.42 V and the tail node falls to 0.34 V, against 0.89 to 1.61 V and 0.45 V at
+   ss_cold. *Fix*: none. A mend moves the ring or the bias at every corner.
+
+F142. Fine DAC not monotonic at ff_hot_low
+   *Symptom*: dac_monotonic reads 0 at ff_hot_low (``make crossings``, dac bench, commit 334c11e,
+   dnl_max_lsb 2.01). *Cause*: the binary LSBs come from the weak-inversion sub-mirror, and their
+   ratio to the unit U drifts with temperature. Each of the 31 MSB transitions steps by -0.99 to
+   -1.02 LSB at ff, 105 C, 1.71 V, so the binary full scale exceeds one MSB unit there. In scratch
+   static sweeps of the bench the MSB transition reads +1.07 at ff, -40 C, 1.89 V, +1.32 at tt,
+   +0.36 at tt, 105 C, +2.66 at ss, -40 C, -1.64 at ff, 105 C, 1.89 V and -1.88 at ff, 105 C,
+   1.71 V with high resistors. *Fix*: none. A trim of the sub-mirror ratio that keeps every
+   transition positive leaves about 4.5 LSB at ss, -40 C and moves the band step at every corner.
+
+F143. Replica loop error at ff_hot_low
+   *Symptom*: replica_loop_error reads 2.46 mV (limit 0.5 mV) at ff_hot_low, with a loop gain of
+   43 dB at 1 kHz against 74 to 79 dB at the other crossings (``make crossings``, opamp bench, commit
+   334c11e). *Cause*: V_CM is 0.469 V there, so the op-amp's inputs sit at vcmp = 1.24 V, while the
+   PMOS mirror diode (pfet_01v8, about 1.12 V of V_SG) holds its drain at 0.59 V. The input pair's
+   source is at 0.50 V, so the pair works with 0.09 V across it, in triode (scratch operating
+   point of the bench's netlist; at ss_rc_low the same pair keeps 0.24 V). *Fix*: none. A mirror
+   with more headroom (lvt devices) changes the op-amp's bias and offset at every corner.
+
+F144. Replica loop phase margin at ss_rc_low
+   *Symptom*: replica_loop_pm reads 58.9 degrees (limit 60) at ss_rc_low, at band 31 code 1023
+   (``make crossings``, opamp bench, commit 334c11e). *Cause*: slow devices lower the output pole
+   (gm2 over vr's gate load), while the low resistor corner shortens the nulling resistor, which
+   moves the Miller zero up and away from the crossover. *Fix*: none. In scratch runs of the bench,
+   RZ at l=14 (about 19 kohm) gives 67.0 degrees at ss_rc_low but moves the locked corners: 78.6 at
+   tt, 83.2 at ss and 65.9 at ff, against 74.2, 74.1 and 69.2, and settling 38.9 ns at tt against 32.9.
