@@ -161,9 +161,13 @@ setplot const
 * (T_int: ref's crossing to o1 falling 0.4 V below VDD in the decision run) and divided by d's slope
 * (30 % to 70 % of VDD). The pair carries less current here than while it integrates, so the estimate
 * errs high.
+* Slow and cold, no level from 0.7 down serves, since the tail conducts too little and then not at
+* all (failure note F140). The search then steps up from 0.72 to 0.8 by 0.02.
+compose clk_levels values 0.7 0.65 0.6 0.55 0.5 0.72 0.74 0.76 0.78 0.8
 let gpos = 1
-let vcf = 0.7
+let nl = 0
 while gpos > 0
+  let vcf = clk_levels[nl]
   op
   let vdv = v(vdd)
   let vc = vcf*vdv/1.8
@@ -179,8 +183,8 @@ while gpos > 0
   destroy all
   setplot const
   let gpos = $gp_s
-  let vcf = vcf - 0.05
-  if vcf < 0.5
+  let nl = nl + 1
+  if nl > 9
     break
   end
 end
