@@ -911,17 +911,36 @@ F140. detector_noise not measured at ss_cold
    beside it, 0.69 and 0.68 still rise in places, and from 0.67 down the tail is off and the transfer
    is flat (numerical slopes of 1e-10 either way). At 0.72 the transfer falls everywhere, with a
    slope of -225 at the balance against -227, -254 and -188 at 0.70 at tt, ss and ff (scratch dc
-   sweeps of the bench's netlist, levels 0.50 to 0.95). *Fix*: none yet.
+   sweeps of the bench's netlist, levels 0.50 to 0.95). *Fix*: when no level from 0.70 down serves,
+   the search goes on upward from 0.72 to 0.80 in steps of 0.02. The first five levels keep their
+   order, so tt, ss and ff take 0.70 as before and print the same figures (signoff sim, commit
+   07deefd: noise 0.204, 0.360, 0.138 ps). At ss_cold the row is now measured and missed: 3.65 ps
+   (limit 1.0 ps) at 0.72 (``make crossings``, same commit). There the tail draws 3.2 uA against
+   24.6 uA at ss at 0.70 (scratch operating points), so this estimate errs higher still than at the
+   locked corners. The case stays open.
 
-F141. Ring supply sensitivity at ss, low resistors, -40 C
+F141. DCO and ring at the passives crossings' other temperature end
    *Symptom*: ring_supply_sens reads 0.754 (limit 0.15) at ss_rc_low, which the row runs at -40 C:
    band 0's 220 uA gives 603.1 MHz at 1.71 V and 650.3 MHz at 1.89 V (``make crossings``, ring_supply
    bench, commit 334c11e). At ss_cold, with the same devices and temperature and high resistors, it
-   reads 0.087. *Cause*: not found. V_CM is 0.929 V there, the highest of any case run (0.906 V at
-   ss_cold), because the bias's I/V_CM goes as 1/R. In a scratch transient of the bench's netlist at
-   1.71 V the ring draws the same 306 uA at both crossings, but at ss_rc_low a stage output swings
+   reads 0.087. The DCO bench at ss_rc_low (signoff sim on the crossings configuration, commit
+   071d3c6, 585 CPU s) then misses three rows at -40 C: range_low at 889.8 MHz (at most 875),
+   range_low_margin (at most 800) and dco_interpolation at 0.253 % (at most 0.2 %). At 105 C it
+   meets every row. The ring bench there at -40 C (``--at temp=-40 --at vdd=1.71,1.89``, 153 CPU s)
+   finds no oscillation at band 31 code 1023 at 1.71 V. *Cause*: for the range, the bias sets
+   I/V_CM = 1/(48 R) and the ring runs at f = I/(4 N lambda C V_CM), so every band scales as 1/R.
+   Low resistors lift the whole ladder by about a fifth (band 0 code 0 at 955 MHz on the ring bench,
+   794 MHz at ss_cold), and no locked corner pairs slow devices and cold with low resistors. For the
+   supply sensitivity and the stop at the top band the cause is not found. V_CM is 0.929 V there,
+   the highest of any case run (0.906 V at ss_cold). In a scratch transient of the ring supply deck
+   at 1.71 V the ring draws the same 306 uA at both crossings, but at ss_rc_low a stage output swings
    only from 0.82 to 1.42 V and the tail node falls to 0.34 V, against 0.89 to 1.61 V and 0.45 V at
-   ss_cold. *Fix*: none. A mend moves the ring or the bias at every corner.
+   ss_cold. At the mirror case, ff_rc_high at 105 C, the DCO bench (same command, 455 CPU s) gives
+   no figure at 105 C: its timed read of band 31 code 1023 at 1.89 V found fewer than five periods in a window
+   sized for 1.15 times the period that its sweep expected (1598 MHz), while the ring bench reads
+   1286 MHz there (unsettled, ``--at temp=105 --at vdd=1.71,1.89``, 161 CPU s). Whether the bench's
+   window or the DCO is at fault is not known. At -40 C it meets every row. *Fix*: none. A mend
+   moves the ladder, the ring or the bias at every corner.
 
 F142. Fine DAC not monotonic at ff_hot_low
    *Symptom*: dac_monotonic reads 0 at ff_hot_low (``make crossings``, dac bench, commit 334c11e,
@@ -931,7 +950,7 @@ F142. Fine DAC not monotonic at ff_hot_low
    static sweeps of the bench the MSB transition reads +1.07 at ff, -40 C, 1.89 V, +1.32 at tt,
    +0.36 at tt, 105 C, +2.66 at ss, -40 C, -1.64 at ff, 105 C, 1.89 V and -1.88 at ff, 105 C,
    1.71 V with high resistors. *Fix*: none. A trim of the sub-mirror ratio that keeps every
-   transition positive leaves about 4.5 LSB at ss, -40 C and moves the band step at every corner.
+   transition positive leaves about 5 LSB at ss, -40 C and moves the band step at every corner.
 
 F143. Replica loop error at ff_hot_low
    *Symptom*: replica_loop_error reads 2.46 mV (limit 0.5 mV) at ff_hot_low, with a loop gain of
