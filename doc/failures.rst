@@ -923,6 +923,16 @@ F137. Run B's own operating point took minutes at ff
    faster on run B's deck at tt with the same waveform, but with uic it stopped after three time
    points with no error line at ff, so it is not used.
 
+F138. Run B with one trim run and an earlier start
+   *Symptom*: to save about 160 CPU-s a corner, run B was cut to one trim run and its reference start
+   moved from 40 to 24 ns, with the frequency read from 14 ns. The loop bench then failed at all three
+   corners (signoff sim on commit e08dcf1 with the change, schematic): at ss and ff the ten-cycle run
+   read 999.84 and 999.46 MHz before its first reference edge, 3.7 and 3.5 LSB off, and at tt the
+   phase error went from +85 to -90 ps, so correction_ok = 0. *Cause*: after the uic start from the
+   preset's operating point, the ring and the replica loop are not settled 14 to 24 ns after the kick,
+   so the early read and the trim disagree; the tenth-cycle check also depends on where the reference
+   lands. *Fix*: not kept; run B keeps its trims from a 40 ns start, read from 30 ns.
+
 Logic bench on the wider ladder
 -------------------------------
 
