@@ -63,52 +63,51 @@ CI (`.ci/run`) installs what it uses and runs `make test`.
 
 ## Results
 
-The DCO figures below come from the DCO bench of a CI run (`bash .ci/run` in a clean clone, commit 14b9bc8,
-whose DCO core is this landing's; that run was stopped after 56 minutes, when the loop bench's preset stalled
-on the duty-cycle corrector, see failure note F67, so the corrector is not joined into dco_core here). The
-other figures name the bench run that made them. "Schematic" means transistor-level SPICE with estimated wire
+Every figure names the run that made it. "Schematic" means transistor-level SPICE with estimated wire
 loads (no block is drawn yet); "model" means the Python twin of the logic (`plurell/model.py`) around the
-measured blocks. A whole CI run of this commit has not been made.
+blocks measured at the same corner. The DCO runs are `signoff sim signoff/plurell.toml dco --corner C` on
+commit 4df30fb, the loop runs `... loop --corner C` on commit 1c086a5, and the model runs `... model --corner C`
+on commit e08dcf1 (ss, ff) and 52abc4e (tt).
 
-| row | limit | figure | corner | source, run | status |
+| row | limit | figure | worst corner | source, run | status |
 |---|---|---|---|---|---|
-| output range, lowest | <= 875 MHz | 769.1 MHz (tt 657.4 at 25 C) | ff, -40 C | schematic, DCO bench, CI run | met |
-| output range, highest | >= 1125 MHz | 1326.1 MHz (tt 1765.5 at 25 C) | ff, 105 C | schematic, DCO bench, CI run | met |
-| lowest frequency with margin (project) | <= 800 MHz | 769.1 MHz | ff, -40 C | schematic, DCO bench, CI run | met |
-| highest frequency with margin (project) | >= 1300 MHz | 1335.5 MHz | ss, 105 C | schematic, DCO bench, CI run | met |
-| band overlap | >= 0.333 | 0.474 (tt 0.483) | ss, -40 C | schematic, DCO bench, CI run | met |
-| supply sensitivity | <= 0.4 | 0.123 (tt 0.093 at 25 C) | ss, -40 C | schematic, DCO bench, CI run | met |
-| supply sensitivity, stretch | <= 0.15 | 0.093 | tt | schematic, DCO bench, CI run | met |
-| DCO settling error (project) | <= 0.1% | 0.060% (0.117% with the corrector joined, CI run) | ss, -40 C | schematic, DCO bench, signoff sim on commit d25a7fb | met |
-| DCO interpolation error (project) | <= 0.2% | 0.129% | ss, -40 C | schematic, DCO bench, CI run | met |
-| ring supply sensitivity, -40 C (project) | <= 0.15 | 0.087 | ss | schematic, ring_supply bench | met |
-| static phase error, detector mismatch | +-25 ps | offset 6.06 ps at tt (ss 5.54, ff 5.55), nominal | tt | schematic, detector bench on divn's output stage (signoff sim, commit 22b1a3f) | 20 samples in CI |
-| duty cycle of the forwarded clock | 50 +- 3% | ss 49.59 to 50.54% (3 samples); nominal tt 49.83, ss 50.08, ff 49.76% | ss | schematic, buffer bench with the corrector and a current-fed stand-in of the DAC (signoff sim, commit 8c7338c) | 20 samples in CI |
-| lock time | <= 20 us | 19.06 us (ff 18.22, ss 18.35) | tt | model: twin on the measured curves of model-bench runs, replayed (logic fix branch) | model bench in CI |
-| temperature ramp | 0 unlocked, >= 1 hop, <= 100 ps | 0 cycles, 12 hops, 36.6 ps | tt | model, as above | model bench in CI |
-| bandwidths | 4 to 6 MHz, <= 1.5 MHz | 5.05 to 5.21 MHz, 1.356 MHz | tt | model, as above | model bench in CI |
-| jitter | <= 12 ps | 206 ps | tt | estimate: schematic .noise and ISF through the model, jitter bench (noise branch, commit bfc9bd4) | missed (pending) |
-| logic bench | 0 failures, >= 8 cases | 0 of 40 | - | RTL in Icarus around the model's plant, logic bench | met |
+| output range, lowest | <= 875 MHz | 777.9 MHz (tt 665.2 at 25 C) | ff, -40 C | schematic, DCO bench | met |
+| output range, highest | >= 1125 MHz | 1335.2 MHz (tt 1779 at 25 C) | ff, 105 C | schematic, DCO bench | met |
+| lowest frequency with margin (project) | <= 800 MHz | 777.9 MHz | ff, -40 C | schematic, DCO bench | met |
+| highest frequency with margin (project) | >= 1300 MHz | 1346.1 MHz | ss, 105 C | schematic, DCO bench | met |
+| band overlap | >= 0.333 | 0.474 (tt 0.483) | ss, -40 C | schematic, DCO bench | met |
+| supply sensitivity | <= 0.4 | 0.123 (tt 0.094 at 25 C) | ss, -40 C | schematic, DCO bench | met |
+| supply sensitivity, stretch | <= 0.15 | 0.094 | tt | schematic, DCO bench | met |
+| DCO settling error (project) | <= 0.1% | 0.058% | ss, -40 C | schematic, DCO bench | met |
+| DCO interpolation error (project) | <= 0.2% | 0.127% | ff, -40 C | schematic, DCO bench (direct reads on the whole DAC) | met |
+| static phase error | +-25 ps | -14.8 ps (tt -1.9, ff -11.8) | ss | schematic, loop bench run A | met |
+| power, analog | <= 14 mW | 4.87 mW (ss 4.10, ff 5.86) | tt | schematic, loop bench run B | met |
+| lock on transistors | locked | locked at tt, ss and ff | all | schematic, loop bench runs A and B | met |
+| model agreement | <= 20% | 8.24% (tt 6.67, ff 7.07) | ss | loop bench: run A against the model | met |
+| lock time | <= 20 us | 19.07 us (ss 18.26, ff 18.56) | tt | model on each corner's measured blocks | met |
+| temperature ramp | 0 unlocked, >= 1 hop, <= 100 ps | 0 cycles, 11 to 12 hops, 31.2 ps | ff | model | met |
+| bandwidths | 4 to 6 MHz, <= 1.5 MHz | 4.97 to 5.25 MHz, at most 1.396 MHz | tt, ss | model, N = 14, 16, 18 | met |
+| hop residual (project) | <= 5 LSB | 0.19 LSB | ff | model bench's ladder, schematic | met |
+| jitter | <= 12 ps | 206 ps | tt | estimate: schematic .noise and ISF through the model, jitter bench (commit bfc9bd4) | missed (pending) |
+| logic bench | 0 failures, >= 8 cases | 1 of 40 fails (hop_offset_wrong, F152) | - | RTL in Icarus around the model's plant on measured ladders, logic bench (commit b73fe38) | missed (pending) |
 | reset test | 0 unknown outputs | 0 | - | RTL, Icarus | met |
 | flow, logic power | - | not measured | - | flow not built | pending |
 
-The loop bench (signoff sim on commit 22b1a3f, schematic) locks and meets every loop row at tt and ss:
-static phase error 4.44 and -10.16 ps, power 4.87 and 4.10 mW, model agreement 0.55 and 7.98 %. At ff run B
-overshoots and the model agreement reads 29.5 % (failure note F136, pending). The model bench (signoff sim,
-schematic) reads lock times of 19.07 us at tt (before the detector bench change), 18.56 us at ss and ff.
+The detector's offset (nominal sample) reads 6.06 ps at tt, 5.54 at ss and 5.55 at ff, and the forwarded
+clock's nominal duty 49.83, 50.08 and 49.76% (detector and buffer benches, signoff sim on commit 22b1a3f); CI
+holds both over 20 mismatch samples a corner. The divider restarts within one DCO period of the reference
+edge at every ratio and corner (divider bench). The crossings of the corners are in `doc/crossings.rst`,
+with the cases they leave open.
 
-A whole CI run in a clean clone (commit 3047776) took 64 minutes for the spec check and 10 for the faults,
-against an aim of 30 (loop 26 to 45 CPU-minutes a corner, model 18 to 20, DCO 10 a run; failure notes F133
-and F134). Every row that failed in it is in `signoff/pending`, except ring_supply_sens, whose bench still
-wired d2s without its trim nodes; that was fixed after the run and met 0.084 at tt, -40 C (signoff sim).
-
-The divider restarts within one DCO period of the reference edge: the earliest and latest first edges of
-the window sweep are -264 and +593 ps at N = 16 at tt (0.857 DCO periods of the sweep), and every divider
-row is met at tt, ss and ff (divider bench, signoff sim). The bias holds I_BIAS/V_CM within 20.6 to 21.0%
-over temperature and a supply sensitivity of 0.024 to 0.029 (bias bench at tt, ss and ff).
+The loop bench starts both of its runs from the state in which the logic's twin, run from reset on the
+corner's measured tuning curve, enters PHASE_ACQ, so the P0 that the logic uses is the one it measured.
+The DCO bench reads its anchor points with the DAC stood in for by its summing stack on the swept current
+and checks the interpolation against direct reads on the whole DAC (78 to 136 CPU-s a run, against about
+600 before).
 
 Plots: `doc/tuning_tt.png` and `doc/lock_tt.png` are of the first loop's CI run and have not been made again
-for this DCO core; `doc/phase_noise_tt.png` is of the jitter bench at tt on the first loop's DCO core (estimate, commit d661d38).
+for this DCO core; `doc/phase_noise_tt.png` is of the jitter bench at tt on the first loop's DCO core
+(estimate, commit d661d38).
 
 ## Status
 
