@@ -897,3 +897,49 @@ F136. Run B overshoots at ff, and run A recovers faster than the model
    gain at ff is higher than the fit's: the lock point is band 2, code 449, where the fitted fine
    step is 154.7 kHz, and the model takes its gain from that fit. *Fix*: none yet. The rows
    lock_corners and model_agreement stay in the pending list at ff.
+
+Bench cost
+----------
+
+The CPU seconds below are ngspice's own (user plus system) on this machine with two to four other
+simulations running; the CI run that prompted them, on a fully loaded machine, read about 2.5 times
+more. The parts of a deck were timed by running the deck that signoff wrote, in its run folder's
+compatibility mode, with a CPU mark after each analysis (scratch).
+
+F155. Detector bench: most of a run is idle time and a slow DC sweep
+   *Symptom*: the CI run of commit 3047776 spent about 25 CPU-s on each of the detector bench's 60
+   runs. On commit 4df30fb one nominal run takes 7.5 CPU-s at tt, 8.8 at ss and 22.4 at ff
+   (``signoff sim signoff/plurell.toml detector --corner C --samples 0``). At tt the models take
+   0.4 s, the alignment 0.3 s, the ten bisection runs 5.5 s, the decision run 0.65 s and the DC sweep
+   that finds the noise bias 1.9 s; at ff the sweep takes 14.5 s. *Cause*: every 3 ns run of the
+   bisection spends its first 1.0 ns before the reference ramp starts and its last 0.45 ns after pd
+   is read, at the 2 ps step, and most runs have decided within 300 ps of clk. signoff runs ngspice in
+   its HSPICE mode ("Compatibility modes selected: hs a" in every log), in which a DC sweep solves
+   each point from scratch instead of from the point before, so each of the 433 points solves the
+   whole deck again; at ff, -40 C, refbuf's operating point fell back to gmin stepping at nearly every
+   point (130,806 Newton iterations). The same mode is the likely cause of F101.
+
+F156. Buffer bench: the read run is the cost
+   *Symptom*: about 45 CPU-s on each of the buffer bench's 63 runs in the same CI run. On commit
+   4df30fb one nominal run takes 15.3 CPU-s at tt (two search steps), 19.8 at ss and 22.6 at ff
+   (three each). At tt each 10 ns search run takes 1.4 to 1.8 s and the 85 ns read run 15.1 s: 9,623
+   time points at the 10 ps cap, 3.7 Newton iterations each, three quarters of the time in device
+   evaluation. *Cause*: the read run's step and its settling span, neither of which may be cut
+   (F135, row duty_settled); what remains is the solver, the search steps and the vectors kept.
+
+F157. Divider bench: releases held low longer than the counter needs
+   *Symptom*: 218 CPU-s at tt, 257 at ss and 223 at ff on commit 4df30fb (signoff sim, nominal), six
+   runs a CI. At tt the restart sweep takes 165 s (N = 16: 61 s, 25,596 time points; N = 14: 47 s;
+   N = 18: 56 s), the toggle search 18 s in two runs (nine runs at ss) and the two temperature ends
+   24 s. *Cause*: before each of the seven releases div_rst_n is held low for 20 to 24 DCO periods,
+   and for 40.8 before the first, where the counter clears within 7 div2 edges (14 periods) and the
+   logic itself holds it low for one reference period; the T/51 step applies throughout, and a
+   quarter of the points follow the clock source's breakpoints. The same holds in the model bench's
+   window deck (F158).
+
+F158. Model bench: each window run holds its divider low for 24 ns
+   *Symptom*: the model bench's divider window deck (8 phases at each of three ratios) takes 145
+   CPU-s at tt on commit 4df30fb (scratch, ``measure_windows`` on the divider bench's tt header and
+   cells). *Cause*: each of the 24 runs starts from the operating point, holds div_rst_n low for
+   HOLD_LOW = 24 ns and reads one landing about 21 ns later, so more than half of every run comes
+   before the release, where nothing is read.
