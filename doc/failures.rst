@@ -943,3 +943,13 @@ F158. Model bench: each window run holds its divider low for 24 ns
    cells). *Cause*: each of the 24 runs starts from the operating point, holds div_rst_n low for
    HOLD_LOW = 24 ns and reads one landing about 21 ns later, so more than half of every run comes
    before the release, where nothing is read.
+
+F159. Detector noise estimate hangs on the state of the second saff's latch
+   *Symptom*: with F155's change, in which nothing of the second saff changed, noise_ps at ff read
+   0.1325 ps against 0.1377 ps before (signoff sim, nominal). *Cause*: the set-reset latch of the
+   saff that .noise runs on has both inputs near VDD in the integrating state, so it holds either
+   decision, and the operating point before .noise lands in one state or the other as Newton happens
+   to go. Its gates load o1 and o2 differently in the two states: with q = 1 the estimate is 0.2133,
+   0.3735 and 0.1377 ps at tt, ss and ff, with q = 0 it is 0.2041, 0.3602 and 0.1325 ps (scratch,
+   the bench's deck with a nodeset on each state). Commit 4df30fb read q = 0 at tt and ss and q = 1
+   at ff.
