@@ -11,8 +11,8 @@ detector: aperture offset, decision time and timing noise of saff, driven by ref
 *      run and over an hour a CI (failure note F133).
 * offset_ps: the skew (d's rising crossing of VDD/2 at saff.d minus ref's at saff.clk) at which the
 *      decision flips; positive means d must arrive later than ref. One run aligns the two crossings,
-*      then ten 3 ns runs bisect d's delay over +-40 ps (0.08 ps). If the bracket does not hold the
-*      flip, no offset is printed and the run fails.
+*      then ten runs bisect d's delay over +-40 ps (0.08 ps). If the bracket does not hold the flip,
+*      no offset is printed and the run fails.
 * decision_ps: ref's crossing at saff.clk to pd's crossing, d 20 ps ahead of the flip.
 * noise_ps: an estimate from .noise (see the note before it), not a transient noise run.
 * Wire loads: those of analog/pll_analog.spice on ref_in, ref, div, pd and pdb.
@@ -20,7 +20,7 @@ Vdd vdd 0 {vdd}
 .param dly=0
 
 * ---- reference through the pad ----
-Vref src 0 pwl(0 0 1n 0 1.8n {vdd})
+Vref src 0 pwl(0 0 0.2n 0 1n {vdd})
 Rs src ref_in 50
 Cpad ref_in 0 1p
 Cw_ref_in ref_in 0 3.5f
@@ -35,7 +35,7 @@ Cw_lo lo 0 1f
 Vo1 o1 0 {vdd}
 Vph2 ph2 0 {vdd}
 Vphb phb 0 0
-Vdiv x3 0 pwl(0 {vdd} {1.3n+dly} {vdd} {1.35n+dly} 0)
+Vdiv x3 0 pwl(0 {vdd} {0.5n+dly} {vdd} {0.55n+dly} 0)
 XMPq  o2   x3   vdd  vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNq  o2   x3   0    0    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cw_o2 o2 0 1.1f
@@ -66,10 +66,15 @@ Cw_pdb pdb 0 1.25f
 * 1.6 ps later (tt, nominal sample), which the loop averages.
 .ic v(pd)=0 v(pdb)={vdd}
 
-* ---- a second saff for .noise: clk and d from DC sources ----
+* ---- a second saff for .noise: clk and d from DC sources, its own supply ----
+Vddn vddn 0 {vdd}
 Vnc nclk 0 0
 Vnd nd 0 dc 0.9 ac 1
-xn vdd 0 nclk nd nq nqb saff
+xn vddn 0 nclk nd nq nqb saff
+* The set-reset latch holds either decision while o1 and o2 integrate. Its state is pinned to q = 1,
+* whose load on o1 and o2 gives the larger noise estimate (3 to 5 %); unpinned, the operating point took
+* either state (F159).
+.nodeset v(nq)={vdd} v(nqb)=0
 Cw_nq nq 0 5f
 Cw_nqb nqb 0 1.25f
 .options method=trap
@@ -78,12 +83,17 @@ Cw_nqb nqb 0 1.25f
 set num_threads=1
 
 * ---- alignment of d's crossing onto ref's ----
-tran 5p 3n
+tran 5p 2.2n
 let vh = v(vdd)[0]/2
 meas tran a_ref when v(ref)=$&vh rise=1 > /dev/null
 meas tran a_div when v(div)=$&vh rise=1 > /dev/null
 let da = a_ref - a_div
+let te = a_ref + 0.9n
+let vlo = v(vdd)[0]/6
 set da_s = "$&da"
+set te_s = "$&te"
+set vh_s = "$&vh"
+set vlo_s = "$&vlo"
 destroy all
 setplot const
 let base = $da_s
@@ -96,21 +106,35 @@ let sk1 = 0
 let sk0 = 0
 
 * ---- bisection: pd = 1 while d comes early ----
+* pd is read 0.8 ns after ref's crossing, so a run ends 0.9 ns after it. A run stops sooner once the
+* decision is latched until clk falls: pd past VDD/2, or o2 below VDD/6 (o1 then stays high and pd
+* low). A stop before d's crossing is resumed.
 while k < 10
   setplot const
   let mid = (lo + hi)/2
   alterparam dly = $&mid
   reset
-  tran 2p 3n
+  stop when v(pd) > $vh_s
+  stop when v(xs.o2) < $vlo_s
+  tran 2p $te_s
+  delete all
   let vh = v(vdd)[0]/2
+  let b_div = -1
+  meas tran b_div when v(div)=$&vh rise=1 > /dev/null
+  if b_div < 0
+    resume
+  end
   meas tran b_ref when v(ref)=$&vh rise=1 > /dev/null
   meas tran b_div when v(div)=$&vh rise=1 > /dev/null
   let tq = b_ref + 0.8n
-  meas tran b_q find v(pd) at=$&tq > /dev/null
+  let nt = length(time)
+  let b_q = v(pd)[nt-1]
+  if time[nt-1] >= tq
+    meas tran b_q find v(pd) at=$&tq > /dev/null
+  end
   let s = b_div - b_ref
   set s_s = "$&s"
   set q_s = "$&b_q"
-  set vh_s = "$&vh"
   destroy all
   setplot const
   let s = $s_s
@@ -128,10 +152,14 @@ while k < 10
 end
 
 * ---- a clear decision: its time, the integration time and d's slope ----
+* The run stops once pd is past 0.9 VDD; every time below is read before that.
 let dd = lo - 20p
 alterparam dly = $&dd
 reset
-tran 2p 3n
+let vst = 1.8*$vh_s
+stop when v(pd) > $&vst
+tran 2p 2.2n
+delete all
 let vh = v(vdd)[0]/2
 let vo = v(vdd)[0] - 0.4
 let v3 = v(vdd)[0]*0.3
@@ -161,11 +189,15 @@ setplot const
 * (T_int: ref's crossing to o1 falling 0.4 V below VDD in the decision run) and divided by d's slope
 * (30 % to 70 % of VDD). The pair carries less current here than while it integrates, so the estimate
 * errs high.
+* The first saff and its drivers are switched off for the operating points below. signoff runs ngspice in
+* HSPICE mode, which solves every point of a DC sweep from scratch, and with them on the sweep took 15 of
+* the run's 22 CPU-s at ff (F155). The second saff has its own supply, so none of its points changes.
+alter Vdd dc = 0
 let gpos = 1
 let vcf = 0.7
 while gpos > 0
   op
-  let vdv = v(vdd)
+  let vdv = v(vddn)
   let vc = vcf*vdv/1.8
   alter Vnc dc = $&vc
   let dlo = 0.38*vdv
