@@ -11,7 +11,7 @@ Plurell divider bench
 * and ngspice stops with "timestep too small".
 .param fin=1e9 tr=50p mm0=1 mm1=0 td=12.8n pw=0.5 per=1
 .param tlaunch=380p                                 $ sky130_fd_sc_hd dfrtp_4 clock to Q at tt, 5 fF
-.options method=trap
+.options method=trap klu
 
 * ---- supply -------------------------------------------------------------------
 Vdd   vdd  0    {vdd}
@@ -114,8 +114,9 @@ let tlv = 380e-12
 * ==============================================================================
 * Seven releases, each 2T/7 later in the DCO's phase than the one before, so that together they
 * cover one div2 period (2T) and seven distinct phases within one DCO period. The first comes about
-* 0.75 T after a DCO edge, so that the edge that samples it is the next one (latency). rst_n is low
-* for about 22 ns between releases (the counter clears within 7 div2 edges). A landing is the first
+* 0.75 T after a DCO edge, so that the edge that samples it is the next one (latency). Before each
+* release rst_n is low for N + 2.3 periods, and the first comes N + 2.8 periods after the start. With
+* N + 0.3 periods, div rose at once after one release in seven at N = 14 (F157). A landing is the first
 * div rise after a release less the ideal reference edge: the launching reference edge plus N input
 * periods. After the last release, 6 divided periods must each be N input periods.
 let i = 0
@@ -124,10 +125,10 @@ while i lt nmode
   let nn = nmodev[i]
   let tp = 1/f
   let tstep = tp/51
-  let nper = floor(20e-9/tp + 0.5)
+  let nper = nn + 2
   let pp = (2*nper + 2/nsweep)*tp
   let phigh = (nn + 2)*tp
-  let tfirst = 2*nper*tp + 0.8*tp
+  let tfirst = (nn + 2.8)*tp
   let tlast = tfirst + (nsweep - 1)*pp
   let tstop = tlast + (7*nn + 4)*tp
   let mz = m0v[i]
@@ -256,7 +257,7 @@ end
 * Bisection on the input frequency; the N = 16 and N = 18 counts must hold (3 divided periods
 * each). N = 18 runs all five flops and the s5 branch of the feedback gate; N = 14's s3 branch is
 * the same series pair one flop earlier, and N = 14 is held at 875 MHz above. 4.0 GHz first (a
-* pass means at least 4.0 GHz), then 2.0 GHz, then three halvings (250 MHz or finer).
+* pass means at least 4.0 GHz), then 3.0 GHz, then halvings until the bracket is 250 MHz wide.
 let flo = 1e9
 let fhi = 4e9
 let ftry = 4e9
@@ -321,7 +322,10 @@ while j lt 5
   end
   let ftry = 0.5*(flo + fhi)
   if j eq 0
-    let ftry = 2e9
+    let ftry = 3e9
+  end
+  if fhi - flo lt 0.26e9
+    let j = 5
   end
   let j = j + 1
 end
