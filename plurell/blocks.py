@@ -21,8 +21,9 @@ MODE_LINES = {14: (0, 0), 16: (1, 0), 18: (0, 1)}      # (m0, m1) of divn
 # into 5 fF with a 50 ps clock edge, from the kit's Liberty (tt 1v80 25C, ss 1v60 100C, ff 1v95 n40C)
 RELEASE_DELAY = {"tt": 0.39e-9, "ss": 0.79e-9, "ff": 0.25e-9}
 
-# div_rst_n low this long before a release, so that the counter is cleared
-HOLD_LOW = 24e-9
+# div_rst_n low for N + HOLD_EXTRA DCO periods before a release, so that the counter is cleared; the
+# divider bench found N + 0.3 too short at N = 14 (F157)
+HOLD_EXTRA = 2
 
 
 # ---- deck heads --------------------------------------------------------------
@@ -32,7 +33,7 @@ def _head(c: ng.Corner, title: str) -> list[str]:
             f".include {c.header}",
             f".include {c.netlist}",
             f".include {ng.ROOT}/analog/pll_analog.spice",
-            ".options method=trap",
+            ".options method=trap klu",
             "Vdd vdd 0 {vdd}"]
 
 
@@ -139,7 +140,7 @@ def divider_deck(c: ng.Corner, phases: int = 8) -> str:
     for n in RATIOS:
         f = n * F_REF
         tp = 1.0 / f
-        t0 = HOLD_LOW + 0.3 * tp
+        t0 = (n + HOLD_EXTRA + 0.3) * tp
         m0, m1 = MODE_LINES[n]
         tstop = t0 + T_REF + 5 * tp
         ctl += ["setplot const",
