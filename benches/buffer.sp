@@ -2,7 +2,7 @@ Plurell buffer bench: DCO at 1.0 GHz, d2s + fcbuf + dcc into 150 fF, duty at the
 * ==============================================================================
 * buffer.sp                  forwarded-clock duty at 1.0 GHz, corrector settled
 * ==============================================================================
-.option method=trap
+.option method=trap klu
 
 * ---- supply, enable -----------------------------------------------------------
 Vdd   vdd  0    {vdd}
@@ -67,6 +67,7 @@ Ik p1 0 pulse(0 50u 0.1n 20p 20p 100p 1)
 
 .control
 set num_threads=1
+save v(fclk) v(ckfc) v(xdcc.vc) i(vafc)
 let tmp = vhp
 set vh = "$&tmp"
 
