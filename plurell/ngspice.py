@@ -68,11 +68,17 @@ class Corner:
 def log_errors(log: str) -> list[str]:
     """Lines of an ngspice log that void the run."""
     bad = []
+    # A deck's own "stop when" pauses a run and ngspice reports it as an interruption; as many of those
+    # as stops met are the deck's (the detector bench stops once a decision is latched).
+    stops = len(re.findall(r"condition met: stop", log, flags=re.IGNORECASE))
     for line in log.splitlines():
         low = line.lower()
         if any(re.search(p, low) for p in _ERROR_PATTERNS):
             # ngspice prints this harmless note for every unconnected kit option; it is not an error.
             if "warning" in low and "error" not in low:
+                continue
+            if low.strip() == "tran simulation interrupted" and stops > 0:
+                stops -= 1
                 continue
             bad.append(line.strip())
     return bad

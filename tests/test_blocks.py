@@ -146,3 +146,11 @@ def test_ladder_deck_sets_each_line_once_a_change():
     # band 0 code 0 to band 0 code 512: the 16 lowest thermometer lines rise, nothing else
     first = deck.split("\nop\n")[1]
     assert first.count("alter vft") == 16 and "alter vbt" not in first
+
+
+def test_deck_stops_are_not_errors():
+    from plurell.ngspice import log_errors
+    stopped = "1 : condition met: stop  when v(pd) > 0.9\ndoAnalyses: pause requested\n"
+    assert log_errors(stopped * 2 + "tran simulation interrupted\n" * 2) == []
+    assert log_errors(stopped + "tran simulation interrupted\n" * 2) == ["tran simulation interrupted"]
+    assert log_errors("tran simulation interrupted\n") == ["tran simulation interrupted"]
