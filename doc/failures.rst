@@ -918,6 +918,22 @@ F155. Detector bench: most of a run is idle time and a slow DC sweep
    each point from scratch instead of from the point before, so each of the 433 points solves the
    whole deck again; at ff, -40 C, refbuf's operating point fell back to gmin stepping at nearly every
    point (130,806 Newton iterations). The same mode is the likely cause of F101.
+   *Fix*: the stimulus starts 0.8 ns earlier (the circuit is quiet at its operating point until
+   then); a bisection run ends 0.9 ns after ref's crossing, and sooner once the decision is latched
+   until clk falls (pd past VDD/2, or o2 below VDD/6 with o1 high), where the old reading of pd 0.8 ns
+   after ref could only give the same answer; the decision run ends once pd passes 0.9 VDD. The
+   second saff has its own supply, and the first with its drivers is switched off before the sweep.
+   Side by side with commit 4df30fb (signoff sim, nominal, commit 6bd9ecc): 7.52 to 6.40 CPU-s at
+   tt, 8.80 to 6.40 at ss, 20.44 to 7.26 at ff. The bisection now takes 3.0 s at tt, and the sweep
+   2.5 s at tt and at ff (scratch profiles). The offset moved from 6.183 to 6.074 ps at tt, 5.073 to 5.108 at
+   ss and 5.423 to 5.421 at ff: near the flip pd is still rising at the reading, and the shifted time
+   grid decides one of the last runs the other way, so the bracket of 0.08 ps in d's delay (0.13 ps
+   in skew) lands beside the old one. The decision time moved by at most 0.02 ps. Over 20 mismatch
+   samples at tt (``--samples 20 -j 1``, 117 CPU-s) the offset's mean is 5.875 ps against 5.891 and
+   its sigma 3.405 against 3.402 ps, no sample moved by more than 0.11 ps, and the row reads -4.340 to
+   16.091 ps against -4.315 to 16.096. A search on the latch output's slope was weighed and not
+   made: at a fixed time o1 - o2 is linear in the skew over only about +-0.3 ps around a balance
+   near 0.47 V, not 0 V (scratch probes at tt).
 
 F156. Buffer bench: the read run is the cost
    *Symptom*: about 45 CPU-s on each of the buffer bench's 63 runs in the same CI run. On commit
@@ -926,6 +942,14 @@ F156. Buffer bench: the read run is the cost
    time points at the 10 ps cap, 3.7 Newton iterations each, three quarters of the time in device
    evaluation. *Cause*: the read run's step and its settling span, neither of which may be cut
    (F135, row duty_settled); what remains is the solver, the search steps and the vectors kept.
+   *Fix*: none that counts. KLU and keeping only the four vectors read leave every figure as it was;
+   side by side with commit 4df30fb the nominal runs took 17.9 against 16.9 CPU-s at tt, 16.9
+   against 17.0 at ss and 18.7 against 19.3 at ff, and 20 samples at tt 303 against 326 CPU-s
+   (``-j 1``), with the same rows (duty 48.789 to 50.726 %, settling at most 0.0210 %). Device
+   evaluation sets the cost: BSIM bypass ran 11 % faster but moved the frequency by 0.8 %, so it is
+   not used. ngspice cannot change the step cap within one transient, and a second transient from the
+   first one's state would need every node's voltage as an initial condition, which a deck cannot
+   collect. The read run at 10 ps over 0 to 85 ns therefore stays, about 13 CPU-s a run.
 
 F157. Divider bench: releases held low longer than the counter needs
    *Symptom*: 218 CPU-s at tt, 257 at ss and 223 at ff on commit 4df30fb (signoff sim, nominal), six
@@ -936,6 +960,16 @@ F157. Divider bench: releases held low longer than the counter needs
    logic itself holds it low for one reference period; the T/51 step applies throughout, and a
    quarter of the points follow the clock source's breakpoints. The same holds in the model bench's
    window deck (F158).
+   *Fix*: before each release div_rst_n is low for N + 2.3 DCO periods, and the first release comes
+   N + 2.8 periods after the start; the seven release phases are the same as before. With N + 0.3
+   periods one release in seven at N = 14 had div rise 0.27 ns after it (scratch, tt), so two more
+   periods are held. The deck runs KLU (the restart sweep alone took 144 against 160 CPU-s, with
+   every figure the same), and the toggle search goes from 4.0 GHz to 3.0 GHz and stops when its
+   bracket is 250 MHz wide, which takes four steps instead of five between 3.0 and 4.0 GHz. Side by
+   side with commit 4df30fb (signoff sim, nominal, commit 6bd9ecc): 190.7 to 159.9 CPU-s at tt,
+   222.6 to 177.3 at ss, 210.8 to 160.7 at ff. Every figure is within 0.13 ps of the old one and the
+   toggle limit is the same (4000, 3250 and 4000 MHz). The fault divider_select_swapped still
+   fails divider_window_16 (2.666 DCO periods at tt, signoff sim on a patched copy).
 
 F158. Model bench: each window run holds its divider low for 24 ns
    *Symptom*: the model bench's divider window deck (8 phases at each of three ratios) takes 145
@@ -943,6 +977,9 @@ F158. Model bench: each window run holds its divider low for 24 ns
    cells). *Cause*: each of the 24 runs starts from the operating point, holds div_rst_n low for
    HOLD_LOW = 24 ns and reads one landing about 21 ns later, so more than half of every run comes
    before the release, where nothing is read.
+   *Fix*: each run holds div_rst_n low for N + 2 DCO periods (HOLD_EXTRA) and runs KLU: 101 CPU-s at
+   tt. The landings at N = 14 and 16 are the old ones in another order (the phases are the same set),
+   and at N = 18 within 0.1 ps.
 
 F159. Detector noise estimate hangs on the state of the second saff's latch
    *Symptom*: with F155's change, in which nothing of the second saff changed, noise_ps at ff read
@@ -953,3 +990,5 @@ F159. Detector noise estimate hangs on the state of the second saff's latch
    0.3735 and 0.1377 ps at tt, ss and ff, with q = 0 it is 0.2041, 0.3602 and 0.1325 ps (scratch,
    the bench's deck with a nodeset on each state). Commit 4df30fb read q = 0 at tt and ss and q = 1
    at ff.
+   *Fix*: a nodeset pins the latch to q = 1, the larger estimate, at every corner (commit 6bd9ecc:
+   0.2133, 0.3735 and 0.1377 ps). Over 20 samples at tt every estimate is at least the old one.

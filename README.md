@@ -101,6 +101,11 @@ A whole CI run in a clean clone (commit 3047776) took 64 minutes for the spec ch
 against an aim of 30 (loop 26 to 45 CPU-minutes a corner, model 18 to 20, DCO 10 a run; failure notes F133
 and F134). Every row that failed in it is in `signoff/pending`, except ring_supply_sens, whose bench still
 wired d2s without its trim nodes; that was fixed after the run and met 0.084 at tt, -40 C (signoff sim).
+Since then one detector run costs 6.4 to 7.3 CPU-s (7.5 to 20.4 before) and one divider run 160 to 177
+CPU-s (191 to 223), each run beside its old deck on the same machine (signoff sim, nominal, commit
+6bd9ecc, failure notes F155, F157 and F159). The buffer bench is unchanged at 17 to 19 CPU-s a run, almost
+all of it the 85 ns read run at 10 ps (F156), so with its 63 runs the buffer and detector benches still
+need about twice the 30 CPU-minutes that the plan gives them. A whole CI run has not been made since.
 
 The divider restarts within one DCO period of the reference edge: the earliest and latest first edges of
 the window sweep are -264 and +593 ps at N = 16 at tt (0.857 DCO periods of the sweep), and every divider
