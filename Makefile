@@ -27,7 +27,9 @@ pytest:
 
 signoff:
 	@echo "== signoff/pending"; cat signoff/pending
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; rc=0; signoff run $$c || rc=$$?; \
+	  $(PYTHON) -m plurell.run_times build/signoff/$$(basename $$c .toml) || echo "run times not read"; \
+	  [ $$rc -eq 0 ] || exit $$rc; done
 
 loop:
 	signoff sim signoff/plurell.toml loop --corner tt

@@ -1,0 +1,36 @@
+# ==============================================================================
+# run_times.py                  wall time of each bench run folder
+# ==============================================================================
+"""Print the wall time of every run folder under a signoff output tree, from its files' times."""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+
+def run_folders(root: Path) -> list[Path]:
+    return sorted({p.parent for p in root.rglob("*.log")
+                   if p.parent.parent.parent.name == "spec"})
+
+
+def span_s(folder: Path) -> float:
+    times = [p.stat().st_mtime for p in folder.rglob("*") if p.is_file()]
+    return max(times) - min(times) if times else 0.0
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 1:
+        print("usage: python3 -m plurell.run_times BUILD_DIR", file=sys.stderr)
+        return 2
+    folders = run_folders(Path(argv[0]))
+    if not folders:
+        print(f"no run folders under {argv[0]}", file=sys.stderr)
+        return 1
+    print("wall seconds of each run (first to last file written; runs share the cores):")
+    for f in folders:
+        print(f"  {f.parent.name:<12} {f.name:<20} {span_s(f):8.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
