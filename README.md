@@ -105,6 +105,12 @@ The DCO bench reads its anchor points with the DAC stood in for by its summing s
 and checks the interpolation against direct reads on the whole DAC (78 to 136 CPU-s a run, against about
 600 before).
 
+A whole CI run in a clean clone with an empty HOME (`bash .ci/run`, commit 4c1d71a) ended SIGNOFF OPEN,
+with every failing row on `signoff/pending`: the spec check took 1465 s and the faults 666 s, 37 minutes in
+all, while other simulations shared the machine; the run before it (commit 3100f7c) took 29 minutes and
+differed only in the logic fault, which signoff asked to have listed. The loop bench is the long pole at
+20 to 23 minutes a corner of wall time, and the CI log prints every bench run's wall time.
+
 Plots: `doc/tuning_tt.png` and `doc/lock_tt.png` are of the first loop's CI run and have not been made again
 for this DCO core; `doc/phase_noise_tt.png` is of the jitter bench at tt on the first loop's DCO core
 (estimate, commit d661d38).
