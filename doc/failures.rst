@@ -933,6 +933,14 @@ F138. Run B with one trim run and an earlier start
    so the early read and the trim disagree; the tenth-cycle check also depends on where the reference
    lands. *Fix*: not kept; run B keeps its trims from a 40 ns start, read from 30 ns.
 
+F139. Run A at a tenth of its time-step limit moved the static phase error
+   *Symptom*: with the event-driven DCO stand-in, run A was tried with a 200 ps maximum step in place
+   of 20 ps (scratch run of the loop bench's run A at tt on the working tree after commit 4df30fb). It
+   cost 205 CPU-s against 290, but the static phase error read -7.84 ps against -1.89, the recovery
+   4045 ns against 3928 and the lock flag came at 3.33 us against 3.07. *Cause*: the transistor
+   detector's sampling is timed on the solver's points near the edges. *Fix*: not kept; run A keeps
+   T/50, and the stand-in's comment says why.
+
 Logic bench on the wider ladder
 -------------------------------
 
@@ -982,7 +990,7 @@ F152. A hop with HOP_OFFSET 16 LSB wrong exceeds 100 ps at -40 C
    and the twin (bit-exact in tests/test_rtl_twin.py, lock times on every fit unchanged): the case
    still read 120 ps (logic bench, signoff sim at tt on commit 6e1d4e7 with the change), because the
    warm start leaves the logic's P0 at 14 000, so the logic's own p is about 15 500 and the gear never
-   engages. The change was not kept. The case stays in as a miss.
+   engages. Applied to the calibration hop as well, the same gear had moved the twin's worst lock time on the ss_m40 fit from 18.22 to 20.03 us (tests/test_sequencer.py), so it was tried on drift hops only. The change was not kept. The case stays in as a miss.
 
 Crossings of the corners
 ------------------------
