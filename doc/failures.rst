@@ -726,6 +726,64 @@ F67. The DCO group's operating point diverged once the corrector was joined into
    slowed the DCO bench's settling: 0.117% at ss, -40 C with it (CI run of commit 14b9bc8), 0.060%
    without it (DCO bench, signoff sim at ss, -40 C on commit d25a7fb).
 
+F145. Joined as it stood, the corrector still stopped the preset and slowed the DCO bench
+   *Symptom*: with the corrector of F67 (its .ic included) placed in dco_core on commit 4df30fb, the loop
+   bench's preset operating point at tt (``python3 benches/preset_op.py`` on a DCO bench run folder)
+   ran 48 CPU-minutes without a result and was stopped; without the corrector it converges in 3.1 CPU-s.
+   The DCO bench read dco_settling = 0.120 % at ss, -40 C (limit 0.1 %) on the first point at 1.89 V
+   (band 0, code 0, read 14 ns after a settled start against 40 ns), where the same commit without
+   the corrector reads 0.045 % (``signoff sim ... dco --corner ss --at temp=-40``). *Cause*: the
+   corrector's loop is closed at DC through the d2s latch (F65, F67), and an .ic never applies to a
+   plain operating point. In the DCO bench the .ic put vc at 0.9 V at every supply, 45 mV below its
+   settled 0.944 V at 1.89 V, and its walk back moved the ring's load between the two reads.
+   *Fix*: a corrector with a DC point of its own, at zero trim, and no .ic (F146 to F149).
+
+F146. A coupled slicer on fclk sliced at its own output's average
+   *Symptom*: in the first form of the fix (the slicer coupled from fclk through a capacitor and
+   self-biased, a second inverter for the opposite phase, the integrator comparing the two) the settled
+   duty was 49.86 % at tt, 50.49 % at ss and 49.59 % at ff, against 49.83, 50.03 and 49.79 % before
+   (scratch copies of the dcc bench deck). *Cause*: a self-biased input rests at the average of its
+   inverter's output, not at the trip point, and the trip point lies -31 to +11 mV from VDD/2 over the
+   corners. The slicing level on fclk moved by that much (+11 mV at tt, +29 mV at ss, -11 mV at ff),
+   and fclk's 40 ps edges turned it into -0.28, +0.58 and -0.64 % of duty. *Fix*: the slicer stays on
+   fclk without coupling, and the coupling follows it, where the slicer's sharp rail-to-rail edges make
+   the bias level harmless (same decks: 50.07, 50.32 and 50.18 %).
+
+F147. Trim referred to the mirror's diode, then to mid-supply
+   *Symptom*: with the trim pair's reference and the integrator's leak on the mirror's diode node x1,
+   the duty at ss jumped to 49.3 % and then crept to 50.3 % over 400 ns (settle_ns 200 to 240, scratch
+   copies of the dcc bench deck); the same tail stayed with the leak removed. With both on the
+   mid-supply divider vm instead, the operating point left vc 17, 7 and 25 mV below vm at tt, ss and
+   ff, and the DCO bench's 1.89 V first point at ss, -40 C read 0.127 % (scratch one-run copy of its
+   deck). *Cause*: x1 answers the input pair at once, so it formed a proportional path that took most
+   of the error and left the rest to the integrator at about a fifth of its speed. At vm, the mirror's
+   output side works at 0.9 V across it against about 1.06 V on the diode side, so the integrator sinks
+   current at balance and the leak settles below zero trim. *Fix*: xr, a replica of the diode on its
+   own 2.7 uA, is the reference of both: x1 equals it at balance, and it does not follow the pair. The
+   operating point lies within 0.6 mV of zero trim at tt, ss and ff, and the dcc bench settles in 40 ns.
+
+F148. The buffer bench's start redrew its own sample
+   *Symptom*: the buffer bench's .ic put vc at VDD/2, about 0.35 V below zero trim of the new corrector
+   (xr near 1.25 V). A first replacement took xr from a plain operating point and set the .ic to it by
+   ``alterparam`` and ``reset``; at ss, sample 19 then started at vc = 1.158 V against its xr of 1.234 V,
+   and duty_settled read 0.172 % (``signoff sim ... buffer --corner ss``, 20 samples). *Cause*:
+   ``reset`` parses the deck again and draws the mismatch again, so the point read belonged to another
+   sample. *Fix*: the sense nodes start equal by .ic, and a bench switch holds vc at xr for the first
+   10 ps of every run, which keeps the old start at zero trim in every sample (max 0.040 %, same run).
+
+F149. The coupled phases kicked the integrator at a start, then spread the duty
+   *Symptom*: with 34 fF coupling, 200 kohm self-bias and W = 1 um inverters, the DCO bench's 1.89 V
+   first point at ss, -40 C read 0.087 % (0.045 % without the corrector, scratch one-run deck): vc fell
+   30 mV in the first 14 ns and came back by 40 ns. Halving the inverters and taking 9 fF brought that
+   to 0.062 %, but the buffer bench at ss spread the duty by 0.76 % sigma (48.05 to 52.62 %, 20
+   samples) against 0.42 % before. *Cause*: at the operating point the slicer's output rests at a rail,
+   so after the clock starts each coupled gate swings to one side of its trip point only, until its
+   self-bias recentres it (about 9 ns), and the integrator slews on a full-scale error meanwhile. The
+   half-width inverters were slow into their sense and bias resistors, and their mismatch moved each
+   branch's skew by up to 1.2 % of duty (sample 19 against the nominal run). *Fix*: W = 1 um inverters
+   with 20 fF and 100 kohm, which recentre in about 3 ns as well: 0.066 % on the same DCO point, and
+   0.48 % sigma (48.94 to 51.85 %) at ss.
+
 DCO noise
 ---------
 
