@@ -38,8 +38,9 @@ xd2s_fc vdd vss p1 n1 ck_fc fc_gp fc_gn d2s
 xd2s_dv vdd vss p2 n2 ck_dv dv_gp dv_gn d2s
 xd2s_dm vdd vss p3 n3 ck_dm dm_gp dm_gn d2s
 xfcbuf vdd vss ck_fc fclk fcbuf
-* The duty-cycle corrector (analog/dcc.spice) is not joined here yet: with it, the operating point of
-* the whole pll_analog level did not converge (F67), so the buffer bench holds it beside its own chain.
+* duty-cycle corrector: trims the forwarded-clock d2s from the duty at fclk. Its sense is coupled through
+* capacitors, so its DC point is its own, at zero trim, and the level's operating point needs no .ic (F145).
+xdcc vdd vss fclk fc_gp fc_gn dcc
 * dummy load on the third d2s: about the clock input of div2 (a kit inverter pair)
 XMdmn ck_dmo ck_dm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ dummy load like div2's input
 XMdmp ck_dmo ck_dm vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ dummy load like div2's input
@@ -57,6 +58,8 @@ Cw_p3 p3 vss 4.25f $ ring stage 3 output to the next stage and its d2s: about 25
 Cw_n3 n3 vss 4.25f $ ring stage 3 output to the next stage and its d2s: about 25 um on met1/met2
 Cw_ck_fc ck_fc vss 2.75f $ d2s to fcbuf: about 15 um on met1/met2
 Cw_ck_dm ck_dm vss 2.00f $ dummy d2s output: about 10 um on met1/met2
+Cw_fc_gp fc_gp vss 1.25f $ corrector trim to the d2s: about 5 um on met1/met2
+Cw_fc_gn fc_gn vss 1.25f $ corrector trim to the d2s: about 5 um on met1/met2
 .ends dco_core
 
 * divider: TSPC divide-by-2 and the TSPC counter of 7, 8 or 9, which retimes the release and its

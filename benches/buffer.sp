@@ -59,9 +59,14 @@ XLdmp ldm ckdm vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872
 
 * ---- kick, corrector start --------------------------------------------------
 Ik p1 0 pulse(0 50u 0.1n 20p 20p 100p 1)
-* The corrector's integrator and sense nodes start at mid-supply in every run, as if it had been running
-* before the kick. Its own start from the operating point is the dcc bench's.
-.ic v(xdcc.vc)={vdd/2} v(xdcc.s1)={vdd/2} v(xdcc.s2)={vdd/2}
+* The corrector starts at zero trim in every run, as if it had been running before the kick: its sense
+* nodes are equal and its integrator sits at its reference xr, held there by a switch that opens 10 ps
+* after the start. An .ic cannot follow xr, which moves with each sample's mismatch. Its own start
+* from the operating point is the dcc bench's.
+.ic v(xdcc.s1)={vdd/2} v(xdcc.s2)={vdd/2} v(xdcc.s1b)={vdd/2} v(xdcc.s2b)={vdd/2}
+Vzt   zt   0    pwl(0 1 10p 0)
+Szt   xdcc.vc xdcc.xr zt 0 swzero
+.model swzero sw(vt=0.5 vh=0 ron=1k roff=1e12)
 
 .csparam vhp = {vdd}
 

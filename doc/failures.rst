@@ -719,12 +719,13 @@ F67. The DCO group's operating point diverged once the corrector was joined into
    converge without it, by true gmin stepping. The loop bench's preset, a plain operating point of the
    whole pll_analog level, did not: dynamic and true gmin stepping and source stepping all failed, with
    or without a .nodeset on the integrator (run B's preset at tt in a CI run of commit 14b9bc8, more than
-   20 CPU-minutes, and a scratch copy of it). *Fix, for now*: the corrector is not joined into dco_core
-   in this landing; the buffer bench holds it beside its own d2s and fcbuf, so duty_cycle is measured
-   on that chain and not on the analog level. A DC point that the corrector defines by itself (a weak
-   leak across its integrator, sized for the duty error it leaves) is the next step. The corrector also
-   slowed the DCO bench's settling: 0.117% at ss, -40 C with it (CI run of commit 14b9bc8), 0.060%
-   without it (DCO bench, signoff sim at ss, -40 C on commit d25a7fb).
+   20 CPU-minutes, and a scratch copy of it). The corrector was then held out of dco_core, and the
+   buffer bench measured it beside its own d2s and fcbuf. *Fix*: the corrector now has a DC point of
+   its own, at zero trim, without an .ic: its sense is coupled through capacitors after the slicer, and
+   its integrator leaks to a replica of the mirror's diode (F145 to F149). It is joined into dco_core
+   again, and the preset converges at tt, ss and ff. The corrector also slowed the DCO bench's
+   settling: 0.117% at ss, -40 C with it (CI run of commit 14b9bc8), 0.060% without it (DCO bench,
+   signoff sim at ss, -40 C on commit d25a7fb).
 
 F145. Joined as it stood, the corrector still stopped the preset and slowed the DCO bench
    *Symptom*: with the corrector of F67 (its .ic included) placed in dco_core on commit 4df30fb, the loop
