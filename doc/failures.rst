@@ -737,7 +737,11 @@ F145. Joined as it stood, the corrector still stopped the preset and slowed the 
    corrector's loop is closed at DC through the d2s latch (F65, F67), and an .ic never applies to a
    plain operating point. In the DCO bench the .ic put vc at 0.9 V at every supply, 45 mV below its
    settled 0.944 V at 1.89 V, and its walk back moved the ring's load between the two reads.
-   *Fix*: a corrector with a DC point of its own, at zero trim, and no .ic (F146 to F149).
+   *Fix*: a corrector with a DC point of its own, at zero trim, and no .ic (F146 to F149). On commit
+   e0a9e58 (schematic) the preset converges in 3.1, 3.6 and 11.5 CPU-s at tt, ss and ff, with vc within
+   0.6 mV of xr (``python3 benches/preset_op.py`` on each corner's DCO bench run folder), and
+   dco_settling reads 0.036, 0.063 and 0.020 % at tt, ss and ff, worst temperature, every other DCO
+   row met (``signoff sim signoff/plurell.toml dco --corner C``).
 
 F146. A coupled slicer on fclk sliced at its own output's average
    *Symptom*: in the first form of the fix (the slicer coupled from fclk through a capacitor and
@@ -783,7 +787,9 @@ F149. The coupled phases kicked the integrator at a start, then spread the duty
    half-width inverters were slow into their sense and bias resistors, and their mismatch moved each
    branch's skew by up to 1.2 % of duty (sample 19 against the nominal run). *Fix*: W = 1 um inverters
    with 20 fF and 100 kohm, which recentre in about 3 ns as well: 0.066 % on the same DCO point, and
-   0.48 % sigma (48.94 to 51.85 %) at ss.
+   0.48 % sigma (48.94 to 51.85 %) at ss. On commit e0a9e58 the buffer bench (20 samples) reads
+   49.05 to 51.20 % at tt, 48.94 to 51.85 % at ss and 49.05 to 50.78 % at ff, duty_settled at most
+   0.018 %, and the dcc bench settles to 49.99, 50.26 and 49.97 % in 40, 60 and 40 ns.
 
 DCO noise
 ---------
