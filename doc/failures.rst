@@ -1057,6 +1057,18 @@ F152. A hop with HOP_OFFSET 16 LSB wrong exceeds 100 ps at -40 C
    warm start leaves the logic's P0 at 14 000, so the logic's own p is about 15 500 and the gear never
    engages. Applied to the calibration hop as well, the same gear had moved the twin's worst lock time on the ss_m40 fit from 18.22 to 20.03 us (tests/test_sequencer.py), so it was tried on drift hops only. The change was not kept. The case stays in as a miss.
 
+F165. Model bench: the band ladder runs 64 operating points of the whole DCO group
+   *Symptom*: the ladder deck of the model bench took 38 s at ss and 114 s at ff of wall time in the
+   band_cell_short fault run of the CI run of commit 4c1d71a, a third of that run at ff; the fault
+   phase waits for it twice, because signoff gives each fault two cores. *Cause*: every one of the
+   64 points (each band at codes 0 and 512) was an operating point of the whole dco_core from
+   scratch, and the ring and replica loop send each one through gmin stepping. *Fix*: one DC sweep of
+   the bias and DAC alone through the 64 points, as the tuning sweep does (the ring's gates draw no
+   current from vn). On the tt and ff cells of that CI run it takes 4.7 and 3.8 CPU-s (scratch runs of
+   the new deck). vn reads 5 to 7 mV lower than on the whole group, because the replica and op-amp
+   load the bias there, but the band steps move by at most 0.11 LSB (tt: 511.89 to 512.11 LSB against
+   511.89 to 512.00), and on the band_cell_short copy the hop residual reads 31.4 LSB against 31.6.
+
 Crossings of the corners
 ------------------------
 

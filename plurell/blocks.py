@@ -207,30 +207,34 @@ def ladder_points() -> list[tuple[int, int]]:
 
 
 def ladder_deck(c: ng.Corner) -> str:
-    """dco_core with every DAC line on a source through 2 kohm, and one operating point at every
-    band's codes 0 and 512, printing the summing node vn."""
+    """The bias and DAC of dco_core swept through every band's codes 0 and 512 in one DC sweep,
+    printing the summing node vn.
+
+    The ring, replica and buffers are left out, as in the tuning sweep: their gates draw no current
+    from vn, and one operating point of the whole group a point cost up to 1.8 CPU-s at ff (F165)."""
+    from .tuning import line_sources
+
+    pts = ladder_points()
+    ports = " ".join(["vdd", "0", "vcmp", "vpc"] + ng.CODE_LINES + ["vn"])
     lines = [f"* model bench: band ladder at {c.name}",
              f".include {c.header}",
              f".include {c.netlist}",
-             f".include {ng.ROOT}/analog/pll_analog.spice",
              "Vsup vdd 0 {vdd}",
-             "Ven en_s 0 {vdd}", "Ren en_s en 2k",
-             "Cload fclk 0 150f",
-             "xdiv2 vdd 0 ck_dv q2 div2",
-             "Cw_ck_dv ck_dv 0 2.75f", "Cw_q2 q2 0 2.75f"]
-    for n in ng.CODE_LINES:
-        lines += [f"V{n} {n}_s 0 0", f"R{n} {n}_s {n} 2k"]
-    ports = " ".join(["vdd", "0", "en"] + ng.CODE_LINES + ["fclk", "ck_dv"])
-    lines.append(f"xp {ports} dco_core")
-    ctl = [".control", "set num_threads=1"]
-    state: dict[str, int] = {}
-    for k, (b, code) in enumerate(ladder_points()):
-        for n, x in ng.code_levels(b, code).items():
-            if state.get(n) != x:
-                ctl.append(f"alter v{n} dc={c.vdd if x else 0}")
-                state[n] = x
-        ctl += ["op", f"echo \"LAD {k} $&v(xp.vn)\"", "destroy all"]
-    ctl += [".endc", ".end"]
+             "Ven en_s 0 {vdd}", "Ren en_s en 2k"]
+    lines += line_sources([ng.code_levels(b, code) for b, code in pts])
+    lines += ["Vidx idx 0 0",
+              "xbias vdd 0 en vcmp vpc bias",
+              f"xdac {ports} dac"]
+    ctl = [".control", "set num_threads=1",
+           f"dc vidx 0 {len(pts) - 1} 1",
+           "let vnv = v(vn)",
+           "let k = 0",
+           f"while k < {len(pts)}",
+           "  let x = vnv[k]",
+           "  echo \"LAD $&k $&x\"",
+           "  let k = k + 1",
+           "end",
+           ".endc", ".end"]
     return "\n".join(lines + ctl) + "\n"
 
 

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from plurell import blocks as B
+from plurell import ngspice as ng
 from plurell.ngspice import SimulationError
 
 
@@ -138,14 +139,30 @@ def test_ladder_bad_lines_fail(case):
         B.parse_ladder(log)
 
 
-def test_ladder_deck_sets_each_line_once_a_change():
+def test_ladder_deck_sweeps_every_point_once():
+    import re
+
     class C:
         name, header, netlist, vdd = "tt", "h.spice", "n.spice", 1.8
     deck = B.ladder_deck(C)
-    assert deck.count("\nop\n") == 64
+    assert "dc vidx 0 63 1" in deck and "\nop\n" not in deck
+
+    def level(line: str, idx: int) -> int:
+        m = re.search(r"pwl\(v\(idx\), ([^)]*)\)", line)
+        if m is None:
+            return int(line.split("*")[-1])
+        knees = [float(x) for x in m.group(1).split(",")]
+        pts = dict(zip(knees[0::2], knees[1::2]))
+        below = max(k for k in pts if k <= idx)
+        return int(pts[below])
+    src = {ln.split()[0][1:]: ln for ln in deck.splitlines() if ln.startswith("B")}
+    assert set(src) == set(ng.CODE_LINES)
     # band 0 code 0 to band 0 code 512: the 16 lowest thermometer lines rise, nothing else
-    first = deck.split("\nop\n")[1]
-    assert first.count("alter vft") == 16 and "alter vbt" not in first
+    rose = {n for n, ln in src.items() if level(ln, 1) != level(ln, 0)}
+    assert rose == {f"ft{k}" for k in range(16)}
+    # band 1 code 512 (point 2) to band 1 code 0 (point 3): the same lines fall, band line 0 stays up
+    assert {n for n, ln in src.items() if level(ln, 3) != level(ln, 2)} == rose
+    assert level(src["bt0"], 2) == 1 and level(src["bt0"], 1) == 0
 
 
 def test_deck_stops_are_not_errors():
