@@ -1,6 +1,6 @@
 # Plurell: build, benches and checks.
 #   make setup                 install every apt and pip package the project uses
-#   make test                  what CI runs: pytest, then `signoff run` on every configuration in signoff/
+#   make test                  what CI runs: pytest beside `signoff run` on every configuration in signoff/
 #   make loop                  the closed transistor loop at typical, printing its figures
 #   make bench BENCH=dco CORNER=tt   any bench at any corner (signoff sim)
 #   make sweeps                the longer sweeps outside CI (recorded in doc/sweeps.rst)
@@ -20,7 +20,14 @@ setup:
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $(APT_PACKAGES)
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
-test: pytest signoff
+# pytest runs beside signoff, so that its two CPU-minutes overlap the benches; its log is printed when both end.
+test:
+	@mkdir -p build; rm -f build/pytest.log
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pid=$$!; \
+	  rc=0; $(MAKE) --no-print-directory signoff || rc=$$?; \
+	  prc=0; wait $$pid || prc=$$?; \
+	  echo "== pytest (run beside signoff)"; cat build/pytest.log; \
+	  [ $$prc -eq 0 ] || { echo "pytest failed"; exit $$prc; }; exit $$rc
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -52,7 +52,7 @@ reaches.
 ```
 make setup                     # installs every apt and pip package the project uses
 make loop                      # the closed loop at typical (signoff sim ... loop --corner tt), printing its figures
-make test                      # what CI runs: pytest, then signoff run on every configuration in signoff/
+make test                      # what CI runs: pytest beside signoff run on every configuration in signoff/
 make bench BENCH=dco CORNER=ss # any bench at any corner
 make loop-swaps                # the behavioural closure and the swaps to transistors, group by group
 make crossings                 # each block's bench at the crossings of the corners (doc/crossings.rst)
