@@ -1064,10 +1064,11 @@ F165. Model bench: the band ladder runs 64 operating points of the whole DCO gro
    64 points (each band at codes 0 and 512) was an operating point of the whole dco_core from
    scratch, and the ring and replica loop send each one through gmin stepping. *Fix*: one DC sweep of
    the bias and DAC alone through the 64 points, as the tuning sweep does (the ring's gates draw no
-   current from vn). On the tt and ff cells of that CI run it takes 4.7 and 3.8 CPU-s (scratch runs of
-   the new deck). vn reads 5 to 7 mV lower than on the whole group, because the replica and op-amp
-   load the bias there, but the band steps move by at most 0.11 LSB (tt: 511.89 to 512.11 LSB against
-   511.89 to 512.00), and on the band_cell_short copy the hop residual reads 31.4 LSB against 31.6.
+   current from vn). On the tt and ff cells of that CI run, in signoff's compatibility mode (hs a),
+   the new deck takes 18.2 and 6.7 CPU-s and reads every vn exactly as the old deck did, so the band
+   steps (511.89 to 512.00 LSB at tt) and the hop residual are unchanged; on the band_cell_short copy
+   at tt the hop residual reads 31.6 LSB as before (scratch runs of the new deck). Run without that
+   mode, the same deck reads vn 5 to 7 mV lower, with the band steps within 0.11 LSB.
 
 Crossings of the corners
 ------------------------
