@@ -1062,7 +1062,7 @@ F165. Model bench: the band ladder runs 64 operating points of the whole DCO gro
    band_cell_short fault run of the CI run of commit 4c1d71a, a third of that run at ff; the fault
    phase waits for it twice, because signoff gives each fault two cores. *Cause*: every one of the
    64 points (each band at codes 0 and 512) was an operating point of the whole dco_core from
-   scratch, and the ring and replica loop send each one through gmin stepping. *Fix*: one DC sweep of
+   scratch, and each went through dynamic gmin stepping (the log of that run). *Fix*: one DC sweep of
    the bias and DAC alone through the 64 points, as the tuning sweep does (the ring's gates draw no
    current from vn). On the tt and ff cells of that CI run, in signoff's compatibility mode (hs a),
    the new deck takes 18.2 and 6.7 CPU-s and reads every vn exactly as the old deck did, so the band

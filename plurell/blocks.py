@@ -211,7 +211,7 @@ def ladder_deck(c: ng.Corner) -> str:
     printing the summing node vn.
 
     The ring, replica and buffers are left out, as in the tuning sweep: their gates draw no current
-    from vn, and one operating point of the whole group a point cost up to 1.8 CPU-s at ff (F165)."""
+    from vn, and an operating point of the whole group at each point went through gmin stepping (F165)."""
     from .tuning import line_sources
 
     pts = ladder_points()
