@@ -742,6 +742,10 @@ F145. Joined as it stood, the corrector still stopped the preset and slowed the 
    0.6 mV of xr (``python3 benches/preset_op.py`` on each corner's DCO bench run folder), and
    dco_settling reads 0.036, 0.063 and 0.020 % at tt, ss and ff, worst temperature, every other DCO
    row met (``signoff sim signoff/plurell.toml dco --corner C``).
+   With the corrector joined, the loop bench locks at every corner (signoff sim signoff/plurell.toml
+   loop --corner C on commit 2b583c4, schematic): static phase error -0.19, -8.06 and -14.63 ps, power
+   5.13, 4.33 and 6.17 mW, model agreement 5.57, 8.91 and 9.50 % at tt, ss and ff, and 692 to 932
+   CPU-s a corner.
 
 F146. A coupled slicer on fclk sliced at its own output's average
    *Symptom*: in the first form of the fix (the slicer coupled from fclk through a capacitor and
