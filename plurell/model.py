@@ -599,6 +599,12 @@ FAIL_BOUND_CYCLES = 2 + BIAS_WAIT_CYCLES + 2 * (
 HOP_SLEW_CYCLES = 16               # first cycles of a hop or calibration hop: 4 x kp, 8 x ki of the
 HOP_KP_SHIFT = 2                   # acquisition gear, so an unlearnt band step is taken out
 HOP_KI_SHIFT = 3                   # quickly; the lock window starts after them
+# A drift hop keeps those gains for 24 cycles, scaled by p = 16384, 8192 and 4096 (8 cycles
+# each) in place of the lock position: a HOP_OFFSET error is an error in LSB, and its phase
+# slope grows as 1/p, so below p = 16384 the boost must not shrink with p. The first cycle
+# after a hop holds the filter, because its decision was taken in the old band.
+HOP_DRIFT_CYCLES = 24
+HOP_P = 16384
 CAL_SKIP_LOW = 480 * 64            # calibration hop down from below, up from above: the far
 CAL_SKIP_HIGH = 544 * 64           # code stays 32 LSB or more inside the fine range
 FINE_RESET = 512 * 64
@@ -820,6 +826,7 @@ class Twin:
         self.integ, self.code = 0, 0
         self.kp_gain, self.ki_gain = KP_ACQ, KI_ACQ
         self.slew_cnt, self.slew, self.sq, self.boost = 0, 0, 0, 0
+        self.p_fix, self.p_shift = 0, 0
         # lock detector
         self.cyc, self.qcnt, self.imin, self.imax = 0, 0, 0xFFFF, 0
         self.pd_prev, self.run_len = 0, 0
@@ -858,6 +865,8 @@ class Twin:
 
         # comb: filter gains and lock position
         p = self.p0 + BAND_STEP * band + (integ >> FRAC_BITS)
+        if self.p_fix:
+            p = HOP_P >> self.p_shift
         kp = (self.kp_gain * p) >> 16
         ki = (self.ki_gain * p) >> 16
         ki = 1 if ki == 0 and self.ki_gain != 0 else ki
@@ -908,7 +917,7 @@ class Twin:
         p0_load, p0_val, hop_load, hop_val = 0, 0, 0, 0
         pmeas_n = self.pmeas
         hop_now, hop_preset = 0, 0
-        fault = 0
+        fault, warm_miss = 0, 0
 
         def probe_start(b, c):
             nonlocal band_n, scode_n, ph_n, tmr_n, first_n, nev_n, kev_n
@@ -932,7 +941,13 @@ class Twin:
         elif st == S_BIAS_WAIT:
             if self.wait_cnt == BIAS_WAIT_CYCLES - 1:
                 if self.warm:
-                    state_n = S_PHASE_ACQ
+                    # the chord of the fine search around the preset measures the gain
+                    b_w = self.band_preset if (self.fine_preset >> FRAC_BITS) >= 512 \
+                        else self.band_preset - 1
+                    b_w = 0 if b_w < 0 else (30 if b_w > 30 else b_w)
+                    state_n, fph_n, sar_n, retry_n = S_FINE_SEARCH, 0, b_w, 0
+                    base_n, span_n, refined_n = BAND_STEP * b_w, BRACKET, 0
+                    probe_start(b_w, 0)
                 else:
                     state_n = S_BAND_SEARCH
                     sar_n, sbit_n, retry_n = 0, 4, 0
@@ -968,7 +983,9 @@ class Twin:
                         kev_n, nev_n = kk, nk
                         done = ev and kk >= RATE_MIN and (nk & 1) == 0
                     if done:
-                        if self.fph == 0:
+                        if self.warm and ((self.fph == 0) == bool(self.fast)):
+                            warm_miss = 1
+                        elif self.fph == 0:
                             if self.fast:
                                 if self.sar == 0 and not self.refined:
                                     fail_set = 1
@@ -988,7 +1005,10 @@ class Twin:
                             else:
                                 nb_n, kb_n, fph_n, tmr_n = nk, kk, 2, 0
                     elif self.tmr == PROBE_LIMIT:
-                        fault = 1
+                        if self.warm:
+                            warm_miss = 1
+                        else:
+                            fault = 1
             elif self.fph == 2:
                 if self.tmr == DIVIDE_CYCLES - 1:
                     x = self.na * self.kb
@@ -1000,7 +1020,12 @@ class Twin:
                     p_chord = q2 if not self.refined else self.pmeas
                     if not self.refined:
                         pmeas_n = q2
-                    if not self.refined and q2 < P_REFINE:
+                    if self.warm:
+                        p0v = q2 - BAND_STEP * self.band_preset - (self.fine_preset >> FRAC_BITS)
+                        p0_load, p0_val = 1, (0 if p0v < 0 else p0v)
+                        fph_n = 3
+                        probe_start(self.band_preset, self.fine_preset >> FRAC_BITS)
+                    elif not self.refined and q2 < P_REFINE:
                         c_pos = pos - (q2 >> 6)
                         c_pos = 0 if c_pos < 0 else c_pos
                         base_n, refined_n, fph_n = c_pos, 1, 0
@@ -1080,6 +1105,9 @@ class Twin:
                 hop_inc = 1
                 state_n = S_LOCKED
 
+        if warm_miss:
+            fph_n = 3
+            probe_start(self.band_preset, self.fine_preset >> FRAC_BITS)
         if fault:
             if self.retry:
                 fail_set = 1
@@ -1092,7 +1120,7 @@ class Twin:
             state_n = S_FAIL
         if state_n == S_FAIL:
             band_n, scode_n = 0, 0
-        if st in (S_RESET, S_BIAS_WAIT) and state_n != S_BAND_SEARCH:
+        if st in (S_RESET, S_BIAS_WAIT) and state_n not in (S_BAND_SEARCH, S_FINE_SEARCH):
             band_n = self.band_preset
         if state_n == S_LOCKED and st != S_LOCKED:
             retry_n = 0
@@ -1124,26 +1152,27 @@ class Twin:
             boost_n = 0
         else:
             boost_n = self.boost
-        hop_slew = state_n in (S_CAL_HOP, S_HOP) and boost_n and tmr_n < HOP_SLEW_CYCLES
+        hop_slew = state_n == S_CAL_HOP and boost_n and tmr_n < HOP_SLEW_CYCLES
+        drift_boost = state_n == S_HOP and boost_n and tmr_n < HOP_DRIFT_CYCLES
         long_run = trk and run_n >= LONG_RUN
         if state_n == S_LOCKED:
             kpg = self.kp_trk
             kig = (0xFFFF if self.ki_trk > 32767 else self.ki_trk << 1) if long_run else self.ki_trk
         elif slew_n:
             kpg, kig = kp_slew, ki_slew
-        elif hop_slew:
+        elif hop_slew or drift_boost:
             kpg, kig = min(self.kp_acq << HOP_KP_SHIFT, 0xFFFF), min(self.ki_acq << HOP_KI_SHIFT, 0xFFFF)
         else:
             kpg, kig = self.kp_acq, self.ki_acq
 
         # filter
-        if st in (S_RESET, S_BIAS_WAIT):
+        if st in (S_RESET, S_BIAS_WAIT) or (st == S_FINE_SEARCH and self.fph == 3 and self.warm):
             integ_n = code_n = self.fine_preset
         elif st in (S_BAND_SEARCH, S_FINE_SEARCH, S_FAIL):
             integ_n = code_n = self.scode << FRAC_BITS
         elif hop_now:
             integ_n = code_n = hop_preset
-        elif st in running:
+        elif st in running and not (st == S_HOP and self.tmr == 0):
             e = -1 if pd else 1
             i_sum = integ + e * ki
             integ_n = 0 if i_sum < 0 else (I_MAX if i_sum > I_MAX else i_sum)
@@ -1202,6 +1231,7 @@ class Twin:
         self.integ, self.code = integ_n, code_n
         self.slew_cnt, self.slew, self.kp_gain, self.ki_gain = slew_cnt_n, slew_n, kpg, kig
         self.sq, self.boost = sq_n, boost_n
+        self.p_fix, self.p_shift = (1, (tmr_n >> 3) & 3) if drift_boost else (0, 0)
         self.sr2, self.sr1 = self.sr1, n_rise & 15
 
         # registers (after the logic that used their old values)

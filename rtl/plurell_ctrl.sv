@@ -4,7 +4,7 @@
 //
 //  state  name         div_rst_n  codes                 gear           leaves for
 //  0      RESET        0          BAND, FINE presets    -              BIAS_WAIT
-//  1      BIAS_WAIT    0          BAND, FINE presets    -              BAND_SEARCH, PHASE_ACQ (warm)
+//  1      BIAS_WAIT    0          BAND, FINE presets    -              BAND_SEARCH, FINE_SEARCH (warm)
 //  2      BAND_SEARCH  probes     trial band, code 512  -              FINE_SEARCH
 //  3      FINE_SEARCH  probes     bracket ends, landing -              PHASE_ACQ, FAIL
 //  4      CAL_HOP      1          filter                acquisition    LOCKED (out and back)
@@ -13,9 +13,11 @@
 //  7      HOP          1          filter                acquisition    LOCKED
 //  8      FAIL         0          band 0, code 0        -              restart only
 //
-//  A slip below LOCKED, a loss, or a probe or hop that times out starts the search again once
-//  (after a warm start a loss goes back to PHASE_ACQ); a second failed pass, a reference outside
-//  the ladder or a rail in band 0 or 31 sets FAIL.
+//  A warm start takes the fine search's chord around its preset, for P0 only, and enters
+//  PHASE_ACQ at the preset; if the chord misses, P0 is kept. A slip below LOCKED, a loss, or a
+//  probe or hop that times out starts the search again once (after a warm start a loss goes back
+//  to PHASE_ACQ); a second failed pass, a reference outside the ladder or a rail in band 0 or 31
+//  sets FAIL.
 //
 //  addr  register    access  fields
 //  0x0   CTRL        RW      [0] enable (1)  [2:1] n_sel (01; 11 ignored)  [3] warm (0)  [4] restart
@@ -26,7 +28,7 @@
 //  0x5   GAIN_ACQ_I  RW      48
 //  0x6   GAIN_TRK_P  RW      180
 //  0x7   GAIN_TRK_I  RW      11
-//  0x8   P0          RW      lock-position offset, LSB (14000); the fine search writes it
+//  0x8   P0          RW      lock-position offset, LSB (14000); every fine search writes it
 //  0x9   HOP_OFFSET  RW      Q10.6 (32768); every settled hop refines it
 //  0xA   LOCK_TIME   RO      cycles from BIAS_WAIT to the first LOCKED
 //  0xB   SLEW        RW      [7:0] slew gear cycles (128)
@@ -83,6 +85,7 @@ module plurell_ctrl (
   localparam logic [15:0] CAL_SKIP_LOW   = 16'd30720;  // 480 LSB: calibration hops go down from
   localparam logic [15:0] CAL_SKIP_HIGH  = 16'd34816;  // below, up from above, 32 LSB off a rail
   localparam logic [15:0] I_MAX          = 16'hFFFF;
+  localparam logic [8:0]  HOP_DRIFT_END  = 9'd24;      // drift hop: boost at p 16384, 8192, 4096
   localparam int          LOSS_RUN       = 512;
 
   typedef enum logic [3:0] {
@@ -305,12 +308,15 @@ module plurell_ctrl (
   logic [13:0] base_n;
   logic [10:0] span_n;
   logic        refined_n;
-  logic        hop_now, fault, fail_set, hop_inc, start_seq, done;
+  logic        hop_now, fault, fail_set, hop_inc, start_seq, done, warm_miss;
   logic        railed, rail_end, slip_armed, cal_up, cal_down, cal_done, cal_done_n;
   logic [7:0]  slew_cnt;
   logic [4:0]  sar_v;
   logic [16:0] hop_sum;
   logic signed [17:0] hop_dif;
+  logic [4:0]  warm_band;
+  logic [9:0]  warm_code;
+  logic signed [18:0] warm_p0;
 
   assign railed     = (integ == 16'd0) || (integ == I_MAX);
   assign rail_end   = (integ == 16'd0 && band_cur == 5'd0) || (integ == I_MAX && band_cur == 5'd31);
@@ -323,6 +329,13 @@ module plurell_ctrl (
   assign done       = ev && (kk >= RATE_MIN) && !nk[0];
   assign meas       = hup ? ((href >= integ) ? href - integ : 16'd0)
                           : ((integ >= href) ? integ - href : 16'd0);
+
+  // warm start: the bracket that holds the preset between its ends
+  assign warm_code = fine_preset[15:6];
+  assign warm_band = (!warm_code[9] && band_preset != 5'd0) ? band_preset - 5'd1
+                   : (band_preset == 5'd31) ? 5'd30 : band_preset;
+  assign warm_p0   = $signed({3'b0, q2_fin}) - $signed({5'b0, band_preset, 9'b0})
+                   - $signed({9'b0, warm_code});
 
   // hop arithmetic: the integral moves by HOP_OFFSET against the band step
   logic        hop_up;
@@ -368,6 +381,7 @@ module plurell_ctrl (
     hop_ref     = integ;
     hop_off_cur = hop_offset;
     fault       = 1'b0;
+    warm_miss   = 1'b0;
 
     if (!enable)                     state_n = S_RESET;
     else if (restart || nsel_change) state_n = S_BIAS_WAIT;
@@ -377,8 +391,22 @@ module plurell_ctrl (
 
         S_BIAS_WAIT:
           if (wait_cnt == BIAS_WAIT_LAST) begin
-            if (warm) state_n = S_PHASE_ACQ;
-            else begin
+            if (warm) begin
+              state_n   = S_FINE_SEARCH;
+              fph_n     = F_LOW;
+              sar_n     = warm_band;
+              retry_n   = 1'b0;
+              band_n    = warm_band;
+              scode_n   = 10'd0;
+              base_n    = {warm_band, 9'b0};
+              span_n    = BRACKET;
+              refined_n = 1'b0;
+              ph_n      = 1'b0;
+              tmr_n     = 9'd0;
+              first_n   = 1'b0;
+              nev_n     = 6'd0;
+              kev_n     = 8'd0;
+            end else begin
               state_n = S_BAND_SEARCH;
               sar_n   = 5'd0;
               sbit_n  = 3'd4;
@@ -440,7 +468,8 @@ module plurell_ctrl (
                   nev_n = nk;
                 end
                 if (first && done) begin
-                  if (fph == F_LOW) begin
+                  if (warm && (fph == F_LOW) == fast) warm_miss = 1'b1;
+                  else if (fph == F_LOW) begin
                     if (fast) begin
                       if (sar == 5'd0 && !refined) fail_set = 1'b1;
                       else                         fault    = 1'b1;
@@ -472,7 +501,10 @@ module plurell_ctrl (
                       tmr_n = 9'd0;
                     end
                   end
-                end else if (tmr == PROBE_LIMIT) fault = 1'b1;
+                end else if (tmr == PROBE_LIMIT) begin
+                  if (warm) warm_miss = 1'b1;
+                  else      fault     = 1'b1;
+                end
               end
             F_DIVIDE:
               if (tmr == DIVIDE_LAST) begin
@@ -483,7 +515,13 @@ module plurell_ctrl (
                 nev_n   = 6'd0;
                 kev_n   = 8'd0;
                 // a second chord from p/64 LSB below, where the curve bends at low p
-                if (!refined && q2_fin < P_REFINE) begin
+                if (warm) begin
+                  p0_load  = 1'b1;
+                  p0_value = (warm_p0 < 0) ? 16'd0 : warm_p0[15:0];
+                  fph_n    = F_LAND;
+                  band_n   = band_preset;
+                  scode_n  = warm_code;
+                end else if (!refined && q2_fin < P_REFINE) begin
                   base_n    = c_pos;
                   span_n    = 11'({sar, 9'b0} + 14'(BRACKET) - c_pos);
                   refined_n = 1'b1;
@@ -570,6 +608,18 @@ module plurell_ctrl (
       endcase
     end
 
+    // a warm start whose chord misses keeps P0 and settles at its preset
+    if (warm_miss) begin
+      fph_n   = F_LAND;
+      band_n  = band_preset;
+      scode_n = warm_code;
+      ph_n    = 1'b0;
+      tmr_n   = 9'd0;
+      first_n = 1'b0;
+      nev_n   = 6'd0;
+      kev_n   = 8'd0;
+    end
+
     if (hop_now) begin
       band_n = hop_up ? band_cur + 5'd1 : band_cur - 5'd1;
       href_n = integ;
@@ -600,7 +650,8 @@ module plurell_ctrl (
       band_n  = 5'd0;
       scode_n = 10'd0;
     end
-    if ((state == S_RESET || state == S_BIAS_WAIT) && state_n != S_BAND_SEARCH)
+    if ((state == S_RESET || state == S_BIAS_WAIT) && state_n != S_BAND_SEARCH
+        && state_n != S_FINE_SEARCH)
       band_n = band_preset;
     if (state_n == S_LOCKED && state != S_LOCKED) retry_n = 1'b0;
     if (state_n == S_BAND_SEARCH) cal_done_n = 1'b0;
@@ -727,14 +778,19 @@ module plurell_ctrl (
   // the first 16 cycles of a hop from LOCKED or PHASE_ACQ: four times kp and eight times ki of the
   // acquisition gear, so a band step that HOP_OFFSET does not match yet is taken out before the
   // phase runs off; the lock window starts after them
+  // A drift hop keeps the boost for 24 cycles and scales it by p = 16384, 8192, 4096 (8 cycles
+  // each) in place of the lock position. A HOP_OFFSET error is in LSB and its phase slope grows
+  // as 1/p, so the boost must not shrink with p below 16384.
   logic [15:0] kp_hop, ki_hop, ki_long;
-  logic        hop_boost, boost_n;
+  logic        hop_boost, drift_boost, boost_n, p_fix;
+  logic [1:0]  p_shift;
   assign kp_hop     = (kp_acq > 16'd16383) ? 16'hFFFF : {kp_acq[13:0], 2'b00};
   assign ki_hop     = (ki_acq > 16'd8191) ? 16'hFFFF : {ki_acq[12:0], 3'b000};
   assign boost_n    = ((state == S_LOCKED || state == S_PHASE_ACQ)
                        && (state_n == S_CAL_HOP || state_n == S_HOP)) ? 1'b1
                     : (state == S_PHASE_ACQ) ? 1'b0 : boost;
-  assign hop_boost  = (state_n == S_CAL_HOP || state_n == S_HOP) && boost_n && (tmr_n < 9'd16);
+  assign drift_boost = (state_n == S_HOP) && boost_n && (tmr_n < HOP_DRIFT_END);
+  assign hop_boost   = ((state_n == S_CAL_HOP) && boost_n && (tmr_n < 9'd16)) || drift_boost;
   assign ki_long    = (ki_trk > 16'd32767) ? 16'hFFFF : {ki_trk[14:0], 1'b0};
   assign kp_slew    = (kp_acq > 16'd8191) ? 16'hFFFF : {kp_acq[12:0], 3'b000};
   assign ki_slew    = (ki_acq > 16'd16383) ? 16'hFFFF : {ki_acq[13:0], 2'b00};
@@ -758,11 +814,15 @@ module plurell_ctrl (
       slew     <= 1'b0;
       sq       <= 5'd0;
       boost    <= 1'b0;
+      p_fix    <= 1'b0;
+      p_shift  <= 2'd0;
     end else begin
       slew_cnt <= slew_cnt_n;
       slew     <= slew_n;
       sq       <= sq_n;
       boost    <= boost_n;
+      p_fix    <= drift_boost;
+      p_shift  <= drift_boost ? tmr_n[4:3] : 2'd0;
       kp_gain  <= (state_n == S_LOCKED) ? kp_trk : slew_n ? kp_slew : hop_boost ? kp_hop : kp_acq;
       ki_gain  <= (state_n == S_LOCKED) ? (long_run ? ki_long : ki_trk) : slew_n ? ki_slew : hop_boost ? ki_hop : ki_acq;
     end
@@ -772,16 +832,21 @@ module plurell_ctrl (
   always_comb begin
     f_load   = 1'b1;
     f_preset = {scode, 6'b0};
-    if (state == S_RESET || state == S_BIAS_WAIT) f_preset = fine_preset;
+    if (state == S_RESET || state == S_BIAS_WAIT
+        || (state == S_FINE_SEARCH && fph == F_LAND && warm)) f_preset = fine_preset;
     else if (state == S_BAND_SEARCH || state == S_FINE_SEARCH || state == S_FAIL) ;
     else if (hop_now) f_preset = hop_preset;
     else              f_load   = 1'b0;
   end
 
+  // the first decision after a drift hop was taken in the old band: the filter holds on it
+  logic f_run;
+  assign f_run = running && !(state == S_HOP && tmr == 9'd0);
+
   plurell_filter u_filter (
     .clk(clk_ref), .rst_n(rst_ref_n),
-    .load(f_load), .run(running), .preset(f_preset), .pd(pd_q),
-    .p0, .band(band_cur), .kp_gain, .ki_gain,
+    .load(f_load), .run(f_run), .preset(f_preset), .pd(pd_q),
+    .p0, .band(band_cur), .p_fix, .p_shift, .kp_gain, .ki_gain,
     .integ, .code, .kp
   );
 

@@ -52,14 +52,20 @@ MUTANTS = [
      "second chord taken above the first landing"),
     ("plurell_ctrl.sv", "(slew && !balanced && slew_cnt_n != 8'hFF)", "1'b0", "tb_twin",
      "slew gear ends without a balanced block"),
-    ("plurell_ctrl.sv", "(tmr_n < 9'd16);", "(tmr_n < 9'd15);", "tb_twin",
+    ("plurell_ctrl.sv", "(tmr_n < 9'd16))", "(tmr_n < 9'd15))", "tb_twin",
      "hop boost one cycle short"),
+    ("plurell_ctrl.sv", "p_shift  <= drift_boost ? tmr_n[4:3] : 2'd0;", "p_shift  <= 2'd0;", "tb_twin",
+     "drift hop boost without its taper"),
+    ("plurell_ctrl.sv", "assign f_run = running && !(state == S_HOP && tmr == 9'd0);",
+     "assign f_run = running;", "tb_twin", "filter steps on the decision taken before a drift hop"),
     ("plurell_ctrl.sv", "end else if (!warm && !cal_done && (cal_up || cal_down)) begin",
      "end else if (1'b0) begin", "tb_twin", "no calibration after a lock where none fitted"),
     ("plurell_ctrl.sv", "      if (sar == 5'd30) fail_set = 1'b1;", "      if (sar == 5'd31) fail_set = 1'b1;",
      "tb_twin", "no FAIL above band 31 on the first pass"),
-    ("plurell_ctrl.sv", "p0_load  = 1'b1;", "p0_load  = 1'b0;", "tb_twin",
-     "the measured gain never reaches P0"),
+    ("plurell_ctrl.sv", "p0_load  = 1'b1;\n                  p0_value = (p0_raw", "p0_load  = 1'b0;\n"
+     "                  p0_value = (p0_raw", "tb_twin", "the measured gain never reaches P0"),
+    ("plurell_ctrl.sv", "p0_value = (warm_p0 < 0) ? 16'd0 : warm_p0[15:0];", "p0_value = p0;", "tb_twin",
+     "a warm start keeps the P0 it had"),
 ]
 
 

@@ -87,6 +87,11 @@ always @(clk_ref) div_clk <= #(T - div_lead) (clk_ref && div_gate);
 logic pd_next = 1'b0;
 always @(posedge clk_ref) #2 pd = pd_next;
 
+// A warm start takes the fine search's chord first: wait for the divider's release into PHASE_ACQ.
+task automatic wait_phase_acq();
+  do @(posedge div_rst_n); while (u_dut.state != 4'd5);
+endtask
+
 // ---- output decoding ----
 function automatic int ones31(input logic [30:0] v);
   int n = 0;
@@ -113,6 +118,8 @@ int m_run = 0;               // run of equal decisions in LOCKED
 bit m_pd_prev = 1'b0, m_long = 1'b0;
 bit model_on = 1'b0;         // compare DUT and model
 int st_mid = 0;              // DUT state sampled mid-cycle (before the next rising edge)
+bit probe_mid = 1'b0;        // ... and a warm start's chord probing then (codes not the loop's)
+bit probe_was = 1'b0;
 bit pd_cap = 1'b0;           // pd as the DUT captures it on the falling edge
 
 function automatic int sat_q10_6(input int v);
@@ -159,12 +166,12 @@ always @(posedge clk_ref) begin
   if (u_dut.rst_ref_n === 1'b1) begin
     if (st_mid == ST_PHASE_ACQ || st_mid == ST_LOCKED)
       model_filter_step(pd_cap, st_mid == ST_LOCKED);
-    else if (st_mid == ST_RESET || st_mid == ST_BIAS_WAIT) begin
+    else if (st_mid == ST_RESET || st_mid == ST_BIAS_WAIT || st_mid == ST_FINE_SEARCH) begin
       m_I = mr_fine;
       m_code = mr_fine;
     end
     #1;
-    if (model_on) begin
+    if (model_on && !probe_mid) begin
       check(u_dut.integ === 16'(m_I), $sformatf("integral %0d, model %0d", u_dut.integ, m_I));
       check(u_dut.code === 16'(m_code), $sformatf("code %0d, model %0d", u_dut.code, m_code));
     end
@@ -173,10 +180,12 @@ end
 always @(negedge clk_ref) begin
   pd_cap = pd;
   st_mid = int'(u_dut.state);
+  probe_was = probe_mid;
+  probe_mid = (st_mid == ST_FINE_SEARCH && u_dut.fph != 2'd3);
   if (u_dut.rst_ref_n === 1'b1) begin
     model_sd_step();
     #1;
-    if (model_on) begin
+    if (model_on && !probe_was) begin
       check(is_therm31(fine_th), "fine_th is a thermometer");
       check(fine_from_pins() == m_y, $sformatf("fine code %0d, model %0d", fine_from_pins(), m_y));
     end

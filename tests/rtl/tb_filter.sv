@@ -40,7 +40,7 @@ module tb_filter;
     // pd = 1: I = 32768 - 8 = 32760, code = 32760 - 263 = 32497, y = 32497 >> 6 = 507, r = 49
     // p = 14000 + 8192 + 511 = 22703; kp = 263, ki = 8
     // pd = 0: I = 32768, code = 32768 + 263 = 33031, s = 33080, y = 516, r = 56
-    @(posedge div_rst_n);
+    wait_phase_acq();
     check(u_dut.state == 4'd5, "warm start enters PHASE_ACQ");
     #3 pd_next = 0;
     @(posedge clk_ref); #1;
@@ -72,7 +72,7 @@ module tb_filter;
     pd_next = 0;
     repeat (3) @(posedge clk_ref);
     model_on = 1;                                // BIAS_WAIT reloads I and code from here on
-    @(posedge div_rst_n);
+    wait_phase_acq();
     repeat (12) @(posedge clk_ref);              // pd = 0: up to the top rail
     #3 pd_next = 1;
     repeat (12) @(posedge clk_ref);              // pd = 1: down to the bottom rail

@@ -2,7 +2,8 @@
 // running at the reference rate (no slip) unless a pulse is dropped on purpose. The filter is
 // compared with the bench's reference model all along (both gears, across the shift).
 //   1. warm start: BIAS_WAIT lasts 320 cycles, en_dco 32 cycles after en_bias, the codes show
-//      the presets, div_rst_n rises on a reference rising edge into PHASE_ACQ;
+//      the presets; the chord's probe sees no event from this divider, so P0 is kept, and
+//      div_rst_n rises on a reference rising edge into PHASE_ACQ;
 //   2. no lock with pd density 13/16 (quarter test), nor with 12/16 and a large KI (the
 //      integral's span test);
 //   3. after a restart with the reset gains: no lock at 13/16, then a balanced sequence locks
@@ -75,7 +76,9 @@ module tb_lock;
     check(ones31(band_th) == 16 && fine_from_pins() == 512, "BIAS_WAIT: codes at the presets (band 16, fine 512)");
     @(posedge div_rst_n);
     c1 = cyc;
-    check(c1 - c0 == 320, $sformatf("BIAS_WAIT lasts %0d cycles (320)", c1 - c0));
+    check(c1 - c0 == 320 + 12 && u_dut.state == 4'(ST_FINE_SEARCH),
+          $sformatf("BIAS_WAIT lasts %0d cycles (320), then the chord's probe settles 12", c1 - c0 - 12));
+    wait_phase_acq();
     check($realtime - 8.0 == 16.0 * $floor(($realtime - 8.0) / 16.0),
           $sformatf("div_rst_n rises on a reference rising edge (%0.3f ns)", $realtime));
     check(u_dut.state == 4'(ST_PHASE_ACQ) && locked === 1'b0, "warm start: PHASE_ACQ, not locked");
@@ -94,7 +97,7 @@ module tb_lock;
     apb_write(R_KI_ACQ, 16'(mr_ki_acq));
     repeat (2) @(posedge clk_ref);
     model_on = 1;
-    @(posedge div_rst_n);
+    wait_phase_acq();
     drive_pattern(16'b0001_1111_1111_1111, 16, 300);
     check(n_locks == 0, "no lock at density 13/16 (KI 24)");
     c0 = cyc;
@@ -149,7 +152,7 @@ module tb_lock;
     model_on = 0;
     apb_write(R_SLEW, 16'd16);
     apb_write(R_CTRL, 16'h001B);                 // restart, warm start kept
-    @(posedge div_rst_n);                        // entry into PHASE_ACQ
+    wait_phase_acq();
     @(negedge clk_ref);
     check(u_dut.kp_gain == 16'(8 * mr_kp_acq) && u_dut.ki_gain == 16'(4 * mr_ki_acq),
           $sformatf("slew gear at entry: kp gain %0d (8 x %0d), ki gain %0d (4 x %0d)", u_dut.kp_gain, mr_kp_acq, u_dut.ki_gain, mr_ki_acq));
