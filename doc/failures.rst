@@ -1055,7 +1055,58 @@ F152. A hop with HOP_OFFSET 16 LSB wrong exceeds 100 ps at -40 C
    and the twin (bit-exact in tests/test_rtl_twin.py, lock times on every fit unchanged): the case
    still read 120 ps (logic bench, signoff sim at tt on commit 6e1d4e7 with the change), because the
    warm start leaves the logic's P0 at 14 000, so the logic's own p is about 15 500 and the gear never
-   engages. Applied to the calibration hop as well, the same gear had moved the twin's worst lock time on the ss_m40 fit from 18.22 to 20.03 us (tests/test_sequencer.py), so it was tried on drift hops only. The change was not kept. The case stays in as a miss.
+   engages. Applied to the calibration hop as well, the same gear had moved the twin's worst lock time on the ss_m40 fit from 18.22 to 20.03 us (tests/test_sequencer.py), so it was tried on drift hops only. The change was not kept.
+   *Outcome*: mended by F160 to F162. The case reads 81 ps with HOP_OFFSET refined to 519.9 LSB
+   (logic bench, ``signoff sim signoff/plurell.toml logic --corner tt``, commit 33e46e7, 40 of 40
+   cases met).
+
+F160. A warm start leaves the gain normalisation at its reset value
+   *Symptom*: in hop_offset_wrong the logic's lock position is about 15 500 against the plant's
+   6 900, so every gear runs 2.3 times too fast (F152). *Cause*: only the fine search writes P0,
+   and a warm start skipped it. A calibration hop cannot stand in for it. It measures the band step
+   in fine LSB, which is about 512 at any lock position, and not the fine step against the
+   frequency. *Fix*: a warm start takes the fine search's first chord around its preset (band b
+   code 0 to band b + 1 code 1023, with b one band lower when the preset code is below 512), writes
+   P0 as the chord's p less the preset position, settles 12 cycles at the preset and enters
+   PHASE_ACQ there. If the chord misses (an end on the wrong side, or a probe at its limit), P0 is
+   kept and the warm start goes on from its preset. In a scratch twin run of the case on the tt
+   fits, P0 reads 5115, so the logic's p is 6939, and the lock comes 662 cycles after the release
+   against 528. The same run then reads 559 to 843 ps in the hop over 20 seeds, which F161 takes up.
+   The loop bench is not affected, because its wrapper presets the state and P0 directly.
+
+F161. With its own P0 the logic's hop boost is too weak at low lock positions
+   *Symptom*: after F160 the hop with HOP_OFFSET 16 LSB wrong reads 559 to 843 ps over 20 seeds
+   (scratch twin runs of the case), against at most 35 ps with HOP_OFFSET right. *Cause*: the hop's
+   boost scales with p like every gear, so at p = 6 900 it is 5 LSB of kp and 0.63 LSB a cycle of
+   ki, while 16 LSB there ramps the phase 37 ps a cycle. The error is in LSB, and its phase slope
+   grows as 1/p. *Attempt, not kept*: one more kp shift and two more ki shifts below p = 8192, and
+   one more ki shift below 16384. The 16 LSB case stayed within 85 ps over 12 seeds, but with
+   HOP_OFFSET right the boost's integral swung by 3 LSB a side, and where the boost ended on a
+   swing the phase ran to 243 ps (seed 9). Halving the gains in 8-cycle steps after the boost
+   brought that to 78 ps, but on straight tuning lines the 16 LSB hop read 152 ps at p = 8300,
+   just above the step where the lift halves (scratch twin harness, warm start at band 8 code 800
+   or 224, drift into a hop up or down, 4 seeds a point). *Fix*: a drift hop boosts with p fixed at
+   16384, 8192 and 4096 for 8 cycles each in place of the lock position, so its gains in LSB are
+   those of the old boost at p = 16384 at every lock position and then taper. Calibration hops keep
+   the old gear, so the lock times do not move. With F162 the case reads 81 to 85 ps over 20 seeds
+   and at most 53 ps with HOP_OFFSET right (scratch twin runs).
+
+F162. The first decision after a drift hop is taken in the old band
+   *Symptom*: with the fixed-p boost of F161 and a 16-cycle boost, 2 of 20 seeds read 120 ps
+   against 76 to 91 for the rest (scratch twin runs of the case). *Cause*: the decision that the
+   filter uses at the first rising edge after a hop was sampled before the new band acted. When it
+   said fast, the boosted kp moved the code 12 LSB further from the lock for a cycle. *Fix*: the
+   filter holds for that one cycle. The same 20 seeds then read at most 91 ps, and 85 ps with the
+   final taper.
+
+F163. The unit benches took the first release of the divider for the entry into PHASE_ACQ
+   *Symptom*: after F160, tb_filter and tb_lock failed (``python3 -m pytest -q tests/test_rtl.py``)
+   with the integral and the code against the reference model during the chord's probes, and with
+   state FINE_SEARCH at the first rise of div_rst_n. tb_cosim_wrap failed the same way
+   (tests/test_cosim.py). *Cause*: the benches waited for that rise to enter PHASE_ACQ. *Fix*: a shared task waits for the rise into PHASE_ACQ, the reference model
+   skips the probe cycles, and tb_lock checks that the chord's probe starts 332 cycles after en_bias
+   (BIAS_WAIT, then the probe's settling). The benches' divider stand-in gives no event, so the
+   chord misses and P0 keeps what the bench wrote. The hand-worked steps of tb_filter still hold.
 
 Crossings of the corners
 ------------------------

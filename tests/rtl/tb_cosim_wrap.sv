@@ -1,7 +1,7 @@
 // tb_cosim_wrap: the d_cosim wrapper benches/cosim/plurell_cosim.sv in Icarus alone.
 // Compiled with a warm.svh that the test writes (full, or only the three required values):
 // the host's writes reach the IP's registers before BIAS_WAIT ends, the IP enters PHASE_ACQ
-// with them, every one of the 74 output nodes carries the IP port bit of the documented order,
+// with them after the warm start's chord, every one of the 74 output nodes carries the IP port bit of the documented order,
 // and `lost` rises after a loss (lock on a balanced pd, then 512 equal decisions).
 // Compile order: the wrapper first (it includes warm.svh and sets the timescale), rtl/, this.
 `timescale 1ns/1ps
@@ -40,7 +40,9 @@ module tb_cosim_wrap;
   initial begin
     #3 din[2] = 0;
     #50 din[2] = 1;
-    @(posedge u_w.u_ctrl.div_rst_n); #1;
+    // the warm start's chord sees no event from this divider, so P0 keeps its written value
+    do @(posedge u_w.u_ctrl.div_rst_n); while (u_w.u_ctrl.state != 4'd5);
+    #1;
     check(u_w.u_ctrl.state == 4'd5, "warm start: PHASE_ACQ");
     check(u_w.u_ctrl.band_cur == 5'(`WARM_BAND) && u_w.u_ctrl.integ == 16'(`WARM_FINE)
           && u_w.u_ctrl.p0 == 16'(`WARM_P0), "band, integral and P0 from warm.svh");
