@@ -1108,6 +1108,22 @@ F163. The unit benches took the first release of the divider for the entry into 
    (BIAS_WAIT, then the probe's settling). The benches' divider stand-in gives no event, so the
    chord misses and P0 keeps what the bench wrote. The hand-worked steps of tb_filter still hold.
 
+F164. The drift hop's boost raises the ramp's phase error
+   *Symptom*: after F161 and F162 the model bench's ramp reads 52.4 ps at tt against 31.1 ps on
+   commit 2b583c4 with the same measured blocks (``signoff sim signoff/plurell.toml model --corner
+   tt``, 0 unlocked cycles and 12 hops on both, lock time and bandwidths unchanged), and the logic
+   bench's temperature_ramp reads 54 ps against 28 ps. *Cause*: with HOP_OFFSET learnt, a hop at
+   p = 6 900 now runs 2.4 times the old boost, and its limit cycle swings the phase by up to about
+   50 ps before the taper. *Fix*: none, the row keeps its 100 ps. Scratch twin harness runs give the
+   spread over the lock positions. On straight tuning lines (warm start at band 8 code 800 or 224,
+   6 seeds a point, hops up and down) a 16 LSB error reads at most 101, 87, 77, 75, 63, 51, 40, 39,
+   27 and 20 ps at p = 6000, 7000, 8000, 8300, 10 000, 12 000, 16 000, 16 500, 24 000 and 32 000,
+   and a right HOP_OFFSET at most 90, 78, 69, 63, 36, 45, 25, 38, 17 and 16 ps. On the measured
+   ladders (hop_offset_wrong's steps, 10 seeds) the hop reads at most 83 ps at tt for 16 LSB either
+   way, and at ss and ff at most 60 ps where the written offset is 12.6 or 13.8 LSB from the ladder's
+   band step and 106 or 107 ps where it is 19.4 or 18.2 LSB off. The 16 LSB hop at p = 6000 and
+   errors above 16 LSB below p = 7 500 are left open.
+
 Crossings of the corners
 ------------------------
 

@@ -201,3 +201,46 @@ def test_long_run_in_locked_doubles_ki_then_loses_lock():
     runs = {run: gain for run, gain, st in gains if st == M.S_LOCKED}
     assert runs[255] == M.KI_TRK and runs[256] == 2 * M.KI_TRK and runs[511] == 2 * M.KI_TRK
     assert gains[-1][2] != M.S_LOCKED and len(gains) == 512
+
+
+def warm_hop(p, off_lsb, seed, up=True):
+    """Warm start at band 8 on a straight line whose lock position there is p, HOP_OFFSET written
+    off_lsb wrong once locked, then a drift of 200 LSB in 20000 cycles into a hop."""
+    code = 800 if up else 224
+    pos = 512 * 8 + code
+    P0 = p - pos
+    d = 200.0 if up else -200.0
+    dco = M.BlendDco(M.PowerLawDco(P0, 1e9 / (P0 + pos), 1.0),
+                     M.PowerLawDco(P0, 1e9 / (P0 + pos + d), 1.0))
+    tw = M.Twin()
+    pl = M.Plant(dco, 16, window_ns=(-2.0, 0.2), offset_ps=2.3, noise_ps=1.0, seed=seed)
+    writes = {3: (M.R_BAND, 8), 6: (M.R_FINE, code * 64), 9: (M.R_CTRL, 0x1 | 2 | 8)}
+    k0 = k_hop = None
+    worst, locked, p_logic = 0.0, True, None
+    for k in range(30000):
+        if k0 is not None:
+            dco.x = min(1.0, (k - k0) / 20000)
+        n_rise, pd = pl.samples(k)
+        tw.rise(n_rise, writes.get(k))
+        tw.fall(pd, pl.half(k, tw.div_rst_n))
+        pl.finish(k, tw.band_out, tw.fine_out)
+        if k0 is None and tw.state == M.S_LOCKED and k > 10:
+            p_logic = tw.p0 + 512 * tw.band + (tw.integ >> 6)
+            writes[k + 3] = (M.R_HOP_OFFSET, (512 + off_lsb) * 64)
+            k0 = k + 4
+        elif k0 is not None and k > k0:
+            worst = max(worst, abs(pl.error) * 1e12)
+            locked = locked and tw.state in M.LOCKED_STATES
+            if k_hop is None and tw.hops:
+                k_hop = k
+            if k_hop is not None and k > k_hop + 500:
+                break
+    return p_logic, worst, locked, tw.hops
+
+
+@pytest.mark.parametrize("p,off,up", [(7000, 16, True), (7000, -16, False), (12000, 16, False),
+                                      (24000, -16, True)])
+def test_warm_start_measures_p_and_a_wrong_hop_offset_stays_within_100_ps(p, off, up):
+    p_logic, worst, locked, n_hops = warm_hop(p, off, seed=1, up=up)
+    assert p_logic / p == pytest.approx(1.0, abs=0.04)
+    assert locked and n_hops == 1 and worst < 100.0, (worst, n_hops)
