@@ -3,9 +3,10 @@
 // cycles after rst_n rises; the IP's reset synchroniser takes 2) the host writes the warm
 // start of warm.svh (written by the bench script into its run folder, found through -I):
 // P0, the four gains, BAND, FINE and last CTRL (enable, n_sel, warm = 1), 2 cycles a write,
-// done 20 cycles after the release, well inside BIAS_WAIT (320 cycles): the IP enters
-// PHASE_ACQ with these values 323 cycles after the release. Then the host reads STATUS every
-// other cycle and brings STATUS.lost (sticky) out as the line `lost`.
+// done 20 cycles after the release, well inside BIAS_WAIT (320 cycles). After BIAS_WAIT the IP
+// measures P0 again by its warm start's chord around the preset (the written P0 stays only if the
+// chord misses) and then enters PHASE_ACQ. Meanwhile the host reads STATUS every other cycle and
+// brings STATUS.lost (sticky) out as the line `lost`.
 //
 // warm.svh must define WARM_BAND (0..31), WARM_FINE (integral preset, Q10.6: code * 64) and
 // WARM_P0; a missing one stops the compilation. It may define WARM_KP_ACQ, WARM_KI_ACQ,
