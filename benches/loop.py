@@ -51,6 +51,7 @@ twin around them from reset (lock time, the temperature ramp, both gears' bandwi
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import shutil
 import subprocess
 import sys
@@ -454,15 +455,20 @@ def measure_blocks(c: ng.Corner) -> tuple[dict, float]:
         from plurell import tuning
     except ImportError as exc:
         raise ng.SimulationError(f"the DCO's tuning measurement is missing: {exc}") from exc
-    cpu = 0.0
-    curves = {}
-    for t in TEMPS:
-        curves[t] = tuning.measure_tuning(c, f"tuning_{t:+.0f}", temp=t, checks=False)
-        cpu += curves[t].cpu_s
-    ladder, lt = blocks.measure_ladder(c)
-    det, dt = blocks.measure_detector(c)
-    windows, wt = blocks.measure_windows(c)
-    return {"curves": curves, "ladder": ladder, "detector": det, "windows": windows}, cpu + lt + dt + wt
+    def apart(name: str) -> ng.Corner:
+        return dataclasses.replace(c, run_dir=c.run_dir / name)
+
+    # longest first: at most ng.SIDE_BY_SIDE simulations run at a time, each in its own folder
+    calls = [lambda: tuning.measure_tuning(apart("tuning_-40"), "tuning_-40", temp=TEMPS[0], checks=False)]
+    calls += [lambda n=n: blocks.measure_window(c, n) for n in blocks.RATIOS]
+    calls += [lambda: tuning.measure_tuning(apart("tuning_+105"), "tuning_+105", temp=TEMPS[1], checks=False),
+              lambda: blocks.measure_ladder(apart("ladder")),
+              lambda: blocks.measure_detector(apart("detector"))]
+    cold, w14, w16, w18, hot, (ladder, lt), (det, dt) = ng.together(calls)
+    windows = {n: w for n, (w, _) in zip(blocks.RATIOS, (w14, w16, w18))}
+    cpu = cold.cpu_s + hot.cpu_s + lt + dt + sum(t for _, t in (w14, w16, w18))
+    curves = {TEMPS[0]: cold, TEMPS[1]: hot}
+    return {"curves": curves, "ladder": ladder, "detector": det, "windows": windows}, cpu
 
 
 def plant_args(meas: dict, ratio: int) -> dict:
@@ -593,8 +599,7 @@ def main(argv=None) -> int:
         fa["locked"] = fa.pop("locked_a")
         fig.update(fa)
     else:
-        fa, _ = run_a(c, fit, {"dco", "divider"})
-        fb = run_b(c, fit)
+        (fa, _), fb = ng.together([lambda: run_a(c, fit, {"dco", "divider"}), lambda: run_b(c, fit)])
         fig.update(fa)
         fig.update(fb)
         # the model, fitted at this corner (fine step and P0 from the fit, the detector's offset as run A

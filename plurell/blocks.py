@@ -112,8 +112,8 @@ class RestartWindow:
         return self.latest_ps - self.earliest_ps
 
 
-def divider_deck(c: ng.Corner, phases: int = 8) -> str:
-    """div2 and divn (the divider level) on a DCO-like clock at N * 62.5 MHz for N = 14, 16, 18; the
+def divider_deck(c: ng.Corner, phases: int = 8, ratios: tuple[int, ...] = RATIOS) -> str:
+    """div2 and divn (the divider level) on a DCO-like clock at N * 62.5 MHz for each ratio N; the
     release of div_rst_n swept over one div2 period (two clock periods) in `phases` steps."""
     lines = _head(c, f"model bench: divider restart window at {c.name}")
     lines += [".param fin=1e9 mm0=1 mm1=0 trel=12.3n",
@@ -137,7 +137,7 @@ def divider_deck(c: ng.Corner, phases: int = 8) -> str:
     lines += ["XMNg 0 div 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58",
               "Cw_dl dl 0 1f"]
     ctl = [".control", "set num_threads=1"]
-    for n in RATIOS:
+    for n in ratios:
         f = n * F_REF
         tp = 1.0 / f
         t0 = (n + HOLD_EXTRA + 0.3) * tp
@@ -167,10 +167,11 @@ def divider_deck(c: ng.Corner, phases: int = 8) -> str:
     return "\n".join(lines + ctl) + "\n"
 
 
-def parse_windows(log: str, phases: int, release_delay: float) -> dict[int, RestartWindow]:
+def parse_windows(log: str, phases: int, release_delay: float,
+                  ratios: tuple[int, ...] = RATIOS) -> dict[int, RestartWindow]:
     """Landing of the first divided edge against the ideal reference edge, T_REF after the edge
-    that launched the release (release_delay before it), for every ratio."""
-    lat: dict[int, dict[int, float]] = {n: {} for n in RATIOS}
+    that launched the release (release_delay before it), for each ratio."""
+    lat: dict[int, dict[int, float]] = {n: {} for n in ratios}
     for fields in ng.result_lines(log, "WIN"):
         try:
             if len(fields) != 3:
@@ -180,7 +181,7 @@ def parse_windows(log: str, phases: int, release_delay: float) -> dict[int, Rest
         except (ValueError, KeyError) as exc:
             raise ng.SimulationError(f"garbled window line: WIN {' '.join(fields)}") from exc
     out = {}
-    for n in RATIOS:
+    for n in ratios:
         if sorted(lat[n]) != list(range(phases)):
             raise ng.SimulationError(f"divider window at N = {n}: {len(lat[n])} of {phases} phases measured")
         x = np.array([lat[n][k] for k in range(phases)])
@@ -190,11 +191,18 @@ def parse_windows(log: str, phases: int, release_delay: float) -> dict[int, Rest
     return out
 
 
-def measure_windows(c: ng.Corner, phases: int = 8) -> tuple[dict[int, RestartWindow], float]:
+def measure_window(c: ng.Corner, ratio: int, phases: int = 8) -> tuple[RestartWindow, float]:
+    """The restart window at one ratio, in RUN_DIR/window<N>/."""
     if c.process not in RELEASE_DELAY:
         raise ng.SimulationError(f"no release delay of the logic for process '{c.process}'")
-    log, cpu = ng.run(divider_deck(c, phases), "window", c.run_dir)
-    return parse_windows(log, phases, RELEASE_DELAY[c.process]), cpu
+    log, cpu = ng.run(divider_deck(c, phases, (ratio,)), f"window{ratio}", c.run_dir / f"window{ratio}")
+    return parse_windows(log, phases, RELEASE_DELAY[c.process], (ratio,))[ratio], cpu
+
+
+def measure_windows(c: ng.Corner, phases: int = 8) -> tuple[dict[int, RestartWindow], float]:
+    """The restart window at every ratio, the ratios side by side."""
+    got = ng.together([lambda n=n: measure_window(c, n, phases) for n in RATIOS])
+    return {n: w for n, (w, _) in zip(RATIOS, got)}, sum(t for _, t in got)
 
 
 # ---- band ladder: vn at every band's codes 0 and 512 --------------------------

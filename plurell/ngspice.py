@@ -11,6 +11,8 @@ import os
 import re
 import shutil
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -84,29 +86,50 @@ def log_errors(log: str) -> list[str]:
     return bad
 
 
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
 def run(deck: str, name: str, run_dir: Path, timeout_s: float = 3600.0) -> tuple[str, float]:
     """Write DECK as RUN_DIR/NAME.sp, run ngspice in batch mode there; return (log, cpu seconds).
 
+    The CPU seconds are this child's own, so runs made side by side (together()) count right.
     Raises SimulationError on a non-zero exit, an error line in the log, or a time-out.
     """
     exe = shutil.which("ngspice")
     if exe is None:
         raise SimulationError("ngspice is not on PATH")
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    init = run_dir / ".spiceinit"
+    if not init.is_file() or init.read_text() != SPICEINIT:
+        tmp = run_dir / f".spiceinit.{name}"
+        tmp.write_text(SPICEINIT)
+        os.replace(tmp, init)
     deck_path = run_dir / f"{name}.sp"
     deck_path.write_text(deck)
     log_path = run_dir / f"{name}.log"
-    t0 = os.times()
-    try:
-        proc = subprocess.run([exe, "-b", deck_path.name], cwd=run_dir, capture_output=True, text=True,
-                              timeout=timeout_s)
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"ngspice {name} timed out after {timeout_s} s") from exc
-    t1 = os.times()
-    cpu = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
-    log = proc.stdout + "\n" + proc.stderr
+    out_path, err_path = run_dir / f"{name}.stdout", run_dir / f"{name}.stderr"
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        proc = subprocess.Popen([exe, "-b", deck_path.name], cwd=run_dir, stdout=out, stderr=err,
+                                stdin=subprocess.DEVNULL)
+        expired = threading.Event()
+
+        def stop() -> None:
+            expired.set()
+            proc.kill()
+        timer = threading.Timer(timeout_s, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    log = out_path.read_text(errors="replace") + "\n" + err_path.read_text(errors="replace")
+    out_path.unlink()
+    err_path.unlink()
     log_path.write_text(log)
+    if expired.is_set():
+        raise SimulationError(f"ngspice {name} timed out after {timeout_s} s")
     if proc.returncode != 0:
         raise SimulationError(f"ngspice {name} exited with {proc.returncode}; see {log_path}")
     bad = log_errors(log)
@@ -148,3 +171,21 @@ def code_levels(band: int, fine: int) -> dict[str, int]:
         lv[n] = (lsb >> i) & 1
     return lv
 
+
+# ---- independent simulations side by side ----------------------------------------------------------
+
+SIDE_BY_SIDE = 3
+
+
+def together(calls: list, workers: int = SIDE_BY_SIDE) -> list:
+    """Run independent measurements side by side, each making its own ngspice runs (one thread each) in
+    its own folder; return their results in order. Every call is waited for, then the first failure in
+    order is raised."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(f) for f in calls]
+        wait(futures)
+    for f in futures:
+        exc = f.exception()
+        if exc is not None:
+            raise exc
+    return [f.result() for f in futures]
