@@ -1141,6 +1141,24 @@ F165. Model bench: the band ladder runs 64 operating points of the whole DCO gro
    at tt the hop residual reads 31.6 LSB as before (scratch runs of the new deck). Run without that
    mode, the same deck reads vn 5 to 7 mV lower, with the band steps within 0.11 LSB.
 
+F166. CI over 30 minutes with the corrector joined
+   *Symptom*: the CI run of commit 52c4abf (``bash .ci/run`` in a clean clone with an empty HOME, a
+   helper's model and logic benches on two of the eight cores for most of it) took 2013 s: the spec
+   check 1483 s and the faults 530 s, with pytest beside the spec check. *Cause*: two long chains.
+   The loop bench at ff ran 23 minutes of wall time, started in the first minute and ended 2.4
+   minutes after every other bench, with its run A and its trims and ten-cycle run one after the
+   other. In the faults, signoff gives each fault two cores, so the band_cell_short fault runs the
+   model bench at tt and ss and then at ff, 4.7 and 4.3 minutes, and its tuning curves, restart
+   windows, ladder and detector ran one after the other (window 119 s, tuning 85 s at ff). The DCO
+   bench's seven runs, with the corrector in dco_core, took 1001 s of wall time summed, against 764
+   in the CI run of commit 4c1d71a, under another load. *Fix*: the model and loop benches run their independent simulations side by side, at
+   most three at a time, each with one thread in its own folder: in the model bench the two tuning
+   curves, the windows of the three ratios (one deck each), the ladder and the detector; in the loop
+   bench run A beside run B's trims and ten cycles. Each ngspice run now counts its own CPU
+   (wait4), so the CPU figures stay right side by side. The model bench at tt then takes 129 s of wall
+   time against 293 s, for 290 CPU-s, with every figure as before (signoff sim at tt, commit
+   9146af2).
+
 Crossings of the corners
 ------------------------
 
