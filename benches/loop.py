@@ -22,6 +22,7 @@ the 30 minutes after which the specification puts two runs in its place. Command
 3. Run B, ten reference cycles on transistors alone (the whole of pll_analog and the logic), started in lock
    (the logic preset at the lock point in PHASE_ACQ, the analog at its operating point there, the code first
    trimmed so that the DCO runs at 1.0 GHz), with the reference placed RUN_B_OFFSET before the divided clock.
+   Runs A and B run side by side, each ngspice run with one thread in its own folder.
 
 Prints:
   locked                 1 only if run A locked before the step and held lock to its end with no loss flagged,
@@ -45,8 +46,9 @@ With --standins GROUP[,GROUP] (dco, divider, detector) only a closed loop like r
 groups as stand-ins: the bench-only closure that came before the transistor loop (make loop-swaps).
 
 With --model the script is the model bench (bench `model`): it measures the DCO's tuning curve at -40 and
-105 C, the detector's offset and noise and the divider's restart window at this corner, and runs the logic's
-twin around them from reset (lock time, the temperature ramp, both gears' bandwidths).
+105 C, the detector's offset and noise and the divider's restart window at this corner (at most three of these
+simulations side by side), and runs the logic's twin around them from reset (lock time, the temperature ramp,
+both gears' bandwidths).
 """
 from __future__ import annotations
 
