@@ -1159,6 +1159,15 @@ F166. CI over 30 minutes with the corrector joined
    time against 293 s, for 290 CPU-s, with every figure as before (signoff sim at tt, commit
    9146af2).
 
+F167. The jitter estimate rose with the corrector joined
+   *Symptom*: the jitter bench reads 251.9 ps at tt in the CI run of commit 52c4abf against 206.4 ps
+   in the CI run of commit 4c1d71a (estimate, schematic). *Cause*: not the free DCO, whose noise is
+   the same within 0.25 dB (-75.40 against -75.24 dBc/Hz at 1 MHz, 15.5 against 15.7 ps over one
+   reference cycle). The lock point moved (band 5, code 708 against 602), the ring thermal share rose
+   from 4.1 to 9.5 %, and the overloaded tracking gear behaved otherwise (960 loss events in the
+   model run against 4193). As F123 found, the loop model's output does not follow the DCO's noise
+   in this range. *Fix*: none; the row stays pending with its three attempts (F121 to F123).
+
 Crossings of the corners
 ------------------------
 
