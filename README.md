@@ -65,51 +65,52 @@ CI (`.ci/run`) installs what it uses and runs `make test`.
 
 Every figure names the run that made it. "Schematic" means transistor-level SPICE with estimated wire
 loads (no block is drawn yet); "model" means the Python twin of the logic (`plurell/model.py`) around the
-blocks measured at the same corner. The DCO runs are `signoff sim signoff/plurell.toml dco --corner C` on
-commit 4df30fb, the loop runs `... loop --corner C` on commit 1c086a5, and the model runs `... model --corner C`
-on commit e08dcf1 (ss, ff) and 52abc4e (tt).
+blocks measured at the same corner. Unless a row says otherwise, the figures below are those of the CI run
+of commit a0a7af1 (`bash .ci/run` in a clean clone with an empty HOME), with the duty-cycle corrector
+joined into dco_core.
 
 | row | limit | figure | worst corner | source, run | status |
 |---|---|---|---|---|---|
-| output range, lowest | <= 875 MHz | 777.9 MHz (tt 665.2 at 25 C) | ff, -40 C | schematic, DCO bench | met |
-| output range, highest | >= 1125 MHz | 1335.2 MHz (tt 1779 at 25 C) | ff, 105 C | schematic, DCO bench | met |
-| lowest frequency with margin (project) | <= 800 MHz | 777.9 MHz | ff, -40 C | schematic, DCO bench | met |
-| highest frequency with margin (project) | >= 1300 MHz | 1346.1 MHz | ss, 105 C | schematic, DCO bench | met |
-| band overlap | >= 0.333 | 0.474 (tt 0.483) | ss, -40 C | schematic, DCO bench | met |
-| supply sensitivity | <= 0.4 | 0.123 (tt 0.094 at 25 C) | ss, -40 C | schematic, DCO bench | met |
+| output range, lowest | <= 875 MHz | 769.8 MHz (tt 730.3 at -40 C) | ff, -40 C | schematic, DCO bench | met |
+| output range, highest | >= 1125 MHz | 1324.7 MHz (tt 1332.9 at 105 C) | ff, 105 C | schematic, DCO bench | met |
+| lowest frequency with margin (project) | <= 800 MHz | 769.8 MHz | ff, -40 C | schematic, DCO bench | met |
+| highest frequency with margin (project) | >= 1300 MHz | 1335.3 MHz | ss, 105 C | schematic, DCO bench | met |
+| band overlap | >= 0.333 | 0.474 (tt 0.478) | ss, -40 C | schematic, DCO bench | met |
+| supply sensitivity | <= 0.4 | 0.122 (tt 0.094 at 25 C) | ss, -40 C | schematic, DCO bench | met |
 | supply sensitivity, stretch | <= 0.15 | 0.094 | tt | schematic, DCO bench | met |
-| DCO settling error (project) | <= 0.1% | 0.058% | ss, -40 C | schematic, DCO bench | met |
-| DCO interpolation error (project) | <= 0.2% | 0.127% | ff, -40 C | schematic, DCO bench (direct reads on the whole DAC) | met |
-| static phase error | +-25 ps | -14.8 ps (tt -1.9, ff -11.8) | ss | schematic, loop bench run A | met |
-| power, analog | <= 14 mW | 4.87 mW (ss 4.10, ff 5.86) | tt | schematic, loop bench run B | met |
+| DCO settling error (project) | <= 0.1% | 0.063% | ss, -40 C | schematic, DCO bench | met |
+| DCO interpolation error (project) | <= 0.2% | 0.128% | ff, -40 C | schematic, DCO bench (direct reads on the whole DAC) | met |
+| duty cycle, 20 mismatch samples | 47 to 53% | 48.94 to 51.86% (mean +- 3 sigma) | ss | schematic, buffer bench with the corrector | met |
+| static phase error | +-25 ps | -14.6 ps (tt -0.2, ss -8.1) | ff | schematic, loop bench run A | met |
+| power, analog | <= 14 mW | 5.13 mW (ss 4.33, ff 6.17) | tt | schematic, loop bench run B | met |
 | lock on transistors | locked | locked at tt, ss and ff | all | schematic, loop bench runs A and B | met |
-| model agreement | <= 20% | 8.24% (tt 6.67, ff 7.07) | ss | loop bench: run A against the model | met |
-| lock time | <= 20 us | 19.07 us (ss 18.26, ff 18.56) | tt | model on each corner's measured blocks | met |
-| temperature ramp | 0 unlocked, >= 1 hop, <= 100 ps | 0 cycles, 11 to 12 hops, 31.2 ps | ff | model | met |
-| bandwidths | 4 to 6 MHz, <= 1.5 MHz | 4.97 to 5.25 MHz, at most 1.396 MHz | tt, ss | model, N = 14, 16, 18 | met |
+| model agreement | <= 20% | 9.50% (tt 5.57, ss 8.91) | ff | loop bench: run A against the model | met |
+| lock time | <= 20 us | 19.20 us (ss 19.12, ff 18.02) | tt | model on each corner's measured blocks | met |
+| temperature ramp | 0 unlocked, >= 1 hop, <= 100 ps | 0 cycles, 12 hops, 52.4 ps (ss 49.1, ff 48.1) | tt | model | met |
+| bandwidths | 4 to 6 MHz, <= 1.5 MHz | 5.24 to 5.28 MHz, at most 1.389 MHz | ss, ff | model, N = 14, 16, 18 | met |
 | hop residual (project) | <= 5 LSB | 0.19 LSB | ff | model bench's ladder, schematic | met |
-| jitter | <= 12 ps | 206 ps | tt | estimate: schematic .noise and ISF through the model, jitter bench (commit bfc9bd4) | missed (pending) |
-| logic bench | 0 failures, >= 8 cases | 1 of 40 fails (hop_offset_wrong, F152) | - | RTL in Icarus around the model's plant on measured ladders, logic bench (commit b73fe38) | missed (pending) |
+| jitter | <= 12 ps | 252 ps | tt | estimate: schematic .noise and ISF through the model, jitter bench | missed (pending) |
+| logic bench | 0 failures, >= 8 cases | 0 of 40 fail | - | RTL in Icarus around the model's plant on measured ladders, logic bench | met |
 | reset test | 0 unknown outputs | 0 | - | RTL, Icarus | met |
 | flow, logic power | - | not measured | - | flow not built | pending |
 
-The detector's offset (nominal sample) reads 6.06 ps at tt, 5.54 at ss and 5.55 at ff, and the forwarded
-clock's nominal duty 49.83, 50.08 and 49.76% (detector and buffer benches, signoff sim on commit 22b1a3f); CI
-holds both over 20 mismatch samples a corner. The divider restarts within one DCO period of the reference
-edge at every ratio and corner (divider bench). The crossings of the corners are in `doc/crossings.rst`,
-with the cases they leave open.
+The detector's decision at the flip reads -4.3 to 16.1 ps over 20 mismatch samples a corner (tt worst,
+limit +-25 ps), and its noise estimate 0.21, 0.37 and 0.14 ps at tt, ss and ff. The divider restarts within
+one DCO period of the reference edge at every ratio and corner (divider bench). The crossings of the corners
+are in `doc/crossings.rst`, run before the corrector was joined, with the cases they leave open.
 
 The loop bench starts both of its runs from the state in which the logic's twin, run from reset on the
-corner's measured tuning curve, enters PHASE_ACQ, so the P0 that the logic uses is the one it measured.
-The DCO bench reads its anchor points with the DAC stood in for by its summing stack on the swept current
-and checks the interpolation against direct reads on the whole DAC (78 to 136 CPU-s a run, against about
-600 before).
+corner's measured tuning curve, enters PHASE_ACQ, so the P0 that the logic uses is the one it measured. A
+warm start measures its own P0 by the fine search's chord around its preset. The DCO bench reads its anchor
+points with the DAC stood in for by its summing stack on the swept current and checks the interpolation
+against direct reads on the whole DAC.
 
-A whole CI run in a clean clone with an empty HOME (`bash .ci/run`, commit 4c1d71a) ended SIGNOFF OPEN,
-with every failing row on `signoff/pending`: the spec check took 1465 s and the faults 666 s, 37 minutes in
-all, while other simulations shared the machine; the run before it (commit 3100f7c) took 29 minutes and
-differed only in the logic fault, which signoff asked to have listed. The loop bench is the long pole at
-20 to 23 minutes a corner of wall time, and the CI log prints every bench run's wall time.
+The CI run of commit a0a7af1 on this machine, with nothing else running, ended SIGNOFF OPEN with exit 0:
+the spec check took 1029 s (68 of 74 rows, every failing row on `signoff/pending`), the faults 337 s (3 of
+3 caught) and the whole run 1373 s, pytest running beside signoff. The longest bench runs were the loop
+bench (697, 664 and 935 s of wall time at tt, ss and ff) and the jitter bench (430 s); the CI log prints
+every bench run's wall time. The model and loop benches run up to three of their simulations side by side,
+each with one ngspice thread in its own folder.
 
 Plots: `doc/tuning_tt.png` and `doc/lock_tt.png` are of the first loop's CI run and have not been made again
 for this DCO core; `doc/phase_noise_tt.png` is of the jitter bench at tt on the first loop's DCO core
