@@ -210,7 +210,9 @@ commit that carries this table gives the figures of record in ``build/signoff/pl
        ``tests/test_sequencer.py::test_cold_start_lands_measures_and_locks`` (p within 4%, model). The
        ``loop`` bench presets run A and run B with the state at which the twin, started from reset on the
        corner's measured curve, enters PHASE_ACQ: band, integral and the P0 the logic measured. No bench
-       writes a fitted P0.
+       writes a fitted P0. A warm start measures P0 by the fine search's chord around its preset (F160):
+       ``tests/test_sequencer.py::test_warm_start_measures_p_and_a_wrong_hop_offset_stays_within_100_ps``
+       and the logic bench's hop_offset_wrong case.
    * - R17
      - The bias is a V_SG/R self-biased loop, not the beta multiplier that the specification names.
      - changes the architecture; no row is blocked
