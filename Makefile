@@ -1,4 +1,6 @@
-# Plurell: build, benches and checks.
+# ===========================================================================
+# Makefile                       build, benches and checks of Plurell
+# ===========================================================================
 #   make setup                 install every apt and pip package the project uses
 #   make test                  what CI runs: pytest beside `signoff run` on every configuration in signoff/
 #   make loop                  the closed transistor loop at typical, printing its figures

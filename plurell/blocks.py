@@ -199,11 +199,6 @@ def measure_window(c: ng.Corner, ratio: int, phases: int = 8) -> tuple[RestartWi
     return parse_windows(log, phases, RELEASE_DELAY[c.process], (ratio,))[ratio], cpu
 
 
-def measure_windows(c: ng.Corner, phases: int = 8) -> tuple[dict[int, RestartWindow], float]:
-    """The restart window at every ratio, the ratios side by side."""
-    got = ng.together([lambda n=n: measure_window(c, n, phases) for n in RATIOS])
-    return {n: w for n, (w, _) in zip(RATIOS, got)}, sum(t for _, t in got)
-
 
 # ---- band ladder: vn at every band's codes 0 and 512 --------------------------
 

@@ -1,3 +1,6 @@
+# ===========================================================================
+# ngspice.py                     ngspice runs of the command benches
+# ===========================================================================
 """Running ngspice for Plurell's command benches.
 
 A command bench (signoff's `command = ...` with `cell = [...]`) is started once a corner and sample with

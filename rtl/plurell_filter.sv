@@ -1,4 +1,7 @@
-// plurell_filter: the gear filter of the bang-bang loop, bit-exact with the loop model.
+// ==========================================================================
+// plurell_filter.sv              gear filter of the bang-bang loop
+// ==========================================================================
+// Bit-exact with the loop model.
 // One update per reference cycle k, at clk_ref's rising edge, from the decision pd captured
 // on the previous falling edge:
 //   e    = -1 if pd = 1 (divided clock early: DCO fast, lower the code), +1 if pd = 0

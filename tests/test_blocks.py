@@ -108,7 +108,7 @@ def test_window_needs_a_known_process(tmp_path):
     from plurell.ngspice import Corner
     c = Corner("x", "nokit", 1.8, 25, "1", tmp_path, tmp_path / "h", tmp_path / "n")
     with pytest.raises(SimulationError):
-        B.measure_windows(c)
+        B.measure_window(c, 16)
 
 
 def ladder_log(skip=None, extra=""):

@@ -1,4 +1,7 @@
-// plurell_cosim: d_cosim wrapper of plurell_ctrl for ngspice (Icarus, simulation="ivlng").
+// ==========================================================================
+// plurell_cosim.sv               d_cosim wrapper of the logic for ngspice
+// ==========================================================================
+// Runs in Icarus (simulation="ivlng").
 // A bench part, not the IP: it holds the bench's APB host. Right after reset (4 reference
 // cycles after rst_n rises; the IP's reset synchroniser takes 2) the host writes the warm
 // start of warm.svh (written by the bench script into its run folder, found through -I):
