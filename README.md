@@ -66,8 +66,8 @@ CI (`.ci/run`) installs what it uses and runs `make test`.
 Every figure names the run that made it. "Schematic" means transistor-level SPICE with estimated wire
 loads (no block is drawn yet); "model" means the Python twin of the logic (`plurell/model.py`) around the
 blocks measured at the same corner. Unless a row says otherwise, the figures below are those of the CI run
-of commit a0a7af1 (`bash .ci/run` in a clean clone with an empty HOME), with the duty-cycle corrector
-joined into dco_core.
+of commit 70435d6 (`bash .ci/run` in a clean clone with an empty HOME), with the duty-cycle corrector
+joined into dco_core; the CI run of commit a0a7af1 printed the same figures.
 
 | row | limit | figure | worst corner | source, run | status |
 |---|---|---|---|---|---|
@@ -105,11 +105,11 @@ warm start measures its own P0 by the fine search's chord around its preset. The
 points with the DAC stood in for by its summing stack on the swept current and checks the interpolation
 against direct reads on the whole DAC.
 
-The CI run of commit a0a7af1 on this machine, with nothing else running, ended SIGNOFF OPEN with exit 0:
-the spec check took 1029 s (68 of 74 rows, every failing row on `signoff/pending`), the faults 337 s (3 of
-3 caught) and the whole run 1373 s, pytest running beside signoff. The longest bench runs were the loop
-bench (697, 664 and 935 s of wall time at tt, ss and ff) and the jitter bench (430 s); the CI log prints
-every bench run's wall time. The model and loop benches run up to three of their simulations side by side,
+The CI run of commit 70435d6 on this machine, with nothing else running, ended SIGNOFF OPEN with exit 0:
+the spec check took 981 s (68 of 74 rows, every failing row on `signoff/pending`), the faults 328 s (3 of
+3 caught) and the whole run 1315 s, pytest running beside signoff (1373 s for commit a0a7af1). The longest
+bench runs were the loop bench (545, 562 and 841 s of wall time at tt, ss and ff) and the jitter bench
+(388 s); the CI log prints every bench run's wall time. The model and loop benches run up to three of their simulations side by side,
 each with one ngspice thread in its own folder.
 
 Plots: `doc/tuning_tt.png` and `doc/lock_tt.png` are of the first loop's CI run and have not been made again
