@@ -1333,3 +1333,30 @@ F159. Detector noise estimate hangs on the state of the second saff's latch
    at ff.
    *Fix*: a nodeset pins the latch to q = 1, the larger estimate, at every corner (commit 6bd9ecc:
    0.2133, 0.3735 and 0.1377 ps). Over 20 samples at tt every estimate is at least the old one.
+
+F170. A warm start can hold PHASE_ACQ with no exit
+   *Symptom*: on the twin at tt (tt_25 fit), a warm start at the N = 16 lock point, then CTRL
+   written with n_sel = 18 and warm kept, stays 9000 cycles in PHASE_ACQ with `locked` low and
+   no FAIL. *Cause*: with CTRL.warm set, PHASE_ACQ left only on a lock, a loss in LOCKED or HOP
+   went back to it, and warm was a level that stayed until CTRL was written again. The new
+   ratio's warm pass landed at the old preset, far from the N = 18 lock point, and nothing ended
+   it. *Fix*: warm is one-shot. It is cleared on entry to PHASE_ACQ, it is taken only in RESET or
+   BIAS_WAIT or with a restart, and a restart or an n_sel change cancels one still pending.
+   PHASE_ACQ has the same exits however it was entered (slip, rail and a time-out of 511 cycles,
+   the longest cold PHASE_ACQ being 240 cycles over the seven fits, three ratios and 8 seeds). The
+   case now locks at N = 18 after the warm pass slips and a search runs
+   (tests/test_sequencer.py::test_warm_start_then_n_sel_change_reaches_lock). A warm start now
+   calibrates like a cold one, so tb_lock presets band 0, where its drifting code never reaches
+   the calibration window, and tb_filter reaches each rail in a run of its own, since a rail ends
+   PHASE_ACQ.
+
+F171. A relock from the held code slips on a half-period reference jump
+   *Symptom*: with a loss in LOCKED sent straight to PHASE_ACQ at the code held, a half-period
+   reference jump on the tt_25 fit searched again in about a third of 32 start points at every
+   ratio, and relocked up to 19.8 us after the jump (scratch twin runs, 1 ps detector noise).
+   *Cause*: the slip that reports the jump leaves the phase half a period off. The slew gear's
+   integral then builds about 60 LSB while the phase crosses 8 ns, overshoots to -7.3 ns and
+   slips after its first 8 cycles, which is a failed re-acquisition. *Fix*: a relock holds the
+   divider 2 cycles and restarts it on a reference edge as the landing does, so PHASE_ACQ starts
+   inside the restart window with the frequency still right. The same runs then relock within
+   13.1 us at every fit, ratio and sign (worst at ff_105, N = 14) with no search.

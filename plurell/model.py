@@ -604,6 +604,9 @@ HOP_KI_SHIFT = 3                   # quickly; the lock window starts after them
 # slope grows as 1/p, so below p = 16384 the boost must not shrink with p. The first cycle
 # after a hop holds the filter, because its decision was taken in the old band.
 HOP_DRIFT_CYCLES = 24
+# A relock holds the divider this many cycles, then restarts it as the landing does, so the
+# slew gear starts from the restart window's phase and not from where the loss left it.
+RELOCK_HOLD_CYCLES = 2
 HOP_P = 16384
 CAL_SKIP_LOW = 480 * 64            # calibration hop down from below, up from above: the far
 CAL_SKIP_HIGH = 544 * 64           # code stays 32 LSB or more inside the fine range
@@ -873,7 +876,7 @@ class Twin:
 
         # comb: lock detector
         pd = self.pd_q
-        acq = 1 if ((st == S_PHASE_ACQ and not self.slew) or (
+        acq = 1 if ((st == S_PHASE_ACQ and self.ph and not self.slew) or (
             (st == S_CAL_HOP or st == S_HOP)
             and not (self.boost and self.tmr < HOP_SLEW_CYCLES))) else 0
         trk = 1 if st == S_LOCKED else 0
@@ -922,6 +925,10 @@ class Twin:
         def probe_start(b, c):
             nonlocal band_n, scode_n, ph_n, tmr_n, first_n, nev_n, kev_n
             band_n, scode_n, ph_n, tmr_n, first_n, nev_n, kev_n = b, c, 0, 0, 0, 0, 0
+
+        def relock():
+            nonlocal state_n, ph_n, tmr_n
+            state_n, ph_n, tmr_n = S_PHASE_ACQ, 0, 0
 
         def hop(up, ref):
             nonlocal band_n, hop_now, hop_preset, href_n, hup_n, tmr_n
@@ -1043,24 +1050,26 @@ class Twin:
                         probe_start(b_new, c_new)
             else:
                 if self.tmr == SETTLE_CYCLES - 1:
-                    state_n = S_PHASE_ACQ
+                    state_n, ph_n, tmr_n = S_PHASE_ACQ, 1, 0
         elif st == S_PHASE_ACQ:
-            if self.warm:
-                if lock:
-                    state_n = S_LOCKED
+            if not self.ph:
+                if self.tmr == RELOCK_HOLD_CYCLES - 1:
+                    ph_n, tmr_n = 1, 0
             elif rail_end:
                 fail_set = 1
-            elif slip_armed or railed:
+            elif slip_armed or railed or self.tmr == PROBE_LIMIT:
                 fault = 1
             elif lock:
-                if cal_up or cal_down:
+                if not self.cal_done and (cal_up or cal_down):
                     state_n, cal2_n = S_CAL_HOP, 0
                     hop(cal_up, integ)
                 else:
                     state_n = S_LOCKED
         elif st == S_CAL_HOP:
             if self.slip or self.tmr == PROBE_LIMIT:
-                fault = 1
+                # relock where the hop stands, and no second calibration
+                relock()
+                cal_done_n = 1
             elif lock:
                 meas = self.href - integ if self.hup else integ - self.href
                 meas = 0 if meas < 0 else meas
@@ -1076,11 +1085,8 @@ class Twin:
             if rail_end:
                 fail_set = 1
             elif loss:
-                if self.warm:
-                    state_n = S_PHASE_ACQ
-                else:
-                    fault = 1
-            elif not self.warm and not self.cal_done and (cal_up or cal_down):
+                relock()
+            elif not self.cal_done and (cal_up or cal_down):
                 # a lock where no calibration hop fitted calibrates once the code has moved
                 state_n, cal2_n = S_CAL_HOP, 0
                 hop(cal_up, integ)
@@ -1094,10 +1100,7 @@ class Twin:
             if rail_end:
                 fail_set = 1
             elif self.slip or self.tmr == PROBE_LIMIT:
-                if self.warm:
-                    state_n = S_PHASE_ACQ
-                else:
-                    fault = 1
+                relock()
             elif lock:
                 meas = self.href - integ if self.hup else integ - self.href
                 meas = 0 if meas < 0 else meas
@@ -1131,11 +1134,12 @@ class Twin:
                                                 or self.nsel_change)
         wait_n = 0 if (state_n != S_BIAS_WAIT or start_seq) else self.wait_cnt + 1
         running = (S_PHASE_ACQ, S_LOCKED, S_CAL_HOP, S_HOP)
-        div_n = 1 if (state_n in running or (state_n == S_BAND_SEARCH and ph_n == 1)
+        div_n = 1 if ((state_n in running and not (state_n == S_PHASE_ACQ and ph_n == 0))
+                      or (state_n == S_BAND_SEARCH and ph_n == 1)
                       or (state_n == S_FINE_SEARCH and ph_n == 1 and fph_n <= 1)) else 0
 
         # gears
-        slew_cnt_n = 0 if (state_n != S_PHASE_ACQ or st != S_PHASE_ACQ) else \
+        slew_cnt_n = 0 if (state_n != S_PHASE_ACQ or st != S_PHASE_ACQ or not self.ph) else \
             (self.slew_cnt if self.slew_cnt == 255 else self.slew_cnt + 1)
         sq_sum = self.sq + pd
         blk_end = (self.slew_cnt & 15) == 15
@@ -1143,7 +1147,8 @@ class Twin:
         slew_n = 1 if (state_n == S_PHASE_ACQ and (
             slew_cnt_n < self.slew_cycles
             or (self.slew and not balanced and slew_cnt_n != 255))) else 0
-        sq_n = 0 if (state_n != S_PHASE_ACQ or st != S_PHASE_ACQ or blk_end) else sq_sum
+        sq_n = 0 if (state_n != S_PHASE_ACQ or st != S_PHASE_ACQ or not self.ph or blk_end) \
+            else sq_sum
         kp_slew = 0xFFFF if self.kp_acq > 8191 else self.kp_acq << 3
         ki_slew = 0xFFFF if self.ki_acq > 16383 else self.ki_acq << 2
         if st in (S_LOCKED, S_PHASE_ACQ) and state_n in (S_CAL_HOP, S_HOP):
@@ -1172,7 +1177,8 @@ class Twin:
             integ_n = code_n = self.scode << FRAC_BITS
         elif hop_now:
             integ_n = code_n = hop_preset
-        elif st in running and not (st == S_HOP and self.tmr == 0):
+        elif st in running and not (st == S_HOP and self.tmr == 0) \
+                and not (st == S_PHASE_ACQ and not self.ph):
             e = -1 if pd else 1
             i_sum = integ + e * ki
             integ_n = 0 if i_sum < 0 else (I_MAX if i_sum > I_MAX else i_sum)
@@ -1235,9 +1241,11 @@ class Twin:
         self.sr2, self.sr1 = self.sr1, n_rise & 15
 
         # registers (after the logic that used their old values)
-        self._apb(write, p0_load, p0_val, hop_load, hop_val)
+        self._apb(write, p0_load, p0_val, hop_load, hop_val,
+                  warm_ok=state_n in (S_RESET, S_BIAS_WAIT),
+                  warm_clear=state_n == S_PHASE_ACQ and st != S_PHASE_ACQ)
 
-    def _apb(self, write, p0_load, p0_val, hop_load, hop_val) -> None:
+    def _apb(self, write, p0_load, p0_val, hop_load, hop_val, warm_ok=0, warm_clear=0) -> None:
         wr = write is not None
         a, dat = (write[0] & 15, write[1] & 0xFFFF) if wr else (-1, 0)
         nsel_wr = self.n_sel if ((dat >> 1) & 3) == 3 else (dat >> 1) & 3
@@ -1245,8 +1253,15 @@ class Twin:
         self.nsel_change = 1 if (wr and a == R_CTRL and nsel_wr != self.n_sel) else 0
         self.lost_clear = 1 if (wr and a == R_STATUS and (dat >> 5) & 1) else 0
         if a == R_CTRL:
-            self.enable, self.n_sel, self.warm = dat & 1, nsel_wr, (dat >> 3) & 1
-        elif a == R_BAND:
+            # warm takes a write before the sequence starts, or with a restart; a restart or
+            # an n_sel change cancels a warm start still pending
+            restarts = (dat >> 4) & 1 or nsel_wr != self.n_sel
+            self.warm = 1 if ((dat >> 3) & 1 and (warm_ok or restarts)
+                              and not (self.warm and restarts)) else 0
+            self.enable, self.n_sel = dat & 1, nsel_wr
+        elif warm_clear:
+            self.warm = 0
+        if a == R_BAND:
             self.band_preset = dat & 31
         elif a == R_FINE:
             self.fine_preset = dat

@@ -7,20 +7,24 @@
 //  1      BIAS_WAIT    0          BAND, FINE presets    -              BAND_SEARCH, FINE_SEARCH (warm)
 //  2      BAND_SEARCH  probes     trial band, code 512  -              FINE_SEARCH
 //  3      FINE_SEARCH  probes     bracket ends, landing -              PHASE_ACQ, FAIL
-//  4      CAL_HOP      1          filter                acquisition    LOCKED (out and back)
-//  5      PHASE_ACQ    1          filter                slew, acq.     CAL_HOP, LOCKED
-//  6      LOCKED       1          filter                tracking       HOP, CAL_HOP, FAIL
-//  7      HOP          1          filter                acquisition    LOCKED
+//  4      CAL_HOP      1          filter                acquisition    LOCKED (out and back), PHASE_ACQ
+//  5      PHASE_ACQ    0, then 1  filter                slew, acq.     CAL_HOP, LOCKED, BAND_SEARCH, FAIL
+//  6      LOCKED       1          filter                tracking       HOP, CAL_HOP, PHASE_ACQ, FAIL
+//  7      HOP          1          filter                acquisition    LOCKED, PHASE_ACQ
 //  8      FAIL         0          band 0, code 0        -              restart only
 //
 //  A warm start takes the fine search's chord around its preset, for P0 only, and enters
-//  PHASE_ACQ at the preset; if the chord misses, P0 is kept. A slip below LOCKED, a loss, or a
-//  probe or hop that times out starts the search again once (after a warm start a loss goes back
-//  to PHASE_ACQ); a second failed pass, a reference outside the ladder or a rail in band 0 or 31
-//  sets FAIL.
+//  PHASE_ACQ at the preset; if the chord misses, P0 is kept. PHASE_ACQ has the same exits
+//  however it was entered. A loss in LOCKED, or a slip or time-out in HOP or CAL_HOP, relocks:
+//  PHASE_ACQ from the band and code held, with the divider held 2 cycles and restarted (a failed
+//  calibration hop is not tried again until the next search). A slip, rail or time-out in
+//  PHASE_ACQ starts the search again once; a second failed pass, a reference outside the
+//  ladder or a rail in band 0 or 31 sets FAIL.
 //
 //  addr  register    access  fields
 //  0x0   CTRL        RW      [0] enable (1)  [2:1] n_sel (01; 11 ignored)  [3] warm (0)  [4] restart
+//                            warm: taken in RESET and BIAS_WAIT or with a restart, cleared on entry
+//                            to PHASE_ACQ; a restart or n_sel change cancels one still pending
 //  0x1   STATUS      RO      [3:0] state  [4] locked (4, 6, 7)  [5] lost (W1C)  [6] fail  [15:8] hops
 //  0x2   BAND        RW      [4:0] preset (16); reads the current band
 //  0x3   FINE        RW      integral preset, Q10.6 (32768); reads the integral
@@ -86,6 +90,7 @@ module plurell_ctrl (
   localparam logic [15:0] CAL_SKIP_HIGH  = 16'd34816;  // below, up from above, 32 LSB off a rail
   localparam logic [15:0] I_MAX          = 16'hFFFF;
   localparam logic [8:0]  HOP_DRIFT_END  = 9'd24;      // drift hop: boost at p 16384, 8192, 4096
+  localparam logic [8:0]  RELOCK_HOLD_LAST = 9'd1;     // relock: divider held 2 cycles
   localparam int          LOSS_RUN       = 512;
 
   typedef enum logic [3:0] {
@@ -129,8 +134,10 @@ module plurell_ctrl (
   logic [15:0] status, lock_time, pmeas;
   logic [4:0]  band_cur;
   logic [15:0] integ, code;
-  logic        p0_load, hop_load;
+  logic        p0_load, hop_load, warm_ok, warm_clear;
   logic [15:0] p0_value, hop_value;
+  state_t      state, state_n;
+  logic        ph;                         // probe phase; in PHASE_ACQ low while a relock holds
 
   plurell_regs #(
     .KP_ACQ_RST(KP_ACQ_RST), .KI_ACQ_RST(KI_ACQ_RST),
@@ -142,6 +149,7 @@ module plurell_ctrl (
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
     .status, .band_live(band_cur), .fine_live(integ), .lock_time, .pmeas,
     .p0_load, .p0_value, .hop_load, .hop_value,
+    .warm_ok, .warm_clear,
     .enable, .n_sel, .warm, .restart, .nsel_change, .lost_clear,
     .band_preset, .fine_preset, .kp_acq, .ki_acq, .kp_trk, .ki_trk, .p0, .hop_offset,
     .slew_cycles
@@ -152,7 +160,6 @@ module plurell_ctrl (
   // ---------------------------------------------------------------------------
   // cycle counter, lock and loss
   // ---------------------------------------------------------------------------
-  state_t      state, state_n;
   logic        slip, lock, loss, slew, acq, short_win, boost, long_run;
   logic [8:0]  tmr;                        // probe, divide and hop timer
   logic [3:0]  cnt_fall, cnt_rise;
@@ -162,7 +169,7 @@ module plurell_ctrl (
     .div_clk, .rst_n, .clk_ref, .rst_ref_n, .slip, .cnt_fall, .cnt_rise
   );
 
-  assign acq       = (state == S_PHASE_ACQ && !slew)
+  assign acq       = (state == S_PHASE_ACQ && ph && !slew)
                   || ((state == S_CAL_HOP || state == S_HOP) && !(boost && tmr < 9'd16));
   assign short_win = (state == S_CAL_HOP) || (state == S_HOP);
 
@@ -179,7 +186,7 @@ module plurell_ctrl (
   // edge of one reference cycle. d is its change less the two expected edges; it is never
   // of both signs for one frequency, so the first d != 0 is the sign of the frequency error
   // wherever the restart put the first edge.
-  logic        ph, first, fast, hup, cal2, retry;
+  logic        first, fast, hup, cal2, retry;
   logic [7:0]  kev;
   logic [5:0]  nev, na, nb;
   logic [7:0]  ka, kb;
@@ -308,7 +315,7 @@ module plurell_ctrl (
   logic [13:0] base_n;
   logic [10:0] span_n;
   logic        refined_n;
-  logic        hop_now, fault, fail_set, hop_inc, start_seq, done, warm_miss;
+  logic        hop_now, fault, relock, fail_set, hop_inc, start_seq, done, warm_miss;
   logic        railed, rail_end, slip_armed, cal_up, cal_down, cal_done, cal_done_n;
   logic [7:0]  slew_cnt;
   logic [4:0]  sar_v;
@@ -381,6 +388,7 @@ module plurell_ctrl (
     hop_ref     = integ;
     hop_off_cur = hop_offset;
     fault       = 1'b0;
+    relock      = 1'b0;
     warm_miss   = 1'b0;
 
     if (!enable)                     state_n = S_RESET;
@@ -537,16 +545,24 @@ module plurell_ctrl (
                 end
               end
             default:
-              if (tmr == SETTLE_LAST) state_n = S_PHASE_ACQ;
+              if (tmr == SETTLE_LAST) begin
+                state_n = S_PHASE_ACQ;
+                ph_n    = 1'b1;
+                tmr_n   = 9'd0;
+              end
           endcase
 
+        // a relock holds the divider first (ph low), then restarts it
         S_PHASE_ACQ:
-          if (warm) begin
-            if (lock) state_n = S_LOCKED;
-          end else if (rail_end)             fail_set = 1'b1;
-          else if (slip_armed || railed)     fault    = 1'b1;
+          if (!ph) begin
+            if (tmr == RELOCK_HOLD_LAST) begin
+              ph_n  = 1'b1;
+              tmr_n = 9'd0;
+            end
+          end else if (rail_end)                                fail_set = 1'b1;
+          else if (slip_armed || railed || tmr == PROBE_LIMIT)  fault    = 1'b1;
           else if (lock) begin
-            if (cal_up || cal_down) begin
+            if (!cal_done && (cal_up || cal_down)) begin
               state_n = S_CAL_HOP;
               cal2_n  = 1'b0;
               hop_now = 1'b1;
@@ -556,8 +572,10 @@ module plurell_ctrl (
 
         // out one band, learn, back with what was learnt
         S_CAL_HOP:
-          if (slip || tmr == PROBE_LIMIT) fault = 1'b1;
-          else if (lock) begin
+          if (slip || tmr == PROBE_LIMIT) begin
+            relock     = 1'b1;
+            cal_done_n = 1'b1;
+          end else if (lock) begin
             hop_load  = 1'b1;
             hop_value = cal2 ? 16'(({1'b0, hop_offset} + {1'b0, meas}) >> 1) : meas;
             if (!cal2) begin
@@ -574,10 +592,8 @@ module plurell_ctrl (
         // a lock where no calibration hop fitted calibrates once the code has moved
         S_LOCKED:
           if (rail_end) fail_set = 1'b1;
-          else if (loss) begin
-            if (warm) state_n = S_PHASE_ACQ;
-            else      fault   = 1'b1;
-          end else if (!warm && !cal_done && (cal_up || cal_down)) begin
+          else if (loss) relock = 1'b1;
+          else if (!cal_done && (cal_up || cal_down)) begin
             state_n = S_CAL_HOP;
             cal2_n  = 1'b0;
             hop_now = 1'b1;
@@ -594,10 +610,8 @@ module plurell_ctrl (
 
         S_HOP:
           if (rail_end) fail_set = 1'b1;
-          else if (slip || tmr == PROBE_LIMIT) begin
-            if (warm) state_n = S_PHASE_ACQ;
-            else      fault   = 1'b1;
-          end else if (lock) begin
+          else if (slip || tmr == PROBE_LIMIT) relock = 1'b1;
+          else if (lock) begin
             hop_load  = 1'b1;
             hop_value = 16'(({1'b0, hop_offset} + {1'b0, meas}) >> 1);
             hop_inc   = 1'b1;
@@ -618,6 +632,13 @@ module plurell_ctrl (
       first_n = 1'b0;
       nev_n   = 6'd0;
       kev_n   = 8'd0;
+    end
+
+    // a loss re-acquires from the band and code it left
+    if (relock) begin
+      state_n = S_PHASE_ACQ;
+      ph_n    = 1'b0;
+      tmr_n   = 9'd0;
     end
 
     if (hop_now) begin
@@ -659,6 +680,8 @@ module plurell_ctrl (
 
   assign hop_preset = hop_up ? ((hop_dif < 0) ? 16'd0 : hop_dif[15:0])
                              : (hop_sum[16] ? I_MAX : hop_sum[15:0]);
+  assign warm_ok    = (state_n == S_RESET) || (state_n == S_BIAS_WAIT);
+  assign warm_clear = (state_n == S_PHASE_ACQ) && (state != S_PHASE_ACQ);
   assign start_seq  = (state_n == S_BIAS_WAIT) && (state != S_BIAS_WAIT || restart || nsel_change);
   assign wait_n     = (state_n != S_BIAS_WAIT || start_seq) ? 9'd0 : wait_cnt + 9'd1;
 
@@ -669,7 +692,8 @@ module plurell_ctrl (
                   || (state_n == S_CAL_HOP) || (state_n == S_HOP);
   assign running   = (state == S_PHASE_ACQ) || (state == S_LOCKED)
                   || (state == S_CAL_HOP) || (state == S_HOP);
-  assign div_n     = running_n || (state_n == S_BAND_SEARCH && ph_n)
+  assign div_n     = (running_n && !(state_n == S_PHASE_ACQ && !ph_n))
+                  || (state_n == S_BAND_SEARCH && ph_n)
                   || (state_n == S_FINE_SEARCH && ph_n && !fph_n[1]);
   assign locked_n  = (state_n == S_CAL_HOP) || (state_n == S_LOCKED) || (state_n == S_HOP);
 
@@ -794,7 +818,7 @@ module plurell_ctrl (
   assign ki_long    = (ki_trk > 16'd32767) ? 16'hFFFF : {ki_trk[14:0], 1'b0};
   assign kp_slew    = (kp_acq > 16'd8191) ? 16'hFFFF : {kp_acq[12:0], 3'b000};
   assign ki_slew    = (ki_acq > 16'd16383) ? 16'hFFFF : {ki_acq[13:0], 2'b00};
-  assign slew_cnt_n = (state_n != S_PHASE_ACQ || state != S_PHASE_ACQ) ? 8'd0
+  assign slew_cnt_n = (state_n != S_PHASE_ACQ || state != S_PHASE_ACQ || !ph) ? 8'd0
                     : (slew_cnt == 8'hFF) ? slew_cnt : slew_cnt + 8'd1;
   // the slew gear runs SLEW cycles, then on to the end of a 16-cycle block whose pd density
   // is 25 to 75%, so a phase swept through zero by a large frequency error is not handed over
@@ -805,7 +829,8 @@ module plurell_ctrl (
   assign balanced   = blk_end && (sq_sum >= 5'd4) && (sq_sum <= 5'd12);
   assign slew_n     = (state_n == S_PHASE_ACQ)
                    && (slew_cnt_n < slew_cycles || (slew && !balanced && slew_cnt_n != 8'hFF));
-  assign sq_n       = (state_n != S_PHASE_ACQ || state != S_PHASE_ACQ || blk_end) ? 5'd0 : sq_sum;
+  assign sq_n       = (state_n != S_PHASE_ACQ || state != S_PHASE_ACQ || !ph || blk_end) ? 5'd0
+                    : sq_sum;
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
       kp_gain  <= KP_ACQ_RST;
@@ -841,7 +866,7 @@ module plurell_ctrl (
 
   // the first decision after a drift hop was taken in the old band: the filter holds on it
   logic f_run;
-  assign f_run = running && !(state == S_HOP && tmr == 9'd0);
+  assign f_run = running && !(state == S_HOP && tmr == 9'd0) && !(state == S_PHASE_ACQ && !ph);
 
   plurell_filter u_filter (
     .clk(clk_ref), .rst_n(rst_ref_n),

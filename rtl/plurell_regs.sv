@@ -34,6 +34,8 @@ module plurell_regs #(
   input  wire logic [15:0] p0_value,
   input  wire logic        hop_load,     // the sequencer writes HOP_OFFSET (wins over APB)
   input  wire logic [15:0] hop_value,
+  input  wire logic        warm_ok,      // next state RESET or BIAS_WAIT: warm can be set
+  input  wire logic        warm_clear,   // entry into PHASE_ACQ: a warm start is used up
   // fields
   output      logic        enable,
   output      logic [1:0]  n_sel,
@@ -73,6 +75,11 @@ module plurell_regs #(
   logic [1:0] nsel_wr;
   assign nsel_wr = (pwdata[2:1] == 2'b11) ? n_sel : pwdata[2:1];
 
+  // warm is set by a write before the sequence starts or by one that restarts it; a restart or
+  // an n_sel change cancels a warm start still pending
+  logic restarts;
+  assign restarts = pwdata[4] || (nsel_wr != n_sel);
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       enable      <= ENABLE_RST;
@@ -99,7 +106,7 @@ module plurell_regs #(
           A_CTRL: begin
             enable <= pwdata[0];
             n_sel  <= nsel_wr;
-            warm   <= pwdata[3];
+            warm   <= pwdata[3] && (warm_ok || restarts) && !(warm && restarts);
           end
           A_BAND:       band_preset <= pwdata[4:0];
           A_FINE:       fine_preset <= pwdata;
@@ -111,6 +118,7 @@ module plurell_regs #(
           default: ;                               // STATUS, LOCK_TIME, PMEAS: read only
         endcase
       end
+      if (warm_clear && !(wr && paddr == A_CTRL)) warm <= 1'b0;
       if (p0_load)                         p0 <= p0_value;
       else if (wr && paddr == A_P0)        p0 <= pwdata;
       if (hop_load)                        hop_offset <= hop_value;

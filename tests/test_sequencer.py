@@ -244,3 +244,124 @@ def test_warm_start_measures_p_and_a_wrong_hop_offset_stays_within_100_ps(p, off
     p_logic, worst, locked, n_hops = warm_hop(p, off, seed=1, up=up)
     assert p_logic / p == pytest.approx(1.0, abs=0.04)
     assert locked and n_hops == 1 and worst < 100.0, (worst, n_hops)
+
+
+# ---- warm start is one-shot; relock from the logic's own band and code -------------------
+
+def ladder(name):
+    import pathlib
+    import tomllib
+    path = pathlib.Path(__file__).parent / "cases" / "dco_fits.toml"
+    f = tomllib.loads(path.read_text())[name]
+    return M.LadderDco(f["f_mhz"], f["band_step"])
+
+
+def warm_writes(dco, N=16, band_off=0):
+    """Writes of a warm start at the lock point of N (band_off bands from the nearest)."""
+    target = N * 62.5e6
+    lo, hi = 0.0, 31 * 512 + 1023.0
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        b = min(31, int(mid // 512))
+        lo, hi = (mid, hi) if dco.f_hz(b, mid - 512 * b) < target else (lo, mid)
+    band = int(round((lo - 512) / 512)) + band_off
+    return band, {3: (M.R_BAND, band), 6: (M.R_FINE, int((lo - 512 * band) * 64) & 0xFFFF
+                                        if 0 <= lo - 512 * band <= 1023 else 512 * 64),
+                  9: (M.R_CTRL, 1 | ({14: 0, 16: 1, 18: 2}[N] << 1) | 8)}
+
+
+@pytest.mark.parametrize("ctrl", [1 | (2 << 1) | 8, 1 | (2 << 1)])
+def test_warm_start_then_n_sel_change_reaches_lock(ctrl):
+    # warm start at the N = 16 lock point; once locked, CTRL is written with n_sel = 18, with
+    # warm set again or not: the logic locks at N = 18 (no warm PHASE_ACQ without exits)
+    dco = ladder("tt_25")
+    _, writes = warm_writes(dco)
+    first = M.run_from_reset(dco, 16, 3000, writes=writes, seed=2, stop_at_lock=True)
+    assert first.lock_cycle is not None and first.twin.warm == 0
+    k = first.lock_cycle + 100
+    writes[k] = (M.R_CTRL, ctrl)
+    r = M.run_from_reset(dco, 16, k + 2 * M.FAIL_BOUND_CYCLES, writes=writes, seed=2)
+    s = r.state[k + 1:]
+    assert s[0] == M.S_BIAS_WAIT and not r.fail
+    k_lock = int(np.flatnonzero(s == M.S_LOCKED)[0])
+    assert k_lock * T < 40e-6 and r.twin.m == 2                # a missed warm pass, a search
+    assert r.twin.state == M.S_LOCKED and r.unlocked_after_lock > 0
+
+
+def test_warm_is_one_shot_and_restart_clears_a_pending_one():
+    tw = M.Twin()
+    tw.step(0, 0, 0, (M.R_CTRL, 1 | 2 | 8))
+    assert tw.warm == 1 and tw.state == M.S_BIAS_WAIT
+    tw.step(0, 0, 0, (M.R_CTRL, 1 | 2 | 8 | 16))              # restart: the pending one goes
+    assert tw.warm == 0
+    tw.step(0, 0, 0, (M.R_CTRL, 1 | 2 | 8 | 16))              # a restart that asks for one
+    assert tw.warm == 1
+    tw.step(0, 0, 0, (M.R_CTRL, 1 | 4 | 8))                   # n_sel change: cancelled
+    assert tw.warm == 0
+    dco = ladder("tt_25")
+    _, writes = warm_writes(dco)
+    r = M.run_from_reset(dco, 16, 1500, writes=writes, seed=3)
+    k_acq = int(np.flatnonzero(r.state == M.S_PHASE_ACQ)[0])
+    assert r.twin.warm == 0 and r.twin.read(M.R_CTRL) >> 3 & 1 == 0
+    assert int(np.flatnonzero(r.state == M.S_FINE_SEARCH)[0]) < k_acq     # the warm chord
+    assert M.S_BAND_SEARCH not in r.state[:k_acq]
+    # a write of warm while the loop runs is not taken
+    writes2 = dict(writes)
+    writes2[1400] = (M.R_CTRL, 1 | 2 | 8)
+    r2 = M.run_from_reset(dco, 16, 1405, writes=writes2, seed=3)
+    assert r2.twin.warm == 0
+
+
+@pytest.mark.parametrize("off", [1, -1])
+def test_warm_start_from_a_preset_one_band_off(off):
+    # the preset names the wrong band: the warm chord misses or measures there, the warm
+    # PHASE_ACQ slips or rails, and the cold exits search and lock
+    dco = ladder("tt_25")
+    band, writes = warm_writes(dco, band_off=off)
+    writes[6] = (M.R_FINE, 512 * 64)
+    r = M.run_from_reset(dco, 16, 2 * M.FAIL_BOUND_CYCLES, writes=writes, seed=4)
+    assert r.lock_cycle is not None and not r.fail
+    assert r.lock_time_us < 40.0
+    target = 16 * 62.5e6
+    f = dco.f_hz(int(r.twin.band), r.twin.integ / 64)
+    assert abs(f / target - 1) < 2e-3
+
+
+def jump_relock_cycles(dco, N, seed, jump_ps, delay, noise_ps=1.0, after=2500):
+    """(cycles from a reference jump to the last cycle out of LOCKED or 50 ps or more off,
+    states seen after the jump)."""
+    r0 = M.run_from_reset(dco, N, 2 * M.FAIL_BOUND_CYCLES, seed=seed, noise_ps=noise_ps,
+                          stop_at_lock=True, record=False)
+    assert r0.lock_cycle is not None
+    kj = r0.lock_cycle + 400 + delay
+    r = M.run_from_reset(dco, N, kj + after, seed=seed, noise_ps=noise_ps,
+                         ref_phase_ps=lambda k: jump_ps if k >= kj else 0.0)
+    s, e = r.state[kj:], r.phase_error_ps[kj:]
+    off = (s != M.S_LOCKED) | ~(np.abs(np.nan_to_num(e, nan=1e9)) < 50.0)
+    bad = np.flatnonzero(off)
+    return (int(bad[-1]) + 1 if len(bad) else 0), set(s.tolist()), r
+
+
+@pytest.mark.parametrize("N", [14, 16, 18])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_half_period_jump_relocks_within_20_us_without_a_search(N, sign):
+    # the jump lands at 16 successive points of the loop's dither; either detection (a slip
+    # at once, or 512 equal decisions) re-acquires from the band and code it holds
+    dco = ladder("tt_25")
+    worst, relocks = 0, 0
+    for delay in range(16):
+        cycles, seen, r = jump_relock_cycles(dco, N, 5 + delay, sign * 8000.0, delay)
+        worst = max(worst, cycles)
+        assert not seen & {M.S_BAND_SEARCH, M.S_FINE_SEARCH, M.S_FAIL}, (delay, seen)
+        relocks += M.S_PHASE_ACQ in seen
+        assert r.twin.status() >> 5 & 1 == (M.S_PHASE_ACQ in seen)
+    assert worst * T <= 20e-6, worst
+    assert relocks > 0
+
+
+def test_half_period_jump_on_a_straight_line():
+    dco = linear_dco(9000, 512 * 12 + 600)
+    for sign in (1, -1):
+        for delay in range(0, 16, 3):
+            cycles, seen, _ = jump_relock_cycles(dco, 16, 40 + delay, sign * 8000.0, delay)
+            assert cycles * T <= 20e-6 and M.S_BAND_SEARCH not in seen, (sign, delay, cycles)

@@ -118,6 +118,7 @@ int m_run = 0;               // run of equal decisions in LOCKED
 bit m_pd_prev = 1'b0, m_long = 1'b0;
 bit model_on = 1'b0;         // compare DUT and model
 int st_mid = 0;              // DUT state sampled mid-cycle (before the next rising edge)
+bit hold_mid = 1'b0;         // ... and a relock holding the divider then (filter held)
 bit probe_mid = 1'b0;        // ... and a warm start's chord probing then (codes not the loop's)
 bit probe_was = 1'b0;
 bit pd_cap = 1'b0;           // pd as the DUT captures it on the falling edge
@@ -164,7 +165,7 @@ endtask
 // Rising edge: filter; falling edge: sigma-delta and the code flops.
 always @(posedge clk_ref) begin
   if (u_dut.rst_ref_n === 1'b1) begin
-    if (st_mid == ST_PHASE_ACQ || st_mid == ST_LOCKED)
+    if ((st_mid == ST_PHASE_ACQ && !hold_mid) || st_mid == ST_LOCKED)
       model_filter_step(pd_cap, st_mid == ST_LOCKED);
     else if (st_mid == ST_RESET || st_mid == ST_BIAS_WAIT || st_mid == ST_FINE_SEARCH) begin
       m_I = mr_fine;
@@ -180,6 +181,7 @@ end
 always @(negedge clk_ref) begin
   pd_cap = pd;
   st_mid = int'(u_dut.state);
+  hold_mid = (st_mid == ST_PHASE_ACQ && !u_dut.ph);
   probe_was = probe_mid;
   probe_mid = (st_mid == ST_FINE_SEARCH && u_dut.fph != 2'd3);
   if (u_dut.rst_ref_n === 1'b1) begin

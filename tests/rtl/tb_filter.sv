@@ -3,8 +3,8 @@
 //   1. warm start with the reset values: the first two steps against numbers worked by hand;
 //   2. 2000 cycles of decisions from a fixed 16-bit LFSR (the loop locks and runs in both
 //      gears; the model follows the gear);
-//   3. a restart with large gains near the top of the range: saturation of I and code at
-//      both rails, and the clamp of the fine code at 1023.
+//   3. restarts with large gains near the top and the bottom of the range: saturation of I
+//      and code at both rails, and the clamp of the fine code at 1023.
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -24,6 +24,34 @@ module tb_filter;
     if (model_on && u_dut.integ == 16'h0000 && u_dut.code == 16'h0000) saw_bottom = 1;
   end
   always @(negedge clk_ref) #2 if (model_on && m_y == 1023 && m_code + m_r > 65535) saw_clamp = 1;
+
+  // restart with a warm start at (band, fine), then one decision held until the state leaves
+  // PHASE_ACQ
+  task automatic rail_run(input int band, input int fine, input bit dir);
+    model_on = 0;
+    apb_write(R_CTRL, 16'h001B);                 // restart with a warm start
+    repeat (2) @(posedge clk_ref);               // the loop's last step used the old gains
+    mr_band = band; mr_fine = fine;
+    apb_write(R_P0, 16'(mr_p0));
+    apb_write(R_BAND, 16'(mr_band));
+    apb_write(R_FINE, 16'(mr_fine));
+    apb_write(R_KP_ACQ, 16'(mr_kp_acq));
+    apb_write(R_KI_ACQ, 16'(mr_ki_acq));
+    pd_next = dir;
+    repeat (3) @(posedge clk_ref);
+    // BIAS_WAIT reloads I and code from here on; the residue is taken over from the DUT, as
+    // the code was not modelled while the last run left PHASE_ACQ
+    @(negedge clk_ref); #1;
+    m_r = int'(u_dut.u_sd.r);
+    model_on = 1;
+    wait_phase_acq();
+    for (int i = 0; i < 100; i++) begin
+      @(posedge clk_ref); #1;
+      if (u_dut.state != 4'd5) break;
+    end
+    @(negedge clk_ref); #3;
+    model_on = 0;
+  endtask
 
   initial begin
     #3 rst_n = 0;
@@ -59,26 +87,12 @@ module tb_filter;
     end
     check(saw_locked, "the loop reached LOCKED (tracking gear) in the random run");
 
-    // ---- 3. saturation: stop the loop, large gains, preset near the top ----
-    model_on = 0;
-    apb_write(R_CTRL, 16'h001B);                 // restart (warm start kept)
-    repeat (2) @(posedge clk_ref);               // the loop's last step used the old gains
-    mr_p0 = 65535; mr_band = 31; mr_fine = 1020 * 64; mr_kp_acq = 4000; mr_ki_acq = 20000;
-    apb_write(R_P0, 16'(mr_p0));
-    apb_write(R_BAND, 16'(mr_band));
-    apb_write(R_FINE, 16'(mr_fine));
-    apb_write(R_KP_ACQ, 16'(mr_kp_acq));
-    apb_write(R_KI_ACQ, 16'(mr_ki_acq));
-    pd_next = 0;
-    repeat (3) @(posedge clk_ref);
-    model_on = 1;                                // BIAS_WAIT reloads I and code from here on
-    wait_phase_acq();
-    repeat (12) @(posedge clk_ref);              // pd = 0: up to the top rail
-    #3 pd_next = 1;
-    repeat (12) @(posedge clk_ref);              // pd = 1: down to the bottom rail
-    repeat (400) begin
-      @(posedge clk_ref); #3 pd_next = lfsr_next();
-    end
+    // ---- 3. saturation: large gains, a preset near the top, then near the bottom ----
+    // A rail ends PHASE_ACQ (FAIL in band 31, a new search below it), so the model is
+    // compared up to the cycle after the integral reaches it.
+    mr_p0 = 65535; mr_kp_acq = 4000; mr_ki_acq = 2000;
+    rail_run(31, 100 * 64, 1'b0);                // pd = 0: up to the top rail (about 24 steps)
+    rail_run(1, 1000 * 64, 1'b1);                // pd = 1: down to the bottom rail
     check(saw_top, "I and code reached the top rail 65535");
     check(saw_bottom, "I and code reached the bottom rail 0");
     check(saw_clamp, "the fine code was clamped to 1023 (s >> 6 = 1024)");

@@ -5,11 +5,12 @@
 //      the presets; the chord's probe sees no event from this divider, so P0 is kept, and
 //      div_rst_n rises on a reference rising edge into PHASE_ACQ;
 //   2. no lock with pd density 13/16 (quarter test), nor with 12/16 and a large KI (the
-//      integral's span test);
+//      integral's span test), 200 cycles each, inside PHASE_ACQ's time-out of 511;
 //   3. after a restart with the reset gains: no lock at 13/16, then a balanced sequence locks
 //      within one window: LOCKED, locked high, tracking gains, LOCK_TIME;
 //   4. in LOCKED: runs of 230 and 511 equal decisions raise no loss, a run of 512 raises it at
-//      its 512th decision (state back to PHASE_ACQ, STATUS.lost sticky, write 1 to clear);
+//      its 512th decision (state back to PHASE_ACQ with the divider held two cycles,
+//      STATUS.lost sticky, write 1 to clear);
 //   5. relock at density 12/16 (the 75% edge passes), then one dropped divided pulse (a slip)
 //      raises loss.
 `timescale 1ns/1ps
@@ -65,7 +66,11 @@ module tb_lock;
     model_on = 1;
 
     // ---- 1. warm start with a large KI (for step 2) ----
+    // Band 0 and a code that drifts down keep the code out of the calibration window (a
+    // calibration hop down needs a band below, one up a code of 544 or more): the model has no hop.
     apb_write(R_SLEW, 16'd0);                    // the model has no slew gear: section 5 tests it
+    mr_band = 0;
+    apb_write(R_BAND, 16'(mr_band));
     mr_ki_acq = 100;
     apb_write(R_KI_ACQ, 16'(mr_ki_acq));
     apb_write(R_CTRL, 16'h000B);
@@ -73,7 +78,7 @@ module tb_lock;
     c0 = c_bias;
     check(c_dco - c0 == 32, $sformatf("en_dco %0d cycles after en_bias (32)", c_dco - c0));
     @(negedge clk_ref); #1;
-    check(ones31(band_th) == 16 && fine_from_pins() == 512, "BIAS_WAIT: codes at the presets (band 16, fine 512)");
+    check(ones31(band_th) == 0 && fine_from_pins() == 512, "BIAS_WAIT: codes at the presets (band 0, fine 512)");
     @(posedge div_rst_n);
     c1 = cyc;
     check(c1 - c0 == 320 + 12 && u_dut.state == 4'(ST_FINE_SEARCH),
@@ -84,9 +89,9 @@ module tb_lock;
     check(u_dut.state == 4'(ST_PHASE_ACQ) && locked === 1'b0, "warm start: PHASE_ACQ, not locked");
 
     // ---- 2. no lock: density 13/16, then 12/16 with KI = 100 (span 4*8*34 > 2*kp) ----
-    drive_pattern(16'b0001_1111_1111_1111, 16, 400);
+    drive_pattern(16'b0001_1111_1111_1111, 16, 200);
     check(n_locks == 0, "no lock at pd density 13/16");
-    drive_pattern(16'b0000_1111_1111_1111, 16, 400);
+    drive_pattern(16'b0000_1111_1111_1111, 16, 200);
     check(n_locks == 0, "no lock at density 12/16 while the integral moves (KI 100)");
 
     // ---- 3. restart with KI = 24 ----
@@ -127,6 +132,7 @@ module tb_lock;
     check(d[5] == 1'b0, "no lost flag yet");
     drive_run(1'b1, 512, c0);
     check(locked === 1'b0 && u_dut.state == 4'(ST_PHASE_ACQ), "512 equal decisions: loss, back to PHASE_ACQ");
+    check(div_rst_n === 1'b0, "the relock holds the divider");
     check(c_unlocked == c0 + 512, $sformatf("loss at the 512th decision (%0d cycles after the first, 512)", c_unlocked - c0));
     apb_read(R_STATUS, d);
     check(d[5] == 1'b1 && d[4] == 1'b0, $sformatf("STATUS.lost set: %h", d));

@@ -39,6 +39,13 @@ module tb_search;
   always @(posedge clk_ref) pd_next = div_out;
 
   int cyc = 0;
+  int end_band = -1;                      // band a hop-limit case must keep until FAIL
+  bit left_end = 1'b0;
+  always @(posedge clk_ref) begin
+    #1;
+    if (end_band >= 0 && u_dut.state != 4'(ST_FAIL) && int'(u_dut.band_cur) != end_band)
+      left_end = 1'b1;
+  end
   always @(posedge clk_ref) cyc++;
 
   logic [15:0] d;
@@ -145,6 +152,7 @@ module tb_search;
     check(d > 16'(505 * 64) && d < 16'(519 * 64), $sformatf("HOP_OFFSET learnt: %0d", d));
 
     // ---- hop limit: no hop above band 31, the rail there sets FAIL ----
+    // the band stays at the end band until FAIL parks it
     apb_write(R_BAND, 16'd31);
     apb_write(R_FINE, 16'(880 * 64));
     drift = 0.0;
@@ -153,8 +161,11 @@ module tb_search;
     repeat (2) @(posedge clk_ref);
     run_until(ST_LOCKED, 1000, t);
     drift = 0.08;
+    end_band = 31;
     run_until(ST_FAIL, 20000, t);
-    check(int'(u_dut.state) == ST_FAIL && u_dut.hops == 8'd0, $sformatf("band 31 rails into FAIL, no hop (%0d cycles)", t));
+    end_band = -1;
+    check(int'(u_dut.state) == ST_FAIL && u_dut.hops == 8'd0 && !left_end,
+          $sformatf("band 31 rails into FAIL, no hop, no other band (%0d cycles)", t));
 
     // ---- and none below band 0 ----
     apb_write(R_BAND, 16'd0);
@@ -165,8 +176,11 @@ module tb_search;
     repeat (2) @(posedge clk_ref);
     run_until(ST_LOCKED, 1000, t);
     drift = -0.08;
+    end_band = 0;
     run_until(ST_FAIL, 20000, t);
-    check(int'(u_dut.state) == ST_FAIL && u_dut.hops == 8'd0, $sformatf("band 0 rails into FAIL, no hop (%0d cycles)", t));
+    end_band = -1;
+    check(int'(u_dut.state) == ST_FAIL && u_dut.hops == 8'd0 && !left_end,
+          $sformatf("band 0 rails into FAIL, no hop, no other band (%0d cycles)", t));
     finish_bench("tb_search");
   end
 
