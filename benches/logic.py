@@ -14,6 +14,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "plurell_ctrl"
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 
 def results(xml_path: Path) -> list[tuple[str, bool]]:
@@ -62,12 +64,15 @@ def main(argv=None) -> int:
     c1 = os.times()
 
     # ---- figures --------------------------------------------------------------
+    import logic_plant as lp
+    bound = lp.watchdog_bound(Path(args.rtl) / "plurell_ctrl.sv")
     cases = results(xml_path)
     misses = [name for name, ok in cases if not ok]
     for name in misses:
         print(f"miss: {name}")
     print(f"failures = {len(misses)}")
     print(f"cases = {len(cases)}")
+    print(f"watchdog_bound_cycles = {bound}")
     cpu = (c1.children_user + c1.children_system - c0.children_user - c0.children_system
            + time.process_time() - t0)
     print(f"cpu_s = {cpu:.1f}")

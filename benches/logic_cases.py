@@ -54,7 +54,7 @@ RESET_VALUES = {
 READ_ONLY = (STATUS, LOCK_TIME, PMEAS)
 
 S_BIAS_WAIT, S_BAND_SEARCH, S_LOCKED, S_FAIL = 1, 2, 6, 8
-STATUS_LOST, STATUS_FAIL = 1 << 5, 1 << 6
+STATUS_LOST, STATUS_FAIL, STATUS_REF_LOST = 1 << 5, 1 << 6, 1 << 7
 
 # ---- bounds of the cases -----------------------------------------------------
 LOCK_BOUND_CYCLES  = 1250    # lock_time row: 20 us from reset
@@ -145,8 +145,15 @@ class Loop:
             self.on_cycle(self)
         pl.N = self.N
 
-        # to the reference rise: detector decision, counts
+        # to the reference rise: detector decision, counts. A reference edge that a step
+        # brought earlier than the plant has run moves the plant back; the divided edges it
+        # had made after that edge were not driven yet.
         t_k = pl.t_ref(k)
+        if t_k < pl.t:
+            if k and t_k < pl.t_ref(k - 1) + pl.T / 2:
+                raise ValueError(f"cycle {k}: a reference step before the last falling edge")
+            lp.rewind(pl, t_k)
+            self.pending = [(t, level) for t, level in self.pending if t <= t_k]
         rise_ps, fall_ps = self.ps(t_k), self.ps(t_k + pl.T / 2)
         th0, f0, t0, run0 = pl.theta, pl.f, pl.t, pl.running
         n_rise, pd = pl.samples(k)
@@ -161,7 +168,7 @@ class Loop:
             self.twin = self.model.Twin()
         dut.clk_ref.value = 1
         if self.twin is not None:
-            self.twin.rise(n_rise, write)
+            self.twin.rise(n_rise, write, int(dut.u_cyclecnt.ref_lost.value))
 
         # rising-edge outputs, divider release or hold
         await self.goto(rise_ps + READ_PS)
@@ -463,7 +470,7 @@ async def phase_step(dut, step_ps):
 
 @cocotb.test()
 async def frequency_step(dut):
-    """DCO 0.5% fast in one step while locked: LOST, then lock again from a new search."""
+    """DCO 0.5% fast in one step while locked: LOST, then lock again."""
     from plurell.model import BlendDco
 
     case = Case(dut, "frequency_step")
@@ -485,24 +492,132 @@ async def frequency_step(dut):
     case.done(loop)
 
 
+def relock_cycles(loop: Loop, k0: int) -> int | None:
+    """Cycles from k0 to the end of the last stretch out of LOCKED or 50 ps or more off; None
+    when the loop is not locked within 50 ps at the end."""
+    states, errors = loop.log["state"][k0:], loop.log["e_ps"][k0:]
+    off = [i for i, (st, e) in enumerate(zip(states, errors))
+           if st != S_LOCKED or e is None or abs(e) >= STEP_BOUND_PS]
+    if off and off[-1] == len(states) - 1:
+        return None
+    return off[-1] + 1 if off else 0
+
+
 @cocotb.test()
-async def phase_jump_half_period(dut):
-    """Reference jumps half a period while locked: loss, then re-acquisition."""
-    case = Case(dut, "phase_jump_half_period")
-    loop = Loop(dut, tt_curve(), seed=9)
+@cocotb.parametrize(sign=(1, -1), seed=(9, 10))
+async def phase_jump_half_period(dut, sign, seed):
+    """Reference jumps half a period either way while locked: relock from the band and code
+    held, within 20 us of the jump, with no search."""
+    case = Case(dut, f"phase_jump_half_period {'+' if sign > 0 else '-'} seed {seed}")
+    loop = Loop(dut, tt_curve(), seed=seed)
     await cold_lock(loop, case, 16)
     await loop.run(300)
-    loop.step_reference(T_REF_PS // 2)
-    lost = await loop.run(1200, until=lambda lo: not lo.locked())
-    case.check(lost is not None, "no loss of lock after a half-period jump")
-    back = await loop.run(2 * LOCK_BOUND_CYCLES, until=lambda lo: lo.locked())
-    case.check(back is not None, "no re-acquisition after a half-period jump")
+    loop.step_reference(sign * T_REF_PS // 2)
+    k0 = loop.k
+    await loop.run(LOCK_BOUND_CYCLES + HOLD_CYCLES)
+    took = relock_cycles(loop, k0)
+    case.check(took is not None and took <= LOCK_BOUND_CYCLES,
+               f"relock {took} cycles after the jump (bound {LOCK_BOUND_CYCLES})")
+    case.check(S_BAND_SEARCH not in loop.log["state"][k0:], "a search after the jump")
+    if took is not None:
+        check_held(loop, case)
+    dut._log.info("half-period jump %+d ps: relock after %s cycles, states %s", sign * T_REF_PS // 2,
+                  took, sorted(set(loop.log["state"][k0:])))
+    case.done(loop)
+
+
+@cocotb.test()
+async def reference_stopped(dut):
+    """The reference stops 10 us while locked: `locked` falls within the watchdog's bound of
+    divided cycles, STATUS.REF_LOST is set, and the loop relocks after the return."""
+    from cocotb.triggers import FallingEdge, RisingEdge
+
+    case = Case(dut, "reference_stopped")
+    bound = lp.watchdog_bound()
+    loop = Loop(dut, tt_curve(), seed=43, twin=True)
+    await cold_lock(loop, case, 16)
+    await loop.run(300)
+    last_rise_ps = loop.ps(loop.plant.t_ref(loop.k - 1))
+    fall_at, div_rises = [], []
+
+    async def watch_locked():
+        await FallingEdge(dut.locked)
+        fall_at.append(get_sim_time("ps"))
+
+    async def count_div():
+        while not fall_at:
+            await RisingEdge(dut.div_clk)
+            div_rises.append(get_sim_time("ps"))
+
+    cocotb.start_soon(watch_locked())
+    cocotb.start_soon(count_div())
+    loop.step_reference(10_000_000)
+    k0 = loop.k
+    await loop.run(LOCK_BOUND_CYCLES + HOLD_CYCLES)
+    case.check(bool(fall_at), "locked never fell")
+    if fall_at:
+        n_div = sum(1 for t in div_rises if last_rise_ps < t <= fall_at[0])
+        case.check(fall_at[0] < last_rise_ps + 10_000_000 and n_div <= bound,
+                   f"locked fell {n_div} divided cycles after the last reference edge (bound {bound})")
+        dut._log.info("reference stopped: locked fell %d divided cycles (%.0f ns) after the last "
+                      "reference edge", n_div, (fall_at[0] - last_rise_ps) / 1000)
+    took = relock_cycles(loop, k0)
+    case.check(took is not None and took <= LOCK_BOUND_CYCLES,
+               f"relock {took} cycles after the return (bound {LOCK_BOUND_CYCLES})")
     status = await loop.read(STATUS)
-    case.check(bool(status & STATUS_LOST), "STATUS.lost not set by the jump")
-    if back is not None:
+    case.check(bool(status & STATUS_REF_LOST), "STATUS.REF_LOST not set")
+    await loop.write(STATUS, STATUS_REF_LOST)
+    status = await loop.read(STATUS)
+    case.check(not status & STATUS_REF_LOST, "STATUS.REF_LOST not cleared by writing 1")
+    if took is not None:
+        check_held(loop, case)
+    dut._log.info("reference stopped 10 us: relock %s cycles after the return", took)
+    case.done(loop)
+
+
+@cocotb.test()
+@cocotb.parametrize(off=(1, -1))
+async def warm_start_band_off(dut, off):
+    """Warm start with the preset one band off the lock point (code 512): the warm pass fails
+    by its cold exits and a search locks."""
+    case = Case(dut, f"warm_start_band_off {off:+d}")
+    loop = Loop(dut, tt_curve(), seed=47 + off, twin=True)
+    await loop.reset()
+    band, _ = warm_preset(loop.dco, 16)
+    await loop.write(BAND, band + off)
+    await loop.write(FINE, 512 * 64)
+    await loop.write(CTRL, 0x1 | (1 << 1) | 0x8)
+    took = await loop.run(2 * FAIL_BOUND, until=lambda lo: lo.state() == S_LOCKED)
+    case.check(took is not None, "no lock after a warm start one band off")
+    if took is not None:
         await loop.run(HOLD_CYCLES)
         check_held(loop, case)
-    dut._log.info("half-period jump: lost after %s cycles, locked again after %s", lost, back)
+        ctrl = await loop.read(CTRL)
+        case.check(not ctrl & 0x8, "CTRL.warm still set after the warm pass")
+    dut._log.info("warm start one band off (%+d): lock after %s cycles in band %d", off, took, loop.band)
+    case.done(loop)
+
+
+@cocotb.test()
+async def warm_start_then_n_change(dut):
+    """Warm start at the N = 16 lock point, then CTRL written with n_sel = 18 and warm set: the
+    preset serves no longer, and the logic locks at N = 18 (or fails), never hangs."""
+    case = Case(dut, "warm_start_then_n_change")
+    loop = Loop(dut, tt_curve(), seed=53, twin=True)
+    await warm_lock(loop, case)
+    await loop.run(100)
+    ctrl = await loop.read(CTRL)
+    case.check(not ctrl & 0x8, "CTRL.warm still set in lock")
+    await loop.write(CTRL, (ctrl & ~0x6) | 0x8 | (2 << 1))
+    await loop.run(4)
+    case.check(loop.state() == S_BIAS_WAIT, f"state {loop.state()} after the n_sel change")
+    took = await loop.run(2 * FAIL_BOUND, until=lambda lo: lo.state() in (S_LOCKED, S_FAIL))
+    case.check(took is not None and loop.state() == S_LOCKED and loop.N == 18,
+               f"state {loop.state()} at N = {loop.N} after the n_sel change")
+    if took is not None and loop.state() == S_LOCKED:
+        await loop.run(HOLD_CYCLES)
+        check_held(loop, case)
+    dut._log.info("warm start, then n_sel = 18: lock after %s cycles", took)
     case.done(loop)
 
 
@@ -716,7 +831,11 @@ async def hop_offset_wrong(dut):
     dco = BlendDco(cold, hot, x0)
     loop = Loop(dut, dco, seed=37)
     await warm_lock(loop, case, band=band)
+    # the warm start calibrates first: HOP_OFFSET is written once that is over
+    done = await loop.run(LOCK_BOUND_CYCLES, until=lambda lo: lo.state() == S_LOCKED)
+    case.check(done is not None, "no LOCKED after the warm start's calibration hop")
     await loop.write(HOP_OFFSET, (512 + 16) * 64)
+    case.check(await loop.read(HOP_OFFSET) == (512 + 16) * 64, "HOP_OFFSET not taken")
     k0 = start_ramp(loop, dco, x0)
     took = await loop.run(12000, until=lambda lo: hops(lo) >= 1 or not lo.locked())
     case.check(took is not None and hops(loop) == 1, "the hop did not complete in lock")

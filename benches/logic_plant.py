@@ -67,6 +67,33 @@ def lsb_rel(dco, band: int, code: float) -> float:
     return math.log(dco.f_hz(band, code + 1) / dco.f_hz(band, code))
 
 
+# ---- reference steps -----------------------------------------------------------
+
+def rewind(plant, t: float) -> None:
+    """Move the plant back to t (s) over a stretch that nothing has seen yet, as a reference
+    edge brought earlier needs: the divided phase and the edge count go back with it."""
+    if t >= plant.t:
+        return
+    if plant.running:
+        theta = plant.theta - (plant.t - t) * plant.f
+        plant.edges -= math.floor(plant.theta) - math.floor(theta)
+        plant.theta = theta
+    plant.t = t
+
+
+# ---- the RTL's constants ------------------------------------------------------
+
+def watchdog_bound(path: Path = ROOT / "rtl" / "plurell_ctrl.sv") -> int:
+    """REF_WATCH_CYCLES of the RTL: divided cycles from the last reference edge within which
+    `locked` falls. A missing or garbled constant raises."""
+    import re
+    m = re.search(r"^\s*localparam\s+int\s+REF_WATCH_CYCLES\s*=\s*(\d+)\s*;", Path(path).read_text(),
+                  re.M)
+    if not m:
+        raise ValueError(f"{Path(path).name}: no localparam REF_WATCH_CYCLES")
+    return int(m.group(1))
+
+
 # ---- code lines --------------------------------------------------------------
 
 def thermometer(lines: int, width: int = 31) -> int:

@@ -1359,4 +1359,44 @@ F171. A relock from the held code slips on a half-period reference jump
    slips after its first 8 cycles, which is a failed re-acquisition. *Fix*: a relock holds the
    divider 2 cycles and restarts it on a reference edge as the landing does, so PHASE_ACQ starts
    inside the restart window with the frequency still right. The same runs then relock within
-   13.1 us at every fit, ratio and sign (worst at ff_105, N = 14) with no search.
+   16.0 us at every fit, ratio and sign with no search (worst at ss_m40, N = 16, where a drift
+   hop follows the relock; 13.1 us elsewhere).
+
+F172. The drift hop's boost at a fixed lock position swings 80 ps at ff, -40 C
+   *Symptom*: on the ff_m40 to ff_105 ramp at N = 14, noise-free (twin around the plant, commit
+   9c68edf, scratch harness), the first three hops read 60.9, 79.9 and 64.5 ps, against the hop
+   budget of 60 ps. *Cause*: the boost of F161 ran at p = 16384, 8192 and 4096 whatever the
+   lock position. At p near 6000 its kp is 11.9 LSB, a phase step of 32 ps a cycle, and its
+   limit cycle swings the phase before the taper. *Attempts, not kept*: the calibration hop's
+   4 x kp and 8 x ki scaled by the measured p read 32 ps on the same hops but 1561 ps for
+   HOP_OFFSET 16 LSB wrong at p = 7000 (the warm-start hop of tests/test_sequencer.py, F161's
+   case); 8 x kp and 16 x ki read 54.7 and 101.0 ps. *Fix*: a drift hop boosts with 10 x kp and
+   16 x ki of the acquisition gear at the measured lock position, then at p/2 and p/4 for 8
+   cycles each, so its phase step (29 ps a cycle) is the same at every p. The ff_m40 ramp reads
+   51.7 ps at its worst hop and at most 35.8 ps from the fourth hop on (8 hops,
+   tests/test_sequencer.py::test_drift_hops_at_ff_m40_n14_stay_within_the_hop_budget). With
+   0.5 ps detector noise the full ramps read 45.1 (tt, N = 16, 12 hops), 56.3 (ss, N = 16, 11
+   hops), 44.6 (ff, N = 18, 16 hops) and 44.9 ps (tt, N = 14, 7 hops), 0 unlocked cycles. The
+   16 LSB error at p = 7000 reads 80 to 82 ps over 3 seeds; at p = 24000 a 16 LSB error reads
+   up to 97.6 ps (seed 3), since the boost's own limit cycle is now as large at high p as at
+   low p. The logic bench's hop_offset_wrong reads 80 ps.
+
+F173. hop_offset_wrong no longer wrote a wrong HOP_OFFSET
+   *Symptom*: after F170 the logic bench's hop_offset_wrong passed with HOP_OFFSET reading
+   512.0 LSB after the hop and 50 ps (``python3 benches/logic.py``, scratch build). *Cause*: a
+   warm start now calibrates, and the case wrote HOP_OFFSET as soon as `locked` rose, which is
+   the entry into CAL_HOP. The calibration then overwrote the written 528 LSB. *Fix*: the case
+   waits for LOCKED, writes HOP_OFFSET and reads it back. It reads 80 ps with HOP_OFFSET
+   refined to 519.7 LSB.
+
+F174. A stopped reference leaves `locked` high
+   *Symptom*: with the reference absent 10 us the logic holds `locked` high while the DCO runs
+   free at its held code. *Cause*: every flop that could clear it runs on clk_ref. *Fix*: a
+   watchdog clocked by div_clk (reset with the divider) counts divided cycles between the
+   reference's toggles, seen through two flops. After REF_WATCH_CYCLES = 16 of them the `locked`
+   pin, gated by the watchdog's flag, falls, and the flag sets two gap flops of the reference
+   domain asynchronously, so the first edge after the return sees them. That edge sets
+   STATUS.REF_LOST (sticky, W1C) and relocks a running loop, or settles and retakes a probe.
+   The logic bench's reference_stopped case reads the fall 14 divided cycles (224 ns) after the
+   last reference edge and a relock 228 cycles after the return (``signoff sim
+   signoff/plurell.toml logic --corner tt``).

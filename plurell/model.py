@@ -569,9 +569,12 @@ if __name__ == "__main__":
 #
 # The twin below is the logic of rtl/plurell_ctrl.sv cycle for cycle. Its inputs are the RTL's
 # at cycle level and nothing else:
-#   rise(n_rise, write)   clk_ref rising edge k: n_rise is the divided-edge count (mod 16) that
+#   rise(n_rise, write, ref_lost)
+#                         clk_ref rising edge k: n_rise is the divided-edge count (mod 16) that
 #                         the rising-edge synchroniser samples at t_k; write an APB access phase
-#                         (address, data) completing at this edge, or None
+#                         (address, data) completing at this edge, or None; ref_lost the
+#                         reference watchdog's flag (div_clk domain) at t_k, 0 while the
+#                         reference runs
 #   fall(pd, n_fall)      the falling edge after it: pd the detector's decision at t_k, n_fall
 #                         the divided-edge count (mod 16) at t_k + T/2
 # Outputs are read from the twin between the calls: div_rst_n, locked, en_bias, en_dco, m
@@ -596,18 +599,19 @@ HOP_OFFSET_RESET = 512 * 64
 # BIAS_WAIT, then two passes of five sign probes and two rate probes at their time-outs.
 FAIL_BOUND_CYCLES = 2 + BIAS_WAIT_CYCLES + 2 * (
     5 * (SETTLE_CYCLES + WATCH_START + SIGN_CYCLES) + 2 * (SETTLE_CYCLES + PROBE_LIMIT + 1)) + 4
-HOP_SLEW_CYCLES = 16               # first cycles of a hop or calibration hop: 4 x kp, 8 x ki of the
+HOP_SLEW_CYCLES = 16               # first cycles of a calibration hop: 4 x kp, 8 x ki of the
 HOP_KP_SHIFT = 2                   # acquisition gear, so an unlearnt band step is taken out
 HOP_KI_SHIFT = 3                   # quickly; the lock window starts after them
-# A drift hop keeps those gains for 24 cycles, scaled by p = 16384, 8192 and 4096 (8 cycles
-# each) in place of the lock position: a HOP_OFFSET error is an error in LSB, and its phase
-# slope grows as 1/p, so below p = 16384 the boost must not shrink with p. The first cycle
-# after a hop holds the filter, because its decision was taken in the old band.
+# A drift hop boosts with 10 x kp and 16 x ki of the acquisition gear for 24 cycles, scaled by
+# the lock position and then by p/2 and p/4 (8 cycles each), so its phase step is the same at
+# every p. The first cycle after a hop holds the filter, because its decision was taken in the
+# old band.
 HOP_DRIFT_CYCLES = 24
+DRIFT_KP_MUL = 10
+DRIFT_KI_MUL = 16
 # A relock holds the divider this many cycles, then restarts it as the landing does, so the
 # slew gear starts from the restart window's phase and not from where the loss left it.
 RELOCK_HOLD_CYCLES = 2
-HOP_P = 16384
 CAL_SKIP_LOW = 480 * 64            # calibration hop down from below, up from above: the far
 CAL_SKIP_HIGH = 544 * 64           # code stays 32 LSB or more inside the fine range
 FINE_RESET = 512 * 64
@@ -617,6 +621,7 @@ BAND_RESET = 16
 S_RESET, S_BIAS_WAIT, S_BAND_SEARCH, S_FINE_SEARCH, S_CAL_HOP, S_PHASE_ACQ, S_LOCKED, S_HOP, \
     S_FAIL = range(9)
 LOCKED_STATES = (S_CAL_HOP, S_LOCKED, S_HOP)       # `locked` and STATUS.locked high
+RUNNING_STATES = (S_PHASE_ACQ, S_LOCKED, S_CAL_HOP, S_HOP)   # the loop runs
 STATE_NAMES = ("RESET", "BIAS_WAIT", "BAND_SEARCH", "FINE_SEARCH", "CAL_HOP", "PHASE_ACQ",
                "LOCKED", "HOP", "FAIL")
 
@@ -816,6 +821,8 @@ class Twin:
         self.state, self.wait_cnt, self.band = S_RESET, 0, BAND_RESET
         self.en_bias = self.en_dco = self.div_rst_n = self.locked = 0
         self.lost = self.fail = self.retry = 0
+        self.ref_gap, self.gap_clear = 0, 0
+        self.gap_q0 = self.gap_q1 = 1       # set by the reset, then by the watchdog
         self.lt_run, self.lock_time, self.hops, self.pmeas = 0, 0, 0, 0
         # searches
         self.sar, self.sbit, self.scode = 0, 0, 0
@@ -829,7 +836,7 @@ class Twin:
         self.integ, self.code = 0, 0
         self.kp_gain, self.ki_gain = KP_ACQ, KI_ACQ
         self.slew_cnt, self.slew, self.sq, self.boost = 0, 0, 0, 0
-        self.p_fix, self.p_shift = 0, 0
+        self.p_shift = 0
         # lock detector
         self.cyc, self.qcnt, self.imin, self.imax = 0, 0, 0xFFFF, 0
         self.pd_prev, self.run_len = 0, 0
@@ -846,8 +853,8 @@ class Twin:
 
     # ---- APB read ----
     def status(self) -> int:
-        return ((self.hops & 0xFF) << 8) | (self.fail << 6) | (self.lost << 5) \
-            | (self.locked_now() << 4) | self.state
+        return ((self.hops & 0xFF) << 8) | (self.ref_gap << 7) | (self.fail << 6) \
+            | (self.lost << 5) | (self.locked_now() << 4) | self.state
 
     def locked_now(self) -> int:
         return 1 if self.state in LOCKED_STATES else 0
@@ -861,15 +868,19 @@ class Twin:
                 R_PMEAS: self.pmeas}.get(addr & 15, 0)
 
     # ---- rising edge ----
-    def rise(self, n_rise: int, write=None) -> None:
+    def rise(self, n_rise: int, write=None, ref_lost: int = 0) -> None:
+        """ref_lost: the watchdog's flag (div_clk domain) at this edge; it sets the gap flops
+        at once, so the first edge after an outage sees it."""
+        if ref_lost:
+            self.gap_q0 = self.gap_q1 = 1
+        gap = self.gap_q1
         st = self.state
         integ = self.integ
         band = self.band
 
         # comb: filter gains and lock position
         p = self.p0 + BAND_STEP * band + (integ >> FRAC_BITS)
-        if self.p_fix:
-            p = HOP_P >> self.p_shift
+        p >>= self.p_shift
         kp = (self.kp_gain * p) >> 16
         ki = (self.ki_gain * p) >> 16
         ki = 1 if ki == 0 and self.ki_gain != 0 else ki
@@ -920,7 +931,7 @@ class Twin:
         p0_load, p0_val, hop_load, hop_val = 0, 0, 0, 0
         pmeas_n = self.pmeas
         hop_now, hop_preset = 0, 0
-        fault, warm_miss = 0, 0
+        fault, warm_miss, gap_act = 0, 0, 0
 
         def probe_start(b, c):
             nonlocal band_n, scode_n, ph_n, tmr_n, first_n, nev_n, kev_n
@@ -943,6 +954,13 @@ class Twin:
             state_n = S_RESET
         elif self.restart or self.nsel_change:
             state_n = S_BIAS_WAIT
+        elif gap and st in RUNNING_STATES:
+            # back from an outage: a running loop relocks, a probe settles and is taken again
+            relock()
+            gap_act = 1
+        elif gap and self.ph and (st == S_BAND_SEARCH or (st == S_FINE_SEARCH and self.fph <= 1)):
+            ph_n, tmr_n, first_n, nev_n, kev_n = 0, 0, 0, 0, 0
+            gap_act = 1
         elif st == S_RESET:
             state_n = S_BIAS_WAIT
         elif st == S_BIAS_WAIT:
@@ -1165,8 +1183,11 @@ class Twin:
             kig = (0xFFFF if self.ki_trk > 32767 else self.ki_trk << 1) if long_run else self.ki_trk
         elif slew_n:
             kpg, kig = kp_slew, ki_slew
-        elif hop_slew or drift_boost:
+        elif hop_slew:
             kpg, kig = min(self.kp_acq << HOP_KP_SHIFT, 0xFFFF), min(self.ki_acq << HOP_KI_SHIFT, 0xFFFF)
+        elif drift_boost:
+            kpg = min(self.kp_acq * DRIFT_KP_MUL, 0xFFFF)
+            kig = min(self.ki_acq * DRIFT_KI_MUL, 0xFFFF)
         else:
             kpg, kig = self.kp_acq, self.ki_acq
 
@@ -1200,6 +1221,12 @@ class Twin:
             self.pd_prev, self.run_len = pd, run_n
 
         # sequencer flops
+        if start_seq or self.gap_clear:
+            self.ref_gap = 0
+        elif gap_act:
+            self.ref_gap = 1
+        if not ref_lost:
+            self.gap_q1, self.gap_q0 = self.gap_q0, 0
         if start_seq or self.lost_clear:
             lost_n = 0
         elif (st == S_LOCKED and loss) or ((st == S_HOP or st == S_CAL_HOP)
@@ -1237,7 +1264,7 @@ class Twin:
         self.integ, self.code = integ_n, code_n
         self.slew_cnt, self.slew, self.kp_gain, self.ki_gain = slew_cnt_n, slew_n, kpg, kig
         self.sq, self.boost = sq_n, boost_n
-        self.p_fix, self.p_shift = (1, (tmr_n >> 3) & 3) if drift_boost else (0, 0)
+        self.p_shift = (tmr_n >> 3) & 3 if drift_boost else 0
         self.sr2, self.sr1 = self.sr1, n_rise & 15
 
         # registers (after the logic that used their old values)
@@ -1252,6 +1279,7 @@ class Twin:
         self.restart = 1 if (wr and a == R_CTRL and (dat >> 4) & 1) else 0
         self.nsel_change = 1 if (wr and a == R_CTRL and nsel_wr != self.n_sel) else 0
         self.lost_clear = 1 if (wr and a == R_STATUS and (dat >> 5) & 1) else 0
+        self.gap_clear = 1 if (wr and a == R_STATUS and (dat >> 7) & 1) else 0
         if a == R_CTRL:
             # warm takes a write before the sequence starts, or with a restart; a restart or
             # an n_sel change cancels a warm start still pending

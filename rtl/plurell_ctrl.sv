@@ -21,11 +21,17 @@
 //  PHASE_ACQ starts the search again once; a second failed pass, a reference outside the
 //  ladder or a rail in band 0 or 31 sets FAIL.
 //
+//  The reference watchdog counts divided cycles between reference edges. With no edge for
+//  REF_WATCH_CYCLES of them the `locked` pin falls at once; at the reference's return a probe
+//  settles and is taken again, and a running loop relocks.
+//
 //  addr  register    access  fields
 //  0x0   CTRL        RW      [0] enable (1)  [2:1] n_sel (01; 11 ignored)  [3] warm (0)  [4] restart
 //                            warm: taken in RESET and BIAS_WAIT or with a restart, cleared on entry
 //                            to PHASE_ACQ; a restart or n_sel change cancels one still pending
-//  0x1   STATUS      RO      [3:0] state  [4] locked (4, 6, 7)  [5] lost (W1C)  [6] fail  [15:8] hops
+//  0x1   STATUS      RO      [3:0] state  [4] locked (4, 6, 7)  [5] lost (W1C)  [6] fail
+//                            [7] REF_LOST (W1C): a probe or the running loop saw the reference
+//                            watchdog  [15:8] hops
 //  0x2   BAND        RW      [4:0] preset (16); reads the current band
 //  0x3   FINE        RW      integral preset, Q10.6 (32768); reads the integral
 //  0x4   GAIN_ACQ_P  RW      760
@@ -89,9 +95,11 @@ module plurell_ctrl (
   localparam logic [15:0] CAL_SKIP_LOW   = 16'd30720;  // 480 LSB: calibration hops go down from
   localparam logic [15:0] CAL_SKIP_HIGH  = 16'd34816;  // below, up from above, 32 LSB off a rail
   localparam logic [15:0] I_MAX          = 16'hFFFF;
-  localparam logic [8:0]  HOP_DRIFT_END  = 9'd24;      // drift hop: boost at p 16384, 8192, 4096
+  localparam logic [8:0]  HOP_DRIFT_END  = 9'd24;      // drift hop: boost at p, p/2, p/4
   localparam logic [8:0]  RELOCK_HOLD_LAST = 9'd1;     // relock: divider held 2 cycles
   localparam int          LOSS_RUN       = 512;
+  localparam int          REF_WATCH_CYCLES = 16;    // locked falls within this many divided
+                                                    // cycles of the last reference edge
 
   typedef enum logic [3:0] {
     S_RESET       = 4'd0,
@@ -126,7 +134,7 @@ module plurell_ctrl (
   // ---------------------------------------------------------------------------
   // registers
   // ---------------------------------------------------------------------------
-  logic        enable, warm, restart, nsel_change, lost_clear;
+  logic        enable, warm, restart, nsel_change, lost_clear, gap_clear;
   logic [1:0]  n_sel;
   logic [4:0]  band_preset;
   logic [15:0] fine_preset, kp_acq, ki_acq, kp_trk, ki_trk, p0, hop_offset;
@@ -137,6 +145,7 @@ module plurell_ctrl (
   logic        p0_load, hop_load, warm_ok, warm_clear;
   logic [15:0] p0_value, hop_value;
   state_t      state, state_n;
+  logic        running;
   logic        ph;                         // probe phase; in PHASE_ACQ low while a relock holds
 
   plurell_regs #(
@@ -150,7 +159,7 @@ module plurell_ctrl (
     .status, .band_live(band_cur), .fine_live(integ), .lock_time, .pmeas,
     .p0_load, .p0_value, .hop_load, .hop_value,
     .warm_ok, .warm_clear,
-    .enable, .n_sel, .warm, .restart, .nsel_change, .lost_clear,
+    .enable, .n_sel, .warm, .restart, .nsel_change, .lost_clear, .gap_clear,
     .band_preset, .fine_preset, .kp_acq, .ki_acq, .kp_trk, .ki_trk, .p0, .hop_offset,
     .slew_cycles
   );
@@ -165,9 +174,21 @@ module plurell_ctrl (
   logic [3:0]  cnt_fall, cnt_rise;
   logic [16:0] kp;
 
-  plurell_cyclecnt #(.W(4)) u_cyclecnt (
-    .div_clk, .rst_n, .clk_ref, .rst_ref_n, .slip, .cnt_fall, .cnt_rise
+  // The watchdog counts divided cycles, so it can see a reference that stopped; it is held
+  // in reset with the divider, which also clears it when a relock or a probe restarts.
+  logic watch_rst_n, ref_lost, gap_set;
+  logic [1:0] gap_q;
+  assign watch_rst_n = rst_n && div_rst_n;
+
+  plurell_cyclecnt #(.W(4), .QUIET_LAST(REF_WATCH_CYCLES - 5)) u_cyclecnt (
+    .div_clk, .rst_n, .watch_rst_n, .ref_lost, .clk_ref, .rst_ref_n, .slip, .cnt_fall, .cnt_rise
   );
+
+  // gap: set at once by the watchdog, so the first reference edge after an outage sees it
+  assign gap_set = ref_lost || !rst_ref_n;
+  always_ff @(posedge clk_ref or posedge gap_set)
+    if (gap_set) gap_q <= 2'b11;
+    else         gap_q <= {gap_q[0], 1'b0};
 
   assign acq       = (state == S_PHASE_ACQ && ph && !slew)
                   || ((state == S_CAL_HOP || state == S_HOP) && !(boost && tmr < 9'd16));
@@ -315,7 +336,7 @@ module plurell_ctrl (
   logic [13:0] base_n;
   logic [10:0] span_n;
   logic        refined_n;
-  logic        hop_now, fault, relock, fail_set, hop_inc, start_seq, done, warm_miss;
+  logic        hop_now, fault, relock, gap_act, fail_set, hop_inc, start_seq, done, warm_miss;
   logic        railed, rail_end, slip_armed, cal_up, cal_down, cal_done, cal_done_n;
   logic [7:0]  slew_cnt;
   logic [4:0]  sar_v;
@@ -389,11 +410,24 @@ module plurell_ctrl (
     hop_off_cur = hop_offset;
     fault       = 1'b0;
     relock      = 1'b0;
+    gap_act     = 1'b0;
     warm_miss   = 1'b0;
 
     if (!enable)                     state_n = S_RESET;
     else if (restart || nsel_change) state_n = S_BIAS_WAIT;
-    else begin
+    // back from an outage: a running loop relocks, a probe settles and is taken again
+    else if (gap_q[1] && running) begin
+      relock  = 1'b1;
+      gap_act = 1'b1;
+    end else if (gap_q[1] && ph && (state == S_BAND_SEARCH
+                                    || (state == S_FINE_SEARCH && !fph[1]))) begin
+      ph_n    = 1'b0;
+      tmr_n   = 9'd0;
+      first_n = 1'b0;
+      nev_n   = 6'd0;
+      kev_n   = 8'd0;
+      gap_act = 1'b1;
+    end else begin
       case (state)
         S_RESET: state_n = S_BIAS_WAIT;
 
@@ -685,7 +719,7 @@ module plurell_ctrl (
   assign start_seq  = (state_n == S_BIAS_WAIT) && (state != S_BIAS_WAIT || restart || nsel_change);
   assign wait_n     = (state_n != S_BIAS_WAIT || start_seq) ? 9'd0 : wait_cnt + 9'd1;
 
-  logic lost, fail, lt_run, locked_n, div_n, running_n, running;
+  logic lost, ref_gap, fail, lt_run, locked_n, locked_q, div_n, running_n;
   logic [7:0] hops;
 
   assign running_n = (state_n == S_PHASE_ACQ) || (state_n == S_LOCKED)
@@ -705,8 +739,9 @@ module plurell_ctrl (
       en_bias   <= 1'b0;
       en_dco    <= 1'b0;
       div_rst_n <= 1'b0;
-      locked    <= 1'b0;
+      locked_q  <= 1'b0;
       lost      <= 1'b0;
+      ref_gap   <= 1'b0;
       fail      <= 1'b0;
       lt_run    <= 1'b0;
       lock_time <= 16'd0;
@@ -742,7 +777,7 @@ module plurell_ctrl (
       en_bias   <= (state_n != S_RESET);
       en_dco    <= (state_n != S_RESET) && (en_dco || state_n != S_BIAS_WAIT || wait_n >= 9'd32);
       div_rst_n <= div_n;
-      locked    <= locked_n;
+      locked_q  <= locked_n;
       pmeas     <= pmeas_n;
       sar       <= sar_n;
       sbit      <= sbit_n;
@@ -766,6 +801,8 @@ module plurell_ctrl (
       hup       <= hup_n;
       cal2      <= cal2_n;
       cal_done  <= cal_done_n;
+      if (start_seq || gap_clear) ref_gap <= 1'b0;
+      else if (gap_act)           ref_gap <= 1'b1;
       if (start_seq || lost_clear) lost <= 1'b0;
       else if ((state == S_LOCKED && loss)
                || ((state == S_HOP || state == S_CAL_HOP) && (slip || tmr == PROBE_LIMIT)))
@@ -787,8 +824,11 @@ module plurell_ctrl (
       end
     end
 
-  //                hops  -     fail  lost  locked                               state
-  assign status = {hops, 1'b0, fail, lost,
+  // the pin falls while the reference is away, when no flop of this domain can move
+  assign locked = locked_q && !ref_lost;
+
+  //                hops  REF_LOST  fail  lost  locked                           state
+  assign status = {hops, ref_gap, fail, lost,
                    (state == S_CAL_HOP || state == S_LOCKED || state == S_HOP), state};
 
   // ---------------------------------------------------------------------------
@@ -799,22 +839,25 @@ module plurell_ctrl (
   logic [15:0] kp_gain, ki_gain, kp_slew, ki_slew;
   logic [7:0]  slew_cnt_n;
   logic        slew_n;
-  // the first 16 cycles of a hop from LOCKED or PHASE_ACQ: four times kp and eight times ki of the
+  // the first 16 cycles of a calibration hop: four times kp and eight times ki of the
   // acquisition gear, so a band step that HOP_OFFSET does not match yet is taken out before the
   // phase runs off; the lock window starts after them
-  // A drift hop keeps the boost for 24 cycles and scales it by p = 16384, 8192, 4096 (8 cycles
-  // each) in place of the lock position. A HOP_OFFSET error is in LSB and its phase slope grows
-  // as 1/p, so the boost must not shrink with p below 16384.
-  logic [15:0] kp_hop, ki_hop, ki_long;
-  logic        hop_boost, drift_boost, boost_n, p_fix;
+  // A drift hop boosts with 10 x kp and 16 x ki for 24 cycles at the measured lock position,
+  // then at p/2 and p/4 (8 cycles each), so its phase step is the same at every p.
+  logic [15:0] kp_hop, ki_hop, ki_long, kp_drift, ki_drift;
+  logic [19:0] kp_ten;
+  logic        hop_boost, drift_boost, boost_n;
   logic [1:0]  p_shift;
   assign kp_hop     = (kp_acq > 16'd16383) ? 16'hFFFF : {kp_acq[13:0], 2'b00};
   assign ki_hop     = (ki_acq > 16'd8191) ? 16'hFFFF : {ki_acq[12:0], 3'b000};
+  assign kp_ten     = {1'b0, kp_acq, 3'b000} + {3'b0, kp_acq, 1'b0};
+  assign kp_drift   = (kp_ten > 20'hFFFF) ? 16'hFFFF : kp_ten[15:0];
+  assign ki_drift   = (ki_acq > 16'd4095) ? 16'hFFFF : {ki_acq[11:0], 4'b0000};
   assign boost_n    = ((state == S_LOCKED || state == S_PHASE_ACQ)
                        && (state_n == S_CAL_HOP || state_n == S_HOP)) ? 1'b1
                     : (state == S_PHASE_ACQ) ? 1'b0 : boost;
   assign drift_boost = (state_n == S_HOP) && boost_n && (tmr_n < HOP_DRIFT_END);
-  assign hop_boost   = ((state_n == S_CAL_HOP) && boost_n && (tmr_n < 9'd16)) || drift_boost;
+  assign hop_boost   = (state_n == S_CAL_HOP) && boost_n && (tmr_n < 9'd16);
   assign ki_long    = (ki_trk > 16'd32767) ? 16'hFFFF : {ki_trk[14:0], 1'b0};
   assign kp_slew    = (kp_acq > 16'd8191) ? 16'hFFFF : {kp_acq[12:0], 3'b000};
   assign ki_slew    = (ki_acq > 16'd16383) ? 16'hFFFF : {ki_acq[13:0], 2'b00};
@@ -839,17 +882,17 @@ module plurell_ctrl (
       slew     <= 1'b0;
       sq       <= 5'd0;
       boost    <= 1'b0;
-      p_fix    <= 1'b0;
       p_shift  <= 2'd0;
     end else begin
       slew_cnt <= slew_cnt_n;
       slew     <= slew_n;
       sq       <= sq_n;
       boost    <= boost_n;
-      p_fix    <= drift_boost;
       p_shift  <= drift_boost ? tmr_n[4:3] : 2'd0;
-      kp_gain  <= (state_n == S_LOCKED) ? kp_trk : slew_n ? kp_slew : hop_boost ? kp_hop : kp_acq;
-      ki_gain  <= (state_n == S_LOCKED) ? (long_run ? ki_long : ki_trk) : slew_n ? ki_slew : hop_boost ? ki_hop : ki_acq;
+      kp_gain  <= (state_n == S_LOCKED) ? kp_trk : slew_n ? kp_slew : hop_boost ? kp_hop
+                : drift_boost ? kp_drift : kp_acq;
+      ki_gain  <= (state_n == S_LOCKED) ? (long_run ? ki_long : ki_trk) : slew_n ? ki_slew
+                : hop_boost ? ki_hop : drift_boost ? ki_drift : ki_acq;
     end
 
   logic        f_load;
@@ -871,7 +914,7 @@ module plurell_ctrl (
   plurell_filter u_filter (
     .clk(clk_ref), .rst_n(rst_ref_n),
     .load(f_load), .run(f_run), .preset(f_preset), .pd(pd_q),
-    .p0, .band(band_cur), .p_fix, .p_shift, .kp_gain, .ki_gain,
+    .p0, .band(band_cur), .p_shift, .kp_gain, .ki_gain,
     .integ, .code, .kp
   );
 

@@ -7,10 +7,13 @@
 `default_nettype none
 
 module plurell_cyclecnt #(
-  parameter int W = 4                    // count width: a slip of 1 .. 2^(W-1) cycles is seen
+  parameter int W = 4,                   // count width: a slip of 1 .. 2^(W-1) cycles is seen
+  parameter int QUIET_LAST = 11          // divided cycles with no reference edge seen, less one
 ) (
   input  wire logic div_clk,             // divided clock (from divn)
   input  wire logic rst_n,               // asynchronous reset of the div_clk domain
+  input  wire logic watch_rst_n,         // asynchronous reset of the watchdog (divider held)
+  output      logic ref_lost,            // no reference edge for QUIET_LAST + 1 divided cycles
   input  wire logic clk_ref,             // reference; falling edge
   input  wire logic rst_ref_n,           // reference-domain reset (synchronised release)
   output      logic slip,                // count difference changed at the last falling edge
@@ -28,6 +31,32 @@ module plurell_cyclecnt #(
     end else begin
       cnt_div  <= cnt_div_inc;
       gray_div <= cnt_div_inc ^ (cnt_div_inc >> 1);   // one bit changes per count
+    end
+
+  // ---- reference watchdog ----
+  // ref_tog toggles on every reference edge; a change seen after two flops restarts the count
+  logic ref_tog;
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) ref_tog <= 1'b0;
+    else            ref_tog <= !ref_tog;
+
+  (* async_reg = "true" *) logic [1:0] tog_sync;
+  logic       tog_last;
+  logic [4:0] quiet;
+  always_ff @(posedge div_clk or negedge watch_rst_n)
+    if (!watch_rst_n) begin
+      tog_sync <= 2'b00;
+      tog_last <= 1'b0;
+      quiet    <= 5'd0;
+      ref_lost <= 1'b0;
+    end else begin
+      tog_sync <= {tog_sync[0], ref_tog};
+      tog_last <= tog_sync[1];
+      if (tog_last != tog_sync[1]) begin
+        quiet    <= 5'd0;
+        ref_lost <= 1'b0;
+      end else if (quiet != 5'(QUIET_LAST)) quiet <= quiet + 5'd1;
+      else                                  ref_lost <= 1'b1;
     end
 
   // ---- the synchroniser: two flops, nothing between them ----

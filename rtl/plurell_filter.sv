@@ -5,8 +5,8 @@
 // One update per reference cycle k, at clk_ref's rising edge, from the decision pd captured
 // on the previous falling edge:
 //   e    = -1 if pd = 1 (divided clock early: DCO fast, lower the code), +1 if pd = 0
-//   p    = P0 + 512*band + (I >> 6)            lock position in fine LSB (17 bits); with p_fix
-//                                               16384 >> p_shift (the boost of a drift hop)
+//   p    = (P0 + 512*band + (I >> 6)) >> p_shift  lock position in fine LSB (17 bits); p_shift
+//                                               tapers the boost of a drift hop
 //   kp   = (KP * p) >> 16,  ki = max((KI * p) >> 16, 1) for KI > 0: gains in Q.6 LSB, scaled by p so that one
 //                                               KP step is the same phase (~3.8 fs) at any p
 //   I   <= sat(I + e*ki)                        integral, Q10.6, saturated to [0, 65535]
@@ -25,8 +25,7 @@ module plurell_filter (
   input  wire logic        pd,        // captured decision: 1 = DCO fast
   input  wire logic [15:0] p0,        // P0 register
   input  wire logic [4:0]  band,      // current band 0..31
-  input  wire logic        p_fix,     // p = 16384 >> p_shift in place of the lock position
-  input  wire logic [1:0]  p_shift,
+  input  wire logic [1:0]  p_shift,   // p >> p_shift (drift hop taper)
   input  wire logic [15:0] kp_gain,   // KP of the current gear
   input  wire logic [15:0] ki_gain,   // KI of the current gear
   output      logic [15:0] integ,     // I, Q10.6
@@ -44,7 +43,7 @@ module plurell_filter (
   logic signed [18:0] i_sum, c_sum;
   logic [15:0] i_next, c_next;
 
-  assign p = p_fix ? (17'd16384 >> p_shift) : {1'b0, p0} + {3'b0, band, 9'b0} + {7'b0, integ[15:6]};
+  assign p = ({1'b0, p0} + {3'b0, band, 9'b0} + {7'b0, integ[15:6]}) >> p_shift;
 
   assign kp_prod = {17'b0, kp_gain} * {16'b0, p};
   assign ki_prod = {17'b0, ki_gain} * {16'b0, p};

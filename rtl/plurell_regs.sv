@@ -43,6 +43,7 @@ module plurell_regs #(
   output      logic        restart,      // one-cycle pulse: CTRL written with bit 4 set
   output      logic        nsel_change,  // one-cycle pulse: CTRL write changed n_sel
   output      logic        lost_clear,   // one-cycle pulse: STATUS written with bit 5 set
+  output      logic        gap_clear,    // one-cycle pulse: STATUS written with bit 7 set
   output      logic [4:0]  band_preset,
   output      logic [15:0] fine_preset,
   output      logic [15:0] kp_acq,
@@ -88,6 +89,7 @@ module plurell_regs #(
       restart     <= 1'b0;
       nsel_change <= 1'b0;
       lost_clear  <= 1'b0;
+      gap_clear   <= 1'b0;
       band_preset <= BAND_RST;
       fine_preset <= FINE_RST;
       kp_acq      <= KP_ACQ_RST;
@@ -101,6 +103,7 @@ module plurell_regs #(
       restart     <= wr && paddr == A_CTRL && pwdata[4];
       nsel_change <= wr && paddr == A_CTRL && nsel_wr != n_sel;
       lost_clear  <= wr && paddr == A_STATUS && pwdata[5];
+      gap_clear   <= wr && paddr == A_STATUS && pwdata[7];
       if (wr) begin
         case (paddr)
           A_CTRL: begin

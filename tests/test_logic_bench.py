@@ -197,3 +197,33 @@ def test_read_points(tmp_path):
     bad.write_text("band,f\n0,1\n")
     with pytest.raises(ValueError, match="not a table"):
         lp.read_points(bad, 1.8)
+
+
+# ---- reference steps and the RTL's constants -----------------------------------
+
+def test_rewind_moves_phase_and_edges_back():
+    from plurell.model import PowerLawDco, Plant
+    pl = Plant(PowerLawDco(0.0, 1e9 / 1000.0, 1.0, 512.0), 16, window_ns=(0.0, 0.0))
+    pl.running, pl.theta, pl.f, pl.t, pl.edges = True, 10.25, 62.5e6, 1e-6, 26
+    lp.rewind(pl, 1e-6 - 8e-9)                   # half a divided period back
+    assert pl.theta == pytest.approx(9.75) and pl.edges == 25 and pl.t == pytest.approx(1e-6 - 8e-9)
+    lp.rewind(pl, 1e-6 - 4e-9)                   # later than the plant: no change
+    assert pl.theta == pytest.approx(9.75) and pl.edges == 25
+    pl.running = False
+    lp.rewind(pl, 0.5e-6)
+    assert pl.theta == pytest.approx(9.75) and pl.t == pytest.approx(0.5e-6)
+
+
+def test_watchdog_bound_from_the_rtl(tmp_path):
+    assert lp.watchdog_bound() == 16
+    src = tmp_path / "ctrl.sv"
+    src.write_text("  localparam int          REF_WATCH_CYCLES = 24;    // bound\n")
+    assert lp.watchdog_bound(src) == 24
+    src.write_text("  localparam int LOSS_RUN = 512;\n")
+    with pytest.raises(ValueError, match="REF_WATCH_CYCLES"):
+        lp.watchdog_bound(src)
+    src.write_text("  localparam int REF_WATCH_CYCLES = x;\n")
+    with pytest.raises(ValueError, match="REF_WATCH_CYCLES"):
+        lp.watchdog_bound(src)
+    with pytest.raises(FileNotFoundError):
+        lp.watchdog_bound(tmp_path / "none.sv")

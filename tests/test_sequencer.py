@@ -190,6 +190,7 @@ def test_long_run_in_locked_doubles_ki_then_loses_lock():
     for k in range(-8, 0):                       # fill the counter synchronisers first
         tw.fall(0, k & 15)
     tw.state, tw.cal_done, tw.integ, tw.code = M.S_LOCKED, 1, 512 * 64, 512 * 64
+    tw.gap_q0 = tw.gap_q1 = 0                    # the reset's gap has passed
     tw.kp_gain, tw.ki_gain = tw.kp_trk, tw.ki_trk
     gains = []
     for k in range(600):
@@ -365,3 +366,49 @@ def test_half_period_jump_on_a_straight_line():
         for delay in range(0, 16, 3):
             cycles, seen, _ = jump_relock_cycles(dco, 16, 40 + delay, sign * 8000.0, delay)
             assert cycles * T <= 20e-6 and M.S_BAND_SEARCH not in seen, (sign, delay, cycles)
+
+
+def test_drift_hops_at_ff_m40_n14_stay_within_the_hop_budget():
+    # the ramp from the ff, -40 C fit toward 105 C at N = 14, noise-free: the first hops sit
+    # near p = 6000, where a boost at a fixed p of 16384 swung the phase by 95 ps
+    dco = M.BlendDco(ladder("ff_m40"), ladder("ff_105"))
+    r = M.run_from_reset(dco, 14, 3000 + 937_500, ramp=(3000, 3000 + 937_500), noise_ps=0.0,
+                         seed=1)
+    assert r.lock_cycle is not None and not r.fail and r.unlocked_after_lock == 0
+    s, e = r.state, np.abs(r.phase_error_ps)
+    starts = np.flatnonzero((s[1:] == M.S_HOP) & (s[:-1] != M.S_HOP)) + 1
+    assert len(starts) >= 3
+    for k in starts:
+        end = k + int(np.argmax(s[k:] != M.S_HOP))
+        worst = float(np.nanmax(e[k:end + 100]))
+        assert worst <= 60.0, (int(r.band[k - 1]), int(r.band[k]), worst)
+
+
+def test_reference_gap_relocks_a_running_loop_and_retakes_a_probe():
+    # the watchdog's flag at the first reference edge after an outage (the plant has no gap:
+    # the flag is handed to the twin as the RTL's watchdog would)
+    dco = ladder("tt_25")
+    tw = M.Twin()
+    pl = M.Plant(dco, 16, noise_ps=0.5, seed=8)
+    seen_probe, k_gap = False, None
+    for k in range(3000):
+        n_rise, pd = pl.samples(k)
+        gap = 0
+        if tw.state == M.S_BAND_SEARCH and tw.ph and tw.tmr == 5 and not seen_probe:
+            gap, seen_probe, k_probe = 1, True, k
+        if tw.state == M.S_LOCKED and k > 1500 and k_gap is None:
+            gap, k_gap = 1, k
+        tw.rise(n_rise, None, gap)
+        if gap and tw.state == M.S_BAND_SEARCH:
+            assert tw.ph == 0 and tw.tmr == 0 and tw.div_rst_n == 0      # probe settles again
+        if gap and k > 1500:
+            assert tw.state == M.S_PHASE_ACQ and tw.div_rst_n == 0 and tw.locked == 0
+            assert tw.status() >> 7 & 1
+        tw.fall(pd, pl.half(k, tw.div_rst_n))
+        pl.finish(k, tw.band_out, tw.fine_out)
+    assert seen_probe and k_gap is not None
+    assert tw.state == M.S_LOCKED and tw.ref_gap == 1
+    tw.rise(0, (M.R_STATUS, 1 << 7))
+    tw.fall(0, 0)
+    tw.rise(0)
+    assert tw.ref_gap == 0

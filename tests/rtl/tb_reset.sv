@@ -1,7 +1,8 @@
 // tb_reset: after reset, with every input driven, no output of plurell_ctrl is X or Z.
 // Outputs are sampled 1 ns after every clock edge: during reset (from 1 ns after rst_n
 // falls), through BIAS_WAIT, a warm start, the loop with a pseudo-random pd, APB reads of
-// every address (prdata) and a second reset asserted in the middle of the loop.
+// every address (prdata) and a second reset asserted in the middle of the loop, after which
+// div_clk stays idle, so the reference watchdog leaves reset with no divided clock.
 // Prints `unknown_outputs = N`: the number of output bits found X or Z at least once.
 `timescale 1ns/1ps
 `default_nettype none
@@ -35,6 +36,7 @@ module tb_reset;
       pd_next = lfsr[0];
     end
     for (int a = 0; a < 16; a++) apb_read(4'(a), d);
+    div_skip = 1000000;                  // div_clk idle from here on
     #5 rst_n = 0;                        // reset in the middle of the loop
     #40 rst_n = 1;
     repeat (100) @(posedge clk_ref);
