@@ -602,8 +602,8 @@ FAIL_BOUND_CYCLES = 2 + BIAS_WAIT_CYCLES + 2 * (
 HOP_SLEW_CYCLES = 16               # first cycles of a calibration hop: 4 x kp, 8 x ki of the
 HOP_KP_SHIFT = 2                   # acquisition gear, so an unlearnt band step is taken out
 HOP_KI_SHIFT = 3                   # quickly; the lock window starts after them
-# A drift hop boosts with 10 x kp and 16 x ki of the acquisition gear for 24 cycles, scaled by
-# the lock position and then by p/2 and p/4 (8 cycles each), so its phase step is the same at
+# A drift hop boosts with 10 x kp and 16 x ki of the acquisition gear for 24 cycles, scaled
+# 8 cycles each by the lock position p, by p/2 and by p/4, so its phase step is the same at
 # every p. The first cycle after a hop holds the filter, because its decision was taken in the
 # old band.
 HOP_DRIFT_CYCLES = 24

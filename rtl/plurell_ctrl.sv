@@ -842,8 +842,8 @@ module plurell_ctrl (
   // the first 16 cycles of a calibration hop: four times kp and eight times ki of the
   // acquisition gear, so a band step that HOP_OFFSET does not match yet is taken out before the
   // phase runs off; the lock window starts after them
-  // A drift hop boosts with 10 x kp and 16 x ki for 24 cycles at the measured lock position,
-  // then at p/2 and p/4 (8 cycles each), so its phase step is the same at every p.
+  // A drift hop boosts with 10 x kp and 16 x ki for 24 cycles, 8 each at the measured lock
+  // position, at p/2 and at p/4, so its phase step is the same at every p.
   logic [15:0] kp_hop, ki_hop, ki_long, kp_drift, ki_drift;
   logic [19:0] kp_ten;
   logic        hop_boost, drift_boost, boost_n;
