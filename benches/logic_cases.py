@@ -507,9 +507,9 @@ def relock_cycles(loop: Loop, k0: int) -> int | None:
 @cocotb.parametrize(sign=(1, -1), seed=(9, 10))
 async def phase_jump_half_period(dut, sign, seed):
     """Reference jumps half a period either way while locked: relock from the band and code
-    held, within 20 us of the jump, with no search."""
+    held, within 20 us of the jump, with no search (seed 10 beside the twin)."""
     case = Case(dut, f"phase_jump_half_period {'+' if sign > 0 else '-'} seed {seed}")
-    loop = Loop(dut, tt_curve(), seed=seed)
+    loop = Loop(dut, tt_curve(), seed=seed, twin=(seed == 10))
     await cold_lock(loop, case, 16)
     await loop.run(300)
     loop.step_reference(sign * T_REF_PS // 2)

@@ -1400,3 +1400,14 @@ F174. A stopped reference leaves `locked` high
    The logic bench's reference_stopped case reads the fall 14 divided cycles (224 ns) after the
    last reference edge and a relock 228 cycles after the return (``signoff sim
    signoff/plurell.toml logic --corner tt``).
+
+F175. The logic bench applied a negative reference step one cycle late
+   *Symptom*: a reference step of negative sign in the logic bench (Loop.step_reference) took
+   the detector's decision of its first cycle at the old edge time, so the jump reached the
+   plant one cycle late and after a cycle of no length. *Cause*: a step is added between
+   cycles, after the plant has already run to the old time of the next reference edge, and
+   the plant only moves forward. A positive step was unaffected. *Fix*: the bench moves the
+   plant back to the earlier edge (logic_plant.rewind: phase and edge count, tested with a
+   known answer) and drops the divided edges it had made after it, which the RTL had not been
+   given yet; a step to before the last falling edge raises. The half-period jump cases of
+   both signs relock in 199 to 214 cycles, and seed 10 agrees with the twin cycle for cycle.
