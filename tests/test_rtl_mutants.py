@@ -8,7 +8,7 @@ import shutil
 import pytest
 
 from test_rtl import RTL, bench_result, run_bench
-from test_rtl_twin import make_vectors, scenario, scenario_late_cal, scenario_low_p
+from test_rtl_twin import make_vectors, scenario, scenario_late_cal, scenario_low_p, scenario_relock
 
 # (file, original text, planted text, bench that must fail, what the slip is)
 MUTANTS = [
@@ -68,6 +68,12 @@ MUTANTS = [
      "                  p0_value = (p0_raw", "tb_twin", "the measured gain never reaches P0"),
     ("plurell_ctrl.sv", "p0_value = (warm_p0 < 0) ? 16'd0 : warm_p0[15:0];", "p0_value = p0;", "tb_twin",
      "a warm start keeps the P0 it had"),
+    ("plurell_ctrl.sv", "if (tmr == RELOCK_HOLD_LAST) begin", "if (1'b1) begin", "tb_twin",
+     "relock restarts the divider without holding it"),
+    ("plurell_ctrl.sv", "else if (loss) relock = 1'b1;", "else if (loss) fault = 1'b1;", "tb_twin",
+     "a loss searches at once"),
+    ("plurell_regs.sv", "if (warm_clear && !(wr && paddr == A_CTRL)) warm <= 1'b0;", "", "tb_filter",
+     "warm stays set after the warm start"),
 ]
 
 
@@ -84,7 +90,7 @@ def test_bench_catches(fname, orig, planted, bench, what, tmp_path):
     rtl = sorted(str(p) for p in rtl_dir.glob("*.sv"))
     if bench == "tb_twin":
         errors = 0
-        for which in (scenario, scenario_low_p, scenario_late_cal):
+        for which in (scenario, scenario_low_p, scenario_late_cal, scenario_relock):
             events, n, dco = which()
             (tmp_path / "twin.vec").write_text(make_vectors(events, n, dco)[0])
             res = bench_result(bench, run_bench(bench, tmp_path, rtl=rtl, cwd=tmp_path))

@@ -3,7 +3,7 @@
 # =============================================================================
 """plurell_ctrl and model.Twin agree cycle by cycle on vectors that the twin made around the
 plant: a cold start at N = 16, an n_sel change to 18, a warm start that drifts into a hop,
-and a reference above every band."""
+a reference above every band, and relocks after DCO steps."""
 import pathlib
 import re
 
@@ -92,6 +92,27 @@ def scenario_late_cal():
     return events, 3000, base
 
 
+def scenario_relock():
+    """Two DCO steps while locked: 0.3% relocks from the code held (then calibrates, as the
+    code has left the window), 1% fails the relock by a slip and searches again."""
+    base = M.PowerLawDco.through(14000, 0.8, 1.0e9)
+    events = {
+        1500: ("dco", M.PowerLawDco(base.P0, base.A * 1.003, base.gamma)),
+        2600: ("dco", M.PowerLawDco(base.P0, base.A * 1.013, base.gamma)),
+    }
+    return events, 4300, base
+
+
+def test_relock_scenario_relocks_then_searches():
+    events, n, dco = scenario_relock()
+    _, log = make_vectors(events, n, dco)
+    log = list(log)
+    after1, after2 = log[1500:2600], log[2600:]
+    assert M.S_PHASE_ACQ in after1 and M.S_BAND_SEARCH not in after1 and after1[-1] == M.S_LOCKED
+    k = after2.index(M.S_PHASE_ACQ)
+    assert M.S_BAND_SEARCH in after2[k:] and log[-1] == M.S_LOCKED
+
+
 def test_twin_vectors_by_hand():
     # a run with no pulses and no writes: the twin leaves reset into BIAS_WAIT, releases
     # nothing, and shows the presets
@@ -138,7 +159,7 @@ def test_late_cal_scenario_calibrates_from_locked():
     assert M.S_CAL_HOP not in log[:k_lock] and M.S_CAL_HOP in log[k_lock:]
 
 
-@pytest.mark.parametrize("which", [scenario, scenario_low_p, scenario_late_cal])
+@pytest.mark.parametrize("which", [scenario, scenario_low_p, scenario_late_cal, scenario_relock])
 def test_rtl_agrees_with_the_twin(which, tmp_path):
     events, n, dco = which()
     text, _ = make_vectors(events, n, dco)

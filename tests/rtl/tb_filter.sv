@@ -86,6 +86,11 @@ module tb_filter;
       @(posedge clk_ref); #3 pd_next = lfsr_next();
     end
     check(saw_locked, "the loop reached LOCKED (tracking gear) in the random run");
+    begin
+      logic [15:0] d;
+      apb_read(R_CTRL, d);
+      check(d[3] == 1'b0, "CTRL.warm cleared once the warm start entered PHASE_ACQ");
+    end
 
     // ---- 3. saturation: large gains, a preset near the top, then near the bottom ----
     // A rail ends PHASE_ACQ (FAIL in band 31, a new search below it), so the model is
@@ -101,9 +106,8 @@ module tb_filter;
 
   initial begin
     #200us;
-    $display("tb_filter: timeout");
-    $display("RESULT FAIL");
-    $finish;
+    check(1'b0, "timeout");
+    finish_bench("tb_filter");
   end
 endmodule
 
