@@ -8,7 +8,7 @@ import shutil
 import pytest
 
 from test_rtl import RTL, bench_result, run_bench
-from test_rtl_twin import make_vectors, scenario, scenario_late_cal, scenario_low_p
+from test_rtl_twin import make_vectors, scenario, scenario_late_cal, scenario_low_p, scenario_relock
 
 # (file, original text, planted text, bench that must fail, what the slip is)
 MUTANTS = [
@@ -35,7 +35,7 @@ MUTANTS = [
      "slip never seen"),
     ("plurell_ctrl.sv", "if (wait_cnt == BIAS_WAIT_LAST) begin",
      "if (wait_cnt == BIAS_WAIT_LAST - 9'd1) begin", "tb_lock", "BIAS_WAIT one cycle short"),
-    ("plurell_ctrl.sv", "      locked    <= 1'b0;\n", "", "tb_reset", "locked flop without reset"),
+    ("plurell_ctrl.sv", "      locked_q  <= 1'b0;\n", "", "tb_reset", "locked flop without reset"),
     ("plurell_regs.sv", "A_GAIN_TRK_I: ki_trk      <= pwdata;", "A_GAIN_TRK_I: kp_trk      <= pwdata;",
      "tb_regs", "GAIN_TRK_I writes the wrong register"),
     ("plurell_ctrl.sv", "state_n = S_HOP;\n            hop_now = 1'b1;\n            hop_up  = 1'b1;",
@@ -52,20 +52,28 @@ MUTANTS = [
      "second chord taken above the first landing"),
     ("plurell_ctrl.sv", "(slew && !balanced && slew_cnt_n != 8'hFF)", "1'b0", "tb_twin",
      "slew gear ends without a balanced block"),
-    ("plurell_ctrl.sv", "(tmr_n < 9'd16))", "(tmr_n < 9'd15))", "tb_twin",
+    ("plurell_ctrl.sv", "(tmr_n < 9'd16);", "(tmr_n < 9'd15);", "tb_twin",
      "hop boost one cycle short"),
+    ("plurell_ctrl.sv", "drift_boost ? kp_drift : kp_acq", "drift_boost ? kp_hop : kp_acq", "tb_twin",
+     "drift hop boost with the calibration hop's kp"),
     ("plurell_ctrl.sv", "p_shift  <= drift_boost ? tmr_n[4:3] : 2'd0;", "p_shift  <= 2'd0;", "tb_twin",
      "drift hop boost without its taper"),
-    ("plurell_ctrl.sv", "assign f_run = running && !(state == S_HOP && tmr == 9'd0);",
-     "assign f_run = running;", "tb_twin", "filter steps on the decision taken before a drift hop"),
-    ("plurell_ctrl.sv", "end else if (!warm && !cal_done && (cal_up || cal_down)) begin",
-     "end else if (1'b0) begin", "tb_twin", "no calibration after a lock where none fitted"),
+    ("plurell_ctrl.sv", "assign f_run = running && !(state == S_HOP && tmr == 9'd0)",
+     "assign f_run = running", "tb_twin", "filter steps on the decision taken before a drift hop"),
+    ("plurell_ctrl.sv", "else if (!cal_done && (cal_up || cal_down)) begin",
+     "else if (1'b0) begin", "tb_twin", "no calibration after a lock where none fitted"),
     ("plurell_ctrl.sv", "      if (sar == 5'd30) fail_set = 1'b1;", "      if (sar == 5'd31) fail_set = 1'b1;",
      "tb_twin", "no FAIL above band 31 on the first pass"),
     ("plurell_ctrl.sv", "p0_load  = 1'b1;\n                  p0_value = (p0_raw", "p0_load  = 1'b0;\n"
      "                  p0_value = (p0_raw", "tb_twin", "the measured gain never reaches P0"),
     ("plurell_ctrl.sv", "p0_value = (warm_p0 < 0) ? 16'd0 : warm_p0[15:0];", "p0_value = p0;", "tb_twin",
      "a warm start keeps the P0 it had"),
+    ("plurell_ctrl.sv", "if (tmr == RELOCK_HOLD_LAST) begin", "if (1'b1) begin", "tb_twin",
+     "relock restarts the divider without holding it"),
+    ("plurell_ctrl.sv", "else if (loss) relock = 1'b1;", "else if (loss) fault = 1'b1;", "tb_twin",
+     "a loss searches at once"),
+    ("plurell_regs.sv", "if (warm_clear && !(wr && paddr == A_CTRL)) warm <= 1'b0;", "", "tb_filter",
+     "warm stays set after the warm start"),
 ]
 
 
@@ -82,7 +90,7 @@ def test_bench_catches(fname, orig, planted, bench, what, tmp_path):
     rtl = sorted(str(p) for p in rtl_dir.glob("*.sv"))
     if bench == "tb_twin":
         errors = 0
-        for which in (scenario, scenario_low_p, scenario_late_cal):
+        for which in (scenario, scenario_low_p, scenario_late_cal, scenario_relock):
             events, n, dco = which()
             (tmp_path / "twin.vec").write_text(make_vectors(events, n, dco)[0])
             res = bench_result(bench, run_bench(bench, tmp_path, rtl=rtl, cwd=tmp_path))
