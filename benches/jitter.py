@@ -235,18 +235,6 @@ def noiseless(p_lock: float) -> dict:
             "series": x, "loss_events": len(res.lost_at)}
 
 
-def shares_of_clean_seeds(seeds: list[dict], quiet: dict, sources) -> dict | None:
-    """Shares (%) from the variances averaged over the seeds whose runs all kept lock; None
-    when no seed did."""
-    clean = [s for s in seeds if s["clean"]]
-    if not clean or quiet["loss_events"]:
-        return None
-    rms = {k: quiet[k] for k in ("none", "sigma_delta_open")}
-    for g in sources:
-        rms[g] = math.sqrt(np.mean([s["rms"][g] ** 2 for s in clean]))
-    return pn.loop_shares(rms, sources) | {"_seeds": len(clean)}
-
-
 # ---- main --------------------------------------------------------------------
 
 def main() -> int:
@@ -266,11 +254,15 @@ def main() -> int:
     xc_isf = pn.period_jitter(6 * pn.white_fm(h_p1, np.full(dn.GRID, s_node)), period)
     xc_tran, _, _ = xcheck_run(c, ring, fit, period, s_node)
 
+    # the model bench's shorter measurement, from its own probe, against the full one
+    quick = dn.measure(c)
+    agree = dn.agreement(noise, quick)
+
     seeds = [loop_seed(p_lock, s_y, det["detector_s"], det["refbuf_s"], k) for k in SEEDS]
     quiet = noiseless(p_lock)
     sources = list(s_y) + ["detector", "refbuf"]
-    share = shares_of_clean_seeds(seeds, quiet, sources)
-    worst = max(seeds, key=lambda s: s["rms"]["all"])
+    share = pn.clean_shares(seeds, quiet, sources)
+    worst = pn.worst_seed(seeds)
 
     # loop figures
     fig["rms_ps"] = worst["rms"]["all"]
@@ -325,6 +317,13 @@ def main() -> int:
     fig["xcheck_tran_fs"] = 1e15 * xc_tran
     fig["xcheck_ratio"] = xc_tran / xc_isf
     fig["dco_noise_cpu_s"] = found["cpu_s"]
+    fig["quick_f_mhz"] = quick.f_hz / 1e6
+    fig["quick_sigma_w_ps"] = quick.sigma_w_ps(F_REF)
+    fig["quick_flicker_corner_khz"] = quick.f_corner_hz / 1e3
+    fig["quick_s_y_1mhz_db"] = agree["at_1mhz_db"]
+    fig["quick_white_db"] = agree["white_db"]
+    fig["quick_s_y_max_db"] = agree["max_db"]
+    fig["quick_cpu_s"] = quick.cpu_s
     t_end = os.times()
     fig["cpu_s"] = (t_end.children_user - t_start.children_user) + \
         (t_end.children_system - t_start.children_system) + \

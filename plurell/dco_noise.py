@@ -732,6 +732,24 @@ def from_steps(found: dict) -> DcoNoise:
                     f_hz=float(found["op"]["f"]), cpu_s=float(found["cpu_s"]))
 
 
+def agreement(full: DcoNoise, other: DcoNoise) -> dict:
+    """other against full (dB): total S_y at 1 MHz, the white levels, and the largest
+    difference of the total S_y within FIT_BAND, either sign."""
+    f = np.asarray(full.offsets, float)
+    g = np.asarray(other.offsets, float)
+    if g.shape != f.shape or np.any(g != f):
+        raise MeasureError("agreement: the two measurements have different offsets")
+    totals = [sum(np.asarray(v, float) for v in n.s_y.values()) for n in (full, other)]
+    if any(np.any(~np.isfinite(t)) or np.any(t <= 0) for t in totals) or \
+            min(full.h0, other.h0) <= 0:
+        raise MeasureError("agreement: S_y must be finite and positive")
+    ratio = 10 * np.log10(totals[1] / totals[0])
+    inside = (f >= FIT_BAND[0] * (1 - 1e-9)) & (f <= FIT_BAND[1] * (1 + 1e-9))
+    return {"at_1mhz_db": float(np.interp(np.log(1e6), np.log(f), ratio)),
+            "white_db": 10 * math.log10(other.h0 / full.h0),
+            "max_db": float(np.max(np.abs(ratio[inside])))}
+
+
 def measure(c: ng.Corner, band: int | None = None, code: int | None = None) -> DcoNoise:
     """S_y of the DCO at corner c (its header, netlist and temperature), in c.run_dir/dco_noise.
 
@@ -743,5 +761,5 @@ def measure(c: ng.Corner, band: int | None = None, code: int | None = None) -> D
     return from_steps(measure_steps(here, QUICK, band, code))
 
 
-__all__ = ["DcoNoise", "fit_white_flicker", "measure", "measure_steps", "from_steps", "Steps",
-           "FULL", "QUICK", "OFFSETS", "GROUPS", "FIT_BAND"]
+__all__ = ["DcoNoise", "fit_white_flicker", "measure", "agreement", "measure_steps",
+           "from_steps", "Steps", "FULL", "QUICK", "OFFSETS", "GROUPS", "FIT_BAND"]

@@ -247,7 +247,32 @@ def loop_shares(rms: dict, sources) -> dict:
     return {g: 100 * v / total for g, v in part.items()} | {"_rss": math.sqrt(total)}
 
 
+def worst_seed(seeds: list[dict]) -> dict:
+    """The seed whose run with every source ("all" in its rms) has the largest band rms."""
+    if not seeds:
+        raise MeasureError("worst_seed: no seed")
+    if any(not math.isfinite(s["rms"]["all"]) for s in seeds):
+        raise MeasureError("worst_seed: every rms must be finite")
+    return max(seeds, key=lambda s: s["rms"]["all"])
+
+
+def clean_shares(seeds: list[dict], quiet: dict, sources) -> dict | None:
+    """loop_shares from the variances averaged over the seeds whose runs all kept lock
+    ("clean"), with the noiseless run's "none" and "sigma_delta_open" from quiet; also
+    "_seeds", how many seeds it used. None when no seed kept lock, or the noiseless run lost
+    it."""
+    if quiet.get("loss_events", 0):
+        return None
+    clean = [s for s in seeds if s["clean"]]
+    if not clean:
+        return None
+    rms = {k: quiet[k] for k in ("none", "sigma_delta_open")}
+    for g in sources:
+        rms[g] = math.sqrt(float(np.mean([s["rms"][g] ** 2 for s in clean])))
+    return loop_shares(rms, sources) | {"_seeds": len(clean)}
+
+
 __all__ = ["differential_crossings", "kick_steps", "kick_phases", "periodic_interp", "shifted",
            "white_fm", "flicker_fm", "port_gain", "excess_time_psd", "dbc_per_hz", "period_jitter",
            "loglog_interp", "band_rms_from_psd", "band_rms", "synthesize", "loop_shares",
-           "accumulated_jitter"]
+           "accumulated_jitter", "worst_seed", "clean_shares"]

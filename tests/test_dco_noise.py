@@ -120,3 +120,26 @@ def test_quick_kicks_spread_evenly():
         phases = sorted(((t - 5e-9) / period) % span for t, n, _ in plan if n == node)
         expect = [(k + 0.5) / count * span for k in range(count)]
         np.testing.assert_allclose(phases, expect, atol=1e-9)
+
+
+# ---- agreement of two measurements -------------------------------------------
+
+def test_agreement_reads_dB_and_the_worst_of_either_sign():
+    full = noise(3e-14, 2.5e-8)
+    up = noise(2 * 3e-14, 2.5e-8)                          # white twice as high
+    a = dn.agreement(full, up)
+    assert a["white_db"] == pytest.approx(10 * math.log10(2), abs=1e-9)
+    assert a["max_db"] == pytest.approx(10 * math.log10(2 * 3e-14 / 3e-14), abs=0.2)
+    b = dn.agreement(up, full)
+    assert b["white_db"] == pytest.approx(-10 * math.log10(2), abs=1e-9)
+    assert b["max_db"] == pytest.approx(a["max_db"], abs=1e-9)
+    assert a["at_1mhz_db"] > 0 > b["at_1mhz_db"]
+
+
+def test_agreement_rejects_other_offsets_and_empty_spectra():
+    with pytest.raises(MeasureError):
+        dn.agreement(noise(3e-14, 0.0), noise(3e-14, 0.0, f=F[:-1]))
+    zero = dn.DcoNoise(h0=3e-14, h_flicker=0.0, offsets=F,
+                       s_y={g: np.zeros(F.size) for g in dn.GROUPS}, f_hz=1e9, cpu_s=0.0)
+    with pytest.raises(MeasureError):
+        dn.agreement(noise(3e-14, 0.0), zero)

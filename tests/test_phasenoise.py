@@ -168,3 +168,44 @@ def test_accumulated_jitter_of_white_fm():
     assert got == pytest.approx(math.sqrt(1e-14 * tau / 2), rel=0.02)
     with pytest.raises(MeasureError):
         pn.accumulated_jitter(f, np.full(f.size, 1e-14), 0.0)
+
+
+# ---- seeds of the loop model -------------------------------------------------
+
+def seed(rms_all, clean, **alone):
+    return {"rms": {"all": rms_all, **alone}, "clean": clean}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_seed_in_both_orders(order):
+    seeds = [seed(206.0, False), seed(279.0, False), seed(217.0, False)][::order]
+    assert pn.worst_seed(seeds)["rms"]["all"] == 279.0
+
+
+def test_worst_seed_rejects_none_and_nan():
+    with pytest.raises(MeasureError):
+        pn.worst_seed([])
+    with pytest.raises(MeasureError):
+        pn.worst_seed([seed(1.0, False), seed(float("nan"), False)])
+
+
+def test_clean_shares_use_only_seeds_that_kept_lock():
+    quiet = {"none": 0.0, "sigma_delta_open": 0.0, "loss_events": 0}
+    kept = seed(5.0, True, a=3.0, b=4.0)
+    lost = seed(250.0, False, a=200.0, b=10.0)
+    share = pn.clean_shares([lost, kept], quiet, ["a", "b"])
+    assert share["a"] == pytest.approx(36.0)
+    assert share["b"] == pytest.approx(64.0)
+    assert share["_seeds"] == 1
+    # two clean seeds: variances averaged, a = (9 + 27) / 2, b = (16 + 16) / 2
+    other = seed(6.0, True, a=math.sqrt(27.0), b=4.0)
+    share = pn.clean_shares([kept, other], quiet, ["a", "b"])
+    assert share["a"] == pytest.approx(100 * 18 / 34)
+    assert share["_seeds"] == 2
+
+
+def test_clean_shares_none_when_every_seed_lost_lock():
+    quiet = {"none": 0.5, "sigma_delta_open": 0.1, "loss_events": 0}
+    assert pn.clean_shares([seed(250.0, False), seed(220.0, False)], quiet, ["a"]) is None
+    lost_quiet = dict(quiet, loss_events=3)
+    assert pn.clean_shares([seed(5.0, True, a=3.0)], lost_quiet, ["a"]) is None
