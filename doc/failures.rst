@@ -480,6 +480,8 @@ F113. Jitter estimate far over the limit: the DCO's frequency noise overloads th
    moves vr, and the ring follows vr at 4948 ppm/mV; the ring's own thermal noise, 4 to 6 dB lower above
    1.5 MHz, would still leave much of the 28.7 ps that an ideal 1.5 MHz loop leaves. *Fix*: not made
    here (the DCO is being redesigned in parallel); doc/jitter.rst, section 4, names the devices.
+   *Correction* (F181): what overloads the gear is the white floor above about 0.9 MHz, mostly
+   thermal noise of the replica's tail and the op-amp, not flicker.
 
 F114. Bias-port gains from the ISF read low
    *Symptom*: 3717 and 2161 ppm/mV for vr and vn from the ISF against 4948 and 3966 ppm/mV from
@@ -828,6 +830,9 @@ F121. Attempt 1: replica four times larger, op-amp pair W=8 L=2
    The first run of this attempt stopped at "1.0 GHz needs fine code 1140 in band 4": the probe's
    straight line picked a band whose fine range ends short of 1.0 GHz, and the bench now moves to the
    next band and reads again.
+   *Correction* (F181): the replica's relative current noise reaches the frequency with an exponent
+   near 1.4, not one to one (1.37 measured), and above about 0.9 MHz the noise it carries is white.
+   Each ``rms_ps`` above is one seed of a loop that lost lock (F180).
 
 F122. Attempt 2: tail unit's bottom device at W=8 L=2
    *Symptom*: 170 ps after F121. In a scratch noise run the replica's bottom tail device still gave 40%
@@ -839,6 +844,8 @@ F122. Attempt 2: tail unit's bottom device at W=8 L=2
    the same W/L. *Result*: 155 ps (from 170), -79.3 dBc/Hz at 1 MHz (from -78.5), 12.6 ps over one
    reference cycle; shares 82.2% op-amp and replica, 10.9% DAC and bias, 6.9% ring thermal (jitter
    bench at tt, commit 2811d53, 1033 CPU-s). The scratch noise run put S_y at 100 kHz 2.3 dB lower.
+   *Correction* (F181): the summing stack's noise on vn does not move the frequency one to one either,
+   and the floor above about 0.9 MHz is white, where a larger bottom device does not help.
 
 F123. Attempt 3: op-amp pair on twice the current lost the phase margin
    *Symptom*: 155 ps after F122, with the op-amp's input pair at 43% of S_y at 100 kHz in a scratch
@@ -852,6 +859,8 @@ F123. Attempt 3: op-amp pair on twice the current lost the phase margin
    The jitter bench on commit f7270cb gave 181 ps, worse than 155, although the free DCO was quieter
    (-80.6 dBc/Hz at 1 MHz, 10.2 ps over one reference cycle, no loss of lock flagged); the loop
    model's output does not fall with the DCO's noise in this range, and that was not examined further.
+   *Correction* (F180): 181 and 155 ps are single seeds of an overloaded loop, which spread by 15% or
+   more from seed to seed, so the two cannot be ranked. The 10.2 ps integrated S_y from 1 kHz only.
 
 F124. Attempts 1 and 2 are not in this landing's circuits
    The circuit changes of F121 and F122 (commits 5b97faa and 2811d53) stay on record but are not in the
@@ -1167,6 +1176,8 @@ F167. The jitter estimate rose with the corrector joined
    from 4.1 to 9.5 %, and the overloaded tracking gear behaved otherwise (960 loss events in the
    model run against 4193). As F123 found, the loop model's output does not follow the DCO's noise
    in this range. *Fix*: none; the row stays pending with its three attempts (F121 to F123).
+   *Correction* (F180): the two figures are single seeds of an overloaded loop; seeds 7, 8 and 9 of
+   the same spectra give 251.9, 234.4 and 219.9 ps.
 
 Crossings of the corners
 ------------------------
@@ -1333,3 +1344,43 @@ F159. Detector noise estimate hangs on the state of the second saff's latch
    at ff.
    *Fix*: a nodeset pins the latch to q = 1, the larger estimate, at every corner (commit 6bd9ecc:
    0.2133, 0.3735 and 0.1377 ps). Over 20 samples at tt every estimate is at least the old one.
+
+
+Jitter figure and the DCO's noise measurement
+---------------------------------------------
+
+F180. The jitter figure was one draw from an overloaded loop
+   *Symptom*: the jitter bench printed 251.9 ps from seed 7 with 960 losses of lock flagged; seeds 8
+   and 9 of the same spectra give 234.4 and 219.9 ps with 3235 and 2852 losses (jitter bench at tt,
+   commit 4aa9d27, estimate). Its figure ``dco_ref_cycle_jitter_ps``, 15.5 ps, integrated S_y from
+   1 kHz to 31.25 MHz: on this spectrum that keeps 77% of the white variance and adds 8 ps of flicker.
+   The shares were computed from runs that lost lock. *Cause*: the DCO's white FM walks 15.5 ps in a
+   reference cycle and the tracking gear corrects about 0.7 ps, so the loop is slew-limited and its
+   output follows the model's limits and its seed, not the DCO. *Fix*: the bench runs seeds 7, 8 and 9
+   and prints the worst as ``rms_ps``, prints the losses of all seeds as ``loss_events`` (row
+   ``jitter_loss_events``, at most 0), computes shares only from seeds whose runs all kept lock (none
+   today), and prints ``sigma_w_ps`` from the white part of a fit of S_y = h0 + h_flicker / f over
+   100 kHz to 31.25 MHz (15.5 ps) with ``flicker_corner_khz`` (838 kHz) in place of
+   ``dco_ref_cycle_jitter_ps``.
+
+F181. The DCO's floor was called flicker, and the replica's mapping one to one
+   *Symptom*: the Jitter estimate (its sections on the reading and on the quieter DCO) and F113, F121
+   and F122 put the DCO's noise down to flicker of the replica loop, whose relative current noise was
+   said to move the frequency one to one. *Cause*: the noise
+   was read at 100 kHz only. Above about 0.9 MHz S_y is white, 3.0e-14 /Hz (79% of it from the
+   op-amp and replica at 10 MHz, led by the replica's bottom tail device, then the op-amp's input
+   pair and tail, mostly their thermal noise), and 1% more replica current
+   (0.63 uA into the replica's tail node, of 63.4 uA) raises the frequency by 1.37% at band 5, code 708
+   (scratch settled run from the bench's settled state, commit 62ec545). *Fix*: the notes and the
+   document carry a marked correction; the white floor and the flicker corner are now printed.
+
+F182. Fewer kicks: the tail's ISF from four kicks over a whole cycle
+   *Symptom*: ``measure()`` with 8 kicks on p1 and 4 on each tail node, spread over the whole cycle as
+   the jitter bench spreads its kicks, read the ring's thermal S_y 2.1 dB below the jitter bench's
+   (the total within 0.31 dB, scratch at band 5, code 708, the module as first written).
+   *Cause*: every other kick lands half a period later than planned (2.5 periods apart), so four tail
+   kicks fell on two phases of the tail's half-cycle ISF. The jitter bench's 14 kicks on p1 likewise
+   fall on 7 phases, two kicks each. *Fix*: the tail nodes map onto themselves when p1 and n1 swap, so
+   ``measure()`` spreads their kicks over half a cycle and reads their ISF modulo half a period: ring
+   thermal within 0.64 dB, the total within 0.11 dB, 121 CPU-s (scratch, commit 6b912de). The jitter
+   bench keeps its plan, so its figures stand.

@@ -3,24 +3,31 @@ Jitter estimate
 
 Every figure on this page is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the integrated jitter is built from simulated sensitivities and device noise
-and then run through the loop model. The figures come from one run of the jitter bench at typical
-(``signoff sim signoff/plurell.toml jitter --corner tt`` on commit d661d38): schematic devices with
-estimated wire loads for the DCO, the detector and the reference buffer, and ``plurell/model.py`` for
-the loop.
+and then run through the loop model. Unless a line says otherwise, the figures come from one run of
+the jitter bench at typical (``signoff sim signoff/plurell.toml jitter --corner tt`` on commit
+4aa9d27): schematic devices with estimated wire loads for the DCO, the detector and the reference
+buffer, and ``plurell/model.py`` for the loop.
 
 1. Method
 ---------
 
-The bench (``benches/jitter.py``) first finds the code that gives 1.0 GHz. Two kick-started probes of
-dco_core give a first position, then three settled reads follow: 45 ns after the start kick, 20 ns after
-a change of the fine code (which gives the local fine step) and 45 ns after the change to the final
-code. Every later transient starts from the last read's node voltages, with no code change.
+1.1 The DCO's frequency noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ring's impulse sensitivity (ISF) comes from 22 charge kicks in one transient at T/200:
-0.2 fC triangles on p1 (14 kicks) and 0.5 fC on the tail node t1 (8 kicks), spaced 2.5 periods apart on average. The rising
-and falling crossings of all three stages are fitted together with one period, a smooth drift and one
-timing step a kick; crossings less than a period after a kick are left out. The ISF of n1 is that of p1
-half a period later.
+``plurell/dco_noise.py`` measures the fractional frequency noise S_y of the free-running DCO. The
+jitter bench and the model bench share this code, each running it on its own corner.
+
+The jitter bench first finds the code that gives 1.0 GHz. Two kick-started probes of dco_core give a
+first position, then three settled reads follow: 45 ns after the start kick, 20 ns after a change of
+the fine code (which gives the local fine step) and 45 ns after the change to the final code. Every
+later transient starts from the last read's node voltages, with no code change.
+
+The ring's impulse sensitivity (ISF) comes from 30 charge kicks in one transient at T/200: 0.2 fC
+triangles on p1 (14 kicks) and 0.5 fC on each of the tail nodes t1 and u1 (8 kicks each), spaced 2.5
+periods apart on average. The rising and falling crossings of all three stages are fitted together
+with one period, a smooth drift and one timing step a kick; crossings less than a period after a kick
+are left out. The ISF of n1 is that of p1 half a period later. Because every other kick lands half a
+period later than planned, the 14 kicks on p1 fall on 7 phases, two kicks each (F182).
 
 Device noise is read at 16 bias points over one cycle of stage 1. Each stage-1 device is copied with its
 four terminals held at the point's voltages; ``.noise`` (default solver) gives the white and flicker parts
@@ -32,26 +39,49 @@ current flows from drain to source is
 
 counted once for each of the three stages.
 
-The ring's gains from its bias ports are read directly, by two more settled runs from the same state:
-a DC current of 0.3 uA into the replica's output makes the op-amp move vr by about 1.3 mV with vn
-unchanged, and 2 uA into vn moves vn by about 0.5 mV while the replica loop answers on vr, which the
-first gain takes out. The ISF gives the same gains as 3 sum(mean(h_eff gm)) over the devices whose gate
-is the port, and both are printed. A ``.noise`` run of the whole dco_core at its operating point, with
-the output y = G_vn v(vn) + G_vr v(vr) from the direct gains, then gives the DAC and bias noise and the
-op-amp and replica noise, each device in its own group.
+The ring's gains from its bias ports are read directly, by two more settled runs from the same state,
+which run beside the kick run: a DC current of 0.3 uA into the replica's output makes the op-amp move
+vr by about 1.3 mV with vn unchanged, and 2 uA into vn moves vn by about 0.5 mV while the replica loop
+answers on vr, which the first gain takes out. The ISF gives the same gains as 3 sum(mean(h_eff gm))
+over the devices whose gate is the port, and both are printed. A ``.noise`` run of the whole dco_core
+at its operating point, with the output y = G_vn v(vn) + G_vr v(vr) from the direct gains, then gives
+the DAC and bias noise and the op-amp and replica noise, each device in its own group.
+
+The total S_y is fitted with white and flicker FM, S_y = h0 + h_flicker / f, by non-negative least
+squares on the relative error over 100 kHz to 31.25 MHz, the band of the jitter row. The fit fails when
+it misses any offset in that band by more than 3 dB. The random walk of the DCO's timing over one
+reference cycle from the white part alone is
+
+  sigma_w = sqrt(h0 / (2 f_ref)),
+
+so white FM at -93 dBc/Hz at 1 MHz from 1.0 GHz (h0 = 1.0e-15 /Hz) gives 2.8 ps at 62.5 MHz.
+``sigma_w_ps`` replaces the former ``dco_ref_cycle_jitter_ps``, which integrated S_y from 1 kHz to
+31.25 MHz only. On this spectrum that kept 77% of the white variance and added 8 ps of flicker (F180).
+
+1.2 Detector and reference buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The detector's noise is the sense-amplifier flip-flop's input-referred ``.noise``, integrated up to the
 inverse of twice its integration window and divided by the divider output's slope, as the detector bench
 reads it. The reference buffer's noise is its input-referred ``.noise`` at its trip point, integrated up
 to the inverse of twice the pad edge's 30-70% time and divided by that edge's slope.
 
-The loop model runs in its tracking gear for 16384 reference cycles after 2000 cycles of settling.
-The DCO's frequency noise enters as a series with the spectrum found above (one value a reference
-cycle, seeded), the detector's noise as the model's detector noise, and the reference buffer's as a
-white reference phase. The output phase is integrated from 100 kHz to 31.25 MHz (Welch, Hann window).
-Each source's share is its variance over that of the run with no noise, with the source alone; the
-noiseless run's own variance is split into the sigma-delta's part (the open-loop phase of its residue,
-an upper bound) and the bang-bang dither.
+1.3 Loop model
+~~~~~~~~~~~~~~
+
+The loop model runs in its tracking gear for 16384 reference cycles after 2000 cycles of settling, once
+for each of the seeds 7, 8 and 9. The DCO's frequency noise enters as a series with the measured
+spectrum of each source group (one value a reference cycle), the detector's noise as the model's
+detector noise, and the reference buffer's as a white reference phase. The output phase is integrated
+from 100 kHz to 31.25 MHz (Welch, Hann window), and ``rms_ps`` is the worst of the three seeds.
+
+A run in which the model flags a loss of lock gives no jitter figure, because a slew-limited loop's
+output follows the model's own limits and not the DCO. ``loss_events`` counts the losses of all three
+seeds, and the row ``jitter_loss_events`` requires zero. Each source's share is its variance over that
+of the run with no noise, with the source alone; the noiseless run's own variance is split into the
+sigma-delta's part (the open-loop phase of its residue, an upper bound) and the bang-bang dither.
+Shares are computed only from seeds whose runs all kept lock, with the variances averaged over those
+seeds (``share_seeds`` gives their number). When no seed is left, the bench prints no share and says so.
 
 2. Results at typical
 ---------------------
@@ -60,132 +90,218 @@ Table 1 gives the bench's figures.
 
 .. list-table:: Table 1. Jitter at typical, 1.0 GHz (estimate)
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 44 18 38
 
    * - figure
      - value
      - note
-   * - integrated jitter, 100 kHz to 31.25 MHz (``rms_ps``)
-     - 286 ps
-     - limit 12 ps, stretch 8 ps: missed
-   * - loss of lock flagged in the tracking gear (``loss_events``)
-     - 2108
-     - in 16384 cycles
+   * - integrated jitter, 100 kHz to 31.25 MHz, worst seed (``rms_ps``)
+     - 251.9 ps
+     - limit 12 ps, stretch 8 ps: missed, and void (every seed lost lock)
+   * - seeds 7, 8, 9 (``rms_seed7_ps`` and so on)
+     - 251.9, 234.4, 219.9 ps
+     -
+   * - losses of lock flagged, all seeds (``loss_events``)
+     - 7047
+     - 960, 3235, 2852 in 16384 cycles each; limit 0
+   * - seeds whose runs all kept lock (``share_seeds``)
+     - 0
+     - no shares
    * - same loop with no device noise (``rms_noiseless_ps``)
-     - 0.89 ps
+     - 0.75 ps
      - bang-bang dither and sigma-delta only (deterministic, not random jitter)
+   * - DCO timing over one reference cycle, white FM (``sigma_w_ps``)
+     - 15.5 ps
+     - the tracking gear corrects about 0.7 ps a cycle
+   * - flicker corner of S_y (``flicker_corner_khz``)
+     - 838 kHz
+     - h_flicker / h0
+   * - white FM as phase noise at 1 MHz (``dco_white_dbc_1mhz``)
+     - -78.2 dBc/Hz
+     - h0 = 3.0e-14 /Hz
+   * - free DCO phase noise at 1 MHz (``dco_pn_1mhz_dbc``)
+     - -75.4 dBc/Hz
+     - white and flicker
    * - free DCO, 100 kHz to 31.25 MHz (``dco_free_rms_ps``)
-     - 257 ps
+     - 194.8 ps
      - no loop
    * - free DCO above 1.5 MHz (``dco_free_rms_above_1p5mhz_ps``)
-     - 28.7 ps
+     - 24.8 ps
      - what an ideal loop of 1.5 MHz would leave
-   * - free DCO over one reference cycle (``dco_ref_cycle_jitter_ps``)
-     - 17.5 ps
-     - rms of x(t + 16 ns) - x(t)
-   * - free DCO phase noise at 1 MHz (``dco_pn_1mhz_dbc``)
-     - -73.6 dBc/Hz
-     -
    * - operating point (``band``, ``code``, ``f_mhz``)
-     - 7, 448, 999 MHz
-     - settled read; fine step 49.7 kHz
+     - 5, 708, 1001.4 MHz
+     - settled read; fine step 83.7 kHz
    * - ISF fit residual (``isf_fit_residual_fs``)
-     - 52.9 fs
+     - 35.6 fs
      - numerical floor of the crossing times
    * - gain of vr and vn, read directly (``gain_vr_ppm_per_mv``, ``gain_vn_ppm_per_mv``)
-     - 4948, 3966 ppm/mV
+     - 4749, 3963 ppm/mV
      - the other port held; used for the port noise
    * - gain of vr and vn from the ISF (``gain_vr_isf_ppm_per_mv``, ``gain_vn_isf_ppm_per_mv``)
-     - 3717, 2161 ppm/mV
+     - 3272, 1951 ppm/mV
      - printed for comparison
    * - detector and reference buffer timing noise
-     - 0.22, 0.23 ps rms
+     - 0.23, 0.23 ps rms
      - per decision, per edge
-   * - CPU time of the run (``cpu_s``)
-     - 686 s
-     -
+   * - CPU time of the DCO's measurement, of the whole run (``dco_noise_cpu_s``, ``cpu_s``)
+     - 197 s, 401 s
+     - 310 s of wall time
 
-Table 2 gives the share of each source in the integrated jitter.
+Table 2 splits the free DCO's S_y by source group, from the same run's ``phase_noise.csv``. The loop's
+shares are not given, because every seed lost lock.
 
-.. list-table:: Table 2. Shares of the integrated jitter (estimate)
+.. list-table:: Table 2. S_y of the free DCO by source (1/Hz, estimate)
    :header-rows: 1
-   :widths: 50 20
+   :widths: 40 20 20 20
 
    * - source
-     - share (%)
-   * - op-amp and replica, through vr (``share_opamp_replica_pct``)
-     - 80.1
-   * - DAC and bias, through vn (``share_dac_bias_pct``)
-     - 14.1
-   * - ring thermal: pairs, loads, tails
-     - 5.71: 3.12, 1.20, 1.39
-   * - ring flicker: pairs, loads, tails
-     - 0.14: 0.087, 0.0076, 0.047
-   * - detector (``share_detector_pct``)
-     - 3.2e-05
-   * - reference buffer (``share_refbuf_pct``)
-     - 1.7e-05
-   * - sigma-delta quantisation (``share_sigma_delta_pct``)
-     - 1.7e-05
-   * - bang-bang dither (``share_bang_bang_pct``)
-     - 0.00084
+     - 100 kHz
+     - 1 MHz
+     - 10 MHz
+   * - op-amp and replica, through vr
+     - 2.26e-13 (89%)
+     - 4.79e-14 (83%)
+     - 2.49e-14 (79%)
+   * - DAC and bias, through vn
+     - 2.09e-14 (8%)
+     - 3.93e-15 (7%)
+     - 1.11e-15 (4%)
+   * - ring thermal
+     - 5.5e-15 (2%)
+     - 5.5e-15 (10%)
+     - 5.5e-15 (17%)
+   * - ring flicker
+     - 7.7e-16
+     - 7.3e-17
+     - 7.8e-18
+   * - total
+     - 2.53e-13
+     - 5.74e-14
+     - 3.15e-14
 
-The parts do not add exactly to the whole, because a bang-bang detector's gain depends on the total
-noise: their root sum is 303 ps against 286 ps.
-
+The fit of h0 + h_flicker / f is within 0.4 dB of the total over 100 kHz to 31.25 MHz.
 ``doc/phase_noise_tt.png`` shows the free DCO's phase noise by source and the loop's output, from the
-run on commit 2811d53 of section 6 (``make phase-noise-plot``).
+run on commit 2811d53 of section 7 (``make phase-noise-plot``).
 
-3. Cross-check
+3. The model bench's measurement
+--------------------------------
+
+``dco_noise.measure()`` is the same measurement made shorter, so that the model bench can run it at
+every corner. It takes 8 kicks on p1 and 4 on each tail node, and takes the code from the probe alone,
+settled 45 ns from the start kick (corrected once along the probe's slope when it misses 1.0 GHz by more
+than 3%). Stage 1's tail nodes map onto themselves when p1 and n1 swap, so their ISF repeats every half
+cycle, and their 4 kicks are spread over half a cycle. The gain reads run beside the kick run, so at
+most two ngspice runs go side by side. Given a band and a code, it skips the probe.
+
+The jitter bench runs ``measure()`` beside its own measurement and prints the comparison, which the row
+``dco_noise_agreement`` holds to 2 dB. Table 3 gives both methods.
+
+.. list-table:: Table 3. Full and short measurement of S_y at typical (schematic, estimate)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - jitter bench (full)
+     - ``measure()``, own probe
+     - ``measure()``, band 5 code 708
+   * - frequency
+     - 1001.4 MHz
+     - 977.9 MHz
+     - 1001.3 MHz
+   * - white level h0
+     - 3.00e-14 /Hz
+     - 3.35e-14 /Hz (+0.48 dB)
+     - 2.92e-14 /Hz (-0.12 dB)
+   * - sigma_w
+     - 15.49 ps
+     - 16.36 ps
+     - 15.28 ps
+   * - flicker corner
+     - 838 kHz
+     - 848 kHz
+     - 861 kHz
+   * - total S_y at 1 MHz
+     - 5.74e-14 /Hz
+     - 6.45e-14 /Hz (+0.50 dB)
+     - 5.66e-14 /Hz (-0.06 dB)
+   * - largest difference of the total S_y, 100 kHz to 31.25 MHz
+     -
+     - 0.52 dB
+     - 0.11 dB
+   * - CPU time
+     - 197 s
+     - 122 s
+     - 121 s
+
+The first two columns are the jitter bench's run named above (figures ``sigma_w_ps``,
+``flicker_corner_khz``, ``dco_pn_1mhz_dbc`` and ``quick_*``). The third is a scratch run of
+``measure(c, 5, 708)`` on commit 6b912de with the same run's header and cells. There, each group
+agreed within 0.64 dB (ring thermal -0.64 dB, the port groups within 0.01 dB). Spread over the whole
+cycle, the same 4 tail kicks had read the ring's thermal noise 2.1 dB low (F182). The probe's code sits
+2.2% below 1.0 GHz at typical, which raises S_y by about 0.5 dB.
+
+4. Cross-check
 --------------
 
 The free-running ring's period jitter is predicted from the ISF of p1 with stationary white current noise
-at the six outputs, each at the cycle mean of the white noise of the devices on that node
-(1619 fs). A transient from the same settled state with seeded trrandom sources of that size (20 ps
-samples, 30 periods at T/200) gives 1849 fs, a ratio of 1.14. With 30 periods the transient's own
-figure is uncertain by about 13% (one sigma).
+at the six outputs, each at the cycle mean of the white noise of the devices on that node (1555 fs). A
+transient from the same settled state with seeded trrandom sources of that size (20 ps samples, 30
+periods at T/200) gives 1205 fs, a ratio of 0.78. With 30 periods the transient's own figure is
+uncertain by about 13% (one sigma), so the two differ by 1.7 sigma. On commit d661d38 the same check
+read 1.14.
 
-The bias-port gains are a second check. The ISF reads them 1.33 (vr) and 1.83 (vn) times lower than
+The bias-port gains are a second check. The ISF reads them 1.45 (vr) and 2.03 (vn) times lower than
 the direct runs. The vn gain rests on the mean of the tail node's ISF, a small difference of large
 values from eight kicks, so the port noise uses the direct gains; the ring's own device noise still
-uses the ISF, which the trrandom check supports within its statistics.
+uses the ISF.
 
-4. Reading of the result
+5. Reading of the result
 ------------------------
 
-The estimate misses the specification's 12 ps by a wide margin, and the loop model says why. Most of the
-DCO's frequency noise is flicker from the replica loop, which sets vr, and the ring's loads follow vr
-with a gain of 4948 ppm/mV. The device contributions of the same run's port noise
-(``portnoise.raw`` in its run folder, read by hand) put the replica's two tail units first, with 73% of
-the DCO's frequency noise at 100 kHz (97% of it flicker), then the op-amp's input pair (17%) and the
-DAC's summing diode (4%). The ring's own tail noise matters far less, because a symmetric load holds
-the delay at a fixed vr whatever the tail current. Over one reference cycle the free DCO's timing error
-is 17.5 ps rms, while the tracking gear moves the phase by about 0.7 ps a cycle (kp LSB_t), so the gear
-cannot follow and the model flags loss of lock.
+The estimate misses the specification's 12 ps by a wide margin, and it is no jitter figure yet: every
+seed loses lock, and the three seeds spread from 220 to 252 ps. The loop is overloaded by the DCO's
+white FM. Above about 0.9 MHz S_y is white (h0 = 3.0e-14 /Hz, -78.2 dBc/Hz at 1 MHz), so the DCO's
+timing walks 15.5 ps rms in one reference cycle, against about 0.7 ps a cycle (kp LSB_t) that the
+tracking gear can correct.
 
-The estimate points at the replica loop first: replica tail and op-amp input devices of much larger
-area (flicker falls with W L), or a quieter way to set vr. Even an ideal loop of 1.5 MHz would leave
-28.7 ps from this DCO, and above 1.5 MHz the ring's thermal noise lies only 4 to 6 dB below the
-replica loop's, so both have to fall before 12 ps is in reach.
+Most of that floor comes from the replica loop through vr (79% of S_y at 10 MHz). Of the port noise
+at 10 MHz (``portnoise.raw`` of the run, read by hand), the replica's bottom tail device gives 35%
+(three quarters of it thermal), the op-amp's input pair 28% and its tail 10%, mostly thermal. The
+replica's relative current noise reaches the frequency with an exponent near
+1.4, not one to one: 1% more replica current (0.63 uA of 63.4 uA, into the replica's tail node) raised
+the frequency by 1.37% from the settled state at band 5, code 708 (scratch, commit 62ec545). The ring's
+own thermal noise is 5.5e-15 /Hz (about -86 dBc/Hz at 1 MHz), 17% of the floor. Below the 838 kHz
+corner the replica loop's flicker rises above the floor, and it carries most of the free DCO's 195 ps
+from 100 kHz, which a working loop would remove.
 
-5. Not included
+A loop of this kind needs white FM at or below -93 dBc/Hz at 1 MHz (sigma_w at most 2.8 ps) and a
+flicker corner at or below about 100 kHz, which is about 15 dB below today's white floor
+(Design review, R19).
+
+6. Not included
 ---------------
 
 The estimate leaves out the noise that the d2s and the forwarded-clock buffer add after the ring, supply
 and substrate noise, the reference source's own phase noise, mismatch, and every corner but typical.
-signoff runs the bench at typical alone, since both of its rows name that corner.
+signoff runs the bench at typical alone, since its rows name that corner.
 
-6. Quieter DCO
+7. Quieter DCO
 --------------
+
+*Correction*: the first paragraph below calls the noise flicker and the replica's mapping one to one.
+Above about 0.9 MHz the floor is white, and the replica's relative current noise reaches the frequency
+with an exponent near 1.4 (section 5). The column ``dco_ref_cycle_jitter_ps`` of Table 4 is the former
+figure, integrated from 1 kHz (section 1.1), and each ``rms_ps`` in it is one seed of a loop that lost
+lock (F180). The rest of this section stands as it was written.
 
 The replica's relative current noise moves the ring's frequency one to one, because the op-amp changes
 vr until the replica drops V_CM again and the ring, whose current did not change, takes the new load.
 The summing stack's noise on vn does the same through the ring's and the replica's tails together. Both
 are flicker of the tail unit's bottom device, and the op-amp's input pair adds its own noise to vr.
 Three changes were made in turn, each measured with the jitter bench at typical (schematic DCO, loop
-model, estimate). Table 3 gives the figures, with the starting commit first.
+model, estimate). Table 4 gives the figures, with the starting commit first.
 
-.. list-table:: Table 3. Jitter estimate at typical after each change
+.. list-table:: Table 4. Jitter estimate at typical after each change
    :header-rows: 1
    :widths: 34 11 11 11 11 11 11
 
@@ -230,7 +346,7 @@ quietest of the three, yet the loop read higher, so the loop model's response to
 needs a look of its own. The first two changes were checked on the rows below; every other corner and
 row was not run again.
 
-.. list-table:: Table 4. Rows re-checked after the first two changes (schematic)
+.. list-table:: Table 5. Rows re-checked after the first two changes (schematic)
    :header-rows: 1
    :widths: 30 25 45
 
@@ -255,6 +371,6 @@ row was not run again.
 
 
 The first two changes are not in the netlists of this landing. They were checked only on the rows of
-Table 4, and even the better of them leaves the estimate at 155 ps, so the DCO that CI simulates is the
+Table 5, and even the better of them leaves the estimate at 155 ps, so the DCO that CI simulates is the
 one before them. Quieter sources alone, at 2 to 5 dB a step, will not reach 12 ps; the op-amp needs its
 compensation designed again with a larger pair, or the ring a smaller sensitivity to vr.
