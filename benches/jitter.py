@@ -242,7 +242,6 @@ def main() -> int:
     t_start = os.times()
     fig: dict[str, float] = {}
 
-    det = detector_noise(c)
     found = dn.measure_steps(c, dn.FULL)
     noise = dn.from_steps(found)
     ring, fit, isf, dev = found["ring"], found["op"], found["isf"], found["dev"]
@@ -252,7 +251,9 @@ def main() -> int:
     s_node = node_white(ring, dev, "p1")
     h_p1 = isf["h"]["p1"]
     xc_isf = pn.period_jitter(6 * pn.white_fm(h_p1, np.full(dn.GRID, s_node)), period)
-    xc_tran, _, _ = xcheck_run(c, ring, fit, period, s_node)
+    det, (xc_tran, _, _) = ng.together([lambda: detector_noise(c),
+                                         lambda: xcheck_run(c, ring, fit, period, s_node)],
+                                        workers=2)
 
     # the model bench's shorter measurement, from its own probe, against the full one
     quick = dn.measure(c)
