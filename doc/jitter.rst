@@ -5,7 +5,7 @@ Every figure on this page is an estimate. ngspice has no periodic noise analysis
 silent in a transient, so the integrated jitter is built from simulated sensitivities and device noise
 and then run through the loop model. Unless a line says otherwise, the figures come from one run of
 the jitter bench at typical (``signoff sim signoff/plurell.toml jitter --corner tt`` on commit
-4aa9d27): schematic devices with estimated wire loads for the DCO, the detector and the reference
+523764d): schematic devices with estimated wire loads for the DCO, the detector and the reference
 buffer, and ``plurell/model.py`` for the loop.
 
 1. Method
@@ -144,8 +144,8 @@ Table 1 gives the bench's figures.
      - 0.23, 0.23 ps rms
      - per decision, per edge
    * - CPU time of the DCO's measurement, of the whole run (``dco_noise_cpu_s``, ``cpu_s``)
-     - 197 s, 401 s
-     - 310 s of wall time
+     - 244 s, 521 s
+     - 375 s of wall time, with the machine's load average near 7
 
 Table 2 splits the free DCO's S_y by source group, from the same run's ``phase_noise.csv``. The loop's
 shares are not given, because every seed lost lock.
@@ -229,16 +229,20 @@ The jitter bench runs ``measure()`` beside its own measurement and prints the co
      - 0.52 dB
      - 0.11 dB
    * - CPU time
-     - 197 s
-     - 122 s
+     - 244 s
+     - 165 s
      - 121 s
 
 The first two columns are the jitter bench's run named above (figures ``sigma_w_ps``,
 ``flicker_corner_khz``, ``dco_pn_1mhz_dbc`` and ``quick_*``). The third is a scratch run of
-``measure(c, 5, 708)`` on commit 6b912de with the same run's header and cells. There, each group
-agreed within 0.64 dB (ring thermal -0.64 dB, the port groups within 0.01 dB). Spread over the whole
-cycle, the same 4 tail kicks had read the ring's thermal noise 2.1 dB low (F182). The probe's code sits
-2.2% below 1.0 GHz at typical, which raises S_y by about 0.5 dB.
+``measure(c, 5, 708)`` on commit 6b912de with the same run's header and cells, on a lightly loaded
+machine. There, each group agreed within 0.64 dB (ring thermal -0.64 dB, the port groups within
+0.01 dB). Spread over the whole cycle, the same 4 tail kicks had read the ring's thermal noise 2.1 dB
+low (F182). The probe's code sits 2.2% below 1.0 GHz at typical, which raises S_y by about 0.5 dB.
+
+CPU time grows with the machine's load. With less load, the jitter bench on commit 4aa9d27 gave
+197 s for its own measurement and 122 s for ``measure()``, and a scratch run of ``measure()`` from its
+own probe on commit 6b912de took 134 s.
 
 4. Cross-check
 --------------
