@@ -15,29 +15,41 @@ the 30 minutes after which the specification puts two runs in its place. Command
    behavioural DCO.
 2. Run A, the settling run: the DCO and the dividers are behavioural stand-ins fitted at this corner
    (benches/behav/: f = fl * p, and the divider's count and restart latency); the detector (refbuf and saff)
-   is transistors; the logic is the RTL in d_cosim (Icarus), preset at time 0 in PHASE_ACQ with the twin's
-   values, with each output driving its line through a bridge with 100 ps edges and 2 kohm. The divided
-   clock starts about 300 ps late; acquisition, calibration hop, lock, a 200 ps reference phase step in the
-   tracking gear (every reference edge after the step comes 200 ps later) and a hold.
+   is transistors; the logic is the RTL in d_cosim (Icarus), preset at time 0 at the cold entry to
+   PHASE_ACQ with the twin's values (CTRL.warm 0, as after a start from reset), with each output driving its
+   line through a bridge with 100 ps edges and 2 kohm. The divided clock starts about 300 ps late;
+   acquisition, calibration hop, LOCKED, a 200 ps reference phase step in the tracking gear (every reference
+   edge after the step comes 200 ps later) and a hold.
 3. Run B, ten reference cycles on transistors alone (the whole of pll_analog and the logic), started in lock
    (the logic preset at the lock point in PHASE_ACQ, the analog at its operating point there, the code first
    trimmed so that the DCO runs at 1.0 GHz), with the reference placed RUN_B_OFFSET before the divided clock.
-   Runs A and B run side by side, each ngspice run with one thread in its own folder.
+4. The detector bench (benches/detector.sp) on the nominal detector and on its 20 mismatch samples, each
+   sample's header written as signoff writes it for the detector bench's mismatch row.
+   Runs A and B and the detector runs go side by side, at most three ngspice runs at a time, each with one
+   thread in its own folder.
 
 Prints:
-  locked                 1 only if run A locked before the step and held lock to its end with no loss flagged,
-                         and run B counted right and corrected with the right sign
+  locked                 1 only if run A locked before the step, was in LOCKED at the step and held lock to its
+                         end with no loss flagged, and run B counted right and corrected with the right sign
   lock_us                run A: start to the logic's lock flag
   recovery_ns            run A: time after the step until |phase error| < 50 ps and stays there
-  static_phase_error_ps  run A: mean skew, divided clock minus reference at the detector's inputs, over the hold
+  static_phase_error_ps  static_skew_ps moved by the detector's worst mismatch sample (its offset minus the
+                         nominal offset, which run A already holds): the sample that moves it furthest from 0
+  static_skew_ps         run A: mean skew, divided clock minus reference at the detector's inputs, over the hold
+  det_offset_nominal_ps, det_offset_min_ps, det_offset_max_ps, det_worst_sample
+                         the detector's offset, nominal and least and largest over the samples, and the
+                         sample that static_phase_error_ps takes
+  cal_hop_seen           run A: 1 when the sequencer passed through CAL_HOP and was back in LOCKED before the
+                         step (cal_hop_us, cal_hop_end_us: its entry and exit)
   max_equal_decisions    run A: longest run of equal pd decisions after the step (loss is flagged at 512)
   recovery_error_pct     |model - run A| / run A on recovery_ns; the model (plurell/model.py) takes the fitted
                          fine step and P0, the logic's P0 register and the detector offset that run A
-                         holds (model_recovery_ns)
+                         holds, static_skew_ps (model_recovery_ns)
   count_ok               run B: every divided period holds exactly N periods of the DCO clock
   correction_ok          run B: the fine code moves against the phase error and the phase error shrinks
   power_mw               run B: mean supply power of the analog blocks in lock at 1.0 GHz (pad source excluded)
   cpu_s_per_us_a, cpu_s_per_us_b   CPU seconds per simulated microsecond of each run
+  cpu_detector_s         CPU seconds of the 21 detector runs
   warm_band, warm_fine, fit_lsb_khz, fit_p0, logic_p0, twin_acq_us, t_step_us, runb_code
                          the preset, the fit, the twin's PHASE_ACQ to LOCKED time, the step and the
                          trimmed code
@@ -126,9 +138,9 @@ def fit_dco(c: ng.Corner) -> dict:
 
 # ---- 2. The logic --------------------------------------------------------------------------------------
 
-def compile_logic(c: ng.Corner, fit: dict, name: str, fine: int | None = None) -> Path:
+def compile_logic(c: ng.Corner, fit: dict, name: str, fine: int | None = None, cold: bool = False) -> Path:
     """Compile the cosim wrapper and the RTL with this run's preset (warm.svh) into RUN_DIR/NAME/plurell.vvp.
-    fine (a code) replaces the fit's integral."""
+    fine (a code) replaces the fit's integral; cold presets CTRL.warm = 0 in place of 1."""
     iverilog = shutil.which("iverilog")
     if iverilog is None:
         raise ng.SimulationError("iverilog is not on PATH")
@@ -143,7 +155,8 @@ def compile_logic(c: ng.Corner, fit: dict, name: str, fine: int | None = None) -
         f"`define WARM_BAND {fit['band']}\n"
         f"`define WARM_FINE {integ}\n"
         f"`define WARM_P0 {p0}\n"
-        "`define START_IN_LOCK\n")
+        "`define START_IN_LOCK\n"
+        + ("`define START_COLD\n" if cold else ""))
     srcs = [str(HERE / "cosim" / "plurell_cosim.sv")] + sorted(str(q) for q in (HERE.parent / "rtl").glob("*.sv"))
     out = d / "plurell.vvp"
     proc = subprocess.run([iverilog, "-g2012", "-I", str(d), "-o", str(out)] + srcs, capture_output=True, text=True)
@@ -157,7 +170,7 @@ def compile_logic(c: ng.Corner, fit: dict, name: str, fine: int | None = None) -
 # d_cosim ports of benches/cosim/plurell_cosim.sv: its input vector, then its output nodes in order.
 COSIM_IN = ["clk_ref", "rst_n", "div_clk", "pd"]
 COSIM_OUT = (ng.BAND_LINES + ng.FINE_TH_LINES + ng.FINE_BIN_LINES +
-             ["m0", "m1", "en", "en_dco", "div_rst_n", "locked", "lost"])
+             ["m0", "m1", "en", "en_dco", "div_rst_n", "locked", "lost", "cal_hop"])
 COSIM_IN_NODE = {"clk_ref": "ref", "rst_n": "rst_n", "div_clk": "div", "pd": "pd"}
 
 
@@ -203,7 +216,7 @@ def logic_lines(c: ng.Corner, vvp: Path) -> list[str]:
     lines.append(f"Alogic [{ins}] [{outs}] logic")
     for n in COSIM_OUT:
         lines += [f"Aout_{n} [{n}_d] [{n}_s] dbr", f"Rdrv_{n} {n}_s {n} 2k"]
-    lines += [f"Cw_{n} {n} 0 2f" for n in ("en_dco", "locked", "lost")]
+    lines += [f"Cw_{n} {n} 0 2f" for n in ("en_dco", "locked", "lost", "cal_hop")]
     return lines
 
 
@@ -231,13 +244,13 @@ def analog_lines(fit: dict, standins: set[str]) -> list[str]:
 
 def run_a_deck(c: ng.Corner, vvp: Path, fit: dict, standins: set[str], t_first: float | None,
                t_step: float, t_end: float) -> str:
-    """Run A preset in PHASE_ACQ; t_first None: the pilot, with the reference held low."""
+    """Run A preset at the cold entry to PHASE_ACQ; t_first None: the pilot, with the reference held low."""
     lines = common_lines(c, f"Plurell closed loop at {c.name}: settling run (stand-ins: {','.join(sorted(standins))})")
     lines.append(reference_pwl(c.vdd, t_first, t_end, t_step) if t_first is not None else "Vref refsrc 0 0")
     lines += ["* reset from the host: released from the start (the logic is preset)", f"Vrst rst_n 0 {c.vdd}"]
     lines += analog_lines(fit, standins) + logic_lines(c, vvp)
     lines += [".control", "set num_threads=1",
-              "save v(ref) v(div) v(pd) v(locked) v(lost)",
+              "save v(ref) v(div) v(pd) v(locked) v(lost) v(cal_hop)",
               f"tran 5p {t_end:.4e} 0 {T_MAX:.3e}",
               "write run_a.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -249,7 +262,7 @@ def preset_deck(c: ng.Corner, band: int, fine: int) -> str:
     lines = common_lines(c, f"Plurell at {c.name}: operating point at band {band}, code {fine}")
     lines += ["Vref refsrc 0 0", f"Vrst rst_n 0 {c.vdd}"]
     lv = ng.code_levels(band, fine)
-    levels = dict(lv, en=1, en_dco=1, m0=1, m1=0, div_rst_n=1, locked=0, lost=0)
+    levels = dict(lv, en=1, en_dco=1, m0=1, m1=0, div_rst_n=1, locked=0, lost=0, cal_hop=0)
     for n in COSIM_OUT:
         lines += [f"V{n} {n}_s 0 {c.vdd if levels[n] else 0}", f"Rdrv_{n} {n}_s {n} 2k"]
     lines += analog_lines({}, set())
@@ -308,19 +321,37 @@ def run_a_figures(c: ng.Corner, rawfile: Path, t_step: float, t_end: float) -> d
     down = ms.crossings(t, lockv, th, "falling")
     lost = ms.crossings(t, lostv, th, "rising")
     fig: dict[str, float] = {}
+    calv = raw.vector(plot, "v(cal_hop)")
+    fig.update(calibration_hop(ms.crossings(t, calv, th, "rising"), ms.crossings(t, calv, th, "falling"), t_step))
+    # in LOCKED at the step: `locked` high and the cal_hop line low
+    in_locked = np.interp(t_step, t, lockv) > th and np.interp(t_step, t, calv) < th
     reached = up.size > 0 and up[0] < t_step
-    held = reached and not np.any(down > up[0]) and lockv[-1] > th
+    held = reached and in_locked and not np.any(down > up[0]) and lockv[-1] > th
     fig["locked_a"] = 1.0 if (held and lost.size == 0 and lostv[-1] < th) else 0.0
     if up.size:
         fig["lock_us"] = up[0] * 1e6
     rec = ms.recovery_time(te, err, t_step, RECOVERY_BOUND)
     fig["recovery_ns"] = rec * 1e9
-    fig["static_phase_error_ps"] = ms.static_phase_error(te, err, t_step + rec + HOLD_AFTER_RECOVERY, t_end) * 1e12
+    fig["static_skew_ps"] = ms.static_phase_error(te, err, t_step + rec + HOLD_AFTER_RECOVERY, t_end) * 1e12
     # pd decisions after the step: the detector's output at each reference falling edge (where the logic takes it)
     t_fall = ms.crossings(t, raw.vector(plot, "v(ref)"), th, "falling")
     tf = t_fall[t_fall > t_step]
     pdv = np.interp(tf, t, raw.vector(plot, "v(pd)")) > th
     fig["max_equal_decisions"] = float(ms.longest_run(pdv))
+    return fig
+
+
+def calibration_hop(up: np.ndarray, down: np.ndarray, t_step: float) -> dict[str, float]:
+    """cal_hop_seen from the rising and falling crossings of the cal_hop line: 1 when CAL_HOP was entered
+    and left again before the step. Entry and exit times in us where they exist."""
+    fig = {"cal_hop_seen": 0.0}
+    if up.size == 0:
+        return fig
+    fig["cal_hop_us"] = up[0] * 1e6
+    out = down[down > up[0]]
+    if out.size:
+        fig["cal_hop_end_us"] = out[0] * 1e6
+        fig["cal_hop_seen"] = 1.0 if (up[0] < t_step and out[0] < t_step) else 0.0
     return fig
 
 
@@ -384,7 +415,7 @@ def run_b_figures(c: ng.Corner, plot, t_first: float) -> dict[str, float]:
 def run_a(c: ng.Corner, fit: dict, standins: set[str]) -> tuple[dict, float]:
     """A pilot with the reference held low finds the first divided edge; the run places the reference
     RUN_A_OFFSET before it and steps it once the twin's time to LOCKED and a margin have passed."""
-    vvp = compile_logic(c, fit, "run_a")
+    vvp = compile_logic(c, fit, "run_a", cold=True)
     t_step = fit["twin_acq_s"] + STEP_MARGIN
     t_end = t_step + AFTER_STEP
     ng.run(run_a_deck(c, vvp, fit, standins, None, t_step, PILOT_T), "pilot", vvp.parent)
@@ -439,6 +470,14 @@ def run_b(c: ng.Corner, fit: dict) -> dict:
     fig["dco_mhz_b"] = f / 1e6
     fig["cpu_s_per_us_b"] = cpu / (t_end * 1e6)
     return fig
+
+
+def mismatch_figures(skew_ps: float, nominal_ps: float, offsets_ps: list[float]) -> dict[str, float]:
+    """The static phase error: run A's mean skew moved by the detector's worst mismatch sample."""
+    sample, total = blocks.worst_mismatch(skew_ps, nominal_ps, offsets_ps)
+    return {"static_phase_error_ps": total, "det_offset_nominal_ps": nominal_ps,
+            "det_offset_min_ps": min(offsets_ps), "det_offset_max_ps": max(offsets_ps),
+            "det_worst_sample": sample}
 
 
 # ---- 6. Model bench -----------------------------------------------------------------------------------
@@ -601,13 +640,20 @@ def main(argv=None) -> int:
         fa["locked"] = fa.pop("locked_a")
         fig.update(fa)
     else:
-        (fa, _), fb = ng.together([lambda: run_a(c, fit, {"dco", "divider"}), lambda: run_b(c, fit)])
+        # runs A and B first: the detector runs take the third place, then the second once run B ends
+        calls = [lambda: run_a(c, fit, {"dco", "divider"}), lambda: run_b(c, fit),
+                 lambda: blocks.measure_detector(dataclasses.replace(c, run_dir=c.run_dir / "detector"))]
+        calls += [lambda k=k: blocks.measure_detector_sample(c, k)
+                  for k in range(1, blocks.DETECTOR_SAMPLES + 1)]
+        (fa, _), fb, (det, det_cpu), *samples = ng.together(calls)
         fig.update(fa)
         fig.update(fb)
+        fig.update(mismatch_figures(fa["static_skew_ps"], det.offset_ps, [d.offset_ps for d, _ in samples]))
+        fig["cpu_detector_s"] = det_cpu + sum(t for _, t in samples)
         # the model, fitted at this corner (fine step and P0 from the fit, the detector's offset as run A
         # holds it), on the same 200 ps step in the tracking gear
         mp = model.Params(lsb_hz=fit["fl_hz"], P0=fit["p0"], P0_reg=fit["p0_logic"],
-                          offset_ps=fa["static_phase_error_ps"])
+                          offset_ps=fa["static_skew_ps"])
         m_rec = model.phase_step(mp, STEP * 1e12, "trk", RECOVERY_BOUND * 1e12).recovery_ns
         fig["model_recovery_ns"] = m_rec
         fig["recovery_error_pct"] = abs(m_rec - fa["recovery_ns"]) / fa["recovery_ns"] * 100

@@ -5,6 +5,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import re
 from dataclasses import dataclass
 
@@ -88,6 +89,57 @@ def parse_detector(log: str) -> Detector:
 def measure_detector(c: ng.Corner, name: str = "detector") -> tuple[Detector, float]:
     log, cpu = ng.run(detector_deck(c), name, c.run_dir)
     return parse_detector(log), cpu
+
+
+# ---- detector: mismatch samples ----------------------------------------------
+
+# signoff runs the detector bench's mismatch row on this many samples; sample K is the corner's
+# header with mismatch switched on and seed K
+DETECTOR_SAMPLES = 20
+
+
+def sample_header(header: str, sample: int) -> str:
+    """The corner header of mismatch sample SAMPLE (1 ..): MC_MM_SWITCH 1 and seed SAMPLE in place
+    of the nominal run's. A header without exactly one of each line fails."""
+    lines, switched, seeded = [], 0, 0
+    for line in header.splitlines():
+        if re.fullmatch(r"\s*\.param\s+MC_MM_SWITCH\s*=\s*0\s*", line, flags=re.IGNORECASE):
+            line, switched = ".param MC_MM_SWITCH=1", switched + 1
+        elif re.fullmatch(r"\s*\.option\s+seed\s*=\s*\S+\s*", line, flags=re.IGNORECASE):
+            line, seeded = f".option seed={sample}", seeded + 1
+        lines.append(line)
+    if switched != 1 or seeded != 1:
+        raise ng.SimulationError(f"corner header: {switched} nominal mismatch switches and {seeded} seed "
+                                 "lines, need one of each")
+    return "\n".join(lines) + "\n"
+
+
+def measure_detector_sample(c: ng.Corner, sample: int) -> tuple[Detector, float]:
+    """The detector bench on mismatch sample SAMPLE, in RUN_DIR/detector_sSAMPLE/."""
+    d = c.run_dir / f"detector_s{sample}"
+    d.mkdir(parents=True, exist_ok=True)
+    header = d / "header.spice"
+    header.write_text(sample_header(c.header.read_text(), sample))
+    return measure_detector(dataclasses.replace(c, header=header, run_dir=d))
+
+
+def worst_mismatch(skew_ps: float, nominal_ps: float, offsets_ps) -> tuple[int, float]:
+    """The mismatch sample that moves a mean skew furthest from zero, and the skew it moves to.
+
+    skew_ps was measured with the nominal detector, which holds the nominal offset, so sample K
+    moves it by offsets_ps[K - 1] - nominal_ps. Returns (K, skew). Fewer or more than
+    DETECTOR_SAMPLES offsets, or one that is not a finite number, fails."""
+    try:
+        x = np.array([float(v) for v in offsets_ps])
+    except (TypeError, ValueError) as exc:
+        raise ng.SimulationError(f"detector sample offsets unreadable: {offsets_ps!r}") from exc
+    if x.size != DETECTOR_SAMPLES:
+        raise ng.SimulationError(f"{x.size} detector sample offsets, need {DETECTOR_SAMPLES}")
+    if not (np.all(np.isfinite(x)) and np.isfinite(skew_ps) and np.isfinite(nominal_ps)):
+        raise ng.SimulationError("a detector sample offset or the skew is not a number")
+    total = skew_ps + x - nominal_ps
+    k = int(np.argmax(np.abs(total)))
+    return k + 1, float(total[k])
 
 
 # ---- divider: where the first divided edge lands after a restart -------------

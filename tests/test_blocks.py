@@ -171,3 +171,88 @@ def test_deck_stops_are_not_errors():
     assert log_errors(stopped * 2 + "tran simulation interrupted\n" * 2) == []
     assert log_errors(stopped + "tran simulation interrupted\n" * 2) == ["tran simulation interrupted"]
     assert log_errors("tran simulation interrupted\n") == ["tran simulation interrupted"]
+
+
+# ---- detector mismatch samples ----------------------------------------------
+
+HEADER = """* tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include /kit/models_fet.spice
+.option seed=1 
+.temp 25
+.param vdd=1.8
+"""
+
+
+def test_sample_header_switches_mismatch_and_seed():
+    h = B.sample_header(HEADER, 7)
+    lines = h.splitlines()
+    assert ".param MC_MM_SWITCH=1" in lines and ".param MC_MM_SWITCH=0" not in lines
+    assert ".option seed=7" in lines and not any(ln.startswith(".option seed=1") for ln in lines)
+    assert ".param MC_PR_SWITCH=0" in lines
+    assert len(lines) == len(HEADER.splitlines())
+
+
+@pytest.mark.parametrize("bad", [
+    HEADER.replace(".param MC_MM_SWITCH=0\n", ""),
+    HEADER.replace(".option seed=1 \n", ""),
+    HEADER.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1"),
+    HEADER + ".option seed=3\n",
+], ids=["no-switch", "no-seed", "switch-on", "two-seeds"])
+def test_sample_header_unexpected_fails(bad):
+    with pytest.raises(SimulationError):
+        B.sample_header(bad, 2)
+
+
+def offsets_with(values: dict[int, float], rest: float = 6.0) -> list[float]:
+    x = [rest] * B.DETECTOR_SAMPLES
+    for k, v in values.items():
+        x[k - 1] = v
+    return x
+
+
+def test_worst_mismatch_negative_sum():
+    # skew -10 with a nominal offset of 5: sample 3 moves it by -8, sample 11 by +15
+    x = offsets_with({3: -3.0, 11: 20.0})
+    assert B.worst_mismatch(-10.0, 5.0, x) == (3, pytest.approx(-18.0))
+    assert B.worst_mismatch(-10.0, 5.0, x[::-1]) == (B.DETECTOR_SAMPLES + 1 - 3, pytest.approx(-18.0))
+
+
+def test_worst_mismatch_positive_sum():
+    x = offsets_with({2: 15.0, 17: -10.0}, rest=0.0)
+    assert B.worst_mismatch(4.0, 0.0, x) == (2, pytest.approx(19.0))
+    assert B.worst_mismatch(4.0, 0.0, x[::-1]) == (B.DETECTOR_SAMPLES + 1 - 2, pytest.approx(19.0))
+
+
+def test_worst_mismatch_takes_the_shift_from_nominal():
+    # every sample at the nominal offset leaves the skew where it is
+    assert B.worst_mismatch(-14.6, 6.0, offsets_with({})) == (1, pytest.approx(-14.6))
+
+
+@pytest.mark.parametrize("bad", [
+    offsets_with({})[:-1],
+    offsets_with({}) + [1.0],
+    offsets_with({5: float("nan")}),
+    offsets_with({5: None}),
+    offsets_with({5: "six"}),
+], ids=["missing", "extra", "nan", "none", "garbled"])
+def test_worst_mismatch_missing_or_garbled_fails(bad):
+    with pytest.raises(SimulationError):
+        B.worst_mismatch(-1.0, 5.0, bad)
+
+
+def test_detector_sample_run_fails_on_a_garbled_log(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    c = ng.Corner("tt", "tt", 1.8, 25.0, "", tmp_path, header, tmp_path / "cells.spice")
+    seen = {}
+
+    def fake_run(deck, name, run_dir, timeout_s=3600.0):
+        seen["header"] = (run_dir / "header.spice").read_text()
+        return DET_LOG.replace("offset_ps = 6.064", "offset_ps = six"), 1.0
+
+    monkeypatch.setattr(ng, "run", fake_run)
+    with pytest.raises(SimulationError):
+        B.measure_detector_sample(c, 4)
+    assert ".option seed=4" in seen["header"].splitlines()

@@ -33,7 +33,7 @@ def test_wrapper_ports_fit_the_icarus_shim():
     assert [p[3] for p in ports] == ["din", "dout0", "dout1", "dout2"]
     widths = [int(p[1]) - int(p[2]) + 1 for p in ports]
     assert all(w <= 32 for w in widths)
-    assert widths[0] == 4 and sum(widths[1:]) == 74
+    assert widths[0] == 4 and sum(widths[1:]) == 75
 
 
 WARM_FULL = {"WARM_BAND": 20, "WARM_FINE": 33280, "WARM_P0": 14000, "WARM_KP_ACQ": 700,
@@ -56,6 +56,31 @@ def test_wrapper_in_icarus(warm, tmp_path):
     out = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=300).stdout
     m = re.search(r"^tb_cosim_wrap: (\d+) checks, (\d+) errors$", out, re.M)
     assert m and int(m.group(1)) > 0 and int(m.group(2)) == 0, out[-3000:]
+
+
+# the loop bench's preset: fine code 200 lies below the calibration hop's skip window, so a cold
+# PHASE_ACQ hops before LOCKED and a warm one does not
+PRESET = {"WARM_BAND": 12, "WARM_FINE": 200 * 64, "WARM_P0": 15000}
+
+
+@pytest.mark.parametrize("cold", [True, False], ids=["cold", "warm"])
+def test_wrapper_preset(cold, tmp_path):
+    """START_IN_LOCK presets PHASE_ACQ with CTRL.warm = 0 under START_COLD, else 1; the cal_hop line
+    follows CAL_HOP (tests/rtl/tb_cosim_preset.sv)."""
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is required and was not found"
+    defs = dict(PRESET, START_IN_LOCK="", **({"START_COLD": ""} if cold else {}))
+    (tmp_path / "warm.svh").write_text("".join(f"`define {k} {v}\n" for k, v in defs.items()))
+    vvp = tmp_path / "p.vvp"
+    comp = subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(vvp),
+                           str(COSIM / "plurell_cosim.sv"), *RTL,
+                           str(ROOT / "tests" / "rtl" / "tb_cosim_preset.sv")],
+                          capture_output=True, text=True)
+    assert comp.returncode == 0, comp.stderr
+    out = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=300).stdout
+    m = re.search(r"^tb_cosim_preset: (\d+) checks, (\d+) errors$", out, re.M)
+    assert m and int(m.group(1)) > 0 and int(m.group(2)) == 0, out[-3000:]
+    assert re.search(rf"^CAL_HOP_SEEN = {int(cold)}$", out, re.M), out[-3000:]
 
 
 def test_wrapper_needs_the_required_values(tmp_path):

@@ -20,9 +20,10 @@
 // d_cosim maps a port to its SPICE nodes from the leftmost bit down, ports in declaration
 // order, one node list for all inputs and one for all outputs:
 //   input  din = {clk_ref, rst_n, div_clk, pd}             SPICE: [clk_ref rst_n div_clk pd]
-//   outputs dout0 (32), dout1 (32), dout2 (10): 74 nodes, node k = l[k] below, in this order:
-//     bt0 .. bt30, ft0 .. ft30, fb0 .. fb4, m0, m1, en_bias, en_dco, div_rst_n, locked, lost
-// (btK = band_th[K], ftK = fine_th[K], fbK = fine_bin[K], mK = m[K]).
+//   outputs dout0 (32), dout1 (32), dout2 (11): 75 nodes, node k = l[k] below, in this order:
+//     bt0 .. bt30, ft0 .. ft30, fb0 .. fb4, m0, m1, en_bias, en_dco, div_rst_n, locked, lost, cal_hop
+// (btK = band_th[K], ftK = fine_th[K], fbK = fine_bin[K], mK = m[K]). cal_hop is a bench line,
+// high while the sequencer is in CAL_HOP; the IP has no such port.
 // The output is three ports, not one vector: ngspice 45's Icarus shim (ivlng) keeps one
 // 32-bit word a port, so bits past 31 of a wider port never reach SPICE and a change of one
 // of them hangs the simulation (an endless loop in its step function). Keep every port of
@@ -35,8 +36,8 @@ module plurell_cosim (
   input  wire [3:0]  din,
   output wire [31:0] dout0,               // nodes 0 .. 31  (bt0 .. bt30, ft0)
   output wire [31:0] dout1,               // nodes 32 .. 63 (ft1 .. ft30, fb0, fb1)
-  output wire [9:0]  dout2                // nodes 64 .. 73 (fb2 .. fb4, m0, m1, en_bias,
-                                          //                 en_dco, div_rst_n, locked, lost)
+  output wire [10:0] dout2                // nodes 64 .. 74 (fb2 .. fb4, m0, m1, en_bias,
+                                          //                 en_dco, div_rst_n, locked, lost, cal_hop)
 );
   wire clk_ref = din[3];
   wire rst_n   = din[2];
@@ -125,10 +126,17 @@ module plurell_cosim (
   // are forced to the lock point of warm.svh and released at once, as if the loop had been running in
   // PHASE_ACQ (acquisition gear) with bias and DCO on and the divider free. The host makes no writes.
   // The analog side starts from the operating point at those codes (en_bias high).
+  // With START_COLD, CTRL.warm is held 0, as at the end of a start from reset: PHASE_ACQ then runs its
+  // cold rules (slip and rail exits, the calibration hop before LOCKED). Without it, warm is 1.
 `ifdef START_IN_LOCK
   localparam logic [30:0] BAND_TH = 31'((64'd1 << `WARM_BAND) - 1);
   localparam logic [9:0]  FCODE   = 10'(`WARM_FINE >> 6);
   localparam logic [30:0] FINE_TH = 31'((64'd1 << FCODE[9:5]) - 1);
+`ifdef START_COLD
+  localparam logic        WARM_LEVEL = 1'b0;
+`else
+  localparam logic        WARM_LEVEL = 1'b1;
+`endif
   initial begin
     #0 init_n = 1'b0;                     // every flop waits on its reset by now: reset them all
     #0 init_n = 1'b1;
@@ -152,7 +160,7 @@ module plurell_cosim (
     force u_ctrl.u_regs.p0         = 16'(`WARM_P0);
     force u_ctrl.u_regs.band_preset = 5'(`WARM_BAND);
     force u_ctrl.u_regs.fine_preset = 16'(`WARM_FINE);
-    force u_ctrl.u_regs.warm       = 1'b1;
+    force u_ctrl.u_regs.warm       = WARM_LEVEL;
     force step                     = 6'(DELAY + 2 * NWR);
     #0;
     release u_ctrl.rst_sync;   release u_ctrl.state;      release u_ctrl.en_bias;
@@ -178,7 +186,7 @@ module plurell_cosim (
   );
 
   // ---- the output list in SPICE order ----
-  wire [0:73] l;
+  wire [0:74] l;
   for (genvar k = 0; k < 31; k++) begin : g_codes
     assign l[k]      = band_th[k];
     assign l[31 + k] = fine_th[k];
@@ -193,9 +201,10 @@ module plurell_cosim (
   assign l[71] = div_rst_n;
   assign l[72] = locked;
   assign l[73] = lost;
+  assign l[74] = (u_ctrl.state == u_ctrl.S_CAL_HOP);
   assign dout0 = l[0:31];                 // l[0] (bt0) lands on dout0[31], the first node
   assign dout1 = l[32:63];
-  assign dout2 = l[64:73];
+  assign dout2 = l[64:74];
 endmodule
 
 `default_nettype wire

@@ -37,7 +37,8 @@ Aadc [ref rst div] [d_ref d_rst d_div] adcm
 Apd d_div d_ref null null d_pd d_pdn pdff
 .model pdff d_dff clk_delay=50p set_delay=50p reset_delay=50p rise_delay=50p fall_delay=50p ic=0
 
-* ---- the logic: input {clk_ref, rst_n, div_clk, pd}, outputs 74 lines (3 ports of <= 32) ----
+* ---- the logic: input {clk_ref, rst_n, div_clk, pd}, outputs 75 lines (3 ports of <= 32) ----
+* d_cal (the wrapper's bench line cal_hop) is left unread
 Actrl [d_ref d_rst d_div d_pd]
 + [d_bt0 d_bt1 d_bt2 d_bt3 d_bt4 d_bt5 d_bt6 d_bt7 d_bt8 d_bt9
 + d_bt10 d_bt11 d_bt12 d_bt13 d_bt14 d_bt15 d_bt16 d_bt17 d_bt18 d_bt19
@@ -46,7 +47,7 @@ Actrl [d_ref d_rst d_div d_pd]
 + d_ft9 d_ft10 d_ft11 d_ft12 d_ft13 d_ft14 d_ft15 d_ft16 d_ft17 d_ft18
 + d_ft19 d_ft20 d_ft21 d_ft22 d_ft23 d_ft24 d_ft25 d_ft26 d_ft27 d_ft28
 + d_ft29 d_ft30 d_fb0 d_fb1 d_fb2 d_fb3 d_fb4 d_m0 d_m1 d_en_bias
-+ d_en_dco d_rn d_locked d_lost]
++ d_en_dco d_rn d_locked d_lost d_cal]
 + ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["plurell_cosim.vvp"] delay=50p
 

@@ -1,7 +1,8 @@
 // tb_cosim_wrap: the d_cosim wrapper benches/cosim/plurell_cosim.sv in Icarus alone.
 // Compiled with a warm.svh that the test writes (full, or only the three required values):
 // the host's writes reach the IP's registers before BIAS_WAIT ends, the IP enters PHASE_ACQ
-// with them after the warm start's chord, every one of the 74 output nodes carries the IP port bit of the documented order,
+// with them after the warm start's chord, every one of the 75 output nodes carries the IP port bit (or the
+// bench line cal_hop) of the documented order,
 // and `lost` rises after a loss (lock on a balanced pd, then 512 equal decisions).
 // Compile order: the wrapper first (it includes warm.svh and sets the timescale), rtl/, this.
 `timescale 1ns/1ps
@@ -10,7 +11,7 @@
 module tb_cosim_wrap;
   logic [3:0] din = 4'b0000;               // {clk_ref, rst_n, div_clk, pd}
   wire  [31:0] dout0, dout1;
-  wire  [9:0]  dout2;
+  wire  [10:0] dout2;
   plurell_cosim u_w (.din, .dout0, .dout1, .dout2);
 
   int n_checks = 0, n_errors = 0;
@@ -23,7 +24,7 @@ module tb_cosim_wrap;
   // divided clock at the reference rate, 2 ns before each reference rise, once released
   always @(din[3]) din[1] <= #14 (din[3] && u_w.u_ctrl.div_rst_n);
 
-  wire [0:73] nodes = {dout0, dout1, dout2};
+  wire [0:74] nodes = {dout0, dout1, dout2};
   function automatic bit node_ok();
     for (int k = 0; k < 31; k++) begin
       if (nodes[k] !== u_w.u_ctrl.band_th[k]) return 0;
@@ -33,7 +34,8 @@ module tb_cosim_wrap;
     return nodes[67] === u_w.u_ctrl.m[0] && nodes[68] === u_w.u_ctrl.m[1]
         && nodes[69] === u_w.u_ctrl.en_bias && nodes[70] === u_w.u_ctrl.en_dco
         && nodes[71] === u_w.u_ctrl.div_rst_n && nodes[72] === u_w.u_ctrl.locked
-        && nodes[73] === u_w.lost;
+        && nodes[73] === u_w.lost
+        && nodes[74] === (u_w.u_ctrl.state == 4'd4);
   endfunction
   always @(negedge din[3]) if (din[2]) begin #3 check(node_ok(), "output node order"); end
 
@@ -56,10 +58,10 @@ module tb_cosim_wrap;
     check(u_w.u_ctrl.m == 2'b01, "n_sel kept at N 16");
 `endif
     repeat (300) begin @(posedge din[3]); #2 din[0] = ~din[0]; end   // slew gear (128) then lock (64)
-    check(u_w.u_ctrl.locked === 1'b1 && dout2[0] === 1'b0, "locked, no loss");
+    check(u_w.u_ctrl.locked === 1'b1 && dout2[1] === 1'b0, "locked, no loss");
     repeat (530) begin @(posedge din[3]); #2 din[0] = 1'b1; end
     repeat (4) @(posedge din[3]);
-    check(dout2[0] === 1'b1, "lost line rises after 512 equal decisions");
+    check(dout2[1] === 1'b1, "lost line rises after 512 equal decisions");
     $display("tb_cosim_wrap: %0d checks, %0d errors", n_checks, n_errors);
     if (n_errors == 0 && n_checks > 0) $display("RESULT PASS");
     else                               $display("RESULT FAIL");
