@@ -21,8 +21,9 @@ the 30 minutes after which the specification puts two runs in its place. Command
    acquisition, calibration hop, LOCKED, a 200 ps reference phase step in the tracking gear (every reference
    edge after the step comes 200 ps later) and a hold.
 3. Run B, ten reference cycles on transistors alone (the whole of pll_analog and the logic), started in lock
-   (the logic preset at the lock point in PHASE_ACQ, the analog at its operating point there, the code first
-   trimmed so that the DCO runs at 1.0 GHz), with the reference placed RUN_B_OFFSET before the divided clock.
+   (the logic preset at the lock point in PHASE_ACQ with CTRL.warm 1, the analog at its operating point there,
+   the code first trimmed so that the DCO runs at 1.0 GHz), with the reference placed RUN_B_OFFSET before the
+   divided clock.
 4. The detector bench (benches/detector.sp) on the nominal detector and on its 20 mismatch samples, each
    sample's header written as signoff writes it for the detector bench's mismatch row.
    Runs A and B and the detector runs go side by side, at most three ngspice runs at a time, each with one
@@ -31,7 +32,7 @@ the 30 minutes after which the specification puts two runs in its place. Command
 Prints:
   locked                 1 only if run A locked before the step, was in LOCKED at the step and held lock to its
                          end with no loss flagged, and run B counted right and corrected with the right sign
-  lock_us                run A: start to the logic's lock flag
+  lock_us                run A: start to the logic's lock flag (which rises on entry to CAL_HOP)
   recovery_ns            run A: time after the step until |phase error| < 50 ps and stays there
   static_phase_error_ps  static_skew_ps moved by the detector's worst mismatch sample (its offset minus the
                          nominal offset, which run A already holds): the sample that moves it furthest from 0
@@ -50,9 +51,9 @@ Prints:
   power_mw               run B: mean supply power of the analog blocks in lock at 1.0 GHz (pad source excluded)
   cpu_s_per_us_a, cpu_s_per_us_b   CPU seconds per simulated microsecond of each run
   cpu_detector_s         CPU seconds of the 21 detector runs
-  warm_band, warm_fine, fit_lsb_khz, fit_p0, logic_p0, twin_acq_us, t_step_us, runb_code
-                         the preset, the fit, the twin's PHASE_ACQ to LOCKED time, the step and the
-                         trimmed code
+  warm_band, warm_fine, fit_lsb_khz, fit_p0, logic_p0, twin_acq_us, twin_cal_hop, t_step_us, runb_code
+                         the preset, the fit, the twin's PHASE_ACQ to LOCKED time and whether it passed
+                         through CAL_HOP on the way, the step and the trimmed code
 
 With --standins GROUP[,GROUP] (dco, divider, detector) only a closed loop like run A is made, with the named
 groups as stand-ins: the bench-only closure that came before the transistor loop (make loop-swaps).
@@ -133,7 +134,8 @@ def fit_dco(c: ng.Corner) -> dict:
     band, integ = tw.band, tw.integ
     fl, p0 = loopfit.linearise(curve, band, integ / 64)
     return {"band": band, "integ": integ, "fine": integ >> 6, "p0_logic": tw.p0, "fl_hz": fl, "p0": p0,
-            "twin_acq_s": (r.lock_cycle - k_acq) * T_REF}
+            "twin_acq_s": (r.lock_cycle - k_acq) * T_REF,
+            "twin_cal_hop": bool(np.any(r.state[k_acq:r.lock_cycle] == model.S_CAL_HOP))}
 
 
 # ---- 2. The logic --------------------------------------------------------------------------------------
@@ -634,7 +636,8 @@ def main(argv=None) -> int:
     c = ng.Corner.from_env()
     fit = fit_dco(c)
     fig = {"warm_band": fit["band"], "warm_fine": fit["integ"] / 64, "fit_lsb_khz": fit["fl_hz"] / 1e3,
-           "fit_p0": fit["p0"], "logic_p0": fit["p0_logic"], "twin_acq_us": fit["twin_acq_s"] * 1e6}
+           "fit_p0": fit["p0"], "logic_p0": fit["p0_logic"], "twin_acq_us": fit["twin_acq_s"] * 1e6,
+           "twin_cal_hop": 1.0 if fit["twin_cal_hop"] else 0.0}
     if standins:
         fa, _ = run_a(c, fit, standins)
         fa["locked"] = fa.pop("locked_a")
