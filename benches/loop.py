@@ -106,6 +106,8 @@ RUN_B_OFFSET = 370e-12   # run B: the reference source's edge (its mid-point) th
                          # edge; the pad and refbuf delay it by about 270 ps at tt, so the divided clock
                          # starts about 100 ps late at the detector
 RUN_B_CYCLES = 10
+RUN_B_CLEAR = 20e-12     # run B: a skew this far from zero must decide by its sign (the detector's offset
+                         # lies within -3 to +13 ps over corners and mismatch samples)
 TRIM_SPAN = 1.1 * T_REF  # trim runs end here after RUN_B_T0: one divided edge after RUN_B_T0 is enough
 RUN_B_MAX_TRIMS = 3
 
@@ -357,6 +359,19 @@ def calibration_hop(up: np.ndarray, down: np.ndarray, t_step: float) -> dict[str
     return fig
 
 
+def decisions(t_edges: np.ndarray, t_fall: np.ndarray, t: np.ndarray, pd: np.ndarray, th: float) -> np.ndarray:
+    """The logic's e for each reference edge: pd at the reference's next falling edge, where the logic
+    captures it; +1 when pd is low (the divided clock late), -1 when high. An edge with no falling edge
+    after it within one reference period fails."""
+    e = np.empty(t_edges.size)
+    for k, r in enumerate(t_edges):
+        f = t_fall[(t_fall > r) & (t_fall < r + T_REF)]
+        if f.size == 0:
+            raise ms.MeasureError(f"no reference falling edge after the edge at {r:.4e} s")
+        e[k] = -1.0 if np.interp(f[0], t, pd) > th else 1.0
+    return e
+
+
 def fine_codes(plot, t_at: np.ndarray, vdd: float) -> np.ndarray:
     """The fine code on the DAC's lines at the given times, decoded from the thermometer and binary lines."""
     t = raw.vector(plot, "time")
@@ -393,11 +408,15 @@ def run_b_figures(c: ng.Corner, plot, t_first: float) -> dict[str, float]:
     # The decision at reference edge k is captured half a cycle later, used at edge k + 1 and launched as a
     # code at the falling edge after it: the code read 0.75 T after edge k + 1 is the answer to decision k.
     codes = fine_codes(plot, te + 0.75 * T_REF, c.vdd)
-    e = np.where(err > 0, 1.0, -1.0)          # the logic's e: +1 when the divided clock is late (pd = 0)
+    t_fall = ms.crossings(t, raw.vector(plot, "v(ref)"), th, "falling")
+    e = decisions(te, t_fall, t, raw.vector(plot, "v(pd)"), th)
+    clear = np.abs(err) > RUN_B_CLEAR
+    sign_ok = bool(np.all(e[clear] == np.sign(err[clear])))
     ans = codes[1:] - codes[:-1]              # change of the code in answer to each decision
     # a correction of the right sign: no answer moves the code against its decision by more than the
     # sigma-delta's one LSB of dither (ki may be below one LSB, F136), the answers to late and early
-    # decisions differ in the right order, and the phase error ends smaller than it began
+    # decisions differ in the right order, the detector decides by the skew's sign away from zero, and
+    # the phase error ends smaller than it began
     agree = np.all(ans[:-1] * e[:-2] >= -1) if e.size > 2 else False
     late, early = ans[:-1][e[:-2] > 0], ans[:-1][e[:-2] < 0]
     order = (late.mean() > early.mean()) if (late.size and early.size) else \
@@ -405,7 +424,7 @@ def run_b_figures(c: ng.Corner, plot, t_first: float) -> dict[str, float]:
     fig["runb_err_start_ps"] = float(err[0] * 1e12)
     fig["runb_err_end_ps"] = float(err[-1] * 1e12)
     fig["runb_code_change"] = float(codes[-1] - codes[0])
-    fig["correction_ok"] = 1.0 if (agree and order and abs(err[-1]) < abs(err[0])) else 0.0
+    fig["correction_ok"] = 1.0 if (agree and order and sign_ok and abs(err[-1]) < abs(err[0])) else 0.0
     w = (t >= te[0]) & (t <= te[-1])
     isup = -raw.vector(plot, "i(vsup)")
     fig["power_mw"] = float(np.trapezoid(isup[w], t[w]) / (t[w][-1] - t[w][0]) * c.vdd * 1e3)

@@ -1333,3 +1333,42 @@ F159. Detector noise estimate hangs on the state of the second saff's latch
    at ff.
    *Fix*: a nodeset pins the latch to q = 1, the larger estimate, at every corner (commit 6bd9ecc:
    0.2133, 0.3735 and 0.1377 ps). Over 20 samples at tt every estimate is at least the old one.
+
+F200. Run A of the loop bench ran only the warm rules
+   *Symptom*: the cosim wrapper's preset held CTRL.warm at 1, so run A's PHASE_ACQ went to LOCKED on
+   lock with no slip or rail exit and no calibration hop, and CAL_HOP never ran on the transistor
+   detector (loop bench, every corner, up to commit 70435d6). *Cause*: the preset was written for the
+   warm start's register path. *Fix*: run A is preset at the cold entry to PHASE_ACQ (START_COLD in
+   the run's warm.svh: warm held 0, with the band, integral and P0 that the twin measured from reset),
+   and the wrapper brings out a bench line, cal_hop, high while the sequencer is in CAL_HOP. The bench
+   prints cal_hop_seen (CAL_HOP entered and left before the step) and twin_cal_hop (the twin's own
+   path), and counts run A as locked only when the sequencer is in LOCKED at the step. At tt
+   (``signoff sim signoff/plurell.toml loop --corner tt``, commit 9451ad6) CAL_HOP runs from 3.07 to
+   4.86 us against the twin's 5.12 us from PHASE_ACQ to LOCKED, and the step at 6.12 us recovers in
+   4013 ns (model 7.2 % off). Run B keeps warm at 1: its ten cycles hold no lock decision.
+
+F201. The static phase error was judged in two halves
+   *Symptom*: the row static_phase_error read run A's mean skew alone (-14.6 ps at ff in the CI run of
+   commit 70435d6), while the detector's mismatch was judged apart by the detector bench (mean plus
+   and minus three sigma, -4.3 to 16.1 ps at tt). *Cause*: no bench formed the mean skew at the
+   detector's inputs of a loop whose detector carries its mismatch. *Fix*: the loop bench runs the
+   detector bench on the nominal detector and on the 20 mismatch samples beside runs A and B (sample K:
+   the corner header with MC_MM_SWITCH 1 and seed K, as signoff writes it for the detector bench's
+   mismatch row). static_phase_error_ps is run A's mean skew plus the worst sample's offset minus the
+   nominal offset. Run A's detector is the nominal one, so its skew already holds the nominal offset,
+   and the sample adds only its mismatch. At tt the 21 offsets agree with the detector bench's to
+   every printed digit (``signoff sim signoff/plurell.toml detector --corner tt --samples 20`` against
+   the loop bench at tt, commit 9451ad6: nominal 6.0735 ps, samples -1.242 to 12.648 ps). Note that the
+   loop's mean skew at tt (0.45 ps) is not the detector bench's nominal offset (6.07 ps), since the
+   bench drives the detector with edges of its own. The 21 runs take 120 to 142 CPU-s a corner and
+   end before runs A and B.
+
+F202. Run B at ff read a right correction as a wrong one
+   *Symptom*: correction_ok = 0 at ff (loop bench, commit 626bb3b), so locked = 0, with run B's phase
+   error going from +160.8 to -86.3 ps. *Cause*: the check took the logic's decision from the sign of
+   the measured skew. The seventh edge came with a skew of +2.6 ps, below the detector's flip at about
+   +5.4 ps at ff, so pd was 1 (early) and the code stepped down 19 LSB, as it must; the check expected
+   a step up. A cal_hop line added to the logic's outputs moved run B's trims and start by a little, so
+   an edge landed near zero where none had before. *Fix*: the decision is read from pd at the
+   reference's falling edge, where the logic captures it, and a separate condition holds the detector
+   to the sign of the skew wherever the skew is more than 20 ps from zero.

@@ -37,3 +37,20 @@ def test_mismatch_figures():
     assert f["static_phase_error_ps"] == pytest.approx(-24.6)
     assert f["det_worst_sample"] == 5
     assert (f["det_offset_min_ps"], f["det_offset_max_ps"], f["det_offset_nominal_ps"]) == (-4.0, 16.0, 6.0)
+
+
+def test_decisions_from_pd_at_the_falling_edge():
+    # pd high (early) for the first two edges, low (late) after; it changes just after a rising edge
+    t_ref = np.array([0.0, 1, 2, 3]) * loop.T_REF
+    t_fall = t_ref + loop.T_REF / 2
+    t = np.linspace(0, 4 * loop.T_REF, 4001)
+    pd = np.where(t < 2.1 * loop.T_REF, 1.8, 0.0)
+    assert list(loop.decisions(t_ref, t_fall, t, pd, 0.9)) == [-1, -1, 1, 1]
+    assert list(loop.decisions(t_ref, t_fall, t, 1.8 - pd, 0.9)) == [1, 1, -1, -1]
+
+
+def test_decisions_missing_falling_edge_fails():
+    t_ref = np.array([0.0, 1, 2]) * loop.T_REF
+    t = np.linspace(0, 3 * loop.T_REF, 301)
+    with pytest.raises(loop.ms.MeasureError):
+        loop.decisions(t_ref, t_ref[:2] + loop.T_REF / 2, t, np.zeros_like(t), 0.9)
