@@ -1372,3 +1372,15 @@ F202. Run B at ff read a right correction as a wrong one
    an edge landed near zero where none had before. *Fix*: the decision is read from pd at the
    reference's falling edge, where the logic captures it, and a separate condition holds the detector
    to the sign of the skew wherever the skew is more than 20 ps from zero.
+
+F203. Run A takes no calibration hop at ss and ff
+   *Symptom*: cal_hop_seen = 0 at ss and ff, so the row loop_cal_hop is missed there, while run A
+   locks and holds (loop bench, commit 07c25fa). The twin from reset on the same tuning curve goes
+   from PHASE_ACQ to LOCKED with no hop as well (twin_cal_hop = 0), and run A's lock flag rises within
+   0.3 us of the twin's time to LOCKED. *Cause*: the lock point at N = 16 lies at code 537 at ss and
+   519 at ff, inside the calibration hop's skip window (480 to 544 LSB), from which a hop of one band
+   either way would land within 32 LSB of a rail. The logic then calibrates in LOCKED once the code
+   has left the window, which run A, on a fixed DCO curve for under 11 us, never reaches. At tt the
+   lock point is code 696 and the hop runs. *Fix*: none yet; the row is missed at ss and ff. Showing
+   CAL_HOP on the transistor detector at those corners needs a run A whose lock point lies outside
+   the window, for example at another ratio.
