@@ -58,8 +58,8 @@ def test_wrapper_in_icarus(warm, tmp_path):
     assert m and int(m.group(1)) > 0 and int(m.group(2)) == 0, out[-3000:]
 
 
-# the loop bench's preset: fine code 200 lies below the calibration hop's skip window, so a cold
-# PHASE_ACQ hops before LOCKED and a warm one does not
+# the loop bench's preset: fine code 200 lies below the calibration hop's skip window, so PHASE_ACQ
+# hops before LOCKED, cold or warm (a warm PHASE_ACQ keeps the cold rules)
 PRESET = {"WARM_BAND": 12, "WARM_FINE": 200 * 64, "WARM_P0": 15000}
 
 
@@ -80,7 +80,7 @@ def test_wrapper_preset(cold, tmp_path):
     out = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=300).stdout
     m = re.search(r"^tb_cosim_preset: (\d+) checks, (\d+) errors$", out, re.M)
     assert m and int(m.group(1)) > 0 and int(m.group(2)) == 0, out[-3000:]
-    assert re.search(rf"^CAL_HOP_SEEN = {int(cold)}$", out, re.M), out[-3000:]
+    assert re.search(r"^CAL_HOP_SEEN = 1$", out, re.M), out[-3000:]
 
 
 def test_wrapper_needs_the_required_values(tmp_path):

@@ -148,6 +148,8 @@ module plurell_cosim (
     end
     force u_ctrl.rst_sync          = 2'b11;
     force u_ctrl.state             = u_ctrl.S_PHASE_ACQ;
+    force u_ctrl.ph                = 1'b1;       // divider running: no relock hold
+    force u_ctrl.gap_q             = 2'b00;      // no reference gap behind the preset
     force u_ctrl.en_bias           = 1'b1;
     force u_ctrl.en_dco            = 1'b1;
     force u_ctrl.div_rst_n         = 1'b1;
@@ -164,6 +166,7 @@ module plurell_cosim (
     force step                     = 6'(DELAY + 2 * NWR);
     #0;
     release u_ctrl.rst_sync;   release u_ctrl.state;      release u_ctrl.en_bias;
+    release u_ctrl.ph;         release u_ctrl.gap_q;
     release u_ctrl.en_dco;     release u_ctrl.div_rst_n;  release u_ctrl.band_cur;
     release u_ctrl.u_filter.integ;  release u_ctrl.u_filter.code;
     release u_ctrl.band_th;    release u_ctrl.fine_th;    release u_ctrl.fine_bin;

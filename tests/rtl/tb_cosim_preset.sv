@@ -50,7 +50,8 @@ module tb_cosim_preset;
           && u_w.u_ctrl.p0 == 16'(`WARM_P0), "preset: band, integral and P0");
     repeat (1200) @(posedge din[3]);
     check(u_w.u_ctrl.state == 4'd6, "LOCKED at the end");
-    check(cal_before_locked == COLD, "CAL_HOP before LOCKED in the cold preset only");
+    // a warm PHASE_ACQ keeps the cold rules, so both presets calibrate before LOCKED
+    check(cal_before_locked == 1, "CAL_HOP before LOCKED");
     $display("CAL_HOP_SEEN = %0d", cal_seen);
     $display("tb_cosim_preset: %0d checks, %0d errors", n_checks, n_errors);
     if (n_errors == 0 && n_checks > 0) $display("RESULT PASS");
