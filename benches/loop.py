@@ -42,6 +42,8 @@ Prints:
                          sample that static_phase_error_ps takes
   cal_hop_seen           run A: 1 when the sequencer passed through CAL_HOP and was back in LOCKED before the
                          step (cal_hop_us, cal_hop_end_us: its entry and exit)
+  cal_hop_as_twin        1 when run A took the calibration hop exactly where the logic's twin, from reset on the
+                         corner's curve, took it (twin_cal_hop)
   max_equal_decisions    run A: longest run of equal pd decisions after the step (loss is flagged at 512)
   recovery_error_pct     |model - run A| / run A on recovery_ns; the model (plurell/model.py) takes the fitted
                          fine step and P0, the logic's P0 register and the detector offset that run A
@@ -680,6 +682,7 @@ def main(argv=None) -> int:
         fig["model_recovery_ns"] = m_rec
         fig["recovery_error_pct"] = abs(m_rec - fa["recovery_ns"]) / fa["recovery_ns"] * 100
         fig["locked"] = 1.0 if (fa["locked_a"] == 1 and fb["count_ok"] == 1 and fb["correction_ok"] == 1) else 0.0
+    fig["cal_hop_as_twin"] = 1.0 if fig["cal_hop_seen"] == fig["twin_cal_hop"] else 0.0
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
     return 0
