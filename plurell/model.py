@@ -405,50 +405,148 @@ def simulate(params: Params, n_cycles: int, *, gear="trk", band: int | None = No
 # Figures of the loop
 # ---------------------------------------------------------------------------------------------
 
-def jitter_transfer(params: Params, gear: str, f_mod_hz: float, amp_ps: float = 10.0,
-                    periods: int = 4, settle_cycles: int = 1500) -> float:
-    """|H| at f_mod: output phase amplitude / reference phase amplitude.
+LOCKIN_RESIDUAL = 0.02            # noise left in the lock-in projection, in units of |H|
+LOCKIN_COARSE = 0.1               # the same, for a point that is plainly above or below -3 dB
+LOCKIN_CYCLES = (16384, 131072)   # longest projection for each of the two
+LOCKIN_BESIDE = (2, 3, 4, 5)      # bins either side of f_mod that measure that residual
+
+
+@dataclass
+class TransferPoint:
+    gain: float                    # |H| at f_mod
+    residual: float                # rms of the residual's projections beside f_mod, over amp
+    cycles: int                    # cycles projected
+    losses: int                    # slips or tracking-gear losses in the run
+    doubling: int = 0              # the projection is 2**doubling times the shortest
+
+
+def _events(res: SimResult, start: int = 0) -> int:
+    """Separate stretches of slips or tracking-gear losses from cycle `start` on."""
+    ev = res.slip.copy()
+    ev[[k for k in res.lost_at if k < ev.size]] = True
+    ev = ev[start:]
+    return int(np.count_nonzero(ev[1:] & ~ev[:-1]) + (1 if ev.size and ev[0] else 0))
+
+
+def transfer_point(params: Params, gear: str, f_mod_hz: float, amp_ps: float = 10.0,
+                   periods: int = 4, settle_cycles: int = 1500, h0: float = 0.0,
+                   h_flicker: float = 0.0, seed=1, residual_max: float = LOCKIN_RESIDUAL,
+                   max_cycles: int = LOCKIN_CYCLES[1], first_doubling: int = 0) -> TransferPoint:
+    """|H| at f_mod: output phase amplitude / reference phase amplitude, with the DCO's white and
+    flicker FM (h0, h_flicker; series from `seed`) in the plant.
 
     The reference phase is amp*sin(2 pi f_mod k T) from the start; after settling, the output
-    phase (divided edge k against k*T) is projected on 1, sin and cos over whole modulation
-    periods (at least `periods` and at least 1000 cycles)."""
+    phase (divided edge k against k*T) is projected on 1, k, sin and cos over whole modulation
+    periods (at least `periods` and at least 1000 cycles). With noise the projection grows by
+    powers of 2 (the power that the last residual asks for) until the residual, the rms of the
+    projections at the bins LOCKIN_BESIDE either side of f_mod over amp, falls to residual_max,
+    the loop slips, or it would exceed max_cycles; the last residual is returned with |H|."""
     T = params.T
     per = 1.0 / (f_mod_hz * T)                       # cycles in one modulation period
     n_per = max(periods, math.ceil(1000 / per))
-    n_meas = int(round(n_per * per))
     n_settle = max(settle_cycles, int(math.ceil(2 * per)))
-    n = n_settle + n_meas
     w = 2 * math.pi * f_mod_hz * T
-    res = simulate(params, n + 2, gear=gear, ref_phase_ps=lambda k: amp_ps * np.sin(w * k))
-    k = np.arange(n_settle, n)
-    out = res.output_phase_ps[k]
-    A = np.column_stack([np.ones(k.size), np.sin(w * k), np.cos(w * k)])
-    coef, *_ = np.linalg.lstsq(A, out, rcond=None)
-    return float(math.hypot(coef[1], coef[2]) / amp_ps)
+    noisy = h0 > 0 or h_flicker > 0
+    d = first_doubling if noisy else 0
+    while True:
+        n_meas = int(round(n_per * 2 ** d * per))
+        n = n_settle + n_meas
+        y = _noise_y(h0, h_flicker, n + 3, seed)
+        res = simulate(params, n + 2, gear=gear, ref_phase_ps=lambda k: amp_ps * np.sin(w * k),
+                       dco_drift=y)
+        short = res.t_div.size < n                   # a divided edge went missing: a slip
+        k = np.arange(n_settle, min(n, res.t_div.size))
+        if k.size < 16:
+            return TransferPoint(math.nan, math.inf, int(k.size), max(_events(res), 1), d)
+        out = res.output_phase_ps[k]
+        A = np.column_stack([np.ones(k.size), (k - k.mean()) / k.size, np.sin(w * k),
+                             np.cos(w * k)])
+        coef, *_ = np.linalg.lstsq(A, out, rcond=None)
+        rest = out - A @ coef
+        beside = [w + s * 2 * math.pi * m / n_meas for m in LOCKIN_BESIDE for s in (-1, 1)]
+        amps = [2 * abs(np.sum(rest * np.exp(-1j * wb * k))) / k.size for wb in beside if wb > 0]
+        residual = float(np.sqrt(np.mean(np.square(amps))) / amp_ps)
+        losses = max(_events(res), int(short))
+        if not noisy or residual <= residual_max or losses or 2 * n_meas > max_cycles:
+            break
+        d += max(1, math.ceil(2 * math.log2(residual / residual_max)))
+        while d > 0 and n_per * 2 ** d * per > max_cycles:
+            d -= 1
+    return TransferPoint(float(math.hypot(coef[2], coef[3]) / amp_ps), residual, n_meas,
+                         losses, d)
+
+
+def jitter_transfer(params: Params, gear: str, f_mod_hz: float, amp_ps: float = 10.0,
+                    periods: int = 4, settle_cycles: int = 1500) -> float:
+    """|H| at f_mod with no DCO noise (see transfer_point)."""
+    return transfer_point(params, gear, f_mod_hz, amp_ps, periods, settle_cycles).gain
+
+
+@dataclass
+class Bandwidth:
+    mhz: float                     # -3 dB of |H|
+    residual: float                # largest lock-in residual of the sweep (units of |H|)
+    losses: int                    # slips or tracking-gear losses over the sweep's runs
+    freqs: np.ndarray
+    gains: np.ndarray
+
+
+def transfer_bandwidth(params: Params, gear: str, amp_ps: float = 10.0, f_lo: float = 0.1e6,
+                       f_hi: float = 20e6, per_decade: int = 16, h0: float = 0.0,
+                       h_flicker: float = 0.0, seed=1) -> Bandwidth:
+    """-3 dB frequency of the jitter transfer with amp_ps peak reference modulation, with the
+    DCO's noise (h0, h_flicker; each point its own series drawn from (seed, point)).
+
+    The modulation frequency is swept up from f_lo; the first point where |H| < 1/sqrt(2) and
+    the point before it are interpolated (|H| in dB against log f). With noise every point is
+    first projected to LOCKIN_COARSE; a point within twice its residual of -3 dB, and the two
+    points interpolated, are projected on to LOCKIN_RESIDUAL. The residual returned is the
+    larger of the two interpolated points'."""
+    n = int(round(per_decade * math.log10(f_hi / f_lo))) + 1
+    freqs = np.logspace(math.log10(f_lo), math.log10(f_hi), n)
+    target = 1 / math.sqrt(2)
+    seeds = list(seed) if isinstance(seed, (list, tuple)) else [seed]
+    noisy = h0 > 0 or h_flicker > 0
+
+    def point(i, coarse=None):
+        start = 0 if coarse is None else coarse.doubling + 1
+        if coarse is not None and (coarse.losses or coarse.residual <= LOCKIN_RESIDUAL
+                                   or coarse.cycles * 2 > LOCKIN_CYCLES[1]):
+            return coarse
+        fine = coarse is not None
+        return transfer_point(params, gear, freqs[i], amp_ps, h0=h0, h_flicker=h_flicker,
+                              seed=seeds + [i], first_doubling=start,
+                              residual_max=LOCKIN_RESIDUAL if fine else LOCKIN_COARSE,
+                              max_cycles=LOCKIN_CYCLES[int(fine)])
+
+    pts = []
+    for i, f in enumerate(freqs):
+        p = point(i)
+        if noisy and abs(p.gain - target) < 2 * p.residual:
+            p = point(i, p)
+        pts.append(p)
+        if p.gain < target:
+            if i == 0:
+                raise ValueError(f"|H| already below -3 dB at {f_lo / 1e6} MHz")
+            if noisy:
+                pts[-1], pts[-2] = point(i, p), point(i - 1, pts[-2])
+                if pts[-1].gain >= target:
+                    continue
+            mags = np.array([q.gain for q in pts])
+            d0, d1 = 20 * math.log10(mags[-2]), 20 * math.log10(mags[-1])
+            x0, x1 = math.log10(freqs[i - 1]), math.log10(f)
+            x = x0 + (d0 - 20 * math.log10(target)) / (d0 - d1) * (x1 - x0)
+            return Bandwidth(10 ** x / 1e6, max(pts[-1].residual, pts[-2].residual),
+                             sum(q.losses for q in pts), freqs[: i + 1], mags)
+    raise ValueError(f"|H| never fell below -3 dB up to {f_hi / 1e6} MHz")
 
 
 def jitter_transfer_bw_mhz(params: Params, gear: str, amp_ps: float = 10.0,
                            f_lo: float = 0.1e6, f_hi: float = 20e6, per_decade: int = 16,
                            return_sweep: bool = False):
-    """-3 dB frequency (MHz) of the jitter transfer with amp_ps peak reference modulation.
-
-    The modulation frequency is swept up from f_lo; the first point where |H| < 1/sqrt(2) and
-    the point before it are interpolated (|H| in dB against log f)."""
-    n = int(round(per_decade * math.log10(f_hi / f_lo))) + 1
-    freqs = np.logspace(math.log10(f_lo), math.log10(f_hi), n)
-    mags = []
-    target = 1 / math.sqrt(2)
-    for i, f in enumerate(freqs):
-        mags.append(jitter_transfer(params, gear, f, amp_ps))
-        if mags[-1] < target:
-            if i == 0:
-                raise ValueError(f"|H| already below -3 dB at {f_lo / 1e6} MHz")
-            d0, d1 = 20 * math.log10(mags[-2]), 20 * math.log10(mags[-1])
-            x0, x1 = math.log10(freqs[i - 1]), math.log10(f)
-            x = x0 + (d0 - 20 * math.log10(target)) / (d0 - d1) * (x1 - x0)
-            bw = 10 ** x / 1e6
-            return (bw, freqs[: i + 1], np.array(mags)) if return_sweep else bw
-    raise ValueError(f"|H| never fell below -3 dB up to {f_hi / 1e6} MHz")
+    """-3 dB frequency (MHz) of the jitter transfer with no DCO noise (see transfer_bandwidth)."""
+    bw = transfer_bandwidth(params, gear, amp_ps, f_lo, f_hi, per_decade)
+    return (bw.mhz, bw.freqs, bw.gains) if return_sweep else bw.mhz
 
 
 @dataclass
@@ -681,6 +779,39 @@ class BlendDco:
         return (1.0 - x) * self.cold.f_hz(band, code) + x * self.hot.f_hz(band, code)
 
 
+# ---- the DCO's noise: fractional frequency, one value a reference cycle -----------------------
+
+def h0_from_sigma_w(sigma_w_ps: float, f_ref: float = 62.5e6) -> float:
+    """White FM level h0 (S_y = h0, one-sided, 1/Hz) whose DCO timing moves sigma_w_ps rms over
+    one reference cycle: sigma_w = sqrt(h0 * T_ref / 2)."""
+    if not (math.isfinite(sigma_w_ps) and sigma_w_ps >= 0 and f_ref > 0):
+        raise ValueError(f"sigma_w {sigma_w_ps} ps: must be finite and not negative")
+    return 2.0 * (1e-12 * sigma_w_ps) ** 2 * f_ref
+
+
+def dco_noise_series(h0: float, h_flicker: float, n: int, seed, f_ref: float = 62.5e6) -> np.ndarray:
+    """Fractional frequency y_k of the DCO, the mean over reference cycle k, for k < n.
+
+    White FM S_y = h0 gives independent values of variance h0 * f_ref / 2; flicker FM
+    S_y = h_flicker / f is synthesised at f_ref from f_ref / n up. seed is an int or a sequence
+    of ints; the same seed gives the same series."""
+    if not (math.isfinite(h0) and math.isfinite(h_flicker) and h0 >= 0 and h_flicker >= 0):
+        raise ValueError(f"noise levels h0 {h0}, h_flicker {h_flicker}: finite, not negative")
+    if n < 4:
+        raise ValueError(f"a noise series needs at least 4 cycles, not {n}")
+    from .phasenoise import synthesize
+
+    rng = np.random.default_rng(seed)
+    y = math.sqrt(h0 * f_ref / 2) * rng.standard_normal(n)
+    if h_flicker > 0:
+        y += synthesize(lambda f: h_flicker / f, n, f_ref, rng)
+    return y
+
+
+def _noise_y(h0: float, h_flicker: float, n: int, seed):
+    return dco_noise_series(h0, h_flicker, n, seed) if (h0 > 0 or h_flicker > 0) else None
+
+
 # ---- the plant: DCO, divider, detector -------------------------------------------------------
 
 class Plant:
@@ -696,6 +827,8 @@ class Plant:
     duty           high fraction of the divided clock
     ref_phase_ps   reference phase phi_k (ps, positive = late): None, array or function of k
     seed           one RNG for the window and the noise
+    dco_y          fractional frequency y_k of the DCO in cycle k (its noise, a droop): the DCO
+                   runs at f * (1 + y_k) from t_k to t_{k+1}; None for none
 
     A bench that drives div_clk sets edge_times = [] and takes the divided rising edges (s)
     from it; the high time is duty / (divided frequency).
@@ -709,7 +842,7 @@ class Plant:
 
     def __init__(self, dco, N: int = 16, f_ref: float = 62.5e6, window_ns=(-2.2, 0.0),
                  offset_ps: float = 0.0, noise_ps: float = 0.0, duty: float = 0.5,
-                 ref_phase_ps=None, seed: int = 1):
+                 ref_phase_ps=None, seed: int = 1, dco_y=None):
         self.dco, self.N, self.T = dco, N, 1.0 / f_ref
         self.window = (1e-9 * window_ns[0], 1e-9 * window_ns[1])
         self.offset, self.noise, self.duty = 1e-12 * offset_ps, 1e-12 * noise_ps, duty
@@ -719,6 +852,9 @@ class Plant:
         self.theta = 0.0           # divided phase in cycles; edge j at theta = j
         self.edges = 0             # divided rising edges so far
         self.f = 0.0               # divided frequency now
+        self.f_code = 0.0          # divided frequency of the codes alone
+        self.scale = 1.0           # 1 + y_k of this cycle
+        self.dco_y = None if dco_y is None else np.asarray(dco_y, float)
         self.codes = (0, 0, N)
         self.blend = isinstance(dco, BlendDco)
         self.t = 0.0
@@ -745,17 +881,24 @@ class Plant:
     def _set_codes(self, band: int, fine: int) -> None:
         if (band, fine, self.N) != self.codes or self.f == 0.0 or self.blend:
             self.codes = (band, fine, self.N)
-            self.f = self.dco.f_hz(band, fine) / self.N
+            self.f_code = self.dco.f_hz(band, fine) / self.N
+            self.f = self.f_code * self.scale
 
     def set_dco(self, dco) -> None:
         """Another DCO from now on, at the codes it holds."""
         self.dco, self.blend = dco, isinstance(dco, BlendDco)
-        self.f = dco.f_hz(self.codes[0], self.codes[1]) / self.N
+        self.f_code = dco.f_hz(self.codes[0], self.codes[1]) / self.N
+        self.f = self.f_code * self.scale
 
     def samples(self, k: int) -> tuple[int, int]:
         """(n_rise, pd) at reference edge k."""
         t = self.t_ref(k)
         self._advance(t)
+        if self.dco_y is not None:
+            if k >= self.dco_y.size:
+                raise ValueError(f"dco_y: {self.dco_y.size} values, cycle {k} reached")
+            self.scale = 1.0 + float(self.dco_y[k])
+            self.f = self.f_code * self.scale
         ts = t + self.offset + (self.noise * self.rng.standard_normal() if self.noise else 0.0)
         if self.running:
             th = self.theta + (ts - t) * self.f
@@ -1321,17 +1464,20 @@ class RunResult:
 def run_from_reset(dco, N: int = 16, n_cycles: int = 2000, *, window_ns=(-2.2, 0.0),
                    offset_ps: float = 0.0, noise_ps: float = 0.5, duty: float = 0.5,
                    seed: int = 1, ref_phase_ps=None, writes=None, ramp=None,
-                   stop_at_lock: bool = False, record: bool = True) -> RunResult:
+                   stop_at_lock: bool = False, record: bool = True, dco_y=None,
+                   hold: int | None = None) -> RunResult:
     """The twin closed around the plant from the release of rst_n, no register written.
 
     N              divide ratio; other than 16 it is written into CTRL.n_sel at cycle 0
     writes         {cycle: (address, data)} APB writes completing at that cycle's rising edge
     ramp           (k0, k1): dco is a BlendDco whose x goes from 0 at cycle k0 to 1 at k1
     stop_at_lock   stop at the first cycle that ends in LOCKED
+    dco_y          the DCO's fractional frequency, one value a cycle (see Plant)
+    hold           stop this many cycles after the first cycle that ends in LOCKED
     """
     tw = Twin()
     pl = Plant(dco, N, window_ns=window_ns, offset_ps=offset_ps, noise_ps=noise_ps,
-               duty=duty, ref_phase_ps=ref_phase_ps, seed=seed)
+               duty=duty, ref_phase_ps=ref_phase_ps, seed=seed, dco_y=dco_y)
     wr = dict(writes or {})
     if N != 16:
         wr.setdefault(0, (R_CTRL, 1 | ({14: 0, 16: 1, 18: 2}[N] << 1)))
@@ -1359,6 +1505,9 @@ def run_from_reset(dco, N: int = 16, n_cycles: int = 2000, *, window_ns=(-2.2, 0
             if stop_at_lock:
                 n = k + 1
                 break
+        if hold is not None and lock_cycle is not None and k >= lock_cycle + hold:
+            n = k + 1
+            break
     if record:
         st, bd, fn = st[:n], bd[:n], fn[:n]
     return RunResult(lock_cycle, None if lock_cycle is None else (lock_cycle + 1) * pl.T * 1e6,
@@ -1367,18 +1516,54 @@ def run_from_reset(dco, N: int = 16, n_cycles: int = 2000, *, window_ns=(-2.2, 0
 
 # ---- figures from reset: lock time, ramp, bandwidths with the logic's own gain ----------------
 
+LOCK_HOLD_CYCLES = 2048           # a lock counts once `locked` stays high this long after it:
+                                  # four times the 512 decisions of the loss rule
+EVENT_AFTER_LOCK = 1024           # a droop or reference jump comes this long after the first lock
+EVENT_LIMIT_CYCLES = 4000         # relock limit of a jump, and the window a droop is watched in
+
+
+@dataclass
+class LockRun:
+    N: int
+    seed: int
+    first_lock_us: float | None    # the first cycle in LOCKED (None: none)
+    lost: bool                     # `locked` fell within the hold after the first lock
+    fail: bool
+
+    @property
+    def lock_time_us(self) -> float | None:
+        """The first lock, if `locked` then held and FAIL stayed low; None otherwise."""
+        return None if (self.first_lock_us is None or self.lost or self.fail) else self.first_lock_us
+
+
+def lock_run(dco, N: int, seed: int, *, h0: float = 0.0, h_flicker: float = 0.0, noise_seed=None,
+             hold: int = LOCK_HOLD_CYCLES, n_max: int = 2 * FAIL_BOUND_CYCLES, **plant) -> LockRun:
+    """Reset to lock with the DCO's white and flicker FM (h0, h_flicker; the series drawn from
+    noise_seed, default (seed, N)). A lock is held when `locked` stays high for `hold` cycles
+    after the first cycle in LOCKED: a loss or a new search within them counts as no lock."""
+    y = _noise_y(h0, h_flicker, n_max + hold + 2, (seed, N) if noise_seed is None else noise_seed)
+    r = run_from_reset(dco, N, n_max + hold + 1, seed=seed, dco_y=y, hold=hold, **plant)
+    if r.lock_cycle is None or r.lock_cycle >= n_max:
+        return LockRun(N, seed, None, False, r.fail)
+    after = r.state[r.lock_cycle:r.lock_cycle + hold + 1]
+    lost = after.size < hold + 1 or not bool(np.all(np.isin(after, LOCKED_STATES)))
+    return LockRun(N, seed, r.lock_time_us, lost, r.fail)
+
+
 def lock_time_worst_us(dco, Ns=(14, 16, 18), seeds=range(16), window_ns=(-2.2, 0.0),
-                       offset_ps: float = 0.0, noise_ps: float = 0.5):
+                       offset_ps: float = 0.0, noise_ps: float = 0.5, h0: float = 0.0,
+                       h_flicker: float = 0.0, hold: int = 0):
     """Worst lock time (us) from the release of rst_n over divide ratios and seeds (start
-    phases drawn in window_ns); a run that fails or never locks raises ValueError."""
+    phases drawn in window_ns, each seed with its own DCO noise series); a run that fails,
+    never locks, or loses lock within `hold` cycles of its first lock raises ValueError."""
     worst, rows = 0.0, []
     for N in Ns:
         for seed in seeds:
-            r = run_from_reset(dco, N, 2 * FAIL_BOUND_CYCLES, window_ns=window_ns,
-                               offset_ps=offset_ps, noise_ps=noise_ps, seed=seed,
-                               stop_at_lock=True, record=False)
-            if r.lock_time_us is None or r.fail:
-                raise ValueError(f"no lock at N = {N}, seed {seed}")
+            r = lock_run(dco, N, seed, h0=h0, h_flicker=h_flicker, hold=hold, window_ns=window_ns,
+                         offset_ps=offset_ps, noise_ps=noise_ps)
+            if r.lock_time_us is None:
+                raise ValueError(f"no lock at N = {N}, seed {seed}"
+                                 + (" (lost after the first lock)" if r.lost else ""))
             rows.append((N, seed, r.lock_time_us))
             worst = max(worst, r.lock_time_us)
     return worst, rows
@@ -1386,25 +1571,155 @@ def lock_time_worst_us(dco, Ns=(14, 16, 18), seeds=range(16), window_ns=(-2.2, 0
 
 @dataclass
 class RampResult:
-    unlocked_cycles: int           # cycles of the ramp with `locked` low
+    unlocked_cycles: int           # cycles with `locked` low from the first lock (or the ramp's
+                                   # start, if earlier) to the ramp's end
     hops: int                      # STATUS hop count at the end
     phase_error_ps: float          # largest |t_div - t_ref| during the ramp
     fail: bool
     hop_offset_lsb: float          # HOP_OFFSET at the end
     run: RunResult
+    losses: int = 0                # falls of `locked` after the first lock
+    hop_excursions_ps: list = field(default_factory=list)   # largest |e| of each drift hop
+
+
+HOP_TAIL = 64                      # a hop's excursion is watched until this long after it locks
+
+
+def hop_excursions(state: np.ndarray, error_ps: np.ndarray, start: int = 0) -> list[float]:
+    """Largest |phase error| (ps) of each drift hop from `start` on: from the cycle that enters
+    HOP until HOP_TAIL cycles after it returns to LOCKED (or the next hop, or the end)."""
+    st = np.asarray(state)
+    enter = [k for k in range(max(start, 1), st.size) if st[k] == S_HOP and st[k - 1] != S_HOP]
+    out = []
+    for i, k in enumerate(enter):
+        back = np.flatnonzero(st[k:] == S_LOCKED)
+        end = st.size if back.size == 0 else min(st.size, k + int(back[0]) + HOP_TAIL)
+        if i + 1 < len(enter):
+            end = min(end, enter[i + 1])
+        e = np.abs(error_ps[k:end])
+        out.append(float(np.nanmax(e)) if np.any(np.isfinite(e)) else math.inf)
+    return out
+
+
+def falls_of_locked(state: np.ndarray, start: int = 0) -> int:
+    """Cycles from `start` on where `locked` goes from high to low."""
+    up = np.isin(np.asarray(state)[max(start, 0):], LOCKED_STATES)
+    return int(np.count_nonzero(up[:-1] & ~up[1:]))
 
 
 def temperature_ramp(cold, hot, N: int = 16, ramp_cycles: int = 937_500, settle: int = 3000,
-                     **kw) -> RampResult:
+                     h0: float = 0.0, h_flicker: float = 0.0, noise_seed=None, **kw) -> RampResult:
     """Lock from reset on the cold curve, then move to the hot one over ramp_cycles (15 ms is
-    937,500 cycles). A run with no lock before the ramp counts every ramp cycle unlocked."""
+    937,500 cycles), with the DCO's noise (h0, h_flicker; series from noise_seed, default
+    (seed, N)). Unlocked cycles count from the first lock, so a loss before the ramp counts;
+    a run with no lock before the ramp counts every ramp cycle unlocked."""
+    n = settle + ramp_cycles
+    y = _noise_y(h0, h_flicker, n + 1, (kw.get("seed", 1), N) if noise_seed is None else noise_seed)
     dco = BlendDco(cold, hot)
-    r = run_from_reset(dco, N, settle + ramp_cycles, ramp=(settle, settle + ramp_cycles), **kw)
-    s = r.state[settle:]
-    unlocked = int(np.count_nonzero(~np.isin(s, LOCKED_STATES)))
+    r = run_from_reset(dco, N, n, ramp=(settle, n), dco_y=y, **kw)
+    start = settle if r.lock_cycle is None else min(r.lock_cycle, settle)
+    unlocked = int(np.count_nonzero(~np.isin(r.state[start:], LOCKED_STATES)))
     pe = r.phase_error_ps[settle:]
     worst = float(np.nanmax(np.abs(pe))) if np.any(np.isfinite(pe)) else math.inf
-    return RampResult(unlocked, r.hops, worst, r.fail, r.twin.hop_offset / 64, r)
+    losses = 0 if r.lock_cycle is None else falls_of_locked(r.state, r.lock_cycle)
+    return RampResult(unlocked, r.hops, worst, r.fail, r.twin.hop_offset / 64, r, losses,
+                      hop_excursions(r.state, r.phase_error_ps, settle))
+
+
+# ---- supply droop and reference jump in lock ----------------------------------------------------
+
+def droop_profile(step: float, n: int, start_cycles: float, ramp_s: float = 100e-9,
+                  f_ref: float = 62.5e6) -> np.ndarray:
+    """The DCO's fractional frequency in each of n reference cycles for a change `step` reached
+    in a straight ramp of ramp_s that starts start_cycles reference cycles from cycle 0: the
+    ramp's mean over each cycle."""
+    T = 1.0 / f_ref
+    if not (ramp_s > 0 and math.isfinite(step)):
+        raise ValueError("a droop needs a finite step and a ramp time above 0")
+
+    def area(t):                   # integral of the ramp's shape from its start to t
+        t = np.asarray(t, float)
+        return np.where(t <= 0, 0.0, np.where(t < ramp_s, t * t / (2 * ramp_s), t - ramp_s / 2))
+
+    edges = np.arange(n + 1) * T - start_cycles * T
+    return step * np.diff(area(edges)) / T
+
+
+@dataclass
+class EventRun:
+    seed: int
+    first_lock: int | None         # first cycle in LOCKED before the event (None: none)
+    k_event: int | None
+    unlocked_cycles: int           # `locked` low within the window after the event
+    phase_error_ps: float          # largest |t_div - t_ref| within it
+    relock_us: float | None        # jump: from the jump to the start of the stretch in which
+                                   # `locked` is high and |e| < T/4 to the end (None: not within
+                                   # EVENT_LIMIT_CYCLES, or no first lock)
+    run: RunResult | None
+
+
+def _event_run(dco, N, seed, h0, h_flicker, noise_seed, n_after, make_event, **plant):
+    """Lock from reset, then an event EVENT_AFTER_LOCK cycles after the first lock. The run is
+    made twice: to find the first lock, then with the event (the same seed and noise, so both
+    are the same cycle for cycle up to the event)."""
+    n_lock = 2 * FAIL_BOUND_CYCLES
+    n = n_lock + EVENT_AFTER_LOCK + n_after + 2
+    y = _noise_y(h0, h_flicker, n, (seed, N, 7) if noise_seed is None else noise_seed)
+    first = run_from_reset(dco, N, n_lock, seed=seed, dco_y=y, stop_at_lock=True, record=False,
+                           **plant)
+    if first.lock_cycle is None:
+        return None, None, None
+    k_event = first.lock_cycle + EVENT_AFTER_LOCK
+    y_event, ref = make_event(k_event, n, y)
+    r = run_from_reset(dco, N, k_event + n_after, seed=seed, dco_y=y_event, ref_phase_ps=ref,
+                       **plant)
+    return first.lock_cycle, k_event, r
+
+
+def droop_run(dco, N: int, seed: int, step: float, start_fraction: float = 0.0, *,
+              h0: float = 0.0, h_flicker: float = 0.0, noise_seed=None, ramp_s: float = 100e-9,
+              **plant) -> EventRun:
+    """A supply droop in lock: the DCO's frequency changes by `step` (relative) in a ramp of
+    ramp_s that starts start_fraction of a cycle after the event's reference edge; `locked`
+    and the phase error are watched for EVENT_LIMIT_CYCLES from the event."""
+    def make(k_event, n, y):
+        d = droop_profile(step, n, k_event + start_fraction, ramp_s)
+        return (d if y is None else y + d), None
+
+    first, k, r = _event_run(dco, N, seed, h0, h_flicker, noise_seed, EVENT_LIMIT_CYCLES, make,
+                             **plant)
+    if r is None:
+        return EventRun(seed, None, None, EVENT_LIMIT_CYCLES, math.inf, None, None)
+    st, e = r.state[k:], r.phase_error_ps[k:]
+    unlocked = int(np.count_nonzero(~np.isin(st, LOCKED_STATES)))
+    worst = float(np.nanmax(np.abs(e))) if np.any(np.isfinite(e)) else math.inf
+    return EventRun(seed, first, k, unlocked, worst, None, r)
+
+
+def relock_run(dco, N: int, seed: int, jump_ps: float, *, h0: float = 0.0,
+               h_flicker: float = 0.0, noise_seed=None, hold: int = LOCK_HOLD_CYCLES,
+               **plant) -> EventRun:
+    """A reference phase jump of jump_ps (positive: every later reference edge comes later) in
+    lock. Relocked at the start of the last stretch in which `locked` is high and |e| < T/4
+    (the divided clock at the reference edge, not at the opposite one), which must begin
+    within EVENT_LIMIT_CYCLES of the jump and last `hold` cycles to the run's end."""
+    T_ps = 1e12 / 62.5e6
+
+    def make(k_event, n, y):
+        return y, (lambda k: jump_ps if k >= k_event else 0.0)
+
+    first, k, r = _event_run(dco, N, seed, h0, h_flicker, noise_seed, EVENT_LIMIT_CYCLES + hold,
+                             make, **plant)
+    if r is None:
+        return EventRun(seed, None, None, EVENT_LIMIT_CYCLES + hold, math.inf, None, None)
+    st, e = r.state[k:], r.phase_error_ps[k:]
+    ok = np.isin(st, LOCKED_STATES) & (np.abs(np.nan_to_num(e, nan=T_ps)) < T_ps / 4)
+    bad = np.flatnonzero(~ok)
+    back = 0 if bad.size == 0 else int(bad[-1]) + 1
+    relock = back * 1e6 / 62.5e6 if back <= EVENT_LIMIT_CYCLES else None
+    unlocked = int(np.count_nonzero(~np.isin(st, LOCKED_STATES)))
+    worst = float(np.nanmax(np.abs(e))) if np.any(np.isfinite(e)) else math.inf
+    return EventRun(seed, first, k, unlocked, worst, relock, r)
 
 
 def bandwidths_from_reset(dco, N: int = 16, offset_ps: float = 0.0, noise_ps: float = 0.5,
