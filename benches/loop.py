@@ -445,14 +445,35 @@ def run_b(c: ng.Corner, fit: dict) -> dict:
 
 TEMPS = (-40.0, 105.0)
 START_SEEDS = 16
-LOCK_CYCLES_MAX = 4000   # 64 us: a run that has not locked by then counts as this long
+LOCK_CYCLES_MAX = 4000   # 64 us: a run that has not locked, or lost its lock, counts as this long
 RAMP_START = 2500        # 40 us, twice the lock-time limit
 RAMP_CYCLES = 937_500    # -40 to 105 C in 15 ms
+EVENT_SEEDS = 8          # start phases of every droop and reference jump
+SUPPLY_STEP = 0.05       # droop: 5% of the supply in 100 ns
+SUPPLY_READ_S = 80e-9    # the droop's settled reads after a kick, with a check at 40 ns (as the DCO bench)
+SUPPLY_CHECK_S = 40e-9
+READ_PERIODS = 6
+MODEL_WORKERS = 3        # model runs side by side, each in its own process
+
+
+def measure_noise(c: ng.Corner):
+    """The DCO's frequency noise at this corner's temperature near 1.0 GHz (white and flicker FM)."""
+    try:
+        from plurell import dco_noise
+    except ImportError as exc:
+        raise ng.SimulationError(f"the DCO's noise measurement is missing: {exc}") from exc
+    noise = dco_noise.measure(c)
+    for name in ("h0", "h_flicker"):
+        x = getattr(noise, name)
+        if not (np.isfinite(x) and x >= 0):
+            raise ng.SimulationError(f"the DCO's noise measurement gave {name} = {x}")
+    return noise
 
 
 def measure_blocks(c: ng.Corner) -> tuple[dict, float]:
-    """The blocks the model takes, measured at this corner: the tuning curve at both temperature
-    ends, every band step, the detector, and the divider's restart window at every ratio."""
+    """The blocks the model takes, measured at this corner: the DCO's noise at the corner's
+    temperature, the tuning curve at both temperature ends, every band step, the detector, and the
+    divider's restart window at every ratio."""
     try:
         from plurell import tuning
     except ImportError as exc:
@@ -461,16 +482,18 @@ def measure_blocks(c: ng.Corner) -> tuple[dict, float]:
         return dataclasses.replace(c, run_dir=c.run_dir / name)
 
     # longest first: at most ng.SIDE_BY_SIDE simulations run at a time, each in its own folder
-    calls = [lambda: tuning.measure_tuning(apart("tuning_-40"), "tuning_-40", temp=TEMPS[0], checks=False)]
+    calls = [lambda: measure_noise(apart("noise")),
+             lambda: tuning.measure_tuning(apart("tuning_-40"), "tuning_-40", temp=TEMPS[0], checks=False)]
     calls += [lambda n=n: blocks.measure_window(c, n) for n in blocks.RATIOS]
     calls += [lambda: tuning.measure_tuning(apart("tuning_+105"), "tuning_+105", temp=TEMPS[1], checks=False),
               lambda: blocks.measure_ladder(apart("ladder")),
               lambda: blocks.measure_detector(apart("detector"))]
-    cold, w14, w16, w18, hot, (ladder, lt), (det, dt) = ng.together(calls)
+    noise, cold, w14, w16, w18, hot, (ladder, lt), (det, dt) = ng.together(calls)
     windows = {n: w for n, (w, _) in zip(blocks.RATIOS, (w14, w16, w18))}
-    cpu = cold.cpu_s + hot.cpu_s + lt + dt + sum(t for _, t in (w14, w16, w18))
+    cpu = noise.cpu_s + cold.cpu_s + hot.cpu_s + lt + dt + sum(t for _, t in (w14, w16, w18))
     curves = {TEMPS[0]: cold, TEMPS[1]: hot}
-    return {"curves": curves, "ladder": ladder, "detector": det, "windows": windows}, cpu
+    return {"curves": curves, "ladder": ladder, "detector": det, "windows": windows, "noise": noise,
+            "corner": c}, cpu
 
 
 def plant_args(meas: dict, ratio: int) -> dict:
@@ -480,44 +503,50 @@ def plant_args(meas: dict, ratio: int) -> dict:
             "offset_ps": det.offset_ps, "noise_ps": det.noise_ps}
 
 
-def lock_figures(meas: dict) -> tuple[dict[str, float], dict]:
-    """Reset to lock over both temperature ends, every ratio and START_SEEDS seeds (each seed draws
-    its own restart phases and detector noise). Also returns the logic's P0 register, band and
-    integral at the first lock of each case, for the bandwidths."""
-    times, misses, p0_logic = [], 0, {}
-    for t, cv in meas["curves"].items():
+def noise_args(meas: dict) -> dict:
+    return {"h0": meas["noise"].h0, "h_flicker": meas["noise"].h_flicker}
+
+
+def lock_figures(meas: dict) -> dict[str, float]:
+    """Reset to lock over both temperature ends, every ratio and START_SEEDS seeds, each seed with
+    its own restart phases, detector noise and DCO noise series. A run counts as locked only if
+    `locked` then stays high for model.LOCK_HOLD_CYCLES cycles: a loss or a new search within them
+    counts it, with a run that never locked, as LOCK_CYCLES_MAX long."""
+    times, misses, losses = [], 0, 0
+    for i, (t, cv) in enumerate(meas["curves"].items()):
         for n in blocks.RATIOS:
             for seed in range(START_SEEDS):
-                r = model.run_from_reset(cv, n, LOCK_CYCLES_MAX, seed=seed, stop_at_lock=True,
-                                         record=False, **plant_args(meas, n))
-                if r.lock_time_us is None or r.fail:
-                    misses += 1
+                r = model.lock_run(cv, n, seed, noise_seed=(seed, n, i), n_max=LOCK_CYCLES_MAX,
+                                   **noise_args(meas), **plant_args(meas, n))
+                if r.lock_time_us is None:
+                    misses += r.first_lock_us is None
+                    losses += r.lost
                     times.append(LOCK_CYCLES_MAX * T_REF * 1e6)
                 else:
                     times.append(r.lock_time_us)
-                    p0_logic.setdefault((t, n), (r.twin.p0, r.twin.band, r.twin.integ / 64))
-    fig = {"lock_time_us": max(times), "lock_time_median_us": float(np.median(times)),
-           "lock_misses": misses}
-    return fig, p0_logic
+    return {"lock_time_us": max(times), "lock_time_median_us": float(np.median(times)),
+            "lock_misses": misses, "lock_losses": losses}
 
 
-def ramp_figures(meas: dict) -> dict[str, float]:
-    """Lock at -40 C at 1.0 GHz, then the DCO moves to its 105 C curve over 15 ms. Cycles out of
-    the locked states count as unlocked; the phase error is taken where the divider runs."""
-    k0, k1 = RAMP_START, RAMP_START + RAMP_CYCLES
-    dco = model.BlendDco(meas["curves"][TEMPS[0]], meas["curves"][TEMPS[1]])
-    r = model.run_from_reset(dco, 16, k1 + 1, ramp=(k0, k1), seed=1, **plant_args(meas, 16))
-    if r.lock_cycle is None or r.lock_cycle >= k0:
-        raise ng.SimulationError("ramp: no lock before the ramp starts")
-    s = r.state[k0:k1]
-    e = r.phase_error_ps[k0:k1]
+def ramp_figures(meas: dict, ratio: int = 16) -> tuple[dict[str, float], list[float]]:
+    """Lock at -40 C, then the DCO moves to its 105 C curve over 15 ms, in its noise. Unlocked
+    cycles count from the first lock; the phase error is taken where the divider runs; every
+    drift hop's largest excursion is returned in a list."""
+    tag = "ramp" if ratio == 16 else f"ramp{ratio}"
+    r = model.temperature_ramp(meas["curves"][TEMPS[0]], meas["curves"][TEMPS[1]], ratio, RAMP_CYCLES,
+                               RAMP_START, seed=1, noise_seed=(1, ratio, 3), **noise_args(meas),
+                               **plant_args(meas, ratio))
+    s = r.run.state[RAMP_START:]
     unlocked = ~np.isin(s, model.LOCKED_STATES)
-    first = int(np.argmax(unlocked)) if np.any(unlocked) else -1
-    return {"ramp_unlocked_cycles": int(np.count_nonzero(unlocked)),
-            "ramp_first_unlocked_cycle": first,
-            "ramp_held_cycles": int(np.count_nonzero(np.isnan(e))),
-            "ramp_hops": r.hops, "ramp_phase_error_ps": float(np.nanmax(np.abs(e))),
-            "ramp_fail": int(r.fail), "ramp_hop_offset_lsb": r.twin.hop_offset / 64}
+    hops = r.hop_excursions_ps
+    fig = {f"{tag}_unlocked_cycles": r.unlocked_cycles,
+           f"{tag}_first_unlocked_cycle": int(np.argmax(unlocked)) if np.any(unlocked) else -1,
+           f"{tag}_held_cycles": int(np.count_nonzero(np.isnan(r.run.phase_error_ps[RAMP_START:]))),
+           f"{tag}_hops": r.hops, f"{tag}_phase_error_ps": r.phase_error_ps,
+           f"{tag}_losses": r.losses, f"{tag}_fail": int(r.fail), f"{tag}_hop_offset_lsb": r.hop_offset_lsb,
+           f"{tag}_hop_excursion_max_ps": max(hops) if hops else 0.0,
+           f"{tag}_hop_excursion_worst": int(np.argmax(hops)) + 1 if hops else 0}
+    return fig, hops
 
 
 def loop_params(curve, ratio: int, det, logic: tuple[int, int, float]) -> model.Params:
@@ -529,21 +558,176 @@ def loop_params(curve, ratio: int, det, logic: tuple[int, int, float]) -> model.
                         offset_ps=det.offset_ps, noise_ps=det.noise_ps)
 
 
-def bandwidth_figures(meas: dict, p0_logic: dict) -> dict[str, float]:
-    """-3 dB of the jitter transfer in both gears at every ratio and both temperature ends."""
-    acq, trk, gain_err = [], [], []
-    for t, cv in meas["curves"].items():
-        for n in blocks.RATIOS:
-            if (t, n) not in p0_logic:
-                raise ng.SimulationError(f"no locked run at N = {n}, {t:+.0f} C to take the logic's P0 from")
-            prm = loop_params(cv, n, meas["detector"], p0_logic[(t, n)])
-            gain_err.append(100 * ((prm.p0_register - prm.P0) / prm.p_lock))
-            acq.append(model.jitter_transfer_bw_mhz(prm, "acq", f_lo=1e6))
-            trk.append(model.jitter_transfer_bw_mhz(prm, "trk", f_lo=0.3e6))
-    return {"bw_acq_mhz": loopfit.worst_outside(acq, 4.0, 6.0),
-            "bw_acq_min_mhz": min(acq), "bw_acq_max_mhz": max(acq),
-            "bw_track_mhz": max(trk), "bw_track_min_mhz": min(trk),
-            "gain_error_pct": float(max(gain_err, key=abs))}
+def logic_at_lock(meas: dict, temp: float, ratio: int) -> tuple[int, int, float]:
+    """The logic's P0 register, band and integral at the first lock from reset, in the DCO's
+    noise, of the first seed that locks."""
+    for seed in range(START_SEEDS):
+        y = model.dco_noise_series(meas["noise"].h0, meas["noise"].h_flicker, LOCK_CYCLES_MAX + 2,
+                                   (seed, ratio, 5))
+        r = model.run_from_reset(meas["curves"][temp], ratio, LOCK_CYCLES_MAX, seed=seed, dco_y=y,
+                                 stop_at_lock=True, record=False, **plant_args(meas, ratio))
+        if r.lock_cycle is not None and not r.fail:
+            return r.twin.p0, r.twin.band, r.twin.integ / 64
+    raise ng.SimulationError(f"no seed locks at N = {ratio}, {temp:+.0f} C to take the logic's P0 from")
+
+
+def bandwidth_case(meas: dict, temp: float, ratio: int) -> dict:
+    """-3 dB of the jitter transfer in both gears at one ratio and temperature end, in the DCO's
+    noise. A gear whose -3 dB cannot be found from f_lo or a decade below gives None."""
+    prm = loop_params(meas["curves"][temp], ratio, meas["detector"], logic_at_lock(meas, temp, ratio))
+    out = {"gain_error_pct": 100 * ((prm.p0_register - prm.P0) / prm.p_lock)}
+    for g, (gear, f_lo) in enumerate((("acq", 1e6), ("trk", 0.3e6))):
+        out[gear] = None
+        for lo in (f_lo, f_lo / 10):
+            try:
+                out[gear] = model.transfer_bandwidth(prm, gear, f_lo=lo, seed=[TEMPS.index(temp), ratio, g],
+                                                     **noise_args(meas))
+                break
+            except ValueError as exc:
+                out[f"{gear}_why"] = str(exc)
+    return out
+
+
+def bandwidth_figures(cases: list[dict]) -> dict[str, float]:
+    """Both gears' -3 dB at every ratio and both temperature ends. The lock-in residual and the
+    runs' losses are printed beside them; a bandwidth that could not be found is left out, so
+    that its row fails, and the reason goes to stderr."""
+    fig = {"gain_error_pct": float(max((c["gain_error_pct"] for c in cases), key=abs))}
+    missing = [c[f"{g}_why"] for c in cases for g in ("acq", "trk") if c[g] is None]
+    losses = sum(c[g].losses for c in cases for g in ("acq", "trk") if c[g] is not None)
+    acq = [c["acq"].mhz for c in cases if c["acq"] is not None]
+    trk = [c["trk"].mhz for c in cases if c["trk"] is not None]
+    if missing:
+        print(f"model bench: {len(missing)} bandwidth(s) not found ({missing[0]}); "
+              "bw_acq_mhz and bw_track_mhz are left out", file=sys.stderr)
+    else:
+        fig.update({"bw_acq_mhz": loopfit.worst_outside(acq, 4.0, 6.0), "bw_track_mhz": max(trk)})
+    if acq:
+        fig.update({"bw_acq_min_mhz": min(acq), "bw_acq_max_mhz": max(acq)})
+    if trk:
+        fig["bw_track_min_mhz"] = min(trk)
+    fig["bw_missing"] = len(missing)
+    fig["bw_losses"] = losses + len(missing)
+    found = [c[g].residual for c in cases for g in ("acq", "trk") if c[g] is not None]
+    if found:
+        fig["bw_residual_max"] = max(found)
+    return fig
+
+
+def supply_read_deck(c: ng.Corner, vdd: float, band: int, code: int, f_est: float) -> str:
+    """dco_core at one code and supply (the DAC lines at that supply), started by a kick, timed over
+    READ_PERIODS periods at SUPPLY_CHECK_S and at SUPPLY_READ_S."""
+    ports = " ".join(["vdd", "0", "en"] + ng.CODE_LINES + ["fclk", "ck_dv"])
+    lines = [f"* model bench: DCO at band {band}, code {code}, {vdd:.4f} V",
+             f".include {c.header}",
+             f".include {c.netlist}",
+             f".include {ng.ROOT}/analog/pll_analog.spice",
+             ".options method=trap",
+             f"Vsup vdd 0 {vdd:.4f}",
+             f"Ven en_s 0 {vdd:.4f}", "Ren en_s en 2k",
+             "Cload fclk 0 150f",
+             "xdiv2 vdd 0 ck_dv q2 div2",
+             "Cw_ck_dv ck_dv 0 2.75f", "Cw_q2 q2 0 2.75f"]
+    for n, x in ng.code_levels(band, code).items():
+        lines += [f"V{n} {n}_s 0 {vdd if x else 0:.4f}", f"R{n} {n}_s {n} 2k"]
+    lines += [f"xp {ports} dco_core",
+              f".ic v(xp.p1)={vdd:.4f} v(xp.n1)={vdd - 0.6:.4f}"]
+    tmax = 1.0 / (50 * 1.15 * f_est)
+    tstop = SUPPLY_READ_S + (READ_PERIODS + 1.5) * 1.15 / f_est
+    lines += [".control", "set num_threads=1", "save v(xp.p1) v(xp.n1)",
+              f"tran 1p {tstop:.4e} 0 {tmax:.4e}",
+              "let vd = v(xp.p1) - v(xp.n1)",
+              f"meas tran early trig vd val=0 td={SUPPLY_CHECK_S:.4e} rise=1 targ vd val=0 "
+              f"td={SUPPLY_CHECK_S:.4e} rise={READ_PERIODS + 1}",
+              f"meas tran late trig vd val=0 td={SUPPLY_READ_S:.4e} rise=1 targ vd val=0 "
+              f"td={SUPPLY_READ_S:.4e} rise={READ_PERIODS + 1}",
+              "echo SUPPLY $&early $&late", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_supply_read(log: str) -> tuple[float, float]:
+    """(frequency at SUPPLY_READ_S, its change (%) from the read at SUPPLY_CHECK_S)."""
+    rows = ng.result_lines(log, "SUPPLY")
+    if len(rows) != 1 or len(rows[0]) != 2:
+        raise ng.SimulationError(f"supply read: expected one line 'SUPPLY early late', found {rows}")
+    try:
+        early, late = (float(x) for x in rows[0])
+    except ValueError as exc:
+        raise ng.SimulationError(f"garbled supply read: SUPPLY {' '.join(rows[0])}") from exc
+    if not (early > 0 and late > 0):
+        raise ng.SimulationError(f"supply read: no oscillation (spans {early}, {late})")
+    return READ_PERIODS / late, abs(late - early) / late * 100
+
+
+def corner_curve(meas: dict):
+    """The tuning curve at the corner's own temperature: the measured end where it is one, else
+    the two ends blended linearly in temperature."""
+    temp = meas["corner"].temp
+    if temp in meas["curves"]:
+        return meas["curves"][temp]
+    x = (temp - TEMPS[0]) / (TEMPS[1] - TEMPS[0])
+    return model.BlendDco(meas["curves"][TEMPS[0]], meas["curves"][TEMPS[1]], x)
+
+
+def supply_steps(meas: dict) -> tuple[dict[str, float], float]:
+    """Settled reads of the DCO at its 1.0 GHz code at the corner's temperature, at VDD and
+    SUPPLY_STEP below and above: the relative frequency steps of a droop and a rise."""
+    c = meas["corner"]
+    band, code = loopfit.lock_point(corner_curve(meas), N_DIV)
+    code = int(round(code))
+    f_est = corner_curve(meas).f_hz(band, code)
+    d = c.run_dir / "supply"
+    reads, cpu = {}, 0.0
+    for tag, v in (("vdd", c.vdd), ("down", c.vdd * (1 - SUPPLY_STEP)), ("up", c.vdd * (1 + SUPPLY_STEP))):
+        log, t = ng.run(supply_read_deck(c, v, band, code, f_est), f"supply_{tag}", d)
+        reads[tag] = parse_supply_read(log)
+        cpu += t
+    f0 = reads["vdd"][0]
+    return {"droop_band": band, "droop_code": code, "droop_f_mhz": f0 / 1e6,
+            "droop_step_down_pct": (reads["down"][0] / f0 - 1) * 100,
+            "droop_step_up_pct": (reads["up"][0] / f0 - 1) * 100,
+            "droop_settle_pct": max(x[1] for x in reads.values())}, cpu
+
+
+def droop_figures(meas: dict) -> tuple[dict[str, float], float]:
+    """A 5% supply change in 100 ns, down and up, applied to the locked loop as the DCO's measured
+    frequency step in a 100 ns ramp, in the DCO's noise, at both temperature ends and EVENT_SEEDS
+    start phases (each its own restart phases, noise series and start of the ramp within the
+    reference cycle); the worst of each direction."""
+    fig, cpu = supply_steps(meas)
+    for direction in ("down", "up"):
+        step = fig[f"droop_step_{direction}_pct"] / 100
+        unlocked, phase = 0, 0.0
+        for i, temp in enumerate(TEMPS):
+            for seed in range(EVENT_SEEDS):
+                r = model.droop_run(meas["curves"][temp], N_DIV, seed, step, seed / EVENT_SEEDS,
+                                    noise_seed=(seed, N_DIV, 10 + i, direction == "up"),
+                                    **noise_args(meas), **plant_args(meas, N_DIV))
+                unlocked, phase = max(unlocked, r.unlocked_cycles), max(phase, r.phase_error_ps)
+        fig[f"droop_{direction}_unlocked_cycles"] = unlocked
+        fig[f"droop_{direction}_phase_ps"] = phase
+    fig["droop_unlocked_cycles"] = max(fig["droop_down_unlocked_cycles"], fig["droop_up_unlocked_cycles"])
+    fig["droop_phase_ps"] = max(fig["droop_down_phase_ps"], fig["droop_up_phase_ps"])
+    return fig, cpu
+
+
+def relock_figures(meas: dict) -> dict[str, float]:
+    """Half-period reference jumps of either sign in lock, at both temperature ends and EVENT_SEEDS
+    start phases, in the DCO's noise: the worst time from the jump until `locked` is high with the
+    divided clock at the reference edge and stays so (model.relock_run); a run that does not
+    relock within model.EVENT_LIMIT_CYCLES counts as that long."""
+    worst, misses = 0.0, 0
+    limit = model.EVENT_LIMIT_CYCLES * T_REF * 1e6
+    for i, temp in enumerate(TEMPS):
+        for sign in (1, -1):
+            for seed in range(EVENT_SEEDS):
+                r = model.relock_run(meas["curves"][temp], N_DIV, seed, sign * T_REF * 1e12 / 2,
+                                     noise_seed=(seed, N_DIV, 20 + i, sign > 0),
+                                     **noise_args(meas), **plant_args(meas, N_DIV))
+                if r.relock_us is None:
+                    misses += 1
+                worst = max(worst, limit if r.relock_us is None else r.relock_us)
+    return {"relock_us": worst, "relock_misses": misses}
 
 
 def ladder_figures(meas: dict) -> dict[str, float]:
@@ -556,25 +740,100 @@ def ladder_figures(meas: dict) -> dict[str, float]:
 
 
 def block_figures(meas: dict) -> dict[str, float]:
-    det = meas["detector"]
-    fig = {"det_offset_ps": det.offset_ps, "det_noise_ps": det.noise_ps}
+    det, noise = meas["detector"], meas["noise"]
+    fig = {"det_offset_ps": det.offset_ps, "det_noise_ps": det.noise_ps,
+           "sigma_w_ps": noise.sigma_w_ps(F_REF), "flicker_corner_khz": noise.f_corner_hz / 1e3,
+           "noise_h0": noise.h0, "noise_h_flicker": noise.h_flicker}
     for n, w in meas["windows"].items():
         fig[f"window{n}_early_ps"] = w.earliest_ps
         fig[f"window{n}_late_ps"] = w.latest_ps
     return fig
 
 
-def model_bench(c: ng.Corner) -> dict[str, float]:
+# The model's runs go side by side in worker processes forked from the bench, which read the
+# measured blocks from here (the tuning curves cannot be pickled).
+_MEAS: dict = {}
+
+
+def _model_task(name: str):
     t0 = time.process_time()
+    m = _MEAS
+    if name == "lock":
+        out = lock_figures(m)
+    elif name.startswith("ramp"):
+        out = ramp_figures(m, int(name[4:]))
+    elif name.startswith("bw"):
+        temp, ratio = name[2:].split("/")
+        out = bandwidth_case(m, float(temp), int(ratio))
+    elif name == "droop":
+        out = droop_figures(m)
+    elif name == "relock":
+        out = relock_figures(m)
+    else:
+        raise ValueError(f"no model task {name}")
+    return out, time.process_time() - t0
+
+
+def run_model(meas: dict) -> tuple[dict, float, float]:
+    """Every model figure, the runs MODEL_WORKERS at a time (longest first); returns the figures,
+    the model's CPU seconds and the droop reads' SPICE CPU seconds."""
+    import multiprocessing
+    from concurrent.futures import ProcessPoolExecutor
+
+    tasks = ["ramp16", "ramp14", "droop", "relock", "lock"]
+    tasks += [f"bw{t}/{n}" for t in TEMPS for n in blocks.RATIOS]
+    _MEAS.clear()
+    _MEAS.update(meas)
+    with ProcessPoolExecutor(MODEL_WORKERS, mp_context=multiprocessing.get_context("fork")) as pool:
+        done = dict(zip(tasks, pool.map(_model_task, tasks)))
+    cpu = sum(t for _, t in done.values())
+    fig, hops = {}, {}
+    for ratio in (16, 14):
+        f, hops[ratio] = done[f"ramp{ratio}"][0]
+        fig.update(f)
+    droop, cpu_spice = done["droop"][0]
+    fig.update(droop)
+    fig.update(done["relock"][0])
+    fig.update(done["lock"][0])
+    fig.update(bandwidth_figures([done[f"bw{t}/{n}"][0] for t in TEMPS for n in blocks.RATIOS]))
+    fig["hop_excursion_max_ps"] = max(fig["ramp_hop_excursion_max_ps"], fig["ramp14_hop_excursion_max_ps"])
+    for ratio in (16, 14):
+        print(f"# ramp at N {ratio}, largest excursion of each hop (ps): "
+              + " ".join(f"{x:.1f}" for x in hops[ratio]))
+    return fig, cpu, cpu_spice
+
+
+def model_bench(c: ng.Corner) -> dict[str, float]:
+    """The model bench at one corner. The DCO's noise (white and flicker FM) is measured once, at
+    the corner's temperature near 1.0 GHz, and serves every model run of the corner (lock time,
+    ramps, bandwidths, droop and relock) at both temperature ends; sigma_w_ps and
+    flicker_corner_khz print it. Every run draws its own noise series from fixed seeds.
+
+    Prints, beside the blocks' figures:
+      lock_time_us         worst reset-to-lock over both ends, every ratio and 16 seeds; a run
+                           that never locks (lock_misses) or loses `locked` within the hold after
+                           its first lock (lock_losses) counts as 64 us
+      ramp_*, ramp14_*     the 15 ms ramp at N = 16 and at N = 14: unlocked cycles from the first
+                           lock, hops, phase error, falls of `locked` (ramp_losses), and every
+                           hop's largest excursion (the list in the run log, hop_excursion_max_ps
+                           the worst of both ramps)
+      bw_*                 both gears' -3 dB, the lock-in residual (bw_residual_max) and the slips
+                           or losses in their runs (bw_losses)
+      droop_*              the DCO's settled frequency step for 5% of the supply, down and up,
+                           applied in 100 ns to the locked loop: unlocked cycles and the largest
+                           phase error, the worst of 8 start phases at both ends
+      relock_us            half-period reference jumps, both signs, 8 start phases, both ends
+      cpu_spice_s, cpu_model_s, wall_s
+    """
+    t0 = time.time()
     meas, cpu_spice = measure_blocks(c)
     fig = block_figures(meas)
     fig.update(ladder_figures(meas))
-    lock, p0_logic = lock_figures(meas)
-    fig.update(lock)
-    fig.update(bandwidth_figures(meas, p0_logic))
-    fig.update(ramp_figures(meas))
-    fig["cpu_spice_s"] = cpu_spice
-    fig["cpu_model_s"] = time.process_time() - t0
+    model_fig, cpu_model, cpu_reads = run_model(meas)
+    fig.update(model_fig)
+    fig["cpu_spice_s"] = cpu_spice + cpu_reads
+    fig["cpu_model_s"] = cpu_model
+    fig["wall_s"] = time.time() - t0
     return fig
 
 
