@@ -111,7 +111,7 @@ def run(deck: str, name: str, run_dir: Path, timeout_s: float = 3600.0) -> tuple
     deck_path.write_text(deck)
     log_path = run_dir / f"{name}.log"
     out_path, err_path = run_dir / f"{name}.stdout", run_dir / f"{name}.stderr"
-    with open(out_path, "w") as out, open(err_path, "w") as err:
+    with _RUNNING, open(out_path, "w") as out, open(err_path, "w") as err:
         proc = subprocess.Popen([exe, "-b", deck_path.name], cwd=run_dir, stdout=out, stderr=err,
                                 stdin=subprocess.DEVNULL)
         expired = threading.Event()
@@ -178,6 +178,10 @@ def code_levels(band: int, fine: int) -> dict[str, int]:
 # ---- independent simulations side by side ----------------------------------------------------------
 
 SIDE_BY_SIDE = 3
+
+# Measurements run side by side may run their own runs side by side in turn; this keeps the
+# ngspice runs of one process to SIDE_BY_SIDE at a time, whatever the nesting.
+_RUNNING = threading.BoundedSemaphore(SIDE_BY_SIDE)
 
 
 def together(calls: list, workers: int = SIDE_BY_SIDE) -> list:
