@@ -1333,3 +1333,81 @@ F159. Detector noise estimate hangs on the state of the second saff's latch
    at ff.
    *Fix*: a nodeset pins the latch to q = 1, the larger estimate, at every corner (commit 6bd9ecc:
    0.2133, 0.3735 and 0.1377 ps). Over 20 samples at tt every estimate is at least the old one.
+
+F170. A warm start can hold PHASE_ACQ with no exit
+   *Symptom*: on the twin at tt (tt_25 fit), a warm start at the N = 16 lock point, then CTRL
+   written with n_sel = 18 and warm kept, stays 9000 cycles in PHASE_ACQ with `locked` low and
+   no FAIL. *Cause*: with CTRL.warm set, PHASE_ACQ left only on a lock, a loss in LOCKED or HOP
+   went back to it, and warm was a level that stayed until CTRL was written again. The new
+   ratio's warm pass landed at the old preset, far from the N = 18 lock point, and nothing ended
+   it. *Fix*: warm is one-shot. It is cleared on entry to PHASE_ACQ, it is taken only in RESET or
+   BIAS_WAIT or with a restart, and a restart or an n_sel change cancels one still pending.
+   PHASE_ACQ has the same exits however it was entered (slip, rail and a time-out of 511 cycles,
+   the longest cold PHASE_ACQ being 240 cycles over the seven fits, three ratios and 8 seeds). The
+   case now locks at N = 18 after the warm pass slips and a search runs
+   (tests/test_sequencer.py::test_warm_start_then_n_sel_change_reaches_lock). A warm start now
+   calibrates like a cold one, so tb_lock presets band 0, where its drifting code never reaches
+   the calibration window, and tb_filter reaches each rail in a run of its own, since a rail ends
+   PHASE_ACQ.
+
+F171. A relock from the held code slips on a half-period reference jump
+   *Symptom*: with a loss in LOCKED sent straight to PHASE_ACQ at the code held, a half-period
+   reference jump on the tt_25 fit searched again in about a third of 32 start points at every
+   ratio, and relocked up to 19.8 us after the jump (scratch twin runs, 1 ps detector noise).
+   *Cause*: the slip that reports the jump leaves the phase half a period off. The slew gear's
+   integral then builds about 60 LSB while the phase crosses 8 ns, overshoots to -7.3 ns and
+   slips after its first 8 cycles, which is a failed re-acquisition. *Fix*: a relock holds the
+   divider 2 cycles and restarts it on a reference edge as the landing does, so PHASE_ACQ starts
+   inside the restart window with the frequency still right. The same runs then relock within
+   16.0 us at every fit, ratio and sign with no search (worst at ss_m40, N = 16, where a drift
+   hop follows the relock; 13.1 us elsewhere).
+
+F172. The drift hop's boost at a fixed lock position swings 80 ps at ff, -40 C
+   *Symptom*: on the ff_m40 to ff_105 ramp at N = 14, noise-free (twin around the plant, commit
+   9c68edf, scratch harness), the first three hops read 60.9, 79.9 and 64.5 ps, against the hop
+   budget of 60 ps. *Cause*: the boost of F161 ran at p = 16384, 8192 and 4096 whatever the
+   lock position. At p near 6000 its kp is 11.9 LSB, a phase step of 32 ps a cycle, and its
+   limit cycle swings the phase before the taper. *Attempts, not kept*: the calibration hop's
+   4 x kp and 8 x ki scaled by the measured p read 32 ps on the same hops but 1561 ps for
+   HOP_OFFSET 16 LSB wrong at p = 7000 (the warm-start hop of tests/test_sequencer.py, F161's
+   case); 8 x kp and 16 x ki read 54.7 and 101.0 ps. *Fix*: a drift hop boosts with 10 x kp and
+   16 x ki of the acquisition gear at the measured lock position, then at p/2 and p/4 for 8
+   cycles each, so its phase step (29 ps a cycle) is the same at every p. The ff_m40 ramp reads
+   51.7 ps at its worst hop and at most 35.8 ps from the fourth hop on (8 hops,
+   tests/test_sequencer.py::test_drift_hops_at_ff_m40_n14_stay_within_the_hop_budget). With
+   0.5 ps detector noise the full ramps read 45.1 (tt, N = 16, 12 hops), 56.3 (ss, N = 16, 11
+   hops), 44.6 (ff, N = 18, 16 hops) and 44.9 ps (tt, N = 14, 7 hops), 0 unlocked cycles. The
+   16 LSB error at p = 7000 reads 80 to 82 ps over 3 seeds; at p = 24000 a 16 LSB error reads
+   up to 97.6 ps (seed 3), since the boost's own limit cycle is now as large at high p as at
+   low p. The logic bench's hop_offset_wrong reads 80 ps.
+
+F173. hop_offset_wrong no longer wrote a wrong HOP_OFFSET
+   *Symptom*: after F170 the logic bench's hop_offset_wrong passed with HOP_OFFSET reading
+   512.0 LSB after the hop and 50 ps (``python3 benches/logic.py``, scratch build). *Cause*: a
+   warm start now calibrates, and the case wrote HOP_OFFSET as soon as `locked` rose, which is
+   the entry into CAL_HOP. The calibration then overwrote the written 528 LSB. *Fix*: the case
+   waits for LOCKED, writes HOP_OFFSET and reads it back. It reads 80 ps with HOP_OFFSET
+   refined to 519.7 LSB.
+
+F174. A stopped reference leaves `locked` high
+   *Symptom*: with the reference absent 10 us the logic holds `locked` high while the DCO runs
+   free at its held code. *Cause*: every flop that could clear it runs on clk_ref. *Fix*: a
+   watchdog clocked by div_clk (reset with the divider) counts divided cycles between the
+   reference's toggles, seen through two flops. After REF_WATCH_CYCLES = 16 of them the `locked`
+   pin, gated by the watchdog's flag, falls, and the flag sets two gap flops of the reference
+   domain asynchronously, so the first edge after the return sees them. That edge sets
+   STATUS.REF_LOST (sticky, W1C) and relocks a running loop, or settles and retakes a probe.
+   The logic bench's reference_stopped case reads the fall 14 divided cycles (224 ns) after the
+   last reference edge and a relock 228 cycles after the return (``signoff sim
+   signoff/plurell.toml logic --corner tt``).
+
+F175. The logic bench applied a negative reference step one cycle late
+   *Symptom*: a reference step of negative sign in the logic bench (Loop.step_reference) took
+   the detector's decision of its first cycle at the old edge time, so the jump reached the
+   plant one cycle late and after a cycle of no length. *Cause*: a step is added between
+   cycles, after the plant has already run to the old time of the next reference edge, and
+   the plant only moves forward. A positive step was unaffected. *Fix*: the bench moves the
+   plant back to the earlier edge (logic_plant.rewind: phase and edge count, tested with a
+   known answer) and drops the divided edges it had made after it, which the RTL had not been
+   given yet; a step to before the last falling edge raises. The half-period jump cases of
+   both signs relock in 199 to 214 cycles, and seed 10 agrees with the twin cycle for cycle.

@@ -667,9 +667,12 @@ if __name__ == "__main__":
 #
 # The twin below is the logic of rtl/plurell_ctrl.sv cycle for cycle. Its inputs are the RTL's
 # at cycle level and nothing else:
-#   rise(n_rise, write)   clk_ref rising edge k: n_rise is the divided-edge count (mod 16) that
+#   rise(n_rise, write, ref_lost)
+#                         clk_ref rising edge k: n_rise is the divided-edge count (mod 16) that
 #                         the rising-edge synchroniser samples at t_k; write an APB access phase
-#                         (address, data) completing at this edge, or None
+#                         (address, data) completing at this edge, or None; ref_lost the
+#                         reference watchdog's flag (div_clk domain) at t_k, 0 while the
+#                         reference runs
 #   fall(pd, n_fall)      the falling edge after it: pd the detector's decision at t_k, n_fall
 #                         the divided-edge count (mod 16) at t_k + T/2
 # Outputs are read from the twin between the calls: div_rst_n, locked, en_bias, en_dco, m
@@ -694,15 +697,19 @@ HOP_OFFSET_RESET = 512 * 64
 # BIAS_WAIT, then two passes of five sign probes and two rate probes at their time-outs.
 FAIL_BOUND_CYCLES = 2 + BIAS_WAIT_CYCLES + 2 * (
     5 * (SETTLE_CYCLES + WATCH_START + SIGN_CYCLES) + 2 * (SETTLE_CYCLES + PROBE_LIMIT + 1)) + 4
-HOP_SLEW_CYCLES = 16               # first cycles of a hop or calibration hop: 4 x kp, 8 x ki of the
+HOP_SLEW_CYCLES = 16               # first cycles of a calibration hop: 4 x kp, 8 x ki of the
 HOP_KP_SHIFT = 2                   # acquisition gear, so an unlearnt band step is taken out
 HOP_KI_SHIFT = 3                   # quickly; the lock window starts after them
-# A drift hop keeps those gains for 24 cycles, scaled by p = 16384, 8192 and 4096 (8 cycles
-# each) in place of the lock position: a HOP_OFFSET error is an error in LSB, and its phase
-# slope grows as 1/p, so below p = 16384 the boost must not shrink with p. The first cycle
-# after a hop holds the filter, because its decision was taken in the old band.
+# A drift hop boosts with 10 x kp and 16 x ki of the acquisition gear for 24 cycles, scaled
+# 8 cycles each by the lock position p, by p/2 and by p/4, so its phase step is the same at
+# every p. The first cycle after a hop holds the filter, because its decision was taken in the
+# old band.
 HOP_DRIFT_CYCLES = 24
-HOP_P = 16384
+DRIFT_KP_MUL = 10
+DRIFT_KI_MUL = 16
+# A relock holds the divider this many cycles, then restarts it as the landing does, so the
+# slew gear starts from the restart window's phase and not from where the loss left it.
+RELOCK_HOLD_CYCLES = 2
 CAL_SKIP_LOW = 480 * 64            # calibration hop down from below, up from above: the far
 CAL_SKIP_HIGH = 544 * 64           # code stays 32 LSB or more inside the fine range
 FINE_RESET = 512 * 64
@@ -712,6 +719,7 @@ BAND_RESET = 16
 S_RESET, S_BIAS_WAIT, S_BAND_SEARCH, S_FINE_SEARCH, S_CAL_HOP, S_PHASE_ACQ, S_LOCKED, S_HOP, \
     S_FAIL = range(9)
 LOCKED_STATES = (S_CAL_HOP, S_LOCKED, S_HOP)       # `locked` and STATUS.locked high
+RUNNING_STATES = (S_PHASE_ACQ, S_LOCKED, S_CAL_HOP, S_HOP)   # the loop runs
 STATE_NAMES = ("RESET", "BIAS_WAIT", "BAND_SEARCH", "FINE_SEARCH", "CAL_HOP", "PHASE_ACQ",
                "LOCKED", "HOP", "FAIL")
 
@@ -956,6 +964,8 @@ class Twin:
         self.state, self.wait_cnt, self.band = S_RESET, 0, BAND_RESET
         self.en_bias = self.en_dco = self.div_rst_n = self.locked = 0
         self.lost = self.fail = self.retry = 0
+        self.ref_gap, self.gap_clear = 0, 0
+        self.gap_q0 = self.gap_q1 = 1       # set by the reset, then by the watchdog
         self.lt_run, self.lock_time, self.hops, self.pmeas = 0, 0, 0, 0
         # searches
         self.sar, self.sbit, self.scode = 0, 0, 0
@@ -969,7 +979,7 @@ class Twin:
         self.integ, self.code = 0, 0
         self.kp_gain, self.ki_gain = KP_ACQ, KI_ACQ
         self.slew_cnt, self.slew, self.sq, self.boost = 0, 0, 0, 0
-        self.p_fix, self.p_shift = 0, 0
+        self.p_shift = 0
         # lock detector
         self.cyc, self.qcnt, self.imin, self.imax = 0, 0, 0xFFFF, 0
         self.pd_prev, self.run_len = 0, 0
@@ -986,8 +996,8 @@ class Twin:
 
     # ---- APB read ----
     def status(self) -> int:
-        return ((self.hops & 0xFF) << 8) | (self.fail << 6) | (self.lost << 5) \
-            | (self.locked_now() << 4) | self.state
+        return ((self.hops & 0xFF) << 8) | (self.ref_gap << 7) | (self.fail << 6) \
+            | (self.lost << 5) | (self.locked_now() << 4) | self.state
 
     def locked_now(self) -> int:
         return 1 if self.state in LOCKED_STATES else 0
@@ -1001,22 +1011,26 @@ class Twin:
                 R_PMEAS: self.pmeas}.get(addr & 15, 0)
 
     # ---- rising edge ----
-    def rise(self, n_rise: int, write=None) -> None:
+    def rise(self, n_rise: int, write=None, ref_lost: int = 0) -> None:
+        """ref_lost: the watchdog's flag (div_clk domain) at this edge; it sets the gap flops
+        at once, so the first edge after an outage sees it."""
+        if ref_lost:
+            self.gap_q0 = self.gap_q1 = 1
+        gap = self.gap_q1
         st = self.state
         integ = self.integ
         band = self.band
 
         # comb: filter gains and lock position
         p = self.p0 + BAND_STEP * band + (integ >> FRAC_BITS)
-        if self.p_fix:
-            p = HOP_P >> self.p_shift
+        p >>= self.p_shift
         kp = (self.kp_gain * p) >> 16
         ki = (self.ki_gain * p) >> 16
         ki = 1 if ki == 0 and self.ki_gain != 0 else ki
 
         # comb: lock detector
         pd = self.pd_q
-        acq = 1 if ((st == S_PHASE_ACQ and not self.slew) or (
+        acq = 1 if ((st == S_PHASE_ACQ and self.ph and not self.slew) or (
             (st == S_CAL_HOP or st == S_HOP)
             and not (self.boost and self.tmr < HOP_SLEW_CYCLES))) else 0
         trk = 1 if st == S_LOCKED else 0
@@ -1060,11 +1074,15 @@ class Twin:
         p0_load, p0_val, hop_load, hop_val = 0, 0, 0, 0
         pmeas_n = self.pmeas
         hop_now, hop_preset = 0, 0
-        fault, warm_miss = 0, 0
+        fault, warm_miss, gap_act = 0, 0, 0
 
         def probe_start(b, c):
             nonlocal band_n, scode_n, ph_n, tmr_n, first_n, nev_n, kev_n
             band_n, scode_n, ph_n, tmr_n, first_n, nev_n, kev_n = b, c, 0, 0, 0, 0, 0
+
+        def relock():
+            nonlocal state_n, ph_n, tmr_n
+            state_n, ph_n, tmr_n = S_PHASE_ACQ, 0, 0
 
         def hop(up, ref):
             nonlocal band_n, hop_now, hop_preset, href_n, hup_n, tmr_n
@@ -1079,6 +1097,13 @@ class Twin:
             state_n = S_RESET
         elif self.restart or self.nsel_change:
             state_n = S_BIAS_WAIT
+        elif gap and st in RUNNING_STATES:
+            # back from an outage: a running loop relocks, a probe settles and is taken again
+            relock()
+            gap_act = 1
+        elif gap and self.ph and (st == S_BAND_SEARCH or (st == S_FINE_SEARCH and self.fph <= 1)):
+            ph_n, tmr_n, first_n, nev_n, kev_n = 0, 0, 0, 0, 0
+            gap_act = 1
         elif st == S_RESET:
             state_n = S_BIAS_WAIT
         elif st == S_BIAS_WAIT:
@@ -1186,24 +1211,26 @@ class Twin:
                         probe_start(b_new, c_new)
             else:
                 if self.tmr == SETTLE_CYCLES - 1:
-                    state_n = S_PHASE_ACQ
+                    state_n, ph_n, tmr_n = S_PHASE_ACQ, 1, 0
         elif st == S_PHASE_ACQ:
-            if self.warm:
-                if lock:
-                    state_n = S_LOCKED
+            if not self.ph:
+                if self.tmr == RELOCK_HOLD_CYCLES - 1:
+                    ph_n, tmr_n = 1, 0
             elif rail_end:
                 fail_set = 1
-            elif slip_armed or railed:
+            elif slip_armed or railed or self.tmr == PROBE_LIMIT:
                 fault = 1
             elif lock:
-                if cal_up or cal_down:
+                if not self.cal_done and (cal_up or cal_down):
                     state_n, cal2_n = S_CAL_HOP, 0
                     hop(cal_up, integ)
                 else:
                     state_n = S_LOCKED
         elif st == S_CAL_HOP:
             if self.slip or self.tmr == PROBE_LIMIT:
-                fault = 1
+                # relock where the hop stands, and no second calibration
+                relock()
+                cal_done_n = 1
             elif lock:
                 meas = self.href - integ if self.hup else integ - self.href
                 meas = 0 if meas < 0 else meas
@@ -1219,11 +1246,8 @@ class Twin:
             if rail_end:
                 fail_set = 1
             elif loss:
-                if self.warm:
-                    state_n = S_PHASE_ACQ
-                else:
-                    fault = 1
-            elif not self.warm and not self.cal_done and (cal_up or cal_down):
+                relock()
+            elif not self.cal_done and (cal_up or cal_down):
                 # a lock where no calibration hop fitted calibrates once the code has moved
                 state_n, cal2_n = S_CAL_HOP, 0
                 hop(cal_up, integ)
@@ -1237,10 +1261,7 @@ class Twin:
             if rail_end:
                 fail_set = 1
             elif self.slip or self.tmr == PROBE_LIMIT:
-                if self.warm:
-                    state_n = S_PHASE_ACQ
-                else:
-                    fault = 1
+                relock()
             elif lock:
                 meas = self.href - integ if self.hup else integ - self.href
                 meas = 0 if meas < 0 else meas
@@ -1274,11 +1295,12 @@ class Twin:
                                                 or self.nsel_change)
         wait_n = 0 if (state_n != S_BIAS_WAIT or start_seq) else self.wait_cnt + 1
         running = (S_PHASE_ACQ, S_LOCKED, S_CAL_HOP, S_HOP)
-        div_n = 1 if (state_n in running or (state_n == S_BAND_SEARCH and ph_n == 1)
+        div_n = 1 if ((state_n in running and not (state_n == S_PHASE_ACQ and ph_n == 0))
+                      or (state_n == S_BAND_SEARCH and ph_n == 1)
                       or (state_n == S_FINE_SEARCH and ph_n == 1 and fph_n <= 1)) else 0
 
         # gears
-        slew_cnt_n = 0 if (state_n != S_PHASE_ACQ or st != S_PHASE_ACQ) else \
+        slew_cnt_n = 0 if (state_n != S_PHASE_ACQ or st != S_PHASE_ACQ or not self.ph) else \
             (self.slew_cnt if self.slew_cnt == 255 else self.slew_cnt + 1)
         sq_sum = self.sq + pd
         blk_end = (self.slew_cnt & 15) == 15
@@ -1286,7 +1308,8 @@ class Twin:
         slew_n = 1 if (state_n == S_PHASE_ACQ and (
             slew_cnt_n < self.slew_cycles
             or (self.slew and not balanced and slew_cnt_n != 255))) else 0
-        sq_n = 0 if (state_n != S_PHASE_ACQ or st != S_PHASE_ACQ or blk_end) else sq_sum
+        sq_n = 0 if (state_n != S_PHASE_ACQ or st != S_PHASE_ACQ or not self.ph or blk_end) \
+            else sq_sum
         kp_slew = 0xFFFF if self.kp_acq > 8191 else self.kp_acq << 3
         ki_slew = 0xFFFF if self.ki_acq > 16383 else self.ki_acq << 2
         if st in (S_LOCKED, S_PHASE_ACQ) and state_n in (S_CAL_HOP, S_HOP):
@@ -1303,8 +1326,11 @@ class Twin:
             kig = (0xFFFF if self.ki_trk > 32767 else self.ki_trk << 1) if long_run else self.ki_trk
         elif slew_n:
             kpg, kig = kp_slew, ki_slew
-        elif hop_slew or drift_boost:
+        elif hop_slew:
             kpg, kig = min(self.kp_acq << HOP_KP_SHIFT, 0xFFFF), min(self.ki_acq << HOP_KI_SHIFT, 0xFFFF)
+        elif drift_boost:
+            kpg = min(self.kp_acq * DRIFT_KP_MUL, 0xFFFF)
+            kig = min(self.ki_acq * DRIFT_KI_MUL, 0xFFFF)
         else:
             kpg, kig = self.kp_acq, self.ki_acq
 
@@ -1315,7 +1341,8 @@ class Twin:
             integ_n = code_n = self.scode << FRAC_BITS
         elif hop_now:
             integ_n = code_n = hop_preset
-        elif st in running and not (st == S_HOP and self.tmr == 0):
+        elif st in running and not (st == S_HOP and self.tmr == 0) \
+                and not (st == S_PHASE_ACQ and not self.ph):
             e = -1 if pd else 1
             i_sum = integ + e * ki
             integ_n = 0 if i_sum < 0 else (I_MAX if i_sum > I_MAX else i_sum)
@@ -1337,6 +1364,12 @@ class Twin:
             self.pd_prev, self.run_len = pd, run_n
 
         # sequencer flops
+        if start_seq or self.gap_clear:
+            self.ref_gap = 0
+        elif gap_act:
+            self.ref_gap = 1
+        if not ref_lost:
+            self.gap_q1, self.gap_q0 = self.gap_q0, 0
         if start_seq or self.lost_clear:
             lost_n = 0
         elif (st == S_LOCKED and loss) or ((st == S_HOP or st == S_CAL_HOP)
@@ -1374,22 +1407,32 @@ class Twin:
         self.integ, self.code = integ_n, code_n
         self.slew_cnt, self.slew, self.kp_gain, self.ki_gain = slew_cnt_n, slew_n, kpg, kig
         self.sq, self.boost = sq_n, boost_n
-        self.p_fix, self.p_shift = (1, (tmr_n >> 3) & 3) if drift_boost else (0, 0)
+        self.p_shift = (tmr_n >> 3) & 3 if drift_boost else 0
         self.sr2, self.sr1 = self.sr1, n_rise & 15
 
         # registers (after the logic that used their old values)
-        self._apb(write, p0_load, p0_val, hop_load, hop_val)
+        self._apb(write, p0_load, p0_val, hop_load, hop_val,
+                  warm_ok=state_n in (S_RESET, S_BIAS_WAIT),
+                  warm_clear=state_n == S_PHASE_ACQ and st != S_PHASE_ACQ)
 
-    def _apb(self, write, p0_load, p0_val, hop_load, hop_val) -> None:
+    def _apb(self, write, p0_load, p0_val, hop_load, hop_val, warm_ok=0, warm_clear=0) -> None:
         wr = write is not None
         a, dat = (write[0] & 15, write[1] & 0xFFFF) if wr else (-1, 0)
         nsel_wr = self.n_sel if ((dat >> 1) & 3) == 3 else (dat >> 1) & 3
         self.restart = 1 if (wr and a == R_CTRL and (dat >> 4) & 1) else 0
         self.nsel_change = 1 if (wr and a == R_CTRL and nsel_wr != self.n_sel) else 0
         self.lost_clear = 1 if (wr and a == R_STATUS and (dat >> 5) & 1) else 0
+        self.gap_clear = 1 if (wr and a == R_STATUS and (dat >> 7) & 1) else 0
         if a == R_CTRL:
-            self.enable, self.n_sel, self.warm = dat & 1, nsel_wr, (dat >> 3) & 1
-        elif a == R_BAND:
+            # warm takes a write before the sequence starts, or with a restart; a restart or
+            # an n_sel change cancels a warm start still pending
+            restarts = (dat >> 4) & 1 or nsel_wr != self.n_sel
+            self.warm = 1 if ((dat >> 3) & 1 and (warm_ok or restarts)
+                              and not (self.warm and restarts)) else 0
+            self.enable, self.n_sel = dat & 1, nsel_wr
+        elif warm_clear:
+            self.warm = 0
+        if a == R_BAND:
             self.band_preset = dat & 31
         elif a == R_FINE:
             self.fine_preset = dat
