@@ -45,10 +45,11 @@ Prints:
 With --standins GROUP[,GROUP] (dco, divider, detector) only a closed loop like run A is made, with the named
 groups as stand-ins: the bench-only closure that came before the transistor loop (make loop-swaps).
 
-With --model the script is the model bench (bench `model`): it measures the DCO's tuning curve at -40 and
-105 C, the detector's offset and noise and the divider's restart window at this corner (at most three of these
-simulations side by side), and runs the logic's twin around them from reset (lock time, the temperature ramp,
-both gears' bandwidths).
+With --model the script is the model bench (bench `model`): it measures the DCO's frequency noise at the
+corner's temperature near 1.0 GHz, its tuning curve at -40 and 105 C, the detector's offset and noise and the
+divider's restart window at this corner (at most three ngspice runs at a time), and runs the logic's twin
+around them from reset, in that noise (lock time, the temperature ramps at N = 16 and 14, both gears'
+bandwidths, supply droop and relock; see model_bench).
 """
 from __future__ import annotations
 
@@ -450,8 +451,9 @@ RAMP_START = 2500        # 40 us, twice the lock-time limit
 RAMP_CYCLES = 937_500    # -40 to 105 C in 15 ms
 EVENT_SEEDS = 8          # start phases of every droop and reference jump
 SUPPLY_STEP = 0.05       # droop: 5% of the supply in 100 ns
-SUPPLY_READ_S = 80e-9    # the droop's settled reads after a kick, with a check at 40 ns (as the DCO bench)
-SUPPLY_CHECK_S = 40e-9
+SUPPLY_READ_S = 50e-9    # the droop's settled reads after a kick, with a check 20 ns before
+SUPPLY_CHECK_S = 30e-9
+SUPPLY_MISS = 0.005      # the 1.0 GHz code is corrected once when the first read misses by more
 READ_PERIODS = 6
 MODEL_WORKERS = 3        # model runs side by side, each in its own process
 
@@ -544,7 +546,7 @@ def ramp_figures(meas: dict, ratio: int = 16) -> tuple[dict[str, float], list[fl
            f"{tag}_held_cycles": int(np.count_nonzero(np.isnan(r.run.phase_error_ps[RAMP_START:]))),
            f"{tag}_hops": r.hops, f"{tag}_phase_error_ps": r.phase_error_ps,
            f"{tag}_losses": r.losses, f"{tag}_fail": int(r.fail), f"{tag}_hop_offset_lsb": r.hop_offset_lsb,
-           f"{tag}_hop_excursion_max_ps": max(hops) if hops else 0.0,
+           f"{tag}_hop_excursion_max_ps": max(hops) if hops else float("nan"),
            f"{tag}_hop_excursion_worst": int(np.argmax(hops)) + 1 if hops else 0}
     return fig, hops
 
@@ -568,13 +570,18 @@ def logic_at_lock(meas: dict, temp: float, ratio: int) -> tuple[int, int, float]
                                  stop_at_lock=True, record=False, **plant_args(meas, ratio))
         if r.lock_cycle is not None and not r.fail:
             return r.twin.p0, r.twin.band, r.twin.integ / 64
-    raise ng.SimulationError(f"no seed locks at N = {ratio}, {temp:+.0f} C to take the logic's P0 from")
+    return None
 
 
 def bandwidth_case(meas: dict, temp: float, ratio: int) -> dict:
     """-3 dB of the jitter transfer in both gears at one ratio and temperature end, in the DCO's
-    noise. A gear whose -3 dB cannot be found from f_lo or a decade below gives None."""
-    prm = loop_params(meas["curves"][temp], ratio, meas["detector"], logic_at_lock(meas, temp, ratio))
+    noise. A gear whose -3 dB cannot be found from f_lo or a decade below, or whose case never
+    locks from reset, gives None."""
+    logic = logic_at_lock(meas, temp, ratio)
+    if logic is None:
+        why = f"no seed locks from reset at N = {ratio}, {temp:+.0f} C"
+        return {"gain_error_pct": float("nan"), "acq": None, "trk": None, "acq_why": why, "trk_why": why}
+    prm = loop_params(meas["curves"][temp], ratio, meas["detector"], logic)
     out = {"gain_error_pct": 100 * ((prm.p0_register - prm.P0) / prm.p_lock)}
     for g, (gear, f_lo) in enumerate((("acq", 1e6), ("trk", 0.3e6))):
         out[gear] = None
@@ -590,27 +597,34 @@ def bandwidth_case(meas: dict, temp: float, ratio: int) -> dict:
 
 def bandwidth_figures(cases: list[dict]) -> dict[str, float]:
     """Both gears' -3 dB at every ratio and both temperature ends. The lock-in residual and the
-    runs' losses are printed beside them; a bandwidth that could not be found is left out, so
-    that its row fails, and the reason goes to stderr."""
-    fig = {"gain_error_pct": float(max((c["gain_error_pct"] for c in cases), key=abs))}
-    missing = [c[f"{g}_why"] for c in cases for g in ("acq", "trk") if c[g] is None]
+    runs' losses (slips or tracking-gear losses, bw_losses) are printed beside them. A gear whose
+    bandwidth was not found in every case, or whose runs slipped, has no figure, so that its row
+    fails; the reason goes to stderr."""
+    errors = [c["gain_error_pct"] for c in cases if np.isfinite(c["gain_error_pct"])]
+    fig = {"gain_error_pct": float(max(errors, key=abs)) if errors else float("nan")}
+    found = {g: [c[g] for c in cases if c[g] is not None and np.isfinite(c[g].mhz)] for g in ("acq", "trk")}
+    missing = {g: len(cases) - len(found[g]) for g in ("acq", "trk")}
     losses = sum(c[g].losses for c in cases for g in ("acq", "trk") if c[g] is not None)
-    acq = [c["acq"].mhz for c in cases if c["acq"] is not None]
-    trk = [c["trk"].mhz for c in cases if c["trk"] is not None]
-    if missing:
-        print(f"model bench: {len(missing)} bandwidth(s) not found ({missing[0]}); "
-              "bw_acq_mhz and bw_track_mhz are left out", file=sys.stderr)
-    else:
-        fig.update({"bw_acq_mhz": loopfit.worst_outside(acq, 4.0, 6.0), "bw_track_mhz": max(trk)})
+    acq, trk = [b.mhz for b in found["acq"]], [b.mhz for b in found["trk"]]
+    for g, why in (("acq", "bw_acq_mhz"), ("trk", "bw_track_mhz")):
+        if missing[g]:
+            reasons = [c.get(f"{g}_why", "the loop slipped or lost lock") for c in cases
+                       if c[g] is None or not np.isfinite(c[g].mhz)]
+            print(f"model bench: {why} left out, no bandwidth in {missing[g]} of {len(cases)} cases "
+                  f"({reasons[0]})", file=sys.stderr)
+    if not missing["acq"]:
+        fig["bw_acq_mhz"] = loopfit.worst_outside(acq, 4.0, 6.0)
+    if not missing["trk"]:
+        fig["bw_track_mhz"] = max(trk)
     if acq:
         fig.update({"bw_acq_min_mhz": min(acq), "bw_acq_max_mhz": max(acq)})
     if trk:
-        fig["bw_track_min_mhz"] = min(trk)
-    fig["bw_missing"] = len(missing)
-    fig["bw_losses"] = losses + len(missing)
-    found = [c[g].residual for c in cases for g in ("acq", "trk") if c[g] is not None]
-    if found:
-        fig["bw_residual_max"] = max(found)
+        fig.update({"bw_track_min_mhz": min(trk), "bw_track_max_mhz": max(trk)})
+    fig["bw_missing"] = missing["acq"] + missing["trk"]
+    fig["bw_losses"] = losses
+    residuals = [b.residual for g in ("acq", "trk") for b in found[g]]
+    if residuals:
+        fig["bw_residual_max"] = max(residuals)
     return fig
 
 
@@ -673,19 +687,36 @@ def supply_steps(meas: dict) -> tuple[dict[str, float], float]:
     """Settled reads of the DCO at its 1.0 GHz code at the corner's temperature, at VDD and
     SUPPLY_STEP below and above: the relative frequency steps of a droop and a rise."""
     c = meas["corner"]
-    band, code = loopfit.lock_point(corner_curve(meas), N_DIV)
+    curve = corner_curve(meas)
+    band, code = loopfit.lock_point(curve, N_DIV)
     code = int(round(code))
-    f_est = corner_curve(meas).f_hz(band, code)
     d = c.run_dir / "supply"
     reads, cpu = {}, 0.0
-    for tag, v in (("vdd", c.vdd), ("down", c.vdd * (1 - SUPPLY_STEP)), ("up", c.vdd * (1 + SUPPLY_STEP))):
+
+    def read(tag: str, v: float, f_est: float) -> None:
+        nonlocal cpu
         log, t = ng.run(supply_read_deck(c, v, band, code, f_est), f"supply_{tag}", d)
         reads[tag] = parse_supply_read(log)
         cpu += t
+
+    # the curve at 25 C is a blend of the two ends, so its 1.0 GHz code may miss by a few %
+    read("first", c.vdd, curve.f_hz(band, code))
+    f_first = reads["first"][0]
+    if abs(f_first / F_TARGET - 1) > SUPPLY_MISS:
+        lsb, _ = loopfit.linearise(curve, band, code)
+        pos = model.BAND_STEP * band + code + (F_TARGET - f_first) / lsb
+        band = int(np.clip(round((pos - 512) / model.BAND_STEP), 0, 31))
+        code = int(np.clip(round(pos - model.BAND_STEP * band), 0, 1023))
+        read("vdd", c.vdd, F_TARGET)
+    else:
+        reads["vdd"] = reads["first"]
     f0 = reads["vdd"][0]
+    for tag, v in (("down", c.vdd * (1 - SUPPLY_STEP)), ("up", c.vdd * (1 + SUPPLY_STEP))):
+        read(tag, v, f0)
     return {"droop_band": band, "droop_code": code, "droop_f_mhz": f0 / 1e6,
             "droop_step_down_pct": (reads["down"][0] / f0 - 1) * 100,
             "droop_step_up_pct": (reads["up"][0] / f0 - 1) * 100,
+            "droop_f_first_mhz": f_first / 1e6,
             "droop_settle_pct": max(x[1] for x in reads.values())}, cpu
 
 
@@ -780,7 +811,7 @@ def run_model(meas: dict) -> tuple[dict, float, float]:
     import multiprocessing
     from concurrent.futures import ProcessPoolExecutor
 
-    tasks = ["ramp16", "ramp14", "droop", "relock", "lock"]
+    tasks = ["droop", "ramp16", "ramp14", "relock", "lock"]
     tasks += [f"bw{t}/{n}" for t in TEMPS for n in blocks.RATIOS]
     _MEAS.clear()
     _MEAS.update(meas)
@@ -796,7 +827,7 @@ def run_model(meas: dict) -> tuple[dict, float, float]:
     fig.update(done["relock"][0])
     fig.update(done["lock"][0])
     fig.update(bandwidth_figures([done[f"bw{t}/{n}"][0] for t in TEMPS for n in blocks.RATIOS]))
-    fig["hop_excursion_max_ps"] = max(fig["ramp_hop_excursion_max_ps"], fig["ramp14_hop_excursion_max_ps"])
+    fig["hop_excursion_max_ps"] = float(np.max([fig["ramp_hop_excursion_max_ps"], fig["ramp14_hop_excursion_max_ps"]]))
     for ratio in (16, 14):
         print(f"# ramp at N {ratio}, largest excursion of each hop (ps): "
               + " ".join(f"{x:.1f}" for x in hops[ratio]))
@@ -845,7 +876,11 @@ def main(argv=None) -> int:
     if args.model:
         fig = model_bench(ng.Corner.from_env())
         for k, v in fig.items():
-            print(f"{k} = {v:.6g}")
+            if np.isfinite(v):
+                print(f"{k} = {v:.6g}")
+            else:
+                print(f"model bench: {k} not measured (no lock, no hop or no oscillation to take it from)",
+                      file=sys.stderr)
         return 0
     standins = {x for x in args.standins.split(",") if x}
     bad = standins - {"dco", "divider", "detector"}

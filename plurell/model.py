@@ -501,7 +501,8 @@ def transfer_bandwidth(params: Params, gear: str, amp_ps: float = 10.0, f_lo: fl
     the point before it are interpolated (|H| in dB against log f). With noise every point is
     first projected to LOCKIN_COARSE; a point within twice its residual of -3 dB, and the two
     points interpolated, are projected on to LOCKIN_RESIDUAL. The residual returned is the
-    larger of the two interpolated points'."""
+    larger of the two interpolated points'. A point whose run slips or loses lock ends the sweep
+    with no bandwidth (nan): a slipping loop has none."""
     n = int(round(per_decade * math.log10(f_hi / f_lo))) + 1
     freqs = np.logspace(math.log10(f_lo), math.log10(f_hi), n)
     target = 1 / math.sqrt(2)
@@ -525,6 +526,9 @@ def transfer_bandwidth(params: Params, gear: str, amp_ps: float = 10.0, f_lo: fl
         if noisy and abs(p.gain - target) < 2 * p.residual:
             p = point(i, p)
         pts.append(p)
+        if p.losses:
+            return Bandwidth(math.nan, p.residual, sum(q.losses for q in pts), freqs[: i + 1],
+                             np.array([q.gain for q in pts]))
         if p.gain < target:
             if i == 0:
                 raise ValueError(f"|H| already below -3 dB at {f_lo / 1e6} MHz")
@@ -1508,7 +1512,7 @@ def run_from_reset(dco, N: int = 16, n_cycles: int = 2000, *, window_ns=(-2.2, 0
                    offset_ps: float = 0.0, noise_ps: float = 0.5, duty: float = 0.5,
                    seed: int = 1, ref_phase_ps=None, writes=None, ramp=None,
                    stop_at_lock: bool = False, record: bool = True, dco_y=None,
-                   hold: int | None = None) -> RunResult:
+                   hold: int | None = None, stop_at_fail: bool = False) -> RunResult:
     """The twin closed around the plant from the release of rst_n, no register written.
 
     N              divide ratio; other than 16 it is written into CTRL.n_sel at cycle 0
@@ -1517,6 +1521,8 @@ def run_from_reset(dco, N: int = 16, n_cycles: int = 2000, *, window_ns=(-2.2, 0
     stop_at_lock   stop at the first cycle that ends in LOCKED
     dco_y          the DCO's fractional frequency, one value a cycle (see Plant)
     hold           stop this many cycles after the first cycle that ends in LOCKED
+    stop_at_fail   once in FAIL with no write to come, fill the rest of the run with FAIL
+                   (FAIL is sticky, the divider held)
     """
     tw = Twin()
     pl = Plant(dco, N, window_ns=window_ns, offset_ps=offset_ps, noise_ps=noise_ps,
@@ -1550,6 +1556,10 @@ def run_from_reset(dco, N: int = 16, n_cycles: int = 2000, *, window_ns=(-2.2, 0
                 break
         if hold is not None and lock_cycle is not None and k >= lock_cycle + hold:
             n = k + 1
+            break
+        if stop_at_fail and tw.state == S_FAIL and not any(c > k for c in wr):
+            if record:
+                st[k + 1:], bd[k + 1:], fn[k + 1:] = S_FAIL, 0, 0
             break
     if record:
         st, bd, fn = st[:n], bd[:n], fn[:n]
@@ -1659,7 +1669,7 @@ def temperature_ramp(cold, hot, N: int = 16, ramp_cycles: int = 937_500, settle:
     n = settle + ramp_cycles
     y = _noise_y(h0, h_flicker, n + 1, (kw.get("seed", 1), N) if noise_seed is None else noise_seed)
     dco = BlendDco(cold, hot)
-    r = run_from_reset(dco, N, n, ramp=(settle, n), dco_y=y, **kw)
+    r = run_from_reset(dco, N, n, ramp=(settle, n), dco_y=y, stop_at_fail=True, **kw)
     start = settle if r.lock_cycle is None else min(r.lock_cycle, settle)
     unlocked = int(np.count_nonzero(~np.isin(r.state[start:], LOCKED_STATES)))
     pe = r.phase_error_ps[settle:]

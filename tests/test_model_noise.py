@@ -1,6 +1,7 @@
 # =============================================================================
 # test_model_noise.py          the DCO's noise in the loop model
 # =============================================================================
+import functools
 import math
 
 import numpy as np
@@ -136,3 +137,84 @@ def _fits():
 
 
 TT_25 = _fits()["tt_25"]
+
+
+# ---- the loop in the DCO's noise, on the committed fits ------------------------------
+# The 15 ms ramp moves the DCO from its -40 C to its 105 C curve by 1/937,500 of the way a
+# cycle; the test ramp keeps that rate per cycle over its first 250,000 cycles (27 % of the way,
+# 4 ms), so it takes a hop at every corner at a quarter of the cost.
+
+FLICKER_CORNER = 100e3
+TEST_RAMP = 250_000
+FULL_RAMP = 937_500
+SEEDS = range(4)
+PLANT = {"window_ns": (-0.6, 0.6), "offset_ps": 6.0, "noise_ps": 0.3}
+
+
+def _curve(name):
+    f = _fits()[name]
+    return M.LadderDco(f["f_mhz"], f["band_step"])
+
+
+@functools.lru_cache(maxsize=None)
+def loop_in_noise(sigma_w: float) -> dict:
+    """Worst lock time (a loss within the hold counts as no lock), the test ramp at every corner
+    and half-period reference jumps of both signs at each corner's temperature."""
+    h0 = M.h0_from_sigma_w(sigma_w)
+    noise = {"h0": h0, "h_flicker": FLICKER_CORNER * h0}
+    out = {"lock_us": 0.0, "lock_losses": 0, "ramp_unlocked": 0, "ramp_hops": [], "ramp_ps": 0.0,
+           "relock_us": 0.0}
+    for name in _fits():
+        for N in (14, 16, 18):
+            for seed in SEEDS:
+                r = M.lock_run(_curve(name), N, seed, **noise, **PLANT)
+                out["lock_losses"] += r.lost
+                out["lock_us"] = max(out["lock_us"], math.inf if r.lock_time_us is None
+                                     else r.lock_time_us)
+    for corner in ("tt", "ss", "ff"):
+        cold = _curve(f"{corner}_m40")
+        hot = M.BlendDco(cold, _curve(f"{corner}_105"), TEST_RAMP / FULL_RAMP)
+        r = M.temperature_ramp(cold, hot, 16, TEST_RAMP, 2500, seed=1, **noise, **PLANT)
+        out["ramp_unlocked"] += r.unlocked_cycles
+        out["ramp_hops"].append(r.hops)
+        out["ramp_ps"] = max(out["ramp_ps"], r.phase_error_ps)
+    for name in ("tt_25", "ss_105", "ff_m40"):
+        for sign in (1, -1):
+            for seed in SEEDS:
+                r = M.relock_run(_curve(name), 16, seed, sign * 8000.0, **noise, **PLANT)
+                out["relock_us"] = max(out["relock_us"], math.inf if r.relock_us is None
+                                       else r.relock_us)
+    return out
+
+
+def test_quiet_dco_holds_lock_time():
+    fig = loop_in_noise(2.8)
+    assert fig["lock_us"] <= 20.0 and fig["lock_losses"] == 0, fig
+
+
+def test_quiet_dco_relocks_within_20_us():
+    fig = loop_in_noise(2.8)
+    assert fig["relock_us"] <= 20.0, fig
+
+
+@pytest.mark.xfail(strict=True, reason="F190: at sigma_w 2.8 ps with a 100 kHz flicker corner "
+                   "the tracking gear (KP_TRK 180, 0.7 ps a cycle) lets the phase error reach "
+                   "over 100 ps in the ramp, and the full 15 ms ramp at tt loses lock once")
+def test_quiet_dco_holds_the_ramp():
+    fig = loop_in_noise(2.8)
+    assert fig["ramp_unlocked"] == 0 and min(fig["ramp_hops"]) >= 1, fig
+    assert fig["ramp_ps"] <= 100.0, fig
+
+
+@pytest.mark.xfail(strict=True, reason="R18, R19: today's DCO moves about 16 ps in a reference "
+                   "cycle against the tracking gear's 0.7 ps, so the loop slips and searches again")
+@pytest.mark.parametrize("row", ["lock_time", "ramp", "relock"])
+def test_todays_dco_noise_misses(row):
+    fig = loop_in_noise(17.5)
+    if row == "lock_time":
+        assert fig["lock_us"] <= 20.0 and fig["lock_losses"] == 0, fig
+    elif row == "ramp":
+        assert fig["ramp_unlocked"] == 0 and min(fig["ramp_hops"]) >= 1, fig
+        assert fig["ramp_ps"] <= 100.0, fig
+    else:
+        assert fig["relock_us"] <= 20.0, fig
