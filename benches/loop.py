@@ -58,6 +58,7 @@ import dataclasses
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -483,19 +484,34 @@ def measure_blocks(c: ng.Corner) -> tuple[dict, float]:
     def apart(name: str) -> ng.Corner:
         return dataclasses.replace(c, run_dir=c.run_dir / name)
 
-    # longest first: at most ng.SIDE_BY_SIDE simulations run at a time, each in its own folder
-    calls = [lambda: measure_noise(apart("noise")),
-             lambda: tuning.measure_tuning(apart("tuning_-40"), "tuning_-40", temp=TEMPS[0], checks=False)]
+    # Every measurement starts at once, longest first, each in its own folder; ngspice's own limit
+    # lets SIDE_BY_SIDE runs go at a time. The droop's reads wait for both tuning curves.
+    curves, done = {}, {t: threading.Event() for t in TEMPS}
+
+    def curve_at(temp: float):
+        name = f"tuning_{temp:+.0f}"
+        try:
+            curves[temp] = tuning.measure_tuning(apart(name), name, temp=temp, checks=False)
+            return curves[temp]
+        finally:
+            done[temp].set()
+
+    def supply():
+        for e in done.values():
+            e.wait()
+        if len(curves) != len(TEMPS):
+            raise ng.SimulationError("the droop's reads have no tuning curve to take the 1.0 GHz code from")
+        return supply_steps({"curves": curves, "corner": c})
+
+    calls = [lambda: measure_noise(apart("noise")), lambda: curve_at(TEMPS[0])]
     calls += [lambda n=n: blocks.measure_window(c, n) for n in blocks.RATIOS]
-    calls += [lambda: tuning.measure_tuning(apart("tuning_+105"), "tuning_+105", temp=TEMPS[1], checks=False),
-              lambda: blocks.measure_ladder(apart("ladder")),
-              lambda: blocks.measure_detector(apart("detector"))]
-    noise, cold, w14, w16, w18, hot, (ladder, lt), (det, dt) = ng.together(calls)
+    calls += [lambda: curve_at(TEMPS[1]), lambda: blocks.measure_ladder(apart("ladder")),
+              lambda: blocks.measure_detector(apart("detector")), supply]
+    noise, cold, w14, w16, w18, hot, (ladder, lt), (det, dt), (steps, st) = ng.together(calls, len(calls))
     windows = {n: w for n, (w, _) in zip(blocks.RATIOS, (w14, w16, w18))}
-    cpu = noise.cpu_s + cold.cpu_s + hot.cpu_s + lt + dt + sum(t for _, t in (w14, w16, w18))
-    curves = {TEMPS[0]: cold, TEMPS[1]: hot}
-    return {"curves": curves, "ladder": ladder, "detector": det, "windows": windows, "noise": noise,
-            "corner": c}, cpu
+    cpu = noise.cpu_s + cold.cpu_s + hot.cpu_s + lt + dt + st + sum(t for _, t in (w14, w16, w18))
+    return {"curves": {TEMPS[0]: cold, TEMPS[1]: hot}, "ladder": ladder, "detector": det,
+            "windows": windows, "noise": noise, "supply": steps, "corner": c}, cpu
 
 
 def plant_args(meas: dict, ratio: int) -> dict:
@@ -692,27 +708,27 @@ def supply_steps(meas: dict) -> tuple[dict[str, float], float]:
     code = int(round(code))
     d = c.run_dir / "supply"
     reads, cpu = {}, 0.0
+    supplies = {"vdd": c.vdd, "down": c.vdd * (1 - SUPPLY_STEP), "up": c.vdd * (1 + SUPPLY_STEP)}
 
-    def read(tag: str, v: float, f_est: float) -> None:
+    def read_all(f_est: float) -> None:
         nonlocal cpu
-        log, t = ng.run(supply_read_deck(c, v, band, code, f_est), f"supply_{tag}", d)
-        reads[tag] = parse_supply_read(log)
-        cpu += t
+        runs = ng.together([lambda v=v, tag=tag: ng.run(supply_read_deck(c, v, band, code, f_est),
+                                                         f"supply_{tag}_{band}_{code}", d)
+                            for tag, v in supplies.items()])
+        for tag, (log, t) in zip(supplies, runs):
+            reads[tag] = parse_supply_read(log)
+            cpu += t
 
     # the curve at 25 C is a blend of the two ends, so its 1.0 GHz code may miss by a few %
-    read("first", c.vdd, curve.f_hz(band, code))
-    f_first = reads["first"][0]
+    read_all(curve.f_hz(band, code))
+    f_first = reads["vdd"][0]
     if abs(f_first / F_TARGET - 1) > SUPPLY_MISS:
         lsb, _ = loopfit.linearise(curve, band, code)
         pos = model.BAND_STEP * band + code + (F_TARGET - f_first) / lsb
         band = int(np.clip(round((pos - 512) / model.BAND_STEP), 0, 31))
         code = int(np.clip(round(pos - model.BAND_STEP * band), 0, 1023))
-        read("vdd", c.vdd, F_TARGET)
-    else:
-        reads["vdd"] = reads["first"]
+        read_all(F_TARGET)
     f0 = reads["vdd"][0]
-    for tag, v in (("down", c.vdd * (1 - SUPPLY_STEP)), ("up", c.vdd * (1 + SUPPLY_STEP))):
-        read(tag, v, f0)
     return {"droop_band": band, "droop_code": code, "droop_f_mhz": f0 / 1e6,
             "droop_step_down_pct": (reads["down"][0] / f0 - 1) * 100,
             "droop_step_up_pct": (reads["up"][0] / f0 - 1) * 100,
@@ -720,12 +736,12 @@ def supply_steps(meas: dict) -> tuple[dict[str, float], float]:
             "droop_settle_pct": max(x[1] for x in reads.values())}, cpu
 
 
-def droop_figures(meas: dict) -> tuple[dict[str, float], float]:
+def droop_figures(meas: dict) -> dict[str, float]:
     """A 5% supply change in 100 ns, down and up, applied to the locked loop as the DCO's measured
     frequency step in a 100 ns ramp, in the DCO's noise, at both temperature ends and EVENT_SEEDS
     start phases (each its own restart phases, noise series and start of the ramp within the
     reference cycle); the worst of each direction."""
-    fig, cpu = supply_steps(meas)
+    fig = dict(meas["supply"])
     for direction in ("down", "up"):
         step = fig[f"droop_step_{direction}_pct"] / 100
         unlocked, phase = 0, 0.0
@@ -739,7 +755,7 @@ def droop_figures(meas: dict) -> tuple[dict[str, float], float]:
         fig[f"droop_{direction}_phase_ps"] = phase
     fig["droop_unlocked_cycles"] = max(fig["droop_down_unlocked_cycles"], fig["droop_up_unlocked_cycles"])
     fig["droop_phase_ps"] = max(fig["droop_down_phase_ps"], fig["droop_up_phase_ps"])
-    return fig, cpu
+    return fig
 
 
 def relock_figures(meas: dict) -> dict[str, float]:
@@ -805,13 +821,13 @@ def _model_task(name: str):
     return out, time.process_time() - t0
 
 
-def run_model(meas: dict) -> tuple[dict, float, float]:
-    """Every model figure, the runs MODEL_WORKERS at a time (longest first); returns the figures,
-    the model's CPU seconds and the droop reads' SPICE CPU seconds."""
+def run_model(meas: dict) -> tuple[dict, float]:
+    """Every model figure, the runs MODEL_WORKERS at a time (longest first); returns the figures
+    and the model's CPU seconds."""
     import multiprocessing
     from concurrent.futures import ProcessPoolExecutor
 
-    tasks = ["droop", "ramp16", "ramp14", "relock", "lock"]
+    tasks = ["ramp16", "ramp14", "droop", "relock", "lock"]
     tasks += [f"bw{t}/{n}" for t in TEMPS for n in blocks.RATIOS]
     _MEAS.clear()
     _MEAS.update(meas)
@@ -822,8 +838,7 @@ def run_model(meas: dict) -> tuple[dict, float, float]:
     for ratio in (16, 14):
         f, hops[ratio] = done[f"ramp{ratio}"][0]
         fig.update(f)
-    droop, cpu_spice = done["droop"][0]
-    fig.update(droop)
+    fig.update(done["droop"][0])
     fig.update(done["relock"][0])
     fig.update(done["lock"][0])
     fig.update(bandwidth_figures([done[f"bw{t}/{n}"][0] for t in TEMPS for n in blocks.RATIOS]))
@@ -831,7 +846,7 @@ def run_model(meas: dict) -> tuple[dict, float, float]:
     for ratio in (16, 14):
         print(f"# ramp at N {ratio}, largest excursion of each hop (ps): "
               + " ".join(f"{x:.1f}" for x in hops[ratio]))
-    return fig, cpu, cpu_spice
+    return fig, cpu
 
 
 def model_bench(c: ng.Corner) -> dict[str, float]:
@@ -860,9 +875,9 @@ def model_bench(c: ng.Corner) -> dict[str, float]:
     meas, cpu_spice = measure_blocks(c)
     fig = block_figures(meas)
     fig.update(ladder_figures(meas))
-    model_fig, cpu_model, cpu_reads = run_model(meas)
+    model_fig, cpu_model = run_model(meas)
     fig.update(model_fig)
-    fig["cpu_spice_s"] = cpu_spice + cpu_reads
+    fig["cpu_spice_s"] = cpu_spice
     fig["cpu_model_s"] = cpu_model
     fig["wall_s"] = time.time() - t0
     return fig

@@ -1411,3 +1411,52 @@ F175. The logic bench applied a negative reference step one cycle late
    known answer) and drops the divided edges it had made after it, which the RTL had not been
    given yet; a step to before the last falling edge raises. The half-period jump cases of
    both signs relock in 199 to 214 cycles, and seed 10 agrees with the twin cycle for cycle.
+
+Loop model in the DCO's noise
+-----------------------------
+
+F190. The quiet DCO's target does not hold the temperature ramp
+   *Symptom*: with the DCO's noise in the plant at the target of the quiet DCO (sigma_w 2.8 ps
+   a reference cycle, flicker corner 100 kHz), lock time and relock hold on every committed fit
+   (19.6 us and 12.1 us), but the 4 ms test ramp reaches 127 ps of phase error (limit 100 ps),
+   and the full 15 ms ramp on the tt fits loses `locked` 66 times (17,666 cycles) at N = 16 and
+   28 times at ff, N = 14, from about two thirds of the ramp on. At sigma_w 1.5 ps it still
+   loses it 23 times; with no noise it holds (0 cycles, 12 hops, 55.5 ps). Scratch runs of
+   model.temperature_ramp on tests/cases/dco_fits.toml, seed 1, on the merge of the relock
+   change. *Cause*: the tracking gear corrects 0.7 ps a cycle against a random walk of 2.8 ps a
+   cycle, so the phase strays by hundreds of ps and takes hundreds of cycles to come back. Runs
+   of 256 equal decisions then double ki, and the integral overshoots into a slow oscillation of
+   600 to 800 cycles that grows to 1 to 2.5 ns until 512 equal decisions flag a loss; the relock
+   from the held code locks again within about 200 to 400 cycles, and the same repeats. Before
+   the relock change the first such loss searched once and held after it. With KP_TRK written
+   to 360 the test ramp stays within 45 to 53 ps (two seeds), but the noiseless tracking
+   bandwidth is then above 1.5 MHz. *Fix*: none in the model bench. The tracking gear's gains
+   and the LONG_RUN rule must be chosen on the bandwidth measured in the DCO's own noise (at
+   2.8 ps the tracking gear's -3 dB falls from 1.29 to 0.73 MHz, the acquisition gear's from
+   5.16 to 4.47 MHz, params_for(16000)), or the DCO must be quieter than 2.8 ps. The model test
+   test_quiet_dco_holds_the_ramp stays a listed miss.
+
+F191. Model bench: bandwidth sweeps of a slipping loop took 14 CPU-minutes
+   *Symptom*: the first model run in the DCO's noise (scratch, tt fits, sigma_w 15.5 ps) took 14.5
+   CPU-minutes and then stopped on an index error. *Cause*: the jitter transfer's projection
+   doubled its length up to 256 times at every point of the acquisition gear, whose runs watch
+   slips only, because the noise never let the residual fall; a slip also left fewer divided
+   edges than reference cycles to project. *Fix*: the projection grows to at most 16,384 cycles
+   for a point plainly above or below -3 dB and 131,072 cycles for the two points interpolated;
+   a run that slips or loses a divided edge counts as a loss and ends the sweep with no
+   bandwidth, so the row fails. The same case takes 42 CPU-s.
+
+F192. Model bench: the droop's 1.0 GHz code at 25 C missed by 2.6 %
+   *Symptom*: the settled read at the 1.0 GHz code of the typical corner ran at 973.6 MHz
+   (``signoff sim signoff/plurell.toml model --corner tt``, build/m_tt1). *Cause*: the code comes
+   from the tuning curves at -40 and 105 C blended linearly in temperature, and the DCO's drift
+   is not linear in temperature. *Fix*: when the first read misses 1.0 GHz by more than 0.5 % the
+   code is corrected once by the curve's local fine step and read again; the reads moved from
+   80 ns to 50 ns after the kick (the 40 ns and 80 ns reads agreed within 0.015 %).
+
+F193. Model bench: a corner where no seed locks stopped the whole bench
+   *Symptom*: with the relock change merged, the bandwidth case at N = 14, 105 C raised "no seed
+   locks" and the bench exited without any figure (scratch, tt fits, sigma_w 16.4 ps).
+   *Cause*: the bandwidths take the logic's P0 from a lock from reset, and in this noise no
+   seed reached one. *Fix*: that case gives no bandwidth, so bandwidth_acquisition and
+   bandwidth_tracking are left out and fail, and every other figure is printed.
