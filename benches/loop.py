@@ -459,13 +459,23 @@ READ_PERIODS = 6
 MODEL_WORKERS = 3        # model runs side by side, each in its own process
 
 
-def measure_noise(c: ng.Corner):
-    """The DCO's frequency noise at this corner's temperature near 1.0 GHz (white and flicker FM)."""
+def measure_noise(c: ng.Corner, code_from=None):
+    """The DCO's frequency noise at this corner's temperature near 1.0 GHz (white and flicker FM).
+    Where the measurement's own probe finds no code near 1.0 GHz, it is made again at the code
+    that code_from() gives (band, code), if given."""
     try:
         from plurell import dco_noise
     except ImportError as exc:
         raise ng.SimulationError(f"the DCO's noise measurement is missing: {exc}") from exc
-    noise = dco_noise.measure(c)
+    try:
+        noise = dco_noise.measure(c)
+    except ng.SimulationError as exc:
+        if code_from is None:
+            raise
+        band, code = code_from()
+        print(f"model bench: the noise probe failed ({exc}); measured again at band {band}, code {code}",
+              file=sys.stderr)
+        noise = dco_noise.measure(c, band, code)
     for name in ("h0", "h_flicker"):
         x = getattr(noise, name)
         if not (np.isfinite(x) and x >= 0):
@@ -496,14 +506,21 @@ def measure_blocks(c: ng.Corner) -> tuple[dict, float]:
         finally:
             done[temp].set()
 
-    def supply():
+    def both_curves() -> dict:
         for e in done.values():
             e.wait()
         if len(curves) != len(TEMPS):
-            raise ng.SimulationError("the droop's reads have no tuning curve to take the 1.0 GHz code from")
-        return supply_steps({"curves": curves, "corner": c})
+            raise ng.SimulationError("no tuning curve to take the 1.0 GHz code from")
+        return {"curves": curves, "corner": c}
 
-    calls = [lambda: measure_noise(apart("noise")), lambda: curve_at(TEMPS[0])]
+    def code_1g() -> tuple[int, int]:
+        band, code = loopfit.lock_point(corner_curve(both_curves()), N_DIV)
+        return band, int(round(code))
+
+    def supply():
+        return supply_steps(both_curves())
+
+    calls = [lambda: measure_noise(apart("noise"), code_1g), lambda: curve_at(TEMPS[0])]
     calls += [lambda n=n: blocks.measure_window(c, n) for n in blocks.RATIOS]
     calls += [lambda: curve_at(TEMPS[1]), lambda: blocks.measure_ladder(apart("ladder")),
               lambda: blocks.measure_detector(apart("detector")), supply]

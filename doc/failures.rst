@@ -1460,3 +1460,12 @@ F193. Model bench: a corner where no seed locks stopped the whole bench
    *Cause*: the bandwidths take the logic's P0 from a lock from reset, and in this noise no
    seed reached one. *Fix*: that case gives no bandwidth, so bandwidth_acquisition and
    bandwidth_tracking are left out and fail, and every other figure is printed.
+
+F194. Model bench at ff: the noise measurement's probe found no code near 1.0 GHz
+   *Symptom*: the model bench exited with "no code near 1.0 GHz: 1193.9 MHz at band 5, code 351"
+   at ff (``signoff sim signoff/plurell.toml model --corner ff``), so every model row was not
+   measured. *Cause*: plurell.dco_noise.measure takes the code from a short probe of two points
+   and corrects it once; at ff, -40 C the ladder bends more than the probe's straight line.
+   *Fix*: where the probe fails, the model bench measures the noise again at the 1.0 GHz code of
+   the corner's own tuning curve (at ff and ss the measured end, at tt the blend of both), once
+   both curves are in. The probe itself is left as it is.
