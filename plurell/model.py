@@ -1776,12 +1776,14 @@ def relock_run(dco, N: int, seed: int, jump_ps: float, *, h0: float = 0.0,
 
 
 def bandwidths_from_reset(dco, N: int = 16, offset_ps: float = 0.0, noise_ps: float = 0.5,
-                          seed: int = 1) -> tuple[float, float]:
+                          seed: int = 1, h0: float = 0.0,
+                          h_flicker: float = 0.0) -> tuple[float, float]:
     """(bw_acq_mhz, bw_track_mhz) of the jitter transfer (10 ps peak) at the lock point the
     logic finds from reset, with the gain normalisation it measured (P0 register) against the
-    curve's true local slope."""
+    curve's true local slope, in the DCO's noise (h0, h_flicker); nan for a loop that slips."""
+    y = _noise_y(h0, h_flicker, 2 * FAIL_BOUND_CYCLES + 2, (seed, N))
     r = run_from_reset(dco, N, 2 * FAIL_BOUND_CYCLES, offset_ps=offset_ps, noise_ps=noise_ps,
-                       seed=seed, stop_at_lock=True, record=False)
+                       seed=seed, stop_at_lock=True, record=False, dco_y=y)
     if r.lock_cycle is None or r.fail:
         raise ValueError("no lock from reset")
     tw = r.twin
@@ -1790,4 +1792,5 @@ def bandwidths_from_reset(dco, N: int = 16, offset_ps: float = 0.0, noise_ps: fl
     p_true = f / (dco.f_hz(0, pos + 0.5) - dco.f_hz(0, pos - 0.5))
     prm = Params(N=N, lsb_hz=f / p_true, P0=p_true - pos, P0_reg=tw.p0, offset_ps=offset_ps,
                  noise_ps=noise_ps, seed=seed)
-    return jitter_transfer_bw_mhz(prm, "acq"), jitter_transfer_bw_mhz(prm, "trk")
+    return tuple(transfer_bandwidth(prm, gear, h0=h0, h_flicker=h_flicker, seed=[seed, N, g]).mhz
+                 for g, gear in enumerate(("acq", "trk")))
