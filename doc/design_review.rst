@@ -221,3 +221,125 @@ commit that carries this table gives the figures of record in ``build/signoff/pl
        One node, vcmp, still biases the DAC's units, the band cells and the replica's target.
      - ``bias`` bench rows ``bias_drift`` (12 to 40%) and ``bias_supply`` (0.026 / 0.029 / 0.024 at tt /
        ss / ff).
+
+Review of the self-calibrating loop as built
+--------------------------------------------
+
+The self-calibrating loop, as it landed, was reviewed by readers who had no part in it. One read the
+netlists, logic, model and benches and ran the logic's twin in a copy; a second worked the jitter estimate
+alone with reduced ``.noise`` decks and the loop model on scaled spectra. Rows R18 to R26 are their
+findings. R19, the DCO's noise itself, is mended by the quiet DCO that follows, so the rows that it blocks
+stand in ``signoff/pending`` with their figures. The figures in the last column name their bench and
+source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run that covers it
+   * - R18
+     - The lock, ramp and bandwidth rows were computed on a DCO with no noise, while the jitter bench put
+       its random walk at about 16 ps over one reference cycle against the tracking gear's 0.7 ps step.
+     - makes lock_time, the ramp rows and both bandwidths untrue; with R19 blocks them
+     - The model bench measures the DCO's white and flicker FM at its own corner (``plurell/dco_noise.py``:
+       a shorter form of the jitter bench's kicks and ``.noise``, 121 to 165 CPU-s, within 0.52 dB of the
+       full method at tt) and the plant runs the DCO at f (1 + y_k) on a seeded series of both. Every loop
+       row runs in it; a run that loses lock within 2048 cycles of its first lock counts as not locked,
+       and each figure prints its loss count. sigma_w 16.4, 9.2 and 20.7 ps at tt, ss and ff: every loop
+       row misses (``signoff/pending``) until the quiet DCO.
+     - ``model`` bench at tt, ss and ff (sigma_w_ps, flicker_corner_khz, lock_losses, bw_losses);
+       ``tests/test_model_noise.py``: the series' known answers, the misses at 17.5 ps kept as listed
+       cases, lock time and relock held at 2.8 ps; the jitter bench's row ``dco_noise_agreement``
+       (at most 2 dB).
+   * - R19
+     - The DCO is about 20 dB too noisy for a bang-bang loop with a 1.5 MHz tracking gear: -75.4 dBc/Hz at
+       1 MHz, sigma_w 15.5 ps at tt, with the replica loop's white floor first, then the op-amp, the
+       ring's own thermal noise and the DAC and bias.
+     - blocks jitter, and through R18 lock_time, the ramp rows, both bandwidths, relock and droop
+     - None in this landing. The quiet DCO of plan revision 4 (form A or form B, chosen by estimate) is
+       the next piece of work; every row it blocks stands in ``signoff/pending`` with its figure.
+     - ``jitter`` bench at tt (sigma_w_ps, flicker_corner_khz, loss events); ``model`` bench at every
+       corner.
+   * - R20
+     - A warm start could hang: a warm PHASE_ACQ had no slip, rail or FAIL exit and warm was a level, so a
+       warm start followed by an n_sel change sat 9000 cycles in PHASE_ACQ, unlocked, with no FAIL. Run A
+       of the loop bench forced warm, so CAL_HOP never ran on the transistor detector.
+     - a register path leaves the chip unlocked with no report; lock rows tested only the warm rules
+     - CTRL.warm is one-shot: it clears on entry to PHASE_ACQ, and a restart or an n_sel change cancels a
+       pending one. PHASE_ACQ keeps the same exits however it was entered, with a 511-cycle time-out.
+       Run A starts at the cold entry to PHASE_ACQ, and a bench line of the cosim wrapper shows CAL_HOP.
+     - ``tests/test_sequencer.py::test_warm_start_then_n_sel_change_reaches_lock``,
+       ``::test_warm_is_one_shot_and_restart_clears_a_pending_one``,
+       ``::test_warm_start_from_a_preset_one_band_off``; logic bench cases ``warm_start_band_off`` and
+       ``warm_start_then_n_change``; a mutant of the one-shot warm. ``loop`` bench rows
+       ``loop_cal_hop`` (tt: CAL_HOP from 3.07 to 4.86 us) and ``loop_cal_hop_path`` (every corner: run A
+       calibrates where the twin does; at ss and ff the lock point lies in the skip window, F203).
+   * - R21
+     - The tracking gear cannot follow a 5 % supply droop in 100 ns (about 0.5 % of DCO frequency against
+       44 ppm a cycle of correction), and a half-period reference jump relocked 19 to 22 us after the jump
+       through a full search.
+     - a chip that slips on every droop; relock beyond 20 us
+     - Relock: a loss in LOCKED, or a slip or time-out in HOP or CAL_HOP, returns to PHASE_ACQ at the band
+       and code held, with the divider held for two cycles and restarted (F171); only a failed
+       re-acquisition searches. Droop: the model bench reads the DCO's settled step for 5 % of the supply
+       (-0.49/+0.43 % at tt, -0.61/+0.54 % at ss, -0.35/+0.36 % at ff) and applies it over 100 ns, both
+       ways. No gear shift is built: the quiet DCO's own droop response decides whether one is needed
+       (R30).
+     - ``tests/test_sequencer.py::test_half_period_jump_relocks_within_20_us_without_a_search`` (at most
+       15.5 us over seven fits, three ratios, both signs and 16 start phases, model); logic bench
+       ``phase_jump_half_period`` (both signs); ``model`` bench rows ``relock_us`` and
+       ``droop_unlocked`` (missed in today's noise, pending); ``tests/test_model_noise.py``: relock
+       within 12.1 us at sigma_w 2.8 ps.
+   * - R22
+     - The drift hop's boost ran at a fixed lock position (p 16384, 8192, 4096): at N = 14 on the ff, -40 C
+       fit the first hop sits near p = 6000, its proportional step is 11.9 LSB, and the phase swings to
+       94.5 ps.
+     - temp_ramp_phase_error at the low end of the range, no margin
+     - The boost is 10 x kp and 16 x ki of the acquisition gear at the measured lock position, then half
+       and a quarter of it, eight cycles each.
+     - ``tests/test_sequencer.py::test_drift_hops_at_ff_m40_n14_stay_within_the_hop_budget`` (worst hop
+       59.1 ps of 60, noise-free, model); ``model`` bench row ``hop_excursion`` (N = 14 and 16 ramps,
+       every corner; no hop in today's noise, pending); logic bench ``hop_offset_wrong`` (80 ps).
+   * - R23
+     - With the reference stopped for 10 us the logic held ``locked`` high while the DCO ran free.
+     - the link is told the clock is locked while it is not
+     - A watchdog on div_clk, reset with the divider, gates the ``locked`` pin low after 16 divided cycles
+       with no reference edge (REF_WATCH_CYCLES); the first reference edge after the outage sets the
+       sticky REF_LOST (STATUS bit 7, write 1 to clear) and restarts the interrupted step: a running loop
+       relocks, a probe is taken again.
+     - logic bench ``reference_stopped`` (``locked`` falls 14 divided cycles after the last edge, relock
+       228 cycles after the return, beside the twin), which prints ``watchdog_bound_cycles`` from the
+       RTL; ``tests/test_sequencer.py::test_reference_gap_relocks_a_running_loop_and_retakes_a_probe``;
+       the reset test holds div_clk idle.
+   * - R24
+     - The static phase error was judged in two halves, run A's mean skew apart from the detector's
+       mismatch samples.
+     - the binding figure was never formed
+     - The loop bench runs the detector's nominal offset and its 20 mismatch samples (the detector bench's
+       own seeds, read back equal at tt) beside runs A and B, and prints the mean skew plus the worst
+       sample's departure from the nominal offset (run A's skew already holds the nominal detector), with
+       every part.
+     - ``loop`` bench row ``static_phase_error``: +7.02 ps at tt, -11.56 at ss, -17.19 at ff
+       (schematic, commit 07c25fa); ``tests/test_loop_bench.py::test_mismatch_figures``.
+   * - R25
+     - Misses at the corners' crossings (doc/crossings.rst, Table 14) stood outside the pending list.
+     - unmet figures outside the one list
+     - Every miss is a row of ``signoff/pending`` with its figure. They are mended by the quiet DCO, on
+       which ``make crossings`` runs again.
+     - ``signoff/pending`` (keys ``plurell-crossings:...``).
+   * - R26
+     - The jitter figure was one draw from an overloaded loop: three seeds gave 251.9, 234.4 and 219.9 ps
+       with 960, 3235 and 2852 losses of lock; the reference-cycle jitter integrated from 1 kHz; the
+       shares came from runs that lost lock.
+     - a binding figure that cannot be compared between designs
+     - Three seeds, the worst printed; the loss events of all three judged by the row
+       ``jitter_loss_events`` (at most 0); shares only from seeds that kept lock (none today, and the
+       bench says so); sigma_w and the flicker corner from a fit of white plus flicker FM over 100 kHz to
+       31.25 MHz (15.5 ps, 838 kHz at tt). doc/jitter.rst and F121 to F123 corrected: the floor above
+       about 0.9 MHz is white, and the replica's relative current noise reaches f with an exponent near
+       1.4.
+     - ``jitter`` bench at tt (estimate, schematic); ``tests/test_dco_noise.py``.
