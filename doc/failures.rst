@@ -1571,3 +1571,58 @@ F194. Model bench at ff: the noise measurement's probe found no code near 1.0 GH
    *Fix*: where the probe fails, the model bench measures the noise again at the 1.0 GHz code of
    the corner's own tuning curve (at ff and ss the measured end, at tt the blend of both), once
    both curves are in. The probe itself is left as it is.
+
+F195. No reset value of the tracking gear holds the ramp in the quiet DCO's noise
+   *Symptom*: the gains of the tracking gear were searched in the twin for a set that holds the
+   4 ms test ramp at sigma_w 2.8 ps (0 unlocked cycles, a hop, at most 100 ps at tt, ss and ff,
+   N = 16) with the tracking bandwidth at most 1.5 MHz from reset. None was found. The table
+   gives the worst test ramp over the three corners, the full 15 ms ramp (falls of `locked` and
+   unlocked cycles), and the worst tracking bandwidth over tt_25, ss_105 and ff_m40 at N = 14,
+   16 and 18.
+
+   ========================  ============  =============  ============  =======================
+   KP_TRK, KI_TRK, run       test ramp     15 ms, tt 16   15 ms, ff 14  bw_track 0 / 1.5 / 2.8
+   ========================  ============  =============  ============  =======================
+   180, 11, 256 (reset)      127.0 ps      49, 13,166     36, 8,696     1.34 / 1.09 / 0.77 MHz
+   180, 11, 512              127.0 ps      23, 6,235      31, 7,422     1.34 MHz at 0
+   190, 11, 512              not run       19, 5,383      18, 4,596     1.40 MHz at 0
+   200, 11, 256              125.3 ps      6, 2,439       27, 6,822     1.48 / 1.21 / 0.86 MHz
+   200, 11, 512              125.3 ps      70, 17,536     22, 5,164     1.48 MHz at 0
+   180, 6, 256               127.0 ps      not run        not run       not run
+   180 to 200, 22, 256       99.5 to       not run        not run       1.60 to 1.69 MHz at 0
+                             120.5 ps
+   150 to 200, 16 to 22      125.3 to      not run        not run       1.47 to 1.56 MHz at 0
+   (six sets), 256           187.4 ps
+   180 to 200, 33 and 44     108.1 to      not run        not run       1.77 to 2.06 MHz at 0
+   (five sets), 256          127.3 ps
+   180 and 200, 11, 128      125.3 to      not run        not run       as at 256
+                             127.0 ps
+   180 and 200, 11, 64       244 to 2,488  not run        not run       as at 256
+                             ps, 0 to 9
+                             losses
+   180 and 200, 11, 32       250 to 426    not run        not run       as at 256
+                             ps
+   360, 11, 256              84.1 ps       3, 854         3, 902        2.49 MHz at 0
+   ========================  ============  =============  ============  =======================
+
+   The run threshold of 512 leaves ki never doubled, because the loss rule fires at the same
+   count. Every test ramp that kept `locked` took one hop at each corner. With KP_TRK at 200 and
+   KI_TRK at 11 the 200 ps step recovers in 3.17 to 3.38 us with at most 142 equal decisions
+   and no loss (model.phase_step, p = 8000 to 32000), and the acquisition gear is untouched
+   (4.34 to 5.25 MHz over the same cases and noise). At tt the test ramp with that set reads
+   111.6 and 98.3 ps with noise seeds 2 and 3. *Cause*: from reset the logic measures a lock
+   position near 6,600 at tt, N = 16, so KP_TRK 180 gives kp = 18 and any KI_TRK below 20 gives
+   the floor ki = 1 (Q.6), so 6 and 11 give the same run. The integral then outweighs kp after
+   about 18 cycles of equal decisions. The white FM holds the phase off zero for 70 to 100
+   cycles at a time, which walks the fine code 1.5 to 2 LSB away, and the phase then
+   overshoots by 170 ps in 60 cycles (cycle 88,311 of the tt test ramp, 127 ps). A larger kp
+   narrows that ratio, but the 1.5 MHz bound at sigma_w 0 caps KP_TRK near 200, and KI_TRK
+   cannot go under one LSB of the integral. An earlier doubling of ki (64 or 32) makes the
+   overshoot worse. At this commit the reset gains lose `locked` 49 times at tt, not the 66 of
+   F190, and KP_TRK 360 reaches 84 ps, not 53 ps. *Fix*: none among the reset values or the
+   long-run rule. The ramp in this noise needs a finer ki than one LSB of Q.6 at the lock
+   positions of the committed fits, a loop filter that stops the integral's overshoot, or a
+   DCO quieter than 2.8 ps. Scratch runs of model.temperature_ramp, bandwidths_from_reset and
+   phase_step on tests/cases/dco_fits.toml, plant and noise as tests/test_model_noise.py
+   (100 kHz flicker corner, noise seed 1), with the constants set in the model at commit
+   384c7d7. The 2.8 ps ramp test stays a listed miss.
