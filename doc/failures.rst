@@ -1345,6 +1345,9 @@ F159. Detector noise estimate hangs on the state of the second saff's latch
    *Fix*: a nodeset pins the latch to q = 1, the larger estimate, at every corner (commit 6bd9ecc:
    0.2133, 0.3735 and 0.1377 ps). Over 20 samples at tt every estimate is at least the old one.
 
+Logic: warm start, relock and the reference watchdog
+----------------------------------------------------
+
 F170. A warm start can hold PHASE_ACQ with no exit
    *Symptom*: on the twin at tt (tt_25 fit), a warm start at the N = 16 lock point, then CTRL
    written with n_sel = 18 and warm kept, stays 9000 cycles in PHASE_ACQ with `locked` low and
@@ -1463,57 +1466,6 @@ F182. Fewer kicks: the tail's ISF from four kicks over a whole cycle
    thermal within 0.64 dB, the total within 0.11 dB, 121 CPU-s (scratch, commit 6b912de). The jitter
    bench keeps its plan, so its figures stand.
 
-F200. Run A of the loop bench ran only the warm rules
-   *Symptom*: the cosim wrapper's preset held CTRL.warm at 1, so run A's PHASE_ACQ went to LOCKED on
-   lock with no slip or rail exit and no calibration hop, and CAL_HOP never ran on the transistor
-   detector (loop bench, every corner, up to commit 70435d6). *Cause*: the preset was written for the
-   warm start's register path. *Fix*: run A is preset at the cold entry to PHASE_ACQ (START_COLD in
-   the run's warm.svh: warm held 0, with the band, integral and P0 that the twin measured from reset),
-   and the wrapper brings out a bench line, cal_hop, high while the sequencer is in CAL_HOP. The bench
-   prints cal_hop_seen (CAL_HOP entered and left before the step) and twin_cal_hop (the twin's own
-   path), and counts run A as locked only when the sequencer is in LOCKED at the step. At tt
-   (``signoff sim signoff/plurell.toml loop --corner tt``, commit 9451ad6) CAL_HOP runs from 3.07 to
-   4.86 us against the twin's 5.12 us from PHASE_ACQ to LOCKED, and the step at 6.12 us recovers in
-   4013 ns (model 7.2 % off). Run B keeps warm at 1: its ten cycles hold no lock decision.
-
-F201. The static phase error was judged in two halves
-   *Symptom*: the row static_phase_error read run A's mean skew alone (-14.6 ps at ff in the CI run of
-   commit 70435d6), while the detector's mismatch was judged apart by the detector bench (mean plus
-   and minus three sigma, -4.3 to 16.1 ps at tt). *Cause*: no bench formed the mean skew at the
-   detector's inputs of a loop whose detector carries its mismatch. *Fix*: the loop bench runs the
-   detector bench on the nominal detector and on the 20 mismatch samples beside runs A and B (sample K:
-   the corner header with MC_MM_SWITCH 1 and seed K, as signoff writes it for the detector bench's
-   mismatch row). static_phase_error_ps is run A's mean skew plus the worst sample's offset minus the
-   nominal offset. Run A's detector is the nominal one, so its skew already holds the nominal offset,
-   and the sample adds only its mismatch. At tt the 21 offsets agree with the detector bench's to
-   every printed digit (``signoff sim signoff/plurell.toml detector --corner tt --samples 20`` against
-   the loop bench at tt, commit 9451ad6: nominal 6.0735 ps, samples -1.242 to 12.648 ps). Note that the
-   loop's mean skew at tt (0.45 ps) is not the detector bench's nominal offset (6.07 ps), since the
-   bench drives the detector with edges of its own. The 21 runs take 120 to 142 CPU-s a corner and
-   end before runs A and B.
-
-F202. Run B at ff read a right correction as a wrong one
-   *Symptom*: correction_ok = 0 at ff (loop bench, commit 626bb3b), so locked = 0, with run B's phase
-   error going from +160.8 to -86.3 ps. *Cause*: the check took the logic's decision from the sign of
-   the measured skew. The seventh edge came with a skew of +2.6 ps, below the detector's flip at about
-   +5.4 ps at ff, so pd was 1 (early) and the code stepped down 19 LSB, as it must; the check expected
-   a step up. A cal_hop line added to the logic's outputs moved run B's trims and start by a little, so
-   an edge landed near zero where none had before. *Fix*: the decision is read from pd at the
-   reference's falling edge, where the logic captures it, and a separate condition holds the detector
-   to the sign of the skew wherever the skew is more than 20 ps from zero.
-
-F203. Run A takes no calibration hop at ss and ff
-   *Symptom*: cal_hop_seen = 0 at ss and ff, so the row loop_cal_hop is missed there, while run A
-   locks and holds (loop bench, commit 07c25fa). The twin from reset on the same tuning curve goes
-   from PHASE_ACQ to LOCKED with no hop as well (twin_cal_hop = 0), and run A's lock flag rises within
-   0.3 us of the twin's time to LOCKED. *Cause*: the lock point at N = 16 lies at code 537 at ss and
-   519 at ff, inside the calibration hop's skip window (480 to 544 LSB), from which a hop of one band
-   either way would land within 32 LSB of a rail. The logic then calibrates in LOCKED once the code
-   has left the window, which run A, on a fixed DCO curve for under 11 us, never reaches. At tt the
-   lock point is code 696 and the hop runs. *Fix*: none yet; the row is missed at ss and ff. Showing
-   CAL_HOP on the transistor detector at those corners needs a run A whose lock point lies outside
-   the window, for example at another ratio.
-
 Loop model in the DCO's noise
 -----------------------------
 
@@ -1626,3 +1578,57 @@ F195. No reset value of the tracking gear holds the ramp in the quiet DCO's nois
    phase_step on tests/cases/dco_fits.toml, plant and noise as tests/test_model_noise.py
    (100 kHz flicker corner, noise seed 1), with the constants set in the model at commit
    384c7d7. The 2.8 ps ramp test stays a listed miss.
+
+Transistor loop bench: calibration hop and static phase error
+-------------------------------------------------------------
+
+F200. Run A of the loop bench ran only the warm rules
+   *Symptom*: the cosim wrapper's preset held CTRL.warm at 1, so run A's PHASE_ACQ went to LOCKED on
+   lock with no slip or rail exit and no calibration hop, and CAL_HOP never ran on the transistor
+   detector (loop bench, every corner, up to commit 70435d6). *Cause*: the preset was written for the
+   warm start's register path. *Fix*: run A is preset at the cold entry to PHASE_ACQ (START_COLD in
+   the run's warm.svh: warm held 0, with the band, integral and P0 that the twin measured from reset),
+   and the wrapper brings out a bench line, cal_hop, high while the sequencer is in CAL_HOP. The bench
+   prints cal_hop_seen (CAL_HOP entered and left before the step) and twin_cal_hop (the twin's own
+   path), and counts run A as locked only when the sequencer is in LOCKED at the step. At tt
+   (``signoff sim signoff/plurell.toml loop --corner tt``, commit 9451ad6) CAL_HOP runs from 3.07 to
+   4.86 us against the twin's 5.12 us from PHASE_ACQ to LOCKED, and the step at 6.12 us recovers in
+   4013 ns (model 7.2 % off). Run B keeps warm at 1: its ten cycles hold no lock decision.
+
+F201. The static phase error was judged in two halves
+   *Symptom*: the row static_phase_error read run A's mean skew alone (-14.6 ps at ff in the CI run of
+   commit 70435d6), while the detector's mismatch was judged apart by the detector bench (mean plus
+   and minus three sigma, -4.3 to 16.1 ps at tt). *Cause*: no bench formed the mean skew at the
+   detector's inputs of a loop whose detector carries its mismatch. *Fix*: the loop bench runs the
+   detector bench on the nominal detector and on the 20 mismatch samples beside runs A and B (sample K:
+   the corner header with MC_MM_SWITCH 1 and seed K, as signoff writes it for the detector bench's
+   mismatch row). static_phase_error_ps is run A's mean skew plus the worst sample's offset minus the
+   nominal offset. Run A's detector is the nominal one, so its skew already holds the nominal offset,
+   and the sample adds only its mismatch. At tt the 21 offsets agree with the detector bench's to
+   every printed digit (``signoff sim signoff/plurell.toml detector --corner tt --samples 20`` against
+   the loop bench at tt, commit 9451ad6: nominal 6.0735 ps, samples -1.242 to 12.648 ps). Note that the
+   loop's mean skew at tt (0.45 ps) is not the detector bench's nominal offset (6.07 ps), since the
+   bench drives the detector with edges of its own. The 21 runs take 120 to 142 CPU-s a corner and
+   end before runs A and B.
+
+F202. Run B at ff read a right correction as a wrong one
+   *Symptom*: correction_ok = 0 at ff (loop bench, commit 626bb3b), so locked = 0, with run B's phase
+   error going from +160.8 to -86.3 ps. *Cause*: the check took the logic's decision from the sign of
+   the measured skew. The seventh edge came with a skew of +2.6 ps, below the detector's flip at about
+   +5.4 ps at ff, so pd was 1 (early) and the code stepped down 19 LSB, as it must; the check expected
+   a step up. A cal_hop line added to the logic's outputs moved run B's trims and start by a little, so
+   an edge landed near zero where none had before. *Fix*: the decision is read from pd at the
+   reference's falling edge, where the logic captures it, and a separate condition holds the detector
+   to the sign of the skew wherever the skew is more than 20 ps from zero.
+
+F203. Run A takes no calibration hop at ss and ff
+   *Symptom*: cal_hop_seen = 0 at ss and ff, so the row loop_cal_hop is missed there, while run A
+   locks and holds (loop bench, commit 07c25fa). The twin from reset on the same tuning curve goes
+   from PHASE_ACQ to LOCKED with no hop as well (twin_cal_hop = 0), and run A's lock flag rises within
+   0.3 us of the twin's time to LOCKED. *Cause*: the lock point at N = 16 lies at code 537 at ss and
+   519 at ff, inside the calibration hop's skip window (480 to 544 LSB), from which a hop of one band
+   either way would land within 32 LSB of a rail. The logic then calibrates in LOCKED once the code
+   has left the window, which run A, on a fixed DCO curve for under 11 us, never reaches. At tt the
+   lock point is code 696 and the hop runs. *Fix*: none yet; the row is missed at ss and ff. Showing
+   CAL_HOP on the transistor detector at those corners needs a run A whose lock point lies outside
+   the window, for example at another ratio.
