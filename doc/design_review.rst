@@ -254,7 +254,9 @@ source.
      - ``model`` bench at tt, ss and ff (sigma_w_ps, flicker_corner_khz, lock_losses, bw_losses);
        ``tests/test_model_noise.py``: the series' known answers, the misses at 17.5 ps kept as listed
        cases, lock time and relock held at 2.8 ps; the jitter bench's row ``dco_noise_agreement``
-       (at most 2 dB).
+       (at most 2 dB). At 2.8 ps the ramp still loses lock (F190); no reset value of the tracking gear
+       holds it within the bandwidth row (F195), so that test is a listed miss until the filter or the
+       DCO changes.
    * - R19
      - The DCO is about 20 dB too noisy for a bang-bang loop with a 1.5 MHz tracking gear: -75.4 dBc/Hz at
        1 MHz, sigma_w 15.5 ps at tt, with the replica loop's white floor first, then the op-amp, the
