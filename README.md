@@ -35,7 +35,11 @@ and fine code by sign and rate probes of the restarted divider, measures its own
 fine LSB's relative step, register PMEAS), makes a calibration hop that teaches HOP_OFFSET, and locks
 through the slew, acquisition and tracking gears. Locked, it hops one band with HOP_OFFSET before the fine
 code rails and sets FAIL (sticky, with the DAC lines parked at band 0 code 0) for a reference that no band
-reaches.
+reaches. After a loss of lock it first re-acquires from the band and code it holds (divider restarted,
+slew and acquisition gears) and searches again only when that fails. A warm start (CTRL.warm, cleared on
+entry to PHASE_ACQ) skips the searches but keeps every exit of a cold start. A watchdog clocked by the
+divided clock drops the `locked` pin 16 divided cycles after the last reference edge and sets the sticky
+STATUS.REF_LOST when the reference returns, and the interrupted step is taken again.
 
 ## Tools
 
