@@ -69,52 +69,70 @@ CI (`.ci/run`) installs what it uses and runs `make test`.
 
 Every figure names the run that made it. "Schematic" means transistor-level SPICE with estimated wire
 loads (no block is drawn yet); "model" means the Python twin of the logic (`plurell/model.py`) around the
-blocks measured at the same corner. Unless a row says otherwise, the figures below are those of the CI run
-of commit 70435d6 (`bash .ci/run` in a clean clone with an empty HOME), with the duty-cycle corrector
-joined into dco_core; the CI run of commit a0a7af1 printed the same figures.
+blocks measured at the same corner, with the DCO's own frequency noise measured at that corner (white and
+flicker FM, run as a seeded series). Unless a row says otherwise, the figures below are those of the CI
+run of commit cbba672 (`bash .ci/run` in a clean clone with an empty HOME).
+
+The DCO, transistor loop and detector rows are these.
 
 | row | limit | figure | worst corner | source, run | status |
 |---|---|---|---|---|---|
-| output range, lowest | <= 875 MHz | 769.8 MHz (tt 730.3 at -40 C) | ff, -40 C | schematic, DCO bench | met |
-| output range, highest | >= 1125 MHz | 1324.7 MHz (tt 1332.9 at 105 C) | ff, 105 C | schematic, DCO bench | met |
+| output range, lowest | <= 875 MHz | 769.8 MHz | ff, -40 C | schematic, DCO bench | met |
+| output range, highest | >= 1125 MHz | 1324.7 MHz | ff, 105 C | schematic, DCO bench | met |
 | lowest frequency with margin (project) | <= 800 MHz | 769.8 MHz | ff, -40 C | schematic, DCO bench | met |
 | highest frequency with margin (project) | >= 1300 MHz | 1335.3 MHz | ss, 105 C | schematic, DCO bench | met |
-| band overlap | >= 0.333 | 0.474 (tt 0.478) | ss, -40 C | schematic, DCO bench | met |
-| supply sensitivity | <= 0.4 | 0.122 (tt 0.094 at 25 C) | ss, -40 C | schematic, DCO bench | met |
+| band overlap | >= 0.333 | 0.474 | ss, -40 C | schematic, DCO bench | met |
+| supply sensitivity | <= 0.4 | 0.122 (tt 0.094) | ss, -40 C | schematic, DCO bench | met |
 | supply sensitivity, stretch | <= 0.15 | 0.094 | tt | schematic, DCO bench | met |
 | DCO settling error (project) | <= 0.1% | 0.063% | ss, -40 C | schematic, DCO bench | met |
-| DCO interpolation error (project) | <= 0.2% | 0.128% | ff, -40 C | schematic, DCO bench (direct reads on the whole DAC) | met |
-| duty cycle, 20 mismatch samples | 47 to 53% | 48.94 to 51.86% (mean +- 3 sigma) | ss | schematic, buffer bench with the corrector | met |
-| static phase error | +-25 ps | -14.6 ps (tt -0.2, ss -8.1) | ff | schematic, loop bench run A | met |
+| DCO interpolation error (project) | <= 0.2% | 0.128% | ff, -40 C | schematic, DCO bench | met |
+| duty cycle, 20 mismatch samples | 47 to 53% | 48.94 to 51.86% (mean +- 3 sigma) | ss | schematic, buffer bench | met |
+| static phase error (run A's skew plus the detector's worst mismatch sample) | +-25 ps | -17.19 ps (tt +7.02, ss -11.56) | ff | schematic, loop bench run A and 20 detector samples | met |
+| detector offset, 20 mismatch samples | +-25 ps | -6.15 to 16.09 ps (mean +- 3 sigma) | tt | schematic, detector bench | met |
 | power, analog | <= 14 mW | 5.13 mW (ss 4.33, ff 6.17) | tt | schematic, loop bench run B | met |
 | lock on transistors | locked | locked at tt, ss and ff | all | schematic, loop bench runs A and B | met |
-| model agreement | <= 20% | 9.50% (tt 5.57, ss 8.91) | ff | loop bench: run A against the model | met |
-| lock time | <= 20 us | 19.20 us (ss 19.12, ff 18.02) | tt | model on each corner's measured blocks | met |
-| temperature ramp | 0 unlocked, >= 1 hop, <= 100 ps | 0 cycles, 12 hops, 52.4 ps (ss 49.1, ff 48.1) | tt | model | met |
-| bandwidths | 4 to 6 MHz, <= 1.5 MHz | 5.24 to 5.28 MHz, at most 1.389 MHz | ss, ff | model, N = 14, 16, 18 | met |
+| calibration hop in run A (project) | seen at tt; as the twin at every corner | CAL_HOP 3.07 to 4.86 us at tt; none at ss and ff, as the twin | - | schematic, loop bench run A | met |
+| model agreement | <= 20% | 7.22% (ss 4.57, ff 3.93) | tt | loop bench: run A against the model | met |
 | hop residual (project) | <= 5 LSB | 0.19 LSB | ff | model bench's ladder, schematic | met |
-| jitter | <= 12 ps | 252 ps | tt | estimate: schematic .noise and ISF through the model, jitter bench | missed (pending) |
-| logic bench | 0 failures, >= 8 cases | 0 of 40 fail | - | RTL in Icarus around the model's plant on measured ladders, logic bench | met |
-| reset test | 0 unknown outputs | 0 | - | RTL, Icarus | met |
+| logic bench | 0 failures, >= 8 cases | 0 of 47 fail | - | RTL in Icarus around the model's plant, logic bench | met |
+| reset test | 0 unknown outputs | 0 | - | RTL, Icarus, div_clk idle | met |
+
+The loop rows of the model run in the DCO's measured noise. Today's DCO moves sigma_w = 16.4, 9.2 and
+20.7 ps in one reference cycle at tt, ss and ff (flicker corners 848, 448 and 1633 kHz; model bench),
+against a tracking-gear step of about 0.7 ps. The loop therefore holds no lock, and every loop row misses
+until the quieter DCO that follows. Each figure's loss count is printed beside it.
+
+| row | limit | figure (tt / ss / ff) | losses | source, run | status |
+|---|---|---|---|---|---|
+| lock time | <= 20 us | not locked (counted as 64 us) at every corner; median 35.5 us at ss | 89, 16, 96 of 96 never locked; 6, 23, 0 lost within the hold | model bench | missed (pending) |
+| temperature ramp | 0 unlocked, >= 1 hop, <= 100 ps | 937500 / 928353 / 937500 unlocked cycles, 0 hops, ends in FAIL | 0 / 4 / 0 | model bench | missed (pending) |
+| bandwidth, acquisition | 4 to 6 MHz | no figure / 1.01 MHz / no figure | 1131 / 1840 / 585 in the sweeps | model bench | missed (pending) |
+| bandwidth, tracking | <= 1.5 MHz | no figure at any corner | as above | model bench | missed (pending) |
+| relock after a half-period jump (project) | <= 20 us | not relocked: 32, 28, 32 of 32 jumps | - | model bench | missed (pending) |
+| supply droop, 5% in 100 ns (project) | 0 unlocked cycles | 4000 at every corner (DCO step -0.49/+0.43, -0.61/+0.54, -0.35/+0.36%) | - | model bench | missed (pending) |
+| drift-hop excursion (project) | <= 60 ps | no hop at any corner | - | model bench | missed (pending) |
+| jitter | <= 12 ps | 251.9 ps, worst of three seeds | 7047 loss events, so no figure stands | estimate: schematic .noise and ISF through the model, jitter bench | missed (pending) |
 | flow, logic power | - | not measured | - | flow not built | pending |
 
-The detector's decision at the flip reads -4.3 to 16.1 ps over 20 mismatch samples a corner (tt worst,
-limit +-25 ps), and its noise estimate 0.21, 0.37 and 0.14 ps at tt, ss and ff. The divider restarts within
-one DCO period of the reference edge at every ratio and corner (divider bench). The crossings of the corners
-are in `doc/crossings.rst`, run before the corrector was joined, with the cases they leave open.
+At the quiet DCO's target (sigma_w = 2.8 ps, 100 kHz flicker corner) the model tests on the committed
+fits hold lock time (19.6 us) and relock (at most 12.1 us), but the temperature ramp loses lock
+(tests/test_model_noise.py, a listed miss, F190 and F195). Noise-free, the twin relocks within 15.5 us
+of a half-period jump over seven fits, three ratios and 16 start phases, and the worst drift hop at
+N = 14 on the ff, -40 C fit is 59.1 ps. The model bench's short noise measurement agrees with the jitter
+bench's full one within 0.52 dB at tt. The reference watchdog drops `locked` 16 divided cycles after the
+last reference edge (logic bench, 14 cycles measured).
 
-The loop bench starts both of its runs from the state in which the logic's twin, run from reset on the
-corner's measured tuning curve, enters PHASE_ACQ, so the P0 that the logic uses is the one it measured. A
-warm start measures its own P0 by the fine search's chord around its preset. The DCO bench reads its anchor
-points with the DAC stood in for by its summing stack on the swept current and checks the interpolation
-against direct reads on the whole DAC.
+The detector's 20 mismatch samples read -1.24 to 12.65 ps at tt (nominal 6.07 ps), and the loop bench
+reads the same samples again for the static phase error. The divider restarts within one DCO period of
+the reference edge at every ratio and corner (divider bench). The crossings of the corners are in
+`doc/crossings.rst`. They were run before the corrector was joined, and every miss there is on
+`signoff/pending`.
 
-The CI run of commit 70435d6 on this machine, with nothing else running, ended SIGNOFF OPEN with exit 0:
-the spec check took 981 s (68 of 74 rows, every failing row on `signoff/pending`), the faults 328 s (3 of
-3 caught) and the whole run 1315 s, pytest running beside signoff (1373 s for commit a0a7af1). The longest
-bench runs were the loop bench (545, 562 and 841 s of wall time at tt, ss and ff) and the jitter bench
-(388 s); the CI log prints every bench run's wall time. The model and loop benches run up to three of their simulations side by side,
-each with one ngspice thread in its own folder.
+The CI run of commit cbba672 on this machine ended SIGNOFF OPEN with exit 0 in 1840 s. The spec check took
+1263 s (65 of 82 items, every failing row on `signoff/pending`), the faults 577 s (3 of 3 caught), and
+pytest 395 s beside signoff (324 passed, 4 listed misses). The longest bench runs were the loop bench (723,
+727 and 1165 s of wall time at tt, ss and ff) and the jitter bench (563 s); the CI log prints every bench
+run's wall time.
 
 Plots: `doc/tuning_tt.png` and `doc/lock_tt.png` are of the first loop's CI run and have not been made again
 for this DCO core; `doc/phase_noise_tt.png` is of the jitter bench at tt on the first loop's DCO core
