@@ -1579,6 +1579,63 @@ F195. No reset value of the tracking gear holds the ramp in the quiet DCO's nois
    (100 kHz flicker corner, noise seed 1), with the constants set in the model at commit
    384c7d7. The 2.8 ps ramp test stays a listed miss.
 
+F196. A finer integral in the tracking gear does not hold the ramp's phase error
+   *Symptom*: to test the fix that F195 names, the loop filter's integral was given four more
+   fractional bits in a scratch copy of the model (Q10.10, ki = (KI * p) >> 12 with its floor
+   at one Q.10 LSB, and kp, the code and the sigma-delta as in the logic). No variant held the
+   4 ms test ramp within 100 ps. The table gives the twin around the plant at sigma_w 2.8 ps:
+   the worst phase error of the test ramp (tt, ss and ff at N = 16, then ff at N = 14), the
+   full 15 ms ramp at tt, N = 16 (falls of `locked`, unlocked cycles), the worst tracking
+   bandwidth over tt_25, ss_105 and ff_m40 at N = 14, 16 and 18 from reset (noise-free and at
+   2.8 ps), and the recovery from the 200 ps step over p = 8,000 to 32,000. The first row is
+   the logic as it stands (the reset values), run with the same scripts. The column ki is the
+   integral's step at the lock position near 6,600 (tt, N = 16), in Q.6 LSB.
+
+   =================  =====  =============================  =============  ============  ============
+   integral, KI_TRK,  ki     test ramp, ps                  15 ms, tt 16   bw_track,     200 ps
+   long-run doubling         tt / ss / ff / ff 14           falls, cycles  MHz 0 / 2.8   step, us
+   =================  =====  =============================  =============  ============  ============
+   Q10.6, 11, on      1      127.0 / 121.9 / 126.8 / 86.9   49, 13,166     1.34 / 0.77   3.33 to 3.61
+   Q10.10, 11, on     1.06   146.2 / 123.0 / 129.1 / 86.4   3, 694         1.38 / 0.81   3.30 to 3.36
+   Q10.10, 4, on      0.38   164.2 / 213.6 / 172.1 / 163.3  314, 75,076    1.27 / 0.57   3.82 to 3.95
+   Q10.10, 4, off     0.38   170.7 / 202.0 / 177.2 / 163.3  326, 74,883    1.27 / 0.57   as above
+   Q10.10, 16, on     1.56   99.8 / 176.7 / 125.8 / 99.8    0, 0           1.48 / 0.91   3.98 to 4.15
+   =================  =====  =============================  =============  ============  ============
+
+   Every test ramp kept `locked` and took one hop. No step lost lock, with longest runs of equal
+   decisions of 141 to 171 (125 to 128 with KI_TRK 16). The sampled model of the step has no
+   long-run rule, so rows three and four share their step. With noise seeds 2 and 3 the 15 ms ramp
+   at tt fell 35 and 23 times at the reset gains, 4 and 4 times with Q10.10 and KI_TRK 11, and 1
+   and 0 times with Q10.10 and KI_TRK 16. With that last set the 15 ms ramps at tt reached 173, 495
+   and 227 ps (seeds 1 to 3, the 495 ps in a drift hop), and at ff, N = 14 they fell 0, 1 and 0
+   times and reached 256, 2,983 and 191 ps. Its test ramp at ss read 119.1 and 134.9 ps with seeds
+   2 and 3, against 116.3 and 118.0 ps at the reset gains. The acquisition gear's ki also gains the
+   finer step, and its bandwidth moved by less than 0.03 MHz (5.09 to 5.25 MHz noise-free, 4.34 to
+   4.50 MHz at 2.8 ps, every variant). *Cause*: the worst error does not come from an integral that
+   outweighs kp, as F195 read it, so a finer ki does not reach it. The DCO's noise series depends
+   on the noise seed and the ratio only, so the tt and ss test ramps meet the same stretch of it
+   near cycle 88,311. There the noise moves the timing by 153 ps in 60 cycles, about 2.5 ps a
+   cycle, which is near one fine LSB of frequency at p = 6,600, while kp corrects 0.69 ps a cycle.
+   The phase error grows until the integral has moved the code by that LSB, and swings back when
+   the stretch ends. A smaller ki catches up later, so the errors and the falls grow (0.38 LSB). A
+   larger one catches up sooner at tt (1.56 LSB: about 100 ps at that stretch against 127 ps), but
+   at ss the same stretch arrives with the phase error nearer zero (-16 ps against -59 ps) and
+   peaks at 176.7 ps against 118 ps. Where the loop happens to stand when such a stretch arrives
+   moves the peak by 30 to 60 ps either way. None of the three steps tried keeps it below 100 ps,
+   and the largest already reaches 1.48 MHz of the 1.5 MHz bound. The finer integral does cut the
+   falls of `locked` in the 15 ms ramp over three seeds, from 23 to 49 at the reset gains to 3 to 4
+   (row two) and 0 to 1 (row five). *Fix*: none yet. A finer integral helps the loop hold `locked`
+   but does not bring the ramp's phase error under 100 ps, and with KI_TRK 16 it leaves 0.02 MHz of
+   margin on the tracking bandwidth. The ramp in this noise needs a proportional step near the
+   DCO's own frequency wander, which the 1.5 MHz bound does not allow, or a DCO quieter than 2.8
+   ps. This was a study of the model alone: the RTL, the twin in plurell/model.py and the tests are
+   unchanged, and the 2.8 ps ramp test stays a listed miss. Scratch runs of model.temperature_ramp,
+   bandwidths_from_reset and phase_step on a copy of plurell/ at commit 80daffb with the finer
+   integral in both the copy's sampled filter and its twin (/tmp/frac: study.py, sweep.py, trace.py
+   and their logs), on tests/cases/dco_fits.toml with the plant and noise of
+   tests/test_model_noise.py (100 kHz flicker corner, noise seed 1 unless named). With no extra
+   bits the copy gives F195's test ramp, 15 ms ramp and bandwidths at the reset gains to the digit.
+
 Transistor loop bench: calibration hop and static phase error
 -------------------------------------------------------------
 
