@@ -255,8 +255,9 @@ source.
        ``tests/test_model_noise.py``: the series' known answers, the misses at 17.5 ps kept as listed
        cases, lock time and relock held at 2.8 ps; the jitter bench's row ``dco_noise_agreement``
        (at most 2 dB). At 2.8 ps the ramp still loses lock (F190); no reset value of the tracking gear
-       holds it within the bandwidth row (F195), so that test is a listed miss until the filter or the
-       DCO changes.
+       holds it within the bandwidth row (F195), nor does a finer integral (F196): the DCO's own wander
+       outruns the tracking gear's proportional step, so that test is a listed miss until the DCO is
+       quieter.
    * - R19
      - The DCO is about 20 dB too noisy for a bang-bang loop with a 1.5 MHz tracking gear: -75.4 dBc/Hz at
        1 MHz, sigma_w 15.5 ps at tt, with the replica loop's white floor first, then the op-amp, the
