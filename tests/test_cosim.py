@@ -44,18 +44,25 @@ WARM_MIN = {"WARM_BAND": 9, "WARM_FINE": 12352, "WARM_P0": 15000}
 @pytest.mark.parametrize("warm", [WARM_FULL, WARM_MIN], ids=["full", "required-only"])
 def test_wrapper_in_icarus(warm, tmp_path):
     """The wrapper's host, node order and lost line, in Icarus alone (tests/rtl/tb_cosim_wrap.sv)."""
+    run_wrapper_bench(tmp_path, warm, "tb_cosim_wrap")
+
+
+def run_wrapper_bench(tmp_path, defines: dict, bench: str) -> str:
+    """Compile the wrapper, the RTL and tests/rtl/BENCH.sv with these warm.svh defines, run it in
+    Icarus, require its closing count of checks with no error, and return its output."""
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is required and was not found"
-    (tmp_path / "warm.svh").write_text("".join(f"`define {k} {v}\n" for k, v in warm.items()))
-    vvp = tmp_path / "w.vvp"
+    (tmp_path / "warm.svh").write_text("".join(f"`define {k} {v}\n" for k, v in defines.items()))
+    vvp = tmp_path / f"{bench}.vvp"
     comp = subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(vvp),
                            str(COSIM / "plurell_cosim.sv"), *RTL,
-                           str(ROOT / "tests" / "rtl" / "tb_cosim_wrap.sv")],
+                           str(ROOT / "tests" / "rtl" / f"{bench}.sv")],
                           capture_output=True, text=True)
     assert comp.returncode == 0, comp.stderr
     out = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=300).stdout
-    m = re.search(r"^tb_cosim_wrap: (\d+) checks, (\d+) errors$", out, re.M)
+    m = re.search(rf"^{bench}: (\d+) checks, (\d+) errors$", out, re.M)
     assert m and int(m.group(1)) > 0 and int(m.group(2)) == 0, out[-3000:]
+    return out
 
 
 # the loop bench's preset: fine code 200 lies below the calibration hop's skip window, so PHASE_ACQ
@@ -67,19 +74,8 @@ PRESET = {"WARM_BAND": 12, "WARM_FINE": 200 * 64, "WARM_P0": 15000}
 def test_wrapper_preset(cold, tmp_path):
     """START_IN_LOCK presets PHASE_ACQ with CTRL.warm = 0 under START_COLD, else 1; the cal_hop line
     follows CAL_HOP (tests/rtl/tb_cosim_preset.sv)."""
-    for tool in ("iverilog", "vvp"):
-        assert shutil.which(tool), f"{tool} is required and was not found"
     defs = dict(PRESET, START_IN_LOCK="", **({"START_COLD": ""} if cold else {}))
-    (tmp_path / "warm.svh").write_text("".join(f"`define {k} {v}\n" for k, v in defs.items()))
-    vvp = tmp_path / "p.vvp"
-    comp = subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(vvp),
-                           str(COSIM / "plurell_cosim.sv"), *RTL,
-                           str(ROOT / "tests" / "rtl" / "tb_cosim_preset.sv")],
-                          capture_output=True, text=True)
-    assert comp.returncode == 0, comp.stderr
-    out = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=300).stdout
-    m = re.search(r"^tb_cosim_preset: (\d+) checks, (\d+) errors$", out, re.M)
-    assert m and int(m.group(1)) > 0 and int(m.group(2)) == 0, out[-3000:]
+    out = run_wrapper_bench(tmp_path, defs, "tb_cosim_preset")
     assert re.search(r"^CAL_HOP_SEEN = 1$", out, re.M), out[-3000:]
 
 
