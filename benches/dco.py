@@ -1,7 +1,7 @@
 # ==============================================================================
 # dco.py                           DCO bench: settled tuning ladder
 # ==============================================================================
-"""DCO bench (signoff command bench `dco`): range, overlap, supply sensitivity, fine step."""
+"""DCO bench (signoff command bench `dco`): range, overlap, supply sensitivity, fine path."""
 from __future__ import annotations
 
 import sys
@@ -39,6 +39,19 @@ def figures(tn: tu.Tuning) -> dict[str, float]:
             f1, f2 = tn.f_hz(b, k, v1), tn.f_hz(b, k, v2)
             sens.append(abs((f2 - f1) / ((f1 + f2) / 2)) / ((v2 - v1) / ((v1 + v2) / 2)))
     fig["supply_sens"] = max(sens)
+
+    # ---- fine range in band steps, and the fine gain's sign ------------------------------
+    ratios, rising = [], True
+    for v in (None, *SUPPLIES):
+        for b in range(tu.BANDS):
+            fs = [tn.f_hz(b, k, v) for k in CODES]
+            rising = rising and fs[0] < fs[1] < fs[2]
+            if b < top:
+                step = tn.f_hz(b + 1, CODES[1], v) - fs[1]
+                ratios.append((fs[2] - fs[0]) / step if step > 0 else -1.0)
+    fig["fine_range_steps_min"] = min(ratios)
+    fig["fine_range_steps_max"] = max(ratios)
+    fig["fine_gain_rising"] = int(rising)
 
     # ---- band nearest 1.0 GHz and its fine step -----------------------------------------
     mid = {b: (f[(b, 0)] + f[(b, tu.CODES - 1)]) / 2 for b in range(tu.BANDS)}

@@ -140,6 +140,38 @@ def test_dco_figures_on_the_synthetic_dco():
     assert 0.3 < fig["overlap_min"] < 0.5
     assert fig["interp_pct_max"] < 0.05
     assert fig["settle_pct_max"] == pytest.approx(0.02)
+    # the fine range spans 1023 of the 512 LSB between band centres, bent a little by the curve
+    assert 1.95 < fig["fine_range_steps_min"] <= fig["fine_range_steps_max"] < 2.05
+    assert fig["fine_gain_rising"] == 1
+
+
+class LadderStub:
+    """f = f0 (1 + 0.04 band + gain(band) (code - 512) / 1023), the same at every supply."""
+
+    settle_pct_max = interp_pct_max = vn_gap_uv = 0.0
+    early_hz = 1.0
+
+    def __init__(self, gain):
+        self.gain = gain
+
+    def f_hz(self, band, code, vdd=None):
+        return 1e9 * (1 + 0.04 * band + self.gain(band) * (code - 512) / 1023)
+
+
+@pytest.mark.parametrize("order", [(0.06, 0.10), (0.10, 0.06)])
+def test_fine_range_in_band_steps_takes_both_ends(order):
+    dco = load_dco_bench()
+    fig = dco.figures(LadderStub(lambda band: order[0] if band == 7 else order[1]))
+    assert fig["fine_range_steps_min"] == pytest.approx(1.5)
+    assert fig["fine_range_steps_max"] == pytest.approx(2.5)
+    assert fig["fine_gain_rising"] == 1
+
+
+def test_falling_fine_gain_is_flagged():
+    dco = load_dco_bench()
+    fig = dco.figures(LadderStub(lambda band: -0.02 if band == 30 else 0.08))
+    assert fig["fine_gain_rising"] == 0
+    assert fig["fine_range_steps_min"] < 0
 
 
 # ---- parsing ------------------------------------------------------------------------
