@@ -677,8 +677,10 @@ if __name__ == "__main__":
 #                         (address, data) completing at this edge, or None; ref_lost the
 #                         reference watchdog's flag (div_clk domain) at t_k, 0 while the
 #                         reference runs
-#   fall(pd, n_fall)      the falling edge after it: pd the detector's decision at t_k, n_fall
-#                         the divided-edge count (mod 16) at t_k + T/2
+#   fall(pd, n_fall, outside)
+#                         the falling edge after it: pd the detector's decision at t_k, n_fall
+#                         the divided-edge count (mod 16) at t_k + T/2, outside the window
+#                         detector's decision at t_k (0 with no window detector)
 # Outputs are read from the twin between the calls: div_rst_n, locked, en_bias, en_dco, m
 # after rise(); band, fine (the DAC codes, acting from t_k + T/2) after fall().
 
@@ -714,6 +716,11 @@ DRIFT_KI_MUL = 16
 # A relock holds the divider this many cycles, then restarts it as the landing does, so the
 # slew gear starts from the restart window's phase and not from where the loss left it.
 RELOCK_HOLD_CYCLES = 2
+# A window decision in LOCKED shifts to the droop gear, the drift hop's boost gains, until a
+# 16-cycle block has pd balanced and no window decision; `locked` stays high and no hop starts.
+DROOP_BLOCK = 16
+DROOP_STAGES = 3
+WINDOW_PS = 500.0                  # window detector's delay the droop gear was chosen with
 CAL_SKIP_LOW = 480 * 64            # calibration hop down from below, up from above: the far
 CAL_SKIP_HIGH = 544 * 64           # code stays 32 LSB or more inside the fine range
 FINE_RESET = 512 * 64
@@ -729,7 +736,7 @@ STATE_NAMES = ("RESET", "BIAS_WAIT", "BAND_SEARCH", "FINE_SEARCH", "CAL_HOP", "P
 
 # APB register indices
 R_CTRL, R_STATUS, R_BAND, R_FINE, R_KP_ACQ, R_KI_ACQ, R_KP_TRK, R_KI_TRK, R_P0, R_HOP_OFFSET, \
-    R_LOCK_TIME, R_SLEW, R_PMEAS = range(13)
+    R_LOCK_TIME, R_SLEW, R_PMEAS, R_DROOP = range(14)
 
 
 # ---- DCO curves ------------------------------------------------------------------------------
@@ -841,11 +848,15 @@ class Plant:
     seed           one RNG for the window and the noise
     dco_y          fractional frequency y_k of the DCO in cycle k (its noise, a droop): the DCO
                    runs at f * (1 + y_k) from t_k to t_{k+1}; None for none
+    window_ps      the window detector's delay W, or None for no window detector (`outside`
+                   always 0). Two more flops read the divided clock at t_k + offset - W (high:
+                   the phase error is below -W) and at t_k + offset + W (low: above +W), each
+                   with its own draw of the detector noise; `outside` is 1 when either says so
 
     A bench that drives div_clk sets edge_times = [] and takes the divided rising edges (s)
     from it; the high time is duty / (divided frequency).
 
-    Each cycle: samples(k) gives (n_rise, pd); then the logic's rising edge acts (div_rst_n);
+    Each cycle: samples(k) gives (n_rise, pd) and sets outside; then the logic's rising edge acts (div_rst_n);
     half(k, div_rst_n) moves to t_k + T/2 and returns n_fall; then the logic's falling edge
     sets the codes; finish(k, band, fine) moves to t_{k+1}. Codes act from t_k + T/2, so a
     decision at t_k reaches the DCO 1.5 cycles later, as in the logic. Counts are those of
@@ -854,8 +865,11 @@ class Plant:
 
     def __init__(self, dco, N: int = 16, f_ref: float = 62.5e6, window_ns=(-2.2, 0.0),
                  offset_ps: float = 0.0, noise_ps: float = 0.0, duty: float = 0.5,
-                 ref_phase_ps=None, seed: int = 1, dco_y=None):
+                 ref_phase_ps=None, seed: int = 1, dco_y=None, window_ps=None):
         self.dco, self.N, self.T = dco, N, 1.0 / f_ref
+        self.win = None if window_ps is None else 1e-12 * window_ps
+        self.win_rng = np.random.default_rng((seed, 2))      # the window's own draws leave the
+        self.outside = 0                                      # detector's series as it was
         self.window = (1e-9 * window_ns[0], 1e-9 * window_ns[1])
         self.offset, self.noise, self.duty = 1e-12 * offset_ps, 1e-12 * noise_ps, duty
         self.rng = np.random.default_rng(seed)
@@ -915,9 +929,18 @@ class Plant:
         if self.running:
             th = self.theta + (ts - t) * self.f
             pd = 1 if (th >= 0.0 and th - math.floor(th) < self.duty) else 0
+            self.outside = 0
+            if self.win is not None:
+                n1, n2 = (self.noise * self.win_rng.standard_normal(2)) if self.noise else (0, 0)
+                te = self.theta + (self.offset + n1 - self.win) * self.f
+                tl = self.theta + (self.offset + n2 + self.win) * self.f
+                early = te >= 0.0 and te - math.floor(te) < self.duty
+                late = not (tl >= 0.0 and tl - math.floor(tl) < self.duty)
+                self.outside = 1 if (early or late) else 0
             self.error = -(self.theta - round(self.theta)) / self.f if self.theta >= 0 else math.nan
         else:
             pd = 0
+            self.outside = 0
             self.error = math.nan
         return self.edges % COUNT_MOD, pd
 
@@ -991,6 +1014,9 @@ class Twin:
         self.sr1 = self.sr2 = self.sf1 = self.sf2 = 0
         self.cnt_ref = self.diff = self.diff_prev = self.slip = 0
         self.pd_q = 0
+        self.out_q = 0
+        # droop gear
+        self.droop, self.dblk, self.dones, self.dseen, self.droops = 0, 0, 0, 0, 0
         # sigma-delta and code flops
         self.r = 0
         self.band_out, self.fine_out = 0, 0
@@ -1012,7 +1038,8 @@ class Twin:
                 R_KP_ACQ: self.kp_acq, R_KI_ACQ: self.ki_acq, R_KP_TRK: self.kp_trk,
                 R_KI_TRK: self.ki_trk, R_P0: self.p0, R_HOP_OFFSET: self.hop_offset,
                 R_LOCK_TIME: self.lock_time, R_SLEW: self.slew_cycles,
-                R_PMEAS: self.pmeas}.get(addr & 15, 0)
+                R_PMEAS: self.pmeas,
+                R_DROOP: (self.droop << 8) | self.droops}.get(addr & 15, 0)
 
     # ---- rising edge ----
     def rise(self, n_rise: int, write=None, ref_lost: int = 0) -> None:
@@ -1061,6 +1088,8 @@ class Twin:
         slip_armed = self.slip and not self.slew and self.slew_cnt >= 8
         cal_up = band != 31 and integ >= CAL_SKIP_HIGH
         cal_down = band != 0 and integ < CAL_SKIP_LOW
+
+        outside = self.out_q
 
         # next state
         state_n = st
@@ -1251,6 +1280,8 @@ class Twin:
                 fail_set = 1
             elif loss:
                 relock()
+            elif self.droop or outside:
+                pass
             elif not self.cal_done and (cal_up or cal_down):
                 # a lock where no calibration hop fitted calibrates once the code has moved
                 state_n, cal2_n = S_CAL_HOP, 0
@@ -1303,6 +1334,21 @@ class Twin:
                       or (state_n == S_BAND_SEARCH and ph_n == 1)
                       or (state_n == S_FINE_SEARCH and ph_n == 1 and fph_n <= 1)) else 0
 
+        # droop gear
+        droop_n, dblk_n, dones_n, dseen_n = 0, 0, 0, 0
+        if st == S_LOCKED and state_n == S_LOCKED:
+            if not self.droop:
+                droop_n = outside
+            elif self.droop > 1 and outside:
+                droop_n = 1
+            elif self.dblk == DROOP_BLOCK - 1:
+                ones = self.dones + pd
+                ok = 4 <= ones <= 12 and not self.dseen and not outside
+                droop_n = ((self.droop + 1) % (DROOP_STAGES + 1)) if ok else self.droop
+            else:
+                droop_n, dblk_n = self.droop, self.dblk + 1
+                dones_n, dseen_n = self.dones + pd, 1 if (self.dseen or outside) else 0
+
         # gears
         slew_cnt_n = 0 if (state_n != S_PHASE_ACQ or st != S_PHASE_ACQ or not self.ph) else \
             (self.slew_cnt if self.slew_cnt == 255 else self.slew_cnt + 1)
@@ -1325,7 +1371,10 @@ class Twin:
         hop_slew = state_n == S_CAL_HOP and boost_n and tmr_n < HOP_SLEW_CYCLES
         drift_boost = state_n == S_HOP and boost_n and tmr_n < HOP_DRIFT_CYCLES
         long_run = trk and run_n >= LONG_RUN
-        if state_n == S_LOCKED:
+        if state_n == S_LOCKED and droop_n:
+            kpg = min(self.kp_acq * DRIFT_KP_MUL, 0xFFFF)
+            kig = min(self.ki_acq * DRIFT_KI_MUL, 0xFFFF)
+        elif state_n == S_LOCKED:
             kpg = self.kp_trk
             kig = (0xFFFF if self.ki_trk > 32767 else self.ki_trk << 1) if long_run else self.ki_trk
         elif slew_n:
@@ -1411,7 +1460,13 @@ class Twin:
         self.integ, self.code = integ_n, code_n
         self.slew_cnt, self.slew, self.kp_gain, self.ki_gain = slew_cnt_n, slew_n, kpg, kig
         self.sq, self.boost = sq_n, boost_n
-        self.p_shift = (tmr_n >> 3) & 3 if drift_boost else 0
+        if start_seq:
+            self.droops = 0
+        elif droop_n and not self.droop and self.droops != 255:
+            self.droops += 1
+        self.droop, self.dblk, self.dones, self.dseen = droop_n, dblk_n, dones_n, dseen_n
+        self.p_shift = (tmr_n >> 3) & 3 if drift_boost else \
+            (droop_n - 1 if state_n == S_LOCKED and droop_n else 0)
         self.sr2, self.sr1 = self.sr1, n_rise & 15
 
         # registers (after the logic that used their old values)
@@ -1460,8 +1515,10 @@ class Twin:
             self.hop_offset = dat
 
     # ---- falling edge ----
-    def fall(self, pd: int, n_fall: int) -> None:
+    def fall(self, pd: int, n_fall: int, outside: int = 0) -> None:
+        """outside: the window detector's decision at t_k (0 where there is none)."""
         self.pd_q = 1 if pd else 0
+        self.out_q = 1 if outside else 0
         self.slip = 1 if self.diff != self.diff_prev else 0
         self.diff_prev = self.diff
         self.diff = (self.sf2 - self.cnt_ref) & 15
@@ -1512,7 +1569,8 @@ def run_from_reset(dco, N: int = 16, n_cycles: int = 2000, *, window_ns=(-2.2, 0
                    offset_ps: float = 0.0, noise_ps: float = 0.5, duty: float = 0.5,
                    seed: int = 1, ref_phase_ps=None, writes=None, ramp=None,
                    stop_at_lock: bool = False, record: bool = True, dco_y=None,
-                   hold: int | None = None, stop_at_fail: bool = False) -> RunResult:
+                   hold: int | None = None, stop_at_fail: bool = False,
+                   window_ps=None) -> RunResult:
     """The twin closed around the plant from the release of rst_n, no register written.
 
     N              divide ratio; other than 16 it is written into CTRL.n_sel at cycle 0
@@ -1523,10 +1581,11 @@ def run_from_reset(dco, N: int = 16, n_cycles: int = 2000, *, window_ns=(-2.2, 0
     hold           stop this many cycles after the first cycle that ends in LOCKED
     stop_at_fail   once in FAIL with no write to come, fill the rest of the run with FAIL
                    (FAIL is sticky, the divider held)
+    window_ps      the window detector's delay (see Plant); None for none
     """
     tw = Twin()
     pl = Plant(dco, N, window_ns=window_ns, offset_ps=offset_ps, noise_ps=noise_ps,
-               duty=duty, ref_phase_ps=ref_phase_ps, seed=seed, dco_y=dco_y)
+               duty=duty, ref_phase_ps=ref_phase_ps, seed=seed, dco_y=dco_y, window_ps=window_ps)
     wr = dict(writes or {})
     if N != 16:
         wr.setdefault(0, (R_CTRL, 1 | ({14: 0, 16: 1, 18: 2}[N] << 1)))
@@ -1544,7 +1603,7 @@ def run_from_reset(dco, N: int = 16, n_cycles: int = 2000, *, window_ns=(-2.2, 0
         n_rise, pd = pl.samples(k)
         tw.rise(n_rise, wr.get(k))
         n_fall = pl.half(k, tw.div_rst_n)
-        tw.fall(pd, n_fall)
+        tw.fall(pd, n_fall, pl.outside)
         pl.finish(k, tw.band_out, tw.fine_out)
         pe[k] = 1e12 * pl.error
         if record:

@@ -9,7 +9,8 @@
 //  3      FINE_SEARCH  probes     bracket ends, landing -              PHASE_ACQ, FAIL
 //  4      CAL_HOP      1          filter                acquisition    LOCKED (out and back), PHASE_ACQ
 //  5      PHASE_ACQ    0, then 1  filter                slew, acq.     CAL_HOP, LOCKED, BAND_SEARCH, FAIL
-//  6      LOCKED       1          filter                tracking       HOP, CAL_HOP, PHASE_ACQ, FAIL
+//  6      LOCKED       1          filter                tracking,      HOP, CAL_HOP, PHASE_ACQ, FAIL
+//                                                       droop
 //  7      HOP          1          filter                acquisition    LOCKED, PHASE_ACQ
 //  8      FAIL         0          band 0, code 0        -              restart only
 //
@@ -20,6 +21,12 @@
 //  calibration hop is not tried again until the next search). A slip, rail or time-out in
 //  PHASE_ACQ starts the search again once; a second failed pass, a reference outside the
 //  ladder or a rail in band 0 or 31 sets FAIL.
+//
+//  A window decision in LOCKED (outside: the phase error beyond the window detector's delay)
+//  shifts to the droop gear, the drift hop's boost gains, for as long as `locked` stays high.
+//  It tapers from p to p/2 to p/4 and back to the tracking gear, one step at the end of each
+//  16-cycle block with pd 1 in 4 to 12 of it and no window decision; a window decision in a
+//  later step returns to the first. No hop starts while it runs.
 //
 //  The reference watchdog counts divided cycles between reference edges. With no edge for
 //  REF_WATCH_CYCLES of them the `locked` pin falls at once; at the reference's return a probe
@@ -43,6 +50,8 @@
 //  0xA   LOCK_TIME   RO      cycles from BIAS_WAIT to the first LOCKED
 //  0xB   SLEW        RW      [7:0] slew gear cycles (128)
 //  0xC   PMEAS       RO      lock position measured by the fine search, LSB
+//  0xD   DROOP       RO      [7:0] entries into the droop gear since the sequence started
+//                            (saturating)  [9:8] droop gear now: 0 off, 1 at p, 2 at p/2, 3 at p/4
 //
 `default_nettype none
 
@@ -51,6 +60,7 @@ module plurell_ctrl (
   input  wire logic        rst_n,
   input  wire logic        div_clk,
   input  wire logic        pd,
+  input  wire logic        outside,
   input  wire logic        psel,
   input  wire logic        penable,
   input  wire logic        pwrite,
@@ -126,10 +136,15 @@ module plurell_ctrl (
     else        rst_sync <= {rst_sync[0], 1'b1};
   assign rst_ref_n = rst_sync[1];
 
-  logic pd_q;
+  logic pd_q, outside_q;
   always_ff @(negedge clk_ref or negedge rst_ref_n)
-    if (!rst_ref_n) pd_q <= 1'b0;
-    else            pd_q <= pd;
+    if (!rst_ref_n) begin
+      pd_q      <= 1'b0;
+      outside_q <= 1'b0;
+    end else begin
+      pd_q      <= pd;
+      outside_q <= outside;
+    end
 
   // ---------------------------------------------------------------------------
   // registers
@@ -139,7 +154,7 @@ module plurell_ctrl (
   logic [4:0]  band_preset;
   logic [15:0] fine_preset, kp_acq, ki_acq, kp_trk, ki_trk, p0, hop_offset;
   logic [7:0]  slew_cycles;
-  logic [15:0] status, lock_time, pmeas;
+  logic [15:0] status, lock_time, pmeas, droop_status;
   logic [4:0]  band_cur;
   logic [15:0] integ, code;
   logic        p0_load, hop_load, warm_ok, warm_clear;
@@ -156,7 +171,7 @@ module plurell_ctrl (
   ) u_regs (
     .clk(clk_ref), .rst_n(rst_ref_n),
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
-    .status, .band_live(band_cur), .fine_live(integ), .lock_time, .pmeas,
+    .status, .band_live(band_cur), .fine_live(integ), .lock_time, .pmeas, .droop_status,
     .p0_load, .p0_value, .hop_load, .hop_value,
     .warm_ok, .warm_clear,
     .enable, .n_sel, .warm, .restart, .nsel_change, .lost_clear, .gap_clear,
@@ -338,6 +353,7 @@ module plurell_ctrl (
   logic        refined_n;
   logic        hop_now, fault, relock, gap_act, fail_set, hop_inc, start_seq, done, warm_miss;
   logic        railed, rail_end, slip_armed, cal_up, cal_down, cal_done, cal_done_n;
+  logic [1:0]  droop, droop_n;             // droop gear: 0 off, 1 at p, 2 at p/2, 3 at p/4
   logic [7:0]  slew_cnt;
   logic [4:0]  sar_v;
   logic [16:0] hop_sum;
@@ -627,6 +643,7 @@ module plurell_ctrl (
         S_LOCKED:
           if (rail_end) fail_set = 1'b1;
           else if (loss) relock = 1'b1;
+          else if (droop != 2'd0 || outside_q) ;
           else if (!cal_done && (cal_up || cal_down)) begin
             state_n = S_CAL_HOP;
             cal2_n  = 1'b0;
@@ -888,12 +905,61 @@ module plurell_ctrl (
       slew     <= slew_n;
       sq       <= sq_n;
       boost    <= boost_n;
-      p_shift  <= drift_boost ? tmr_n[4:3] : 2'd0;
-      kp_gain  <= (state_n == S_LOCKED) ? kp_trk : slew_n ? kp_slew : hop_boost ? kp_hop
-                : drift_boost ? kp_drift : kp_acq;
-      ki_gain  <= (state_n == S_LOCKED) ? (long_run ? ki_long : ki_trk) : slew_n ? ki_slew
-                : hop_boost ? ki_hop : drift_boost ? ki_drift : ki_acq;
+      p_shift  <= drift_boost ? tmr_n[4:3] : (droop_n != 2'd0) ? droop_n - 2'd1 : 2'd0;
+      kp_gain  <= (droop_n != 2'd0) ? kp_drift : (state_n == S_LOCKED) ? kp_trk : slew_n ? kp_slew
+                : hop_boost ? kp_hop : drift_boost ? kp_drift : kp_acq;
+      ki_gain  <= (droop_n != 2'd0) ? ki_drift : (state_n == S_LOCKED) ? (long_run ? ki_long : ki_trk)
+                : slew_n ? ki_slew : hop_boost ? ki_hop : drift_boost ? ki_drift : ki_acq;
     end
+
+  // ---------------------------------------------------------------------------
+  // droop gear
+  // ---------------------------------------------------------------------------
+  logic       d_stay, d_end, d_ok, d_seen, d_seen_n;
+  logic [3:0] d_blk, d_blk_n;
+  logic [4:0] d_ones, d_sum, d_ones_n;
+  logic [7:0] droops;
+  assign d_stay = (state == S_LOCKED) && (state_n == S_LOCKED);
+  assign d_sum  = d_ones + {4'b0, pd_q};
+  assign d_end  = (d_blk == 4'd15);
+  assign d_ok   = (d_sum >= 5'd4) && (d_sum <= 5'd12) && !d_seen && !outside_q;
+
+  // a balanced block after the step at p/4 wraps droop to 0: back to the tracking gear
+  always_comb begin
+    droop_n  = 2'd0;
+    d_blk_n  = 4'd0;
+    d_ones_n = 5'd0;
+    d_seen_n = 1'b0;
+    if (d_stay) begin
+      if (droop == 2'd0)                   droop_n = {1'b0, outside_q};
+      else if (droop != 2'd1 && outside_q) droop_n = 2'd1;
+      else if (d_end)                      droop_n = d_ok ? droop + 2'd1 : droop;
+      else begin
+        droop_n  = droop;
+        d_blk_n  = d_blk + 4'd1;
+        d_ones_n = d_sum;
+        d_seen_n = d_seen || outside_q;
+      end
+    end
+  end
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      droop  <= 2'd0;
+      d_blk  <= 4'd0;
+      d_ones <= 5'd0;
+      d_seen <= 1'b0;
+      droops <= 8'd0;
+    end else begin
+      droop  <= droop_n;
+      d_blk  <= d_blk_n;
+      d_ones <= d_ones_n;
+      d_seen <= d_seen_n;
+      if (start_seq)                                            droops <= 8'd0;
+      else if (droop_n != 2'd0 && droop == 2'd0 && droops != 8'hFF) droops <= droops + 8'd1;
+    end
+
+  assign droop_status = {6'b0, droop, droops};
 
   logic        f_load;
   logic [15:0] f_preset;

@@ -30,6 +30,7 @@ module plurell_regs #(
   input  wire logic [15:0] fine_live,    // current integral, Q10.6
   input  wire logic [15:0] lock_time,    // LOCK_TIME counter
   input  wire logic [15:0] pmeas,        // measured lock position
+  input  wire logic [15:0] droop_status, // DROOP as assembled by the sequencer
   input  wire logic        p0_load,      // the sequencer writes P0 (wins over APB)
   input  wire logic [15:0] p0_value,
   input  wire logic        hop_load,     // the sequencer writes HOP_OFFSET (wins over APB)
@@ -67,6 +68,7 @@ module plurell_regs #(
   localparam logic [3:0] A_LOCK_TIME  = 4'hA;
   localparam logic [3:0] A_SLEW       = 4'hB;
   localparam logic [3:0] A_PMEAS      = 4'hC;
+  localparam logic [3:0] A_DROOP      = 4'hD;
 
   // write in the access phase; pready is tied high in plurell_ctrl
   logic wr;
@@ -118,7 +120,7 @@ module plurell_regs #(
           A_GAIN_TRK_P: kp_trk      <= pwdata;
           A_GAIN_TRK_I: ki_trk      <= pwdata;
           A_SLEW:       slew_cycles <= pwdata[7:0];
-          default: ;                               // STATUS, LOCK_TIME, PMEAS: read only
+          default: ;                               // STATUS, LOCK_TIME, PMEAS, DROOP: read only
         endcase
       end
       if (warm_clear && !(wr && paddr == A_CTRL)) warm <= 1'b0;
@@ -144,6 +146,7 @@ module plurell_regs #(
       A_LOCK_TIME:  rd = lock_time;
       A_SLEW:       rd = {8'b0, slew_cycles};
       A_PMEAS:      rd = pmeas;
+      A_DROOP:      rd = droop_status;
       default:      rd = 16'h0000;
     endcase
   end

@@ -3,7 +3,7 @@
 # =============================================================================
 """plurell_ctrl and model.Twin agree cycle by cycle on vectors that the twin made around the
 plant: a cold start at N = 16, an n_sel change to 18, a warm start that drifts into a hop,
-a reference above every band, and relocks after DCO steps."""
+a reference above every band, relocks after DCO steps, and DCO steps held by the droop gear."""
 import pathlib
 import re
 
@@ -13,10 +13,10 @@ from plurell import model as M
 from test_rtl import RTL, TBDIR, bench_result, run_bench
 
 
-def make_vectors(events, n_cycles, dco, N=16, seed=5):
+def make_vectors(events, n_cycles, dco, N=16, seed=5, window_ps=None):
     """Lines of twin.vec. events: {cycle: ('write', addr, data) | ('dco', curve)}."""
     tw = M.Twin()
-    pl = M.Plant(dco, N, window_ns=(-2.2, 0.0), noise_ps=0.5, seed=seed)
+    pl = M.Plant(dco, N, window_ns=(-2.2, 0.0), noise_ps=0.5, seed=seed, window_ps=window_ps)
     lines, log = [], []
     for k in range(n_cycles):
         ev = events.get(k)
@@ -31,14 +31,15 @@ def make_vectors(events, n_cycles, dco, N=16, seed=5):
         tw.rise(pl.edges % 16, wr)
         pl.half(k, tw.div_rst_n)
         e1 = pl.edges
-        tw.fall(pd, e1 % 16)
+        tw.fall(pd, e1 % 16, pl.outside)
         pl.finish(k, tw.band_out, tw.fine_out)
         lines.append((e0, e1, pd, wr, tw))
         log.append(tw.state)
         # one line: pulses after the rise, pulses after the fall (filled below)
-        lines[-1] = [None, e1 - e0, pd, 1 if wr else 0, wr[0] if wr else 0, wr[1] if wr else 0,
-                     tw.state, tw.band, tw.integ, tw.fine_out, tw.band_out, tw.div_rst_n,
-                     tw.locked, tw.status(), tw.p0, tw.hop_offset, tw.pmeas, tw.lock_time]
+        lines[-1] = [None, e1 - e0, pd, pl.outside, 1 if wr else 0, wr[0] if wr else 0,
+                     wr[1] if wr else 0, tw.state, tw.band, tw.integ, tw.fine_out, tw.band_out,
+                     tw.div_rst_n, tw.locked, tw.status(), tw.p0, tw.hop_offset, tw.pmeas,
+                     tw.lock_time, tw.read(M.R_DROOP)]
         lines[-1][0] = e0                      # count at the rise, for the previous fall
     out = []
     for k, row in enumerate(lines):
@@ -103,6 +104,31 @@ def scenario_relock():
     return events, 4300, base
 
 
+def scenario_droop():
+    """The window detector in the plant: DCO steps of -0.61 % and +0.54 % (the ss droop), each
+    held through the droop gear's taper in LOCKED, then an n_sel change with the gear running."""
+    base = M.PowerLawDco.through(14000, 0.8, 1.0e9)
+    events = {
+        1500: ("dco", M.PowerLawDco(base.P0, base.A * (1 - 0.0061), base.gamma)),
+        2300: ("dco", base),
+        3100: ("dco", M.PowerLawDco(base.P0, base.A * (1 + 0.0054), base.gamma)),
+        3110: ("write", M.R_CTRL, 1 | (2 << 1)),
+    }
+    return events, 4600, base, M.WINDOW_PS
+
+
+def test_droop_scenario_takes_the_droop_gear_in_lock():
+    events, n, dco, window = scenario_droop()
+    text, log = make_vectors(events, n, dco, window_ps=window)
+    log = list(log)
+    droop = [int(line.split()[-1]) for line in text.splitlines()]
+    assert all(s in M.LOCKED_STATES for s in log[1400:3100])
+    assert droop[1499] == 0 and droop[2299] & 0xFF == 1 and droop[3099] & 0xFF == 2
+    assert {d >> 8 for d in droop[1500:2300]} == {0, 1, 2, 3}
+    assert M.S_BAND_SEARCH in log[3110:] and log[-1] == M.S_LOCKED
+    assert droop[3111] == 0
+
+
 def test_relock_scenario_relocks_then_searches():
     events, n, dco = scenario_relock()
     _, log = make_vectors(events, n, dco)
@@ -118,9 +144,9 @@ def test_twin_vectors_by_hand():
     # nothing, and shows the presets
     text, log = make_vectors({}, 5, M.PowerLawDco.through(14000, 0.8, 1.0e9))
     rows = [list(map(int, line.split())) for line in text.splitlines()]
-    assert [r[6] for r in rows] == [M.S_BIAS_WAIT] * 5
-    assert all(r[0] == 0 and r[1] == 0 for r in rows)
-    assert rows[-1][7] == 16 and rows[-1][8] == 32768
+    assert [r[7] for r in rows] == [M.S_BIAS_WAIT] * 5
+    assert all(r[0] == 0 and r[1] == 0 and r[3] == 0 for r in rows)
+    assert rows[-1][8] == 16 and rows[-1][9] == 32768 and rows[-1][-1] == 0
 
 
 def test_scenario_covers_the_states():
@@ -159,10 +185,11 @@ def test_late_cal_scenario_calibrates_from_locked():
     assert M.S_CAL_HOP not in log[:k_lock] and M.S_CAL_HOP in log[k_lock:]
 
 
-@pytest.mark.parametrize("which", [scenario, scenario_low_p, scenario_late_cal, scenario_relock])
+@pytest.mark.parametrize("which", [scenario, scenario_low_p, scenario_late_cal, scenario_relock,
+                                   scenario_droop])
 def test_rtl_agrees_with_the_twin(which, tmp_path):
-    events, n, dco = which()
-    text, _ = make_vectors(events, n, dco)
+    events, n, dco, *window = which()
+    text, _ = make_vectors(events, n, dco, window_ps=window[0] if window else None)
     (tmp_path / "twin.vec").write_text(text)
     out = run_bench("tb_twin", tmp_path, cwd=tmp_path)
     res = bench_result("tb_twin", out)

@@ -24,6 +24,8 @@
 //     bt0 .. bt30, ft0 .. ft30, fb0 .. fb4, m0, m1, en_bias, en_dco, div_rst_n, locked, lost, cal_hop
 // (btK = band_th[K], ftK = fine_th[K], fbK = fine_bin[K], mK = m[K]). cal_hop is a bench line,
 // high while the sequencer is in CAL_HOP; the IP has no such port.
+// The IP's window input `outside` is tied low: the transistor loop has no window detector yet,
+// so its LOCKED stays in the tracking gear.
 // The output is three ports, not one vector: ngspice 45's Icarus shim (ivlng) keeps one
 // 32-bit word a port, so bits past 31 of a wider port never reach SPICE and a change of one
 // of them hangs the simulation (an endless loop in its step function). Keep every port of
@@ -183,7 +185,7 @@ module plurell_cosim (
   wire        en_bias, en_dco, div_rst_n, locked;
 
   plurell_ctrl u_ctrl (
-    .clk_ref, .rst_n(rst_n_ip), .div_clk, .pd,
+    .clk_ref, .rst_n(rst_n_ip), .div_clk, .pd, .outside(1'b0),
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
     .band_th, .fine_th, .fine_bin, .m, .en_bias, .en_dco, .div_rst_n, .locked
   );

@@ -9,6 +9,7 @@ logic        clk_ref = 1'b0;
 logic        rst_n = 1'b1;
 logic        div_clk = 1'b0;
 logic        pd = 1'b0;
+logic        outside = 1'b0;
 logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
 logic [3:0]  paddr = 4'h0;
 logic [15:0] pwdata = 16'h0000;

@@ -2,7 +2,8 @@
 // tb_twin.sv                     plurell_ctrl against its Python twin's vectors
 // =============================================================================
 // Each line of twin.vec is one reference cycle: the divided pulses to make in each half
-// cycle, the detector's decision, an APB write, and what the twin held after the cycle.
+// cycle, the detector's and the window's decisions, an APB write, and what the twin held
+// after the cycle.
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -10,7 +11,7 @@ module tb_twin;
   localparam int MAXN = 20000;
   localparam real T   = 16.0;
 
-  logic        clk_ref = 1'b0, rst_n = 1'b1, div_clk = 1'b0, pd = 1'b0;
+  logic        clk_ref = 1'b0, rst_n = 1'b1, div_clk = 1'b0, pd = 1'b0, outside = 1'b0;
   logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
   logic [3:0]  paddr = 4'h0;
   logic [15:0] pwdata = 16'h0;
@@ -26,9 +27,10 @@ module tb_twin;
 
   // ---- vectors ----
   int n = 0;
-  int pa[MAXN], pb[MAXN], vpd[MAXN], we[MAXN], wa[MAXN], wd[MAXN];
+  int pa[MAXN], pb[MAXN], vpd[MAXN], vout[MAXN], we[MAXN], wa[MAXN], wd[MAXN];
   int e_state[MAXN], e_band[MAXN], e_integ[MAXN], e_fine[MAXN], e_bout[MAXN], e_div[MAXN];
   int e_lock[MAXN], e_status[MAXN], e_p0[MAXN], e_hop[MAXN], e_pmeas[MAXN], e_lt[MAXN];
+  int e_droop[MAXN];
 
   initial begin
     int fd, r;
@@ -39,11 +41,11 @@ module tb_twin;
       $finish;
     end
     while (!$feof(fd) && n < MAXN) begin
-      r = $fscanf(fd, "%d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d\n",
-                  pa[n], pb[n], vpd[n], we[n], wa[n], wd[n], e_state[n], e_band[n], e_integ[n],
-                  e_fine[n], e_bout[n], e_div[n], e_lock[n], e_status[n], e_p0[n], e_hop[n],
-                  e_pmeas[n], e_lt[n]);
-      if (r == 18) n++;
+      r = $fscanf(fd, "%d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d\n",
+                  pa[n], pb[n], vpd[n], vout[n], we[n], wa[n], wd[n], e_state[n], e_band[n],
+                  e_integ[n], e_fine[n], e_bout[n], e_div[n], e_lock[n], e_status[n], e_p0[n],
+                  e_hop[n], e_pmeas[n], e_lt[n], e_droop[n]);
+      if (r == 20) n++;
       else if (r > 0) begin
         $display("tb_twin: garbled line %0d", n + 1);
         $display("RESULT FAIL");
@@ -91,6 +93,7 @@ module tb_twin;
         psel = 0; penable = 0; pwrite = 0;
       end
       #1 pd = vpd[k][0];
+      outside = vout[k][0];
       fork pulses(pa[k]); join_none
 
       @(negedge clk_ref);
@@ -113,6 +116,8 @@ module tb_twin;
             $sformatf("cycle %0d: status %h P0 %0d HOP_OFFSET %0d PMEAS %0d LOCK_TIME %0d, twin %h %0d %0d %0d %0d",
                       k, u_dut.status, u_dut.p0, u_dut.hop_offset, u_dut.pmeas, u_dut.lock_time,
                       e_status[k], e_p0[k], e_hop[k], e_pmeas[k], e_lt[k]));
+      check(int'(u_dut.droop_status) == e_droop[k],
+            $sformatf("cycle %0d: DROOP %h, twin %h", k, u_dut.droop_status, e_droop[k]));
     end
     $display("tb_twin: %0d checks, %0d errors", n_checks, n_errors);
     if (n_errors == 0 && n_checks > 0) $display("RESULT PASS");
