@@ -513,6 +513,8 @@ LOCK_CYCLES_MAX = 4000   # 64 us: a run that has not locked, or lost its lock, c
 RAMP_START = 2500        # 40 us, twice the lock-time limit
 RAMP_CYCLES = 937_500    # -40 to 105 C in 15 ms
 EVENT_SEEDS = 8          # start phases of every droop and reference jump
+STEPS_PS = (200.0, -200.0, 300.0, -300.0)   # reference steps that must stay in the tracking gear
+STEP_RECOVERY = 600      # cycles of the tracking gear's recovery from them
 SUPPLY_STEP = 0.05       # droop: 5% of the supply in 100 ns
 SUPPLY_READ_S = 50e-9    # the droop's settled reads after a kick, with a check 20 ns before
 SUPPLY_CHECK_S = 30e-9
@@ -597,7 +599,7 @@ def plant_args(meas: dict, ratio: int) -> dict:
     w = meas["windows"][ratio]
     det = meas["detector"]
     return {"window_ns": (w.earliest_ps * 1e-3, w.latest_ps * 1e-3),
-            "offset_ps": det.offset_ps, "noise_ps": det.noise_ps}
+            "offset_ps": det.offset_ps, "noise_ps": det.noise_ps, "window_ps": model.WINDOW_PS}
 
 
 def noise_args(meas: dict) -> dict:
@@ -819,21 +821,35 @@ def droop_figures(meas: dict) -> dict[str, float]:
     """A 5% supply change in 100 ns, down and up, applied to the locked loop as the DCO's measured
     frequency step in a 100 ns ramp, in the DCO's noise, at both temperature ends and EVENT_SEEDS
     start phases (each its own restart phases, noise series and start of the ramp within the
-    reference cycle); the worst of each direction."""
+    reference cycle); the worst of each direction, with the cycles in the droop gear. Beside it,
+    reference phase steps of 200 and 300 ps of both signs at the same ends and start phases: the
+    runs that take the droop gear within STEP_RECOVERY cycles of the step or drop `locked`."""
     fig = dict(meas["supply"])
     for direction in ("down", "up"):
         step = fig[f"droop_step_{direction}_pct"] / 100
-        unlocked, phase = 0, 0.0
+        unlocked, phase, gear = 0, 0.0, 0
         for i, temp in enumerate(TEMPS):
             for seed in range(EVENT_SEEDS):
                 r = model.droop_run(meas["curves"][temp], N_DIV, seed, step, seed / EVENT_SEEDS,
                                     noise_seed=(seed, N_DIV, 10 + i, direction == "up"),
                                     **noise_args(meas), **plant_args(meas, N_DIV))
                 unlocked, phase = max(unlocked, r.unlocked_cycles), max(phase, r.phase_error_ps)
+                gear = max(gear, r.droop_cycles)
         fig[f"droop_{direction}_unlocked_cycles"] = unlocked
         fig[f"droop_{direction}_phase_ps"] = phase
+        fig[f"droop_{direction}_gear_cycles"] = gear
     fig["droop_unlocked_cycles"] = max(fig["droop_down_unlocked_cycles"], fig["droop_up_unlocked_cycles"])
     fig["droop_phase_ps"] = max(fig["droop_down_phase_ps"], fig["droop_up_phase_ps"])
+    runs = 0
+    for i, temp in enumerate(TEMPS):
+        for j, step_ps in enumerate(STEPS_PS):
+            for seed in range(EVENT_SEEDS):
+                r = model.relock_run(meas["curves"][temp], N_DIV, seed, step_ps,
+                                     noise_seed=(seed, N_DIV, 30 + i, j), **noise_args(meas),
+                                     **plant_args(meas, N_DIV))
+                first = np.inf if r.droop_first is None else r.droop_first
+                runs += first < STEP_RECOVERY or r.unlocked_cycles > 0
+    fig["step_droop_gear_runs"] = runs
     return fig
 
 
@@ -945,8 +961,11 @@ def model_bench(c: ng.Corner) -> dict[str, float]:
       bw_*                 both gears' -3 dB, the lock-in residual (bw_residual_max) and the slips
                            or losses in their runs (bw_losses)
       droop_*              the DCO's settled frequency step for 5% of the supply, down and up,
-                           applied in 100 ns to the locked loop: unlocked cycles and the largest
-                           phase error, the worst of 8 start phases at both ends
+                           applied in 100 ns to the locked loop with the window detector at
+                           model.WINDOW_PS: unlocked cycles, the largest phase error and the cycles
+                           in the droop gear, the worst of 8 start phases at both ends
+      step_droop_gear_runs 200 and 300 ps reference steps, both signs, 8 start phases, both ends,
+                           that take the droop gear within 600 cycles or drop `locked`
       relock_us            half-period reference jumps, both signs, 8 start phases, both ends
       cpu_spice_s, cpu_model_s, wall_s
     """

@@ -1556,6 +1556,7 @@ class RunResult:
     fail: bool
     twin: Twin
     plant: Plant
+    droop: np.ndarray | None = None   # droop gear step after each cycle (0: off)
 
     @property
     def unlocked_after_lock(self) -> int:
@@ -1594,6 +1595,7 @@ def run_from_reset(dco, N: int = 16, n_cycles: int = 2000, *, window_ns=(-2.2, 0
     bd = np.zeros(n, np.int8) if record else None
     fn = np.zeros(n, np.int16) if record else None
     pe = np.full(n, np.nan, np.float32)
+    dg = np.zeros(n, np.int8) if record else None
     lock_cycle = None
     k0, k1 = ramp if ramp is not None else (None, None)
     for k in range(n):
@@ -1607,7 +1609,7 @@ def run_from_reset(dco, N: int = 16, n_cycles: int = 2000, *, window_ns=(-2.2, 0
         pl.finish(k, tw.band_out, tw.fine_out)
         pe[k] = 1e12 * pl.error
         if record:
-            st[k], bd[k], fn[k] = tw.state, tw.band_out, tw.fine_out
+            st[k], bd[k], fn[k], dg[k] = tw.state, tw.band_out, tw.fine_out, tw.droop
         if lock_cycle is None and tw.state == S_LOCKED:
             lock_cycle = k
             if stop_at_lock:
@@ -1618,12 +1620,12 @@ def run_from_reset(dco, N: int = 16, n_cycles: int = 2000, *, window_ns=(-2.2, 0
             break
         if stop_at_fail and tw.state == S_FAIL and not any(c > k for c in wr):
             if record:
-                st[k + 1:], bd[k + 1:], fn[k + 1:] = S_FAIL, 0, 0
+                st[k + 1:], bd[k + 1:], fn[k + 1:], dg[k + 1:] = S_FAIL, 0, 0, 0
             break
     if record:
-        st, bd, fn = st[:n], bd[:n], fn[:n]
+        st, bd, fn, dg = st[:n], bd[:n], fn[:n], dg[:n]
     return RunResult(lock_cycle, None if lock_cycle is None else (lock_cycle + 1) * pl.T * 1e6,
-                     st, bd, fn, pe[:n], tw.hops, bool(tw.fail), tw, pl)
+                     st, bd, fn, pe[:n], tw.hops, bool(tw.fail), tw, pl, dg)
 
 
 # ---- figures from reset: lock time, ramp, bandwidths with the logic's own gain ----------------
@@ -1768,6 +1770,8 @@ class EventRun:
                                    # `locked` is high and |e| < T/4 to the end (None: not within
                                    # EVENT_LIMIT_CYCLES, or no first lock)
     run: RunResult | None
+    droop_cycles: int = 0          # cycles in the droop gear within the window after the event
+    droop_first: int | None = None # first of them, counted from the event
 
 
 def _event_run(dco, N, seed, h0, h_flicker, noise_seed, n_after, make_event, **plant):
@@ -1805,7 +1809,12 @@ def droop_run(dco, N: int, seed: int, step: float, start_fraction: float = 0.0, 
     st, e = r.state[k:], r.phase_error_ps[k:]
     unlocked = int(np.count_nonzero(~np.isin(st, LOCKED_STATES)))
     worst = float(np.nanmax(np.abs(e))) if np.any(np.isfinite(e)) else math.inf
-    return EventRun(seed, first, k, unlocked, worst, None, r)
+    return EventRun(seed, first, k, unlocked, worst, None, r, *_droop_gear(r, k))
+
+
+def _droop_gear(r: RunResult, k: int) -> tuple[int, int | None]:
+    on = np.flatnonzero(r.droop[k:] != 0)
+    return int(on.size), (int(on[0]) if on.size else None)
 
 
 def relock_run(dco, N: int, seed: int, jump_ps: float, *, h0: float = 0.0,
@@ -1831,7 +1840,7 @@ def relock_run(dco, N: int, seed: int, jump_ps: float, *, h0: float = 0.0,
     relock = back * 1e6 / 62.5e6 if back <= EVENT_LIMIT_CYCLES else None
     unlocked = int(np.count_nonzero(~np.isin(st, LOCKED_STATES)))
     worst = float(np.nanmax(np.abs(e))) if np.any(np.isfinite(e)) else math.inf
-    return EventRun(seed, first, k, unlocked, worst, relock, r)
+    return EventRun(seed, first, k, unlocked, worst, relock, r, *_droop_gear(r, k))
 
 
 def bandwidths_from_reset(dco, N: int = 16, offset_ps: float = 0.0, noise_ps: float = 0.5,

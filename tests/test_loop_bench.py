@@ -54,3 +54,34 @@ def test_decisions_missing_falling_edge_fails():
     t = np.linspace(0, 3 * loop.T_REF, 301)
     with pytest.raises(loop.ms.MeasureError):
         loop.decisions(t_ref, t_ref[:2] + loop.T_REF / 2, t, np.zeros_like(t), 0.9)
+
+
+# ---- the model bench's droop run, on a committed fit ---------------------------------
+
+def droop_meas(down: float, up: float) -> dict:
+    import tomllib
+    from types import SimpleNamespace
+
+    from plurell import model
+    fit = tomllib.loads((ROOT / "tests" / "cases" / "dco_fits.toml").read_text())["ss_m40"]
+    curve = model.LadderDco(fit["f_mhz"], fit["band_step"])
+    return {"supply": {"droop_step_down_pct": down, "droop_step_up_pct": up},
+            "curves": {t: curve for t in loop.TEMPS},
+            "noise": SimpleNamespace(h0=0.0, h_flicker=0.0),
+            "windows": {16: SimpleNamespace(earliest_ps=-600.0, latest_ps=600.0)},
+            "detector": SimpleNamespace(offset_ps=6.0, noise_ps=0.3)}
+
+
+def test_droop_figures_hold_the_droop_and_keep_steps_in_tracking(monkeypatch):
+    monkeypatch.setattr(loop, "EVENT_SEEDS", 1)
+    fig = loop.droop_figures(droop_meas(-0.61, 0.54))
+    assert fig["droop_unlocked_cycles"] == 0 and fig["step_droop_gear_runs"] == 0, fig
+    assert fig["droop_down_gear_cycles"] > 0 and fig["droop_up_gear_cycles"] > 0
+    assert 500.0 < fig["droop_phase_ps"] < 2000.0
+
+
+def test_droop_figures_without_the_supply_reads_fail():
+    meas = droop_meas(-0.61, 0.54)
+    del meas["supply"]["droop_step_up_pct"]
+    with pytest.raises(KeyError):
+        loop.droop_figures(meas)

@@ -148,7 +148,9 @@ FLICKER_CORNER = 100e3
 TEST_RAMP = 250_000
 FULL_RAMP = 937_500
 SEEDS = range(4)
-PLANT = {"window_ns": (-0.6, 0.6), "offset_ps": 6.0, "noise_ps": 0.3}
+PLANT = {"window_ns": (-0.6, 0.6), "offset_ps": 6.0, "noise_ps": 0.3, "window_ps": M.WINDOW_PS}
+DROOP_STEPS = {"tt": (-0.0049, 0.0043), "ss": (-0.0061, 0.0054), "ff": (-0.0035, 0.0036)}
+STEP_RECOVERY = 600                # cycles of the tracking gear's recovery from a 300 ps step
 
 
 def _curve(name):
@@ -163,7 +165,7 @@ def loop_in_noise(sigma_w: float) -> dict:
     h0 = M.h0_from_sigma_w(sigma_w)
     noise = {"h0": h0, "h_flicker": FLICKER_CORNER * h0}
     out = {"lock_us": 0.0, "lock_losses": 0, "ramp_unlocked": 0, "ramp_hops": [], "ramp_ps": 0.0,
-           "relock_us": 0.0}
+           "relock_us": 0.0, "droop_unlocked": 0, "droop_ps": 0.0, "step_droop_gear": 0}
     for name in _fits():
         for N in (14, 16, 18):
             for seed in SEEDS:
@@ -184,6 +186,18 @@ def loop_in_noise(sigma_w: float) -> dict:
                 r = M.relock_run(_curve(name), 16, seed, sign * 8000.0, **noise, **PLANT)
                 out["relock_us"] = max(out["relock_us"], math.inf if r.relock_us is None
                                        else r.relock_us)
+    for name in _fits():
+        for step in DROOP_STEPS[name[:2]]:
+            for seed in SEEDS:
+                r = M.droop_run(_curve(name), 16, seed, step, seed / len(SEEDS), **noise, **PLANT)
+                out["droop_unlocked"] += r.unlocked_cycles
+                out["droop_ps"] = max(out["droop_ps"], r.phase_error_ps)
+    for name in ("tt_25", "ss_105", "ff_m40"):
+        for step in (200.0, -200.0, 300.0, -300.0):
+            for seed in SEEDS[:2]:
+                r = M.relock_run(_curve(name), 16, seed, step, **noise, **PLANT)
+                first = math.inf if r.droop_first is None else r.droop_first
+                out["step_droop_gear"] += first < STEP_RECOVERY or r.unlocked_cycles > 0
     return out
 
 
@@ -195,6 +209,16 @@ def test_quiet_dco_holds_lock_time():
 def test_quiet_dco_relocks_within_20_us():
     fig = loop_in_noise(2.8)
     assert fig["relock_us"] <= 20.0, fig
+
+
+def test_quiet_dco_holds_lock_through_the_droop():
+    fig = loop_in_noise(2.8)
+    assert fig["droop_unlocked"] == 0 and fig["droop_ps"] < 2000.0, fig
+
+
+def test_quiet_dco_steps_stay_in_the_tracking_gear():
+    fig = loop_in_noise(2.8)
+    assert fig["step_droop_gear"] == 0, fig
 
 
 @pytest.mark.xfail(strict=True, reason="F190: at sigma_w 2.8 ps with a 100 kHz flicker corner "

@@ -412,3 +412,76 @@ def test_reference_gap_relocks_a_running_loop_and_retakes_a_probe():
     tw.fall(0, 0)
     tw.rise(0)
     assert tw.ref_gap == 0
+
+
+# ---- supply droop: the window detector and the droop gear -----------------------------------
+# The DCO's settled step for 5 % of the supply, down and up, read by the model bench at each
+# corner (schematic, today's DCO), applied in 100 ns.
+
+DROOP_STEPS = {"tt": (-0.0049, 0.0043), "ss": (-0.0061, 0.0054), "ff": (-0.0035, 0.0036)}
+DROOP_FITS = ("tt_25", "tt_m40", "tt_105", "ss_m40", "ss_105", "ff_m40", "ff_105")
+
+
+@pytest.mark.parametrize("name", DROOP_FITS)
+def test_droop_holds_lock_in_the_droop_gear(name):
+    dco = ladder(name)
+    for step in DROOP_STEPS[name[:2]]:
+        for N in (14, 16, 18):
+            for seed in range(4):
+                r = M.droop_run(dco, N, seed, step, seed / 4, window_ps=M.WINDOW_PS)
+                assert r.first_lock is not None, (step, N, seed)
+                assert r.unlocked_cycles == 0, (step, N, seed, r.phase_error_ps)
+                assert r.droop_cycles > 0 and r.phase_error_ps < 2000.0, (step, N, seed)
+                assert r.run.droop[-1] == 0 and r.run.twin.droops == 1, (step, N, seed)
+
+
+@pytest.mark.parametrize("name", DROOP_FITS)
+def test_droop_without_a_window_detector_loses_lock(name):
+    r = M.droop_run(ladder(name), 16, 1, DROOP_STEPS[name[:2]][0], 0.25)
+    assert r.unlocked_cycles > 0 and r.droop_cycles == 0
+
+
+@pytest.mark.parametrize("step", [200.0, -200.0, 300.0, -300.0])
+def test_phase_steps_stay_in_the_tracking_gear(step):
+    for name in ("tt_25", "ss_105", "ff_m40"):
+        for N in (14, 16, 18):
+            for seed in range(2):
+                r = M.relock_run(ladder(name), N, seed, step, window_ps=M.WINDOW_PS)
+                assert r.droop_cycles == 0 and r.unlocked_cycles == 0, (name, N, seed)
+                assert r.relock_us == 0.0 and r.phase_error_ps < abs(step) + 30.0
+
+
+def test_window_of_two_ring_phases_trips_on_the_300_ps_step():
+    # two ring phases at 1125 MHz are 296 ps, inside the 300 ps step
+    r = M.relock_run(ladder("tt_25"), 16, 0, 300.0, window_ps=296.0)
+    assert r.droop_cycles > 0 and r.droop_first < 4
+
+
+def test_droop_register_counts_entries_and_shows_the_step():
+    r = M.droop_run(ladder("ss_m40"), 16, 2, -0.0061, 0.5, window_ps=M.WINDOW_PS)
+    d = r.run.droop[r.k_event:]
+    k1 = int(np.argmax(d != 0))
+    steps = [int(x) for i, x in enumerate(d[k1:]) if i == 0 or x != d[k1 + i - 1]]
+    assert steps[:4] == [1, 2, 3, 0]
+    assert r.run.twin.read(M.R_DROOP) == 1 and M.Twin().read(M.R_DROOP) == 0
+
+
+def plant_window(e_ps, window_ps=500.0):
+    """The plant's window decision with the divided clock e_ps from the reference edge."""
+    dco = M.PowerLawDco.through(12000, 1.0, 1.0e9)
+    pl = M.Plant(dco, 16, window_ns=(0.0, 0.0), window_ps=window_ps)
+    for k in range(40):                      # released at cycle 1, its edges then on t_k
+        pl.samples(k)
+        pl.half(k, 1 if k else 0)
+        pl.finish(k, 16, 512)
+    pl.theta -= 1e-12 * e_ps * pl.f          # the divided clock moved e_ps later
+    _, pd = pl.samples(40)
+    return pd, pl.outside
+
+
+@pytest.mark.parametrize("e_ps,want", [(-20.0, (1, 0)), (20.0, (0, 0)), (450.0, (0, 0)), (550.0, (0, 1)),
+                                        (-450.0, (1, 0)), (-550.0, (1, 1)), (7000.0, (0, 1)),
+                                        (-7000.0, (1, 1))])
+def test_plant_window_decision_by_hand(e_ps, want):
+    assert plant_window(e_ps) == want
+    assert plant_window(e_ps, None)[1] == 0
