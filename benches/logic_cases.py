@@ -21,6 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import logic_plant as lp  # noqa: E402
 from plurell.model import FAIL_BOUND_CYCLES  # noqa: E402
+from plurell.model import WINDOW_PS as WINDOW_DELAY_PS  # noqa: E402
 
 # ---- reference and plant -----------------------------------------------------
 T_REF_PS    = 16000          # 62.5 MHz
@@ -33,7 +34,7 @@ WINDOW_PS   = (-2000, 200)   # divider bench: first edge 14.0 to 16.2 ns after t
 # ---- register map and states -------------------------------------------------
 CTRL, STATUS, BAND, FINE = 0x0, 0x1, 0x2, 0x3
 GAIN_ACQ_P, GAIN_ACQ_I, GAIN_TRK_P, GAIN_TRK_I = 0x4, 0x5, 0x6, 0x7
-P0, HOP_OFFSET, LOCK_TIME, SLEW, PMEAS = 0x8, 0x9, 0xA, 0xB, 0xC
+P0, HOP_OFFSET, LOCK_TIME, SLEW, PMEAS, DROOP = 0x8, 0x9, 0xA, 0xB, 0xC, 0xD
 
 RESET_VALUES = {
     CTRL:       0x0003,
@@ -51,7 +52,7 @@ RESET_VALUES = {
     0xE:        0,
     0xF:        0,
 }
-READ_ONLY = (STATUS, LOCK_TIME, PMEAS)
+READ_ONLY = (STATUS, LOCK_TIME, PMEAS, DROOP)
 
 S_BIAS_WAIT, S_BAND_SEARCH, S_LOCKED, S_FAIL = 1, 2, 6, 8
 STATUS_LOST, STATUS_FAIL, STATUS_REF_LOST = 1 << 5, 1 << 6, 1 << 7
@@ -72,11 +73,12 @@ class Loop:
     The plant (plurell.model.Plant) keeps the DCO, the divider and the detector; this class
     turns its phase into div_clk edges and its decisions into pd at their times, reads the
     code lines back into it, and hosts the APB. With twin=True the model's Twin is stepped
-    with the same inputs and compared with the RTL every cycle."""
+    with the same inputs and compared with the RTL every cycle. outside_ps is the window
+    detector's delay (None: no window detector, `outside` held low)."""
 
     def __init__(self, dut, dco, *, f_ref: float = 62.5e6, seed: int = 1, twin: bool = False,
                  offset_ps: float = OFFSET_PS, noise_ps: float = NOISE_PS,
-                 window_ps: tuple[int, int] = WINDOW_PS):
+                 window_ps: tuple[int, int] = WINDOW_PS, outside_ps: float | None = None):
         from plurell import model
 
         self.dut = dut
@@ -85,7 +87,7 @@ class Loop:
         self.plant = model.Plant(dco, 16, f_ref=f_ref,
                                  window_ns=(window_ps[0] * 1e-3, window_ps[1] * 1e-3),
                                  offset_ps=offset_ps, noise_ps=noise_ps,
-                                 ref_phase_ps=self.ref_phase, seed=seed)
+                                 ref_phase_ps=self.ref_phase, seed=seed, window_ps=outside_ps)
         self.now_ps = int(get_sim_time("ps"))
         self.origin_ps = self.now_ps + 1000
         self.pending: list[tuple[float, int]] = []
@@ -98,10 +100,11 @@ class Loop:
         self.twin = None
         self.twin_misses: list[str] = []
         self.log = {name: [] for name in ("pd", "e_ps", "band", "fine", "N", "state",
-                                          "status", "locked", "div_rst_n")}
+                                          "status", "locked", "div_rst_n", "droop")}
         self.errors: list[str] = []
 
-        for name in ("clk_ref", "div_clk", "pd", "psel", "penable", "pwrite", "paddr", "pwdata"):
+        for name in ("clk_ref", "div_clk", "pd", "outside", "psel", "penable", "pwrite", "paddr",
+                     "pwdata"):
             getattr(dut, name).value = 0
 
     @property
@@ -157,6 +160,7 @@ class Loop:
         rise_ps, fall_ps = self.ps(t_k), self.ps(t_k + pl.T / 2)
         th0, f0, t0, run0 = pl.theta, pl.f, pl.t, pl.running
         n_rise, pd = pl.samples(k)
+        outside = pl.outside
         edges = self.pending + (lp.transitions(th0, pl.theta, t0, f0, pl.duty) if run0 else [])
         await self.drive(edges, [], (rise_ps,))
         await self.goto(rise_ps)
@@ -183,6 +187,7 @@ class Loop:
 
         def drive_pd():
             dut.pd.value = pd
+            dut.outside.value = outside
         await self.drive(edges, [(rise_ps + PD_DELAY_PS, drive_pd)], (fall_ps,))
 
         # reference fall, APB phase, code lines back into the plant
@@ -190,7 +195,7 @@ class Loop:
         dut.clk_ref.value = 0
         self.apb_fall()
         if self.twin is not None:
-            self.twin.fall(pd, n_fall)
+            self.twin.fall(pd, n_fall, outside)
         await self.goto(fall_ps + READ_PS)
         self.read_codes()
         t_half = pl.t
@@ -211,6 +216,7 @@ class Loop:
         log["status"].append(int(dut.status.value))
         log["locked"].append(int(dut.locked.value))
         log["div_rst_n"].append(div_rst_n)
+        log["droop"].append(int(dut.droop.value))
         self.k += 1
 
     def read_m(self) -> None:
@@ -242,7 +248,8 @@ class Loop:
                  ("div_rst_n", int(dut.div_rst_n.value), tw.div_rst_n),
                  ("en_bias", int(dut.en_bias.value), tw.en_bias),
                  ("en_dco", int(dut.en_dco.value), tw.en_dco),
-                 ("m", int(dut.m.value), tw.m))
+                 ("m", int(dut.m.value), tw.m),
+                 ("droop gear", int(dut.droop.value), tw.droop))
         for name, rtl, twin in pairs:
             if rtl != twin and len(self.twin_misses) < 20:
                 self.twin_misses.append(f"cycle {self.k}: {name} RTL {rtl} twin {twin}")
@@ -446,11 +453,12 @@ async def warm_start(dut):
 
 
 @cocotb.test()
-@cocotb.parametrize(step_ps=(200, 400))
+@cocotb.parametrize(step_ps=(200, 300, -300, 400))
 async def phase_step(dut, step_ps):
-    """Reference phase step in the tracking gear after a cold start: no loss of lock."""
+    """Reference phase step in the tracking gear after a cold start, with the window detector:
+    no loss of lock, and a step of 300 ps or less never leaves the tracking gear."""
     case = Case(dut, f"phase_step {step_ps} ps")
-    loop = Loop(dut, tt_curve(), seed=3)
+    loop = Loop(dut, tt_curve(), seed=3, outside_ps=WINDOW_DELAY_PS)
     await cold_lock(loop, case, 16)
     await loop.run(600)
     loop.step_reference(step_ps)
@@ -463,14 +471,19 @@ async def phase_step(dut, step_ps):
     late = [i for i, x in enumerate(e) if x is None or abs(x) >= STEP_BOUND_PS]
     rec = (late[-1] + 1) * T_REF_PS / 1000 if late else 0.0
     case.check(rec < RECOVERY_BOUND_NS, f"recovery {rec:.0f} ns")
-    dut._log.info("%d ps step: recovery %.0f ns, largest error %.0f ps", step_ps, rec,
-                  max(abs(x) for x in e if x is not None))
+    droop = await loop.read(DROOP)
+    if abs(step_ps) <= 300:
+        case.check(not any(loop.log["droop"][k0:]) and droop == 0,
+                   f"the droop gear ran after a {step_ps} ps step (DROOP {droop:#06x})")
+    dut._log.info("%d ps step: recovery %.0f ns, largest error %.0f ps, DROOP %#06x", step_ps,
+                  rec, max(abs(x) for x in e if x is not None), droop)
     case.done(loop)
 
 
 @cocotb.test()
 async def frequency_step(dut):
-    """DCO 0.5% fast in one step while locked: LOST, then lock again."""
+    """DCO 0.5% fast in one step while locked, with no window detector: LOST, then lock
+    again."""
     from plurell.model import BlendDco
 
     case = Case(dut, "frequency_step")
@@ -489,6 +502,51 @@ async def frequency_step(dut):
         await loop.run(HOLD_CYCLES)
         check_held(loop, case)
     dut._log.info("0.5%% frequency step: lost after %s cycles, locked again after %s", lost, back)
+    case.done(loop)
+
+
+# ==============================================================================
+# Supply droop
+# ==============================================================================
+
+# the DCO's settled step for 5% of the supply, down and up (model bench reads, schematic)
+DROOP_STEPS  = {"tt": (-0.0049, 0.0043), "ss": (-0.0061, 0.0054), "ff": (-0.0035, 0.0036)}
+DROOP_FITS   = ("tt_25", "tt_m40", "tt_105", "ss_m40", "ss_105", "ff_m40", "ff_105")
+DROOP_CYCLES = 1000
+DROOP_BOUND_PS = 2000
+
+
+@cocotb.test()
+@cocotb.parametrize(fit=DROOP_FITS, direction=("down", "up"))
+async def supply_droop(dut, fit, direction):
+    """The corner's DCO step for a 5% supply droop or rise, in a 100 ns ramp, while locked at
+    N = 16 with the window detector: `locked` stays high, the droop gear runs once and hands
+    back to the tracking gear (ss at -40 C down beside the twin)."""
+    import numpy as np
+    from plurell.model import droop_profile
+
+    name = f"supply_droop {fit} {direction}"
+    case = Case(dut, name)
+    twin = fit == "ss_m40" and direction == "down"
+    loop = Loop(dut, lp.curve(FITS[fit]), seed=43 + DROOP_FITS.index(fit), twin=twin,
+                outside_ps=WINDOW_DELAY_PS)
+    took = await cold_lock(loop, case, 16)
+    await loop.run(300)
+    step = DROOP_STEPS[FITS[fit]["corner"]][direction == "up"]
+    k0 = loop.k
+    loop.plant.dco_y = droop_profile(step, k0 + DROOP_CYCLES + 200, k0 + 0.3)
+    await loop.run(DROOP_CYCLES)
+    case.check(took is not None and all(loop.log["locked"][k0:]), "`locked` fell in the droop")
+    droop = await loop.read(DROOP)
+    case.check(droop == 1, f"DROOP reads {droop:#06x} after the droop, not one entry and off")
+    gear = loop.log["droop"][k0:]
+    case.check(any(gear) and not any(gear[-200:]), "the droop gear never ran, or still runs")
+    e = [abs(x) for x in loop.log["e_ps"][k0:] if x is not None]
+    worst = max(e, default=float("inf"))
+    case.check(len(e) == len(gear) and worst < DROOP_BOUND_PS, f"phase error up to {worst:.0f} ps")
+    check_held(loop, case, 200)
+    dut._log.info("%s (%+.2f%%): %d cycles in the droop gear, largest error %.0f ps", name,
+                  100 * step, int(np.count_nonzero(gear)), worst)
     case.done(loop)
 
 

@@ -8,7 +8,8 @@ import shutil
 import pytest
 
 from test_rtl import RTL, bench_result, run_bench
-from test_rtl_twin import make_vectors, scenario, scenario_late_cal, scenario_low_p, scenario_relock
+from test_rtl_twin import (make_vectors, scenario, scenario_droop, scenario_late_cal, scenario_low_p,
+                           scenario_relock)
 
 # (file, original text, planted text, bench that must fail, what the slip is)
 MUTANTS = [
@@ -56,8 +57,18 @@ MUTANTS = [
      "hop boost one cycle short"),
     ("plurell_ctrl.sv", "drift_boost ? kp_drift : kp_acq", "drift_boost ? kp_hop : kp_acq", "tb_twin",
      "drift hop boost with the calibration hop's kp"),
-    ("plurell_ctrl.sv", "p_shift  <= drift_boost ? tmr_n[4:3] : 2'd0;", "p_shift  <= 2'd0;", "tb_twin",
-     "drift hop boost without its taper"),
+    ("plurell_ctrl.sv", "p_shift  <= drift_boost ? tmr_n[4:3] :", "p_shift  <= 1'b0 ? tmr_n[4:3] :",
+     "tb_twin", "drift hop boost without its taper"),
+    ("plurell_ctrl.sv", "(droop_n != 2'd0) ? droop_n - 2'd1 : 2'd0;", "2'd0;", "tb_twin",
+     "droop gear without its taper"),
+    ("plurell_ctrl.sv", "droop_n = d_ok ? droop + 2'd1 : droop;", "droop_n = droop + 2'd1;", "tb_twin",
+     "droop gear steps on without a balanced block"),
+    ("plurell_ctrl.sv", "else if (droop != 2'd0 || outside_q) ;", "else if (1'b0) ;", "tb_twin",
+     "a calibration or drift hop while the droop gear runs"),
+    ("plurell_ctrl.sv", "kp_gain  <= (droop_n != 2'd0) ? kp_drift :", "kp_gain  <= (droop_n != 2'd0) ? kp_hop :",
+     "tb_twin", "droop gear with the calibration hop's kp"),
+    ("plurell_ctrl.sv", "outside_q <= outside;", "outside_q <= 1'b0;", "tb_twin",
+     "window decision never captured"),
     ("plurell_ctrl.sv", "assign f_run = running && !(state == S_HOP && tmr == 9'd0)",
      "assign f_run = running", "tb_twin", "filter steps on the decision taken before a drift hop"),
     ("plurell_ctrl.sv", "else if (!cal_done && (cal_up || cal_down)) begin",
@@ -90,9 +101,10 @@ def test_bench_catches(fname, orig, planted, bench, what, tmp_path):
     rtl = sorted(str(p) for p in rtl_dir.glob("*.sv"))
     if bench == "tb_twin":
         errors = 0
-        for which in (scenario, scenario_low_p, scenario_late_cal, scenario_relock):
-            events, n, dco = which()
-            (tmp_path / "twin.vec").write_text(make_vectors(events, n, dco)[0])
+        for which in (scenario, scenario_low_p, scenario_late_cal, scenario_relock, scenario_droop):
+            events, n, dco, *window = which()
+            text = make_vectors(events, n, dco, window_ps=window[0] if window else None)[0]
+            (tmp_path / "twin.vec").write_text(text)
             res = bench_result(bench, run_bench(bench, tmp_path, rtl=rtl, cwd=tmp_path))
             errors += 1 if res is None else res[1]
         assert errors > 0, f"tb_twin missed: {what}"
