@@ -716,10 +716,10 @@ DRIFT_KI_MUL = 16
 # A relock holds the divider this many cycles, then restarts it as the landing does, so the
 # slew gear starts from the restart window's phase and not from where the loss left it.
 RELOCK_HOLD_CYCLES = 2
-# A window decision in LOCKED shifts to the droop gear, the drift hop's boost gains, until a
-# 16-cycle block has pd balanced and no window decision; `locked` stays high and no hop starts.
+# A window decision in LOCKED shifts to the droop gear, the drift hop's boost gains at p, then
+# p/2, then p/4, each step left at the end of a 16-cycle block with pd balanced and no window
+# decision; the state stays LOCKED and no hop starts meanwhile.
 DROOP_BLOCK = 16
-DROOP_STAGES = 3
 WINDOW_PS = 500.0                  # window detector's delay the droop gear was chosen with
 CAL_SKIP_LOW = 480 * 64            # calibration hop down from below, up from above: the far
 CAL_SKIP_HIGH = 544 * 64           # code stays 32 LSB or more inside the fine range
@@ -1016,7 +1016,8 @@ class Twin:
         self.pd_q = 0
         self.out_q = 0
         # droop gear
-        self.droop, self.dblk, self.dones, self.dseen, self.droops = 0, 0, 0, 0, 0
+        self.droop, self.droop_cycle, self.droop_ones, self.droop_window = 0, 0, 0, 0
+        self.droops = 0
         # sigma-delta and code flops
         self.r = 0
         self.band_out, self.fine_out = 0, 0
@@ -1335,19 +1336,19 @@ class Twin:
                       or (state_n == S_FINE_SEARCH and ph_n == 1 and fph_n <= 1)) else 0
 
         # droop gear
-        droop_n, dblk_n, dones_n, dseen_n = 0, 0, 0, 0
+        droop_n, cycle_n, ones_n, window_n = 0, 0, 0, 0
         if st == S_LOCKED and state_n == S_LOCKED:
             if not self.droop:
                 droop_n = outside
             elif self.droop > 1 and outside:
                 droop_n = 1
-            elif self.dblk == DROOP_BLOCK - 1:
-                ones = self.dones + pd
-                ok = 4 <= ones <= 12 and not self.dseen and not outside
-                droop_n = ((self.droop + 1) % (DROOP_STAGES + 1)) if ok else self.droop
+            elif self.droop_cycle == DROOP_BLOCK - 1:
+                ones = self.droop_ones + pd
+                ok = 4 <= ones <= 12 and not self.droop_window and not outside
+                droop_n = (self.droop + 1) & 3 if ok else self.droop      # 3 + 1: tracking
             else:
-                droop_n, dblk_n = self.droop, self.dblk + 1
-                dones_n, dseen_n = self.dones + pd, 1 if (self.dseen or outside) else 0
+                droop_n, cycle_n = self.droop, self.droop_cycle + 1
+                ones_n, window_n = self.droop_ones + pd, 1 if (self.droop_window or outside) else 0
 
         # gears
         slew_cnt_n = 0 if (state_n != S_PHASE_ACQ or st != S_PHASE_ACQ or not self.ph) else \
@@ -1464,7 +1465,8 @@ class Twin:
             self.droops = 0
         elif droop_n and not self.droop and self.droops != 255:
             self.droops += 1
-        self.droop, self.dblk, self.dones, self.dseen = droop_n, dblk_n, dones_n, dseen_n
+        self.droop, self.droop_cycle = droop_n, cycle_n
+        self.droop_ones, self.droop_window = ones_n, window_n
         self.p_shift = (tmr_n >> 3) & 3 if drift_boost else \
             (droop_n - 1 if state_n == S_LOCKED and droop_n else 0)
         self.sr2, self.sr1 = self.sr1, n_rise & 15

@@ -22,11 +22,11 @@
 //  PHASE_ACQ starts the search again once; a second failed pass, a reference outside the
 //  ladder or a rail in band 0 or 31 sets FAIL.
 //
-//  A window decision in LOCKED (outside: the phase error beyond the window detector's delay)
-//  shifts to the droop gear, the drift hop's boost gains, for as long as `locked` stays high.
-//  It tapers from p to p/2 to p/4 and back to the tracking gear, one step at the end of each
-//  16-cycle block with pd 1 in 4 to 12 of it and no window decision; a window decision in a
-//  later step returns to the first. No hop starts while it runs.
+//  A window decision in LOCKED (outside: the phase error was beyond the window detector's
+//  delay) shifts to the droop gear, the drift hop's boost gains, while the state stays LOCKED.
+//  The gear tapers from p to p/2 to p/4 and back to the tracking gear, one step at the end of
+//  each 16-cycle block with pd 1 in 4 to 12 of it and no window decision. A window decision in
+//  a later step returns to the first, and no hop starts while the gear runs.
 //
 //  The reference watchdog counts divided cycles between reference edges. With no edge for
 //  REF_WATCH_CYCLES of them the `locked` pin falls at once; at the reference's return a probe
@@ -643,7 +643,7 @@ module plurell_ctrl (
         S_LOCKED:
           if (rail_end) fail_set = 1'b1;
           else if (loss) relock = 1'b1;
-          else if (droop != 2'd0 || outside_q) ;
+          else if (droop != 2'd0 || outside_q) ;                 // no hop in the droop gear
           else if (!cal_done && (cal_up || cal_down)) begin
             state_n = S_CAL_HOP;
             cal2_n  = 1'b0;
@@ -915,47 +915,47 @@ module plurell_ctrl (
   // ---------------------------------------------------------------------------
   // droop gear
   // ---------------------------------------------------------------------------
-  logic       d_stay, d_end, d_ok, d_seen, d_seen_n;
-  logic [3:0] d_blk, d_blk_n;
-  logic [4:0] d_ones, d_sum, d_ones_n;
+  logic       droop_run, droop_end, droop_balanced, droop_window, droop_window_n;
+  logic [3:0] droop_cycle, droop_cycle_n;
+  logic [4:0] droop_ones, droop_sum, droop_ones_n;
   logic [7:0] droops;
-  assign d_stay = (state == S_LOCKED) && (state_n == S_LOCKED);
-  assign d_sum  = d_ones + {4'b0, pd_q};
-  assign d_end  = (d_blk == 4'd15);
-  assign d_ok   = (d_sum >= 5'd4) && (d_sum <= 5'd12) && !d_seen && !outside_q;
+  assign droop_run      = (state == S_LOCKED) && (state_n == S_LOCKED);
+  assign droop_sum      = droop_ones + {4'b0, pd_q};
+  assign droop_end      = (droop_cycle == 4'd15);
+  assign droop_balanced = (droop_sum >= 5'd4) && (droop_sum <= 5'd12) && !droop_window && !outside_q;
 
   // a balanced block after the step at p/4 wraps droop to 0: back to the tracking gear
   always_comb begin
-    droop_n  = 2'd0;
-    d_blk_n  = 4'd0;
-    d_ones_n = 5'd0;
-    d_seen_n = 1'b0;
-    if (d_stay) begin
+    droop_n        = 2'd0;
+    droop_cycle_n  = 4'd0;
+    droop_ones_n   = 5'd0;
+    droop_window_n = 1'b0;
+    if (droop_run) begin
       if (droop == 2'd0)                   droop_n = {1'b0, outside_q};
       else if (droop != 2'd1 && outside_q) droop_n = 2'd1;
-      else if (d_end)                      droop_n = d_ok ? droop + 2'd1 : droop;
+      else if (droop_end)                  droop_n = droop_balanced ? droop + 2'd1 : droop;
       else begin
-        droop_n  = droop;
-        d_blk_n  = d_blk + 4'd1;
-        d_ones_n = d_sum;
-        d_seen_n = d_seen || outside_q;
+        droop_n        = droop;
+        droop_cycle_n  = droop_cycle + 4'd1;
+        droop_ones_n   = droop_sum;
+        droop_window_n = droop_window || outside_q;
       end
     end
   end
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
-      droop  <= 2'd0;
-      d_blk  <= 4'd0;
-      d_ones <= 5'd0;
-      d_seen <= 1'b0;
-      droops <= 8'd0;
+      droop        <= 2'd0;
+      droop_cycle  <= 4'd0;
+      droop_ones   <= 5'd0;
+      droop_window <= 1'b0;
+      droops       <= 8'd0;
     end else begin
-      droop  <= droop_n;
-      d_blk  <= d_blk_n;
-      d_ones <= d_ones_n;
-      d_seen <= d_seen_n;
-      if (start_seq)                                            droops <= 8'd0;
+      droop        <= droop_n;
+      droop_cycle  <= droop_cycle_n;
+      droop_ones   <= droop_ones_n;
+      droop_window <= droop_window_n;
+      if (start_seq)                                           droops <= 8'd0;
       else if (droop_n != 2'd0 && droop == 2'd0 && droops != 8'hFF) droops <= droops + 8'd1;
     end
 

@@ -61,7 +61,7 @@ MUTANTS = [
      "tb_twin", "drift hop boost without its taper"),
     ("plurell_ctrl.sv", "(droop_n != 2'd0) ? droop_n - 2'd1 : 2'd0;", "2'd0;", "tb_twin",
      "droop gear without its taper"),
-    ("plurell_ctrl.sv", "droop_n = d_ok ? droop + 2'd1 : droop;", "droop_n = droop + 2'd1;", "tb_twin",
+    ("plurell_ctrl.sv", "droop_n = droop_balanced ? droop + 2'd1 : droop;", "droop_n = droop + 2'd1;", "tb_twin",
      "droop gear steps on without a balanced block"),
     ("plurell_ctrl.sv", "else if (droop != 2'd0 || outside_q) ;", "else if (1'b0) ;", "tb_twin",
      "a calibration or drift hop while the droop gear runs"),
