@@ -1695,43 +1695,44 @@ Supply droop: window detector and droop gear
 
 F197. The acquisition gear on a window decision still slips the droop
    *Symptom*: with a window detector in the plant and the acquisition gear (KP_ACQ 760, KI_ACQ 48)
-   taken in LOCKED on its decision, the DCO step of a 5 % supply droop in 100 ns still lost
-   `locked` for 194 to 1,237 cycles with the phase error at 8.0 to 9.6 ns, at a window of 333 ps
-   and of 500 ps (tt_25, ss_105, ss_m40 and ff_m40, N = 16, two start phases, noise-free). The
-   slew gear's gains (8 x kp, 4 x ki of the acquisition gear) held every case, with 1.2 to 4.9 ns
-   of phase error. *Cause*: the acquisition gear's integral moves 1.1e-5 of the frequency a
-   cycle, so it needs 300 to 530 cycles to take out a step of 0.35 to 0.61 %, while the phase
-   runs 56 to 98 ps a cycle and passes half a reference period first. *Fix*: the droop gear uses
-   the drift hop's boost gains (10 x kp, 16 x ki of the acquisition gear, 1.8e-4 of the frequency
-   a cycle), which take the step out within about 25 cycles and hold the phase error to 0.8 to
-   1.7 ns. Scratch runs of the twin around the plant with the droop gear's gains as study settings
-   (branch h-droop before commit b080f3b; /tmp/droop: study.py, s1.py and their output), on
-   tests/cases/dco_fits.toml with the plant of tests/test_model_noise.py.
+   taken in LOCKED on its decision, the DCO step of a 5 % supply droop in 100 ns still lost `locked`
+   for 194 to 1,237 cycles with the phase error at 8.0 to 9.6 ns, at a window of 333 ps and of 500
+   ps (tt_25, ss_105, ss_m40 and ff_m40, N = 16, two start phases, noise-free). The slew gear's
+   gains (8 x kp, 4 x ki of the acquisition gear) held every case, with 1.2 to 4.9 ns of phase
+   error. *Cause*: the acquisition gear's integral moves 1.1e-5 of the frequency a cycle, so it
+   needs 300 to 530 cycles to take out a step of 0.35 to 0.61 %, while the phase runs 56 to 98 ps a
+   cycle and passes half a reference period first. *Fix*: the droop gear uses the drift hop's boost
+   gains (10 x kp, 16 x ki of the acquisition gear, 1.8e-4 of the frequency a cycle), which take the
+   step out within about 25 cycles (hand) and hold the phase error to 0.8 to 1.7 ns. Scratch runs of
+   the twin around the plant with the droop gear's gains as study settings (branch h-droop before
+   commit b080f3b; /tmp/droop: study.py, s1.py and their output), on tests/cases/dco_fits.toml with
+   the plant of tests/test_model_noise.py.
 
 F198. A droop gear that hands straight back to the tracking gear comes back out of the window
    *Symptom*: with the droop gear at the drift hop's gains, left for the tracking gear at the first
    16-cycle block with pd balanced (4 to 12 of 16) and no window decision, the ss_m40 fit lost
-   `locked` for 210 cycles after a +0.54 % step (noise-free and at sigma_w 2.8 ps), and the
-   tt_25 fit took the droop gear 16 times after a +0.43 % step with the phase error still above
-   100 ps 4,000 cycles later; the other cases settled within 100 ps after 400 to 1,500 cycles
-   (every fit, N = 14, 16 and 18, four start phases, window 500 ps). *Cause*: a balanced block
-   leaves the integral anywhere within about half the droop gear's proportional step, up to
-   9e-4 of the frequency (14 ps a cycle), and the tracking gear's 44 ppm step and slow integral
-   take hundreds of cycles to follow that, so the phase runs back out of the window. A step
-   through the acquisition gear between them cut the settling to 300 to 3,150 cycles. *Fix*: the
-   droop gear tapers as the drift hop does: the gains at p, then p/2, then p/4, each left on a
-   balanced block with no window decision, and a window decision in a later step returns to the
-   first. Every case then takes the droop gear once and is back within 100 ps after 62 to 226
-   cycles. Scratch runs as F197 (s7.py, s8.py, full.py; full500.log and full500_3.log).
+   `locked` for 210 cycles after a +0.54 % step (noise-free and at sigma_w 2.8 ps), and the tt_25
+   fit took the droop gear 16 times after a +0.43 % step with the phase error still above 100 ps
+   4,000 cycles later; the other cases settled within 100 ps after 220 to 2,430 cycles (every fit, N
+   = 14, 16 and 18, four start phases, window 500 ps). *Cause*: a balanced block leaves the integral
+   anywhere within about half the droop gear's proportional step, up to 9e-4 of the frequency (14 ps
+   a cycle), and the tracking gear's 44 ppm step and slow integral take hundreds of cycles to follow
+   that, so the phase runs back out of the window. A step through the acquisition gear between them
+   held the four worst cases, but took 300 to 3,150 cycles to settle. *Fix*: the droop gear tapers
+   as the drift hop does: the gains at p, then p/2, then p/4, each left on a balanced block with no
+   window decision, and a window decision in a later step returns to the first. Every case then
+   takes the droop gear once and is back within 100 ps after 62 to 226 cycles. Scratch runs as F197
+   (s7.py, s8.py, full.py; full500.log and full500_3.log).
 
 F199. A window of two ring phases trips on the 300 ps step
-   *Symptom*: with the window at two ring phases of the DCO (333 ps at 1.0 GHz, 296 ps at 1125
-   MHz), the specification's 300 ps reference step took the droop gear within 600 cycles of the
-   step in every one of 72 runs at 296 ps (noise-free), and in 3 of 72 runs at 333 ps with the
-   DCO's noise at sigma_w 2.8 ps and a 100 kHz flicker corner (tt_25, tt_m40, ss_105 and ff_m40,
-   N = 14, 16 and 18, three seeds, both signs). *Cause*: the step itself brings the phase error to
-   296 to 310 ps, and the DCO's noise adds up to 70 ps more (379 ps peak). *Fix*: the window is
-   set at 500 ps, half a DCO period at 1.0 GHz (444 to 571 ps over 875 to 1125 MHz). At 381 ps and
-   above no step of 200 or 300 ps took the droop gear within 600 cycles; every droop held its lock
-   with windows of 400, 500, 1,000 and 1,500 ps (tt_m40, ss_105, ss_m40 and ff_105, N = 14, 16 and
-   18, four start phases, 2.8 ps). Scratch runs as F197 (s6.py, s9.py and s9.log).
+   *Symptom*: with the window at two ring phases of the DCO (333 ps at 1.0 GHz, 296 ps at 1125 MHz),
+   the specification's 300 ps reference step took the droop gear within 600 cycles of the step in
+   every one of 72 runs at 296 ps (noise-free), and in 3 of 72 runs at 333 ps with the DCO's noise
+   at sigma_w 2.8 ps and a 100 kHz flicker corner (tt_25, tt_m40, ss_105 and ff_m40, N = 14, 16 and
+   18, three seeds, both signs). *Cause*: the step itself brings the phase error to 296 to 310 ps,
+   and the DCO's noise adds up to 70 ps more (379 ps peak). *Fix*: the window is set at 500 ps, half
+   a DCO period at 1.0 GHz (444 to 571 ps over 875 to 1125 MHz). At 381 and 444 ps no 300 ps step,
+   and at 500 ps no step of 200 or 300 ps on any fit, took the droop gear within 600 cycles at 2.8
+   ps; every droop held its lock with windows of 400, 500, 1,000 and 1,500 ps (tt_m40, ss_105,
+   ss_m40 and ff_105, N = 14, 16 and 18, four start phases, 2.8 ps). Scratch runs as F197 (s6.py,
+   s9.py and s9.log).
