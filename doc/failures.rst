@@ -1736,3 +1736,17 @@ F199. A window of two ring phases trips on the 300 ps step
    ps; every droop held its lock with windows of 400, 500, 1,000 and 1,500 ps (tt_m40, ss_105,
    ss_m40 and ff_105, N = 14, 16 and 18, four start phases, 2.8 ps). Scratch runs as F197 (s6.py,
    s9.py and s9.log).
+
+F228. A half-period jump pulled in by the droop gear keeps `locked` high
+   *Symptom*: a reference jump of half a period (8 ns) in LOCKED, with the window detector at 500
+   ps, was either found by a slip within 4 to 8 cycles and relocked, or taken by the droop gear,
+   which pulled the phase back over 304 to 416 cycles with `locked` high and the phase error up to
+   8.0 ns. The second outcome came in 4 of the 24 jumps of tests/test_model_noise.py noise-free
+   (tt_25, ss_105 and ff_m40, N = 16, both signs, four start phases) and in 11 of 24 at sigma_w 2.8
+   ps with a 100 kHz flicker corner, and in 114 of 336 over every fit, N = 14, 16 and 18 and both
+   noise settings. A clock reported locked while half a period off is a false report to the link.
+   *Cause*: a window decision in LOCKED shifts to the droop gear and stops every loss but a slip or
+   512 equal decisions. Near T/2 the bang-bang decision dithers, so neither comes, and the droop
+   gear's gains pull the phase back as they do for a droop. Scratch runs of
+   model.relock_run on the branch at commit 27b4493, with the window decisions recorded (/tmp/wrun:
+   measure.py, jump.log), on tests/cases/dco_fits.toml with the plant of tests/test_model_noise.py.

@@ -1559,6 +1559,7 @@ class RunResult:
     twin: Twin
     plant: Plant
     droop: np.ndarray | None = None   # droop gear step after each cycle (0: off)
+    outside: np.ndarray | None = None # window decision of each cycle (0 with no window detector)
 
     @property
     def unlocked_after_lock(self) -> int:
@@ -1598,6 +1599,7 @@ def run_from_reset(dco, N: int = 16, n_cycles: int = 2000, *, window_ns=(-2.2, 0
     fn = np.zeros(n, np.int16) if record else None
     pe = np.full(n, np.nan, np.float32)
     dg = np.zeros(n, np.int8) if record else None
+    ow = np.zeros(n, np.int8) if record else None
     lock_cycle = None
     k0, k1 = ramp if ramp is not None else (None, None)
     for k in range(n):
@@ -1612,6 +1614,7 @@ def run_from_reset(dco, N: int = 16, n_cycles: int = 2000, *, window_ns=(-2.2, 0
         pe[k] = 1e12 * pl.error
         if record:
             st[k], bd[k], fn[k], dg[k] = tw.state, tw.band_out, tw.fine_out, tw.droop
+            ow[k] = pl.outside
         if lock_cycle is None and tw.state == S_LOCKED:
             lock_cycle = k
             if stop_at_lock:
@@ -1622,12 +1625,12 @@ def run_from_reset(dco, N: int = 16, n_cycles: int = 2000, *, window_ns=(-2.2, 0
             break
         if stop_at_fail and tw.state == S_FAIL and not any(c > k for c in wr):
             if record:
-                st[k + 1:], bd[k + 1:], fn[k + 1:], dg[k + 1:] = S_FAIL, 0, 0, 0
+                st[k + 1:], bd[k + 1:], fn[k + 1:], dg[k + 1:], ow[k + 1:] = S_FAIL, 0, 0, 0, 0
             break
     if record:
-        st, bd, fn, dg = st[:n], bd[:n], fn[:n], dg[:n]
+        st, bd, fn, dg, ow = st[:n], bd[:n], fn[:n], dg[:n], ow[:n]
     return RunResult(lock_cycle, None if lock_cycle is None else (lock_cycle + 1) * pl.T * 1e6,
-                     st, bd, fn, pe[:n], tw.hops, bool(tw.fail), tw, pl, dg)
+                     st, bd, fn, pe[:n], tw.hops, bool(tw.fail), tw, pl, dg, ow)
 
 
 # ---- figures from reset: lock time, ramp, bandwidths with the logic's own gain ----------------
