@@ -43,6 +43,11 @@ FINE_MAX = 1023                    # fine DAC code
 BAND_STEP = 512                    # band step PB in fine LSB
 EQUAL_LOSS = 512                   # equal pd decisions in a row that mean loss of lock
 LONG_RUN = 256                     # equal decisions in LOCKED that double ki (slew-limited tracking)
+# A phase outside the window this long, or a droop gear running this long, is a loss. The droops
+# of every fit stay outside at most 57 cycles and in the gear at most 176; a half-period jump
+# that the gear pulls in stays outside at least 83 and in the gear at least 304.
+WINDOW_LOSS_RUN = 70               # window decisions in a row in LOCKED
+DROOP_LOSS_CYCLES = 240            # cycles in the droop gear without a return to tracking
 LOCK_WINDOW = 64                   # lock window, four quarters of 16 cycles
 P0_RESET = 14000                   # reset value of the P0 register
 
@@ -1010,6 +1015,7 @@ class Twin:
         # lock detector
         self.cyc, self.qcnt, self.imin, self.imax = 0, 0, 0xFFFF, 0
         self.pd_prev, self.run_len = 0, 0
+        self.window_run, self.droop_time = 0, 0
         # synchronisers and cycle counter
         self.sr1 = self.sr2 = self.sf1 = self.sf2 = 0
         self.cnt_ref = self.diff = self.diff_prev = self.slip = 0
@@ -1077,7 +1083,10 @@ class Twin:
             and (imax_n - imin_n) < 2 * kp
         run_n = (self.run_len + 1 if self.run_len != 1023 else 1023) \
             if (self.run_len != 0 and pd == self.pd_prev) else 1
-        loss = trk and (self.slip or run_n >= EQUAL_LOSS)
+        window_run_n = min(self.window_run + 1, 255) if self.out_q else 0
+        droop_time_n = min(self.droop_time + 1, 511) if self.droop else 0
+        loss = trk and (self.slip or run_n >= EQUAL_LOSS or window_run_n >= WINDOW_LOSS_RUN
+                        or droop_time_n >= DROOP_LOSS_CYCLES)
 
         # comb: probe
         s = (self.sr2 + self.sf2) & 15
@@ -1413,9 +1422,10 @@ class Twin:
             self.qcnt = 0 if q_end else qn
             self.imin, self.imax = imin_n, imax_n
         if not trk:
-            self.pd_prev, self.run_len = 0, 0
+            self.pd_prev, self.run_len, self.window_run, self.droop_time = 0, 0, 0, 0
         else:
             self.pd_prev, self.run_len = pd, run_n
+            self.window_run, self.droop_time = window_run_n, droop_time_n
 
         # sequencer flops
         if start_seq or self.gap_clear:

@@ -26,7 +26,8 @@
 //  delay) shifts to the droop gear, the drift hop's boost gains, while the state stays LOCKED.
 //  The gear tapers from p to p/2 to p/4 and back to the tracking gear, one step at the end of
 //  each 16-cycle block with pd 1 in 4 to 12 of it and no window decision. A window decision in
-//  a later step returns to the first, and no hop starts while the gear runs.
+//  a later step returns to the first, and no hop starts while the gear runs. A phase outside
+//  the window for 70 decisions in a row, or 240 cycles in the droop gear, is a loss.
 //
 //  The reference watchdog counts divided cycles between reference edges. With no edge for
 //  REF_WATCH_CYCLES of them the `locked` pin falls at once; at the reference's return a probe
@@ -188,6 +189,7 @@ module plurell_ctrl (
   logic [8:0]  tmr;                        // probe, divide and hop timer
   logic [3:0]  cnt_fall, cnt_rise;
   logic [16:0] kp;
+  logic [1:0]  droop, droop_n;             // droop gear: 0 off, 1 at p, 2 at p/2, 3 at p/4
 
   // The watchdog counts divided cycles, so it can see a reference that stopped; it is held
   // in reset with the divider, which also clears it when a relock or a probe restarts.
@@ -212,7 +214,8 @@ module plurell_ctrl (
   plurell_lockdet #(.LOSS_RUN(LOSS_RUN)) u_lockdet (
     .clk(clk_ref), .rst_n(rst_ref_n),
     .acq, .short_win, .trk(state == S_LOCKED),
-    .pd(pd_q), .slip, .integ, .kp, .lock, .loss, .long_run
+    .pd(pd_q), .slip, .outside(outside_q), .droop_on(droop != 2'd0), .integ, .kp, .lock, .loss,
+    .long_run
   );
 
   // ---------------------------------------------------------------------------
@@ -353,7 +356,6 @@ module plurell_ctrl (
   logic        refined_n;
   logic        hop_now, fault, relock, gap_act, fail_set, hop_inc, start_seq, done, warm_miss;
   logic        railed, rail_end, slip_armed, cal_up, cal_down, cal_done, cal_done_n;
-  logic [1:0]  droop, droop_n;             // droop gear: 0 off, 1 at p, 2 at p/2, 3 at p/4
   logic [7:0]  slew_cnt;
   logic [4:0]  sar_v;
   logic [16:0] hop_sum;

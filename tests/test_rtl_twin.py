@@ -3,7 +3,8 @@
 # =============================================================================
 """plurell_ctrl and model.Twin agree cycle by cycle on vectors that the twin made around the
 plant: a cold start at N = 16, an n_sel change to 18, a warm start that drifts into a hop,
-a reference above every band, relocks after DCO steps, and DCO steps held by the droop gear."""
+a reference above every band, relocks after DCO steps, DCO steps held by the droop gear, and
+half-period jumps that the window run calls a loss."""
 import pathlib
 import re
 
@@ -14,9 +15,12 @@ from test_rtl import RTL, TBDIR, bench_result, run_bench
 
 
 def make_vectors(events, n_cycles, dco, N=16, seed=5, window_ps=None):
-    """Lines of twin.vec. events: {cycle: ('write', addr, data) | ('dco', curve)}."""
+    """Lines of twin.vec. events: {cycle: ('write', addr, data) | ('dco', curve) | ('jump', ps)};
+    a jump moves every reference edge from the next one on by ps."""
     tw = M.Twin()
-    pl = M.Plant(dco, N, window_ns=(-2.2, 0.0), noise_ps=0.5, seed=seed, window_ps=window_ps)
+    jumps = []
+    pl = M.Plant(dco, N, window_ns=(-2.2, 0.0), noise_ps=0.5, seed=seed, window_ps=window_ps,
+                 ref_phase_ps=lambda k: sum(ps for kj, ps in jumps if k >= kj))
     lines, log = [], []
     for k in range(n_cycles):
         ev = events.get(k)
@@ -25,6 +29,8 @@ def make_vectors(events, n_cycles, dco, N=16, seed=5, window_ps=None):
             wr = ev[1:]
         elif ev and ev[0] == "dco":
             pl.set_dco(ev[1])
+        elif ev and ev[0] == "jump":
+            jumps.append((k + 1, ev[1]))
         pl.N = M.N_OF_M[tw.n_sel]
         e0 = pl.edges
         _, pd = pl.samples(k)
@@ -117,6 +123,29 @@ def scenario_droop():
     return events, 4600, base, M.WINDOW_PS
 
 
+def scenario_jump():
+    """The window detector in the plant: half-period reference jumps of both signs in LOCKED,
+    each taken by the droop gear and called a loss, then relocked."""
+    base = M.PowerLawDco.through(14000, 0.8, 1.0e9)
+    # jump cycles where the dither gives no slip at once (5 in 16 do)
+    events = {1504: ("jump", 8000.0), 2613: ("jump", -8000.0)}
+    return events, 3700, base, M.WINDOW_PS
+
+
+def test_jump_scenario_loses_lock_in_the_droop_gear():
+    events, n, dco, window = scenario_jump()
+    text, log = make_vectors(events, n, dco, window_ps=window)
+    log = list(log)
+    droop = [int(line.split()[-1]) for line in text.splitlines()]
+    assert all(s == M.S_LOCKED for s in log[1400:1505]) and log[-1] == M.S_LOCKED
+    for k in (1504, 2613):
+        fall = k + log[k:].index(M.S_PHASE_ACQ)
+        assert M.WINDOW_LOSS_RUN <= fall - k <= M.DROOP_LOSS_CYCLES, (k, fall)
+        assert droop[fall - 1] >> 8 != 0
+        assert M.S_BAND_SEARCH not in log[k:k + 1000]
+        assert log[k + 1000] == M.S_LOCKED
+
+
 def test_droop_scenario_takes_the_droop_gear_in_lock():
     events, n, dco, window = scenario_droop()
     text, log = make_vectors(events, n, dco, window_ps=window)
@@ -186,7 +215,7 @@ def test_late_cal_scenario_calibrates_from_locked():
 
 
 @pytest.mark.parametrize("which", [scenario, scenario_low_p, scenario_late_cal, scenario_relock,
-                                   scenario_droop])
+                                   scenario_droop, scenario_jump])
 def test_rtl_agrees_with_the_twin(which, tmp_path):
     events, n, dco, *window = which()
     text, _ = make_vectors(events, n, dco, window_ps=window[0] if window else None)
