@@ -22,6 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import logic_plant as lp  # noqa: E402
 from plurell.model import FAIL_BOUND_CYCLES  # noqa: E402
 from plurell.model import WINDOW_PS as WINDOW_DELAY_PS  # noqa: E402
+from plurell.model import DROOP_LOSS_CYCLES  # noqa: E402
 
 # ---- reference and plant -----------------------------------------------------
 T_REF_PS    = 16000          # 62.5 MHz
@@ -562,25 +563,33 @@ def relock_cycles(loop: Loop, k0: int) -> int | None:
 
 
 @cocotb.test()
-@cocotb.parametrize(sign=(1, -1), seed=(9, 10))
+@cocotb.parametrize(sign=(1, -1), seed=(9, 10, 11, 12))
 async def phase_jump_half_period(dut, sign, seed):
-    """Reference jumps half a period either way while locked: relock from the band and code
-    held, within 20 us of the jump, with no search (seed 10 beside the twin)."""
+    """Reference jumps half a period either way while locked, with the window detector: `locked`
+    falls within DROOP_LOSS_CYCLES (a slip, or the droop gear's window run or time), then
+    relocks from the band and code held, within 20 us of the jump, with no search (seed 10
+    beside the twin)."""
     case = Case(dut, f"phase_jump_half_period {'+' if sign > 0 else '-'} seed {seed}")
-    loop = Loop(dut, tt_curve(), seed=seed, twin=(seed == 10))
+    loop = Loop(dut, tt_curve(), seed=seed, twin=(seed == 10), outside_ps=WINDOW_DELAY_PS)
     await cold_lock(loop, case, 16)
-    await loop.run(300)
+    await loop.run(300 + seed)
     loop.step_reference(sign * T_REF_PS // 2)
     k0 = loop.k
     await loop.run(LOCK_BOUND_CYCLES + HOLD_CYCLES)
+    low = [i for i, x in enumerate(loop.log["locked"][k0:]) if not x]
+    fall = low[0] if low else None
+    case.check(fall is not None and fall <= DROOP_LOSS_CYCLES,
+               f"`locked` fell {fall} cycles after the jump (bound {DROOP_LOSS_CYCLES})")
     took = relock_cycles(loop, k0)
     case.check(took is not None and took <= LOCK_BOUND_CYCLES,
                f"relock {took} cycles after the jump (bound {LOCK_BOUND_CYCLES})")
     case.check(S_BAND_SEARCH not in loop.log["state"][k0:], "a search after the jump")
     if took is not None:
         check_held(loop, case)
-    dut._log.info("half-period jump %+d ps: relock after %s cycles, states %s", sign * T_REF_PS // 2,
-                  took, sorted(set(loop.log["state"][k0:])))
+    dut._log.info("half-period jump %+d ps: `locked` fell after %s cycles, %s in the droop gear, "
+                  "relock after %s cycles, states %s", sign * T_REF_PS // 2, fall,
+                  sum(1 for x in loop.log["droop"][k0:k0 + (fall or 0)] if x), took,
+                  sorted(set(loop.log["state"][k0:])))
     case.done(loop)
 
 

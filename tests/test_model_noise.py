@@ -165,7 +165,8 @@ def loop_in_noise(sigma_w: float) -> dict:
     h0 = M.h0_from_sigma_w(sigma_w)
     noise = {"h0": h0, "h_flicker": FLICKER_CORNER * h0}
     out = {"lock_us": 0.0, "lock_losses": 0, "ramp_unlocked": 0, "ramp_hops": [], "ramp_ps": 0.0,
-           "relock_us": 0.0, "droop_unlocked": 0, "droop_ps": 0.0, "step_droop_gear": 0}
+           "relock_us": 0.0, "jump_fall_cycles": 0, "droop_unlocked": 0, "droop_ps": 0.0,
+           "step_droop_gear": 0}
     for name in _fits():
         for N in (14, 16, 18):
             for seed in SEEDS:
@@ -186,6 +187,9 @@ def loop_in_noise(sigma_w: float) -> dict:
                 r = M.relock_run(_curve(name), 16, seed, sign * 8000.0, **noise, **PLANT)
                 out["relock_us"] = max(out["relock_us"], math.inf if r.relock_us is None
                                        else r.relock_us)
+                up = np.isin(r.run.state[r.k_event:], M.LOCKED_STATES)
+                fall = int(np.argmin(up)) if not up.all() else math.inf
+                out["jump_fall_cycles"] = max(out["jump_fall_cycles"], fall)
     for name in _fits():
         for step in DROOP_STEPS[name[:2]]:
             for seed in SEEDS:
@@ -209,6 +213,11 @@ def test_quiet_dco_holds_lock_time():
 def test_quiet_dco_relocks_within_20_us():
     fig = loop_in_noise(2.8)
     assert fig["relock_us"] <= 20.0, fig
+
+
+def test_quiet_dco_drops_locked_after_a_half_period_jump():
+    fig = loop_in_noise(2.8)
+    assert fig["jump_fall_cycles"] <= M.DROOP_LOSS_CYCLES, fig
 
 
 def test_quiet_dco_holds_lock_through_the_droop():

@@ -8,8 +8,8 @@ import shutil
 import pytest
 
 from test_rtl import RTL, bench_result, run_bench
-from test_rtl_twin import (make_vectors, scenario, scenario_droop, scenario_late_cal, scenario_low_p,
-                           scenario_relock)
+from test_rtl_twin import (make_vectors, scenario, scenario_droop, scenario_jump, scenario_late_cal,
+                           scenario_low_p, scenario_relock)
 
 # (file, original text, planted text, bench that must fail, what the slip is)
 MUTANTS = [
@@ -28,6 +28,14 @@ MUTANTS = [
      "tb_decode", "thermometer off by one"),
     ("plurell_lockdet.sv", "(run_n >= 10'(LOSS_RUN))", "(run_n >= 10'(LOSS_RUN - 1))", "tb_lock",
      "loss after 511 equal decisions"),
+    ("plurell_lockdet.sv", "(window_run_n >= 8'(WINDOW_LOSS_RUN))",
+     "(window_run_n >= 8'(WINDOW_LOSS_RUN + 3))", "tb_lock", "loss after 73 window decisions"),
+    ("plurell_lockdet.sv", "(window_run_n >= 8'(WINDOW_LOSS_RUN))",
+     "(window_run_n >= 8'(WINDOW_LOSS_RUN + 1))", "tb_twin", "loss after 71 window decisions"),
+    ("plurell_lockdet.sv", "|| (droop_time_n >= 9'(DROOP_LOSS_CYCLES))", "", "tb_lock",
+     "no limit on the droop gear's time"),
+    ("plurell_ctrl.sv", ".droop_on(droop != 2'd0)", ".droop_on(outside_q)", "tb_lock",
+     "droop gear's time restarts on every decision inside the window"),
     ("plurell_lockdet.sv", "(qn <= 5'd12)", "(qn <= 5'd13)", "tb_lock",
      "quarter density bound 13/16"),
     ("plurell_lockdet.sv", "({2'b0, span} < {kp, 1'b0})", "1'b1", "tb_lock",
@@ -101,7 +109,8 @@ def test_bench_catches(fname, orig, planted, bench, what, tmp_path):
     rtl = sorted(str(p) for p in rtl_dir.glob("*.sv"))
     if bench == "tb_twin":
         errors = 0
-        for which in (scenario, scenario_low_p, scenario_late_cal, scenario_relock, scenario_droop):
+        for which in (scenario, scenario_low_p, scenario_late_cal, scenario_relock, scenario_droop,
+                      scenario_jump):
             events, n, dco, *window = which()
             text = make_vectors(events, n, dco, window_ps=window[0] if window else None)[0]
             (tmp_path / "twin.vec").write_text(text)

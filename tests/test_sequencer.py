@@ -328,15 +328,16 @@ def test_warm_start_from_a_preset_one_band_off(off):
     assert abs(f / target - 1) < 2e-3
 
 
-def jump_relock_cycles(dco, N, seed, jump_ps, delay, noise_ps=1.0, after=2500):
+def jump_relock_cycles(dco, N, seed, jump_ps, delay, noise_ps=1.0, after=2500, window_ps=None):
     """(cycles from a reference jump to the last cycle out of LOCKED or 50 ps or more off,
     states seen after the jump)."""
     r0 = M.run_from_reset(dco, N, 2 * M.FAIL_BOUND_CYCLES, seed=seed, noise_ps=noise_ps,
-                          stop_at_lock=True, record=False)
+                          stop_at_lock=True, record=False, window_ps=window_ps)
     assert r0.lock_cycle is not None
     kj = r0.lock_cycle + 400 + delay
-    r = M.run_from_reset(dco, N, kj + after, seed=seed, noise_ps=noise_ps,
+    r = M.run_from_reset(dco, N, kj + after, seed=seed, noise_ps=noise_ps, window_ps=window_ps,
                          ref_phase_ps=lambda k: jump_ps if k >= kj else 0.0)
+    r.k_jump = kj
     s, e = r.state[kj:], r.phase_error_ps[kj:]
     off = (s != M.S_LOCKED) | ~(np.abs(np.nan_to_num(e, nan=1e9)) < 50.0)
     bad = np.flatnonzero(off)
@@ -358,6 +359,27 @@ def test_half_period_jump_relocks_within_20_us_without_a_search(N, sign):
         assert r.twin.status() >> 5 & 1 == (M.S_PHASE_ACQ in seen)
     assert worst * T <= 20e-6, worst
     assert relocks > 0
+
+
+@pytest.mark.parametrize("N", [14, 16, 18])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_half_period_jump_in_the_droop_gear_drops_locked(N, sign):
+    # with the window detector some jumps take the droop gear instead of a slip; the window
+    # run or the gear's time must call the loss, and the relock comes from the band and code
+    dco = ladder("tt_25")
+    worst, in_gear = 0, 0
+    for delay in range(16):
+        cycles, seen, r = jump_relock_cycles(dco, N, 5 + delay, sign * 8000.0, delay,
+                                             window_ps=M.WINDOW_PS)
+        up = np.isin(r.state[r.k_jump:], M.LOCKED_STATES)
+        fall = int(np.argmin(up))
+        assert not up[fall] and fall <= M.DROOP_LOSS_CYCLES, (delay, fall)
+        in_gear += fall >= M.WINDOW_LOSS_RUN
+        assert not seen & {M.S_BAND_SEARCH, M.S_FINE_SEARCH, M.S_FAIL}, (delay, seen)
+        assert r.twin.status() >> 5 & 1 == 1
+        worst = max(worst, cycles)
+    assert worst * T <= 20e-6, worst
+    assert in_gear > 0
 
 
 def test_half_period_jump_on_a_straight_line():

@@ -12,7 +12,10 @@
 //      its 512th decision (state back to PHASE_ACQ with the divider held two cycles,
 //      STATUS.lost sticky, write 1 to clear);
 //   5. relock at density 12/16 (the 75% edge passes), then one dropped divided pulse (a slip)
-//      raises loss.
+//      raises loss;
+//   5a. window decisions in LOCKED: 69 in a row take the droop gear with no loss, single ones
+//      every 16 cycles then hold the gear until its 240th cycle raises loss; after a relock,
+//      70 in a row raise it at the 70th.
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -46,6 +49,16 @@ module tb_lock;
     for (int i = 0; i < n; i++) begin
       @(posedge clk_ref); #3 pd_next = pat[i % len];
     end
+  endtask
+  // balanced pd for n cycles; outside high for the first n_run, then every 16th cycle if gaps
+  task automatic drive_window(input int n_run, input bit gaps, input int n, output int c_first);
+    c_first = cyc + 1;
+    for (int i = 0; i < n; i++) begin
+      @(posedge clk_ref); #3 pd_next = i[0];
+      outside = (i < n_run) || (gaps && i % 16 == 0);
+    end
+    @(posedge clk_ref); #3 outside = 1'b0;
+    @(posedge clk_ref); #1;
   endtask
   // drive a run of n equal decisions v, after one decision ~v
   task automatic drive_run(input bit v, input int n, output int c_first);
@@ -154,6 +167,26 @@ module tb_lock;
     drive_pattern(16'b01, 2, 100);
     check(n_locks == 3, "relock after the slip");
 
+    // ---- 5a. loss by the window run and by the droop gear's time ----
+    model_on = 0;                                // the bench's model has no droop gear
+    drive_window(69, 1'b0, 69, c0);
+    check(locked === 1'b1 && u_dut.state == 4'(ST_LOCKED) && u_dut.droop != 2'd0,
+          "69 window decisions in a row: droop gear, no loss");
+    drive_window(0, 1'b1, 230, c1);
+    check(locked === 1'b0 && u_dut.state == 4'(ST_PHASE_ACQ) && c_unlocked > c1,
+          "a droop gear held by window decisions: loss");
+    check(c_unlocked - c0 >= 238 && c_unlocked - c0 <= 242,
+          $sformatf("loss %0d cycles after the first window decision (240 in the gear)", c_unlocked - c0));
+    drive_pattern(16'b01, 2, 100);
+    check(n_locks == 4, "relock after the droop gear's loss");
+    drive_window(70, 1'b0, 70, c0);
+    check(locked === 1'b0 && c_unlocked >= c0 + 68 && c_unlocked <= c0 + 72,
+          $sformatf("70 window decisions in a row: loss after %0d cycles", c_unlocked - c0));
+    apb_read(R_STATUS, d);
+    check(d[5] == 1'b1, "STATUS.lost set by the window run");
+    drive_pattern(16'b01, 2, 100);
+    check(n_locks == 5, "relock after the window run");
+
     // ---- 6. the slew gear: SLEW = 16 cycles of 8 x KP and 4 x KI of the acquisition gear ----
     model_on = 0;
     apb_write(R_SLEW, 16'd16);
@@ -163,12 +196,12 @@ module tb_lock;
     check(u_dut.kp_gain == 16'(8 * mr_kp_acq) && u_dut.ki_gain == 16'(4 * mr_ki_acq),
           $sformatf("slew gear at entry: kp gain %0d (8 x %0d), ki gain %0d (4 x %0d)", u_dut.kp_gain, mr_kp_acq, u_dut.ki_gain, mr_ki_acq));
     drive_pattern(16'b01, 2, 14);
-    check(u_dut.kp_gain == 16'(8 * mr_kp_acq) && n_locks == 3, "still slewing after 15 cycles, no lock during the slew");
+    check(u_dut.kp_gain == 16'(8 * mr_kp_acq) && n_locks == 5, "still slewing after 15 cycles, no lock during the slew");
     drive_pattern(16'b01, 2, 2);
     check(u_dut.kp_gain == 16'(mr_kp_acq) && u_dut.ki_gain == 16'(mr_ki_acq),
           $sformatf("acquisition gear after 16 cycles: kp gain %0d, ki gain %0d", u_dut.kp_gain, u_dut.ki_gain));
     drive_pattern(16'b01, 2, 100);
-    check(n_locks == 4, "lock after the slew");
+    check(n_locks == 6, "lock after the slew");
     finish_bench("tb_lock");
   end
 
