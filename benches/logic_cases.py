@@ -154,7 +154,7 @@ class Loop:
         # had made after that edge were not driven yet.
         t_k = pl.t_ref(k)
         if t_k < pl.t:
-            if k and t_k < pl.t_ref(k - 1) + pl.T / 2:
+            if k and t_k < pl.t_ref(k - 1) + pl.T / 2 - 1e-15:
                 raise ValueError(f"cycle {k}: a reference step before the last falling edge")
             lp.rewind(pl, t_k)
             self.pending = [(t, level) for t, level in self.pending if t <= t_k]

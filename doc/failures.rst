@@ -1747,6 +1747,29 @@ F228. A half-period jump pulled in by the droop gear keeps `locked` high
    noise settings. A clock reported locked while half a period off is a false report to the link.
    *Cause*: a window decision in LOCKED shifts to the droop gear and stops every loss but a slip or
    512 equal decisions. Near T/2 the bang-bang decision dithers, so neither comes, and the droop
-   gear's gains pull the phase back as they do for a droop. Scratch runs of
-   model.relock_run on the branch at commit 27b4493, with the window decisions recorded (/tmp/wrun:
-   measure.py, jump.log), on tests/cases/dco_fits.toml with the plant of tests/test_model_noise.py.
+   gear's gains pull the phase back as they do for a droop. In the run traced (tt_25, N = 16, start
+   phase 1) the gear swings the phase through zero after 64 cycles and out again to 4.8 ns, so the
+   phase leaves the window in two long runs. *Fix*: LOCKED also calls a loss at 70 window decisions
+   in a row, or at the 240th cycle in the droop gear, and the relock from the band and code held
+   follows. Over the same cases the longest window run of a droop was 57 cycles and its gear ran 96
+   to 176 cycles (336 droops: every fit, both signs, N = 14, 16 and 18, four start phases,
+   noise-free and at 2.8 ps), while a jump held by the gear had a longest window run of 83 to 115
+   and a gear time of 304 to 416. The 200 and 300 ps steps of both signs (672 runs on the same grid)
+   never left the window. The window limit lies 13 cycles above the droops and 13 below the jumps,
+   the gear's limit 64 cycles from each. With them `locked` falls 4 to 145 cycles after every one
+   of the 336 jumps (138 to 145 where the window run calls it, on the second run), the relock is
+   9.0 us at worst, and every droop still shows 0 unlocked cycles. The first swing's window run is
+   too close to the droops' to be used, so `locked` stays high for up to 145 cycles after such a
+   jump. Runs of model.relock_run and model.droop_run at commit 27b4493 with the window decisions
+   recorded, then at commit 9c72b9b with the rule (/tmp/wrun: measure.py, jump.log, droop.log,
+   step.log, jump_rule.log, droop_rule.log), on tests/cases/dco_fits.toml with the plant of
+   tests/test_model_noise.py.
+
+F229. The logic bench refused a jump of minus half a period on its own falling edge
+   *Symptom*: phase_jump_half_period with sign -1 and seed 10 stopped with "cycle 1407: a reference
+   step before the last falling edge" (``signoff sim signoff/plurell.toml logic --corner tt --out
+   build/logic_tt3``, the branch after commit 234b3cf, which moved each jump by its seed's number of
+   cycles). *Cause*: a jump of -8 ns puts the next reference edge exactly on the last falling edge,
+   and the rounding of k * T - 8 ns put it below by a fraction of a femtosecond, so the bench's
+   check read it as a step that the plant had run past. *Fix*: the check allows 1 fs, below any
+   time the bench drives (whole picoseconds).

@@ -723,7 +723,8 @@ DRIFT_KI_MUL = 16
 RELOCK_HOLD_CYCLES = 2
 # A window decision in LOCKED shifts to the droop gear, the drift hop's boost gains at p, then
 # p/2, then p/4, each step left at the end of a 16-cycle block with pd balanced and no window
-# decision; the state stays LOCKED and no hop starts meanwhile.
+# decision; the state stays LOCKED and no hop starts meanwhile. The gear's time and the window
+# run are limited (WINDOW_LOSS_RUN, DROOP_LOSS_CYCLES), so a reference jump is still a loss.
 DROOP_BLOCK = 16
 WINDOW_PS = 500.0                  # window detector's delay the droop gear was chosen with
 CAL_SKIP_LOW = 480 * 64            # calibration hop down from below, up from above: the far
