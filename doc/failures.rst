@@ -1689,3 +1689,87 @@ F203. Run A takes no calibration hop at ss and ff
    lock point is code 696 and the hop runs. *Fix*: none yet; the row is missed at ss and ff. Showing
    CAL_HOP on the transistor detector at those corners needs a run A whose lock point lies outside
    the window, for example at another ratio.
+
+Supply droop: window detector and droop gear
+--------------------------------------------
+
+F197. The acquisition gear on a window decision still slips the droop
+   *Symptom*: with a window detector in the plant and the acquisition gear (KP_ACQ 760, KI_ACQ 48)
+   taken in LOCKED on its decision, the DCO step of a 5 % supply droop in 100 ns still lost `locked`
+   for 194 to 1,237 cycles with the phase error at 8.0 to 9.6 ns, at a window of 333 ps and of 500
+   ps (tt_25, ss_105, ss_m40 and ff_m40, N = 16, two start phases, noise-free). The slew gear's
+   gains (8 x kp, 4 x ki of the acquisition gear) held every case, with 1.2 to 4.9 ns of phase
+   error. *Cause*: the acquisition gear's integral moves 1.1e-5 of the frequency a cycle, so it
+   needs 300 to 530 cycles to take out a step of 0.35 to 0.61 %, while the phase runs 56 to 98 ps a
+   cycle and passes half a reference period first. *Fix*: the droop gear uses the drift hop's boost
+   gains (10 x kp, 16 x ki of the acquisition gear, 1.8e-4 of the frequency a cycle), which take the
+   step out within about 25 cycles (hand) and hold the phase error to 0.8 to 1.7 ns. Scratch runs of
+   the twin around the plant with the droop gear's gains as study settings (branch h-droop before
+   commit b080f3b; /tmp/droop: study.py, s1.py and their output), on tests/cases/dco_fits.toml with
+   the plant of tests/test_model_noise.py.
+
+F198. A droop gear that hands straight back to the tracking gear comes back out of the window
+   *Symptom*: with the droop gear at the drift hop's gains, left for the tracking gear at the first
+   16-cycle block with pd balanced (4 to 12 of 16) and no window decision, the ss_m40 fit lost
+   `locked` for 210 cycles after a +0.54 % step (noise-free and at sigma_w 2.8 ps), and the tt_25
+   fit took the droop gear 16 times after a +0.43 % step with the phase error still above 100 ps
+   4,000 cycles later; the other cases settled within 100 ps after 220 to 2,430 cycles (every fit, N
+   = 14, 16 and 18, four start phases, window 500 ps). *Cause*: a balanced block leaves the integral
+   anywhere within about half the droop gear's proportional step, up to 9e-4 of the frequency (14 ps
+   a cycle), and the tracking gear's 44 ppm step and slow integral take hundreds of cycles to follow
+   that, so the phase runs back out of the window. A step through the acquisition gear between them
+   held the four worst cases, but took 300 to 3,150 cycles to settle. *Fix*: the droop gear tapers
+   as the drift hop does: the gains at p, then p/2, then p/4, each left on a balanced block with no
+   window decision, and a window decision in a later step returns to the first. Every case then
+   takes the droop gear once and is back within 100 ps after 62 to 226 cycles. Scratch runs as F197
+   (s7.py, s8.py, full.py; full500.log and full500_3.log).
+
+F199. A window of two ring phases trips on the 300 ps step
+   *Symptom*: with the window at two ring phases of the DCO (333 ps at 1.0 GHz, 296 ps at 1125 MHz),
+   the specification's 300 ps reference step took the droop gear within 600 cycles of the step in
+   every one of 72 runs at 296 ps (noise-free), and in 3 of 72 runs at 333 ps with the DCO's noise
+   at sigma_w 2.8 ps and a 100 kHz flicker corner (tt_25, tt_m40, ss_105 and ff_m40, N = 14, 16 and
+   18, three seeds, both signs). *Cause*: the step itself brings the phase error to 296 to 310 ps,
+   and the DCO's noise adds up to 70 ps more (379 ps peak). *Fix*: the window is set at 500 ps, half
+   a DCO period at 1.0 GHz (444 to 571 ps over 875 to 1125 MHz). At 381 and 444 ps no 300 ps step,
+   and at 500 ps no step of 200 or 300 ps on any fit, took the droop gear within 600 cycles at 2.8
+   ps; every droop held its lock with windows of 400, 500, 1,000 and 1,500 ps (tt_m40, ss_105,
+   ss_m40 and ff_105, N = 14, 16 and 18, four start phases, 2.8 ps). Scratch runs as F197 (s6.py,
+   s9.py and s9.log).
+
+F228. A half-period jump pulled in by the droop gear keeps `locked` high
+   *Symptom*: a reference jump of half a period (8 ns) in LOCKED, with the window detector at 500
+   ps, was either found by a slip within 4 to 8 cycles and relocked, or taken by the droop gear,
+   which pulled the phase back over 304 to 416 cycles with `locked` high and the phase error up to
+   8.0 ns. The second outcome came in 4 of the 24 jumps of tests/test_model_noise.py noise-free
+   (tt_25, ss_105 and ff_m40, N = 16, both signs, four start phases) and in 11 of 24 at sigma_w 2.8
+   ps with a 100 kHz flicker corner, and in 114 of 336 over every fit, N = 14, 16 and 18 and both
+   noise settings. A clock reported locked while half a period off is a false report to the link.
+   *Cause*: a window decision in LOCKED shifts to the droop gear and stops every loss but a slip or
+   512 equal decisions. Near T/2 the bang-bang decision dithers, so neither comes, and the droop
+   gear's gains pull the phase back as they do for a droop. In the run traced (tt_25, N = 16, start
+   phase 1) the gear swings the phase through zero after 64 cycles and out again to 4.8 ns, so the
+   phase leaves the window in two long runs. *Fix*: LOCKED also calls a loss at 70 window decisions
+   in a row, or at the 240th cycle in the droop gear, and the relock from the band and code held
+   follows. Over the same cases the longest window run of a droop was 57 cycles and its gear ran 96
+   to 176 cycles (336 droops: every fit, both signs, N = 14, 16 and 18, four start phases,
+   noise-free and at 2.8 ps), while a jump held by the gear had a longest window run of 83 to 115
+   and a gear time of 304 to 416. The 200 and 300 ps steps of both signs (672 runs on the same grid)
+   never left the window. The window limit lies 13 cycles above the droops and 13 below the jumps,
+   the gear's limit 64 cycles from each. With them `locked` falls 4 to 145 cycles after every one
+   of the 336 jumps (138 to 145 where the window run calls it, on the second run), the relock is
+   9.0 us at worst, and every droop still shows 0 unlocked cycles. The first swing's window run is
+   too close to the droops' to be used, so `locked` stays high for up to 145 cycles after such a
+   jump. Runs of model.relock_run and model.droop_run at commit 27b4493 with the window decisions
+   recorded, then at commit 9c72b9b with the rule (/tmp/wrun: measure.py, jump.log, droop.log,
+   step.log, jump_rule.log, droop_rule.log), on tests/cases/dco_fits.toml with the plant of
+   tests/test_model_noise.py.
+
+F229. The logic bench refused a jump of minus half a period on its own falling edge
+   *Symptom*: phase_jump_half_period with sign -1 and seed 10 stopped with "cycle 1407: a reference
+   step before the last falling edge" (``signoff sim signoff/plurell.toml logic --corner tt --out
+   build/logic_tt3``, the branch after commit 234b3cf, which moved each jump by its seed's number of
+   cycles). *Cause*: a jump of -8 ns puts the next reference edge exactly on the last falling edge,
+   and the rounding of k * T - 8 ns put it below by a fraction of a femtosecond, so the bench's
+   check read it as a step that the plant had run past. *Fix*: the check allows 1 fs, below any
+   time the bench drives (whole picoseconds).
