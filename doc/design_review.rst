@@ -442,10 +442,22 @@ parts together). A case marked "target" scales measured groups to a level that n
        form A, about 80 ps of phase a reference cycle against the tracking gear's 0.7 ps.
      - a chip that slips on every droop
      - The form-A DCO responds to the supply as fast as its replica loop settles, so the droop reaches the
-       model as the corner's settled supply step over 100 ns. The logic needs a decision beyond the
-       detector's sign: a window detector and a shift to a faster gear only when the phase leaves the
-       window, with the 200 and 300 ps steps kept in the tracking gear.
-     - ``model`` bench row ``droop_unlocked`` at every corner, both signs.
+       model as the corner's settled supply step over 100 ns. The logic gains an input ``outside``, a
+       window decision: two flip-flops read div 500 ps before and after the reference edge. A window
+       decision in LOCKED shifts to the drift hop's boost gains at the measured lock position, tapered
+       over p, p/2 and p/4 in 16-cycle blocks, with ``locked`` held (register DROOP counts the entries).
+       The acquisition gear alone still slipped (F197), a direct return to the tracking gear lost lock
+       (F198), and a window of two ring phases caught the 300 ps step (F199). With the gear held, some
+       half-period jumps were pulled in with ``locked`` high and the phase up to 8 ns off (F228), so 70
+       window decisions in a row, or 240 cycles in the gear, call a loss and the loop relocks from its own
+       band and code. Twin, committed fits, N = 14, 16, 18: every droop of either sign 0 unlocked cycles
+       (longest window run 57, gear 96 to 176 cycles), no 200 or 300 ps step enters the gear, and every
+       half-period jump drops ``locked`` within 145 cycles and relocks within 9.0 us. The transistor
+       window detector is not built (``signoff/pending``).
+     - ``model`` bench rows ``droop_unlocked`` and ``step_tracking_gear`` at every corner;
+       ``tests/test_sequencer.py`` and ``tests/test_model_noise.py`` (droop gear, window, jumps);
+       logic bench cases ``supply_droop`` at every fit and ``phase_step`` with the window; RTL against
+       twin ``scenario_jump``; ``tests/rtl/tb_lock.sv``; droop mutants.
    * - R31
      - Filters of 5 to 20 kHz cannot settle in a transistor run inside CI's time (3 to 5 time constants
        are 24 to 160 us, about 5 to 8 CPU-hours a run).
