@@ -1773,3 +1773,14 @@ F229. The logic bench refused a jump of minus half a period on its own falling e
    and the rounding of k * T - 8 ns put it below by a fraction of a femtosecond, so the bench's
    check read it as a step that the plant had run past. *Fix*: the check allows 1 fs, below any
    time the bench drives (whole picoseconds).
+
+F204. The jitter bench stopped in its short measurement on a wider ring
+   *Symptom*: on a scratch ring eight times wider (tt, commit 40419f4), the jitter bench exited with
+   "no code near 1.0 GHz: 1045.6 MHz at band 4, code 381" after its full measurement had found band 3,
+   code 439. *Cause*: the short measurement takes its code from two probes a quarter and three
+   quarters up the ladder and corrects once along their straight line. With the wider ring the fixed
+   wire loads are a smaller share of each node, so the tuning curve bends more at the low bands and the
+   corrected code still missed 1.0 GHz by 4.6%, more than the 3% it allows. *Fix* (scratch, commit
+   f2812a2): when its own probe misses, the short measurement is run at the full measurement's band
+   and code, as in the third column of the jitter estimate's Table 3. The agreement row then compares
+   the two at one code.
