@@ -1784,3 +1784,13 @@ F204. The jitter bench stopped in its short measurement on a wider ring
    f2812a2): when its own probe misses, the short measurement is run at the full measurement's band
    and code, as in the third column of the jitter estimate's Table 3. The agreement row then compares
    the two at one code.
+
+F205. The jitter bench's code search divided by zero at the fine rail
+   *Symptom*: on the scratch ring with degenerated tails (tt, commit 410da91), the jitter bench ended
+   in the loop model with "cannot convert float NaN to integer". Its three settled reads were all at
+   band 1, code 1023, at 936 to 938 MHz. *Cause*: the probes at bands 8 and 24 read 1217 and 1655 MHz
+   10 ns after the kick, and their straight line put 1.0 GHz at band 1, code 1023. The second read
+   moves the code 64 LSB towards the target, which the clip to 1023 undid, so both reads sat at one
+   code and the fine step came out as 0/0. Nothing checked it before the loop model. *Fix*: none yet.
+   The second read must step away from the rail (or to the next band) when the clip leaves it at the
+   first read's code, and a fine step that is not finite and positive must stop the bench there.
