@@ -1774,16 +1774,26 @@ F229. The logic bench refused a jump of minus half a period on its own falling e
    check read it as a step that the plant had run past. *Fix*: the check allows 1 fs, below any
    time the bench drives (whole picoseconds).
 
+DCO noise measurement on the wider ring
+--------------------------------------
+
 F204. The jitter bench stopped in its short measurement on a wider ring
    *Symptom*: on a scratch ring eight times wider (tt, commit 40419f4), the jitter bench exited with
    "no code near 1.0 GHz: 1045.6 MHz at band 4, code 381" after its full measurement had found band 3,
-   code 439. *Cause*: the short measurement takes its code from two probes a quarter and three
-   quarters up the ladder and corrects once along their straight line. With the wider ring the fixed
-   wire loads are a smaller share of each node, so the tuning curve bends more at the low bands and the
-   corrected code still missed 1.0 GHz by 4.6%, more than the 3% it allows. *Fix* (scratch, commit
-   f2812a2): when its own probe misses, the short measurement is run at the full measurement's band
-   and code, as in the third column of the jitter estimate's Table 3. The agreement row then compares
-   the two at one code.
+   code 439. *Cause*: the short measurement takes its code from two probes at bands 8 and 24 and
+   corrects once along their straight line. Each probe is read 4 to 10 ns after the start kick,
+   where the wider ring's replica loop rings, so it reads 3.5 to 4% low (scratch probes read
+   20 to 30 ns after the kick for comparison). 1.0 GHz lies near band 3, far below both probes,
+   where the tuning curve is steeper, and a band step there is about 690 fine LSB (58 MHz a band,
+   84 kHz a fine LSB), not 512. No single correction along the probes' line lands within 3%: the
+   first read (band 2, code 421) lay about 7% low and the corrected one 4.6% high. *Fix*: the
+   probe reads bands 2, 6 and 14 (on today's ring 1.0 GHz lies at band 2 at ff and near band 14
+   at ss) and takes the line of the two points around 1.0 GHz. The short measurement then reads
+   up to six codes, each from the state of the last, and corrects along the secant of its own
+   last two reads (the fine step, where both lie in one band) until one lies within 2% of 1.0 GHz
+   and has settled (F225). The scratch fallback of commit f2812a2 is taken out. Known answers on
+   stand-in tuning curves like those of both rings, ff and ss are in tests/test_dco_noise.py; the
+   runs are those of F225.
 
 F205. The jitter bench's code search divided by zero at the fine rail
    *Symptom*: on the scratch ring with degenerated tails (tt, commit 410da91), the jitter bench ended
@@ -1791,6 +1801,32 @@ F205. The jitter bench's code search divided by zero at the fine rail
    band 1, code 1023, at 936 to 938 MHz. *Cause*: the probes at bands 8 and 24 read 1217 and 1655 MHz
    10 ns after the kick, and their straight line put 1.0 GHz at band 1, code 1023. The second read
    moves the code 64 LSB towards the target, which the clip to 1023 undid, so both reads sat at one
-   code and the fine step came out as 0/0. Nothing checked it before the loop model. *Fix*: none yet.
-   The second read must step away from the rail (or to the next band) when the clip leaves it at the
-   first read's code, and a fine step that is not finite and positive must stop the bench there.
+   code and the fine step came out as 0/0. Nothing checked it before the loop model. Once moved off
+   the rail, the search could still fail: it moved one band with the code clipped to the fine
+   range, and a band step is more than 512 fine LSB (about 640 on today's ring, 690 on the wider
+   one), so the next band's rail can fall short of 1.0 GHz again. *Fix*: the second read steps 64 LSB away from the rail when the rail leaves no room
+   towards the target, and a fine step that is not finite and positive stops the search with both
+   codes named. A final code outside the fine range moves to the band whose centre holds that
+   position, up to three bands, and a position beyond the ladder stops the search ("1.0 GHz lies
+   beyond the ladder"). The short measurement's search stops the same way at a rail, and a given
+   band or code outside the ladder is refused. tests/test_dco_noise.py holds the case on a
+   stand-in curve (band 1, code 1023 at 937 MHz: the search ends at band 3, code 583).
+
+F225. The short measurement read the wider ring 3.9 dB high
+   *Symptom*: on the scratch ring eight times wider (tt, commit 40419f4, with the fallback of
+   f2812a2), ``measure()`` at band 3, code 439 read sigma_w 18.9 ps against the full measurement's
+   12.0 ps at the same code, S_y 3.9 dB high over the band, so dco_noise_agreement (2 dB) was
+   missed. *Cause*: the short measurement took its operating point 45 ns after the start kick. On
+   the wider ring the replica loop still rings there (period about 17 ns, 0.27% low at 45 ns,
+   within 0.01% only after about 90 ns; a scratch transient of 300 ns from the kick at band 3,
+   code 439), while the full measurement reads its final code 110 ns after the kick. The kicks,
+   started from a moving state, left a fit residual of 103 fs (5.8 fs in the full) and read the
+   ring's thermal noise 11.8 dB high. The gain reads, whose base was read while the frequency still
+   moved, read the vr gain 2.9 dB and the vn gain 9.3 dB high. Reading the run's stored raw files
+   again through both methods (no simulation) gives the same figures. On today's ring the replica
+   loop has settled within 0.003% at 45 ns. *Fix*: every operating point is held. It is read over
+   12 periods and read again 20 ns on from its own state until its single periods spread by 0.02%
+   at most (four reads at most, else the measurement stops with the spread). The short
+   measurement's code search reads over 12 periods as well, so a read within 2% of 1.0 GHz that
+   has settled is the operating point. A given band and code (the model bench's fallback, F194)
+   are held the same way. The runs that show it are listed in the jitter estimate, section 3.
