@@ -308,6 +308,7 @@ def main() -> int:
     fig["lsb_khz"] = fit["fine_step_hz"] / 1e3
     fig["p_lock"] = p_lock
     fig["settle_pct_max"] = fit["settle_pct"]
+    fig["spread_pct"] = fit["spread_pct"]
     fig["isf_kicks"] = len(found["plan"])
     fig["isf_fit_residual_fs"] = 1e15 * isf["resid"]
     fig["isf_p1_rms_s_per_fc"] = 1e-15 * float(np.sqrt(np.mean(h_p1 ** 2)))
@@ -319,6 +320,8 @@ def main() -> int:
     fig["xcheck_ratio"] = xc_tran / xc_isf
     fig["dco_noise_cpu_s"] = found["cpu_s"]
     fig["quick_f_mhz"] = quick.f_hz / 1e6
+    fig["quick_band"] = quick.band
+    fig["quick_code"] = quick.code
     fig["quick_sigma_w_ps"] = quick.sigma_w_ps(F_REF)
     fig["quick_flicker_corner_khz"] = quick.f_corner_hz / 1e3
     fig["quick_s_y_1mhz_db"] = agree["at_1mhz_db"]

@@ -36,9 +36,18 @@ FINE_MAX       = 1023
 STEPS_FREQ     = 50               # time steps a period, frequency reads
 STEPS_JITTER   = 200              # time steps a period, kicks and noise
 SETTLE         = 45e-9            # bias and replica loops after the start kick
-RESETTLE       = 20e-9            # after a code change, for the fine step only
+RESETTLE       = 20e-9            # after a code change, fine step only; a held code read again
 READ_PERIODS   = 6
-PROBE_MISS     = 0.03             # the quick path's code is corrected once beyond this |df/f|
+HOLD_PERIODS   = 12               # most of a ringing cycle of the wide ring's replica loop
+HOLD_SPREAD    = 0.02             # % of the frequency, single periods, max - min
+HOLD_READS     = 4
+PROBE_BANDS    = (2, 6, 14)       # 1.0 GHz lies near band 2 at ff and band 14 at ss
+PROBE_CODE     = 512
+FINE_APART     = 64               # the full search's two reads for the fine step
+BAND_TRIES     = 3
+SECANT_APART   = 16               # positions between two reads that give a slope
+CODE_MISS      = 0.02             # |df/f| that the short measurement's code may leave
+CODE_READS     = 6
 
 # ---- kicks -------------------------------------------------------------------
 Q_OUTPUT       = 0.2e-15          # about 1 % of the output node's swing charge
@@ -106,6 +115,8 @@ class DcoNoise:
     s_y: dict              # measured S_y (1/Hz) by source group on offsets
     f_hz: float            # the DCO's frequency where it was measured
     cpu_s: float
+    band: int | None = None
+    code: int | None = None
 
     @property
     def f_corner_hz(self) -> float:
@@ -236,9 +247,20 @@ def vec(plot, node: str) -> np.ndarray:
 # 1. The code that gives 1.0 GHz
 # ==============================================================================
 
-def read_frequency(plot, t_from: float) -> tuple[float, float]:
-    """Frequency over the rises of p1 - n1 after t_from, and the change (%) between the
-    first and the second half of them."""
+@dataclass(frozen=True)
+class Read:
+    band: int
+    code: int
+    f: float               # mean frequency over the read (Hz)
+    change_pct: float      # first half of the read against the second
+    spread_pct: float      # max - min of single periods, against the mean
+    snapshot: dict
+    plot: object
+
+
+def read_frequency(plot, t_from: float) -> tuple[float, float, float]:
+    """Frequency over the rises of p1 - n1 after t_from, the change (%) between the first and
+    the second half of them, and the spread (%) of the single periods' frequencies."""
     t = np.real(plot.data["time"])
     e = pn.differential_crossings(t, vec(plot, "xp.p1"), vec(plot, "xp.n1"), "rising")
     e = e[e >= t_from]
@@ -247,32 +269,47 @@ def read_frequency(plot, t_from: float) -> tuple[float, float]:
     half = e.size // 2
     early = (e[half] - e[0]) / half
     late = (e[-1] - e[half]) / (e.size - 1 - half)
-    return (e.size - 1) / (e[-1] - e[0]), abs(late - early) / late * 100
+    f = (e.size - 1) / (e[-1] - e[0])
+    single = 1.0 / np.diff(e)
+    return f, abs(late - early) / late * 100, float(np.ptp(single) / f * 100)
+
+
+def probe_read(c: ng.Corner, cost: Cost, index: int, band: int) -> float:
+    lines = dco_head(c, f"probe at band {band}, code {PROBE_CODE}", band, PROBE_CODE)
+    lines += start_kick(c)
+    lines += [".control", "set num_threads=1", "save v(xp.p1) v(xp.n1)",
+              "tran 20p 10n 0 20p", f"write probe{index}.raw", ".endc", ".end"]
+    cost.run("\n".join(lines) + "\n", f"probe{index}", c)
+    f, _, _ = read_frequency(raw.read_plot(c.run_dir / f"probe{index}.raw", "Transient"), 4e-9)
+    return f
 
 
 def probe(c: ng.Corner, cost: Cost) -> tuple[int, int, float]:
-    """Two kick-started points a quarter and three quarters up the ladder, side by side: a
-    first estimate of the position p = 512 * band + code for 1.0 GHz and of the slope (Hz a
+    """Kick-started reads at PROBE_CODE in each of PROBE_BANDS, two side by side: a first
+    estimate of the position p = 512 * band + code for 1.0 GHz and of the slope there (Hz a
     position)."""
-    pts = [(N_BANDS // 4, 512), (3 * N_BANDS // 4, 512)]
-
-    def one(i, b, k):
-        lines = dco_head(c, f"probe at band {b}, code {k}", b, k) + start_kick(c)
-        lines += [".control", "set num_threads=1", "save v(xp.p1) v(xp.n1)",
-                  "tran 20p 10n 0 20p", f"write probe{i}.raw", ".endc", ".end"]
-        cost.run("\n".join(lines) + "\n", f"probe{i}", c)
-        f, _ = read_frequency(raw.read_plot(c.run_dir / f"probe{i}.raw", "Transient"), 4e-9)
-        return f
-
-    freqs = ng.together([cost.timed(lambda i=i, p=p: one(i, *p)) for i, p in enumerate(pts)],
-                        workers=2)
-    (b0, k0), (b1, k1) = pts
-    p0, p1 = BAND_STEP * b0 + k0, BAND_STEP * b1 + k1
-    slope = (freqs[1] - freqs[0]) / (p1 - p0)
-    if slope <= 0:
-        raise ng.SimulationError("probe: the frequency does not rise with the band")
-    band, code = position_code(p0 + (F_TARGET - freqs[0]) / slope)
+    freqs = ng.together([cost.timed(lambda i=i, b=b: probe_read(c, cost, i, b))
+                         for i, b in enumerate(PROBE_BANDS)], workers=2)
+    points = [(BAND_STEP * b + PROBE_CODE, f) for b, f in zip(PROBE_BANDS, freqs)]
+    p, slope = probe_position(points)
+    band, code = position_code(p)
     return band, code, slope
+
+
+def probe_position(points, f_target: float = F_TARGET) -> tuple[float, float]:
+    """Position where the straight lines between the probe's (position, Hz) points reach
+    f_target, and the slope of the line used (Hz a position); the end lines extend beyond."""
+    pts = np.asarray(points, float)
+    if pts.ndim != 2 or pts.shape[0] < 2 or pts.shape[1] != 2 or not np.all(np.isfinite(pts)):
+        raise ng.SimulationError("probe: two or more finite (position, frequency) points needed")
+    pos, f = pts[:, 0], pts[:, 1]
+    if np.any(np.diff(pos) <= 0):
+        raise ng.SimulationError("probe: positions must increase")
+    slopes = np.diff(f) / np.diff(pos)
+    if np.any(slopes <= 0):
+        raise ng.SimulationError("probe: the frequency does not rise with the band")
+    k = int(np.clip(np.searchsorted(f, f_target) - 1, 0, slopes.size - 1))
+    return float(pos[k] + (f_target - f[k]) / slopes[k]), float(slopes[k])
 
 
 def position_code(p: float) -> tuple[int, int]:
@@ -280,12 +317,74 @@ def position_code(p: float) -> tuple[int, int]:
     return band, int(np.clip(round(p - BAND_STEP * band), 0, FINE_MAX))
 
 
+def next_code(reads, slope: float, f_target: float = F_TARGET) -> tuple[int, int]:
+    """Band and code for f_target after reads [(band, code, Hz), ...], the latest last.
+
+    The line runs through the latest read, along the secant to the latest earlier read at
+    least SECANT_APART positions away where that secant rises, else along `slope` (Hz a
+    position). The code stays in the latest read's band while the fine range holds it, so a
+    secant within one band is the fine step. Raises ng.SimulationError where 1.0 GHz lies
+    beyond the ladder or the line gives no other code (a rail)."""
+    band, code, f = reads[-1]
+    if not (np.isfinite(f) and f > 0):
+        raise ng.SimulationError(f"read at band {band}, code {code} gave {f} Hz")
+    here = BAND_STEP * band + code
+    for b0, k0, f0 in reversed(reads[:-1]):
+        there = BAND_STEP * b0 + k0
+        if abs(here - there) >= SECANT_APART:
+            secant = (f - f0) / (here - there)
+            if np.isfinite(secant) and secant > 0:
+                slope = secant
+            break
+    if not (np.isfinite(slope) and slope > 0):
+        raise ng.SimulationError(f"no rising slope to correct band {band}, code {code} along")
+    want = code + (f_target - f) / slope
+    if 0 <= want <= FINE_MAX:
+        new = band, int(round(want))
+    else:
+        p = here + (want - code)
+        if not 0 <= p <= BAND_STEP * (N_BANDS - 1) + FINE_MAX:
+            raise ng.SimulationError(f"1.0 GHz lies beyond the ladder: {f / 1e6:.1f} MHz at "
+                                     f"band {band}, code {code}")
+        new = position_code(p)
+    if new == (band, code):
+        raise ng.SimulationError(f"no code nearer 1.0 GHz than band {band}, code {code} "
+                                 f"({f / 1e6:.1f} MHz)")
+    return new
+
+
+def fine_partner(code: int, f: float, slope: float, f_target: float = F_TARGET) -> int:
+    """Fine code of the full search's second read: along `slope` towards f_target, at least
+    FINE_APART from `code`, and away from a rail that leaves no room on the side wanted."""
+    if not (np.isfinite(f) and np.isfinite(slope) and slope > 0):
+        raise ng.SimulationError(f"no fine code to read beside {code}: {f} Hz, slope {slope}")
+    want = int(np.clip(round(code + (f_target - f) / slope), 0, FINE_MAX))
+    if abs(want - code) >= FINE_APART:
+        return want
+    toward = 1 if f_target > f else -1
+    for side in (toward, -toward):
+        if 0 <= code + side * FINE_APART <= FINE_MAX:
+            return code + side * FINE_APART
+    raise ng.SimulationError(f"no fine code {FINE_APART} away from {code}")
+
+
+def fine_step_of(code_a: int, f_a: float, code_b: int, f_b: float) -> float:
+    """Hz a fine LSB between two reads of one band; it must be finite and positive."""
+    if code_a == code_b:
+        raise ng.SimulationError(f"both reads of the fine step are at code {code_a}")
+    step = (f_b - f_a) / (code_b - code_a)
+    if not (np.isfinite(step) and step > 0):
+        raise ng.SimulationError(f"the fine code does not raise the frequency: {step} Hz a "
+                                 f"LSB from code {code_a} to {code_b}")
+    return float(step)
+
+
 def settled_run(c: ng.Corner, cost: Cost, name: str, band: int, code: int, ics: list[str],
-                settle: float, f_est: float, extra: list[str] = ()):
-    """A transient read after `settle`; returns frequency, settling change (%), snapshot and
-    the plot of the read."""
+                settle: float, f_est: float, extra: list[str] = (),
+                periods: int = READ_PERIODS) -> Read:
+    """A transient read of `periods` periods after `settle`."""
     tmax = 1.0 / (STEPS_FREQ * 1.1 * f_est)
-    tstop = settle + (READ_PERIODS + 0.5) / (0.95 * f_est)
+    tstop = settle + (periods + 0.5) / (0.95 * f_est)
     lines = dco_head(c, f"settled read at band {band}, code {code}", band, code) + ics
     lines += list(extra)
     lines += [".control", "set num_threads=1",
@@ -293,68 +392,88 @@ def settled_run(c: ng.Corner, cost: Cost, name: str, band: int, code: int, ics: 
               f"write {name}.raw", ".endc", ".end"]
     cost.run("\n".join(lines) + "\n", name, c)
     plot = raw.read_plot(c.run_dir / f"{name}.raw", "Transient")
-    f, change = read_frequency(plot, settle)
-    return f, change, read_snapshot(plot), plot
+    f, change, spread = read_frequency(plot, settle)
+    return Read(band, code, f, change, spread, read_snapshot(plot), plot)
 
 
-def operating_point(band, code, f, change, snap, plot, fine_step=float("nan")) -> dict:
-    return {"band": band, "code": code, "fine_step_hz": fine_step, "snapshot": snap, "f": f,
-            "settle_pct": change, "plot": plot}
+def hold(c: ng.Corner, cost: Cost, name: str, band: int, code: int, ics: list[str]) -> Read:
+    """Reads of one code, SETTLE from `ics` and then RESETTLE on from the last, until the
+    single periods of a read spread by HOLD_SPREAD at most. On the wide ring the replica loop
+    still rings 45 ns after the start kick, and an operating point read there sets the kicks'
+    fit and the gains' base off."""
+    for k in range(HOLD_READS):
+        r = settled_run(c, cost, name if k == 0 else f"{name}_{k}", band, code, ics,
+                        SETTLE if k == 0 else RESETTLE, F_TARGET, periods=HOLD_PERIODS)
+        if r.spread_pct <= HOLD_SPREAD:
+            return r
+        ics = snapshot_ics(r.snapshot)
+    raise ng.SimulationError(f"band {band}, code {code} does not settle: single periods "
+                             f"spread by {r.spread_pct:.3f}% after {HOLD_READS} reads")
+
+
+def operating_point(r: Read, changes=(), fine_step=float("nan")) -> dict:
+    return {"band": r.band, "code": r.code, "fine_step_hz": fine_step, "snapshot": r.snapshot,
+            "f": r.f, "settle_pct": max([r.change_pct, *changes]),
+            "spread_pct": r.spread_pct, "plot": r.plot}
 
 
 def find_code(c: ng.Corner, cost: Cost) -> dict:
     """Probe, then settled reads at the probe's code (a), at a fine code 64 or more away (b,
-    which gives the local fine step) and at the final code (c)."""
+    which gives the local fine step) and at the final code (c, held until settled)."""
     band, code, slope = probe(c, cost)
 
-    # the probe's straight line can pick a band whose fine range ends short of 1.0 GHz
-    for _ in range(2):
-        f_a, change_a, snap_a, _ = settled_run(c, cost, "run_a", band, code, start_kick(c),
-                                               SETTLE, F_TARGET)
-        code_b = int(np.clip(round(code + (F_TARGET - f_a) / slope), 0, FINE_MAX))
-        if abs(code_b - code) < 64:
-            code_b = int(np.clip(code + (64 if F_TARGET > f_a else -64), 0, FINE_MAX))
-        f_b, change_b, snap_b, _ = settled_run(c, cost, "run_b", band, code_b,
-                                               snapshot_ics(snap_a), RESETTLE, F_TARGET)
-        fine_step = (f_b - f_a) / (code_b - code)
-        if fine_step <= 0:
-            raise ng.SimulationError("the fine code does not raise the frequency")
-        final = int(round(code_b + (F_TARGET - f_b) / fine_step))
+    # the probe's line can pick a band whose fine range ends short of 1.0 GHz; a band step is
+    # more than 512 fine LSB, so the next band's code is centred and read again
+    for _ in range(BAND_TRIES):
+        a = settled_run(c, cost, "run_a", band, code, start_kick(c), SETTLE, F_TARGET)
+        code_b = fine_partner(code, a.f, slope)
+        b = settled_run(c, cost, "run_b", band, code_b, snapshot_ics(a.snapshot), RESETTLE,
+                        F_TARGET)
+        fine_step = fine_step_of(code, a.f, code_b, b.f)
+        final = int(round(code_b + (F_TARGET - b.f) / fine_step))
         if 0 <= final <= FINE_MAX:
             break
-        step = 1 if final > FINE_MAX else -1
-        if not 0 <= band + step < N_BANDS:
-            raise ng.SimulationError(f"1.0 GHz needs fine code {final} in band {band}")
-        band, code = band + step, int(np.clip(final - step * BAND_STEP, 0, FINE_MAX))
+        p = BAND_STEP * band + final
+        if not 0 <= p <= BAND_STEP * (N_BANDS - 1) + FINE_MAX:
+            raise ng.SimulationError(f"1.0 GHz lies beyond the ladder: fine code {final} in "
+                                     f"band {band}")
+        band, code = position_code(p)
     else:
-        raise ng.SimulationError(f"1.0 GHz needs fine code {final} in band {band}")
-    f_c, change_c, snap_c, plot_c = settled_run(c, cost, "run_c", band, final,
-                                                snapshot_ics(snap_b), SETTLE, F_TARGET)
-    return operating_point(band, final, f_c, max(change_a, change_b, change_c), snap_c, plot_c,
-                           fine_step)
+        raise ng.SimulationError(f"1.0 GHz needs fine code {final} in band {band} after "
+                                 f"{BAND_TRIES} bands")
+    held = hold(c, cost, "run_c", band, final, snapshot_ics(b.snapshot))
+    return operating_point(held, (a.change_pct, b.change_pct), fine_step)
 
 
 def probe_code(c: ng.Corner, cost: Cost) -> dict:
-    """The probe's code, settled from the start kick; one correction along the probe's slope,
-    settled from there, when the frequency misses 1.0 GHz by more than PROBE_MISS."""
+    """The probe's code, then reads of CODE_READS at most, each from the last one's state,
+    until one lies within CODE_MISS of 1.0 GHz and its single periods within HOLD_SPREAD. The
+    code is corrected along next_code's line after every read that misses 1.0 GHz, and read
+    SETTLE later; a code that is near but not settled is read again RESETTLE later."""
     band, code, slope = probe(c, cost)
-    f, change, snap, plot = settled_run(c, cost, "start", band, code, start_kick(c), SETTLE,
-                                        F_TARGET)
-    if abs(f / F_TARGET - 1) > PROBE_MISS:
-        band, code = position_code(BAND_STEP * band + code + (F_TARGET - f) / slope)
-        f, change, snap, plot = settled_run(c, cost, "start2", band, code, snapshot_ics(snap),
-                                            SETTLE, F_TARGET)
-        if abs(f / F_TARGET - 1) > PROBE_MISS:
-            raise ng.SimulationError(f"no code near 1.0 GHz: {f / 1e6:.1f} MHz at band {band}, "
-                                     f"code {code}")
-    return operating_point(band, code, f, change, snap, plot)
+    ics, settle, reads = start_kick(c), SETTLE, []
+    for k in range(CODE_READS):
+        r = settled_run(c, cost, f"start{k}", band, code, ics, settle, F_TARGET,
+                        periods=HOLD_PERIODS)
+        reads.append((band, code, r.f))
+        ics = snapshot_ics(r.snapshot)
+        if abs(r.f / F_TARGET - 1) <= CODE_MISS:
+            if r.spread_pct <= HOLD_SPREAD:
+                return operating_point(r)
+            settle = RESETTLE
+            continue
+        band, code = next_code(reads, slope)
+        settle = SETTLE
+    raise ng.SimulationError(f"no settled code near 1.0 GHz in {CODE_READS} reads: "
+                             f"{r.f / 1e6:.1f} MHz at band {r.band}, code {r.code}, single "
+                             f"periods spread by {r.spread_pct:.3f}%")
 
 
 def code_start(c: ng.Corner, cost: Cost, band: int, code: int) -> dict:
-    """A given code, settled from the start kick."""
-    f, change, snap, plot = settled_run(c, cost, "start", band, code, start_kick(c), SETTLE,
-                                        F_TARGET)
-    return operating_point(band, code, f, change, snap, plot)
+    """A given code, held from the start kick until settled."""
+    if not (0 <= band < N_BANDS and 0 <= code <= FINE_MAX):
+        raise ng.SimulationError(f"band {band}, code {code} lies outside the ladder")
+    return operating_point(hold(c, cost, "start", band, code, start_kick(c)))
 
 
 # ==============================================================================
@@ -609,9 +728,9 @@ def gain_lines(c: ng.Corner, ring: Ring) -> dict[str, list[str]]:
 
 def gain_read(c: ng.Corner, cost: Cost, ring: Ring, op: dict, name: str, extra: list[str]):
     """Frequency, vr and vn of a settled run from the operating point with one DC current."""
-    f, _, _, plot = settled_run(c, cost, name, op["band"], op["code"],
-                                snapshot_ics(op["snapshot"]), SETTLE, op["f"], extra)
-    return (f, *(float(np.mean(vec(plot, ring.probe_name(n)))) for n in ("vr", "vn")))
+    r = settled_run(c, cost, name, op["band"], op["code"], snapshot_ics(op["snapshot"]), SETTLE,
+                    op["f"], extra)
+    return (r.f, *(float(np.mean(vec(r.plot, ring.probe_name(n)))) for n in ("vr", "vn")))
 
 
 def direct_gains(ring: Ring, op: dict, reads: dict) -> dict:
@@ -729,7 +848,8 @@ def from_steps(found: dict) -> DcoNoise:
     h0, h1 = fit_white_flicker(OFFSETS, total)
     return DcoNoise(h0=h0, h_flicker=h1, offsets=OFFSETS.copy(),
                     s_y={g: np.asarray(s, float).copy() for g, s in found["s_y"].items()},
-                    f_hz=float(found["op"]["f"]), cpu_s=float(found["cpu_s"]))
+                    f_hz=float(found["op"]["f"]), cpu_s=float(found["cpu_s"]),
+                    band=int(found["op"]["band"]), code=int(found["op"]["code"]))
 
 
 def agreement(full: DcoNoise, other: DcoNoise) -> dict:
@@ -753,10 +873,12 @@ def agreement(full: DcoNoise, other: DcoNoise) -> dict:
 def measure(c: ng.Corner, band: int | None = None, code: int | None = None) -> DcoNoise:
     """S_y of the DCO at corner c (its header, netlist and temperature), in c.run_dir/dco_noise.
 
-    With band and code None the code near 1.0 GHz comes from a short probe (within 3 %, where
-    f_hz says). Kicks are fewer than the jitter bench's (8 on p1, 4 on each inner node); at
-    typical both agree within 2 dB (Jitter estimate, section 3). Raises ng.SimulationError when a run
-    fails or no code near 1.0 GHz is found, MeasureError when S_y is no white plus flicker FM."""
+    With band and code None the code comes from the probe and a few corrected reads (within 2 %
+    of 1.0 GHz, where f_hz says); either way the code is read until it has settled. Kicks are
+    fewer than the jitter bench's (8 on p1, 4 on each inner node); at typical both agree within
+    2 dB (Jitter estimate, section 3). Raises ng.SimulationError when a run fails, no settled
+    code near 1.0 GHz is found or a given code lies outside the ladder, MeasureError when S_y is
+    no white plus flicker FM."""
     here = dataclasses.replace(c, run_dir=c.run_dir / "dco_noise")
     return from_steps(measure_steps(here, QUICK, band, code))
 

@@ -143,3 +143,298 @@ def test_agreement_rejects_other_offsets_and_empty_spectra():
                        s_y={g: np.zeros(F.size) for g in dn.GROUPS}, f_hz=1e9, cpu_s=0.0)
     with pytest.raises(MeasureError):
         dn.agreement(noise(3e-14, 0.0), zero)
+
+
+# ---- frequency reads ---------------------------------------------------------
+
+class PlotStub:
+    def __init__(self, t, p1, n1):
+        self.data = {"time": t, "v(xp.p1)": p1, "v(xp.n1)": n1}
+
+
+def ringing_plot(f0, ring=0.0, ring_period=17e-9, t_stop=40e-9, dt=2e-12):
+    t = np.arange(0.0, t_stop, dt)
+    f = f0 * (1 + ring * np.sin(2 * math.pi * t / ring_period))
+    phase = 2 * math.pi * np.cumsum(f) * dt
+    return PlotStub(t, np.sin(phase), -np.sin(phase))
+
+
+def test_read_frequency_of_a_steady_ring():
+    f, change, spread = dn.read_frequency(ringing_plot(996e6), 10e-9)
+    assert f == pytest.approx(996e6, rel=1e-4)
+    assert change < 0.005 and spread < 0.005
+
+
+def test_read_frequency_spread_sees_ringing():
+    # +-0.1 % ringing over more than a cycle: single periods spread by about 0.2 %
+    _, _, spread = dn.read_frequency(ringing_plot(996e6, ring=1e-3), 10e-9)
+    assert spread == pytest.approx(0.2, abs=0.02)
+    assert spread > dn.HOLD_SPREAD
+
+
+def test_read_frequency_needs_rises():
+    with pytest.raises(Exception):
+        dn.read_frequency(ringing_plot(996e6, t_stop=12e-9), 10e-9)
+
+
+# ---- code search: pure steps -------------------------------------------------
+
+def test_probe_position_between_two_of_three_points():
+    pts = [(1536, 905e6), (3584, 1121.7e6), (7680, 1465e6)]
+    p, slope = dn.probe_position(pts, 1e9)
+    assert slope == pytest.approx(216.7e6 / 2048)
+    assert p == pytest.approx(1536 + 95e6 / slope)
+    # above the last point the end line extends
+    p, slope = dn.probe_position(pts, 1.5e9)
+    assert slope == pytest.approx(343.3e6 / 4096)
+    assert p > 7680
+
+
+@pytest.mark.parametrize("pts", [
+    [(1536, 905e6)],                                     # one point
+    [(1536, 905e6), (3584, np.nan)],                     # not finite
+    [(3584, 1121.7e6), (1536, 905e6)],                   # positions fall
+    [(1536, 1121.7e6), (3584, 905e6)],                   # frequency falls
+    [(1536, 905e6), (3584, 905e6)],                      # flat
+], ids=["one", "nan", "unsorted", "falling", "flat"])
+def test_probe_position_rejects_garbled_points(pts):
+    with pytest.raises(dn.ng.SimulationError):
+        dn.probe_position(pts, 1e9)
+
+
+def test_next_code_uses_the_fine_step_within_a_band():
+    # two reads 100 LSB apart in band 3: 84 kHz a LSB, so 1.6 MHz more is 19 LSB on
+    reads = [(3, 400, 990.0e6), (3, 500, 998.4e6)]
+    assert dn.next_code(reads, slope=1e6) == (3, 519)
+    # the same reads the other way round give the same line, now through code 400
+    assert dn.next_code(reads[::-1], slope=1e6) == (3, 519)
+
+
+def test_next_code_falls_back_to_the_probe_slope():
+    # a falling secant (a ringing read) is no slope; the probe's 0.1 MHz a position is used
+    reads = [(3, 400, 999.0e6), (3, 500, 990.0e6)]
+    assert dn.next_code(reads, slope=0.1e6) == (3, 600)
+    # a read alone takes the probe slope too
+    assert dn.next_code([(3, 500, 990.0e6)], slope=0.1e6) == (3, 600)
+
+
+def test_next_code_moves_band_past_the_fine_range():
+    # 4.8 % high at band 4, code 386 with 0.106 MHz a position: 453 positions down
+    band, code = dn.next_code([(4, 386, 1048e6)], slope=0.106e6)
+    assert BAND(band, code) == pytest.approx(2048 + 386 - 48e6 / 0.106e6, abs=1)
+    assert band == 3 and 0 <= code <= dn.FINE_MAX
+
+
+def BAND(band, code):
+    return dn.BAND_STEP * band + code
+
+
+@pytest.mark.parametrize("read, slope", [
+    ((0, 0, 1.05e9), 0.1e6),                              # above 1.0 GHz at the lowest code
+    ((dn.N_BANDS - 1, dn.FINE_MAX, 0.95e9), 0.1e6),       # below it at the highest
+], ids=["bottom", "top"])
+def test_next_code_at_a_ladder_rail_fails(read, slope):
+    with pytest.raises(dn.ng.SimulationError, match="beyond the ladder"):
+        dn.next_code([read], slope)
+
+
+@pytest.mark.parametrize("reads, slope", [
+    ([(3, 500, np.nan)], 0.1e6),
+    ([(3, 500, 990e6)], np.nan),
+    ([(3, 500, 990e6)], -0.1e6),
+    ([(3, 500, 990e6)], 1e12),                            # no other code comes out
+], ids=["nan-read", "nan-slope", "falling-slope", "same-code"])
+def test_next_code_rejects_garbled_input(reads, slope):
+    with pytest.raises(dn.ng.SimulationError):
+        dn.next_code(reads, slope)
+
+
+@pytest.mark.parametrize("code, f, want", [
+    (439, 996e6, 439 + 64),                 # near 1.0 GHz: 64 up, towards it
+    (439, 1004e6, 439 - 64),
+    (439, 980e6, 439 + 200),                # along the slope, 0.1 MHz a LSB
+    (1023, 937e6, 1023 - 64),               # the fine rail: away from it (F205)
+    (1000, 990e6, 1000 - 64),
+    (0, 1050e6, 64),
+], ids=["up", "down", "slope", "top-rail", "near-top", "bottom-rail"])
+def test_fine_partner(code, f, want):
+    assert dn.fine_partner(code, f, 0.1e6, 1e9) == want
+
+
+def test_fine_partner_rejects_garbled_input():
+    for f, slope in ((np.nan, 0.1e6), (990e6, np.nan), (990e6, 0.0), (990e6, -0.1e6)):
+        with pytest.raises(dn.ng.SimulationError):
+            dn.fine_partner(500, f, slope, 1e9)
+
+
+def test_fine_step():
+    assert dn.fine_step_of(439, 996.1e6, 503, 1001.46e6) == pytest.approx(83.75e3)
+    assert dn.fine_step_of(503, 1001.46e6, 439, 996.1e6) == pytest.approx(83.75e3)
+    for args in ((1023, 937e6, 1023, 937e6),      # both reads at the rail: 0/0 (F205)
+                 (439, 996e6, 503, 990e6),        # falls
+                 (439, 996e6, 503, np.nan)):
+        with pytest.raises(dn.ng.SimulationError):
+            dn.fine_step_of(*args)
+
+
+# ---- code search against a stand-in DCO --------------------------------------
+
+class StandIn:
+    """A DCO whose frequency is per_band a band and fine a code, ringing after every code change
+    or start kick with amplitude ring (fraction) and time constant tau; the probe reads low."""
+
+    def __init__(self, f_band0=845e6, per_band=58e6, fine=84e3, ring=3e-3, tau=11e-9,
+                 probe_low=0.04, bands=dn.N_BANDS):
+        self.f_band0, self.per_band, self.fine = f_band0, per_band, fine
+        self.ring, self.tau, self.probe_low, self.bands = ring, tau, probe_low, bands
+        self.reads = []
+
+    def f(self, band, code):
+        return self.f_band0 + self.per_band * band + self.fine * (code - 512)
+
+    def probe_read(self, c, cost, index, band):
+        return self.f(band, dn.PROBE_CODE) * (1 - self.probe_low)
+
+    def settled_run(self, c, cost, name, band, code, ics, settle, f_est, extra=(),
+                    periods=dn.READ_PERIODS):
+        state = {}
+        for line in ics:
+            if line.startswith(".ic v(age)"):
+                state["age"] = float(line.split("=")[1])
+            if line.startswith(".ic v(band)"):
+                state["band"] = float(line.split("=")[1])
+            if line.startswith(".ic v(code)"):
+                state["code"] = float(line.split("=")[1])
+        kicked = "age" not in state
+        changed = not kicked and (state["band"], state["code"]) != (band, code)
+        age = settle if kicked or changed else state["age"] + settle
+        amp = self.ring * (1.0 if kicked else 0.3 if changed else 1.0)
+        dev = amp * math.exp(-age / self.tau)
+        self.reads.append((name, band, code, settle))
+        snap = {"age": age + periods * 1e-9, "band": band, "code": code}
+        return dn.Read(band, code, self.f(band, code) * (1 - dev), dev * 50, 2 * dev * 100,
+                       snap, None)
+
+
+def corner(tmp_path):
+    return dn.ng.Corner(name="tt", process="", vdd=1.8, temp=25.0, seed="", run_dir=tmp_path,
+                        header=tmp_path / "h", netlist=tmp_path / "n")
+
+
+def stand_in(monkeypatch, **kw):
+    dco = StandIn(**kw)
+    monkeypatch.setattr(dn, "probe_read", dco.probe_read)
+    monkeypatch.setattr(dn, "settled_run", dco.settled_run)
+    return dco
+
+
+@pytest.mark.parametrize("kw", [
+    {},                                                   # the eight-times ring at typical
+    {"f_band0": 710e6, "per_band": 54e6, "ring": 3e-4},   # today's ring
+    {"f_band0": 500e6, "per_band": 38e6},                 # 1.0 GHz near band 13, as at ss
+    {"f_band0": 905e6, "per_band": 45e6, "probe_low": 0.0},   # near band 2, as at ff
+], ids=["wide", "today", "slow", "fast"])
+def test_probe_code_finds_a_settled_code(monkeypatch, tmp_path, kw):
+    dco = stand_in(monkeypatch, **kw)
+    op = dn.probe_code(corner(tmp_path), dn.Cost())
+    assert abs(op["f"] / 1e9 - 1) <= dn.CODE_MISS
+    assert abs(dco.f(op["band"], op["code"]) / 1e9 - 1) <= dn.CODE_MISS
+    assert op["spread_pct"] <= dn.HOLD_SPREAD
+    assert len(dco.reads) <= dn.CODE_READS
+
+
+def test_probe_code_reads_a_ringing_code_again(monkeypatch, tmp_path):
+    dco = stand_in(monkeypatch, ring=3e-2)
+    op = dn.probe_code(corner(tmp_path), dn.Cost())
+    assert op["spread_pct"] <= dn.HOLD_SPREAD
+    assert [s for *_, s in dco.reads].count(dn.RESETTLE) >= 1
+
+
+def test_probe_code_above_the_ladder_fails_clearly(monkeypatch, tmp_path):
+    # the highest code reads 0.95 GHz
+    stand_in(monkeypatch, f_band0=300e6, per_band=20e6)
+    with pytest.raises(dn.ng.SimulationError, match="beyond the ladder|no settled code"):
+        dn.probe_code(corner(tmp_path), dn.Cost())
+
+
+def test_probe_code_that_never_settles_fails(monkeypatch, tmp_path):
+    stand_in(monkeypatch, tau=1e-3)
+    with pytest.raises(dn.ng.SimulationError, match="no settled code"):
+        dn.probe_code(corner(tmp_path), dn.Cost())
+
+
+def test_hold_reads_on_until_settled(monkeypatch, tmp_path):
+    dco = stand_in(monkeypatch, ring=3e-2)
+    r = dn.hold(corner(tmp_path), dn.Cost(), "start", 3, 439, dn.start_kick(corner(tmp_path)))
+    assert r.spread_pct <= dn.HOLD_SPREAD
+    assert [s for *_, s in dco.reads] == [dn.SETTLE] + [dn.RESETTLE] * (len(dco.reads) - 1)
+    assert r.f == pytest.approx(dco.f(3, 439), rel=dn.HOLD_SPREAD / 100)
+
+
+def test_hold_that_never_settles_fails(monkeypatch, tmp_path):
+    dco = stand_in(monkeypatch, tau=1e-3)
+    with pytest.raises(dn.ng.SimulationError, match="does not settle"):
+        dn.hold(corner(tmp_path), dn.Cost(), "start", 3, 439, dn.start_kick(corner(tmp_path)))
+    assert len(dco.reads) == dn.HOLD_READS
+
+
+@pytest.mark.parametrize("band, code", [(-1, 500), (dn.N_BANDS, 500), (3, -1), (3, 1024)])
+def test_code_start_outside_the_ladder_fails(monkeypatch, tmp_path, band, code):
+    stand_in(monkeypatch)
+    with pytest.raises(dn.ng.SimulationError, match="outside the ladder"):
+        dn.code_start(corner(tmp_path), dn.Cost(), band, code)
+
+
+def test_find_code_steps_off_the_fine_rail(monkeypatch, tmp_path):
+    # F205: the probe's line lands on band 1, code 1023, which reads 0.937 GHz; 1.0 GHz is
+    # band 3, code 583
+    dco = stand_in(monkeypatch, f_band0=844.04e6, per_band=50e6, ring=3e-4)
+    monkeypatch.setattr(dn, "probe", lambda c, cost: (1, 1023, 0.1e6))
+    op = dn.find_code(corner(tmp_path), dn.Cost())
+    assert ("run_b", 1, 1023 - dn.FINE_APART, dn.RESETTLE) in dco.reads
+    assert op["fine_step_hz"] == pytest.approx(84e3, rel=0.02)
+    assert (op["band"], op["code"]) == (3, pytest.approx(583, abs=2))
+    assert abs(op["f"] / 1e9 - 1) < 2e-4
+
+
+def test_find_code_beyond_the_ladder_fails(monkeypatch, tmp_path):
+    stand_in(monkeypatch, f_band0=1.2e9, ring=3e-4)
+    monkeypatch.setattr(dn, "probe", lambda c, cost: (0, 100, 0.1e6))
+    with pytest.raises(dn.ng.SimulationError, match="beyond the ladder"):
+        dn.find_code(corner(tmp_path), dn.Cost())
+
+
+# ---- the model bench's own fallback (F194) -----------------------------------
+
+def loop_bench():
+    import importlib.util
+    import pathlib
+    path = pathlib.Path(__file__).resolve().parents[1] / "benches" / "loop.py"
+    spec = importlib.util.spec_from_file_location("loop_bench_for_noise", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_model_bench_measures_again_at_the_curve_code(monkeypatch, tmp_path):
+    calls = []
+
+    def measure(c, band=None, code=None):
+        calls.append((band, code))
+        if band is None:
+            raise dn.ng.SimulationError("no settled code near 1.0 GHz in 6 reads")
+        return noise(3e-14, 2.5e-8)
+
+    monkeypatch.setattr(dn, "measure", measure)
+    got = loop_bench().measure_noise(corner(tmp_path), lambda: (3, 439))
+    assert calls == [(None, None), (3, 439)]
+    assert got.h0 == 3e-14
+
+
+def test_model_bench_without_a_curve_code_fails(monkeypatch, tmp_path):
+    def measure(c, band=None, code=None):
+        raise dn.ng.SimulationError("no settled code near 1.0 GHz in 6 reads")
+
+    monkeypatch.setattr(dn, "measure", measure)
+    with pytest.raises(dn.ng.SimulationError, match="no settled code"):
+        loop_bench().measure_noise(corner(tmp_path))
