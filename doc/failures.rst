@@ -1830,3 +1830,16 @@ F225. The short measurement read the wider ring 3.9 dB high
    measurement's code search reads over 12 periods as well, so a read within 2% of 1.0 GHz that
    has settled is the operating point. A given band and code (the model bench's fallback, F194)
    are held the same way. The runs that show it are listed in the jitter estimate, section 3.
+
+F226. The full measurement's fine step read 23% high on the wider ring
+   *Symptom*: on the scratch ring eight times wider, the jitter bench's own search read a fine step
+   of 103.0 kHz (83.8 kHz on the same ring in the run of F225), so p_lock fell from 11929 to 9708 and
+   the final code, band 3, code 504, read 1003.6 MHz instead of one within 0.1 MHz of 1.0 GHz
+   (``signoff sim signoff/plurell.toml jitter --corner tt``, commit 17280c2, scratch ring of
+   2cc82df). *Cause*: the fine step is the difference of two reads, the first 45 ns after the start
+   kick and the second 20 ns after a fine code change of 150 LSB. On the wider ring the first read
+   fell in the replica loop's ringing (single periods spread by 0.22%, about 0.5% below the settled
+   curve), which put 2.6 MHz of ringing into a 12.6 MHz difference. The run of F225 had read the
+   two codes 207 LSB apart at other phases of the ringing, and came out near the true step by
+   chance. *Fix*: both reads of the fine step are held as the final read is (section 1.1 of the
+   jitter estimate), the second starting 20 ns after its code change.
