@@ -396,14 +396,15 @@ def settled_run(c: ng.Corner, cost: Cost, name: str, band: int, code: int, ics: 
     return Read(band, code, f, change, spread, read_snapshot(plot), plot)
 
 
-def hold(c: ng.Corner, cost: Cost, name: str, band: int, code: int, ics: list[str]) -> Read:
-    """Reads of one code, SETTLE from `ics` and then RESETTLE on from the last, until the
+def hold(c: ng.Corner, cost: Cost, name: str, band: int, code: int, ics: list[str],
+         settle: float = SETTLE) -> Read:
+    """Reads of one code, `settle` from `ics` and then RESETTLE on from the last, until the
     single periods of a read spread by HOLD_SPREAD at most. On the wide ring the replica loop
-    still rings 45 ns after the start kick, and an operating point read there sets the kicks'
-    fit and the gains' base off."""
+    still rings 45 ns after the start kick, and a read there sets the fine step, the kicks' fit
+    and the gains' base off."""
     for k in range(HOLD_READS):
         r = settled_run(c, cost, name if k == 0 else f"{name}_{k}", band, code, ics,
-                        SETTLE if k == 0 else RESETTLE, F_TARGET, periods=HOLD_PERIODS)
+                        settle if k == 0 else RESETTLE, F_TARGET, periods=HOLD_PERIODS)
         if r.spread_pct <= HOLD_SPREAD:
             return r
         ics = snapshot_ics(r.snapshot)
@@ -418,17 +419,16 @@ def operating_point(r: Read, changes=(), fine_step=float("nan")) -> dict:
 
 
 def find_code(c: ng.Corner, cost: Cost) -> dict:
-    """Probe, then settled reads at the probe's code (a), at a fine code 64 or more away (b,
-    which gives the local fine step) and at the final code (c, held until settled)."""
+    """Probe, then reads held until settled at the probe's code (a), at a fine code 64 or more
+    away (b, which gives the local fine step) and at the final code (c)."""
     band, code, slope = probe(c, cost)
 
     # the probe's line can pick a band whose fine range ends short of 1.0 GHz; a band step is
     # more than 512 fine LSB, so the next band's code is centred and read again
     for _ in range(BAND_TRIES):
-        a = settled_run(c, cost, "run_a", band, code, start_kick(c), SETTLE, F_TARGET)
+        a = hold(c, cost, "run_a", band, code, start_kick(c))
         code_b = fine_partner(code, a.f, slope)
-        b = settled_run(c, cost, "run_b", band, code_b, snapshot_ics(a.snapshot), RESETTLE,
-                        F_TARGET)
+        b = hold(c, cost, "run_b", band, code_b, snapshot_ics(a.snapshot), RESETTLE)
         fine_step = fine_step_of(code, a.f, code_b, b.f)
         final = int(round(code_b + (F_TARGET - b.f) / fine_step))
         if 0 <= final <= FINE_MAX:

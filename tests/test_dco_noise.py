@@ -438,3 +438,13 @@ def test_model_bench_without_a_curve_code_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(dn, "measure", measure)
     with pytest.raises(dn.ng.SimulationError, match="no settled code"):
         loop_bench().measure_noise(corner(tmp_path))
+
+
+def test_find_code_reads_the_fine_step_settled(monkeypatch, tmp_path):
+    # F226: with the ring still ringing 45 ns after the kick the step read 23 % high
+    stand_in(monkeypatch, ring=3e-2)
+    monkeypatch.setattr(dn, "probe", lambda c, cost: (3, 350, 0.106e6))
+    op = dn.find_code(corner(tmp_path), dn.Cost())
+    assert op["fine_step_hz"] == pytest.approx(84e3, rel=0.01)
+    assert abs(op["f"] / 1e9 - 1) < 2e-4
+    assert op["spread_pct"] <= dn.HOLD_SPREAD
