@@ -1784,9 +1784,9 @@ F204. The jitter bench stopped in its short measurement on a wider ring
    corrects once along their straight line. Each probe is read 4 to 10 ns after the start kick,
    where the wider ring's replica loop rings, so it reads 3.5 to 4% low (scratch probes read
    20 to 30 ns after the kick for comparison). 1.0 GHz lies near band 3, far below both probes,
-   where the tuning curve is steeper, and a band step there is about 690 fine LSB (58 MHz a band,
-   84 kHz a fine LSB), not 512. No single correction along the probes' line lands within 3%: the
-   first read (band 2, code 421) lay about 7% low and the corrected one 4.6% high. *Fix*: the
+   where the tuning curve is steeper (about 58 MHz a band there, 36 MHz a band between the probes).
+   No single correction along the probes' line lands within 3%: the first read (band 2, code 421)
+   lay about 7% low and the corrected one 4.6% high. *Fix*: the
    probe reads bands 2, 6 and 14 (on today's ring 1.0 GHz lies at band 2 at ff and near band 14
    at ss) and takes the line of the two points around 1.0 GHz. The short measurement then reads
    up to six codes, each from the state of the last, and corrects along the secant of its own
@@ -1803,8 +1803,8 @@ F205. The jitter bench's code search divided by zero at the fine rail
    moves the code 64 LSB towards the target, which the clip to 1023 undid, so both reads sat at one
    code and the fine step came out as 0/0. Nothing checked it before the loop model. Once moved off
    the rail, the search could still fail: it moved one band with the code clipped to the fine
-   range, and a band step is more than 512 fine LSB (about 640 on today's ring, 690 on the wider
-   one), so the next band's rail can fall short of 1.0 GHz again. *Fix*: the second read steps 64 LSB away from the rail when the rail leaves no room
+   range, so a final code beyond the next band's fine range put the next read on that band's rail,
+   which can fall short of 1.0 GHz again, and it tried two bands only. *Fix*: the second read steps 64 LSB away from the rail when the rail leaves no room
    towards the target, and a fine step that is not finite and positive stops the search with both
    codes named. A final code outside the fine range moves to the band whose centre holds that
    position, up to three bands, and a position beyond the ladder stops the search ("1.0 GHz lies
@@ -1831,15 +1831,16 @@ F225. The short measurement read the wider ring 3.9 dB high
    has settled is the operating point. A given band and code (the model bench's fallback, F194)
    are held the same way. The runs that show it are listed in the jitter estimate, section 3.
 
-F226. The full measurement's fine step read 23% high on the wider ring
+F226. The full measurement's fine step read 11 to 28% low on the wider ring
    *Symptom*: on the scratch ring eight times wider, the jitter bench's own search read a fine step
-   of 103.0 kHz (83.8 kHz on the same ring in the run of F225), so p_lock fell from 11929 to 9708 and
-   the final code, band 3, code 504, read 1003.6 MHz instead of one within 0.1 MHz of 1.0 GHz
-   (``signoff sim signoff/plurell.toml jitter --corner tt``, commit 17280c2, scratch ring of
-   2cc82df). *Cause*: the fine step is the difference of two reads, the first 45 ns after the start
-   kick and the second 20 ns after a fine code change of 150 LSB. On the wider ring the first read
-   fell in the replica loop's ringing (single periods spread by 0.22%, about 0.5% below the settled
-   curve), which put 2.6 MHz of ringing into a 12.6 MHz difference. The run of F225 had read the
-   two codes 207 LSB apart at other phases of the ringing, and came out near the true step by
-   chance. *Fix*: both reads of the fine step are held as the final read is (section 1.1 of the
-   jitter estimate), the second starting 20 ns after its code change.
+   of 83.8 kHz in the run of F225 and of 103.0 kHz in a run on commit 17280c2, while settled reads
+   of band 3 from code 442 to 535 give 114 to 116 kHz. The step sets p_lock (11929 and 9708 against
+   8630) and the final code: the run on 17280c2 ended at band 3, code 504, 3.6 MHz above 1.0 GHz.
+   (``signoff sim signoff/plurell.toml jitter --corner tt``, scratch ring of 2cc82df.) *Cause*: the
+   fine step is the difference of two reads, the first 45 ns after the start kick and the second
+   20 ns after a fine code change of 150 to 207 LSB. On the wider ring both fell in the replica
+   loop's ringing (single periods spread by 0.11 to 0.24%), an error of a few MHz against a
+   difference of 17 to 24 MHz. *Fix*: both reads of the fine step are held as the final read is
+   (section 1.1 of the jitter estimate), the second starting 20 ns after its code change. The run
+   on commit b997fed reads 115.9 kHz and ends at band 3, code 473, 1000.2 MHz. The loop figures of
+   earlier scratch runs of the wider ring rest on the low step.
