@@ -423,8 +423,8 @@ def find_code(c: ng.Corner, cost: Cost) -> dict:
     away (b, which gives the local fine step) and at the final code (c)."""
     band, code, slope = probe(c, cost)
 
-    # the probe's line can pick a band whose fine range ends short of 1.0 GHz; a band step is
-    # more than 512 fine LSB, so the next band's code is centred and read again
+    # the probe's line can pick a band whose fine range ends short of 1.0 GHz; the band that
+    # holds the position nearest its centre is read next
     for _ in range(BAND_TRIES):
         a = hold(c, cost, "run_a", band, code, start_kick(c))
         code_b = fine_partner(code, a.f, slope)

@@ -329,7 +329,7 @@ def stand_in(monkeypatch, **kw):
 
 
 @pytest.mark.parametrize("kw", [
-    {},                                                   # the eight-times ring at typical
+    {"fine": 115e3},                                      # the eight-times ring at typical
     {"f_band0": 710e6, "per_band": 54e6, "ring": 3e-4},   # today's ring
     {"f_band0": 500e6, "per_band": 38e6},                 # 1.0 GHz near band 13, as at ss
     {"f_band0": 905e6, "per_band": 45e6, "probe_low": 0.0},   # near band 2, as at ff
