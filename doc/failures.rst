@@ -1829,7 +1829,9 @@ F225. The short measurement read the wider ring 3.9 dB high
    at most (four reads at most, else the measurement stops with the spread). The short
    measurement's code search reads over 12 periods as well, so a read within 2% of 1.0 GHz that
    has settled is the operating point. A given band and code (the model bench's fallback, F194)
-   are held the same way. The runs that show it are listed in the jitter estimate, section 3.
+   are held the same way. On commit b997fed the short measurement agrees with the full one within
+   0.09 dB on the wider ring and 0.42 dB on today's ring (``signoff sim signoff/plurell.toml jitter
+   --corner tt``, schematic; the jitter estimate, section 3).
 
 F226. The full measurement's fine step read 11 to 28% low on the wider ring
    *Symptom*: on the scratch ring eight times wider, the jitter bench's own search read a fine step
