@@ -1846,3 +1846,12 @@ F226. The full measurement's fine step read 11 to 28% low on the wider ring
    (section 1.1 of the jitter estimate), the second starting 20 ns after its code change. The run
    on commit b997fed reads 115.9 kHz and ends at band 3, code 473, 1000.2 MHz. The loop figures of
    earlier scratch runs of the wider ring rest on the low step.
+
+F227. The short measurement's lowest probe read no frequency at ss
+   *Symptom*: ``measure()`` at ss, 105 C, 1.71 V on today's ring (scratch run on commit b997fed
+   with the header and cells of the model bench's ss run on the main line) stopped with "only 4
+   rises of p1 - n1 after 4.000e-09 s" in its probe at band 2. The model bench would have measured
+   again at its tuning curve's code (F194). *Cause*: each probe is a 10 ns transient read from 4 ns,
+   which holds five rises only above about 0.7 GHz. The probe of F204 reads band 2, which runs near
+   0.6 GHz at ss; the probes at bands 8 and 24 before it never ran that slowly. *Fix*: the probe
+   runs for 14 ns, so its read of 10 ns holds five rises down to 0.4 GHz.
