@@ -43,6 +43,8 @@ HOLD_SPREAD    = 0.02             # % of the frequency, single periods, max - mi
 HOLD_READS     = 4
 PROBE_BANDS    = (2, 6, 14)       # 1.0 GHz lies near band 2 at ff and band 14 at ss
 PROBE_CODE     = 512
+PROBE_STOP     = 14e-9            # five rises after PROBE_FROM down to 0.4 GHz (band 2 at ss)
+PROBE_FROM     = 4e-9
 FINE_APART     = 64               # the full search's two reads for the fine step
 BAND_TRIES     = 3
 SECANT_APART   = 16               # positions between two reads that give a slope
@@ -278,9 +280,10 @@ def probe_read(c: ng.Corner, cost: Cost, index: int, band: int) -> float:
     lines = dco_head(c, f"probe at band {band}, code {PROBE_CODE}", band, PROBE_CODE)
     lines += start_kick(c)
     lines += [".control", "set num_threads=1", "save v(xp.p1) v(xp.n1)",
-              "tran 20p 10n 0 20p", f"write probe{index}.raw", ".endc", ".end"]
+              f"tran 20p {PROBE_STOP:.4e} 0 20p", f"write probe{index}.raw", ".endc", ".end"]
     cost.run("\n".join(lines) + "\n", f"probe{index}", c)
-    f, _, _ = read_frequency(raw.read_plot(c.run_dir / f"probe{index}.raw", "Transient"), 4e-9)
+    plot = raw.read_plot(c.run_dir / f"probe{index}.raw", "Transient")
+    f, _, _ = read_frequency(plot, PROBE_FROM)
     return f
 
 

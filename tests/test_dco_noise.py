@@ -448,3 +448,21 @@ def test_find_code_reads_the_fine_step_settled(monkeypatch, tmp_path):
     assert op["fine_step_hz"] == pytest.approx(84e3, rel=0.01)
     assert abs(op["f"] / 1e9 - 1) < 2e-4
     assert op["spread_pct"] <= dn.HOLD_SPREAD
+
+
+# ---- the probe's own transient -----------------------------------------------
+
+@pytest.mark.parametrize("f0", [0.45e9, 0.6e9, 1.0e9, 1.5e9])
+def test_probe_reads_a_slow_ring(monkeypatch, tmp_path, f0):
+    # F227: band 2 at ss runs near 0.6 GHz; the probe's own deck must hold enough rises
+    def run(self, deck, name, c):
+        stop = next(line.split()[2] for line in deck.splitlines() if line.startswith("tran"))
+        self.stop = float(stop)
+        return ""
+
+    cost = dn.Cost()
+    monkeypatch.setattr(dn.Cost, "run", run)
+    monkeypatch.setattr(dn, "dco_head", lambda c, title, band, code: [title])
+    monkeypatch.setattr(dn.raw, "read_plot",
+                        lambda path, kind: ringing_plot(f0, t_stop=cost.stop, dt=1e-12))
+    assert dn.probe_read(corner(tmp_path), cost, 0, 2) == pytest.approx(f0, rel=1e-3)
