@@ -1825,8 +1825,11 @@ F225. The short measurement read the wider ring 3.9 dB high
    moved, read the vr gain 2.9 dB and the vn gain 9.3 dB high. Reading the run's stored raw files
    again through both methods (no simulation) gives the same figures. On today's ring the replica
    loop has settled within 0.003% at 45 ns. *Fix*: every operating point is held. It is read over
-   12 periods and read again 20 ns on from its own state until its single periods spread by 0.02%
-   at most (four reads at most, else the measurement stops with the spread). The short
+   12 periods and read again 20 ns on from its own state until its periods, taken in pairs, spread
+   by 0.02% at most (four reads at most, else the measurement stops with the spread). Single
+   periods alternate by about 0.02% at 55 steps a period even on a settled ring: with single
+   periods the full search on commit aeb244f stopped at band 4, code 419 with 0.021% after four
+   reads whose mean frequency agreed within 0.0001%. The short
    measurement's code search reads over 12 periods as well, so a read within 2% of 1.0 GHz that
    has settled is the operating point. A given band and code (the model bench's fallback, F194)
    are held the same way. On commit b997fed the short measurement agrees with the full one within
