@@ -39,7 +39,7 @@ SETTLE         = 45e-9            # bias and replica loops after the start kick
 RESETTLE       = 20e-9            # after a code change, fine step only; a held code read again
 READ_PERIODS   = 6
 HOLD_PERIODS   = 12               # most of a ringing cycle of the wide ring's replica loop
-HOLD_SPREAD    = 0.02             # % of the frequency, single periods, max - min
+HOLD_SPREAD    = 0.02             # % of the frequency, periods in pairs, max - min
 HOLD_READS     = 4
 PROBE_BANDS    = (2, 6, 14)       # 1.0 GHz lies near band 2 at ff and band 14 at ss
 PROBE_CODE     = 512
@@ -255,14 +255,17 @@ class Read:
     code: int
     f: float               # mean frequency over the read (Hz)
     change_pct: float      # first half of the read against the second
-    spread_pct: float      # max - min of single periods, against the mean
+    spread_pct: float      # max - min of periods in pairs, against the mean
     snapshot: dict
     plot: object
 
 
 def read_frequency(plot, t_from: float) -> tuple[float, float, float]:
     """Frequency over the rises of p1 - n1 after t_from, the change (%) between the first and
-    the second half of them, and the spread (%) of the single periods' frequencies."""
+    the second half of them, and the spread (%) of the frequencies of successive pairs of periods.
+
+    At 55 steps a period, single periods alternate by about 0.02% with no change of the ring's
+    state; a pair of periods is free of that."""
     t = np.real(plot.data["time"])
     e = pn.differential_crossings(t, vec(plot, "xp.p1"), vec(plot, "xp.n1"), "rising")
     e = e[e >= t_from]
@@ -272,8 +275,8 @@ def read_frequency(plot, t_from: float) -> tuple[float, float, float]:
     early = (e[half] - e[0]) / half
     late = (e[-1] - e[half]) / (e.size - 1 - half)
     f = (e.size - 1) / (e[-1] - e[0])
-    single = 1.0 / np.diff(e)
-    return f, abs(late - early) / late * 100, float(np.ptp(single) / f * 100)
+    pairs = 2.0 / (e[2:] - e[:-2])
+    return f, abs(late - early) / late * 100, float(np.ptp(pairs) / f * 100)
 
 
 def probe_read(c: ng.Corner, cost: Cost, index: int, band: int) -> float:
@@ -402,7 +405,7 @@ def settled_run(c: ng.Corner, cost: Cost, name: str, band: int, code: int, ics: 
 def hold(c: ng.Corner, cost: Cost, name: str, band: int, code: int, ics: list[str],
          settle: float = SETTLE) -> Read:
     """Reads of one code, `settle` from `ics` and then RESETTLE on from the last, until the
-    single periods of a read spread by HOLD_SPREAD at most. On the wide ring the replica loop
+    periods of a read, taken in pairs, spread by HOLD_SPREAD at most. On the wide ring the replica loop
     still rings 45 ns after the start kick, and a read there sets the fine step, the kicks' fit
     and the gains' base off."""
     for k in range(HOLD_READS):
@@ -411,7 +414,7 @@ def hold(c: ng.Corner, cost: Cost, name: str, band: int, code: int, ics: list[st
         if r.spread_pct <= HOLD_SPREAD:
             return r
         ics = snapshot_ics(r.snapshot)
-    raise ng.SimulationError(f"band {band}, code {code} does not settle: single periods "
+    raise ng.SimulationError(f"band {band}, code {code} does not settle: periods in pairs "
                              f"spread by {r.spread_pct:.3f}% after {HOLD_READS} reads")
 
 
@@ -450,7 +453,7 @@ def find_code(c: ng.Corner, cost: Cost) -> dict:
 
 def probe_code(c: ng.Corner, cost: Cost) -> dict:
     """The probe's code, then reads of CODE_READS at most, each from the last one's state,
-    until one lies within CODE_MISS of 1.0 GHz and its single periods within HOLD_SPREAD. The
+    until one lies within CODE_MISS of 1.0 GHz and its periods within HOLD_SPREAD. The
     code is corrected along next_code's line after every read that misses 1.0 GHz, and read
     SETTLE later; a code that is near but not settled is read again RESETTLE later."""
     band, code, slope = probe(c, cost)
@@ -468,8 +471,8 @@ def probe_code(c: ng.Corner, cost: Cost) -> dict:
         band, code = next_code(reads, slope)
         settle = SETTLE
     raise ng.SimulationError(f"no settled code near 1.0 GHz in {CODE_READS} reads: "
-                             f"{r.f / 1e6:.1f} MHz at band {r.band}, code {r.code}, single "
-                             f"periods spread by {r.spread_pct:.3f}%")
+                             f"{r.f / 1e6:.1f} MHz at band {r.band}, code {r.code}, periods "
+                             f"in pairs spread by {r.spread_pct:.3f}%")
 
 
 def code_start(c: ng.Corner, cost: Cost, band: int, code: int) -> dict:

@@ -172,6 +172,16 @@ def test_read_frequency_spread_sees_ringing():
     assert spread > dn.HOLD_SPREAD
 
 
+def test_read_frequency_spread_passes_alternate_periods():
+    # the time step's pattern: odd and even periods 0.02 % apart, the ring's state steady
+    t = np.arange(0.0, 40e-9, 1e-12)
+    f = 996e6 * (1 + 1e-4 * np.sign(np.sin(math.pi * 996e6 * t)))
+    phase = 2 * math.pi * np.cumsum(f) * 1e-12
+    fm, _, spread = dn.read_frequency(PlotStub(t, np.sin(phase), -np.sin(phase)), 10e-9)
+    assert fm == pytest.approx(996e6, rel=2e-4)
+    assert spread < dn.HOLD_SPREAD / 2
+
+
 def test_read_frequency_needs_rises():
     with pytest.raises(Exception):
         dn.read_frequency(ringing_plot(996e6, t_stop=12e-9), 10e-9)
