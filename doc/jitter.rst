@@ -18,8 +18,9 @@ buffer, and ``plurell/model.py`` for the loop.
 jitter bench and the model bench share this code, each running it on its own corner.
 
 The jitter bench first finds the code that gives 1.0 GHz. Three kick-started probes of dco_core at
-code 512 of bands 2, 6 and 14 give a first position, on the straight line between the two probes on
-either side of 1.0 GHz. Three reads follow: 45 ns after the start kick, 20 ns after a change of the
+code 512 of bands 2, 6 and 14, each read from 4 to 14 ns, give a first position on the straight line
+between the two probes on either side of 1.0 GHz. The read holds five rises down to 0.4 GHz, which
+band 2 needs at ss (F227). Three reads follow: 45 ns after the start kick, 20 ns after a change of the
 fine code by 64 LSB or more (the two give the local fine step) and 45 ns after the change to the
 final code. Where the fine rail leaves no room towards 1.0 GHz, the second read steps away from it.
 A final code outside the fine range moves the search to the band that holds that position nearest
@@ -27,9 +28,10 @@ its centre, up to three bands (F205). A fine step that is not finite and positiv
 beyond the ladder, stops the bench with a message.
 
 Every one of these reads is held. It covers 12 periods and is read again 20 ns on from its own state
-until its single periods spread by 0.02% at most, four reads at most. The replica loop of a wider
-ring still rings 45 ns after a start kick, and a read there puts the fine step, the kicks' fit and
-the base of the gain reads off (F225, F226). Every later transient starts from the last read's node
+until its periods, taken in pairs, spread by 0.02% at most, four reads at most. Pairs are used
+because single periods alternate by about 0.02% at 55 steps a period on a settled ring. The replica
+loop of a wider ring still rings 45 ns after a start kick, and a read there puts the fine step, the
+kicks' fit and the base of the gain reads off (F225, F226). Every later transient starts from the last read's node
 voltages, with no code change.
 
 The ring's impulse sensitivity (ISF) comes from 30 charge kicks in one transient at T/200: 0.2 fC
@@ -201,8 +203,8 @@ every corner. It takes 8 kicks on p1 and 4 on each tail node, and its code searc
 the probe of section 1.1, each read covers 12 periods and starts from the state of the read before
 it (the first from the start kick). A read more than 2% from 1.0 GHz moves the code, 45 ns before
 the next read, along the secant of its own last two reads, or along the probe's line after the
-first. Within one band that secant is the fine step. A read within 2% whose single periods spread
-by 0.02% at most is the operating point, and one that spreads more is read again 20 ns on. The
+first. Within one band that secant is the fine step. A read within 2% whose periods spread by
+0.02% at most is the operating point, and one that spreads more is read again 20 ns on. The
 search stops with a message after six reads, at either end of the ladder, or where the code does
 not settle. The model bench then measures again at its tuning curve's 1.0 GHz code (F194), which
 is held as in section 1.1. Stage 1's tail nodes map onto themselves when p1 and n1 swap, so their
@@ -224,72 +226,74 @@ eight times wider (scratch, ring and replica devices and op-amp stage 2 eight ti
      - wider ring, ``measure()``
    * - band, code
      - 6, 180
-     - 6, 401
+     - 6, 386
      - 3, 473
-     - 3, 442
+     - 3, 449
    * - frequency
-     - 999.9 MHz
-     - 1019.0 MHz
+     - 1000.0 MHz
+     - 1017.7 MHz
      - 1000.2 MHz
-     - 996.5 MHz
+     - 997.4 MHz
    * - white level h0
      - 2.97e-14 /Hz
-     - 2.72e-14 /Hz (-0.37 dB)
+     - 2.76e-14 /Hz (-0.31 dB)
      - 1.76e-14 /Hz
-     - 1.80e-14 /Hz (+0.09 dB)
+     - 1.77e-14 /Hz (+0.02 dB)
    * - sigma_w
-     - 15.40 ps
-     - 14.76 ps
+     - 15.41 ps
+     - 14.86 ps
      - 11.88 ps
-     - 12.01 ps
+     - 11.91 ps
    * - flicker corner
-     - 853 kHz
-     - 842 kHz
+     - 854 kHz
+     - 839 kHz
      - 956 kHz
-     - 953 kHz
+     - 958 kHz
    * - total S_y at 1 MHz
      - 5.73e-14 /Hz
-     - 5.22e-14 /Hz (-0.40 dB)
+     - 5.28e-14 /Hz (-0.36 dB)
      - 3.65e-14 /Hz
-     - 3.72e-14 /Hz (+0.09 dB)
+     - 3.67e-14 /Hz (+0.03 dB)
    * - largest difference of the total S_y, 100 kHz to 31.25 MHz
      -
-     - 0.42 dB
+     - 0.38 dB
      -
-     - 0.09 dB
+     - 0.03 dB
    * - CPU time
-     - 339 s
-     - 207 s
-     - 522 s
-     - 244 s
+     - 304 s
+     - 160 s
+     - 523 s
+     - 322 s
 
 Both pairs of columns come from ``signoff sim signoff/plurell.toml jitter --corner tt`` on commit
-b997fed (figures ``sigma_w_ps``, ``flicker_corner_khz``, ``band``, ``code``, ``f_mhz``,
+d4abfad (figures ``sigma_w_ps``, ``flicker_corner_khz``, ``band``, ``code``, ``f_mhz``,
 ``dco_noise_cpu_s`` and ``quick_*``; S_y at 1 MHz from the run's ``phase_noise.csv``). Today's ring
 is a scratch copy of the tree with the analog netlists of the main line (commit 68df00b), and the
-wider ring is that of commit 2cc82df, both with the machine's load average between 3 and 7.
+wider ring is that of commit 2cc82df, both with the machine's load average between 1.5 and 3.5.
 
-On today's ring the short search stops at its first read, 1.9% above 1.0 GHz with its single periods spread by 0.010%, which
-lowers S_y by about 0.4 dB. On the wider ring it takes three reads. The probe's line puts the first
-4.8% high (band 4, code 386), the second lands 0.25% from 1.0 GHz at band 3, code 442 but still
-rings (0.082%), and the third, 20 ns on, spreads by 0.019%.
+On today's ring the short search stops at its first read, 1.8% above 1.0 GHz with its periods
+spread by 0.009%, which lowers S_y by about 0.35 dB. On the wider ring it takes three reads. The
+probe's line puts the first 5.2% high (band 4, code 419), the second lands 0.16% from 1.0 GHz at
+band 3, code 449 but still rings (0.066%), and the third, 20 ns on, spreads by 0.009%.
 
 The full search on today's ring now ends at band 6, code 180, where Table 1's run ended at band 5,
-code 708. Its sigma_w (15.40 against 15.49 ps) and flicker corner (853 against 838 kHz) moved by
-less than the two methods differ, and its fine step is 85.8 kHz. On the wider ring the held reads
+code 708. Its sigma_w (15.41 against 15.49 ps) and flicker corner (854 against 838 kHz) moved by
+less than the two methods differ, and its fine step is 85.9 kHz. On the wider ring the held reads
 give a fine step of 115.9 kHz, where reads in the ringing had given 83.8 and 103.0 kHz (F226).
 
 Before the reads were held, the short measurement read the wider ring 3.9 dB high (sigma_w 18.9
 against 12.0 ps at band 3, code 439), because its operating point lay in the replica loop's ringing
 45 ns after the start kick (F225). Today's ring has settled there.
 
-CPU time grows with the machine's load, so scratch runs of ``measure()`` with the header and cells
-of these runs, made minutes apart on commit b997fed, give a fairer comparison. On today's ring it
-took 149 s, against 143 s for the search before F204 (the main line's code), 7 s of it for the
-third probe. On the wider ring it took
-250 s, of which the probe took 20 s and the three reads 84 s. The full measurement took 522 s on
-the wider ring against 339 s on today's ring, because its search read two bands and held every
-read until it had settled.
+CPU time grows with the machine's load, and it varies from run to run: on commit b997fed, with a
+10 ns probe, the same two short measurements took 207 and 244 s. Scratch runs of ``measure()`` with
+the header and cells of those runs, made minutes apart on commit b997fed, give a fairer comparison.
+On today's ring it took 149 s, against 143 s for the search before F204 (the main line's code), 7 s
+of it for the third probe. On the wider ring it took 250 s, of which the probe took 20 s and the
+three reads 84 s. The 14 ns probe of F227 should add about 40% to the probe's share (not
+measured apart). The full
+measurement took 523 s on the wider ring against 304 s on today's ring, because its search read two
+bands and held every read until it had settled.
 
 4. Cross-check
 --------------
