@@ -1796,21 +1796,22 @@ F204. The jitter bench stopped in its short measurement on a wider ring
    runs are those of F225.
 
 F205. The jitter bench's code search divided by zero at the fine rail
-   *Symptom*: on the scratch ring with degenerated tails (tt, commit 410da91), the jitter bench ended
-   in the loop model with "cannot convert float NaN to integer". Its three settled reads were all at
-   band 1, code 1023, at 936 to 938 MHz. *Cause*: the probes at bands 8 and 24 read 1217 and 1655 MHz
-   10 ns after the kick, and their straight line put 1.0 GHz at band 1, code 1023. The second read
-   moves the code 64 LSB towards the target, which the clip to 1023 undid, so both reads sat at one
-   code and the fine step came out as 0/0. Nothing checked it before the loop model. Once moved off
-   the rail, the search could still fail: it moved one band with the code clipped to the fine
-   range, so a final code beyond the next band's fine range put the next read on that band's rail,
-   which can fall short of 1.0 GHz again, and it tried two bands only. *Fix*: the second read steps 64 LSB away from the rail when the rail leaves no room
-   towards the target, and a fine step that is not finite and positive stops the search with both
-   codes named. A final code outside the fine range moves to the band whose centre holds that
-   position, up to three bands, and a position beyond the ladder stops the search ("1.0 GHz lies
-   beyond the ladder"). The short measurement's search stops the same way at a rail, and a given
-   band or code outside the ladder is refused. tests/test_dco_noise.py holds the case on a
-   stand-in curve (band 1, code 1023 at 937 MHz: the search ends at band 3, code 583).
+   *Symptom*: on the scratch ring with degenerated tails (tt, commit 410da91), the jitter bench
+   ended in the loop model with "cannot convert float NaN to integer". Its three settled reads were
+   all at band 1, code 1023, at 936 to 938 MHz. *Cause*: the probes at bands 8 and 24 read 1217 and
+   1655 MHz 10 ns after the kick, and their straight line put 1.0 GHz at band 1, code 1023. The
+   second read moves the code 64 LSB towards the target, which the clip to 1023 undid, so both reads
+   sat at one code and the fine step came out as 0/0. Nothing checked it before the loop model. Once
+   moved off the rail, the search could still fail: it moved one band with the code clipped to the
+   fine range, so a final code beyond the next band's fine range put the next read on that band's
+   rail, which can fall short of 1.0 GHz again, and it tried two bands only. *Fix*: the second read
+   steps 64 LSB away from the rail when the rail leaves no room towards the target, and a fine step
+   that is not finite and positive stops the search with both codes named. A final code outside the
+   fine range moves to the band whose centre holds that position, up to three bands, and a position
+   beyond the ladder stops the search ("1.0 GHz lies beyond the ladder"). The short measurement's
+   search stops the same way at a rail, and a given band or code outside the ladder is refused.
+   tests/test_dco_noise.py holds the case on a stand-in curve (band 1, code 1023 at 937 MHz: the
+   search ends at band 3, code 583).
 
 F225. The short measurement read the wider ring 3.9 dB high
    *Symptom*: on the scratch ring eight times wider (tt, commit 40419f4, with the fallback of
@@ -1832,8 +1833,8 @@ F225. The short measurement read the wider ring 3.9 dB high
    reads whose mean frequency agreed within 0.0001%. The short
    measurement's code search reads over 12 periods as well, so a read within 2% of 1.0 GHz that
    has settled is the operating point. A given band and code (the model bench's fallback, F194)
-   are held the same way. On commit b997fed the short measurement agrees with the full one within
-   0.09 dB on the wider ring and 0.42 dB on today's ring (``signoff sim signoff/plurell.toml jitter
+   are held the same way. On commit d4abfad the short measurement agrees with the full one within
+   0.03 dB on the wider ring and 0.38 dB on today's ring (``signoff sim signoff/plurell.toml jitter
    --corner tt``, schematic; the jitter estimate, section 3).
 
 F226. The full measurement's fine step read 11 to 28% low on the wider ring
