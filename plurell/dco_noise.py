@@ -405,9 +405,9 @@ def settled_run(c: ng.Corner, cost: Cost, name: str, band: int, code: int, ics: 
 def hold(c: ng.Corner, cost: Cost, name: str, band: int, code: int, ics: list[str],
          settle: float = SETTLE) -> Read:
     """Reads of one code, `settle` from `ics` and then RESETTLE on from the last, until the
-    periods of a read, taken in pairs, spread by HOLD_SPREAD at most. On the wide ring the replica loop
-    still rings 45 ns after the start kick, and a read there sets the fine step, the kicks' fit
-    and the gains' base off."""
+    periods of a read, taken in pairs, spread by HOLD_SPREAD at most. On the wide ring the
+    replica loop still rings 45 ns after the start kick, and a read there sets the fine step,
+    the kicks' fit and the gains' base off."""
     for k in range(HOLD_READS):
         r = settled_run(c, cost, name if k == 0 else f"{name}_{k}", band, code, ics,
                         settle if k == 0 else RESETTLE, F_TARGET, periods=HOLD_PERIODS)
