@@ -1858,4 +1858,7 @@ F227. The short measurement's lowest probe read no frequency at ss
    again at its tuning curve's code (F194). *Cause*: each probe is a 10 ns transient read from 4 ns,
    which holds five rises only above about 0.7 GHz. The probe of F204 reads band 2, which runs near
    0.6 GHz at ss; the probes at bands 8 and 24 before it never ran that slowly. *Fix*: the probe
-   runs for 14 ns, so its read of 10 ns holds five rises down to 0.4 GHz.
+   runs for 14 ns, so its read of 10 ns holds five rises down to 0.4 GHz. The same scratch run on
+   commit d4abfad finds band 14, code 667 at 1005.0 MHz with no correction. At ff, -40 C, 1.89 V
+   the scratch run on b997fed found band 2, code 491 at 995.9 MHz in two reads, where the model
+   bench's run on the main line had fallen back to its tuning curve's band 2, code 515 (F194).
