@@ -1775,7 +1775,7 @@ F229. The logic bench refused a jump of minus half a period on its own falling e
    time the bench drives (whole picoseconds).
 
 DCO noise measurement on the wider ring
---------------------------------------
+---------------------------------------
 
 F204. The jitter bench stopped in its short measurement on a wider ring
    *Symptom*: on a scratch ring eight times wider (tt, commit 40419f4), the jitter bench exited with
