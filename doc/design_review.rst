@@ -467,7 +467,7 @@ parts together). A case marked "target" scales measured groups to a level that n
    * - R32
      - The form of the quiet DCO was open.
      - blocks the quiet DCO
-     - Form A is built. The fine replica loop of form B(i) passes its own noise to the frequency one to
+     - Form A is chosen. The fine replica loop of form B(i) passes its own noise to the frequency one to
        one whatever the size of its section, because the loop holds the replica's drop at V_CM by moving
        that section alone and the ring's loads follow the same line. It must therefore reach form A's
        replica and op-amp noise, and form B(i) is form A's loop plus two filters, a second replica loop
@@ -478,5 +478,60 @@ parts together). A case marked "target" scales measured groups to a level that n
        Form A needs, against scratch A1, the op-amp at 3.7 nV/sqrt(Hz) white with its flicker at most
        1.9 nV/sqrt(Hz) at 1 MHz, the replica 13 dB (white) and 20 dB (flicker) quieter, the vn path 15 dB
        and 21 dB quieter and the bias 15 dB quieter, and a replica loop with 60 degrees of margin on the
-       larger ring's gates (31.7 degrees with today's op-amp).
-     - ``jitter`` bench at tt (sigma_w row, at most 2.8 ps); the blocks' own benches; Table 1.
+       larger ring's gates (31.7 degrees with today's op-amp). The bias's static reference is filtered
+       as well (vcmp and vpc, a few kHz), because no current or area of its own reaches 15 dB within
+       BIAS_WAIT (F220, branch h-int). That filter is no mode of the loop: the bias bypasses it by itself while it
+       starts, and the logic never sees it.
+       Form A's blocks stand on branch h-int (commit d650aa4) and are not joined to the IP yet, because
+       the DCO they make meets neither the noise nor every row the landed DCO meets (Table 2).
+     - ``jitter`` bench at tt (sigma_w row, at most 2.8 ps); the blocks' own benches; Tables 1 and 2.
+
+Table 2 gives form A's blocks as far as they are built, each against its target. The jitter figures are
+estimates from ``signoff sim signoff/plurell.toml jitter --corner tt`` on branch h-int, commit d650aa4
+(schematic), which holds all of them together; the block figures come from the named benches on the
+blocks' own branches.
+
+.. list-table:: Table 2. Form A as built on branch h-int (schematic)
+   :header-rows: 1
+   :widths: 26 30 22 22
+
+   * - block
+     - change
+     - measured
+     - target or row
+   * - ring
+     - eight times wider and stronger, 42 TU a stage
+     - S_y 6.7e-16 at 1 MHz (jitter bench)
+     - about 6.7e-16
+   * - replica
+     - a whole ring side on 37 TU, at the ring side's density
+     - S_y 9.5e-16 white, 2.0e-15 flicker at 1 MHz: -2.3 and -2.1 dB against scratch A1
+     - -13 and -20 dB
+   * - vn path (DAC summing stack, tail unit)
+     - unchanged unit; the DAC bench's stand-in carries the larger ring's tails
+     - S_y 1.3e-15 white, 2.2e-15 flicker at 1 MHz: -1.0 and -0.8 dB
+     - -15 and -21 dB
+   * - op-amp
+     - lvt pair W=480 L=0.5 on about 390 uA, dominant pole of about 60 pF at vr, no Miller capacitor
+     - 3.58 nV/sqrt(Hz) white, 0.51 nV/sqrt(Hz) flicker at 1 MHz; margin 65.2 to 81.1 degrees at tt, ss,
+       ff and the four crossings (``opamp`` bench); 0.79 mW at tt
+     - 3.7 and 1.9 nV/sqrt(Hz); 60 degrees; about 0.5 mW
+   * - bias
+     - vcmp and vpc through RC filters of a few kHz (capacitors to VDD), bypassed by the bias itself for
+       the first 5 to 10 us after en
+     - vcmp 0.59 nV/sqrt(Hz) at 100 kHz (-30 dB) and 0.053 at 1 MHz (-43 dB); every bias and DAC row
+       held at tt, ss and ff (``bias`` and ``dac`` benches)
+     - -15 dB
+   * - DCO at tt
+     - all of the above
+     - sigma_w 4.75 ps, flicker corner 1278 kHz, -84.4 dBc/Hz at 1 MHz; loop model 101 to 118 ps with
+       189 losses; short measurement within 0.75 dB of the full one
+     - 2.8 ps, 100 kHz; 12 ps with no loss
+
+On that branch the DCO bench also misses rows that the landed DCO meets: interpolation reads 0.483 % at
+tt and 0.226 % at ff, both at -40 C; the DAC's band step settles in 23.5 ns at ss; and at ss, -40 C the
+bench stops on its estimate of the top code, so no DCO row is measured there. The replica and the vn path
+are the sources left. Their loads and the DAC's units set a floor that neither the tail unit nor the
+replica's current reaches within the power of the plan, so the next step is the DAC's current against the
+ring's (the ring now draws about eleven times the DAC's sum, where the plan had the DAC at four to eight
+times the ring's) and the replica's flicker.
