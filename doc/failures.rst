@@ -78,7 +78,7 @@ F11. ``mult=`` on a kit device is ignored
    *Fix*: nf and W only, never mult.
 
 F12. Regular pfet loads off at V_SG = V_CM
-   *Symptom*: no current in the symmetric loads. *Cause*: |Vt| of 0.86 to 1.0 V at L >= 0.3 against
+   *Symptom*: no current in the symmetric loads. *Cause*: the threshold magnitude of 0.86 to 1.0 V at L >= 0.3 against
    V_CM of 0.65 to 0.8 V. *Fix*: pfet_01v8_lvt loads (and lvt DAC units, for the same reason).
 
 F13. Loads too strong, then too weak
@@ -646,6 +646,7 @@ F73. Phase capture too slow at ss
    *Fix*: q goes straight into one falling-edge flop, and a second flop behind the hold gate keeps the
    value of the falling edge before the release, whose q is the opposite (divider bench at ss, scratch:
    span 0.889 at N = 14, 16 and 18, latency 14, 16, 18 edges).
+
 Duty-cycle corrector
 --------------------
 
