@@ -41,6 +41,14 @@ entry to PHASE_ACQ) skips the searches but keeps every exit of a cold start. A w
 divided clock drops the `locked` pin 16 divided cycles after the last reference edge and sets the sticky
 STATUS.REF_LOST when the reference returns, and the interrupted step is taken again.
 
+A supply droop moves the DCO faster than the tracking gear can follow. The logic's input `outside` is a
+window decision: the phase is more than 500 ps from the reference edge, either way. A window decision in
+LOCKED shifts to the drift hop's gains, tapered back to the tracking gear over three 16-cycle blocks, with
+`locked` held (register DROOP counts the entries). Seventy window decisions in a row, or 240 cycles in
+that gear, call a loss, so a half-period reference jump still drops `locked` and relocks. The 200 and
+300 ps reference steps never leave the window and stay a tracking-gear recovery. The transistor window
+detector is not built yet, and the transistor loop bench ties `outside` low.
+
 ## Tools
 
 - `signoff`, the project's sign-off tool: `signoff run signoff/plurell.toml` judges every row of the
