@@ -79,7 +79,7 @@ Every figure names the run that made it. "Schematic" means transistor-level SPIC
 loads (no block is drawn yet); "model" means the Python twin of the logic (`plurell/model.py`) around the
 blocks measured at the same corner, with the DCO's own frequency noise measured at that corner (white and
 flicker FM, run as a seeded series). Unless a row says otherwise, the figures below are those of the CI
-run of commit cbba672 (`bash .ci/run` in a clean clone with an empty HOME).
+run of commit f03b83c (`bash .ci/run` in a clean clone with an empty HOME).
 
 The DCO, transistor loop and detector rows are these.
 
@@ -102,33 +102,41 @@ The DCO, transistor loop and detector rows are these.
 | calibration hop in run A (project) | seen at tt; as the twin at every corner | CAL_HOP 3.07 to 4.86 us at tt; none at ss and ff, as the twin | - | schematic, loop bench run A | met |
 | model agreement | <= 20% | 7.22% (ss 4.57, ff 3.93) | tt | loop bench: run A against the model | met |
 | hop residual (project) | <= 5 LSB | 0.19 LSB | ff | model bench's ladder, schematic | met |
-| logic bench | 0 failures, >= 8 cases | 0 of 47 fail | - | RTL in Icarus around the model's plant, logic bench | met |
+| logic bench | 0 failures, >= 8 cases | 0 of 67 fail | - | RTL in Icarus around the model's plant, logic bench | met |
 | reset test | 0 unknown outputs | 0 | - | RTL, Icarus, div_clk idle | met |
 
-The loop rows of the model run in the DCO's measured noise. Today's DCO moves sigma_w = 16.4, 9.2 and
-20.7 ps in one reference cycle at tt, ss and ff (flicker corners 848, 448 and 1633 kHz; model bench),
+The loop rows of the model run in the DCO's measured noise. Today's DCO moves sigma_w = 14.9, 9.7 and
+20.8 ps in one reference cycle at tt, ss and ff (flicker corners 839, 420 and 1633 kHz; model bench),
 against a tracking-gear step of about 0.7 ps. The loop therefore holds no lock, and every loop row misses
 until the quieter DCO that follows. Each figure's loss count is printed beside it.
 
 | row | limit | figure (tt / ss / ff) | losses | source, run | status |
 |---|---|---|---|---|---|
-| lock time | <= 20 us | not locked (counted as 64 us) at every corner; median 35.5 us at ss | 89, 16, 96 of 96 never locked; 6, 23, 0 lost within the hold | model bench | missed (pending) |
-| temperature ramp | 0 unlocked, >= 1 hop, <= 100 ps | 937500 / 928353 / 937500 unlocked cycles, 0 hops, ends in FAIL | 0 / 4 / 0 | model bench | missed (pending) |
-| bandwidth, acquisition | 4 to 6 MHz | no figure / 1.01 MHz / no figure | 1131 / 1840 / 585 in the sweeps | model bench | missed (pending) |
+| lock time | <= 20 us | not locked (counted as 64 us) at every corner; median 24.9 us at ss | 83, 16, 96 of 96 never locked; none lost within the hold | model bench | missed (pending) |
+| temperature ramp | 0 unlocked, >= 1 hop, <= 100 ps | 812130 / 651981 / 937500 unlocked cycles; 0 / 1 / 0 hops; 9225 / 8906 ps / not measured | 1 / 1 / 0 | model bench | missed (pending) |
+| bandwidth, acquisition | 4 to 6 MHz | no figure / 0.99 MHz / no figure | 1874 / 3240 / 577 in the sweeps | model bench | missed (pending) |
 | bandwidth, tracking | <= 1.5 MHz | no figure at any corner | as above | model bench | missed (pending) |
-| relock after a half-period jump (project) | <= 20 us | not relocked: 32, 28, 32 of 32 jumps | - | model bench | missed (pending) |
-| supply droop, 5% in 100 ns (project) | 0 unlocked cycles | 4000 at every corner (DCO step -0.49/+0.43, -0.61/+0.54, -0.35/+0.36%) | - | model bench | missed (pending) |
-| drift-hop excursion (project) | <= 60 ps | no hop at any corner | - | model bench | missed (pending) |
-| jitter | <= 12 ps | 251.9 ps, worst of three seeds | 7047 loss events, so no figure stands | estimate: schematic .noise and ISF through the model, jitter bench | missed (pending) |
+| relock after a half-period jump (project) | <= 20 us | not relocked: 30, 13, 32 of 32 jumps | - | model bench | missed (pending) |
+| supply droop, 5% in 100 ns (project) | 0 unlocked cycles | 4000 at every corner (DCO step -0.49/+0.43, -0.61/+0.54, -0.35/+0.36%), window detector and droop gear in the plant | - | model bench | missed (pending) |
+| steps in the tracking gear (project) | 0 runs leave it | 64 / 43 / 64 of 64 (no lock before the step) | - | model bench | missed (pending) |
+| drift-hop excursion (project) | <= 60 ps | 8906 ps at ss in a ramp that loses lock; no hop at tt and ff | - | model bench | missed (pending) |
+| jitter | <= 12 ps | 203.6 ps, worst of three seeds | 13037 loss events, so no figure stands | estimate: schematic .noise and ISF through the model, jitter bench | missed (pending) |
 | flow, logic power | - | not measured | - | flow not built | pending |
 
 At the quiet DCO's target (sigma_w = 2.8 ps, 100 kHz flicker corner) the model tests on the committed
-fits hold lock time (19.6 us) and relock (at most 12.1 us), but the temperature ramp loses lock
-(tests/test_model_noise.py, a listed miss, F190 and F195). Noise-free, the twin relocks within 15.5 us
-of a half-period jump over seven fits, three ratios and 16 start phases, and the worst drift hop at
-N = 14 on the ff, -40 C fit is 59.1 ps. The model bench's short noise measurement agrees with the jitter
-bench's full one within 0.52 dB at tt. The reference watchdog drops `locked` 16 divided cycles after the
-last reference edge (logic bench, 14 cycles measured).
+fits hold lock time (19.6 us), relock (at most 6.6 us) and every supply droop of either sign (0 unlocked
+cycles with the window detector), but the temperature ramp reaches 127 ps (tests/test_model_noise.py, a
+listed miss, F190, F195 and F196). Noise-free, the twin relocks within 9.0 us of a half-period jump over
+the seven fits, three ratios and start phases, `locked` falls within 145 cycles of the jump, and the
+worst drift hop at N = 14 on the ff, -40 C fit is 59.1 ps. The model bench's short noise measurement
+agrees with the jitter bench's full one within 0.38 dB at tt. The reference watchdog drops `locked` 16
+divided cycles after the last reference edge (logic bench, 14 cycles measured).
+
+The quiet DCO is built as form A of the plan (every path fast, every source quieter), chosen by estimate
+(doc/design_review.rst, R27 to R32). Its blocks (a ring eight times wider, a low-noise op-amp and a bias
+whose reference is filtered) stand on branch h-int and are not joined to the IP yet: together they bring
+sigma_w from 15.5 to 4.75 ps at tt (jitter bench, estimate), short of 2.8 ps, and the DCO bench there
+still misses rows that today's DCO meets.
 
 The detector's 20 mismatch samples read -1.24 to 12.65 ps at tt (nominal 6.07 ps), and the loop bench
 reads the same samples again for the static phase error. The divider restarts within one DCO period of
@@ -136,11 +144,11 @@ the reference edge at every ratio and corner (divider bench). The crossings of t
 `doc/crossings.rst`. They were run before the corrector was joined, and every miss there is on
 `signoff/pending`.
 
-The CI run of commit cbba672 on this machine ended SIGNOFF OPEN with exit 0 in 1840 s. The spec check took
-1263 s (65 of 82 items, every failing row on `signoff/pending`), the faults 577 s (3 of 3 caught), and
-pytest 395 s beside signoff (324 passed, 4 listed misses). The longest bench runs were the loop bench (723,
-727 and 1165 s of wall time at tt, ss and ff) and the jitter bench (563 s); the CI log prints every bench
-run's wall time.
+The CI run of commit f03b83c on this machine ended SIGNOFF OPEN with exit 0 in 2064 s, over the 30
+minutes aimed at. The spec check took 1567 s (65 of 83 items, every failing row on `signoff/pending`), the
+faults 496 s (3 of 3 caught), and pytest 962 s beside signoff (428 passed, 4 listed misses). The longest
+bench runs were the loop bench (1063, 1064 and 1425 s of wall time at tt, ss and ff), the jitter bench
+(824 s) and the model bench (about 600 s a corner); the CI log prints every bench run's wall time.
 
 Plots: `doc/tuning_tt.png` and `doc/lock_tt.png` are of the first loop's CI run and have not been made again
 for this DCO core; `doc/phase_noise_tt.png` is of the jitter bench at tt on the first loop's DCO core
