@@ -535,3 +535,12 @@ are the sources left. Their loads and the DAC's units set a floor that neither t
 replica's current reaches within the power of the plan, so the next step is the DAC's current against the
 ring's (the ring now draws about eleven times the DAC's sum, where the plan had the DAC at four to eight
 times the ring's) and the replica's flicker.
+
+Two further changes on the branch (commit 158201e) took those steps. The DAC's units and summing stacks
+were doubled, so the ring draws 5.4 times the DAC's sum, and the tail unit's bottom device grew to W=5
+L=1.25 (the same W/L, 1.56 times the area). The jitter bench at tt then reads sigma_w 4.05 ps with a
+flicker corner of 736 kHz, and the loop model gives 82.2 ps with no loss event (estimate, schematic). The
+vn path is still 11 dB (white) and 17.5 dB (flicker) above its target and the replica about 9 dB above its
+white target. Current and area alone cannot close those gaps within 14 mW (F234, F236 on the branch), and
+the doubled DAC makes the bias start the DAC in 7.51 us at ss (limit 5 us, F235). The vn path and the
+replica's share are therefore the open design question of form A.
