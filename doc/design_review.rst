@@ -484,7 +484,7 @@ parts together). A case marked "target" scales measured groups to a level that n
        starts, and the logic never sees it.
        Form A's blocks stand on branch h-int (commit d650aa4) and are not joined to the IP yet, because
        the DCO they make meets neither the noise nor every row the landed DCO meets (Table 2).
-     - ``jitter`` bench at tt (sigma_w row, at most 2.8 ps); the blocks' own benches; Tables 1 and 2.
+     - ``jitter`` bench at tt (sigma_w_ps and flicker_corner_khz; the sigma_w row, at most 2.8 ps, comes with the DCO that joins); the blocks' own benches; Tables 1 and 2.
 
 Table 2 gives form A's blocks as far as they are built, each against its target. The jitter figures are
 estimates from ``signoff sim signoff/plurell.toml jitter --corner tt`` on branch h-int, commit d650aa4
