@@ -544,3 +544,19 @@ vn path is still 11 dB (white) and 17.5 dB (flicker) above its target and the re
 white target. Current and area alone cannot close those gaps within 14 mW (F234, F236 on the branch), and
 the doubled DAC makes the bias start the DAC in 7.51 us at ss (limit 5 us, F235). The vn path and the
 replica's share are therefore the open design question of form A.
+
+The branch has since taken three more changes (commit e037c3a, failure notes F237 to F242 and F250 there).
+The replica and the summing stack take a long tail unit of twice the gate area (bottom device W=7.07
+L=1.77), and the ring a short one (W=5 L=0.885) that carries the same current at -40 C and 3 to 8 % more
+when hot. The ring's own tail noise barely reaches the frequency, because the replica's current sets the
+loads through vr. Degeneration of the tail units was tried and dropped, because the summing stack's g_m
+falls faster than vn's capacitance is bootstrapped and the band step then settles in 27.3 ns at ss. The
+jitter bench at tt then reads sigma_w 3.88 ps with a flicker corner of 377 kHz, and the loop model 55.0 ps
+worst of three seeds with no loss event (estimate, schematic, on the tail-unit branch before its merge).
+A start-up copy of the bias's output branch brings dac_startup to 3.53, 4.12 and 2.97 us at tt, ss and ff,
+and a d2s without its cross-coupled pair passes the top code at ss, -40 C, 1.71 V (2374 MHz). The
+forwarded-clock buffer still drops edges there into 150 fF, and the duty-cycle corrector's gain after the
+d2s change was not measured. The model bench on the branch before these three changes (commit 46ffb34,
+schematic) reads lock_time 21.9, 19.8 and 24.7 us at tt, ss and ff, with relock and droop met at every
+corner and bandwidth_acquisition 3.2, 4.0 and 2.8 MHz (at least 4); the ramps still lose lock. The white
+floor of the replica and the summing stack is what remains, and it needs headroom or current.
