@@ -1863,3 +1863,17 @@ F227. The short measurement's lowest probe read no frequency at ss
    commit d4abfad finds band 14, code 667 at 1005.0 MHz with no correction. At ff, -40 C, 1.89 V
    the scratch run on b997fed found band 2, code 491 at 995.9 MHz in two reads, where the model
    bench's run on the main line had fallen back to its tuning curve's band 2, code 515 (F194).
+
+Work on an unmerged branch
+--------------------------
+
+F251. Form A's blocks were lost with the branch that held them
+   *Symptom*: the quiet DCO's blocks (ring eight times wider, replica on 37 TU, long and short tail
+   units, doubled DAC, low-noise op-amp, filtered bias with its start-up copy, d2s without its
+   cross-coupled pair), their bench stand-ins and failure notes F230 to F250 stood on branch h-int,
+   last at commit e037c3a. A new machine starts from main alone, and h-int was not there. *Cause*: the
+   blocks were kept on a branch until every row that the landed DCO meets was shown at every corner,
+   and that branch was never merged. *Fix*: form A is rebuilt on main from the figures that survive in
+   the design review ("The quiet DCO: choice of form", Table 2 and the paragraphs after it), and every
+   block lands on main as soon as its own bench holds its rows at tt, ss and ff, so that no design work
+   waits on a branch again. The surviving figures of F230 to F250 are those of Table 2's paragraphs.
