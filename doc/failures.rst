@@ -1775,6 +1775,46 @@ F229. The logic bench refused a jump of minus half a period on its own falling e
    check read it as a step that the plant had run past. *Fix*: the check allows 1 fs, below any
    time the bench drives (whole picoseconds).
 
+F340. A boost restarted by each window decision never ends the drift hop
+   *Symptom*: with a window decision in HOP or CAL_HOP restarting the drift hop's boost at p (10 x
+   kp, 16 x ki of the acquisition gear, tapered over 24 cycles), every droop that started in a
+   drift hop kept `locked` high but none of the 56 hops ended within 1,500 cycles (every committed
+   fit, both signs, hop + 1, 2, 10 and 20 cycles, N = 16, window 500 ps, noise-free DCO). In the run
+   traced (tt_25, -0.49 %, hop + 1) the phase swung through about 500 ps either way for 900
+   cycles, was still in HOP at 1,500, and the hop's timer never reached PROBE_LIMIT. In the
+   calibration hop 4 of 28 droops railed and searched again (tt_105 -0.49 % and ss_m40 -0.61 %, 204
+   to 781 unlocked cycles).
+   *Cause*: the taper to p/4 leaves the integral up to half the boost's proportional step off, so
+   the acquisition gear that follows lets the phase run out of the window again, and the next
+   restart repeats the swing. Each restart also clears the timer and the lock window, and a hop
+   that did settle would refine HOP_OFFSET from an integral that holds the droop's step. *Fix*: the
+   window decision ends the hop into the droop gear in LOCKED, whose taper waits for balanced
+   blocks (F341 for the calibration hop). Runs of model.hop_droop_runs with the restart as a study
+   setting (branch h-logic, /tmp/hd: fig_form.py, fig_A.log, dbg.py).
+
+F341. A calibration hop ended in its far band rails on the droop
+   *Symptom*: with a window decision in HOP or CAL_HOP ending the hop into LOCKED with the droop
+   gear and the band kept, all 56 droops in a drift hop held `locked` (peak 549 to 1,422 ps, back
+   in the tracking gear after 84 to 147 cycles), but 4 of the 28 in a calibration hop's first leg
+   lost it for 622 to 705 cycles and searched again (tt_105 -0.49 % and ss_m40 -0.61 %, CAL_HOP +
+   1 and + 10, same grid as F340). *Cause*: the first leg's far code lies 32 to 256 LSB from a
+   rail, because the hop leaves from a code near the skip window (tt_105 from code 404 to code
+   916 of the band below), and the droop moves the code by 21 to 181 LSB on the committed fits.
+   The integral rails at 1,023 LSB, the phase runs out, the window run calls the loss, and the
+   relock starts with the code railed, which PHASE_ACQ takes as a fault. *Fix*: a window decision
+   in the first leg hops back to the band that the calibration left, whose code lies within 256 to
+   768 LSB or just outside the skip window, and the calibration is tried again once the droop gear
+   is over. The second leg and a drift hop keep their band. Runs as F340 (fig_B.log).
+
+F342. A ramp to the hop of 0.02 LSB a cycle outran the tracking gear
+   *Symptom*: in the first runs of model.hop_droop_runs, tt_m40 -0.49 % at CAL_HOP + 1 lost
+   `locked` 1,475 cycles after the droop, long after the droop gear had handed back. *Cause*: the
+   ramp to the first drift hop was set at 0.02 fine LSB a cycle, which at that fit's lock position
+   (p about 6,400) is 3.1e-6 of the frequency a cycle, seven times the specification's ramp, while
+   the tracking integral moves one LSB/64 a cycle there (twice that after 256 equal decisions).
+   *Fix*: the ramp is set in frequency, at the specification's 430 Hz a cycle at 1 GHz (HOP_RAMP),
+   toward the nearer hop threshold. Runs as F340 (fig_C.log, trace.py).
+
 DCO noise measurement on the wider ring
 ---------------------------------------
 
