@@ -725,6 +725,10 @@ RELOCK_HOLD_CYCLES = 2
 # p/2, then p/4, each step left at the end of a 16-cycle block with pd balanced and no window
 # decision; the state stays LOCKED and no hop starts meanwhile. The gear's time and the window
 # run are limited (WINDOW_LOSS_RUN, DROOP_LOSS_CYCLES), so a reference jump is still a loss.
+# A window decision in HOP ends the hop into LOCKED with the droop gear, in the new band and
+# with HOP_OFFSET as it was. In CAL_HOP it does the same, except that the first leg hops back to
+# the band it left, because its far code can lie 32 LSB from a rail while a droop moves the code
+# by 21 to 181 LSB on the committed fits; the calibration is tried again once the gear is over.
 DROOP_BLOCK = 16
 WINDOW_PS = 500.0                  # window detector's delay the droop gear was chosen with
 CAL_SKIP_LOW = 480 * 64            # calibration hop down from below, up from above: the far
@@ -1119,6 +1123,7 @@ class Twin:
         pmeas_n = self.pmeas
         hop_now, hop_preset = 0, 0
         fault, warm_miss, gap_act = 0, 0, 0
+        hop_window = 0
 
         def probe_start(b, c):
             nonlocal band_n, scode_n, ph_n, tmr_n, first_n, nev_n, kev_n
@@ -1275,6 +1280,12 @@ class Twin:
                 # relock where the hop stands, and no second calibration
                 relock()
                 cal_done_n = 1
+            elif outside:
+                state_n, hop_window = S_LOCKED, 1
+                if not self.cal2:
+                    hop(not self.hup, integ)
+                else:
+                    cal_done_n = 1
             elif lock:
                 meas = self.href - integ if self.hup else integ - self.href
                 meas = 0 if meas < 0 else meas
@@ -1308,6 +1319,8 @@ class Twin:
                 fail_set = 1
             elif self.slip or self.tmr == PROBE_LIMIT:
                 relock()
+            elif outside:
+                state_n, hop_window, hop_inc = S_LOCKED, 1, 1
             elif lock:
                 meas = self.href - integ if self.hup else integ - self.href
                 meas = 0 if meas < 0 else meas
@@ -1347,7 +1360,9 @@ class Twin:
 
         # droop gear
         droop_n, cycle_n, ones_n, window_n = 0, 0, 0, 0
-        if st == S_LOCKED and state_n == S_LOCKED:
+        if hop_window and state_n == S_LOCKED:
+            droop_n = 1
+        elif st == S_LOCKED and state_n == S_LOCKED:
             if not self.droop:
                 droop_n = outside
             elif self.droop > 1 and outside:
@@ -1831,6 +1846,97 @@ def droop_run(dco, N: int, seed: int, step: float, start_fraction: float = 0.0, 
 def _droop_gear(r: RunResult, k: int) -> tuple[int, int | None]:
     on = np.flatnonzero(r.droop[k:] != 0)
     return int(on.size), (int(on[0]) if on.size else None)
+
+
+HOP_RAMP = 4.3e-7                 # ramp to the first drift hop, relative a cycle (430 Hz at 1 GHz)
+HOP_DROOP_CYCLES = 1500           # a droop in a hop is watched this long from its start
+
+
+@dataclass
+class HopDroop:
+    state: int                     # S_HOP or S_CAL_HOP: the hop the droop comes in
+    delay: int                     # cycles from the hop's first cycle to the droop's start
+    step: float
+    unlocked_cycles: int           # `locked` low from the droop's start to the watch's end
+    phase_error_ps: float          # largest |t_div - t_ref| within it
+    searched: bool                 # BAND_SEARCH or FINE_SEARCH within it
+    droops: int                    # entries into the droop gear within it
+    bands: tuple                   # band before the hop, band at the watch's end
+    hop_offset_lsb: tuple          # HOP_OFFSET before the hop and at the watch's end
+    tracking_cycles: int | None    # from the droop's start to the stretch in LOCKED's tracking
+                                   # gear that lasts to the watch's end (None: none)
+
+
+def hop_droop_runs(dco, steps, starts, N: int = 16, seed: int = 1, *, ramp: float = HOP_RAMP,
+                   n_after: int = HOP_DROOP_CYCLES, window_ps: float = WINDOW_PS,
+                   noise_ps: float = 0.5) -> list[HopDroop]:
+    """Supply droops that start during the first calibration hop and the first drift hop.
+
+    The twin locks from reset, then the DCO drifts by `ramp` a cycle toward the nearer hop
+    threshold until the first drift hop. The state at the first cycle of each hop is kept, and
+    each droop (a relative `step` of `steps`, in 100 ns, from the hop's first cycle + delay, for
+    every delay of starts[state]) is run from it, so every run is the same up to its droop."""
+    import copy
+
+    n_max = 2 * FAIL_BOUND_CYCLES + int(0.1 / ramp)
+    y = np.zeros(n_max + n_after + 2)
+    tw = Twin()
+    pl = Plant(dco, N, noise_ps=noise_ps, seed=seed, dco_y=y, window_ps=window_ps)
+    ctrl = None if N == 16 else (R_CTRL, 1 | ({14: 0, 16: 1, 18: 2}[N] << 1))
+
+    def cycle(tw, pl, k, write=None):
+        pl.N = N_OF_M.get(tw.n_sel, 16)
+        n_rise, pd = pl.samples(k)
+        tw.rise(n_rise, write)
+        tw.fall(pd, pl.half(k, tw.div_rst_n), pl.outside)
+        pl.finish(k, tw.band_out, tw.fine_out)
+
+    # to the first drift hop, keeping each hop's first cycle
+    kept, k_lock = {}, None
+    for k in range(n_max):
+        before = (tw.state, tw.band, tw.hop_offset)
+        cycle(tw, pl, k, ctrl if k == 0 else None)
+        if k_lock is None and tw.state == S_LOCKED:
+            k_lock = k
+            rate = ramp if (tw.integ >> FRAC_BITS) < 512 else -ramp
+            pl.dco_y[k + 1:] = rate * np.arange(1, pl.dco_y.size - k)
+        if tw.state in (S_CAL_HOP, S_HOP) and before[0] != tw.state and tw.state not in kept:
+            memo = {id(pl.dco): pl.dco}
+            kept[tw.state] = (k, before, copy.deepcopy(tw), copy.deepcopy(pl, memo))
+        if S_HOP in kept:
+            break
+    if set(kept) != {S_CAL_HOP, S_HOP}:
+        raise ValueError(f"no calibration hop and drift hop within {n_max} cycles")
+
+    # one droop from each start
+    out = []
+    for state, delays in starts.items():
+        k_h, before, tw0, pl0 = kept[state]
+        for step in steps:
+            for delay in delays:
+                tw, pl = copy.deepcopy(tw0), copy.deepcopy(pl0, {id(pl0.dco): pl0.dco})
+                k_d = k_h + delay
+                pl.dco_y = pl.dco_y + droop_profile(step, pl.dco_y.size, k_d)
+                states, gears, worst, entries = [], [], 0.0, 0
+                for k in range(k_h + 1, k_d + n_after):
+                    droop = tw.droop
+                    cycle(tw, pl, k)
+                    if k >= k_d:
+                        states.append(tw.state)
+                        gears.append(tw.droop)
+                        if not math.isnan(pl.error):
+                            worst = max(worst, abs(pl.error) * 1e12)
+                        entries += bool(tw.droop and not droop)
+                st = np.array(states)
+                off = np.flatnonzero((st != S_LOCKED) | (np.array(gears) != 0))
+                back = 0 if off.size == 0 else int(off[-1]) + 1
+                out.append(HopDroop(
+                    state, delay, step, int(np.count_nonzero(~np.isin(st, LOCKED_STATES))),
+                    worst,
+                    bool(np.isin(st, (S_BAND_SEARCH, S_FINE_SEARCH)).any()), entries,
+                    (before[1], tw.band), (before[2] / 64, tw.hop_offset / 64),
+                    back if back < st.size else None))
+    return out
 
 
 def relock_run(dco, N: int, seed: int, jump_ps: float, *, h0: float = 0.0,

@@ -29,6 +29,10 @@
 //  a later step returns to the first, and no hop starts while the gear runs. A phase outside
 //  the window for 70 decisions in a row, or 240 cycles in the droop gear, is a loss.
 //
+//  A window decision in HOP ends the hop into LOCKED with the droop gear, the new band kept and
+//  HOP_OFFSET not refined. In CAL_HOP it does the same, but the first leg hops back to the band
+//  it left, whose code is mid-range, and the calibration is tried again after the droop.
+//
 //  The reference watchdog counts divided cycles between reference edges. With no edge for
 //  REF_WATCH_CYCLES of them the `locked` pin falls at once; at the reference's return a probe
 //  settles and is taken again, and a running loop relocks.
@@ -355,6 +359,7 @@ module plurell_ctrl (
   logic [10:0] span_n;
   logic        refined_n;
   logic        hop_now, fault, relock, gap_act, fail_set, hop_inc, start_seq, done, warm_miss;
+  logic        hop_window;
   logic        railed, rail_end, slip_armed, cal_up, cal_down, cal_done, cal_done_n;
   logic [7:0]  slew_cnt;
   logic [4:0]  sar_v;
@@ -430,6 +435,7 @@ module plurell_ctrl (
     relock      = 1'b0;
     gap_act     = 1'b0;
     warm_miss   = 1'b0;
+    hop_window  = 1'b0;
 
     if (!enable)                     state_n = S_RESET;
     else if (restart || nsel_change) state_n = S_BIAS_WAIT;
@@ -627,6 +633,14 @@ module plurell_ctrl (
           if (slip || tmr == PROBE_LIMIT) begin
             relock     = 1'b1;
             cal_done_n = 1'b1;
+          end else if (outside_q) begin
+            // the far band's code lies near a rail, so the first leg goes back before the droop
+            state_n    = S_LOCKED;
+            hop_window = 1'b1;
+            if (!cal2) begin
+              hop_now = 1'b1;
+              hop_up  = !hup;
+            end else cal_done_n = 1'b1;
           end else if (lock) begin
             hop_load  = 1'b1;
             hop_value = cal2 ? 16'(({1'b0, hop_offset} + {1'b0, meas}) >> 1) : meas;
@@ -664,7 +678,11 @@ module plurell_ctrl (
         S_HOP:
           if (rail_end) fail_set = 1'b1;
           else if (slip || tmr == PROBE_LIMIT) relock = 1'b1;
-          else if (lock) begin
+          else if (outside_q) begin
+            state_n    = S_LOCKED;
+            hop_window = 1'b1;
+            hop_inc    = 1'b1;
+          end else if (lock) begin
             hop_load  = 1'b1;
             hop_value = 16'(({1'b0, hop_offset} + {1'b0, meas}) >> 1);
             hop_inc   = 1'b1;
@@ -932,7 +950,9 @@ module plurell_ctrl (
     droop_cycle_n  = 4'd0;
     droop_ones_n   = 5'd0;
     droop_window_n = 1'b0;
-    if (droop_run) begin
+    // a window decision in a hop enters the gear with the hop's end
+    if (hop_window && state_n == S_LOCKED) droop_n = 2'd1;
+    else if (droop_run) begin
       if (droop == 2'd0)                   droop_n = {1'b0, outside_q};
       else if (droop != 2'd1 && outside_q) droop_n = 2'd1;
       else if (droop_end)                  droop_n = droop_balanced ? droop + 2'd1 : droop;

@@ -3,8 +3,9 @@
 # =============================================================================
 """plurell_ctrl and model.Twin agree cycle by cycle on vectors that the twin made around the
 plant: a cold start at N = 16, an n_sel change to 18, a warm start that drifts into a hop,
-a reference above every band, relocks after DCO steps, DCO steps held by the droop gear, and
-half-period jumps that the window run calls a loss."""
+a reference above every band, relocks after DCO steps, DCO steps held by the droop gear,
+half-period jumps that the window run calls a loss, and DCO steps in both legs of a calibration
+hop and in a drift hop."""
 import pathlib
 import re
 
@@ -132,6 +133,41 @@ def scenario_jump():
     return events, 3700, base, M.WINDOW_PS
 
 
+def scenario_hop_droop():
+    """The window detector in the plant: a -0.61 % step in the first leg of the calibration hop
+    (back to the band it left), the step's return in the second leg of the calibration tried
+    again, then a warm restart at code 905 into a drift hop and a +0.54 % step in it."""
+    base = M.PowerLawDco.through(14000, 0.8, 1.0e9, band=12, code=600)
+    high = M.PowerLawDco.through(14000, 0.8, 1.0e9, band=12, code=905)
+    events = {
+        834: ("dco", M.PowerLawDco(base.P0, base.A * (1 - 0.0061), base.gamma)),
+        1023: ("dco", base),
+        1400: ("write", M.R_BAND, 12),
+        1403: ("write", M.R_FINE, 905 * 64),
+        1406: ("write", M.R_CTRL, 1 | (1 << 1) | 8 | 16),           # warm start, restart
+        1407: ("dco", high),
+        2124: ("dco", M.PowerLawDco(high.P0, high.A * (1 + 0.0054), high.gamma)),
+    }
+    return events, 2600, base, M.WINDOW_PS
+
+
+def test_hop_droop_scenario_ends_each_hop_in_the_droop_gear():
+    events, n, dco, window = scenario_hop_droop()
+    text, log = make_vectors(events, n, dco, window_ps=window)
+    rows = [list(map(int, line.split())) for line in text.splitlines()]
+    band, droop = [r[8] for r in rows], [r[-1] for r in rows]
+    # the first leg ends in band 12, which it left; the second leg and the drift hop keep theirs
+    for k, state, held, kept in ((834, M.S_CAL_HOP, 13, 12), (1023, M.S_CAL_HOP, 12, 12),
+                                 (2124, M.S_HOP, 13, 13)):
+        assert log[k] == state and band[k] == held, (k, log[k], band[k])
+        end = k + log[k:].index(M.S_LOCKED)
+        assert droop[end] >> 8 == 1 and droop[end] & 0xFF > droop[k] & 0xFF, (k, droop[end])
+        assert band[end] == kept, (k, band[end])
+    assert all(s in M.LOCKED_STATES for s in log[829:1400])
+    assert all(s in M.LOCKED_STATES for s in log[2120:]) and rows[-1][14] >> 8 == 1
+    assert rows[2123][16] == rows[-1][16]                       # HOP_OFFSET not refined
+
+
 def test_jump_scenario_loses_lock_in_the_droop_gear():
     events, n, dco, window = scenario_jump()
     text, log = make_vectors(events, n, dco, window_ps=window)
@@ -215,7 +251,7 @@ def test_late_cal_scenario_calibrates_from_locked():
 
 
 @pytest.mark.parametrize("which", [scenario, scenario_low_p, scenario_late_cal, scenario_relock,
-                                   scenario_droop, scenario_jump])
+                                   scenario_droop, scenario_jump, scenario_hop_droop])
 def test_rtl_agrees_with_the_twin(which, tmp_path):
     events, n, dco, *window = which()
     text, _ = make_vectors(events, n, dco, window_ps=window[0] if window else None)

@@ -457,6 +457,29 @@ def test_droop_holds_lock_in_the_droop_gear(name):
                 assert r.run.droop[-1] == 0 and r.run.twin.droops == 1, (step, N, seed)
 
 
+# a droop from the first cycle of a calibration hop or a drift hop + these many cycles
+HOP_DROOP_STARTS = {M.S_HOP: (1, 2, 10, 20), M.S_CAL_HOP: (1, 10)}
+
+
+@pytest.mark.parametrize("name", DROOP_FITS)
+def test_droop_in_a_hop_ends_the_hop_in_the_droop_gear(name):
+    # from reset at N = 16, the spec's ramp to the first drift hop; a window decision ends
+    # the hop into the droop gear, with `locked` held and no search
+    runs = M.hop_droop_runs(ladder(name), DROOP_STEPS[name[:2]], HOP_DROOP_STARTS)
+    for r in runs:
+        print(f"{name} {100 * r.step:+.2f}% from {M.STATE_NAMES[r.state]} + {r.delay}: peak "
+              f"{r.phase_error_ps:.0f} ps, {r.unlocked_cycles} unlocked, back to tracking after "
+              f"{r.tracking_cycles} cycles")
+    for r in runs:
+        what = (M.STATE_NAMES[r.state], r.delay, r.step)
+        assert r.unlocked_cycles == 0 and not r.searched, what
+        assert r.droops >= 1 and r.tracking_cycles is not None, what
+        assert r.phase_error_ps < 2000.0, what
+        if r.state == M.S_HOP:                       # the new band kept, HOP_OFFSET not refined
+            assert abs(r.bands[1] - r.bands[0]) == 1, what
+            assert r.hop_offset_lsb[1] == r.hop_offset_lsb[0], what
+
+
 @pytest.mark.parametrize("name", DROOP_FITS)
 def test_droop_without_a_window_detector_loses_lock(name):
     r = M.droop_run(ladder(name), 16, 1, DROOP_STEPS[name[:2]][0], 0.25)
