@@ -8,8 +8,8 @@ import shutil
 import pytest
 
 from test_rtl import RTL, bench_result, run_bench
-from test_rtl_twin import (make_vectors, scenario, scenario_droop, scenario_jump, scenario_late_cal,
-                           scenario_low_p, scenario_relock)
+from test_rtl_twin import (make_vectors, scenario, scenario_droop, scenario_hop_droop, scenario_jump,
+                           scenario_late_cal, scenario_low_p, scenario_relock)
 
 # (file, original text, planted text, bench that must fail, what the slip is)
 MUTANTS = [
@@ -91,6 +91,11 @@ MUTANTS = [
      "relock restarts the divider without holding it"),
     ("plurell_ctrl.sv", "else if (loss) relock = 1'b1;", "else if (loss) fault = 1'b1;", "tb_twin",
      "a loss searches at once"),
+    ("plurell_ctrl.sv", "if (hop_window && state_n == S_LOCKED) droop_n = 2'd1;",
+     "if (1'b0) droop_n = 2'd1;", "tb_twin", "a hop ended by a window decision without the droop gear"),
+    ("plurell_ctrl.sv", "              hop_now = 1'b1;\n              hop_up  = !hup;\n            end else",
+     "              hop_now = 1'b0;\n              hop_up  = !hup;\n            end else", "tb_twin",
+     "a droop in a calibration hop's first leg kept in its far band"),
     ("plurell_regs.sv", "if (warm_clear && !(wr && paddr == A_CTRL)) warm <= 1'b0;", "", "tb_filter",
      "warm stays set after the warm start"),
 ]
@@ -110,7 +115,7 @@ def test_bench_catches(fname, orig, planted, bench, what, tmp_path):
     if bench == "tb_twin":
         errors = 0
         for which in (scenario, scenario_low_p, scenario_late_cal, scenario_relock, scenario_droop,
-                      scenario_jump):
+                      scenario_jump, scenario_hop_droop):
             events, n, dco, *window = which()
             text = make_vectors(events, n, dco, window_ps=window[0] if window else None)[0]
             (tmp_path / "twin.vec").write_text(text)
