@@ -55,7 +55,8 @@ RESET_VALUES = {
 }
 READ_ONLY = (STATUS, LOCK_TIME, PMEAS, DROOP)
 
-S_BIAS_WAIT, S_BAND_SEARCH, S_LOCKED, S_FAIL = 1, 2, 6, 8
+S_BIAS_WAIT, S_BAND_SEARCH, S_FINE_SEARCH, S_CAL_HOP = 1, 2, 3, 4
+S_PHASE_ACQ, S_LOCKED, S_HOP, S_FAIL = 5, 6, 7, 8
 STATUS_LOST, STATUS_FAIL, STATUS_REF_LOST = 1 << 5, 1 << 6, 1 << 7
 
 # ---- bounds of the cases -----------------------------------------------------
@@ -548,6 +549,73 @@ async def supply_droop(dut, fit, direction):
     check_held(loop, case, 200)
     dut._log.info("%s (%+.2f%%): %d cycles in the droop gear, largest error %.0f ps", name,
                   100 * step, int(np.count_nonzero(gear)), worst)
+    case.done(loop)
+
+
+# A warm start at (band, code) of a fit scaled to lock there at N = 16: a lock outside the skip
+# window calibrates from PHASE_ACQ, and one beyond the drift window then hops at once.
+HOP_DROOP_FITS  = {"tt_25": (600, 905), "ss_m40": (420, 120), "ss_105": (600, 120),
+                   "ff_105": (420, 905)}
+HOP_DROOP_STARTS = ("HOP + 1", "HOP + 2", "HOP + 10", "HOP + 20", "CAL_HOP + 1", "CAL_HOP + 10")
+HOP_DROOP_TWINS = (("ss_105", "CAL_HOP + 1", "down"), ("tt_25", "HOP + 2", "up"))
+
+
+def fit_at(fit: str, code: float, n: int = 16):
+    """The fit scaled so that n * 62.5 MHz lies at `code` of the band nearest its own lock point,
+    and that band."""
+    base = lp.curve(FITS[fit])
+    band = round((lp.position(base, n * 62.5e6) - code) / lp.BAND_STEP)
+    return lp.curve(FITS[fit], n * 62.5e6 / base.f_hz(band, code)), band
+
+
+@cocotb.test()
+@cocotb.parametrize(fit=tuple(HOP_DROOP_FITS), start=HOP_DROOP_STARTS, direction=("down", "up"))
+async def supply_droop_in_a_hop(dut, fit, start, direction):
+    """The corner's droop step from a calibration hop's or a drift hop's first cycle + 1 to 20
+    cycles, with the window detector: the hop ends into the droop gear, `locked` stays high, no
+    relock or search runs, a drift hop keeps its new band and HOP_OFFSET, and the loop settles
+    (two cases beside the twin)."""
+    from plurell.model import droop_profile
+
+    name = f"supply_droop_in_a_hop {fit} {start} {direction}"
+    case = Case(dut, name)
+    hop, delay = start.split(" + ")
+    state = S_CAL_HOP if hop == "CAL_HOP" else S_HOP
+    dco, band = fit_at(fit, HOP_DROOP_FITS[fit][state == S_HOP])
+    loop = Loop(dut, dco, seed=59 + len(name), twin=(fit, start, direction) in HOP_DROOP_TWINS,
+                outside_ps=WINDOW_DELAY_PS)
+    await warm_lock(loop, case, band=band)
+    took = await loop.run(LOCK_BOUND_CYCLES, until=lambda lo: lo.state() == state)
+    case.check(took is not None or loop.state() == state, f"no {hop} after the warm start")
+    k0 = len(loop.log["state"]) - 1
+    k_droop = k0 + int(delay)
+    step = DROOP_STEPS[FITS[fit]["corner"]][direction == "up"]
+    loop.plant.dco_y = droop_profile(step, k_droop + DROOP_CYCLES + 200, k_droop)
+    offset = await loop.read(HOP_OFFSET)
+    await loop.run(k_droop + DROOP_CYCLES - loop.k)
+
+    states, locked = loop.log["state"][k0:], loop.log["locked"][k0:]
+    gear, errors = loop.log["droop"][k_droop:], loop.log["e_ps"][k_droop:]
+    unlocked = locked.count(0)
+    case.check(not unlocked, f"`locked` low for {unlocked} cycles")
+    seen = {S_BAND_SEARCH, S_FINE_SEARCH, S_PHASE_ACQ} & set(states)
+    case.check(not seen, f"states {sorted(seen)} after the droop")
+    droop = await loop.read(DROOP)
+    case.check(any(gear) and not any(gear[-200:]) and droop >> 8 == 0 and droop & 0xFF >= 1,
+               f"the droop gear never ran, or still runs (DROOP {droop:#06x})")
+    if state == S_HOP:
+        case.check(loop.band == loop.log["band"][k0 + 2], f"band {loop.band} after the droop, not "
+                   f"the hop's {loop.log['band'][k0 + 2]}")
+        after = await loop.read(HOP_OFFSET)
+        case.check(after == offset, f"HOP_OFFSET {offset / 64:.1f} refined to {after / 64:.1f} LSB")
+    e = [abs(x) for x in errors if x is not None]
+    worst = max(e, default=float("inf"))
+    case.check(len(e) == len(gear) and worst < DROOP_BOUND_PS, f"phase error up to {worst:.0f} ps")
+    check_held(loop, case, 200)
+    back = [i for i, (st, g) in enumerate(zip(states[k_droop - k0:], gear)) if st != S_LOCKED or g]
+    dut._log.info("%s (%+.2f%%): peak %.0f ps, %d cycles unlocked, %d in the droop gear, tracking "
+                  "after %s cycles", name, 100 * step, worst, unlocked,
+                  sum(1 for g in gear if g), back[-1] + 1 if back else 0)
     case.done(loop)
 
 
