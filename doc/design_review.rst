@@ -356,7 +356,8 @@ code acts on a path of its own. Both were estimated at tt with the jitter bench'
 built. Form A was measured on scratch decks (branch h-fa). Form B was composed from the measured spectra by
 group, each group through its filter, with a scratch deck for the fine path's gain (branch h-fb). Both were
 then run through the loop model's tracking gear with seeds 7, 8 and 9. Row R32 records the choice. Rows R27
-to R31 are the review's findings on the two forms, read against the form that was chosen.
+to R31 are the review's findings on the two forms, read against the form that was chosen. Row R34, a
+supply droop during a hop, came from the review of the logic that followed and is kept in the same table.
 
 Table 1 gives the estimates. S_y is the free DCO's fractional frequency noise at 1 MHz (white and flicker
 parts together). A case marked "target" scales measured groups to a level that no circuit has reached yet.
@@ -485,6 +486,31 @@ parts together). A case marked "target" scales measured groups to a level that n
        Form A's blocks stand on branch h-int (commit d650aa4) and are not joined to the IP yet, because
        the DCO they make meets neither the noise nor every row the landed DCO meets (Table 2).
      - ``jitter`` bench at tt (sigma_w_ps and flicker_corner_khz; the sigma_w row, at most 2.8 ps, comes with the DCO that joins); the blocks' own benches; Tables 1 and 2.
+   * - R34
+     - A supply droop that starts during a drift hop or a calibration hop drops ``locked`` and can end
+       in a band search. HOP and CAL_HOP ignored the window decision, so the boost ran out and the
+       acquisition gear was left with the droop's step. Twin from reset at N = 16, window 500 ps, the
+       specification's ramp (430 Hz a cycle) to the first drift hop, the corner's droop step of either
+       sign from the hop's first cycle + 1, 2, 10 and 20 cycles and from the calibration hop's + 1 and
+       10, every committed fit: all 84 runs lost ``locked`` for 194 to 1,221 cycles, 19 of them with a
+       band search, and the phase error reached 1.7 to 9.5 ns. The same droops in LOCKED lose none.
+     - a chip that drops lock on a droop during a hop, and can search again; blocks the droop row
+       (``droop_unlocked``) and the relock rule in every run that hops
+     - A window decision in HOP ends the hop into LOCKED with the droop gear at p. The new band is
+       kept, HOP_OFFSET is not refined from that hop, and the hop counts in STATUS. A window decision
+       in CAL_HOP does the same, except that the first leg hops back to the band it left, because its
+       far code lies 32 to 256 LSB from a rail while a droop moves the code by 21 to 181 LSB on the
+       committed fits. The calibration is then tried again once the gear is over, and a window decision
+       in the second leg ends the calibration with the first leg's HOP_OFFSET. The other form, the
+       boost restarted at p by each window decision, never let a drift hop end (F340), and a
+       calibration hop ended in its far band railed and searched in 4 of 28 runs (F341). With the fix
+       all 84 runs keep ``locked`` high with no search, the peak phase error is 549 to 1,422 ps
+       (drift hops) and 588 to 1,370 ps (calibration hops), and the tracking gear is back 84 to 284
+       cycles after the droop's start (model, ``model.hop_droop_runs``, commit 0268554).
+     - ``tests/test_sequencer.py::test_droop_in_a_hop_ends_the_hop_in_the_droop_gear`` (every fit,
+       the figures above printed); logic bench ``supply_droop_in_a_hop`` at tt_25, ss_m40, ss_105 and
+       ff_105 (48 cases, 0 unlocked cycles, peak 555 to 1,475 ps, tt, commit 8a6bf8a); RTL against twin
+       ``scenario_hop_droop``; two mutants in ``tests/test_rtl_mutants.py``.
 
 Table 2 gives form A's blocks as far as they are built, each against its target. The jitter figures are
 estimates from ``signoff sim signoff/plurell.toml jitter --corner tt`` on branch h-int, commit d650aa4
