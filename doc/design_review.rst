@@ -357,7 +357,8 @@ built. Form A was measured on scratch decks (branch h-fa). Form B was composed f
 group, each group through its filter, with a scratch deck for the fine path's gain (branch h-fb). Both were
 then run through the loop model's tracking gear with seeds 7, 8 and 9. Row R32 records the choice. Rows R27
 to R31 are the review's findings on the two forms, read against the form that was chosen. Row R34, a
-supply droop during a hop, came from the review of the logic that followed and is kept in the same table.
+supply droop during a hop, came from the review of the loop in its own noise, which read the landed logic
+and ran its twin, and is kept in the same table.
 
 Table 1 gives the estimates. S_y is the free DCO's fractional frequency noise at 1 MHz (white and flicker
 parts together). A case marked "target" scales measured groups to a level that no circuit has reached yet.
