@@ -121,6 +121,8 @@ def test_bench_catches(fname, orig, planted, bench, what, tmp_path):
             (tmp_path / "twin.vec").write_text(text)
             res = bench_result(bench, run_bench(bench, tmp_path, rtl=rtl, cwd=tmp_path))
             errors += 1 if res is None else res[1]
+            if errors:
+                break
         assert errors > 0, f"tb_twin missed: {what}"
         return
     out = run_bench(bench, tmp_path, rtl=rtl, cwd=tmp_path)
