@@ -65,6 +65,10 @@ corner's temperature near 1.0 GHz, its tuning curve at -40 and 105 C, the detect
 divider's restart window at this corner (at most three ngspice runs at a time), and runs the logic's twin
 around them from reset, in that noise (lock time, the temperature ramps at N = 16 and 14, both gears'
 bandwidths, supply droop and relock; see model_bench).
+
+With --ladder the script is the ladder bench (bench `ladder`): the model bench's band ladder at -40 and
+105 C and at the corner's temperature, each read against the step at the 1.0 GHz band of the -40 C tuning
+curve, as the model bench reads it (see ladder_bench).
 """
 from __future__ import annotations
 
@@ -981,13 +985,51 @@ def model_bench(c: ng.Corner) -> dict[str, float]:
     return fig
 
 
+# ---- 7. Ladder bench ----------------------------------------------------------------------------------
+
+def ladder_bench(c: ng.Corner) -> dict[str, float]:
+    """The hop residual of the model bench (ladder_figures) on the band ladder at -40 and 105 C and at
+    the corner's own temperature, the worst of them in hop_residual_lsb. Every ladder is read against
+    the 1.0 GHz band of the -40 C tuning curve, as in the model bench, so the corner's own figure
+    equals the model bench's. The tuning curve and the DC sweeps go side by side."""
+    from plurell import tuning
+
+    t0 = time.time()
+    temps = sorted({*TEMPS, c.temp})
+
+    def ladder_at(temp: float):
+        d = c.run_dir / f"ladder_{temp:+.0f}"
+        header = tuning.corner_header(c, temp, d / "header.spice")
+        return blocks.measure_ladder(dataclasses.replace(c, header=header, run_dir=d))
+
+    # the ladders take seconds, so one runs beside the tuning curve at a time
+    calls = [lambda: tuning.measure_tuning(dataclasses.replace(c, run_dir=c.run_dir / "tuning_-40"),
+                                           "tuning_-40", temp=TEMPS[0], checks=False)]
+    calls += [lambda t=t: ladder_at(t) for t in temps]
+    cold, *ladders = ng.together(calls, 2)
+
+    fig = {}
+    for temp, (vn, _) in zip(temps, ladders):
+        tag = {TEMPS[0]: "cold", TEMPS[1]: "hot"}.get(temp, "corner")
+        read = ladder_figures({"ladder": vn, "curves": {TEMPS[0]: cold}})
+        fig.update({f"{name.removesuffix('_lsb')}_{tag}_lsb": v for name, v in read.items()})
+    for name, pick in (("band_step_min", min), ("band_step_max", max), ("hop_residual", max)):
+        fig[f"{name}_lsb"] = pick(v for k, v in fig.items() if k.startswith(name + "_"))
+    fig["lock_band"] = loopfit.lock_point(cold, N_DIV)[0]
+    fig["cpu_spice_s"] = cold.cpu_s + sum(t for _, t in ladders)
+    fig["wall_s"] = time.time() - t0
+    return fig
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--standins", default="", help="only a closure with these stand-ins: dco,divider,detector")
     ap.add_argument("--model", action="store_true", help="the model bench: blocks measured, then the model")
+    ap.add_argument("--ladder", action="store_true", help="the ladder bench: band steps at both temperature ends")
     args = ap.parse_args(argv)
-    if args.model:
-        fig = model_bench(ng.Corner.from_env())
+    if args.model or args.ladder:
+        c = ng.Corner.from_env()
+        fig = model_bench(c) if args.model else ladder_bench(c)
         for k, v in fig.items():
             if np.isfinite(v):
                 print(f"{k} = {v:.6g}")
