@@ -1863,3 +1863,14 @@ F227. The short measurement's lowest probe read no frequency at ss
    commit d4abfad finds band 14, code 667 at 1005.0 MHz with no correction. At ff, -40 C, 1.89 V
    the scratch run on b997fed found band 2, code 491 at 995.9 MHz in two reads, where the model
    bench's run on the main line had fallen back to its tuning curve's band 2, code 515 (F194).
+
+F350. The three xfail cases of today's DCO noise passed by crashing
+   *Symptom*: ``test_todays_dco_noise_misses`` (lock_time, ramp and relock) were reported as
+   expected misses, yet each of them took 29 to 41 s where the cached model runs should have been
+   made once (``python3 -m pytest tests --durations=25``, commit 8dc0118). *Cause*: at
+   sigma_w 17.5 ps some relock runs never lock before the jump, so ``relock_run`` returns no run,
+   and ``loop_in_noise`` stopped with an AttributeError on ``r.run.state``. A strict xfail takes
+   any exception, so the three cases never reached their assertions, and the cache kept no result.
+   *Fix*: a run with no lock before the jump counts as no fall of ``locked``, and the xfail takes
+   only an AssertionError. The three cases now miss on their assertions in 48 s together, against
+   99 s before.

@@ -187,8 +187,12 @@ def loop_in_noise(sigma_w: float) -> dict:
                 r = M.relock_run(_curve(name), 16, seed, sign * 8000.0, **noise, **PLANT)
                 out["relock_us"] = max(out["relock_us"], math.inf if r.relock_us is None
                                        else r.relock_us)
-                up = np.isin(r.run.state[r.k_event:], M.LOCKED_STATES)
-                fall = int(np.argmin(up)) if not up.all() else math.inf
+                # a run that never locked before the jump has no fall of `locked` to count
+                if r.run is None:
+                    fall = math.inf
+                else:
+                    up = np.isin(r.run.state[r.k_event:], M.LOCKED_STATES)
+                    fall = int(np.argmin(up)) if not up.all() else math.inf
                 out["jump_fall_cycles"] = max(out["jump_fall_cycles"], fall)
     for name in _fits():
         for step in DROOP_STEPS[name[:2]]:
@@ -239,7 +243,8 @@ def test_quiet_dco_holds_the_ramp():
     assert fig["ramp_ps"] <= 100.0, fig
 
 
-@pytest.mark.xfail(strict=True, reason="R18, R19: today's DCO moves about 16 ps in a reference "
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="R18, R19: today's DCO moves about 16 ps in a reference "
                    "cycle against the tracking gear's 0.7 ps, so the loop slips and searches again")
 @pytest.mark.parametrize("row", ["lock_time", "ramp", "relock"])
 def test_todays_dco_noise_misses(row):
