@@ -13,6 +13,13 @@ def run_folders(root: Path) -> list[Path]:
                    if p.parent.parent.parent.name == "spec"})
 
 
+def group(root: Path, folder: Path) -> str:
+    """The part of the tree that holds a run: spec, or the fault's folder (faults/NAME), whose
+    copy of the project keeps its own spec tree."""
+    above = folder.parent.parent.parent.relative_to(root).parts[:-1]
+    return "/".join(p for p in above if p != "run") or "spec"
+
+
 def span_s(folder: Path) -> float:
     times = [p.stat().st_mtime for p in folder.rglob("*") if p.is_file()]
     return max(times) - min(times) if times else 0.0
@@ -27,8 +34,9 @@ def main(argv: list[str]) -> int:
         print(f"no run folders under {argv[0]}", file=sys.stderr)
         return 1
     print("wall seconds of each run (first to last file written; runs share the cores):")
-    for f in folders:
-        print(f"  {f.parent.name:<12} {f.name:<20} {span_s(f):8.0f}")
+    root = Path(argv[0])
+    for f in sorted(folders, key=lambda f: (group(root, f) != "spec", group(root, f), f)):
+        print(f"  {group(root, f):<28} {f.parent.name:<12} {f.name:<20} {span_s(f):8.0f}")
     return 0
 
 

@@ -19,3 +19,13 @@ def test_span_of_a_run_folder(tmp_path):
 
 def test_no_run_folder_is_an_error(tmp_path, capsys):
     assert run_times.main([str(tmp_path)]) == 1
+
+
+def test_fault_runs_are_named_by_their_fault(tmp_path, capsys):
+    for run in (tmp_path / "spec" / "ladder" / "tt",
+                tmp_path / "faults" / "band_cell_short" / "run" / "spec" / "ladder" / "tt"):
+        run.mkdir(parents=True)
+        (run / "command.log").write_text("")
+    assert run_times.main([str(tmp_path)]) == 0
+    rows = [line.split() for line in capsys.readouterr().out.splitlines()[1:]]
+    assert rows == [["spec", "ladder", "tt", "0"], ["faults/band_cell_short", "ladder", "tt", "0"]]

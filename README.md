@@ -66,6 +66,7 @@ make setup                     # installs every apt and pip package the project 
 make loop                      # the closed loop at typical (signoff sim ... loop --corner tt), printing its figures
 make test                      # what CI runs: pytest beside signoff run on every configuration in signoff/
 make bench BENCH=dco CORNER=ss # any bench at any corner
+make bench BENCH=ladder        # the band steps at -40 and 105 C and their hop residual, about 80 s a corner
 make loop-swaps                # the behavioural closure and the swaps to transistors, group by group
 make crossings                 # each block's bench at the crossings of the corners (doc/crossings.rst)
 make phase-noise-plot          # doc/phase_noise_tt.png from a jitter bench run folder
@@ -102,6 +103,7 @@ The DCO, transistor loop and detector rows are these.
 | calibration hop in run A (project) | seen at tt; as the twin at every corner | CAL_HOP 3.07 to 4.86 us at tt; none at ss and ff, as the twin | - | schematic, loop bench run A | met |
 | model agreement | <= 20% | 7.22% (ss 4.57, ff 3.93) | tt | loop bench: run A against the model | met |
 | hop residual (project) | <= 5 LSB | 0.19 LSB | ff | model bench's ladder, schematic | met |
+| hop residual at both temperature ends (project) | <= 5 LSB | 0.19 LSB (tt 0.13, ss 0.10) | ff, -40 C | ladder bench, schematic, `signoff sim` at commit 57e14b1 | met |
 | logic bench | 0 failures, >= 8 cases | 0 of 67 fail | - | RTL in Icarus around the model's plant, logic bench | met |
 | reset test | 0 unknown outputs | 0 | - | RTL, Icarus, div_clk idle | met |
 
