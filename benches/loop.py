@@ -67,8 +67,8 @@ around them from reset, in that noise (lock time, the temperature ramps at N = 1
 bandwidths, supply droop and relock; see model_bench).
 
 With --ladder the script is the ladder bench (bench `ladder`): the model bench's band ladder at -40 and
-105 C and at the corner's temperature, each read against the step at the 1.0 GHz band of the -40 C tuning
-curve, as the model bench reads it (see ladder_bench).
+105 C, each read against the step at the 1.0 GHz band of the -40 C tuning curve, as the model bench reads
+it (see ladder_bench).
 """
 from __future__ import annotations
 
@@ -988,29 +988,27 @@ def model_bench(c: ng.Corner) -> dict[str, float]:
 # ---- 7. Ladder bench ----------------------------------------------------------------------------------
 
 def ladder_bench(c: ng.Corner) -> dict[str, float]:
-    """The hop residual of the model bench (ladder_figures) on the band ladder at -40 and 105 C and at
-    the corner's own temperature, the worst of them in hop_residual_lsb. Every ladder is read against
-    the 1.0 GHz band of the -40 C tuning curve, as in the model bench, so the corner's own figure
-    equals the model bench's. The tuning curve and the DC sweeps go side by side."""
+    """The hop residual of the model bench (ladder_figures) on the band ladder at -40 and 105 C, the
+    worse of the two in hop_residual_lsb. Both ladders are read against the 1.0 GHz band of the -40 C
+    tuning curve, as in the model bench, which keeps the ladder at the corner's own temperature. The
+    tuning curve and the DC sweeps go side by side."""
     from plurell import tuning
 
     t0 = time.time()
-    temps = sorted({*TEMPS, c.temp})
 
     def ladder_at(temp: float):
         d = c.run_dir / f"ladder_{temp:+.0f}"
         header = tuning.corner_header(c, temp, d / "header.spice")
         return blocks.measure_ladder(dataclasses.replace(c, header=header, run_dir=d))
 
-    # the ladders take seconds, so one runs beside the tuning curve at a time
+    # two runs at a time, the two cores that signoff gives a fault: the ladders run beside the tuning curve
     calls = [lambda: tuning.measure_tuning(dataclasses.replace(c, run_dir=c.run_dir / "tuning_-40"),
                                            "tuning_-40", temp=TEMPS[0], checks=False)]
-    calls += [lambda t=t: ladder_at(t) for t in temps]
+    calls += [lambda t=t: ladder_at(t) for t in TEMPS]
     cold, *ladders = ng.together(calls, 2)
 
     fig = {}
-    for temp, (vn, _) in zip(temps, ladders):
-        tag = {TEMPS[0]: "cold", TEMPS[1]: "hot"}.get(temp, "corner")
+    for tag, (vn, _) in zip(("cold", "hot"), ladders):
         read = ladder_figures({"ladder": vn, "curves": {TEMPS[0]: cold}})
         fig.update({f"{name.removesuffix('_lsb')}_{tag}_lsb": v for name, v in read.items()})
     for name, pick in (("band_step_min", min), ("band_step_max", max), ("hop_residual", max)):
