@@ -67,6 +67,7 @@ make loop                      # the closed loop at typical (signoff sim ... loo
 make test                      # what CI runs: pytest beside signoff run on every configuration in signoff/
 make bench BENCH=dco CORNER=ss # any bench at any corner
 make bench BENCH=ladder        # the band steps at -40 and 105 C and their hop residual, about 80 s a corner
+make bench BENCH=divider_window # the divider bench's restart sweep at N = 16 alone, about 50 s a corner
 make loop-swaps                # the behavioural closure and the swaps to transistors, group by group
 make crossings                 # each block's bench at the crossings of the corners (doc/crossings.rst)
 make phase-noise-plot          # doc/phase_noise_tt.png from a jitter bench run folder
