@@ -20,8 +20,12 @@ def group(root: Path, folder: Path) -> str:
     return "/".join(p for p in above if p != "run") or "spec"
 
 
+def file_times(folder: Path) -> list[float]:
+    return [p.stat().st_mtime for p in folder.rglob("*") if p.is_file()]
+
+
 def span_s(folder: Path) -> float:
-    times = [p.stat().st_mtime for p in folder.rglob("*") if p.is_file()]
+    times = file_times(folder)
     return max(times) - min(times) if times else 0.0
 
 
@@ -37,6 +41,14 @@ def main(argv: list[str]) -> int:
     root = Path(argv[0])
     for f in sorted(folders, key=lambda f: (group(root, f) != "spec", group(root, f), f)):
         print(f"  {group(root, f):<28} {f.parent.name:<12} {f.name:<20} {span_s(f):8.0f}")
+
+    # each group from its first file to its last, the wait for a free core included
+    spans: dict[str, list[float]] = {}
+    for f in folders:
+        spans.setdefault(group(root, f), []).extend(file_times(f))
+    print("wall seconds of each group (first to last file written):")
+    for name in sorted(spans, key=lambda g: (g != "spec", g)):
+        print(f"  {name:<28} {max(spans[name]) - min(spans[name]):8.0f}")
     return 0
 
 

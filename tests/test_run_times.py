@@ -27,5 +27,6 @@ def test_fault_runs_are_named_by_their_fault(tmp_path, capsys):
         run.mkdir(parents=True)
         (run / "command.log").write_text("")
     assert run_times.main([str(tmp_path)]) == 0
-    rows = [line.split() for line in capsys.readouterr().out.splitlines()[1:]]
-    assert rows == [["spec", "ladder", "tt", "0"], ["faults/band_cell_short", "ladder", "tt", "0"]]
+    rows = [line.split() for line in capsys.readouterr().out.splitlines()]
+    assert rows[1:3] == [["spec", "ladder", "tt", "0"], ["faults/band_cell_short", "ladder", "tt", "0"]]
+    assert rows[4:] == [["spec", "0"], ["faults/band_cell_short", "0"]]
