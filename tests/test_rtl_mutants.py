@@ -108,6 +108,7 @@ def test_bench_catches(fname, orig, planted, bench, what, tmp_path):
     target.write_text(f"// deliberate test bug: {what}\n" + text.replace(orig, planted))
     rtl = sorted(str(p) for p in rtl_dir.glob("*.sv"))
     if bench == "tb_twin":
+        # the first scenario that catches the slip settles the case, so the rest are not run
         errors = 0
         for which in (scenario, scenario_low_p, scenario_late_cal, scenario_relock, scenario_droop,
                       scenario_jump):
@@ -116,6 +117,8 @@ def test_bench_catches(fname, orig, planted, bench, what, tmp_path):
             (tmp_path / "twin.vec").write_text(text)
             res = bench_result(bench, run_bench(bench, tmp_path, rtl=rtl, cwd=tmp_path))
             errors += 1 if res is None else res[1]
+            if errors:
+                break
         assert errors > 0, f"tb_twin missed: {what}"
         return
     out = run_bench(bench, tmp_path, rtl=rtl, cwd=tmp_path)
