@@ -1882,13 +1882,14 @@ F351. Two circuit faults reran long benches to move one row each
    the model's runs, about 600 s a corner) at three corners, two corners at a time on the fault's
    two cores. Once that fault moves, divider_select_swapped sets the time: it reruns the whole
    divider bench (its toggle bisection and 2 GHz runs too) for divider_window_16, 192, 237 and
-   203 s at tt, ss and ff (``signoff sim signoff/plurell.toml divider``, commit 002fe81, one run
+   203 s at tt, ss and ff (``signoff sim signoff/plurell.toml divider``, commit 57e14b1, one run
    at a time). *Fix*: each fault is aimed at a row of its own on a short bench. The ladder bench
    (``benches/loop.py --ladder``) reads the model bench's band ladder at -40 and 105 C against
    the 1.0 GHz band of the -40 C tuning curve, in 72, 82 and 50 s at tt, ss and ff (commit 002fe81
    at tt, 57e14b1 at ss and ff, where the two run the same decks), and carries
    ladder_hop_residual. The divider window bench runs the divider bench's own deck with only its
-   N = 16 restart sweep, in 53, 48 and 60 s, and prints the same window figures to the last digit
+   N = 16 restart sweep, in 53, 48 and 60 s (commit 1472fe1), and prints the same window figures to
+   the last digit
    at every corner (divider_window_16_alone). Without the patches the rows read 0.13, 0.10 and
    0.19 LSB and 0.857 T_DCO at tt, ss and ff; with them 31.6 LSB and 2.67 T_DCO at tt. In a
    ``signoff run --only faults -j 1`` on a copy of commit 57e14b1 (stopped in its clean pass) the
