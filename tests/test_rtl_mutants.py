@@ -113,6 +113,7 @@ def test_bench_catches(fname, orig, planted, bench, what, tmp_path):
     target.write_text(f"// deliberate test bug: {what}\n" + text.replace(orig, planted))
     rtl = sorted(str(p) for p in rtl_dir.glob("*.sv"))
     if bench == "tb_twin":
+        # the first scenario that catches the slip settles the case, so the rest are not run
         errors = 0
         for which in (scenario, scenario_low_p, scenario_late_cal, scenario_relock, scenario_droop,
                       scenario_jump, scenario_hop_droop):
