@@ -7,6 +7,7 @@
 #   make bench BENCH=dco CORNER=tt   any bench at any corner (signoff sim)
 #   make sweeps                the longer sweeps outside CI (recorded in doc/sweeps.rst)
 #   make crossings             each block's shortest bench at the corners' crossings (doc/crossings.rst)
+#   make gear-study            both gears' gains in the DCO's own noise, model (doc/jitter.rst)
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -15,7 +16,7 @@ BENCH ?= dco
 CORNER ?= tt
 APT_PACKAGES := make rsync
 
-.PHONY: setup test pytest signoff loop bench lock clean loop-swaps phase-noise-plot crossings
+.PHONY: setup test pytest signoff loop bench lock clean loop-swaps phase-noise-plot crossings gear-study
 
 setup:
 	apt-get update -qq
@@ -80,3 +81,9 @@ crossings:
 	  grep "^row" build/crossings/$$b-$$c.log || echo "   no row printed: see build/crossings/$$b-$$c.log"; \
 	  tail -n 1 build/crossings/$$b-$$c.log; \
 	done; done
+
+# ---- gear gains ----------------------------------------------------------------
+# Two model processes of one thread each, about 18 CPU-minutes; the tables land in build/gear_study.txt.
+gear-study:
+	@mkdir -p build
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/gear_study.py | tee build/gear_study.txt

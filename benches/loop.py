@@ -689,6 +689,11 @@ def bandwidth_case(meas: dict, temp: float, ratio: int) -> dict:
                 break
             except ValueError as exc:
                 out[f"{gear}_why"] = str(exc)
+        # noise-free, printed beside the figure in noise
+        try:
+            out[f"{gear}_free"] = model.transfer_bandwidth(prm, gear, f_lo=f_lo).mhz
+        except ValueError:
+            out[f"{gear}_free"] = float("nan")
     return out
 
 
@@ -717,6 +722,10 @@ def bandwidth_figures(cases: list[dict]) -> dict[str, float]:
         fig.update({"bw_acq_min_mhz": min(acq), "bw_acq_max_mhz": max(acq)})
     if trk:
         fig.update({"bw_track_min_mhz": min(trk), "bw_track_max_mhz": max(trk)})
+    for g, name in (("acq", "acq"), ("trk", "track")):
+        free = [c[f"{g}_free"] for c in cases if np.isfinite(c.get(f"{g}_free", float("nan")))]
+        if free:
+            fig.update({f"bw_{name}_free_min_mhz": min(free), f"bw_{name}_free_max_mhz": max(free)})
     fig["bw_missing"] = missing["acq"] + missing["trk"]
     fig["bw_losses"] = losses
     residuals = [b.residual for g in ("acq", "trk") for b in found[g]]
@@ -959,7 +968,8 @@ def model_bench(c: ng.Corner) -> dict[str, float]:
                            hop's largest excursion (the list in the run log, hop_excursion_max_ps
                            the worst of both ramps)
       bw_*                 both gears' -3 dB, the lock-in residual (bw_residual_max) and the slips
-                           or losses in their runs (bw_losses)
+                           or losses in their runs (bw_losses); bw_acq_free_* and bw_track_free_*
+                           give the same cases with no DCO noise, and gate nothing
       droop_*              the DCO's settled frequency step for 5% of the supply, down and up,
                            applied in 100 ns to the locked loop with the window detector at
                            model.WINDOW_PS: unlocked cycles, the largest phase error and the cycles

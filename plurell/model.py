@@ -51,17 +51,18 @@ DROOP_LOSS_CYCLES = 240            # cycles in the droop gear without a return t
 LOCK_WINDOW = 64                   # lock window, four quarters of 16 cycles
 P0_RESET = 14000                   # reset value of the P0 register
 
-# Gain registers chosen with this model (`python3 -m plurell.model` prints their table).
+# Gain registers chosen with this model in the DCO's own noise (benches/gear_study.py, `make
+# gear-study`); `python3 -m plurell.model` prints the noise-free table.
 # kp_ps = (KP*p >> 16)/64 * T/p, about KP * 3.815 fs at any lock position p; ki_ps likewise.
-#   acquisition: kp 2.87-2.90 ps, ki 0.16-0.18 ps: 5.1-5.2 MHz, up to 3.0 dB peaking (model)
-#   tracking:    kp 0.66-0.69 ps, ki 0.021-0.042 ps: 1.24-1.36 MHz (model); ki >= 3.05 x the
-#                ramp's need (430 Hz a cycle at 1 GHz) at every p from 8000 to 32000 (the worst
-#                at p = 11915, where (11*p) >> 16 steps from 1 to 2); KP_trk above the 1.0-1.2 MHz
-#                aim so that the 200 ps step's second overshoot stays near 40 ps, well inside
-#                the 50 ps recovery bound, also with latency 2.0
-KP_ACQ = 760
+#   acquisition: kp 3.6 ps: 5.17-5.72 MHz at sigma_w 2.8 ps and a 100 kHz flicker corner, every
+#                committed fit and ratio (5.87-6.39 MHz noise-free)
+#   tracking:    kp 1.2 ps: 1.22-1.43 MHz in that noise (2.04-2.28 MHz noise-free), the least
+#                kp that holds the test ramp there; ki >= 3.05 x the ramp's need (430 Hz a cycle
+#                at 1 GHz) at every p from 8000 to 32000 (the worst at p = 11915, where
+#                (11*p) >> 16 steps from 1 to 2)
+KP_ACQ = 940
 KI_ACQ = 48
-KP_TRK = 180
+KP_TRK = 320
 KI_TRK = 11
 SLEW_CYCLES = 128                  # rtl/plurell_ctrl.sv: SLEW reset value
 
@@ -79,10 +80,11 @@ class Params:
     offset_ps: float = 0.0         # detector offset: skew t_div - t_ref where pd is 1 half the time
     noise_ps: float = 0.0          # detector input-referred noise, rms (ps)
     dco_jitter_ps: float = 0.0     # DCO white period jitter a reference cycle, rms (ps)
-    KP_acq: int = KP_ACQ
-    KI_acq: int = KI_ACQ
-    KP_trk: int = KP_TRK
-    KI_trk: int = KI_TRK
+    # the gains are read from the module when a Params is made, as the twin reads them at reset
+    KP_acq: int = field(default_factory=lambda: KP_ACQ)
+    KI_acq: int = field(default_factory=lambda: KI_ACQ)
+    KP_trk: int = field(default_factory=lambda: KP_TRK)
+    KI_trk: int = field(default_factory=lambda: KI_TRK)
     slew_cycles: int = SLEW_CYCLES  # slew gear at the start of PHASE_ACQ ('auto' runs it first)
     KI_slew: int | None = None     # the slew gear's KI (None: 4 x the acquisition gear's, as the logic)
     seed: int = 1

@@ -182,11 +182,16 @@ def test_doubling_kp_roughly_doubles_bandwidth():
 
 
 @pytest.mark.parametrize("p_lock", [8000, 32000])
-def test_chosen_gains_meet_the_bandwidths(p_lock):
+def test_chosen_gains_meet_the_bandwidths_in_the_quiet_dco_noise(p_lock):
+    # Judged in the DCO's own noise at its quietest expected level (sigma_w 2.8 ps, 100 kHz
+    # flicker corner), where both gears are widest. The noise-free bandwidth gates nothing.
+    h0 = M.h0_from_sigma_w(2.8)
     for sigma in (0.3, 1.0):
         p = M.params_for(p_lock, noise_ps=sigma)
-        assert 4.0 <= M.jitter_transfer_bw_mhz(p, "acq") <= 6.0
-        assert M.jitter_transfer_bw_mhz(p, "trk") <= 1.5
+        acq = M.transfer_bandwidth(p, "acq", h0=h0, h_flicker=1e5 * h0)
+        trk = M.transfer_bandwidth(p, "trk", h0=h0, h_flicker=1e5 * h0)
+        assert 4.0 <= acq.mhz <= 6.0 and acq.losses == 0, acq.mhz
+        assert trk.mhz <= 1.5 and trk.losses == 0, trk.mhz
 
 
 @pytest.mark.parametrize("p_lock", [8000, 11915, 32000])

@@ -240,7 +240,7 @@ def test_quiet_dco_holds_the_ramp():
 
 
 @pytest.mark.xfail(strict=True, reason="R18, R19: today's DCO moves about 16 ps in a reference "
-                   "cycle against the tracking gear's 0.7 ps, so the loop slips and searches again")
+                   "cycle against the tracking gear's 1.2 ps, so the loop slips and searches again")
 @pytest.mark.parametrize("row", ["lock_time", "ramp", "relock"])
 def test_todays_dco_noise_misses(row):
     fig = loop_in_noise(17.5)
