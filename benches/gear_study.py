@@ -33,7 +33,7 @@ FITS_FILE = HERE.parent / "tests" / "cases" / "dco_fits.toml"
 # Each pair is run as one register set: the tracking figures hardly depend on KP_ACQ, and the
 # acquisition figures not on KP_TRK, so three pairs sample both axes. The reset pair of the
 # model must be one of them: its test ramp is also run on two more noise seeds.
-PAIRS          = ((300, 880), (320, 940), (340, 1000))
+PAIRS          = ((300, 880), (320, 760), (340, 1000))
 SIGMAS_PS      = (2.0, 2.4, 2.8, 3.2, 4.0, 6.0)
 CORNERS_HZ     = (0.1e6, 0.4e6, 1.6e6)
 QUIET          = (2.8, 0.1e6)          # the quietest DCO expected: the highest bandwidths

@@ -41,7 +41,7 @@ RESET_VALUES = {
     CTRL:       0x0003,
     BAND:       16,
     FINE:       32768,
-    GAIN_ACQ_P: 940,
+    GAIN_ACQ_P: 760,
     GAIN_ACQ_I: 48,
     GAIN_TRK_P: 320,
     GAIN_TRK_I: 11,

@@ -54,13 +54,13 @@ P0_RESET = 14000                   # reset value of the P0 register
 # Gain registers chosen with this model in the DCO's own noise (benches/gear_study.py, `make
 # gear-study`); `python3 -m plurell.model` prints the noise-free table.
 # kp_ps = (KP*p >> 16)/64 * T/p, about KP * 3.815 fs at any lock position p; ki_ps likewise.
-#   acquisition: kp 3.6 ps: 5.17-5.72 MHz at sigma_w 2.8 ps and a 100 kHz flicker corner, every
-#                committed fit and ratio (5.87-6.39 MHz noise-free)
-#   tracking:    kp 1.2 ps: 1.22-1.43 MHz in that noise (2.04-2.28 MHz noise-free), the least
-#                kp that holds the test ramp there; ki >= 3.05 x the ramp's need (430 Hz a cycle
-#                at 1 GHz) at every p from 8000 to 32000 (the worst at p = 11915, where
-#                (11*p) >> 16 steps from 1 to 2)
-KP_ACQ = 940
+#   acquisition: kp 2.9 ps: 4.18-4.61 MHz at sigma_w 2.8 ps and a 100 kHz flicker corner, every
+#                committed fit and ratio (4.89-5.30 MHz noise-free); a larger KP_ACQ widens the
+#                drift hop's excursion, whose boost scales with it
+#   tracking:    kp 1.2 ps: 1.23-1.42 MHz in that noise (2.06-2.28 MHz noise-free); ki >= 3.05 x
+#                the ramp's need (430 Hz a cycle at 1 GHz) at every p from 8000 to 32000 (the
+#                worst at p = 11915, where (11*p) >> 16 steps from 1 to 2)
+KP_ACQ = 760
 KI_ACQ = 48
 KP_TRK = 320
 KI_TRK = 11

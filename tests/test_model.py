@@ -132,7 +132,7 @@ def test_detector_offset_sets_the_static_phase_error():
 def test_gear_switch_keeps_the_integral():
     p = M.params_for(16000, noise_ps=0.5)
     r = M.simulate(p, 400, gear=["acq"] * 200 + ["trk"] * 200)
-    assert r.kp[199] > 3 * r.kp[200]
+    assert r.kp[199] / r.kp[200] == pytest.approx(p.KP_acq / p.KP_trk, rel=0.02)
     assert abs(int(r.I[200]) - int(r.I[199])) == r.ki[200]
 
 

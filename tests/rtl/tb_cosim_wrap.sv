@@ -54,7 +54,7 @@ module tb_cosim_wrap;
           "gains from warm.svh");
     check(u_w.u_ctrl.m == 2'(`WARM_NSEL), "n_sel from warm.svh");
 `else
-    check(u_w.u_ctrl.kp_acq == 16'd940 && u_w.u_ctrl.ki_trk == 16'd11, "reset gains kept");
+    check(u_w.u_ctrl.kp_acq == 16'd760 && u_w.u_ctrl.ki_trk == 16'd11, "reset gains kept");
     check(u_w.u_ctrl.m == 2'b01, "n_sel kept at N 16");
 `endif
     repeat (300) begin @(posedge din[3]); #2 din[0] = ~din[0]; end   // slew gear (128) then lock (64)

@@ -64,22 +64,22 @@ module tb_filter;
     apb_write(R_CTRL, 16'h000B);                 // enable, n_sel = 01 (N = 16), warm start
 
     // ---- 1. the first two steps, worked by hand ----
-    // p = 14000 + 512*16 + 32768/64 = 22704; kp = 940*22704 >> 16 = 325; ki = 24*22704 >> 16 = 8
-    // pd = 1: I = 32768 - 8 = 32760, code = 32760 - 325 = 32435, y = 32435 >> 6 = 506, r = 51
-    // p = 14000 + 8192 + 511 = 22703; kp = 325, ki = 8
-    // pd = 0: I = 32768, code = 32768 + 325 = 33093, s = 33144, y = 517, r = 56
+    // p = 14000 + 512*16 + 32768/64 = 22704; kp = 760*22704 >> 16 = 263; ki = 24*22704 >> 16 = 8
+    // pd = 1: I = 32768 - 8 = 32760, code = 32760 - 263 = 32497, y = 32497 >> 6 = 507, r = 49
+    // p = 14000 + 8192 + 511 = 22703; kp = 263, ki = 8
+    // pd = 0: I = 32768, code = 32768 + 263 = 33031, s = 33080, y = 516, r = 56
     wait_phase_acq();
     check(u_dut.state == 4'd5, "warm start enters PHASE_ACQ");
     #3 pd_next = 0;
     @(posedge clk_ref); #1;
-    check(u_dut.integ == 16'd32760 && u_dut.code == 16'd32435, "hand step 1: I 32760, code 32435");
+    check(u_dut.integ == 16'd32760 && u_dut.code == 16'd32497, "hand step 1: I 32760, code 32497");
     #3 pd_next = lfsr_next();
     @(negedge clk_ref); #1;
-    check(fine_from_pins() == 506, "hand step 1: fine code 506");
+    check(fine_from_pins() == 507, "hand step 1: fine code 507");
     @(posedge clk_ref); #1;
-    check(u_dut.integ == 16'd32768 && u_dut.code == 16'd33093, "hand step 2: I 32768, code 33093");
+    check(u_dut.integ == 16'd32768 && u_dut.code == 16'd33031, "hand step 2: I 32768, code 33031");
     @(negedge clk_ref); #1;
-    check(fine_from_pins() == 517, "hand step 2: fine code 517");
+    check(fine_from_pins() == 516, "hand step 2: fine code 516");
 
     // ---- 2. a long fixed pseudo-random sequence ----
     repeat (2000) begin

@@ -23,7 +23,7 @@ module tb_regs;
     expect_reg(R_CTRL,       16'h0003, "CTRL reset: enable, n_sel 01");
     expect_reg(R_BAND,       16'd16,    "BAND reset 16");
     expect_reg(R_FINE,       16'd32768, "FINE reset 32768 (code 512)");
-    expect_reg(R_KP_ACQ,     16'd940,   "GAIN_ACQ_P reset");
+    expect_reg(R_KP_ACQ,     16'd760,   "GAIN_ACQ_P reset");
     expect_reg(R_KI_ACQ,     16'd48,    "GAIN_ACQ_I reset");
     expect_reg(R_KP_TRK,     16'd320,   "GAIN_TRK_P reset");
     expect_reg(R_KI_TRK,     16'd11,    "GAIN_TRK_I reset");
