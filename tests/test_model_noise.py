@@ -230,9 +230,10 @@ def test_quiet_dco_steps_stay_in_the_tracking_gear():
     assert fig["step_droop_gear"] == 0, fig
 
 
-@pytest.mark.xfail(strict=True, reason="F190: at sigma_w 2.8 ps with a 100 kHz flicker corner "
-                   "the tracking gear (KP_TRK 180, 0.7 ps a cycle) lets the phase error reach "
-                   "over 100 ps in the ramp, and the full 15 ms ramp at tt loses lock once")
+@pytest.mark.xfail(strict=True, reason="F190, F195, F196, F361: at sigma_w 2.8 ps with a 100 kHz "
+                   "flicker corner the tracking gear (KP_TRK 320, 1.2 ps a cycle) holds the test "
+                   "ramp at tt and ff (86.7, 93.2 ps) but reaches 102.7 ps at ss, and a KP_TRK "
+                   "that holds it takes the tracking bandwidth in that noise over 1.5 MHz")
 def test_quiet_dco_holds_the_ramp():
     fig = loop_in_noise(2.8)
     assert fig["ramp_unlocked"] == 0 and min(fig["ramp_hops"]) >= 1, fig
