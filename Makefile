@@ -83,7 +83,7 @@ crossings:
 	done; done
 
 # ---- gear gains ----------------------------------------------------------------
-# Two model processes of one thread each, about 18 CPU-minutes; the tables land in build/gear_study.txt.
+# Two model processes of one thread each, about 22 CPU-minutes; the tables land in build/gear_study.txt.
 gear-study:
 	@mkdir -p build
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/gear_study.py | tee build/gear_study.txt

@@ -220,7 +220,7 @@ def report(res: dict) -> str:
         trk = [res[("bw", (pair, f, n, *QUIET))][1] for f in names for n in RATIOS]
         acq = [res[("bw", (pair, f, n, *QUIET))][0] for f in names for n in RATIOS]
         worst += [fmt(max(trk)) if all(map(np.isfinite, trk)) else "--", "",
-                  f"{fmt(min(acq))}-{fmt(max(acq))}" if all(map(np.isfinite, acq)) else "--", ""]
+                  f"{min(acq):.2f}-{max(acq):.2f}" if all(map(np.isfinite, acq)) else "--", ""]
     rows.append(worst)
     out.append(f"# bandwidths (MHz) at sigma_w {QUIET[0]} ps, {QUIET[1] / 1e6:.1f} MHz corner, "
                "every fit and ratio\n" + rst_table(head, rows))

@@ -1637,6 +1637,52 @@ F196. A finer integral in the tracking gear does not hold the ramp's phase error
    tests/test_model_noise.py (100 kHz flicker corner, noise seed 1 unless named). With no extra
    bits the copy gives F195's test ramp, 15 ms ramp and bandwidths at the reset gains to the digit.
 
+F360. Both gears' gains were set on noise-free bandwidths
+   *Symptom*: in the DCO's own noise (sigma_w 2.8 ps, 100 kHz flicker corner) the reset gains gave
+   a tracking bandwidth of 0.62 to 0.78 MHz against 1.34 MHz noise-free, 11.2 ps of jitter and
+   127 ps in the test ramp; KP_ACQ 760 gave 4.44 MHz in that noise and 3.50 MHz at 3.88 ps,
+   against 5.07 MHz noise-free (the fourth design review's loop model runs). *Cause*: a
+   bang-bang detector's gain is about sqrt(2/pi)/sigma_e, so it falls as the jitter at its
+   input rises, and KP_TRK 180 had been chosen for 1.24 to 1.36 MHz with no DCO noise in the
+   plant. *Fix*: the gains are chosen on the bandwidth measured in the DCO's noise from reset on
+   every committed fit and ratio (``make gear-study``, the jitter estimate, section 8). KP_TRK
+   320 gives 1.23 to 1.42 MHz and 7.2 ps at 2.8 ps; KP_ACQ stays 760 (4.18 to 4.61 MHz there,
+   F362). The noise-free bandwidths (2.06 to 2.28 and 4.89 to 5.30 MHz) are printed and gate
+   nothing. Model, benches/gear_study.py on commit aa0188c.
+
+F361. No fixed tracking gain holds both the bandwidth bound and the ramp over the quiet DCO's noise
+   *Symptom*: in the gear study (the jitter estimate, section 8) the tracking bandwidth in noise
+   falls as sigma_w and the flicker corner rise, and the test ramp's phase error rises. Over
+   every committed fit and ratio at 2.8 ps and a 100 kHz corner, KP_TRK 300, 320 and 340 give at
+   most 1.31, 1.42 and 1.56 MHz, and the test ramp at ss reads 113.9, 102.7 and 88.8 ps (noise
+   seed 1, with KP_ACQ 880, 760 and 1000). At 320 the ramp holds at tt and ff (86.7 and 93.2 ps) and with noise seeds 2 and 3
+   at every corner (60 to 79 ps); it misses at 3.0 ps (101.7 ps at tt) and with a 400 kHz corner
+   (129.2 ps). At 2.4 ps the same gain gives 1.47 MHz at tt_25, N = 16, which puts the fits'
+   worst over 1.5 MHz. The full 15 ms ramp at 2.8 ps falls once at tt, N = 16 (242 cycles, 526
+   ps) against 49 falls at KP_TRK 180 (F195), and holds `locked` at ff, N = 14 (518.6 ps).
+   *Cause*: the ramp needs the bandwidth near its bound, and a fixed kp gives that bandwidth at
+   one noise level only. At ss the peak comes in LOCKED at the stretch of F196 (cycle 85,811 of
+   the ramp), where the error depends on where the loop stands when the stretch arrives (100.7
+   ps at KP_TRK 330). *Fix*: none with a fixed gain. KP_TRK 320 meets the 1.5 MHz bound with
+   0.08 MHz to spare at 2.8 ps and misses the test ramp by 2.7 ps; quieter DCOs break the
+   bandwidth bound and noisier ones the ramp. A gear that holds its own bandwidth (R37 to R41)
+   is for the design review to decide. The 2.8 ps ramp test stays a listed miss. Model,
+   ``make gear-study`` and scratch runs of model.temperature_ramp on commit aa0188c.
+
+F362. A wider acquisition gear widens the drift hop's excursion
+   *Symptom*: with KP_ACQ 940 (5.17 to 5.72 MHz at 2.8 ps, every fit and ratio) the sequencer
+   test of a warm start with HOP_OFFSET written 16 LSB wrong reached 103.6 ps in its drift hop
+   (p = 7,000, limit 100 ps). Over its four cases and noise seeds 1 and 2, KP_ACQ 760 gives
+   46.6 to 85.0 ps, 880 gives 57.8 to 117.0 ps, 940 gives 71.0 to 111.0 ps and 1000 gives 76.7
+   to 169.8 ps, at KP_TRK 180 and 320 alike. *Cause*: the drift hop's boost (10 x KP_ACQ at p,
+   p/2 and p/4) and the acquisition gear after it scale with KP_ACQ. With the boost at 8 x KP_ACQ
+   (7520, near today's 7600) KP_ACQ 940 still reaches 97.0 ps with seed 2 at p = 24,000 (46.9
+   ps at 760). *Fix*: KP_ACQ stays 760, so the acquisition bandwidth in noise meets 4 to 6 MHz
+   only up to about 3.2 ps with a 100 kHz corner (4.28 MHz at tt_25, N = 16) and falls to 3.49
+   MHz at 4.0 ps with a 400 kHz corner. A wider acquisition gear needs the hop's boost chosen
+   again with it. Scratch runs of warm_hop (tests/test_sequencer.py) with the constants set in
+   the model at commit 6114ee1.
+
 Transistor loop bench: calibration hop and static phase error
 -------------------------------------------------------------
 

@@ -429,3 +429,161 @@ The first two changes are not in the netlists of this landing. They were checked
 Table 5, and even the better of them leaves the estimate at 155 ps, so the DCO that CI simulates is the
 one before them. Quieter sources alone, at 2 to 5 dB a step, will not reach 12 ps; the op-amp needs its
 compensation designed again with a larger pair, or the ring a smaller sensitivity to vr.
+
+8. Gear gains in the DCO's own noise
+------------------------------------
+
+A bang-bang detector's gain is about sqrt(2/pi)/sigma_e, so both gears' bandwidths fall as the
+jitter at the detector rises, and they are chosen on the bandwidth measured with the DCO's white and
+flicker FM in the plant. ``make gear-study`` runs ``benches/gear_study.py``, which calls the loop
+model's own functions: ``bandwidths_from_reset`` on the committed fits (tests/cases/dco_fits.toml),
+the tracking gear's jitter in the form of section 1.3 (p = 6,600, N = 16, detector noise 0.3 ps,
+seeds 7 to 9, band 100 kHz to 31.25 MHz over cycles 2,000 to 18,384), and the model test's ramp
+(the specification's rate over its first 4 ms at N = 16, the plant of the model tests). The DCO's
+noise is given by sigma_w and the flicker corner f_c, with h_flicker = f_c h0. Three register pairs
+are run, and each pair's tracking figures barely depend on its KP_ACQ, nor its acquisition figures
+on its KP_TRK. Every figure in this section is from the model, from one run of ``make gear-study``
+on commit aa0188c (1329 CPU-s, two processes). The limits are a tracking bandwidth of at most
+1.5 MHz (aim 1.25 to 1.4 MHz), an acquisition bandwidth of 4 to 6 MHz, both in the DCO's noise at
+every corner and ratio, and 100 ps in the ramp. Noise-free bandwidths are printed beside them and
+gate nothing.
+
+8.1 Bandwidths over the noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Table 6 gives both gears' bandwidths (MHz) and the tracking gear's jitter (ps rms) at tt_25, N = 16,
+from sigma_w 2 to 6 ps. A dash is a loop that slips, which has no bandwidth.
+
+.. table:: Table 6. Bandwidths and jitter against the DCO's noise, tt_25 at N = 16 (model)
+
+   ============  ============  =======  ==========  =======  =======  ==========  =======  =======  ==========  ========
+   sigma_w (ps)  corner (MHz)  trk 300  jitter 300  acq 880  trk 320  jitter 320  acq 760  trk 340  jitter 340  acq 1000
+   ============  ============  =======  ==========  =======  =======  ==========  =======  =======  ==========  ========
+   noise-free                   2.04                 5.97     2.21                 5.23     2.31                 6.73
+   2.0           0.1            1.52      4.7        5.51     1.69      4.6        4.80     1.85      4.5        6.43
+   2.0           0.4            1.32      5.3        5.49     1.49      5.1        4.74     1.63      4.9        6.31
+   2.0           1.6            0.83      9.0        5.22     0.92      8.3        4.51     1.00      7.8        6.05
+   2.4           0.1            1.32      5.9        5.41     1.47      5.8        4.68     1.60      5.6        6.25
+   2.4           0.4            1.15      7.1        5.29     1.24      6.9        4.58     1.32      6.4        6.13
+   2.4           1.6            0.48     16.1        4.96     0.67     14.8        4.25     0.76     12.7        5.78
+   2.8           0.1            1.17      7.5        5.22     1.26      7.2        4.50     1.35      7.0        6.00
+   2.8           0.4            0.92      9.7        5.12     1.04      9.1        4.41     1.15      8.4        5.89
+   2.8           1.6            0.30     23.3        4.58     0.45     21.2        3.86     0.46     19.5        5.40
+   3.2           0.1            0.99      9.3        4.99     1.13      8.9        4.28     1.20      8.4        5.73
+   3.2           0.4            0.78     12.6        4.89     0.86     11.8        4.20     0.92     11.1        5.65
+   3.2           1.6           --        32.3        4.30     0.27     30.1        3.48     0.27     27.0        4.99
+   4.0           0.1            0.77     13.8        4.54     0.83     13.0        3.73     0.90     12.4        5.29
+   4.0           0.4            0.47     20.5        4.31     0.48     18.6        3.49     0.62     17.6        5.06
+   4.0           1.6           --        65.8        3.44    --        60.8        2.60    --        57.0        4.28
+   6.0           0.1            0.43     33.0        3.08     0.45     29.9        2.40     0.46     27.5        3.85
+   6.0           0.4            0.27     51.2        2.76     0.28     47.8        2.12     0.28     45.0        3.50
+   6.0           1.6           --       150.3        1.65    --       169.7        1.34    --       135.7        2.08
+   ============  ============  =======  ==========  =======  =======  ==========  =======  =======  ==========  ========
+
+The tracking bandwidth falls by about a quarter from 2.4 to 3.2 ps and by about half or more when
+the flicker corner moves from 0.1 to 1.6 MHz. The acquisition gear falls more slowly. Over the fits
+and ratios of Table 7 the tracking gear's worst is about 13% above its figure at tt_25, N = 16, and
+the acquisition gear's lowest about 7% below.
+
+8.2 Every fit and ratio
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Table 7 gives the bandwidths (MHz) at sigma_w 2.8 ps with a 100 kHz corner, the quietest DCO
+expected and so the widest loop, on every committed fit and ratio, each beside its noise-free
+figure ("free").
+
+.. table:: Table 7. Bandwidths at sigma_w 2.8 ps, 100 kHz corner, every fit and ratio (model)
+
+   ======  ==  =======  =====  ===========  =====  =======  =====  ===========  =====  =======  =====  ===========  =====
+   fit     N   trk 300  free   acq 880      free   trk 320  free   acq 760      free   trk 340  free   acq 1000     free
+   ======  ==  =======  =====  ===========  =====  =======  =====  ===========  =====  =======  =====  ===========  =====
+   tt_25   14   1.19     2.03   5.15         5.86   1.32     2.18   4.39         5.14   1.40     2.30   5.98         6.58
+   tt_25   16   1.17     2.04   5.22         5.97   1.26     2.21   4.50         5.23   1.35     2.31   6.00         6.73
+   tt_25   18   1.23     2.11   5.21         5.97   1.30     2.22   4.50         5.25   1.53     2.36   5.99         6.72
+   tt_m40  14   1.29     2.08   5.13         5.89   1.42     2.23   4.44         5.16   1.49     2.32   6.09         6.68
+   tt_m40  16   1.29     2.17   5.29         6.02   1.42     2.28   4.61         5.30   1.56     2.42   6.10         6.78
+   tt_m40  18   1.18     2.01   5.02         5.80   1.23     2.13   4.34         5.09   1.39     2.30   5.79         6.54
+   tt_105  14   1.19     2.03   5.12         5.86   1.31     2.21   4.41         5.15   1.41     2.31   6.00         6.62
+   tt_105  16   1.20     2.05   5.08         5.85   1.28     2.19   4.43         5.14   1.41     2.32   5.87         6.58
+   tt_105  18   1.20     2.06   5.05         5.87   1.28     2.19   4.38         5.17   1.45     2.32   5.88         6.62
+   ss_m40  14   1.31     2.11   5.09         5.89   1.39     2.19   4.41         5.10   1.52     2.35   6.01         6.63
+   ss_m40  16   1.19     1.98   4.84         5.58   1.23     2.06   4.18         4.89   1.30     2.19   5.55         6.33
+   ss_m40  18   1.15     1.99   5.04         5.80   1.24     2.14   4.32         5.10   1.38     2.28   5.81         6.52
+   ss_105  14   1.24     2.08   5.21         5.95   1.34     2.22   4.47         5.20   1.45     2.33   6.07         6.63
+   ss_105  16   1.20     2.04   5.07         5.82   1.27     2.17   4.41         5.11   1.39     2.30   5.81         6.55
+   ss_105  18   1.22     2.09   5.17         5.93   1.30     2.22   4.42         5.20   1.51     2.35   5.86         6.65
+   ff_m40  14   1.29     2.08   5.19         5.96   1.40     2.23   4.41         5.15   1.46     2.32   6.03         6.58
+   ff_m40  16   1.22     2.06   5.05         5.76   1.30     2.18   4.41         5.09   1.44     2.30   5.80         6.49
+   ff_m40  18   1.19     2.05   5.07         5.82   1.25     2.16   4.34         5.11   1.45     2.31   5.82         6.65
+   ff_105  14   1.29     2.11   5.19         5.93   1.38     2.22   4.49         5.22   1.50     2.36   6.07         6.67
+   ff_105  16   1.27     2.11   5.21         5.97   1.35     2.23   4.51         5.22   1.51     2.37   5.99         6.69
+   ff_105  18   1.24     2.10   5.18         5.93   1.33     2.23   4.42         5.22   1.54     2.36   5.92         6.67
+   worst        1.31            4.84-5.29           1.42            4.18-4.61           1.56            5.55-6.10
+   ======  ==  =======  =====  ===========  =====  =======  =====  ===========  =====  =======  =====  ===========  =====
+
+8.3 Temperature ramp
+~~~~~~~~~~~~~~~~~~~~
+
+Table 8 gives the test ramp's largest phase error (ps), with its unlocked cycles and hops in
+parentheses, at noise seed 1 as the model test runs it.
+
+.. table:: Table 8. Test ramp at N = 16, noise seed 1 (model)
+
+   ======  ============  ============  ============  ============  ============
+   corner  sigma_w (ps)  corner (MHz)  300/880       320/760       340/1000
+   ======  ============  ============  ============  ============  ============
+   tt      2.8           0.1           95.7 (0, 1)   86.7 (0, 1)   82.4 (0, 1)
+   tt      2.8           0.4           137.7 (0, 1)  129.2 (0, 1)  118.8 (0, 1)
+   tt      3.0           0.1           115.5 (0, 1)  101.7 (0, 1)  91.4 (0, 1)
+   tt      3.2           0.1           129.2 (0, 1)  116.1 (0, 1)  108.6 (0, 1)
+   tt      4.0           0.4           240.9 (0, 1)  227.6 (0, 1)  212.9 (0, 1)
+   ss      2.8           0.1           113.9 (0, 1)  102.7 (0, 1)  88.8 (0, 1)
+   ff      2.8           0.1           102.5 (0, 1)  93.2 (0, 1)   84.3 (0, 1)
+   ======  ============  ============  ============  ============  ============
+
+Table 9 repeats the chosen pair's ramp at the quietest noise with two more noise seeds.
+
+.. table:: Table 9. Test ramp of KP_TRK 320, KP_ACQ 760 at sigma_w 2.8 ps, 100 kHz corner (model)
+
+   ====  ===========  ============  ===========
+   seed  tt           ss            ff
+   ====  ===========  ============  ===========
+   1     86.7 (0, 1)  102.7 (0, 1)  93.2 (0, 1)
+   2     60.9 (0, 1)  71.9 (0, 1)   60.3 (0, 1)
+   3     71.2 (0, 1)  78.7 (0, 1)   74.5 (0, 1)
+   ====  ===========  ============  ===========
+
+8.4 Chosen gains
+~~~~~~~~~~~~~~~~
+
+No fixed pair serves every corner and ratio over the noise the quiet DCO can have (sigma_w 2.8 to
+4.5 ps, flicker corner 0.1 to 0.8 MHz). The tracking bound is set by the quietest DCO and the ramp
+by the noisiest. KP_TRK 340 holds the test ramp at 2.8 ps but reaches 1.56 MHz there. KP_TRK 300
+stays within 1.31 MHz but misses the ramp at ss and ff (113.9 and 102.5 ps). With a 400 kHz corner
+even KP_TRK 340 misses it (118.8 ps at tt), and at 3.2 ps it reads 108.6 ps (F361). The acquisition gear would serve most of
+the range at KP_ACQ 940 (4.66 MHz at 4.0 ps with a 400 kHz corner), but that gain widens the drift
+hop's excursion beyond 100 ps (F362).
+
+The reset values below keep the tracking bandwidth within its bound with margin at the quietest
+noise and come closest to the ramp there. Table 10 gives them with their figures at sigma_w 2.8 ps
+and a 100 kHz corner over every fit and ratio.
+
+.. table:: Table 10. Reset gains and their margins (model)
+
+   ==========  =====  ==============  =============  ===========================================
+   register    reset  in noise (MHz)  noise-free     margin at 2.8 ps, 100 kHz
+   ==========  =====  ==============  =============  ===========================================
+   GAIN_TRK_P  320    1.23-1.42       2.06-2.28      0.08 MHz to 1.5 MHz; ramp 102.7 ps at ss
+   GAIN_TRK_I  11     as above        as above       ki unchanged
+   GAIN_ACQ_P  760    4.18-4.61       4.89-5.30      0.18 MHz to 4 MHz
+   GAIN_ACQ_I  48     as above        as above       unchanged
+   ==========  =====  ==============  =============  ===========================================
+
+Judged from Tables 6 and 7, both bandwidth limits hold with margin only from about 2.7 to 3.0 ps
+with a 100 kHz corner. Below about 2.7 ps the fits' worst tracking bandwidth passes 1.5 MHz (1.47
+MHz at 2.4 ps at tt_25, N = 16 alone), while at every higher noise the tracking bound holds. The
+acquisition gear falls under 4 MHz at 2.8 ps with a 1.6 MHz corner (3.86 MHz) and at 4.0 ps with a
+100 kHz corner (3.73 MHz). With noise seed 1 the test ramp misses at every noise of Table 8: at
+2.8 ps with a 100 kHz corner it reads 86.7, 102.7 and 93.2 ps at tt, ss and ff, so the model test
+of the ramp stays a listed miss. With seeds 2 and 3 it holds at every corner
+(60.3 to 78.7 ps). The tracking gear's jitter falls from 11.2 ps at the former KP_TRK 180 to 7.2 ps.
