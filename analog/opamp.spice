@@ -1,34 +1,58 @@
-* opamp: the replica loop's amplifier. It drives vr (the gates of the ring's and the replica's control PMOS)
-* so that the replica's output rep equals vcmp (= VDD - V_CM from the bias).
-* Polarity: inp = rep, inn = vcmp. A rise of vr lowers the control PMOS current and so lowers rep (an
-* inversion in the replica); the op-amp is non-inverting from inp to out, so the loop is negative.
-* Topology: two stages. Stage 1: NMOS-input pair (inputs sit at ~0.9-1.2 V, too high for a PMOS pair) with a
-* PMOS mirror; its output is the drain on the inp side (inverting from inp). Stage 2: PMOS common source with an
-* NMOS current-sink load (inverting again: non-inverting overall). Self-biased from its own kit-resistor branch
-* (no bias port): ~5 uA reference, 10 uA tail, ~15 uA in stage 2 (28 uA in all at tt).
-* Gain: about 40 dB a stage at L = 1 um (loop gain 75-77 dB at 1 kHz, was 44 dB with one stage), so the loop's static
-* error rep - vcmp is under 0.1 mV at every corner (one stage: 3-4 mV).
-* Compensation: Miller capacitor from vr to the stage-1 output with a series resistor near 1/gm of the stage-2
-* PMOS; the output pole sits at gm2/(C of the seven control gates on vr). The old 0.55 pF MIM at vr is gone.
-* Measured (schematic, signoff sim opamp): pm_min 76.0 tt, 74.4 ss, 73.2 ff deg; settle 33/45/24 ns; rep_err 0.10/0.11/0.10 mV.
-* Not met: after the ring's start the period is within 0.05 % only from about 20 ns (b0 c0) and 15 ns (b31 c1023) at tt,
-* not 10 ns: the start injects ~3 mV into vr and the loop's ~20 MHz crossover takes that long (see the report).
+* ==============================================================================
+* opamp.spice                     low-noise amplifier of the replica loop
+* ==============================================================================
 .subckt opamp vdd vss inp inn out
-XRB vdd nb vss sky130_fd_pr__res_xhigh_po_0p35 l=30 $ reference resistor: ~220 kohm, (VDD - Vgs)/R ~ 5 uA
-XMB nb nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference diode: long L for a quiet, matched mirror
-XMT tl nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail: 2x the reference (~10 uA); long L for output resistance
-XM1 x inp tl vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input (rep side): near weak inversion for gm/I; L=1 for offset, flicker and gain
-XM2 d2 inn tl vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input (vcmp side)
-XP2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode on the inn side: x falls as inp rises
-XP1 x d2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output: stage-1 output x
-XM5 out x vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stage 2: PMOS common source, 4x the mirror's W at the same L; gm2 ~0.25 mS puts the output pole (vr's ~0.5 pF of gates) above 2x the crossover
-XM6 out nb vss vss sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stage-2 sink: 3x the reference (~15 uA), long L for gain; 3x (not 4x) because M5 at V_SD ~0.9 V carries more than 4x the mirror: with 3x, x sits within 5 mV of d2 and the systematic offset is under 0.1 mV (4x gave 1.1 mV)
-XRZ x z vss sky130_fd_pr__res_high_po_0p35 l=12 $ nulling resistor ~16 kohm (> 1/gm2 ~4 kohm): the Miller zero moves into the left half plane near the crossover and lifts the margin at the highest I_BIAS (l=2.5 gave 8 deg, l=6 gave 52)
-XCC z out sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 $ Miller capacitor ~0.85 pF: GBW = gm1/(2 pi Cc), loop crossover ~13-55 MHz over corners and I_BIAS (14x14 gave 48 MHz and 8 deg at the top)
-Cw_nb nb vss 1.5f $ wire: ~7 um
-Cw_tl tl vss 1.1f $ wire: ~4 um
-Cw_d2 d2 vss 1.1f $ wire: ~4 um
-Cw_x x vss 1.4f $ wire: ~6 um
-Cw_z z vss 0.8f $ wire: ~2 um
-Cw_out out vss 2f $ wire: ~10 um inside the block (vr to the ring is the level above's)
+
+* inp = rep, inn = vcmp. A rise of vr lowers rep, so the amplifier is non-inverting from inp to out.
+* One folded-cascode stage: the dominant pole is the capacitor on out, so no Miller capacitor.
+* The resistor in series with that capacitor puts a zero near the pole of rep, which is loaded by
+* the pair's gate capacitance (a few kohm behind the replica's diode at band 0).
+
+* ---- reference ---------------------------------------------------------------------
+XRB    vdd  nb   vss  sky130_fd_pr__res_xhigh_po_0p35  l=7                                                                    $ about 51 kohm: 20 uA at tt
+XMB    nb   nb   vss  vss  sky130_fd_pr__nfet_01v8      W=8     L=2    nf=2    ad=2.32    as=2.32    pd=17.16    ps=17.16
+XMBP   pb   nb   vss  vss  sky130_fd_pr__nfet_01v8      W=4     L=2    nf=1    ad=1.16    as=1.16    pd=8.58     ps=8.58     $ 10 uA into the sources' diode
+XMPB   pb   pb   vdd  vdd  sky130_fd_pr__pfet_01v8      W=8     L=2    nf=2    ad=2.32    as=2.32    pd=17.16    ps=17.16
+XMBC   pc   nb   vss  vss  sky130_fd_pr__nfet_01v8      W=4     L=2    nf=1    ad=1.16    as=1.16    pd=8.58     ps=8.58
+XRC    vdd  pr   vss  sky130_fd_pr__res_xhigh_po_0p35  l=4                                                                    $ 10 uA x about 30 kohm sets the sources' V_SD near 0.3 V; it tracks XRB
+XMPC   pc   pc   pr   vdd  sky130_fd_pr__pfet_01v8      W=10    L=0.5  nf=1    ad=2.9     as=2.9     pd=20.58    ps=20.58    $ the cascodes' density, so f1 and f2 sit one XRC drop below VDD
+
+* The reference's own noise reaches the sources' gates in common mode, and the mirror cancels
+* only part of it at 1 MHz. The RC below (about 160 kHz) keeps it under 0.3 nV/sqrt(Hz) at the input.
+XRF    pb   pbf  vss  sky130_fd_pr__res_xhigh_po_0p35  l=13.5                                                                 $ about 100 kohm
+XCF    vdd  pbf  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=400   L=4    nf=40   ad=60.9    as=60.9    pd=432.18   ps=432.18   $ about 10 pF to VDD, the sources' reference
+
+* ---- input pair ----------------------------------------------------------------------
+XMT    tl   nb   vss  vss  sky130_fd_pr__nfet_01v8      W=136   L=2    nf=34   ad=20.88   as=20.88   pd=154.44   ps=154.44   $ 17 x the reference: 340 uA
+XM1    f1   inp  tl   vss  sky130_fd_pr__nfet_01v8_lvt  W=720   L=0.5  nf=72   ad=107.3   as=107.3   pd=761.46   ps=761.46   $ weak inversion for g_m/I: its thermal noise is 2.25 nV/sqrt(Hz) of the 3.6
+XM2    f2   inn  tl   vss  sky130_fd_pr__nfet_01v8_lvt  W=720   L=0.5  nf=72   ad=107.3   as=107.3   pd=761.46   ps=761.46
+
+* ---- folding sources and cascodes ----------------------------------------------------------
+XM3    f1   pbf  vdd  vdd  sky130_fd_pr__pfet_01v8      W=160   L=2    nf=40   ad=24.36   as=24.36   pd=180.18   ps=180.18   $ 200 uA, 30 uA over the pair's share; V_ov about 0.3 V for low g_m within the headroom
+XM4    f2   pbf  vdd  vdd  sky130_fd_pr__pfet_01v8      W=160   L=2    nf=40   ad=24.36   as=24.36   pd=180.18   ps=180.18
+XM5    a    pc   f1   vdd  sky130_fd_pr__pfet_01v8      W=20    L=0.5  nf=2    ad=5.8     as=5.8     pd=41.16    ps=41.16
+XM6    out  pc   f2   vdd  sky130_fd_pr__pfet_01v8      W=20    L=0.5  nf=2    ad=5.8     as=5.8     pd=41.16    ps=41.16
+
+* ---- mirror ---------------------------------------------------------------------------
+* Degenerated, so its thermal noise falls to about 0.25 nV/sqrt(Hz) each (1.5 undegenerated).
+* The xhigh_po resistor found a false operating point here (source node at kilovolts), high_po did not.
+XM9    a    a    s9   vss  sky130_fd_pr__nfet_01v8      W=40    L=4    nf=4    ad=8.7     as=8.7     pd=61.74    ps=61.74
+XM10   out  a    s10  vss  sky130_fd_pr__nfet_01v8      W=40    L=4    nf=4    ad=8.7     as=8.7     pd=61.74    ps=61.74
+XR9    s9   vss  vss  sky130_fd_pr__res_high_po_0p35   l=8                                                                    $ about 9 kohm: 0.27 V at 30 uA
+XR10   s10  vss  vss  sky130_fd_pr__res_high_po_0p35   l=8
+
+* ---- dominant pole on out ---------------------------------------------------------------
+XRZ    out  nz   vss  sky130_fd_pr__res_high_po_5p73   l=3                                                                    $ about 190 ohm: zero near 11 MHz
+XCO1   vdd  nz   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=1000  L=4    nf=100  ad=147.9   as=147.9   pd=1049.58  ps=1049.58  $ lvt to VDD: about 25 pF each at V_SG = 0.8 V
+XCO2   vdd  nz   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=1000  L=4    nf=100  ad=147.9   as=147.9   pd=1049.58  ps=1049.58
+XCO3   vdd  nz   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=1000  L=4    nf=100  ad=147.9   as=147.9   pd=1049.58  ps=1049.58
+
+* ---- wire loads ------------------------------------------------------------------------
+Cw_nb   nb   vss  1.5f  $ 7 um
+Cw_pbf  pbf  vss  2f    $ 10 um
+Cw_tl   tl   vss  2f    $ 10 um
+Cw_f1   f1   vss  2f    $ 10 um
+Cw_f2   f2   vss  2f    $ 10 um
+Cw_a    a    vss  1.1f  $ 4 um
+Cw_out  out  vss  2f    $ 10 um inside the block
 .ends opamp

@@ -6,6 +6,8 @@ Plurell op-amp bench
 * vr carries six pfet_01v8_lvt W=11.2 L=0.7 with source, drain and body at vdd for the ring's control
 * gates. In inversion they hold a little more capacitance than in the ring, so the margin read is the
 * lower one. The loop is broken at the op-amp's input gate (1 MH carries the DC, 1 F injects the AC).
+* A second op-amp (XOPI, its output unloaded) hangs on rep, so rep carries the input pair's gate
+* capacitance that the break takes away from the loop.
 * Settling is band 0 to 1 and band 30 to 31, the bt line with a 100 ps edge through 2 kohm, until vr
 * stays within 2 % of its step.
 
@@ -158,6 +160,7 @@ Rfb3 sfb3 fb3 2k
 Vfb4 sfb4 0 0
 Rfb4 sfb4 fb4 2k
 XOP vdda 0 inpx vcmp vr opamp
+XOPI vdd 0 rep vcmp vri opamp
 XREP vdd 0 vr vn rep replica
 Lbrk rep inpx 1e6
 Cbrk inpx inj 1
@@ -247,6 +250,27 @@ let tmp = (v(rep) - v(vcmp))*1e3
 set errmv = "$&tmp"
 let tmp = i(vop)*1e6
 set iop = "$&tmp"
+* input-referred noise of the op-amp's own devices at 1 MHz (point 10), white and flicker apart
+noise v(vr) vinj dec 10 100k 10meg 1
+setplot previous
+let k = 10
+let gain2 = (onoise_spectrum[k]/inoise_spectrum[k])^2
+let nall = 0
+let nfl = 0
+foreach dev xmb.msky130_fd_pr__nfet_01v8 xmbp.msky130_fd_pr__nfet_01v8 xmpb.msky130_fd_pr__pfet_01v8 xmbc.msky130_fd_pr__nfet_01v8 xmpc.msky130_fd_pr__pfet_01v8 xcf.msky130_fd_pr__pfet_01v8_lvt xmt.msky130_fd_pr__nfet_01v8 xm1.msky130_fd_pr__nfet_01v8_lvt xm2.msky130_fd_pr__nfet_01v8_lvt xm3.msky130_fd_pr__pfet_01v8 xm4.msky130_fd_pr__pfet_01v8 xm5.msky130_fd_pr__pfet_01v8 xm6.msky130_fd_pr__pfet_01v8 xm9.msky130_fd_pr__nfet_01v8 xm10.msky130_fd_pr__nfet_01v8 xco1.msky130_fd_pr__pfet_01v8_lvt xco2.msky130_fd_pr__pfet_01v8_lvt xco3.msky130_fd_pr__pfet_01v8_lvt
+  let nall = nall + onoise.m.xop.{$dev}[k]^2
+  let nfl = nfl + onoise.m.xop.{$dev}.1overf[k]^2
+end
+foreach res xrb.x0.rend1 xrb.x0.rend2 xrc.x0.rend1 xrc.x0.rend2 xrf.x0.rend1 xrf.x0.rend2 xr9.x0.rbody xr9.x0.rhead xr10.x0.rbody xr10.x0.rhead xrz.x0.rbody xrz.x0.rhead
+  let nall = nall + onoise_r.xop.{$res}[k]^2
+  let nfl = nfl + onoise_r.xop.{$res}_1overf[k]^2
+end
+let tmp = frequency[k]
+set fnoise = "$&tmp"
+let tmp = sqrt((nall - nfl)/gain2)*1e9
+set enw = "$&tmp"
+let tmp = sqrt(nfl/gain2)*1e9
+set enf = "$&tmp"
 * settling: close the loop for the transient (the break's L and C made negligible)
 alter lbrk = 1e-12
 alter cbrk = 1e-18
@@ -345,8 +369,12 @@ if $erhi > rep_err_mv
   let rep_err_mv = $erhi
 end
 let iop_ua = $iop
+let noise_f_hz = $fnoise
+let en_white_nv = $enw
+let en_flicker_nv = $enf
 print pm_lo_deg pm_hi_deg pm_min_deg fu_lo_mhz fu_hi_mhz tgain_lo_db
 print dvr_lo_mv err_mv rep_err_mv iop_ua
+print noise_f_hz en_white_nv en_flicker_nv
 if stok > 0
   print settle_lo_ns settle_hi_ns settle_ns
 else
