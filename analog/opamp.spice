@@ -24,7 +24,7 @@ XCF    vdd  pbf  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=400   L=4    nf=40   a
 
 * ---- input pair ----------------------------------------------------------------------
 XMT    tl   nb   vss  vss  sky130_fd_pr__nfet_01v8      W=136   L=2    nf=34   ad=20.88   as=20.88   pd=154.44   ps=154.44   $ 17 x the reference: 340 uA
-XM1    f1   inp  tl   vss  sky130_fd_pr__nfet_01v8_lvt  W=720   L=0.5  nf=72   ad=107.3   as=107.3   pd=761.46   ps=761.46   $ weak inversion for g_m/I: its thermal noise is 2.25 nV/sqrt(Hz) of the 3.6
+XM1    f1   inp  tl   vss  sky130_fd_pr__nfet_01v8_lvt  W=720   L=0.5  nf=72   ad=107.3   as=107.3   pd=761.46   ps=761.46   $ weak inversion for g_m/I: 2.25 nV/sqrt(Hz) each of the 3.66 at the input (tt)
 XM2    f2   inn  tl   vss  sky130_fd_pr__nfet_01v8_lvt  W=720   L=0.5  nf=72   ad=107.3   as=107.3   pd=761.46   ps=761.46
 
 * ---- folding sources and cascodes ----------------------------------------------------------

@@ -293,8 +293,10 @@ The limits are a band step of 500 to 525 LSB, a start-up within 5 us and a band 
 20 ns. The largest DNL is printed by the bench and has no row. At ff_hot_low every one of the 31
 MSB transitions steps by about -1.0 LSB.
 
-Table 8 gives the op-amp with the replica. The static error is missed at ff_hot_low (F143) and the
-phase margin at ss_rc_low (F144).
+Table 8 gives the op-amp with the replica, for the folded-cascode op-amp of F320 (``make crossings
+CROSS_BENCHES=opamp``, commit 2cbfbb9, schematic, nominal sample). Every row is met, including the
+static error at ff_hot_low (2.46 mV before, F143) and the margin at ss_rc_low (58.9 degrees before,
+F144).
 
 .. list-table::
    :header-rows: 1
@@ -307,32 +309,33 @@ phase margin at ss_rc_low (F144).
      - loop gain at 1 kHz (dB)
      - CPU time (s)
    * - ss_cold
-     - 0.469
-     - 86.8
-     - 54.9
-     - 79.3
-     - 19.8
-   * - ff_hot_low
-     - 2.46 (missed)
-     - 81.0
-     - 76.8
-     - 43.0
-     - 15.1
-   * - ss_rc_low
-     - 0.119
-     - 58.9 (missed)
-     - 19.4
-     - 73.7
-     - 17.5
-   * - ff_rc_high
-     - 0.164
+     - 0.148
+     - 76.1
+     - 61.1
      - 73.3
-     - 47.2
-     - 76.4
-     - 19.9
+     - 29.0
+   * - ff_hot_low
+     - 0.239
+     - 67.5
+     - 81.1
+     - 61.0
+     - 20.7
+   * - ss_rc_low
+     - 0.165
+     - 73.9
+     - 74.4
+     - 66.1
+     - 20.2
+   * - ff_rc_high
+     - 0.037
+     - 73.9
+     - 47.5
+     - 74.9
+     - 26.5
 
 The limits are an error of at most 0.5 mV, a margin of at least 60 degrees and settling within
-200 ns. The error at ss_cold leaves 0.03 mV of margin.
+200 ns. The flicker row (``opamp_noise_flicker``, at most 1.9 nV/sqrt(Hz)) is met at every crossing.
+The white noise at the input reads 3.31, 4.48, 4.63 and 2.94 nV/sqrt(Hz) in the order of the table.
 
 Table 9 gives the ring with its d2s. The systematic duty (band 16, code 512) is met at every
 crossing.
@@ -573,11 +576,3 @@ move rows at the locked corners.
      - ff_hot_low
      - F142
      - ``dac_monotonic`` missed: the binary full scale exceeds one MSB unit by about 1 LSB at 105 C
-   * - op-amp
-     - ff_hot_low
-     - F143
-     - ``replica_loop_error`` 2.46 mV (limit 0.5): the input pair is in triode at V_CM = 0.47 V
-   * - op-amp
-     - ss_rc_low
-     - F144
-     - ``replica_loop_pm`` 58.9 degrees (limit 60) at the highest I_BIAS
