@@ -6,6 +6,8 @@ Plurell bias bench
 * I_BIAS is read on a copy of the output diode (128 units) behind its own cascode on vpc, drain at 0.8 V,
 * the DAC's vn level. vcmp and vpc carry a stand-in for the DAC: 8 cascoded groups of 120 units.
 * isv_supply_sens is |(d(I/V_CM)/(I/V_CM))/(dVDD/VDD)| over 1.71 to 1.89 V, and ioff_na is read at 105 C.
+* The noise densities of vcmp and vpc (nV/sqrt(Hz)) are read against VDD on the settled bias, through its
+* filters and on the stand-in's gates.
 
 .option method=trap
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -33,6 +35,8 @@ XLN vld vld 0 0 sky130_fd_pr__nfet_01v8 W=64 L=1 nf=16 ad=10.44 as=10.44 pd=77.2
 XPR ypr vcmp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=921.6 L=10 nf=128 ad=135.4 as=135.4 pd=971.1 ps=971.1
 XPC vpr vpc ypr vdd sky130_fd_pr__pfet_01v8_lvt W=921.6 L=1 nf=128 ad=135.4 as=135.4 pd=971.1 ps=971.1
 Vpr vpr 0 dc 0.8 pwl(0 0 1u 0.8)
+Vnin nin 0 dc 0 ac 1
+Rnin nin 0 1k
 .control
 set num_threads=1
 op
@@ -54,6 +58,34 @@ let tmp = i(vpr)/(v(vdd)-v(vcmp))
 set rhi = "$&tmp"
 alter vdd dc = $vnom
 alter ven dc = $vnom
+noise v(vcmp) vnin dec 10 1k 10meg
+setplot previous
+let k = 0
+while k < length(frequency)
+  if abs(frequency[k]/1e5 - 1) < 1e-3
+    let vcmp_noise_100k_nv = onoise_spectrum[k]*1e9
+  end
+  if abs(frequency[k]/1e6 - 1) < 1e-3
+    let vcmp_noise_1m_nv = onoise_spectrum[k]*1e9
+  end
+  let k = k + 1
+end
+print vcmp_noise_100k_nv
+print vcmp_noise_1m_nv
+noise v(vpc) vnin dec 10 1k 10meg
+setplot previous
+let k = 0
+while k < length(frequency)
+  if abs(frequency[k]/1e5 - 1) < 1e-3
+    let vpc_noise_100k_nv = onoise_spectrum[k]*1e9
+  end
+  if abs(frequency[k]/1e6 - 1) < 1e-3
+    let vpc_noise_1m_nv = onoise_spectrum[k]*1e9
+  end
+  let k = k + 1
+end
+print vpc_noise_100k_nv
+print vpc_noise_1m_nv
 tran 5n 20u
 let ip = i(vpr)
 let np = length(ip)

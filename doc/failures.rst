@@ -41,6 +41,36 @@ F5. Bias and DAC settle in 3.7 to 4.6 us, not in the plan's 1 us
    *Fix*: BIAS_WAIT is 320 cycles (5.12 us) in the logic; the project row ``dac_startup`` (at most
    5.0 us) keeps the bias inside it. Open: a faster bias would give back 4 us of lock time.
 
+F330. Start-up copy of the output branch left vcmp 0.47 mV high
+   *Symptom*: with the copy's diodes and sinks on vcmp, the DAC's start settled on a vcmp 465 uV away
+   from the output diode's own, and I_sum moved by about 1 % when the copy was cut (scratch DAC start at
+   tt, commit 8dc0118 plus the filtered bias). *Cause*: the copy's sinks had their drains at vcmp, the
+   main sink at vpc, one V_CM/3 lower, and the self-cascode's output conductance made the copy 1 % strong.
+   *Fix*: R2/2 between the copy's diodes and its sinks, so both sinks sit at vpc: the offset fell under
+   40 uV (same scratch run).
+
+F331. Stopping the copy's sinks kicked vcmp by 17 mV
+   *Symptom*: vcmp stepped 17 mV when the copy was cut at 4.2 us, and the DAC's start read 10.8 us at tt
+   (scratch DAC start). *Cause*: a series switch in the sinks' drains let their drains fall to ground,
+   which pulled c through the 150 pF of the sinks' gates and cut the main sink's current. *Fix*: the
+   sinks are stopped by cutting their gate from c and pulling it down, after the copy is cut off at
+   vcmp: the release now moves vcmp by under 40 uV (``dac`` bench, ``settle_us`` 2.66 us at tt).
+
+F332. The idle copy leaked into the filtered vcmp at 105 C
+   *Symptom*: V_CM 3.4 mV low at ss, 105 C, and ``i_over_v_drift_pct`` 67.2 % at ff (bias bench, the
+   filter with a single lvt switch from the copy to vcmp, and then with an nfet guard). *Cause*: the idle
+   copy sits near VDD, and its lvt switch leaked 0.3 uA into vcmp through the 200 kohm filter. An nfet
+   guard on the middle of a T-switch had 0.47 V of drive at ff, 105 C. *Fix*: a T-switch whose middle is
+   held at vcmp_raw by a pfet: drift 21.9 % at ff and V_CM 1.9 mV from the unfiltered bias at ff, 105 C
+   (bias bench).
+
+F333. The copy's sinks slowed the core's start
+   *Symptom*: a third copy made the doubled DAC's start slower at ss (5.46 against 5.25 us, scratch DAC
+   start with twice the unit gates). *Cause*: every copy adds 77 pF of sink gate on c, which the core
+   charges only through R1. *Fix*: two copies, and XMSU5 charges c directly while st is high; the doubled
+   DAC starts in 4.49 us at ss (scratch, twice the unit gates), main's DAC in the times of the ``dac``
+   bench.
+
 DAC
 ---
 
