@@ -15,9 +15,9 @@
 *
 * Start-up runs from the bias's own state. Once I_R flows, XMTD discharges hold from VDD. Until hold
 * falls to about 1 V, a copy of the output branch (two more diodes and sinks) drives vcmp directly and
-* triples the slew current and g_m. The copy is then cut off at vcmp (T-switch, guarded to vcmp_raw).
-* Near 0.4 V the filters' bypass opens and the copy's sinks stop, 1.5 to 3 us later, so the bypassed
-* output diode clears the copy's own release first. Copy and bypass are off in the DC solution.
+* triples the slew current and g_m. The copy is then cut off at vcmp and its sinks stop, while the
+* output diode still drives vcmp through the bypass. Near 0.4 V, 1.5 to 2 us later, the bypass opens.
+* Copy and bypass are off in the DC solution.
 
 * ---- core: V_CM across XR1, I_R/6 into XMP1 ---------------------------------------
 XR1    vdd  a    vss  sky130_fd_pr__res_generic_nd  w=1  l=130                                                            ; 15.2 kohm, positive TC
@@ -55,22 +55,23 @@ XMNSC0 copy_low  copy_gate cs0  vss  sky130_fd_pr__nfet_01v8_lvt  W=460.8  L=0.5
 XMNS1  cs1       copy_gate vss  vss  sky130_fd_pr__nfet_01v8      W=460.8  L=10    nf=64   ad=69.0   as=69.0   pd=494.2  ps=494.2
 XMNSC1 copy_low  copy_gate cs1  vss  sky130_fd_pr__nfet_01v8_lvt  W=460.8  L=0.5   nf=64   ad=69.0   as=69.0   pd=494.2  ps=494.2
 
-* Stop the sinks by cutting their gate from c, never their drains: a falling drain pulls c through
-* 150 pF of gate and kicked vcmp by 17 mV.
-XMGP   c         bypass    copy_gate  vss  sky130_fd_pr__nfet_01v8  W=4  L=0.15  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMGN   copy_gate bypass_n  vss  vss  sky130_fd_pr__nfet_01v8       W=1  L=0.15  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Stop the sinks by cutting their gate from c before it is pulled down, never by their drains: a falling
+* drain pulls c through 150 pF of gate and kicked vcmp by 17 mV.
+XMGP   c         fast      copy_gate  vss  sky130_fd_pr__nfet_01v8  W=4  L=0.15  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMGN   copy_gate stop      vss  vss  sky130_fd_pr__nfet_01v8       W=1  L=0.15  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * copy to vcmp: the middle is held at vcmp_raw once open, so the idle copy near VDD leaks nothing into
 * the filtered node (an lvt switch alone moved V_CM by 3.4 mV at 105 C)
-XMCP1  copy      fast_n    copy_mid  vdd  sky130_fd_pr__pfet_01v8_lvt  W=80  L=0.35  nf=1  ad=23.2  as=23.2  pd=160.58  ps=160.58  ; 2 x 50 ohm in series: small against 1/g_m of the copy
-XMCN1  copy      fast      copy_mid  vss  sky130_fd_pr__nfet_01v8_lvt  W=40  L=0.15  nf=1  ad=5.8   as=5.8   pd=40.58  ps=40.58
-XMCP2  copy_mid  fast_n    vcmp      vdd  sky130_fd_pr__pfet_01v8_lvt  W=80  L=0.35  nf=1  ad=23.2  as=23.2  pd=160.58  ps=160.58
-XMCN2  copy_mid  fast      vcmp      vss  sky130_fd_pr__nfet_01v8_lvt  W=40  L=0.15  nf=1  ad=5.8   as=5.8   pd=40.58  ps=40.58
+XMCP1  copy      fast_n    copy_mid  vdd  sky130_fd_pr__pfet_01v8_lvt  W=40  L=0.35  nf=1  ad=11.6  as=11.6  pd=80.58  ps=80.58  ; 2 x 100 ohm: at W=80 the cut kicked I_sum past 0.1 %
+XMCN1  copy      fast      copy_mid  vss  sky130_fd_pr__nfet_01v8_lvt  W=20  L=0.15  nf=1  ad=5.8   as=5.8   pd=40.58  ps=40.58
+XMCP2  copy_mid  fast_n    vcmp      vdd  sky130_fd_pr__pfet_01v8_lvt  W=40  L=0.35  nf=1  ad=11.6  as=11.6  pd=80.58  ps=80.58
+XMCN2  copy_mid  fast      vcmp      vss  sky130_fd_pr__nfet_01v8_lvt  W=20  L=0.15  nf=1  ad=5.8   as=5.8   pd=40.58  ps=40.58
 XMCG   copy_mid  fast      vcmp_raw  vdd  sky130_fd_pr__pfet_01v8_lvt  W=4   L=0.35  nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58   ; a pfet: an nfet guard had 0.47 V of drive at ff, 105 C
 
 * ---- timer ------------------------------------------------------------------------------------
 * hold starts at VDD (en low, or coupled up by XCT as VDD ramps) and falls at about 0.25 V/us once I_R
-* flows, so the copy ends 3.5 to 5.5 us and the bypass 5 to 8 us after en at every corner.
+* flows. The copy is cut 3 to 5.3 us and the bypass opens 4.4 to 7 us after en (tt, ss, ff).
+* fast falls first (copy cut at vcmp, sink gates off c), stop rises one gate later (sink gates down).
 XMTR   hold      en        vdd  vdd  sky130_fd_pr__pfet_01v8  W=1     L=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMTD   hold      c         vss  vss  sky130_fd_pr__nfet_01v8  W=2     L=10    nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58   ; about I_R/50
 XCT    hold      vdd       sky130_fd_pr__cap_mim_m3_1  W=30  L=30  MF=1                                                  ; 1.9 pF
@@ -78,6 +79,8 @@ XMAP   fast_n    hold      vdd  vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15  nf
 XMAN   fast_n    hold      vss  vss  sky130_fd_pr__nfet_01v8  W=0.42  L=1     nf=1  ad=0.122  as=0.122  pd=1.42  ps=1.42
 XMAIP  fast      fast_n    vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.84  L=0.15  nf=1  ad=0.244  as=0.244  pd=2.26  ps=2.26
 XMAIN  fast      fast_n    vss  vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15  nf=1  ad=0.122  as=0.122  pd=1.42  ps=1.42
+XMASP  stop      fast      vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.84  L=0.15  nf=1  ad=0.244  as=0.244  pd=2.26  ps=2.26
+XMASN  stop      fast      vss  vss  sky130_fd_pr__nfet_01v8  W=0.42  L=0.15  nf=1  ad=0.122  as=0.122  pd=1.42  ps=1.42
 XMBP   bypass_n  hold      vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.42  L=2     nf=1  ad=0.122  as=0.122  pd=1.42  ps=1.42   ; trips near 0.4 V
 XMBN   bypass_n  hold      vss  vss  sky130_fd_pr__nfet_01v8  W=2     L=0.15  nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58
 XMBIP  bypass    bypass_n  vdd  vdd  sky130_fd_pr__pfet_01v8  W=0.84  L=0.15  nf=1  ad=0.244  as=0.244  pd=2.26  ps=2.26
@@ -98,7 +101,7 @@ XMSU1  st   enb  vdd  vdd  sky130_fd_pr__pfet_01v8      W=0.42   L=10    nf=1   
 XMSU2  st   c    vss  vss  sky130_fd_pr__nfet_01v8      W=2      L=1     nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMSU3  g2   st   vss  vss  sky130_fd_pr__nfet_01v8      W=1      L=1     nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMSU4  st   enb  vss  vss  sky130_fd_pr__nfet_01v8      W=1      L=0.15  nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMSU5  vdd  st   c    vss  sky130_fd_pr__nfet_01v8      W=2      L=1     nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58   ; off once c passes V_T and st falls
+XMSU5  vdd  st   c    vss  sky130_fd_pr__nfet_01v8      W=6      L=1     nf=1   ad=1.74   as=1.74   pd=12.58  ps=12.58  ; off once c passes V_T and st falls
 
 * ---- wire loads --------------------------------------------------------------------------
 Cw_a     a     vss  3.5f   ; 20 um
