@@ -9,9 +9,9 @@
 * The output diode (XMPD, 128 units) sets vcmp_raw outside the loop, and vpc_raw sits I*R2 below it.
 * R2/R1 = 1/8 makes the drop V_CM/3 at every temperature and corner.
 *
-* vcmp and vpc reach the DAC through RC filters of about 2 kHz and 4 kHz. The capacitors are the DAC's
-* unit and cascode gates themselves (about 0.46 nF and 45 pF), which sit on VDD through source and well,
-* so a supply step moves vcmp with VDD and the units' V_SG holds.
+* vcmp and vpc reach the DAC through RC filters of about 2 kHz and 4 kHz. Most of the capacitance is the
+* DAC's unit and cascode gates themselves (about 0.46 nF and 45 pF), which sit on VDD through source and
+* well, as XCFC and XCFP do, so a supply step moves vcmp with VDD and the units' V_SG holds.
 *
 * Start-up runs from the bias's own state. Once I_R flows, XMTD discharges hold from VDD. Until hold
 * falls to about 1 V, a copy of the output branch (two more diodes and sinks) drives vcmp directly and
@@ -37,6 +37,7 @@ XMPD   vcmp_raw  vcmp_raw  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=921.6  L=10 
 
 * ---- filters and their bypass ------------------------------------------------------------
 XRFC   vcmp_raw  vcmp      vss  sky130_fd_pr__res_xhigh_po_0p35  l=27.4                                                   ; 200 kohm: 1.7 kHz on 0.46 nF of unit gates, 0.9 kHz on twice that
+XCFC   vcmp      vdd       sky130_fd_pr__cap_mim_m3_1  W=100  L=100  MF=1                                                  ; 20 pF to VDD: holds vcmp against the op-amp's input charge where no DAC is attached
 XRFP   vpc_raw   vpc       vss  sky130_fd_pr__res_xhigh_po_0p35  l=137                                                    ; 1 Mohm: about 3 kHz with XCFP and the cascode gates
 XCFP   vpc       vdd       sky130_fd_pr__cap_mim_m3_1  W=70  L=70  MF=1                                                    ; 10 pF to VDD
 XMBCP  vcmp_raw  bypass_n  vcmp  vdd  sky130_fd_pr__pfet_01v8_lvt  W=20  L=0.35  nf=1  ad=5.8   as=5.8   pd=40.58  ps=40.58  ; about 150 ohm: small against 1/g_m of the diode
