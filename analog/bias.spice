@@ -11,7 +11,9 @@
 *
 * vcmp and vpc reach the DAC through RC filters of about 2 kHz and 4 kHz. Most of the capacitance is the
 * DAC's unit and cascode gates themselves (about 0.46 nF and 45 pF), which sit on VDD through source and
-* well, as XCFC and XCFP do, so a supply step moves vcmp with VDD and the units' V_SG holds.
+* well, as XCFC and XCFP do, so a supply step moves vcmp with VDD and the units' V_SG holds. The filter
+* resistors are the 300 ohm/sq poly: the kit's xhigh_po body is a voltage-dependent expression that
+* ngspice gives no thermal noise, so .noise and the jitter bench would miss it.
 *
 * Start-up runs from the bias's own state. Once I_R flows, XMTD discharges hold from VDD. Until hold
 * falls to about 1 V, a copy of the output branch (two more diodes and sinks) drives vcmp directly and
@@ -36,9 +38,9 @@ XR2    vcmp_raw  vpc_raw   vss  sky130_fd_pr__res_generic_nd  w=1  l=16.25      
 XMPD   vcmp_raw  vcmp_raw  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=921.6  L=10    nf=128  ad=135.4  as=135.4  pd=971.1  ps=971.1  ; 128 DAC units: V_SG = V_CM
 
 * ---- filters and their bypass ------------------------------------------------------------
-XRFC   vcmp_raw  vcmp      vss  sky130_fd_pr__res_xhigh_po_0p35  l=27.4                                                   ; 200 kohm: 1.7 kHz on 0.46 nF of unit gates, 0.9 kHz on twice that
+XRFC   vcmp_raw  vcmp      vss  sky130_fd_pr__res_high_po_0p35  l=214.5                                                ; 200 kohm: 1.6 kHz on the 0.46 nF of unit gates and XCFC, 0.8 kHz on twice that
 XCFC   vcmp      vdd       sky130_fd_pr__cap_mim_m3_1  W=100  L=100  MF=1                                                  ; 20 pF to VDD: holds vcmp against the op-amp's input charge where no DAC is attached
-XRFP   vpc_raw   vpc       vss  sky130_fd_pr__res_xhigh_po_0p35  l=137                                                    ; 1 Mohm: about 3 kHz with XCFP and the cascode gates
+XRFP   vpc_raw   vpc       vss  sky130_fd_pr__res_high_po_0p35  l=1073                                                 ; 1 Mohm: about 3 kHz with XCFP and the cascode gates
 XCFP   vpc       vdd       sky130_fd_pr__cap_mim_m3_1  W=70  L=70  MF=1                                                    ; 10 pF to VDD
 XMBCP  vcmp_raw  bypass_n  vcmp  vdd  sky130_fd_pr__pfet_01v8_lvt  W=20  L=0.35  nf=1  ad=5.8   as=5.8   pd=40.58  ps=40.58  ; about 150 ohm: small against 1/g_m of the diode
 XMBCN  vcmp_raw  bypass    vcmp  vss  sky130_fd_pr__nfet_01v8_lvt  W=10  L=0.15  nf=1  ad=2.9   as=2.9   pd=20.58  ps=20.58  ; cancels part of the pfet's charge at release
