@@ -76,7 +76,7 @@ XMCG   copy_mid  fast      vcmp_raw  vdd  sky130_fd_pr__pfet_01v8_lvt  W=4   L=0
 * flows. The copy is cut 3 to 5.3 us and the bypass opens 4.4 to 7 us after en (tt, ss, ff).
 * fast falls first (copy cut at vcmp, sink gates off c), stop rises one gate later (sink gates down).
 XMTR   hold      en        vdd  vdd  sky130_fd_pr__pfet_01v8  W=1     L=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMTD   hold      c         vss  vss  sky130_fd_pr__nfet_01v8  W=2     L=10    nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58   ; about I_R/50
+XMTD   hold      c         vss  vss  sky130_fd_pr__nfet_01v8  W=1.5   L=10    nf=1  ad=0.435  as=0.435  pd=3.58  ps=3.58   ; about I_R/70: the copy must outlast the doubled DAC's start at ss
 XCT    hold      vdd       sky130_fd_pr__cap_mim_m3_1  W=30  L=30  MF=1                                                  ; 1.9 pF
 XMAP   fast_n    hold      vdd  vdd  sky130_fd_pr__pfet_01v8  W=2     L=0.15  nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58   ; trips near 1 V
 XMAN   fast_n    hold      vss  vss  sky130_fd_pr__nfet_01v8  W=0.42  L=1     nf=1  ad=0.122  as=0.122  pd=1.42  ps=1.42
