@@ -18,7 +18,7 @@
 * Start-up runs from the bias's own state. Once I_R flows, XMTD discharges hold from VDD. Until hold
 * falls to about 1 V, a copy of the output branch (two more diodes and sinks) drives vcmp directly and
 * triples the slew current and g_m. The copy is then cut off at vcmp and its sinks stop, while the
-* output diode still drives vcmp through the bypass. Near 0.4 V, 1.5 to 2 us later, the bypass opens.
+* output diode still drives vcmp through the bypass. Near 0.4 V, 2.3 to 4 us later, the bypass opens.
 * Copy and bypass are off in the DC solution.
 
 * ---- core: V_CM across XR1, I_R/6 into XMP1 ---------------------------------------
@@ -73,7 +73,7 @@ XMCG   copy_mid  fast      vcmp_raw  vdd  sky130_fd_pr__pfet_01v8_lvt  W=4   L=0
 
 * ---- timer ------------------------------------------------------------------------------------
 * hold starts at VDD (en low, or coupled up by XCT as VDD ramps) and falls at about 0.25 V/us once I_R
-* flows. The copy is cut 3 to 5.3 us and the bypass opens 4.4 to 7 us after en (tt, ss, ff).
+* flows. The copy is cut about 5 us (tt) to 7 us (ss) after en and the bypass opens 2.3 to 4 us later.
 * fast falls first (copy cut at vcmp, sink gates off c), stop rises one gate later (sink gates down).
 XMTR   hold      en        vdd  vdd  sky130_fd_pr__pfet_01v8  W=1     L=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMTD   hold      c         vss  vss  sky130_fd_pr__nfet_01v8  W=1.5   L=10    nf=1  ad=0.435  as=0.435  pd=3.58  ps=3.58   ; about I_R/70: the copy must outlast the doubled DAC's start at ss

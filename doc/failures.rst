@@ -68,8 +68,32 @@ F333. The copy's sinks slowed the core's start
    *Symptom*: a third copy made the doubled DAC's start slower at ss (5.46 against 5.25 us, scratch DAC
    start with twice the unit gates). *Cause*: every copy adds 77 pF of sink gate on c, which the core
    charges only through R1. *Fix*: two copies, and XMSU5 charges c directly while st is high; the doubled
-   DAC starts in 4.49 us at ss (scratch, twice the unit gates), main's DAC in the times of the ``dac``
-   bench.
+   DAC starts in 4.68 us at ss (scratch, twice the unit gates, commit 944c37f), main's DAC in the times
+   of the ``dac`` bench.
+
+F334. The filter resistor's thermal noise was missing from .noise
+   *Symptom*: vcmp read 0.40 nV/sqrt(Hz) at 100 kHz at tt with a 200 kohm filter (bias bench, commit
+   3f75d2f), under the resistor's own thermal noise on that capacitance. *Cause*: the body of the kit's
+   xhigh_po resistor is a voltage-dependent expression, which ngspice treats as a source without
+   noise; only its two heads were counted, in the bias bench and in the jitter bench's bias group alike.
+   *Fix*: the filter resistors are the 300 ohm/sq poly (res_high_po), a plain resistor: vcmp reads
+   1.17 nV/sqrt(Hz) at 100 kHz and 0.119 at 1 MHz at tt (bias bench, commit 28a86c8).
+
+F335. Cutting the copy and stopping its sinks at once disturbed c
+   *Symptom*: vcmp dipped 0.37 mV at the copy's cut and the DAC's start read 4.54 us at tt and 6.67 us at
+   ss with twice the unit gates (scratch DAC start, sinks stopped by the copy's own signal). With the
+   sinks stopped at the bypass instead, a c glitch of 0.45 mV landed while the bypass opened and part of
+   it stayed in the filtered vcmp. *Cause*: the pull-down of the sinks' gates turned on one gate before
+   their switch to c turned off, so c was pulled toward ground for a moment. *Fix*: the switch to c
+   opens on fast and the pull-down closes on stop, one gate later (``dac`` bench, ``settle_us`` 2.59 us
+   at tt, commit 28a86c8).
+
+F336. The doubled DAC's start at ss outlasted the copy
+   *Symptom*: 5.03 us at ss with twice the unit gates (scratch DAC start, commit 28a86c8): the copy was
+   cut at 5.2 us, before the DAC had settled, and the output diode alone finished the approach.
+   *Cause*: the timer runs on I_R, which is lowest at ss, 105 C, where the DAC is also slowest. *Fix*:
+   XMTD of W=1.5 (was 2), so the copy is cut about 7 us after en at ss: 4.68 us (same scratch run on
+   commit 944c37f).
 
 DAC
 ---
