@@ -6,6 +6,8 @@ Plurell bias bench
 * I_BIAS is read on a copy of the output diode (128 units) behind its own cascode on vpc, drain at 0.8 V,
 * the DAC's vn level. vcmp and vpc carry a stand-in for the DAC: 8 cascoded groups of 120 units.
 * isv_supply_sens is |(d(I/V_CM)/(I/V_CM))/(dVDD/VDD)| over 1.71 to 1.89 V, and ioff_na is read at 105 C.
+* startup_01pct_us is the last time I_BIAS lies outside 0.1 % of its value at 20 us, and
+* bias_wait_margin_us its distance to the logic's BIAS_WAIT of 5.12 us.
 * The noise densities of vcmp and vpc (nV/sqrt(Hz)) are read against VDD on the settled bias, through its
 * filters and on the stand-in's gates.
 
@@ -104,6 +106,17 @@ while k < np
   end
   let k = k + 1
 end
+let k = np - 1
+let tsettle = 0
+while k > 0
+  if abs(ip[k] - ifin) > 0.001*ifin
+    let tsettle = time[k]
+    break
+  end
+  let k = k - 1
+end
+let startup_01pct_us = tsettle*1e6
+let bias_wait_margin_us = 5.12 - startup_01pct_us
 let ibias_ua = $ib0 * 1e6
 let vcm_v = $vc0
 let isv_supply_sens = abs(( $rhi - $rlo ) / ( $ib0 / $vc0 ) / (0.18/1.8))
@@ -113,6 +126,8 @@ print vcm_v
 print isv_supply_sens
 print startup_ok
 print startup_us
+print startup_01pct_us
+print bias_wait_margin_us
 set rmax = 0
 set rmin = 1
 foreach t -40 -15 10 35 60 85 105
