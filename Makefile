@@ -8,6 +8,7 @@
 #   make sweeps                the longer sweeps outside CI (recorded in doc/sweeps.rst)
 #   make crossings             each block's shortest bench at the corners' crossings (doc/crossings.rst)
 #   make gear-study            both gears' gains in the DCO's own noise, model (doc/jitter.rst)
+#   make gear-hold-study       laws for a self-holding tracking gear, model (doc/jitter.rst)
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -16,7 +17,7 @@ BENCH ?= dco
 CORNER ?= tt
 APT_PACKAGES := make rsync
 
-.PHONY: setup test pytest signoff loop bench lock clean loop-swaps phase-noise-plot crossings gear-study
+.PHONY: setup test pytest signoff loop bench lock clean loop-swaps phase-noise-plot crossings gear-study gear-hold-study
 
 setup:
 	apt-get update -qq
@@ -87,3 +88,7 @@ crossings:
 gear-study:
 	@mkdir -p build
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/gear_study.py | tee build/gear_study.txt
+
+gear-hold-study:
+	@mkdir -p build
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/gear_hold_study.py | tee build/gear_hold_study.txt

@@ -285,7 +285,7 @@ def _series(x, n: int, name: str) -> np.ndarray:
 
 def simulate(params: Params, n_cycles: int, *, gear="trk", band: int | None = None,
              I0: int | None = None, e0_ps: float | None = None, ref_phase_ps=None,
-             dco_drift=None, seed: int | None = None) -> SimResult:
+             dco_drift=None, seed: int | None = None, kp_trk=None) -> SimResult:
     """Run the loop for n_cycles reference cycles from a warm start.
 
     gear         'acq', 'trk', 'slew', 'auto' (the slew gear for slew_cycles, then acquisition
@@ -295,7 +295,11 @@ def simulate(params: Params, n_cycles: int, *, gear="trk", band: int | None = No
     e0_ps        starting phase error t_div - t_ref (default: the detector offset)
     ref_phase_ps reference phase phi_k (ps, positive = reference late): array or function of k
     dco_drift    relative DCO frequency offset in cycle k (array or function of k): a ramp of
-                 430 Hz a cycle at 1 GHz is 4.3e-7 * k
+                 430 Hz a cycle at 1 GHz is 4.3e-7 * k; an array is read one cycle at a time,
+                 so a caller may still write cycles after k while cycle k runs
+    kp_trk       None, or a function kp_trk(k, pd) called in every tracking-gear cycle that
+                 returns the KP register for that cycle (a gear whose step is set by a study's
+                 own law; the logic has none)
     """
     P = params
     T = P.T
@@ -352,6 +356,8 @@ def simulate(params: Params, n_cycles: int, *, gear="trk", band: int | None = No
         if gears is not None:
             g = gears[k]
         KP, KI = regs[g]
+        if kp_trk is not None and g == 1:
+            KP = kp_trk(k, pd)
         g_used = g
         I_before = state.I
         kp, ki = scaled_gains(KP, KI, P0_reg, b, I_before)
