@@ -50,6 +50,8 @@ AIM_MHZ        = (1.25, 1.4)
 # ---- R38 cases ----------------------------------------------------------------------------------
 TONES_HZ       = (0.7e6, 1.35e6, 2e6, 3e6, 5e6)
 TONE_PS        = 10.0
+SMALL_TONE_PS  = 4.0                   # the sweep again with this tone, at a few noises
+SMALL_TONE     = ((2.8, 0.1e6), (6.0, 0.1e6), (2.8, 1.6e6), (6.0, 1.6e6))
 REF_JITTER_PS  = 2.0
 REF_BAND_HZ    = (10e3, 1e6)
 WORKERS        = 2
@@ -202,10 +204,10 @@ def adapt(law: str, setting: dict, sigma_ps: float, corner_hz: float, *, ref_pha
             "trace": (k[::16], kp[::16])}
 
 
-def bandwidth(kp: int, sigma_ps: float, corner_hz: float) -> float:
+def bandwidth(kp: int, sigma_ps: float, corner_hz: float, amp_ps: float = TONE_PS) -> float:
     """-3 dB (MHz) of the held gear at KP_TRK = kp, the dither off; nan when it slips."""
-    bw = model.transfer_bandwidth(params(int(round(kp))), "trk", **noise(sigma_ps, corner_hz),
-                                  seed=[SEED, 3])
+    bw = model.transfer_bandwidth(params(int(round(kp))), "trk", amp_ps,
+                                  **noise(sigma_ps, corner_hz), seed=[SEED, 3])
     return bw.mhz
 
 
@@ -254,7 +256,7 @@ def run_all(jobs: list) -> tuple[dict, float]:
 # (law, (target counts a block, shift), cycles): kp's spread is read over the second half of
 # each run; every target was read at CALIBRATION
 SETTINGS       = (("dither", (("target", 59), ("shift", 16)), 1_200_000),
-                  ("sign", (("target", 45), ("shift", 11)), 300_000),
+                  ("sign", (("target", 41), ("shift", 11)), 300_000),
                   ("lag", (("target", 169), ("shift", 12)), 300_000))
 CYCLES         = dict((law, n) for law, _, n in SETTINGS)
 RAMP_CASES     = (("tt", 2.8, 0.1e6), ("tt", 2.8, 0.4e6), ("tt", 3.2, 0.1e6), ("tt", 4.0, 0.4e6),
@@ -285,6 +287,9 @@ def second_jobs(res: dict) -> list:
             kps = (lo, hi) if law == SETTINGS[0][0] else (mid,)
             jobs += [("bw", (int(round(kp)), s, fc)) for kp in kps]
     law, setting, _ = SETTINGS[0]
+    for s, fc in SMALL_TONE:
+        mid = res[("adapt", (law, setting, s, fc, None))]["kp"][1]
+        jobs += [("bw", (int(round(mid)), s, fc, amp)) for amp in (TONE_PS, SMALL_TONE_PS)]
     for corner, s, fc in RAMP_CASES:
         lo = res[("adapt", (law, setting, s, fc, None))]["kp"][0]
         jobs.append(("ramp", (int(round(lo)), corner, s, fc)))
@@ -349,6 +354,17 @@ def report(res: dict) -> str:
     out.append(f"# {LAWS[law].name} at sigma_w {CALIBRATION[0]} ps, {CALIBRATION[1] / 1e6:.1f} MHz "
                "corner: kp (5, 50, 95 %) and phase error rms (ps) under reference modulation\n"
                + rst_table(["reference", "kp 5%", "kp 50%", "kp 95%", "rms (ps)"], rows))
+
+    # the tone's own size
+    rows = []
+    for s, fc in SMALL_TONE:
+        mid = int(round(res[("adapt", (law, setting, s, fc, None))]["kp"][1]))
+        rows.append([f"{s:.1f}", f"{fc / 1e6:.1f}", str(mid),
+                     *(fmt(res[("bw", (mid, s, fc, amp))]) for amp in (TONE_PS, SMALL_TONE_PS))])
+    out.append(f"# {LAWS[law].name}: bandwidth (MHz) held at the median kp, swept with a "
+               f"{TONE_PS:.0f} ps and a {SMALL_TONE_PS:.0f} ps tone\n" + rst_table(
+                   ["sigma_w (ps)", "corner (MHz)", "KP_TRK", f"{TONE_PS:.0f} ps",
+                    f"{SMALL_TONE_PS:.0f} ps"], rows))
 
     # noise-free
     rows = []
