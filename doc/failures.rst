@@ -1683,6 +1683,47 @@ F362. A wider acquisition gear widens the drift hop's excursion
    again with it. Scratch runs of warm_hop (tests/test_sequencer.py) with the constants set in
    the model at commit 6114ee1.
 
+F370. A gear that counts sign changes follows the flicker corner, not the bandwidth
+   *Symptom*: with its target read at sigma_w 2.8 ps and a 100 kHz corner (41 changes in 256
+   decisions, kp 319, 1.39 MHz), the law settles at kp 256 to 1388 over sigma_w 2 to 6 ps and
+   flicker corners 0.1 to 1.6 MHz, and the held bandwidth runs from 1.28 to 3.77 MHz (2.20 MHz
+   at 2.8 ps with a 1.6 MHz corner). *Cause*: flicker FM lengthens the runs of equal decisions
+   at a given loop gain, so the law reads a narrow loop and raises kp. *Fix*: none for this
+   law. The fixed KP_TRK 320 stands. Model, ``make gear-hold-study`` on commit c3818f4 (the
+   jitter estimate, section 9, Table 13).
+
+F371. The decisions' correlation at lag 1 less that at lag 12 is not monotone in kp
+   *Symptom*: the law settles near its target only at 2.8 and 3.2 ps with a 100 kHz corner (kp
+   264 and 303, 1.08 and 1.11 MHz). At the other 16 noises it runs to kp 906 to 3426 (5.7 to 10
+   MHz), and it leaves its lower bound with no DCO noise (kp 325). *Cause*: the estimator falls
+   with kp at 2.8 ps and a 100 kHz corner (0.668 at kp 300, 0.655 at 400) but rises at 4.0 ps
+   with a 400 kHz corner (0.538, 0.601), so no target and sign of step are stable over the
+   grid, and the lag-12 term does not carry the flicker's part alone. *Fix*: none. Model, ``make gear-hold-study`` on commit c3818f4 (the
+   jitter estimate, section 9, Table 13), and scratch runs of the estimator with kp held.
+
+F372. A gear that holds its loop gain by a dither does not hold the 10 ps tone's bandwidth
+   *Symptom*: the dither correlation settles with a spread within 4% at 17 of 18 noises, but
+   its held bandwidth runs from 0.85 to 1.58 MHz and lies within 1.25 to 1.4 MHz at three
+   noises only. Every 1.6 MHz corner reads 1.03 to 1.14 MHz, and 4 and 6 ps with a 100 kHz corner
+   read 1.44 to 1.58 MHz. *Cause*: the law holds the small-signal loop gain. The bandwidth row's
+   10 ps tone adds to the error at the detector and lowers its gain, most at the quietest DCO.
+   With a 4 ps tone the two white-FM noises agree (1.70 and 1.63 MHz). Flicker FM moves the
+   phase error slowly about zero, so the detector's gain varies along the run and the loop's
+   mean response falls below that of its mean gain (1.38 MHz at 2.8 ps, 1.6 MHz corner, with the
+   4 ps tone). *Fix*: none found. The law could be accepted only if the bandwidth row were read
+   with a tone small beside the error at the detector and the flicker's loss were corrected, and
+   neither is proposed here. The fixed KP_TRK 320 stands. Model, ``make gear-hold-study`` on
+   commit c3818f4 (the jitter estimate, section 9, Tables 12 and 15).
+
+F373. The dither correlation follows a reference tone
+   *Symptom*: at sigma_w 2.8 ps with a 100 kHz corner the law settles at kp 309 with no
+   modulation and at 350, 417, 493, 624 and 711 with a 10 ps peak tone at 0.7, 1.35, 2, 3 and 5
+   MHz. *Cause*: the tone widens the error at the detector, and the law restores the loop gain
+   that this takes away. *Fix*: the hold bit freezes kp (309 under the 5 MHz tone once held),
+   so a bench adapts in the DCO's own noise, holds, then sweeps. 2 ps rms of reference jitter
+   from 10 kHz to 1 MHz moves kp by less than 1%. Model, ``make gear-hold-study`` on commit
+   c3818f4 (the jitter estimate, section 9, Table 14).
+
 Transistor loop bench: calibration hop and static phase error
 -------------------------------------------------------------
 

@@ -587,3 +587,233 @@ acquisition gear falls under 4 MHz at 2.8 ps with a 1.6 MHz corner (3.86 MHz) an
 2.8 ps with a 100 kHz corner it reads 86.7, 102.7 and 93.2 ps at tt, ss and ff, so the model test
 of the ramp stays a listed miss. With seeds 2 and 3 it holds at every corner
 (60.3 to 78.7 ps). The tracking gear's jitter falls from 11.2 ps at the former KP_TRK 180 to 7.2 ps.
+
+9. Self-holding tracking gear
+-----------------------------
+
+No fixed KP_TRK holds the tracking bandwidth over the quiet DCO's noise (section 8), so a
+background loop on the tracking gear's own decisions was tried that sets KP_TRK while the loop
+tracks, after Mercandelli et al., "A Background Calibration Technique to Control the Bandwidth of
+Digital PLLs" (IEEE JSSC, 2018). Three laws were run in the loop model. Each sums an estimator
+over blocks of 256 decisions and then moves kp by kp (target - sum) / 2^s, so a step is the same
+fraction of kp at every noise. kp starts at its lower bound of 256 and is limited to 4095, the
+first 512 blocks take a step four times larger, and a block that holds a run of 256 equal
+decisions moves nothing. The laws live in ``benches/gear_hold_study.py`` (``make
+gear-hold-study``), which sets the KP register of ``simulate`` in every tracking cycle through its
+``kp_trk`` argument. The twin, the RTL and the model's defaults carry no law.
+
+A law adapts at p = 6,600, N = 16, detector noise 0.3 ps, with the DCO's white and flicker FM of
+section 8 (noise seed (7, 16)) and no reference modulation. Its kp is read over the second half of
+the run (5th, 50th and 95th percentiles), and the spread is the larger distance of the 5th or
+95th from the median. The bandwidth is then swept by ``transfer_bandwidth`` (10 ps peak) with kp
+held as a fixed KP_TRK and the dither off, at the 5th and at the 95th percentile. The convergence
+time is the first block end at which kp comes within 4% of its settled median. A law is accepted
+when its bandwidth at both percentiles lies within 1.25 to 1.4 MHz and its spread within 4% at
+every noise of the grid (sigma_w 2 to 6 ps, flicker corner 0.1 to 1.6 MHz). Every figure in this
+section is from the model, from one run of ``make gear-hold-study`` on commit c3818f4
+(1145 CPU-s, two processes).
+
+9.1 Laws
+~~~~~~~~
+
+Table 11 gives the three laws. The decisions enter as s_k = +1 (divided clock early) or -1. Each
+target was read at sigma_w 2.8 ps with a 100 kHz corner, where kp 300 to 310 gives about
+1.32 MHz.
+
+.. table:: Table 11. Laws tried
+
+   ==================  ============================================  ============  ==  =========
+   law                 estimator each decision                       target        s   cycles
+   ==================  ============================================  ============  ==  =========
+   sign changes        1 when s_k differs from s_(k-1)               41 (0.160)    11  300,000
+   lag difference      s_k s_(k-1) - s_k s_(k-12)                    169 (0.660)   12  300,000
+   dither correlation  s_k (d_(k-2) + d_(k-3) + d_(k-4) + d_(k-5))   59 (0.230)    16  1,200,000
+   ==================  ============================================  ============  ==  =========
+
+The lag difference takes the correlation at lag 12 as the flicker's part and removes it from that
+at lag 1. The dither correlation adds d_k (KP >> 1) to the code in every cycle, d_k = +-1 from a
+23-bit LFSR (x^23 + x^18 + 1). The code acts 1.5 cycles after its decision, so a dither bit moves
+the phase error from two cycles on, and its correlation with the decisions peaks three cycles on.
+That correlation is the detector's gain times the dither step, and with the dither a fixed
+fraction of kp it is set by the loop gain alone, whatever the noise's spectrum. The dither adds a
+phase step of half kp (0.6 ps at kp 320) a cycle, small beside sigma_w.
+
+9.2 Settled kp and bandwidth over the noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Table 12 gives the dither correlation over the grid: kp's percentiles, its spread (%), the
+convergence time (thousands of cycles) and the bandwidth (MHz) held at kp's 5th and 95th
+percentiles.
+
+.. table:: Table 12. Dither correlation over the noise, held at kp 5% and 95% (model)
+
+   ============  ============  =====  ======  ======  ======  =========  ========  =========  ======
+   sigma_w (ps)  corner (MHz)  kp 5%  kp 50%  kp 95%  spread  converged  bw at 5%  bw at 95%  in aim
+   ============  ============  =====  ======  ======  ======  =========  ========  =========  ======
+   2.0           0.1           256    256     257     0.4     0           1.33      1.33      yes
+   2.0           0.4           256    256     259     1.2     0           1.17      1.23      no
+   2.0           1.6           311    318     321     2.2     64          1.03      1.07      no
+   2.4           0.1           265    268     272     1.5     3           1.22      1.28      no
+   2.4           0.4           289    292     295     1.0     55          1.20      1.20      no
+   2.4           1.6           373    378     388     2.6     79          1.04      1.11      no
+   2.8           0.1           306    309     313     1.3     65          1.28      1.34      yes
+   2.8           0.4           335    338     342     1.2     66          1.21      1.27      no
+   2.8           1.6           435    442     456     3.2     91          1.04      1.10      no
+   3.2           0.1           346    350     355     1.4     87          1.33      1.38      yes
+   3.2           0.4           377    383     389     1.6     79          1.20      1.31      no
+   3.2           1.6           501    512     522     2.1     119         1.06      1.12      no
+   4.0           0.1           432    436     443     1.6     119         1.44      1.49      no
+   4.0           0.4           476    482     489     1.5     112         1.27      1.41      no
+   4.0           1.6           627    645     662     2.8     323         1.06      1.14      no
+   6.0           0.1           636    647     656     1.7     490         1.53      1.58      no
+   6.0           0.4           706    721     734     2.1     440         1.38      1.44      no
+   6.0           1.6           947    990     1014    4.3     556         0.85      1.13      no
+   ============  ============  =====  ======  ======  ======  =========  ========  =========  ======
+
+The dither correlation holds the loop gain that it measures. Its kp rises from 256 to 990 over
+the grid, and its spread stays within 4% at every noise but sigma_w 6 ps with a 1.6 MHz corner
+(4.3%). It converges within 91,000 cycles (1.5 ms) at 2.8 ps and takes up to 556,000 cycles
+(8.9 ms) where kp must climb from 256 to about 1000. Its bandwidth still moves from 0.85 to
+1.58 MHz, and it lies within the aim at three of the 18 noises only. Every 1.6 MHz corner gives
+1.03 to 1.14 MHz, and white FM of 4 and 6 ps with a 100 kHz corner gives 1.44 to 1.58 MHz.
+
+Table 13 gives the other two laws, each at its median kp. The sign changes run from 1.28 to
+3.77 MHz. Flicker FM lengthens the runs of equal decisions, so this law reads a quiet loop and
+raises kp, as found before (F370). The lag difference does not rise steadily with kp at a given
+noise, so it runs to the wrong side of its target at 16 of the 18 noises and sets 5.7 to 10 MHz
+(F371).
+
+.. table:: Table 13. Sign changes and lag difference over the noise, held at the median kp (model)
+
+   ============  ============  =======  ======  =====  ======  ======  =====
+   sigma_w (ps)  corner (MHz)  sign kp  spread  bw     lag kp  spread  bw
+   ============  ============  =======  ======  =====  ======  ======  =====
+   2.0           0.1           256      0.8      1.33  906     4.4      5.66
+   2.0           0.4           277      3.6      1.29  951     2.8      5.81
+   2.0           1.6           421      2.4      1.72  1128    4.1      6.76
+   2.4           0.1           278      2.2      1.28  1059    55.6     6.46
+   2.4           0.4           329      2.4      1.45  1150    4.5      6.85
+   2.4           1.6           517      2.7      2.03  1368    5.6      7.63
+   2.8           0.1           319      1.9      1.39  264     7.2      1.08
+   2.8           0.4           391      3.6      1.56  1327    3.7      7.63
+   2.8           1.6           608      2.6      2.20  1594    3.0      8.48
+   3.2           0.1           364      2.7      1.44  303     7.6      1.11
+   3.2           0.4           443      2.5      1.61  1518    5.1      8.32
+   3.2           1.6           709      3.1      2.45  1814    5.2      9.08
+   4.0           0.1           457      2.4      1.58  1774    6.3      9.16
+   4.0           0.4           567      4.1      1.78  1898    3.4      9.31
+   4.0           1.6           896      2.2      2.94  2298    3.5      9.79
+   6.0           0.1           682      3.2      1.65  2672    3.9      9.94
+   6.0           0.4           862      3.2      2.02  2831    6.0     10.00
+   6.0           1.6           1388     3.7      3.77  3426    3.6     10.03
+   ============  ============  =======  ======  =====  ======  ======  =====
+
+Table 15 sweeps the dither correlation's held loop again with a 4 ps tone. With white FM the two
+noises then agree within 4% (1.70 and 1.63 MHz), so the law holds the loop's small-signal
+bandwidth there. The 10 ps tone of the bandwidth row adds to the error at the detector and lowers
+the detector's gain during the sweep, and that share is largest where the DCO is quietest. The
+1.6 MHz corners stay low with either tone, because the slow flicker wander moves the phase error
+about zero, so the detector's gain changes along the run and the loop's mean response falls below
+that of its mean gain (F372).
+
+.. table:: Table 15. Dither correlation's held bandwidth with a 10 ps and a 4 ps tone (model)
+
+   ============  ============  ======  =====  =====
+   sigma_w (ps)  corner (MHz)  KP_TRK  10 ps  4 ps
+   ============  ============  ======  =====  =====
+   2.8           0.1           309      1.34   1.70
+   6.0           0.1           647      1.54   1.63
+   2.8           1.6           442      1.07   1.38
+   6.0           1.6           990      1.10   0.86
+   ============  ============  ======  =====  =====
+
+9.3 Reference modulation and the hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Table 14 runs the dither correlation at sigma_w 2.8 ps and a 100 kHz corner with a 10 ps peak tone
+from the start, with 2 ps rms of reference phase noise spread evenly from 10 kHz to 1 MHz, and with
+the hold bit set halfway through the run and a 5 MHz tone from then on. The rms is that of the
+phase error over the second half.
+
+.. table:: Table 14. Dither correlation under reference modulation at sigma_w 2.8 ps, 100 kHz corner (model)
+
+   =====================  =====  ======  ======  ========
+   reference              kp 5%  kp 50%  kp 95%  rms (ps)
+   =====================  =====  ======  ======  ========
+   none                   306    309     313     7.6
+   tone 0.70 MHz          346    350     355     9.2
+   tone 1.35 MHz          412    417     424     10.2
+   tone 2.00 MHz          487    493     499     10.7
+   tone 3.00 MHz          609    624     635     11.7
+   tone 5.00 MHz          667    711     723     12.8
+   2 ps rms in band       307    310     316     7.7
+   hold, then tone 5 MHz  309    309     309     12.6
+   =====================  =====  ======  ======  ========
+
+In-band reference jitter moves kp by less than 1% (310 against 309). A tone moves it from 350 at
+0.7 MHz to 711 at 5 MHz, because the tone widens the error at the detector and the law restores
+the loop gain that the tone takes away (F373). The hold bit keeps kp at 309 under the 5 MHz tone,
+so a bench that adapts in the DCO's own noise, holds and then sweeps reads the bandwidth of the kp
+it adapted.
+
+9.4 No DCO noise and the test ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Table 16 runs each law with no DCO noise. The dither correlation and the sign changes stay at
+their lower bound, so noise-free figures are those of KP_TRK at that bound. The lag difference
+leaves it (325).
+
+.. table:: Table 16. kp with no DCO noise, detector noise 0.3 ps (model)
+
+   ==================  =====  ======  ======
+   law                 kp 5%  kp 50%  kp 95%
+   ==================  =====  ======  ======
+   dither correlation  256    256     256
+   sign changes        256    256     256
+   lag difference      316    325     333
+   ==================  =====  ======  ======
+
+Table 17 runs the model test's ramp (section 8.3) with KP_TRK at the dither correlation's kp 5%
+at each noise.
+
+.. table:: Table 17. Test ramp at N = 16, noise seed 1, at the dither correlation's kp 5% (model)
+
+   ======  ============  ============  ======  ============
+   corner  sigma_w (ps)  corner (MHz)  KP_TRK  ramp
+   ======  ============  ============  ======  ============
+   tt      2.8           0.1           306     93.7 (0, 1)
+   tt      2.8           0.4           335     115.0 (0, 1)
+   tt      3.2           0.1           346     108.2 (0, 1)
+   tt      4.0           0.4           476     156.2 (0, 1)
+   ss      2.8           0.1           306     104.2 (0, 1)
+   ff      2.8           0.1           306     95.4 (0, 1)
+   ======  ============  ============  ======  ============
+
+Against KP_TRK 320 (Table 8), the ramp is worse at 2.8 ps with a 100 kHz corner (93.7 against
+86.7 ps at tt, 104.2 against 102.7 ps at ss), where the law sets a lower kp, and better where the
+noise is higher (156.2 against 227.6 ps at 4.0 ps with a 400 kHz corner). It still misses 100 ps
+at ss and at every noisier case.
+
+9.5 Verdict
+~~~~~~~~~~~
+
+No law is accepted, so the fixed KP_TRK 320 of section 8.4 stands. Table 18 sums up the three
+laws against the acceptance rule of this section, the first two at their median kp.
+
+.. table:: Table 18. Laws against the conditions (model)
+
+   ==================  ===============  ==============  ======================  ===========  ========
+   law                 bandwidth (MHz)  in aim          spread                  noise-free   accepted
+   ==================  ===============  ==============  ======================  ===========  ========
+   sign changes        1.28-3.77        4 of 18         within 4% at 17 of 18   at floor     no
+   lag difference      1.08-10.03       none            within 4% at 7 of 18    325          no
+   dither correlation  0.85-1.58        3 of 18         within 4% at 17 of 18   at floor     no
+   ==================  ===============  ==============  ======================  ===========  ========
+
+The dither correlation is the only law that follows the loop gain and not the noise's spectrum,
+and it meets the spread, the hold and the in-band jitter check. It misses the aim because the
+bandwidth row is measured with a 10 ps tone while the law holds the small-signal loop gain, and
+because flicker FM lowers the response at a given mean gain. Its lower bound also needs care. At
+sigma_w 2.0 ps with a 100 kHz corner the aim is met only at kp 256, below today's reset value
+of 320 (1.69 MHz there in Table 6), so a floor at the reset value would need the reset value
+lowered, and the noise-free figures would move with it.
