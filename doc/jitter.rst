@@ -607,7 +607,8 @@ section 8 (noise seed (7, 16)) and no reference modulation. Its kp is read over 
 the run (5th, 50th and 95th percentiles), and the spread is the larger distance of the 5th or
 95th from the median. The bandwidth is then swept by ``transfer_bandwidth`` (10 ps peak) with kp
 held as a fixed KP_TRK and the dither off, at the 5th and at the 95th percentile. The convergence
-time is the first block end at which kp comes within 4% of its settled median. A law is accepted
+time is the first block end at which kp comes within 4% of its settled median (0 for a law that
+settles at its lower bound). A law is accepted
 when its bandwidth at both percentiles lies within 1.25 to 1.4 MHz and its spread within 4% at
 every noise of the grid (sigma_w 2 to 6 ps, flicker corner 0.1 to 1.6 MHz). Every figure in this
 section is from the model, from one run of ``make gear-hold-study`` on commit c3818f4
@@ -631,8 +632,9 @@ target was read at sigma_w 2.8 ps with a 100 kHz corner, where kp 300 to 310 giv
    ==================  ============================================  ============  ==  =========
 
 The lag difference takes the correlation at lag 12 as the flicker's part and removes it from that
-at lag 1. The dither correlation adds d_k (KP >> 1) to the code in every cycle, d_k = +-1 from a
-23-bit LFSR (x^23 + x^18 + 1). The code acts 1.5 cycles after its decision, so a dither bit moves
+at lag 1. The dither correlation adds d_k times half the scaled kp to the code in every cycle,
+d_k = +-1 from a 23-bit LFSR (x^23 + x^18 + 1). The model applies it as the DCO frequency step
+that this code step makes, without the sigma-delta's rounding. The code acts 1.5 cycles after its decision, so a dither bit moves
 the phase error from two cycles on, and its correlation with the decisions peaks three cycles on.
 That correlation is the detector's gain times the dither step, and with the dither a fixed
 fraction of kp it is set by the loop gain alone, whatever the noise's spectrum. The dither adds a
