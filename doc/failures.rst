@@ -114,6 +114,25 @@ F17. Duty-cycle mismatch of the forwarded clock (corrector added, F60 to F66)
    not hold at ss: the last reached 0.29 to 0.37% at tt but 0.75% at ss and stopped toggling at 1.75 GHz.
    Open; listed in ``signoff/pending``.
 
+F300. The replica loop rang on the wide ring's control gates
+   *Symptom*: with the ring and replica eight times wider, ``replica_loop_pm`` read 34.2 degrees
+   (45.9 at band 0 code 0) and ``replica_loop_settle`` 139 ns at tt (``signoff sim
+   signoff/plurell.toml opamp --corner tt``, the op-amp of the main line). *Cause*: vr carries seven
+   loads of W=89.6 instead of 72.8 um of gates in all, so the op-amp's output pole (g_m of its second
+   stage over vr's capacitance) falls below twice the crossover. A capacitor on vr only moved that pole
+   down (21 degrees with 8.6 pF, scratch). *Fix*: the low-noise op-amp for the larger vr load, built on
+   its own branch, replaces the op-amp. Until it is merged the DCO, ring and buffer benches run on a
+   scratch copy of the op-amp with its second stage four times stronger and a Miller capacitor of
+   28 x 28 um: 73.1, 90.5 and 60.0 degrees at tt, ss and ff (opamp bench on that copy).
+
+F301. 1.0 GHz sat in the calibration hop's skip window
+   *Symptom*: on the wide ring with I_OFF0 = 236 U the DCO bench at tt put 1.0 GHz at band 7, code
+   531 at 1.8 V (the run's tuning table), inside the skip window of fine code 480 to 544, where run A of
+   the loop bench takes no calibration hop and ``loop_cal_hop`` misses. Form A on its own branch had
+   landed at band 6, code 518 in the same way. *Cause*: the lock code is the ladder's offset against
+   1.0 GHz, which nothing held. *Fix*: I_OFF0 = 232 U, four units fewer, moves the lock code up by
+   128 LSB to about 660 (DCO bench at tt).
+
 Dividers and forwarded-clock buffer
 -----------------------------------
 
