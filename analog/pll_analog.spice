@@ -47,15 +47,15 @@ XMdmp ck_dmo ck_dm vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49
 Cw_ck_dmo ck_dmo vss 0.95f $ dummy inverter output: about 3 um on met1/met2
 Cw_vcmp vcmp vss 18.50f $ bias to the DAC's unit gates, the band cells and the op-amp input: about 120 um on met1/met2
 Cw_vpc vpc vss 18.50f $ bias to the DAC's cascode gates: about 120 um on met1/met2
-Cw_vn vn vss 12.50f $ DAC diode to the three ring tails and the replica tail: about 80 um on met1/met2
-Cw_vr vr vss 9.50f $ op-amp output to the six ring control loads and the replica: about 60 um on met1/met2
+Cw_vn vn vss 18.50f $ DAC diode to the three ring tails and the replica tail: about 120 um on met1/met2
+Cw_vr vr vss 12.50f $ op-amp output to the six ring control loads and the replica: about 80 um on met1/met2
 Cw_rep rep vss 3.50f $ replica to the op-amp input: about 20 um on met1/met2
-Cw_p1 p1 vss 4.25f $ ring stage 1 output to the next stage and its d2s: about 25 um on met1/met2
-Cw_n1 n1 vss 4.25f $ ring stage 1 output to the next stage and its d2s: about 25 um on met1/met2
-Cw_p2 p2 vss 4.25f $ ring stage 2 output to the next stage and its d2s: about 25 um on met1/met2
-Cw_n2 n2 vss 4.25f $ ring stage 2 output to the next stage and its d2s: about 25 um on met1/met2
-Cw_p3 p3 vss 4.25f $ ring stage 3 output to the next stage and its d2s: about 25 um on met1/met2
-Cw_n3 n3 vss 4.25f $ ring stage 3 output to the next stage and its d2s: about 25 um on met1/met2
+Cw_p1 p1 vss 6.50f $ ring stage 1 output to the next stage and its d2s: about 40 um on met1/met2
+Cw_n1 n1 vss 6.50f $ ring stage 1 output to the next stage and its d2s: about 40 um on met1/met2
+Cw_p2 p2 vss 6.50f $ ring stage 2 output to the next stage and its d2s: about 40 um on met1/met2
+Cw_n2 n2 vss 6.50f $ ring stage 2 output to the next stage and its d2s: about 40 um on met1/met2
+Cw_p3 p3 vss 6.50f $ ring stage 3 output to the next stage and its d2s: about 40 um on met1/met2
+Cw_n3 n3 vss 6.50f $ ring stage 3 output to the next stage and its d2s: about 40 um on met1/met2
 Cw_ck_fc ck_fc vss 2.75f $ d2s to fcbuf: about 15 um on met1/met2
 Cw_ck_dm ck_dm vss 2.00f $ dummy d2s output: about 10 um on met1/met2
 Cw_fc_gp fc_gp vss 1.25f $ corrector trim to the d2s: about 5 um on met1/met2

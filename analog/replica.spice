@@ -1,25 +1,26 @@
 * ==============================================================================
-* replica.spice                        half stage of the ring for the op-amp
+* replica.spice                        one ring side for the op-amp
 * ==============================================================================
 .subckt replica vdd vss vr vn rep
 
-* One ring side at full switched current: half-width loads on a tail of K/2 = 3 TU, so rep sits at a
-* ring stage's low level. The tail is the ring's self-cascode TU, so the replica's tail current moves
-* with VDD exactly as the ring's does.
+* A whole ring side at the density of a ring side that is on: the ring's loads and pair device on
+* 37 long tail units (TU), so rep sits at a ring stage's low level. The long TU (nfet W=7.07 L=1.77
+* below, nfet_01v8_lvt W=8 L=0.5 above) is the summing stack's, on twice the short TU's gate area,
+* because the replica's current noise reaches the frequency through vr about twice over in power.
 
 * ---- load -----------------------------------------------------------------------
-XLD  rep  rep  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=5.6  L=0.7  nf=1  ad=1.624  as=1.624  pd=11.78  ps=11.78  $ half the ring's W=11.2: same density
-XLC  rep  vr   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=5.6  L=0.7  nf=1  ad=1.624  as=1.624  pd=11.78  ps=11.78
+XLD  rep  rep  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6   L=0.7   nf=16  ad=14.616  as=14.616  pd=106.02  ps=106.02  $ the ring's own load
+XLC  rep  vr   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6   L=0.7   nf=16  ad=14.616  as=14.616  pd=106.02  ps=106.02
 
 * ---- input device, on -------------------------------------------------------------
-XIN  rep  vdd  t    vss  sky130_fd_pr__nfet_01v8_lvt  W=4    L=0.3  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ half the ring's pair device, gate at the high level
+XIN  rep  vdd  t    vss  sky130_fd_pr__nfet_01v8_lvt  W=64     L=0.3   nf=16  ad=10.44   as=10.44   pd=77.22   ps=77.22   $ the ring's pair device, gate at the high level
 
-* ---- tail, 3 TU ---------------------------------------------------------------------
-XTC  t    vn   u    vss  sky130_fd_pr__nfet_01v8_lvt  W=24   L=0.5  nf=3  ad=4.64   as=4.64   pd=33.16  ps=33.16
-XTB  u    vn   vss  vss  sky130_fd_pr__nfet_01v8      W=12   L=1    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16
+* ---- tail, 37 long TU -----------------------------------------------------------------
+XTC  t    vn   u    vss  sky130_fd_pr__nfet_01v8_lvt  W=296    L=0.5   nf=37  ad=44.08   as=44.08   pd=315.02  ps=315.02
+XTB  u    vn   vss  vss  sky130_fd_pr__nfet_01v8      W=261.59 L=1.77  nf=37  ad=38.956  as=38.956  pd=279.68  ps=279.68  $ 37 long TU: the on side of a stage's 42 short TU
 
 * ---- wire loads -------------------------------------------------------------------
-Cw_rep  rep  vss  2f    $ 10 um to the op-amp input
-Cw_t    t    vss  1.1f  $ 4 um
-Cw_u    u    vss  0.8f  $ 2 um
+Cw_rep  rep  vss  5f    $ 30 um to the op-amp input
+Cw_t    t    vss  5f    $ 30 um across the tail fingers
+Cw_u    u    vss  3.5f  $ 20 um
 .ends replica

@@ -3,57 +3,59 @@
 * ==============================================================================
 .subckt ring vdd vss vr vn p1 n1 p2 n2 p3 n3
 
-* Each stage tail is 6 tail units (TU) against the 15 of the DAC's summing stack: a stage carries 6/15 of I_sum.
-* A TU is a self-cascode: nfet W=4 L=1 below, nfet_01v8_lvt W=8 L=0.5 above, both gates on vn. The
-* lvt device's lower threshold holds the bottom device's drain near 0.2 V, so the tail current moves
-* about 0.2 % instead of 1.3 % while the tail node follows VDD.
+* Each stage is eight of the first ring's stages side by side, on a tail of 42 short tail units (TU)
+* against the 30 long TU of the DAC's summing stack. The short TU (nfet W=5 L=0.885 below,
+* nfet_01v8_lvt W=11.2 L=0.5 above, gates on vn) carries what a long TU carries at -40 C and 3 to
+* 8 % more when hot, on a third of its gate area, so vn's load stays small. Its noise barely reaches
+* the frequency, because the replica's current sets the loads through vr. The lvt device holds the
+* bottom device's drain near 0.2 V, so the tail current hardly follows the tail node.
 
-* ---- stage 1: (n3, p3) -> (p1, n1) ---------------------------------------------
+* ---- stage 1: (n3, p3) -> (p1, n1) -------------------------------------------
 * symmetric loads
-XLD1n  n1  n1  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=11.2  L=0.7  nf=2  ad=3.248   as=3.248   pd=23.56   ps=23.56   $ lvt: the regular pfet is off at V_SG = V_CM; carries about 0.6 of the band-0 tail
-XLC1n  n1  vr  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=11.2  L=0.7  nf=2  ad=3.248   as=3.248   pd=23.56   ps=23.56
-XLD1p  p1  p1  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=11.2  L=0.7  nf=2  ad=3.248   as=3.248   pd=23.56   ps=23.56
-XLC1p  p1  vr  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=11.2  L=0.7  nf=2  ad=3.248   as=3.248   pd=23.56   ps=23.56
+XLD1n  n1  n1  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6  L=0.7   nf=16 ad=14.616  as=14.616  pd=106.02 ps=106.02  $ eight of the first ring's loads: lvt, since the regular pfet is off at V_SG = V_CM
+XLC1n  n1  vr  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6  L=0.7   nf=16 ad=14.616  as=14.616  pd=106.02 ps=106.02
+XLD1p  p1  p1  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6  L=0.7   nf=16 ad=14.616  as=14.616  pd=106.02 ps=106.02
+XLC1p  p1  vr  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6  L=0.7   nf=16 ad=14.616  as=14.616  pd=106.02 ps=106.02
 * input pair
-XIN1n  n1  n3  t1   vss  sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.3  nf=2  ad=2.32    as=2.32    pd=17.16   ps=17.16   $ lvt lifts the tail node 0.1 V for the cascode; L twice minimum for flicker
-XIN1p  p1  p3  t1   vss  sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.3  nf=2  ad=2.32    as=2.32    pd=17.16   ps=17.16
-* tail, 6 TU
-XTC1   t1  vn  u1   vss  sky130_fd_pr__nfet_01v8_lvt  W=48    L=0.5  nf=6  ad=9.28    as=9.28    pd=66.32   ps=66.32   $ cascode half of the TU: 4x the bottom's W/L
-XTB1   u1  vn  vss  vss  sky130_fd_pr__nfet_01v8      W=24    L=1    nf=6  ad=4.64    as=4.64    pd=34.32   ps=34.32
+XIN1n  n1  n3  t1   vss  sky130_fd_pr__nfet_01v8_lvt  W=64    L=0.3   nf=16 ad=10.44   as=10.44   pd=77.22  ps=77.22  $ lvt lifts the tail node 0.1 V for the cascode; L twice minimum for flicker
+XIN1p  p1  p3  t1   vss  sky130_fd_pr__nfet_01v8_lvt  W=64    L=0.3   nf=16 ad=10.44   as=10.44   pd=77.22  ps=77.22
+* tail, 42 short TU
+XTC1   t1  vn  u1   vss  sky130_fd_pr__nfet_01v8_lvt  W=470.4 L=0.5   nf=42 ad=71.456  as=71.456  pd=505.56 ps=505.56  $ cascode half of the short TU: 4x the bottom's W/L
+XTB1   u1  vn  vss  vss  sky130_fd_pr__nfet_01v8      W=210   L=0.885 nf=42 ad=31.9    as=31.9    pd=232.76 ps=232.76  $ 42 short TU, 1.4 times I_sum a stage
 
-* ---- stage 2: (p1, n1) -> (p2, n2) ---------------------------------------------
-XLD2n  n2  n2  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=11.2  L=0.7  nf=2  ad=3.248   as=3.248   pd=23.56   ps=23.56
-XLC2n  n2  vr  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=11.2  L=0.7  nf=2  ad=3.248   as=3.248   pd=23.56   ps=23.56
-XLD2p  p2  p2  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=11.2  L=0.7  nf=2  ad=3.248   as=3.248   pd=23.56   ps=23.56
-XLC2p  p2  vr  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=11.2  L=0.7  nf=2  ad=3.248   as=3.248   pd=23.56   ps=23.56
-XIN2n  n2  p1  t2   vss  sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.3  nf=2  ad=2.32    as=2.32    pd=17.16   ps=17.16
-XIN2p  p2  n1  t2   vss  sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.3  nf=2  ad=2.32    as=2.32    pd=17.16   ps=17.16
-XTC2   t2  vn  u2   vss  sky130_fd_pr__nfet_01v8_lvt  W=48    L=0.5  nf=6  ad=9.28    as=9.28    pd=66.32   ps=66.32
-XTB2   u2  vn  vss  vss  sky130_fd_pr__nfet_01v8      W=24    L=1    nf=6  ad=4.64    as=4.64    pd=34.32   ps=34.32
+* ---- stage 2: (p1, n1) -> (p2, n2) -------------------------------------------
+XLD2n  n2  n2  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6  L=0.7   nf=16 ad=14.616  as=14.616  pd=106.02 ps=106.02
+XLC2n  n2  vr  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6  L=0.7   nf=16 ad=14.616  as=14.616  pd=106.02 ps=106.02
+XLD2p  p2  p2  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6  L=0.7   nf=16 ad=14.616  as=14.616  pd=106.02 ps=106.02
+XLC2p  p2  vr  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6  L=0.7   nf=16 ad=14.616  as=14.616  pd=106.02 ps=106.02
+XIN2n  n2  p1  t2   vss  sky130_fd_pr__nfet_01v8_lvt  W=64    L=0.3   nf=16 ad=10.44   as=10.44   pd=77.22  ps=77.22
+XIN2p  p2  n1  t2   vss  sky130_fd_pr__nfet_01v8_lvt  W=64    L=0.3   nf=16 ad=10.44   as=10.44   pd=77.22  ps=77.22
+XTC2   t2  vn  u2   vss  sky130_fd_pr__nfet_01v8_lvt  W=470.4 L=0.5   nf=42 ad=71.456  as=71.456  pd=505.56 ps=505.56
+XTB2   u2  vn  vss  vss  sky130_fd_pr__nfet_01v8      W=210   L=0.885 nf=42 ad=31.9    as=31.9    pd=232.76 ps=232.76
 
-* ---- stage 3: (p2, n2) -> (p3, n3) ---------------------------------------------
-XLD3n  n3  n3  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=11.2  L=0.7  nf=2  ad=3.248   as=3.248   pd=23.56   ps=23.56
-XLC3n  n3  vr  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=11.2  L=0.7  nf=2  ad=3.248   as=3.248   pd=23.56   ps=23.56
-XLD3p  p3  p3  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=11.2  L=0.7  nf=2  ad=3.248   as=3.248   pd=23.56   ps=23.56
-XLC3p  p3  vr  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=11.2  L=0.7  nf=2  ad=3.248   as=3.248   pd=23.56   ps=23.56
-XIN3n  n3  p2  t3   vss  sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.3  nf=2  ad=2.32    as=2.32    pd=17.16   ps=17.16
-XIN3p  p3  n2  t3   vss  sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.3  nf=2  ad=2.32    as=2.32    pd=17.16   ps=17.16
-XTC3   t3  vn  u3   vss  sky130_fd_pr__nfet_01v8_lvt  W=48    L=0.5  nf=6  ad=9.28    as=9.28    pd=66.32   ps=66.32
-XTB3   u3  vn  vss  vss  sky130_fd_pr__nfet_01v8      W=24    L=1    nf=6  ad=4.64    as=4.64    pd=34.32   ps=34.32
+* ---- stage 3: (p2, n2) -> (p3, n3) -------------------------------------------
+XLD3n  n3  n3  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6  L=0.7   nf=16 ad=14.616  as=14.616  pd=106.02 ps=106.02
+XLC3n  n3  vr  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6  L=0.7   nf=16 ad=14.616  as=14.616  pd=106.02 ps=106.02
+XLD3p  p3  p3  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6  L=0.7   nf=16 ad=14.616  as=14.616  pd=106.02 ps=106.02
+XLC3p  p3  vr  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6  L=0.7   nf=16 ad=14.616  as=14.616  pd=106.02 ps=106.02
+XIN3n  n3  p2  t3   vss  sky130_fd_pr__nfet_01v8_lvt  W=64    L=0.3   nf=16 ad=10.44   as=10.44   pd=77.22  ps=77.22
+XIN3p  p3  n2  t3   vss  sky130_fd_pr__nfet_01v8_lvt  W=64    L=0.3   nf=16 ad=10.44   as=10.44   pd=77.22  ps=77.22
+XTC3   t3  vn  u3   vss  sky130_fd_pr__nfet_01v8_lvt  W=470.4 L=0.5   nf=42 ad=71.456  as=71.456  pd=505.56 ps=505.56
+XTB3   u3  vn  vss  vss  sky130_fd_pr__nfet_01v8      W=210   L=0.885 nf=42 ad=31.9    as=31.9    pd=232.76 ps=232.76
 
 * ---- wire loads -----------------------------------------------------------------
-Cw_p1  p1  vss  4f    $ 25 um, the 4 fF floor of a stage output
-Cw_n1  n1  vss  4f
-Cw_p2  p2  vss  4f
-Cw_n2  n2  vss  4f
-Cw_p3  p3  vss  4f
-Cw_n3  n3  vss  4f
-Cw_t1  t1  vss  1.7f  $ 8 um
-Cw_t2  t2  vss  1.7f
-Cw_t3  t3  vss  1.7f
-Cw_u1  u1  vss  0.8f  $ 2 um
-Cw_u2  u2  vss  0.8f
-Cw_u3  u3  vss  0.8f
-Cw_vr  vr  vss  6.5f  $ 40 um spine
-Cw_vn  vn  vss  6.5f  $ 40 um spine
+Cw_p1  p1  vss  8f    $ 50 um along a stage's 16 load fingers to the next stage
+Cw_n1  n1  vss  8f
+Cw_p2  p2  vss  8f
+Cw_n2  n2  vss  8f
+Cw_p3  p3  vss  8f
+Cw_n3  n3  vss  8f
+Cw_t1  t1  vss  5f    $ 30 um across the 42 tail fingers
+Cw_t2  t2  vss  5f
+Cw_t3  t3  vss  5f
+Cw_u1  u1  vss  3.5f  $ 20 um
+Cw_u2  u2  vss  3.5f
+Cw_u3  u3  vss  3.5f
+Cw_vr  vr  vss  18.5f $ 120 um spine over the three stages
+Cw_vn  vn  vss  18.5f $ 120 um spine
 .ends ring

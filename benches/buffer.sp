@@ -13,17 +13,17 @@ Ren   ens  en   2k
 * ---- bias and the DAC's output --------------------------------------------------
 * The DAC is static at a fixed code, so its 413 devices are left out and its output is stood in for by
 * its summing stack, fed by the searched current Isum. Cdac and the Rcel-Ccel branch are the DAC's cells
-* as vn sees them, fitted to a .ac of vn's admittance with and without the DAC at tt (bands 0 to 31):
-* about 590 fF at band 0 (bus wire, base cascodes, off switches) plus, for every band cell on, 62 fF
-* behind 1.6 kohm (its cascode and switch drains through the switch, 100 ps). The bench sets the
+* as vn sees them, fitted to a .ac of vn's admittance with and without the DAC at tt (bands 0 and 16):
+* about 1140 fF at band 0 (bus wire, base cascodes, off switches) plus, for every band cell on, 120 fF
+* behind 0.83 kohm (its cascode and switch drains through the switch, 100 ps). The bench sets the
 * branch for the band count that the current would take at tt.
 XB vdd 0 en vcmp vpc bias
-Isum   vdd  vn   dc 310u
-XMNSUM us   vn   0    0  sky130_fd_pr__nfet_01v8      W=60   L=1    nf=15  ad=9.28   as=9.28   pd=68.64   ps=68.64
-XMNSUC vn   vn   us   0  sky130_fd_pr__nfet_01v8_lvt  W=120  L=0.5  nf=15  ad=18.56  as=18.56  pd=132.64  ps=132.64
-Cdac   vn   0    590f
-Rcel   vn   cel  178
-Ccel   cel  0    558f
+Isum   vdd  vn   dc 620u
+XMNSUM us   vn   0    0  sky130_fd_pr__nfet_01v8      W=212.1  L=1.77  nf=30  ad=32.805  as=32.805  pd=235.52  ps=235.52
+XMNSUC vn   vn   us   0  sky130_fd_pr__nfet_01v8_lvt  W=240    L=0.5   nf=30  ad=37.12   as=37.12   pd=265.28  ps=265.28
+Cdac   vn   0    1140f
+Rcel   vn   cel  92
+Ccel   cel  0    1080f
 
 * ---- replica loop and ring ----------------------------------------------------
 XOP   vdd 0 rep vcmp vr opamp
@@ -82,10 +82,10 @@ let ik = vector(8)*0
 let fk = vector(8)*0
 let k = 0
 let nk = 0
-let inext = 310e-6
+let inext = 620e-6
 let found = 0
 let ok = 1
-let ioff = 20e-6
+let ioff = 40e-6
 let fmhz = -1
 let duty = -1
 let dutyin = -1
@@ -97,16 +97,16 @@ let vcdrift = -1
 * Each run reads 2 periods from 6 ns (down to 0.8 GHz). Before that the replica loop is still pulling
 * vr, and edges from 4 ns read 0.9 % slow at ss. Two periods from 2 ns come first, so that no measure
 * runs past the end: a slower clock is read there, for the next step only. The first step takes
-* f ~ I_sum + 20 uA, the others the secant, and the search stops within 0.5 %, or when a clamped
-* current would repeat. The band count for the Rcel-Ccel branch is (I_sum - 221 uA)/15 uA, the band
+* f ~ I_sum + 40 uA, the others the secant, and the search stops within 0.5 %, or when a clamped
+* current would repeat. The band count for the Rcel-Ccel branch is (I_sum - 434 uA)/30 uA, the band
 * current at tt.
 while k lt nshort
   let ii = inext
-  if ii lt 150e-6
-    let ii = 150e-6
+  if ii lt 300e-6
+    let ii = 300e-6
   end
-  if ii gt 900e-6
-    let ii = 900e-6
+  if ii gt 1800e-6
+    let ii = 1800e-6
   end
   if k gt 0
     if abs(ii - ik[k-1]) lt 1e-9
@@ -115,15 +115,15 @@ while k lt nshort
   end
   if const.k lt nshort
     let const.ik[k] = ii
-    let nb = (ii - 221e-6)/15e-6
+    let nb = (ii - 434e-6)/30e-6
     if nb lt 0.02
       let nb = 0.02
     end
     if nb gt 31
       let nb = 31
     end
-    let rc = 1.6e3/nb
-    let cc = 62e-15*nb
+    let rc = 0.83e3/nb
+    let cc = 120e-15*nb
     alter isum dc = $&ii
     alter rcel = $&rc
     alter ccel = $&cc

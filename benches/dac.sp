@@ -3,8 +3,9 @@ Plurell DAC bench
 * dac.sp                                 transfer, steps and settling of the DAC
 * ==============================================================================
 
-* vn carries a stand-in for the ring's 21 tail units (drain at 1.2 V). I_sum is read on a 15-TU copy of
-* the summing stack whose drain follows vn, so the probe draws nothing from vn.
+* vn carries a stand-in for the ring's 126 short tail units and the replica's 37 long ones (drains at
+* 1.2 V). I_sum is read on a 30-TU copy of the summing stack whose drain follows vn, so the probe draws
+* nothing from vn.
 * Transient I_sum is read from v(vn): a branch current rings under trap by more than the 0.1 % or 1 LSB
 * asked. A current tolerance becomes a voltage one through the slope of the static points band 15 to 16
 * at code 0. The band step runs at 0.2 ns maximum step, since at 1 ns trap left a false 2-LSB tail at ff.
@@ -158,14 +159,16 @@ Vfb3 sfb3 0 0
 Rfb3 sfb3 fb3 2k
 Vfb4 sfb4 0 0
 Rfb4 sfb4 fb4 2k
-* ring tails stand-in: 21 self-cascode TU at gate vn, drain at 1.2 V
-XTL   utl  vn  0    0  sky130_fd_pr__nfet_01v8      W=84   L=1    nf=21  ad=12.76  as=12.76  pd=94.38   ps=94.38
-XTLC  tl   vn  utl  0  sky130_fd_pr__nfet_01v8_lvt  W=168  L=0.5  nf=21  ad=25.52  as=25.52  pd=182.38  ps=182.38
+* ring and replica tails stand-in: 126 short and 37 long self-cascode TU at gate vn, drains at 1.2 V
+XTL   utl  vn  0    0  sky130_fd_pr__nfet_01v8      W=630     L=0.885  nf=126  ad=92.8     as=92.8     pd=677.12   ps=677.12
+XTLC  tl   vn  utl  0  sky130_fd_pr__nfet_01v8_lvt  W=1411.2  L=0.5    nf=126  ad=207.872  as=207.872  pd=1470.72  ps=1470.72
+XTR   utr  vn  0    0  sky130_fd_pr__nfet_01v8      W=261.59  L=1.77   nf=37   ad=38.956   as=38.956   pd=279.68   ps=279.68
+XTRC  tl   vn  utr  0  sky130_fd_pr__nfet_01v8_lvt  W=296     L=0.5    nf=37   ad=44.08    as=44.08    pd=315.02   ps=315.02
 Vtl   tl   0   1.2
-Cvn vn 0 50f
-* I_sum probe: 15-TU copy of the summing stack, drain held at v(vn)
-XPR   upr  vn  0    0  sky130_fd_pr__nfet_01v8      W=60   L=1    nf=15  ad=9.28   as=9.28   pd=68.64   ps=68.64
-XPRC  pr   vn  upr  0  sky130_fd_pr__nfet_01v8_lvt  W=120  L=0.5  nf=15  ad=18.56  as=18.56  pd=132.64  ps=132.64
+Cvn vn 0 56f
+* I_sum probe: 30-TU copy of the summing stack, drain held at v(vn)
+XPR   upr  vn  0    0  sky130_fd_pr__nfet_01v8      W=212.1   L=1.77   nf=30   ad=32.805   as=32.805   pd=235.52   ps=235.52
+XPRC  pr   vn  upr  0  sky130_fd_pr__nfet_01v8_lvt  W=240     L=0.5    nf=30   ad=37.12    as=37.12    pd=265.28   ps=265.28
 Epr   pr   0   vn   0  1
 .control
 set num_threads=1

@@ -9,13 +9,13 @@ Vdd   vdd 0 {vdd}
 
 * ---- ring stand-in --------------------------------------------------------------
 * Ring stage 1 as a 1.0 GHz trapezoid, 0.5 V swing below VDD, with a slow rise and a fast fall so that
-* the d2s alone gives about 45 % duty. 3 kohm and 8 fF stand for the stage's output and its wire.
+* the d2s alone gives about 45 % duty. 400 ohm and 15 fF stand for the wide stage's output and its wire.
 Vp    sp  0  pulse({vdd-0.55} {vdd-0.05} 0 0.45n 0.25n 0.2n 1n)
 Vn    sn  0  pulse({vdd-0.05} {vdd-0.55} 0 0.45n 0.25n 0.2n 1n)
-Rp    sp  inp 3k
-Rn    sn  inn 3k
-Cp    inp 0  8f
-Cn    inn 0  8f
+Rp    sp  inp 400
+Rn    sn  inn 400
+Cp    inp 0  15f
+Cn    inn 0  15f
 
 * ---- d2s, fcbuf, corrector, 150 fF -------------------------------------------
 XS    vdd 0 inp inn ck gp gn d2s

@@ -3,7 +3,7 @@ Plurell op-amp bench
 * opamp.sp                         phase margin and settling of the replica loop
 * ==============================================================================
 
-* vr carries six pfet_01v8_lvt W=11.2 L=0.7 with source, drain and body at vdd for the ring's control
+* vr carries six pfet_01v8_lvt W=89.6 L=0.7 with source, drain and body at vdd for the ring's control
 * gates. In inversion they hold a little more capacitance than in the ring, so the margin read is the
 * lower one. The loop is broken at the op-amp's input gate (1 MH carries the DC, 1 F injects the AC).
 * Settling is band 0 to 1 and band 30 to 31, the bt line with a 100 ps edge through 2 kohm, until vr
@@ -162,18 +162,18 @@ XREP vdd 0 vr vn rep replica
 Lbrk rep inpx 1e6
 Cbrk inpx inj 1
 Vinj inj 0 dc 0 ac 1
-* the ring's control gates on vr (6 x W=11.2 L=0.7)
-XG0 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.2 L=0.7 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
-XG1 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.2 L=0.7 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
-XG2 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.2 L=0.7 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
-XG3 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.2 L=0.7 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
-XG4 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.2 L=0.7 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
-XG5 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.2 L=0.7 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
-* the ring's 3 x 6 tail units on vn, drains at the ring's tail level
-XTU   utu  vn  0    0  sky130_fd_pr__nfet_01v8      W=72   L=1    nf=18  ad=11.6  as=11.6  pd=85.8   ps=85.8
-XTUC  vtl  vn  utu  0  sky130_fd_pr__nfet_01v8_lvt  W=144  L=0.5  nf=18  ad=23.2  as=23.2  pd=165.8  ps=165.8
+* the ring's control gates on vr (6 x W=89.6 L=0.7)
+XG0 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=89.6 L=0.7 nf=16 ad=14.616 as=14.616 pd=106.02 ps=106.02
+XG1 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=89.6 L=0.7 nf=16 ad=14.616 as=14.616 pd=106.02 ps=106.02
+XG2 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=89.6 L=0.7 nf=16 ad=14.616 as=14.616 pd=106.02 ps=106.02
+XG3 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=89.6 L=0.7 nf=16 ad=14.616 as=14.616 pd=106.02 ps=106.02
+XG4 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=89.6 L=0.7 nf=16 ad=14.616 as=14.616 pd=106.02 ps=106.02
+XG5 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=89.6 L=0.7 nf=16 ad=14.616 as=14.616 pd=106.02 ps=106.02
+* the ring's 3 x 42 short tail units on vn, drains at the ring's tail level
+XTU   utu  vn  0    0  sky130_fd_pr__nfet_01v8      W=630     L=0.885  nf=126  ad=92.8     as=92.8     pd=677.12   ps=677.12
+XTUC  vtl  vn  utu  0  sky130_fd_pr__nfet_01v8_lvt  W=1411.2  L=0.5    nf=126  ad=207.872  as=207.872  pd=1470.72  ps=1470.72
 Vtl vtl 0 1.1
-Cw_vr vr 0 10f
+Cw_vr vr 0 31f
 .control
 set num_threads=1
 op

@@ -1,5 +1,8 @@
 Plurell ring bench
-* =======================================================================.option method=trap
+* ==============================================================================
+* ring.sp                    ring, replica loop and d2s at three codes
+* ==============================================================================
+.option method=trap
 Vdd vdd 0 {vdd}
 Vamr vdd vddr 0
 Vamd vdd vddd 0
@@ -179,6 +182,7 @@ let dk1 = vector(3)*0 - 1
 let dk2 = vector(3)*0 - 1
 let dk3 = vector(3)*0 - 1
 let irk = vector(3)*0
+let frk = vector(3)*0 - 1
 let idk = vector(3)*0
 let vrk = vector(3)*0
 let vcmk = vector(3)*0
@@ -225,6 +229,14 @@ while p < 3
   if rb > ra
     let fr = 10/(rb - ra)
     let const.fk[p] = fr/1e6
+  end
+  let vd = v(p1) - v(n1)
+  let sa = 0
+  let sb = 0
+  meas tran sa when vd=0 rise=1 td=12n > /dev/null
+  meas tran sb when vd=0 rise=11 td=12n > /dev/null
+  if sb > sa
+    let const.frk[p] = 10/(sb - sa)/1e6
   end
   meas tran fa1 when v(o1)=hv fall=1 td=ra > /dev/null
   meas tran fb1 when v(o1)=hv fall=11 td=ra > /dev/null
@@ -277,5 +289,20 @@ if fk[2] > 0
 else
   echo "no oscillation at band 31 code 1023"
 end
+
+* ---- top code through the d2s ----------------------------------------------------
+* The d2s passes the top code when its output runs at the ring's own frequency over the same ten
+* periods: a dropped edge lowers the ratio by a tenth.
+let d2s_top_clock = 0
+if frk[2] > 0
+  let top_clock_ratio = fk[2]/frk[2]
+  if abs(top_clock_ratio - 1) < 0.002
+    let d2s_top_clock = 1
+  end
+  print top_clock_ratio
+else
+  echo "the ring does not oscillate at band 31 code 1023"
+end
+print d2s_top_clock
 .endc
 .end

@@ -16,17 +16,17 @@ Ven    ens   0     {vdd}
 Ren    ens   en    2k                    $ a kit buffer's output resistance
 XB     vdd   0     en    vcmp  vpc  bias
 Cvpc   vpc   0     18.5f                 $ wire to the DAC's cascode gates
-Isum   vdd   vn    220u                  $ I_sum of band 0 code 0 and band 31 code 1023 at tt, 25 C
-XSC    vn    vn    us    0  sky130_fd_pr__nfet_01v8_lvt  W=120  L=0.5  nf=15  ad=18.56  as=18.56  pd=132.64  ps=132.64
-XSB    us    vn    0     0  sky130_fd_pr__nfet_01v8      W=60   L=1    nf=15  ad=9.28   as=9.28   pd=68.64   ps=68.64
-Cw_vn  vn    0     12.5f
+Isum   vdd   vn    434u                  $ I_sum of band 0 code 0 and band 31 code 1023 at tt, 25 C
+XSC    vn    vn    us    0  sky130_fd_pr__nfet_01v8_lvt  W=240    L=0.5   nf=30  ad=37.12   as=37.12   pd=265.28  ps=265.28
+XSB    us    vn    0     0  sky130_fd_pr__nfet_01v8      W=212.1  L=1.77  nf=30  ad=32.805  as=32.805  pd=235.52  ps=235.52
+Cw_vn  vn    0     18.5f
 Cw_us  us    0     1.5f
 
 * ---- replica loop and ring ----------------------------------------------------------
 XOP    vdd   0     rep   vcmp  vr  opamp
 XREP   vddr  0     vr    vn    rep replica
 XRING  vddr  0     vr    vn    p1  n1  p2  n2  p3  n3  ring
-Cw_vr  vr    0     9.5f
+Cw_vr  vr    0     12.5f
 Cw_rep rep   0     3.5f
 
 * ---- d2s on every stage, each loaded like the fcbuf or div2 input ---------------------
@@ -50,7 +50,7 @@ Ik     p1    0     pulse(0 50u 0.1n 20p 20p 100p 1)
 set num_threads=1
 
 * Periods are timed from 44 ns, after the replica loop has settled (it takes 24 to 45 ns).
-compose isums values 220u 715u
+compose isums values 434u 1420u
 compose vdds  values 1.71 1.89
 let fk = vector(4)*0
 let k = 0

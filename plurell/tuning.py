@@ -43,10 +43,10 @@ RING_NODES    = ("p1", "n1", "p2", "n2", "p3", "n3")
 # ---- the DAC as vn sees it, in the timed anchor runs ---------------------------------
 # Only the check points hold the whole DAC. Every anchor run feeds the DAC's summing stack with the
 # current that the DC sweep reads at its code, and vn's load with the DAC's cells as fitted for the
-# buffer bench: 590 fF, plus 62 fF behind 1.6 kohm for every band cell on.
-FEED_C        = 590e-15
-CELL_C        = 62e-15
-CELL_R        = 1.6e3
+# buffer bench: 1140 fF, plus 120 fF behind 0.83 kohm for every band cell on.
+FEED_C        = 1140e-15
+CELL_C        = 120e-15
+CELL_R        = 0.83e3
 SUM_DEVICES   = ("XMNSUM", "XMNSUC")
 KICK_DEPTH    = {"p1": 0.0, "n1": 0.8, "p2": 0.4, "n2": 0.4, "p3": 0.4, "n3": 0.4}
 
