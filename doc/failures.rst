@@ -133,6 +133,18 @@ F301. 1.0 GHz sat in the calibration hop's skip window
    1.0 GHz, which nothing held. *Fix*: I_OFF0 = 232 U, four units fewer, moves the lock code up by
    128 LSB to about 660 (DCO bench at tt).
 
+F302. The wide ring followed the supply at band 0 when cold
+   *Symptom*: ``ring_supply_sens`` 0.392 at tt, -40 C (730.4 MHz at 1.71 V, 759.6 MHz at 1.89 V on the
+   band-0 current), against 0.021 for the first ring (``signoff sim signoff/plurell.toml ring_supply
+   --corner tt --at temp=-40``). *Cause*: the replica sat on 37 long tail units against the ring
+   stage's 42 short ones, which carry the same current at -40 C. Its loads were therefore set weaker
+   than the ring's pull-down, so an output that turned off rose only to 0.41 V below VDD within its
+   half period, and the ring's tail node sat at 0.42 V (0.64 V on the first ring). The tail's
+   self-cascode then worked in triode and the tail current followed the supply (scratch transient of
+   the bench's deck). A ring of 37 short units on the same replica gave 0.243. *Fix*: the replica on
+   42 long tail units, the density of a ring side that is on, as the first replica had: 0.111 (scratch
+   ring_supply run on that change).
+
 Dividers and forwarded-clock buffer
 -----------------------------------
 
