@@ -145,6 +145,14 @@ F302. The wide ring followed the supply at band 0 when cold
    42 long tail units, the density of a ring side that is on, as the first replica had: 0.111 (scratch
    ring_supply run on that change).
 
+F303. The ring supply bench read no frequency below about 0.56 GHz
+   *Symptom*: ``signoff sim signoff/plurell.toml ring_supply --corner ss`` stopped at -40 C with "the
+   measure tb found nothing" on the wide ring with the replica of F302, whose band-0 current runs it at
+   558 MHz at 1.71 V (scratch transient of the bench's deck). *Cause*: the bench reads ten periods from
+   44 ns in a run of 64 ns, which holds them only above about 0.55 GHz, depending on where the first
+   rise falls. The first ring's 541 MHz at the same point fitted by the phase of its first rise.
+   *Fix*: the run lasts 72 ns, enough down to 0.4 GHz: 0.122 at ss, -40 C (ring_supply bench).
+
 Dividers and forwarded-clock buffer
 -----------------------------------
 
