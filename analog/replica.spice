@@ -4,7 +4,7 @@
 .subckt replica vdd vss vr vn rep
 
 * A whole ring side at the density of a ring side that is on: the ring's loads and pair device on
-* 37 long tail units (TU), so rep sits at a ring stage's low level. The long TU (nfet W=7.07 L=1.77
+* 42 long tail units (TU), so rep sits at a ring stage's low level. The long TU (nfet W=7.07 L=1.77
 * below, nfet_01v8_lvt W=8 L=0.5 above) is the summing stack's, on twice the short TU's gate area,
 * because the replica's current noise reaches the frequency through vr about twice over in power.
 
@@ -15,9 +15,9 @@ XLC  rep  vr   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6   L=0.7   nf=16  ad
 * ---- input device, on -------------------------------------------------------------
 XIN  rep  vdd  t    vss  sky130_fd_pr__nfet_01v8_lvt  W=64     L=0.3   nf=16  ad=10.44   as=10.44   pd=77.22   ps=77.22   $ the ring's pair device, gate at the high level
 
-* ---- tail, 37 long TU -----------------------------------------------------------------
-XTC  t    vn   u    vss  sky130_fd_pr__nfet_01v8_lvt  W=296    L=0.5   nf=37  ad=44.08   as=44.08   pd=315.02  ps=315.02
-XTB  u    vn   vss  vss  sky130_fd_pr__nfet_01v8      W=261.59 L=1.77  nf=37  ad=38.956  as=38.956  pd=279.68  ps=279.68  $ 37 long TU: the on side of a stage's 42 short TU
+* ---- tail, 42 long TU -----------------------------------------------------------------
+XTC  t    vn   u    vss  sky130_fd_pr__nfet_01v8_lvt  W=336    L=0.5   nf=42  ad=51.04   as=51.04   pd=364.76  ps=364.76
+XTB  u    vn   vss  vss  sky130_fd_pr__nfet_01v8      W=296.94 L=1.77  nf=42  ad=45.107  as=45.107  pd=323.84  ps=323.84  $ 42 long TU carry a stage's 42 short TU at -40 C; 37 left the ring's loads weak (F302)
 
 * ---- wire loads -------------------------------------------------------------------
 Cw_rep  rep  vss  5f    $ 30 um to the op-amp input

@@ -3,7 +3,7 @@ Plurell DAC bench
 * dac.sp                                 transfer, steps and settling of the DAC
 * ==============================================================================
 
-* vn carries a stand-in for the ring's 126 short tail units and the replica's 37 long ones (drains at
+* vn carries a stand-in for the ring's 126 short tail units and the replica's 42 long ones (drains at
 * 1.2 V). I_sum is read on a 30-TU copy of the summing stack whose drain follows vn, so the probe draws
 * nothing from vn.
 * Transient I_sum is read from v(vn): a branch current rings under trap by more than the 0.1 % or 1 LSB
@@ -159,11 +159,11 @@ Vfb3 sfb3 0 0
 Rfb3 sfb3 fb3 2k
 Vfb4 sfb4 0 0
 Rfb4 sfb4 fb4 2k
-* ring and replica tails stand-in: 126 short and 37 long self-cascode TU at gate vn, drains at 1.2 V
+* ring and replica tails stand-in: 126 short and 42 long self-cascode TU at gate vn, drains at 1.2 V
 XTL   utl  vn  0    0  sky130_fd_pr__nfet_01v8      W=630     L=0.885  nf=126  ad=92.8     as=92.8     pd=677.12   ps=677.12
 XTLC  tl   vn  utl  0  sky130_fd_pr__nfet_01v8_lvt  W=1411.2  L=0.5    nf=126  ad=207.872  as=207.872  pd=1470.72  ps=1470.72
-XTR   utr  vn  0    0  sky130_fd_pr__nfet_01v8      W=261.59  L=1.77   nf=37   ad=38.956   as=38.956   pd=279.68   ps=279.68
-XTRC  tl   vn  utr  0  sky130_fd_pr__nfet_01v8_lvt  W=296     L=0.5    nf=37   ad=44.08    as=44.08    pd=315.02   ps=315.02
+XTR   utr  vn  0    0  sky130_fd_pr__nfet_01v8      W=296.94  L=1.77   nf=42   ad=45.107   as=45.107   pd=323.84   ps=323.84
+XTRC  tl   vn  utr  0  sky130_fd_pr__nfet_01v8_lvt  W=336     L=0.5    nf=42   ad=51.04    as=51.04    pd=364.76   ps=364.76
 Vtl   tl   0   1.2
 Cvn vn 0 56f
 * I_sum probe: 30-TU copy of the summing stack, drain held at v(vn)

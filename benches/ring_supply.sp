@@ -49,7 +49,8 @@ Ik     p1    0     pulse(0 50u 0.1n 20p 20p 100p 1)
 .control
 set num_threads=1
 
-* Periods are timed from 44 ns, after the replica loop has settled (it takes 24 to 45 ns).
+* Periods are timed from 44 ns, after the replica loop has settled (it takes 24 to 45 ns). The run
+* lasts 72 ns, so that ten periods and the wait for the first rise fit down to 0.4 GHz.
 compose isums values 434u 1420u
 compose vdds  values 1.71 1.89
 let fk = vector(4)*0
@@ -63,7 +64,7 @@ while p < 2
     let vv = vdds[q]
     alter vdd dc = vv
     alter ven dc = vv
-    tran 15p 64n 0 15p
+    tran 15p 72n 0 15p
     let vd = v(p1) - v(n1)
     meas tran ta when vd=0 rise=1 td=44n > /dev/null
     meas tran tb when vd=0 rise=11 td=44n > /dev/null
