@@ -153,6 +153,23 @@ F303. The ring supply bench read no frequency below about 0.56 GHz
    rise falls. The first ring's 541 MHz at the same point fitted by the phase of its first rise.
    *Fix*: the run lasts 72 ns, enough down to 0.4 GHz: 0.122 at ss, -40 C (ring_supply bench).
 
+F304. Band 0 ran above 800 MHz at ff, -40 C
+   *Symptom*: with the replica of F302, ``range_low_margin`` read 820.7 MHz at ff, -40 C (limit 800;
+   DCO bench at ff on commit 275b128, scratch op-amp of F300). *Cause*: the replica's stronger loads let
+   every output rise fully, so the ring runs faster at a given current than on the replica of 37 units,
+   and I_OFF0 had been set on that replica. *Fix*: I_OFF0 = 216 U, sixteen units fewer. Sixteen units
+   are one band step, so 1.0 GHz at tt keeps its fine code (about 385, one band higher) outside the
+   calibration hop's skip window.
+
+F305. The band step settled in 22.9 ns at ss
+   *Symptom*: ``dac_band_settle`` 22.9 ns at ss (limit 20 ns; ``signoff sim signoff/plurell.toml dac
+   --corner ss`` on commit 275b128). *Cause*: vn carries the gates of 126 short and 42 long tail units
+   besides the summing stack's 30, about 2.5 times the summing stack's own, and the band step settles
+   to 1 LSB in about six of vn's time constants. The cascode half of each unit (W=8 L=0.5, 4 um^2) held
+   a third of that gate area. The cascode of the short unit at W=8 instead of 11.2 gained 0.8 ns only
+   (scratch). *Fix*: every unit's cascode at W=4 L=0.25, the same W/L on a quarter of the area:
+   19.87 ns at ss (dac bench, scratch copy of the change).
+
 Dividers and forwarded-clock buffer
 -----------------------------------
 
