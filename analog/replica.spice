@@ -5,7 +5,7 @@
 
 * A whole ring side at the density of a ring side that is on: the ring's loads and pair device on
 * 42 long tail units (TU), so rep sits at a ring stage's low level. The long TU (nfet W=7.07 L=1.77
-* below, nfet_01v8_lvt W=8 L=0.5 above) is the summing stack's, on twice the short TU's gate area,
+* below, nfet_01v8_lvt W=4 L=0.25 above) is the summing stack's, on twice the short TU's gate area,
 * because the replica's current noise reaches the frequency through vr about twice over in power.
 
 * ---- load -----------------------------------------------------------------------
@@ -16,7 +16,7 @@ XLC  rep  vr   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6   L=0.7   nf=16  ad
 XIN  rep  vdd  t    vss  sky130_fd_pr__nfet_01v8_lvt  W=64     L=0.3   nf=16  ad=10.44   as=10.44   pd=77.22   ps=77.22   $ the ring's pair device, gate at the high level
 
 * ---- tail, 42 long TU -----------------------------------------------------------------
-XTC  t    vn   u    vss  sky130_fd_pr__nfet_01v8_lvt  W=336    L=0.5   nf=42  ad=51.04   as=51.04   pd=364.76  ps=364.76
+XTC  t    vn   u    vss  sky130_fd_pr__nfet_01v8_lvt  W=168    L=0.25  nf=42  ad=25.52   as=25.52   pd=188.76  ps=188.76
 XTB  u    vn   vss  vss  sky130_fd_pr__nfet_01v8      W=296.94 L=1.77  nf=42  ad=45.107  as=45.107  pd=323.84  ps=323.84  $ 42 long TU carry a stage's 42 short TU at -40 C; 37 left the ring's loads weak (F302)
 
 * ---- wire loads -------------------------------------------------------------------

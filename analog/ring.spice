@@ -5,7 +5,7 @@
 
 * Each stage is eight of the first ring's stages side by side, on a tail of 42 short tail units (TU)
 * against the 30 long TU of the DAC's summing stack. The short TU (nfet W=5 L=0.885 below,
-* nfet_01v8_lvt W=11.2 L=0.5 above, gates on vn) carries what a long TU carries at -40 C and 3 to
+* nfet_01v8_lvt W=4 L=0.25 above, gates on vn) carries what a long TU carries at -40 C and 3 to
 * 8 % more when hot, on a third of its gate area, so vn's load stays small. Its noise barely reaches
 * the frequency, because the replica's current sets the loads through vr. The lvt device holds the
 * bottom device's drain near 0.2 V, so the tail current hardly follows the tail node.
@@ -20,7 +20,7 @@ XLC1p  p1  vr  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6  L=0.7   nf=16 ad=1
 XIN1n  n1  n3  t1   vss  sky130_fd_pr__nfet_01v8_lvt  W=64    L=0.3   nf=16 ad=10.44   as=10.44   pd=77.22  ps=77.22  $ lvt lifts the tail node 0.1 V for the cascode; L twice minimum for flicker
 XIN1p  p1  p3  t1   vss  sky130_fd_pr__nfet_01v8_lvt  W=64    L=0.3   nf=16 ad=10.44   as=10.44   pd=77.22  ps=77.22
 * tail, 42 short TU
-XTC1   t1  vn  u1   vss  sky130_fd_pr__nfet_01v8_lvt  W=470.4 L=0.5   nf=42 ad=71.456  as=71.456  pd=505.56 ps=505.56  $ cascode half of the short TU: 4x the bottom's W/L
+XTC1   t1  vn  u1   vss  sky130_fd_pr__nfet_01v8_lvt  W=168   L=0.25  nf=42 ad=25.52   as=25.52   pd=188.76 ps=188.76  $ cascode of every TU: W/L 16 on 1 um^2 a unit, since its gate area loads vn and slows the band step
 XTB1   u1  vn  vss  vss  sky130_fd_pr__nfet_01v8      W=210   L=0.885 nf=42 ad=31.9    as=31.9    pd=232.76 ps=232.76  $ 42 short TU, 1.4 times I_sum a stage
 
 * ---- stage 2: (p1, n1) -> (p2, n2) -------------------------------------------
@@ -30,7 +30,7 @@ XLD2p  p2  p2  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6  L=0.7   nf=16 ad=1
 XLC2p  p2  vr  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6  L=0.7   nf=16 ad=14.616  as=14.616  pd=106.02 ps=106.02
 XIN2n  n2  p1  t2   vss  sky130_fd_pr__nfet_01v8_lvt  W=64    L=0.3   nf=16 ad=10.44   as=10.44   pd=77.22  ps=77.22
 XIN2p  p2  n1  t2   vss  sky130_fd_pr__nfet_01v8_lvt  W=64    L=0.3   nf=16 ad=10.44   as=10.44   pd=77.22  ps=77.22
-XTC2   t2  vn  u2   vss  sky130_fd_pr__nfet_01v8_lvt  W=470.4 L=0.5   nf=42 ad=71.456  as=71.456  pd=505.56 ps=505.56
+XTC2   t2  vn  u2   vss  sky130_fd_pr__nfet_01v8_lvt  W=168   L=0.25  nf=42 ad=25.52   as=25.52   pd=188.76 ps=188.76
 XTB2   u2  vn  vss  vss  sky130_fd_pr__nfet_01v8      W=210   L=0.885 nf=42 ad=31.9    as=31.9    pd=232.76 ps=232.76
 
 * ---- stage 3: (p2, n2) -> (p3, n3) -------------------------------------------
@@ -40,7 +40,7 @@ XLD3p  p3  p3  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6  L=0.7   nf=16 ad=1
 XLC3p  p3  vr  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  W=89.6  L=0.7   nf=16 ad=14.616  as=14.616  pd=106.02 ps=106.02
 XIN3n  n3  p2  t3   vss  sky130_fd_pr__nfet_01v8_lvt  W=64    L=0.3   nf=16 ad=10.44   as=10.44   pd=77.22  ps=77.22
 XIN3p  p3  n2  t3   vss  sky130_fd_pr__nfet_01v8_lvt  W=64    L=0.3   nf=16 ad=10.44   as=10.44   pd=77.22  ps=77.22
-XTC3   t3  vn  u3   vss  sky130_fd_pr__nfet_01v8_lvt  W=470.4 L=0.5   nf=42 ad=71.456  as=71.456  pd=505.56 ps=505.56
+XTC3   t3  vn  u3   vss  sky130_fd_pr__nfet_01v8_lvt  W=168   L=0.25  nf=42 ad=25.52   as=25.52   pd=188.76 ps=188.76
 XTB3   u3  vn  vss  vss  sky130_fd_pr__nfet_01v8      W=210   L=0.885 nf=42 ad=31.9    as=31.9    pd=232.76 ps=232.76
 
 * ---- wire loads -----------------------------------------------------------------

@@ -20,7 +20,7 @@ Ren   ens  en   2k
 XB vdd 0 en vcmp vpc bias
 Isum   vdd  vn   dc 620u
 XMNSUM us   vn   0    0  sky130_fd_pr__nfet_01v8      W=212.1  L=1.77  nf=30  ad=32.805  as=32.805  pd=235.52  ps=235.52
-XMNSUC vn   vn   us   0  sky130_fd_pr__nfet_01v8_lvt  W=240    L=0.5   nf=30  ad=37.12   as=37.12   pd=265.28  ps=265.28
+XMNSUC vn   vn   us   0  sky130_fd_pr__nfet_01v8_lvt  W=120    L=0.25   nf=30  ad=18.56   as=18.56   pd=137.28  ps=137.28
 Cdac   vn   0    1140f
 Rcel   vn   cel  92
 Ccel   cel  0    1080f
@@ -98,7 +98,7 @@ let vcdrift = -1
 * vr, and edges from 4 ns read 0.9 % slow at ss. Two periods from 2 ns come first, so that no measure
 * runs past the end: a slower clock is read there, for the next step only. The first step takes
 * f ~ I_sum + 40 uA, the others the secant, and the search stops within 0.5 %, or when a clamped
-* current would repeat. The band count for the Rcel-Ccel branch is (I_sum - 434 uA)/30 uA, the band
+* current would repeat. The band count for the Rcel-Ccel branch is (I_sum - 404 uA)/30 uA, the band
 * current at tt.
 while k lt nshort
   let ii = inext
@@ -115,7 +115,7 @@ while k lt nshort
   end
   if const.k lt nshort
     let const.ik[k] = ii
-    let nb = (ii - 434e-6)/30e-6
+    let nb = (ii - 404e-6)/30e-6
     if nb lt 0.02
       let nb = 0.02
     end

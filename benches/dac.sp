@@ -161,14 +161,14 @@ Vfb4 sfb4 0 0
 Rfb4 sfb4 fb4 2k
 * ring and replica tails stand-in: 126 short and 42 long self-cascode TU at gate vn, drains at 1.2 V
 XTL   utl  vn  0    0  sky130_fd_pr__nfet_01v8      W=630     L=0.885  nf=126  ad=92.8     as=92.8     pd=677.12   ps=677.12
-XTLC  tl   vn  utl  0  sky130_fd_pr__nfet_01v8_lvt  W=1411.2  L=0.5    nf=126  ad=207.872  as=207.872  pd=1470.72  ps=1470.72
+XTLC  tl   vn  utl  0  sky130_fd_pr__nfet_01v8_lvt  W=504  L=0.25    nf=126  ad=74.24  as=74.24  pd=549.12  ps=549.12
 XTR   utr  vn  0    0  sky130_fd_pr__nfet_01v8      W=296.94  L=1.77   nf=42   ad=45.107   as=45.107   pd=323.84   ps=323.84
-XTRC  tl   vn  utr  0  sky130_fd_pr__nfet_01v8_lvt  W=336     L=0.5    nf=42   ad=51.04    as=51.04    pd=364.76   ps=364.76
+XTRC  tl   vn  utr  0  sky130_fd_pr__nfet_01v8_lvt  W=168     L=0.25    nf=42   ad=25.52    as=25.52    pd=188.76   ps=188.76
 Vtl   tl   0   1.2
 Cvn vn 0 56f
 * I_sum probe: 30-TU copy of the summing stack, drain held at v(vn)
 XPR   upr  vn  0    0  sky130_fd_pr__nfet_01v8      W=212.1   L=1.77   nf=30   ad=32.805   as=32.805   pd=235.52   ps=235.52
-XPRC  pr   vn  upr  0  sky130_fd_pr__nfet_01v8_lvt  W=240     L=0.5    nf=30   ad=37.12    as=37.12    pd=265.28   ps=265.28
+XPRC  pr   vn  upr  0  sky130_fd_pr__nfet_01v8_lvt  W=120     L=0.25    nf=30   ad=18.56    as=18.56    pd=137.28   ps=137.28
 Epr   pr   0   vn   0  1
 .control
 set num_threads=1
