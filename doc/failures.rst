@@ -170,6 +170,22 @@ F305. The band step settled in 22.9 ns at ss
    (scratch). *Fix*: every unit's cascode at W=4 L=0.25, the same W/L on a quarter of the area:
    19.87 ns at ss (dac bench, scratch copy of the change).
 
+F306. The band step missed 20 ns again with I_OFF0 at 216 U
+   *Symptom*: ``dac_band_settle`` 20.07 ns at ss after the fixes of F304 and F305 (dac bench at ss,
+   scratch copy of commit 200a13c). *Cause*: sixteen base units fewer lower I_sum and with it the
+   summing stack's g_m, while vn's load stays. *Fix*: the ring's short tail unit at W=4.4 L=0.6 below
+   (2.6 um^2 instead of 4.4), which carries 0.83 to 1.13 of a long unit at -40 C over the ladder's vn:
+   18.47 ns at ss (dac bench), with ``ring_supply_sens`` 0.099, 0.095 and 0.099 at tt, ss and ff,
+   -40 C (ring supply bench, scratch op-amp of F300).
+
+F307. The DCO bench stopped on its estimate of the top code at ff, -40 C
+   *Symptom*: "maximum step above T/50 at 1.89 V, band 31, code 1023: estimate 2.128e+09 Hz" (DCO
+   bench at ff, -40 C, scratch copy of commit 200a13c). Form A on its own branch had stopped the same
+   way at ss, -40 C. *Cause*: the bench reads the top code with a step sized for three times the
+   frequency of band 0, code 0, and the wide ring on its full-swing replica spans 3.5 times
+   (713.6 to 2421 MHz at ff, -40 C). *Fix*: the bench sizes that step for four times band 0 (RATIO_MAX
+   in plurell/tuning.py), a finer step and no other change: every DCO row met at ff (DCO bench).
+
 Dividers and forwarded-clock buffer
 -----------------------------------
 
