@@ -160,7 +160,7 @@ Rfb3 sfb3 fb3 2k
 Vfb4 sfb4 0 0
 Rfb4 sfb4 fb4 2k
 * ring and replica tails stand-in: 126 short and 42 long self-cascode TU at gate vn, drains at 1.2 V
-XTL   utl  vn  0    0  sky130_fd_pr__nfet_01v8      W=630     L=0.885  nf=126  ad=92.8     as=92.8     pd=677.12   ps=677.12
+XTL   utl  vn  0    0  sky130_fd_pr__nfet_01v8      W=554.4   L=0.6    nf=126  ad=81.664   as=81.664   pd=600.32   ps=600.32
 XTLC  tl   vn  utl  0  sky130_fd_pr__nfet_01v8_lvt  W=504  L=0.25    nf=126  ad=74.24  as=74.24  pd=549.12  ps=549.12
 XTR   utr  vn  0    0  sky130_fd_pr__nfet_01v8      W=296.94  L=1.77   nf=42   ad=45.107   as=45.107   pd=323.84   ps=323.84
 XTRC  tl   vn  utr  0  sky130_fd_pr__nfet_01v8_lvt  W=168     L=0.25    nf=42   ad=25.52    as=25.52    pd=188.76   ps=188.76

@@ -170,7 +170,7 @@ XG3 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=89.6 L=0.7 nf=16 ad=14.616 as=1
 XG4 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=89.6 L=0.7 nf=16 ad=14.616 as=14.616 pd=106.02 ps=106.02
 XG5 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=89.6 L=0.7 nf=16 ad=14.616 as=14.616 pd=106.02 ps=106.02
 * the ring's 3 x 42 short tail units on vn, drains at the ring's tail level
-XTU   utu  vn  0    0  sky130_fd_pr__nfet_01v8      W=630     L=0.885  nf=126  ad=92.8     as=92.8     pd=677.12   ps=677.12
+XTU   utu  vn  0    0  sky130_fd_pr__nfet_01v8      W=554.4   L=0.6    nf=126  ad=81.664   as=81.664   pd=600.32   ps=600.32
 XTUC  vtl  vn  utu  0  sky130_fd_pr__nfet_01v8_lvt  W=504  L=0.25    nf=126  ad=74.24  as=74.24  pd=549.12  ps=549.12
 Vtl vtl 0 1.1
 Cw_vr vr 0 31f

@@ -25,7 +25,7 @@ STEPS         = 50        # maximum step T/50
 MARGIN        = 1.15      # an estimated frequency may be this much high or low
 PROBE_S       = 8e-9      # probe of the first point, before any frequency is known
 PROBE_TMAX    = 12e-12    # T/50 at 1.67 GHz
-RATIO_MAX     = 3.0       # highest over lowest frequency of the ladder is below this
+RATIO_MAX     = 4.0       # highest over lowest frequency of the ladder is below this (3.5 at ff, -40 C)
 VN_GAP        = 200e-6    # vn of the sweep against the whole group's (V)
 
 # ---- points -----------------------------------------------------------------------
