@@ -213,6 +213,13 @@ F307. The DCO bench stopped on its estimate of the top code at ff, -40 C
    (713.6 to 2421 MHz at ff, -40 C). *Fix*: the bench sizes that step for four times band 0 (RATIO_MAX
    in plurell/tuning.py), a finer step and no other change: every DCO row met at ff (DCO bench).
 
+F308. 1.0 GHz moved to 10 LSB below the skip window
+   *Symptom*: with the short tail unit of F306 and the op-amp for the larger vr load, the DCO bench at
+   tt put 1.0 GHz at band 7, code 470 at 1.8 V (the run's tuning table), 10 LSB below the calibration
+   hop's skip window (480 to 544). *Cause*: the new unit carries less than the long one at band 0 and
+   more near the top, so the ladder's lower bands slowed against the fine step. *Fix*: I_OFF0 = 208 U,
+   eight units (256 LSB) fewer, for a lock code near 725.
+
 Dividers and forwarded-clock buffer
 -----------------------------------
 
