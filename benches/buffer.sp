@@ -98,7 +98,7 @@ let vcdrift = -1
 * vr, and edges from 4 ns read 0.9 % slow at ss. Two periods from 2 ns come first, so that no measure
 * runs past the end: a slower clock is read there, for the next step only. The first step takes
 * f ~ I_sum + 40 uA, the others the secant, and the search stops within 0.5 %, or when a clamped
-* current would repeat. The band count for the Rcel-Ccel branch is (I_sum - 404 uA)/30 uA, the band
+* current would repeat. The band count for the Rcel-Ccel branch is (I_sum - 389 uA)/30 uA, the band
 * current at tt.
 while k lt nshort
   let ii = inext
@@ -115,7 +115,7 @@ while k lt nshort
   end
   if const.k lt nshort
     let const.ik[k] = ii
-    let nb = (ii - 404e-6)/30e-6
+    let nb = (ii - 389e-6)/30e-6
     if nb lt 0.02
       let nb = 0.02
     end

@@ -16,7 +16,7 @@ Ven    ens   0     {vdd}
 Ren    ens   en    2k                    $ a kit buffer's output resistance
 XB     vdd   0     en    vcmp  vpc  bias
 Cvpc   vpc   0     18.5f                 $ wire to the DAC's cascode gates
-Isum   vdd   vn    404u                  $ I_sum of band 0 code 0 and band 31 code 1023 at tt, 25 C
+Isum   vdd   vn    389u                  $ I_sum of band 0 code 0 and band 31 code 1023 at tt, 25 C
 XSC    vn    vn    us    0  sky130_fd_pr__nfet_01v8_lvt  W=120    L=0.25   nf=30  ad=18.56   as=18.56   pd=137.28  ps=137.28
 XSB    us    vn    0     0  sky130_fd_pr__nfet_01v8      W=212.1  L=1.77  nf=30  ad=32.805  as=32.805  pd=235.52  ps=235.52
 Cw_vn  vn    0     18.5f
@@ -51,7 +51,7 @@ set num_threads=1
 
 * Periods are timed from 44 ns, after the replica loop has settled (it takes 24 to 45 ns). The run
 * lasts 72 ns, so that ten periods and the wait for the first rise fit down to 0.4 GHz.
-compose isums values 404u 1390u
+compose isums values 389u 1375u
 compose vdds  values 1.71 1.89
 let fk = vector(4)*0
 let k = 0
