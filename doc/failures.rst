@@ -220,6 +220,14 @@ F308. 1.0 GHz moved to 10 LSB below the skip window
    more near the top, so the ladder's lower bands slowed against the fine step. *Fix*: I_OFF0 = 208 U,
    eight units (256 LSB) fewer, for a lock code near 725.
 
+F309. The doubled DAC starts too slowly through the bias of the main line
+   *Symptom*: ``dac_startup`` 6.24, 7.80 and 5.10 us at tt, ss and ff (limit 5 us; dac bench on
+   commit f118d08). *Cause*: the units' gate line on vcmp has twice the gate area, which the bias's
+   output diode charges alone. Form A met the same miss (7.51 us at ss). No change of the DAC's own
+   helps without breaking the unit's match to the bias's core device, since I/V_CM rests on it.
+   *Fix*: the bias with a start-up copy of its output branch, built on its own branch, to be merged
+   when it is ready.
+
 Dividers and forwarded-clock buffer
 -----------------------------------
 
