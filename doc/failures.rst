@@ -282,6 +282,14 @@ F309. The doubled DAC starts too slowly through the bias of the main line
    *Fix*: the bias with a start-up copy of its output branch, built on its own branch, to be merged
    when it is ready.
 
+F310. The top-code read of F307 ran too short at ff, 105 C
+   *Symptom*: "measure t0_0 trig(TARG): out of interval" in the top-code run at ff, 105 C (DCO bench at
+   ff on commit 3bfe830, the bias of its own branch merged), so no DCO row was measured there.
+   *Cause*: the top run's length follows the same estimate as its step, four times band 0 since F307,
+   while the hot ladder spans 2.75 times (539 to 1481 MHz): the run ended before five rises. *Fix*: the
+   step stays sized for four times band 0 and the run's length for twice band 0 (f_low of the job,
+   RATIO_MIN in plurell/tuning.py).
+
 Dividers and forwarded-clock buffer
 -----------------------------------
 
