@@ -26,6 +26,7 @@ MARGIN        = 1.15      # an estimated frequency may be this much high or low
 PROBE_S       = 8e-9      # probe of the first point, before any frequency is known
 PROBE_TMAX    = 12e-12    # T/50 at 1.67 GHz
 RATIO_MAX     = 4.0       # highest over lowest frequency of the ladder is below this (3.5 at ff, -40 C)
+RATIO_MIN     = 2.0       # and above this (2.75 at ff, 105 C): the top read runs long enough for it
 VN_GAP        = 200e-6    # vn of the sweep against the whole group's (V)
 
 # ---- points -----------------------------------------------------------------------
@@ -257,6 +258,7 @@ class Job:
     late_s: float | None = None  # second read (settling check)
     snapshot: bool = False       # echo the ring's node voltages at the last rising crossing
     isum: float | None = None    # summing current of the fed core (A); None: the whole DAC
+    f_low: float | None = None   # Hz; lowest frequency the run must hold its read for (None: f_est)
 
 
 def ic_card() -> str:
@@ -285,8 +287,9 @@ def timed_control(jobs: list[Job]) -> str:
         else:
             out.append(f"let fe{i} = {j.f_est:.6e}")
         last = j.late_s if j.late_s is not None else j.read_s
+        span = f"fe{i}" if j.f_low is None else f"{j.f_low:.6e}"
         out += [f"let tm{i} = 1/({STEPS}*{MARGIN}*fe{i})",
-                f"let ts{i} = {last:.4e} + {PERIODS + 1.5}*{MARGIN}/fe{i}",
+                f"let ts{i} = {last:.4e} + {PERIODS + 1.5}*{MARGIN}/{span}",
                 f"tran 1p $&ts{i} 0 $&tm{i}",
                 "let vd = v(xp.p1) - v(xp.n1)"]
         names = []
@@ -573,7 +576,7 @@ def measure_tuning(corner: ng.Corner, name: str, temp: float | None = None,
     low = (points[0].vn, {n: (ref - x) / vcm[ref] for n, x in parse_snapshot(log, 0).items()})
 
     jobs = [Job(ref, *top, levels(ref, low[1]), RATIO_MAX * points[0].f_hz, START_READ_S,
-                snapshot=True, isum=isum[(ref, *top)])]
+                snapshot=True, isum=isum[(ref, *top)], f_low=RATIO_MIN * points[0].f_hz)]
     deck = deck_head(corner, header, f"Plurell DCO tuning, top at {ref} V", fed=fed) + ic_card()
     log, t = ng.run(deck + timed_control(jobs), f"{name}_top", corner.run_dir)
     cpu += t
