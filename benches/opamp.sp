@@ -3,7 +3,7 @@ Plurell op-amp bench
 * opamp.sp                         phase margin and settling of the replica loop
 * ==============================================================================
 
-* vr carries six pfet_01v8_lvt W=11.2 L=0.7 with source, drain and body at vdd for the ring's control
+* vr carries six pfet_01v8_lvt W=89.6 L=0.7 with source, drain and body at vdd for the ring's control
 * gates. In inversion they hold a little more capacitance than in the ring, so the margin read is the
 * lower one. The loop is broken at the op-amp's input gate (1 MH carries the DC, 1 F injects the AC).
 * A second op-amp (XOPI, its output unloaded) hangs on rep, so rep carries the input pair's gate
@@ -165,18 +165,18 @@ XREP vdd 0 vr vn rep replica
 Lbrk rep inpx 1e6
 Cbrk inpx inj 1
 Vinj inj 0 dc 0 ac 1
-* the ring's control gates on vr (6 x W=11.2 L=0.7)
-XG0 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.2 L=0.7 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
-XG1 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.2 L=0.7 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
-XG2 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.2 L=0.7 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
-XG3 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.2 L=0.7 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
-XG4 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.2 L=0.7 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
-XG5 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=11.2 L=0.7 nf=2 ad=3.248 as=3.248 pd=23.56 ps=23.56
-* the ring's 3 x 6 tail units on vn, drains at the ring's tail level
-XTU   utu  vn  0    0  sky130_fd_pr__nfet_01v8      W=72   L=1    nf=18  ad=11.6  as=11.6  pd=85.8   ps=85.8
-XTUC  vtl  vn  utu  0  sky130_fd_pr__nfet_01v8_lvt  W=144  L=0.5  nf=18  ad=23.2  as=23.2  pd=165.8  ps=165.8
+* the ring's control gates on vr (6 x W=89.6 L=0.7)
+XG0 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=89.6 L=0.7 nf=16 ad=14.616 as=14.616 pd=106.02 ps=106.02
+XG1 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=89.6 L=0.7 nf=16 ad=14.616 as=14.616 pd=106.02 ps=106.02
+XG2 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=89.6 L=0.7 nf=16 ad=14.616 as=14.616 pd=106.02 ps=106.02
+XG3 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=89.6 L=0.7 nf=16 ad=14.616 as=14.616 pd=106.02 ps=106.02
+XG4 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=89.6 L=0.7 nf=16 ad=14.616 as=14.616 pd=106.02 ps=106.02
+XG5 vdd vr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=89.6 L=0.7 nf=16 ad=14.616 as=14.616 pd=106.02 ps=106.02
+* the ring's 3 x 42 short tail units on vn, drains at the ring's tail level
+XTU   utu  vn  0    0  sky130_fd_pr__nfet_01v8      W=554.4   L=0.6    nf=126  ad=81.664   as=81.664   pd=600.32   ps=600.32
+XTUC  vtl  vn  utu  0  sky130_fd_pr__nfet_01v8_lvt  W=504  L=0.25    nf=126  ad=74.24  as=74.24  pd=549.12  ps=549.12
 Vtl vtl 0 1.1
-Cw_vr vr 0 10f
+Cw_vr vr 0 31f
 .control
 set num_threads=1
 op

@@ -16,17 +16,17 @@ Ven    ens   0     {vdd}
 Ren    ens   en    2k                    $ a kit buffer's output resistance
 XB     vdd   0     en    vcmp  vpc  bias
 Cvpc   vpc   0     18.5f                 $ wire to the DAC's cascode gates
-Isum   vdd   vn    220u                  $ I_sum of band 0 code 0 and band 31 code 1023 at tt, 25 C
-XSC    vn    vn    us    0  sky130_fd_pr__nfet_01v8_lvt  W=120  L=0.5  nf=15  ad=18.56  as=18.56  pd=132.64  ps=132.64
-XSB    us    vn    0     0  sky130_fd_pr__nfet_01v8      W=60   L=1    nf=15  ad=9.28   as=9.28   pd=68.64   ps=68.64
-Cw_vn  vn    0     12.5f
+Isum   vdd   vn    389u                  $ I_sum of band 0 code 0 and band 31 code 1023 at tt, 25 C
+XSC    vn    vn    us    0  sky130_fd_pr__nfet_01v8_lvt  W=120    L=0.25   nf=30  ad=18.56   as=18.56   pd=137.28  ps=137.28
+XSB    us    vn    0     0  sky130_fd_pr__nfet_01v8      W=212.1  L=1.77  nf=30  ad=32.805  as=32.805  pd=235.52  ps=235.52
+Cw_vn  vn    0     18.5f
 Cw_us  us    0     1.5f
 
 * ---- replica loop and ring ----------------------------------------------------------
 XOP    vdd   0     rep   vcmp  vr  opamp
 XREP   vddr  0     vr    vn    rep replica
 XRING  vddr  0     vr    vn    p1  n1  p2  n2  p3  n3  ring
-Cw_vr  vr    0     9.5f
+Cw_vr  vr    0     12.5f
 Cw_rep rep   0     3.5f
 
 * ---- d2s on every stage, each loaded like the fcbuf or div2 input ---------------------
@@ -49,8 +49,9 @@ Ik     p1    0     pulse(0 50u 0.1n 20p 20p 100p 1)
 .control
 set num_threads=1
 
-* Periods are timed from 44 ns, after the replica loop has settled (it takes 24 to 45 ns).
-compose isums values 220u 715u
+* Periods are timed from 44 ns, after the replica loop has settled (it takes 24 to 45 ns). The run
+* lasts 72 ns, so that ten periods and the wait for the first rise fit down to 0.4 GHz.
+compose isums values 389u 1375u
 compose vdds  values 1.71 1.89
 let fk = vector(4)*0
 let k = 0
@@ -63,7 +64,7 @@ while p < 2
     let vv = vdds[q]
     alter vdd dc = vv
     alter ven dc = vv
-    tran 15p 64n 0 15p
+    tran 15p 72n 0 15p
     let vd = v(p1) - v(n1)
     meas tran ta when vd=0 rise=1 td=44n > /dev/null
     meas tran tb when vd=0 rise=11 td=44n > /dev/null

@@ -195,6 +195,101 @@ F17. Duty-cycle mismatch of the forwarded clock (corrector added, F60 to F66)
    not hold at ss: the last reached 0.29 to 0.37% at tt but 0.75% at ss and stopped toggling at 1.75 GHz.
    Open; listed in ``signoff/pending``.
 
+F300. The replica loop rang on the wide ring's control gates
+   *Symptom*: with the ring and replica eight times wider, ``replica_loop_pm`` read 34.2 degrees
+   (45.9 at band 0 code 0) and ``replica_loop_settle`` 139 ns at tt (``signoff sim
+   signoff/plurell.toml opamp --corner tt``, the op-amp of the main line). *Cause*: vr carries seven
+   loads of W=89.6 instead of 72.8 um of gates in all, so the op-amp's output pole (g_m of its second
+   stage over vr's capacitance) falls below twice the crossover. A capacitor on vr only moved that pole
+   down (21 degrees with 8.6 pF, scratch). *Fix*: the low-noise op-amp for the larger vr load, built on
+   its own branch, replaces the op-amp. Until it is merged the DCO, ring and buffer benches run on a
+   scratch copy of the op-amp with its second stage four times stronger and a Miller capacitor of
+   28 x 28 um: 73.1, 90.5 and 60.0 degrees at tt, ss and ff (opamp bench on that copy).
+
+F301. 1.0 GHz sat in the calibration hop's skip window
+   *Symptom*: on the wide ring with I_OFF0 = 236 U the DCO bench at tt put 1.0 GHz at band 7, code
+   531 at 1.8 V (the run's tuning table), inside the skip window of fine code 480 to 544, where run A of
+   the loop bench takes no calibration hop and ``loop_cal_hop`` misses. Form A on its own branch had
+   landed at band 6, code 518 in the same way. *Cause*: the lock code is the ladder's offset against
+   1.0 GHz, which nothing held. *Fix*: I_OFF0 = 232 U, four units fewer, moves the lock code up by
+   128 LSB to about 660 (DCO bench at tt).
+
+F302. The wide ring followed the supply at band 0 when cold
+   *Symptom*: ``ring_supply_sens`` 0.392 at tt, -40 C (730.4 MHz at 1.71 V, 759.6 MHz at 1.89 V on the
+   band-0 current), against 0.021 for the first ring (``signoff sim signoff/plurell.toml ring_supply
+   --corner tt --at temp=-40``). *Cause*: the replica sat on 37 long tail units against the ring
+   stage's 42 short ones, which carry the same current at -40 C. Its loads were therefore set weaker
+   than the ring's pull-down, so an output that turned off rose only to 0.41 V below VDD within its
+   half period, and the ring's tail node sat at 0.42 V (0.64 V on the first ring). The tail's
+   self-cascode then worked in triode and the tail current followed the supply (scratch transient of
+   the bench's deck). A ring of 37 short units on the same replica gave 0.243. *Fix*: the replica on
+   42 long tail units, the density of a ring side that is on, as the first replica had: 0.111 (scratch
+   ring_supply run on that change).
+
+F303. The ring supply bench read no frequency below about 0.56 GHz
+   *Symptom*: ``signoff sim signoff/plurell.toml ring_supply --corner ss`` stopped at -40 C with "the
+   measure tb found nothing" on the wide ring with the replica of F302, whose band-0 current runs it at
+   558 MHz at 1.71 V (scratch transient of the bench's deck). *Cause*: the bench reads ten periods from
+   44 ns in a run of 64 ns, which holds them only above about 0.55 GHz, depending on where the first
+   rise falls. The first ring's 541 MHz at the same point fitted by the phase of its first rise.
+   *Fix*: the run lasts 72 ns, enough down to 0.4 GHz: 0.122 at ss, -40 C (ring_supply bench).
+
+F304. Band 0 ran above 800 MHz at ff, -40 C
+   *Symptom*: with the replica of F302, ``range_low_margin`` read 820.7 MHz at ff, -40 C (limit 800;
+   DCO bench at ff on commit 275b128, scratch op-amp of F300). *Cause*: the replica's stronger loads let
+   every output rise fully, so the ring runs faster at a given current than on the replica of 37 units,
+   and I_OFF0 had been set on that replica. *Fix*: I_OFF0 = 216 U, sixteen units fewer. Sixteen units
+   are one band step, so 1.0 GHz at tt keeps its fine code (about 385, one band higher) outside the
+   calibration hop's skip window.
+
+F305. The band step settled in 22.9 ns at ss
+   *Symptom*: ``dac_band_settle`` 22.9 ns at ss (limit 20 ns; ``signoff sim signoff/plurell.toml dac
+   --corner ss`` on commit 275b128). *Cause*: vn carries the gates of 126 short and 42 long tail units
+   besides the summing stack's 30, about 2.5 times the summing stack's own, and the band step settles
+   to 1 LSB in about six of vn's time constants. The cascode half of each unit (W=8 L=0.5, 4 um^2) held
+   a third of that gate area. The cascode of the short unit at W=8 instead of 11.2 gained 0.8 ns only
+   (scratch). *Fix*: every unit's cascode at W=4 L=0.25, the same W/L on a quarter of the area:
+   19.87 ns at ss (dac bench, scratch copy of the change).
+
+F306. The band step missed 20 ns again with I_OFF0 at 216 U
+   *Symptom*: ``dac_band_settle`` 20.07 ns at ss after the fixes of F304 and F305 (dac bench at ss,
+   scratch copy of commit 200a13c). *Cause*: sixteen base units fewer lower I_sum and with it the
+   summing stack's g_m, while vn's load stays. *Fix*: the ring's short tail unit at W=4.4 L=0.6 below
+   (2.6 um^2 instead of 4.4), which carries 0.83 to 1.13 of a long unit at -40 C over the ladder's vn:
+   18.47 ns at ss (dac bench), with ``ring_supply_sens`` 0.099, 0.095 and 0.099 at tt, ss and ff,
+   -40 C (ring supply bench, scratch op-amp of F300).
+
+F307. The DCO bench stopped on its estimate of the top code at ff, -40 C
+   *Symptom*: "maximum step above T/50 at 1.89 V, band 31, code 1023: estimate 2.128e+09 Hz" (DCO
+   bench at ff, -40 C, scratch copy of commit 200a13c). Form A on its own branch had stopped the same
+   way at ss, -40 C. *Cause*: the bench reads the top code with a step sized for three times the
+   frequency of band 0, code 0, and the wide ring on its full-swing replica spans 3.5 times
+   (713.6 to 2421 MHz at ff, -40 C). *Fix*: the bench sizes that step for four times band 0 (RATIO_MAX
+   in plurell/tuning.py), a finer step and no other change: every DCO row met at ff (DCO bench).
+
+F308. 1.0 GHz moved to 10 LSB below the skip window
+   *Symptom*: with the short tail unit of F306 and the op-amp for the larger vr load, the DCO bench at
+   tt put 1.0 GHz at band 7, code 470 at 1.8 V (the run's tuning table), 10 LSB below the calibration
+   hop's skip window (480 to 544). *Cause*: the new unit carries less than the long one at band 0 and
+   more near the top, so the ladder's lower bands slowed against the fine step. *Fix*: I_OFF0 = 208 U,
+   eight units (256 LSB) fewer, for a lock code near 725.
+
+F309. The doubled DAC starts too slowly through the bias of the main line
+   *Symptom*: ``dac_startup`` 6.24, 7.80 and 5.10 us at tt, ss and ff (limit 5 us; dac bench on
+   commit f118d08). *Cause*: the units' gate line on vcmp has twice the gate area, which the bias's
+   output diode charges alone. Form A met the same miss (7.51 us at ss). No change of the DAC's own
+   helps without breaking the unit's match to the bias's core device, since I/V_CM rests on it.
+   *Fix*: the bias with a start-up copy of its output branch, built on its own branch, to be merged
+   when it is ready.
+
+F310. The top-code read of F307 ran too short at ff, 105 C
+   *Symptom*: "measure t0_0 trig(TARG): out of interval" in the top-code run at ff, 105 C (DCO bench at
+   ff on commit 3bfe830, the bias of its own branch merged), so no DCO row was measured there.
+   *Cause*: the top run's length follows the same estimate as its step, four times band 0 since F307,
+   while the hot ladder spans 2.75 times (539 to 1481 MHz): the run ended before five rises. *Fix*: the
+   step stays sized for four times band 0 and the run's length for twice band 0 (f_low of the job,
+   RATIO_MIN in plurell/tuning.py).
+
 Dividers and forwarded-clock buffer
 -----------------------------------
 

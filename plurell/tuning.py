@@ -25,7 +25,8 @@ STEPS         = 50        # maximum step T/50
 MARGIN        = 1.15      # an estimated frequency may be this much high or low
 PROBE_S       = 8e-9      # probe of the first point, before any frequency is known
 PROBE_TMAX    = 12e-12    # T/50 at 1.67 GHz
-RATIO_MAX     = 3.0       # highest over lowest frequency of the ladder is below this
+RATIO_MAX     = 4.0       # highest over lowest frequency of the ladder is below this (3.5 at ff, -40 C)
+RATIO_MIN     = 2.0       # and above this (2.75 at ff, 105 C): the top read runs long enough for it
 VN_GAP        = 200e-6    # vn of the sweep against the whole group's (V)
 
 # ---- points -----------------------------------------------------------------------
@@ -43,10 +44,10 @@ RING_NODES    = ("p1", "n1", "p2", "n2", "p3", "n3")
 # ---- the DAC as vn sees it, in the timed anchor runs ---------------------------------
 # Only the check points hold the whole DAC. Every anchor run feeds the DAC's summing stack with the
 # current that the DC sweep reads at its code, and vn's load with the DAC's cells as fitted for the
-# buffer bench: 590 fF, plus 62 fF behind 1.6 kohm for every band cell on.
-FEED_C        = 590e-15
-CELL_C        = 62e-15
-CELL_R        = 1.6e3
+# buffer bench: 1140 fF, plus 120 fF behind 0.83 kohm for every band cell on.
+FEED_C        = 1140e-15
+CELL_C        = 120e-15
+CELL_R        = 0.83e3
 SUM_DEVICES   = ("XMNSUM", "XMNSUC")
 KICK_DEPTH    = {"p1": 0.0, "n1": 0.8, "p2": 0.4, "n2": 0.4, "p3": 0.4, "n3": 0.4}
 
@@ -257,6 +258,7 @@ class Job:
     late_s: float | None = None  # second read (settling check)
     snapshot: bool = False       # echo the ring's node voltages at the last rising crossing
     isum: float | None = None    # summing current of the fed core (A); None: the whole DAC
+    f_low: float | None = None   # Hz; lowest frequency the run must hold its read for (None: f_est)
 
 
 def ic_card() -> str:
@@ -285,8 +287,9 @@ def timed_control(jobs: list[Job]) -> str:
         else:
             out.append(f"let fe{i} = {j.f_est:.6e}")
         last = j.late_s if j.late_s is not None else j.read_s
+        span = f"fe{i}" if j.f_low is None else f"{j.f_low:.6e}"
         out += [f"let tm{i} = 1/({STEPS}*{MARGIN}*fe{i})",
-                f"let ts{i} = {last:.4e} + {PERIODS + 1.5}*{MARGIN}/fe{i}",
+                f"let ts{i} = {last:.4e} + {PERIODS + 1.5}*{MARGIN}/{span}",
                 f"tran 1p $&ts{i} 0 $&tm{i}",
                 "let vd = v(xp.p1) - v(xp.n1)"]
         names = []
@@ -573,7 +576,7 @@ def measure_tuning(corner: ng.Corner, name: str, temp: float | None = None,
     low = (points[0].vn, {n: (ref - x) / vcm[ref] for n, x in parse_snapshot(log, 0).items()})
 
     jobs = [Job(ref, *top, levels(ref, low[1]), RATIO_MAX * points[0].f_hz, START_READ_S,
-                snapshot=True, isum=isum[(ref, *top)])]
+                snapshot=True, isum=isum[(ref, *top)], f_low=RATIO_MIN * points[0].f_hz)]
     deck = deck_head(corner, header, f"Plurell DCO tuning, top at {ref} V", fed=fed) + ic_card()
     log, t = ng.run(deck + timed_control(jobs), f"{name}_top", corner.run_dir)
     cpu += t
