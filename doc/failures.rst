@@ -1606,6 +1606,26 @@ F175. The logic bench applied a negative reference step one cycle late
    both signs relock in 199 to 214 cycles, and seed 10 agrees with the twin cycle for cycle.
 
 
+F380. The reference watchdog called a period-two dither a stopped reference
+   *Symptom*: run A of the loop bench at tt (``signoff sim signoff/plurell.toml loop --corner
+   tt``, commit f558b12, KP_TRK 320) dropped `locked` and div_rst_n at 11.2477 us, 5.0 us after
+   the 200 ps step had been recovered, with the phase error within 20 ps and the DCO's code
+   steady, and missed "recovery: not settled within the record". *Cause*: the watchdog's toggle
+   flop ran on the reference's rising edge and was sampled on the divided clock's rising edge,
+   which in lock lies within a few picoseconds of it. At KP_TRK 320 the behavioural DCO's
+   tracking loop settled into a pure period-two dither (pd 1, 0, 1, 0 from cycle 691 of the
+   run), so the divided edge fell before one reference edge and after the next, and the two
+   flops read the same toggle value for 12 divided cycles (the quiet count reached
+   QUIET_LAST 11). The watchdog's flag set the gap flops and the loop relocked. No loss rule
+   and no timer of the sequencer took part; the 511 cycles from the calibration hop's start are
+   a coincidence. At KP_TRK 180 the dither had no such period and the flops saw a toggle within
+   every 12 cycles. *Fix*: the toggle flop runs on the reference's falling edge, half a period
+   from the divided edges in lock, as the slip check's sample already does. The twin takes the
+   watchdog's flag as an input, so it is unchanged. tests/rtl/tb_watch.sv drives the watchdog
+   with a divided edge 5 ps either side of the reference edge in turn, and failed before the
+   fix (flag raised after 12 cycles).
+
+
 Jitter figure and the DCO's noise measurement
 ---------------------------------------------
 
