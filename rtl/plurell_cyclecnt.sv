@@ -34,9 +34,11 @@ module plurell_cyclecnt #(
     end
 
   // ---- reference watchdog ----
-  // ref_tog toggles on every reference edge; a change seen after two flops restarts the count
+  // ref_tog toggles on every reference edge; a change seen after two flops restarts the count.
+  // It toggles on the falling edge: in lock the divided rising edge dithers across the rising
+  // one, and a period-two dither there reads the same value every cycle.
   logic ref_tog;
-  always_ff @(posedge clk_ref or negedge rst_ref_n)
+  always_ff @(negedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) ref_tog <= 1'b0;
     else            ref_tog <= !ref_tog;
 

@@ -10,7 +10,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
 TBDIR = ROOT / "tests" / "rtl"
-BENCHES = ["tb_filter", "tb_decode", "tb_regs", "tb_lock", "tb_search"]
+BENCHES = ["tb_filter", "tb_decode", "tb_regs", "tb_lock", "tb_search", "tb_watch"]
 
 
 def run_bench(name, workdir, rtl=RTL, cwd=None):
