@@ -1623,7 +1623,12 @@ F380. The reference watchdog called a period-two dither a stopped reference
    from the divided edges in lock, as the slip check's sample already does. The twin takes the
    watchdog's flag as an input, so it is unchanged. tests/rtl/tb_watch.sv drives the watchdog
    with a divided edge 5 ps either side of the reference edge in turn, and failed before the
-   fix (flag raised after 12 cycles).
+   fix (flag raised at the 13th divided cycle). With the fix, run A's deck of that commit, with the
+   logic compiled from commit 6d09966, holds `locked` and div_rst_n high to its end at 11.876
+   us, recovers the step in 1189 ns and reads a static skew of 13.7 ps (tt, behavioural
+   stand-ins, scratch run). The logic bench at tt reads 0 failures in 115 cases, and its
+   reference_stopped case reads the fall 15 divided cycles (240 ns) after the last reference
+   edge, one more than before and within the bound of 16.
 
 
 Jitter figure and the DCO's noise measurement
