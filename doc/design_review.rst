@@ -356,9 +356,7 @@ code acts on a path of its own. Both were estimated at tt with the jitter bench'
 built. Form A was measured on scratch decks (branch h-fa). Form B was composed from the measured spectra by
 group, each group through its filter, with a scratch deck for the fine path's gain (branch h-fb). Both were
 then run through the loop model's tracking gear with seeds 7, 8 and 9. Row R32 records the choice. Rows R27
-to R31 are the review's findings on the two forms, read against the form that was chosen. Row R34, a
-supply droop during a hop, came from the review of the loop in its own noise, which read the landed logic
-and ran its twin, and is kept in the same table.
+to R31 are the review's findings on the two forms, read against the form that was chosen.
 
 Table 1 gives the estimates. S_y is the free DCO's fractional frequency noise at 1 MHz (white and flicker
 parts together). A case marked "target" scales measured groups to a level that no circuit has reached yet.
@@ -487,31 +485,6 @@ parts together). A case marked "target" scales measured groups to a level that n
        Form A's blocks stand on branch h-int (commit d650aa4) and are not joined to the IP yet, because
        the DCO they make meets neither the noise nor every row the landed DCO meets (Table 2).
      - ``jitter`` bench at tt (sigma_w_ps and flicker_corner_khz; the sigma_w row, at most 2.8 ps, comes with the DCO that joins); the blocks' own benches; Tables 1 and 2.
-   * - R34
-     - A supply droop that starts during a drift hop or a calibration hop drops ``locked`` and can end
-       in a band search. HOP and CAL_HOP ignored the window decision, so the boost ran out and the
-       acquisition gear was left with the droop's step. Twin from reset at N = 16, window 500 ps, the
-       specification's ramp (430 Hz a cycle) to the first drift hop, the corner's droop step of either
-       sign from the hop's first cycle + 1, 2, 10 and 20 cycles and from the calibration hop's + 1 and
-       10, every committed fit: all 84 runs lost ``locked`` for 194 to 1,221 cycles, 19 of them with a
-       band search, and the phase error reached 1.7 to 9.5 ns. The same droops in LOCKED lose none.
-     - a chip that drops lock on a droop during a hop, and can search again; blocks the droop row
-       (``droop_unlocked``) and the relock rule in every run that hops
-     - A window decision in HOP ends the hop into LOCKED with the droop gear at p. The new band is
-       kept, HOP_OFFSET is not refined from that hop, and the hop counts in STATUS. A window decision
-       in CAL_HOP does the same, except that the first leg hops back to the band it left, because its
-       far code lies 32 to 256 LSB from a rail while a droop moves the code by 21 to 181 LSB on the
-       committed fits. The calibration is then tried again once the gear is over, and a window decision
-       in the second leg ends the calibration with the first leg's HOP_OFFSET. The other form, the
-       boost restarted at p by each window decision, never let a drift hop end (F340), and a
-       calibration hop ended in its far band railed and searched in 4 of 28 runs (F341). With the fix
-       all 84 runs keep ``locked`` high with no search, the peak phase error is 549 to 1,422 ps
-       (drift hops) and 588 to 1,370 ps (calibration hops), and the tracking gear is back 84 to 284
-       cycles after the droop's start (model, ``model.hop_droop_runs``, commit 0268554).
-     - ``tests/test_sequencer.py::test_droop_in_a_hop_ends_the_hop_in_the_droop_gear`` (every fit,
-       the figures above printed); logic bench ``supply_droop_in_a_hop`` at tt_25, ss_m40, ss_105 and
-       ff_105 (48 cases, 0 unlocked cycles, peak 555 to 1,475 ps, tt, commit 8a6bf8a); RTL against twin
-       ``scenario_hop_droop``; two mutants in ``tests/test_rtl_mutants.py``.
 
 Table 2 gives form A's blocks as far as they are built, each against its target. The jitter figures are
 estimates from ``signoff sim signoff/plurell.toml jitter --corner tt`` on branch h-int, commit d650aa4
@@ -587,3 +560,141 @@ d2s change was not measured. The model bench on the branch before these three ch
 schematic) reads lock_time 21.9, 19.8 and 24.7 us at tt, ss and ff, with relock and droop met at every
 corner and bandwidth_acquisition 3.2, 4.0 and 2.8 MHz (at least 4); the ramps still lose lock. The white
 floor of the replica and the summing stack is what remains, and it needs headroom or current.
+
+Form A rebuilt on the main line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Branch h-int never reached the main line, and its blocks were lost with it (F251). Form A was built
+again on the main line from the figures above, each block landing once its own bench held its rows at
+tt, ss and ff. The ring is eight of the first ring's stages side by side, its tails 42 short tail units
+a stage (bottom device W=4.4 L=0.6), and the replica a whole ring side on 42 long ones (W=7.07 L=1.77),
+because 37 units let the ring follow the supply at band 0 when cold (F302). The DAC's units and summing
+stack are doubled, so the ring and replica draw 5.6 times I_sum, and I_OFF0 is 208 units, which puts
+1.0 GHz at tt at band 8, code 215, clear of the calibration hop's skip window (F301, F308). The op-amp is a
+folded-cascode stage with an lvt pair of W=720 L=0.5 on 340 uA and its pole on vr (75 pF of lvt PMOS to
+VDD): 3.66 nV/sqrt(Hz) white and 0.53 nV/sqrt(Hz) flicker at 1 MHz at tt and 72.6 to 80.4 degrees at
+tt, ss and ff on the first ring (``opamp`` bench, commit 2cbfbb9), 101.9 to 107.7 degrees on the wide
+ring (commit 527366b). Its bench now loads rep with a second op-amp's input pair, because breaking the
+loop at the input gate hid the pair's capacitance (F320). The bias filters vcmp and vpc through 200 kOhm
+and 1 MOhm of poly whose noise ngspice counts (F334), bypassed by a timer of its own while a start-up
+copy of its output branch drives the DAC: vcmp is 23 to 25 dB quieter at 100 kHz and 33 to 34 dB at
+1 MHz (``bias`` bench, commit 944c37f), and the doubled DAC starts in 3.52, 4.57 and 2.65 us at tt, ss
+and ff (``dac`` bench, commit 3bfe830). The d2s keeps its cross-coupled pair, which passes the top code at
+every corner and both supply and temperature ends (row ``d2s_top_clock``). The jitter bench at tt reads
+sigma_w 2.71 ps (the project row ``sigma_w`` holds it at most 2.8 ps), a flicker-FM corner of 392 kHz and
+22.2 ps in the loop model, worst of seeds 7 to 9, with no loss event (estimate, schematic, commit
+3bfe830). The flicker of the summing stack's and the replica's tail units sets the corner, and more
+area there works against the band step's settling, which has 0.9 ns of margin at ss.
+
+Review of the loop in its own noise
+-----------------------------------
+
+The loop in its own noise, as it landed, was reviewed by a reader who had no part in it, who ran the
+loop model in the jitter bench's form (tracking gear, p = 6600, N = 16, detector noise 0.3 ps, white
+and flicker FM from ``dco_noise_series``, seeds 7 to 9) and the logic's twin in a copy. A second reading,
+of the plan's revision before it was issued, ran a first draft of a self-holding tracking gear in a copy
+of the model (rows R37 to R41).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run that covers it
+   * - R33
+     - The tracking gear's step was set on a noise-free bandwidth. A bang-bang detector's gain is about
+       sqrt(2/pi)/sigma_e, so in the DCO's own noise the loop ran slew-limited: at sigma_w 2.8 ps with a
+       100 kHz corner, KP_TRK 180 gave 0.62 to 0.78 MHz and 11.2 ps, and KP_ACQ 760 fell below 4 MHz
+       at 3.88 ps.
+     - blocks jitter, the ramp and both bandwidth rows with a DCO quiet enough
+     - Both gains are chosen in the DCO's noise (the jitter estimate, section 8): KP_TRK 320 gives 1.23
+       to 1.42 MHz over every committed fit and ratio at 2.8 ps and 100 kHz (2.06 to 2.28 MHz
+       noise-free) and 7.2 ps in the tracking gear; KP_ACQ stays 760 (4.18 to 4.61 MHz), because a
+       wider acquisition gear widened the drift hop's excursion past 100 ps in the sequencer's tests
+       (F362). No fixed tracking gain holds the bandwidth bound at the quietest DCO and the ramp at the
+       noisiest over sigma_w 2 to 6 ps (F361): at 2.8 ps the test ramp reads 102.7 ps at ss, a listed
+       miss. The model bench prints each gear's noise-free bandwidth beside its figure in noise.
+     - ``make gear-study`` (the jitter estimate, section 8, commit aa0188c, model); ``model`` bench rows
+       ``bandwidth_tracking`` and ``bandwidth_acquisition`` at every corner and ratio, with
+       ``bw_track_free_*`` and ``bw_acq_free_*`` printed; ``tests/test_model.py`` (tracking bandwidth
+       in the DCO's noise); ``tests/test_model_noise.py`` (the 2.8 ps ramp, a listed miss).
+   * - R34
+     - A supply droop that starts during a drift hop or a calibration hop drops ``locked`` and can end
+       in a band search. HOP and CAL_HOP ignored the window decision, so the boost ran out and the
+       acquisition gear was left with the droop's step. Twin from reset at N = 16, window 500 ps, the
+       specification's ramp (430 Hz a cycle) to the first drift hop, the corner's droop step of either
+       sign from the hop's first cycle + 1, 2, 10 and 20 cycles and from the calibration hop's + 1 and
+       10, every committed fit: all 84 runs lost ``locked`` for 194 to 1,221 cycles, 19 of them with a
+       band search, and the phase error reached 1.7 to 9.5 ns. The same droops in LOCKED lose none.
+     - a chip that drops lock on a droop during a hop, and can search again; blocks the droop row
+       (``droop_unlocked``) and the relock rule in every run that hops
+     - A window decision in HOP ends the hop into LOCKED with the droop gear at p. The new band is
+       kept, HOP_OFFSET is not refined from that hop, and the hop counts in STATUS. A window decision
+       in CAL_HOP does the same, except that the first leg hops back to the band it left, because its
+       far code lies 32 to 256 LSB from a rail while a droop moves the code by 21 to 181 LSB on the
+       committed fits. The calibration is then tried again once the gear is over, and a window decision
+       in the second leg ends the calibration with the first leg's HOP_OFFSET. The other form, the
+       boost restarted at p by each window decision, never let a drift hop end (F340), and a
+       calibration hop ended in its far band railed and searched in 4 of 28 runs (F341). With the fix
+       all 84 runs keep ``locked`` high with no search, the peak phase error is 549 to 1,422 ps
+       (drift hops) and 588 to 1,370 ps (calibration hops), and the tracking gear is back 84 to 284
+       cycles after the droop's start (model, ``model.hop_droop_runs``, commit 0268554).
+     - ``tests/test_sequencer.py::test_droop_in_a_hop_ends_the_hop_in_the_droop_gear`` (every fit,
+       the figures above printed); logic bench ``supply_droop_in_a_hop`` at tt_25, ss_m40, ss_105 and
+       ff_105 (48 cases, 0 unlocked cycles, peak 555 to 1,475 ps, tt, commit 8a6bf8a); RTL against twin
+       ``scenario_hop_droop``; two mutants in ``tests/test_rtl_mutants.py``.
+   * - R35
+     - CI ran over its 30 minutes (2064 s on commit f03b83c), and a circuit fault reran the whole model
+       bench at three corners to move one row.
+     - CI over its aim
+     - Each circuit fault is aimed at a row of its own on a short bench (F351): band_cell_short at
+       ``ladder_hop_residual`` on the ladder bench (the band ladder at -40 and 105 C, 50 to 82 s a
+       corner), divider_select_swapped at ``divider_window_16_alone`` on the divider window bench (48
+       to 60 s); the model and divider benches keep their rows. Three expected misses that crashed
+       before their assertions now miss on them (F350), and a mutant stops at the first scenario that
+       catches it. The CI log prints every run's wall time with its group.
+     - {R35_RUN}
+   * - R36
+     - The quiet DCO's blocks stood on a branch, so the IP, its figures and its plots described the old
+       DCO, and the work could be lost.
+     - blocks every loop row and the drawn ring
+     - The branch was lost (F251); form A was rebuilt on the main line (section above) with every row
+       that the first DCO meets still met at tt, ss and ff.
+     - {R36_RUN}
+   * - R37
+     - A self-holding tracking gear that counts sign changes between successive decisions does not hold
+       the bandwidth, because flicker FM lengthens the runs (kp settled at 330 at 2.8 ps and 100 kHz,
+       at 698 to 777, 2.26 MHz, at 4.75 ps).
+     - blocks bandwidth_tracking at every corner noisier than the target's
+     - Not built: the fixed KP_TRK 320 stands. Three laws were tried in the model (the jitter estimate,
+       section 9): sign changes (in the aim at 4 of 18 noises, F370), a lag difference of the
+       decisions' correlation (not monotonic in kp, F371), and an LMS correlation of the decisions with
+       a small pseudo-random dither on the code, which holds the loop gain but still misses the 1.25 to
+       1.4 MHz aim at 15 of 18 noises as the row measures it with its 10 ps tone (F372).
+     - ``make gear-hold-study`` (the jitter estimate, section 9, commit c3818f4, model).
+   * - R38
+     - The bandwidth row's own reference modulation drives an adapting kp (to 1947 with a 5 MHz tone).
+     - blocks bandwidth_tracking with a self-holding gear
+     - Not built (R37). In the study a hold bit stops the dither law's adaptation, and the law moved kp
+       from 309 to 310 under 2 ps rms of in-band reference jitter (F373).
+     - ``make gear-hold-study`` (section 9 of the jitter estimate).
+   * - R39
+     - A kp that restarts at its reset value at each entry to LOCKED breaks the ramp after every hop.
+     - blocks the ramp with a self-holding gear
+     - Not built (R37). The fixed gain keeps its value through every state.
+     - none until a law is accepted
+   * - R40
+     - kp's own wander (270 to 402 with 1/16 steps) is wider than the bandwidth aim allows.
+     - blocks bandwidth_tracking or the ramp with a self-holding gear
+     - Not built (R37). The dither law's spread is 0.4 to 4.3 % over the grid, within 4 % at 17 of 18
+       noises, but it converges in up to 556,000 cycles.
+     - ``make gear-hold-study`` (section 9 of the jitter estimate).
+   * - R41
+     - Noise-free, a sign-change gear's kp collapses to its floor, and the model-agreement step moves.
+     - blocks model_agreement with a self-holding gear
+     - Not built (R37). A floor at the reset value conflicts with R37 at sigma_w 2.0 ps, where the aim
+       is reached only at kp 256, below today's 320; the study names the choice for the next revision.
+     - ``make gear-hold-study`` (section 9 of the jitter estimate).
