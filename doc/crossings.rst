@@ -196,58 +196,65 @@ latency 14, 16 and 18 DCO edges, power 244 uW.
      - +222
 
 The blocks below hold kit resistors or capacitors, or sit behind the bias, so each was run at all
-four crossings (``make crossings CROSS_BENCHES="bias dac opamp"`` and ``make crossings
-CROSS_BENCHES="ring ring_supply dcc buffer"``, commit 334c11e, schematic, nominal sample). The CPU
-time of each run is the last line of its log. A bench that runs its rows at both temperature ends
-does so at every crossing too, and the ring supply row is run at -40 C wherever it is run.
+four crossings. Tables 6, 7 and 9 to 12 give the joined DCO of form A (ring eight times wider,
+replica on 42 tail units, doubled DAC, low-noise op-amp, filtered bias), run at commit f558b12 with
+``make crossings CROSS_BENCHES=B CROSS_CORNERS=C``, one bench and crossing a run and two runs at a
+time beside another load (schematic, nominal sample). The CPU time of each run is the last line of
+its log. A bench that runs its rows at both temperature ends does so at every crossing too, and the
+ring supply row is run at -40 C wherever it is run. The divider, detector and reference buffer
+(Tables 2 to 5) stand from the runs given there, because their blocks did not change.
 
 Table 6 gives the bias. Every row is met.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 16 12 12 14 14 14 18
 
    * - crossing
      - I_BIAS (uA)
      - V_CM (V)
-     - start-up (us)
+     - to 0.1 % (us)
      - I/V_CM drift (%)
      - supply sensitivity
      - CPU time (s)
    * - ss_cold
      - 155.3
      - 0.906
-     - 3.70
+     - 4.04
      - 21.0
      - 0.038
-     - 2.6
+     - 3.6
    * - ff_hot_low
-     - 75.7
-     - 0.469
-     - 4.00
-     - 20.7
+     - 74.9
+     - 0.467
+     - 9.05
+     - 21.6
      - 0.033
-     - 2.8
+     - 5.1
    * - ss_rc_low
      - 116.1
      - 0.673
-     - 3.78
+     - 4.33
      - 18.8
      - 0.030
-     - 3.2
+     - 4.5
    * - ff_rc_high
      - 116.7
      - 0.730
-     - 3.36
-     - 14.8
+     - 3.28
+     - 15.3
      - 0.024
-     - 3.3
+     - 3.6
 
 The limits are a drift of 12 to 40 % and a supply sensitivity of at most 0.25. I_BIAS and V_CM are
-read at the crossing's own temperature.
+read at the crossing's own temperature. The third column is the time for I_BIAS to come within 0.1 %
+of its final value, which has no row but is printed against the logic's BIAS_WAIT of 5.12 us. At
+ff_hot_low it comes 3.93 us after BIAS_WAIT (failure note F393), while the first rise (startup_us)
+takes 2.76 us there, as at the other crossings (2.31 to 2.94 us).
 
-Table 7 gives the DAC. The fine DAC is not monotonic at ff_hot_low (failure note F142). The other
-rows are met at every crossing.
+Table 7 gives the DAC. The start-up and the band settling are missed at ff_hot_low (F393, F394).
+The other rows are met at every crossing, and the fine DAC is monotonic at ff_hot_low, which the
+first self-calibrating DCO missed (F142).
 
 .. list-table::
    :header-rows: 1
@@ -262,41 +269,42 @@ rows are met at every crossing.
      - CPU time (s)
    * - ss_cold
      - 1
-     - 515.6
-     - 1.69
-     - 3.45
-     - 5.15
-     - 213.9
+     - 514.4
+     - 1.96
+     - 3.58
+     - 9.94
+     - 185.5
    * - ff_hot_low
-     - 0 (missed)
-     - 508.8
-     - 2.01
-     - 4.84
-     - 10.4
-     - 140.8
+     - 1
+     - 510.5
+     - 0.98
+     - 8.83 (missed)
+     - 20.27 (missed)
+     - 160.2
    * - ss_rc_low
      - 1
-     - 514.5
-     - 0.64
-     - 4.09
-     - 8.91
-     - 174.0
+     - 513.6
+     - 0.99
+     - 4.45
+     - 17.07
+     - 199.0
    * - ff_rc_high
      - 1
-     - 509.4
-     - 0.27
-     - 3.40
-     - 6.06
-     - 202.0
+     - 510.9
+     - 0.13
+     - 2.93
+     - 11.20
+     - 179.4
 
 The limits are a band step of 500 to 525 LSB, a start-up within 5 us and a band settling within
-20 ns. The largest DNL is printed by the bench and has no row. At ff_hot_low every one of the 31
-MSB transitions steps by about -1.0 LSB.
+20 ns. The largest DNL is printed by the bench and has no row. At ff_hot_low the summing current
+spans 243.6 to 861.8 uA, the least of any crossing (377 to 505 uA at band 0 elsewhere).
 
-Table 8 gives the op-amp with the replica, for the folded-cascode op-amp of F320 (``make crossings
-CROSS_BENCHES=opamp``, commit 2cbfbb9, schematic, nominal sample). Every row is met, including the
-static error at ff_hot_low (2.46 mV before, F143) and the margin at ss_rc_low (58.9 degrees before,
-F144).
+Table 8 gives the op-amp with the replica on the joined DCO's load (the eight-times-wider ring's
+gates on vr and its short tail units on vn; ``make crossings CROSS_BENCHES=opamp``, commit f558b12,
+schematic, nominal sample). The error, settling and flicker rows are met at every crossing. The
+phase margins read about one turn too high and prove nothing (F396). On the smaller load of commit
+2cbfbb9 the same op-amp read 67.5 to 76.1 degrees at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -309,36 +317,37 @@ F144).
      - loop gain at 1 kHz (dB)
      - CPU time (s)
    * - ss_cold
-     - 0.148
-     - 76.1
-     - 61.1
-     - 73.3
-     - 29.0
+     - 0.122
+     - 469.7 (F396)
+     - 139.7
+     - 46.7
+     - 34.0
    * - ff_hot_low
-     - 0.239
-     - 67.5
-     - 81.1
-     - 61.0
-     - 20.7
+     - 0.336
+     - 456.9 (F396)
+     - 148.0
+     - 51.2
+     - 24.1
    * - ss_rc_low
-     - 0.165
-     - 73.9
-     - 74.4
-     - 66.1
-     - 20.2
+     - 0.129
+     - 458.4 (F396)
+     - 157.4
+     - 53.4
+     - 34.8
    * - ff_rc_high
      - 0.037
-     - 73.9
-     - 47.5
-     - 74.9
-     - 26.5
+     - 466.1 (F396)
+     - 119.9
+     - 41.9
+     - 29.9
 
 The limits are an error of at most 0.5 mV, a margin of at least 60 degrees and settling within
-200 ns. The flicker row (``opamp_noise_flicker``, at most 1.9 nV/sqrt(Hz)) is met at every crossing.
-The white noise at the input reads 3.31, 4.48, 4.63 and 2.94 nV/sqrt(Hz) in the order of the table.
+200 ns. The flicker row (``opamp_noise_flicker``, at most 1.9 nV/sqrt(Hz)) is met at every crossing
+(0.53 to 0.63 nV/sqrt(Hz)). The white noise at the input reads 3.31, 4.48, 4.63 and
+2.94 nV/sqrt(Hz) in the order of the table.
 
-Table 9 gives the ring with its d2s. The systematic duty (band 16, code 512) is met at every
-crossing.
+Table 9 gives the ring with its d2s at the crossing's own temperature and supply. The systematic
+duty (band 16, code 512) is missed at ss_cold (F392) and met at the other crossings.
 
 .. list-table::
    :header-rows: 1
@@ -352,87 +361,95 @@ crossing.
      - duty at band 31 (%)
      - CPU time (s)
    * - ss_cold
-     - 793.7
-     - 1818
-     - 2324
-     - 49.71
-     - 32.29
-     - 93.8
+     - 596.2
+     - 1579
+     - 2269
+     - 48.22 (missed)
+     - 47.88
+     - 463.6
    * - ff_hot_low
-     - 634.8
-     - 1086
-     - 1392
-     - 50.21
-     - 49.69
-     - 65.6
+     - 537.8
+     - 1109
+     - 1476
+     - 50.58
+     - 50.30
+     - 458.9
    * - ss_rc_low
-     - 708.2
-     - 1280
-     - 1617
-     - 49.85
-     - 49.31
-     - 67.2
+     - 600.0
+     - 1281
+     - 1715
+     - 49.52
+     - 49.02
+     - 502.5
    * - ff_rc_high
-     - 680.5
-     - 1621
-     - 2113
-     - 50.07
-     - 49.72
-     - 83.0
+     - 555.5
+     - 1491
+     - 2127
+     - 49.75
+     - 49.46
+     - 552.6
 
 The limit is 49.2 to 50.8 %. The ring bench reads its periods from 12 ns, before the replica loop
-has settled, so its frequencies place the range and are not settled reads. The duty of 32.3 % at
-ss_cold belongs to 2.3 GHz, far above the band that the loop uses there, and no row reads it.
+has settled, so its frequencies place the range and are not settled reads. Its row d2s_top_clock
+runs the bench at -40 and 105 C and at 1.71 and 1.89 V, so the CPU time covers five runs, and that
+row is met at every crossing: the d2s passes the top code's clock at all four points of each. At
+ss_rc_low, -40 C and 1.71 V the ring now oscillates at band 31, code 1023 (2541 MHz), where the first
+self-calibrating DCO's ring stopped (F141). At the same point the d2s duty at band 16, code 512 reads
+47.98 % (1790 MHz). This point is no crossing of Table 1, and the row is judged only at the
+crossing's own temperature and supply.
 
-Table 10 gives the ring supply bench (the ring, replica and op-amp on a fixed 220 uA and 715 uA,
-at -40 C). The row is missed at ss_rc_low (F141).
+Table 10 gives the ring supply bench (the ring, replica and op-amp on the stand-in currents of band 0
+and of the top of the ladder, at -40 C). The row is missed at ss_rc_low, as before (F141).
 
 .. list-table::
    :header-rows: 1
    :widths: 16 14 14 14 14 14 14
 
    * - crossing
-     - 220 uA, 1.71 V (MHz)
-     - 220 uA, 1.89 V (MHz)
-     - sensitivity at 220 uA
-     - sensitivity at 715 uA
+     - band 0, 1.71 V (MHz)
+     - band 0, 1.89 V (MHz)
+     - sensitivity at band 0
+     - sensitivity at the top
      - worst
      - CPU time (s)
    * - ss_cold
-     - 541.2
-     - 537.4
-     - 0.070
-     - 0.087
-     - 0.087
-     - 24.8
+     - 557.6
+     - 550.1
+     - 0.136
+     - 0.109
+     - 0.136
+     - 36.7
    * - ff_hot_low
-     - 666.9
-     - 667.3
-     - 0.006
-     - 0.070
-     - 0.070
-     - 30.1
+     - 654.3
+     - 648.5
+     - 0.089
+     - 0.103
+     - 0.103
+     - 41.6
    * - ss_rc_low
-     - 603.1
-     - 650.3
-     - 0.754
-     - 0.068
-     - 0.754 (missed)
-     - 26.1
+     - 903.5
+     - 954.6
+     - 0.550
+     - 0.028
+     - 0.550 (missed)
+     - 40.2
    * - ff_rc_high
-     - 700.8
-     - 700.8
-     - 0.000
-     - 0.061
-     - 0.061
-     - 27.9
+     - 566.6
+     - 571.1
+     - 0.080
+     - 0.100
+     - 0.100
+     - 36.8
 
-The limit is 0.15.
+The limit is 0.15. At ss_rc_low the band-0 stand-in runs the ring at 903.5 MHz, against 557.6 MHz at
+ss_cold on the same devices and temperature, and the wide ring follows the supply there as the
+first ring did (0.754 then).
 
 Table 11 gives the buffer bench (the ring on a current-fed stand-in of the DAC, d2s, fcbuf and the
 corrector into 150 fF). With ``--samples 0`` the rows duty_cycle and duty_settled, which are judged
-over mismatch samples, are left out, so the table gives the nominal sample's figures. Each lies
-within those rows' limits (50 +- 3 % and 0.1 %), and fcbuf_power is met.
+over mismatch samples, are left out, so the table gives the nominal sample's figures. The duty at
+the load lies within 50 +- 3 % everywhere, and fcbuf_power is met. The duty change reads 0.103 % at
+ff_rc_high, just above the 0.1 % of duty_settled (F395), and lies within it at the other crossings.
 
 .. list-table::
    :header-rows: 1
@@ -446,33 +463,33 @@ within those rows' limits (50 +- 3 % and 0.1 %), and fcbuf_power is met.
      - fcbuf power (uW)
      - CPU time (s)
    * - ss_cold
-     - 1001.6
-     - 50.01
-     - 0.018
-     - 50.14
-     - 943
-     - 16.6
+     - 998.5
+     - 50.38
+     - 0.055
+     - 50.54
+     - 942
+     - 28.6
    * - ff_hot_low
-     - 997.8
-     - 50.08
-     - 0.005
-     - 50.63
-     - 1076
-     - 16.1
-   * - ss_rc_low
-     - 998.6
-     - 50.09
+     - 998.0
+     - 50.06
      - 0.002
-     - 50.59
+     - 50.63
+     - 1077
+     - 22.0
+   * - ss_rc_low
+     - 998.9
+     - 50.19
+     - 0.005
+     - 50.73
      - 1005
-     - 17.9
+     - 22.5
    * - ff_rc_high
      - 997.4
-     - 49.74
-     - 0.001
-     - 50.03
-     - 1219
-     - 31.1
+     - 50.00
+     - 0.103
+     - 50.30
+     - 1218
+     - 33.4
 
 Table 12 gives the duty-cycle corrector on its ring stand-in. Every row is met (settling within
 1000 ns, final duty 49.5 to 50.5 %).
@@ -487,74 +504,85 @@ Table 12 gives the duty-cycle corrector on its ring stand-in. Every row is met (
      - settling (ns)
      - CPU time (s)
    * - ss_cold
-     - 41.61
-     - 49.75
-     - 100
-     - 25.3
+     - 46.16
+     - 50.30
+     - 80
+     - 32.7
    * - ff_hot_low
-     - 44.30
+     - 49.24
+     - 49.81
+     - 60
+     - 38.7
+   * - ss_rc_low
+     - 49.50
+     - 50.00
+     - 40
+     - 33.7
+   * - ff_rc_high
+     - 49.14
      - 50.00
      - 80
-     - 21.9
-   * - ss_rc_low
-     - 42.46
-     - 50.15
-     - 120
-     - 20.6
-   * - ff_rc_high
-     - 48.11
-     - 49.84
-     - 60
-     - 23.5
+     - 40.5
 
 3. Runs beyond the four crossings
 ---------------------------------
 
 The two passives crossings fix one temperature each (ss_rc_low at 105 C, ff_rc_high at -40 C). The
-ring supply row runs ss_rc_low at -40 C, and its miss there led to the runs of Table 13, which take
-each passives crossing to its other temperature end. The DCO bench runs its rows at both ends at any
-corner. These runs are ``signoff sim crossings/plurell-crossings.toml BENCH --corner C -j 1
---samples 0`` with the options given (commits 334c11e to 07deefd, whose decks for these benches are
-the same, schematic, nominal sample).
+DCO bench runs its rows at both temperature ends at any corner, so at these two crossings it also
+runs ss_rc_low at -40 C and ff_rc_high at 105 C, where the first self-calibrating DCO missed rows
+(F141). Table 13 gives the joined DCO there (``make crossings CROSS_BENCHES=dco CROSS_CORNERS=C``,
+commit f558b12, schematic, nominal sample). The ring bench's runs at the other ends, which Table 13
+held before, are now part of every ring run (Table 9).
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 26 40 20
+   :widths: 14 14 52 20
 
    * - bench
-     - crossing, options
+     - crossing
      - figures
      - CPU time (s)
-   * - ring
-     - ss_rc_low, ``--at temp=-40 --at vdd=1.71,1.89``
-     - band 0 code 0 at 955 MHz (1.71 V) and 981 MHz (1.89 V), no oscillation at band 31 code 1023 at 1.71 V
-     - 152.6
-   * - ring
-     - ff_rc_high, ``--at temp=105 --at vdd=1.71,1.89``
-     - band 0 code 0 at 525 and 570 MHz, band 31 code 1023 at 1190 and 1286 MHz, d2s duty 50.24 and 49.75 %
-     - 161.0
    * - dco
      - ss_rc_low
-     - -40 C: range_low 889.8 MHz (missed), range_low_margin missed, dco_interpolation 0.253 % (missed), supply sensitivity 0.262. 105 C: every row met (662.5 to 1539.9 MHz, supply sensitivity 0.102)
-     - 585.2
+     - -40 C: 709.4 to 2501.7 MHz, overlap 0.490, supply sensitivity 0.408 (missed, F391),
+       interpolation 0.056 %, settling 0.014 %, fine range 1.95 to 2.01 band steps. 105 C: 587.4 to
+       1690.3 MHz, supply sensitivity 0.152, every row met
+     - 466.6
    * - dco
      - ff_rc_high
-     - -40 C: 626.2 to 2001.7 MHz, supply sensitivity 0.088, every row met. 105 C: no figure, the timed read of band 31 code 1023 fails
-     - 454.9
+     - -40 C: 541.9 to 2090.2 MHz, overlap 0.487, supply sensitivity 0.142, interpolation 0.086 %,
+       every row met. 105 C: no figure, the bench's vn check stops the run (F390)
+     - 349.2
+   * - dco (scratch)
+     - ff_rc_high
+     - 105 C, with the supply shift swept at bands 0, 16 and 31 (F390): 478.1 to 1356.7 MHz,
+       overlap 0.494, supply sensitivity 1.238 (missed, F397), interpolation 0.077 %, settling
+       0.003 %, fine range 1.99 to 2.04 band steps
+     - 104.2
 
-The DCO's range scales as 1/R through the bias (I/V_CM = 1/(48 R)), so slow devices, low resistors
-and cold lift its lowest frequency above the 875 MHz that N = 14 needs (failure note F141). The other
-benches of the DCO core (loop, model, jitter) have not been run at any crossing.
+The scratch run is ``signoff sim crossings/plurell-crossings.toml dco --corner ff_rc_high --at
+temp=105 -j 1 --samples 0`` on a copy of commit f558b12 whose plurell/tuning.py sweeps the supply
+shift at bands 0, 16 and 31. Its largest vn gap is then 14.7 uV. Its figures are no sign-off, but
+they show what the bench's stop of F390 hides: at ff_rc_high and 105 C the DCO follows the supply
+(0.89 at band 31, code 1023 to 1.24 at band 0, code 1023), and V_CM itself moves from 0.434 V
+at 1.71 V to 0.450 V at 1.89 V there (F397).
+
+The rows range_low, range_low_margin and dco_interpolation, which the first self-calibrating DCO
+missed at ss_rc_low and -40 C, are met there, with band 0 at 709.4 MHz against 889.8 MHz before. The stretch row supply_sensitivity_typical is stated at
+typical only. ``signoff sim`` prints it at the crossings all the same (0.152 at ss_rc_low, 105 C, and
+0.142 at ff_rc_high, -40 C), and it is no row of a crossing. The other benches of the DCO core
+(loop, model, jitter) have not been run at any crossing.
 
 4. Open cases
 -------------
 
-Table 14 lists what the crossings left open. None of them was mended, because each mend found would
-move rows at the locked corners.
+Table 14 lists what the crossings leave open on the joined DCO. None of them was mended, because
+each mend found would move rows at the locked corners or lies in a bench. The detector's case
+stands from its run of Table 3.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 20 14 50
+   :widths: 16 20 12 52
 
    * - block
      - crossing
@@ -563,16 +591,47 @@ move rows at the locked corners.
    * - detector
      - ss_cold
      - F140
-     - ``detector_noise`` reads 3.65 ps (limit 1.0) on an estimate taken with the second saff's tail at 3.2 uA, which errs high
-   * - ring, DCO
+     - ``detector_noise`` reads 3.65 ps (limit 1.0) on an estimate taken with the second saff's tail
+       at 3.2 uA, which errs high
+   * - ring
      - ss_rc_low at -40 C
      - F141
-     - ``ring_supply_sens`` 0.754, ``range_low`` 889.8 MHz, ``range_low_margin`` and ``dco_interpolation`` missed, and the ring stops at band 31 code 1023 at 1.71 V
+     - ``ring_supply_sens`` 0.550 (limit 0.15): the band-0 stand-in gives 903.5 MHz at 1.71 V and
+       954.6 MHz at 1.89 V
+   * - DCO
+     - ss_rc_low at -40 C
+     - F391
+     - ``supply_sensitivity`` 0.408 (limit 0.4), at bands 0 to 2
    * - DCO
      - ff_rc_high at 105 C
-     - F141
-     - the DCO bench's rows are not measured there (timed read of the top code fails)
+     - F390
+     - no DCO bench row measured: the bench's vn check finds 0.30 mV (limit 0.2 mV) between its
+       interpolated supply shift and the run, at 1.71 V, band 16, code 0
+   * - DCO, bias
+     - ff_rc_high at 105 C
+     - F397
+     - ``supply_sensitivity`` 1.238 (limit 0.4) in a scratch run past F390's stop, with V_CM
+       moving 16 mV over the supply range
+   * - d2s
+     - ss_cold
+     - F392
+     - ``d2s_duty_systematic`` 48.22 % (limit 49.2 to 50.8 %) at band 16, code 512 (1579 MHz)
+   * - DAC, bias
+     - ff_hot_low
+     - F393
+     - ``dac_startup`` 8.83 us (limit 5 us), and the bias reaches 0.1 % at 9.05 us, 3.93 us after
+       the logic's BIAS_WAIT
    * - DAC
      - ff_hot_low
-     - F142
-     - ``dac_monotonic`` missed: the binary full scale exceeds one MSB unit by about 1 LSB at 105 C
+     - F394
+     - ``dac_band_settle`` 20.27 ns (limit 20 ns)
+   * - buffer
+     - ff_rc_high
+     - F395
+     - the nominal sample's duty change reads 0.103 %, above the 0.1 % of ``duty_settled``, which is
+       judged over mismatch samples and was not run
+   * - op-amp
+     - every crossing
+     - F396
+     - ``replica_loop_pm`` reads 456.9 to 469.7 degrees, about one turn above any real margin, so
+       the row's pass proves nothing

@@ -1429,6 +1429,94 @@ F144. Replica loop phase margin at ss_rc_low
    RZ at l=14 (about 19 kohm) gives 67.0 degrees at ss_rc_low but moves the locked corners: 78.6 at
    tt, 83.2 at ss and 65.9 at ff, against 74.2, 74.1 and 69.2, and settling 38.9 ns at tt against 32.9.
 
+F390. The DCO bench stopped on its vn check at ff_rc_high, 105 C
+   *Symptom*: "vn of dco_core and of the bias and DAC sweep differ by 0.30 mV at 1.71 V, band 16,
+   code 0" (limit 0.2 mV), so no DCO row is measured at ff_rc_high at 105 C (``make crossings
+   CROSS_BENCHES=dco CROSS_CORNERS=ff_rc_high``, commit f558b12, the joined DCO). At -40 C every row
+   is met. *Cause*: the bench, not the DCO. At a further supply vn is the reference supply's swept
+   vn plus a shift swept at bands 0 and 31 only, and interpolated between them. There the shift is
+   -12.04 mV at band 0, code 0 and -19.91 mV at band 31, code 0, so the interpolation gives
+   -16.10 mV at band 16, code 0, while the same DC sweep's feed table reads -16.40 mV there
+   (0.703892 V at 1.71 V against 0.720292 V at 1.89 V). The timed run's vn is 0.703892 V, the feed
+   table's value to the last digit, so the group and the sweep agree and the check trips on the
+   interpolation. At ss_rc_low, -40 C the same gap is 142 uV, the largest of the runs that passed.
+   *Fix*: none on the main line. The shift swept at bands 0, 16 and 31 (SHIFT_BANDS in
+   plurell/tuning.py) is the obvious change, and its scratch run is given in the crossings document.
+
+F391. Supply sensitivity at ss_rc_low, -40 C
+   *Symptom*: ``supply_sensitivity`` reads 0.408 (limit 0.4) at ss_rc_low, -40 C (DCO bench,
+   ``make crossings``, commit f558b12, the joined DCO), against 0.262 on the first self-calibrating
+   DCO (commit 071d3c6). The worst points are the lowest bands: band 0, code 1023 runs at 827.7 MHz
+   at 1.71 V and 862.2 MHz at 1.89 V (0.408), and bands 0 to 2 read 0.39 to 0.41 at every code,
+   falling to 0.26 at band 31 (the run's tuning table). At 105 C the same run reads 0.152.
+   *Cause*: not found. It is the case of F141 and F302 on the wide ring: slow devices, cold and low
+   resistors give the highest V_CM of any case, and the ring then follows the supply at its lowest
+   currents. *Fix*: none. The replica's loads and the tail units are set at the locked corners,
+   where every DCO row is met, and a mend moves them all.
+
+F392. The d2s duty at band 16, code 512 at ss_cold
+   *Symptom*: ``d2s_duty_systematic`` reads 48.22 % (limit 49.2 to 50.8 %) at ss_cold (ring bench,
+   ``make crossings``, commit f558b12, the joined DCO), against 49.71 % on the first self-calibrating
+   DCO. *Cause*: the row reads the d2s at band 16, code 512, which runs at 1579 MHz at ss_cold. At
+   105 C on the same devices (the locked ss corner) the same code runs at 1099 MHz and the d2s reads
+   49.75 %, and at band 0, code 0 (596 MHz) at ss_cold it reads 50.13 %. The duty falls as the
+   code's frequency rises, to 47.88 % at band 31, code 1023 (2269 MHz). Why the d2s of form A (no
+   cross-coupled pair) loses more than the first one at a given frequency is not found. *Fix*: none.
+
+F393. The DAC's start at ff_hot_low is set back by the cut of the bias's start-up copy
+   *Symptom*: ``dac_startup`` reads 8.83 us (limit 5 us) at ff_hot_low (dac bench, ``make
+   crossings``, commit f558b12, the joined DCO). The bias bench there reaches 0.1 % of I_BIAS at
+   9.05 us, 3.93 us after the logic's BIAS_WAIT of 5.12 us, against 3.28 to 4.33 us at the other
+   crossings. *Cause*: in a scratch copy of the dac bench's deck at code 543 (the deck that signoff
+   wrote, with vn, vcmp and the bias's timer nodes written out), vn is within 1.3 mV of its final
+   value from 4 us on. The copy is cut at 5.07 us (fast falls), and vcmp and vcmp_raw then rise by
+   about 8 mV together (1.2413 V to 1.2495 V at 6 us), which takes vn 8.6 mV low. The output diode
+   alone brings vcmp back, within the row's 0.1 % of I_sum at 8.83 us, before the bypass opens at
+   9.85 us. V_CM is 0.467 V at ff_hot_low, the lowest of any case, so the copy runs at its least
+   headroom when it is cut. *Fix*: none. The copy and its timer are set at the locked corners,
+   where every bias and dac row is met.
+
+F394. The band step settles in 20.27 ns at ff_hot_low
+   *Symptom*: ``dac_band_settle`` reads 20.27 ns (limit 20 ns) at ff_hot_low (dac bench, ``make
+   crossings``, commit f558b12, the joined DCO), against 9.94 to 17.07 ns at the other crossings.
+   *Cause*: as in F306, the band step settles in about six of vn's time constants, and vn's load is
+   fixed while the summing stack's g_m follows its current. At ff_hot_low that current is the least
+   of any case (243.6 uA at band 0, code 0, against 377 to 505 uA at the other crossings), because
+   V_CM is 0.467 V there. *Fix*: none. A faster vn at that current moves the band step and the
+   ladder at every corner.
+
+F395. The buffer bench's nominal duty change reads 0.103 % at ff_rc_high
+   *Symptom*: the nominal sample's duty change after the corrector has settled reads 0.103 % at
+   ff_rc_high (buffer bench, ``make crossings``, commit f558b12, the joined DCO), above the 0.1 % of
+   ``duty_settled``, with a corrector drift of 0.995 mV. The other crossings read 0.002 to 0.055 %.
+   The row is judged over 20 mismatch samples and ``--samples 0`` leaves it out, so it is not
+   measured at any crossing. *Cause*: not found. *Fix*: none.
+
+F396. The opamp bench reads phase margins near 460 degrees on the joined DCO
+   *Symptom*: ``replica_loop_pm`` reads 469.7, 456.9, 458.4 and 466.1 degrees at ss_cold, ff_hot_low,
+   ss_rc_low and ff_rc_high (opamp bench, ``make crossings CROSS_BENCHES=opamp``, commit f558b12),
+   and the row is judged met on them. The op-amp of F320 read 67.5 to 76.1 degrees at the same
+   crossings on its own branch. *Cause*: the bench takes the margin as 180 degrees plus the
+   continuous phase of the loop gain at its crossover, and the figures lie about one turn above
+   any margin that a two-stage loop can have, so the phase most likely begins a turn higher on the
+   joined DCO's loop. This was not checked further. *Fix*: none here. The figures are no proof of
+   the margin until the bench's phase reference is fixed.
+
+F397. The DCO follows the supply at ff_rc_high, 105 C
+   *Symptom*: past the stop of F390, a scratch DCO bench run at ff_rc_high and 105 C (``signoff sim
+   crossings/plurell-crossings.toml dco --corner ff_rc_high --at temp=105``, on a copy of commit
+   f558b12 whose plurell/tuning.py sweeps the supply shift at bands 0, 16 and 31) reads
+   ``supply_sensitivity`` 1.238 (limit 0.4). Every band reads 0.89 to 1.24: band 0, code 1023 runs
+   at 489.1 MHz at 1.71 V and 553.6 MHz at 1.89 V. Every other DCO row is met there (478.1 to
+   1356.7 MHz). The ring bench at the same point (``make crossings``, commit f558b12) reads band 0,
+   code 0 at 432.3 and 488.1 MHz. *Cause*: in part found. V_CM moves from 0.434 V at 1.71 V to
+   0.450 V at 1.89 V (the DCO bench's DC sweep, and the ring bench alike), 3.7 % for a 10 % supply
+   step, where the bias holds it within 0.1 % at the locked corners. Fast devices, hot and high
+   resistors give about the least V_CM of any case, so the DAC's units run near threshold and turn
+   that shift into a larger one of current. The bias bench runs ff_rc_high at its own -40 C only,
+   where it reads 0.024, so no bench ran the bias at this point. Why the bias loses its hold on V_CM
+   there is not found. *Fix*: none.
+
 Bench cost
 ----------
 
