@@ -2329,3 +2329,16 @@ F351. Two circuit faults reran long benches to move one row each
    0.19 LSB and 0.857 T_DCO at tt, ss and ff; with them 31.6 LSB and 2.67 T_DCO at tt. In a
    ``signoff run --only faults -j 1`` on a copy of commit 57e14b1 (stopped in its clean pass) the
    band_cell_short fault took 232 s from its first run to its last, tt and ss side by side.
+
+F252. The tracking gear's gain chosen in noise broke the model's agreement at ss
+   *Symptom*: with KP_TRK 320 (the jitter estimate, section 8) and the joined DCO, run A of the loop
+   bench at ss recovers from the 200 ps step in 2344 ns against the model's 1072 ns, 54.3 % apart
+   (limit 20 %); at tt the two read 1265 and 1148 ns (9.2 %). The transistor loop crosses the 50 ps
+   bound within 1.1 us of the step, then overshoots to 40 to 54 ps for about 1.3 us before it
+   settles, and the model does not overshoot (CI rehearsal on commit f558b12, ``loop`` bench at ss,
+   schematic DCO fit and logic in Icarus). *Cause*: not proven. The model's DCO follows its code at
+   once, while the joined DCO's fine step reaches the loads through the replica loop, whose op-amp
+   settles in 165 ns at ss (opamp bench), so the transistor loop carries a lag that the model lacks;
+   the larger proportional step shows it. *Fix*: none in this landing. The IP keeps a gain under
+   which model_agreement holds (see the closing figures of this section), and KP_TRK 320 waits for a
+   model that carries the DCO's measured fine-step response, or a faster replica loop.
