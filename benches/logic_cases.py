@@ -43,7 +43,7 @@ RESET_VALUES = {
     FINE:       32768,
     GAIN_ACQ_P: 760,
     GAIN_ACQ_I: 48,
-    GAIN_TRK_P: 320,
+    GAIN_TRK_P: 180,
     GAIN_TRK_I: 11,
     P0:         14000,
     HOP_OFFSET: 32768,

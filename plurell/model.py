@@ -57,12 +57,13 @@ P0_RESET = 14000                   # reset value of the P0 register
 #   acquisition: kp 2.9 ps: 4.18-4.61 MHz at sigma_w 2.8 ps and a 100 kHz flicker corner, every
 #                committed fit and ratio (4.89-5.30 MHz noise-free); a larger KP_ACQ widens the
 #                drift hop's excursion, whose boost scales with it
-#   tracking:    kp 1.2 ps: 1.23-1.42 MHz in that noise (2.06-2.28 MHz noise-free); ki >= 3.05 x
+#   tracking:    kp 0.7 ps: 0.6-0.8 MHz in that noise; KP_TRK 320 (1.23-1.42 MHz) breaks the
+#                model's agreement with the transistor loop at ss (F252); ki >= 3.05 x
 #                the ramp's need (430 Hz a cycle at 1 GHz) at every p from 8000 to 32000 (the
 #                worst at p = 11915, where (11*p) >> 16 steps from 1 to 2)
 KP_ACQ = 760
 KI_ACQ = 48
-KP_TRK = 320
+KP_TRK = 180
 KI_TRK = 11
 SLEW_CYCLES = 128                  # rtl/plurell_ctrl.sv: SLEW reset value
 

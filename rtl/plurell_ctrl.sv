@@ -88,7 +88,7 @@ module plurell_ctrl (
   // ---------------------------------------------------------------------------
   localparam logic [15:0] KP_ACQ_RST     = 16'd760;    // acquisition 4.2-4.6 MHz at sigma_w 2.8 ps (model)
   localparam logic [15:0] KI_ACQ_RST     = 16'd48;
-  localparam logic [15:0] KP_TRK_RST     = 16'd320;    // tracking 1.23-1.42 MHz at sigma_w 2.8 ps (model)
+  localparam logic [15:0] KP_TRK_RST     = 16'd180;    // tracking 0.6-0.8 MHz at sigma_w 2.8 ps (model); 320 waits on F252
   localparam logic [15:0] KI_TRK_RST     = 16'd11;     // >= 3 x the ramp's need from p = 8000
   localparam logic [15:0] P0_RST         = 16'd14000;
   localparam logic [4:0]  BAND_RST       = 5'd16;

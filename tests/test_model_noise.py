@@ -234,10 +234,10 @@ def test_quiet_dco_steps_stay_in_the_tracking_gear():
     assert fig["step_droop_gear"] == 0, fig
 
 
-@pytest.mark.xfail(strict=True, reason="F190, F195, F196, F361: at sigma_w 2.8 ps with a 100 kHz "
-                   "flicker corner the tracking gear (KP_TRK 320, 1.2 ps a cycle) holds the test "
-                   "ramp at tt and ff (86.7, 93.2 ps) but reaches 102.7 ps at ss, and a KP_TRK "
-                   "that holds it takes the tracking bandwidth in that noise over 1.5 MHz")
+@pytest.mark.xfail(strict=True, reason="F190, F195, F196, F361, F252: at sigma_w 2.8 ps with a "
+                   "100 kHz flicker corner the tracking gear (KP_TRK 180, 0.7 ps a cycle) lets the "
+                   "test ramp reach over 100 ps; KP_TRK 320 reads 102.7 ps at ss and waits on the "
+                   "model's agreement with the transistor loop")
 def test_quiet_dco_holds_the_ramp():
     fig = loop_in_noise(2.8)
     assert fig["ramp_unlocked"] == 0 and min(fig["ramp_hops"]) >= 1, fig
@@ -246,7 +246,7 @@ def test_quiet_dco_holds_the_ramp():
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="R18, R19: today's DCO moves about 16 ps in a reference "
-                   "cycle against the tracking gear's 1.2 ps, so the loop slips and searches again")
+                   "cycle against the tracking gear's 0.7 ps, so the loop slips and searches again")
 @pytest.mark.parametrize("row", ["lock_time", "ramp", "relock"])
 def test_todays_dco_noise_misses(row):
     fig = loop_in_noise(17.5)

@@ -128,9 +128,8 @@ def scenario_jump():
     """The window detector in the plant: half-period reference jumps of both signs in LOCKED,
     each taken by the droop gear and called a loss, then relocked."""
     base = M.PowerLawDco.through(14000, 0.8, 1.0e9)
-    # jump cycles where the dither gives no slip at once (at KP_TRK 320, 17 of the 20 cycles
-    # from 2606 on do)
-    events = {1504: ("jump", 8000.0), 2620: ("jump", -8000.0)}
+    # jump cycles where the dither gives no slip at once (5 in 16 do)
+    events = {1504: ("jump", 8000.0), 2613: ("jump", -8000.0)}
     return events, 3700, base, M.WINDOW_PS
 
 
@@ -175,7 +174,7 @@ def test_jump_scenario_loses_lock_in_the_droop_gear():
     log = list(log)
     droop = [int(line.split()[-1]) for line in text.splitlines()]
     assert all(s == M.S_LOCKED for s in log[1400:1505]) and log[-1] == M.S_LOCKED
-    for k in (1504, 2620):
+    for k in (1504, 2613):
         fall = k + log[k:].index(M.S_PHASE_ACQ)
         assert M.WINDOW_LOSS_RUN <= fall - k <= M.DROOP_LOSS_CYCLES, (k, fall)
         assert droop[fall - 1] >> 8 != 0

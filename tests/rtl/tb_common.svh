@@ -113,7 +113,7 @@ endfunction
 // not running. The model follows the DUT's sequencer state (control flow only) and computes
 // every number itself.
 int mr_p0 = 14000, mr_band = 16, mr_fine = 32768;
-int mr_kp_acq = 760, mr_ki_acq = 48, mr_kp_trk = 320, mr_ki_trk = 11;
+int mr_kp_acq = 760, mr_ki_acq = 48, mr_kp_trk = 180, mr_ki_trk = 11;
 int m_I = 0, m_code = 0, m_r = 0, m_y = 0, m_kp = 0;
 int m_run = 0;               // run of equal decisions in LOCKED
 bit m_pd_prev = 1'b0, m_long = 1'b0;

@@ -25,7 +25,7 @@ module tb_regs;
     expect_reg(R_FINE,       16'd32768, "FINE reset 32768 (code 512)");
     expect_reg(R_KP_ACQ,     16'd760,   "GAIN_ACQ_P reset");
     expect_reg(R_KI_ACQ,     16'd48,    "GAIN_ACQ_I reset");
-    expect_reg(R_KP_TRK,     16'd320,   "GAIN_TRK_P reset");
+    expect_reg(R_KP_TRK,     16'd180,   "GAIN_TRK_P reset");
     expect_reg(R_KI_TRK,     16'd11,    "GAIN_TRK_I reset");
     expect_reg(R_P0,         16'd14000, "P0 reset");
     expect_reg(R_HOP_OFFSET, 16'd32768, "HOP_OFFSET reset");
