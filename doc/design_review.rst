@@ -610,11 +610,15 @@ of the model (rows R37 to R41).
        100 kHz corner, KP_TRK 180 gave 0.62 to 0.78 MHz and 11.2 ps, and KP_ACQ 760 fell below 4 MHz
        at 3.88 ps.
      - blocks jitter, the ramp and both bandwidth rows with a DCO quiet enough
-     - Both gains are chosen in the DCO's noise (the jitter estimate, section 8): KP_TRK 320 gives 1.23
+     - Both gains were chosen in the DCO's noise (the jitter estimate, section 8): KP_TRK 320 gives 1.23
        to 1.42 MHz over every committed fit and ratio at 2.8 ps and 100 kHz (2.06 to 2.28 MHz
        noise-free) and 7.2 ps in the tracking gear; KP_ACQ stays 760 (4.18 to 4.61 MHz), because a
        wider acquisition gear widened the drift hop's excursion past 100 ps in the sequencer's tests
-       (F362). No fixed tracking gain holds the bandwidth bound at the quietest DCO and the ramp at the
+       (F362). KP_TRK 320 is not in the IP: on the joined DCO the transistor loop overshoots after the
+       200 ps step at ss and ff, and model_agreement read 54.3 % at ss (F252), so the tracking gear
+       keeps 180, under which the loop bench at ss reads 2.9 % and the model bench's tracking
+       bandwidth in the DCO's noise is 0.60 to 0.69 MHz (commit 67ac8cf). 320 waits for a model that
+       carries the DCO's fine-step response. No fixed tracking gain holds the bandwidth bound at the quietest DCO and the ramp at the
        noisiest over sigma_w 2 to 6 ps (F361): at 2.8 ps the test ramp reads 102.7 ps at ss, a listed
        miss. The model bench prints each gear's noise-free bandwidth beside its figure in noise.
      - ``make gear-study`` (the jitter estimate, section 8, commit aa0188c, model); ``model`` bench rows
@@ -656,14 +660,18 @@ of the model (rows R37 to R41).
        to 60 s); the model and divider benches keep their rows. Three expected misses that crashed
        before their assertions now miss on them (F350), and a mutant stops at the first scenario that
        catches it. The CI log prints every run's wall time with its group.
-     - {R35_RUN}
+     - CI log (wall time of every run and group); the CI rehearsal in a clean clone of commit ac8ff80
+       (README, section Results).
    * - R36
      - The quiet DCO's blocks stood on a branch, so the IP, its figures and its plots described the old
        DCO, and the work could be lost.
      - blocks every loop row and the drawn ring
      - The branch was lost (F251); form A was rebuilt on the main line (section above) with every row
        that the first DCO meets still met at tt, ss and ff.
-     - {R36_RUN}
+     - DCO, ring, ring supply, DAC, op-amp, buffer and corrector benches at tt, ss and ff, the loop
+       bench (power 13.38 mW at tt, static phase error, lock on transistors) and the model bench, in
+       the CI rehearsal of commit f558b12 and the clean-clone run of commit ac8ff80; ``make crossings``
+       on commit f558b12 (the crossings' record, Table 14).
    * - R37
      - A self-holding tracking gear that counts sign changes between successive decisions does not hold
        the bandwidth, because flicker FM lengthens the runs (kp settled at 330 at 2.8 ps and 100 kHz,

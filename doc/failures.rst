@@ -2339,6 +2339,7 @@ F252. The tracking gear's gain chosen in noise broke the model's agreement at ss
    schematic DCO fit and logic in Icarus). *Cause*: not proven. The model's DCO follows its code at
    once, while the joined DCO's fine step reaches the loads through the replica loop, whose op-amp
    settles in 165 ns at ss (opamp bench), so the transistor loop carries a lag that the model lacks;
-   the larger proportional step shows it. *Fix*: none in this landing. The IP keeps a gain under
-   which model_agreement holds (see the closing figures of this section), and KP_TRK 320 waits for a
-   model that carries the DCO's measured fine-step response, or a faster replica loop.
+   the larger proportional step shows it. *Fix*: none in this landing. The IP keeps KP_TRK 180, under
+   which run A at ss recovers in 3656 ns against the model's 3550 ns (2.9 %, ``loop`` bench at ss on
+   commit 67ac8cf with that gain), and KP_TRK 320 waits for a model that carries the DCO's measured
+   fine-step response, or a faster replica loop.

@@ -588,6 +588,12 @@ acquisition gear falls under 4 MHz at 2.8 ps with a 1.6 MHz corner (3.86 MHz) an
 of the ramp stays a listed miss. With seeds 2 and 3 it holds at every corner
 (60.3 to 78.7 ps). The tracking gear's jitter falls from 11.2 ps at the former KP_TRK 180 to 7.2 ps.
 
+The IP does not carry KP_TRK 320 yet. On the joined quiet DCO the transistor loop bench's recovery
+from the 200 ps step overshoots the 50 ps bound at ss and ff with that gain, and the model's
+agreement reads 54.3 % at ss (F252, CI rehearsal on commit f558b12). GAIN_TRK_P therefore resets
+to 180, under which the loop bench at ss agrees within 2.9 % (commit 67ac8cf), and Table 10 gives
+the gain that the tracking gear takes once the model carries the DCO's fine-step response.
+
 9. Self-holding tracking gear
 -----------------------------
 
