@@ -193,7 +193,8 @@ let tph = 180/pi*cph(tl)
 meas ac fu when tdb=0 > /dev/null
 meas ac ph find tph at=fu > /dev/null
 meas ac g0 find tdb at=1e3 > /dev/null
-let tmp = 180 + ph
+* the continuous phase can run a whole turn past the crossover's, so it is wrapped into (-360, 0]
+let tmp = 180 + ph - 360*floor((ph + 360)/360)
 set pmlo = "$&tmp"
 let tmp = fu/1e6
 set fulo = "$&tmp"
@@ -220,7 +221,7 @@ let tdb = db(tl)
 let tph = 180/pi*cph(tl)
 meas ac fu when tdb=0 > /dev/null
 meas ac ph find tph at=fu > /dev/null
-let tmp = 180 + ph
+let tmp = 180 + ph - 360*floor((ph + 360)/360)
 set pmhi = "$&tmp"
 let tmp = fu/1e6
 set fuhi = "$&tmp"

@@ -1499,8 +1499,9 @@ F396. The opamp bench reads phase margins near 460 degrees on the joined DCO
    crossings on its own branch. *Cause*: the bench takes the margin as 180 degrees plus the
    continuous phase of the loop gain at its crossover, and the figures lie about one turn above
    any margin that a two-stage loop can have, so the phase most likely begins a turn higher on the
-   joined DCO's loop. This was not checked further. *Fix*: none here. The figures are no proof of
-   the margin until the bench's phase reference is fixed.
+   joined DCO's loop. *Fix*: the bench wraps the phase at the crossover into (-360, 0] degrees
+   before it adds 180. The rows then read 106.9, 101.2 and 106.8 degrees at tt, ss and ff (opamp
+   bench, the commit after e3eb8bf); the crossings were not run again.
 
 F397. The DCO follows the supply at ff_rc_high, 105 C
    *Symptom*: past the stop of F390, a scratch DCO bench run at ff_rc_high and 105 C (``signoff sim

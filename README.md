@@ -80,82 +80,76 @@ CI (`.ci/run`) installs what it uses and runs `make test`.
 Every figure names the run that made it. "Schematic" means transistor-level SPICE with estimated wire
 loads (no block is drawn yet); "model" means the Python twin of the logic (`plurell/model.py`) around the
 blocks measured at the same corner, with the DCO's own frequency noise measured at that corner (white and
-flicker FM, run as a seeded series). Unless a row says otherwise, the figures below are those of the CI
-run of commit f03b83c (`bash .ci/run` in a clean clone with an empty HOME).
+flicker FM, run as a seeded series). The DCO is the quiet DCO, form A of the plan, rebuilt on the main
+line (doc/design_review.rst, "Form A rebuilt on the main line"): a ring of eight first-cut stages side by
+side on 42 tail units a stage, a replica of a whole ring side, a doubled DAC, a low-noise folded-cascode
+op-amp and a bias whose vcmp and vpc are filtered. Unless a row says otherwise, the DCO, buffer, DAC,
+op-amp and detector figures below are those of the CI rehearsal of commit f558b12 (`bash .ci/run` in a
+clean clone with an empty HOME, on a machine shared with other runs), whose blocks are those of this
+landing.
 
 The DCO, transistor loop and detector rows are these.
 
 | row | limit | figure | worst corner | source, run | status |
 |---|---|---|---|---|---|
-| output range, lowest | <= 875 MHz | 769.8 MHz | ff, -40 C | schematic, DCO bench | met |
-| output range, highest | >= 1125 MHz | 1324.7 MHz | ff, 105 C | schematic, DCO bench | met |
-| lowest frequency with margin (project) | <= 800 MHz | 769.8 MHz | ff, -40 C | schematic, DCO bench | met |
-| highest frequency with margin (project) | >= 1300 MHz | 1335.3 MHz | ss, 105 C | schematic, DCO bench | met |
-| band overlap | >= 0.333 | 0.474 | ss, -40 C | schematic, DCO bench | met |
-| supply sensitivity | <= 0.4 | 0.122 (tt 0.094) | ss, -40 C | schematic, DCO bench | met |
-| supply sensitivity, stretch | <= 0.15 | 0.094 | tt | schematic, DCO bench | met |
-| DCO settling error (project) | <= 0.1% | 0.063% | ss, -40 C | schematic, DCO bench | met |
-| DCO interpolation error (project) | <= 0.2% | 0.128% | ff, -40 C | schematic, DCO bench | met |
-| duty cycle, 20 mismatch samples | 47 to 53% | 48.94 to 51.86% (mean +- 3 sigma) | ss | schematic, buffer bench | met |
-| static phase error (run A's skew plus the detector's worst mismatch sample) | +-25 ps | -17.19 ps (tt +7.02, ss -11.56) | ff | schematic, loop bench run A and 20 detector samples | met |
+| output range, lowest | <= 875 MHz | 686.4 MHz | ff, -40 C | schematic, DCO bench | met |
+| output range, highest | >= 1125 MHz | 1472.0 MHz | ff, 105 C | schematic, DCO bench | met |
+| lowest frequency with margin (project) | <= 800 MHz | 686.4 MHz | ff, -40 C | schematic, DCO bench | met |
+| highest frequency with margin (project) | >= 1300 MHz | 1473.2 MHz | ss, 105 C | schematic, DCO bench | met |
+| band overlap | >= 0.333 | 0.488 | ss, -40 C | schematic, DCO bench | met |
+| fine range over the band step (project) | 1.5 to 2.5 | 1.94 to 2.04 | tt, -40 C; ff, 105 C | schematic, DCO bench | met |
+| supply sensitivity | <= 0.4 | 0.190 (tt 0.138) | ss, -40 C | schematic, DCO bench | met |
+| supply sensitivity, stretch | <= 0.15 | 0.138 | tt | schematic, DCO bench | met |
+| DCO settling error (project) | <= 0.1% | 0.022% | tt, -40 C | schematic, DCO bench | met |
+| DCO interpolation error (project) | <= 0.2% | 0.156% | ss, -40 C | schematic, DCO bench | met |
+| sigma_w at tt (project) | <= 2.8 ps | 2.71 ps | tt | estimate, jitter bench on commit 3bfe830 | met |
+| duty cycle, 20 mismatch samples | 47 to 53% | 48.93 to 51.71% (mean +- 3 sigma) | ss | schematic, buffer bench | met |
+| static phase error (run A's skew plus the detector's worst mismatch sample) | +-25 ps | 18.9 ps at tt (KP_TRK 320); -12.0 ps at ss (KP_TRK 180, commit 67ac8cf) | tt | schematic, loop bench run A and 20 detector samples | met |
 | detector offset, 20 mismatch samples | +-25 ps | -6.15 to 16.09 ps (mean +- 3 sigma) | tt | schematic, detector bench | met |
-| power, analog | <= 14 mW | 5.13 mW (ss 4.33, ff 6.17) | tt | schematic, loop bench run B | met |
+| power, analog | <= 14 mW | 13.38 mW (ss 11.66) | tt | schematic, loop bench run B | met |
 | lock on transistors | locked | locked at tt, ss and ff | all | schematic, loop bench runs A and B | met |
-| calibration hop in run A (project) | seen at tt; as the twin at every corner | CAL_HOP 3.07 to 4.86 us at tt; none at ss and ff, as the twin | - | schematic, loop bench run A | met |
-| model agreement | <= 20% | 7.22% (ss 4.57, ff 3.93) | tt | loop bench: run A against the model | met |
-| hop residual (project) | <= 5 LSB | 0.19 LSB | ff | model bench's ladder, schematic | met |
-| hop residual at both temperature ends (project) | <= 5 LSB | 0.19 LSB (tt 0.13, ss 0.10) | ff, -40 C | ladder bench, schematic, `signoff sim` at commit 57e14b1 | met |
-| logic bench | 0 failures, >= 8 cases | 0 of 67 fail | - | RTL in Icarus around the model's plant, logic bench | met |
+| model agreement | <= 20% | 2.9% at ss with KP_TRK 180 (commit 67ac8cf); 54.3% at ss with KP_TRK 320 (F252) | ss | loop bench: run A against the model | met at the IP's gain |
+| logic bench | 0 failures, >= 8 cases | 0 of 115 fail | - | RTL in Icarus around the model's plant, logic bench | met |
 | reset test | 0 unknown outputs | 0 | - | RTL, Icarus, div_clk idle | met |
 
-The loop rows of the model run in the DCO's measured noise. Today's DCO moves sigma_w = 14.9, 9.7 and
-20.8 ps in one reference cycle at tt, ss and ff (flicker corners 839, 420 and 1633 kHz; model bench),
-against a tracking-gear step of about 0.7 ps. The loop therefore holds no lock, and every loop row misses
-until the quieter DCO that follows. Each figure's loss count is printed beside it.
+The loop rows of the model run in the joined DCO's measured noise: sigma_w 2.58, 2.67 and 2.57 ps in
+one reference cycle at tt, ss and ff, with flicker-FM corners of 393, 267 and 619 kHz (model bench). The
+figures are those of the model bench on commit 67ac8cf with the IP's tracking gain, KP_TRK 180, and in
+brackets those of the CI rehearsal of commit f558b12 with KP_TRK 320. No run lost lock.
 
 | row | limit | figure (tt / ss / ff) | losses | source, run | status |
 |---|---|---|---|---|---|
-| lock time | <= 20 us | not locked (counted as 64 us) at every corner; median 24.9 us at ss | 83, 16, 96 of 96 never locked; none lost within the hold | model bench | missed (pending) |
-| temperature ramp | 0 unlocked, >= 1 hop, <= 100 ps | 812130 / 651981 / 937500 unlocked cycles; 0 / 1 / 0 hops; 9225 / 8906 ps / not measured | 1 / 1 / 0 | model bench | missed (pending) |
-| bandwidth, acquisition | 4 to 6 MHz | no figure / 0.99 MHz / no figure | 1874 / 3240 / 577 in the sweeps | model bench | missed (pending) |
-| bandwidth, tracking | <= 1.5 MHz | no figure at any corner | as above | model bench | missed (pending) |
-| relock after a half-period jump (project) | <= 20 us | not relocked: 30, 13, 32 of 32 jumps | - | model bench | missed (pending) |
-| supply droop, 5% in 100 ns (project) | 0 unlocked cycles | 4000 at every corner (DCO step -0.49/+0.43, -0.61/+0.54, -0.35/+0.36%), window detector and droop gear in the plant | - | model bench | missed (pending) |
-| steps in the tracking gear (project) | 0 runs leave it | 64 / 43 / 64 of 64 (no lock before the step) | - | model bench | missed (pending) |
-| drift-hop excursion (project) | <= 60 ps | 8906 ps at ss in a ramp that loses lock; no hop at tt and ff | - | model bench | missed (pending) |
-| jitter | <= 12 ps | 203.6 ps, worst of three seeds | 13037 loss events, so no figure stands | estimate: schematic .noise and ISF through the model, jitter bench | missed (pending) |
+| lock time | <= 20 us | 19.39 / 18.54 / 19.02 us | 0 | model bench | met |
+| temperature ramp, unlocked cycles | 0 | 0 / 0 / 0, with 7 / 7 / 8 hops | 0 | model bench | met |
+| temperature ramp, phase error | <= 100 ps | 524.9 / 512.5 / 528.6 ps (154.5 / 136.8 / 517.5) | 0 | model bench | missed (pending) |
+| bandwidth, acquisition | 4 to 6 MHz | 4.31 to 4.51 MHz (noise-free 5.1 to 5.3) | 0 | model bench | met |
+| bandwidth, tracking | <= 1.5 MHz | at most 0.67 / 0.69 / 0.60 MHz (1.27 / 1.33 / 1.17) | 0 | model bench | met |
+| relock after a half-period jump (project) | <= 20 us | 6.61 / 7.65 / 6.35 us | 0 | model bench | met |
+| supply droop, 5% in 100 ns (project) | 0 unlocked cycles | 0 / 0 / 0 | - | model bench | met |
+| steps in the tracking gear (project) | 0 runs leave it | 0 / 0 / 0 | - | model bench | met |
+| drift-hop excursion (project) | <= 60 ps | 98.0 / 130.9 / 89.3 ps (97.6 / 95.2 / 67.2) | - | model bench | missed (pending) |
+| jitter | <= 12 ps | 22.2 ps, worst of three seeds | 0 loss events | estimate: schematic .noise and ISF through the model, jitter bench on commit 3bfe830 | missed (pending) |
 | flow, logic power | - | not measured | - | flow not built | pending |
 
-At the quiet DCO's target (sigma_w = 2.8 ps, 100 kHz flicker corner) the model tests on the committed
-fits hold lock time (19.6 us), relock (at most 6.6 us) and every supply droop of either sign (0 unlocked
-cycles with the window detector), but the temperature ramp reaches 127 ps (tests/test_model_noise.py, a
-listed miss, F190, F195 and F196). Noise-free, the twin relocks within 9.0 us of a half-period jump over
-the seven fits, three ratios and start phases, `locked` falls within 145 cycles of the jump, and the
-worst drift hop at N = 14 on the ff, -40 C fit is 59.1 ps. The model bench's short noise measurement
-agrees with the jitter bench's full one within 0.38 dB at tt. The reference watchdog drops `locked` 16
-divided cycles after the last reference edge (logic bench, 14 cycles measured).
+The flicker-FM corner, 392 kHz at tt against the 100 kHz that 12 ps needs, is what keeps the jitter
+row open; it comes from the summing stack's and the replica's tail units. The tracking gear's gain chosen
+in the DCO's own noise, KP_TRK 320 (the jitter estimate, section 8), brings the ramp to 137 to 155 ps at
+tt and ss, but the transistor loop then overshoots after the 200 ps step at ss and ff and the model's
+agreement misses, so the IP keeps 180 until the model carries the DCO's fine-step response (F252). A
+tracking gear that holds its own bandwidth was tried in the model and not built (the jitter estimate,
+section 9). A window decision during a drift hop or a calibration hop now ends the hop into the droop
+gear (design review R34), and the reference watchdog samples on the reference's falling edge (F380).
 
-The quiet DCO is built as form A of the plan (every path fast, every source quieter), chosen by estimate
-(doc/design_review.rst, R27 to R32). Its blocks (a ring eight times wider, a low-noise op-amp and a bias
-whose reference is filtered) stand on branch h-int and are not joined to the IP yet: together they bring
-sigma_w from 15.5 to 4.75 ps at tt (jitter bench, estimate), short of 2.8 ps, and the DCO bench there
-still misses rows that today's DCO meets.
+The crossings of the corners were run on the joined DCO (`doc/crossings.rst`, Table 14, commit f558b12),
+and every miss there is on `signoff/pending`. The opamp bench read its phase margin a whole turn high on
+the wide ring's load (F396); it now wraps the phase, and reads 101.2 to 106.9 degrees at tt, ss and ff.
 
-The detector's 20 mismatch samples read -1.24 to 12.65 ps at tt (nominal 6.07 ps), and the loop bench
-reads the same samples again for the static phase error. The divider restarts within one DCO period of
-the reference edge at every ratio and corner (divider bench). The crossings of the corners are in
-`doc/crossings.rst`. They were run before the corrector was joined, and every miss there is on
-`signoff/pending`.
+CI runs signoff's spec group, then its faults, with pytest beside them; the log prints every run's wall
+time and each group's. The clean-clone figures of this landing are in the closing run named below.
 
-The CI run of commit f03b83c on this machine ended SIGNOFF OPEN with exit 0 in 2064 s, over the 30
-minutes aimed at. The spec check took 1567 s (65 of 83 items, every failing row on `signoff/pending`), the
-faults 496 s (3 of 3 caught), and pytest 962 s beside signoff (428 passed, 4 listed misses). The longest
-bench runs were the loop bench (1063, 1064 and 1425 s of wall time at tt, ss and ff), the jitter bench
-(824 s) and the model bench (about 600 s a corner); the CI log prints every bench run's wall time.
-
-Plots: `doc/tuning_tt.png` and `doc/lock_tt.png` are of the first loop's CI run and have not been made again
-for this DCO core; `doc/phase_noise_tt.png` is of the jitter bench at tt on the first loop's DCO core
-(estimate, commit d661d38).
+Plots: `doc/tuning_tt.png` and `doc/lock_tt.png` are of the first loop's CI run and `doc/phase_noise_tt.png`
+of the jitter bench at tt on the first loop's DCO core (estimate, commit d661d38); none has been made again
+for the joined DCO yet.
 
 ## Status
 
