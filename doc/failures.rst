@@ -1501,7 +1501,7 @@ F396. The opamp bench reads phase margins near 460 degrees on the joined DCO
    any margin that a two-stage loop can have, so the phase most likely begins a turn higher on the
    joined DCO's loop. *Fix*: the bench wraps the phase at the crossover into (-360, 0] degrees
    before it adds 180. The rows then read 106.9, 101.2 and 106.8 degrees at tt, ss and ff (opamp
-   bench, the commit after e3eb8bf); the crossings were not run again.
+   bench, commit bc578d6); the crossings were not run again.
 
 F397. The DCO follows the supply at ff_rc_high, 105 C
    *Symptom*: past the stop of F390, a scratch DCO bench run at ff_rc_high and 105 C (``signoff sim

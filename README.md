@@ -145,11 +145,13 @@ and every miss there is on `signoff/pending`. The opamp bench read its phase mar
 the wide ring's load (F396); it now wraps the phase, and reads 101.2 to 106.9 degrees at tt, ss and ff.
 
 CI runs signoff's spec group, then its faults, with pytest beside them; the log prints every run's wall
-time and each group's. The clean-clone figures of this landing are in the closing run named below.
+time and each group's. The clean-clone run of commit bc578d6 on 8 cores ended SIGNOFF OPEN with exit 0 in 2013 s
+(spec 1868 s, faults 144 s, pytest 443 passed and 4 listed misses beside them), over the 30 minutes aimed at.
 
-Plots: `doc/tuning_tt.png` and `doc/lock_tt.png` are of the first loop's CI run and `doc/phase_noise_tt.png`
-of the jitter bench at tt on the first loop's DCO core (estimate, commit d661d38); none has been made again
-for the joined DCO yet.
+Plots: `doc/tuning_tt.png` is of the joined DCO (DCO bench at tt, CI rehearsal of commit f558b12, schematic);
+`doc/lock_tt.png` is of the first loop's CI run and `doc/phase_noise_tt.png`
+of the jitter bench at tt on the first loop's DCO core (estimate, commit d661d38); those two have not been made again for
+the joined DCO yet.
 
 ## Status
 
