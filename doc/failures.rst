@@ -974,6 +974,20 @@ F149. The coupled phases kicked the integrator at a start, then spread the duty
    49.05 to 51.20 % at tt, 48.94 to 51.85 % at ss and 49.05 to 50.78 % at ff, duty_settled at most
    0.018 %, and the dcc bench settles to 49.99, 50.26 and 49.97 % in 40, 60 and 40 ns.
 
+F400. The forwarded clock never started in one ss mismatch sample
+   *Symptom*: the forwarded-clock start bench at ss (``signoff sim signoff/plurell.toml fclk_start --corner
+   ss``, 20 samples, on the corrector of commit 6cf099a, schematic) read fclk_start_edges 0 and
+   fclk_start_duty 100 % in sample 10: fclk made no edge from 100 to 200 ns and sat at VDD, while the
+   ring and ck_dv ran at 1003 MHz, so the loop could lock with a dead forwarded clock. The trim at the
+   operating point (vc - xr) spanned -300 to +221 mV over the 20 samples, sample 10 at -300 mV; the
+   other 19 started and read 49.64 to 50.91 %. *Cause*: with fclk stopped, the two coupled sense
+   inverters rest at their own trip points, and their mismatch is the integrator's only input. The
+   leak's DC gain of 6 to 9 turns it into a near full-scale trim, which pulls the d2s's coupled nodes
+   apart by more than the ring's coupled swing overcomes, so the d2s's latch holds and the corrector
+   never sees the error that would undo the trim. The corrector is always biased, so on a chip it
+   rests there whenever the DCO is stopped. The buffer bench missed it because it started every sample
+   at zero trim (F148), and the dcc bench because it runs the nominal sample on a trapezoid drive.
+
 DCO noise
 ---------
 

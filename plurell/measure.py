@@ -112,6 +112,25 @@ def duty_cycle(t, v, level: float, min_periods: int = 4, hysteresis: float = 0.0
     return float(np.mean(high))
 
 
+def high_share(t, v, level: float, t0: float, t1: float) -> float:
+    """Share of the time from t0 to t1 that v spends above level, between samples as linear
+    segments: the duty of a running clock over whole periods, and 1 or 0 for a clock stuck high or
+    low. Returns a fraction; the span must lie within the record."""
+    t, v = _waveform(t, v)
+    if not (np.isfinite(t0) and np.isfinite(t1) and t0 < t1):
+        raise MeasureError(f"high share: empty span {t0!r} to {t1!r}")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError("high share: the span leaves the record")
+    inner = (t > t0) & (t < t1)
+    ts = np.concatenate(([t0], t[inner], [t1]))
+    us = np.interp(ts, t, v) - level
+    ua, ub, span = us[:-1], us[1:], np.diff(ts)
+    both = (ua > 0) & (ub > 0)
+    one = (ua > 0) != (ub > 0)
+    part = np.maximum(ua, ub)[one] / np.abs(ub - ua)[one]
+    return float((span[both].sum() + (span[one] * part).sum()) / (t1 - t0))
+
+
 def pair_edges(ta, tb, max_distance: float | None = None):
     """Pair each edge of b with the nearest edge of a.
 
@@ -230,6 +249,6 @@ def longest_run(bits) -> int:
     return int(np.max(np.diff(bounds)))
 
 
-__all__ = ["MeasureError", "crossings", "period", "frequency", "duty_cycle", "pair_edges",
+__all__ = ["MeasureError", "crossings", "period", "frequency", "duty_cycle", "high_share", "pair_edges",
            "edge_skews", "skew", "phase_error", "recovery_time", "static_phase_error",
            "worst_abs", "longest_run"]

@@ -67,6 +67,28 @@ def test_duty_cycle_not_its_complement():
     assert m.duty_cycle(t, v, 0.9) == pytest.approx(0.7, abs=1e-4)
 
 
+def test_high_share_running_and_stopped():
+    t, v = trapezoid(1e-9, 0.3, 50e-12, 20.3e-9, delay=0.2e-9)
+    assert m.high_share(t, v, 0.9, 2.2e-9, 12.2e-9) == pytest.approx(0.3, abs=1e-4)
+    t, v = trapezoid(1e-9, 0.7, 50e-12, 20.3e-9, delay=0.2e-9)
+    assert m.high_share(t, v, 0.9, 2.2e-9, 12.2e-9) == pytest.approx(0.7, abs=1e-4)
+    t = np.linspace(0, 10e-9, 101)
+    assert m.high_share(t, np.full(101, 1.8), 0.9, 1e-9, 9e-9) == 1.0
+    assert m.high_share(t, np.zeros(101), 0.9, 1e-9, 9e-9) == 0.0
+
+
+def test_high_share_span_checked():
+    t, v = trapezoid(1e-9, 0.5, 50e-12, 10e-9)
+    with pytest.raises(m.MeasureError):
+        m.high_share(t, v, 0.9, 5e-9, 5e-9)
+    with pytest.raises(m.MeasureError):
+        m.high_share(t, v, 0.9, 5e-9, 11e-9)
+    v = v.copy()
+    v[100] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.high_share(t, v, 0.9, 1e-9, 9e-9)
+
+
 def test_skew_sign_and_per_edge():
     t, a = trapezoid(4e-9, 0.5, 100e-12, 40e-9, delay=1e-9, n=400001)
     _, b = trapezoid(4e-9, 0.5, 100e-12, 40e-9, delay=1e-9 + 37e-12, n=400001)
