@@ -39,7 +39,8 @@ xd2s_dv vdd vss p2 n2 ck_dv dv_gp dv_gn d2s
 xd2s_dm vdd vss p3 n3 ck_dm dm_gp dm_gn d2s
 xfcbuf vdd vss ck_fc fclk fcbuf
 * duty-cycle corrector: trims the forwarded-clock d2s from the duty at fclk. Its sense is coupled through
-* capacitors, so its DC point is its own, at zero trim, and the level's operating point needs no .ic (F145).
+* capacitors and it holds zero trim while fclk is stopped, so the level's operating point needs no .ic
+* and is at zero trim in every sample (F145, F400).
 xdcc vdd vss fclk fc_gp fc_gn dcc
 * dummy load on the third d2s: about the clock input of div2 (a kit inverter pair)
 XMdmn ck_dmo ck_dm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ dummy load like div2's input

@@ -57,16 +57,9 @@ Cw_ckdm ckdm 0 2f
 XLdmn ldm ckdm 0   0   sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XLdmp ldm ckdm vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* ---- kick, corrector start --------------------------------------------------
+* ---- kick --------------------------------------------------------------------
+* The corrector starts from its own operating point, where a stopped clock holds it at zero trim.
 Ik p1 0 pulse(0 50u 0.1n 20p 20p 100p 1)
-* The corrector starts at zero trim in every run, as if it had been running before the kick: its sense
-* nodes are equal and its integrator sits at its reference xr, held there by a switch that opens 10 ps
-* after the start. An .ic cannot follow xr, which moves with each sample's mismatch. Its own start
-* from the operating point is the dcc bench's.
-.ic v(xdcc.s1)={vdd/2} v(xdcc.s2)={vdd/2} v(xdcc.s1b)={vdd/2} v(xdcc.s2b)={vdd/2}
-Vzt   zt   0    pwl(0 1 10p 0)
-Szt   xdcc.vc xdcc.xr zt 0 swzero
-.model swzero sw(vt=0.5 vh=0 ron=1k roff=1e12)
 
 .csparam vhp = {vdd}
 
@@ -183,8 +176,9 @@ if found lt 1
 end
 
 * ---- 2. read run: 85 ns at the found current ---------------------------------
-* The corrector comes within 0.1 % in 50 to 70 ns (nominal tt, ss, ff) and the replica loop in 40 ns,
-* so duty is read over 65 to 85 ns, and the two halves of that window must agree (row duty_settled).
+* The corrector comes within 0.1 % in 40 to 80 ns from its operating point (dcc bench at tt, ss, ff) and
+* the replica loop in 40 ns, so duty is read over 65 to 85 ns, and the two halves of that window must
+* agree (row duty_settled).
 * The step is 10 ps: at 20 ps the step beats with the period and moves each cycle's duty by 0.1 %.
 if ok gt 0
   tran 10p 85n 0 10p

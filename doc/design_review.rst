@@ -706,3 +706,8 @@ of the model (rows R37 to R41).
      - Not built (R37). A floor at the reset value conflicts with R37 at sigma_w 2.0 ps, where the aim
        is reached only at kp 256, below today's 320; the study names the choice for the next revision.
      - ``make gear-hold-study`` (section 9 of the jitter estimate).
+   * - R42
+     - Stopped, the corrector's sense mismatch drives a full-scale trim that keeps the d2s stopped.
+     - blocks duty_cycle
+     - Zero trim held while fclk is stopped (F400).
+     - Forwarded-clock start bench at ss, 20 samples.

@@ -987,6 +987,28 @@ F400. The forwarded clock never started in one ss mismatch sample
    never sees the error that would undo the trim. The corrector is always biased, so on a chip it
    rests there whenever the DCO is stopped. The buffer bench missed it because it started every sample
    at zero trim (F148), and the dcc bench because it runs the nominal sample on a trapezoid drive.
+   *Fix*: a clock detector in the corrector (F401). A pump from the slicer charges a node on every
+   cycle of fclk, and while that node is low the sense nodes are tied together and vc is tied to xr, so
+   a stopped clock rests at zero trim in every sample. The same bench then reads trims of -6.1 to
+   +3.3 mV at the operating point, every sample forwards its clock (edge ratio 0.99 to 1.01), duty
+   49.69 to 51.54 % (sample 10 the highest) and fclk_start_settled at most 0.025 %. The other 19
+   samples read within 0.05 % of their duty before the fix. The buffer bench now starts each sample from
+   its operating point as well, without its .ic and switch (buffer bench at tt, ss and ff, 20 samples,
+   README, section Results).
+
+F401. Switching the integrator's tail off while the clock was stopped delayed the corrector
+   *Symptom*: the first form of the fix opened the integrator's tail while fclk was stopped. The
+   buffer bench at ss read duty_settled 0.095 % from the operating point and 0.110 % with its old start
+   (limit 0.1 %, 20 samples, sample 7), against 0.040 % before, and the dcc bench at ss lay 0.1 % off
+   its final duty at 70 ns, against 0.03 % before. *Cause*: with no tail current, x1 rose to VDD. When
+   the tail came back, M2 discharged vc alone until x1 fell again, a kick of -33 mV on the trim at
+   10 ns, and the first detector (34 fF hold, 0.42 um pass device) took 10 ns to enable. *Fix*: the
+   tail stays on, and while the clock is stopped the sense nodes and vc with xr are tied instead, so
+   x1 stays biased. The hold is 20 fF and the pass device 1 um, and run rises 7 ns after the first
+   edges. The buffer bench at ss then reads duty_settled at most 0.053 % from its operating point, and
+   the dcc bench settles in 60, 80 and 40 ns at tt, ss and ff (40, 60 and 40 ns before), to 49.84,
+   50.15 and 49.74 % (49.92, 50.13 and 49.86 % before), the slicer's extra 9 fF load among the causes.
+   Scratch copies of the dcc bench deck at ss and ``signoff sim`` of the buffer and dcc benches.
 
 DCO noise
 ---------
