@@ -27,7 +27,8 @@ bias ─vcmp,vpc──────────────────► dac �
 
 One block a file in `analog/` (bias, dac, opamp, replica, ring, d2s, fcbuf, dcc, div2, divn, saff, refbuf);
 `analog/pll_analog.spice` joins them with estimated wire loads (levels dco_core, divider, detector, and
-pll_analog). The logic is `rtl/plurell_ctrl.sv` and its modules. Benches are in `benches/`, the loop model
+pll_analog). The duty-cycle corrector holds zero trim while fclk is stopped, so the forwarded clock starts
+with the ring from any state. The logic is `rtl/plurell_ctrl.sv` and its modules. Benches are in `benches/`, the loop model
 and measurement code in `plurell/`, tests in `tests/`.
 
 From reset and with no register write, the logic waits out the bias (BIAS_WAIT, 5.12 us), finds its band
@@ -68,6 +69,7 @@ make test                      # what CI runs: pytest beside signoff run on ever
 make bench BENCH=dco CORNER=ss # any bench at any corner
 make bench BENCH=ladder        # the band steps at -40 and 105 C and their hop residual, about 80 s a corner
 make bench BENCH=divider_window # the divider bench's restart sweep at N = 16 alone, about 50 s a corner
+make bench BENCH=fclk_start CORNER=ss # fclk from the corrector's own operating point, 21 runs of about 100 CPU-s
 make loop-swaps                # the behavioural closure and the swaps to transistors, group by group
 make crossings                 # each block's bench at the crossings of the corners (doc/crossings.rst)
 make phase-noise-plot          # doc/phase_noise_tt.png from a jitter bench run folder
@@ -103,7 +105,8 @@ The DCO, transistor loop and detector rows are these.
 | DCO settling error (project) | <= 0.1% | 0.022% | tt, -40 C | schematic, DCO bench | met |
 | DCO interpolation error (project) | <= 0.2% | 0.156% | ss, -40 C | schematic, DCO bench | met |
 | sigma_w at tt (project) | <= 2.8 ps | 2.71 ps | tt | estimate, jitter bench on commit 3bfe830 | met |
-| duty cycle, 20 mismatch samples | 47 to 53% | 48.93 to 51.71% (mean +- 3 sigma) | ss | schematic, buffer bench | met |
+| duty cycle, 20 mismatch samples | 47 to 53% | 48.97 to 51.74% (mean +- 3 sigma; tt 48.99 to 51.02, ff 48.97 to 50.60) | ss | schematic, buffer bench from the operating point, signoff sim on commit 7f4f28c | met |
+| forwarded clock from the corrector's own operating point, every one of 20 samples (project) | 0.98 to 1.02 of the ring's edges, duty 47 to 53% | 0.99 to 1.01, 49.69 to 51.54% | ss | schematic, forwarded-clock start bench, signoff sim on commit 7f4f28c | met |
 | static phase error (run A's skew plus the detector's worst mismatch sample) | +-25 ps | 18.9 ps at tt (KP_TRK 320); -12.0 ps at ss (KP_TRK 180, commit 67ac8cf) | tt | schematic, loop bench run A and 20 detector samples | met |
 | detector offset, 20 mismatch samples | +-25 ps | -6.15 to 16.09 ps (mean +- 3 sigma) | tt | schematic, detector bench | met |
 | power, analog | <= 14 mW | 13.38 mW (ss 11.66) | tt | schematic, loop bench run B | met |
