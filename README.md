@@ -109,7 +109,7 @@ The DCO, transistor loop and detector rows are these.
 | forwarded clock from the corrector's own operating point, every one of 20 samples (project) | 0.98 to 1.02 of the ring's edges, duty 47 to 53% | 0.99 to 1.01, 49.69 to 51.54% | ss | schematic, forwarded-clock start bench, signoff sim on commit 7f4f28c | met |
 | static phase error (run A's skew plus the detector's worst mismatch sample) | +-25 ps | 18.9 ps at tt (KP_TRK 320); -12.0 ps at ss (KP_TRK 180, commit 67ac8cf) | tt | schematic, loop bench run A and 20 detector samples | met |
 | detector offset, 20 mismatch samples | +-25 ps | -6.15 to 16.09 ps (mean +- 3 sigma) | tt | schematic, detector bench | met |
-| power, analog | <= 14 mW | 13.38 mW (ss 11.66) | tt | schematic, loop bench run B | met |
+| power, whole PLL at tt, pad excluded | <= 14 mW | analog alone 13.38 mW; the logic's share is not measured, and the 0.62 mW left is less than the logic's clock load | tt | schematic, loop bench run B | missed (pending) |
 | lock on transistors | locked | locked at tt, ss and ff | all | schematic, loop bench runs A and B | met |
 | model agreement | <= 20% | 2.9% at ss with KP_TRK 180 (commit 67ac8cf); 54.3% at ss with KP_TRK 320 (F252) | ss | loop bench: run A against the model | met at the IP's gain |
 | logic bench | 0 failures, >= 8 cases | 0 of 115 fail | - | RTL in Icarus around the model's plant, logic bench | met |
