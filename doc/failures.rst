@@ -2367,6 +2367,20 @@ F351. Two circuit faults reran long benches to move one row each
    ``signoff run --only faults -j 1`` on a copy of commit 57e14b1 (stopped in its clean pass) the
    band_cell_short fault took 232 s from its first run to its last, tt and ss side by side.
 
+F402. CI ran 84 minutes
+   *Symptom*: the clean-clone CI run of commit 808de4e on 8 cores took 5062 s (spec 4698 s, faults
+   815 s in all, pytest 1486 s beside them) against 2013 s for commit bc578d6. Run B of the loop bench
+   cost 4812, 3743 and 6257 CPU-s a simulated microsecond at tt, ss and ff, against 1304 to 2643 on
+   commit bc578d6, and the loop bench took 2741, 2203 and 3288 s. *Cause*: the spec group is bound by
+   CPU, not by its longest run: the whole CI took 631 CPU-minutes, 4733 s over 8 cores. The
+   forwarded-clock start bench adds 21 runs of 88 to 152 CPU-s (3044 s of runs in the log, about
+   380 s over 8 cores). The duty-cycle corrector's clock detector is not the cause of run B's cost:
+   40 ns of run B's deck at ff, copied from this run, took 205 CPU-s with the corrector of commit
+   6cf099a and 190 CPU-s with this one, run side by side (scratch copies), so this machine runs the
+   deck at about 5000 CPU-s a microsecond with either. *Fix*: none yet. The cuts not made are those of
+   the last landing (replaying run B's trim runs, a shorter run B) and a shorter forwarded-clock start
+   run.
+
 F252. The tracking gear's gain chosen in noise broke the model's agreement at ss
    *Symptom*: with KP_TRK 320 (the jitter estimate, section 8) and the joined DCO, run A of the loop
    bench at ss recovers from the 200 ps step in 2344 ns against the model's 1072 ns, 54.3 % apart

@@ -69,7 +69,7 @@ make test                      # what CI runs: pytest beside signoff run on ever
 make bench BENCH=dco CORNER=ss # any bench at any corner
 make bench BENCH=ladder        # the band steps at -40 and 105 C and their hop residual, about 80 s a corner
 make bench BENCH=divider_window # the divider bench's restart sweep at N = 16 alone, about 50 s a corner
-make bench BENCH=fclk_start CORNER=ss # fclk from the corrector's own operating point, 21 runs of about 100 CPU-s
+make bench BENCH=fclk_start CORNER=ss # fclk from the corrector's own operating point, 21 runs of 90 to 150 CPU-s
 make loop-swaps                # the behavioural closure and the swaps to transistors, group by group
 make crossings                 # each block's bench at the crossings of the corners (doc/crossings.rst)
 make phase-noise-plot          # doc/phase_noise_tt.png from a jitter bench run folder
@@ -85,10 +85,9 @@ blocks measured at the same corner, with the DCO's own frequency noise measured 
 flicker FM, run as a seeded series). The DCO is the quiet DCO, form A of the plan, rebuilt on the main
 line (doc/design_review.rst, "Form A rebuilt on the main line"): a ring of eight first-cut stages side by
 side on 42 tail units a stage, a replica of a whole ring side, a doubled DAC, a low-noise folded-cascode
-op-amp and a bias whose vcmp and vpc are filtered. Unless a row says otherwise, the DCO, buffer, DAC,
-op-amp and detector figures below are those of the CI rehearsal of commit f558b12 (`bash .ci/run` in a
-clean clone with an empty HOME, on a machine shared with other runs), whose blocks are those of this
-landing.
+op-amp and a bias whose vcmp and vpc are filtered. Unless a row says otherwise, every figure below is
+that of the clean-clone CI run of commit 808de4e (`bash .ci/run` with an empty HOME and ../shared beside
+it, 8 cores).
 
 The DCO, transistor loop and detector rows are these.
 
@@ -100,56 +99,57 @@ The DCO, transistor loop and detector rows are these.
 | highest frequency with margin (project) | >= 1300 MHz | 1473.2 MHz | ss, 105 C | schematic, DCO bench | met |
 | band overlap | >= 0.333 | 0.488 | ss, -40 C | schematic, DCO bench | met |
 | fine range over the band step (project) | 1.5 to 2.5 | 1.94 to 2.04 | tt, -40 C; ff, 105 C | schematic, DCO bench | met |
-| supply sensitivity | <= 0.4 | 0.190 (tt 0.138) | ss, -40 C | schematic, DCO bench | met |
-| supply sensitivity, stretch | <= 0.15 | 0.138 | tt | schematic, DCO bench | met |
-| DCO settling error (project) | <= 0.1% | 0.022% | tt, -40 C | schematic, DCO bench | met |
-| DCO interpolation error (project) | <= 0.2% | 0.156% | ss, -40 C | schematic, DCO bench | met |
-| sigma_w at tt (project) | <= 2.8 ps | 2.71 ps | tt | estimate, jitter bench on commit 3bfe830 | met |
-| duty cycle, 20 mismatch samples | 47 to 53% | 48.97 to 51.74% (mean +- 3 sigma; tt 48.99 to 51.02, ff 48.97 to 50.60) | ss | schematic, buffer bench from the operating point, signoff sim on commit 7f4f28c | met |
-| forwarded clock from the corrector's own operating point, every one of 20 samples (project) | 0.98 to 1.02 of the ring's edges, duty 47 to 53% | 0.99 to 1.01, 49.69 to 51.54% | ss | schematic, forwarded-clock start bench, signoff sim on commit 7f4f28c | met |
-| static phase error (run A's skew plus the detector's worst mismatch sample) | +-25 ps | 18.9 ps at tt (KP_TRK 320); -12.0 ps at ss (KP_TRK 180, commit 67ac8cf) | tt | schematic, loop bench run A and 20 detector samples | met |
+| supply sensitivity | <= 0.4 | 0.190 (tt 0.137) | ss, -40 C | schematic, DCO bench | met |
+| supply sensitivity, stretch | <= 0.15 | 0.137 | tt | schematic, DCO bench | met |
+| DCO settling error (project) | <= 0.1% | 0.009% | ss, -40 C | schematic, DCO bench | met |
+| DCO interpolation error (project) | <= 0.2% | 0.154% | ss, -40 C | schematic, DCO bench | met |
+| sigma_w at tt (project) | <= 2.8 ps | 2.75 ps | tt | estimate, jitter bench | met |
+| duty cycle, 20 mismatch samples | 47 to 53% | 48.97 to 51.74% (mean +- 3 sigma; tt 48.99 to 51.02, ff 48.97 to 50.60) | ss | schematic, buffer bench from the operating point | met |
+| forwarded clock from the corrector's own operating point, every one of 20 samples (project) | 0.98 to 1.02 of the ring's edges, duty 47 to 53% | 0.99 to 1.01, 49.69 to 51.54% | ss | schematic, forwarded-clock start bench | met |
+| static phase error, run A's mean skew | +-25 ps | -8.5 / -12.6 / -16.1 ps at tt / ss / ff | ff | schematic, loop bench run A | met |
 | detector offset, 20 mismatch samples | +-25 ps | -6.15 to 16.09 ps (mean +- 3 sigma) | tt | schematic, detector bench | met |
-| power, whole PLL at tt, pad excluded | <= 14 mW | analog alone 13.38 mW; the logic's share is not measured, and the 0.62 mW left is less than the logic's clock load | tt | schematic, loop bench run B | missed (pending) |
+| power, whole PLL at tt, pad excluded | <= 14 mW | analog alone 13.39 mW; the logic's share is not measured, and the 0.61 mW left is less than the logic's clock load | tt | schematic, loop bench run B | missed (pending) |
 | lock on transistors | locked | locked at tt, ss and ff | all | schematic, loop bench runs A and B | met |
-| model agreement | <= 20% | 2.9% at ss with KP_TRK 180 (commit 67ac8cf); 54.3% at ss with KP_TRK 320 (F252) | ss | loop bench: run A against the model | met at the IP's gain |
+| model agreement | <= 20% | 4.2 / 6.9 / 6.6% at tt / ss / ff | ss | loop bench: run A against the model | met |
 | logic bench | 0 failures, >= 8 cases | 0 of 115 fail | - | RTL in Icarus around the model's plant, logic bench | met |
 | reset test | 0 unknown outputs | 0 | - | RTL, Icarus, div_clk idle | met |
 
-The loop rows of the model run in the joined DCO's measured noise: sigma_w 2.58, 2.67 and 2.57 ps in
-one reference cycle at tt, ss and ff, with flicker-FM corners of 393, 267 and 619 kHz (model bench). The
-figures are those of the model bench on commit 67ac8cf with the IP's tracking gain, KP_TRK 180, and in
-brackets those of the CI rehearsal of commit f558b12 with KP_TRK 320. No run lost lock.
+The loop rows of the model run in the joined DCO's measured noise: sigma_w 2.63, 2.61 and 2.58 ps in
+one reference cycle at tt, ss and ff, with flicker-FM corners of 420, 242 and 649 kHz (model bench), and
+the IP's tracking gain, KP_TRK 180. No run lost lock.
 
 | row | limit | figure (tt / ss / ff) | losses | source, run | status |
 |---|---|---|---|---|---|
-| lock time | <= 20 us | 19.39 / 18.54 / 19.02 us | 0 | model bench | met |
+| lock time | <= 20 us | 19.57 / 18.91 / 19.26 us | 0 | model bench | met |
 | temperature ramp, unlocked cycles | 0 | 0 / 0 / 0, with 7 / 7 / 8 hops | 0 | model bench | met |
-| temperature ramp, phase error | <= 100 ps | 524.9 / 512.5 / 528.6 ps (154.5 / 136.8 / 517.5) | 0 | model bench | missed (pending) |
-| bandwidth, acquisition | 4 to 6 MHz | 4.31 to 4.51 MHz (noise-free 5.1 to 5.3) | 0 | model bench | met |
-| bandwidth, tracking | <= 1.5 MHz | at most 0.67 / 0.69 / 0.60 MHz (1.27 / 1.33 / 1.17) | 0 | model bench | met |
-| relock after a half-period jump (project) | <= 20 us | 6.61 / 7.65 / 6.35 us | 0 | model bench | met |
+| temperature ramp, phase error | <= 100 ps | 517.5 / 223.8 / 557.6 ps | 0 | model bench | missed (pending) |
+| bandwidth, acquisition | 4 to 6 MHz | 4.30 to 4.57 MHz (noise-free 5.12 to 5.28) | 0 | model bench | met |
+| bandwidth, tracking | <= 1.5 MHz | at most 0.66 / 0.71 / 0.59 MHz (noise-free 1.35 / 1.33 / 1.35) | 0 | model bench | met |
+| relock after a half-period jump (project) | <= 20 us | 5.62 / 5.60 / 6.86 us | 0 | model bench | met |
 | supply droop, 5% in 100 ns (project) | 0 unlocked cycles | 0 / 0 / 0 | - | model bench | met |
 | steps in the tracking gear (project) | 0 runs leave it | 0 / 0 / 0 | - | model bench | met |
-| drift-hop excursion (project) | <= 60 ps | 98.0 / 130.9 / 89.3 ps (97.6 / 95.2 / 67.2) | - | model bench | missed (pending) |
-| jitter | <= 12 ps | 22.2 ps, worst of three seeds | 0 loss events | estimate: schematic .noise and ISF through the model, jitter bench on commit 3bfe830 | missed (pending) |
+| drift-hop excursion (project) | <= 60 ps | 118.5 / 81.3 / 557.6 ps | - | model bench | missed (pending) |
+| jitter | <= 12 ps | 23.5 ps, worst of three seeds (18.1, 18.1, 23.5) | 0 loss events | estimate: schematic .noise and ISF through the model, jitter bench | missed (pending) |
 | flow, logic power | - | not measured | - | flow not built | pending |
 
-The flicker-FM corner, 392 kHz at tt against the 100 kHz that 12 ps needs, is what keeps the jitter
-row open; it comes from the summing stack's and the replica's tail units. The tracking gear's gain chosen
-in the DCO's own noise, KP_TRK 320 (the jitter estimate, section 8), brings the ramp to 137 to 155 ps at
-tt and ss, but the transistor loop then overshoots after the 200 ps step at ss and ff and the model's
-agreement misses, so the IP keeps 180 until the model carries the DCO's fine-step response (F252). A
-tracking gear that holds its own bandwidth was tried in the model and not built (the jitter estimate,
-section 9). A window decision during a drift hop or a calibration hop now ends the hop into the droop
-gear (design review R34), and the reference watchdog samples on the reference's falling edge (F380).
+The flicker-FM corner, 411 kHz at tt against the 100 kHz that 12 ps needs (jitter bench), is what keeps
+the jitter row open; it comes from the summing stack's and the replica's tail units. The tracking gear's
+gain chosen in the DCO's own noise, KP_TRK 320 (the jitter estimate, section 8), brought the ramp to 137
+to 155 ps at tt and ss in the CI rehearsal of commit f558b12, but the transistor loop then overshoots
+after the 200 ps step at ss and ff and the model's agreement misses, so the IP keeps 180 until the model
+carries the DCO's fine-step response (F252). A tracking gear that holds its own bandwidth was tried in
+the model and not built (the jitter estimate, section 9). A window decision during a drift hop or a
+calibration hop now ends the hop into the droop gear (design review R34), and the reference watchdog
+samples on the reference's falling edge (F380).
 
 The crossings of the corners were run on the joined DCO (`doc/crossings.rst`, Table 14, commit f558b12),
 and every miss there is on `signoff/pending`. The opamp bench read its phase margin a whole turn high on
 the wide ring's load (F396); it now wraps the phase, and reads 101.2 to 106.9 degrees at tt, ss and ff.
 
 CI runs signoff's spec group, then its faults, with pytest beside them; the log prints every run's wall
-time and each group's. The clean-clone run of commit bc578d6 on 8 cores ended SIGNOFF OPEN with exit 0 in 2013 s
-(spec 1868 s, faults 144 s, pytest 443 passed and 4 listed misses beside them), over the 30 minutes aimed at.
+time and each group's. The clean-clone run of commit 808de4e on 8 cores ended SIGNOFF OPEN with exit 0
+in 5062 s (spec 4698 s, faults 358, 211 and 246 s, pytest 454 passed and 4 listed misses beside them),
+well over the 30 minutes aimed at (F402).
 
 Plots: `doc/tuning_tt.png` is of the joined DCO (DCO bench at tt, CI rehearsal of commit f558b12, schematic);
 `doc/lock_tt.png` is of the first loop's CI run and `doc/phase_noise_tt.png`
