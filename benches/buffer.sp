@@ -2,7 +2,8 @@ Plurell buffer bench: DCO at 1.0 GHz, d2s + fcbuf + dcc into 150 fF, duty at the
 * ==============================================================================
 * buffer.sp                  forwarded-clock duty at 1.0 GHz, corrector settled
 * ==============================================================================
-.option method=trap klu
+.option method=trap klu noopiter
+* The first plain Newton attempt can run off in a kit resistor's body expression (F403).
 
 * ---- supply, enable -----------------------------------------------------------
 Vdd   vdd  0    {vdd}

@@ -1010,6 +1010,18 @@ F401. Switching the integrator's tail off while the clock was stopped delayed th
    50.15 and 49.74 % (49.92, 50.13 and 49.86 % before), the slicer's extra 9 fF load among the causes.
    Scratch copies of the dcc bench deck at ss and ``signoff sim`` of the buffer and dcc benches.
 
+F403. The buffer bench's own start stopped on its first Newton attempt at ff_rc_high
+   *Symptom*: with its .ic and switch gone (F400), the buffer bench at the crossing ff_rc_high
+   (``signoff sim crossings/plurell-crossings.toml buffer --corner ff_rc_high --samples 0``, commit
+   b39ee45) logged "Error: 1.71552e+234, 2 out of range for ^ in line b.xdcc.xrs2b.x0.brbody" and was
+   voided, although dynamic gmin stepping then found the operating point and the run read 49.93 %.
+   The locked corners and the other three crossings ran clean. *Cause*: the plain Newton attempt that
+   ngspice makes first ran off in the kit resistor's body expression once the sense nodes had no .ic;
+   the tuning decks skip that attempt for the same reason. *Fix*: ``.option noopiter`` in the buffer
+   bench. The same crossing then reads 49.93 % with a duty change of 0.030 % between its reads (F395's
+   0.103 % is gone), and the bench at tt, ss and ff gives the figures of its CI run to the last digit
+   (``signoff sim signoff/plurell.toml buffer --corner C``, 20 samples).
+
 DCO noise
 ---------
 
