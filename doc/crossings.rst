@@ -446,10 +446,12 @@ ss_cold on the same devices and temperature, and the wide ring follows the suppl
 first ring did (0.754 then).
 
 Table 11 gives the buffer bench (the ring on a current-fed stand-in of the DAC, d2s, fcbuf and the
-corrector into 150 fF). With ``--samples 0`` the rows duty_cycle and duty_settled, which are judged
-over mismatch samples, are left out, so the table gives the nominal sample's figures. The duty at
-the load lies within 50 +- 3 % everywhere, and fcbuf_power is met. The duty change reads 0.103 % at
-ff_rc_high, just above the 0.1 % of duty_settled (F395), and lies within it at the other crossings.
+corrector into 150 fF), run again on the corrector that holds zero trim while fclk is stopped, with
+the bench started from its own operating point (``make crossings CROSS_BENCHES="buffer dcc"``, commit
+875b53f, schematic). With ``--samples 0`` the rows duty_cycle and duty_settled, which are judged over
+mismatch samples, are left out, so the table gives the nominal sample's figures. The duty at the load
+lies within 50 +- 3 % everywhere, the duty change within the 0.1 % of duty_settled, and fcbuf_power is
+met. F395's 0.103 % at ff_rc_high, on the corrector of commit f558b12, now reads 0.030 % (F403).
 
 .. list-table::
    :header-rows: 1
@@ -464,35 +466,35 @@ ff_rc_high, just above the 0.1 % of duty_settled (F395), and lies within it at t
      - CPU time (s)
    * - ss_cold
      - 998.5
-     - 50.38
-     - 0.055
-     - 50.54
-     - 942
-     - 28.6
+     - 50.29
+     - 0.051
+     - 50.48
+     - 945
+     - 48.2
    * - ff_hot_low
-     - 998.0
-     - 50.06
+     - 1001.9
+     - 49.94
      - 0.002
-     - 50.63
-     - 1077
-     - 22.0
+     - 50.54
+     - 1086
+     - 38.0
    * - ss_rc_low
-     - 998.9
-     - 50.19
-     - 0.005
-     - 50.73
-     - 1005
-     - 22.5
-   * - ff_rc_high
      - 997.4
-     - 50.00
-     - 0.103
-     - 50.30
-     - 1218
-     - 33.4
+     - 50.09
+     - 0.001
+     - 50.67
+     - 1008
+     - 37.8
+   * - ff_rc_high
+     - 1001.4
+     - 49.93
+     - 0.030
+     - 50.26
+     - 1229
+     - 71.7
 
-Table 12 gives the duty-cycle corrector on its ring stand-in. Every row is met (settling within
-1000 ns, final duty 49.5 to 50.5 %).
+Table 12 gives the duty-cycle corrector on its ring stand-in, from the same run. Every row is met
+(settling within 1000 ns, final duty 49.5 to 50.5 %).
 
 .. list-table::
    :header-rows: 1
@@ -504,25 +506,25 @@ Table 12 gives the duty-cycle corrector on its ring stand-in. Every row is met (
      - settling (ns)
      - CPU time (s)
    * - ss_cold
-     - 46.16
-     - 50.30
-     - 80
-     - 32.7
-   * - ff_hot_low
-     - 49.24
-     - 49.81
+     - 50.11
+     - 50.25
      - 60
-     - 38.7
+     - 73.6
+   * - ff_hot_low
+     - 48.82
+     - 49.67
+     - 60
+     - 48.2
    * - ss_rc_low
-     - 49.50
-     - 50.00
-     - 40
-     - 33.7
+     - 48.23
+     - 49.91
+     - 60
+     - 50.0
    * - ff_rc_high
-     - 49.14
-     - 50.00
+     - 49.22
+     - 49.94
      - 80
-     - 40.5
+     - 49.0
 
 3. Runs beyond the four crossings
 ---------------------------------
@@ -625,11 +627,6 @@ stands from its run of Table 3.
      - ff_hot_low
      - F394
      - ``dac_band_settle`` 20.27 ns (limit 20 ns)
-   * - buffer
-     - ff_rc_high
-     - F395
-     - the nominal sample's duty change reads 0.103 %, above the 0.1 % of ``duty_settled``, which is
-       judged over mismatch samples and was not run
    * - op-amp
      - every crossing
      - F396
