@@ -143,7 +143,8 @@ calibration hop now ends the hop into the droop gear (design review R34), and th
 samples on the reference's falling edge (F380).
 
 The crossings of the corners were run on the joined DCO (`doc/crossings.rst`, Table 14, commit f558b12),
-and every miss there is on `signoff/pending`. The opamp bench read its phase margin a whole turn high on
+the buffer and corrector benches again on commit 875b53f (Tables 11 and 12), and every miss there is on
+`signoff/pending`. The opamp bench read its phase margin a whole turn high on
 the wide ring's load (F396); it now wraps the phase, and reads 101.2 to 106.9 degrees at tt, ss and ff.
 
 CI runs signoff's spec group, then its faults, with pytest beside them; the log prints every run's wall
