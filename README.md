@@ -150,7 +150,8 @@ the wide ring's load (F396); it now wraps the phase, and reads 101.2 to 106.9 de
 CI runs signoff's spec group, then its faults, with pytest beside them; the log prints every run's wall
 time and each group's. The clean-clone run of commit 808de4e on 8 cores ended SIGNOFF OPEN with exit 0
 in 5062 s (spec 4698 s, faults 358, 211 and 246 s, pytest 454 passed and 4 listed misses beside them),
-well over the 30 minutes aimed at (F402).
+well over the 30 minutes aimed at (F402). The clean-clone run of commit a2871c1 gave every figure
+again to the last digit and ended SIGNOFF OPEN with exit 0 in 4445 s (spec 4110 s).
 
 Plots: `doc/tuning_tt.png` is of the joined DCO (DCO bench at tt, CI rehearsal of commit f558b12, schematic);
 `doc/lock_tt.png` is of the first loop's CI run and `doc/phase_noise_tt.png`
